@@ -1,0 +1,27 @@
+* lutra constraint: {check} of {pin} to {related_pin} on {cell}, {corner}
+* ---------------------------------------------------------------------------
+* constraint.sp  Skew sample of a setup, hold, recovery or removal check
+* ---------------------------------------------------------------------------
+.lib cornerMOSlv.lib {section}
+.include {subcircuit}
+.temp {temperature}
+.option {options}
+
+* supplies
+vvdd VDD 0 {vdd}
+vvss VSS 0 0
+
+* stimulus
+{sources}
+
+* cell and loads
+xdut {ports} {cell}
+{loads}
+
+.control
+set num_threads=1
+set filetype=binary
+tran {step} {stop} 0 {max_step}
+write {raw} {vectors}
+.endc
+.end

@@ -1,0 +1,1 @@
+"""LUTRA: sequential cell characterisation for IHP SG13G2."""

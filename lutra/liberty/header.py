@@ -1,0 +1,157 @@
+# ---------------------------------------------------------------------------
+# header.py  Library header taken from the kit Liberty file
+# ---------------------------------------------------------------------------
+import copy
+import re
+from dataclasses import dataclass
+from functools import lru_cache
+
+from .. import kit
+from .parser import parse_file
+from .tree import (CAPACITANCE_PLACES, TIME_PLACES, Attribute, Complex, Group,
+                   LibertyError, axis_text, quote)
+
+DROPPED = {"lu_table_template", "power_lut_template", "wire_load", "wire_load_selection"}
+
+# these name wire-load groups that are not carried over
+DROPPED_ATTRIBUTES = {"default_wire_load", "default_wire_load_selection"}
+COMMENT = "lutra kit digest {digest}; {version}"
+
+TIME_UNITS        = {"fs": 1e-15, "ps": 1e-12, "ns": 1e-9, "us": 1e-6, "ms": 1e-3, "s": 1.0}
+CAPACITANCE_UNITS = {"ff": 1e-15, "pf": 1e-12, "nf": 1e-9, "uf": 1e-6}
+
+
+# ---------------------------------------------------------------------------
+# Kit header
+# ---------------------------------------------------------------------------
+@lru_cache(maxsize=None)
+def _kit_library(path) -> Group:
+    library = parse_file(path)
+    if library.kind != "library":
+        raise LibertyError(f"{path}: top group is {library.kind}, not library")
+    library.remove_groups("cell")
+    return library
+
+
+def _template(name, variables, grid, places, what) -> Group:
+    if len(grid) != 2:
+        raise LibertyError(f"{what} grid must hold index_1 and index_2")
+    children = [Attribute(f"variable_{n + 1}", variable) for n, variable in enumerate(variables)]
+    children += [Complex(f"index_{n + 1}", [axis_text(points, places[n], f"{what} index_{n + 1}")])
+                 for n, points in enumerate(grid)]
+    return Group("lu_table_template", [name], children)
+
+
+def kit_header(corner: str, *, constraint_grid, delay_grid) -> Group:
+    """Header of the kit library for corner, with LUTRA's own templates.
+
+    constraint_grid is (related transitions, constrained transitions) in ns and
+    delay_grid is (input transitions in ns, loads in pF).
+    """
+    if len(constraint_grid) == 2 and len(constraint_grid[0]) == len(constraint_grid[1]):
+        raise LibertyError("constraint axes must differ in point count, so an exchanged "
+                           "table is wrong in shape")
+    library = copy.deepcopy(_kit_library(kit.liberty(corner)))
+    library.args = [f"lutra_{corner}"]
+
+    # templates in place of the kit's own
+    position = next((n for n, child in enumerate(library.children)
+                     if isinstance(child, Group) and child.kind in DROPPED), len(library.children))
+    library.remove(lambda child: isinstance(child, Group) and child.kind in DROPPED)
+    library.remove(lambda child: isinstance(child, Attribute) and child.name in DROPPED_ATTRIBUTES)
+    templates = [
+        _template("lutra_constraint", ["related_pin_transition", "constrained_pin_transition"],
+                  constraint_grid, (TIME_PLACES, TIME_PLACES), "constraint"),
+        _template("lutra_delay", ["input_net_transition", "total_output_net_capacitance"],
+                  delay_grid, (TIME_PLACES, CAPACITANCE_PLACES), "delay"),
+    ]
+    library.children[position:position] = templates
+
+    # supply rails
+    vdd = library.attr("nom_voltage")
+    if vdd is None:
+        raise LibertyError(f"kit library for {corner} has no nom_voltage")
+    library.insert_after("voltage_unit", Complex("voltage_map", ["VSS", "0.0"]))
+    library.insert_after("voltage_unit", Complex("voltage_map", ["VDD", vdd]))
+    return library
+
+
+def stamp(header: Group, digest: str, ngspice_version: str) -> None:
+    header.set_attr("comment", quote(COMMENT.format(digest=digest, version=ngspice_version)))
+
+
+def comment_digest(library: Group) -> str:
+    comment = library.attr("comment") or ""
+    match = re.match(r"lutra kit digest (\w+);", comment)
+    if not match:
+        raise LibertyError(f"library {library.name} carries no kit digest (comment {comment!r})")
+    return match.group(1)
+
+
+# ---------------------------------------------------------------------------
+# Thresholds and units
+# ---------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Thresholds:
+    input_threshold_pct_rise: float
+    input_threshold_pct_fall: float
+    output_threshold_pct_rise: float
+    output_threshold_pct_fall: float
+    slew_lower_threshold_pct_rise: float
+    slew_lower_threshold_pct_fall: float
+    slew_upper_threshold_pct_rise: float
+    slew_upper_threshold_pct_fall: float
+    slew_derate_from_library: float
+    nom_voltage: float
+    nom_temperature: float
+    nom_process: float
+    time_unit: float            # seconds per library time unit
+    capacitance_unit: float     # farads per library capacitance unit
+
+
+def _number(header: Group, name: str) -> float:
+    text = header.attr(name)
+    if text is None:
+        raise LibertyError(f"header {header.name} has no {name}")
+    try:
+        return float(text)
+    except ValueError:
+        raise LibertyError(f"header {header.name}: {name} is {text!r}, not a number") from None
+
+
+def _time_unit(header: Group) -> float:
+    text = header.attr("time_unit")
+    match = re.fullmatch(r"\s*([0-9.]+)\s*([a-z]+)\s*", (text or "").lower())
+    if not match or match.group(2) not in TIME_UNITS:
+        raise LibertyError(f"header {header.name}: time_unit {text!r} not understood")
+    return float(match.group(1)) * TIME_UNITS[match.group(2)]
+
+
+def _capacitance_unit(header: Group) -> float:
+    unit = header.complex("capacitive_load_unit")
+    values = [value.strip('"').lower() for value in unit.values] if unit else []
+    if len(values) != 2 or values[1] not in CAPACITANCE_UNITS:
+        raise LibertyError(f"header {header.name}: capacitive_load_unit {values} not understood")
+    try:
+        return float(values[0]) * CAPACITANCE_UNITS[values[1]]
+    except ValueError:
+        raise LibertyError(f"header {header.name}: capacitive_load_unit {values} not understood") from None
+
+
+def thresholds(header: Group) -> Thresholds:
+    names = [name for name in Thresholds.__dataclass_fields__
+             if name not in ("time_unit", "capacitance_unit")]
+    values = {name: _number(header, name) for name in names}
+    for name, value in values.items():
+        if "_pct_" in name and not 0 < value < 100:
+            raise LibertyError(f"header {header.name}: {name} is {value}, outside 0 to 100")
+    for edge in ("rise", "fall"):
+        lower = values[f"slew_lower_threshold_pct_{edge}"]
+        upper = values[f"slew_upper_threshold_pct_{edge}"]
+        if lower >= upper:
+            raise LibertyError(f"header {header.name}: slew thresholds for {edge} are "
+                               f"{lower} and {upper}, lower not below upper")
+    if values["slew_derate_from_library"] <= 0:
+        raise LibertyError(f"header {header.name}: slew_derate_from_library must be positive")
+    return Thresholds(**values, time_unit=_time_unit(header),
+                      capacitance_unit=_capacitance_unit(header))
