@@ -140,3 +140,18 @@ def kit_digest(section: str) -> str:
     _hash_files(digest, osdi_files())
     digest.update(ngspice_version().encode())
     return digest.hexdigest()[:16]
+
+
+# ---------------------------------------------------------------------------
+# Cell area
+# ---------------------------------------------------------------------------
+def cell_area(cell: str) -> float:
+    text = lef().read_text()
+    match = re.search(rf"^MACRO\s+{re.escape(cell)}\s*$(.*?)^END\s+{re.escape(cell)}\s*$",
+                      text, re.M | re.S)
+    if not match:
+        raise KitError(f"cell {cell} not in {lef()}")
+    size = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", match.group(1), re.M)
+    if not size:
+        raise KitError(f"cell {cell} has no SIZE in {lef()}")
+    return round(float(size.group(1)) * float(size.group(2)), 4)

@@ -143,8 +143,6 @@ class Search:
         problems = []
         converged = good - fail <= limits.pushout_width + 1e-18 and \
             pf_good - pf_fail <= limits.passfail_width + 1e-18
-        if not converged:
-            problems.append("bracket wider than its limit")
         for extra in limits.above + (start_good - good,):
             margin = self.clamp(good + extra)
             if not self.pushes(margin):
@@ -153,17 +151,24 @@ class Search:
             margin = self.clamp(pf_fail - extra)
             if self.passes(margin):
                 problems.append(f"passes at {margin / PS:+.2f} ps, below the pass-fail value")
-        problems += self.metric_trend()
+        problems += self.metric_trend(good + max(limits.above))
         return Result(value=good, fail=fail, passfail=pf_good, passfail_fail=pf_fail,
                       simulations=len(self.samples), converged=converged,
-                      monotonic=not problems or problems == ["bracket wider than its limit"],
-                      problems=problems)
+                      monotonic=not problems,
+                      problems=problems + ([] if converged else ["bracket wider than its limit"]))
 
-    def metric_trend(self) -> list[str]:
-        """A delay or excursion must not fall as the margin shrinks."""
+    def metric_trend(self, upper: float) -> list[str]:
+        """A delay or excursion must not fall as the margin shrinks.
+
+        Only margins up to `upper` are compared. Further out, a slow data
+        ramp that is still moving during the clock edge can shorten the
+        clock-to-output delay by a few ps, which says nothing about the
+        boundary.
+        """
         drop = self.limits.delay_drop if self.criterion == "delay" else self.limits.excursion_drop
         problems = []
-        passing = sorted((key * PS, s) for key, s in self.samples.items() if s.passed)
+        passing = sorted((key * PS, s) for key, s in self.samples.items()
+                         if s.passed and key * PS <= upper + 1e-18)
         passing.reverse()
         for (upper, high), (lower, low) in zip(passing, passing[1:]):
             for out, value in high.metrics.items():

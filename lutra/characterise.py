@@ -1,0 +1,562 @@
+# ---------------------------------------------------------------------------
+# characterise.py  Table points over a process pool
+# ---------------------------------------------------------------------------
+import json
+import os
+import sys
+import time
+import tomllib
+from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
+from dataclasses import asdict, dataclass, field
+from functools import lru_cache
+from pathlib import Path
+
+from tqdm import tqdm
+
+from lutra import arcs, cells, corners, delays, kit, method, search, spice
+from lutra.liberty import build, header, merge, parser
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# starting grids, library units (ns, pF)
+CONSTRAINT_GRID = ([0.0186, 0.1, 0.4, 1.2, 2.5074],
+                   [0.0186, 0.3, 1.0, 2.5074])
+DELAY_GRID = ([0.0186, 0.05, 0.1, 0.2, 0.4, 0.8, 1.5, 2.5074],
+              [0.001, 0.005, 0.0117, 0.0234, 0.05, 0.1, 0.18, 0.3])
+
+# the CI sample: grid corners of the D tables and the CLK to Q arc
+SAMPLE_CELL = "sg13g2_dfrbp_1"
+SAMPLE_CORNER = "typ_1p20V_25C"
+SAMPLE_PIN = "D"
+
+
+class CharacterisationError(RuntimeError):
+    pass
+
+
+def workers() -> int:
+    return len(os.sched_getaffinity(0))
+
+
+def cpu_seconds() -> float:
+    """This process and its finished ngspice children."""
+    times = os.times()
+    return times.user + times.system + times.children_user + times.children_system
+
+
+# ---------------------------------------------------------------------------
+# Corner context
+# ---------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Context:
+    corner: str
+    build: str
+    elec: method.Electrical
+    time_unit: float
+    capacitance_unit: float
+
+
+def context(corner_name: str, build_dir: Path) -> Context:
+    table = corners.load()
+    if corner_name not in table:
+        raise CharacterisationError(f"corner {corner_name} not in corners.toml")
+    corner = table[corner_name]
+    limits = header.thresholds(parser.parse_file(kit.liberty(corner_name)))
+    if abs(limits.nom_voltage - corner.vdd) > 1e-9 or \
+            abs(limits.nom_temperature - corner.temperature) > 1e-9:
+        raise CharacterisationError(f"corners.toml and the kit header of {corner_name} disagree")
+    return Context(corner_name, str(build_dir), method.electrical(corner, limits),
+                   limits.time_unit, limits.capacitance_unit)
+
+
+@lru_cache(maxsize=None)
+def _cell(name: str):
+    return cells.load(name)
+
+
+_RUNNERS = {}
+
+
+def _runner(ctx: Context) -> spice.Runner:
+    key = (ctx.build, ctx.elec.section)
+    if key not in _RUNNERS:
+        _RUNNERS[key] = spice.Runner(Path(ctx.build), ctx.elec.section)
+    return _RUNNERS[key]
+
+
+def _vectors(cell, currents=()) -> list[str]:
+    return [f"v({pin.lower()})" for pin in cell.inputs + cell.outputs] + \
+        [f"i(v{pin.lower()})" for pin in currents]
+
+
+def _simulate(ctx: Context, kind: str, cell, waveforms, stop: float, loads: dict,
+              currents=(), title=None):
+    fields = dict(title or {})
+    fields.setdefault("check", kind)
+    fields.setdefault("pin", "")
+    fields.setdefault("related_pin", "")
+    ports = " ".join(kit.subcircuit_ports(cell.name))
+    load_lines = "\n".join(f"c{out.lower()} {out} 0 {loads[out]:.6e}" for out in cell.outputs)
+    return _runner(ctx).run(
+        kind, cell.name, _vectors(cell, currents), stop,
+        corner=ctx.corner, section=ctx.elec.section, temperature=ctx.elec.temperature,
+        vdd=ctx.elec.vdd, sources=method.sources(waveforms, ctx.elec), ports=ports,
+        loads=load_lines, step="1e-12", max_step="20e-12", **fields)
+
+
+# ---------------------------------------------------------------------------
+# Jobs, run in the pool
+# ---------------------------------------------------------------------------
+def run_search(ctx: Context, job: dict) -> dict:
+    started = cpu_seconds()
+    cell = _cell(job["cell"])
+    constraint = next(c for c in cell.constraints if c.pin == job["pin"])
+    check = method.Check(cell, constraint, job["timing_type"], job["edge"],
+                         job["related_slew"] * ctx.time_unit,
+                         job["constrained_slew"] * ctx.time_unit, job["side"])
+    elec = ctx.elec
+    criterion = "excursion" if check.kind == "removal" else "delay"
+    loads = {out: method.CONSTRAINT_LOAD for out in cell.outputs}
+    runner = _runner(ctx)
+    before = runner.count
+
+    def sample(margin):
+        setting = method.plan(check, elec, margin)
+        data = _simulate(ctx, "constraint", cell, setting.waveforms, setting.stop, loads,
+                         title={"check": job["timing_type"], "pin": check.pin,
+                                "related_pin": check.related_pin})
+        return method.evaluate(data, check, elec, setting, margin)
+
+    finder = search.Search(sample, lambda s, r: method.pushout_passes(s, r, elec, criterion),
+                           check.window(elec), criterion)
+    prediction = job.get("prediction")
+    out = dict(job)
+    try:
+        result = finder.run(None if prediction is None else prediction * ctx.time_unit)
+    except (search.SearchError, method.MethodError, spice.SimulationError,
+            cells.CellError, ValueError) as error:
+        out.update(error=f"{type(error).__name__}: {error}", samples=len(finder.samples))
+    else:
+        out.update(value=result.value / ctx.time_unit, passfail=result.passfail / ctx.time_unit,
+                   samples=result.simulations, good=result.good, problems=result.problems)
+    out.update(simulations=runner.count - before, cpu=cpu_seconds() - started)
+    return out
+
+
+def run_delay(ctx: Context, job: dict) -> dict:
+    started = cpu_seconds()
+    cell = _cell(job["cell"])
+    out = dict(job)
+    runner = _runner(ctx)
+    before = runner.count
+    smallest = DELAY_GRID[1][0] * ctx.capacitance_unit
+    loads = {name: smallest for name in cell.outputs}
+    loads[job["output"]] = job["load"] * ctx.capacitance_unit
+    try:
+        plan = delays.plan_delays(cell, ctx.elec, job["slew"] * ctx.time_unit,
+                                  loads[job["output"]], job["output"], job["side"],
+                                  asynchronous=job.get("asynchronous", True))
+        data = _simulate(ctx, "delay", cell, plan.waveforms, plan.stop, loads,
+                         title={"pin": job["output"], "related_pin": "all"})
+        found = delays.evaluate_delays(data, plan, ctx.elec)
+    except (method.MethodError, spice.SimulationError, cells.CellError, ValueError) as error:
+        out.update(error=f"{type(error).__name__}: {error}")
+    else:
+        out["found"] = [dict(item, delay=item["delay"] / ctx.time_unit,
+                             transition=item["transition"] / ctx.time_unit) for item in found]
+    out.update(simulations=runner.count - before, cpu=cpu_seconds() - started)
+    return out
+
+
+def run_capacitance(ctx: Context, job: dict) -> dict:
+    started = cpu_seconds()
+    cell = _cell(job["cell"])
+    out = dict(job)
+    runner = _runner(ctx)
+    before = runner.count
+    smallest = DELAY_GRID[1][0] * ctx.capacitance_unit
+    try:
+        waveforms, windows, stop = delays.plan_capacitance(cell, ctx.elec, job["pin"], job["side"])
+        data = _simulate(ctx, "capacitance", cell, waveforms, stop,
+                         {name: smallest for name in cell.outputs}, currents=[job["pin"]],
+                         title={"pin": job["pin"]})
+        for name, (start, end) in windows.items():
+            charge = delays.charge(data, f"v{job['pin'].lower()}", start, end)
+            out[name] = abs(charge) / ctx.elec.vdd / ctx.capacitance_unit
+    except (method.MethodError, spice.SimulationError, cells.CellError, ValueError) as error:
+        out.update(error=f"{type(error).__name__}: {error}")
+    out.update(simulations=runner.count - before, cpu=cpu_seconds() - started)
+    return out
+
+
+JOBS = {"search": run_search, "delay": run_delay, "capacitance": run_capacitance}
+
+
+def _dispatch(ctx: Context, kind: str, job: dict) -> dict:
+    return JOBS[kind](ctx, job)
+
+
+# ---------------------------------------------------------------------------
+# Work list
+# ---------------------------------------------------------------------------
+def constraint_tables(cell, pins=None, points=None):
+    """Every (pin, timing_type, table, edge, side) with its grid points."""
+    tables = []
+    for constraint in cell.constraints:
+        if pins is not None and constraint.pin not in pins:
+            continue
+        inactive = cell.async_inactive()
+        asserted = 1 - inactive[constraint.pin] if constraint.pin in inactive else None
+        for timing_type in constraint.checks:
+            for table, edge in arcs.table_edges(timing_type, asserted).items():
+                for side_index, side in enumerate(cell.side_states(constraint)):
+                    tables.append(dict(pin=constraint.pin, timing_type=timing_type,
+                                       table=table, edge=edge, side=side,
+                                       side_index=side_index, when=constraint.when,
+                                       cls=constraint.cls))
+    grid = points or [(i, j) for i in range(len(CONSTRAINT_GRID[0]))
+                      for j in range(len(CONSTRAINT_GRID[1]))]
+    return tables, grid
+
+
+def _prediction(done: dict, i: int, j: int):
+    """Extrapolate from the two nearest finished points of the row or column."""
+    axis_1, axis_2 = CONSTRAINT_GRID
+    if j > 0:
+        points = [(axis_2[k], done.get((i, k))) for k in (j - 1, j - 2) if k >= 0]
+        target = axis_2[j]
+    elif i > 0:
+        points = [(axis_1[k], done.get((k, 0))) for k in (i - 1, i - 2) if k >= 0]
+        target = axis_1[i]
+    else:
+        return None
+    points = [(x, v) for x, v in points if v is not None]
+    if not points:
+        return None
+    if len(points) == 1:
+        return points[0][1]
+    (x1, v1), (x2, v2) = points
+    return v1 + (v2 - v1) * (target - x1) / (x2 - x1)
+
+
+def _depends(i: int, j: int):
+    if j > 0:
+        return (i, j - 1)
+    if i > 0:
+        return (i - 1, 0)
+    return None
+
+
+# ---------------------------------------------------------------------------
+# Scheduler
+# ---------------------------------------------------------------------------
+@dataclass
+class Outcome:
+    searches: list = field(default_factory=list)
+    delays: list = field(default_factory=list)
+    capacitances: list = field(default_factory=list)
+    wall: float = 0.0
+
+
+def run_all(ctx: Context, cell_names: list[str], *, seeds=None, pins=None, points=None,
+            delay_points=None, delay_outputs=None, asynchronous=True, jobs=None) -> Outcome:
+    """Run every job; seeds maps (cell, pin, timing_type, table, i, j) to a value."""
+    started = time.time()
+    outcome = Outcome()
+    pending = []          # (kind, job) ready to submit
+    waiting = {}          # table key -> list of (i, j) not yet ready
+    finished = {}         # table key -> {(i, j): worst value over side states so far}
+    failed = set()
+
+    for name in cell_names:
+        cell = _cell(name)
+        tables, grid = constraint_tables(cell, pins, points)
+        for table in tables:
+            key = (name, table["pin"], table["timing_type"], table["table"], table["side_index"])
+            finished[key] = {}
+            waiting[key] = []
+            for i, j in grid:
+                job = dict(table, cell=name, i=i, j=j,
+                           related_slew=CONSTRAINT_GRID[0][i],
+                           constrained_slew=CONSTRAINT_GRID[1][j])
+                seed_key = (name, table["pin"], table["timing_type"], table["table"], i, j)
+                if seeds is not None:
+                    if seed_key not in seeds:
+                        raise CharacterisationError(f"no committed value to seed {seed_key}")
+                    job["prediction"] = seeds[seed_key]
+                    pending.append(("search", job))
+                elif _depends(i, j) is None or points is not None:
+                    pending.append(("search", job))
+                else:
+                    waiting[key].append(job)
+
+        slews = range(len(DELAY_GRID[0]))
+        loads = range(len(DELAY_GRID[1]))
+        for output in delay_outputs or cell.outputs:
+            for i, j in delay_points or [(i, j) for i in slews for j in loads]:
+                states = delays.delay_side_states(cell)
+                if not asynchronous:
+                    states = states[:1]
+                for side_index, side in enumerate(states):
+                    pending.append(("delay", dict(cell=name, output=output, i=i, j=j,
+                                                  slew=DELAY_GRID[0][i], load=DELAY_GRID[1][j],
+                                                  side=side, side_index=side_index,
+                                                  asynchronous=asynchronous)))
+        for pin in cell.inputs:
+            others = [p for p in cell.inputs if p != pin]
+            for levels in range(2 ** len(others)):
+                side = {p: (levels >> n) & 1 for n, p in enumerate(others)}
+                pending.append(("capacitance", dict(cell=name, pin=pin, side=side)))
+
+    total = len(pending) + sum(len(v) for v in waiting.values())
+    bar = tqdm(total=total, desc=f"{ctx.corner}", unit="job", mininterval=5,
+               file=sys.stderr, disable=None)
+    with ProcessPoolExecutor(max_workers=jobs or workers()) as pool:
+        running = {}
+
+        def submit(kind, job):
+            running[pool.submit(_dispatch, ctx, kind, job)] = kind
+
+        # searches first, since they form the longest chains
+        pending.sort(key=lambda item: item[0] != "search")
+        for kind, job in pending:
+            submit(kind, job)
+        while running:
+            done, _ = wait(running, return_when=FIRST_COMPLETED)
+            for future in done:
+                kind = running.pop(future)
+                result = future.result()
+                bar.update(1)
+                if kind == "delay":
+                    outcome.delays.append(result)
+                    continue
+                if kind == "capacitance":
+                    outcome.capacitances.append(result)
+                    continue
+                outcome.searches.append(result)
+                key = (result["cell"], result["pin"], result["timing_type"], result["table"],
+                       result["side_index"])
+                if "error" in result or not result.get("good"):
+                    failed.add(key[:3])
+                else:
+                    finished[key][(result["i"], result["j"])] = result["value"]
+                for job in list(waiting[key]):
+                    if (result["cell"], job["pin"], job["timing_type"]) in failed:
+                        waiting[key].remove(job)
+                        bar.update(1)
+                        continue
+                    if _depends(job["i"], job["j"]) in finished[key]:
+                        waiting[key].remove(job)
+                        job["prediction"] = _prediction(finished[key], job["i"], job["j"])
+                        submit("search", job)
+    bar.close()
+    outcome.wall = time.time() - started
+    return outcome
+
+
+# ---------------------------------------------------------------------------
+# Records
+# ---------------------------------------------------------------------------
+def record(ctx: Context, cell_name: str, outcome: Outcome, *, points=None,
+           delay_points=None, digest: str) -> dict:
+    cell = _cell(cell_name)
+    rows_1 = sorted({i for i, _ in points}) if points else list(range(len(CONSTRAINT_GRID[0])))
+    cols_2 = sorted({j for _, j in points}) if points else list(range(len(CONSTRAINT_GRID[1])))
+    left_out = []
+    groups = {}
+    for result in outcome.searches:
+        if result["cell"] != cell_name:
+            continue
+        group = groups.setdefault((result["pin"], result["timing_type"]), {
+            "pin": result["pin"], "related_pin": next(
+                c.related_pin for c in cell.constraints if c.pin == result["pin"]),
+            "timing_type": result["timing_type"], "when": result["when"],
+            "class": result["cls"],
+            "index_1": [CONSTRAINT_GRID[0][i] for i in rows_1],
+            "index_2": [CONSTRAINT_GRID[1][j] for j in cols_2],
+            "tables": {}, "errors": []})
+        if "error" in result:
+            group["errors"].append(f"{result['table']} at ({result['i']}, {result['j']})"
+                                   f" side {result['side']}: {result['error']}")
+            continue
+        if not result["good"]:
+            group["errors"].append(f"{result['table']} at ({result['i']}, {result['j']})"
+                                   f" side {result['side']}: {'; '.join(result['problems'])}")
+            continue
+        table = group["tables"].setdefault(result["table"], {})
+        point = (rows_1.index(result["i"]), cols_2.index(result["j"]))
+        # the largest margin over side states is the binding one
+        table[point] = max(table.get(point, result["value"]), result["value"])
+
+    constraints = []
+    for (pin, timing_type), group in sorted(groups.items()):
+        expected = len(rows_1) * len(cols_2)
+        complete = group["tables"] and all(len(t) == expected for t in group["tables"].values())
+        if group["errors"] or not complete:
+            reason = group["errors"][0] if group["errors"] else "incomplete table"
+            left_out.append({"group": f"{cell_name}/{pin}/{timing_type}", "reason": reason})
+            continue
+        entry = {k: group[k] for k in ("pin", "related_pin", "timing_type", "when",
+                                       "index_1", "index_2")}
+        for name in ("rise_constraint", "fall_constraint"):
+            values = group["tables"].get(name)
+            entry[name] = None if values is None else [
+                [round(values[(a, b)], 4) for b in range(len(cols_2))]
+                for a in range(len(rows_1))]
+        constraints.append(entry)
+
+    # delay arcs
+    slews = sorted({i for i, _ in delay_points}) if delay_points else list(range(8))
+    loads = sorted({j for _, j in delay_points}) if delay_points else list(range(8))
+    delay_entries = []
+    for arc in cell.delays:
+        if delay_points and arc.related_pin != cell.clock:
+            continue
+        source = "clock" if arc.related_pin == cell.clock else arc.related_pin
+        tables = {}
+        errors = []
+        for result in outcome.delays:
+            if result["cell"] != cell_name or result["output"] != arc.pin:
+                continue
+            if "error" in result:
+                errors.append(result["error"])
+                continue
+            for item in result["found"]:
+                if item["arc"] != source:
+                    continue
+                point = (slews.index(result["i"]), loads.index(result["j"]))
+                delay_name = "cell_rise" if item["direction"] == "rise" else "cell_fall"
+                slew_name = "rise_transition" if item["direction"] == "rise" else "fall_transition"
+                for name, value in ((delay_name, item["delay"]), (slew_name, item["transition"])):
+                    table = tables.setdefault(name, {})
+                    table[point] = max(table.get(point, value), value)
+        if errors or not tables or any(len(t) != len(slews) * len(loads) for t in tables.values()):
+            left_out.append({"group": f"{cell_name}/{arc.pin}/{arc.related_pin}/{arc.timing_type}",
+                             "reason": errors[0] if errors else "incomplete table"})
+            continue
+        entry = dict(pin=arc.pin, related_pin=arc.related_pin, timing_type=arc.timing_type,
+                     timing_sense=arc.timing_sense, when=arc.when,
+                     index_1=[DELAY_GRID[0][i] for i in slews],
+                     index_2=[DELAY_GRID[1][j] for j in loads])
+        for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+            values = tables.get(name)
+            entry[name] = None if values is None else [
+                [round(values[(a, b)], 4) for b in range(len(loads))] for a in range(len(slews))]
+        delay_entries.append(entry)
+
+    # capacitance, the largest over the other pins' states
+    capacitance = {}
+    for result in outcome.capacitances:
+        if result["cell"] != cell_name:
+            continue
+        if "error" in result:
+            left_out.append({"group": f"{cell_name}/{result['pin']}/capacitance",
+                             "reason": result["error"]})
+            continue
+        pin = capacitance.setdefault(result["pin"], {"rise": 0.0, "fall": 0.0})
+        for name in ("rise", "fall"):
+            pin[name] = round(max(pin[name], result[name]), 5)
+
+    searches = [r for r in outcome.searches if r["cell"] == cell_name]
+    first = [r["samples"] for r in searches if r.get("prediction") is None]
+    seeded = [r["samples"] for r in searches if r.get("prediction") is not None]
+    stats = {
+        "searches": len(searches),
+        "simulations_first": first,
+        "simulations_seeded": seeded,
+        "search_cpu": sum(r["cpu"] for r in searches),
+        "delay_simulations": sum(r["simulations"] for r in outcome.delays if r["cell"] == cell_name),
+        "delay_cpu": sum(r["cpu"] for r in outcome.delays if r["cell"] == cell_name),
+        "capacitance_cpu": sum(r["cpu"] for r in outcome.capacitances if r["cell"] == cell_name),
+        "passfail_gap": [r["value"] - r["passfail"] for r in searches if "value" in r],
+        "wall": outcome.wall,
+        "workers": workers(),
+    }
+    return {"cell": cell_name, "corner": ctx.corner, "kit_digest": digest,
+            "ngspice": kit.ngspice_version(), "constraints": constraints,
+            "delays": delay_entries, "capacitance": capacitance, "left_out": left_out,
+            "stats": stats}
+
+
+# ---------------------------------------------------------------------------
+# Liberty output
+# ---------------------------------------------------------------------------
+def description(cell_name: str) -> dict:
+    with open(ROOT / "cells" / f"{cell_name}.toml", "rb") as handle:
+        return tomllib.load(handle)
+
+
+def library_header(corner: str):
+    lib_header = header.kit_header(corner, constraint_grid=CONSTRAINT_GRID, delay_grid=DELAY_GRID)
+    section = corners.load()[corner].section
+    header.stamp(lib_header, kit.kit_digest(section), kit.ngspice_version())
+    return lib_header
+
+
+def write_atomic(path: Path, text: str) -> None:
+    path.parent.mkdir(parents=True, exist_ok=True)
+    staged = path.with_name(path.name + ".part")
+    staged.write_text(text)
+    os.replace(staged, path)
+
+
+def write_liberty(corner: str, records: list[dict], path: Path) -> str:
+    lib_header = library_header(corner)
+    groups = [build.cell_group(description(rec["cell"]), rec, kit.cell_area(rec["cell"]))
+              for rec in records]
+    text = build.library_text(corner, lib_header, groups)
+    build.check_size(text)
+    write_atomic(path, text)
+    return text
+
+
+# ---------------------------------------------------------------------------
+# Seeds from a committed file
+# ---------------------------------------------------------------------------
+def committed_values(path: Path, cell_name: str) -> dict:
+    """(cell, pin, timing_type, table, i, j) -> value from a Liberty file."""
+    library = parser.parse_file(path)
+    cell = library.find("cell", cell_name)
+    if cell is None:
+        raise CharacterisationError(f"{path} holds no cell {cell_name}")
+    values = {}
+    for pin in cell.groups("pin"):
+        for timing in pin.groups("timing"):
+            timing_type = timing.attr("timing_type")
+            if timing_type not in arcs.CHECK_KIND:
+                continue
+            for table in timing.groups():
+                if table.kind not in ("rise_constraint", "fall_constraint"):
+                    continue
+                index_1 = _numbers(table.complex("index_1").values[0])
+                index_2 = _numbers(table.complex("index_2").values[0])
+                rows = [_numbers(row) for row in table.complex("values").values]
+                for a, x in enumerate(index_1):
+                    for b, y in enumerate(index_2):
+                        i = _grid_index(CONSTRAINT_GRID[0], x, path)
+                        j = _grid_index(CONSTRAINT_GRID[1], y, path)
+                        values[(cell_name, pin.name, timing_type, table.kind, i, j)] = rows[a][b]
+    return values
+
+
+def _numbers(text: str) -> list[float]:
+    return [float(part) for part in text.strip('"').split(",")]
+
+
+def _grid_index(axis, value, path) -> int:
+    for n, point in enumerate(axis):
+        if abs(point - value) < 1e-6:
+            return n
+    raise CharacterisationError(f"{path}: index point {value} is not on the starting grid")
+
+
+def save_record(build_dir: Path, rec: dict) -> Path:
+    path = Path(build_dir) / "results" / rec["corner"] / f"{rec['cell']}.json"
+    write_atomic(path, json.dumps(rec, indent=1, default=_plain))
+    return path
+
+
+def _plain(value):
+    if hasattr(value, "__dataclass_fields__"):
+        return asdict(value)
+    raise TypeError(f"cannot write {type(value).__name__}")
