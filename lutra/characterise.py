@@ -311,16 +311,19 @@ def run_all(ctx: Context, cell_names: list[str], *, seeds=None, pins=None, point
     total = len(pending) + sum(len(v) for v in waiting.values())
     bar = tqdm(total=total, desc=f"{ctx.corner}", unit="job", mininterval=5,
                file=sys.stderr, disable=None)
-    with ProcessPoolExecutor(max_workers=jobs or workers()) as pool:
+    size = jobs or workers()
+    # searches first, since they form the longest chains
+    pending.sort(key=lambda item: item[0] != "search")
+    with ProcessPoolExecutor(max_workers=size) as pool:
         running = {}
 
-        def submit(kind, job):
-            running[pool.submit(_dispatch, ctx, kind, job)] = kind
+        def fill():
+            # a short queue, so a newly ready search never waits behind the rest
+            while pending and len(running) < size + 2:
+                kind, job = pending.pop(0)
+                running[pool.submit(_dispatch, ctx, kind, job)] = kind
 
-        # searches first, since they form the longest chains
-        pending.sort(key=lambda item: item[0] != "search")
-        for kind, job in pending:
-            submit(kind, job)
+        fill()
         while running:
             done, _ = wait(running, return_when=FIRST_COMPLETED)
             for future in done:
@@ -348,7 +351,8 @@ def run_all(ctx: Context, cell_names: list[str], *, seeds=None, pins=None, point
                     if _depends(job["i"], job["j"]) in finished[key]:
                         waiting[key].remove(job)
                         job["prediction"] = _prediction(finished[key], job["i"], job["j"])
-                        submit("search", job)
+                        pending.insert(0, ("search", job))
+            fill()
     bar.close()
     outcome.wall = time.time() - started
     return outcome

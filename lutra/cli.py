@@ -8,7 +8,8 @@ from pathlib import Path
 
 from lutra import characterise as chz
 from lutra import corners, kit
-from lutra.liberty import LibertyError, merge, parser
+from lutra.liberty import LibertyError, parser
+from lutra.liberty.merge import check_digest, merge as merge_files
 
 ROOT = chz.ROOT
 
@@ -141,8 +142,8 @@ def cmd_merge(args):
         raise SystemExit(f"no per-cell files in lib/{args.corner}")
     expected = kit.kit_digest(corners.load()[args.corner].section)
     for path in files:
-        merge.check_digest(path, expected)
-    text = merge.merge(files)
+        check_digest(path, expected)
+    text = merge_files(files)
     target = Path(args.out) / args.corner / f"lutra_{args.corner}.lib"
     chz.write_atomic(target, text)
     print(f"merged {len(files)} cells into {target}")

@@ -92,7 +92,7 @@ def plan_delays(cell, elec: Electrical, slew: float, load: float, output: str,
     timeline.now = INIT_EDGE
     timeline.edge(clock, 1, FAST_SLEW, INIT_WIDTH)
     timeline.edge(clock, 0, FAST_SLEW, 0.0)
-    timeline.now = READY
+    timeline.now = max(READY, timeline.now + settle)
 
     # clock arc, both output edges
     if side.get("_clock_arc"):
@@ -111,8 +111,7 @@ def plan_delays(cell, elec: Electrical, slew: float, load: float, output: str,
                              pin: asserted})
         before = 1 - level
         timeline.set_data({p: v for p, v in (one if before else zero).items() if p != clock})
-        timeline.edge(clock, 1, FAST_SLEW, 0.0)
-        timeline.now += DATA_LEAD
+        timeline.edge(clock, 1, FAST_SLEW, settle)
         # clock first, so the data moves while the clock holds
         for name, value in sorted(side.items(), key=lambda item: item[0] != clock):
             if name in cell.inputs and name != pin:

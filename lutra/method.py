@@ -251,13 +251,19 @@ def evaluate(data, check: Check, elec: Electrical, setting: Plan, margin: float)
 
 def pushout_passes(sample: Sample, reference: Sample, elec: Electrical, criterion: str) -> bool:
     """Pushout criterion, for every output: the worst output decides."""
+    if criterion not in ("delay", "excursion"):
+        raise MethodError(f"unknown criterion {criterion!r}")
+    if set(sample.metrics) != set(reference.metrics):
+        raise MethodError(f"outputs {sorted(sample.metrics)} differ from the reference's"
+                          f" {sorted(reference.metrics)}")
     if not sample.passed:
         return False
-    for out, value in sample.metrics.items():
+    for out, limit in reference.metrics.items():
+        value = sample.metrics.get(out)
         if value is None:
             return False
         if criterion == "delay":
-            if value > (1 + PUSHOUT) * reference.metrics[out]:
+            if value > (1 + PUSHOUT) * limit:
                 return False
         elif value >= EXCURSION * elec.vdd:
             return False

@@ -49,6 +49,8 @@ class Search:
 
     def __init__(self, sample, pushout, window: float, criterion: str,
                  limits: Limits = Limits()):
+        if criterion not in ("delay", "excursion"):
+            raise SearchError(f"unknown criterion {criterion!r}")
         self.sample_function = sample
         self.pushout_function = pushout
         self.window = window
@@ -109,7 +111,8 @@ class Search:
     def run(self, prediction: float | None = None) -> Result:
         limits = self.limits
         self.reference = self.get(self.window)
-        if not self.reference.passed or any(v is None for v in self.reference.metrics.values()):
+        if not self.reference.passed or not self.reference.metrics or \
+                any(v is None for v in self.reference.metrics.values()):
             raise SearchError("the reference margin does not pass")
 
         # pushout bracket
@@ -119,8 +122,8 @@ class Search:
             centre = self.clamp(prediction)
             good = self.clamp(centre + limits.start_step)
             fail = self.clamp(centre - limits.start_step)
-        start_good = good
         good = self.widen(self.pushes, good, centre, +1, True)
+        start_good = good
         fail = self.widen(self.pushes, fail, centre, -1, False)
         if fail >= good:
             raise SearchError(f"failing margin {fail / PS:.2f} ps above passing {good / PS:.2f} ps")

@@ -18,7 +18,8 @@ DECKS = Path(__file__).resolve().parent.parent / "decks"
 OPTIONS = "method=gear reltol=1e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-16"
 
 ERROR_LINE = re.compile(r"^\s*(error|fatal|.*timestep too small|.*singular matrix"
-                        r"|.*simulation interrupted|.*aborted)", re.I | re.M)
+                        r"|.*simulation interrupted|.*aborted|.*not a valid .*ignored)",
+                        re.I | re.M)
 
 
 class SimulationError(RuntimeError):

@@ -1,0 +1,105 @@
+=============================
+LUTRA design review findings
+=============================
+
+The table below holds every failing case found in the plan and in the first build, with its severity, the fix (or the reason for none) and the test or run that covers it. DR rows come from the review of the plan, R rows from the second review of the plan, and B rows from the first build. A row whose part is not built yet names the build step that will cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - CI on 2 cores re-characterising the whole sample, cold-started bisections and a whole-cell fault rebuild add to 77 min, and ``os.cpu_count()`` gives 8 workers under a 2-core mask.
+     - high
+     - The CI sample is the D setup and hold groups and the CLK to Q arc at the grid corners (see R-1), seeded from the committed values. The pool size comes from ``os.sched_getaffinity``.
+     - ``test_spice.py`` pool size under ``taskset -c 0,1``; the CI stage times in ``doc/method.rst``
+   * - DR-2
+     - A search needs 22 to 30 simulations per point against a goal of 8.
+     - high
+     - The pass-fail bracket stops at 1 ps, samples are shared through the search's own table and the run cache, seeds come from predictions. The goal stays with the search-cost step.
+     - simulations per point in ``doc/method.rst`` (first and seeded points)
+   * - DR-3
+     - 1,600 searches with side states take 1.7 to 3.6 h per corner on 8 cores.
+     - high
+     - Budget restated, search cost is worked on before the cell set grows.
+     - build order step 4
+   * - DR-4
+     - Two scan flops or two corners in one issue exceed a session.
+     - high
+     - One cell or one corner an issue.
+     - build order steps 6 and 7
+   * - DR-5
+     - A shared template that grows with refinement pushes sg13g2_sdfbbp_1 past 50 KB.
+     - medium
+     - Every table carries its own ``index_1`` and ``index_2``. Values at 0.1 ps and 0.01 fF. The writer refuses 50 KB.
+     - ``test_liberty.py`` size limit; ``test_project.py`` size of every committed file
+   * - DR-6
+     - Latch recovery measured as a flop settles near 2.25 ns or is dropped.
+     - high
+     - A latch-recovery row with pushout on RESET_B to Q.
+     - build order step 7 (sg13g2_dlhrq_1)
+   * - DR-7
+     - SCE checks taken on the pin's own levels cannot load "Q = not new".
+     - medium
+     - Old and new values come from the storage group's next state with the side state applied.
+     - ``test_cells.py`` old and new values for every SCE side state and edge of the mux-flop case
+   * - DR-8
+     - A dropped ``when`` on the SCD group changes no lookup, so the fault is not caught.
+     - high
+     - The patch drops the SCE group that is larger at the probe point, and the probe takes the other side state.
+     - build order step 7 (fault pending)
+   * - DR-9
+     - ``dfflibmap`` maps every reset flop to sg13g2_dfrbpq_2.
+     - medium
+     - The design instantiates every other cell by name and STA checks coverage.
+     - build order step 5
+   * - DR-10
+     - A locked goal on an uncharacterised corner fails with no figure.
+     - high
+     - Goals only for characterised corners, added with the corner.
+     - the lock; ``test_project.py`` goal for every corner with a ``lib``
+   * - DR-11
+     - A falling-clock fault planted in the deck trips its guard, the group is left out and no value check fails.
+     - high
+     - The patch changes the ``timing_type`` to edge map in ``lutra/arcs.py``, upstream of deck and guard. The deck also returns the clock after every measured edge (see B-2), so the wrong edge still gives a value.
+     - the ``[[fault]]`` entry, tried on a copy (``doc/method.rst`` gives the moved value)
+   * - DR-12
+     - A kit update that only rebuilds the OSDI models leaves every cache key unchanged.
+     - medium
+     - OSDI binaries and every model file of the section are hashed. The kit digest goes into every Liberty file and ``make lib`` refuses a file whose digest differs.
+     - ``test_spice.py`` one changed OSDI byte; ``test_liberty.py`` merge with a foreign digest
+   * - R-1
+     - The sample as whole tables grows to about 320 searches after refinement, 59 to 117 min on 2 cores.
+     - high
+     - The sample is a fixed list of grid points (the four corners of each D table and of the CLK to Q table), compared with the same entries of the full file. The falling-clock fault rebuilds the same sample.
+     - ``test_project.py`` sample equals the full file's entries; the CI stage times
+   * - R-2
+     - A slow or fast corner could be signed off without its 25 % kit-median goal, because the goal cannot be added to the locked file.
+     - high
+     - The project's own ``signoff/lutra.toml`` carries the goal of each corner it builds, and a unit test fails when a corner has a ``lib`` but no goal of at most 25 %.
+     - ``test_project.py`` goal tests
+   * - R-3
+     - A digest over the one simulated subcircuit differs between cells, so the merge refuses every pair.
+     - high
+     - The Liberty digest hashes the whole standard-cell netlist. The subcircuit text stays in the cache key only.
+     - ``make lib`` on the two committed cells; ``test_project.py`` digest of every committed file
+   * - B-1
+     - The rule that clock-to-output never falls by more than 0.1 ps as the margin shrinks fails far from the boundary. A slow data ramp that still moves during the clock edge shortens the delay by 3.6 ps at 1295 ps margin (2.5 ns slews), and a data edge 30 ps after the clock shortens it by 0.6 ps.
+     - high
+     - The trend is checked over the samples from the pass-fail fail end up to 50 ps above the value, which is where the bisection decides.
+     - ``test_search.py`` trend cases
+   * - B-2
+     - With a clock that stays at its active level, a setup search against the wrong clock edge never passes, so the group is dropped instead of moving.
+     - medium
+     - The clock returns to its idle level 1 ns after each measured edge, as a real clock does.
+     - the falling-clock fault, tried on a copy
+   * - B-3
+     - OpenSTA warns about ``default_wire_load`` and ``wire_load_selection`` naming wire-load groups that the header no longer carries.
+     - low
+     - Those attributes and groups are dropped with the kit's wire loads.
+     - ``signoff`` liberty item ``opensta``

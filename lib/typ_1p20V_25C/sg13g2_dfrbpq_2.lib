@@ -1,0 +1,191 @@
+library (lutra_typ_1p20V_25C) {
+  comment : "lutra kit digest 59c068dd21eb27e5; ngspice-45 : Circuit level simulation program";
+  date : "$Date: Tue Nov  4 21:19:14 2025 $";
+  revision : "$Revision: 0.1.4 $";
+  delay_model : table_lookup;
+  capacitive_load_unit (1, pf);
+  current_unit : "1uA";
+  leakage_power_unit : "1pW";
+  pulling_resistance_unit : "1kohm";
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  voltage_map (VDD, 1.2);
+  voltage_map (VSS, 0.0);
+  default_cell_leakage_power : 0;
+  default_fanout_load : 1;
+  default_inout_pin_cap : 0.006;
+  default_input_pin_cap : 0.006;
+  default_leakage_power_density : 0;
+  default_max_capacitance : 0.3;
+  default_max_fanout : 8;
+  default_max_transition : 2.5074;
+  default_output_pin_cap : 0;
+  default_wire_load_area : 0.29;
+  default_wire_load_capacitance : 0.0003;
+  default_wire_load_mode : "top";
+  default_wire_load_resistance : 0.0057;
+  in_place_swap_mode : match_footprint;
+  input_threshold_pct_fall : 50;
+  input_threshold_pct_rise : 50;
+  nom_process : 1;
+  nom_temperature : 25;
+  nom_voltage : 1.2;
+  output_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  slew_derate_from_library : 1;
+  slew_lower_threshold_pct_fall : 20;
+  slew_lower_threshold_pct_rise : 20;
+  slew_upper_threshold_pct_fall : 80;
+  slew_upper_threshold_pct_rise : 80;
+  operating_conditions (sg13g2_stdcell_typ_1p20V_25C) {
+    process : 1;
+    temperature : 25;
+    voltage : 1.2;
+  }
+  lu_table_template (lutra_constraint) {
+    variable_1 : related_pin_transition;
+    variable_2 : constrained_pin_transition;
+    index_1 ("0.0186, 0.1000, 0.4000, 1.2000, 2.5074");
+    index_2 ("0.0186, 0.3000, 1.0000, 2.5074");
+  }
+  lu_table_template (lutra_delay) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.0500, 0.1000, 0.2000, 0.4000, 0.8000, 1.5000, 2.5074");
+    index_2 ("0.00100, 0.00500, 0.01170, 0.02340, 0.05000, 0.10000, 0.18000, 0.30000");
+  }
+  default_operating_conditions : sg13g2_stdcell_typ_1p20V_25C;
+  cell (sg13g2_dfrbpq_2) {
+    area : 50.8032;
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    ff (IQ, IQN) {
+      clocked_on : "CLK";
+      next_state : "D";
+      clear : "!RESET_B";
+    }
+    pin (Q) {
+      direction : "output";
+      function : "IQ";
+      timing () {
+        related_pin : "CLK";
+        timing_type : rising_edge;
+        timing_sense : non_unate;
+        cell_rise (lutra_delay) {
+          index_1 ("0.0186, 0.0500, 0.1000, 0.2000, 0.4000, 0.8000, 1.5000, 2.5074");
+          index_2 ("0.00100, 0.00500, 0.01170, 0.02340, 0.05000, 0.10000, 0.18000, 0.30000");
+          values ( \
+            "0.1547, 0.1637, 0.1751, 0.1923, 0.2296, 0.2988, 0.4090, 0.5741", \
+            "0.1682, 0.1772, 0.1886, 0.2058, 0.2431, 0.3123, 0.4225, 0.5876", \
+            "0.1889, 0.1979, 0.2092, 0.2265, 0.2638, 0.3329, 0.4431, 0.6083", \
+            "0.2218, 0.2309, 0.2422, 0.2594, 0.2968, 0.3659, 0.4761, 0.6413", \
+            "0.2689, 0.2779, 0.2893, 0.3065, 0.3438, 0.4130, 0.5232, 0.6883", \
+            "0.3343, 0.3434, 0.3547, 0.3719, 0.4092, 0.4784, 0.5886, 0.7537", \
+            "0.4131, 0.4224, 0.4338, 0.4510, 0.4883, 0.5575, 0.6677, 0.8329", \
+            "0.4942, 0.5037, 0.5152, 0.5325, 0.5698, 0.6389, 0.7491, 0.9143" \
+          );
+        }
+        rise_transition (lutra_delay) {
+          index_1 ("0.0186, 0.0500, 0.1000, 0.2000, 0.4000, 0.8000, 1.5000, 2.5074");
+          index_2 ("0.00100, 0.00500, 0.01170, 0.02340, 0.05000, 0.10000, 0.18000, 0.30000");
+          values ( \
+            "0.0173, 0.0240, 0.0354, 0.0570, 0.1091, 0.2084, 0.3679, 0.6076", \
+            "0.0173, 0.0240, 0.0354, 0.0570, 0.1091, 0.2084, 0.3679, 0.6076", \
+            "0.0174, 0.0240, 0.0354, 0.0570, 0.1091, 0.2084, 0.3679, 0.6076", \
+            "0.0174, 0.0240, 0.0354, 0.0571, 0.1091, 0.2084, 0.3679, 0.6076", \
+            "0.0174, 0.0241, 0.0355, 0.0570, 0.1089, 0.2084, 0.3679, 0.6076", \
+            "0.0176, 0.0242, 0.0356, 0.0571, 0.1091, 0.2084, 0.3679, 0.6075", \
+            "0.0182, 0.0248, 0.0360, 0.0573, 0.1092, 0.2084, 0.3679, 0.6076", \
+            "0.0191, 0.0256, 0.0366, 0.0576, 0.1093, 0.2084, 0.3679, 0.6076" \
+          );
+        }
+        cell_fall (lutra_delay) {
+          index_1 ("0.0186, 0.0500, 0.1000, 0.2000, 0.4000, 0.8000, 1.5000, 2.5074");
+          index_2 ("0.00100, 0.00500, 0.01170, 0.02340, 0.05000, 0.10000, 0.18000, 0.30000");
+          values ( \
+            "0.1504, 0.1587, 0.1691, 0.1840, 0.2146, 0.2699, 0.3578, 0.4893", \
+            "0.1641, 0.1724, 0.1828, 0.1978, 0.2283, 0.2836, 0.3715, 0.5031", \
+            "0.1851, 0.1935, 0.2038, 0.2188, 0.2493, 0.3046, 0.3925, 0.5241", \
+            "0.2174, 0.2257, 0.2360, 0.2510, 0.2816, 0.3369, 0.4248, 0.5563", \
+            "0.2619, 0.2703, 0.2806, 0.2956, 0.3261, 0.3815, 0.4693, 0.6009", \
+            "0.3210, 0.3293, 0.3397, 0.3546, 0.3852, 0.4405, 0.5284, 0.6599", \
+            "0.3893, 0.3976, 0.4080, 0.4229, 0.4535, 0.5088, 0.5967, 0.7282", \
+            "0.4579, 0.4661, 0.4765, 0.4914, 0.5220, 0.5773, 0.6652, 0.7967" \
+          );
+        }
+        fall_transition (lutra_delay) {
+          index_1 ("0.0186, 0.0500, 0.1000, 0.2000, 0.4000, 0.8000, 1.5000, 2.5074");
+          index_2 ("0.00100, 0.00500, 0.01170, 0.02340, 0.05000, 0.10000, 0.18000, 0.30000");
+          values ( \
+            "0.0154, 0.0213, 0.0306, 0.0467, 0.0848, 0.1581, 0.2764, 0.4543", \
+            "0.0154, 0.0213, 0.0306, 0.0467, 0.0847, 0.1581, 0.2764, 0.4543", \
+            "0.0154, 0.0213, 0.0306, 0.0467, 0.0847, 0.1581, 0.2764, 0.4543", \
+            "0.0154, 0.0213, 0.0306, 0.0467, 0.0848, 0.1581, 0.2764, 0.4543", \
+            "0.0154, 0.0213, 0.0306, 0.0467, 0.0846, 0.1581, 0.2764, 0.4543", \
+            "0.0154, 0.0213, 0.0306, 0.0467, 0.0847, 0.1581, 0.2764, 0.4543", \
+            "0.0154, 0.0212, 0.0305, 0.0467, 0.0847, 0.1581, 0.2764, 0.4543", \
+            "0.0153, 0.0212, 0.0305, 0.0466, 0.0847, 0.1581, 0.2764, 0.4543" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_type : clear;
+        timing_sense : positive_unate;
+        cell_fall (lutra_delay) {
+          index_1 ("0.0186, 0.0500, 0.1000, 0.2000, 0.4000, 0.8000, 1.5000, 2.5074");
+          index_2 ("0.00100, 0.00500, 0.01170, 0.02340, 0.05000, 0.10000, 0.18000, 0.30000");
+          values ( \
+            "0.2160, 0.2242, 0.2345, 0.2494, 0.2799, 0.3353, 0.4231, 0.5537", \
+            "0.2293, 0.2376, 0.2479, 0.2627, 0.2933, 0.3486, 0.4365, 0.5672", \
+            "0.2511, 0.2593, 0.2696, 0.2845, 0.3150, 0.3703, 0.4582, 0.5891", \
+            "0.2941, 0.3023, 0.3126, 0.3275, 0.3580, 0.4133, 0.5012, 0.6323", \
+            "0.3675, 0.3758, 0.3861, 0.4009, 0.4314, 0.4868, 0.5747, 0.7061", \
+            "0.4718, 0.4800, 0.4903, 0.5052, 0.5357, 0.5911, 0.6789, 0.8105", \
+            "0.5965, 0.6048, 0.6151, 0.6300, 0.6606, 0.7159, 0.8038, 0.9354", \
+            "0.7240, 0.7324, 0.7427, 0.7576, 0.7882, 0.8435, 0.9314, 1.0629" \
+          );
+        }
+        fall_transition (lutra_delay) {
+          index_1 ("0.0186, 0.0500, 0.1000, 0.2000, 0.4000, 0.8000, 1.5000, 2.5074");
+          index_2 ("0.00100, 0.00500, 0.01170, 0.02340, 0.05000, 0.10000, 0.18000, 0.30000");
+          values ( \
+            "0.0165, 0.0224, 0.0315, 0.0473, 0.0852, 0.1583, 0.2765, 0.4543", \
+            "0.0165, 0.0224, 0.0315, 0.0473, 0.0852, 0.1583, 0.2764, 0.4543", \
+            "0.0165, 0.0224, 0.0315, 0.0473, 0.0852, 0.1583, 0.2764, 0.4543", \
+            "0.0165, 0.0224, 0.0315, 0.0473, 0.0852, 0.1583, 0.2765, 0.4543", \
+            "0.0165, 0.0223, 0.0314, 0.0473, 0.0851, 0.1583, 0.2765, 0.4543", \
+            "0.0166, 0.0224, 0.0315, 0.0474, 0.0851, 0.1583, 0.2764, 0.4543", \
+            "0.0166, 0.0225, 0.0315, 0.0474, 0.0851, 0.1583, 0.2765, 0.4543", \
+            "0.0167, 0.0226, 0.0316, 0.0474, 0.0852, 0.1583, 0.2765, 0.4543" \
+          );
+        }
+      }
+    }
+    pin (CLK) {
+      direction : "input";
+      clock : true;
+      capacitance : 0.00375;
+      rise_capacitance : 0.00374;
+      fall_capacitance : 0.00375;
+    }
+    pin (D) {
+      direction : "input";
+      capacitance : 0.00171;
+      rise_capacitance : 0.00171;
+      fall_capacitance : 0.00172;
+    }
+    pin (RESET_B) {
+      direction : "input";
+      capacitance : 0.00440;
+      rise_capacitance : 0.00448;
+      fall_capacitance : 0.00433;
+    }
+  }
+}
