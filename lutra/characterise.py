@@ -362,7 +362,7 @@ def run_all(ctx: Context, cell_names: list[str], *, seeds=None, pins=None, point
 # Records
 # ---------------------------------------------------------------------------
 def record(ctx: Context, cell_name: str, outcome: Outcome, *, points=None,
-           delay_points=None, digest: str) -> dict:
+           delay_points=None, delay_outputs=None, digest: str) -> dict:
     cell = _cell(cell_name)
     rows_1 = sorted({i for i, _ in points}) if points else list(range(len(CONSTRAINT_GRID[0])))
     cols_2 = sorted({j for _, j in points}) if points else list(range(len(CONSTRAINT_GRID[1])))
@@ -415,6 +415,8 @@ def record(ctx: Context, cell_name: str, outcome: Outcome, *, points=None,
     delay_entries = []
     for arc in cell.delays:
         if delay_points and arc.related_pin != cell.clock:
+            continue
+        if delay_outputs and arc.pin not in delay_outputs:
             continue
         source = "clock" if arc.related_pin == cell.clock else arc.related_pin
         tables = {}

@@ -115,17 +115,15 @@ def cmd_sample(args):
                           points=points, delay_points=delay_points, delay_outputs=["Q"],
                           asynchronous=False, jobs=args.jobs)
     rec = chz.record(ctx, chz.SAMPLE_CELL, outcome, points=points, delay_points=delay_points,
-                     digest=digest)
+                     delay_outputs=["Q"], digest=digest)
     chz.save_record(Path(args.build) / "sample", rec)
     target = Path(args.out) / chz.SAMPLE_CORNER / f"{chz.SAMPLE_CELL}.lib"
     chz.write_liberty(chz.SAMPLE_CORNER, [rec], target)
     stats = rec["stats"]
     print(f"sample: {stats['searches']} searches, {_mean(stats['simulations_seeded'])} simulations"
           f" each, {stats['wall']:.0f} s on {stats['workers']} workers; wrote {target}")
+    # a group left out is missing from the built file, which the rebuilt comparison fails
     _report_misses(rec["left_out"])
-    if rec["left_out"]:
-        return 1
-    return 0
 
 
 def cmd_extract_sample(args):

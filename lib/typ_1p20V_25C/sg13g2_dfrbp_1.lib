@@ -81,12 +81,12 @@ library (lutra_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0500, 0.1000, 0.2000, 0.4000, 0.8000, 1.5000, 2.5074");
           index_2 ("0.00100, 0.00500, 0.01170, 0.02340, 0.05000, 0.10000, 0.18000, 0.30000");
           values ( \
-            "0.1789, 0.1928, 0.2122, 0.2450, 0.3187, 0.4564, 0.6766, 1.0055", \
-            "0.1926, 0.2065, 0.2259, 0.2587, 0.3323, 0.4701, 0.6903, 1.0193", \
-            "0.2134, 0.2273, 0.2467, 0.2795, 0.3532, 0.4909, 0.7111, 1.0404", \
-            "0.2465, 0.2604, 0.2798, 0.3126, 0.3863, 0.5240, 0.7442, 1.0738", \
-            "0.2936, 0.3076, 0.3270, 0.3597, 0.4334, 0.5711, 0.7913, 1.1213", \
-            "0.3595, 0.3735, 0.3929, 0.4256, 0.4993, 0.6370, 0.8572, 1.1874", \
+            "0.1789, 0.1928, 0.2122, 0.2450, 0.3187, 0.4564, 0.6766, 1.0069", \
+            "0.1926, 0.2065, 0.2259, 0.2587, 0.3323, 0.4701, 0.6903, 1.0205", \
+            "0.2134, 0.2274, 0.2468, 0.2795, 0.3532, 0.4909, 0.7111, 1.0414", \
+            "0.2465, 0.2605, 0.2798, 0.3126, 0.3863, 0.5240, 0.7442, 1.0745", \
+            "0.2936, 0.3075, 0.3269, 0.3597, 0.4333, 0.5711, 0.7913, 1.1215", \
+            "0.3595, 0.3735, 0.3929, 0.4256, 0.4993, 0.6370, 0.8572, 1.1875", \
             "0.4411, 0.4551, 0.4745, 0.5072, 0.5809, 0.7186, 0.9388, 1.2691", \
             "0.5269, 0.5412, 0.5606, 0.5933, 0.6670, 0.8047, 1.0250, 1.3552" \
           );
@@ -95,9 +95,9 @@ library (lutra_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0500, 0.1000, 0.2000, 0.4000, 0.8000, 1.5000, 2.5074");
           index_2 ("0.00100, 0.00500, 0.01170, 0.02340, 0.05000, 0.10000, 0.18000, 0.30000");
           values ( \
-            "0.0194, 0.0320, 0.0568, 0.1029, 0.2087, 0.4081, 0.7276, 1.2071", \
-            "0.0194, 0.0320, 0.0568, 0.1029, 0.2087, 0.4081, 0.7276, 1.2071", \
-            "0.0195, 0.0320, 0.0568, 0.1028, 0.2087, 0.4081, 0.7276, 1.2071", \
+            "0.0194, 0.0320, 0.0567, 0.1028, 0.2087, 0.4080, 0.7276, 1.2071", \
+            "0.0194, 0.0320, 0.0567, 0.1028, 0.2087, 0.4080, 0.7276, 1.2071", \
+            "0.0194, 0.0320, 0.0567, 0.1028, 0.2087, 0.4080, 0.7276, 1.2071", \
             "0.0194, 0.0320, 0.0567, 0.1028, 0.2087, 0.4081, 0.7276, 1.2071", \
             "0.0195, 0.0320, 0.0568, 0.1029, 0.2087, 0.4080, 0.7276, 1.2071", \
             "0.0195, 0.0321, 0.0568, 0.1029, 0.2087, 0.4080, 0.7276, 1.2071", \
@@ -110,11 +110,11 @@ library (lutra_typ_1p20V_25C) {
           index_2 ("0.00100, 0.00500, 0.01170, 0.02340, 0.05000, 0.10000, 0.18000, 0.30000");
           values ( \
             "0.1590, 0.1712, 0.1876, 0.2141, 0.2728, 0.3825, 0.5578, 0.8207", \
-            "0.1727, 0.1849, 0.2013, 0.2278, 0.2866, 0.3962, 0.5715, 0.8344", \
+            "0.1728, 0.1849, 0.2013, 0.2278, 0.2866, 0.3962, 0.5715, 0.8344", \
             "0.1938, 0.2060, 0.2224, 0.2489, 0.3076, 0.4173, 0.5926, 0.8555", \
             "0.2263, 0.2385, 0.2549, 0.2814, 0.3401, 0.4498, 0.6251, 0.8880", \
             "0.2712, 0.2834, 0.2998, 0.3263, 0.3850, 0.4947, 0.6700, 0.9329", \
-            "0.3309, 0.3431, 0.3596, 0.3861, 0.4448, 0.5545, 0.7298, 0.9927", \
+            "0.3309, 0.3431, 0.3596, 0.3861, 0.4448, 0.5545, 0.7298, 0.9926", \
             "0.4001, 0.4123, 0.4287, 0.4552, 0.5139, 0.6236, 0.7989, 1.0618", \
             "0.4691, 0.4813, 0.4977, 0.5242, 0.5829, 0.6926, 0.8679, 1.1308" \
           );
@@ -126,7 +126,7 @@ library (lutra_typ_1p20V_25C) {
             "0.0153, 0.0259, 0.0446, 0.0784, 0.1568, 0.3047, 0.5420, 0.8981", \
             "0.0153, 0.0259, 0.0446, 0.0784, 0.1568, 0.3047, 0.5420, 0.8981", \
             "0.0153, 0.0259, 0.0446, 0.0784, 0.1568, 0.3047, 0.5420, 0.8981", \
-            "0.0153, 0.0259, 0.0446, 0.0784, 0.1568, 0.3047, 0.5420, 0.8981", \
+            "0.0153, 0.0259, 0.0446, 0.0783, 0.1568, 0.3047, 0.5420, 0.8981", \
             "0.0153, 0.0259, 0.0446, 0.0783, 0.1568, 0.3047, 0.5420, 0.8981", \
             "0.0153, 0.0259, 0.0446, 0.0784, 0.1568, 0.3047, 0.5420, 0.8981", \
             "0.0153, 0.0259, 0.0446, 0.0784, 0.1568, 0.3047, 0.5420, 0.8981", \
@@ -142,27 +142,27 @@ library (lutra_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0500, 0.1000, 0.2000, 0.4000, 0.8000, 1.5000, 2.5074");
           index_2 ("0.00100, 0.00500, 0.01170, 0.02340, 0.05000, 0.10000, 0.18000, 0.30000");
           values ( \
-            "0.2366, 0.2496, 0.2665, 0.2932, 0.3521, 0.4618, 0.6330, 0.8076", \
-            "0.2497, 0.2627, 0.2796, 0.3062, 0.3652, 0.4749, 0.6466, 0.8272", \
-            "0.2710, 0.2840, 0.3009, 0.3276, 0.3864, 0.4961, 0.6685, 0.8579", \
-            "0.3064, 0.3194, 0.3363, 0.3630, 0.4219, 0.5315, 0.7049, 0.9084", \
-            "0.3795, 0.3917, 0.4081, 0.4345, 0.4932, 0.6029, 0.7772, 1.0006", \
-            "0.4843, 0.4966, 0.5129, 0.5394, 0.5981, 0.7078, 0.8829, 1.1284", \
-            "0.6104, 0.6227, 0.6390, 0.6655, 0.7242, 0.8339, 1.0092, 1.2676", \
-            "0.7396, 0.7519, 0.7683, 0.7948, 0.8535, 0.9632, 1.1385, 1.4007" \
+            "0.2366, 0.2496, 0.2665, 0.2932, 0.3521, 0.4617, 0.6370, 0.8999", \
+            "0.2497, 0.2627, 0.2796, 0.3063, 0.3652, 0.4749, 0.6501, 0.9130", \
+            "0.2710, 0.2840, 0.3009, 0.3276, 0.3865, 0.4961, 0.6714, 0.9343", \
+            "0.3063, 0.3193, 0.3362, 0.3629, 0.4219, 0.5315, 0.7068, 0.9697", \
+            "0.3796, 0.3918, 0.4082, 0.4346, 0.4934, 0.6032, 0.7786, 1.0416", \
+            "0.4844, 0.4967, 0.5131, 0.5396, 0.5984, 0.7082, 0.8837, 1.1467", \
+            "0.6105, 0.6228, 0.6392, 0.6658, 0.7246, 0.8345, 1.0100, 1.2731", \
+            "0.7397, 0.7520, 0.7685, 0.7951, 0.8539, 0.9638, 1.1394, 1.4026" \
           );
         }
         fall_transition (lutra_delay) {
           index_1 ("0.0186, 0.0500, 0.1000, 0.2000, 0.4000, 0.8000, 1.5000, 2.5074");
           index_2 ("0.00100, 0.00500, 0.01170, 0.02340, 0.05000, 0.10000, 0.18000, 0.30000");
           values ( \
+            "0.0181, 0.0282, 0.0461, 0.0794, 0.1572, 0.3049, 0.5420, 0.8981", \
+            "0.0181, 0.0283, 0.0461, 0.0794, 0.1572, 0.3049, 0.5420, 0.8981", \
+            "0.0181, 0.0283, 0.0461, 0.0794, 0.1572, 0.3049, 0.5420, 0.8981", \
             "0.0181, 0.0283, 0.0461, 0.0794, 0.1572, 0.3049, 0.5420, 0.8981", \
             "0.0181, 0.0282, 0.0461, 0.0794, 0.1572, 0.3049, 0.5420, 0.8981", \
-            "0.0181, 0.0283, 0.0461, 0.0794, 0.1573, 0.3049, 0.5420, 0.8981", \
             "0.0181, 0.0283, 0.0461, 0.0794, 0.1572, 0.3049, 0.5420, 0.8981", \
-            "0.0181, 0.0283, 0.0461, 0.0794, 0.1572, 0.3049, 0.5420, 0.8981", \
-            "0.0181, 0.0283, 0.0461, 0.0794, 0.1572, 0.3049, 0.5420, 0.8981", \
-            "0.0182, 0.0283, 0.0462, 0.0794, 0.1572, 0.3049, 0.5420, 0.8981", \
+            "0.0182, 0.0284, 0.0462, 0.0794, 0.1572, 0.3049, 0.5420, 0.8981", \
             "0.0183, 0.0284, 0.0462, 0.0794, 0.1572, 0.3049, 0.5420, 0.8981" \
           );
         }
@@ -181,9 +181,9 @@ library (lutra_typ_1p20V_25C) {
           values ( \
             "0.1228, 0.1428, 0.1680, 0.2046, 0.2797, 0.4177, 0.6381, 0.9685", \
             "0.1365, 0.1565, 0.1817, 0.2183, 0.2934, 0.4314, 0.6518, 0.9822", \
-            "0.1576, 0.1775, 0.2027, 0.2394, 0.3144, 0.4524, 0.6728, 1.0032", \
-            "0.1901, 0.2100, 0.2352, 0.2719, 0.3469, 0.4849, 0.7053, 1.0357", \
-            "0.2349, 0.2549, 0.2801, 0.3168, 0.3917, 0.5298, 0.7502, 1.0806", \
+            "0.1575, 0.1775, 0.2027, 0.2394, 0.3144, 0.4525, 0.6728, 1.0032", \
+            "0.1901, 0.2100, 0.2352, 0.2719, 0.3469, 0.4850, 0.7053, 1.0357", \
+            "0.2349, 0.2549, 0.2801, 0.3168, 0.3918, 0.5298, 0.7502, 1.0806", \
             "0.2947, 0.3147, 0.3399, 0.3765, 0.4516, 0.5896, 0.8100, 1.1404", \
             "0.3639, 0.3838, 0.4089, 0.4455, 0.5206, 0.6587, 0.8791, 1.2094", \
             "0.4331, 0.4528, 0.4778, 0.5144, 0.5894, 0.7275, 0.9479, 1.2783" \
@@ -207,27 +207,27 @@ library (lutra_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0500, 0.1000, 0.2000, 0.4000, 0.8000, 1.5000, 2.5074");
           index_2 ("0.00100, 0.00500, 0.01170, 0.02340, 0.05000, 0.10000, 0.18000, 0.30000");
           values ( \
-            "0.1365, 0.1609, 0.1894, 0.2260, 0.2914, 0.4030, 0.5782, 0.8147", \
-            "0.1502, 0.1745, 0.2030, 0.2397, 0.3051, 0.4167, 0.5919, 0.8304", \
-            "0.1710, 0.1954, 0.2239, 0.2605, 0.3259, 0.4376, 0.6128, 0.8540", \
-            "0.2042, 0.2285, 0.2569, 0.2936, 0.3590, 0.4707, 0.6461, 0.8915", \
-            "0.2512, 0.2754, 0.3039, 0.3406, 0.4061, 0.5178, 0.6934, 0.9446", \
-            "0.3170, 0.3412, 0.3697, 0.4065, 0.4720, 0.5837, 0.7594, 1.0169", \
-            "0.3975, 0.4224, 0.4512, 0.4881, 0.5538, 0.6656, 0.8413, 1.1028", \
-            "0.4810, 0.5076, 0.5374, 0.5749, 0.6408, 0.7527, 0.9285, 1.1913" \
+            "0.1365, 0.1609, 0.1894, 0.2260, 0.2914, 0.4030, 0.5787, 0.8417", \
+            "0.1502, 0.1745, 0.2031, 0.2397, 0.3051, 0.4167, 0.5923, 0.8553", \
+            "0.1710, 0.1954, 0.2239, 0.2605, 0.3259, 0.4376, 0.6132, 0.8762", \
+            "0.2042, 0.2285, 0.2569, 0.2936, 0.3590, 0.4707, 0.6463, 0.9093", \
+            "0.2512, 0.2754, 0.3039, 0.3406, 0.4061, 0.5178, 0.6935, 0.9565", \
+            "0.3170, 0.3412, 0.3697, 0.4065, 0.4720, 0.5837, 0.7594, 1.0225", \
+            "0.3975, 0.4224, 0.4512, 0.4881, 0.5538, 0.6656, 0.8413, 1.1044", \
+            "0.4810, 0.5076, 0.5374, 0.5749, 0.6408, 0.7527, 0.9285, 1.1916" \
           );
         }
         fall_transition (lutra_delay) {
           index_1 ("0.0186, 0.0500, 0.1000, 0.2000, 0.4000, 0.8000, 1.5000, 2.5074");
           index_2 ("0.00100, 0.00500, 0.01170, 0.02340, 0.05000, 0.10000, 0.18000, 0.30000");
           values ( \
-            "0.0316, 0.0494, 0.0710, 0.1015, 0.1709, 0.3115, 0.5460, 0.9016", \
-            "0.0317, 0.0494, 0.0710, 0.1015, 0.1709, 0.3115, 0.5460, 0.9015", \
+            "0.0316, 0.0494, 0.0710, 0.1015, 0.1709, 0.3115, 0.5460, 0.9015", \
+            "0.0316, 0.0494, 0.0710, 0.1015, 0.1709, 0.3115, 0.5460, 0.9015", \
             "0.0317, 0.0495, 0.0710, 0.1015, 0.1709, 0.3115, 0.5460, 0.9015", \
             "0.0316, 0.0495, 0.0711, 0.1016, 0.1709, 0.3115, 0.5460, 0.9015", \
             "0.0319, 0.0497, 0.0712, 0.1017, 0.1710, 0.3116, 0.5460, 0.9015", \
             "0.0326, 0.0502, 0.0716, 0.1019, 0.1711, 0.3115, 0.5460, 0.9015", \
-            "0.0353, 0.0522, 0.0729, 0.1026, 0.1713, 0.3117, 0.5460, 0.9015", \
+            "0.0353, 0.0522, 0.0729, 0.1026, 0.1714, 0.3117, 0.5460, 0.9015", \
             "0.0400, 0.0564, 0.0760, 0.1045, 0.1722, 0.3120, 0.5462, 0.9016" \
           );
         }
@@ -240,26 +240,26 @@ library (lutra_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0500, 0.1000, 0.2000, 0.4000, 0.8000, 1.5000, 2.5074");
           index_2 ("0.00100, 0.00500, 0.01170, 0.02340, 0.05000, 0.10000, 0.18000, 0.30000");
           values ( \
-            "0.1922, 0.2180, 0.2480, 0.2885, 0.3661, 0.5048, 0.7252, 1.0350", \
-            "0.2055, 0.2311, 0.2612, 0.3016, 0.3793, 0.5180, 0.7383, 1.0507", \
-            "0.2272, 0.2524, 0.2824, 0.3229, 0.4005, 0.5392, 0.7597, 1.0756", \
-            "0.2702, 0.2897, 0.3178, 0.3583, 0.4359, 0.5746, 0.7951, 1.1158", \
-            "0.3436, 0.3631, 0.3875, 0.4233, 0.4982, 0.6363, 0.8566, 1.1830", \
-            "0.4482, 0.4679, 0.4923, 0.5282, 0.6030, 0.7410, 0.9615, 1.2909", \
-            "0.5736, 0.5938, 0.6184, 0.6543, 0.7291, 0.8672, 1.0876, 1.4179", \
-            "0.7022, 0.7228, 0.7477, 0.7837, 0.8584, 0.9965, 1.2170, 1.5473" \
+            "0.1922, 0.2180, 0.2480, 0.2885, 0.3661, 0.5048, 0.7253, 1.0558", \
+            "0.2056, 0.2312, 0.2612, 0.3016, 0.3792, 0.5179, 0.7385, 1.0689", \
+            "0.2273, 0.2524, 0.2824, 0.3229, 0.4005, 0.5392, 0.7597, 1.0902", \
+            "0.2703, 0.2897, 0.3178, 0.3583, 0.4359, 0.5746, 0.7951, 1.1256", \
+            "0.3437, 0.3632, 0.3876, 0.4235, 0.4984, 0.6365, 0.8570, 1.1875", \
+            "0.4483, 0.4680, 0.4925, 0.5284, 0.6032, 0.7414, 0.9620, 1.2926", \
+            "0.5738, 0.5940, 0.6186, 0.6546, 0.7295, 0.8677, 1.0884, 1.4190", \
+            "0.7023, 0.7230, 0.7479, 0.7839, 0.8588, 0.9971, 1.2178, 1.5485" \
           );
         }
         rise_transition (lutra_delay) {
           index_1 ("0.0186, 0.0500, 0.1000, 0.2000, 0.4000, 0.8000, 1.5000, 2.5074");
           index_2 ("0.00100, 0.00500, 0.01170, 0.02340, 0.05000, 0.10000, 0.18000, 0.30000");
           values ( \
-            "0.0358, 0.0549, 0.0801, 0.1209, 0.2183, 0.4131, 0.7317, 1.2111", \
+            "0.0358, 0.0549, 0.0801, 0.1208, 0.2183, 0.4131, 0.7317, 1.2111", \
             "0.0358, 0.0549, 0.0801, 0.1209, 0.2183, 0.4131, 0.7317, 1.2111", \
             "0.0358, 0.0549, 0.0801, 0.1209, 0.2183, 0.4131, 0.7317, 1.2111", \
             "0.0358, 0.0549, 0.0801, 0.1209, 0.2183, 0.4131, 0.7317, 1.2111", \
             "0.0359, 0.0550, 0.0802, 0.1209, 0.2183, 0.4131, 0.7317, 1.2111", \
-            "0.0362, 0.0552, 0.0803, 0.1210, 0.2183, 0.4130, 0.7316, 1.2111", \
+            "0.0362, 0.0552, 0.0803, 0.1210, 0.2183, 0.4131, 0.7316, 1.2111", \
             "0.0367, 0.0557, 0.0806, 0.1212, 0.2184, 0.4131, 0.7315, 1.2109", \
             "0.0376, 0.0563, 0.0810, 0.1214, 0.2185, 0.4131, 0.7316, 1.2109" \
           );
@@ -278,12 +278,94 @@ library (lutra_typ_1p20V_25C) {
       capacitance : 0.00171;
       rise_capacitance : 0.00171;
       fall_capacitance : 0.00172;
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (lutra_constraint) {
+          index_1 ("0.0186, 0.1000, 0.4000, 1.2000, 2.5074");
+          index_2 ("0.0186, 0.3000, 1.0000, 2.5074");
+          values ( \
+            "-0.0401, -0.1168, -0.1894, -0.2525", \
+            "-0.0255, -0.1086, -0.1870, -0.2570", \
+            "-0.0045, -0.0925, -0.1997, -0.3072", \
+            "0.0293, -0.0588, -0.1696, -0.2963", \
+            "0.0664, -0.0212, -0.1330, -0.2629" \
+          );
+        }
+        fall_constraint (lutra_constraint) {
+          index_1 ("0.0186, 0.1000, 0.4000, 1.2000, 2.5074");
+          index_2 ("0.0186, 0.3000, 1.0000, 2.5074");
+          values ( \
+            "-0.0194, -0.1140, -0.2052, -0.2979", \
+            "0.0077, -0.0915, -0.2030, -0.3144", \
+            "0.0636, -0.0384, -0.1727, -0.3276", \
+            "0.1382, 0.0355, -0.1108, -0.2926", \
+            "0.2127, 0.1111, -0.0394, -0.2329" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (lutra_constraint) {
+          index_1 ("0.0186, 0.1000, 0.4000, 1.2000, 2.5074");
+          index_2 ("0.0186, 0.3000, 1.0000, 2.5074");
+          values ( \
+            "0.1227, 0.2249, 0.3821, 0.5703", \
+            "0.0935, 0.1953, 0.3487, 0.5324", \
+            "0.0564, 0.1530, 0.2932, 0.4641", \
+            "0.0087, 0.1010, 0.2285, 0.3844", \
+            "-0.0366, 0.0536, 0.1752, 0.3224" \
+          );
+        }
+        fall_constraint (lutra_constraint) {
+          index_1 ("0.0186, 0.1000, 0.4000, 1.2000, 2.5074");
+          index_2 ("0.0186, 0.3000, 1.0000, 2.5074");
+          values ( \
+            "0.1201, 0.2324, 0.4071, 0.6283", \
+            "0.0838, 0.1969, 0.3714, 0.5886", \
+            "0.0119, 0.1249, 0.3016, 0.5156", \
+            "-0.0803, 0.0298, 0.2070, 0.4273", \
+            "-0.1666, -0.0586, 0.1171, 0.3408" \
+          );
+        }
+      }
     }
     pin (RESET_B) {
       direction : "input";
       capacitance : 0.00440;
       rise_capacitance : 0.00448;
       fall_capacitance : 0.00433;
+      timing () {
+        related_pin : "CLK";
+        timing_type : recovery_rising;
+        rise_constraint (lutra_constraint) {
+          index_1 ("0.0186, 0.1000, 0.4000, 1.2000, 2.5074");
+          index_2 ("0.0186, 0.3000, 1.0000, 2.5074");
+          values ( \
+            "0.1320, 0.2279, 0.3862, 0.6122", \
+            "0.1028, 0.1983, 0.3544, 0.5775", \
+            "0.0659, 0.1581, 0.3041, 0.5179", \
+            "0.0183, 0.1085, 0.2463, 0.4494", \
+            "-0.0270, 0.0624, 0.1965, 0.3930" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : removal_rising;
+        rise_constraint (lutra_constraint) {
+          index_1 ("0.0186, 0.1000, 0.4000, 1.2000, 2.5074");
+          index_2 ("0.0186, 0.3000, 1.0000, 2.5074");
+          values ( \
+            "-0.1031, -0.1977, -0.3435, -0.5431", \
+            "-0.0811, -0.1749, -0.3181, -0.5172", \
+            "-0.0503, -0.1411, -0.2785, -0.4751", \
+            "-0.0097, -0.0994, -0.2328, -0.4266", \
+            "0.0311, -0.0582, -0.1906, -0.3831" \
+          );
+        }
+      }
     }
   }
 }

@@ -85,7 +85,7 @@ library (lutra_typ_1p20V_25C) {
             "0.1682, 0.1772, 0.1886, 0.2058, 0.2431, 0.3123, 0.4225, 0.5876", \
             "0.1889, 0.1979, 0.2092, 0.2265, 0.2638, 0.3329, 0.4431, 0.6083", \
             "0.2218, 0.2309, 0.2422, 0.2594, 0.2968, 0.3659, 0.4761, 0.6413", \
-            "0.2689, 0.2779, 0.2893, 0.3065, 0.3438, 0.4130, 0.5232, 0.6883", \
+            "0.2689, 0.2780, 0.2893, 0.3065, 0.3438, 0.4130, 0.5231, 0.6883", \
             "0.3343, 0.3434, 0.3547, 0.3719, 0.4092, 0.4784, 0.5886, 0.7537", \
             "0.4131, 0.4224, 0.4338, 0.4510, 0.4883, 0.5575, 0.6677, 0.8329", \
             "0.4942, 0.5037, 0.5152, 0.5325, 0.5698, 0.6389, 0.7491, 0.9143" \
@@ -101,7 +101,7 @@ library (lutra_typ_1p20V_25C) {
             "0.0174, 0.0240, 0.0354, 0.0571, 0.1091, 0.2084, 0.3679, 0.6076", \
             "0.0174, 0.0241, 0.0355, 0.0570, 0.1089, 0.2084, 0.3679, 0.6076", \
             "0.0176, 0.0242, 0.0356, 0.0571, 0.1091, 0.2084, 0.3679, 0.6075", \
-            "0.0182, 0.0248, 0.0360, 0.0573, 0.1092, 0.2084, 0.3679, 0.6076", \
+            "0.0182, 0.0248, 0.0359, 0.0573, 0.1092, 0.2084, 0.3679, 0.6076", \
             "0.0191, 0.0256, 0.0366, 0.0576, 0.1093, 0.2084, 0.3679, 0.6076" \
           );
         }
@@ -109,10 +109,10 @@ library (lutra_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0500, 0.1000, 0.2000, 0.4000, 0.8000, 1.5000, 2.5074");
           index_2 ("0.00100, 0.00500, 0.01170, 0.02340, 0.05000, 0.10000, 0.18000, 0.30000");
           values ( \
-            "0.1504, 0.1587, 0.1691, 0.1840, 0.2146, 0.2699, 0.3578, 0.4893", \
-            "0.1641, 0.1724, 0.1828, 0.1978, 0.2283, 0.2836, 0.3715, 0.5031", \
-            "0.1851, 0.1935, 0.2038, 0.2188, 0.2493, 0.3046, 0.3925, 0.5241", \
-            "0.2174, 0.2257, 0.2360, 0.2510, 0.2816, 0.3369, 0.4248, 0.5563", \
+            "0.1504, 0.1587, 0.1691, 0.1841, 0.2146, 0.2699, 0.3578, 0.4893", \
+            "0.1641, 0.1725, 0.1828, 0.1978, 0.2283, 0.2836, 0.3715, 0.5031", \
+            "0.1851, 0.1934, 0.2038, 0.2188, 0.2493, 0.3046, 0.3925, 0.5241", \
+            "0.2174, 0.2257, 0.2361, 0.2510, 0.2816, 0.3369, 0.4248, 0.5563", \
             "0.2619, 0.2703, 0.2806, 0.2956, 0.3261, 0.3815, 0.4693, 0.6009", \
             "0.3210, 0.3293, 0.3397, 0.3546, 0.3852, 0.4405, 0.5284, 0.6599", \
             "0.3893, 0.3976, 0.4080, 0.4229, 0.4535, 0.5088, 0.5967, 0.7282", \
@@ -123,11 +123,11 @@ library (lutra_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0500, 0.1000, 0.2000, 0.4000, 0.8000, 1.5000, 2.5074");
           index_2 ("0.00100, 0.00500, 0.01170, 0.02340, 0.05000, 0.10000, 0.18000, 0.30000");
           values ( \
-            "0.0154, 0.0213, 0.0306, 0.0467, 0.0848, 0.1581, 0.2764, 0.4543", \
-            "0.0154, 0.0213, 0.0306, 0.0467, 0.0847, 0.1581, 0.2764, 0.4543", \
             "0.0154, 0.0213, 0.0306, 0.0467, 0.0847, 0.1581, 0.2764, 0.4543", \
             "0.0154, 0.0213, 0.0306, 0.0467, 0.0848, 0.1581, 0.2764, 0.4543", \
-            "0.0154, 0.0213, 0.0306, 0.0467, 0.0846, 0.1581, 0.2764, 0.4543", \
+            "0.0154, 0.0213, 0.0306, 0.0467, 0.0847, 0.1581, 0.2764, 0.4543", \
+            "0.0154, 0.0213, 0.0306, 0.0467, 0.0848, 0.1581, 0.2764, 0.4543", \
+            "0.0154, 0.0213, 0.0306, 0.0467, 0.0845, 0.1581, 0.2764, 0.4543", \
             "0.0154, 0.0213, 0.0306, 0.0467, 0.0847, 0.1581, 0.2764, 0.4543", \
             "0.0154, 0.0212, 0.0305, 0.0467, 0.0847, 0.1581, 0.2764, 0.4543", \
             "0.0153, 0.0212, 0.0305, 0.0466, 0.0847, 0.1581, 0.2764, 0.4543" \
@@ -142,14 +142,14 @@ library (lutra_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0500, 0.1000, 0.2000, 0.4000, 0.8000, 1.5000, 2.5074");
           index_2 ("0.00100, 0.00500, 0.01170, 0.02340, 0.05000, 0.10000, 0.18000, 0.30000");
           values ( \
-            "0.2160, 0.2242, 0.2345, 0.2494, 0.2799, 0.3353, 0.4231, 0.5537", \
-            "0.2293, 0.2376, 0.2479, 0.2627, 0.2933, 0.3486, 0.4365, 0.5672", \
-            "0.2511, 0.2593, 0.2696, 0.2845, 0.3150, 0.3703, 0.4582, 0.5891", \
-            "0.2941, 0.3023, 0.3126, 0.3275, 0.3580, 0.4133, 0.5012, 0.6323", \
-            "0.3675, 0.3758, 0.3861, 0.4009, 0.4314, 0.4868, 0.5747, 0.7061", \
-            "0.4718, 0.4800, 0.4903, 0.5052, 0.5357, 0.5911, 0.6789, 0.8105", \
-            "0.5965, 0.6048, 0.6151, 0.6300, 0.6606, 0.7159, 0.8038, 0.9354", \
-            "0.7240, 0.7324, 0.7427, 0.7576, 0.7882, 0.8435, 0.9314, 1.0629" \
+            "0.2160, 0.2243, 0.2346, 0.2495, 0.2800, 0.3354, 0.4234, 0.5551", \
+            "0.2294, 0.2377, 0.2480, 0.2629, 0.2934, 0.3488, 0.4368, 0.5684", \
+            "0.2511, 0.2594, 0.2697, 0.2846, 0.3151, 0.3705, 0.4585, 0.5901", \
+            "0.2941, 0.3024, 0.3127, 0.3276, 0.3581, 0.4136, 0.5015, 0.6331", \
+            "0.3676, 0.3759, 0.3862, 0.4011, 0.4316, 0.4871, 0.5751, 0.7067", \
+            "0.4719, 0.4801, 0.4905, 0.5054, 0.5360, 0.5915, 0.6795, 0.8112", \
+            "0.5967, 0.6050, 0.6153, 0.6303, 0.6609, 0.7164, 0.8045, 0.9363", \
+            "0.7242, 0.7325, 0.7429, 0.7579, 0.7885, 0.8441, 0.9323, 1.0641" \
           );
         }
         fall_transition (lutra_delay) {
@@ -157,10 +157,10 @@ library (lutra_typ_1p20V_25C) {
           index_2 ("0.00100, 0.00500, 0.01170, 0.02340, 0.05000, 0.10000, 0.18000, 0.30000");
           values ( \
             "0.0165, 0.0224, 0.0315, 0.0473, 0.0852, 0.1583, 0.2765, 0.4543", \
-            "0.0165, 0.0224, 0.0315, 0.0473, 0.0852, 0.1583, 0.2764, 0.4543", \
-            "0.0165, 0.0224, 0.0315, 0.0473, 0.0852, 0.1583, 0.2764, 0.4543", \
             "0.0165, 0.0224, 0.0315, 0.0473, 0.0852, 0.1583, 0.2765, 0.4543", \
-            "0.0165, 0.0223, 0.0314, 0.0473, 0.0851, 0.1583, 0.2765, 0.4543", \
+            "0.0165, 0.0224, 0.0314, 0.0473, 0.0852, 0.1583, 0.2765, 0.4543", \
+            "0.0165, 0.0223, 0.0314, 0.0473, 0.0852, 0.1583, 0.2765, 0.4543", \
+            "0.0165, 0.0223, 0.0314, 0.0473, 0.0852, 0.1583, 0.2764, 0.4543", \
             "0.0166, 0.0224, 0.0315, 0.0474, 0.0851, 0.1583, 0.2764, 0.4543", \
             "0.0166, 0.0225, 0.0315, 0.0474, 0.0851, 0.1583, 0.2765, 0.4543", \
             "0.0167, 0.0226, 0.0316, 0.0474, 0.0852, 0.1583, 0.2765, 0.4543" \
@@ -180,12 +180,94 @@ library (lutra_typ_1p20V_25C) {
       capacitance : 0.00171;
       rise_capacitance : 0.00171;
       fall_capacitance : 0.00172;
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (lutra_constraint) {
+          index_1 ("0.0186, 0.1000, 0.4000, 1.2000, 2.5074");
+          index_2 ("0.0186, 0.3000, 1.0000, 2.5074");
+          values ( \
+            "-0.0481, -0.1344, -0.2214, -0.2991", \
+            "-0.0331, -0.1214, -0.2188, -0.3028", \
+            "-0.0098, -0.0988, -0.2099, -0.3273", \
+            "0.0255, -0.0631, -0.1753, -0.3044", \
+            "0.0630, -0.0247, -0.1375, -0.2689" \
+          );
+        }
+        fall_constraint (lutra_constraint) {
+          index_1 ("0.0186, 0.1000, 0.4000, 1.2000, 2.5074");
+          index_2 ("0.0186, 0.3000, 1.0000, 2.5074");
+          values ( \
+            "-0.0215, -0.1179, -0.2148, -0.3140", \
+            "0.0054, -0.0952, -0.2113, -0.3309", \
+            "0.0611, -0.0414, -0.1777, -0.3359", \
+            "0.1386, 0.0357, -0.1101, -0.2922", \
+            "0.2161, 0.1152, -0.0339, -0.2280" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (lutra_constraint) {
+          index_1 ("0.0186, 0.1000, 0.4000, 1.2000, 2.5074");
+          index_2 ("0.0186, 0.3000, 1.0000, 2.5074");
+          values ( \
+            "0.1220, 0.2239, 0.3801, 0.5649", \
+            "0.0925, 0.1941, 0.3464, 0.5273", \
+            "0.0557, 0.1521, 0.2916, 0.4606", \
+            "0.0082, 0.1007, 0.2287, 0.3848", \
+            "-0.0373, 0.0529, 0.1746, 0.3224" \
+          );
+        }
+        fall_constraint (lutra_constraint) {
+          index_1 ("0.0186, 0.1000, 0.4000, 1.2000, 2.5074");
+          index_2 ("0.0186, 0.3000, 1.0000, 2.5074");
+          values ( \
+            "0.1165, 0.2289, 0.4015, 0.6163", \
+            "0.0803, 0.1935, 0.3671, 0.5800", \
+            "0.0089, 0.1220, 0.2981, 0.5114", \
+            "-0.0829, 0.0270, 0.2038, 0.4235", \
+            "-0.1691, -0.0611, 0.1138, 0.3366" \
+          );
+        }
+      }
     }
     pin (RESET_B) {
       direction : "input";
       capacitance : 0.00440;
       rise_capacitance : 0.00448;
       fall_capacitance : 0.00433;
+      timing () {
+        related_pin : "CLK";
+        timing_type : recovery_rising;
+        rise_constraint (lutra_constraint) {
+          index_1 ("0.0186, 0.1000, 0.4000, 1.2000, 2.5074");
+          index_2 ("0.0186, 0.3000, 1.0000, 2.5074");
+          values ( \
+            "0.1313, 0.2269, 0.3831, 0.6032", \
+            "0.1020, 0.1972, 0.3514, 0.5694", \
+            "0.0652, 0.1572, 0.3021, 0.5124", \
+            "0.0180, 0.1082, 0.2462, 0.4490", \
+            "-0.0279, 0.0616, 0.1960, 0.3942" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : removal_rising;
+        rise_constraint (lutra_constraint) {
+          index_1 ("0.0186, 0.1000, 0.4000, 1.2000, 2.5074");
+          index_2 ("0.0186, 0.3000, 1.0000, 2.5074");
+          values ( \
+            "-0.1007, -0.1951, -0.3398, -0.5371", \
+            "-0.0794, -0.1728, -0.3149, -0.5116", \
+            "-0.0485, -0.1392, -0.2758, -0.4704", \
+            "-0.0073, -0.0970, -0.2299, -0.4223", \
+            "0.0333, -0.0559, -0.1878, -0.3794" \
+          );
+        }
+      }
     }
   }
 }
