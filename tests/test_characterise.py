@@ -1,0 +1,140 @@
+# ---------------------------------------------------------------------------
+# test_characterise.py  Worst side state, records and seeds
+# ---------------------------------------------------------------------------
+from pathlib import Path
+
+import pytest
+
+from lutra import characterise as chz
+from lutra import cli, method
+
+ROOT = Path(__file__).resolve().parent.parent
+ELEC = method.Electrical(vdd=1.2, temperature=25, section="mos_tt", corner="typ_1p20V_25C",
+                         input_rise=0.5, input_fall=0.5, output_rise=0.5, output_fall=0.5,
+                         slew_low=0.2, slew_high=0.8, derate=1.0)
+CTX = chz.Context("typ_1p20V_25C", "build", ELEC, 1e-9, 1e-12)
+CELL = "sg13g2_dfrbp_1"
+POINTS = [(0, 0), (0, 3), (4, 0), (4, 3)]
+DELAY_POINTS = [(0, 0), (0, 7), (7, 0), (7, 7)]
+
+
+def search_result(i, j, value, side_index, table="rise_constraint", **extra):
+    result = dict(cell=CELL, pin="D", timing_type="setup_rising", table=table, edge="rise",
+                  side={"RESET_B": 1}, side_index=side_index, when="", cls="data", i=i, j=j,
+                  value=value, passfail=None if value is None else value - 0.01, samples=20, good=True, problems=[],
+                  simulations=20, cpu=1.0, prediction=0.1)
+    result.update(extra)
+    return result
+
+
+def outcome_with(first, second, errors=()):
+    outcome = chz.Outcome()
+    for n, (i, j) in enumerate(POINTS):
+        outcome.searches.append(search_result(i, j, first[n], 0))
+        outcome.searches.append(search_result(i, j, second[n], 1))
+    for item in errors:
+        outcome.searches.append(item)
+    return outcome
+
+
+def setup_table(outcome):
+    rec = chz.record(CTX, CELL, outcome, points=POINTS, delay_points=DELAY_POINTS, digest="d")
+    return rec, [c for c in rec["constraints"] if c["timing_type"] == "setup_rising"]
+
+
+# ---------------------------------------------------------------------------
+# Worst side state
+# ---------------------------------------------------------------------------
+def test_largest_side_state_is_written_in_both_orders():
+    low, high = [0.1, 0.2, 0.3, 0.4], [0.15, 0.25, 0.35, 0.45]
+    for first, second in ((low, high), (high, low)):
+        _, groups = setup_table(outcome_with(first, second))
+        assert groups[0]["rise_constraint"] == [[0.15, 0.25], [0.35, 0.45]]
+
+
+def test_negative_values_keep_the_largest_margin():
+    low, high = [-0.3, -0.2, -0.1, -0.05], [-0.31, -0.21, -0.11, -0.06]
+    _, groups = setup_table(outcome_with(low, high))
+    assert groups[0]["rise_constraint"] == [[-0.3, -0.2], [-0.1, -0.05]]
+
+
+def test_an_error_leaves_the_group_out():
+    bad = search_result(4, 3, None, 1, error="SimulationError: ngspice exited 1")
+    del bad["value"]
+    rec, groups = setup_table(outcome_with([0.1] * 4, [0.1] * 4, [bad]))
+    assert groups == []
+    assert rec["left_out"][0]["group"] == f"{CELL}/D/setup_rising"
+    assert "ngspice exited 1" in rec["left_out"][0]["reason"]
+
+
+def test_a_failed_check_leaves_the_group_out():
+    bad = search_result(0, 0, 0.1, 1, good=False, problems=["fails at +0.35 ps, above the value"])
+    rec, groups = setup_table(outcome_with([0.1] * 4, [0.1] * 4, [bad]))
+    assert groups == []
+    assert "above the value" in rec["left_out"][0]["reason"]
+
+
+def test_a_missing_point_leaves_the_group_out():
+    outcome = outcome_with([0.1] * 4, [0.1] * 4)
+    outcome.searches = [r for r in outcome.searches if (r["i"], r["j"]) != (4, 3)]
+    rec, groups = setup_table(outcome)
+    assert groups == []
+    assert rec["left_out"][0]["reason"] == "incomplete table"
+
+
+# ---------------------------------------------------------------------------
+# Slowest delay side state
+# ---------------------------------------------------------------------------
+def delay_result(i, j, side_index, delay, transition=0.05):
+    return dict(cell=CELL, output="Q", i=i, j=j, side_index=side_index, cpu=1.0, simulations=1,
+                found=[{"arc": "RESET_B", "output": "Q", "direction": "fall",
+                        "delay": delay, "transition": transition}])
+
+
+def clear_arc(outcome):
+    rec = chz.record(CTX, CELL, outcome, points=POINTS, delay_points=None, digest="d")
+    return [d for d in rec["delays"] if d["timing_type"] == "clear"]
+
+
+def test_slowest_clear_side_state_is_written_in_both_orders():
+    for slow_state in (0, 3):
+        outcome = chz.Outcome()
+        for i in range(8):
+            for j in range(8):
+                for side in range(4):
+                    outcome.delays.append(delay_result(i, j, side,
+                                                       0.30 if side == slow_state else 0.20))
+        arcs = clear_arc(outcome)
+        assert arcs[0]["cell_fall"][0][0] == 0.30
+        assert arcs[0]["cell_fall"][7][7] == 0.30
+
+
+# ---------------------------------------------------------------------------
+# Seeds, predictions and the sample
+# ---------------------------------------------------------------------------
+def test_prediction_extrapolates_the_row():
+    done = {(0, 0): 0.10, (0, 1): 0.20}
+    axis = chz.CONSTRAINT_GRID[1]
+    expected = 0.10 + 0.10 * (axis[2] - axis[0]) / (axis[1] - axis[0])
+    assert chz._prediction(done, 0, 2) == pytest.approx(expected)
+    assert chz._prediction({(0, 0): 0.1}, 0, 1) == 0.1
+    assert chz._prediction({}, 0, 0) is None
+
+
+def test_seeds_from_the_committed_file_cover_the_sample():
+    values = chz.committed_values(ROOT / "lib" / "typ_1p20V_25C" / f"{CELL}.lib", CELL)
+    points, _ = cli.sample_points()
+    for table in ("rise_constraint", "fall_constraint"):
+        for check in ("setup_rising", "hold_rising"):
+            for i, j in points:
+                assert (CELL, "D", check, table, i, j) in values
+
+
+def test_seeds_from_a_missing_cell_fail():
+    with pytest.raises(chz.CharacterisationError):
+        chz.committed_values(ROOT / "lib" / "typ_1p20V_25C" / f"{CELL}.lib", "nocell")
+
+
+def test_off_grid_seed_fails():
+    with pytest.raises(chz.CharacterisationError):
+        chz._grid_index(chz.CONSTRAINT_GRID[0], 0.3, "x.lib")
