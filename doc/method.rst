@@ -1,0 +1,252 @@
+===========================
+LUTRA characterisation method
+===========================
+
+1 Design
+========
+
+Every table of the LUTRA library comes from ngspice runs on the kit's own standard-cell netlist with the corner's cornerMOSlv section. A constraint value is found by bisection on the skew between the constrained and the related edge, a delay by one simulation per table point, and a capacitance from the charge that a pin's source delivers over one transition. Thresholds, slew derate and units are read from the kit's Liberty header of the same corner, so the stimulus and the measurement use the figures that the library states.
+
+The sign-off of the written library is ``signoff run signoff/lutra.toml``. Only a last line of SIGNOFF PASS is signed off.
+
+2 Stimulus and measurement
+==========================
+
+Inputs are straight rail-to-rail ramps. A table transition T is the time between the slew thresholds, so a ramp lasts T times the derate over the threshold span (T / 0.6 at 20 % and 80 % with a derate of 1). Edge times are the input threshold crossings. Crossings are taken on the simulator's own time points, with the bracketing pair found in NumPy and the time solved on a PCHIP interpolant over three points each side. The method constants are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Constant
+     - Value
+   * - pushout fraction p
+     - 10 % of the reference clock-to-output delay
+   * - excursion bound g
+     - 10 % of VDD
+   * - settled level
+     - within 10 % of VDD of the rail at the end of the window and over its last quarter
+   * - output load during constraint runs
+     - 5 fF on every output
+   * - initialising edges
+     - 18.6 ps transition
+   * - reference margin
+     - 2 ns plus both full ramps
+   * - clock return
+     - 1 ns after the end of each measured clock ramp
+   * - transient
+     - ``method=gear reltol=1e-4``, 1 ps print step, 20 ps largest step, one thread
+
+Each deck first loads the required state with a fast clock pulse and then applies the two measured edges. The first measured ramp always starts 2 ns into the run, and the second follows at the margin under test. The clock returns to its idle level after every measured edge, as a real clock does, so a deck built against the wrong clock edge still yields a value.
+
+3 Checks
+========
+
+The search variable S is the margin that the Liberty value describes, so a larger S is always safer. Setup and recovery use S = t(related) - t(constrained), hold and removal use S = t(constrained) - t(related). The old and new stored values come from the storage group's next state with the side state applied, and the clear or preset function for an asynchronous pin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Initial state
+     - Measured edges
+     - Pass-fail criterion
+     - Pushout criterion
+   * - setup
+     - Q = old
+     - data to new, then clock
+     - Q settles to new
+     - clock-to-output at most (1 + p) times the reference
+   * - hold
+     - Q = new, data = old
+     - clock, then data to new
+     - Q settles to old
+     - clock-to-output at most (1 + p) times the reference
+   * - recovery
+     - reset asserted, D = 1
+     - reset released, then clock
+     - Q settles to D
+     - clock-to-output at most (1 + p) times the reference
+   * - removal
+     - reset asserted, D = 1
+     - clock, then reset released
+     - Q stays at the reset level
+     - output excursion under g
+
+Every output is judged, and the worse of Q and Q_N decides. The deck asserts that the reference crossing has the related edge's direction and lies within 1 ps of its planned time. Where a ``when`` leaves a side pin free, every allowed side state is searched and the largest margin is written.
+
+4 Search
+========
+
+The bracket starts at the prediction plus and minus 20 ps, or at plus and minus the reference margin where there is none. A prediction is the committed value (for the CI sample) or a linear extrapolation from the two nearest finished points of the same row, or of the first column. A side that does not bracket is widened by doubling. The limits are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Limit
+     - Value
+   * - simulations per search
+     - 40
+   * - doublings per side
+     - 16, never past the reference margin
+   * - pushout bracket
+     - 0.25 ps
+   * - pass-fail bracket
+     - 1 ps
+   * - margins that must pass
+     - S + 0.25 ps, S + 5 ps, S + 50 ps and the first passing margin
+   * - margins that must fail (pass-fail)
+     - 0.25 ps and 5 ps below the pass-fail fail end
+   * - delay trend
+     - no fall of more than 0.1 ps (1 mV of excursion for removal) as the margin shrinks, over the samples up to 50 ps above S
+
+The trend is confined to the region where the bisection decides. Further out, a slow data ramp that still moves during the clock edge shortens clock-to-output by a few ps (3.6 ps at 1295 ps margin with 2.5 ns transitions on both pins), which says nothing about the boundary. A result that misses any check, or a run that ends in an ngspice error, a convergence failure or a missing crossing where a pass is required, leaves the whole timing group out of the written file, and the group is reported by name.
+
+The Liberty tables hold the pushout value. The pass-fail value is kept in the result records. Over the 240 searches of run T2 the pushout value lies a median of 21.1 ps (largest 195 ps) above the pass-fail value.
+
+5 Delay, slew and capacitance
+=============================
+
+Each delay point is one simulation per loaded output, with the other output at 1 fF. The clock arc is measured on both output edges in the same run. The clear and preset arcs are measured at every level of CLK and D while RESET_B is asserted, and the slowest delay and the largest transition of the four are written. Output transitions are the 20 % to 80 % time divided by the derate.
+
+Input capacitance is the charge drawn from the pin's source over a 100 ps transition and the following 1 ns, divided by VDD. It is measured at every level of the other inputs, and the largest value is written for rise and for fall.
+
+6 Grids and output
+==================
+
+Constraint tables use 5 related-pin transitions (0.0186, 0.1, 0.4, 1.2, 2.5074 ns) on ``index_1`` and 4 constrained-pin transitions (0.0186, 0.3, 1.0, 2.5074 ns) on ``index_2``. Delay and slew tables use 8 input transitions (0.0186 to 2.5074 ns) by 8 loads (0.001 to 0.3 pF). Every table carries its own indices. Values are written at 0.1 ps and 0.01 fF. The library ``comment`` holds the kit digest, a hash of the whole standard-cell netlist, the ``.spiceinit``, every model file of the section, every OSDI binary and the ngspice version line.
+
+7 Measured figures
+==================
+
+The figures below come from the runs named in the table that follows them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - sg13g2_dfrbp_1
+     - sg13g2_dfrbpq_2
+     - Run
+   * - constraint searches
+     - 120
+     - 120
+     - T1
+   * - simulations per point, first point of a table
+     - 27.3
+     - 27.5
+     - T1
+   * - simulations per point, seeded
+     - 24.9
+     - 24.7
+     - T1
+   * - CPU seconds per constraint simulation
+     - 0.89
+     - 0.82
+     - T1
+   * - CPU seconds per delay simulation
+     - 1.49
+     - 1.28
+     - T1
+   * - CPU per constraint table (20 points)
+     - 445 s
+     - 407 s
+     - T1
+   * - CPU per cell (constraints, delays, capacitance)
+     - 3435 s
+     - 2774 s
+     - T1
+   * - CI sample, 16 seeded searches
+     - 22.7 simulations each, 139 s wall
+     -
+     - S2
+
+The runs are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Command and conditions
+     - Result
+   * - T1
+     - ``lutra characterise sg13g2_dfrbp_1 sg13g2_dfrbpq_2 --corner typ_1p20V_25C`` with an empty cache, 8 workers
+     - 13 min 6 s wall, 101 min CPU, no group left out, files byte-identical to run T2's
+   * - T2
+     - the same command, partly cached, 8 workers (the committed files)
+     - 11 min 4 s wall, no group left out
+   * - S2
+     - ``taskset -c 0,1 make sample``
+     - 2 min 22 s wall, the sample equal to the committed one (``signoff`` rebuilt: 0 entries differ)
+   * - SO
+     - ``signoff run signoff/lutra.toml`` on the files of T2
+     - SIGNOFF OPEN with only pending rows open, see section 8
+
+8 Sign-off and second opinions
+==============================
+
+Run SO gives the results below for typ_1p20V_25C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Result
+   * - kit median error of constraints
+     - 6.53 % (goal at most 25 %)
+   * - kit median error of delays and slews
+     - 2.23 % over 1152 entries (bound 25 %)
+   * - arcs
+     - 54 of 54 items pass, every delay, slew, constraint and capacitance item of both cells
+   * - liberty
+     - OpenSTA reads the library with no complaint and Yosys reads it
+   * - rebuilt
+     - the CI sample rebuilt with 0 entries differing
+   * - fault, setup against the falling clock
+     - caught by rebuilt: setup rise_constraint at the first grid point moves from 0.1227 ns to -0.9188 ns, fall_constraint from 0.1201 ns to -0.9149 ns
+
+The second opinions are unit tests and run in CI. The table below gives the figures of their last run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Second opinion
+     - Result
+   * - crossings and transitions
+     - ngspice ``meas`` on the same inverter run
+     - within 1.3 fs (delay) and 5.6 fs (transition)
+   * - raw reader
+     - ngspice ASCII raw of the same run
+     - equal to 1e-12 relative
+   * - setup, D rise, 18.6 ps on both pins (122.7 ps)
+     - a separately written deck with ngspice ``meas``
+     - Q_N within 1.1 times its reference at +1 ps (176.3 ps against 177.0 ps), above it at -1 ps (177.7 ps)
+   * - hold, D fall, 18.6 ps on both pins (-19.4 ps)
+     - the same deck
+     - Q_N 175.8 ps at +1 ps, 177.9 ps at -1 ps, limit 177.0 ps
+   * - input capacitance of D and CLK
+     - gate area at 15 fF/um2 plus 0.3 fF/um overlap per side
+     - committed values 0.80 and 0.79 times the estimate (factor 1.6 allowed)
+
+9 CI stage times
+================
+
+The stage times below were measured on a clean clone under ``taskset -c 0,1`` (run CI2).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Time
+   * - set-up (virtual environment)
+     - CI2_SETUP
+   * - unit tests
+     - CI2_UNIT
+   * - CI sample
+     - CI2_SAMPLE
+   * - merge
+     - CI2_LIB
+   * - ``signoff run``, with the planted fault
+     - CI2_SIGNOFF
+   * - whole ``.ci/run``
+     - CI2_TOTAL
