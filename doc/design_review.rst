@@ -103,3 +103,23 @@ The table below holds every failing case found in the plan and in the first buil
      - low
      - Those attributes and groups are dropped with the kit's wire loads.
      - ``signoff`` liberty item ``opensta``
+   * - B-4
+     - The first passing margin was recorded before the pass side was widened, so a prediction more than 20 ps low made the monotonicity check test a margin known to fail, and 8 of 24 groups were left out on a monotonic cell.
+     - high
+     - The first passing margin is taken after widening.
+     - ``test_search.py`` low prediction on a monotonic model
+   * - B-5
+     - At 0.3 pF the clear arc started from an output still 10 % short of its rail, 93 ps early.
+     - high
+     - The capture before each asynchronous arc waits for the load's settling time.
+     - ``test_delays.py`` output settled before the measured edge at 1 fF and 300 fF
+   * - B-6
+     - ngspice drops an invalid instance line with a warning and exits 0, so a template that loses a load would give wrong results silently.
+     - medium
+     - The runner treats "not a valid ... ignored" as an error.
+     - ``test_spice.py`` runner error cases
+   * - B-7
+     - The pushout rule takes the worse of Q and Q_N, and Q_N reaches its 10 % first on sg13g2_dfrbp_1, so a second opinion that watches Q alone fails at value - 1 ps.
+     - low
+     - None in the method. The second opinion judges both outputs as the library does.
+     - ``test_second_opinion.py`` setup and hold
