@@ -231,7 +231,7 @@ The second opinions are unit tests and run in CI. The table below gives the figu
 9 CI stage times
 ================
 
-The stage times below were measured on a clean clone under ``taskset -c 0,1`` (run CI2).
+The stage times below were measured on a clean clone with an empty HOME under ``taskset -c 0,1`` (run CI2, ``bash .ci/run``). Other work shared the machine during the run, so the figures are upper estimates for an idle 2-core machine.
 
 .. list-table::
    :header-rows: 1
@@ -239,14 +239,14 @@ The stage times below were measured on a clean clone under ``taskset -c 0,1`` (r
    * - Stage
      - Time
    * - set-up (virtual environment)
-     - CI2_SETUP
+     - 20 s
    * - unit tests
-     - CI2_UNIT
+     - 29 s (463 tests)
    * - CI sample
-     - CI2_SAMPLE
+     - 196 s
    * - merge
-     - CI2_LIB
+     - 1 s
    * - ``signoff run``, with the planted fault
-     - CI2_SIGNOFF
+     - 141 s, of which the fault's rebuild and check took 113 s
    * - whole ``.ci/run``
-     - CI2_TOTAL
+     - 6 min 28 s, SIGNOFF OPEN with only pending rows open

@@ -13,8 +13,9 @@ from .tree import (CAPACITANCE_PLACES, TIME_PLACES, Attribute, Complex, Group,
 
 DROPPED = {"lu_table_template", "power_lut_template", "wire_load", "wire_load_selection"}
 
-# these name wire-load groups that are not carried over
-DROPPED_ATTRIBUTES = {"default_wire_load", "default_wire_load_selection"}
+# the kit library's own date and revision, and names of wire-load groups
+# that are not carried over
+DROPPED_ATTRIBUTES = {"date", "revision", "default_wire_load", "default_wire_load_selection"}
 COMMENT = "lutra kit digest {digest}; {version}"
 
 TIME_UNITS        = {"fs": 1e-15, "ps": 1e-12, "ns": 1e-9, "us": 1e-6, "ms": 1e-3, "s": 1.0}

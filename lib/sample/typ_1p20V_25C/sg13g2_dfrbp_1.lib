@@ -1,7 +1,5 @@
 library (lutra_typ_1p20V_25C) {
   comment : "lutra kit digest 59c068dd21eb27e5; ngspice-45 : Circuit level simulation program";
-  date : "$Date: Tue Nov  4 21:19:14 2025 $";
-  revision : "$Revision: 0.1.4 $";
   delay_model : table_lookup;
   capacitive_load_unit (1, pf);
   current_unit : "1uA";
@@ -42,6 +40,7 @@ library (lutra_typ_1p20V_25C) {
     temperature : 25;
     voltage : 1.2;
   }
+  default_operating_conditions : sg13g2_stdcell_typ_1p20V_25C;
   lu_table_template (lutra_constraint) {
     variable_1 : related_pin_transition;
     variable_2 : constrained_pin_transition;
@@ -54,7 +53,6 @@ library (lutra_typ_1p20V_25C) {
     index_1 ("0.0186, 0.0500, 0.1000, 0.2000, 0.4000, 0.8000, 1.5000, 2.5074");
     index_2 ("0.00100, 0.00500, 0.01170, 0.02340, 0.05000, 0.10000, 0.18000, 0.30000");
   }
-  default_operating_conditions : sg13g2_stdcell_typ_1p20V_25C;
   cell (sg13g2_dfrbp_1) {
     area : 52.6176;
     pg_pin (VDD) {
