@@ -2,7 +2,7 @@
 LUTRA design review findings
 =============================
 
-The table below holds every failing case found in the plan and in the first build, with its severity, the fix (or the reason for none) and the test or run that covers it. DR rows come from the review of the plan, R rows from the second review of the plan, and B rows from the first build. A row whose part is not built yet names the build step that will cover it.
+The table below holds every failing case found in the plan and in the first build, with its severity, the fix (or the reason for none) and the test or run that covers it. DR rows come from the review of the plan, R rows from the second review of the plan, B rows from the first build, and F rows from a review of the first build's changes to the plan by one reviewer who had no part in the work. A row whose part is not built yet names the build step that will cover it.
 
 .. list-table::
    :header-rows: 1
@@ -123,3 +123,38 @@ The table below holds every failing case found in the plan and in the first buil
      - low
      - None in the method. The second opinion judges both outputs as the library does.
      - ``test_second_opinion.py`` setup and hold
+   * - F-1
+     - The model parameter file (sg13g2_moslv_parm.lib) is included by the model file, not by the section, so neither the kit digest nor the cache key covered it. A parameter change replayed old runs and kept old tables.
+     - high
+     - Includes are followed from the section to every file it loads.
+     - ``test_kit.py`` one changed byte in each model file
+   * - F-2
+     - The clock return reopens a latch gate inside the observation window, so latch hold and removal would fail at the reference margin.
+     - medium
+     - Only a flop's clock returns. A latch gate stays closed to the end of the deck.
+     - ``test_method.py`` flop and latch return edges
+   * - F-3
+     - The sample was cut by starting-grid position and seeded by grid index, so a point added inside a table took the wrong corner and stopped ``make sample``.
+     - medium
+     - The sample takes the first and last point of each table's own indices, and seeds are looked up by index value.
+     - ``test_characterise.py`` refined table
+   * - F-4
+     - The pending-list test let rows on rebuilt, arcs or faults stand, which would keep a failing value check open with CI green.
+     - medium
+     - Only rows on parts not built (``liberty .../present``), rows against the tool (reason starting with ``tool:``) and ``plan`` rows are allowed.
+     - ``test_project.py`` refused rows
+   * - F-5
+     - Capacitance never loaded the stored value, so RESET_B falling on a stored 1 (4.59 fF) was missed and 4.33 fF was written.
+     - low
+     - Each measured edge follows a capture of 0 and of 1. RESET_B fall is now 4.69 fF (run T3).
+     - the capacitance item of ``signoff`` arcs
+   * - F-6
+     - The digest over the whole netlist moves when an unrelated cell changes, and it leaves out the kit's Liberty header.
+     - low
+     - None for the netlist, because a refusal that asks for a new run is the safe failure (R-3). The header comparison comes with the Liberty editor (build order step 2).
+     - ``test_kit.py`` netlist byte
+   * - F-7
+     - Debian's ngspice is an older release, so installing it when ngspice is missing can never match the committed digest.
+     - low
+     - ``.ci/run`` fails with a message when ngspice 45 is missing.
+     - ``.ci/run``

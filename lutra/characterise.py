@@ -176,7 +176,8 @@ def run_capacitance(ctx: Context, job: dict) -> dict:
     before = runner.count
     smallest = DELAY_GRID[1][0] * ctx.capacitance_unit
     try:
-        waveforms, windows, stop = delays.plan_capacitance(cell, ctx.elec, job["pin"], job["side"])
+        waveforms, windows, stop = delays.plan_capacitance(cell, ctx.elec, job["pin"], job["side"],
+                                                           job.get("stored"))
         data = _simulate(ctx, "capacitance", cell, waveforms, stop,
                          {name: smallest for name in cell.outputs}, currents=[job["pin"]],
                          title={"pin": job["pin"]})
@@ -279,11 +280,12 @@ def run_all(ctx: Context, cell_names: list[str], *, seeds=None, pins=None, point
                 job = dict(table, cell=name, i=i, j=j,
                            related_slew=CONSTRAINT_GRID[0][i],
                            constrained_slew=CONSTRAINT_GRID[1][j])
-                seed_key = (name, table["pin"], table["timing_type"], table["table"], i, j)
+                key_seed = seed_key(name, table["pin"], table["timing_type"], table["table"],
+                                    CONSTRAINT_GRID[0][i], CONSTRAINT_GRID[1][j])
                 if seeds is not None:
-                    if seed_key not in seeds:
-                        raise CharacterisationError(f"no committed value to seed {seed_key}")
-                    job["prediction"] = seeds[seed_key]
+                    if key_seed not in seeds:
+                        raise CharacterisationError(f"no committed value to seed {key_seed}")
+                    job["prediction"] = seeds[key_seed]
                     pending.append(("search", job))
                 elif _depends(i, j) is None or points is not None:
                     pending.append(("search", job))
@@ -306,7 +308,9 @@ def run_all(ctx: Context, cell_names: list[str], *, seeds=None, pins=None, point
             others = [p for p in cell.inputs if p != pin]
             for levels in range(2 ** len(others)):
                 side = {p: (levels >> n) & 1 for n, p in enumerate(others)}
-                pending.append(("capacitance", dict(cell=name, pin=pin, side=side)))
+                for stored in (0, 1):
+                    pending.append(("capacitance", dict(cell=name, pin=pin, side=side,
+                                                        stored=stored)))
 
     total = len(pending) + sum(len(v) for v in waiting.values())
     bar = tqdm(total=total, desc=f"{ctx.corner}", unit="job", mininterval=5,
@@ -519,8 +523,13 @@ def write_liberty(corner: str, records: list[dict], path: Path) -> str:
 # ---------------------------------------------------------------------------
 # Seeds from a committed file
 # ---------------------------------------------------------------------------
+def seed_key(cell: str, pin: str, timing_type: str, table: str, related: float,
+             constrained: float) -> tuple:
+    return (cell, pin, timing_type, table, round(related, 6), round(constrained, 6))
+
+
 def committed_values(path: Path, cell_name: str) -> dict:
-    """(cell, pin, timing_type, table, i, j) -> value from a Liberty file."""
+    """Constraint values of a Liberty file, keyed by seed_key."""
     library = parser.parse_file(path)
     cell = library.find("cell", cell_name)
     if cell is None:
@@ -537,23 +546,21 @@ def committed_values(path: Path, cell_name: str) -> dict:
                 index_1 = _numbers(table.complex("index_1").values[0])
                 index_2 = _numbers(table.complex("index_2").values[0])
                 rows = [_numbers(row) for row in table.complex("values").values]
+                if len(rows) != len(index_1) or any(len(row) != len(index_2) for row in rows):
+                    raise CharacterisationError(f"{path}: {pin.name} {timing_type} {table.kind}"
+                                                f" does not match its indices")
                 for a, x in enumerate(index_1):
                     for b, y in enumerate(index_2):
-                        i = _grid_index(CONSTRAINT_GRID[0], x, path)
-                        j = _grid_index(CONSTRAINT_GRID[1], y, path)
-                        values[(cell_name, pin.name, timing_type, table.kind, i, j)] = rows[a][b]
+                        key = seed_key(cell_name, pin.name, timing_type, table.kind, x, y)
+                        values[key] = rows[a][b]
     return values
 
 
 def _numbers(text: str) -> list[float]:
-    return [float(part) for part in text.strip('"').split(",")]
-
-
-def _grid_index(axis, value, path) -> int:
-    for n, point in enumerate(axis):
-        if abs(point - value) < 1e-6:
-            return n
-    raise CharacterisationError(f"{path}: index point {value} is not on the starting grid")
+    try:
+        return [float(part) for part in text.strip('"').split(",")]
+    except ValueError:
+        raise CharacterisationError(f"garbled number list {text!r}") from None
 
 
 def save_record(build_dir: Path, rec: dict) -> Path:

@@ -46,15 +46,19 @@ def record_from_liberty(path: Path, cell_name: str) -> dict:
 
 
 def sample_record(full: dict) -> dict:
-    """The CI sample's groups cut from a full record at the grid corners."""
-    rows, cols = (0, len(chz.CONSTRAINT_GRID[0]) - 1), (0, len(chz.CONSTRAINT_GRID[1]) - 1)
-    slews, loads = (0, len(chz.DELAY_GRID[0]) - 1), (0, len(chz.DELAY_GRID[1]) - 1)
+    """The CI sample's groups cut from a full record at each table's corners.
+
+    The corners are taken from the table's own indices, so points added
+    inside a table leave the sample unchanged.
+    """
     out = {"cell": full["cell"], "capacitance": full["capacitance"], "constraints": [],
            "delays": []}
     tables = ("rise_constraint", "fall_constraint", "cell_rise", "rise_transition",
               "cell_fall", "fall_transition")
-    for kind, first, second in (("constraints", rows, cols), ("delays", slews, loads)):
+    for kind in ("constraints", "delays"):
         for entry in full[kind]:
+            first = (0, len(entry["index_1"]) - 1)
+            second = (0, len(entry["index_2"]) - 1)
             if kind == "constraints" and entry["pin"] != chz.SAMPLE_PIN:
                 continue
             if kind == "delays" and entry["related_pin"] != "CLK":

@@ -162,7 +162,37 @@ def evaluate_delays(data, plan: DelayPlan, elec: Electrical) -> list[dict]:
 # ---------------------------------------------------------------------------
 # Input capacitance
 # ---------------------------------------------------------------------------
-def plan_capacitance(cell, elec: Electrical, pin: str, side: dict):
+def _level(timeline: Timeline, pin: str) -> int:
+    wave = timeline.waveforms[pin]
+    return wave.edges[-1].level if wave.edges else wave.start
+
+
+def _load(cell, timeline: Timeline, stored: int) -> None:
+    """Capture `stored`, then put every input back where it was.
+
+    Nothing is loaded while a clear or preset is asserted, since it holds
+    the stored value itself.
+    """
+    clock = cell.clock
+    inactive = cell.async_inactive()
+    current = {pin: _level(timeline, pin) for pin in cell.inputs}
+    if any(current[pin] != level for pin, level in inactive.items()):
+        return
+    for pin, level in cell.loading_vector(stored, inactive).items():
+        if pin != clock and pin not in inactive:
+            timeline.edge(pin, level, FAST_SLEW, 0.0)
+    timeline.now += DATA_LEAD
+    timeline.edge(clock, 0, FAST_SLEW, INIT_WIDTH)
+    timeline.edge(clock, 1, FAST_SLEW, INIT_WIDTH)
+    timeline.edge(clock, current[clock], FAST_SLEW, 0.0)
+    for pin, level in current.items():
+        if pin != clock:
+            timeline.edge(pin, level, FAST_SLEW, 0.0)
+    timeline.now += DATA_LEAD
+
+
+def plan_capacitance(cell, elec: Electrical, pin: str, side: dict, stored: int | None = None):
+    """Rise then fall of one pin, each after loading the stored value."""
     timeline = Timeline(elec)
     for name in cell.inputs:
         timeline.waveforms[name] = Waveform(side.get(name, 0) if name != pin else 0)
@@ -170,6 +200,8 @@ def plan_capacitance(cell, elec: Electrical, pin: str, side: dict):
     full = elec.ramp(CAPACITANCE_SLEW)
     windows = {}
     for level, name in ((1, "rise"), (0, "fall")):
+        if stored is not None:
+            _load(cell, timeline, stored)
         begin = timeline.now
         timeline.edge(pin, level, CAPACITANCE_SLEW, CAPACITANCE_TAIL)
         windows[name] = (begin, begin + full + CAPACITANCE_TAIL)

@@ -79,14 +79,21 @@ def osdi_files() -> list[Path]:
 
 
 def section_model_files(section: str) -> list[Path]:
-    """Model files that one cornerMOSlv section includes."""
+    """Model files that one cornerMOSlv section loads, includes followed."""
     text = corner_models().read_text()
     match = re.search(rf"^\s*\.lib\s+{re.escape(section)}\s*$(.*?)^\s*\.endl",
                       text, re.M | re.S | re.I)
     if not match:
         raise KitError(f"section {section} not in {corner_models()}")
-    names = re.findall(r"^\s*\.include\s+(\S+)", match.group(1), re.M | re.I)
-    return [corner_models()] + [_existing(models_dir() / name) for name in names]
+    found = [corner_models()]
+    queue = re.findall(r"^\s*\.include\s+(\S+)", match.group(1), re.M | re.I)
+    while queue:
+        path = _existing(models_dir() / queue.pop(0).strip("'\""))
+        if path in found:
+            continue
+        found.append(path)
+        queue += re.findall(r"^\s*\.(?:include|lib)\s+(\S+)", path.read_text(), re.M | re.I)
+    return found
 
 
 # ---------------------------------------------------------------------------

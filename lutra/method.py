@@ -167,9 +167,12 @@ def plan(check: Check, elec: Electrical, margin: float) -> Plan:
     clock.add(INIT_EDGE, 1 - clock_idle, FAST_SLEW)
     clock.add(INIT_EDGE + INIT_WIDTH, clock_idle, FAST_SLEW)
     clock.add(related_time, 1 - clock_idle, check.related_slew)
+    # a flop's clock returns to idle; a latch gate stays closed, since
+    # reopening it would let the output follow the data again
     back = related_time + (1 - elec.crossing_fraction(related_edge)) * \
         elec.ramp(check.related_slew) + RETURN_GAP
-    clock.add(back, clock_idle, FAST_SLEW)
+    if cell.storage.kind == "ff":
+        clock.add(back, clock_idle, FAST_SLEW)
     waveforms[check.related_pin] = clock
     waveforms[check.pin].add(constrained_time, after, check.constrained_slew)
     missing = set(cell.inputs) - set(waveforms)

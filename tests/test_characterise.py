@@ -127,7 +127,9 @@ def test_seeds_from_the_committed_file_cover_the_sample():
     for table in ("rise_constraint", "fall_constraint"):
         for check in ("setup_rising", "hold_rising"):
             for i, j in points:
-                assert (CELL, "D", check, table, i, j) in values
+                key = chz.seed_key(CELL, "D", check, table, chz.CONSTRAINT_GRID[0][i],
+                                   chz.CONSTRAINT_GRID[1][j])
+                assert key in values
 
 
 def test_seeds_from_a_missing_cell_fail():
@@ -135,6 +137,31 @@ def test_seeds_from_a_missing_cell_fail():
         chz.committed_values(ROOT / "lib" / "typ_1p20V_25C" / f"{CELL}.lib", "nocell")
 
 
-def test_off_grid_seed_fails():
+def test_seeds_from_a_garbled_table_fail(tmp_path):
+    text = (ROOT / "lib" / "typ_1p20V_25C" / f"{CELL}.lib").read_text()
+    start = text.index("rise_constraint (")
+    tail = text[start:].replace('index_1 ("0.0186, 0.1000,', 'index_1 ("0.0186, 0.0500, 0.1000,', 1)
+    broken = tmp_path / "broken.lib"
+    broken.write_text(text[:start] + tail)
     with pytest.raises(chz.CharacterisationError):
-        chz._grid_index(chz.CONSTRAINT_GRID[0], 0.3, "x.lib")
+        chz.committed_values(broken, CELL)
+
+
+def refined(entry, extra):
+    """The entry with one point added inside index_1 and a made-up row."""
+    out = dict(entry)
+    out["index_1"] = entry["index_1"][:-1] + [extra] + entry["index_1"][-1:]
+    for name in ("rise_constraint", "fall_constraint", "cell_rise", "rise_transition",
+                 "cell_fall", "fall_transition"):
+        if entry.get(name) is not None:
+            rows = entry[name]
+            out[name] = rows[:-1] + [[value + 0.5 for value in rows[-2]]] + rows[-1:]
+    return out
+
+
+def test_sample_keeps_table_corners_after_refinement():
+    full = cli.record_from_liberty(ROOT / "lib" / "typ_1p20V_25C" / f"{CELL}.lib", CELL)
+    plain = cli.sample_record(full)
+    full["constraints"] = [refined(entry, 1.8) for entry in full["constraints"]]
+    full["delays"] = [refined(entry, 2.0) for entry in full["delays"]]
+    assert cli.sample_record(full) == plain

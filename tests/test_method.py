@@ -1,6 +1,7 @@
 # ---------------------------------------------------------------------------
 # test_method.py  Check plans, ramps, reference crossings and arc mapping
 # ---------------------------------------------------------------------------
+from pathlib import Path
 from types import SimpleNamespace
 
 import numpy as np
@@ -8,6 +9,8 @@ import pytest
 
 from lutra import arcs, cells, method
 from lutra.spice import Waveform
+
+CASE_FOLDER = Path(__file__).parent / "cases"
 
 PS = 1e-12
 VDD = 1.2
@@ -313,3 +316,26 @@ def test_table_edges():
         arcs.table_edges("recovery_rising", None)
     with pytest.raises(arcs.ArcError):
         arcs.table_edges("nochange_high_high", None)
+
+
+# ---------------------------------------------------------------------------
+# Clock return edge
+# ---------------------------------------------------------------------------
+def _related_edges(cell_name, folder, timing_type, related):
+    cell = cells.load(cell_name, folder=folder)
+    constraint = cell.constraints[0]
+    check = method.Check(cell, constraint, timing_type, "rise", 18.6e-12, 18.6e-12,
+                         cell.side_states(constraint)[0])
+    setting = method.plan(check, ELEC, 100e-12)
+    return [edge for edge in setting.waveforms[related].edges
+            if edge.time >= setting.related_time - 1e-15]
+
+
+def test_flop_clock_returns_after_the_measured_edge():
+    edges = _related_edges("sg13g2_dfrbp_1", "cells", "setup_rising", "CLK")
+    assert [edge.level for edge in edges] == [1, 0]
+
+
+def test_latch_gate_stays_closed_after_the_measured_edge():
+    edges = _related_edges("cell_latch", CASE_FOLDER, "hold_falling", "G")
+    assert [edge.level for edge in edges] == [0]

@@ -54,6 +54,24 @@ def accuracy_rows(rows) -> list[str]:
     return [key for key, _ in rows if ACCURACY.search(key)]
 
 
+def disallowed_rows(rows) -> list[str]:
+    """Rows that would let a value check stand open.
+
+    Only a part that is not built (liberty .../present), a row against the
+    sign-off tool itself (reason starting with tool:) and the project's own
+    plan rows may stand.
+    """
+    bad = []
+    for key, reason in rows:
+        name, check = key.split(":")[:2]
+        if reason.startswith("tool:") or name == "plan":
+            continue
+        if name == "lutra" and check == "liberty" and key.endswith("/present"):
+            continue
+        bad.append(key)
+    return bad
+
+
 # ---------------------------------------------------------------------------
 # Goals for every built corner
 # ---------------------------------------------------------------------------
@@ -79,6 +97,21 @@ def test_a_goal_looser_than_the_plain_bound_does_not_count():
 # ---------------------------------------------------------------------------
 def test_pending_holds_no_accuracy_check():
     assert accuracy_rows(pending_rows(PENDING.read_text())) == []
+
+
+def test_pending_holds_only_unbuilt_parts():
+    assert disallowed_rows(pending_rows(PENDING.read_text())) == []
+
+
+@pytest.mark.parametrize("key", ["lutra:rebuilt:lib/sample/*", "lutra:arcs:*/setup/*",
+                                 "lutra:faults:*", "lutra:goals:*", "lutra:reference:*",
+                                 "lutra:liberty:typ_1p20V_25C/opensta"])
+def test_a_value_check_row_is_refused(key):
+    assert disallowed_rows(pending_rows(f"{key}  a reason\n")) == [key]
+
+
+def test_a_tool_row_is_allowed():
+    assert disallowed_rows(pending_rows("lutra:arcs:x  tool: the check cannot read y\n")) == []
 
 
 def test_an_accuracy_row_is_found():

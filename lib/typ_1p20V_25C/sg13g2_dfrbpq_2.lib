@@ -1,5 +1,5 @@
 library (lutra_typ_1p20V_25C) {
-  comment : "lutra kit digest 59c068dd21eb27e5; ngspice-45 : Circuit level simulation program";
+  comment : "lutra kit digest 3f7dddb2f26eb7ea; ngspice-45 : Circuit level simulation program";
   delay_model : table_lookup;
   capacitive_load_unit (1, pf);
   current_unit : "1uA";
@@ -170,13 +170,13 @@ library (lutra_typ_1p20V_25C) {
       direction : "input";
       clock : true;
       capacitance : 0.00375;
-      rise_capacitance : 0.00374;
+      rise_capacitance : 0.00375;
       fall_capacitance : 0.00375;
     }
     pin (D) {
       direction : "input";
-      capacitance : 0.00171;
-      rise_capacitance : 0.00171;
+      capacitance : 0.00172;
+      rise_capacitance : 0.00172;
       fall_capacitance : 0.00172;
       timing () {
         related_pin : "CLK";
@@ -233,9 +233,9 @@ library (lutra_typ_1p20V_25C) {
     }
     pin (RESET_B) {
       direction : "input";
-      capacitance : 0.00440;
+      capacitance : 0.00458;
       rise_capacitance : 0.00448;
-      fall_capacitance : 0.00433;
+      fall_capacitance : 0.00469;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
