@@ -101,19 +101,19 @@ The bracket starts at the prediction plus and minus 20 ps, or at plus and minus 
 
 The trend is confined to the region where the bisection decides. Further out, a slow data ramp that still moves during the clock edge shortens clock-to-output by a few ps (3.6 ps at 1295 ps margin with 2.5 ns transitions on both pins), which says nothing about the boundary. A result that misses any check, or a run that ends in an ngspice error, a convergence failure or a missing crossing where a pass is required, leaves the whole timing group out of the written file, and the group is reported by name.
 
-The Liberty tables hold the pushout value. The pass-fail value is kept in the result records. Over the 240 searches of run T2 the pushout value lies a median of 21.1 ps (largest 195 ps) above the pass-fail value.
+The Liberty tables hold the pushout value. The pass-fail value is kept in the result records. Over the 240 searches of run T3 the pushout value lies a median of 21.1 ps (largest 195 ps) above the pass-fail value.
 
 5 Delay, slew and capacitance
 =============================
 
 Each delay point is one simulation per loaded output, with the other output at 1 fF. The clock arc is measured on both output edges in the same run. The clear and preset arcs are measured at every level of CLK and D while RESET_B is asserted, and the slowest delay and the largest transition of the four are written. Output transitions are the 20 % to 80 % time divided by the derate.
 
-Input capacitance is the charge drawn from the pin's source over a 100 ps transition and the following 1 ns, divided by VDD. It is measured at every level of the other inputs, and the largest value is written for rise and for fall.
+Input capacitance is the charge drawn from the pin's source over a 100 ps transition and the following 1 ns, divided by VDD. It is measured at every level of the other inputs, with a stored 0 and a stored 1 captured before each measured edge, and the largest value is written for rise and for fall. The stored value matters for RESET_B, whose fall draws 4.69 fF when it clears a stored 1 and 4.32 fF when Q is already 0.
 
 6 Grids and output
 ==================
 
-Constraint tables use 5 related-pin transitions (0.0186, 0.1, 0.4, 1.2, 2.5074 ns) on ``index_1`` and 4 constrained-pin transitions (0.0186, 0.3, 1.0, 2.5074 ns) on ``index_2``. Delay and slew tables use 8 input transitions (0.0186 to 2.5074 ns) by 8 loads (0.001 to 0.3 pF). Every table carries its own indices. Values are written at 0.1 ps and 0.01 fF. The library ``comment`` holds the kit digest, a hash of the whole standard-cell netlist, the ``.spiceinit``, every model file of the section, every OSDI binary and the ngspice version line.
+Constraint tables use 5 related-pin transitions (0.0186, 0.1, 0.4, 1.2, 2.5074 ns) on ``index_1`` and 4 constrained-pin transitions (0.0186, 0.3, 1.0, 2.5074 ns) on ``index_2``. Delay and slew tables use 8 input transitions (0.0186 to 2.5074 ns) by 8 loads (0.001 to 0.3 pF). Every table carries its own indices. Values are written at 0.1 ps and 0.01 fF. The library ``comment`` holds the kit digest, a hash of the whole standard-cell netlist, the ``.spiceinit``, every model file that the section loads (its includes followed, so the parameter file sg13g2_moslv_parm.lib is covered), every OSDI binary and the ngspice version line. The cache key of a run hashes the deck, the subcircuit and the same kit files.
 
 7 Measured figures
 ==================
@@ -130,33 +130,33 @@ The figures below come from the runs named in the table that follows them.
    * - constraint searches
      - 120
      - 120
-     - T1
+     - T3
    * - simulations per point, first point of a table
      - 27.3
      - 27.5
-     - T1
+     - T3
    * - simulations per point, seeded
      - 24.9
      - 24.7
-     - T1
+     - T3
    * - CPU seconds per constraint simulation
-     - 0.89
-     - 0.82
-     - T1
+     - 0.93
+     - 0.86
+     - T3
    * - CPU seconds per delay simulation
-     - 1.49
-     - 1.28
-     - T1
+     - 1.44
+     - 1.26
+     - T3
    * - CPU per constraint table (20 points)
-     - 445 s
-     - 407 s
-     - T1
+     - 468 s
+     - 427 s
+     - T3
    * - CPU per cell (constraints, delays, capacitance)
-     - 3435 s
-     - 2774 s
-     - T1
+     - 3563 s
+     - 2900 s
+     - T3
    * - CI sample, 16 seeded searches
-     - 22.7 simulations each, 139 s wall
+     - 22.7 simulations each, 139 s wall on 2 cores
      -
      - S2
 
@@ -168,17 +168,14 @@ The runs are listed below.
    * - Run
      - Command and conditions
      - Result
-   * - T1
-     - ``lutra characterise sg13g2_dfrbp_1 sg13g2_dfrbpq_2 --corner typ_1p20V_25C`` with an empty cache, 8 workers
-     - 13 min 6 s wall, 101 min CPU, no group left out, files byte-identical to run T2's
-   * - T2
-     - the same command, partly cached, 8 workers (the committed files)
-     - 11 min 4 s wall, no group left out
+   * - T3
+     - ``lutra characterise sg13g2_dfrbp_1 sg13g2_dfrbpq_2 --corner typ_1p20V_25C`` with a cache that no earlier run could serve (the kit digest had changed), 8 workers
+     - 13 min 41 s wall, 105 min CPU, no group left out; the committed files
    * - S2
      - ``taskset -c 0,1 make sample``
      - 2 min 22 s wall, the sample equal to the committed one (``signoff`` rebuilt: 0 entries differ)
    * - SO
-     - ``signoff run signoff/lutra.toml`` on the files of T2
+     - ``signoff run signoff/lutra.toml`` on the files of T3
      - SIGNOFF OPEN with only pending rows open, see section 8
 
 8 Sign-off and second opinions
