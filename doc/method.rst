@@ -155,10 +155,10 @@ The figures below come from the runs named in the table that follows them.
      - 3563 s
      - 2900 s
      - T3
-   * - CI sample, 16 seeded searches
-     - 22.7 simulations each, 139 s wall on 2 cores
+   * - CI sample, 16 seeded searches, 4 delay points, 48 capacitance runs
+     - 22.7 simulations per search, 201 s wall on 2 cores
      -
-     - S2
+     - CI3
 
 The runs are listed below.
 
@@ -171,9 +171,9 @@ The runs are listed below.
    * - T3
      - ``lutra characterise sg13g2_dfrbp_1 sg13g2_dfrbpq_2 --corner typ_1p20V_25C`` with a cache that no earlier run could serve (the kit digest had changed), 8 workers
      - 13 min 41 s wall, 105 min CPU, no group left out; the committed files
-   * - S2
-     - ``taskset -c 0,1 make sample``
-     - 2 min 22 s wall, the sample equal to the committed one (``signoff`` rebuilt: 0 entries differ)
+   * - CI3
+     - ``bash .ci/run`` on a clean clone with an empty HOME under ``taskset -c 0,1``
+     - 6 min 51 s wall, the sample equal to the committed one (``signoff`` rebuilt: 0 entries differ), see section 9
    * - SO
      - ``signoff run signoff/lutra.toml`` on the files of T3
      - SIGNOFF OPEN with only pending rows open, see section 8
@@ -228,22 +228,22 @@ The second opinions are unit tests and run in CI. The table below gives the figu
 9 CI stage times
 ================
 
-The stage times below were measured on a clean clone with an empty HOME under ``taskset -c 0,1`` (run CI2, ``bash .ci/run``). Other work shared the machine during the run, so the figures are upper estimates for an idle 2-core machine.
+The stage times below were measured in run CI3. One unit-test run of another checkout overlapped its first minute.
 
 .. list-table::
    :header-rows: 1
 
    * - Stage
      - Time
-   * - set-up (virtual environment)
-     - 20 s
+   * - set-up (virtual environment from the package index)
+     - 24 s
    * - unit tests
-     - 29 s (463 tests)
+     - 35 s (482 tests)
    * - CI sample
-     - 196 s
+     - 201 s
    * - merge
      - 1 s
    * - ``signoff run``, with the planted fault
-     - 141 s, of which the fault's rebuild and check took 113 s
+     - 150 s, of which the fault's rebuild and check took 123 s
    * - whole ``.ci/run``
-     - 6 min 28 s, SIGNOFF OPEN with only pending rows open
+     - 6 min 51 s, SIGNOFF OPEN with only pending rows open

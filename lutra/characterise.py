@@ -107,6 +107,9 @@ def _simulate(ctx: Context, kind: str, cell, waveforms, stop: float, loads: dict
 # ---------------------------------------------------------------------------
 # Jobs, run in the pool
 # ---------------------------------------------------------------------------
+FAILURES = (method.MethodError, spice.SimulationError, cells.CellError, ValueError)
+
+
 def run_search(ctx: Context, job: dict) -> dict:
     started = cpu_seconds()
     cell = _cell(job["cell"])
@@ -133,8 +136,7 @@ def run_search(ctx: Context, job: dict) -> dict:
     out = dict(job)
     try:
         result = finder.run(None if prediction is None else prediction * ctx.time_unit)
-    except (search.SearchError, method.MethodError, spice.SimulationError,
-            cells.CellError, ValueError) as error:
+    except (search.SearchError,) + FAILURES as error:
         out.update(error=f"{type(error).__name__}: {error}", samples=len(finder.samples))
     else:
         out.update(value=result.value / ctx.time_unit, passfail=result.passfail / ctx.time_unit,
@@ -143,51 +145,53 @@ def run_search(ctx: Context, job: dict) -> dict:
     return out
 
 
-def run_delay(ctx: Context, job: dict) -> dict:
+def _accounted(ctx: Context, job: dict, measure) -> dict:
+    """Run measure(cell) for one job, with its error, count and CPU time."""
     started = cpu_seconds()
-    cell = _cell(job["cell"])
-    out = dict(job)
     runner = _runner(ctx)
     before = runner.count
-    smallest = DELAY_GRID[1][0] * ctx.capacitance_unit
-    loads = {name: smallest for name in cell.outputs}
-    loads[job["output"]] = job["load"] * ctx.capacitance_unit
+    out = dict(job)
     try:
+        out.update(measure(_cell(job["cell"])))
+    except FAILURES as error:
+        out.update(error=f"{type(error).__name__}: {error}")
+    out.update(simulations=runner.count - before, cpu=cpu_seconds() - started)
+    return out
+
+
+def run_delay(ctx: Context, job: dict) -> dict:
+    def measure(cell):
+        smallest = DELAY_GRID[1][0] * ctx.capacitance_unit
+        loads = {name: smallest for name in cell.outputs}
+        loads[job["output"]] = job["load"] * ctx.capacitance_unit
         plan = delays.plan_delays(cell, ctx.elec, job["slew"] * ctx.time_unit,
                                   loads[job["output"]], job["output"], job["side"],
                                   asynchronous=job.get("asynchronous", True))
         data = _simulate(ctx, "delay", cell, plan.waveforms, plan.stop, loads,
                          title={"pin": job["output"], "related_pin": "all"})
         found = delays.evaluate_delays(data, plan, ctx.elec)
-    except (method.MethodError, spice.SimulationError, cells.CellError, ValueError) as error:
-        out.update(error=f"{type(error).__name__}: {error}")
-    else:
-        out["found"] = [dict(item, delay=item["delay"] / ctx.time_unit,
-                             transition=item["transition"] / ctx.time_unit) for item in found]
-    out.update(simulations=runner.count - before, cpu=cpu_seconds() - started)
-    return out
+        return {"found": [dict(item, delay=item["delay"] / ctx.time_unit,
+                               transition=item["transition"] / ctx.time_unit)
+                          for item in found]}
+
+    return _accounted(ctx, job, measure)
 
 
 def run_capacitance(ctx: Context, job: dict) -> dict:
-    started = cpu_seconds()
-    cell = _cell(job["cell"])
-    out = dict(job)
-    runner = _runner(ctx)
-    before = runner.count
-    smallest = DELAY_GRID[1][0] * ctx.capacitance_unit
-    try:
-        waveforms, windows, stop = delays.plan_capacitance(cell, ctx.elec, job["pin"], job["side"],
-                                                           job.get("stored"))
+    def measure(cell):
+        smallest = DELAY_GRID[1][0] * ctx.capacitance_unit
+        waveforms, windows, stop = delays.plan_capacitance(cell, ctx.elec, job["pin"],
+                                                           job["side"], job.get("stored"))
         data = _simulate(ctx, "capacitance", cell, waveforms, stop,
                          {name: smallest for name in cell.outputs}, currents=[job["pin"]],
                          title={"pin": job["pin"]})
+        found = {}
         for name, (start, end) in windows.items():
             charge = delays.charge(data, f"v{job['pin'].lower()}", start, end)
-            out[name] = abs(charge) / ctx.elec.vdd / ctx.capacitance_unit
-    except (method.MethodError, spice.SimulationError, cells.CellError, ValueError) as error:
-        out.update(error=f"{type(error).__name__}: {error}")
-    out.update(simulations=runner.count - before, cpu=cpu_seconds() - started)
-    return out
+            found[name] = abs(charge) / ctx.elec.vdd / ctx.capacitance_unit
+        return found
+
+    return _accounted(ctx, job, measure)
 
 
 JOBS = {"search": run_search, "delay": run_delay, "capacitance": run_capacitance}
