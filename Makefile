@@ -13,7 +13,7 @@ $(error PDK_ROOT must point at the folder that holds ihp-sg13g2)
 endif
 export PDK      := ihp-sg13g2
 
-.PHONY: all venv corners characterise lib sample extract-sample unit signoff pending test clean
+.PHONY: all venv corners characterise lib bench sample extract-sample unit signoff pending test clean
 
 all: characterise lib
 	@echo "per-cell files: lib/$(CORNER)/"
@@ -41,7 +41,11 @@ characterise: venv
 	$(LUTRA) characterise $(CELLS) --corner $(CORNER)
 
 lib: venv
-	$(LUTRA) merge --corner $(BUILT)
+	$(LUTRA) lib merge --corner $(BUILT)
+
+# parse time of the kit's Liberty files
+bench: venv
+	$(LUTRA) lib parse --time $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/*.lib
 
 sample: venv
 	$(LUTRA) sample

@@ -177,6 +177,9 @@ The runs are listed below.
    * - SO
      - ``signoff run signoff/lutra.toml`` on the files of T3
      - SIGNOFF OPEN with only pending rows open, see section 8
+   * - B1
+     - ``taskset -c 0 make bench``, one core, the six kit Liberty files parsed and every table checked
+     - 1.74 s to 2.13 s a file, see section 10
 
 8 Sign-off and second opinions
 ==============================
@@ -247,3 +250,120 @@ The stage times below were measured in run CI3. One unit-test run of another che
      - 150 s, of which the fault's rebuild and check took 123 s
    * - whole ``.ci/run``
      - 6 min 51 s, SIGNOFF OPEN with only pending rows open
+
+10 Liberty editor
+=================
+
+Every Liberty file that LUTRA reads or writes goes through one parser and one writer in ``lutra/liberty``. The per-cell files, the merged library, the CI sample, the seeds read back from a committed file and the kit's header all take this path. The parser is a LALR grammar in lark. It keeps groups, simple and complex attributes in their order, keeps every number as its decimal text and drops comments. The writer prints two-space indentation and one table row per line, and a second write of its own output is byte-identical.
+
+A parsed library has every table checked against its indices. A table is any group of a table kind (``cell_rise``, ``rise_constraint``, ``rise_power`` and the like) or any group with ``values``. It must name ``scalar`` or a template of the library, every index must be strictly increasing, and its values must hold one row for a one-dimensional table and one row per ``index_1`` point for a two-dimensional one, each as long as the last index. A syntax error names the file, line, column and the tokens that were expected. A table that does not fit names the file and the line of its group.
+
+The operations below are library functions and ``lutra lib`` verbs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Verb
+     - Function
+     - Action
+   * - ``parse FILE... [--time]``
+     - ``parse_file``
+     - parses and checks every table, prints cells and tables, and the parse time with ``--time``
+   * - ``write FILE [-o OUT]``
+     - ``write``
+     - canonical text
+   * - ``merge FILE... [-o OUT]``
+     - ``merge``
+     - one library from per-cell files whose headers are identical, refusing a cell named twice
+   * - ``merge --corner CORNER``
+     - ``merge_checked``
+     - ``make lib``: the files of ``lib/CORNER``, each matched with the kit header and the kit digest, into ``build/lib/CORNER/lutra_CORNER.lib``
+   * - ``subset FILE CELL... [-o OUT]``
+     - ``subset``
+     - the named cells in the library's order, refusing a cell that is absent or named twice
+   * - ``scale FILE --table KIND --factor K``
+     - ``scale``
+     - multiplies the values of every table of the named kinds by a positive, finite factor, refusing a kind that the file lacks
+   * - ``convert FILE [--time ps] [--capacitance ff]``
+     - ``convert``
+     - rewrites every time and capacitance value in the new units and sets ``time_unit`` and ``capacitive_load_unit``
+   * - ``match FILE... --corner CORNER``
+     - ``match_header``
+     - compares the header with the kit's of the corner
+
+Scaling and conversion use exact decimal arithmetic, so no value is rounded. A plain number written at the project's resolution or finer (0.1 ps and 0.01 fF in the library's units) keeps at least that resolution and gains places where the exact product needs them. A coarser number, such as the header defaults copied from the kit, is written in its shortest form, and a number with an exponent keeps one. ``--minimal`` writes every plain number in its shortest form, which suits the kit's own files. Text cannot show how many trailing zeros a number had before an exact product, so a number coarser than the resolution whose product reaches it comes back padded (0.001 ns times 1.25 and then 0.8 gives 0.0010).
+
+Conversion rewrites table values by table kind, indices by the template's variable, and the attributes listed below wherever they stand. Internal power is an energy in capacitance times voltage squared, so its tables follow the capacitance unit and not the time unit. A table kind or a template variable of unknown unit is refused rather than left unconverted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Attributes
+   * - time
+     - ``default_max_transition``, ``max_transition``, ``min_transition``, ``min_period``, ``min_pulse_width_high``, ``min_pulse_width_low``
+   * - capacitance
+     - ``capacitance``, ``rise_capacitance``, ``fall_capacitance``, ``min_capacitance``, ``max_capacitance``, ``rise_capacitance_range``, ``fall_capacitance_range``, ``default_max_capacitance``, ``default_input_pin_cap``, ``default_output_pin_cap``, ``default_inout_pin_cap``, ``default_wire_load_capacitance``
+
+The header of every written file is compared with the kit's header of its corner before the file is written, and again by ``make lib``. The compared attributes are the units (``time_unit``, ``voltage_unit``, ``current_unit``, ``capacitive_load_unit``, ``leakage_power_unit``, ``pulling_resistance_unit``), the input, output and slew thresholds, ``slew_derate_from_library``, ``nom_process``, ``nom_voltage``, ``nom_temperature``, ``default_operating_conditions`` and the ``operating_conditions`` groups. They are compared as text, so a value written in another form (1.20 for 1.2) is refused as well. The kit header is parsed once a process, up to the first cell of the kit file, and the same object gives the thresholds of the stimulus and the measurements.
+
+The invariants below are unit tests and run in CI on every committed Liberty file, and the first on all six kit files.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Invariant
+     - Test
+   * - parse, write and parse give the same tree, and a second write is byte-identical
+     - ``test_round_trip_committed_file``, ``test_round_trip_kit_file``
+   * - the kit header read up to the first cell equals the whole file less its cells
+     - ``test_round_trip_kit_file``
+   * - merging the per-cell files of a corner and taking each cell back returns each file byte for byte
+     - ``test_merge_then_subset_returns_each_file``
+   * - scaling by k and then 1/k returns the same text for k of 10, 0.1, 1000, 0.001, 1.25 and 0.8
+     - ``test_scale_by_k_then_one_over_k``
+   * - ns to ps and back, pF to fF and back, and both at once return the same text
+     - ``test_convert_and_back``
+   * - the same on the kit's typical file with ``--minimal``
+     - ``test_convert_and_scale_round_trip_on_a_kit_file_in_shortest_form``
+
+The parse times of run B1 are given below. No construct of the six kit files is refused by the grammar or by the table check.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kit file
+     - Size
+     - Cells
+     - Tables
+     - Parse time (B1)
+   * - sg13g2_stdcell_fast_1p32V_m40C.lib
+     - 1,721,355 bytes
+     - 84
+     - 2197
+     - 1.74 s
+   * - sg13g2_stdcell_fast_1p65V_m40C.lib
+     - 1,715,385 bytes
+     - 84
+     - 2197
+     - 1.89 s
+   * - sg13g2_stdcell_slow_1p08V_125C.lib
+     - 1,715,979 bytes
+     - 84
+     - 2197
+     - 1.99 s
+   * - sg13g2_stdcell_slow_1p35V_125C.lib
+     - 1,713,881 bytes
+     - 84
+     - 2197
+     - 1.81 s
+   * - sg13g2_stdcell_typ_1p20V_25C.lib
+     - 1,720,231 bytes
+     - 84
+     - 2197
+     - 1.82 s
+   * - sg13g2_stdcell_typ_1p50V_25C.lib
+     - 1,717,445 bytes
+     - 84
+     - 2197
+     - 2.13 s

@@ -14,7 +14,7 @@ from pathlib import Path
 from tqdm import tqdm
 
 from lutra import arcs, cells, corners, delays, kit, method, search, spice
-from lutra.liberty import build, header, merge, parser
+from lutra.liberty import LibertyError, build, header, parser, tables
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -61,7 +61,7 @@ def context(corner_name: str, build_dir: Path) -> Context:
     if corner_name not in table:
         raise CharacterisationError(f"corner {corner_name} not in corners.toml")
     corner = table[corner_name]
-    limits = header.thresholds(parser.parse_file(kit.liberty(corner_name)))
+    limits = header.thresholds(header.kit_library(corner_name))
     if abs(limits.nom_voltage - corner.vdd) > 1e-9 or \
             abs(limits.nom_temperature - corner.temperature) > 1e-9:
         raise CharacterisationError(f"corners.toml and the kit header of {corner_name} disagree")
@@ -520,6 +520,7 @@ def write_liberty(corner: str, records: list[dict], path: Path) -> str:
               for rec in records]
     text = build.library_text(corner, lib_header, groups)
     build.check_size(text)
+    header.match_header(parser.parse(text, str(path)), header.kit_library(corner), str(path))
     write_atomic(path, text)
     return text
 
@@ -534,37 +535,30 @@ def seed_key(cell: str, pin: str, timing_type: str, table: str, related: float,
 
 def committed_values(path: Path, cell_name: str) -> dict:
     """Constraint values of a Liberty file, keyed by seed_key."""
-    library = parser.parse_file(path)
+    try:
+        library = parser.parse_file(path)
+    except LibertyError as error:
+        raise CharacterisationError(str(error)) from None
     cell = library.find("cell", cell_name)
     if cell is None:
         raise CharacterisationError(f"{path} holds no cell {cell_name}")
+    known = tables.templates(library)
     values = {}
     for pin in cell.groups("pin"):
         for timing in pin.groups("timing"):
             timing_type = timing.attr("timing_type")
             if timing_type not in arcs.CHECK_KIND:
                 continue
-            for table in timing.groups():
-                if table.kind not in ("rise_constraint", "fall_constraint"):
+            for group in timing.groups():
+                if group.kind not in ("rise_constraint", "fall_constraint"):
                     continue
-                index_1 = _numbers(table.complex("index_1").values[0])
-                index_2 = _numbers(table.complex("index_2").values[0])
-                rows = [_numbers(row) for row in table.complex("values").values]
-                if len(rows) != len(index_1) or any(len(row) != len(index_2) for row in rows):
-                    raise CharacterisationError(f"{path}: {pin.name} {timing_type} {table.kind}"
-                                                f" does not match its indices")
-                for a, x in enumerate(index_1):
-                    for b, y in enumerate(index_2):
-                        key = seed_key(cell_name, pin.name, timing_type, table.kind, x, y)
+                table = tables.table(group, known, str(path))
+                rows = table.values()
+                for a, x in enumerate(table.axis(1)):
+                    for b, y in enumerate(table.axis(2)):
+                        key = seed_key(cell_name, pin.name, timing_type, group.kind, x, y)
                         values[key] = rows[a][b]
     return values
-
-
-def _numbers(text: str) -> list[float]:
-    try:
-        return [float(part) for part in text.strip('"').split(",")]
-    except ValueError:
-        raise CharacterisationError(f"garbled number list {text!r}") from None
 
 
 def save_record(build_dir: Path, rec: dict) -> Path:

@@ -2,14 +2,14 @@
 # cli.py  The lutra command
 # ---------------------------------------------------------------------------
 import argparse
-import json
 import sys
+import time
 from pathlib import Path
 
 from lutra import characterise as chz
-from lutra import corners, kit
+from lutra import corners, kit, liberty
 from lutra.liberty import LibertyError, parser
-from lutra.liberty.merge import check_digest, merge as merge_files
+from lutra.liberty.merge import merge as merge_files, merge_checked
 
 ROOT = chz.ROOT
 
@@ -17,15 +17,12 @@ ROOT = chz.ROOT
 # ---------------------------------------------------------------------------
 # Liberty back to a record
 # ---------------------------------------------------------------------------
-def _numbers(text):
-    return [float(part) for part in text.strip('"').split(",")]
-
-
 def record_from_liberty(path: Path, cell_name: str) -> dict:
     library = parser.parse_file(path)
     cell = library.find("cell", cell_name)
     if cell is None:
         raise chz.CharacterisationError(f"{path} holds no cell {cell_name}")
+    known = liberty.tables.templates(library)
     rec = {"cell": cell_name, "constraints": [], "delays": [], "capacitance": {}}
     for pin in cell.groups("pin"):
         rise, fall = pin.attr("rise_capacitance"), pin.attr("fall_capacitance")
@@ -36,10 +33,11 @@ def record_from_liberty(path: Path, cell_name: str) -> dict:
                      "timing_type": timing.attr("timing_type"), "when": timing.attr("when") or ""}
             if timing.attr("timing_sense"):
                 entry["timing_sense"] = timing.attr("timing_sense")
-            for table in timing.groups():
-                entry["index_1"] = _numbers(table.complex("index_1").values[0])
-                entry["index_2"] = _numbers(table.complex("index_2").values[0])
-                entry[table.kind] = [_numbers(row) for row in table.complex("values").values]
+            for group in timing.groups():
+                table = liberty.table(group, known, str(path))
+                entry["index_1"] = table.axis(1)
+                entry["index_2"] = table.axis(2)
+                entry[group.kind] = table.values()
             kind = "constraints" if entry["timing_type"] in chz.arcs.CHECK_KIND else "delays"
             rec[kind].append(entry)
     return rec
@@ -138,17 +136,131 @@ def cmd_extract_sample(args):
     print(f"wrote {target.relative_to(ROOT)} from {full.relative_to(ROOT)}")
 
 
-def cmd_merge(args):
-    files = sorted((ROOT / "lib" / args.corner).glob("*.lib"))
-    if not files:
-        raise SystemExit(f"no per-cell files in lib/{args.corner}")
-    expected = kit.kit_digest(corners.load()[args.corner].section)
-    for path in files:
-        check_digest(path, expected)
-    text = merge_files(files)
-    target = Path(args.out) / args.corner / f"lutra_{args.corner}.lib"
-    chz.write_atomic(target, text)
-    print(f"merged {len(files)} cells into {target}")
+# ---------------------------------------------------------------------------
+# lutra lib: the Liberty editor
+# ---------------------------------------------------------------------------
+def _emit(text: str, out) -> None:
+    if out:
+        chz.write_atomic(Path(out), text)
+        print(f"wrote {out}", file=sys.stderr)
+    else:
+        sys.stdout.write(text)
+
+
+def cmd_lib_parse(args):
+    for path in args.files:
+        start = time.perf_counter()
+        library = liberty.parse_file(path)
+        elapsed = time.perf_counter() - start
+        cells = len(library.groups("cell"))
+        tables = sum(1 for _ in liberty.tables.table_groups(library))
+        line = f"{path}: {cells} cells, {tables} tables"
+        if args.time:
+            line += f", parsed in {elapsed:.2f} s"
+        print(line)
+
+
+def cmd_lib_write(args):
+    _emit(liberty.write(liberty.parse_file(args.file)), args.out)
+
+
+def cmd_lib_merge(args):
+    if args.corner:
+        if args.files:
+            raise LibertyError("give either --corner or files to merge, not both")
+        files = sorted((ROOT / "lib" / args.corner).glob("*.lib"))
+        if not files:
+            raise LibertyError(f"no per-cell files in lib/{args.corner}")
+        expected = kit.kit_digest(corners.load()[args.corner].section)
+        text = merge_checked(files, liberty.kit_library(args.corner), expected)
+        out = args.out or Path("build/lib") / args.corner / f"lutra_{args.corner}.lib"
+        chz.write_atomic(Path(out), text)
+        print(f"merged {len(files)} cells into {out}")
+        return
+    if not args.files:
+        raise LibertyError("nothing to merge")
+    _emit(merge_files(args.files), args.out)
+
+
+def cmd_lib_subset(args):
+    path = Path(args.file)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise LibertyError(f"cannot read {path}: {error.strerror}") from None
+    _emit(liberty.subset(text, args.cells, str(path)), args.out)
+
+
+def cmd_lib_scale(args):
+    library = liberty.parse_file(args.file)
+    count = liberty.scale(library, args.table, args.factor, minimal=args.minimal)
+    print(f"scaled {count} tables by {args.factor}", file=sys.stderr)
+    _emit(liberty.write(library), args.out)
+
+
+def cmd_lib_convert(args):
+    if args.time is None and args.capacitance is None:
+        raise LibertyError("name a --time or --capacitance unit to convert to")
+    library = liberty.parse_file(args.file)
+    liberty.convert(library, time=args.time, capacitance=args.capacitance,
+                    minimal=args.minimal)
+    _emit(liberty.write(library), args.out)
+
+
+def cmd_lib_match(args):
+    reference = liberty.kit_library(args.corner)
+    for path in args.files:
+        liberty.match_header(liberty.parse_file(path), reference, str(path))
+        print(f"{path}: header matches {reference.name}")
+
+
+def _lib_commands(commands) -> None:
+    top = commands.add_parser("lib", help="parse, write, merge, subset, scale and convert Liberty")
+    verbs = top.add_subparsers(dest="verb", required=True)
+
+    parsed = verbs.add_parser("parse", help="parse files and check every table")
+    parsed.add_argument("files", nargs="+")
+    parsed.add_argument("--time", action="store_true", help="print the parse time")
+
+    written = verbs.add_parser("write", help="write a file in canonical form")
+    written.add_argument("file")
+    written.add_argument("-o", "--out")
+
+    merged = verbs.add_parser("merge", help="merge per-cell files into one library")
+    merged.add_argument("files", nargs="*")
+    merged.add_argument("--corner", help="the files of lib/CORNER, checked against the kit")
+    merged.add_argument("-o", "--out")
+
+    subset = verbs.add_parser("subset", help="keep the named cells of a library")
+    subset.add_argument("file")
+    subset.add_argument("cells", nargs="+")
+    subset.add_argument("-o", "--out")
+
+    scaled = verbs.add_parser("scale", help="multiply the values of table kinds by a factor")
+    scaled.add_argument("file")
+    scaled.add_argument("--table", action="append", required=True,
+                        help="table kind, for example rise_constraint; may repeat")
+    scaled.add_argument("--factor", required=True)
+    scaled.add_argument("--minimal", action="store_true",
+                        help="shortest text, no padding to the project's resolution")
+    scaled.add_argument("-o", "--out")
+
+    converted = verbs.add_parser("convert", help="rewrite time and capacitance in other units")
+    converted.add_argument("file")
+    converted.add_argument("--time", help="new time unit, for example ps")
+    converted.add_argument("--capacitance", help="new capacitance unit, for example ff")
+    converted.add_argument("--minimal", action="store_true",
+                           help="shortest text, no padding to the project's resolution")
+    converted.add_argument("-o", "--out")
+
+    matched = verbs.add_parser("match", help="compare headers with the kit's of a corner")
+    matched.add_argument("files", nargs="+")
+    matched.add_argument("--corner", required=True)
+
+
+LIB_VERBS = {"parse": cmd_lib_parse, "write": cmd_lib_write, "merge": cmd_lib_merge,
+             "subset": cmd_lib_subset, "scale": cmd_lib_scale, "convert": cmd_lib_convert,
+             "match": cmd_lib_match}
 
 
 def _mean(values):
@@ -183,13 +295,14 @@ def main(argv=None):
 
     commands.add_parser("extract-sample", help="cut the committed sample from the full file")
 
-    merged = commands.add_parser("merge", help="merge the per-cell files of one corner")
-    merged.add_argument("--corner", default="typ_1p20V_25C")
-    merged.add_argument("--out", default="build/lib")
+    _lib_commands(commands)
 
     args = top.parse_args(argv)
-    handler = {"corners": cmd_corners, "characterise": cmd_characterise, "sample": cmd_sample,
-               "extract-sample": cmd_extract_sample, "merge": cmd_merge}[args.command]
+    if args.command == "lib":
+        handler = LIB_VERBS[args.verb]
+    else:
+        handler = {"corners": cmd_corners, "characterise": cmd_characterise,
+                   "sample": cmd_sample, "extract-sample": cmd_extract_sample}[args.command]
     try:
         return handler(args) or 0
     except (chz.CharacterisationError, kit.KitError, LibertyError) as error:

@@ -7,7 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import kit
-from .liberty.parser import parse
+from .liberty.header import read_header
 from .liberty.tree import Group, LibertyError
 
 CORNERS_FILE = Path(__file__).resolve().parents[1] / "corners" / "corners.toml"
@@ -30,15 +30,6 @@ class Corner:
 # ---------------------------------------------------------------------------
 # Kit headers
 # ---------------------------------------------------------------------------
-def read_header(path) -> Group:
-    """Library group of a Liberty file up to its first cell."""
-    text = Path(path).read_text()
-    first_cell = re.search(r"^\s*cell\s*\(", text, re.M)
-    if first_cell:
-        text = text[:first_cell.start()] + "\n}\n"
-    return parse(text, str(path))
-
-
 def _operating_conditions(header: Group, path) -> Group:
     default = header.attr("default_operating_conditions")
     found = header.groups("operating_conditions")

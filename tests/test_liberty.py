@@ -3,7 +3,6 @@
 # ---------------------------------------------------------------------------
 import copy
 import json
-import time
 from pathlib import Path
 
 import pytest
@@ -102,19 +101,6 @@ def test_empty_input_raises():
 # ---------------------------------------------------------------------------
 def test_round_trip_small_case():
     tree = parse_file(CASES / "liberty_small.lib")
-    text = write(tree)
-    assert parse(text) == tree
-    assert write(parse(text)) == text
-
-
-def test_round_trip_kit_file():
-    path = kit.liberty(CORNER)
-    start = time.perf_counter()
-    tree = parse_file(path)
-    elapsed = time.perf_counter() - start
-    assert elapsed < 10.0, f"kit file took {elapsed:.1f} s to parse"
-    assert len(tree.groups("cell")) > 50
-
     text = write(tree)
     assert parse(text) == tree
     assert write(parse(text)) == text

@@ -4,12 +4,15 @@
 import copy
 import re
 from dataclasses import dataclass
+from decimal import Decimal, InvalidOperation
 from functools import lru_cache
+from pathlib import Path
 
 from .. import kit
-from .parser import parse_file
+from .parser import parse
 from .tree import (CAPACITANCE_PLACES, TIME_PLACES, Attribute, Complex, Group,
                    LibertyError, axis_text, quote)
+from .writer import write
 
 DROPPED = {"lu_table_template", "power_lut_template", "wire_load", "wire_load_selection"}
 
@@ -18,20 +21,47 @@ DROPPED = {"lu_table_template", "power_lut_template", "wire_load", "wire_load_se
 DROPPED_ATTRIBUTES = {"date", "revision", "default_wire_load", "default_wire_load_selection"}
 COMMENT = "lutra kit digest {digest}; {version}"
 
-TIME_UNITS        = {"fs": 1e-15, "ps": 1e-12, "ns": 1e-9, "us": 1e-6, "ms": 1e-3, "s": 1.0}
-CAPACITANCE_UNITS = {"ff": 1e-15, "pf": 1e-12, "nf": 1e-9, "uf": 1e-6}
+TIME_UNITS        = {name: Decimal(f"1e{power}") for name, power in
+                     (("fs", -15), ("ps", -12), ("ns", -9), ("us", -6), ("ms", -3), ("s", 0))}
+CAPACITANCE_UNITS = {name: Decimal(f"1e{power}") for name, power in
+                     (("ff", -15), ("pf", -12), ("nf", -9), ("uf", -6))}
 
 
 # ---------------------------------------------------------------------------
 # Kit header
 # ---------------------------------------------------------------------------
-@lru_cache(maxsize=None)
-def _kit_library(path) -> Group:
-    library = parse_file(path)
+def read_header(path) -> Group:
+    """Library group of a Liberty file up to its first cell.
+
+    The kit files hold every library-level attribute ahead of their first
+    cell, so the 1.7 MB file need not be parsed for its header.
+    """
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise LibertyError(f"cannot read {path}: {error.strerror}") from None
+    first_cell = re.search(r"^\s*cell\s*\(", text, re.M)
+    if first_cell:
+        text = text[:first_cell.start()] + "\n}\n"
+    library = parse(text, str(path))
     if library.kind != "library":
         raise LibertyError(f"{path}: top group is {library.kind}, not library")
-    library.remove_groups("cell")
     return library
+
+
+@lru_cache(maxsize=None)
+def _kit_library(path: Path) -> Group:
+    return read_header(path)
+
+
+def kit_library(corner: str) -> Group:
+    """The kit's header of corner, one parsed object a process.
+
+    kit_header copies it into every written file, and thresholds() of the same
+    object drives the stimulus and the measurements.
+    """
+    return _kit_library(kit.liberty(corner))
 
 
 def _template(name, variables, grid, places, what) -> Group:
@@ -52,7 +82,7 @@ def kit_header(corner: str, *, constraint_grid, delay_grid) -> Group:
     if len(constraint_grid) == 2 and len(constraint_grid[0]) == len(constraint_grid[1]):
         raise LibertyError("constraint axes must differ in point count, so an exchanged "
                            "table is wrong in shape")
-    library = copy.deepcopy(_kit_library(kit.liberty(corner)))
+    library = copy.deepcopy(kit_library(corner))
     library.args = [f"lutra_{corner}"]
 
     # templates in place of the kit's own
@@ -120,23 +150,34 @@ def _number(header: Group, name: str) -> float:
         raise LibertyError(f"header {header.name}: {name} is {text!r}, not a number") from None
 
 
-def _time_unit(header: Group) -> float:
+def time_unit(header: Group) -> Decimal:
+    """Seconds per time unit, exactly."""
     text = header.attr("time_unit")
     match = re.fullmatch(r"\s*([0-9.]+)\s*([a-z]+)\s*", (text or "").lower())
     if not match or match.group(2) not in TIME_UNITS:
         raise LibertyError(f"header {header.name}: time_unit {text!r} not understood")
-    return float(match.group(1)) * TIME_UNITS[match.group(2)]
+    return _positive(match.group(1), f"header {header.name}: time_unit {text!r}") \
+        * TIME_UNITS[match.group(2)]
 
 
-def _capacitance_unit(header: Group) -> float:
+def capacitance_unit(header: Group) -> Decimal:
+    """Farads per capacitance unit, exactly."""
     unit = header.complex("capacitive_load_unit")
-    values = [value.strip('"').lower() for value in unit.values] if unit else []
+    values = [value.strip().strip('"').lower() for value in unit.values] if unit else []
     if len(values) != 2 or values[1] not in CAPACITANCE_UNITS:
         raise LibertyError(f"header {header.name}: capacitive_load_unit {values} not understood")
+    return _positive(values[0], f"header {header.name}: capacitive_load_unit {values}") \
+        * CAPACITANCE_UNITS[values[1]]
+
+
+def _positive(text: str, what: str) -> Decimal:
     try:
-        return float(values[0]) * CAPACITANCE_UNITS[values[1]]
-    except ValueError:
-        raise LibertyError(f"header {header.name}: capacitive_load_unit {values} not understood") from None
+        value = Decimal(text)
+    except InvalidOperation:
+        raise LibertyError(f"{what} not understood") from None
+    if not value.is_finite() or value <= 0:
+        raise LibertyError(f"{what} not understood")
+    return value
 
 
 def thresholds(header: Group) -> Thresholds:
@@ -154,5 +195,54 @@ def thresholds(header: Group) -> Thresholds:
                                f"{lower} and {upper}, lower not below upper")
     if values["slew_derate_from_library"] <= 0:
         raise LibertyError(f"header {header.name}: slew_derate_from_library must be positive")
-    return Thresholds(**values, time_unit=_time_unit(header),
-                      capacitance_unit=_capacitance_unit(header))
+    return Thresholds(**values, time_unit=float(time_unit(header)),
+                      capacitance_unit=float(capacitance_unit(header)))
+
+
+# ---------------------------------------------------------------------------
+# Header match
+# ---------------------------------------------------------------------------
+MATCHED = (
+    "time_unit", "voltage_unit", "current_unit", "capacitive_load_unit",
+    "leakage_power_unit", "pulling_resistance_unit",
+    "input_threshold_pct_rise", "input_threshold_pct_fall",
+    "output_threshold_pct_rise", "output_threshold_pct_fall",
+    "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+    "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
+    "slew_derate_from_library",
+    "nom_process", "nom_voltage", "nom_temperature", "default_operating_conditions",
+)
+
+
+def _entries(library: Group, name: str) -> list:
+    found = []
+    for child in library.children:
+        if isinstance(child, Attribute) and child.name == name:
+            found.append(child.value.strip().strip('"'))
+        elif isinstance(child, Complex) and child.name == name:
+            found.append(tuple(value.strip().strip('"') for value in child.values))
+    return found
+
+
+def _conditions(library: Group) -> list[str]:
+    return [write(group) for group in library.groups("operating_conditions")]
+
+
+def match_header(library: Group, reference: Group, source: str = "") -> None:
+    """Refuse a header whose units, thresholds or conditions differ from reference."""
+    where = source or library.name
+    for name in MATCHED:
+        mine, theirs = _entries(library, name), _entries(reference, name)
+        if mine != theirs:
+            raise LibertyError(f"{where}: {name} is {_shown(mine)}, "
+                               f"{reference.name} has {_shown(theirs)}")
+    mine, theirs = _conditions(library), _conditions(reference)
+    if mine != theirs:
+        raise LibertyError(f"{where}: operating_conditions differ from {reference.name}: "
+                           f"{_shown(mine)} against {_shown(theirs)}")
+
+
+def _shown(entries: list) -> str:
+    if not entries:
+        return "missing"
+    return " and ".join(repr(entry) for entry in entries)

@@ -3,7 +3,7 @@
 # ---------------------------------------------------------------------------
 from pathlib import Path
 
-from .header import comment_digest
+from .header import comment_digest, match_header
 from .parser import parse, parse_file
 from .tree import Group, LibertyError
 from .writer import write
@@ -49,17 +49,47 @@ def merge(paths) -> str:
     return write(merged)
 
 
-def subset(text: str, cell: str) -> str:
-    header, cells = _split(parse(text), "<merged>")
-    chosen = [group for group in cells if group.name == cell]
-    if len(chosen) != 1:
-        raise LibertyError(f"library {header.name} holds {len(chosen)} cells named {cell}")
-    header.children += chosen
+def subset(text: str, names, source: str = "<merged>") -> str:
+    """The library with only the named cells, in the library's own order."""
+    names = [names] if isinstance(names, str) else list(names)
+    if not names:
+        raise LibertyError(f"{source}: no cell named for the subset")
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        raise LibertyError(f"{source}: cells named twice: {', '.join(repeated)}")
+    header, cells = _split(parse(text, source), source)
+    for name in names:
+        count = sum(1 for group in cells if group.name == name)
+        if count != 1:
+            raise LibertyError(f"{source}: library {header.name} holds {count} cells named {name}")
+    header.children += [group for group in cells if group.name in names]
     return write(header)
 
 
-def check_digest(path, expected_digest: str) -> None:
-    digest = comment_digest(parse_file(path))
+def check_digest(path, expected_digest: str, library: Group | None = None) -> None:
+    digest = comment_digest(library if library is not None else parse_file(path))
     if digest != expected_digest:
         raise LibertyError(f"{path} was built with kit digest {digest}, "
                            f"the kit here gives {expected_digest}")
+
+
+def check_file(path, reference: Group, expected_digest: str) -> Group:
+    """A per-cell file whose header matches reference and whose digest is the kit's."""
+    library = parse_file(path)
+    if library.kind != "library":
+        raise LibertyError(f"{path}: top group is {library.kind}, not library")
+    match_header(library, reference, str(path))
+    check_digest(path, expected_digest, library)
+    return library
+
+
+def merge_checked(paths, reference: Group, expected_digest: str) -> str:
+    """Merge per-cell files after matching each header and digest with the kit's."""
+    paths = [Path(path) for path in paths]
+    if not paths:
+        raise LibertyError("nothing to merge")
+    for path in paths:
+        check_file(path, reference, expected_digest)
+    text = merge(paths)
+    match_header(parse(text, "<merged>"), reference, "<merged>")
+    return text

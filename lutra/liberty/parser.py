@@ -6,14 +6,19 @@
 Comments (/* */ and //) and backslash line continuations are dropped by the
 lexer, so a file written back from the tree carries no comments. Quoted
 strings are kept exactly as written, including any escapes and continued
-lines inside them. `define (...)` statements are ordinary complex
-attributes in the tree.
+lines inside them. Numbers stay as their decimal text. `define (...)`
+statements are ordinary complex attributes in the tree.
+
+A parsed library has its tables checked against their indices (see
+tables.check_tables), so a values row of the wrong length fails at parse
+time with the line of its group.
 """
 from pathlib import Path
 
 from lark import Lark, Transformer
 from lark.exceptions import UnexpectedCharacters, UnexpectedEOF, UnexpectedInput, UnexpectedToken
 
+from .tables import check_tables
 from .tree import Attribute, Complex, Group, LibertyError
 
 GRAMMAR = r"""
@@ -51,7 +56,7 @@ class _Build(Transformer):
 
     def group(self, items):
         kind, arguments, *children = items
-        return Group(str(kind), arguments or [], children)
+        return Group(str(kind), arguments or [], children, line=kind.line)
 
     def simple(self, items):
         return Attribute(str(items[0]), str(items[1]))
@@ -71,23 +76,36 @@ def _expected(names) -> str:
     return ", ".join(sorted(READABLE.get(name, name) for name in names)) or "nothing"
 
 
-def parse(text: str, source: str = "<text>") -> Group:
+def _end(text: str) -> str:
+    """line:column just past the last character."""
+    lines = text.split("\n")
+    return f"{len(lines)}:{len(lines[-1]) + 1}"
+
+
+def _syntax(text: str, source: str) -> Group:
     try:
         return _parser.parse(text)
     except UnexpectedCharacters as error:
         raise LibertyError(f"{source}:{error.line}:{error.column}: unexpected character "
                            f"{text[error.pos_in_stream]!r}, expected {_expected(error.allowed or ())}") from None
     except UnexpectedEOF as error:
-        raise LibertyError(f"{source}: unexpected end of file, expected "
+        raise LibertyError(f"{source}:{_end(text)}: unexpected end of file, expected "
                            f"{_expected(error.expected)}") from None
     except UnexpectedToken as error:
         if error.token.type == "$END":
-            raise LibertyError(f"{source}: unexpected end of file, expected "
+            raise LibertyError(f"{source}:{_end(text)}: unexpected end of file, expected "
                                f"{_expected(error.expected)}") from None
         raise LibertyError(f"{source}:{error.line}:{error.column}: unexpected "
                            f"{error.token!s:.40}, expected {_expected(error.expected)}") from None
     except UnexpectedInput as error:
         raise LibertyError(f"{source}:{error.line}:{error.column}: {error}") from None
+
+
+def parse(text: str, source: str = "<text>") -> Group:
+    tree = _syntax(text, source)
+    if tree.kind == "library":
+        check_tables(tree, source)
+    return tree
 
 
 def parse_file(path) -> Group:

@@ -63,6 +63,7 @@ class Group:
     kind: str
     args: list[str] = field(default_factory=list)
     children: list = field(default_factory=list)
+    line: int | None = field(default=None, compare=False, repr=False)
 
     # -----------------------------------------------------------------------
     # Lookup
@@ -70,6 +71,12 @@ class Group:
     @property
     def name(self) -> str | None:
         return unquote(self.args[0]) if self.args else None
+
+    def where(self, source: str = "") -> str:
+        """source:line of the group, where the parser recorded it."""
+        if self.line is None:
+            return source or "<tree>"
+        return f"{source or '<text>'}:{self.line}"
 
     def groups(self, kind: str | None = None) -> list[Group]:
         return [child for child in self.children

@@ -7,6 +7,10 @@ library (small_lib) {
   capacitive_load_unit (1,pf);
   nom_voltage : 1.20;
   define (drive_strength, cell, integer);
+  lu_table_template (tmpl) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+  }
   wire_load ("Zero") {
     fanout_length (1, 0.01);
     slope : 1.27008e+06;

@@ -1,0 +1,507 @@
+# ---------------------------------------------------------------------------
+# test_editor.py  Liberty editor invariants, limits and refusals
+# ---------------------------------------------------------------------------
+import copy
+import shutil
+from decimal import Decimal
+from pathlib import Path
+
+import pytest
+
+from lutra import cli, corners, kit
+from lutra.liberty import (Complex, Group, LibertyError, check_file, convert, kit_library, match_header,
+                           merge, merge_checked, parse, parse_file, read_header, scale, subset,
+                           write)
+from lutra.liberty.edit import TABLE_QUANTITY, scaled
+from lutra.liberty.header import comment_digest
+from lutra.liberty.tables import TABLE_KINDS, numbers, table_groups, templates
+from lutra.liberty.tree import quote
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNER = "typ_1p20V_25C"
+COMMITTED = sorted(path for folder in ("lib", "tests") for path in (ROOT / folder).rglob("*.lib"))
+CELL_FILES = sorted((ROOT / "lib").glob("*_*/*.lib"))
+KIT_CORNERS = list(corners.load())
+FACTORS = [("10", "0.1"), ("0.1", "10"), ("1000", "0.001"), ("0.001", "1000"),
+           ("1.25", "0.8"), ("0.8", "1.25")]
+
+
+def _name(path: Path) -> str:
+    return str(path.relative_to(ROOT))
+
+
+def _time_kinds(library: Group) -> list[str]:
+    return sorted({group.kind for group in table_groups(library)
+                   if TABLE_QUANTITY.get(group.kind) == "time"})
+
+
+def _canonical_lists(text: str) -> str:
+    """The text with every index and values list in the editor's own layout."""
+    library = parse(text)
+    groups = list(table_groups(library)) + list(templates(library).values())
+    for group in groups:
+        for child in group.children:
+            if isinstance(child, Complex) and (child.name == "values"
+                                               or child.name.startswith("index_")):
+                child.values = [quote(", ".join(numbers(value, "list"))) for value in child.values]
+    return write(library)
+
+
+# ---------------------------------------------------------------------------
+# Parse and write on every committed file and every kit file
+# ---------------------------------------------------------------------------
+def test_committed_files_are_found():
+    assert len(COMMITTED) >= 4 and len(CELL_FILES) >= 2
+
+
+@pytest.mark.parametrize("path", COMMITTED, ids=_name)
+def test_round_trip_committed_file(path):
+    tree = parse_file(path)
+    text = write(tree)
+    assert parse(text) == tree
+    assert write(parse(text)) == text
+
+
+@pytest.mark.parametrize("corner", KIT_CORNERS)
+def test_round_trip_kit_file(corner):
+    path = kit.liberty(corner)
+    tree = parse_file(path)
+    assert len(tree.groups("cell")) > 50
+    text = write(tree)
+    again = parse(text)
+    assert again == tree
+    assert write(again) == text
+
+    # the header read stops at the first cell and loses nothing
+    header = copy.deepcopy(tree)
+    header.remove_groups("cell")
+    assert read_header(path) == header
+
+
+# ---------------------------------------------------------------------------
+# Merge and subset
+# ---------------------------------------------------------------------------
+@pytest.mark.parametrize("folder", sorted({path.parent for path in CELL_FILES}), ids=_name)
+def test_merge_then_subset_returns_each_file(folder):
+    files = sorted(folder.glob("*.lib"))
+    merged = merge(files)
+    for path in files:
+        assert subset(merged, path.stem) == path.read_text()
+    names = [path.stem for path in files]
+    assert subset(merged, list(reversed(names))) == merged
+
+
+def test_committed_files_merge_against_the_kit():
+    files = sorted((ROOT / "lib" / CORNER).glob("*.lib"))
+    expected = kit.kit_digest(corners.load()[CORNER].section)
+    text = merge_checked(files, kit_library(CORNER), expected)
+    assert [cell.name for cell in parse(text).groups("cell")] == [path.stem for path in files]
+
+
+def test_subset_refuses_absent_or_repeated_cells():
+    merged = merge(CELL_FILES[:1])
+    with pytest.raises(LibertyError, match="0 cells named nocell"):
+        subset(merged, "nocell")
+    with pytest.raises(LibertyError, match="0 cells named nocell"):
+        subset(merged, [CELL_FILES[0].stem, "nocell"])
+    with pytest.raises(LibertyError, match="named twice"):
+        subset(merged, [CELL_FILES[0].stem, CELL_FILES[0].stem])
+    with pytest.raises(LibertyError, match="no cell named"):
+        subset(merged, [])
+
+
+def test_merge_refuses_two_cells_of_one_name(tmp_path):
+    first = CELL_FILES[0]
+    copied = tmp_path / "copy.lib"
+    shutil.copy(first, copied)
+    with pytest.raises(LibertyError, match=f"cell {first.stem} in both"):
+        merge([first, copied])
+
+
+# ---------------------------------------------------------------------------
+# Header match and the checked merge
+# ---------------------------------------------------------------------------
+def _edited(path: Path, tmp_path: Path, old: str, new: str) -> Path:
+    text = path.read_text()
+    assert old in text
+    target = tmp_path / path.name
+    target.write_text(text.replace(old, new, 1))
+    return target
+
+
+@pytest.mark.parametrize("old, new, named", [
+    ("  slew_lower_threshold_pct_rise : 20;\n", "", "slew_lower_threshold_pct_rise"),
+    ("  input_threshold_pct_fall : 50;\n", "", "input_threshold_pct_fall"),
+    ("slew_derate_from_library : 1;", "slew_derate_from_library : 0.5;",
+     "slew_derate_from_library"),
+    ('time_unit : "1ns";', 'time_unit : "1ps";', "time_unit"),
+    ("capacitive_load_unit (1, pf);", "capacitive_load_unit (1, ff);", "capacitive_load_unit"),
+    ("nom_temperature : 25;", "nom_temperature : 26;", "nom_temperature"),
+    ("    temperature : 25;\n", "    temperature : 125;\n", "operating_conditions"),
+])
+def test_header_that_differs_from_the_kit_is_refused(tmp_path, old, new, named):
+    path = _edited(CELL_FILES[0], tmp_path, old, new)
+    reference = kit_library(CORNER)
+    with pytest.raises(LibertyError, match=named):
+        match_header(parse_file(path), reference, str(path))
+    expected = comment_digest(parse_file(path))
+    with pytest.raises(LibertyError, match=named):
+        merge_checked([CELL_FILES[0], path], reference, expected)
+
+
+def test_header_match_in_both_directions():
+    reference = kit_library(CORNER)
+    written = parse_file(CELL_FILES[0])
+    match_header(written, reference)
+    fewer = copy.deepcopy(reference)
+    fewer.remove(lambda child: getattr(child, "name", None) == "nom_process")
+    with pytest.raises(LibertyError, match="nom_process is '1', .* has missing"):
+        match_header(written, fewer)
+    with pytest.raises(LibertyError, match="nom_process is missing"):
+        match_header(fewer, written)
+
+
+def test_header_matching_to_a_number_of_another_form_is_refused():
+    reference = kit_library(CORNER)
+    written = parse_file(CELL_FILES[0])
+    written.set_attr("nom_voltage", "1.20")
+    with pytest.raises(LibertyError, match="nom_voltage is '1.20'"):
+        match_header(written, reference)
+
+
+def test_checked_merge_refuses_a_foreign_digest(tmp_path):
+    reference = kit_library(CORNER)
+    digest = comment_digest(parse_file(CELL_FILES[0]))
+    path = _edited(CELL_FILES[0], tmp_path, f"digest {digest}", "digest 0123456789abcdef")
+    with pytest.raises(LibertyError, match="0123456789abcdef"):
+        check_file(path, reference, digest)
+    with pytest.raises(LibertyError, match="0123456789abcdef"):
+        merge_checked([path], reference, digest)
+    with pytest.raises(LibertyError, match="nothing"):
+        merge_checked([], reference, digest)
+
+
+# ---------------------------------------------------------------------------
+# Scale and convert invariants on every committed file
+# ---------------------------------------------------------------------------
+@pytest.mark.parametrize("path", COMMITTED, ids=_name)
+def test_scale_by_k_then_one_over_k(path):
+    original = parse_file(path)
+    kinds = _time_kinds(original)
+    if not kinds:
+        return
+    text = write(original)
+    for forward, back in FACTORS:
+        library = parse(text)
+        scale(library, kinds, forward)
+        middle = write(library)
+        assert middle != text
+        library = parse(middle)
+        scale(library, kinds, back)
+        assert write(library) == text, (forward, back)
+
+
+@pytest.mark.parametrize("path", COMMITTED, ids=_name)
+def test_convert_and_back(path):
+    original = parse_file(path)
+    if original.kind != "library" or original.attr("time_unit") is None:
+        return
+    text = _canonical_lists(write(original))
+    for there, back in [({"time": "ps"}, {"time": "ns"}),
+                        ({"capacitance": "ff"}, {"capacitance": "pf"}),
+                        ({"time": "1ps", "capacitance": "1ff"}, {"time": "1ns", "capacitance": "1pf"})]:
+        library = parse(text)
+        convert(library, **there)
+        middle = write(library)
+        assert middle != text
+        library = parse(middle)
+        convert(library, **back)
+        assert write(library) == text, there
+
+
+def test_only_the_lexer_case_has_lists_out_of_layout():
+    changed = [_name(path) for path in COMMITTED
+               if _canonical_lists(path.read_text()) != write(parse_file(path))]
+    assert changed == ["tests/cases/liberty_small.lib"]
+
+
+def test_convert_and_scale_round_trip_on_a_kit_file_in_shortest_form():
+    text = write(parse_file(kit.liberty(CORNER)))
+    library = parse(text)
+    convert(library, time="ps", capacitance="ff", minimal=True)
+    converted = write(library)
+    library = parse(converted)
+    convert(library, time="ns", capacitance="pf", minimal=True)
+    assert write(library) == text
+
+    library = parse(converted)
+    kinds = ["cell_rise", "fall_constraint", "rise_power"]
+    scale(library, kinds, "1.25", minimal=True)
+    scale(library, kinds, "0.8", minimal=True)
+    assert write(library) == converted
+
+
+def test_every_table_kind_has_a_quantity():
+    assert set(TABLE_QUANTITY) == TABLE_KINDS
+
+
+# ---------------------------------------------------------------------------
+# Values worked by hand
+# ---------------------------------------------------------------------------
+@pytest.mark.parametrize("text, by, before, after, expected", [
+    ("0.1227", "1.25", 4, 4, "0.153375"),
+    ("0.1200", "1.25", 4, 4, "0.1500"),
+    ("0.1200", "1000", 4, 1, "120.0"),
+    ("120.0", "0.001", 1, 4, "0.1200"),
+    ("0.0186", "1000", 4, 1, "18.6"),
+    ("0.3", "1000", 5, 2, "300"),
+    ("0.006", "1000", 5, 2, "6"),
+    ("0.00210", "1000", 5, 2, "2.10"),
+    ("5", "10", None, None, "50"),
+    ("50", "0.1", None, None, "5"),
+    ("-0.0000", "10", 4, 4, "0.0000"),
+    ("-0.0123", "0.1", 4, 4, "-0.00123"),
+    ("-6.29038e-05", "1000", None, None, "-6.29038e-02"),
+    ("-6.29038e-02", "0.001", None, None, "-6.29038e-05"),
+    ("1.27008e+06", "10", None, None, "1.27008e+07"),
+    ("0.1789", "0.8", None, None, "0.14312"),
+])
+def test_scaled_values_by_hand(text, by, before, after, expected):
+    assert scaled(text, Decimal(by), before, after) == expected
+
+
+def test_coarse_number_whose_product_reaches_the_resolution_comes_back_padded():
+    # the limit stated in the editor: 0.001 ns is coarser than 0.1 ps
+    middle = scaled("0.001", Decimal("1.25"), 4, 4)
+    assert middle == "0.00125"
+    assert scaled(middle, Decimal("0.8"), 4, 4) == "0.0010"
+    assert scaled(scaled("0.001", Decimal("1.25")), Decimal("0.8")) == "0.001"
+
+
+def test_convert_writes_new_units_and_values():
+    library = parse_file(CELL_FILES[0])
+    convert(library, time="ps", capacitance="ff")
+    assert library.attr("time_unit") == "1ps"
+    assert library.complex("capacitive_load_unit").values == ["1", "ff"]
+    template = library.find("lu_table_template", "lutra_constraint")
+    assert template.complex("index_1").values[0].startswith('"18.6, 100.0, ')
+    delay = library.find("lu_table_template", "lutra_delay")
+    assert delay.complex("index_2").values[0].startswith('"1.00, 5.00, 11.70, ')
+    clock = library.find("cell", CELL_FILES[0].stem).find("pin", "CLK")
+    before = parse_file(CELL_FILES[0]).find("cell", CELL_FILES[0].stem).find("pin", "CLK")
+    assert Decimal(clock.attr("rise_capacitance")) == Decimal(before.attr("rise_capacitance")) * 1000
+    assert library.attr("default_max_transition") == "2507.4"
+
+
+def test_convert_scales_internal_energy_with_capacitance_only():
+    text = """library (e) {
+  time_unit : "1ns";
+  capacitive_load_unit (1, pf);
+  power_lut_template (p) {
+    variable_1 : input_transition_time;
+    index_1 ("0.1, 0.2");
+  }
+  cell (c) {
+    pin (A) {
+      internal_power () {
+        rise_power (p) {
+          values ("0.0012, 3.4e-05");
+        }
+      }
+    }
+  }
+}
+"""
+    library = parse(text)
+    convert(library, time="ps")
+    power = library.find("cell", "c").find("pin", "A").find("internal_power").find("rise_power")
+    assert power.complex("values").values == ['"0.0012, 3.4e-05"']
+    assert library.find("power_lut_template", "p").complex("index_1").values == ['"100, 200"']
+    convert(library, capacitance="ff")
+    assert power.complex("values").values == ['"1.2, 3.4e-02"']
+
+
+# ---------------------------------------------------------------------------
+# Limits
+# ---------------------------------------------------------------------------
+ONE_ROW = """library (one) {
+  time_unit : "1ns";
+  capacitive_load_unit (1, pf);
+  lu_table_template (t) {
+    variable_1 : related_pin_transition;
+    variable_2 : constrained_pin_transition;
+  }
+  cell (c) {
+    pin (D) {
+      timing () {
+        rise_constraint (t) {
+          index_1 ("0.0186");
+          index_2 ("0.0186, 0.3000, 1.0000");
+          values ("0.1000, 0.2000, 0.3000");
+        }
+      }
+    }
+  }
+}
+"""
+
+
+def test_table_with_one_row():
+    library = parse(ONE_ROW)
+    scale(library, ["rise_constraint"], "1.25")
+    table = library.find("cell", "c").find("pin", "D").find("timing").find("rise_constraint")
+    assert table.complex("values").values == ['"0.1250, 0.2500, 0.3750"']
+    assert parse(write(library)) == library
+    with pytest.raises(LibertyError, match="values hold 2 rows, the indices call for 1"):
+        parse(ONE_ROW.replace('values ("0.1000, 0.2000, 0.3000");',
+                              'values ("0.1000, 0.2000, 0.3000", "0.1, 0.2, 0.3");'))
+
+
+def test_empty_groups():
+    text = "library (e) {\n  cell (c) {\n  }\n  cell (d) {\n  }\n}\n"
+    library = parse(text)
+    assert write(library) == text
+    assert subset(text, "d") == "library (e) {\n  cell (d) {\n  }\n}\n"
+    assert parse("library (e) {\n}\n").children == []
+
+
+def _nested(depth: int) -> str:
+    opening = "".join(f"{'  ' * level}g{level} (n{level}) {{\n" for level in range(1, depth))
+    closing = "".join(f"{'  ' * level}}}\n" for level in reversed(range(1, depth)))
+    return f"library (deep) {{\n{opening}{'  ' * depth}x : 1;\n{closing}}}\n"
+
+
+@pytest.mark.parametrize("depth", [5, 6, 40])
+def test_nesting_as_deep_as_the_kit_and_deeper(depth):
+    text = _nested(depth)
+    library = parse(text)
+    assert write(library) == text
+    found, level = library, 0
+    while found.groups():
+        found, level = found.groups()[0], level + 1
+    assert level == depth - 1 and found.attr("x") == "1"
+
+
+def test_kit_nesting_depth_is_five():
+    def depth(group):
+        return 1 + max((depth(child) for child in group.groups()), default=0)
+    assert depth(parse_file(kit.liberty(CORNER))) == 5
+
+
+# ---------------------------------------------------------------------------
+# Garbled input
+# ---------------------------------------------------------------------------
+@pytest.mark.parametrize("old, new, message", [
+    ('values ("0.1000, 0.2000, 0.3000");', 'values ("0.1000, 0.2000");',
+     r"one:11: rise_constraint \(t\): values row 1 holds 2 numbers, index_2 calls for 3"),
+    ('values ("0.1000, 0.2000, 0.3000");', 'values ("0.1000, x, 0.3000");', "'x'"),
+    ('index_2 ("0.0186, 0.3000, 1.0000");', 'index_2 ("0.0186, 1.0000, 0.3000");',
+     "not increasing"),
+    ("rise_constraint (t)", "rise_constraint (u)", "template u is not defined"),
+    ('index_1 ("0.0186");', 'index_1 ("0.0186");\n          index_3 ("1, 2");',
+     "index_3 with a 2-variable"),
+    ('index_1 ("0.0186");', 'index_1 ("0.0186");\n          index_1 ("0.0186");',
+     "index_1 given 2 times"),
+    ('          values ("0.1000, 0.2000, 0.3000");\n', "", "values given 0 times"),
+    ("  cell (c) {\n", "  cell (c) {\n    pin (E) {\n", "end of file"),
+])
+def test_garbled_tables_fail(old, new, message):
+    assert old in ONE_ROW
+    with pytest.raises(LibertyError, match=message):
+        parse(ONE_ROW.replace(old, new, 1), "one")
+
+
+def test_unclosed_group_names_line_column_and_what_was_expected():
+    with pytest.raises(LibertyError) as error:
+        parse("library (a) {\n  x : 1;\n  g (b) {\n", "open.lib")
+    assert str(error.value) == ("open.lib:4:1: unexpected end of file, expected "
+                                "'}', a name or value")
+
+
+def test_unexpected_token_names_what_was_expected():
+    with pytest.raises(LibertyError) as error:
+        parse("library (a) {\n  x : 1\n  y : 2;\n}\n", "bad.lib")
+    assert str(error.value) == "bad.lib:3:3: unexpected y, expected ')', ',', ';'"
+
+
+@pytest.mark.parametrize("kinds, by, message", [
+    (["rise_constraint"], "0", "positive"),
+    (["rise_constraint"], "-1.25", "positive"),
+    (["rise_constraint"], "1.2.5", "not a number"),
+    (["rise_constraint"], "inf", "not a finite number"),
+    (["leakage"], "2", "cannot scale table kind leakage"),
+    ([], "2", "none given"),
+    (["cell_rise"], "2", "holds no cell_rise table"),
+])
+def test_scale_refusals(kinds, by, message):
+    with pytest.raises(LibertyError, match=message):
+        scale(parse(ONE_ROW), kinds, by)
+
+
+@pytest.mark.parametrize("arguments, message", [
+    ({"time": "parsec"}, "time unit 'parsec' not understood"),
+    ({"capacitance": "0ff"}, "not understood"),
+    ({"time": "ns", "capacitance": "farad"}, "capacitance unit 'farad'"),
+])
+def test_convert_refuses_unknown_units(arguments, message):
+    with pytest.raises(LibertyError, match=message):
+        convert(parse(ONE_ROW), **arguments)
+
+
+def test_convert_refuses_an_unknown_table_or_variable():
+    with pytest.raises(LibertyError, match="no unit known for table kind ocv_sigma_cell_rise"):
+        convert(parse(ONE_ROW.replace("rise_constraint (t)", "ocv_sigma_cell_rise (t)")),
+                time="ps")
+    with pytest.raises(LibertyError, match="no unit known for variable fanout_number"):
+        convert(parse(ONE_ROW.replace("variable_2 : constrained_pin_transition",
+                                      "variable_2 : fanout_number")), time="ps")
+    with pytest.raises(LibertyError, match="time_unit"):
+        convert(parse(ONE_ROW.replace('  time_unit : "1ns";\n', "")), time="ps")
+
+
+# ---------------------------------------------------------------------------
+# lutra lib
+# ---------------------------------------------------------------------------
+def test_lib_verbs(tmp_path, capsys):
+    source = CELL_FILES[0]
+    merged, single = tmp_path / "merged.lib", tmp_path / "single.lib"
+    assert cli.main(["lib", "merge", *map(str, CELL_FILES[:2]), "-o", str(merged)]) == 0
+    assert cli.main(["lib", "subset", str(merged), source.stem, "-o", str(single)]) == 0
+    assert single.read_text() == source.read_text()
+
+    scaled_file, back = tmp_path / "scaled.lib", tmp_path / "back.lib"
+    assert cli.main(["lib", "scale", str(source), "--table", "rise_constraint",
+                     "--factor", "1.25", "-o", str(scaled_file)]) == 0
+    assert cli.main(["lib", "scale", str(scaled_file), "--table", "rise_constraint",
+                     "--factor", "0.8", "-o", str(back)]) == 0
+    assert back.read_text() == source.read_text()
+
+    converted = tmp_path / "converted.lib"
+    assert cli.main(["lib", "convert", str(source), "--time", "ps", "-o", str(converted)]) == 0
+    assert cli.main(["lib", "convert", str(converted), "--time", "ns", "-o", str(back)]) == 0
+    assert back.read_text() == source.read_text()
+
+    capsys.readouterr()
+    assert cli.main(["lib", "write", str(source)]) == 0
+    assert capsys.readouterr().out == source.read_text()
+    assert cli.main(["lib", "parse", str(source), "--time"]) == 0
+    out = capsys.readouterr().out
+    count = len(list(table_groups(parse_file(source))))
+    assert f"{source}: 1 cells, {count} tables, parsed in" in out
+    assert cli.main(["lib", "match", str(source), "--corner", CORNER]) == 0
+    assert "matches" in capsys.readouterr().out
+
+
+def test_lib_verbs_fail_on_bad_input(tmp_path, capsys):
+    source = CELL_FILES[0]
+    converted = tmp_path / "converted.lib"
+    cli.main(["lib", "convert", str(source), "--time", "ps", "-o", str(converted)])
+    capsys.readouterr()
+    assert cli.main(["lib", "match", str(converted), "--corner", CORNER]) == 2
+    assert "time_unit is '1ps'" in capsys.readouterr().err
+    assert cli.main(["lib", "subset", str(source), "nocell"]) == 2
+    assert cli.main(["lib", "parse", str(tmp_path / "absent.lib")]) == 2
+    assert cli.main(["lib", "convert", str(source)]) == 2
+    assert cli.main(["lib", "merge"]) == 2
+    assert cli.main(["lib", "merge", str(source), "--corner", CORNER]) == 2
+    assert not list(tmp_path.glob("*.part"))

@@ -11,7 +11,24 @@ make          # characterise the default cell at the default corner, merge, prin
 make test     # unit tests, CI sample, merge, signoff run, pending list
 ```
 
-`make CELLS="sg13g2_dfrbp_1 sg13g2_dfrbpq_2" CORNER=typ_1p20V_25C` characterises other cells. Per-cell Liberty files are written to `lib/CORNER/CELL.lib` and merged into `build/lib/CORNER/lutra_CORNER.lib`. `.ci/run` installs the Debian packages it needs and calls `make test`.
+`make CELLS="sg13g2_dfrbp_1 sg13g2_dfrbpq_2" CORNER=typ_1p20V_25C` characterises other cells. Per-cell Liberty files are written to `lib/CORNER/CELL.lib` and merged into `build/lib/CORNER/lutra_CORNER.lib` by `make lib`, which refuses a file whose header differs from the kit's header of its corner or whose kit digest differs from the kit on the machine. `.ci/run` installs the Debian packages it needs and calls `make test`.
+
+## Liberty editor
+
+`lutra lib` edits Liberty files with the same parser and writer that produce the library. The package runs from the repository root, where the verbs are called as `.venv/bin/python -m lutra.cli lib VERB`. Each prints to standard output unless `-o` names a file.
+
+| Command | Action |
+|---|---|
+| `lutra lib parse FILE... [--time]` | parse and check every table against its indices |
+| `lutra lib write FILE` | canonical text |
+| `lutra lib merge FILE...` | one library from per-cell files with identical headers |
+| `lutra lib merge --corner CORNER` | the checked merge of `make lib` |
+| `lutra lib subset FILE CELL...` | keep the named cells |
+| `lutra lib scale FILE --table KIND --factor K` | multiply a table kind by K, exactly |
+| `lutra lib convert FILE --time ps --capacitance ff` | rewrite the file in other units, exactly |
+| `lutra lib match FILE --corner CORNER` | compare the header with the kit's |
+
+`make bench` prints the parse time of each of the kit's Liberty files. Scaling and conversion never round. The method datasheet, section 10 (Liberty editor), gives the rule for the places they write.
 
 ## Tools
 
