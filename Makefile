@@ -43,9 +43,9 @@ characterise: venv
 lib: venv
 	$(LUTRA) lib merge --corner $(BUILT)
 
-# parse time of the kit's Liberty files
+# parse time of the kit's Liberty files, 10 s at most each
 bench: venv
-	$(LUTRA) lib parse --time $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/*.lib
+	$(LUTRA) lib parse --limit 10 $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/*.lib
 
 sample: venv
 	$(LUTRA) sample

@@ -2,7 +2,7 @@
 LUTRA design review findings
 =============================
 
-The table below holds every failing case found in the plan and in the first build, with its severity, the fix (or the reason for none) and the test or run that covers it. DR rows come from the review of the plan, R rows from the second review of the plan, B rows from the first build, and F rows from a review of the first build's changes to the plan by one reviewer who had no part in the work. A row whose part is not built yet names the build step that will cover it.
+The table below holds every failing case found in the plan and in the builds, with its severity, the fix (or the reason for none) and the test or run that covers it. DR rows come from the review of the plan, R rows from the second review of the plan, B rows from the first build, and F rows from a review of the first build's changes to the plan by one reviewer who had no part in the work. L rows come from the build of the Liberty editor (build order step 2), and E rows from a review of that build by one reviewer who had no part in it, each with a failing case that was run. A row whose part is not built yet names the build step that will cover it.
 
 .. list-table::
    :header-rows: 1
@@ -158,3 +158,88 @@ The table below holds every failing case found in the plan and in the first buil
      - low
      - ``.ci/run`` fails with a message when ngspice 45 is missing.
      - ``.ci/run``
+   * - L-1
+     - A values row of the wrong length parsed, merged and was written back without complaint. Only the seed reader and the record reader checked shapes, each with its own code.
+     - medium
+     - Every table is checked against its indices at parse time, and seeds and records are read through the one table reader.
+     - ``test_editor.py`` garbled tables; ``test_characterise.py`` garbled seeds
+   * - L-2
+     - Scaling by 1.25 and then by 0.8 cannot restore every text when the places are taken from the text. 0.1230 becomes 0.15375 and 0.1789 becomes 0.223625, and no rule on the middle text alone brings both back with four places while keeping a short number such as 0.3 short.
+     - medium
+     - Places come from the project's resolution in the library's unit for numbers written at it, and the shortest form serves coarser numbers and, with ``--minimal``, the kit's files. The remaining case (0.001 ns comes back as 0.0010) is stated in the method datasheet.
+     - ``test_editor.py`` values by hand, round trips on every committed file and on the kit's typical file
+   * - L-3
+     - The thresholds of the stimulus and the written header came from two separate parses of the kit file, and ``make lib`` checked the digest but not the header.
+     - medium
+     - One cached kit header object serves both. The header is matched with the kit's after writing and again by ``make lib``.
+     - ``test_editor.py`` header refusals and the checked merge of the committed files
+   * - L-4
+     - An unexpected end of file named neither line nor column.
+     - low
+     - The message gives the position just past the last character.
+     - ``test_editor.py`` unclosed group
+   * - L-5
+     - Converting pF to fF leaves internal power tables 1000 times off unless they follow the capacitance unit, because internal energy is in capacitance times voltage squared.
+     - medium
+     - Energy tables follow the capacitance unit. A table kind or template variable of unknown unit is refused.
+     - ``test_editor.py`` internal energy and unknown units
+   * - L-6
+     - A number list laid out with a line continuation inside its string comes back from a conversion in the writer's one-line layout, so the text differs though every number returns.
+     - low
+     - None. The one-line layout is the writer's canonical form. A test names the only committed file with such a list (the lexer case).
+     - ``test_editor.py`` lists out of layout
+   * - E-1
+     - Templates were looked up by name alone. With an ``lu_table_template`` and a ``power_lut_template`` of one name, a delay table was checked and converted against the power template, so a conversion to ps left a transition index unconverted and multiplied a load index by 1000.
+     - medium
+     - Templates are kept by kind and name. Power tables look in ``power_lut_template`` and the others in ``lu_table_template``, and a name given twice within one kind is refused.
+     - ``test_editor.py`` templates of one name and two kinds
+   * - E-2
+     - A conversion to 3ps, 7ps or 0.3ns divided by a factor with no exact decimal form and wrote values of about 200 digits, rounded where the module said nothing was.
+     - medium
+     - A new unit must be 1, 10 or 100 of a time unit, or 1 of a capacitance unit, and a quotient that would need rounding is refused.
+     - ``test_editor.py`` units that Liberty does not allow, and 10ps
+   * - E-3
+     - ``constraint_high``, ``constraint_low``, ``constraint`` and ``max_time_borrow`` stayed in ns after a conversion to ps, with no message.
+     - medium
+     - These are converted, and a number under any other attribute name that suggests a unit is refused.
+     - ``test_editor.py`` pulse width, period and borrow; unknown unit-like name
+   * - E-4
+     - ``make lib`` merged a per-cell file holding no cell, and a file named after a cell it does not hold, and said "merged 3 cells" for 2. Taking a cell back out of the merged file then failed.
+     - medium
+     - Each per-cell file must be in canonical form and hold exactly the cell it is named after.
+     - ``test_editor.py`` checked merge refusals
+   * - E-5
+     - A short values row was reported at the line of its table group, with no column.
+     - low
+     - The parser records the position of every attribute and value, and a table error names the row or index itself.
+     - ``test_editor.py`` row errors
+   * - E-6
+     - A syntax error listed tokens that the parser could not take at that point, because the basic lexer and lark's expected set were used.
+     - low
+     - The contextual lexer, and the tokens that the parser state accepts.
+     - ``test_editor.py`` and ``test_liberty.py`` messages
+   * - E-7
+     - Inputs that OpenSTA reads were refused (a missing semicolon, ``};``, blank-separated complex values, ``bus (D[3:0])``), and a string with a bare line break that OpenSTA refuses was read.
+     - low
+     - The grammar follows OpenSTA for these. Unquoted expressions with blanks and variable statements are still refused, and none of the kit's files holds one.
+     - ``test_liberty.py`` forms that OpenSTA reads, garbled input
+   * - E-8
+     - ``lutra lib convert`` on a file with a table of unknown unit named the line but not the file.
+     - low
+     - Scale and convert take the file name for their messages.
+     - ``test_editor.py`` errors name the file
+   * - E-9
+     - ``lutra lib merge --corner`` with a corner that is not in corners.toml ended in a traceback.
+     - low
+     - The corner is looked up first and an unknown one is named in a one-line error.
+     - ``test_editor.py`` errors name the corner
+   * - E-10
+     - Nothing failed when a kit file took more than 10 s to parse once the timed test was removed.
+     - low
+     - ``make bench`` runs ``lutra lib parse --limit 10`` and fails above it. It is a benchmark outside CI, because a time limit in a unit test would depend on the machine's load.
+     - ``test_editor.py`` parse limit; run B1
+   * - E-11
+     - A number with an exponent did not return from a power of ten in its own form (1.0e-03 came back as 1e-03, 1e5 as 1e+5, 12.5e-03 as 1.25e-02).
+     - low
+     - A power of ten moves only the exponent, and the sign style and digit count of the exponent are kept.
+     - ``test_editor.py`` exponent forms

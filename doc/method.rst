@@ -178,8 +178,8 @@ The runs are listed below.
      - ``signoff run signoff/lutra.toml`` on the files of T3
      - SIGNOFF OPEN with only pending rows open, see section 8
    * - B1
-     - ``taskset -c 0 make bench``, one core, the six kit Liberty files parsed and every table checked
-     - 1.74 s to 2.13 s a file, see section 10
+     - ``taskset -c 0 make bench``, one core, the six kit Liberty files parsed and every table checked, limit 10 s
+     - 1.11 s to 1.54 s a file, see section 10
 
 8 Sign-off and second opinions
 ==============================
@@ -254,9 +254,9 @@ The stage times below were measured in run CI3. One unit-test run of another che
 10 Liberty editor
 =================
 
-Every Liberty file that LUTRA reads or writes goes through one parser and one writer in ``lutra/liberty``. The per-cell files, the merged library, the CI sample, the seeds read back from a committed file and the kit's header all take this path. The parser is a LALR grammar in lark. It keeps groups, simple and complex attributes in their order, keeps every number as its decimal text and drops comments. The writer prints two-space indentation and one table row per line, and a second write of its own output is byte-identical.
+Every Liberty file that LUTRA reads or writes goes through one parser and one writer in ``lutra/liberty``. The per-cell files, the merged library, the CI sample, the seeds read back from a committed file and the kit's header all take this path. The parser is a LALR grammar in lark. It keeps groups, simple and complex attributes in their order, keeps every number as its decimal text and drops comments. As OpenSTA's reader does, it takes semicolons after attributes and groups as optional, complex values separated by blanks, and bus ranges in names (``D[3:0]``), and it refuses a line break inside a string that no backslash continues. Unquoted expressions with blanks and variable statements are refused, and none of the kit's files holds one. The writer prints two-space indentation, a semicolon after every attribute and one table row per line, and a second write of its own output is byte-identical.
 
-A parsed library has every table checked against its indices. A table is any group of a table kind (``cell_rise``, ``rise_constraint``, ``rise_power`` and the like) or any group with ``values``. It must name ``scalar`` or a template of the library, every index must be strictly increasing, and its values must hold one row for a one-dimensional table and one row per ``index_1`` point for a two-dimensional one, each as long as the last index. A syntax error names the file, line, column and the tokens that were expected. A table that does not fit names the file and the line of its group.
+A parsed library has every table checked against its indices. A table is any group of a table kind (``cell_rise``, ``rise_constraint``, ``rise_power`` and the like) or any group with ``values``. It must name ``scalar`` or a template of the library, a ``power_lut_template`` for power tables and an ``lu_table_template`` for the others, since OpenSTA keeps the two kinds apart and a name may stand in both. A template name given twice within one kind is refused. Every index must be strictly increasing, and the values must hold one row for a one-dimensional table and one row per ``index_1`` point for a two-dimensional one, each as long as the last index. A syntax error names the file, line, column and the tokens that the parser could have taken there. A table that does not fit names the file, line and column of the offending row or index.
 
 The operations below are library functions and ``lutra lib`` verbs.
 
@@ -266,9 +266,9 @@ The operations below are library functions and ``lutra lib`` verbs.
    * - Verb
      - Function
      - Action
-   * - ``parse FILE... [--time]``
+   * - ``parse FILE... [--time] [--limit S]``
      - ``parse_file``
-     - parses and checks every table, prints cells and tables, and the parse time with ``--time``
+     - parses and checks every table, prints cells and tables, the parse time with ``--time``, and fails a file that takes longer than ``--limit``
    * - ``write FILE [-o OUT]``
      - ``write``
      - canonical text
@@ -277,7 +277,7 @@ The operations below are library functions and ``lutra lib`` verbs.
      - one library from per-cell files whose headers are identical, refusing a cell named twice
    * - ``merge --corner CORNER``
      - ``merge_checked``
-     - ``make lib``: the files of ``lib/CORNER``, each matched with the kit header and the kit digest, into ``build/lib/CORNER/lutra_CORNER.lib``
+     - ``make lib``: the files of ``lib/CORNER``, each in canonical form, holding the one cell it is named after, and matched with the kit header and the kit digest, into ``build/lib/CORNER/lutra_CORNER.lib``
    * - ``subset FILE CELL... [-o OUT]``
      - ``subset``
      - the named cells in the library's order, refusing a cell that is absent or named twice
@@ -286,14 +286,14 @@ The operations below are library functions and ``lutra lib`` verbs.
      - multiplies the values of every table of the named kinds by a positive, finite factor, refusing a kind that the file lacks
    * - ``convert FILE [--time ps] [--capacitance ff]``
      - ``convert``
-     - rewrites every time and capacitance value in the new units and sets ``time_unit`` and ``capacitive_load_unit``
+     - rewrites every time and capacitance value in the new units (1, 10 or 100 of a time unit, 1 of a capacitance unit, as Liberty allows) and sets ``time_unit`` and ``capacitive_load_unit``
    * - ``match FILE... --corner CORNER``
      - ``match_header``
      - compares the header with the kit's of the corner
 
-Scaling and conversion use exact decimal arithmetic, so no value is rounded. A plain number written at the project's resolution or finer (0.1 ps and 0.01 fF in the library's units) keeps at least that resolution and gains places where the exact product needs them. A coarser number, such as the header defaults copied from the kit, is written in its shortest form, and a number with an exponent keeps one. ``--minimal`` writes every plain number in its shortest form, which suits the kit's own files. Text cannot show how many trailing zeros a number had before an exact product, so a number coarser than the resolution whose product reaches it comes back padded (0.001 ns times 1.25 and then 0.8 gives 0.0010).
+Scaling and conversion use exact decimal arithmetic, so no value is rounded. A plain number written at the project's resolution or finer (0.1 ps and 0.01 fF in the library's units) keeps at least that resolution and gains places where the exact product needs them. A coarser number, such as the header defaults copied from the kit, is written in its shortest form. A number with an exponent keeps its style, and a power of ten moves only its exponent. ``--minimal`` writes every plain number in its shortest form, which suits the kit's own files. Text cannot show how many trailing zeros a number had before an exact product, so a number coarser than the resolution whose product reaches it comes back padded (0.001 ns times 1.25 and then 0.8 gives 0.0010).
 
-Conversion rewrites table values by table kind, indices by the template's variable, and the attributes listed below wherever they stand. Internal power is an energy in capacitance times voltage squared, so its tables follow the capacitance unit and not the time unit. A table kind or a template variable of unknown unit is refused rather than left unconverted.
+Conversion rewrites table values by table kind, indices by the template's variable, and the attributes listed below wherever they stand. Internal power is an energy in capacitance times voltage squared, so its tables follow the capacitance unit and not the time unit. A table kind or a template variable of unknown unit is refused rather than left unconverted, and so is a number under an attribute name that suggests a unit (transition, capacitance, pulse width, period, borrow, constraint, slew, delay or time) but stands in neither list. A factor whose quotient has no exact decimal form is refused.
 
 .. list-table::
    :header-rows: 1
@@ -301,7 +301,7 @@ Conversion rewrites table values by table kind, indices by the template's variab
    * - Quantity
      - Attributes
    * - time
-     - ``default_max_transition``, ``max_transition``, ``min_transition``, ``min_period``, ``min_pulse_width_high``, ``min_pulse_width_low``
+     - ``default_max_transition``, ``max_transition``, ``min_transition``, ``min_period``, ``min_pulse_width_high``, ``min_pulse_width_low``, ``constraint_high`` and ``constraint_low`` (``min_pulse_width``), ``constraint`` (``minimum_period``), ``max_time_borrow``
    * - capacitance
      - ``capacitance``, ``rise_capacitance``, ``fall_capacitance``, ``min_capacitance``, ``max_capacitance``, ``rise_capacitance_range``, ``fall_capacitance_range``, ``default_max_capacitance``, ``default_input_pin_cap``, ``default_output_pin_cap``, ``default_inout_pin_cap``, ``default_wire_load_capacitance``
 
@@ -341,29 +341,29 @@ The parse times of run B1 are given below. No construct of the six kit files is 
      - 1,721,355 bytes
      - 84
      - 2197
-     - 1.74 s
+     - 1.11 s
    * - sg13g2_stdcell_fast_1p65V_m40C.lib
      - 1,715,385 bytes
      - 84
      - 2197
-     - 1.89 s
+     - 1.24 s
    * - sg13g2_stdcell_slow_1p08V_125C.lib
      - 1,715,979 bytes
      - 84
      - 2197
-     - 1.99 s
+     - 1.27 s
    * - sg13g2_stdcell_slow_1p35V_125C.lib
      - 1,713,881 bytes
      - 84
      - 2197
-     - 1.81 s
+     - 1.54 s
    * - sg13g2_stdcell_typ_1p20V_25C.lib
      - 1,720,231 bytes
      - 84
      - 2197
-     - 1.82 s
+     - 1.47 s
    * - sg13g2_stdcell_typ_1p50V_25C.lib
      - 1,717,445 bytes
      - 84
      - 2197
-     - 2.13 s
+     - 1.18 s

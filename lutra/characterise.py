@@ -542,7 +542,7 @@ def committed_values(path: Path, cell_name: str) -> dict:
     cell = library.find("cell", cell_name)
     if cell is None:
         raise CharacterisationError(f"{path} holds no cell {cell_name}")
-    known = tables.templates(library)
+    known = tables.templates(library, str(path))
     values = {}
     for pin in cell.groups("pin"):
         for timing in pin.groups("timing"):

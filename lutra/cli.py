@@ -22,7 +22,7 @@ def record_from_liberty(path: Path, cell_name: str) -> dict:
     cell = library.find("cell", cell_name)
     if cell is None:
         raise chz.CharacterisationError(f"{path} holds no cell {cell_name}")
-    known = liberty.tables.templates(library)
+    known = liberty.tables.templates(library, str(path))
     rec = {"cell": cell_name, "constraints": [], "delays": [], "capacitance": {}}
     for pin in cell.groups("pin"):
         rise, fall = pin.attr("rise_capacitance"), pin.attr("fall_capacitance")
@@ -148,6 +148,7 @@ def _emit(text: str, out) -> None:
 
 
 def cmd_lib_parse(args):
+    slow = []
     for path in args.files:
         start = time.perf_counter()
         library = liberty.parse_file(path)
@@ -155,9 +156,13 @@ def cmd_lib_parse(args):
         cells = len(library.groups("cell"))
         tables = sum(1 for _ in liberty.tables.table_groups(library))
         line = f"{path}: {cells} cells, {tables} tables"
-        if args.time:
+        if args.time or args.limit is not None:
             line += f", parsed in {elapsed:.2f} s"
         print(line)
+        if args.limit is not None and elapsed > args.limit:
+            slow.append(f"{path} ({elapsed:.2f} s)")
+    if slow:
+        raise LibertyError(f"parse time above {args.limit} s: {', '.join(slow)}")
 
 
 def cmd_lib_write(args):
@@ -168,10 +173,14 @@ def cmd_lib_merge(args):
     if args.corner:
         if args.files:
             raise LibertyError("give either --corner or files to merge, not both")
+        known = corners.load()
+        if args.corner not in known:
+            raise LibertyError(f"corner {args.corner} is not in corners.toml "
+                               f"(known: {', '.join(known)})")
         files = sorted((ROOT / "lib" / args.corner).glob("*.lib"))
         if not files:
             raise LibertyError(f"no per-cell files in lib/{args.corner}")
-        expected = kit.kit_digest(corners.load()[args.corner].section)
+        expected = kit.kit_digest(known[args.corner].section)
         text = merge_checked(files, liberty.kit_library(args.corner), expected)
         out = args.out or Path("build/lib") / args.corner / f"lutra_{args.corner}.lib"
         chz.write_atomic(Path(out), text)
@@ -193,7 +202,8 @@ def cmd_lib_subset(args):
 
 def cmd_lib_scale(args):
     library = liberty.parse_file(args.file)
-    count = liberty.scale(library, args.table, args.factor, minimal=args.minimal)
+    count = liberty.scale(library, args.table, args.factor, minimal=args.minimal,
+                          source=args.file)
     print(f"scaled {count} tables by {args.factor}", file=sys.stderr)
     _emit(liberty.write(library), args.out)
 
@@ -203,7 +213,7 @@ def cmd_lib_convert(args):
         raise LibertyError("name a --time or --capacitance unit to convert to")
     library = liberty.parse_file(args.file)
     liberty.convert(library, time=args.time, capacitance=args.capacitance,
-                    minimal=args.minimal)
+                    minimal=args.minimal, source=args.file)
     _emit(liberty.write(library), args.out)
 
 
@@ -221,6 +231,7 @@ def _lib_commands(commands) -> None:
     parsed = verbs.add_parser("parse", help="parse files and check every table")
     parsed.add_argument("files", nargs="+")
     parsed.add_argument("--time", action="store_true", help="print the parse time")
+    parsed.add_argument("--limit", type=float, help="fail when a file takes longer, seconds")
 
     written = verbs.add_parser("write", help="write a file in canonical form")
     written.add_argument("file")

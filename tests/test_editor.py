@@ -254,6 +254,8 @@ def test_every_table_kind_has_a_quantity():
     ("0.1200", "1000", 4, 1, "120.0"),
     ("120.0", "0.001", 1, 4, "0.1200"),
     ("0.0186", "1000", 4, 1, "18.6"),
+    ("0.0180", "1000", 4, 1, "18.0"),
+    ("0.018", "1000", 4, 1, "18"),
     ("0.3", "1000", 5, 2, "300"),
     ("0.006", "1000", 5, 2, "6"),
     ("0.00210", "1000", 5, 2, "2.10"),
@@ -393,8 +395,12 @@ def test_kit_nesting_depth_is_five():
 # ---------------------------------------------------------------------------
 @pytest.mark.parametrize("old, new, message", [
     ('values ("0.1000, 0.2000, 0.3000");', 'values ("0.1000, 0.2000");',
-     r"one:11: rise_constraint \(t\): values row 1 holds 2 numbers, index_2 calls for 3"),
+     r"one:14:19: rise_constraint \(t\): values row 1 holds 2 numbers, index_2 calls for 3"),
+    ('values ("0.1000, 0.2000, 0.3000");', 'values ("0.1000, 0.2000, 0.3000, 0.4");',
+     "values row 1 holds 4 numbers, index_2 calls for 3"),
     ('values ("0.1000, 0.2000, 0.3000");', 'values ("0.1000, x, 0.3000");', "'x'"),
+    ('index_2 ("0.0186, 0.3000, 1.0000");', 'index_2 ("0.0186, 0.3000, 0.3000");',
+     "not increasing"),
     ('index_2 ("0.0186, 0.3000, 1.0000");', 'index_2 ("0.0186, 1.0000, 0.3000");',
      "not increasing"),
     ("rise_constraint (t)", "rise_constraint (u)", "template u is not defined"),
@@ -420,8 +426,24 @@ def test_unclosed_group_names_line_column_and_what_was_expected():
 
 def test_unexpected_token_names_what_was_expected():
     with pytest.raises(LibertyError) as error:
-        parse("library (a) {\n  x : 1\n  y : 2;\n}\n", "bad.lib")
-    assert str(error.value) == "bad.lib:3:3: unexpected y, expected ')', ',', ';'"
+        parse("library (a) {\n  x : : 2;\n}\n", "bad.lib")
+    assert str(error.value) == "bad.lib:2:7: unexpected :, expected a name or value, a quoted string"
+    with pytest.raises(LibertyError) as error:
+        parse("library (a) {\n  x (1, 2 }\n}\n", "bad.lib")
+    assert str(error.value) == ("bad.lib:2:11: unexpected }, expected ')', ',', "
+                                "a name or value, a quoted string")
+
+
+def test_row_errors_name_the_row():
+    text = ONE_ROW.replace('values ("0.1000, 0.2000, 0.3000");',
+                           'values ( \\\n            "0.1000, 0.2000, 0.3000", \\\n'
+                           '            "0.1000, 0.2000" \\\n          );')
+    text = text.replace('index_1 ("0.0186");', 'index_1 ("0.0186, 0.1000");')
+    with pytest.raises(LibertyError, match=r"^row.lib:16:13: rise_constraint \(t\): values row 2 "
+                                           r"holds 2 numbers"):
+        parse(text, "row.lib")
+    with pytest.raises(LibertyError, match=r"^row.lib:13:20: rise_constraint \(t\): index_2 "):
+        parse(text.replace("0.3000, 1.0000\")", "1.0000, 0.3000\")"), "row.lib")
 
 
 @pytest.mark.parametrize("kinds, by, message", [
@@ -505,3 +527,140 @@ def test_lib_verbs_fail_on_bad_input(tmp_path, capsys):
     assert cli.main(["lib", "merge"]) == 2
     assert cli.main(["lib", "merge", str(source), "--corner", CORNER]) == 2
     assert not list(tmp_path.glob("*.part"))
+
+
+# ---------------------------------------------------------------------------
+# Cases from the review of the editor
+# ---------------------------------------------------------------------------
+TWO_TEMPLATES = """library (two) {
+  time_unit : "1ns";
+  capacitive_load_unit (1, pf);
+  lu_table_template (T) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.1, 0.2");
+    index_2 ("0.001, 0.002, 0.004");
+  }
+  power_lut_template (T) {
+    variable_1 : total_output_net_capacitance;
+    index_1 ("0.001, 0.002");
+  }
+  cell (c) {
+    pin (Y) {
+      timing () {
+        cell_rise (T) {
+          values ("0.1, 0.2, 0.3", "0.4, 0.5, 0.6");
+        }
+      }
+      internal_power () {
+        rise_power (T) {
+          values ("0.01, 0.02");
+        }
+      }
+    }
+  }
+}
+"""
+
+
+def test_templates_of_one_name_and_two_kinds_stay_apart():
+    library = parse(TWO_TEMPLATES)
+    convert(library, time="ps", capacitance="ff", minimal=True)
+    delay = library.find("lu_table_template", "T")
+    power = library.find("power_lut_template", "T")
+    assert delay.complex("index_1").values == ['"100, 200"']
+    assert delay.complex("index_2").values == ['"1, 2, 4"']
+    assert power.complex("index_1").values == ['"1, 2"']
+    with pytest.raises(LibertyError, match="power_lut_template T is not defined"):
+        parse(TWO_TEMPLATES.replace("power_lut_template (T)", "power_lut_template (P)"))
+    with pytest.raises(LibertyError, match="lu_table_template T defined twice"):
+        parse(TWO_TEMPLATES.replace("power_lut_template (T)", "lu_table_template (T)"))
+
+
+@pytest.mark.parametrize("unit", ["3ps", "0.3ns", "7ps", "10ff", "1parsec"])
+def test_convert_refuses_a_unit_liberty_does_not_allow(unit):
+    arguments = {"capacitance": unit} if unit.endswith("ff") else {"time": unit}
+    with pytest.raises(LibertyError, match="not understood"):
+        convert(parse(ONE_ROW), **arguments)
+
+
+def test_convert_to_ten_picoseconds():
+    library = parse(ONE_ROW)
+    convert(library, time="10ps")
+    assert library.attr("time_unit") == "10ps"
+    table = library.find("cell", "c").find("pin", "D").find("timing").find("rise_constraint")
+    assert table.complex("index_2").values == ['"1.86, 30.00, 100.00"']
+    assert table.complex("values").values == ['"10.00, 20.00, 30.00"']
+
+
+def test_convert_reaches_pulse_width_period_and_borrow():
+    text = ONE_ROW.replace("    pin (D) {\n", "    pin (D) {\n"
+                           "      min_pulse_width () {\n        constraint_high : 0.1200;\n"
+                           "        constraint_low : 0.1300;\n      }\n"
+                           "      minimum_period () {\n        constraint : 0.4000;\n      }\n"
+                           "      max_time_borrow : 0.2000;\n")
+    library = parse(text)
+    convert(library, time="ps")
+    pin = library.find("cell", "c").find("pin", "D")
+    assert pin.find("min_pulse_width").attr("constraint_high") == "120.0"
+    assert pin.find("min_pulse_width").attr("constraint_low") == "130.0"
+    assert pin.find("minimum_period").attr("constraint") == "400.0"
+    assert pin.attr("max_time_borrow") == "200.0"
+
+
+def test_convert_refuses_a_number_under_an_unknown_unit_like_name():
+    text = ONE_ROW.replace("    pin (D) {\n", "    pin (D) {\n      setup_time_margin : 0.1;\n")
+    with pytest.raises(LibertyError, match="no unit known for attribute setup_time_margin"):
+        convert(parse(text), time="ps")
+    library = parse(ONE_ROW.replace("    pin (D) {\n", "    pin (D) {\n      slew_control : low;\n"))
+    convert(library, time="ps")
+
+
+@pytest.mark.parametrize("name, text, message", [
+    ("sg13g2_empty.lib", None, r"holds cells none, expected sg13g2_empty alone"),
+    ("sg13g2_dlhq_1.lib", "rename", r"holds cells \['sg13g2_dfrbp_1'\], expected sg13g2_dlhq_1"),
+    ("sg13g2_dfrbp_1.lib", "layout", "canonical form"),
+])
+def test_checked_merge_refuses_a_file_that_is_not_one_named_cell(tmp_path, name, text, message):
+    source = CELL_FILES[0].read_text()
+    if text is None:
+        library = parse_file(CELL_FILES[0])
+        library.remove_groups("cell")
+        body = write(library)
+    elif text == "rename":
+        body = source
+    else:
+        body = source.replace("  delay_model : table_lookup;\n", "  delay_model:table_lookup;\n")
+    path = tmp_path / name
+    path.write_text(body)
+    reference = kit_library(CORNER)
+    digest = comment_digest(parse_file(CELL_FILES[0]))
+    with pytest.raises(LibertyError, match=message):
+        merge_checked([path], reference, digest)
+
+
+def test_lib_errors_name_the_file_and_the_corner(tmp_path, capsys):
+    path = tmp_path / "ocv.lib"
+    path.write_text(ONE_ROW.replace("rise_constraint (t)", "ocv_sigma_cell_rise (t)"))
+    assert cli.main(["lib", "convert", str(path), "--time", "ps"]) == 2
+    assert f"{path}:11:9: ocv_sigma_cell_rise" in capsys.readouterr().err
+    assert cli.main(["lib", "merge", "--corner", "nocorner"]) == 2
+    assert "corner nocorner is not in corners.toml" in capsys.readouterr().err
+
+
+def test_parse_limit_fails_a_slow_file(capsys):
+    assert cli.main(["lib", "parse", str(CELL_FILES[0]), "--limit", "100"]) == 0
+    assert cli.main(["lib", "parse", str(CELL_FILES[0]), "--limit", "0"]) == 2
+    assert "parse time above 0.0 s" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("text, by, back", [
+    ("1.0e-03", "10", "0.1"),
+    ("1e5", "1000", "0.001"),
+    ("12.5e-03", "10", "0.1"),
+    ("-6.29038e-05", "1000", "0.001"),
+])
+def test_exponent_forms_return_by_powers_of_ten(text, by, back):
+    middle = scaled(text, Decimal(by))
+    assert middle != text
+    assert scaled(middle, Decimal(back)) == text

@@ -74,16 +74,29 @@ def test_comments_are_dropped():
 
 
 @pytest.mark.parametrize("text, where", [
-    ("library (a) {\n  x : 1\n  y : 2;\n}\n", ":3:3:"),
+    ("library (a) {\n  x : : 2;\n}\n", ":2:7:"),
     ("library (a) {\n  x : 1;\n  g (b) {\n", "end of file"),
     ("library (a) {\n  x : @{;\n}\n", ":2:8:"),
     ("library (a) {\n  x : \"open;\n}\n", ":2:7:"),
-    ("library (a) {\n  x (1, 2) }\n", ":2:12:"),
+    ("library (a) {\n  x (1, 2 }\n", ":2:11:"),
+    ("library (a) {\n  x : \"two\nlines\";\n}\n", ":2:7:"),
 ])
 def test_garbled_input_raises(text, where):
     with pytest.raises(LibertyError, match="expected") as error:
         parse(text, "bad.lib")
     assert "bad.lib" in str(error.value) and where in str(error.value)
+
+
+def test_forms_that_opensta_reads():
+    # semicolons are optional, complex values may be separated by blanks, names carry bus ranges
+    text = ("library (a) {\n  x : 1\n  y : 2;;\n  c (1, 2 3)\n  bus (D[3:0]) {\n"
+            "    pin (D[0]) { }\n  };\n  s : \"one \\\ntwo\";\n}\n")
+    library = parse(text)
+    assert library.attr("x") == "1" and library.attr("y") == "2"
+    assert library.complex("c").values == ["1", "2", "3"]
+    assert library.find("bus").args == ["D[3:0]"] and library.find("bus").find("pin").name == "D[0]"
+    assert library.attribute("s").value == '"one \\\ntwo"'
+    assert parse(write(library)) == library
 
 
 def test_missing_file_raises(tmp_path):

@@ -74,10 +74,22 @@ def check_digest(path, expected_digest: str, library: Group | None = None) -> No
 
 
 def check_file(path, reference: Group, expected_digest: str) -> Group:
-    """A per-cell file whose header matches reference and whose digest is the kit's."""
-    library = parse_file(path)
+    """A per-cell file in canonical form, holding the cell it is named after,
+    whose header matches reference and whose digest is the kit's."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise LibertyError(f"cannot read {path}: {error.strerror}") from None
+    library = parse(text, str(path))
     if library.kind != "library":
         raise LibertyError(f"{path}: top group is {library.kind}, not library")
+    names = [cell.name for cell in library.groups("cell")]
+    if names != [path.stem]:
+        raise LibertyError(f"{path}: holds cells {names or 'none'}, expected {path.stem} alone")
+    if write(library) != text:
+        raise LibertyError(f"{path}: not in the writer's canonical form; rewrite it with "
+                           f"lutra lib write")
     match_header(library, reference, str(path))
     check_digest(path, expected_digest, library)
     return library

@@ -6,8 +6,14 @@
 Comments (/* */ and //) and backslash line continuations are dropped by the
 lexer, so a file written back from the tree carries no comments. Quoted
 strings are kept exactly as written, including any escapes and continued
-lines inside them. Numbers stay as their decimal text. `define (...)`
-statements are ordinary complex attributes in the tree.
+lines inside them. A line break inside a string must be continued with a
+backslash. Numbers stay as their decimal text. `define (...)` statements
+are ordinary complex attributes in the tree.
+
+As in OpenSTA's reader, semicolons after attributes and groups are
+optional, values of a complex attribute may be separated by blanks instead
+of commas, and names may carry a bus range (D[3:0]). Unquoted expressions
+with blanks (A & B) and variable statements (x = 1) are refused.
 
 A parsed library has its tables checked against their indices (see
 tables.check_tables), so a values row of the wrong length fails at parse
@@ -23,15 +29,15 @@ from .tree import Attribute, Complex, Group, LibertyError
 
 GRAMMAR = r"""
 start     : group
-group     : WORD "(" [arguments] ")" "{" statement* "}"
+group     : WORD "(" [arguments] ")" "{" statement* "}" ";"*
 ?statement: group | simple | complex
-simple    : WORD ":" value ";"
-complex   : WORD "(" [arguments] ")" ";"
-arguments : value ("," value)*
+simple    : WORD ":" value ";"*
+complex   : WORD "(" [arguments] ")" ";"*
+arguments : value (","? value)*
 ?value    : STRING | WORD
 
-STRING       : /"(?:[^"\\]|\\[\s\S])*"/
-WORD         : /(?:[^\s"(){}:;,\\\/]|\/(?![\/*]))+/
+STRING       : /"(?:[^"\\\n]|\\[\s\S])*"/
+WORD         : /(?:\[\d+:\d+\]|[^\s"(){}:;,\\\/]|\/(?![\/*]))+/
 BLOCKCOMMENT : /\/\*[\s\S]*?\*\//
 LINECOMMENT  : /\/\/[^\n]*/
 CONTINUATION : /\\[ \t]*\r?\n/
@@ -56,24 +62,35 @@ class _Build(Transformer):
 
     def group(self, items):
         kind, arguments, *children = items
-        return Group(str(kind), arguments or [], children, line=kind.line)
+        return Group(str(kind), [str(item) for item in arguments or []], children,
+                     line=kind.line, column=kind.column)
 
     def simple(self, items):
         return Attribute(str(items[0]), str(items[1]))
 
     def complex(self, items):
-        return Complex(str(items[0]), items[1] or [])
+        name, values = items[0], items[1] or []
+        return Complex(str(name), [str(item) for item in values], line=name.line,
+                       column=name.column, positions=[(item.line, item.column) for item in values])
 
     def arguments(self, items):
-        return [str(item) for item in items]
+        return list(items)
 
 
-_parser = Lark(GRAMMAR, parser="lalr", lexer="basic", transformer=_Build(),
+_parser = Lark(GRAMMAR, parser="lalr", lexer="contextual", transformer=_Build(),
                maybe_placeholders=True)
 
 
 def _expected(names) -> str:
     return ", ".join(sorted(READABLE.get(name, name) for name in names)) or "nothing"
+
+
+def _accepted(error) -> set:
+    """Tokens the parser would have shifted, which is narrower than lark's own list."""
+    try:
+        return set(error.interactive_parser.accepts()) or set(error.expected)
+    except Exception:
+        return set(error.expected)
 
 
 def _end(text: str) -> str:
@@ -92,11 +109,12 @@ def _syntax(text: str, source: str) -> Group:
         raise LibertyError(f"{source}:{_end(text)}: unexpected end of file, expected "
                            f"{_expected(error.expected)}") from None
     except UnexpectedToken as error:
+        expected = _accepted(error)
         if error.token.type == "$END":
             raise LibertyError(f"{source}:{_end(text)}: unexpected end of file, expected "
-                               f"{_expected(error.expected)}") from None
+                               f"{_expected(expected)}") from None
         raise LibertyError(f"{source}:{error.line}:{error.column}: unexpected "
-                           f"{error.token!s:.40}, expected {_expected(error.expected)}") from None
+                           f"{error.token!s:.40}, expected {_expected(expected)}") from None
     except UnexpectedInput as error:
         raise LibertyError(f"{source}:{error.line}:{error.column}: {error}") from None
 

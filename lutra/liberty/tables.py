@@ -11,11 +11,11 @@ CONTINUED = re.compile(r"\\[ \t]*\r?\n")
 SCALAR = "scalar"
 
 # group kinds that are lookup tables, and so must hold values
+POWER_KINDS = {"rise_power", "fall_power", "power"}
 TABLE_KINDS = {
     "cell_rise", "cell_fall", "rise_transition", "fall_transition",
     "rise_constraint", "fall_constraint", "retaining_rise", "retaining_fall",
-    "rise_power", "fall_power", "power",
-}
+} | POWER_KINDS
 
 
 def numbers(text: str, where: str) -> list[str]:
@@ -26,10 +26,6 @@ def numbers(text: str, where: str) -> list[str]:
     if bad:
         raise LibertyError(f"{where}: {bad[0]!r} in {text.strip()!r} is not a number")
     return parts
-
-
-def floats(text: str, where: str) -> list[float]:
-    return [float(part) for part in numbers(text, where)]
 
 
 @dataclass
@@ -50,12 +46,22 @@ class Table:
 # ---------------------------------------------------------------------------
 # Templates
 # ---------------------------------------------------------------------------
-def templates(library: Group) -> dict[str, Group]:
+def templates(library: Group, source: str = "") -> dict[tuple[str, str], Group]:
+    """Templates by kind and name, which OpenSTA keeps apart as well."""
     found = {}
     for group in library.groups():
-        if group.kind.endswith("_template") and group.name is not None:
-            found[group.name] = group
+        if not group.kind.endswith("_template") or group.name is None:
+            continue
+        key = (group.kind, group.name)
+        if key in found:
+            raise LibertyError(f"{group.where(source)}: {group.kind} {group.name} "
+                               f"defined twice")
+        found[key] = group
     return found
+
+
+def template_kind(table_kind: str) -> str:
+    return "power_lut_template" if table_kind in POWER_KINDS else "lu_table_template"
 
 
 def variables(template: Group) -> list[str]:
@@ -72,36 +78,41 @@ def _increasing(points: list[str], where: str, name: str) -> None:
         raise LibertyError(f"{where}: {name} {', '.join(points)} is not increasing")
 
 
-def _index(group: Group, number: int, where: str) -> list[str] | None:
+def _index(group: Group, number: int, label: str, source: str) -> list[str] | None:
     own = group.complexes(f"index_{number}")
     if len(own) > 1:
-        raise LibertyError(f"{where}: index_{number} given {len(own)} times")
+        raise LibertyError(f"{own[1].where(source)}: {label}: index_{number} given "
+                           f"{len(own)} times")
     if not own:
         return None
-    if len(own[0].values) != 1:
+    index = own[0]
+    where = f"{index.where(source, 0)}: {label}"
+    if len(index.values) != 1:
         raise LibertyError(f"{where}: index_{number} must hold one quoted list")
-    points = numbers(own[0].values[0], where)
+    points = numbers(index.values[0], where)
     _increasing(points, where, f"index_{number}")
     return points
 
 
 def check_template(template: Group, source: str = "") -> None:
-    where = f"{template.where(source)}: {template.kind} ({template.name})"
+    label = f"{template.kind} ({template.name})"
     count = len(variables(template))
     for number in range(1, count + 1):
-        _index(template, number, where)
+        _index(template, number, label, source)
     extra = template.complex(f"index_{count + 1}")
     if extra is not None:
-        raise LibertyError(f"{where}: index_{count + 1} with {count} variables")
+        raise LibertyError(f"{extra.where(source)}: {label}: index_{count + 1} with "
+                           f"{count} variables")
 
 
 # ---------------------------------------------------------------------------
 # Tables
 # ---------------------------------------------------------------------------
-def table(group: Group, known: dict[str, Group], source: str = "") -> Table:
+def table(group: Group, known: dict, source: str = "") -> Table:
     """The table of a group holding values, checked against its indices."""
     template_name = group.name
-    where = f"{group.where(source)}: {group.kind} ({template_name})"
+    label = f"{group.kind} ({template_name})"
+    where = f"{group.where(source)}: {label}"
     values = group.complexes("values")
     if len(values) != 1:
         raise LibertyError(f"{where}: values given {len(values)} times")
@@ -110,25 +121,29 @@ def table(group: Group, known: dict[str, Group], source: str = "") -> Table:
 
     if template_name == SCALAR:
         names, template = [], None
-    elif template_name in known:
-        template = known[template_name]
-        names = variables(template)
     else:
-        raise LibertyError(f"{where}: template {template_name} is not defined in the library")
+        template = known.get((template_kind(group.kind), template_name))
+        if template is None:
+            raise LibertyError(f"{where}: {template_kind(group.kind)} {template_name} is not "
+                               f"defined in the library")
+        names = variables(template)
 
     indices = []
     for number in range(1, len(names) + 1):
-        points = _index(group, number, where)
+        points = _index(group, number, label, source)
         if points is None and template is not None:
-            points = _index(template, number, f"{where} template")
+            points = _index(template, number, f"{label} template", source)
         if points is None:
             raise LibertyError(f"{where}: no index_{number} in the table or its template")
         indices.append(points)
-    if group.complex(f"index_{len(names) + 1}") is not None:
-        raise LibertyError(f"{where}: index_{len(names) + 1} with a "
+    extra = group.complex(f"index_{len(names) + 1}")
+    if extra is not None:
+        raise LibertyError(f"{extra.where(source)}: {label}: index_{len(names) + 1} with a "
                            f"{len(names)}-variable template")
 
-    rows = [numbers(row, where) for row in values[0].values]
+    table_values = values[0]
+    rows = [numbers(row, f"{table_values.where(source, number)}: {label}")
+            for number, row in enumerate(table_values.values)]
     if not indices:
         want_rows, want_length = 1, 1
     elif len(indices) == 1:
@@ -139,13 +154,14 @@ def table(group: Group, known: dict[str, Group], source: str = "") -> Table:
             want_rows *= len(points)
         want_length = len(indices[-1])
     if len(rows) != want_rows:
-        raise LibertyError(f"{where}: values hold {len(rows)} rows, the indices call for "
-                           f"{want_rows}")
-    for number, row in enumerate(rows, 1):
+        raise LibertyError(f"{table_values.where(source)}: {label}: values hold {len(rows)} "
+                           f"rows, the indices call for {want_rows}")
+    for number, row in enumerate(rows):
         if len(row) != want_length:
             last = f"index_{len(indices)}" if indices else "a scalar"
-            raise LibertyError(f"{where}: values row {number} holds {len(row)} numbers, "
-                               f"{last} calls for {want_length}")
+            raise LibertyError(f"{table_values.where(source, number)}: {label}: values row "
+                               f"{number + 1} holds {len(row)} numbers, {last} calls for "
+                               f"{want_length}")
     return Table(group, names, indices, rows, where)
 
 
@@ -161,7 +177,7 @@ def table_groups(group: Group):
 
 
 def check_tables(library: Group, source: str = "") -> int:
-    known = templates(library)
+    known = templates(library, source)
     for template in known.values():
         check_template(template, source)
     count = 0

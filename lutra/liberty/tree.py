@@ -56,6 +56,17 @@ class Attribute:
 class Complex:
     name: str
     values: list[str]
+    line: int | None = field(default=None, compare=False, repr=False)
+    column: int | None = field(default=None, compare=False, repr=False)
+    positions: list = field(default_factory=list, compare=False, repr=False)
+
+    def where(self, source: str = "", value: int = -1) -> str:
+        """source:line:column of the attribute, or of one of its values."""
+        if 0 <= value < len(self.positions):
+            return f"{source or '<text>'}:{self.positions[value][0]}:{self.positions[value][1]}"
+        if self.line is None:
+            return source or "<tree>"
+        return f"{source or '<text>'}:{self.line}:{self.column}"
 
 
 @dataclass
@@ -64,6 +75,7 @@ class Group:
     args: list[str] = field(default_factory=list)
     children: list = field(default_factory=list)
     line: int | None = field(default=None, compare=False, repr=False)
+    column: int | None = field(default=None, compare=False, repr=False)
 
     # -----------------------------------------------------------------------
     # Lookup
@@ -73,10 +85,10 @@ class Group:
         return unquote(self.args[0]) if self.args else None
 
     def where(self, source: str = "") -> str:
-        """source:line of the group, where the parser recorded it."""
+        """source:line:column of the group, where the parser recorded it."""
         if self.line is None:
             return source or "<tree>"
-        return f"{source or '<text>'}:{self.line}"
+        return f"{source or '<text>'}:{self.line}:{self.column}"
 
     def groups(self, kind: str | None = None) -> list[Group]:
         return [child for child in self.children

@@ -28,7 +28,7 @@ make test     # unit tests, CI sample, merge, signoff run, pending list
 | `lutra lib convert FILE --time ps --capacitance ff` | rewrite the file in other units, exactly |
 | `lutra lib match FILE --corner CORNER` | compare the header with the kit's |
 
-`make bench` prints the parse time of each of the kit's Liberty files. Scaling and conversion never round. The method datasheet, section 10 (Liberty editor), gives the rule for the places they write.
+`make bench` prints the parse time of each of the kit's Liberty files and fails one that takes more than 10 s. Scaling and conversion never round. The method datasheet, section 10 (Liberty editor), gives the rule for the places they write.
 
 ## Tools
 
