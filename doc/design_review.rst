@@ -151,8 +151,8 @@ The table below holds every failing case found in the plan and in the builds, wi
    * - F-6
      - The digest over the whole netlist moves when an unrelated cell changes, and it leaves out the kit's Liberty header.
      - low
-     - None for the netlist, because a refusal that asks for a new run is the safe failure (R-3). The header comparison comes with the Liberty editor (build order step 2).
-     - ``test_kit.py`` netlist byte
+     - None for the netlist, because a refusal that asks for a new run is the safe failure (R-3). The kit header is compared after writing and by ``make lib`` (L-3).
+     - ``test_kit.py`` netlist byte; ``test_editor.py`` header refusals
    * - F-7
      - Debian's ngspice is an older release, so installing it when ngspice is missing can never match the committed digest.
      - low

@@ -173,7 +173,10 @@ The runs are listed below.
      - 13 min 41 s wall, 105 min CPU, no group left out; the committed files
    * - CI3
      - ``bash .ci/run`` on a clean clone with an empty HOME under ``taskset -c 0,1``
-     - 6 min 51 s wall, the sample equal to the committed one (``signoff`` rebuilt: 0 entries differ), see section 9
+     - 6 min 51 s wall, the sample equal to the committed one (``signoff`` rebuilt: 0 entries differ)
+   * - CI5
+     - ``bash .ci/run`` on a clean clone of the Liberty editor's last commit with an empty HOME under ``taskset -c 0,1``
+     - 9 min 11 s wall, SIGNOFF OPEN with only pending rows open, see section 9
    * - SO
      - ``signoff run signoff/lutra.toml`` on the files of T3
      - SIGNOFF OPEN with only pending rows open, see section 8
@@ -231,7 +234,7 @@ The second opinions are unit tests and run in CI. The table below gives the figu
 9 CI stage times
 ================
 
-The stage times below were measured in run CI3. One unit-test run of another checkout overlapped its first minute.
+The stage times below were measured in run CI5.
 
 .. list-table::
    :header-rows: 1
@@ -239,17 +242,17 @@ The stage times below were measured in run CI3. One unit-test run of another che
    * - Stage
      - Time
    * - set-up (virtual environment from the package index)
-     - 24 s
+     - 29 s
    * - unit tests
-     - 35 s (482 tests)
+     - 74 s (590 tests)
    * - CI sample
-     - 201 s
-   * - merge
-     - 1 s
+     - 259 s
+   * - merge, with the header and digest checks
+     - 2 s
    * - ``signoff run``, with the planted fault
-     - 150 s, of which the fault's rebuild and check took 123 s
+     - 187 s, of which the fault's rebuild and check took 147 s
    * - whole ``.ci/run``
-     - 6 min 51 s, SIGNOFF OPEN with only pending rows open
+     - 9 min 11 s, SIGNOFF OPEN with only pending rows open
 
 10 Liberty editor
 =================

@@ -99,6 +99,16 @@ def test_forms_that_opensta_reads():
     assert parse(write(library)) == library
 
 
+@pytest.mark.parametrize("text", [
+    "library (a) {\n  function : A & B;\n}\n",
+    "library (a) {\n  k = 1.0;\n}\n",
+])
+def test_expressions_and_variables_are_refused(text):
+    # OpenSTA reads both; no kit file holds either, and the parser refuses them
+    with pytest.raises(LibertyError, match="expected"):
+        parse(text, "opensta.lib")
+
+
 def test_missing_file_raises(tmp_path):
     with pytest.raises(LibertyError, match="cannot read"):
         parse_file(tmp_path / "absent.lib")
