@@ -13,7 +13,8 @@ $(error PDK_ROOT must point at the folder that holds ihp-sg13g2)
 endif
 export PDK      := ihp-sg13g2
 
-.PHONY: all venv corners characterise lib bench sample extract-sample unit signoff pending test clean
+.PHONY: all venv corners characterise lib rewrite bench sample extract-sample unseen classes \
+	report report-check study unit signoff pending test clean
 
 all: characterise lib
 	@echo "per-cell files: lib/$(CORNER)/"
@@ -43,6 +44,10 @@ characterise: venv
 lib: venv
 	$(LUTRA) lib merge --corner $(BUILT)
 
+# each per-cell file of a corner written again from its own values
+rewrite: venv
+	$(LUTRA) rewrite --corner $(BUILT)
+
 # parse time of the kit's Liberty files, 10 s at most each
 bench: venv
 	$(LUTRA) lib parse --limit 10 $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/*.lib
@@ -52,6 +57,31 @@ sample: venv
 
 extract-sample: venv
 	$(LUTRA) extract-sample
+
+# ---------------------------------------------------------------------------
+# Accuracy gates, reports and the grid study
+# ---------------------------------------------------------------------------
+unseen: venv
+	$(LUTRA) check unseen --corner $(BUILT)
+
+# reads the reference CSV of the last signoff run
+classes: venv
+	$(LUTRA) check classes --corner $(BUILT)
+
+report: venv
+	$(LUTRA) report --corner $(BUILT)
+
+# committed reports equal the ones written from this run's reference CSV
+report-check: venv
+	$(LUTRA) report --corner $(BUILT) --out build/report-check/$(BUILT)
+	@for made in build/report-check/$(BUILT)/*.md; do \
+	  diff -u reports/$(BUILT)/$$(basename $$made) $$made || \
+	    { echo "reports/$(BUILT) is stale: run make report and commit it"; exit 1; }; \
+	done
+
+# outside CI: every midpoint of the committed tables, STUDY names the run
+study: venv
+	$(LUTRA) study sg13g2_dfrbp_1 sg13g2_dfrbpq_2 --corner $(CORNER) --name $(STUDY)
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off
@@ -74,7 +104,10 @@ test: venv
 	stage $(MAKE) --no-print-directory unit; \
 	stage $(MAKE) --no-print-directory sample; \
 	stage $(MAKE) --no-print-directory lib; \
+	stage $(MAKE) --no-print-directory unseen; \
 	stage $(MAKE) --no-print-directory signoff; \
+	stage $(MAKE) --no-print-directory classes; \
+	stage $(MAKE) --no-print-directory report-check; \
 	$(MAKE) --no-print-directory pending
 
 clean:

@@ -2,7 +2,7 @@
 LUTRA design review findings
 =============================
 
-The table below holds every failing case found in the plan and in the builds, with its severity, the fix (or the reason for none) and the test or run that covers it. DR rows come from the review of the plan, R rows from the second review of the plan, B rows from the first build, and F rows from a review of the first build's changes to the plan by one reviewer who had no part in the work. L rows come from the build of the Liberty editor (build order step 2), and E rows from a review of that build by one reviewer who had no part in it, each with a failing case that was run. A row whose part is not built yet names the build step that will cover it.
+The table below holds every failing case found in the plan and in the builds, with its severity, the fix (or the reason for none) and the test or run that covers it. DR rows come from the review of the plan, R rows from the second review of the plan, B rows from the first build, and F rows from a review of the first build's changes to the plan by one reviewer who had no part in the work. L rows come from the build of the Liberty editor (build order step 2), and E rows from a review of that build by one reviewer who had no part in it, each with a failing case that was run. G rows come from the build of the accuracy gates and the grid study (build order step 3), and V rows from a review of that build by one reviewer who had no part in it, again each with a failing case that was run. A row whose part is not built yet names the build step that will cover it.
 
 .. list-table::
    :header-rows: 1
@@ -243,3 +243,73 @@ The table below holds every failing case found in the plan and in the builds, wi
      - low
      - A power of ten moves only the exponent, and the sign style and digit count of the exponent are kept.
      - ``test_editor.py`` exponent forms
+   * - G-1
+     - An exchange of ``index_1`` and ``index_2`` moved the lookup at (0.31, 0.47) of a 3 by 2 test table by only 1.5 ps, so an unseen point near the diagonal cannot see the exchange.
+     - medium
+     - The gate's inside points lie at (0.2713, 0.6271) ns, where the exchange moves every table's lookup by about 100 ps. The last-interval points lie near the diagonal and move by 13 to 16 ps against bounds of 15 to 18 ps, so they do not catch it.
+     - ``test_proof.py`` exchanged axes; the index-exchange fault entry
+   * - G-2
+     - A group left out with its measured error could not be listed, because the pending test refused every row but unbuilt parts, tool rows and plan rows.
+     - medium
+     - Rows keyed ``arc:left-out:CELL/CORNER/PIN/TIMING_TYPE`` may stand, and the report takes each left-out group's reason from its row.
+     - ``test_project.py`` left-out row; ``test_report.py`` left-out groups
+   * - G-3
+     - A report test kept a partial library under tests/cases, which the editor's tests parse as a whole library and refused for its missing units.
+     - low
+     - The test builds its library from the committed file in a temporary folder.
+     - ``test_report.py`` left-out groups; ``test_editor.py`` every case file
+   * - V-1
+     - ``lutra refine`` for one cell dropped the other cell's refined grid, and a refine against a file not yet re-characterised dropped the points of the earlier run while keeping its record.
+     - medium
+     - Refinement starts from the earlier grid file, keeps every table it did not judge, and takes each index as the union of the earlier, the written and the new points. A run is recorded once per table.
+     - ``test_proof.py`` refine keeps earlier points
+   * - V-2
+     - A midpoint whose search failed was counted as an interpolation miss and added a row and a column through a point that fails.
+     - medium
+     - Refinement adds only measured misses. Failed searches stay in the study report as points without an error.
+     - ``test_proof.py`` failed search adds no point
+   * - V-3
+     - Two ``when`` groups of one pin shared one table key, so the study mixed their bisections and the grid file could not refine them apart.
+     - medium
+     - The table key, the seed key, the record's groups and the study's table match carry the ``when``. No committed cell has a ``when`` group yet.
+     - ``test_proof.py`` each ``when`` group takes its own grid
+   * - V-4
+     - The gate took the first constraint of a pin only, so one of two ``when`` groups could never be probed, and a group without ``when`` over a free side pin was judged against the bisection of each side state, missing where the table rightly holds the worst side.
+     - medium
+     - A point may name its ``when``. Side states under which STA applies the same arcs are one row, judged against the largest of their bisections.
+     - ``test_proof.py`` side states under the same and other arcs
+   * - V-5
+     - With every search failing, the gate printed the text that the fault entry expects, so broken simulations would count as a caught fault.
+     - medium
+     - Points outside the bound and points not measured are counted on separate lines, and the fault entry expects only the first.
+     - the index-exchange fault entry
+   * - V-6
+     - With every RESET_B row taken out of the reference CSV, the class gate judged only the data class and passed, and the report left the async class out.
+     - medium
+     - The classes and tables present come from the per-cell files. A table with no rows or the wrong number of rows, a row naming a table that the library lacks, and a duplicate row fail.
+     - ``test_classes.py`` and ``test_report.py`` coverage cases
+   * - V-7
+     - A delay arc missing from the per-cell file was not listed as left out.
+     - low
+     - The report checks every delay arc of the description as well, with its pending reason.
+     - ``test_report.py`` left-out delay arc
+   * - V-8
+     - A point list without the async class passed against a library that holds async groups.
+     - low
+     - The gate needs a setup-like and a hold-like point of every class in the library, inside and in the last interval.
+     - ``test_proof.py`` coverage
+   * - V-9
+     - A point with ``where = "last-interval"`` or ``related = true`` was read.
+     - low
+     - ``where`` must be inside or last interval and must agree with the grid, and booleans are refused.
+     - ``test_proof.py`` point list checks
+   * - V-10
+     - The grid file took a key that names no table and a point beyond 2.5074 ns, which moved the CI sample's corners.
+     - low
+     - Keys are checked against the cell descriptions, and points must lie within the starting grid's ends.
+     - ``test_proof.py`` garbled grid files
+   * - V-11
+     - A quarter point 0.03895 ns was simulated but written as 0.0389 ns.
+     - low
+     - Midpoints are rounded to 0.1 ps, and the grid file refuses a finer point.
+     - ``test_proof.py`` midpoints on the written resolution

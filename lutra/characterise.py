@@ -24,6 +24,9 @@ CONSTRAINT_GRID = ([0.0186, 0.1, 0.4, 1.2, 2.5074],
 DELAY_GRID = ([0.0186, 0.05, 0.1, 0.2, 0.4, 0.8, 1.5, 2.5074],
               [0.001, 0.005, 0.0117, 0.0234, 0.05, 0.1, 0.18, 0.3])
 
+# refined constraint grids, one file per corner
+GRIDS = ROOT / "grids"
+
 # the CI sample: grid corners of the D tables and the CLK to Q arc
 SAMPLE_CELL = "sg13g2_dfrbp_1"
 SAMPLE_CORNER = "typ_1p20V_25C"
@@ -113,7 +116,8 @@ FAILURES = (method.MethodError, spice.SimulationError, cells.CellError, ValueErr
 def run_search(ctx: Context, job: dict) -> dict:
     started = cpu_seconds()
     cell = _cell(job["cell"])
-    constraint = next(c for c in cell.constraints if c.pin == job["pin"])
+    constraint = next(c for c in cell.constraints if c.pin == job["pin"]
+                      and job["timing_type"] in c.checks and c.when == job.get("when", ""))
     check = method.Check(cell, constraint, job["timing_type"], job["edge"],
                          job["related_slew"] * ctx.time_unit,
                          job["constrained_slew"] * ctx.time_unit, job["side"])
@@ -204,8 +208,79 @@ def _dispatch(ctx: Context, kind: str, job: dict) -> dict:
 # ---------------------------------------------------------------------------
 # Work list
 # ---------------------------------------------------------------------------
-def constraint_tables(cell, pins=None, points=None):
-    """Every (pin, timing_type, table, edge, side) with its grid points."""
+def table_key(cell: str, pin: str, timing_type: str, table: str, when: str = "") -> str:
+    key = f"{cell}/{pin}/{timing_type}/{table}"
+    return f"{key}[{when}]" if when else key
+
+
+def _table_keys(cell_name: str) -> set[str]:
+    cell = _cell(cell_name)
+    keys = set()
+    for constraint in cell.constraints:
+        inactive = cell.async_inactive()
+        asserted = 1 - inactive[constraint.pin] if constraint.pin in inactive else None
+        for timing_type in constraint.checks:
+            for table in arcs.table_edges(timing_type, asserted):
+                keys.add(table_key(cell_name, constraint.pin, timing_type, table,
+                                   constraint.when))
+    return keys
+
+
+def _on_resolution(value: float) -> bool:
+    return abs(value * 1e4 - round(value * 1e4)) < 1e-6
+
+
+def load_grids(corner: str, folder: Path = GRIDS) -> dict:
+    """Own index_1 and index_2 of refined tables, by table_key."""
+    path = Path(folder) / f"{corner}.toml"
+    if not path.is_file():
+        return {}
+    try:
+        with open(path, "rb") as handle:
+            data = tomllib.load(handle)
+    except tomllib.TOMLDecodeError as error:
+        raise CharacterisationError(f"{path}: {error}") from None
+    grids = {}
+    for key, entry in data.get("table", {}).items():
+        cell_name = key.split("/", 1)[0]
+        try:
+            known = _table_keys(cell_name)
+        except cells.CellError as error:
+            raise CharacterisationError(f"{path}: {key}: {error}") from None
+        if key not in known:
+            raise CharacterisationError(f"{path}: {key} names no constraint table of "
+                                        f"{cell_name}")
+        axes = []
+        for number, start in ((1, CONSTRAINT_GRID[0]), (2, CONSTRAINT_GRID[1])):
+            points = entry.get(f"index_{number}")
+            if not isinstance(points, list) or not all(
+                    isinstance(x, (int, float)) for x in points):
+                raise CharacterisationError(f"{path}: {key} has no list index_{number}")
+            if any(b <= a for a, b in zip(points, points[1:])):
+                raise CharacterisationError(f"{path}: {key} index_{number} is not increasing")
+            missing = [x for x in start if not any(abs(x - y) < 1e-9 for y in points)]
+            if missing:
+                raise CharacterisationError(f"{path}: {key} index_{number} drops the starting"
+                                            f" point {missing[0]}")
+            outside = [x for x in points if x < start[0] - 1e-9 or x > start[-1] + 1e-9]
+            if outside:
+                raise CharacterisationError(f"{path}: {key} index_{number} point {outside[0]}"
+                                            f" lies beyond the starting grid")
+            fine = [x for x in points if not _on_resolution(x)]
+            if fine:
+                raise CharacterisationError(f"{path}: {key} index_{number} point {fine[0]} is"
+                                            f" finer than the 0.1 ps resolution")
+            axes.append([float(x) for x in points])
+        grids[key] = tuple(axes)
+    return grids
+
+
+def constraint_tables(cell, pins=None, points=None, grids=None):
+    """Every (pin, timing_type, table, edge, side) with its own grid.
+
+    points holds (i, j) positions in each table's own grid, negative
+    ones counted from the end, or None for the whole grid.
+    """
     tables = []
     for constraint in cell.constraints:
         if pins is not None and constraint.pin not in pins:
@@ -214,19 +289,27 @@ def constraint_tables(cell, pins=None, points=None):
         asserted = 1 - inactive[constraint.pin] if constraint.pin in inactive else None
         for timing_type in constraint.checks:
             for table, edge in arcs.table_edges(timing_type, asserted).items():
+                axes = (grids or {}).get(table_key(cell.name, constraint.pin, timing_type, table,
+                                                   constraint.when), CONSTRAINT_GRID)
                 for side_index, side in enumerate(cell.side_states(constraint)):
                     tables.append(dict(pin=constraint.pin, timing_type=timing_type,
                                        table=table, edge=edge, side=side,
                                        side_index=side_index, when=constraint.when,
-                                       cls=constraint.cls))
-    grid = points or [(i, j) for i in range(len(CONSTRAINT_GRID[0]))
-                      for j in range(len(CONSTRAINT_GRID[1]))]
-    return tables, grid
+                                       cls=constraint.cls, axes=axes,
+                                       points=_positions(axes, points)))
+    return tables
 
 
-def _prediction(done: dict, i: int, j: int):
+def _positions(axes, points):
+    rows, cols = len(axes[0]), len(axes[1])
+    if points is None:
+        return [(i, j) for i in range(rows) for j in range(cols)]
+    return sorted({(i % rows, j % cols) for i, j in points})
+
+
+def _prediction(done: dict, i: int, j: int, axes=CONSTRAINT_GRID):
     """Extrapolate from the two nearest finished points of the row or column."""
-    axis_1, axis_2 = CONSTRAINT_GRID
+    axis_1, axis_2 = axes
     if j > 0:
         points = [(axis_2[k], done.get((i, k))) for k in (j - 1, j - 2) if k >= 0]
         target = axis_2[j]
@@ -264,8 +347,9 @@ class Outcome:
 
 
 def run_all(ctx: Context, cell_names: list[str], *, seeds=None, pins=None, points=None,
-            delay_points=None, delay_outputs=None, asynchronous=True, jobs=None) -> Outcome:
-    """Run every job; seeds maps (cell, pin, timing_type, table, i, j) to a value."""
+            delay_points=None, delay_outputs=None, asynchronous=True, jobs=None,
+            grids=None) -> Outcome:
+    """Run every job; seeds maps seed_key(...) to a value."""
     started = time.time()
     outcome = Outcome()
     pending = []          # (kind, job) ready to submit
@@ -275,17 +359,21 @@ def run_all(ctx: Context, cell_names: list[str], *, seeds=None, pins=None, point
 
     for name in cell_names:
         cell = _cell(name)
-        tables, grid = constraint_tables(cell, pins, points)
-        for table in tables:
+        for table in constraint_tables(cell, pins, points, grids):
             key = (name, table["pin"], table["timing_type"], table["table"], table["side_index"])
             finished[key] = {}
             waiting[key] = []
-            for i, j in grid:
-                job = dict(table, cell=name, i=i, j=j,
-                           related_slew=CONSTRAINT_GRID[0][i],
-                           constrained_slew=CONSTRAINT_GRID[1][j])
+            axes, chosen = table.pop("axes"), table.pop("points")
+            rows = sorted({i for i, _ in chosen})
+            cols = sorted({j for _, j in chosen})
+            for i, j in chosen:
+                job = dict(table, cell=name, i=i, j=j, axes=axes,
+                           row=rows.index(i), col=cols.index(j),
+                           index_1=[axes[0][k] for k in rows],
+                           index_2=[axes[1][k] for k in cols],
+                           related_slew=axes[0][i], constrained_slew=axes[1][j])
                 key_seed = seed_key(name, table["pin"], table["timing_type"], table["table"],
-                                    CONSTRAINT_GRID[0][i], CONSTRAINT_GRID[1][j])
+                                    axes[0][i], axes[1][j], table["when"])
                 if seeds is not None:
                     if key_seed not in seeds:
                         raise CharacterisationError(f"no committed value to seed {key_seed}")
@@ -358,7 +446,8 @@ def run_all(ctx: Context, cell_names: list[str], *, seeds=None, pins=None, point
                         continue
                     if _depends(job["i"], job["j"]) in finished[key]:
                         waiting[key].remove(job)
-                        job["prediction"] = _prediction(finished[key], job["i"], job["j"])
+                        job["prediction"] = _prediction(finished[key], job["i"], job["j"],
+                                                        job["axes"])
                         pending.insert(0, ("search", job))
             fill()
     bar.close()
@@ -369,52 +458,58 @@ def run_all(ctx: Context, cell_names: list[str], *, seeds=None, pins=None, point
 # ---------------------------------------------------------------------------
 # Records
 # ---------------------------------------------------------------------------
-def record(ctx: Context, cell_name: str, outcome: Outcome, *, points=None,
-           delay_points=None, delay_outputs=None, digest: str) -> dict:
+def record(ctx: Context, cell_name: str, outcome: Outcome, *, delay_points=None,
+           delay_outputs=None, digest: str) -> dict:
     cell = _cell(cell_name)
-    rows_1 = sorted({i for i, _ in points}) if points else list(range(len(CONSTRAINT_GRID[0])))
-    cols_2 = sorted({j for _, j in points}) if points else list(range(len(CONSTRAINT_GRID[1])))
     left_out = []
     groups = {}
     for result in outcome.searches:
         if result["cell"] != cell_name:
             continue
-        group = groups.setdefault((result["pin"], result["timing_type"]), {
+        group = groups.setdefault((result["pin"], result["timing_type"], result["when"]), {
             "pin": result["pin"], "related_pin": next(
                 c.related_pin for c in cell.constraints if c.pin == result["pin"]),
             "timing_type": result["timing_type"], "when": result["when"],
-            "class": result["cls"],
-            "index_1": [CONSTRAINT_GRID[0][i] for i in rows_1],
-            "index_2": [CONSTRAINT_GRID[1][j] for j in cols_2],
-            "tables": {}, "errors": []})
+            "class": result["cls"], "grids": {}, "tables": {}, "errors": []})
+        where = f"{result['table']} at ({result['related_slew']}, {result['constrained_slew']})"
         if "error" in result:
-            group["errors"].append(f"{result['table']} at ({result['i']}, {result['j']})"
-                                   f" side {result['side']}: {result['error']}")
+            group["errors"].append(f"{where} side {result['side']}: {result['error']}")
             continue
         if not result["good"]:
-            group["errors"].append(f"{result['table']} at ({result['i']}, {result['j']})"
-                                   f" side {result['side']}: {'; '.join(result['problems'])}")
+            group["errors"].append(f"{where} side {result['side']}: "
+                                   f"{'; '.join(result['problems'])}")
             continue
+        grid = (list(result["index_1"]), list(result["index_2"]))
+        if group["grids"].setdefault(result["table"], grid) != grid:
+            raise CharacterisationError(f"{cell_name}/{result['pin']}/{result['timing_type']}"
+                                        f" {result['table']}: results on two grids")
         table = group["tables"].setdefault(result["table"], {})
-        point = (rows_1.index(result["i"]), cols_2.index(result["j"]))
+        point = (result["row"], result["col"])
         # the largest margin over side states is the binding one
         table[point] = max(table.get(point, result["value"]), result["value"])
 
     constraints = []
-    for (pin, timing_type), group in sorted(groups.items()):
-        expected = len(rows_1) * len(cols_2)
-        complete = group["tables"] and all(len(t) == expected for t in group["tables"].values())
+    for (pin, timing_type, _), group in sorted(groups.items()):
+        complete = group["tables"] and all(
+            len(values) == len(group["grids"][name][0]) * len(group["grids"][name][1])
+            for name, values in group["tables"].items())
         if group["errors"] or not complete:
             reason = group["errors"][0] if group["errors"] else "incomplete table"
             left_out.append({"group": f"{cell_name}/{pin}/{timing_type}", "reason": reason})
             continue
-        entry = {k: group[k] for k in ("pin", "related_pin", "timing_type", "when",
-                                       "index_1", "index_2")}
+        entry = {k: group[k] for k in ("pin", "related_pin", "timing_type", "when")}
+        present = [name for name in ("rise_constraint", "fall_constraint")
+                   if name in group["tables"]]
+        entry["index_1"], entry["index_2"] = group["grids"][present[0]]
+        entry["grids"] = {name: group["grids"][name] for name in present}
         for name in ("rise_constraint", "fall_constraint"):
             values = group["tables"].get(name)
-            entry[name] = None if values is None else [
-                [round(values[(a, b)], 4) for b in range(len(cols_2))]
-                for a in range(len(rows_1))]
+            if values is None:
+                entry[name] = None
+                continue
+            rows, cols = group["grids"][name]
+            entry[name] = [[round(values[(a, b)], 4) for b in range(len(cols))]
+                           for a in range(len(rows))]
         constraints.append(entry)
 
     # delay arcs
@@ -483,6 +578,10 @@ def record(ctx: Context, cell_name: str, outcome: Outcome, *, points=None,
         "delay_cpu": sum(r["cpu"] for r in outcome.delays if r["cell"] == cell_name),
         "capacitance_cpu": sum(r["cpu"] for r in outcome.capacitances if r["cell"] == cell_name),
         "passfail_gap": [r["value"] - r["passfail"] for r in searches if "value" in r],
+        "points": [{k: r[k] for k in ("pin", "timing_type", "table", "side_index",
+                                      "related_slew", "constrained_slew", "value", "passfail",
+                                      "samples")}
+                   for r in searches if "value" in r],
         "wall": outcome.wall,
         "workers": workers(),
     }
@@ -529,8 +628,8 @@ def write_liberty(corner: str, records: list[dict], path: Path) -> str:
 # Seeds from a committed file
 # ---------------------------------------------------------------------------
 def seed_key(cell: str, pin: str, timing_type: str, table: str, related: float,
-             constrained: float) -> tuple:
-    return (cell, pin, timing_type, table, round(related, 6), round(constrained, 6))
+             constrained: float, when: str = "") -> tuple:
+    return (cell, pin, timing_type, table, round(related, 6), round(constrained, 6), when)
 
 
 def committed_values(path: Path, cell_name: str) -> dict:
@@ -556,7 +655,8 @@ def committed_values(path: Path, cell_name: str) -> dict:
                 rows = table.values()
                 for a, x in enumerate(table.axis(1)):
                     for b, y in enumerate(table.axis(2)):
-                        key = seed_key(cell_name, pin.name, timing_type, group.kind, x, y)
+                        key = seed_key(cell_name, pin.name, timing_type, group.kind, x, y,
+                                       timing.attr("when") or "")
                         values[key] = rows[a][b]
     return values
 
@@ -571,3 +671,22 @@ def _plain(value):
     if hasattr(value, "__dataclass_fields__"):
         return asdict(value)
     raise TypeError(f"cannot write {type(value).__name__}")
+
+
+# ---------------------------------------------------------------------------
+# Independent searches at given points
+# ---------------------------------------------------------------------------
+def run_searches(ctx: Context, searches: list[dict], *, jobs=None, label="searches") -> list[dict]:
+    """Run search jobs that need no finished neighbour, in the pool."""
+    bar = tqdm(total=len(searches), desc=f"{ctx.corner} {label}", unit="search",
+               mininterval=5, file=sys.stderr, disable=None)
+    results = []
+    with ProcessPoolExecutor(max_workers=jobs or workers()) as pool:
+        running = {pool.submit(_dispatch, ctx, "search", job) for job in searches}
+        while running:
+            done, running = wait(running, return_when=FIRST_COMPLETED)
+            for future in done:
+                results.append(future.result())
+                bar.update(1)
+    bar.close()
+    return results

@@ -8,6 +8,7 @@ from pathlib import Path
 
 from lutra import characterise as chz
 from lutra import corners, kit, liberty
+from lutra.proof import classes, report, study, unseen
 from lutra.liberty import LibertyError, parser
 from lutra.liberty.merge import merge as merge_files, merge_checked
 
@@ -33,12 +34,14 @@ def record_from_liberty(path: Path, cell_name: str) -> dict:
                      "timing_type": timing.attr("timing_type"), "when": timing.attr("when") or ""}
             if timing.attr("timing_sense"):
                 entry["timing_sense"] = timing.attr("timing_sense")
+            kind = "constraints" if entry["timing_type"] in chz.arcs.CHECK_KIND else "delays"
             for group in timing.groups():
                 table = liberty.table(group, known, str(path))
-                entry["index_1"] = table.axis(1)
-                entry["index_2"] = table.axis(2)
+                if "index_1" not in entry:
+                    entry["index_1"], entry["index_2"] = table.axis(1), table.axis(2)
+                if kind == "constraints":
+                    entry.setdefault("grids", {})[group.kind] = (table.axis(1), table.axis(2))
                 entry[group.kind] = table.values()
-            kind = "constraints" if entry["timing_type"] in chz.arcs.CHECK_KIND else "delays"
             rec[kind].append(entry)
     return rec
 
@@ -55,28 +58,33 @@ def sample_record(full: dict) -> dict:
               "cell_fall", "fall_transition")
     for kind in ("constraints", "delays"):
         for entry in full[kind]:
-            first = (0, len(entry["index_1"]) - 1)
-            second = (0, len(entry["index_2"]) - 1)
             if kind == "constraints" and entry["pin"] != chz.SAMPLE_PIN:
                 continue
             if kind == "delays" and entry["related_pin"] != "CLK":
                 continue
             if kind == "delays" and entry["pin"] != "Q":
                 continue
-            cut = {k: v for k, v in entry.items() if k not in tables}
-            cut["index_1"] = [entry["index_1"][i] for i in first]
-            cut["index_2"] = [entry["index_2"][j] for j in second]
+            cut = {k: v for k, v in entry.items() if k not in tables and k != "grids"}
+            grids = {}
             for name in tables:
-                if entry.get(name) is not None:
-                    cut[name] = [[entry[name][i][j] for j in second] for i in first]
+                if entry.get(name) is None:
+                    continue
+                points_1, points_2 = (entry.get("grids") or {}).get(name) or \
+                    (entry["index_1"], entry["index_2"])
+                first, second = (0, len(points_1) - 1), (0, len(points_2) - 1)
+                grids[name] = ([points_1[i] for i in first], [points_2[j] for j in second])
+                cut[name] = [[entry[name][i][j] for j in second] for i in first]
+            cut["index_1"], cut["index_2"] = next(iter(grids.values()))
+            if kind == "constraints":
+                cut["grids"] = grids
             out[kind].append(cut)
     return out
 
 
 def sample_points():
-    rows, cols = len(chz.CONSTRAINT_GRID[0]) - 1, len(chz.CONSTRAINT_GRID[1]) - 1
+    """Table corners; constraint positions count from each table's own end."""
     slews, loads = len(chz.DELAY_GRID[0]) - 1, len(chz.DELAY_GRID[1]) - 1
-    return ([(0, 0), (0, cols), (rows, 0), (rows, cols)],
+    return ([(0, 0), (0, -1), (-1, 0), (-1, -1)],
             [(0, 0), (0, loads), (slews, 0), (slews, loads)])
 
 
@@ -91,7 +99,7 @@ def cmd_corners(args):
 def cmd_characterise(args):
     ctx = chz.context(args.corner, Path(args.build))
     digest = kit.kit_digest(ctx.elec.section)
-    outcome = chz.run_all(ctx, args.cells, jobs=args.jobs)
+    outcome = chz.run_all(ctx, args.cells, jobs=args.jobs, grids=chz.load_grids(args.corner))
     misses = []
     for name in args.cells:
         rec = chz.record(ctx, name, outcome, digest=digest)
@@ -115,8 +123,9 @@ def cmd_sample(args):
     points, delay_points = sample_points()
     outcome = chz.run_all(ctx, [chz.SAMPLE_CELL], seeds=seeds, pins=[chz.SAMPLE_PIN],
                           points=points, delay_points=delay_points, delay_outputs=["Q"],
-                          asynchronous=False, jobs=args.jobs)
-    rec = chz.record(ctx, chz.SAMPLE_CELL, outcome, points=points, delay_points=delay_points,
+                          asynchronous=False, jobs=args.jobs,
+                          grids=chz.load_grids(chz.SAMPLE_CORNER))
+    rec = chz.record(ctx, chz.SAMPLE_CELL, outcome, delay_points=delay_points,
                      delay_outputs=["Q"], digest=digest)
     chz.save_record(Path(args.build) / "sample", rec)
     target = Path(args.out) / chz.SAMPLE_CORNER / f"{chz.SAMPLE_CELL}.lib"
@@ -134,6 +143,118 @@ def cmd_extract_sample(args):
     target = ROOT / "lib" / "sample" / chz.SAMPLE_CORNER / f"{chz.SAMPLE_CELL}.lib"
     chz.write_liberty(chz.SAMPLE_CORNER, [rec], target)
     print(f"wrote {target.relative_to(ROOT)} from {full.relative_to(ROOT)}")
+
+
+# ---------------------------------------------------------------------------
+# Interpolation study
+# ---------------------------------------------------------------------------
+def _study_tables(corner, names):
+    found = []
+    for name in names:
+        found += study.written_tables(ROOT / "lib" / corner / f"{name}.lib", name)
+    return found
+
+
+def _files_at(folder: str) -> str:
+    """The folder with the commit of its files, and whether they differ from it."""
+    import subprocess
+    last = subprocess.run(["git", "log", "-1", "--format=%h", "--", folder], cwd=ROOT,
+                          capture_output=True, text=True).stdout.strip()
+    changed = subprocess.run(["git", "status", "--porcelain", "--", folder], cwd=ROOT,
+                             capture_output=True, text=True).stdout.strip()
+    if not last:
+        return f"{folder} (not committed)"
+    return f"{folder} of commit {last}" + (", with changes not committed" if changed else "")
+
+
+def cmd_study(args):
+    ctx = chz.context(args.corner, Path(args.build))
+    found = _study_tables(args.corner, args.cells)
+    if args.grids:
+        # bisect on the grids of the grid file before the files are written on them
+        ahead = study.on_grids(found, chz.load_grids(args.corner))
+        study.run_study(ctx, ahead, args.name, reuse=args.reuse or [], jobs=args.jobs)
+        print(f"{args.name}: bisected on the grid file's grids; judge it once the files"
+              f" are written on them")
+        return 0
+    run = study.run_study(ctx, found, args.name, reuse=args.reuse or [], jobs=args.jobs)
+    rows = study.judge(found, run, ctx.time_unit / 1e-12)
+    misses = [row for row in rows if not row["meets"]]
+    worst = max(rows, key=lambda row: -1 if row["error_ps"] is None
+                else abs(row["error_ps"]) / row["bound_ps"])
+    print(f"{args.name}: {len(rows)} off-grid points, {run['searches']} searches,"
+          f" {run['simulations']} simulations, {run['cpu']:.0f} s CPU, {run['wall']:.0f} s"
+          f" on {run['workers']} workers; {len(misses)} outside the bound")
+    print(f"worst: {worst['table']} at ({worst['related']}, {worst['constrained']})"
+          f" error {worst['error_ps']} ps, bound {worst['bound_ps']} ps")
+    command = f"lutra study {' '.join(args.cells)} --corner {args.corner} --name {args.name}"
+    command += "".join(f" --reuse {name}" for name in args.reuse or [])
+    out = ROOT / "reports" / args.corner / f"study_{args.name}.md"
+    chz.write_atomic(out, study.report_text(run, found, rows, command,
+                                            _files_at(f"lib/{args.corner}")))
+    print(f"wrote {out.relative_to(ROOT)}")
+
+
+def cmd_refine(args):
+    ctx = chz.context(args.corner, Path(args.build))
+    found = _study_tables(args.corner, args.cells)
+    rows = study.judge(found, study.load_run(Path(args.build), args.corner, args.run),
+                       ctx.time_unit / 1e-12)
+    path = chz.GRIDS / f"{args.corner}.toml"
+    grids = study.refined_grids(found, rows, args.run, study.read_grid_file(path))
+    command = f"lutra refine {' '.join(args.cells)} --corner {args.corner} --run {args.run}"
+    chz.write_atomic(path, study.grid_text(args.corner, grids, command))
+    chz.load_grids(args.corner)
+    for key, entry in sorted(grids.items()):
+        print(f"{key}: {len(entry['index_1'])} by {len(entry['index_2'])}")
+    print(f"wrote {path.relative_to(ROOT)}")
+
+
+def cmd_rewrite(args):
+    """Write each per-cell file of a corner again from its own values."""
+    files = sorted((ROOT / "lib" / args.corner).glob("*.lib"))
+    if not files:
+        raise chz.CharacterisationError(f"no per-cell files in lib/{args.corner}")
+    for path in files:
+        rec = record_from_liberty(path, path.stem)
+        chz.write_liberty(args.corner, [rec], path)
+        print(f"rewrote {path.relative_to(ROOT)}")
+
+
+# ---------------------------------------------------------------------------
+# Accuracy gates
+# ---------------------------------------------------------------------------
+def cmd_check_unseen(args):
+    ctx = chz.context(args.corner, Path(args.build))
+    library = Path(args.lib or f"build/lib/{args.corner}/lutra_{args.corner}.lib")
+    return unseen.run(ctx, library, Path(args.points), jobs=args.jobs)
+
+
+def _reference(corner):
+    return f"build/signoff/lutra/models/reference.{corner}.csv"
+
+
+def cmd_check_classes(args):
+    csv_path = args.csv or _reference(args.corner)
+    if args.reasons:
+        try:
+            figures = classes.criteria_reasons(csv_path, args.corner, f"lib/{args.corner}",
+                                               args.reasons)
+        except classes.ClassError as error:
+            print(f"lutra check classes: {error}")
+            return 1
+        for cls, found in figures.items():
+            print(f"{cls}: {found['entries']} entries, median pushout minus pass-fail"
+                  f" {found['gap']:.2f} ps, median |kit - pass-fail| {found['kit_passfail']:.2f}"
+                  f" ps, median |kit - pushout| {found['kit_pushout']:.2f} ps")
+        return 0
+    return classes.main(csv_path, args.bounds, args.corner, f"lib/{args.corner}")
+
+
+def cmd_report(args):
+    return report.main(args.corner, args.csv or _reference(args.corner), args.bounds,
+                       f"lib/{args.corner}", "signoff/pending", args.out or f"reports/{args.corner}",
+                       f"build/reports/{args.corner}")
 
 
 # ---------------------------------------------------------------------------
@@ -274,6 +395,9 @@ LIB_VERBS = {"parse": cmd_lib_parse, "write": cmd_lib_write, "merge": cmd_lib_me
              "match": cmd_lib_match}
 
 
+CHECKS = {"unseen": cmd_check_unseen, "classes": cmd_check_classes}
+
+
 def _mean(values):
     return f"{sum(values) / len(values):.1f}" if values else "no"
 
@@ -306,17 +430,63 @@ def main(argv=None):
 
     commands.add_parser("extract-sample", help="cut the committed sample from the full file")
 
+    studied = commands.add_parser("study", help="bisect at every midpoint of the written tables")
+    studied.add_argument("cells", nargs="+")
+    studied.add_argument("--corner", default="typ_1p20V_25C")
+    studied.add_argument("--name", required=True, help="run name, for example S1")
+    studied.add_argument("--reuse", action="append", help="earlier run whose points count")
+    studied.add_argument("--build", default="build")
+    studied.add_argument("--jobs", type=int)
+    studied.add_argument("--grids", action="store_true",
+                         help="bisect on grids/CORNER.toml, predicted from the written tables")
+
+    refined = commands.add_parser("refine", help="add the midpoints that missed to each grid")
+    refined.add_argument("cells", nargs="+")
+    refined.add_argument("--corner", default="typ_1p20V_25C")
+    refined.add_argument("--run", required=True, help="study run to judge")
+    refined.add_argument("--build", default="build")
+
+    rewritten = commands.add_parser("rewrite", help="write lib/CORNER again from its own values")
+    rewritten.add_argument("--corner", default="typ_1p20V_25C")
+
+    checks = commands.add_parser("check", help="accuracy gates")
+    gates = checks.add_subparsers(dest="gate", required=True)
+    unseen_gate = gates.add_parser("unseen", help="bisections at fixed off-grid points")
+    unseen_gate.add_argument("--corner", default="typ_1p20V_25C")
+    unseen_gate.add_argument("--lib", help="library to judge, default the merged one")
+    unseen_gate.add_argument("--points", default="signoff/unseen_points.toml")
+    unseen_gate.add_argument("--build", default="build")
+    unseen_gate.add_argument("--jobs", type=int)
+
+    class_gate = gates.add_parser("classes", help="median kit error of each class against its bound")
+    class_gate.add_argument("--corner", default="typ_1p20V_25C")
+    class_gate.add_argument("--csv", help="reference CSV, default the last signoff run's")
+    class_gate.add_argument("--bounds", default="signoff/class_bounds.toml")
+    class_gate.add_argument("--reasons", nargs="+", metavar="RECORD",
+                            help="print the measured reasons from characterisation records")
+
+    reported = commands.add_parser("report", help="error histograms and misses of each cell")
+    reported.add_argument("--corner", default="typ_1p20V_25C")
+    reported.add_argument("--csv", help="reference CSV, default the last signoff run's")
+    reported.add_argument("--bounds", default="signoff/class_bounds.toml")
+    reported.add_argument("--out", help="folder of the pages, default reports/CORNER")
+
     _lib_commands(commands)
 
     args = top.parse_args(argv)
     if args.command == "lib":
         handler = LIB_VERBS[args.verb]
+    elif args.command == "check":
+        handler = CHECKS[args.gate]
     else:
         handler = {"corners": cmd_corners, "characterise": cmd_characterise,
-                   "sample": cmd_sample, "extract-sample": cmd_extract_sample}[args.command]
+                   "sample": cmd_sample, "extract-sample": cmd_extract_sample,
+                   "study": cmd_study, "refine": cmd_refine, "rewrite": cmd_rewrite,
+                   "report": cmd_report}[args.command]
     try:
         return handler(args) or 0
-    except (chz.CharacterisationError, kit.KitError, LibertyError) as error:
+    except (chz.CharacterisationError, kit.KitError, LibertyError, study.StudyError,
+            unseen.UnseenError) as error:
         print(f"lutra: {error}", file=sys.stderr)
         return 2
 

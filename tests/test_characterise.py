@@ -19,10 +19,15 @@ DELAY_POINTS = [(0, 0), (0, 7), (7, 0), (7, 7)]
 
 
 def search_result(i, j, value, side_index, table="rise_constraint", **extra):
+    rows, cols = [0, 4], [0, 3]
+    axis_1, axis_2 = chz.CONSTRAINT_GRID
     result = dict(cell=CELL, pin="D", timing_type="setup_rising", table=table, edge="rise",
                   side={"RESET_B": 1}, side_index=side_index, when="", cls="data", i=i, j=j,
-                  value=value, passfail=None if value is None else value - 0.01, samples=20, good=True, problems=[],
-                  simulations=20, cpu=1.0, prediction=0.1)
+                  row=rows.index(i), col=cols.index(j),
+                  index_1=[axis_1[k] for k in rows], index_2=[axis_2[k] for k in cols],
+                  related_slew=axis_1[i], constrained_slew=axis_2[j],
+                  value=value, passfail=None if value is None else value - 0.01, samples=20,
+                  good=True, problems=[], simulations=20, cpu=1.0, prediction=0.1)
     result.update(extra)
     return result
 
@@ -38,7 +43,7 @@ def outcome_with(first, second, errors=()):
 
 
 def setup_table(outcome):
-    rec = chz.record(CTX, CELL, outcome, points=POINTS, delay_points=DELAY_POINTS, digest="d")
+    rec = chz.record(CTX, CELL, outcome, delay_points=DELAY_POINTS, digest="d")
     return rec, [c for c in rec["constraints"] if c["timing_type"] == "setup_rising"]
 
 
@@ -92,7 +97,7 @@ def delay_result(i, j, side_index, delay, transition=0.05):
 
 
 def clear_arc(outcome):
-    rec = chz.record(CTX, CELL, outcome, points=POINTS, delay_points=None, digest="d")
+    rec = chz.record(CTX, CELL, outcome, delay_points=None, digest="d")
     return [d for d in rec["delays"] if d["timing_type"] == "clear"]
 
 
@@ -127,8 +132,9 @@ def test_seeds_from_the_committed_file_cover_the_sample():
     for table in ("rise_constraint", "fall_constraint"):
         for check in ("setup_rising", "hold_rising"):
             for i, j in points:
-                key = chz.seed_key(CELL, "D", check, table, chz.CONSTRAINT_GRID[0][i],
-                                   chz.CONSTRAINT_GRID[1][j])
+                axes = chz.load_grids("typ_1p20V_25C").get(
+                    chz.table_key(CELL, "D", check, table), chz.CONSTRAINT_GRID)
+                key = chz.seed_key(CELL, "D", check, table, axes[0][i], axes[1][j])
                 assert key in values
 
 
@@ -151,6 +157,9 @@ def refined(entry, extra):
     """The entry with one point added inside index_1 and a made-up row."""
     out = dict(entry)
     out["index_1"] = entry["index_1"][:-1] + [extra] + entry["index_1"][-1:]
+    if "grids" in entry:
+        out["grids"] = {name: (first[:-1] + [extra] + first[-1:], second)
+                        for name, (first, second) in entry["grids"].items()}
     for name in ("rise_constraint", "fall_constraint", "cell_rise", "rise_transition",
                  "cell_fall", "fall_transition"):
         if entry.get(name) is not None:

@@ -57,14 +57,17 @@ def accuracy_rows(rows) -> list[str]:
 def disallowed_rows(rows) -> list[str]:
     """Rows that would let a value check stand open.
 
-    Only a part that is not built (liberty .../present), a row against the
-    sign-off tool itself (reason starting with tool:) and the project's own
-    plan rows may stand.
+    Only a part that is not built (liberty .../present), a group left out
+    of the written library with its measured reason (arc:left-out:...), a
+    row against the sign-off tool itself (reason starting with tool:) and
+    the project's own plan rows may stand.
     """
     bad = []
     for key, reason in rows:
         name, check = key.split(":")[:2]
         if reason.startswith("tool:") or name == "plan":
+            continue
+        if name == "arc" and check == "left-out":
             continue
         if name == "lutra" and check == "liberty" and key.endswith("/present"):
             continue
@@ -108,6 +111,11 @@ def test_pending_holds_only_unbuilt_parts():
                                  "lutra:liberty:typ_1p20V_25C/opensta"])
 def test_a_value_check_row_is_refused(key):
     assert disallowed_rows(pending_rows(f"{key}  a reason\n")) == [key]
+
+
+def test_a_left_out_group_row_is_allowed():
+    row = "arc:left-out:sg13g2_dfrbp_1/typ_1p20V_25C/RESET_B/removal_rising  no bracket\n"
+    assert disallowed_rows(pending_rows(row)) == []
 
 
 def test_a_tool_row_is_allowed():
@@ -168,3 +176,17 @@ def test_sample_equals_the_same_groups_of_the_full_file():
     assert found["delays"] == expected["delays"]
     assert {c["timing_type"] for c in found["constraints"]} == {"setup_rising", "hold_rising"}
     assert [d["pin"] for d in found["delays"]] == ["Q"]
+
+
+def test_committed_tables_sit_on_their_own_grids():
+    """Each constraint table of lib/CORNER has the grid that grids/CORNER.toml gives it."""
+    for folder in sorted(path for path in (ROOT / "lib").iterdir() if path.name != "sample"):
+        grids = chz.load_grids(folder.name)
+        for path in sorted(folder.glob("*.lib")):
+            rec = cli.record_from_liberty(path, path.stem)
+            for entry in rec["constraints"]:
+                for name, axes in entry["grids"].items():
+                    key = chz.table_key(path.stem, entry["pin"], entry["timing_type"], name,
+                                        entry["when"])
+                    expected = grids.get(key, chz.CONSTRAINT_GRID)
+                    assert [list(axis) for axis in axes] == [list(a) for a in expected], key

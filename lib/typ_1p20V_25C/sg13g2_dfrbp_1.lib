@@ -280,25 +280,33 @@ library (lutra_typ_1p20V_25C) {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (lutra_constraint) {
-          index_1 ("0.0186, 0.1000, 0.4000, 1.2000, 2.5074");
-          index_2 ("0.0186, 0.3000, 1.0000, 2.5074");
+          index_1 ("0.0186, 0.0593, 0.1000, 0.2500, 0.4000, 0.8000, 1.2000, 1.8537, 2.5074");
+          index_2 ("0.0186, 0.1593, 0.3000, 0.6500, 1.0000, 1.7537, 2.5074");
           values ( \
-            "-0.0401, -0.1168, -0.1894, -0.2525", \
-            "-0.0255, -0.1086, -0.1870, -0.2570", \
-            "-0.0045, -0.0925, -0.1997, -0.3072", \
-            "0.0293, -0.0588, -0.1696, -0.2963", \
-            "0.0664, -0.0212, -0.1330, -0.2629" \
+            "-0.0401, -0.0879, -0.1168, -0.1610, -0.1895, -0.2283, -0.2523", \
+            "-0.0311, -0.0798, -0.1105, -0.1555, -0.1849, -0.2255, -0.2512", \
+            "-0.0255, -0.0752, -0.1087, -0.1571, -0.1871, -0.2297, -0.2570", \
+            "-0.0136, -0.0638, -0.1007, -0.1617, -0.2025, -0.2563, -0.2889", \
+            "-0.0046, -0.0545, -0.0924, -0.1558, -0.1997, -0.2647, -0.3071", \
+            "0.0141, -0.0354, -0.0740, -0.1382, -0.1845, -0.2558, -0.3067", \
+            "0.0292, -0.0201, -0.0588, -0.1233, -0.1697, -0.2427, -0.2963", \
+            "0.0496, 0.0006, -0.0383, -0.1032, -0.1496, -0.2233, -0.2784", \
+            "0.0663, 0.0178, -0.0213, -0.0863, -0.1329, -0.2071, -0.2630" \
           );
         }
         fall_constraint (lutra_constraint) {
-          index_1 ("0.0186, 0.1000, 0.4000, 1.2000, 2.5074");
-          index_2 ("0.0186, 0.3000, 1.0000, 2.5074");
+          index_1 ("0.0186, 0.0593, 0.1000, 0.2500, 0.4000, 0.8000, 1.2000, 1.8537, 2.5074");
+          index_2 ("0.0186, 0.1593, 0.3000, 0.6500, 1.0000, 1.7537, 2.5074");
           values ( \
-            "-0.0194, -0.1140, -0.2052, -0.2979", \
-            "0.0077, -0.0915, -0.2030, -0.3144", \
-            "0.0636, -0.0384, -0.1727, -0.3276", \
-            "0.1382, 0.0355, -0.1108, -0.2926", \
-            "0.2127, 0.1111, -0.0394, -0.2329" \
+            "-0.0194, -0.0759, -0.1141, -0.1696, -0.2052, -0.2588, -0.2979", \
+            "-0.0050, -0.0620, -0.1022, -0.1644, -0.2039, -0.2622, -0.3050", \
+            "0.0076, -0.0495, -0.0915, -0.1585, -0.2031, -0.2681, -0.3145", \
+            "0.0405, -0.0164, -0.0605, -0.1357, -0.1885, -0.2699, -0.3300", \
+            "0.0634, 0.0067, -0.0385, -0.1166, -0.1727, -0.2612, -0.3276", \
+            "0.1065, 0.0500, 0.0037, -0.0781, -0.1385, -0.2365, -0.3110", \
+            "0.1382, 0.0820, 0.0354, -0.0481, -0.1109, -0.2135, -0.2927", \
+            "0.1790, 0.1233, 0.0768, -0.0082, -0.0727, -0.1789, -0.2621", \
+            "0.2127, 0.1573, 0.1110, 0.0256, -0.0394, -0.1476, -0.2329" \
           );
         }
       }
@@ -306,25 +314,31 @@ library (lutra_typ_1p20V_25C) {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (lutra_constraint) {
-          index_1 ("0.0186, 0.1000, 0.4000, 1.2000, 2.5074");
-          index_2 ("0.0186, 0.3000, 1.0000, 2.5074");
+          index_1 ("0.0186, 0.1000, 0.2500, 0.4000, 0.8000, 1.2000, 1.8537, 2.5074");
+          index_2 ("0.0186, 0.1593, 0.3000, 0.6500, 1.0000, 2.5074");
           values ( \
-            "0.1227, 0.2249, 0.3821, 0.5703", \
-            "0.0935, 0.1953, 0.3487, 0.5324", \
-            "0.0564, 0.1530, 0.2932, 0.4641", \
-            "0.0087, 0.1010, 0.2285, 0.3844", \
-            "-0.0366, 0.0536, 0.1752, 0.3224" \
+            "0.1227, 0.1763, 0.2250, 0.3153, 0.3821, 0.5702", \
+            "0.0935, 0.1469, 0.1954, 0.2836, 0.3487, 0.5324", \
+            "0.0705, 0.1232, 0.1694, 0.2529, 0.3149, 0.4908", \
+            "0.0564, 0.1083, 0.1530, 0.2335, 0.2933, 0.4641", \
+            "0.0292, 0.0801, 0.1229, 0.1987, 0.2549, 0.4164", \
+            "0.0085, 0.0592, 0.1009, 0.1743, 0.2284, 0.3843", \
+            "-0.0168, 0.0331, 0.0743, 0.1456, 0.1977, 0.3478", \
+            "-0.0367, 0.0131, 0.0537, 0.1243, 0.1753, 0.3225" \
           );
         }
         fall_constraint (lutra_constraint) {
-          index_1 ("0.0186, 0.1000, 0.4000, 1.2000, 2.5074");
-          index_2 ("0.0186, 0.3000, 1.0000, 2.5074");
+          index_1 ("0.0186, 0.1000, 0.2500, 0.4000, 0.8000, 1.2000, 1.8537, 2.5074");
+          index_2 ("0.0186, 0.1593, 0.3000, 0.6500, 1.0000, 1.7537, 2.5074");
           values ( \
-            "0.1201, 0.2324, 0.4071, 0.6283", \
-            "0.0838, 0.1969, 0.3714, 0.5886", \
-            "0.0119, 0.1249, 0.3016, 0.5156", \
-            "-0.0803, 0.0298, 0.2070, 0.4273", \
-            "-0.1666, -0.0586, 0.1171, 0.3408" \
+            "0.1201, 0.1794, 0.2324, 0.3326, 0.4073, 0.5304, 0.6284", \
+            "0.0838, 0.1433, 0.1969, 0.2973, 0.3714, 0.4928, 0.5888", \
+            "0.0411, 0.1008, 0.1545, 0.2557, 0.3301, 0.4502, 0.5436", \
+            "0.0119, 0.0716, 0.1249, 0.2266, 0.3016, 0.4225, 0.5158", \
+            "-0.0417, 0.0170, 0.0695, 0.1712, 0.2470, 0.3701, 0.4649", \
+            "-0.0804, -0.0222, 0.0298, 0.1312, 0.2071, 0.3313, 0.4274", \
+            "-0.1285, -0.0710, -0.0197, 0.0810, 0.1569, 0.2821, 0.3795", \
+            "-0.1666, -0.1094, -0.0587, 0.0414, 0.1171, 0.2426, 0.3408" \
           );
         }
       }
@@ -338,14 +352,17 @@ library (lutra_typ_1p20V_25C) {
         related_pin : "CLK";
         timing_type : recovery_rising;
         rise_constraint (lutra_constraint) {
-          index_1 ("0.0186, 0.1000, 0.4000, 1.2000, 2.5074");
-          index_2 ("0.0186, 0.3000, 1.0000, 2.5074");
+          index_1 ("0.0186, 0.1000, 0.2500, 0.4000, 0.8000, 1.2000, 1.8537, 2.5074");
+          index_2 ("0.0186, 0.1593, 0.3000, 0.6500, 1.0000, 2.5074");
           values ( \
-            "0.1320, 0.2279, 0.3862, 0.6122", \
-            "0.1028, 0.1983, 0.3544, 0.5775", \
-            "0.0659, 0.1581, 0.3041, 0.5179", \
-            "0.0183, 0.1085, 0.2463, 0.4494", \
-            "-0.0270, 0.0624, 0.1965, 0.3930" \
+            "0.1320, 0.1823, 0.2278, 0.3166, 0.3862, 0.6122", \
+            "0.1028, 0.1531, 0.1983, 0.2856, 0.3543, 0.5774", \
+            "0.0801, 0.1296, 0.1733, 0.2572, 0.3235, 0.5411", \
+            "0.0659, 0.1152, 0.1580, 0.2394, 0.3041, 0.5179", \
+            "0.0388, 0.0877, 0.1295, 0.2081, 0.2702, 0.4771", \
+            "0.0182, 0.0670, 0.1085, 0.1855, 0.2462, 0.4495", \
+            "-0.0073, 0.0413, 0.0825, 0.1586, 0.2177, 0.4167", \
+            "-0.0270, 0.0212, 0.0623, 0.1380, 0.1965, 0.3930" \
           );
         }
       }
@@ -353,14 +370,16 @@ library (lutra_typ_1p20V_25C) {
         related_pin : "CLK";
         timing_type : removal_rising;
         rise_constraint (lutra_constraint) {
-          index_1 ("0.0186, 0.1000, 0.4000, 1.2000, 2.5074");
-          index_2 ("0.0186, 0.3000, 1.0000, 2.5074");
+          index_1 ("0.0186, 0.1000, 0.4000, 0.8000, 1.2000, 1.8537, 2.5074");
+          index_2 ("0.0186, 0.1593, 0.3000, 0.6500, 1.0000, 2.5074");
           values ( \
-            "-0.1031, -0.1977, -0.3435, -0.5431", \
-            "-0.0811, -0.1749, -0.3181, -0.5172", \
-            "-0.0503, -0.1411, -0.2785, -0.4751", \
-            "-0.0097, -0.0994, -0.2328, -0.4266", \
-            "0.0311, -0.0582, -0.1906, -0.3831" \
+            "-0.1031, -0.1532, -0.1977, -0.2798, -0.3436, -0.5431", \
+            "-0.0811, -0.1312, -0.1748, -0.2553, -0.3182, -0.5172", \
+            "-0.0503, -0.0993, -0.1410, -0.2180, -0.2786, -0.4750", \
+            "-0.0271, -0.0758, -0.1171, -0.1926, -0.2517, -0.4465", \
+            "-0.0096, -0.0582, -0.0994, -0.1743, -0.2329, -0.4266", \
+            "0.0128, -0.0355, -0.0767, -0.1516, -0.2094, -0.4022", \
+            "0.0310, -0.0173, -0.0582, -0.1329, -0.1907, -0.3832" \
           );
         }
       }

@@ -182,25 +182,33 @@ library (lutra_typ_1p20V_25C) {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (lutra_constraint) {
-          index_1 ("0.0186, 0.1000, 0.4000, 1.2000, 2.5074");
-          index_2 ("0.0186, 0.3000, 1.0000, 2.5074");
+          index_1 ("0.0186, 0.0593, 0.1000, 0.2500, 0.4000, 0.8000, 1.2000, 1.8537, 2.5074");
+          index_2 ("0.0186, 0.1593, 0.3000, 0.6500, 1.0000, 1.7537, 2.5074");
           values ( \
-            "-0.0481, -0.1344, -0.2214, -0.2991", \
-            "-0.0331, -0.1214, -0.2188, -0.3028", \
-            "-0.0098, -0.0988, -0.2099, -0.3273", \
-            "0.0255, -0.0631, -0.1753, -0.3044", \
-            "0.0630, -0.0247, -0.1375, -0.2689" \
+            "-0.0481, -0.0992, -0.1345, -0.1877, -0.2214, -0.2685, -0.2992", \
+            "-0.0390, -0.0901, -0.1264, -0.1826, -0.2176, -0.2662, -0.2978", \
+            "-0.0331, -0.0844, -0.1214, -0.1809, -0.2187, -0.2698, -0.3029", \
+            "-0.0198, -0.0703, -0.1088, -0.1729, -0.2172, -0.2818, -0.3237", \
+            "-0.0099, -0.0601, -0.0989, -0.1640, -0.2099, -0.2791, -0.3273", \
+            "0.0099, -0.0398, -0.0789, -0.1441, -0.1912, -0.2644, -0.3170", \
+            "0.0254, -0.0239, -0.0631, -0.1283, -0.1754, -0.2494, -0.3043", \
+            "0.0460, -0.0029, -0.0422, -0.1076, -0.1545, -0.2292, -0.2852", \
+            "0.0631, 0.0143, -0.0249, -0.0904, -0.1375, -0.2123, -0.2689" \
           );
         }
         fall_constraint (lutra_constraint) {
-          index_1 ("0.0186, 0.1000, 0.4000, 1.2000, 2.5074");
-          index_2 ("0.0186, 0.3000, 1.0000, 2.5074");
+          index_1 ("0.0186, 0.0593, 0.1000, 0.2500, 0.4000, 0.8000, 1.2000, 1.8537, 2.5074");
+          index_2 ("0.0186, 0.1593, 0.3000, 0.6500, 1.0000, 1.7537, 2.5074");
           values ( \
-            "-0.0215, -0.1179, -0.2148, -0.3140", \
-            "0.0054, -0.0952, -0.2113, -0.3309", \
-            "0.0611, -0.0414, -0.1777, -0.3359", \
-            "0.1386, 0.0357, -0.1101, -0.2922", \
-            "0.2161, 0.1152, -0.0339, -0.2280" \
+            "-0.0215, -0.0785, -0.1179, -0.1768, -0.2148, -0.2723, -0.3144", \
+            "-0.0071, -0.0647, -0.1061, -0.1711, -0.2134, -0.2763, -0.3216", \
+            "0.0052, -0.0523, -0.0952, -0.1646, -0.2114, -0.2809, -0.3308", \
+            "0.0379, -0.0193, -0.0641, -0.1407, -0.1949, -0.2788, -0.3413", \
+            "0.0612, 0.0042, -0.0415, -0.1206, -0.1777, -0.2680, -0.3358", \
+            "0.1055, 0.0490, 0.0026, -0.0797, -0.1404, -0.2388, -0.3142", \
+            "0.1386, 0.0822, 0.0359, -0.0474, -0.1102, -0.2126, -0.2922", \
+            "0.1813, 0.1255, 0.0794, -0.0049, -0.0688, -0.1750, -0.2585", \
+            "0.2161, 0.1609, 0.1151, 0.0308, -0.0338, -0.1421, -0.2281" \
           );
         }
       }
@@ -208,25 +216,31 @@ library (lutra_typ_1p20V_25C) {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (lutra_constraint) {
-          index_1 ("0.0186, 0.1000, 0.4000, 1.2000, 2.5074");
-          index_2 ("0.0186, 0.3000, 1.0000, 2.5074");
+          index_1 ("0.0186, 0.1000, 0.2500, 0.4000, 0.8000, 1.2000, 1.8537, 2.5074");
+          index_2 ("0.0186, 0.1593, 0.3000, 0.6500, 1.0000, 2.5074");
           values ( \
-            "0.1220, 0.2239, 0.3801, 0.5649", \
-            "0.0925, 0.1941, 0.3464, 0.5273", \
-            "0.0557, 0.1521, 0.2916, 0.4606", \
-            "0.0082, 0.1007, 0.2287, 0.3848", \
-            "-0.0373, 0.0529, 0.1746, 0.3224" \
+            "0.1220, 0.1756, 0.2241, 0.3138, 0.3799, 0.5647", \
+            "0.0925, 0.1461, 0.1941, 0.2820, 0.3465, 0.5272", \
+            "0.0696, 0.1222, 0.1683, 0.2512, 0.3128, 0.4865", \
+            "0.0557, 0.1075, 0.1521, 0.2322, 0.2916, 0.4608", \
+            "0.0288, 0.0797, 0.1225, 0.1982, 0.2543, 0.4155", \
+            "0.0083, 0.0588, 0.1008, 0.1744, 0.2287, 0.3849", \
+            "-0.0174, 0.0327, 0.0737, 0.1455, 0.1975, 0.3485", \
+            "-0.0374, 0.0123, 0.0529, 0.1235, 0.1746, 0.3224" \
           );
         }
         fall_constraint (lutra_constraint) {
-          index_1 ("0.0186, 0.1000, 0.4000, 1.2000, 2.5074");
-          index_2 ("0.0186, 0.3000, 1.0000, 2.5074");
+          index_1 ("0.0186, 0.1000, 0.2500, 0.4000, 0.8000, 1.2000, 1.8537, 2.5074");
+          index_2 ("0.0186, 0.1593, 0.3000, 0.6500, 1.0000, 1.7537, 2.5074");
           values ( \
-            "0.1165, 0.2289, 0.4015, 0.6163", \
-            "0.0803, 0.1935, 0.3671, 0.5800", \
-            "0.0089, 0.1220, 0.2981, 0.5114", \
-            "-0.0829, 0.0270, 0.2038, 0.4235", \
-            "-0.1691, -0.0611, 0.1138, 0.3366" \
+            "0.1165, 0.1758, 0.2289, 0.3283, 0.4016, 0.5218, 0.6165", \
+            "0.0803, 0.1400, 0.1934, 0.2936, 0.3672, 0.4865, 0.5799", \
+            "0.0378, 0.0977, 0.1513, 0.2525, 0.3265, 0.4460, 0.5381", \
+            "0.0089, 0.0686, 0.1220, 0.2234, 0.2981, 0.4187, 0.5114", \
+            "-0.0444, 0.0141, 0.0667, 0.1683, 0.2437, 0.3663, 0.4611", \
+            "-0.0830, -0.0248, 0.0270, 0.1283, 0.2038, 0.3276, 0.4236", \
+            "-0.1312, -0.0736, -0.0223, 0.0779, 0.1536, 0.2783, 0.3754", \
+            "-0.1690, -0.1119, -0.0612, 0.0382, 0.1137, 0.2389, 0.3368" \
           );
         }
       }
@@ -240,14 +254,17 @@ library (lutra_typ_1p20V_25C) {
         related_pin : "CLK";
         timing_type : recovery_rising;
         rise_constraint (lutra_constraint) {
-          index_1 ("0.0186, 0.1000, 0.4000, 1.2000, 2.5074");
-          index_2 ("0.0186, 0.3000, 1.0000, 2.5074");
+          index_1 ("0.0186, 0.1000, 0.2500, 0.4000, 0.8000, 1.2000, 1.8537, 2.5074");
+          index_2 ("0.0186, 0.1593, 0.3000, 0.6500, 1.0000, 2.5074");
           values ( \
-            "0.1313, 0.2269, 0.3831, 0.6032", \
-            "0.1020, 0.1972, 0.3514, 0.5694", \
-            "0.0652, 0.1572, 0.3021, 0.5124", \
-            "0.0180, 0.1082, 0.2462, 0.4490", \
-            "-0.0279, 0.0616, 0.1960, 0.3942" \
+            "0.1313, 0.1816, 0.2269, 0.3146, 0.3831, 0.6032", \
+            "0.1020, 0.1522, 0.1971, 0.2835, 0.3513, 0.5695", \
+            "0.0791, 0.1286, 0.1723, 0.2555, 0.3208, 0.5344", \
+            "0.0651, 0.1145, 0.1571, 0.2381, 0.3021, 0.5123", \
+            "0.0383, 0.0873, 0.1292, 0.2075, 0.2694, 0.4747", \
+            "0.0179, 0.0667, 0.1082, 0.1855, 0.2463, 0.4491", \
+            "-0.0079, 0.0406, 0.0820, 0.1583, 0.2177, 0.4178", \
+            "-0.0278, 0.0205, 0.0616, 0.1374, 0.1961, 0.3941" \
           );
         }
       }
@@ -255,14 +272,17 @@ library (lutra_typ_1p20V_25C) {
         related_pin : "CLK";
         timing_type : removal_rising;
         rise_constraint (lutra_constraint) {
-          index_1 ("0.0186, 0.1000, 0.4000, 1.2000, 2.5074");
-          index_2 ("0.0186, 0.3000, 1.0000, 2.5074");
+          index_1 ("0.0186, 0.1000, 0.2500, 0.4000, 0.8000, 1.2000, 1.8537, 2.5074");
+          index_2 ("0.0186, 0.1593, 0.3000, 0.6500, 1.0000, 2.5074");
           values ( \
-            "-0.1007, -0.1951, -0.3398, -0.5371", \
-            "-0.0794, -0.1728, -0.3149, -0.5116", \
-            "-0.0485, -0.1392, -0.2758, -0.4704", \
-            "-0.0073, -0.0970, -0.2299, -0.4223", \
-            "0.0333, -0.0559, -0.1878, -0.3794" \
+            "-0.1007, -0.1510, -0.1952, -0.2767, -0.3397, -0.5371", \
+            "-0.0794, -0.1294, -0.1727, -0.2528, -0.3148, -0.5118", \
+            "-0.0608, -0.1102, -0.1525, -0.2301, -0.2911, -0.4864", \
+            "-0.0486, -0.0976, -0.1392, -0.2158, -0.2757, -0.4704", \
+            "-0.0250, -0.0737, -0.1148, -0.1899, -0.2488, -0.4420", \
+            "-0.0074, -0.0560, -0.0970, -0.1716, -0.2299, -0.4224", \
+            "0.0152, -0.0332, -0.0742, -0.1487, -0.2064, -0.3983", \
+            "0.0334, -0.0148, -0.0558, -0.1304, -0.1878, -0.3794" \
           );
         }
       }

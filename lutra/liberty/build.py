@@ -18,13 +18,14 @@ STORAGE_KEYS      = ("clocked_on", "next_state", "enable", "data_in", "clear", "
 # ---------------------------------------------------------------------------
 def _table(name, template, arc, second_places) -> Group:
     where = f"{arc['pin']} from {arc['related_pin']} {arc['timing_type']} {name}"
-    index_1 = axis_text(arc["index_1"], TIME_PLACES, f"{where} index_1")
-    index_2 = axis_text(arc["index_2"], second_places, f"{where} index_2")
+    points_1, points_2 = (arc.get("grids") or {}).get(name) or (arc["index_1"], arc["index_2"])
+    index_1 = axis_text(points_1, TIME_PLACES, f"{where} index_1")
+    index_2 = axis_text(points_2, second_places, f"{where} index_2")
     rows = arc[name]
-    if len(rows) != len(arc["index_1"]) or any(len(row) != len(arc["index_2"]) for row in rows):
+    if len(rows) != len(points_1) or any(len(row) != len(points_2) for row in rows):
         shape = [len(row) for row in rows]
         raise LibertyError(f"{where}: rows {shape} do not match "
-                           f"{len(arc['index_1'])} by {len(arc['index_2'])} indices")
+                           f"{len(points_1)} by {len(points_2)} indices")
     return Group(name, [template], [
         Complex("index_1", [index_1]),
         Complex("index_2", [index_2]),

@@ -132,8 +132,8 @@ library (lutra_typ_1p20V_25C) {
           index_1 ("0.0186, 2.5074");
           index_2 ("0.0186, 2.5074");
           values ( \
-            "-0.0401, -0.2525", \
-            "0.0664, -0.2629" \
+            "-0.0401, -0.2523", \
+            "0.0663, -0.2630" \
           );
         }
         fall_constraint (lutra_constraint) {
@@ -152,15 +152,15 @@ library (lutra_typ_1p20V_25C) {
           index_1 ("0.0186, 2.5074");
           index_2 ("0.0186, 2.5074");
           values ( \
-            "0.1227, 0.5703", \
-            "-0.0366, 0.3224" \
+            "0.1227, 0.5702", \
+            "-0.0367, 0.3225" \
           );
         }
         fall_constraint (lutra_constraint) {
           index_1 ("0.0186, 2.5074");
           index_2 ("0.0186, 2.5074");
           values ( \
-            "0.1201, 0.6283", \
+            "0.1201, 0.6284", \
             "-0.1666, 0.3408" \
           );
         }

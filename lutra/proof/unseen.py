@@ -1,0 +1,260 @@
+# ---------------------------------------------------------------------------
+# unseen.py  Direct bisections at fixed off-grid points
+# ---------------------------------------------------------------------------
+import json
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from lutra import arcs, cells
+from lutra import characterise as chz
+from lutra.liberty import LibertyError, parser, tables
+from lutra.proof import lookup
+
+POINT_KEYS = {"cell", "pin", "timing_type", "table", "related", "constrained", "where"}
+OPTIONAL_KEYS = {"when"}
+PLACES = ("inside", "last interval")
+
+# setup-like and hold-like checks of each class
+FAMILY = {"setup": "setup", "recovery": "setup", "hold": "hold", "removal": "hold"}
+
+
+class UnseenError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Point:
+    cell: str
+    pin: str
+    timing_type: str
+    table: str
+    related: float           # library time units
+    constrained: float
+    where: str               # inside or last interval
+    when: str = ""           # the constraint group, where a pin has several
+
+    @property
+    def name(self) -> str:
+        return (f"{self.cell}/{self.pin}/{self.timing_type}/{self.table}"
+                f" at ({self.related}, {self.constrained})")
+
+
+# ---------------------------------------------------------------------------
+# Point list
+# ---------------------------------------------------------------------------
+def load_points(path: Path, corner: str) -> list[Point]:
+    try:
+        with open(path, "rb") as handle:
+            data = tomllib.load(handle)
+    except OSError as error:
+        raise UnseenError(f"cannot read {path}: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise UnseenError(f"{path}: {error}") from None
+    entries = data.get(corner, {}).get("point")
+    if not entries:
+        raise UnseenError(f"{path} lists no point for {corner}")
+    points = []
+    for number, entry in enumerate(entries, 1):
+        where = f"{path}: {corner} point {number}"
+        if not POINT_KEYS <= set(entry) <= POINT_KEYS | OPTIONAL_KEYS:
+            raise UnseenError(f"{where}: keys {sorted(entry)} are not {sorted(POINT_KEYS)}"
+                              f" and optionally {sorted(OPTIONAL_KEYS)}")
+        if not all(isinstance(entry[k], (int, float)) and not isinstance(entry[k], bool)
+                   for k in ("related", "constrained")):
+            raise UnseenError(f"{where}: related and constrained must be numbers")
+        if entry["where"] not in PLACES:
+            raise UnseenError(f"{where}: where {entry['where']!r} is not one of {PLACES}")
+        if entry["table"] not in ("rise_constraint", "fall_constraint"):
+            raise UnseenError(f"{where}: {entry['table']} is not a constraint table")
+        if entry["timing_type"] not in arcs.CHECK_KIND:
+            raise UnseenError(f"{where}: {entry['timing_type']} is not a constraint")
+        points.append(Point(**entry))
+    return points
+
+
+def check_off_grid(point: Point, table: tables.Table) -> None:
+    """A point must lie strictly inside a grid interval in both axes."""
+    value = {lookup.RELATED: point.related, lookup.CONSTRAINED: point.constrained}
+    for number, variable in enumerate(table.variables, 1):
+        axis = table.axis(number)
+        inside = axis[0] < value[variable] < axis[-1]
+        on_grid = any(abs(value[variable] - x) < 1e-9 for x in axis)
+        if not inside or on_grid:
+            raise UnseenError(f"{point.name}: {variable} {value[variable]} is not between "
+                              f"two points of {axis}")
+        last = axis[-2] < value[variable] < axis[-1]
+        if (point.where == "last interval") != last:
+            raise UnseenError(f"{point.name}: {variable} {value[variable]} is"
+                              f"{'' if last else ' not'} in the last interval of {axis},"
+                              f" against where = {point.where!r}")
+
+
+# ---------------------------------------------------------------------------
+# Jobs
+# ---------------------------------------------------------------------------
+def _constraints(cell, point: Point) -> list:
+    found = [c for c in cell.constraints if c.pin == point.pin
+             and point.timing_type in c.checks and (not point.when or c.when == point.when)]
+    if not found:
+        raise UnseenError(f"{point.name}: {point.cell} has no such constraint"
+                          + (f" when {point.when}" if point.when else ""))
+    return found
+
+
+def jobs_for(library, points: list[Point], source: str) -> list[dict]:
+    """One search per point, constraint group and side state.
+
+    Each job carries the arcs that STA applies at its side state, so that
+    side states with the same arcs are judged together.
+    """
+    known = tables.templates(library, source)
+    jobs = []
+    for number, point in enumerate(points):
+        cell = cells.load(point.cell)
+        for constraint in _constraints(cell, point):
+            inactive = cell.async_inactive()
+            asserted = 1 - inactive[point.pin] if point.pin in inactive else None
+            edges = arcs.table_edges(point.timing_type, asserted)
+            if point.table not in edges:
+                raise UnseenError(f"{point.name}: {point.timing_type} has no {point.table}")
+
+            # grid check on every arc's own table
+            group = library.find("cell", point.cell)
+            pin = None if group is None else group.find("pin", point.pin)
+            timings = [] if pin is None else [
+                t for t in pin.groups("timing") if t.attr("timing_type") == point.timing_type
+                and t.attr("related_pin") == constraint.related_pin and t.find(point.table)]
+            if not timings:
+                raise UnseenError(f"{source}: no {point.name.split(' at ')[0]} table")
+            for timing in timings:
+                check_off_grid(point, tables.table(timing.find(point.table), known, source))
+
+            for side_index, side in enumerate(cell.side_states(constraint)):
+                probe = lookup.Probe(point.cell, point.pin, constraint.related_pin,
+                                     point.timing_type, point.table, side, point.related,
+                                     point.constrained)
+                applied = lookup.sta_arcs(library, probe, source)
+                jobs.append(dict(cell=point.cell, pin=point.pin, when=constraint.when,
+                                 timing_type=point.timing_type, table=point.table,
+                                 edge=edges[point.table], side=side, side_index=side_index,
+                                 related_slew=point.related, constrained_slew=point.constrained,
+                                 prediction=max(value for _, value in applied),
+                                 arcs=sorted(where for where, _ in applied),
+                                 number=number, where=point.where))
+    return jobs
+
+
+def coverage(library, points: list[Point], source: str) -> None:
+    """Every class in the library needs a setup-like and a hold-like point in both places."""
+    needed = set()
+    for group in library.groups("cell"):
+        try:
+            cell = cells.load(group.name)
+        except cells.CellError as error:
+            raise UnseenError(f"{source}: {error}") from None
+        for constraint in cell.constraints:
+            pin = group.find("pin", constraint.pin)
+            present = set() if pin is None else {t.attr("timing_type")
+                                                 for t in pin.groups("timing")}
+            for timing_type in set(constraint.checks) & present:
+                family = FAMILY[arcs.check_kind(timing_type)]
+                needed |= {(constraint.cls, family, place) for place in PLACES}
+    covered = set()
+    for point in points:
+        cell = cells.load(point.cell)
+        for constraint in _constraints(cell, point):
+            covered.add((constraint.cls, FAMILY[arcs.check_kind(point.timing_type)],
+                         point.where))
+    missing = sorted(needed - covered)
+    if missing:
+        cls, family, place = missing[0]
+        raise UnseenError(f"{source}: the point list has no {family}-like {cls} point"
+                          f" {'in the' if place == 'last interval' else ''} {place}"
+                          f" ({len(missing)} such gaps)")
+
+
+# ---------------------------------------------------------------------------
+# Verdict
+# ---------------------------------------------------------------------------
+def verdict(results: list[dict], points: list[Point], to_ps: float) -> tuple[list[dict], int]:
+    """One row per point and set of applied arcs, and the number of misses.
+
+    Side states under which STA applies the same arcs are one row, judged
+    against the largest of their bisections, since the table holds the
+    worst of them.
+    """
+    rows, misses = [], 0
+    seen = {result["number"] for result in results}
+    for number, point in enumerate(points):
+        if number not in seen:
+            rows.append(dict(point=point.name, where=point.where, side=None, meets=False,
+                             error_ps=None, problem="not simulated"))
+            misses += 1
+    groups = {}
+    for result in sorted(results, key=lambda r: (r["number"], r["side_index"])):
+        key = (result["number"], tuple(result.get("arcs", ())))
+        groups.setdefault(key, []).append(result)
+    for (number, _), members in sorted(groups.items()):
+        point = points[number]
+        sides = [member["side"] for member in members]
+        row = dict(point=point.name, where=point.where, side=sides if len(sides) > 1 else sides[0],
+                   table_ps=members[0]["prediction"] * to_ps, simulated_ps=None,
+                   error_ps=None, bound_ps=None, meets=False, problem=None)
+        failed = [m for m in members if "error" in m or not m.get("good")]
+        if failed:
+            first = failed[0]
+            row["problem"] = first.get("error") or "; ".join(
+                first.get("problems") or ["search failed its checks"])
+        else:
+            simulated = max(member["value"] for member in members) * to_ps
+            row.update(simulated_ps=simulated, error_ps=row["table_ps"] - simulated,
+                       bound_ps=lookup.bound_ps(simulated),
+                       meets=lookup.within(row["table_ps"], simulated))
+        misses += not row["meets"]
+        rows.append(row)
+    return rows, misses
+
+
+def worst(rows: list[dict]) -> dict | None:
+    """The row whose error takes the largest share of its bound."""
+    measured = [row for row in rows if row.get("error_ps") is not None]
+    if not measured:
+        return None
+    return max(measured, key=lambda row: abs(row["error_ps"]) / row["bound_ps"])
+
+
+def run(ctx, library_path: Path, points_path: Path, jobs=None) -> int:
+    points = load_points(points_path, ctx.corner)
+    try:
+        library = parser.parse_file(library_path)
+    except (LibertyError, OSError) as error:
+        raise UnseenError(f"{library_path}: {error}") from None
+    coverage(library, points, str(library_path))
+    searches = jobs_for(library, points, str(library_path))
+    results = chz.run_searches(ctx, searches, jobs=jobs, label="unseen points")
+    rows, misses = verdict(results, points, ctx.time_unit / 1e-12)
+
+    for row in rows:
+        if row.get("error_ps") is None:
+            print(f"MISS  {row['point']} side {row['side']}: {row['problem']}")
+            continue
+        print(f"{'PASS' if row['meets'] else 'MISS'}  {row['point']} side {row['side']}:"
+              f" table {row['table_ps']:.2f} ps, bisection {row['simulated_ps']:.2f} ps,"
+              f" error {row['error_ps']:+.2f} ps, bound {row['bound_ps']:.2f} ps")
+    top = worst(rows)
+    if top is not None:
+        print(f"worst: {top['point']}, {top['error_ps']:+.2f} ps against {top['bound_ps']:.2f} ps")
+    simulations = sum(r.get("simulations", 0) for r in results)
+    outside = sum(1 for row in rows if row.get("error_ps") is not None and not row["meets"])
+    unmeasured = sum(1 for row in rows if row.get("error_ps") is None)
+    if outside:
+        print(f"unseen points: {outside} of {len(rows)} outside the bound")
+    if unmeasured:
+        print(f"unseen points: {unmeasured} of {len(rows)} not measured")
+    if not misses:
+        print(f"unseen points: all {len(rows)} within the bound")
+    print(f"{simulations} simulations")
+    out = Path(ctx.build) / "unseen" / f"{ctx.corner}.json"
+    chz.write_atomic(out, json.dumps({"rows": rows, "results": results}, indent=1))
+    return 1 if misses else 0
