@@ -258,6 +258,16 @@ The table below holds every failing case found in the plan and in the builds, wi
      - low
      - The test builds its library from the committed file in a temporary folder.
      - ``test_report.py`` left-out groups; ``test_editor.py`` every case file
+   * - G-4
+     - Hold rise of sg13g2_dfrbp_1 at 0.0593 ns and 2.5074 ns failed its monotonicity check in run S1: clock-to-Q changes by 0.06 ps per ps of margin there, and simulator noise of 0.02 ps put the margin 0.25 ps above the value 0.015 ps past the pushout limit. The same point, a grid point of run T4, passed there from another starting prediction, so the outcome depends on which margins a search samples.
+     - medium
+     - None in this build. The check is kept as it is, since easing it would pass noise as a boundary, and a failed midpoint adds no grid point. The search-cost step, which chooses the margins a search samples, takes up the flat region.
+     - run S1 (study report); ``test_proof.py`` failed search adds no point
+   * - G-5
+     - The study report of run S2 gave 515 points as read from S1, every point of that run, while S2 used 110 of them.
+     - low
+     - The report counts the judged points that the run did not simulate.
+     - the study report of run S2
    * - V-1
      - ``lutra refine`` for one cell dropped the other cell's refined grid, and a refine against a file not yet re-characterised dropped the points of the earlier run while keeping its record.
      - medium
@@ -282,7 +292,7 @@ The table below holds every failing case found in the plan and in the builds, wi
      - With every search failing, the gate printed the text that the fault entry expects, so broken simulations would count as a caught fault.
      - medium
      - Points outside the bound and points not measured are counted on separate lines, and the fault entry expects only the first.
-     - the index-exchange fault entry
+     - ``test_proof.py`` failed searches are not counted as outside the bound; the index-exchange fault entry
    * - V-6
      - With every RESET_B row taken out of the reference CSV, the class gate judged only the data class and passed, and the report left the async class out.
      - medium

@@ -113,7 +113,7 @@ Input capacitance is the charge drawn from the pin's source over a 100 ps transi
 6 Grids and output
 ==================
 
-Constraint tables start from 5 related-pin transitions (0.0186, 0.1, 0.4, 1.2, 2.5074 ns) on ``index_1`` and 4 constrained-pin transitions (0.0186, 0.3, 1.0, 2.5074 ns) on ``index_2``, the grid of the shared template. The interpolation study of section 11 adds points to a table's own indices, and ``grids/CORNER.toml`` gives the grid of every table that has gained points. At typ_1p20V_25C every constraint table of both cells is refined, to between 7 by 6 and 9 by 7 points (run S1). Delay and slew tables use 8 input transitions (0.0186 to 2.5074 ns) by 8 loads (0.001 to 0.3 pF). Every table carries its own indices. Values are written at 0.1 ps and 0.01 fF. The library ``comment`` holds the kit digest, a hash of the whole standard-cell netlist, the ``.spiceinit``, every model file that the section loads (its includes followed, so the parameter file sg13g2_moslv_parm.lib is covered), every OSDI binary and the ngspice version line. The cache key of a run hashes the deck, the subcircuit and the same kit files.
+Constraint tables start from 5 related-pin transitions (0.0186, 0.1, 0.4, 1.2, 2.5074 ns) on ``index_1`` and 4 constrained-pin transitions (0.0186, 0.3, 1.0, 2.5074 ns) on ``index_2``, the grid of the shared template. The interpolation study of section 11 adds points to a table's own indices, and ``grids/CORNER.toml`` gives the grid of every table that has gained points. At typ_1p20V_25C every constraint table of both cells is refined, to between 7 by 6 and 13 by 8 points (runs S1 and S2). Delay and slew tables use 8 input transitions (0.0186 to 2.5074 ns) by 8 loads (0.001 to 0.3 pF). Every table carries its own indices. Values are written at 0.1 ps and 0.01 fF. The library ``comment`` holds the kit digest, a hash of the whole standard-cell netlist, the ``.spiceinit``, every model file that the section loads (its includes followed, so the parameter file sg13g2_moslv_parm.lib is covered), every OSDI binary and the ngspice version line. The cache key of a run hashes the deck, the subcircuit and the same kit files.
 
 7 Measured figures
 ==================
@@ -175,6 +175,14 @@ The figures below come from the runs named in the table that follows them.
      - 9878 s
      - 9038 s
      - T4
+   * - constraint searches on the grids of S2, points of unchanged tables and row beginnings read from the cache
+     - 404
+     - 410
+     - T5
+   * - CPU of those searches
+     - 4686 s
+     - 4732 s
+     - T5
 
 The runs are listed below.
 
@@ -192,7 +200,10 @@ The runs are listed below.
      - 6 min 51 s wall, the sample equal to the committed one (``signoff`` rebuilt: 0 entries differ)
    * - CI5
      - ``bash .ci/run`` on a clean clone of the Liberty editor's last commit with an empty HOME under ``taskset -c 0,1``
-     - 9 min 11 s wall, SIGNOFF OPEN with only pending rows open, see section 9
+     - 9 min 11 s wall, SIGNOFF OPEN with only pending rows open
+   * - CI7
+     - ``bash .ci/run`` on a clean clone of commit c99c9fe (the files of T4) with an empty HOME under ``taskset -c 0,1``
+     - 12 min 33 s wall, every gate passed, SIGNOFF OPEN with only pending rows open, see section 9
    * - SO
      - ``signoff run signoff/lutra.toml`` on the files of T3
      - SIGNOFF OPEN with only pending rows open, see section 8
@@ -210,6 +221,18 @@ The runs are listed below.
      - kit median 6 % for constraints, arcs 54 of 54, the index-exchange fault caught; the reference CSV of sections 11.3 and 11.4
    * - U1
      - ``taskset -c 0,1 lutra check unseen`` on the merged files of T4
+     - all 8 points within the bound, worst -3.12 ps against 11.29 ps
+   * - S2
+     - ``lutra study sg13g2_dfrbp_1 sg13g2_dfrbpq_2 --name S2 --reuse S1 --grids`` on the grids of S1, judged on the files of T4
+     - 1486 searches, 31,670 simulations, 595 CPU min, 127 min wall; 34 of 1596 points outside the bound, see section 11.2
+   * - T5
+     - ``lutra characterise sg13g2_dfrbp_1 sg13g2_dfrbpq_2`` on the grids of S2, with the cache of T4, 8 workers shared with run S3 at the lowest priority
+     - 814 searches, 24 min wall, no group left out; the committed files
+   * - SO3
+     - ``signoff run signoff/lutra.toml --only reference`` on the files of T5
+     - kit median 6 % for constraints; the reference CSV of sections 11.3 and 11.4
+   * - U2
+     - ``taskset -c 0,1 lutra check unseen`` on the merged files of T5
      - all 8 points within the bound, worst -3.12 ps against 11.29 ps, see section 11.5
 
 8 Sign-off and second opinions
@@ -264,7 +287,7 @@ The second opinions are unit tests and run in CI. The table below gives the figu
 9 CI stage times
 ================
 
-The stage times below were measured in run CI5.
+The stage times below were measured in run CI7, on 2 cores while run S2 held the other 6 cores of the machine.
 
 .. list-table::
    :header-rows: 1
@@ -272,17 +295,23 @@ The stage times below were measured in run CI5.
    * - Stage
      - Time
    * - set-up (virtual environment from the package index)
-     - 29 s
+     - 41 s
    * - unit tests
-     - 74 s (590 tests)
+     - 127 s (727 tests)
    * - CI sample
-     - 259 s
+     - 240 s
    * - merge, with the header and digest checks
-     - 2 s
-   * - ``signoff run``, with the planted fault
-     - 187 s, of which the fault's rebuild and check took 147 s
+     - 1 s
+   * - unseen-points gate (8 points, 1 side state each)
+     - 89 s
+   * - ``signoff run``, with the two planted faults
+     - 249 s, of which the faults' rebuilds and checks took 217 s
+   * - class bounds
+     - 1 s
+   * - reports written again and compared
+     - 5 s
    * - whole ``.ci/run``
-     - 9 min 11 s, SIGNOFF OPEN with only pending rows open
+     - 12 min 33 s, SIGNOFF OPEN with only pending rows open
 
 10 Liberty editor
 =================
@@ -436,7 +465,7 @@ The points lie inside the table at 0.2713 ns related and 0.6271 ns constrained t
 11.2 Interpolation study and grid refinement
 --------------------------------------------
 
-The study follows the article comparing NLDM with the scalable polynomial delay model, which checks a 7 by 7 table against a 13 by 13 oversampled one. Every interval of both axes of every constraint table is halved, the last interval included, and every resulting point that is off the grid is bisected and compared with bilinear interpolation of the written table. Points are bisected once per side state and the largest is taken, as for a grid point. A miss off the grid in one axis adds that interval's midpoint to the table's own index of that axis, and a miss at a centre adds both. Points go into the table's own ``index_1`` and ``index_2``, never into the shared template, and ``grids/CORNER.toml`` records each table's grid with the study run that added each point. A point whose search fails adds nothing, since a grid point there would fail in the same way. Midpoints are rounded to 0.1 ps, the resolution of the written index.
+The study follows the article comparing NLDM with the scalable polynomial delay model, which checks a 7 by 7 table against a 13 by 13 oversampled one. Every interval of both axes of every constraint table is halved, the last interval included, and every resulting point that is off the grid is bisected and compared with bilinear interpolation of the written table. Points are bisected once per side state and the largest is taken, as for a grid point. A miss off the grid in one axis adds that interval's midpoint to the table's own index of that axis, and a miss at a centre adds both. Points go into the table's own ``index_1`` and ``index_2``, never into the shared template, and ``grids/CORNER.toml`` records each table's grid with the study run that added each point. A point whose search fails adds nothing, since a grid point there would fail in the same way. Midpoints are rounded to 0.1 ps, the resolution of the written index. With ``--grids`` the study bisects on the grids of ``grids/CORNER.toml`` before the files are written on them, each search starting from the written table interpolated there, and the run is judged once the files are written. Runs S2 and S3 ran so, beside the characterisations T4 and T5. A later run reads the points of earlier runs at the same transitions (``--reuse``) instead of bisecting them again.
 
 Run S1 bisected the 516 off-grid points of the twelve 5 by 4 tables of run T3 (43 a table). 140 points missed the bound: 80 of 171 in the hold tables, 36 of 172 in setup, 12 of 86 in recovery and 11 of 86 in removal. The largest error is +18.8 ps (hold rise of sg13g2_dfrbp_1 at 0.25 ns and 1.7537 ns, bound 12.8 ps), and 99 of the 140 misses are positive, so the starting grid mostly overstates hold. 71 misses lie off the grid in ``index_2`` only, 35 in ``index_1`` only and 34 at centres. One search failed its checks (hold rise of sg13g2_dfrbp_1 at 0.0593 ns and 2.5074 ns, where clock-to-Q changes by 0.06 ps per ps of margin and the pushout at 0.25 ps above the value missed by 0.015 ps), and it added no point. The run took 10,912 simulations (21.1 a search), 244 CPU minutes and 37 minutes on 8 workers. The table below gives each table's result and the points that S1 added. Errors are the table minus the bisection, and the worst point is the one whose error takes the largest share of its bound.
 
@@ -535,12 +564,36 @@ Run S1 bisected the 516 off-grid points of the twelve 5 by 4 tables of run T3 (4
      - 0.1593, 0.65
      - 8 by 6
 
-Run T4 characterised both cells on these grids. Run S2 bisects every off-grid point of the refined grids, reusing the points of S1 at the same transitions, and judges the files of T4. Its result is given in section 11.5.
+Run T4 characterised both cells on these grids. Run S2 bisected every off-grid point of the refined grids, 1596 points of which 110 were read from S1 at the same transitions, and judged the files of T4. 34 points missed the bound, all in the D tables: 18 in hold fall, 14 in setup fall and 2 in hold rise. The largest share of a bound is -4.5 ps against 2.0 ps (setup fall of sg13g2_dfrbp_1 at 1.8537 ns and 0.475 ns), and the largest error is 13.0 ps, within its 5 % bound. 24 of the 34 misses lie at the constrained transition 0.475 ns, between 0.3 ns and 0.65 ns. No search failed. The run took 31,670 simulations (21.3 a search), 595 CPU minutes and 127 minutes on 8 workers, which it shared with runs T4 and CI7 for part of the time.
+
+The refinement of S2 adds the points below, and the recovery and removal tables and the D setup rise tables keep the grids of S1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table (both cells)
+     - Added to index_1 (ns)
+     - Added to index_2 (ns)
+     - Grid after
+   * - D hold_rising rise_constraint
+     -
+     - 0.475
+     - 9 by 8
+   * - D hold_rising fall_constraint
+     - 0.6, 1.0, 1.5269, 2.1806
+     - 0.475
+     - 13 by 8
+   * - D setup_rising fall_constraint
+     - 0.6, 2.1806
+     - 0.089, 0.475
+     - 10 by 9
+
+Run T5 characterised both cells on the grids of S2, and run S3 bisects the off-grid points of those grids that S1 and S2 did not measure.
 
 11.3 Class bounds
 -----------------
 
-The kit does not state its constraint criterion. A class bound is therefore the sum of two medians measured over the class's entries: the gap between the pushout and the pass-fail value of the same search, and the distance of the kit's value from the pass-fail value. At each entry the distance of the kit's value from the pushout value is at most their sum. ``lutra check classes --reasons`` prints both medians from the characterisation records and the reference CSV. Every bound must stay within twice the plain 25 % bound taken in ps, which the gate checks. The figures below come from the records of run T4 and the reference CSV of run SO2.
+The kit does not state its constraint criterion. A class bound is therefore the sum of two medians measured over the class's entries: the gap between the pushout and the pass-fail value of the same search, and the distance of the kit's value from the pass-fail value. At each entry the distance of the kit's value from the pushout value is at most their sum. ``lutra check classes --reasons`` prints both medians from the characterisation records and the reference CSV. Every bound must stay within twice the plain 25 % bound taken in ps, which the gate checks. The figures below come from the records of run T5 and the reference CSV of run SO3.
 
 .. list-table::
    :header-rows: 1
@@ -553,12 +606,12 @@ The kit does not state its constraint criterion. A class bound is therefore the 
      - Cap
      - Median error against the kit
    * - data
-     - 460
-     - 22.58 ps
-     - 19.80 ps
-     - 42.4 ps
-     - 80.32 ps
-     - 9.17 ps
+     - 628
+     - 22.03 ps
+     - 18.55 ps
+     - 40.6 ps
+     - 70.63 ps
+     - 8.53 ps
    * - async
      - 186
      - 3.95 ps
@@ -572,12 +625,12 @@ The async gap is small because removal's two criteria coincide (a median gap of 
 11.4 Reports
 ------------
 
-``lutra report`` writes ``reports/CORNER/CELL.md`` for each built cell from the reference CSV of the last ``signoff`` run. A page gives the median and median absolute error of each arc class, histograms of the error in ps and in percent of the kit value for the constraint classes and for the delay and transition tables, the entries outside their class bound, and every constraint group and delay arc of the cell description that the file lacks, with its reason from ``signoff/pending``. The classes and tables present come from the per-cell files, and a CSV that lacks a table's entries, repeats one or names a table that the files lack is refused. PNG histograms go to ``build/reports/CORNER/``. ``make test`` writes the pages again and fails when they differ from the committed ones. On the files of T4 the misses are hold entries at fast clock and slow data transitions, where the kit's hold is up to 117 ps more negative than LUTRA's, and recovery entries at the slowest RESET_B transition, up to 46 ps above the kit's.
+``lutra report`` writes ``reports/CORNER/CELL.md`` for each built cell from the reference CSV of the last ``signoff`` run. A page gives the median and median absolute error of each arc class, histograms of the error in ps and in percent of the kit value for the constraint classes and for the delay and transition tables, the entries outside their class bound, and every constraint group and delay arc of the cell description that the file lacks, with its reason from ``signoff/pending``. The classes and tables present come from the per-cell files, and a CSV that lacks a table's entries, repeats one or names a table that the files lack is refused. PNG histograms go to ``build/reports/CORNER/``. ``make test`` writes the pages again and fails when they differ from the committed ones. On the files of T5 the misses are hold entries at fast clock and slow data transitions, where the kit's hold is up to 117 ps more negative than LUTRA's, and recovery entries at the slowest RESET_B transition, up to 46 ps above the kit's.
 
 11.5 Results
 ------------
 
-Run U1 (``taskset -c 0,1 lutra check unseen`` on the merged files of T4) gave the errors below, against the bound of 2 ps or 5 %. It took 167 simulations and 2 min on 2 cores.
+Run U2 (``taskset -c 0,1 lutra check unseen`` on the merged files of T5) gave the errors below, against the bound of 2 ps or 5 %. It took 46 simulations and 33 s on 2 cores, because only the hold table had changed since run U1 and the searches of the other points were read from the cache.
 
 .. list-table::
    :header-rows: 1
@@ -602,15 +655,15 @@ Run U1 (``taskset -c 0,1 lutra check unseen`` on the merged files of T4) gave th
      - 15.37
    * - sg13g2_dfrbpq_2 D hold fall
      - 0.2713, 0.6271
-     - -132.81
-     - -133.44
-     - +0.62
-     - 6.67
+     - -133.35
+     - -133.50
+     - +0.16
+     - 6.68
    * - sg13g2_dfrbpq_2 D hold fall
      - 2.3311, 2.2419
-     - -206.24
-     - -207.80
-     - +1.56
+     - -205.96
+     - -207.83
+     - +1.88
      - 10.39
    * - sg13g2_dfrbpq_2 RESET_B recovery rise
      - 0.2713, 0.6271

@@ -560,3 +560,20 @@ def test_side_states_under_other_arcs_are_judged_apart():
     results[0]["prediction"] = 0.115
     rows, misses = unseen.verdict(results, POINTS, 1000)
     assert misses == 1
+
+
+def test_failed_searches_are_not_counted_as_outside_the_bound(monkeypatch, capsys, tmp_path):
+    points = unseen.load_points(ROOT / "signoff" / "unseen_points.toml", CORNER)
+
+    def failing(ctx, searches, **_):
+        return [dict(job, error="SearchError: no passing margin") for job in searches]
+
+    monkeypatch.setattr(chz, "run_searches", failing)
+    merged = tmp_path / "merged.lib"
+    from lutra.liberty import merge
+    merged.write_text(merge(sorted((ROOT / "lib" / CORNER).glob("*.lib"))))
+    ctx = chz.Context(CORNER, str(tmp_path), None, 1e-9, 1e-12)
+    assert unseen.run(ctx, merged, ROOT / "signoff" / "unseen_points.toml") == 1
+    out = capsys.readouterr().out
+    assert f"{len(points)} of {len(points)} not measured" in out
+    assert "outside the bound" not in out

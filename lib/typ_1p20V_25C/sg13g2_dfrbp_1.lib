@@ -281,32 +281,36 @@ library (lutra_typ_1p20V_25C) {
         timing_type : hold_rising;
         rise_constraint (lutra_constraint) {
           index_1 ("0.0186, 0.0593, 0.1000, 0.2500, 0.4000, 0.8000, 1.2000, 1.8537, 2.5074");
-          index_2 ("0.0186, 0.1593, 0.3000, 0.6500, 1.0000, 1.7537, 2.5074");
+          index_2 ("0.0186, 0.1593, 0.3000, 0.4750, 0.6500, 1.0000, 1.7537, 2.5074");
           values ( \
-            "-0.0401, -0.0879, -0.1168, -0.1610, -0.1895, -0.2283, -0.2523", \
-            "-0.0311, -0.0798, -0.1105, -0.1555, -0.1849, -0.2255, -0.2512", \
-            "-0.0255, -0.0752, -0.1087, -0.1571, -0.1871, -0.2297, -0.2570", \
-            "-0.0136, -0.0638, -0.1007, -0.1617, -0.2025, -0.2563, -0.2889", \
-            "-0.0046, -0.0545, -0.0924, -0.1558, -0.1997, -0.2647, -0.3071", \
-            "0.0141, -0.0354, -0.0740, -0.1382, -0.1845, -0.2558, -0.3067", \
-            "0.0292, -0.0201, -0.0588, -0.1233, -0.1697, -0.2427, -0.2963", \
-            "0.0496, 0.0006, -0.0383, -0.1032, -0.1496, -0.2233, -0.2784", \
-            "0.0663, 0.0178, -0.0213, -0.0863, -0.1329, -0.2071, -0.2630" \
+            "-0.0401, -0.0879, -0.1168, -0.1419, -0.1611, -0.1895, -0.2284, -0.2523", \
+            "-0.0311, -0.0798, -0.1105, -0.1361, -0.1555, -0.1849, -0.2255, -0.2512", \
+            "-0.0255, -0.0752, -0.1087, -0.1366, -0.1571, -0.1871, -0.2297, -0.2570", \
+            "-0.0136, -0.0638, -0.1007, -0.1349, -0.1618, -0.2024, -0.2565, -0.2888", \
+            "-0.0046, -0.0545, -0.0924, -0.1277, -0.1559, -0.1997, -0.2648, -0.3072", \
+            "0.0141, -0.0354, -0.0740, -0.1095, -0.1383, -0.1845, -0.2558, -0.3066", \
+            "0.0292, -0.0201, -0.0588, -0.0946, -0.1234, -0.1697, -0.2428, -0.2963", \
+            "0.0496, 0.0006, -0.0383, -0.0744, -0.1032, -0.1496, -0.2233, -0.2784", \
+            "0.0663, 0.0178, -0.0213, -0.0575, -0.0865, -0.1329, -0.2070, -0.2630" \
           );
         }
         fall_constraint (lutra_constraint) {
-          index_1 ("0.0186, 0.0593, 0.1000, 0.2500, 0.4000, 0.8000, 1.2000, 1.8537, 2.5074");
-          index_2 ("0.0186, 0.1593, 0.3000, 0.6500, 1.0000, 1.7537, 2.5074");
+          index_1 ("0.0186, 0.0593, 0.1000, 0.2500, 0.4000, 0.6000, 0.8000, 1.0000, 1.2000, 1.5269, 1.8537, 2.1806, 2.5074");
+          index_2 ("0.0186, 0.1593, 0.3000, 0.4750, 0.6500, 1.0000, 1.7537, 2.5074");
           values ( \
-            "-0.0194, -0.0759, -0.1141, -0.1696, -0.2052, -0.2588, -0.2979", \
-            "-0.0050, -0.0620, -0.1022, -0.1644, -0.2039, -0.2622, -0.3050", \
-            "0.0076, -0.0495, -0.0915, -0.1585, -0.2031, -0.2681, -0.3145", \
-            "0.0405, -0.0164, -0.0605, -0.1357, -0.1885, -0.2699, -0.3300", \
-            "0.0634, 0.0067, -0.0385, -0.1166, -0.1727, -0.2612, -0.3276", \
-            "0.1065, 0.0500, 0.0037, -0.0781, -0.1385, -0.2365, -0.3110", \
-            "0.1382, 0.0820, 0.0354, -0.0481, -0.1109, -0.2135, -0.2927", \
-            "0.1790, 0.1233, 0.0768, -0.0082, -0.0727, -0.1789, -0.2621", \
-            "0.2127, 0.1573, 0.1110, 0.0256, -0.0394, -0.1476, -0.2329" \
+            "-0.0194, -0.0759, -0.1141, -0.1460, -0.1697, -0.2052, -0.2589, -0.2979", \
+            "-0.0050, -0.0620, -0.1022, -0.1379, -0.1645, -0.2041, -0.2623, -0.3050", \
+            "0.0076, -0.0495, -0.0915, -0.1293, -0.1586, -0.2032, -0.2682, -0.3144", \
+            "0.0405, -0.0164, -0.0605, -0.1023, -0.1358, -0.1886, -0.2700, -0.3299", \
+            "0.0634, 0.0067, -0.0385, -0.0816, -0.1167, -0.1727, -0.2613, -0.3275", \
+            "0.0872, 0.0305, -0.0153, -0.0595, -0.0957, -0.1545, -0.2487, -0.3200", \
+            "0.1065, 0.0500, 0.0037, -0.0410, -0.0781, -0.1386, -0.2364, -0.3111", \
+            "0.1233, 0.0669, 0.0204, -0.0248, -0.0624, -0.1242, -0.2246, -0.3018", \
+            "0.1382, 0.0820, 0.0354, -0.0101, -0.0481, -0.1109, -0.2135, -0.2927", \
+            "0.1599, 0.1039, 0.0572, 0.0112, -0.0273, -0.0908, -0.1957, -0.2773", \
+            "0.1791, 0.1233, 0.0767, 0.0304, -0.0083, -0.0727, -0.1789, -0.2620", \
+            "0.1964, 0.1410, 0.0945, 0.0481, 0.0092, -0.0555, -0.1630, -0.2474", \
+            "0.2126, 0.1574, 0.1110, 0.0645, 0.0256, -0.0394, -0.1478, -0.2330" \
           );
         }
       }
@@ -328,17 +332,19 @@ library (lutra_typ_1p20V_25C) {
           );
         }
         fall_constraint (lutra_constraint) {
-          index_1 ("0.0186, 0.1000, 0.2500, 0.4000, 0.8000, 1.2000, 1.8537, 2.5074");
-          index_2 ("0.0186, 0.1593, 0.3000, 0.6500, 1.0000, 1.7537, 2.5074");
+          index_1 ("0.0186, 0.1000, 0.2500, 0.4000, 0.6000, 0.8000, 1.2000, 1.8537, 2.1806, 2.5074");
+          index_2 ("0.0186, 0.0890, 0.1593, 0.3000, 0.4750, 0.6500, 1.0000, 1.7537, 2.5074");
           values ( \
-            "0.1201, 0.1794, 0.2324, 0.3326, 0.4073, 0.5304, 0.6284", \
-            "0.0838, 0.1433, 0.1969, 0.2973, 0.3714, 0.4928, 0.5888", \
-            "0.0411, 0.1008, 0.1545, 0.2557, 0.3301, 0.4502, 0.5436", \
-            "0.0119, 0.0716, 0.1249, 0.2266, 0.3016, 0.4225, 0.5158", \
-            "-0.0417, 0.0170, 0.0695, 0.1712, 0.2470, 0.3701, 0.4649", \
-            "-0.0804, -0.0222, 0.0298, 0.1312, 0.2071, 0.3313, 0.4274", \
-            "-0.1285, -0.0710, -0.0197, 0.0810, 0.1569, 0.2821, 0.3795", \
-            "-0.1666, -0.1094, -0.0587, 0.0414, 0.1171, 0.2426, 0.3408" \
+            "0.1201, 0.1500, 0.1794, 0.2325, 0.2873, 0.3326, 0.4072, 0.5303, 0.6284", \
+            "0.0838, 0.1137, 0.1433, 0.1969, 0.2519, 0.2973, 0.3714, 0.4927, 0.5888", \
+            "0.0411, 0.0712, 0.1009, 0.1544, 0.2101, 0.2558, 0.3301, 0.4501, 0.5435", \
+            "0.0119, 0.0419, 0.0716, 0.1250, 0.1808, 0.2267, 0.3016, 0.4224, 0.5157", \
+            "-0.0177, 0.0122, 0.0413, 0.0944, 0.1501, 0.1961, 0.2716, 0.3938, 0.4877", \
+            "-0.0417, -0.0120, 0.0168, 0.0694, 0.1252, 0.1713, 0.2470, 0.3701, 0.4649", \
+            "-0.0804, -0.0509, -0.0223, 0.0297, 0.0850, 0.1311, 0.2071, 0.3313, 0.4275", \
+            "-0.1285, -0.0991, -0.0709, -0.0197, 0.0351, 0.0809, 0.1569, 0.2822, 0.3794", \
+            "-0.1486, -0.1191, -0.0911, -0.0402, 0.0143, 0.0601, 0.1360, 0.2613, 0.3591", \
+            "-0.1666, -0.1373, -0.1094, -0.0587, -0.0043, 0.0413, 0.1170, 0.2427, 0.3408" \
           );
         }
       }

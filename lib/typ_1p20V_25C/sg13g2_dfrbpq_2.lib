@@ -183,32 +183,36 @@ library (lutra_typ_1p20V_25C) {
         timing_type : hold_rising;
         rise_constraint (lutra_constraint) {
           index_1 ("0.0186, 0.0593, 0.1000, 0.2500, 0.4000, 0.8000, 1.2000, 1.8537, 2.5074");
-          index_2 ("0.0186, 0.1593, 0.3000, 0.6500, 1.0000, 1.7537, 2.5074");
+          index_2 ("0.0186, 0.1593, 0.3000, 0.4750, 0.6500, 1.0000, 1.7537, 2.5074");
           values ( \
-            "-0.0481, -0.0992, -0.1345, -0.1877, -0.2214, -0.2685, -0.2992", \
-            "-0.0390, -0.0901, -0.1264, -0.1826, -0.2176, -0.2662, -0.2978", \
-            "-0.0331, -0.0844, -0.1214, -0.1809, -0.2187, -0.2698, -0.3029", \
-            "-0.0198, -0.0703, -0.1088, -0.1729, -0.2172, -0.2818, -0.3237", \
-            "-0.0099, -0.0601, -0.0989, -0.1640, -0.2099, -0.2791, -0.3273", \
-            "0.0099, -0.0398, -0.0789, -0.1441, -0.1912, -0.2644, -0.3170", \
-            "0.0254, -0.0239, -0.0631, -0.1283, -0.1754, -0.2494, -0.3043", \
-            "0.0460, -0.0029, -0.0422, -0.1076, -0.1545, -0.2292, -0.2852", \
-            "0.0631, 0.0143, -0.0249, -0.0904, -0.1375, -0.2123, -0.2689" \
+            "-0.0481, -0.0992, -0.1345, -0.1648, -0.1875, -0.2214, -0.2683, -0.2991", \
+            "-0.0390, -0.0901, -0.1264, -0.1586, -0.1826, -0.2176, -0.2662, -0.2978", \
+            "-0.0331, -0.0844, -0.1214, -0.1550, -0.1810, -0.2187, -0.2699, -0.3028", \
+            "-0.0198, -0.0703, -0.1088, -0.1446, -0.1729, -0.2172, -0.2818, -0.3237", \
+            "-0.0099, -0.0601, -0.0989, -0.1351, -0.1640, -0.2099, -0.2791, -0.3273", \
+            "0.0099, -0.0398, -0.0789, -0.1149, -0.1443, -0.1912, -0.2643, -0.3171", \
+            "0.0254, -0.0239, -0.0631, -0.0992, -0.1284, -0.1754, -0.2495, -0.3045", \
+            "0.0460, -0.0029, -0.0422, -0.0785, -0.1076, -0.1545, -0.2290, -0.2851", \
+            "0.0631, 0.0143, -0.0249, -0.0613, -0.0906, -0.1375, -0.2124, -0.2690" \
           );
         }
         fall_constraint (lutra_constraint) {
-          index_1 ("0.0186, 0.0593, 0.1000, 0.2500, 0.4000, 0.8000, 1.2000, 1.8537, 2.5074");
-          index_2 ("0.0186, 0.1593, 0.3000, 0.6500, 1.0000, 1.7537, 2.5074");
+          index_1 ("0.0186, 0.0593, 0.1000, 0.2500, 0.4000, 0.6000, 0.8000, 1.0000, 1.2000, 1.5269, 1.8537, 2.1806, 2.5074");
+          index_2 ("0.0186, 0.1593, 0.3000, 0.4750, 0.6500, 1.0000, 1.7537, 2.5074");
           values ( \
-            "-0.0215, -0.0785, -0.1179, -0.1768, -0.2148, -0.2723, -0.3144", \
-            "-0.0071, -0.0647, -0.1061, -0.1711, -0.2134, -0.2763, -0.3216", \
-            "0.0052, -0.0523, -0.0952, -0.1646, -0.2114, -0.2809, -0.3308", \
-            "0.0379, -0.0193, -0.0641, -0.1407, -0.1949, -0.2788, -0.3413", \
-            "0.0612, 0.0042, -0.0415, -0.1206, -0.1777, -0.2680, -0.3358", \
-            "0.1055, 0.0490, 0.0026, -0.0797, -0.1404, -0.2388, -0.3142", \
-            "0.1386, 0.0822, 0.0359, -0.0474, -0.1102, -0.2126, -0.2922", \
-            "0.1813, 0.1255, 0.0794, -0.0049, -0.0688, -0.1750, -0.2585", \
-            "0.2161, 0.1609, 0.1151, 0.0308, -0.0338, -0.1421, -0.2281" \
+            "-0.0215, -0.0785, -0.1179, -0.1518, -0.1769, -0.2148, -0.2723, -0.3141", \
+            "-0.0071, -0.0647, -0.1061, -0.1431, -0.1711, -0.2136, -0.2763, -0.3217", \
+            "0.0052, -0.0523, -0.0952, -0.1343, -0.1648, -0.2114, -0.2808, -0.3309", \
+            "0.0379, -0.0193, -0.0641, -0.1065, -0.1407, -0.1950, -0.2788, -0.3413", \
+            "0.0612, 0.0042, -0.0415, -0.0852, -0.1206, -0.1778, -0.2678, -0.3359", \
+            "0.0854, 0.0286, -0.0175, -0.0621, -0.0987, -0.1580, -0.2529, -0.3252", \
+            "0.1055, 0.0490, 0.0026, -0.0425, -0.0796, -0.1405, -0.2387, -0.3140", \
+            "0.1230, 0.0664, 0.0200, -0.0252, -0.0629, -0.1248, -0.2254, -0.3030", \
+            "0.1386, 0.0822, 0.0359, -0.0096, -0.0476, -0.1101, -0.2125, -0.2920", \
+            "0.1611, 0.1052, 0.0589, 0.0132, -0.0250, -0.0884, -0.1930, -0.2749", \
+            "0.1812, 0.1256, 0.0794, 0.0335, -0.0048, -0.0688, -0.1749, -0.2585", \
+            "0.1993, 0.1439, 0.0979, 0.0521, 0.0136, -0.0505, -0.1581, -0.2429", \
+            "0.2161, 0.1609, 0.1151, 0.0693, 0.0308, -0.0338, -0.1421, -0.2279" \
           );
         }
       }
@@ -230,17 +234,19 @@ library (lutra_typ_1p20V_25C) {
           );
         }
         fall_constraint (lutra_constraint) {
-          index_1 ("0.0186, 0.1000, 0.2500, 0.4000, 0.8000, 1.2000, 1.8537, 2.5074");
-          index_2 ("0.0186, 0.1593, 0.3000, 0.6500, 1.0000, 1.7537, 2.5074");
+          index_1 ("0.0186, 0.1000, 0.2500, 0.4000, 0.6000, 0.8000, 1.2000, 1.8537, 2.1806, 2.5074");
+          index_2 ("0.0186, 0.0890, 0.1593, 0.3000, 0.4750, 0.6500, 1.0000, 1.7537, 2.5074");
           values ( \
-            "0.1165, 0.1758, 0.2289, 0.3283, 0.4016, 0.5218, 0.6165", \
-            "0.0803, 0.1400, 0.1934, 0.2936, 0.3672, 0.4865, 0.5799", \
-            "0.0378, 0.0977, 0.1513, 0.2525, 0.3265, 0.4460, 0.5381", \
-            "0.0089, 0.0686, 0.1220, 0.2234, 0.2981, 0.4187, 0.5114", \
-            "-0.0444, 0.0141, 0.0667, 0.1683, 0.2437, 0.3663, 0.4611", \
-            "-0.0830, -0.0248, 0.0270, 0.1283, 0.2038, 0.3276, 0.4236", \
-            "-0.1312, -0.0736, -0.0223, 0.0779, 0.1536, 0.2783, 0.3754", \
-            "-0.1690, -0.1119, -0.0612, 0.0382, 0.1137, 0.2389, 0.3368" \
+            "0.1165, 0.1465, 0.1759, 0.2288, 0.2832, 0.3283, 0.4015, 0.5217, 0.6165", \
+            "0.0803, 0.1102, 0.1399, 0.1935, 0.2484, 0.2937, 0.3671, 0.4865, 0.5800", \
+            "0.0378, 0.0679, 0.0977, 0.1513, 0.2068, 0.2525, 0.3265, 0.4460, 0.5383", \
+            "0.0089, 0.0390, 0.0687, 0.1219, 0.1775, 0.2234, 0.2980, 0.4188, 0.5114", \
+            "-0.0206, 0.0093, 0.0386, 0.0915, 0.1470, 0.1930, 0.2682, 0.3901, 0.4840", \
+            "-0.0445, -0.0148, 0.0142, 0.0667, 0.1223, 0.1681, 0.2436, 0.3664, 0.4609", \
+            "-0.0830, -0.0533, -0.0249, 0.0271, 0.0822, 0.1282, 0.2037, 0.3276, 0.4235", \
+            "-0.1310, -0.1016, -0.0736, -0.0224, 0.0323, 0.0778, 0.1536, 0.2783, 0.3754", \
+            "-0.1510, -0.1216, -0.0937, -0.0427, 0.0116, 0.0571, 0.1327, 0.2578, 0.3551", \
+            "-0.1691, -0.1396, -0.1120, -0.0611, -0.0071, 0.0382, 0.1137, 0.2389, 0.3367" \
           );
         }
       }

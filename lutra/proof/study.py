@@ -295,8 +295,9 @@ def report_text(run: dict, found: list[dict], rows: list[dict], command: str,
               " earlier run at the same slews are read from it and cost nothing here.", "",
               "| Figure | Value |", "|---|---|",
               f"| searches | {run['searches']} |",
-              f"| points read from {', '.join(run['reused']) or 'no earlier run'} |"
-              f" {len(run['done'])} |",
+              f"| off-grid points judged | {len(rows)} |",
+              f"| of these, read from {', '.join(run['reused']) or 'no earlier run'} |"
+              f" {len(rows) - len({result['key'] for result in run['results']})} |",
               f"| ngspice runs | {run['simulations']} |",
               f"| CPU time of the searches | {run['cpu'] / 60:.1f} min |",
               f"| wall time | {run['wall'] / 60:.1f} min on {run['workers']} workers |", ""]

@@ -141,7 +141,7 @@ library (lutra_typ_1p20V_25C) {
           index_2 ("0.0186, 2.5074");
           values ( \
             "-0.0194, -0.2979", \
-            "0.2127, -0.2329" \
+            "0.2126, -0.2330" \
           );
         }
       }

@@ -9,7 +9,7 @@ The table below gives the figures of every arc class of the cell. Constraint cla
 
 | Class | Entries | Median error (ps) | Median absolute error (ps) | Bound (ps) |
 |---|---:|---:|---:|---:|
-| data | 230 | 9.02 | 9.16 | 42.40 |
+| data | 314 | 8.00 | 8.93 | 40.60 |
 | async | 90 | 2.55 | 10.46 | 12.20 |
 | delay | 384 | -11.11 | 11.11 | n/a |
 | transition | 384 | -1.46 | 2.97 | n/a |
@@ -24,32 +24,32 @@ Each class is counted by its error in ps and in percent of the kit value. A bin 
         error (ps)  count
     [ -inf,   -50)      0
     [  -50,   -20)      0
-    [  -20,   -10)      3  ###
-    [  -10,    -5)     19  ###############
-    [   -5,    -2)      8  ######
-    [   -2,    -1)      7  ######
-    [   -1,     0)      7  ######
-    [    0,     1)      9  #######
-    [    1,     2)      9  #######
-    [    2,     5)     21  ################
-    [    5,    10)     40  ##############################
-    [   10,    20)     54  ########################################
-    [   20,    50)     35  ##########################
-    [   50,   inf)     18  ##############
+    [  -20,   -10)      5  ###
+    [  -10,    -5)     22  #############
+    [   -5,    -2)     12  #######
+    [   -2,    -1)      9  ######
+    [   -1,     0)     10  ######
+    [    0,     1)     15  #########
+    [    1,     2)     12  #######
+    [    2,     5)     33  ###################
+    [    5,    10)     60  ##################################
+    [   10,    20)     71  ########################################
+    [   20,    50)     47  ###########################
+    [   50,   inf)     18  ###########
 
          error (%)  count
-    [ -inf,   -50)      3  ###
+    [ -inf,   -50)      3  ##
     [  -50,   -25)      4  ###
-    [  -25,   -10)      5  ####
-    [  -10,    -5)      5  ####
-    [   -5,    -2)      9  #######
-    [   -2,     0)     18  ##############
-    [    0,     2)     26  ###################
-    [    2,     5)     32  ########################
-    [    5,    10)     44  ################################
-    [   10,    25)     55  ########################################
-    [   25,    50)     18  ##############
-    [   50,   inf)     11  ########
+    [  -25,   -10)      6  ####
+    [  -10,    -5)     10  ######
+    [   -5,    -2)     12  #######
+    [   -2,     0)     23  ############
+    [    0,     2)     36  ###################
+    [    2,     5)     44  #######################
+    [    5,    10)     60  ###############################
+    [   10,    25)     78  ########################################
+    [   25,    50)     24  #############
+    [   50,   inf)     14  ########
 ```
 
 ### 2.2 async
@@ -160,30 +160,30 @@ The constraint entries below exceed the bound of their class.
 
 | Cell | Arc | Timing type | Table | Index | Own (ps) | Kit (ps) | Error (ps) |
 |---|---|---|---|---|---:|---:|---:|
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 0 4 | -205.20 | -262.28 | 57.08 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 0 5 | -258.80 | -346.39 | 87.59 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 0 6 | -297.90 | -414.72 | 116.82 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 1 4 | -203.90 | -255.55 | 51.65 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 1 5 | -262.20 | -341.00 | 78.80 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 1 6 | -305.00 | -410.53 | 105.53 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 2 4 | -203.10 | -248.81 | 45.71 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 2 5 | -268.10 | -335.61 | 67.51 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 2 6 | -314.50 | -406.34 | 91.84 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 3 5 | -269.90 | -315.76 | 45.86 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 3 6 | -330.00 | -390.89 | 60.89 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 4 6 | -327.60 | -375.45 | 47.85 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 0 3 | -161.00 | -204.04 | 43.04 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 0 4 | -189.50 | -242.29 | 52.79 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 0 5 | -228.30 | -297.90 | 69.60 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 0 6 | -252.30 | -339.17 | 86.87 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 1 3 | -155.50 | -199.98 | 44.48 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 1 4 | -184.90 | -238.72 | 53.82 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 1 5 | -225.50 | -295.50 | 70.00 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 1 6 | -251.20 | -338.01 | 86.81 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 2 4 | -187.10 | -235.14 | 48.04 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 2 5 | -229.70 | -293.09 | 63.39 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 2 6 | -257.00 | -336.85 | 79.85 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 3 6 | -288.90 | -332.57 | 43.67 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 0 5 | -205.20 | -262.28 | 57.08 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 0 6 | -258.90 | -346.39 | 87.49 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 0 7 | -297.90 | -414.72 | 116.82 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 1 5 | -204.10 | -255.55 | 51.45 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 1 6 | -262.30 | -341.00 | 78.70 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 1 7 | -305.00 | -410.53 | 105.53 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 2 5 | -203.20 | -248.81 | 45.61 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 2 6 | -268.20 | -335.61 | 67.41 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 2 7 | -314.40 | -406.34 | 91.94 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 3 6 | -270.00 | -315.76 | 45.76 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 3 7 | -329.90 | -390.89 | 60.99 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 4 7 | -327.50 | -375.45 | 47.95 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 0 4 | -161.10 | -204.04 | 42.94 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 0 5 | -189.50 | -242.29 | 52.79 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 0 6 | -228.40 | -297.90 | 69.50 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 0 7 | -252.30 | -339.17 | 86.87 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 1 4 | -155.50 | -199.98 | 44.48 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 1 5 | -184.90 | -238.72 | 53.82 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 1 6 | -225.50 | -295.50 | 70.00 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 1 7 | -251.20 | -338.01 | 86.81 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 2 5 | -187.10 | -235.14 | 48.04 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 2 6 | -229.70 | -293.09 | 63.39 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 2 7 | -257.00 | -336.85 | 79.85 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 3 7 | -288.80 | -332.57 | 43.77 |
 | sg13g2_dfrbp_1 | CLK-D | setup_rising | rise_constraint | 0 5 | 570.20 | 514.56 | 55.64 |
 | sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 0 1 | 182.30 | 162.78 | 19.53 |
 | sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 0 2 | 227.80 | 205.74 | 22.06 |

@@ -9,7 +9,7 @@ The table below gives the figures of every arc class of the cell. Constraint cla
 
 | Class | Entries | Median error (ps) | Median absolute error (ps) | Bound (ps) |
 |---|---:|---:|---:|---:|
-| data | 230 | 7.66 | 9.22 | 42.40 |
+| data | 314 | 7.13 | 8.28 | 40.60 |
 | async | 96 | 1.62 | 9.99 | 12.20 |
 | delay | 192 | -16.57 | 16.57 | n/a |
 | transition | 192 | -2.46 | 2.46 | n/a |
@@ -24,32 +24,32 @@ Each class is counted by its error in ps and in percent of the kit value. A bin 
         error (ps)  count
     [ -inf,   -50)      0
     [  -50,   -20)      0
-    [  -20,   -10)      7  ######
-    [  -10,    -5)     17  ##############
-    [   -5,    -2)     15  #############
-    [   -2,    -1)      9  ########
-    [   -1,     0)      2  ##
-    [    0,     1)     10  #########
-    [    1,     2)      9  ########
-    [    2,     5)     25  #####################
-    [    5,    10)     41  ##################################
-    [   10,    20)     49  ########################################
-    [   20,    50)     35  #############################
-    [   50,   inf)     11  #########
+    [  -20,   -10)      9  ######
+    [  -10,    -5)     19  ############
+    [   -5,    -2)     23  ###############
+    [   -2,    -1)     10  #######
+    [   -1,     0)      7  #####
+    [    0,     1)     15  ##########
+    [    1,     2)     11  #######
+    [    2,     5)     36  #######################
+    [    5,    10)     62  #######################################
+    [   10,    20)     65  ########################################
+    [   20,    50)     46  #############################
+    [   50,   inf)     11  #######
 
          error (%)  count
-    [ -inf,   -50)      3  ###
-    [  -50,   -25)      4  ####
-    [  -25,   -10)      5  ####
-    [  -10,    -5)      7  ######
-    [   -5,    -2)     14  ###########
-    [   -2,     0)     17  ##############
-    [    0,     2)     27  #####################
-    [    2,     5)     33  ##########################
-    [    5,    10)     46  ####################################
-    [   10,    25)     52  ########################################
-    [   25,    50)     10  ########
-    [   50,   inf)     12  ##########
+    [ -inf,   -50)      3  ##
+    [  -50,   -25)      4  ###
+    [  -25,   -10)      7  ####
+    [  -10,    -5)     11  #######
+    [   -5,    -2)     21  ############
+    [   -2,     0)     22  #############
+    [    0,     2)     35  ####################
+    [    2,     5)     44  #########################
+    [    5,    10)     64  ####################################
+    [   10,    25)     73  ########################################
+    [   25,    50)     16  #########
+    [   50,   inf)     14  ########
 ```
 
 ### 2.2 async
@@ -160,21 +160,23 @@ The constraint entries below exceed the bound of their class.
 
 | Cell | Arc | Timing type | Table | Index | Own (ps) | Kit (ps) | Error (ps) |
 |---|---|---|---|---|---:|---:|---:|
-| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 0 4 | -214.80 | -267.37 | 52.57 |
-| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 0 5 | -272.30 | -352.69 | 80.39 |
-| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 0 6 | -314.40 | -422.81 | 108.42 |
-| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 1 4 | -213.40 | -260.36 | 46.96 |
-| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 1 5 | -276.30 | -347.10 | 70.80 |
-| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 1 6 | -321.60 | -418.41 | 96.81 |
-| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 2 5 | -280.90 | -341.50 | 60.60 |
-| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 2 6 | -330.80 | -414.01 | 83.21 |
-| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 3 6 | -341.30 | -397.78 | 56.48 |
-| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 4 6 | -335.80 | -381.55 | 45.75 |
-| sg13g2_dfrbpq_2 | CLK-D | hold_rising | rise_constraint | 0 5 | -268.50 | -314.20 | 45.70 |
-| sg13g2_dfrbpq_2 | CLK-D | hold_rising | rise_constraint | 0 6 | -299.20 | -360.75 | 61.55 |
-| sg13g2_dfrbpq_2 | CLK-D | hold_rising | rise_constraint | 1 5 | -266.20 | -311.03 | 44.83 |
-| sg13g2_dfrbpq_2 | CLK-D | hold_rising | rise_constraint | 1 6 | -297.80 | -358.28 | 60.48 |
-| sg13g2_dfrbpq_2 | CLK-D | hold_rising | rise_constraint | 2 6 | -302.90 | -355.80 | 52.90 |
+| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 0 5 | -214.80 | -267.37 | 52.57 |
+| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 0 6 | -272.30 | -352.69 | 80.39 |
+| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 0 7 | -314.10 | -422.81 | 108.71 |
+| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 1 5 | -213.60 | -260.36 | 46.76 |
+| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 1 6 | -276.30 | -347.10 | 70.80 |
+| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 1 7 | -321.70 | -418.41 | 96.71 |
+| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 2 5 | -211.40 | -253.35 | 41.95 |
+| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 2 6 | -280.80 | -341.50 | 60.70 |
+| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 2 7 | -330.90 | -414.01 | 83.11 |
+| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 3 6 | -278.80 | -320.88 | 42.08 |
+| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 3 7 | -341.30 | -397.78 | 56.48 |
+| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 4 7 | -335.90 | -381.55 | 45.65 |
+| sg13g2_dfrbpq_2 | CLK-D | hold_rising | rise_constraint | 0 6 | -268.30 | -314.20 | 45.90 |
+| sg13g2_dfrbpq_2 | CLK-D | hold_rising | rise_constraint | 0 7 | -299.10 | -360.75 | 61.65 |
+| sg13g2_dfrbpq_2 | CLK-D | hold_rising | rise_constraint | 1 6 | -266.20 | -311.03 | 44.83 |
+| sg13g2_dfrbpq_2 | CLK-D | hold_rising | rise_constraint | 1 7 | -297.80 | -358.28 | 60.48 |
+| sg13g2_dfrbpq_2 | CLK-D | hold_rising | rise_constraint | 2 7 | -302.80 | -355.80 | 53.00 |
 | sg13g2_dfrbpq_2 | CLK-D | setup_rising | rise_constraint | 0 5 | 564.70 | 517.26 | 47.44 |
 | sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 0 1 | 181.60 | 162.78 | 18.82 |
 | sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 0 2 | 226.90 | 205.74 | 21.16 |

@@ -10,7 +10,8 @@ The cost of the run is given below. Points measured by an earlier run at the sam
 | Figure | Value |
 |---|---|
 | searches | 516 |
-| points read from no earlier run | 0 |
+| off-grid points judged | 516 |
+| of these, read from no earlier run | 0 |
 | ngspice runs | 10912 |
 | CPU time of the searches | 243.9 min |
 | wall time | 37.1 min on 8 workers |
