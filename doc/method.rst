@@ -203,7 +203,10 @@ The runs are listed below.
      - 9 min 11 s wall, SIGNOFF OPEN with only pending rows open
    * - CI7
      - ``bash .ci/run`` on a clean clone of commit c99c9fe (the files of T4) with an empty HOME under ``taskset -c 0,1``
-     - 12 min 33 s wall, every gate passed, SIGNOFF OPEN with only pending rows open, see section 9
+     - 12 min 33 s wall, every gate passed, SIGNOFF OPEN with only pending rows open
+   * - CI8
+     - ``bash .ci/run`` on a clean clone of commit c0361bc (the files of T5) with an empty HOME under ``taskset -c 0,1``
+     - 13 min 34 s wall, every gate passed, SIGNOFF OPEN with only pending rows open, see section 9
    * - SO
      - ``signoff run signoff/lutra.toml`` on the files of T3
      - SIGNOFF OPEN with only pending rows open, see section 8
@@ -234,6 +237,9 @@ The runs are listed below.
    * - U2
      - ``taskset -c 0,1 lutra check unseen`` on the merged files of T5
      - all 8 points within the bound, worst -3.12 ps against 11.29 ps, see section 11.5
+   * - S3
+     - ``lutra study sg13g2_dfrbp_1 sg13g2_dfrbpq_2 --name S3 --reuse S1 --reuse S2 --grids`` on the grids of S2, judged on the files of T5
+     - 632 searches, 13,817 simulations, 252 CPU min, 57 min wall; all 2060 points within the bound, see section 11.2
 
 8 Sign-off and second opinions
 ==============================
@@ -287,7 +293,7 @@ The second opinions are unit tests and run in CI. The table below gives the figu
 9 CI stage times
 ================
 
-The stage times below were measured in run CI7, on 2 cores while run S2 held the other 6 cores of the machine.
+The stage times below were measured in run CI8, on 2 cores while run S3 held the other 6 cores of the machine.
 
 .. list-table::
    :header-rows: 1
@@ -295,23 +301,23 @@ The stage times below were measured in run CI7, on 2 cores while run S2 held the
    * - Stage
      - Time
    * - set-up (virtual environment from the package index)
-     - 41 s
+     - 34 s
    * - unit tests
-     - 127 s (727 tests)
+     - 107 s (728 tests)
    * - CI sample
-     - 240 s
+     - 247 s
    * - merge, with the header and digest checks
-     - 1 s
+     - 2 s
    * - unseen-points gate (8 points, 1 side state each)
-     - 89 s
+     - 106 s
    * - ``signoff run``, with the two planted faults
-     - 249 s, of which the faults' rebuilds and checks took 217 s
+     - 309 s, of which the faults' rebuilds and checks took 271 s
    * - class bounds
      - 1 s
    * - reports written again and compared
-     - 5 s
+     - 8 s
    * - whole ``.ci/run``
-     - 12 min 33 s, SIGNOFF OPEN with only pending rows open
+     - 13 min 34 s, SIGNOFF OPEN with only pending rows open
 
 10 Liberty editor
 =================
@@ -588,7 +594,7 @@ The refinement of S2 adds the points below, and the recovery and removal tables 
      - 0.089, 0.475
      - 10 by 9
 
-Run T5 characterised both cells on the grids of S2, and run S3 bisects the off-grid points of those grids that S1 and S2 did not measure.
+Run T5 characterised both cells on the grids of S2, and run S3 bisected the 632 off-grid points of those grids that S1 and S2 had not measured and judged all 2060 off-grid points of the files of T5. Every point meets the bound. The point nearest its bound is removal of sg13g2_dfrbp_1 at 0.25 ns and 0.0186 ns, -3.12 ps against 3.13 ps, and the largest share in the D tables is +2.87 ps against 2.98 ps (setup fall of sg13g2_dfrbp_1 at 0.175 ns and 0.0186 ns). S3 took 13,817 simulations (21.9 a search), 252 CPU minutes and 57 minutes on 8 workers, shared with T5 and CI8 for part of the time. The three study runs together took 56,399 simulations and 1091 CPU minutes, and they grew each table from 5 by 4 to between 7 by 6 and 13 by 8 points, 22 to 84 more entries a table (``grids/typ_1p20V_25C.toml``).
 
 11.3 Class bounds
 -----------------
