@@ -11,11 +11,11 @@ from lutra import characterise as chz
 from lutra import cli, corners, kit
 from lutra.liberty import build
 from lutra.liberty.merge import check_digest
+from lutra.proof import report
 
 ROOT = Path(__file__).resolve().parent.parent
 PENDING = ROOT / "signoff" / "pending"
 ACCURACY = re.compile(r"reference|goals|kit_median|unseen|class|timed|paths", re.I)
-KEY = re.compile(r"^[\w*-]+:[\w*-]+(:\S+)?$")
 
 
 def configuration(path=ROOT / "signoff" / "lutra.toml") -> dict:
@@ -39,15 +39,7 @@ def goals_missing(config: dict) -> list[str]:
 
 
 def pending_rows(text: str) -> list[tuple[str, str]]:
-    rows = []
-    for number, line in enumerate(text.splitlines(), 1):
-        if not line.strip() or line.startswith("#"):
-            continue
-        parts = line.split(None, 1)
-        if len(parts) != 2 or not KEY.match(parts[0]):
-            raise ValueError(f"pending line {number} is not a key and a reason: {line!r}")
-        rows.append((parts[0], parts[1].strip()))
-    return rows
+    return report.pending_rows(text, "signoff/pending")
 
 
 def accuracy_rows(rows) -> list[str]:

@@ -109,13 +109,18 @@ def read_pending(pending_path: str | Path) -> list[tuple[str, str]]:
         text = path.read_text()
     except OSError as error:
         raise ReportError(f"cannot read {path}: {error.strerror}") from None
+    return pending_rows(text, str(path))
+
+
+def pending_rows(text: str, source: str = "pending") -> list[tuple[str, str]]:
+    """Key and reason of each row of a pending list."""
     rows = []
     for number, line in enumerate(text.splitlines(), 1):
         if not line.strip() or line.startswith("#"):
             continue
         parts = line.split(None, 1)
         if len(parts) != 2 or not PENDING_KEY.match(parts[0]):
-            raise ReportError(f"{path}:{number}: not a key and a reason: {line!r}")
+            raise ReportError(f"{source}:{number}: not a key and a reason: {line!r}")
         rows.append((parts[0], parts[1].strip()))
     return rows
 
