@@ -2,7 +2,7 @@
 LUTRA design review findings
 =============================
 
-The table below holds every failing case found in the plan and in the builds, with its severity, the fix (or the reason for none) and the test or run that covers it. DR rows come from the review of the plan, R rows from the second review of the plan, B rows from the first build, and F rows from a review of the first build's changes to the plan by one reviewer who had no part in the work. L rows come from the build of the Liberty editor (build order step 2), and E rows from a review of that build by one reviewer who had no part in it, each with a failing case that was run. G rows come from the build of the accuracy gates and the grid study (build order step 3), and V rows from a review of that build by one reviewer who had no part in it, again each with a failing case that was run. A row whose part is not built yet names the build step that will cover it.
+The table below holds every failing case found in the plan and in the builds, with its severity, the fix (or the reason for none) and the test or run that covers it. DR rows come from the review of the plan, R rows from the second review of the plan, B rows from the first build, and F rows from a review of the first build's changes to the plan by one reviewer who had no part in the work. L rows come from the build of the Liberty editor (build order step 2), and E rows from a review of that build by one reviewer who had no part in it, each with a failing case that was run. G rows come from the build of the accuracy gates and the grid study (build order step 3), and V rows from a review of that build by one reviewer who had no part in it, again each with a failing case that was run. M rows are mutants of a seeded draw of 40 single-line mutants over ``lutra/`` that the unit tests let through at a review of the first build, and P rows are the other findings of that review. Each M row names the test that now fails on the mutant, found by applying the mutant once to a copy of the project and running the unit tests there. A row whose part is not built yet names the build step that will cover it.
 
 .. list-table::
    :header-rows: 1
@@ -323,3 +323,63 @@ The table below holds every failing case found in the plan and in the builds, wi
      - low
      - Midpoints are rounded to 0.1 ps, and the grid file refuses a finer point.
      - ``test_proof.py`` midpoints on the written resolution
+   * - M-1
+     - Every parse error said "expected nothing" (``or`` made ``and`` in the expected-token text).
+     - low
+     - None needed in the product. The full-message tests of the editor build already fail on it.
+     - ``test_editor.py`` unclosed group names line, column and what was expected
+   * - M-2
+     - A record's statistics summed the delay simulations of the other cells, and no test read them.
+     - low
+     - Test of every statistic on a two-cell outcome.
+     - ``test_characterise.py`` statistics count only their own cell
+   * - M-3
+     - The settling time after the initialising capture was subtracted, so the first measured edge came 6.3 ns early at 300 fF.
+     - medium
+     - The settling test counts the initialising capture as a change of the stored value.
+     - ``test_delays.py`` output settled before the measured edge, 300 fF
+   * - M-4
+     - A doubled end-time slack of the raw reader passed, since the tests accepted at 0.5e-15 and refused at 3e-15 of the end time.
+     - low
+     - Cases at 0.6e-15 (accepted) and 1.4e-15 (refused), either side of the 1e-15 limit.
+     - ``test_rawfile.py`` end time slack
+   * - M-5
+     - ``setup_falling`` mapped to the rising edge went unnoticed, and the latch needs it.
+     - medium
+     - Related edge and check kind tested for all eight constraint timing types.
+     - ``test_method.py`` related edge and kind
+   * - M-6
+     - The pushout criterion returned None for a missing measurement. The bracket widening compares with ``== want``, so a passing sample with no crossing was stepped over.
+     - medium
+     - The criterion must return False itself, and a widening test stops at such a sample.
+     - ``test_search.py`` missing measurement never pushes; passing sample without crossing ends the failing bracket
+   * - M-7
+     - The lower end of the final-level window was taken from the second time point.
+     - low
+     - Cases at the first point and just before it.
+     - ``test_measure.py`` final level at and before the first point
+   * - M-8
+     - The job list of ``run_all`` had no test: a wrong related transition index, a wrong delay grid axis, a runner result replaced by None, a capacitance result replaced by None and an atomic write without its staging file all passed.
+     - medium
+     - Tests with a thread pool and a recording dispatch check the job list (grids, side states, seeds, delay and capacitance jobs) without ngspice, the capacitance job runs on a fake runner, and a save interrupted half way keeps the earlier file. A failed write now also removes its staging file.
+     - ``test_characterise.py`` work list, capacitance job and saved records
+   * - M-9
+     - The capacitance plan had no test: its tail subtracted and the measured pin starting high (a rise pass without an edge, a rise capacitance near 0) both passed.
+     - medium
+     - Every pin, side state and stored value: each window holds one full ramp of the measured pin in its direction and no edge of another pin, and the stop lies after the last window.
+     - ``test_delays.py`` capacitance windows hold one edge
+   * - P-1
+     - The pending list lacked parts of the specification that were not built, so an empty list would not have meant a finished library.
+     - medium
+     - Rows for every unbuilt part, among them the kit's ``min_pulse_width`` groups, the search-cost goals, the delay-table study, the async second opinion and the later corners. A test fails when a cell and corner of the locked specification has neither a committed file nor a row, or when a timing group of the kit's cell is neither written nor on the list.
+     - ``test_project.py`` every cell and corner built or pending; every timing group of the kit built or pending
+   * - P-2
+     - Hold tables of both flops were pessimistic by up to 14 ps between grid points at the starting grid.
+     - high
+     - The grid study refined the hold grids (runs S1 and S2). Study S3 found every midpoint of the files of run T5 within the unseen-points bound, so no hold group is left out.
+     - study S3 in ``doc/method.rst`` section 11.2; the unseen-points gate in CI
+   * - P-3
+     - A characterisation printed nothing for 41 minutes when its output was not a terminal, because the progress bar switches itself off there.
+     - low
+     - Away from a terminal one line is printed per finished table, with its jobs, simulations and CPU seconds. The bar stays on a terminal.
+     - ``test_characterise.py`` progress tests; the CI log of ``make sample``

@@ -336,6 +336,56 @@ def _depends(i: int, j: int):
 
 
 # ---------------------------------------------------------------------------
+# Progress
+# ---------------------------------------------------------------------------
+def progress_key(kind: str, job: dict) -> tuple:
+    """The table a job belongs to: side states and points share one."""
+    if kind == "search":
+        when = f"[{job['when']}]" if job.get("when") else ""
+        return (job["cell"], f"{job['pin']}/{job['timing_type']}{when}", job["table"])
+    if kind == "delay":
+        return (job["cell"], f"{job['output']} delays", "all arcs")
+    if kind == "capacitance":
+        return (job["cell"], job["pin"], "capacitance")
+    raise CharacterisationError(f"unknown job kind {kind!r}")
+
+
+class Progress:
+    """A bar on a terminal; elsewhere one line per finished table."""
+
+    def __init__(self, label: str, keys: list, unit: str, stream=None, terminal=None):
+        self.stream = stream or sys.stderr
+        self.terminal = self.stream.isatty() if terminal is None else terminal
+        self.label = label
+        self.left = {}
+        for key in keys:
+            self.left[key] = self.left.get(key, 0) + 1
+        self.sums = {key: [0, 0, 0.0] for key in self.left}
+        self.bar = tqdm(total=len(keys), desc=label, unit=unit, mininterval=5,
+                        file=self.stream, disable=not self.terminal)
+
+    def done(self, key: tuple, result: dict | None) -> None:
+        """One job of the table finished; None for a job dropped unrun."""
+        if self.left.get(key, 0) <= 0:
+            raise CharacterisationError(f"no job of {'/'.join(key)} is outstanding")
+        self.left[key] -= 1
+        if result is not None:
+            sums = self.sums[key]
+            sums[0] += 1
+            sums[1] += result.get("simulations", 0)
+            sums[2] += result.get("cpu", 0.0)
+        self.bar.update(1)
+        if self.left[key] == 0 and not self.terminal:
+            runs, simulations, cpu = self.sums[key]
+            cell, group, table = key
+            print(f"{self.label} {cell} {group} {table}: {runs} jobs, {simulations} simulations,"
+                  f" {cpu:.0f} CPU s", file=self.stream, flush=True)
+
+    def close(self) -> None:
+        self.bar.close()
+
+
+# ---------------------------------------------------------------------------
 # Scheduler
 # ---------------------------------------------------------------------------
 @dataclass
@@ -404,9 +454,9 @@ def run_all(ctx: Context, cell_names: list[str], *, seeds=None, pins=None, point
                     pending.append(("capacitance", dict(cell=name, pin=pin, side=side,
                                                         stored=stored)))
 
-    total = len(pending) + sum(len(v) for v in waiting.values())
-    bar = tqdm(total=total, desc=f"{ctx.corner}", unit="job", mininterval=5,
-               file=sys.stderr, disable=None)
+    keys = [progress_key(kind, job) for kind, job in pending] + \
+        [progress_key("search", job) for jobs_left in waiting.values() for job in jobs_left]
+    bar = Progress(ctx.corner, keys, "job")
     size = jobs or workers()
     # searches first, since they form the longest chains
     pending.sort(key=lambda item: item[0] != "search")
@@ -425,7 +475,7 @@ def run_all(ctx: Context, cell_names: list[str], *, seeds=None, pins=None, point
             for future in done:
                 kind = running.pop(future)
                 result = future.result()
-                bar.update(1)
+                bar.done(progress_key(kind, result), result)
                 if kind == "delay":
                     outcome.delays.append(result)
                     continue
@@ -442,7 +492,7 @@ def run_all(ctx: Context, cell_names: list[str], *, seeds=None, pins=None, point
                 for job in list(waiting[key]):
                     if (result["cell"], job["pin"], job["timing_type"]) in failed:
                         waiting[key].remove(job)
-                        bar.update(1)
+                        bar.done(progress_key("search", job), None)
                         continue
                     if _depends(job["i"], job["j"]) in finished[key]:
                         waiting[key].remove(job)
@@ -609,8 +659,12 @@ def library_header(corner: str):
 def write_atomic(path: Path, text: str) -> None:
     path.parent.mkdir(parents=True, exist_ok=True)
     staged = path.with_name(path.name + ".part")
-    staged.write_text(text)
-    os.replace(staged, path)
+    try:
+        staged.write_text(text)
+        os.replace(staged, path)
+    except BaseException:
+        staged.unlink(missing_ok=True)
+        raise
 
 
 def write_liberty(corner: str, records: list[dict], path: Path) -> str:
@@ -678,15 +732,16 @@ def _plain(value):
 # ---------------------------------------------------------------------------
 def run_searches(ctx: Context, searches: list[dict], *, jobs=None, label="searches") -> list[dict]:
     """Run search jobs that need no finished neighbour, in the pool."""
-    bar = tqdm(total=len(searches), desc=f"{ctx.corner} {label}", unit="search",
-               mininterval=5, file=sys.stderr, disable=None)
+    bar = Progress(f"{ctx.corner} {label}", [progress_key("search", job) for job in searches],
+                   "search")
     results = []
     with ProcessPoolExecutor(max_workers=jobs or workers()) as pool:
         running = {pool.submit(_dispatch, ctx, "search", job) for job in searches}
         while running:
             done, running = wait(running, return_when=FIRST_COMPLETED)
             for future in done:
-                results.append(future.result())
-                bar.update(1)
+                result = future.result()
+                results.append(result)
+                bar.done(progress_key("search", result), result)
     bar.close()
     return results

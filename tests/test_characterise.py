@@ -1,12 +1,18 @@
 # ---------------------------------------------------------------------------
 # test_characterise.py  Worst side state, records and seeds
 # ---------------------------------------------------------------------------
+import io
+import itertools
+import json
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import asdict
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from lutra import characterise as chz
-from lutra import cli, method
+from lutra import cli, delays, method
 
 ROOT = Path(__file__).resolve().parent.parent
 ELEC = method.Electrical(vdd=1.2, temperature=25, section="mos_tt", corner="typ_1p20V_25C",
@@ -174,3 +180,411 @@ def test_sample_keeps_table_corners_after_refinement():
     full["constraints"] = [refined(entry, 1.8) for entry in full["constraints"]]
     full["delays"] = [refined(entry, 2.0) for entry in full["delays"]]
     assert cli.sample_record(full) == plain
+
+
+# ---------------------------------------------------------------------------
+# Record statistics
+# ---------------------------------------------------------------------------
+OTHER = "sg13g2_dfrbpq_2"
+
+
+def test_statistics_count_only_their_own_cell():
+    outcome = outcome_with([0.1, 0.2, 0.3, 0.4], [0.1] * 4)
+    first = search_result(0, 0, 0.5, 2, prediction=None, samples=31, cpu=2.5)
+    broken = search_result(4, 3, None, 2, prediction=None, samples=4, cpu=0.5,
+                           error="SimulationError: ngspice exited 1")
+    del broken["value"]
+    foreign = search_result(0, 0, 0.9, 0, cell=OTHER, prediction=None, samples=50, cpu=40.0)
+    outcome.searches += [first, broken, foreign]
+    outcome.delays += [dict(cell=CELL,  output="Q",   i=0, j=0, found=[], simulations=5,   cpu=1.5),
+                       dict(cell=CELL,  output="Q_N", i=0, j=0, found=[], simulations=7,   cpu=2.0),
+                       dict(cell=OTHER, output="Q",   i=0, j=0, found=[], simulations=100, cpu=90.0)]
+    outcome.capacitances += [dict(cell=CELL,  pin="D",   rise=0.002, fall=0.002, simulations=2,
+                                  cpu=0.25),
+                             dict(cell=CELL,  pin="CLK", rise=0.003, fall=0.003, simulations=2,
+                                  cpu=0.5),
+                             dict(cell=OTHER, pin="D",   rise=0.004, fall=0.004, simulations=2,
+                                  cpu=30.0)]
+    outcome.wall = 12.0
+
+    stats = chz.record(CTX, CELL, outcome, delay_points=DELAY_POINTS, digest="d")["stats"]
+    assert stats["searches"] == 10
+    assert stats["simulations_first"] == [31, 4]
+    assert stats["simulations_seeded"] == [20] * 8
+    assert stats["search_cpu"] == pytest.approx(11.0)
+    assert stats["delay_simulations"] == 12
+    assert stats["delay_cpu"] == pytest.approx(3.5)
+    assert stats["capacitance_cpu"] == pytest.approx(0.75)
+    assert stats["passfail_gap"] == pytest.approx([0.01] * 9)
+    assert [point["value"] for point in stats["points"]] == \
+        [0.1, 0.1, 0.2, 0.1, 0.3, 0.1, 0.4, 0.1, 0.5]
+    assert stats["points"][-1] == dict(pin="D", timing_type="setup_rising",
+                                       table="rise_constraint", side_index=2,
+                                       related_slew=chz.CONSTRAINT_GRID[0][0],
+                                       constrained_slew=chz.CONSTRAINT_GRID[1][0],
+                                       value=0.5, passfail=0.49, samples=31)
+    assert stats["wall"] == 12.0
+    assert stats["workers"] == chz.workers()
+
+
+# ---------------------------------------------------------------------------
+# Work list
+# ---------------------------------------------------------------------------
+REFINED = chz.table_key(CELL, "D", "setup_rising", "rise_constraint")
+GRIDS = {REFINED: ([0.0186, 0.05, 0.1, 0.4, 1.2, 2.5074], [0.0186, 0.1, 0.3, 1.0, 2.5074])}
+SAMPLE, _ = cli.sample_points()
+
+
+def fake_pool(monkeypatch, failing=()):
+    """Threads for the pool and an instant result per job; returns the (kind, job) list."""
+    calls = []
+
+    def dispatch(ctx, kind, job):
+        calls.append((kind, dict(job)))
+        if kind == "search":
+            good = job["timing_type"] not in failing
+            return dict(job, value=0.1, passfail=0.09, samples=12, good=good,
+                        problems=[] if good else ["no passing margin"], simulations=12, cpu=1.5)
+        if kind == "delay":
+            return dict(job, found=[], simulations=1, cpu=0.25)
+        return dict(job, rise=0.002, fall=0.0021, simulations=2, cpu=0.25)
+
+    monkeypatch.setattr(chz, "ProcessPoolExecutor", ThreadPoolExecutor)
+    monkeypatch.setattr(chz, "_dispatch", dispatch)
+    return calls
+
+
+def of_kind(calls, kind):
+    return [job for name, job in calls if name == kind]
+
+
+@pytest.mark.parametrize("points", [None, SAMPLE], ids=["whole", "sample"])
+def test_search_jobs_take_their_own_grid(monkeypatch, points):
+    calls = fake_pool(monkeypatch)
+    cell = chz._cell(CELL)
+    chz.run_all(CTX, [CELL], points=points, delay_points=[(0, 0)], grids=GRIDS, jobs=2)
+
+    found = {}
+    for job in of_kind(calls, "search"):
+        key = chz.table_key(CELL, job["pin"], job["timing_type"], job["table"], job["when"])
+        axes = GRIDS.get(key, chz.CONSTRAINT_GRID)
+        assert job["related_slew"] == axes[0][job["i"]]
+        assert job["constrained_slew"] == axes[1][job["j"]]
+        constraint = next(c for c in cell.constraints if c.pin == job["pin"])
+        assert job["side"] == cell.side_states(constraint)[job["side_index"]]
+        found.setdefault(key, set()).add((job["i"], job["j"]))
+
+    # every table, on its whole grid or at the sample points
+    assert sorted(found) == sorted(chz.table_key(CELL, pin, check, table) for pin, check, table in (
+        ("D",       "setup_rising",    "rise_constraint"),
+        ("D",       "setup_rising",    "fall_constraint"),
+        ("D",       "hold_rising",     "rise_constraint"),
+        ("D",       "hold_rising",     "fall_constraint"),
+        ("RESET_B", "recovery_rising", "rise_constraint"),
+        ("RESET_B", "removal_rising",  "rise_constraint")))
+    for key, positions in found.items():
+        rows, cols = (len(axis) for axis in GRIDS.get(key, chz.CONSTRAINT_GRID))
+        if points is None:
+            assert positions == set(itertools.product(range(rows), range(cols)))
+        else:
+            assert positions == {(i % rows, j % cols) for i, j in points}
+
+
+def sample_seeds():
+    """Seeds at the sample points of the D tables, and the value each (i, j) should carry."""
+    seeds, expected = {}, {}
+    for n, (check, table) in enumerate(itertools.product(("setup_rising", "hold_rising"),
+                                                         ("rise_constraint", "fall_constraint"))):
+        axes = GRIDS.get(chz.table_key(CELL, "D", check, table), chz.CONSTRAINT_GRID)
+        for m, (i, j) in enumerate(SAMPLE):
+            value = 0.1 * n + 0.01 * m
+            seeds[chz.seed_key(CELL, "D", check, table, axes[0][i], axes[1][j])] = value
+            expected[(check, table, i % len(axes[0]), j % len(axes[1]))] = value
+    return seeds, expected
+
+
+def test_seeded_jobs_carry_the_committed_value(monkeypatch):
+    calls = fake_pool(monkeypatch)
+    seeds, expected = sample_seeds()
+    chz.run_all(CTX, [CELL], seeds=seeds, pins=["D"], points=SAMPLE, delay_points=[(0, 0)],
+                grids=GRIDS, jobs=2)
+    searches = of_kind(calls, "search")
+    assert len(searches) == len(expected)
+    for job in searches:
+        assert job["prediction"] == expected[(job["timing_type"], job["table"], job["i"], job["j"])]
+
+
+def test_a_missing_seed_stops_the_run(monkeypatch):
+    calls = fake_pool(monkeypatch)
+    seeds, _ = sample_seeds()
+    seeds.pop(next(iter(seeds)))
+    with pytest.raises(chz.CharacterisationError, match="no committed value"):
+        chz.run_all(CTX, [CELL], seeds=seeds, pins=["D"], points=SAMPLE, delay_points=[(0, 0)],
+                    grids=GRIDS, jobs=2)
+    assert calls == []
+
+
+@pytest.mark.parametrize("asynchronous", [True, False])
+def test_delay_jobs_cover_the_side_states(monkeypatch, asynchronous):
+    calls = fake_pool(monkeypatch)
+    chosen = [(0, 7), (3, 2), (7, 0)]
+    chz.run_all(CTX, [CELL], pins=["D"], points=[(0, 0)], delay_points=chosen,
+                asynchronous=asynchronous, jobs=2)
+    states = delays.delay_side_states(chz._cell(CELL))
+    if not asynchronous:
+        states = states[:1]
+
+    found = {}
+    for job in of_kind(calls, "delay"):
+        assert job["slew"] == chz.DELAY_GRID[0][job["i"]]
+        assert job["load"] == chz.DELAY_GRID[1][job["j"]]
+        assert job["side"] == states[job["side_index"]]
+        assert job["asynchronous"] is asynchronous
+        found.setdefault((job["output"], job["i"], job["j"]), []).append(job["side_index"])
+    assert {key: sorted(sides) for key, sides in found.items()} == {
+        (output, i, j): list(range(len(states))) for output in ("Q", "Q_N") for i, j in chosen}
+
+
+def test_capacitance_jobs_cover_every_level(monkeypatch):
+    calls = fake_pool(monkeypatch)
+    chz.run_all(CTX, [CELL], pins=["D"], points=[(0, 0)], delay_points=[(0, 0)], jobs=2)
+    inputs = chz._cell(CELL).inputs
+    expected = []
+    for pin in inputs:
+        others = [name for name in inputs if name != pin]
+        for levels in itertools.product((0, 1), repeat=len(others)):
+            for stored in (0, 1):
+                expected.append((pin, tuple(sorted(zip(others, levels))), stored))
+    found = [(job["pin"], tuple(sorted(job["side"].items())), job["stored"])
+             for job in of_kind(calls, "capacitance")]
+    assert sorted(found) == sorted(expected)
+
+
+def test_a_failed_search_drops_the_rest_of_its_group(monkeypatch):
+    calls = fake_pool(monkeypatch, failing=("setup_rising",))
+    outcome = chz.run_all(CTX, [CELL], pins=["D"], delay_points=[(0, 0)], jobs=2)
+    searches = of_kind(calls, "search")
+    assert sorted((job["table"], job["i"], job["j"]) for job in searches
+                  if job["timing_type"] == "setup_rising") == [("fall_constraint", 0, 0),
+                                                               ("rise_constraint", 0, 0)]
+    assert len([job for job in searches if job["timing_type"] == "hold_rising"]) == 40
+    assert len(outcome.searches) == 42
+
+
+def test_run_all_reports_each_table_once(monkeypatch, capsys):
+    fake_pool(monkeypatch, failing=("setup_rising",))
+    chz.run_all(CTX, [CELL], pins=["D"], delay_points=[(0, 0)], jobs=2)
+    head = f"{CTX.corner} {CELL}"
+    assert sorted(capsys.readouterr().err.splitlines()) == sorted([
+        f"{head} D/setup_rising rise_constraint: 1 jobs, 12 simulations, 2 CPU s",
+        f"{head} D/setup_rising fall_constraint: 1 jobs, 12 simulations, 2 CPU s",
+        f"{head} D/hold_rising rise_constraint: 20 jobs, 240 simulations, 30 CPU s",
+        f"{head} D/hold_rising fall_constraint: 20 jobs, 240 simulations, 30 CPU s",
+        f"{head} Q delays all arcs: 4 jobs, 4 simulations, 1 CPU s",
+        f"{head} Q_N delays all arcs: 4 jobs, 4 simulations, 1 CPU s",
+        f"{head} CLK capacitance: 8 jobs, 16 simulations, 2 CPU s",
+        f"{head} D capacitance: 8 jobs, 16 simulations, 2 CPU s",
+        f"{head} RESET_B capacitance: 8 jobs, 16 simulations, 2 CPU s"])
+
+
+# ---------------------------------------------------------------------------
+# Capacitance job
+# ---------------------------------------------------------------------------
+SIDE = {"CLK": 0, "RESET_B": 1}
+CAPACITANCE_JOB = dict(cell=CELL, pin="D", side=SIDE, stored=1)
+
+
+class Pulses:
+    """Source current of one pin, a flat-topped pulse of known charge inside each window."""
+
+    def __init__(self, pin, windows, stop, charges):
+        knots = [(0.0, 0.0)]
+        for name, (start, end) in windows.items():
+            width = end - start
+            level = -charges[name] / (0.7 * width)
+            knots += [(start + 0.1 * width, 0.0), (start + 0.2 * width, level),
+                      (start + 0.8 * width, level), (start + 0.9 * width, 0.0)]
+        knots.append((stop, 0.0))
+        times, values = zip(*knots)
+        self.time = np.union1d(np.linspace(0.0, stop, 2001), times)
+        self.columns = {f"i(v{pin.lower()})": np.interp(self.time, times, values)}
+
+    def __getitem__(self, name):
+        return self.columns[name]
+
+
+class FakeRunner:
+    def __init__(self, data):
+        self.data, self.count, self.calls = data, 0, []
+
+    def run(self, kind, cell, vectors, stop, **fields):
+        self.calls.append(dict(fields, kind=kind, cell=cell, vectors=vectors, stop=stop))
+        self.count += 1
+        return self.data
+
+
+def fake_runner(monkeypatch, data):
+    runner = FakeRunner(data)
+    monkeypatch.setattr(chz, "_runner", lambda ctx: runner)
+    return runner
+
+
+def test_capacitance_from_the_charge_in_each_window(monkeypatch):
+    _, windows, stop = delays.plan_capacitance(chz._cell(CELL), ELEC, "D", SIDE, 1)
+    charges = {"rise": 2.5e-15 * ELEC.vdd, "fall": 1.75e-15 * ELEC.vdd}
+    runner = fake_runner(monkeypatch, Pulses("D", windows, stop, charges))
+
+    result = chz.run_capacitance(CTX, CAPACITANCE_JOB)
+    assert "error" not in result
+    assert result["rise"] == pytest.approx(0.0025, rel=1e-9)
+    assert result["fall"] == pytest.approx(0.00175, rel=1e-9)
+    assert result["simulations"] == 1
+
+    # what went to the runner
+    [call] = runner.calls
+    assert (call["kind"], call["cell"], call["pin"]) == ("capacitance", CELL, "D")
+    assert call["stop"] == stop
+    assert sorted(call["vectors"]) == ["i(vd)", "v(clk)", "v(d)", "v(q)", "v(q_n)", "v(reset_b)"]
+    assert call["loads"].splitlines() == ["cq Q 0 1.000000e-15", "cq_n Q_N 0 1.000000e-15"]
+
+
+def test_capacitance_from_too_few_samples_is_an_error(monkeypatch):
+    _, windows, stop = delays.plan_capacitance(chz._cell(CELL), ELEC, "D", SIDE, 1)
+    data = Pulses("D", windows, stop, {"rise": 1e-15, "fall": 1e-15})
+    data.time = np.array([0.0, stop])
+    data.columns["i(vd)"] = np.zeros(2)
+    fake_runner(monkeypatch, data)
+
+    result = chz.run_capacitance(CTX, CAPACITANCE_JOB)
+    assert result["error"].startswith("MethodError: too few points")
+    assert "rise" not in result and result["simulations"] == 1
+
+
+def test_simulate_passes_the_plan_to_the_runner(monkeypatch):
+    cell = chz._cell(CELL)
+    waveforms, _, stop = delays.plan_capacitance(cell, ELEC, "CLK", {"D": 1, "RESET_B": 1}, 0)
+    runner = fake_runner(monkeypatch, object())
+    data = chz._simulate(CTX, "delay", cell, waveforms, stop, {"Q": 2e-15, "Q_N": 3e-15},
+                         currents=["CLK"])
+    assert data is runner.data
+    [call] = runner.calls
+    assert call["stop"] == stop
+    assert (call["check"], call["pin"], call["related_pin"]) == ("delay", "", "")
+    assert (call["corner"], call["vdd"]) == (CTX.corner, ELEC.vdd)
+    assert call["sources"] == method.sources(waveforms, ELEC)
+    assert "i(vclk)" in call["vectors"]
+    assert call["loads"].splitlines() == ["cq Q 0 2.000000e-15", "cq_n Q_N 0 3.000000e-15"]
+
+
+def test_simulate_needs_a_load_per_output(monkeypatch):
+    cell = chz._cell(CELL)
+    waveforms, _, stop = delays.plan_capacitance(cell, ELEC, "CLK", {"D": 1, "RESET_B": 1}, 0)
+    runner = fake_runner(monkeypatch, object())
+    with pytest.raises(KeyError):
+        chz._simulate(CTX, "delay", cell, waveforms, stop, {"Q": 2e-15})
+    assert runner.calls == []
+
+
+# ---------------------------------------------------------------------------
+# Saved records
+# ---------------------------------------------------------------------------
+def saved(**extra):
+    return dict(cell=CELL, corner=CTX.corner, constraints=[], left_out=[],
+                stats={"searches": 3, "simulations_first": [12, 14, 9]}, **extra)
+
+
+def test_saved_record_reads_back(tmp_path):
+    rec = saved(constraint=chz._cell(CELL).constraints[0])
+    path = chz.save_record(tmp_path, rec)
+    assert path == tmp_path / "results" / CTX.corner / f"{CELL}.json"
+    assert json.loads(path.read_text()) == dict(rec, constraint=asdict(rec["constraint"]))
+    assert [entry.name for entry in path.parent.iterdir()] == [f"{CELL}.json"]
+
+
+def test_unwritable_record_keeps_the_earlier_file(tmp_path):
+    path = chz.save_record(tmp_path, saved())
+    before = path.read_text()
+    with pytest.raises(TypeError):
+        chz.save_record(tmp_path, saved(extra={1, 2}))
+    assert path.read_text() == before
+
+
+def test_record_without_a_corner_is_refused(tmp_path):
+    rec = saved()
+    del rec["corner"]
+    with pytest.raises(KeyError):
+        chz.save_record(tmp_path, rec)
+    assert not (tmp_path / "results").exists()
+
+
+def test_interrupted_save_keeps_the_earlier_file(tmp_path, monkeypatch):
+    path = chz.save_record(tmp_path, saved())
+    before = path.read_text()
+    write = Path.write_text
+
+    def half(self, text, *args, **kwargs):
+        write(self, text[:len(text) // 2], *args, **kwargs)
+        raise OSError("no space left on device")
+
+    monkeypatch.setattr(Path, "write_text", half)
+    with pytest.raises(OSError, match="no space"):
+        chz.save_record(tmp_path, saved(wall=99.0))
+    assert path.read_text() == before
+    assert [entry.name for entry in path.parent.iterdir()] == [f"{CELL}.json"]
+
+
+# ---------------------------------------------------------------------------
+# Progress
+# ---------------------------------------------------------------------------
+SETUP_KEY = (CELL, "D/setup_rising", "rise_constraint")
+DELAY_KEY = (CELL, "Q delays", "all arcs")
+
+
+def test_progress_line_when_the_last_job_of_a_table_ends():
+    stream = io.StringIO()
+    bar = chz.Progress("typ", [SETUP_KEY, SETUP_KEY, SETUP_KEY, DELAY_KEY], "job",
+                       stream=stream, terminal=False)
+    bar.done(SETUP_KEY, {"simulations": 12, "cpu": 1.25})
+    bar.done(DELAY_KEY, {"simulations": 3, "cpu": 2.0})
+    delay_line = f"typ {CELL} Q delays all arcs: 1 jobs, 3 simulations, 2 CPU s\n"
+    assert stream.getvalue() == delay_line
+
+    # a dropped job counts toward the end of its table, not toward the sums
+    bar.done(SETUP_KEY, None)
+    assert stream.getvalue() == delay_line
+    bar.done(SETUP_KEY, {"simulations": 8, "cpu": 2.0})
+    assert stream.getvalue() == delay_line + \
+        f"typ {CELL} D/setup_rising rise_constraint: 2 jobs, 20 simulations, 3 CPU s\n"
+
+    with pytest.raises(chz.CharacterisationError, match="outstanding"):
+        bar.done(SETUP_KEY, {"simulations": 1, "cpu": 0.1})
+    with pytest.raises(chz.CharacterisationError, match="outstanding"):
+        bar.done((CELL, "CLK", "capacitance"), {"simulations": 1, "cpu": 0.1})
+    bar.close()
+
+
+def test_progress_on_a_terminal_prints_no_table_lines():
+    stream = io.StringIO()
+    bar = chz.Progress("typ", [SETUP_KEY, DELAY_KEY], "job", stream=stream, terminal=True)
+    bar.done(SETUP_KEY, {"simulations": 12, "cpu": 1.0})
+    bar.done(DELAY_KEY, {"simulations": 3, "cpu": 1.0})
+    bar.close()
+    assert "simulations" not in stream.getvalue()
+
+
+def test_progress_keys_group_side_states_and_points():
+    searches = [dict(cell=CELL, pin="D", timing_type="setup_rising", table="rise_constraint",
+                     when="", i=i, side_index=side) for i in (0, 4) for side in (0, 1)]
+    assert {chz.progress_key("search", job) for job in searches} == {SETUP_KEY}
+    assert chz.progress_key("search", dict(searches[0], when="RESET_B")) == \
+        (CELL, "D/setup_rising[RESET_B]", "rise_constraint")
+    assert chz.progress_key("delay", dict(cell=CELL, output="Q", i=3, side_index=2)) == DELAY_KEY
+    assert chz.progress_key("capacitance", dict(cell=CELL, pin="CLK", stored=1)) == \
+        (CELL, "CLK", "capacitance")
+
+
+def test_progress_key_refuses_an_unknown_kind_or_a_bare_job():
+    with pytest.raises(chz.CharacterisationError, match="unknown job kind"):
+        chz.progress_key("leakage", dict(cell=CELL, pin="D"))
+    with pytest.raises(KeyError):
+        chz.progress_key("delay", dict(cell=CELL))

@@ -1,6 +1,8 @@
 # ---------------------------------------------------------------------------
 # test_delays.py  Delay plans, their evaluation and the charge integral
 # ---------------------------------------------------------------------------
+import itertools
+
 import numpy as np
 import pytest
 
@@ -104,14 +106,14 @@ def test_arcs_follow_side_state_and_switch():
 
 @pytest.mark.parametrize("load", [1 * FF, 300 * FF], ids=["1fF", "300fF"])
 def test_output_settled_before_measured_edge(load):
-    # every change of the stored value gets the load's settling time before the next
-    # measured edge, so the output starts from its rail
+    # every change of the stored value, the initialising capture included, gets the
+    # load's settling time before the next measured edge, so the output starts from its rail
     plan = delays.plan_delays(CELL, ELEC, SLEW, load, "Q", STATES[0])
     timeline = events(plan)
     for item in plan.measurements:
         changes = [moment for (moment, _, _, stored), (_, _, _, earlier)
-                   in zip(timeline[1:], timeline) if moment < item.time - 1e-18
-                   and earlier is not None and stored != earlier]
+                   in zip(timeline, [(0, None, None, None)] + timeline)
+                   if moment < item.time - 1e-18 and stored is not None and stored != earlier]
         if changes:
             gap = item.time - changes[-1]
             assert gap >= delays.settle_time(load), \
@@ -199,3 +201,63 @@ def test_charge_points():
 def test_charge_missing_current():
     with pytest.raises(KeyError):
         delays.charge(Currents(), "vd", 0.0, 3e-9)
+
+
+# ---------------------------------------------------------------------------
+# Capacitance plan
+# ---------------------------------------------------------------------------
+def capacitance_cases():
+    for pin in CELL.inputs:
+        others = [name for name in CELL.inputs if name != pin]
+        for levels in itertools.product((0, 1), repeat=len(others)):
+            for stored in (0, 1, None):
+                yield pin, dict(zip(others, levels)), stored
+
+
+def ramps(plan, pin):
+    """(begin, end, start level, end level) of each ramp of one pin."""
+    points = corners(plan, pin)
+    return [(t0, t1, v0, v1) for (t0, v0), (t1, v1) in zip(points, points[1:]) if v0 != v1]
+
+
+def case_name(case):
+    pin, side, stored = case
+    levels = "".join(f"-{name}{level}" for name, level in side.items())
+    return f"{pin}{levels}-stored{stored}"
+
+
+@pytest.mark.parametrize("pin, side, stored", list(capacitance_cases()),
+                         ids=[case_name(case) for case in capacitance_cases()])
+def test_capacitance_windows_hold_one_edge(pin, side, stored):
+    waveforms, windows, stop = delays.plan_capacitance(CELL, ELEC, pin, side, stored)
+    plan = delays.DelayPlan(waveforms, [], stop)
+    assert list(windows) == ["rise", "fall"]
+
+    for name, (start, end) in windows.items():
+        # one full ramp of the measured pin, in the window's direction
+        inside = [ramp for ramp in ramps(plan, pin) if ramp[0] < end and ramp[1] > start]
+        assert len(inside) == 1, f"{name} window holds {len(inside)} edges of {pin}"
+        begin, finish, before, after = inside[0]
+        assert begin >= start - 1e-18 and finish <= end + 1e-18
+        assert finish - begin == pytest.approx(ELEC.ramp(delays.CAPACITANCE_SLEW), rel=1e-9)
+        assert (before, after) == ((0, VDD) if name == "rise" else (VDD, 0))
+
+        # other pins hold still
+        for other in CELL.inputs:
+            if other != pin:
+                assert not [ramp for ramp in ramps(plan, other)
+                            if ramp[0] < end and ramp[1] > start], f"{other} moves in {name}"
+
+    # windows in order, then the stop
+    assert windows["rise"][1] < windows["fall"][0]
+    assert stop > windows["fall"][1]
+
+
+def test_capacitance_plan_rejects_a_garbled_stored_value():
+    with pytest.raises(cells.CellError, match="target level"):
+        delays.plan_capacitance(CELL, ELEC, "D", {"CLK": 0, "RESET_B": 1}, 2)
+
+
+def test_capacitance_plan_of_an_unknown_pin_fails():
+    with pytest.raises(KeyError):
+        delays.plan_capacitance(CELL, ELEC, "QX", {}, None)

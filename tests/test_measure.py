@@ -194,6 +194,15 @@ def test_final_level():
         final_level(time, values, 1.01e-9)
 
 
+def test_final_level_at_and_before_the_first_point():
+    time, values = ramp(11)
+    assert final_level(time, values, time[0]) == pytest.approx(values[0])
+    assert final_level(time, values, 0.5 * (time[0] + time[1])) == \
+        pytest.approx(0.5 * (values[0] + values[1]))
+    with pytest.raises(MeasureError, match="outside waveform"):
+        final_level(time, values, time[0] - 0.01e-9)
+
+
 # ---------------------------------------------------------------------------
 # Garbled input
 # ---------------------------------------------------------------------------

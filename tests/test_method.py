@@ -299,10 +299,19 @@ def test_unknown_timing_type(function, timing_type):
         function(timing_type)
 
 
-def test_related_edge_and_kind():
-    assert arcs.related_edge("setup_rising") == "rise"
-    assert arcs.related_edge("hold_falling") == "fall"
-    assert arcs.check_kind("removal_falling") == "removal"
+@pytest.mark.parametrize("timing_type, edge, kind", [
+    ("setup_rising",     "rise", "setup"),
+    ("hold_rising",      "rise", "hold"),
+    ("recovery_rising",  "rise", "recovery"),
+    ("removal_rising",   "rise", "removal"),
+    ("setup_falling",    "fall", "setup"),
+    ("hold_falling",     "fall", "hold"),
+    ("recovery_falling", "fall", "recovery"),
+    ("removal_falling",  "fall", "removal"),
+])
+def test_related_edge_and_kind(timing_type, edge, kind):
+    assert arcs.related_edge(timing_type) == edge
+    assert arcs.check_kind(timing_type) == kind
 
 
 def test_table_edges():

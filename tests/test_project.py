@@ -127,17 +127,129 @@ def test_a_garbled_pending_row_fails():
         pending_rows("not a key at all  because\n")
 
 
-def test_every_unbuilt_cell_and_corner_is_pending():
-    limits = tomllib.loads((ROOT / "signoff" / "lutra.limits.toml").read_text())
+# ---------------------------------------------------------------------------
+# Every part of the specification built or pending
+# ---------------------------------------------------------------------------
+def specification(text: str) -> tuple[list[str], list[str]]:
+    """Cells and corner names of the locked specification."""
+    data = tomllib.loads(text)
+    try:
+        cells = list(data["library"]["cells"])
+        names = [corner["name"] for corner in data["corner"]]
+    except (KeyError, TypeError) as error:
+        raise ValueError(f"the specification has no cell list or corner table: {error}") from None
+    if not cells or not names:
+        raise ValueError("the specification names no cell or no corner")
+    return cells, names
+
+
+def committed_pairs(folder: Path) -> set[tuple[str, str]]:
+    return {(path.parent.name, path.stem) for path in Path(folder).glob("*/*.lib")
+            if path.parent.name != "sample"}
+
+
+def uncovered(cells, names, committed, keys) -> list[str]:
+    """CELL/CORNER pairs with neither a committed file nor a row of their own cell or corner."""
+    missing = []
+    for corner in names:
+        for cell in cells:
+            if (corner, cell) in committed or f"lutra:liberty:{corner}/present" in keys or \
+                    f"lutra:liberty:{cell}/{corner}/present" in keys:
+                continue
+            missing.append(f"{cell}/{corner}")
+    return missing
+
+
+def test_every_cell_and_corner_is_built_or_pending():
+    cells, names = specification((ROOT / "signoff" / "lutra.limits.toml").read_text())
     keys = {key for key, _ in pending_rows(PENDING.read_text())}
-    built = {path.stem for path in (ROOT / "lib" / "typ_1p20V_25C").glob("*.lib")}
-    for cell in limits["library"]["cells"]:
-        if cell not in built:
-            assert f"lutra:liberty:{cell}/typ_1p20V_25C/present" in keys
+    assert uncovered(cells, names, committed_pairs(ROOT / "lib"), keys) == []
+
+
+def test_every_corner_with_a_lib_has_its_files():
     with_lib = {c["name"] for c in configuration()["corner"] if c.get("lib")}
-    for corner in limits["corner"]:
-        if corner["name"] not in with_lib:
-            assert f"lutra:liberty:{corner['name']}/present" in keys
+    assert with_lib <= {corner for corner, _ in committed_pairs(ROOT / "lib")}
+
+
+SPEC = """
+[[corner]]
+name = "typ_1p20V_25C"
+[[corner]]
+name = "slow_1p08V_125C"
+[library]
+cells = ["cell_a", "cell_b"]
+"""
+
+
+def test_a_pair_without_file_or_row_is_found():
+    cells, names = specification(SPEC)
+    committed = {("typ_1p20V_25C", "cell_a")}
+    keys = {"lutra:liberty:slow_1p08V_125C/present"}
+    assert uncovered(cells, names, committed, keys) == ["cell_b/typ_1p20V_25C"]
+    keys.add("lutra:liberty:cell_b/typ_1p20V_25C/present")
+    assert uncovered(cells, names, committed, keys) == []
+    keys.discard("lutra:liberty:slow_1p08V_125C/present")
+    assert uncovered(cells, names, committed, keys) == ["cell_a/slow_1p08V_125C",
+                                                        "cell_b/slow_1p08V_125C"]
+
+
+def test_a_row_of_another_corner_covers_nothing():
+    cells, names = specification(SPEC)
+    keys = {"lutra:liberty:cell_a/slow_1p08V_125C/present", "lutra:liberty:cell_b/present",
+            "lutra:liberty:typ_1p20V_25C/absent"}
+    assert uncovered(cells, names, set(), keys) == [
+        "cell_a/typ_1p20V_25C", "cell_b/typ_1p20V_25C", "cell_b/slow_1p08V_125C"]
+
+
+@pytest.mark.parametrize("text", [
+    SPEC.replace("[library]", "[other]"),
+    SPEC.replace('cells = ["cell_a", "cell_b"]', "cells = []"),
+    "[library]\ncells = [\"cell_a\"]\n",
+    SPEC.replace('name = "slow_1p08V_125C"', 'label = "slow_1p08V_125C"'),
+])
+def test_a_garbled_specification_fails(text):
+    with pytest.raises(ValueError):
+        specification(text)
+
+
+# ---------------------------------------------------------------------------
+# Every timing group of the kit's cell built or pending
+# ---------------------------------------------------------------------------
+def timing_groups(library, cell_name: str) -> set[tuple[str, str]]:
+    cell = library.find("cell", cell_name)
+    if cell is None:
+        raise ValueError(f"no cell {cell_name}")
+    return {(pin.name, timing.attr("timing_type")) for pin in cell.groups("pin")
+            for timing in pin.groups("timing")}
+
+
+def groups_missing(kit_groups, own_groups, cell_name: str, keys) -> list[str]:
+    return sorted(f"{cell_name}/{pin}/{timing_type}" for pin, timing_type in kit_groups - own_groups
+                  if f"plan:timing:{cell_name}/{pin}/{timing_type}" not in keys)
+
+
+@pytest.fixture(scope="module")
+def kit_typ():
+    from lutra.liberty import parser
+    return parser.parse_file(kit.liberty("typ_1p20V_25C"))
+
+
+@pytest.mark.parametrize("path", sorted((ROOT / "lib" / "typ_1p20V_25C").glob("*.lib")),
+                         ids=lambda p: p.stem)
+def test_every_timing_group_of_the_kit_is_built_or_pending(path, kit_typ):
+    from lutra.liberty import parser
+    keys = {key for key, _ in pending_rows(PENDING.read_text())}
+    own = timing_groups(parser.parse_file(path), path.stem)
+    assert groups_missing(timing_groups(kit_typ, path.stem), own, path.stem, keys) == []
+
+
+def test_a_kit_group_without_row_is_found():
+    kit_groups = {("D", "setup_rising"), ("CLK", "min_pulse_width"), ("RESET_B", "min_pulse_width")}
+    own = {("D", "setup_rising")}
+    keys = {"plan:timing:cell_a/CLK/min_pulse_width", "plan:timing:cell_b/RESET_B/min_pulse_width"}
+    assert groups_missing(kit_groups, own, "cell_a", keys) == ["cell_a/RESET_B/min_pulse_width"]
+    assert groups_missing(kit_groups, own | {("RESET_B", "min_pulse_width")}, "cell_a",
+                          keys) == []
 
 
 # ---------------------------------------------------------------------------

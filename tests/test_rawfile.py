@@ -56,11 +56,16 @@ def test_binary_matches_committed_ascii():
         np.testing.assert_allclose(binary[name], ascii_[name], rtol=1e-12, atol=0)
 
 
-def test_end_time_slack():
+@pytest.mark.parametrize("excess, accepted", [(0.0, True), (0.6e-15, True), (1.4e-15, False),
+                                              (3e-15, False)])
+def test_end_time_slack(excess, accepted):
+    # a run may stop short of its end time by 1e-15 of it, the rounding of ngspice's last step
     last = read(BINARY).time[-1]
-    read(BINARY, end_time=last * (1 + 0.5e-15))
-    with pytest.raises(RawFileError, match="short of"):
-        read(BINARY, end_time=last * (1 + 3e-15))
+    if accepted:
+        read(BINARY, end_time=last * (1 + excess))
+    else:
+        with pytest.raises(RawFileError, match="short of"):
+            read(BINARY, end_time=last * (1 + excess))
 
 
 # ---------------------------------------------------------------------------

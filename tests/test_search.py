@@ -235,7 +235,23 @@ def test_failed_sample_never_pushes():
 
 def test_missing_measurement_never_pushes():
     sample = method.Sample(0.0, True, {"Q": 100 * PS, "Q_N": None})
-    assert not method.pushout_passes(sample, REFERENCE, ELEC, "delay")
+    assert method.pushout_passes(sample, REFERENCE, ELEC, "delay") is False
+
+
+def test_passing_sample_without_crossing_ends_the_failing_bracket():
+    # below 40 ps the flop still captures but Q_N never crosses its threshold; the
+    # widening must stop there as at any other pushout failure
+    def model(margin):
+        if margin < 40 * PS:
+            return outcome(True, {"Q": 100 * PS, "Q_N": None})
+        return outcome(True, {"Q": 100 * PS, "Q_N": 80 * PS})
+
+    finder = searcher(model)
+    finder.reference = finder.get(WINDOW)
+    fail = finder.widen(finder.pushes, 0.0, 0.0, -1, False)
+    assert fail == 0.0
+    good = finder.widen(finder.pushes, 0.0, 0.0, +1, True)
+    assert good == 40 * PS
 
 
 def test_reference_without_output_raises():

@@ -13,6 +13,8 @@ make test     # unit tests, CI sample, merge, accuracy gates, signoff run, repor
 
 `make CELLS="sg13g2_dfrbp_1 sg13g2_dfrbpq_2" CORNER=typ_1p20V_25C` characterises other cells. Per-cell Liberty files are written to `lib/CORNER/CELL.lib` and merged into `build/lib/CORNER/lutra_CORNER.lib` by `make lib`, which refuses a file whose header differs from the kit's header of its corner or whose kit digest differs from the kit on the machine. `.ci/run` installs the Debian packages it needs and calls `make test`.
 
+On a terminal a characterisation shows one progress bar for its jobs. When its output goes to a log or a pipe, it prints one line for each table as its last job finishes, with the cell, the group, the table, and the jobs, simulations and CPU seconds it took. The grid study and the unseen-points gate print the same lines for their searches.
+
 ## Accuracy gates and reports
 
 Three gates judge the written library, and CI fails when one misses. None of them may stand on the pending list.
