@@ -2,7 +2,7 @@
 LUTRA design review findings
 =============================
 
-The table below holds every failing case found in the plan and in the builds, with its severity, the fix (or the reason for none) and the test or run that covers it. DR rows come from the review of the plan, R rows from the second review of the plan, B rows from the first build, and F rows from a review of the first build's changes to the plan by one reviewer who had no part in the work. L rows come from the build of the Liberty editor (build order step 2), and E rows from a review of that build by one reviewer who had no part in it, each with a failing case that was run. G rows come from the build of the accuracy gates and the grid study (build order step 3), and V rows from a review of that build by one reviewer who had no part in it, again each with a failing case that was run. M rows are mutants of a seeded draw of 40 single-line mutants over ``lutra/`` that the unit tests let through at a review of the first build, and P rows are the other findings of that review. Each M row names the test that now fails on the mutant, found by applying the mutant once to a copy of the project and running the unit tests there. A row whose part is not built yet names the build step that will cover it.
+The table below holds every failing case found in the plan and in the builds, with its severity, the fix (or the reason for none) and the test or run that covers it. DR rows come from the review of the plan, R rows from the second review of the plan, B rows from the first build, and F rows from a review of the first build's changes to the plan by one reviewer who had no part in the work. L rows come from the build of the Liberty editor (build order step 2), and E rows from a review of that build by one reviewer who had no part in it, each with a failing case that was run. G rows come from the build of the accuracy gates and the grid study (build order step 3), and V rows from a review of that build by one reviewer who had no part in it, again each with a failing case that was run. M rows are mutants of a seeded draw of 40 single-line mutants over ``lutra/`` that the unit tests let through at a review of the first build, and P rows are the other findings of that review. Each M row names the test that now fails on the mutant, found by applying the mutant once to a copy of the project and running the unit tests there. S rows come from the build of the search-cost step (build order step 4), and I rows from a review of that build by one reviewer who had no part in it, each with a failing case that was run or worked through the code. A row whose part is not built yet names the build step that will cover it.
 
 .. list-table::
    :header-rows: 1
@@ -383,3 +383,58 @@ The table below holds every failing case found in the plan and in the builds, wi
      - low
      - Away from a terminal one line is printed per finished table, with its jobs, simulations and CPU seconds. The bar stays on a terminal.
      - ``test_characterise.py`` progress tests; the CI log of ``make sample``
+   * - S-1
+     - Predictions along a row alone missed the second column of every setup row by 50 ps and later columns by 5 to 100 ps, so a search spent 4 to 6 simulations before its ladder bracketed.
+     - medium
+     - A point waits for the point before it in each axis and carries the row change over from the previous column; the median error on the setup rise table of sg13g2_dfrbp_1 fell to 2 ps.
+     - ``test_characterise.py`` prediction from both neighbours and the scheduler's waiting
+   * - S-2
+     - After a pass-fail ladder that missed by 1 ps, a 20 ps step and a bisection of the 20 ps bracket cost 6 simulations more.
+     - medium
+     - The pass-fail search gallops by 1, 2, 4 ps from the end nearer its estimate and bisects once a step would pass the middle.
+     - ``test_interpolation.py`` pass-fail doublings limit
+   * - S-3
+     - ``alterparam`` with ``reset`` re-parses the model section for each margin, so a batch of three margins cost as much CPU as three runs.
+     - low
+     - Batches set each PWL source with ``alter @v[pwl]``, which keeps the parsed models; three margins then cost 2.40 CPU s against 2.97 s alone.
+     - ``test_spice.py`` and ``test_search_decks.py`` batches equal lone runs; ``lutra startup``
+   * - S-4
+     - The goal of 8 simulations per seeded point is below what the checks of section 4 need: the reference, the two ends of each bracket and the five check margins are 10 simulations before any search step.
+     - high
+     - None while the checks keep their offsets: no check is dropped to meet a cost goal. The measured figure stands on the pending list.
+     - ``plan:budget:simulations-seeded`` in ``signoff/pending``
+   * - I-1
+     - ``lutra characterise --pins D --constraints-only`` stopped at the Liberty writer (no capacitance for CLK) after all its searches, and its record named the delay arcs that were never run as left out, so the side-by-side report refused it.
+     - high
+     - A run of some pins or of the constraints alone writes its record and no Liberty file, and names only groups that were run as left out.
+     - ``test_characterise.py`` partial run writes records and no Liberty
+   * - I-2
+     - A reference shared by the points of a row, at the grid's first constrained transition, differed from the point's own by up to 0.145 ps (D setup rise at 18.6 ps related), because the clock edge moves in the deck with the constrained ramp; at (2.5074, 2.5074) ns the value moved from 570.25 ps to 569.75 ps.
+     - medium
+     - Each point simulates its own reference, in the same ngspice run as the first two margins, so it costs a transient and no run.
+     - ``test_interpolation.py`` own reference goes with the first ladder
+   * - I-3
+     - ``lutra characterise --pins D`` without ``--out`` overwrote the committed file of the cell with one lacking the RESET_B groups, and reported no group left out.
+     - medium
+     - As I-1: a partial run never writes a Liberty file.
+     - ``test_characterise.py`` partial run writes records and no Liberty
+   * - I-4
+     - Counts left out cache hits, so a rerun on a warm cache reported 0 simulations a point, which the side-by-side report would print as an empty-cache figure.
+     - low
+     - Each search records its cache hits, and the side-by-side report refuses a point with any.
+     - ``test_sidebyside.py`` cost with cache hits is refused
+   * - I-5
+     - The pass-fail estimate from the delay growth always gave none, since the reference's metric against itself has no growth, so every search without a gap started its ladder 20 ps below the value.
+     - low
+     - The growth is taken from the delays and the reference delays directly, between the lowest passing sample and one at least 4 ps above it.
+     - ``test_interpolation.py`` pass-fail estimate from the delay growth
+   * - I-6
+     - A pass-fail failure 50 ps above the value ended the search in a bare ValueError, and one 0.25 ps or 5 ps above it in a misleading message.
+     - low
+     - The pass-fail bracket is taken over the samples at or below the value, and failures above it are reported by the checks above the value.
+     - ``test_interpolation.py`` pass-fail failure above the value
+   * - I-7
+     - Lattice values ending in .25 or .75 ps sit on the 0.1 ps rounding midpoint, so float noise rounded about half of them down, below the simulated pass end (569.75 ps written as 0.5697 ns).
+     - low
+     - Constraint values are written rounded up to 0.1 ps, the safe side.
+     - ``test_characterise.py`` constraint values round up to the resolution

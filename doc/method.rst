@@ -5,7 +5,7 @@ LUTRA characterisation method
 1 Design
 ========
 
-Every table of the LUTRA library comes from ngspice runs on the kit's own standard-cell netlist with the corner's cornerMOSlv section. A constraint value is found by bisection on the skew between the constrained and the related edge, a delay by one simulation per table point, and a capacitance from the charge that a pin's source delivers over one transition. Thresholds, slew derate and units are read from the kit's Liberty header of the same corner, so the stimulus and the measurement use the figures that the library states.
+Every table of the LUTRA library comes from ngspice runs on the kit's own standard-cell netlist with the corner's cornerMOSlv section. A constraint value is found by a search on the skew between the constrained and the related edge (section 4), a delay by one simulation per table point, and a capacitance from the charge that a pin's source delivers over one transition. Thresholds, slew derate and units are read from the kit's Liberty header of the same corner, so the stimulus and the measurement use the figures that the library states.
 
 The sign-off of the written library is ``signoff run signoff/lutra.toml``. Only a last line of SIGNOFF PASS is signed off.
 
@@ -77,7 +77,19 @@ Every output is judged, and the worse of Q and Q_N decides. The deck asserts tha
 4 Search
 ========
 
-The bracket starts at the prediction plus and minus 20 ps, or at plus and minus the reference margin where there is none. A prediction is the committed value (for the CI sample), the written table interpolated as OpenSTA does (for the study and the unseen points), or a linear extrapolation from the two nearest finished points of the same row, or of the first column. A side that does not bracket is widened by doubling. The limits are listed below.
+Two searches are built, and ``--search`` chooses one. The interpolating search is the default; the bisection is the earlier search, kept so that both can run on the same tables. Both work on brackets whose two ends have been simulated, both find the pushout value to 0.25 ps and the pass-fail value to 1 ps, and both run the checks of the limits table at the same offsets.
+
+The interpolating search keeps every bracket end on a lattice: multiples of 0.25 ps for the pushout value and of 1 ps for the pass-fail value. The pushout value is then the lowest lattice margin that passes, whatever the prediction and the path, so a run seeded from the committed values returns the committed value on a monotonic cell. Samples are placed along the pushout metric, the log of the worst output's clock-to-output growth over p times its reference (the log of the worst excursion over g times VDD for removal). Near the value the growth falls close to exponentially as the margin widens, so the metric is close to a straight line there. The search first simulates the two lattice margins around the prediction. A secant through the two samples next to either bracket end places the next two margins, an Illinois step on the bracket ends follows where no secant falls inside the bracket, and a bisection step follows where the bracket has not halved in two steps. A side that does not bracket is widened along the secant, never further than a doubling step of 20 ps, 40 ps and so on. Without a prediction the first margin is 0.
+
+The pass-fail criterion has no continuous measure below its value. Its search starts from an estimate, the pushout value less a gap predicted from finished points of the table, or without one the boundary at which the delay growth near the value, taken as inversely proportional to the distance, would diverge. The two lattice margins around the estimate come first. Where they do not bracket, steps of 1, 2, 4 ps and so on gallop away from the end nearer the estimate, and bisection takes over once a step would pass the middle of the bracket. The margins above the value that the checks need are simulated with the pass-fail ladder, and the two below the pass-fail value last.
+
+Margins that the search needs at the same time go to ngspice in one run. Each margin's PWL sources are set with ``alter`` and its transient is written to a raw file of its own, and each raw file is cached under the key that a lone run of its deck would have. A batch gives the same waveforms point for point as lone runs of its decks (``test_batch_of_flop_decks_equals_lone_runs``). A batch that ngspice refuses is run again one deck at a time.
+
+Each search simulates its own reference, at the point's reference margin, in the same ngspice run as its first two margins. A reference shared by the points of a table row, at the grid's first constrained transition, was tried and dropped: it differed from the point's own by up to 0.145 ps (D setup rise at 18.6 ps related), since the clock edge moves in the deck with the constrained ramp and the time steps fall differently, and at (2.5074, 2.5074) ns the value moved by two lattice steps (design review, row I-2).
+
+The bisection starts from the prediction plus and minus 20 ps, or from minus and plus the reference margin where there is none, widens a side that does not bracket by doubling, and halves each bracket to its width. Its samples are one ngspice run each.
+
+A prediction is the committed value (for the CI sample), the written table interpolated as OpenSTA does (for the study and the unseen points), or it comes from finished points of the same table. Where the points before it in both axes are finished, the change from the previous row at the previous column is carried over, v(i-1, j) + v(i, j-1) - v(i-1, j-1). In the first row and the first column the two nearest finished points are extrapolated. A point waits for the point before it in each axis. The pass-fail gap is predicted from the same points by the same rule. The limits are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -85,7 +97,7 @@ The bracket starts at the prediction plus and minus 20 ps, or at plus and minus 
    * - Limit
      - Value
    * - simulations per search
-     - 40
+     - 40, the reference counted
    * - doublings per side
      - 16, never past the reference margin
    * - pushout bracket
@@ -99,7 +111,9 @@ The bracket starts at the prediction plus and minus 20 ps, or at plus and minus 
    * - delay trend
      - no fall of more than 0.1 ps (1 mV of excursion for removal) as the margin shrinks, over the samples up to 50 ps above S
 
-The trend is confined to the region where the bisection decides. Further out, a slow data ramp that still moves during the clock edge shortens clock-to-output by a few ps (3.6 ps at 1295 ps margin with 2.5 ns transitions on both pins), which says nothing about the boundary. A result that misses any check, or a run that ends in an ngspice error, a convergence failure or a missing crossing where a pass is required, leaves the whole timing group out of the written file, and the group is reported by name.
+The interpolating search also reports any lattice sample below the fail end that passes the pushout criterion and any sample below the pass-fail fail end that passes the pass-fail criterion. A search that cannot proceed (no new margin to simulate, a garbled sample, a batch that returns fewer samples than margins) ends in an error.
+
+The trend is confined to the region where the search decides. Further out, a slow data ramp that still moves during the clock edge shortens clock-to-output by a few ps (3.6 ps at 1295 ps margin with 2.5 ns transitions on both pins), which says nothing about the boundary. A result that misses any check, or a run that ends in an ngspice error, a convergence failure or a missing crossing where a pass is required, leaves the whole timing group out of the written file, and the group is reported by name.
 
 The Liberty tables hold the pushout value. The pass-fail value is kept in the result records. Over the 240 searches of run T3 the pushout value lies a median of 21.1 ps (largest 195 ps) above the pass-fail value.
 
@@ -113,12 +127,119 @@ Input capacitance is the charge drawn from the pin's source over a 100 ps transi
 6 Grids and output
 ==================
 
-Constraint tables start from 5 related-pin transitions (0.0186, 0.1, 0.4, 1.2, 2.5074 ns) on ``index_1`` and 4 constrained-pin transitions (0.0186, 0.3, 1.0, 2.5074 ns) on ``index_2``, the grid of the shared template. The interpolation study of section 11 adds points to a table's own indices, and ``grids/CORNER.toml`` gives the grid of every table that has gained points. At typ_1p20V_25C every constraint table of both cells is refined, to between 7 by 6 and 13 by 8 points (runs S1 and S2). Delay and slew tables use 8 input transitions (0.0186 to 2.5074 ns) by 8 loads (0.001 to 0.3 pF). Every table carries its own indices. Values are written at 0.1 ps and 0.01 fF. The library ``comment`` holds the kit digest, a hash of the whole standard-cell netlist, the ``.spiceinit``, every model file that the section loads (its includes followed, so the parameter file sg13g2_moslv_parm.lib is covered), every OSDI binary and the ngspice version line. The cache key of a run hashes the deck, the subcircuit and the same kit files.
+Constraint tables start from 5 related-pin transitions (0.0186, 0.1, 0.4, 1.2, 2.5074 ns) on ``index_1`` and 4 constrained-pin transitions (0.0186, 0.3, 1.0, 2.5074 ns) on ``index_2``, the grid of the shared template. The interpolation study of section 11 adds points to a table's own indices, and ``grids/CORNER.toml`` gives the grid of every table that has gained points. At typ_1p20V_25C every constraint table of both cells is refined, to between 7 by 6 and 13 by 8 points (runs S1 and S2). Delay and slew tables use 8 input transitions (0.0186 to 2.5074 ns) by 8 loads (0.001 to 0.3 pF). Every table carries its own indices. Constraint values are rounded up to 0.1 ps, the safe side, and the other values rounded to 0.1 ps and 0.01 fF. The library ``comment`` holds the kit digest, a hash of the whole standard-cell netlist, the ``.spiceinit``, every model file that the section loads (its includes followed, so the parameter file sg13g2_moslv_parm.lib is covered), every OSDI binary and the ngspice version line. The cache key of a run hashes the deck, the subcircuit and the same kit files.
 
 7 Measured figures
 ==================
 
-The figures below come from the runs named in the table that follows them.
+The figures below come from the runs named in the runs table at the end of this section. Section 7.1 gives the search cost of the interpolating search (build order step 4); the table after it keeps the figures of the bisection runs before it.
+
+7.1 Search cost
+---------------
+
+Run T6 characterised both cells with the interpolating search and an empty cache. Simulations are ngspice transients, and an ngspice run may hold several margins. Medians are per point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - sg13g2_dfrbp_1
+     - sg13g2_dfrbpq_2
+     - Run
+   * - constraint searches
+     - 404
+     - 410
+     - T6
+   * - simulations per point, first point of a table (6 points each)
+     - 20
+     - 19
+     - T6
+   * - simulations per point, seeded (mean)
+     - 13 (14.1)
+     - 13 (14.0)
+     - T6
+   * - ngspice runs per point, first and seeded
+     - 13 and 6
+     - 13 and 6
+     - T6
+   * - CPU seconds per constraint simulation
+     - 0.74
+     - 0.70
+     - T6
+   * - CPU seconds per constraint point
+     - 10.4
+     - 9.8
+     - T6
+   * - CPU per constraint table
+     - 468 s to 995 s
+     - 409 s to 1047 s
+     - T6
+   * - CPU seconds per delay simulation
+     - 1.56
+     - 1.25
+     - T6
+   * - CPU per cell (constraints, delays, capacitance)
+     - 5030 s
+     - 4345 s
+     - T6
+   * - pushout value above the pass-fail value, median (largest)
+     - 20.2 ps (195.0 ps)
+     - 20.5 ps (193.8 ps)
+     - T6
+   * - entries against the bisection files of run T5
+     - -0.2 ps to +0.3 ps over 404 entries
+     - -0.2 ps to +0.3 ps over 410 entries
+     - T6
+   * - ngspice start-up share of a constraint run
+     - 33 %: 0.31 of 0.95 CPU s for the deck cut to a 1 ps transient
+     -
+     - ST1
+   * - CPU that a batch saves per added margin
+     - 0.29 s, 9 margins in one run against 9 lone runs
+     -
+     - ST1
+
+The goals of the plan are 8 simulations per seeded point and 12 at the first point of a table. Neither is met, and both stand on the pending list with these figures. The checks of section 4 alone take 10 simulations a point: the reference, the two ends of each bracket and five check margins. A seeded search reached that floor at 29 of the 310 seeded points of run SI1, and at most 24 simulations at any. A first point has no prediction, so its search starts at margin 0 and widens by 20 ps, 40 ps and so on before its brackets close.
+
+The side-by-side runs SB1 and SI1 searched the four D setup and hold tables of sg13g2_dfrbp_1 at typ_1p20V_25C, 314 points, each with an empty cache and 4 workers. Their report, ``reports/typ_1p20V_25C/side_by_side.md``, is written by ``lutra side-by-side`` from the two result records. Its figures are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - bisection (SB1)
+     - interpolation (SI1)
+   * - simulations per point, first point of a table (4 points)
+     - 28
+     - 20
+   * - simulations per point, seeded (mean)
+     - 23 (22.4)
+     - 13 (13.8)
+   * - ngspice runs per point, first and seeded
+     - 28 and 23
+     - 13 and 6
+   * - CPU seconds per simulation
+     - 0.85
+     - 0.77
+   * - CPU seconds per point
+     - 19.0
+     - 10.7
+   * - CPU per table: setup rise, setup fall, hold rise, hold fall
+     - 867 s, 1605 s, 1340 s, 2160 s
+     - 487 s, 832 s, 823 s, 1212 s
+   * - CPU of all 314 points
+     - 5972 s
+     - 3353 s
+   * - wall time on 4 workers
+     - 27.8 min
+     - 14.8 min
+
+Every entry of the two agrees within its bound. The largest pushout difference, interpolation minus bisection, is +0.23 ps (hold fall at 1.0 ns related, 0.65 ns constrained; bound 0.5 ps), and the largest pass-fail difference is +0.96 ps (hold fall at 1.8537 ns and 0.65 ns; bound 1 ps). The pass-fail difference comes close to its bound because the bisection's pass end lies anywhere within 1 ps above the boundary and the interpolating search's on the next whole ps.
+
+7.2 Bisection runs
+------------------
+
+The figures below come from the bisection runs before build order step 4.
 
 .. list-table::
    :header-rows: 1
@@ -184,6 +305,9 @@ The figures below come from the runs named in the table that follows them.
      - 4732 s
      - T5
 
+7.3 Runs
+--------
+
 The runs are listed below.
 
 .. list-table::
@@ -240,11 +364,29 @@ The runs are listed below.
    * - S3
      - ``lutra study sg13g2_dfrbp_1 sg13g2_dfrbpq_2 --name S3 --reuse S1 --reuse S2 --grids`` on the grids of S2, judged on the files of T5
      - 632 searches, 13,817 simulations, 252 CPU min, 57 min wall; all 2060 points within the bound, see section 11.2
+   * - SB1
+     - ``lutra characterise sg13g2_dfrbp_1 --pins D --constraints-only --search bisection --jobs 4 --build build/sbs-bisection`` with an empty cache, beside SI1 and then T6
+     - 314 searches, 7,042 simulations, 5972 CPU s, 27.8 min wall, no group left out; a result record and no Liberty file
+   * - SI1
+     - ``lutra characterise sg13g2_dfrbp_1 --pins D --constraints-only --jobs 4 --build build/sbs-interpolation`` with an empty cache, beside SB1
+     - 314 searches, 4,348 simulations in 2,271 ngspice runs, 3353 CPU s, 14.8 min wall, no group left out
+   * - T6
+     - ``lutra characterise sg13g2_dfrbp_1 sg13g2_dfrbpq_2 --jobs 6 --build build/t6`` on the grids of S2 with an empty cache, 6 workers, the first 14 min beside SB1
+     - 814 searches, 27.6 min wall, no group left out; the committed files
+   * - ST1
+     - ``taskset -c 7 lutra startup --repeats 9`` on a machine with no other run
+     - whole deck 0.95 CPU s, cut deck 0.31 CPU s (medians of 9); 9 margins in one run 6.26 CPU s against 8.61 CPU s alone
+   * - SO4
+     - ``make sample lib unseen signoff classes report`` on the files of T6, 8 workers, an empty cache
+     - the CI sample equal to the committed one (0 entries differ), SIGNOFF OPEN with only pending rows open, kit median 6.34 % for constraints, arcs 54 of 54, both planted faults caught; the reference CSV of the committed reports
+   * - U3
+     - ``lutra check unseen`` on the merged files of T6, within SO4
+     - all 8 points within the bound, worst -3.19 ps against 11.29 ps
 
 8 Sign-off and second opinions
 ==============================
 
-Run SO gives the results below for typ_1p20V_25C.
+Run SO4, on the files of T6 and the CI sample rebuilt by the interpolating search, gives the results below for typ_1p20V_25C. The index-exchange fault row is from run SO2.
 
 .. list-table::
    :header-rows: 1
@@ -252,7 +394,7 @@ Run SO gives the results below for typ_1p20V_25C.
    * - Item
      - Result
    * - kit median error of constraints
-     - 6.53 % (goal at most 25 %)
+     - 6.34 % (goal at most 25 %)
    * - kit median error of delays and slews
      - 2.23 % over 1152 entries (bound 25 %)
    * - arcs
@@ -262,7 +404,7 @@ Run SO gives the results below for typ_1p20V_25C.
    * - rebuilt
      - the CI sample rebuilt with 0 entries differing
    * - fault, setup against the falling clock
-     - caught by rebuilt: setup rise_constraint at the first grid point moves from 0.1227 ns to -0.9188 ns, fall_constraint from 0.1201 ns to -0.9149 ns
+     - caught by rebuilt: setup rise_constraint at the first grid point moves from 0.1228 ns to -0.9187 ns, fall_constraint from 0.1203 ns to -0.9147 ns
    * - fault, ``index_1`` and ``index_2`` exchanged (run SO2)
      - caught by the unseen-points gate: D setup rise of sg13g2_dfrbp_1 at (0.2713, 0.6271) ns moves from 244.7 ps to 127.0 ps against a bisection of 245.0 ps, and 5 of the 8 points miss
 
@@ -457,21 +599,21 @@ Three gates judge the written library, and CI fails when one misses. They are ju
      - ``signoff/class_bounds.toml``, at most 2 x 25 % of the class's median absolute kit value
      - ``lutra check classes``, reading the reference CSV of the last ``signoff`` run
    * - unseen points
-     - error of the written table, as OpenSTA interpolates it, against a direct bisection at fixed off-grid points
-     - 2 ps or 5 % of the bisected value, whichever is larger
+     - error of the written table, as OpenSTA interpolates it, against a direct search at fixed off-grid points
+     - 2 ps or 5 % of the searched value, whichever is larger
      - ``lutra check unseen``
 
 11.1 Unseen points
 ------------------
 
-The gate reads the merged library of the corner and, for each point of ``signoff/unseen_points.toml``, looks the table up as OpenSTA does: bilinear inside the table, linear beyond its ends, the axes taken by the template's variable names. At each side state of the simulation it takes every arc of the pin, related pin and timing type whose ``when`` holds or that has none, and the largest of their values. The bisection starts from that value plus and minus 20 ps and runs the search of section 4 with its checks. Side states under which the same arcs apply are judged together against the largest of their bisections, since the table holds the worst of them. A point that is on a grid point, outside the table or not where its ``where`` says, a class of the library without a setup-like and a hold-like point inside and in the last interval, a failed search and an unparsed list all fail the gate.
+The gate reads the merged library of the corner and, for each point of ``signoff/unseen_points.toml``, looks the table up as OpenSTA does: bilinear inside the table, linear beyond its ends, the axes taken by the template's variable names. At each side state of the simulation it takes every arc of the pin, related pin and timing type whose ``when`` holds or that has none, and the largest of their values. The interpolating search of section 4 starts from that value and runs with its checks (runs U1 and U2 used the bisection, from the value plus and minus 20 ps). Side states under which the same arcs apply are judged together against the largest of their searched values, since the table holds the worst of them. A point that is on a grid point, outside the table or not where its ``where`` says, a class of the library without a setup-like and a hold-like point inside and in the last interval, a failed search and an unparsed list all fail the gate.
 
 The points lie inside the table at 0.2713 ns related and 0.6271 ns constrained transition, and in the last interval of both axes at 2.3311 ns and 2.2419 ns. Neither is a midpoint that refinement by halving can reach. The list holds D setup rise of sg13g2_dfrbp_1, D hold fall of sg13g2_dfrbpq_2, RESET_B recovery of sg13g2_dfrbpq_2 and RESET_B removal of sg13g2_dfrbp_1.
 
 11.2 Interpolation study and grid refinement
 --------------------------------------------
 
-The study follows the article comparing NLDM with the scalable polynomial delay model, which checks a 7 by 7 table against a 13 by 13 oversampled one. Every interval of both axes of every constraint table is halved, the last interval included, and every resulting point that is off the grid is bisected and compared with bilinear interpolation of the written table. Points are bisected once per side state and the largest is taken, as for a grid point. A miss off the grid in one axis adds that interval's midpoint to the table's own index of that axis, and a miss at a centre adds both. Points go into the table's own ``index_1`` and ``index_2``, never into the shared template, and ``grids/CORNER.toml`` records each table's grid with the study run that added each point. A point whose search fails adds nothing, since a grid point there would fail in the same way. Midpoints are rounded to 0.1 ps, the resolution of the written index. With ``--grids`` the study bisects on the grids of ``grids/CORNER.toml`` before the files are written on them, each search starting from the written table interpolated there, and the run is judged once the files are written. Runs S2 and S3 ran so, beside the characterisations T4 and T5. A later run reads the points of earlier runs at the same transitions (``--reuse``) instead of bisecting them again.
+The study follows the article comparing NLDM with the scalable polynomial delay model, which checks a 7 by 7 table against a 13 by 13 oversampled one. Every interval of both axes of every constraint table is halved, the last interval included, and every resulting point that is off the grid is searched and compared with bilinear interpolation of the written table. Points are searched once per side state and the largest is taken, as for a grid point. A miss off the grid in one axis adds that interval's midpoint to the table's own index of that axis, and a miss at a centre adds both. Points go into the table's own ``index_1`` and ``index_2``, never into the shared template, and ``grids/CORNER.toml`` records each table's grid with the study run that added each point. A point whose search fails adds nothing, since a grid point there would fail in the same way. Midpoints are rounded to 0.1 ps, the resolution of the written index. With ``--grids`` the study searches on the grids of ``grids/CORNER.toml`` before the files are written on them, each search starting from the written table interpolated there, and the run is judged once the files are written. Runs S2 and S3 ran so, beside the characterisations T4 and T5. A later run reads the points of earlier runs at the same transitions (``--reuse``) instead of bisecting them again. Runs S1 to S3 used the bisection; ``lutra study`` now runs the interpolating search unless ``--search bisection`` is given, and its report names the search.
 
 Run S1 bisected the 516 off-grid points of the twelve 5 by 4 tables of run T3 (43 a table). 140 points missed the bound: 80 of 171 in the hold tables, 36 of 172 in setup, 12 of 86 in recovery and 11 of 86 in removal. The largest error is +18.8 ps (hold rise of sg13g2_dfrbp_1 at 0.25 ns and 1.7537 ns, bound 12.8 ps), and 99 of the 140 misses are positive, so the starting grid mostly overstates hold. 71 misses lie off the grid in ``index_2`` only, 35 in ``index_1`` only and 34 at centres. One search failed its checks (hold rise of sg13g2_dfrbp_1 at 0.0593 ns and 2.5074 ns, where clock-to-Q changes by 0.06 ps per ps of margin and the pushout at 0.25 ps above the value missed by 0.015 ps), and it added no point. The run took 10,912 simulations (21.1 a search), 244 CPU minutes and 37 minutes on 8 workers. The table below gives each table's result and the points that S1 added. Errors are the table minus the bisection, and the worst point is the one whose error takes the largest share of its bound.
 
@@ -599,7 +741,7 @@ Run T5 characterised both cells on the grids of S2, and run S3 bisected the 632 
 11.3 Class bounds
 -----------------
 
-The kit does not state its constraint criterion. A class bound is therefore the sum of two medians measured over the class's entries: the gap between the pushout and the pass-fail value of the same search, and the distance of the kit's value from the pass-fail value. At each entry the distance of the kit's value from the pushout value is at most their sum. ``lutra check classes --reasons`` prints both medians from the characterisation records and the reference CSV. Every bound must stay within twice the plain 25 % bound taken in ps, which the gate checks. The figures below come from the records of run T5 and the reference CSV of run SO3.
+The kit does not state its constraint criterion. A class bound is therefore the sum of two medians measured over the class's entries: the gap between the pushout and the pass-fail value of the same search, and the distance of the kit's value from the pass-fail value. At each entry the distance of the kit's value from the pushout value is at most their sum. ``lutra check classes --reasons`` prints both medians from the characterisation records and the reference CSV. Every bound must stay within twice the plain 25 % bound taken in ps, which the gate checks. The bounds come from the records of run T5 and the reference CSV of run SO3, and the median errors from the reference CSV of run SO4 on the files of T6.
 
 .. list-table::
    :header-rows: 1
@@ -617,26 +759,26 @@ The kit does not state its constraint criterion. A class bound is therefore the 
      - 18.55 ps
      - 40.6 ps
      - 70.63 ps
-     - 8.53 ps
+     - 8.59 ps
    * - async
      - 186
      - 3.95 ps
      - 8.21 ps
      - 12.2 ps
      - 83.74 ps
-     - 10.18 ps
+     - 10.13 ps
 
 The async gap is small because removal's two criteria coincide (a median gap of 0 ps), while recovery's is 20.6 ps. The kit's async values lie outside the range of the two criteria more often than its data values, which the second median records.
 
 11.4 Reports
 ------------
 
-``lutra report`` writes ``reports/CORNER/CELL.md`` for each built cell from the reference CSV of the last ``signoff`` run. A page gives the median and median absolute error of each arc class, histograms of the error in ps and in percent of the kit value for the constraint classes and for the delay and transition tables, the entries outside their class bound, and every constraint group and delay arc of the cell description that the file lacks, with its reason from ``signoff/pending``. The classes and tables present come from the per-cell files, and a CSV that lacks a table's entries, repeats one or names a table that the files lack is refused. PNG histograms go to ``build/reports/CORNER/``. ``make test`` writes the pages again and fails when they differ from the committed ones. On the files of T5 the misses are hold entries at fast clock and slow data transitions, where the kit's hold is up to 117 ps more negative than LUTRA's, and recovery entries at the slowest RESET_B transition, up to 46 ps above the kit's.
+``lutra report`` writes ``reports/CORNER/CELL.md`` for each built cell from the reference CSV of the last ``signoff`` run. A page gives the median and median absolute error of each arc class, histograms of the error in ps and in percent of the kit value for the constraint classes and for the delay and transition tables, the entries outside their class bound, and every constraint group and delay arc of the cell description that the file lacks, with its reason from ``signoff/pending``. The classes and tables present come from the per-cell files, and a CSV that lacks a table's entries, repeats one or names a table that the files lack is refused. PNG histograms go to ``build/reports/CORNER/``. ``make test`` writes the pages again and fails when they differ from the committed ones. On the files of T6 the misses are hold entries at fast clock and slow data transitions, where the kit's hold is up to 117 ps more negative than LUTRA's, and recovery entries at the slowest RESET_B transition, up to 46 ps above the kit's.
 
 11.5 Results
 ------------
 
-Run U2 (``taskset -c 0,1 lutra check unseen`` on the merged files of T5) gave the errors below, against the bound of 2 ps or 5 %. It took 46 simulations and 33 s on 2 cores, because only the hold table had changed since run U1 and the searches of the other points were read from the cache.
+Run U3 (``lutra check unseen`` on the merged files of T6, within run SO4) gave the errors below, against the bound of 2 ps or 5 %. Its searches ran with an empty cache, 8 workers and the interpolating search, and took 17 s. Run U2, on the files of T5 with the bisection, had a worst error of -3.12 ps against 11.29 ps.
 
 .. list-table::
    :header-rows: 1
@@ -644,54 +786,55 @@ Run U2 (``taskset -c 0,1 lutra check unseen`` on the merged files of T5) gave th
    * - Table
      - Point (ns)
      - Table (ps)
-     - Bisection (ps)
+     - Direct search (ps)
      - Error (ps)
      - Bound (ps)
    * - sg13g2_dfrbp_1 D setup rise
      - 0.2713, 0.6271
-     - 244.71
-     - 245.02
-     - -0.31
+     - 244.80
+     - 245.00
+     - -0.20
      - 12.25
    * - sg13g2_dfrbp_1 D setup rise
      - 2.3311, 2.2419
-     - 303.26
-     - 307.48
-     - -4.22
-     - 15.37
+     - 303.31
+     - 307.50
+     - -4.19
+     - 15.38
    * - sg13g2_dfrbpq_2 D hold fall
      - 0.2713, 0.6271
-     - -133.35
+     - -133.36
      - -133.50
-     - +0.16
+     - +0.14
      - 6.68
    * - sg13g2_dfrbpq_2 D hold fall
      - 2.3311, 2.2419
-     - -205.96
-     - -207.83
-     - +1.88
+     - -206.02
+     - -207.75
+     - +1.73
      - 10.39
    * - sg13g2_dfrbpq_2 RESET_B recovery rise
      - 0.2713, 0.6271
-     - 247.61
-     - 247.76
-     - -0.16
+     - 247.65
+     - 247.75
+     - -0.10
      - 12.39
    * - sg13g2_dfrbpq_2 RESET_B recovery rise
      - 2.3311, 2.2419
-     - 365.52
-     - 368.80
-     - -3.28
+     - 365.67
+     - 368.75
+     - -3.08
      - 18.44
    * - sg13g2_dfrbp_1 RESET_B removal rise
      - 0.2713, 0.6271
-     - -228.87
-     - -225.74
-     - -3.12
+     - -228.94
+     - -225.75
+     - -3.19
      - 11.29
    * - sg13g2_dfrbp_1 RESET_B removal rise
      - 2.3311, 2.2419
-     - -354.40
-     - -357.84
-     - +3.44
+     - -354.37
+     - -357.75
+     - +3.38
      - 17.89
+

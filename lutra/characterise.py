@@ -2,7 +2,9 @@
 # characterise.py  Table points over a process pool
 # ---------------------------------------------------------------------------
 import json
+import math
 import os
+import shutil
 import sys
 import time
 import tomllib
@@ -92,25 +94,35 @@ def _vectors(cell, currents=()) -> list[str]:
         [f"i(v{pin.lower()})" for pin in currents]
 
 
+def _deck_fields(ctx: Context, cell, waveforms, loads: dict, title=None) -> dict:
+    fields = dict(title or {})
+    fields.setdefault("check", "")
+    fields.setdefault("pin", "")
+    fields.setdefault("related_pin", "")
+    fields.update(
+        corner=ctx.corner, section=ctx.elec.section, temperature=ctx.elec.temperature,
+        vdd=ctx.elec.vdd, sources=method.sources(waveforms, ctx.elec),
+        ports=" ".join(kit.subcircuit_ports(cell.name)),
+        loads="\n".join(f"c{out.lower()} {out} 0 {loads[out]:.6e}" for out in cell.outputs),
+        step="1e-12", max_step="20e-12")
+    return fields
+
+
 def _simulate(ctx: Context, kind: str, cell, waveforms, stop: float, loads: dict,
               currents=(), title=None):
     fields = dict(title or {})
     fields.setdefault("check", kind)
-    fields.setdefault("pin", "")
-    fields.setdefault("related_pin", "")
-    ports = " ".join(kit.subcircuit_ports(cell.name))
-    load_lines = "\n".join(f"c{out.lower()} {out} 0 {loads[out]:.6e}" for out in cell.outputs)
-    return _runner(ctx).run(
-        kind, cell.name, _vectors(cell, currents), stop,
-        corner=ctx.corner, section=ctx.elec.section, temperature=ctx.elec.temperature,
-        vdd=ctx.elec.vdd, sources=method.sources(waveforms, ctx.elec), ports=ports,
-        loads=load_lines, step="1e-12", max_step="20e-12", **fields)
+    return _runner(ctx).run(kind, cell.name, _vectors(cell, currents), stop,
+                            **_deck_fields(ctx, cell, waveforms, loads, fields))
 
 
 # ---------------------------------------------------------------------------
 # Jobs, run in the pool
 # ---------------------------------------------------------------------------
 FAILURES = (method.MethodError, spice.SimulationError, cells.CellError, ValueError)
+
+
+SEARCHES = ("interpolation", "bisection")
 
 
 def run_search(ctx: Context, job: dict) -> dict:
@@ -125,27 +137,51 @@ def run_search(ctx: Context, job: dict) -> dict:
     criterion = "excursion" if check.kind == "removal" else "delay"
     loads = {out: method.CONSTRAINT_LOAD for out in cell.outputs}
     runner = _runner(ctx)
-    before = runner.count
+    before, batches, hits = runner.count, runner.runs, runner.hits
+    title = {"check": job["timing_type"], "pin": check.pin, "related_pin": check.related_pin}
 
-    def sample(margin):
-        setting = method.plan(check, elec, margin)
-        data = _simulate(ctx, "constraint", cell, setting.waveforms, setting.stop, loads,
-                         title={"check": job["timing_type"], "pin": check.pin,
-                                "related_pin": check.related_pin})
-        return method.evaluate(data, check, elec, setting, margin)
+    def settings(chosen, margins):
+        return [method.plan(chosen, elec, margin) for margin in margins]
 
-    finder = search.Search(sample, lambda s, r: method.pushout_passes(s, r, elec, criterion),
-                           check.window(elec), criterion)
+    def simulate(chosen, margins):
+        plans = settings(chosen, margins)
+        found = runner.run_many("constraint", cell.name, _vectors(cell), [
+            dict(_deck_fields(ctx, cell, setting.waveforms, loads, title), stop=setting.stop)
+            for setting in plans])
+        return [method.evaluate(data, chosen, elec, setting, margin)
+                for data, setting, margin in zip(found, plans, margins)]
+
+    def pushes(sample, reference):
+        return method.pushout_passes(sample, reference, elec, criterion)
+
+    kind = job.get("search", SEARCHES[0])
+    if kind == "bisection":
+        finder = search.Search(lambda margin: simulate(check, [margin])[0], pushes,
+                               check.window(elec), criterion)
+    elif kind == "interpolation":
+        finder = search.Interpolation(
+            lambda margins: simulate(check, margins), pushes,
+            lambda sample, reference: method.pushout_metric(sample, reference, elec, criterion),
+            check.window(elec), criterion)
+    else:
+        raise CharacterisationError(f"unknown search {kind!r}")
     prediction = job.get("prediction")
+    prediction = None if prediction is None else prediction * ctx.time_unit
     out = dict(job)
     try:
-        result = finder.run(None if prediction is None else prediction * ctx.time_unit)
+        if kind == "bisection":
+            result = finder.run(prediction)
+        else:
+            gap = job.get("gap")
+            result = finder.run(prediction, gap=None if gap is None else gap * ctx.time_unit)
     except (search.SearchError,) + FAILURES as error:
         out.update(error=f"{type(error).__name__}: {error}", samples=len(finder.samples))
     else:
         out.update(value=result.value / ctx.time_unit, passfail=result.passfail / ctx.time_unit,
                    samples=result.simulations, good=result.good, problems=result.problems)
-    out.update(simulations=runner.count - before, cpu=cpu_seconds() - started)
+    # ngspice transients and processes of this search; cache hits are counted apart
+    out.update(simulations=runner.count - before, runs=runner.runs - batches,
+               hits=runner.hits - hits, cpu=cpu_seconds() - started)
     return out
 
 
@@ -308,7 +344,16 @@ def _positions(axes, points):
 
 
 def _prediction(done: dict, i: int, j: int, axes=CONSTRAINT_GRID):
-    """Extrapolate from the two nearest finished points of the row or column."""
+    """A point's value from finished points of its table.
+
+    With the points before it in both axes finished, the change from row
+    i - 1 to row i at column j - 1 is carried over to column j. Otherwise
+    the two nearest finished points of the row, or of the first column,
+    are extrapolated.
+    """
+    corner = [done.get(point) for point in ((i - 1, j), (i, j - 1), (i - 1, j - 1))]
+    if i > 0 and j > 0 and None not in corner:
+        return corner[0] + corner[1] - corner[2]
     axis_1, axis_2 = axes
     if j > 0:
         points = [(axis_2[k], done.get((i, k))) for k in (j - 1, j - 2) if k >= 0]
@@ -327,12 +372,9 @@ def _prediction(done: dict, i: int, j: int, axes=CONSTRAINT_GRID):
     return v1 + (v2 - v1) * (target - x1) / (x2 - x1)
 
 
-def _depends(i: int, j: int):
-    if j > 0:
-        return (i, j - 1)
-    if i > 0:
-        return (i - 1, 0)
-    return None
+def _depends(i: int, j: int) -> list:
+    """The points a point waits for: the one before it in each axis."""
+    return [point for point in ((i - 1, j), (i, j - 1)) if min(point) >= 0]
 
 
 # ---------------------------------------------------------------------------
@@ -394,17 +436,25 @@ class Outcome:
     delays: list = field(default_factory=list)
     capacitances: list = field(default_factory=list)
     wall: float = 0.0
+    workers: int = 0          # the pool's size
 
 
 def run_all(ctx: Context, cell_names: list[str], *, seeds=None, pins=None, points=None,
             delay_points=None, delay_outputs=None, asynchronous=True, jobs=None,
-            grids=None) -> Outcome:
-    """Run every job; seeds maps seed_key(...) to a value."""
+            grids=None, search_kind=SEARCHES[0], delays_too=True) -> Outcome:
+    """Run every job; seeds maps seed_key(...) to a value.
+
+    search_kind names the constraint search; delays_too=False leaves out
+    the delay and capacitance jobs.
+    """
+    if search_kind not in SEARCHES:
+        raise CharacterisationError(f"unknown search {search_kind!r}")
     started = time.time()
     outcome = Outcome()
     pending = []          # (kind, job) ready to submit
     waiting = {}          # table key -> list of (i, j) not yet ready
-    finished = {}         # table key -> {(i, j): worst value over side states so far}
+    finished = {}         # table key -> {(i, j): value of the point's own side state}
+    gaps = {}             # table key -> {(i, j): value less pass-fail value}
     failed = set()
 
     for name in cell_names:
@@ -412,6 +462,7 @@ def run_all(ctx: Context, cell_names: list[str], *, seeds=None, pins=None, point
         for table in constraint_tables(cell, pins, points, grids):
             key = (name, table["pin"], table["timing_type"], table["table"], table["side_index"])
             finished[key] = {}
+            gaps[key] = {}
             waiting[key] = []
             axes, chosen = table.pop("axes"), table.pop("points")
             rows = sorted({i for i, _ in chosen})
@@ -421,7 +472,8 @@ def run_all(ctx: Context, cell_names: list[str], *, seeds=None, pins=None, point
                            row=rows.index(i), col=cols.index(j),
                            index_1=[axes[0][k] for k in rows],
                            index_2=[axes[1][k] for k in cols],
-                           related_slew=axes[0][i], constrained_slew=axes[1][j])
+                           related_slew=axes[0][i], constrained_slew=axes[1][j],
+                           search=search_kind)
                 key_seed = seed_key(name, table["pin"], table["timing_type"], table["table"],
                                     axes[0][i], axes[1][j], table["when"])
                 if seeds is not None:
@@ -429,11 +481,13 @@ def run_all(ctx: Context, cell_names: list[str], *, seeds=None, pins=None, point
                         raise CharacterisationError(f"no committed value to seed {key_seed}")
                     job["prediction"] = seeds[key_seed]
                     pending.append(("search", job))
-                elif _depends(i, j) is None or points is not None:
+                elif not _depends(i, j) or points is not None:
                     pending.append(("search", job))
                 else:
                     waiting[key].append(job)
 
+        if not delays_too:
+            continue
         slews = range(len(DELAY_GRID[0]))
         loads = range(len(DELAY_GRID[1]))
         for output in delay_outputs or cell.outputs:
@@ -458,6 +512,7 @@ def run_all(ctx: Context, cell_names: list[str], *, seeds=None, pins=None, point
         [progress_key("search", job) for jobs_left in waiting.values() for job in jobs_left]
     bar = Progress(ctx.corner, keys, "job")
     size = jobs or workers()
+    outcome.workers = size
     # searches first, since they form the longest chains
     pending.sort(key=lambda item: item[0] != "search")
     with ProcessPoolExecutor(max_workers=size) as pool:
@@ -489,15 +544,17 @@ def run_all(ctx: Context, cell_names: list[str], *, seeds=None, pins=None, point
                     failed.add(key[:3])
                 else:
                     finished[key][(result["i"], result["j"])] = result["value"]
+                    gaps[key][(result["i"], result["j"])] = result["value"] - result["passfail"]
                 for job in list(waiting[key]):
                     if (result["cell"], job["pin"], job["timing_type"]) in failed:
                         waiting[key].remove(job)
                         bar.done(progress_key("search", job), None)
                         continue
-                    if _depends(job["i"], job["j"]) in finished[key]:
+                    if all(point in finished[key] for point in _depends(job["i"], job["j"])):
                         waiting[key].remove(job)
                         job["prediction"] = _prediction(finished[key], job["i"], job["j"],
                                                         job["axes"])
+                        job["gap"] = _prediction(gaps[key], job["i"], job["j"], job["axes"])
                         pending.insert(0, ("search", job))
             fill()
     bar.close()
@@ -508,8 +565,14 @@ def run_all(ctx: Context, cell_names: list[str], *, seeds=None, pins=None, point
 # ---------------------------------------------------------------------------
 # Records
 # ---------------------------------------------------------------------------
+def ceil_resolution(value: float) -> float:
+    """A constraint value up to the 0.1 ps resolution, so it never undercuts the search."""
+    return round(math.ceil(value * 1e4 - 1e-6) / 1e4, 4)
+
+
 def record(ctx: Context, cell_name: str, outcome: Outcome, *, delay_points=None,
-           delay_outputs=None, digest: str) -> dict:
+           delay_outputs=None, digest: str, delays_too: bool = True) -> dict:
+    """delays_too=False: the run had no delay or capacitance jobs, so none is left out."""
     cell = _cell(cell_name)
     left_out = []
     groups = {}
@@ -558,7 +621,7 @@ def record(ctx: Context, cell_name: str, outcome: Outcome, *, delay_points=None,
                 entry[name] = None
                 continue
             rows, cols = group["grids"][name]
-            entry[name] = [[round(values[(a, b)], 4) for b in range(len(cols))]
+            entry[name] = [[ceil_resolution(values[(a, b)]) for b in range(len(cols))]
                            for a in range(len(rows))]
         constraints.append(entry)
 
@@ -566,7 +629,7 @@ def record(ctx: Context, cell_name: str, outcome: Outcome, *, delay_points=None,
     slews = sorted({i for i, _ in delay_points}) if delay_points else list(range(8))
     loads = sorted({j for _, j in delay_points}) if delay_points else list(range(8))
     delay_entries = []
-    for arc in cell.delays:
+    for arc in cell.delays if delays_too else ():
         if delay_points and arc.related_pin != cell.clock:
             continue
         if delay_outputs and arc.pin not in delay_outputs:
@@ -617,23 +680,29 @@ def record(ctx: Context, cell_name: str, outcome: Outcome, *, delay_points=None,
             pin[name] = round(max(pin[name], result[name]), 5)
 
     searches = [r for r in outcome.searches if r["cell"] == cell_name]
-    first = [r["samples"] for r in searches if r.get("prediction") is None]
-    seeded = [r["samples"] for r in searches if r.get("prediction") is not None]
+    # ngspice transients that each search ran, cache hits excluded
+    first = [r["simulations"] for r in searches if r.get("prediction") is None]
+    seeded = [r["simulations"] for r in searches if r.get("prediction") is not None]
     stats = {
         "searches": len(searches),
         "simulations_first": first,
         "simulations_seeded": seeded,
+        "hits": sum(r.get("hits", 0) for r in searches),
+        "runs_first": [r.get("runs", 0) for r in searches if r.get("prediction") is None],
+        "runs_seeded": [r.get("runs", 0) for r in searches if r.get("prediction") is not None],
+        "search": sorted({r.get("search", SEARCHES[0]) for r in searches}),
         "search_cpu": sum(r["cpu"] for r in searches),
         "delay_simulations": sum(r["simulations"] for r in outcome.delays if r["cell"] == cell_name),
         "delay_cpu": sum(r["cpu"] for r in outcome.delays if r["cell"] == cell_name),
         "capacitance_cpu": sum(r["cpu"] for r in outcome.capacitances if r["cell"] == cell_name),
         "passfail_gap": [r["value"] - r["passfail"] for r in searches if "value" in r],
-        "points": [{k: r[k] for k in ("pin", "timing_type", "table", "side_index",
-                                      "related_slew", "constrained_slew", "value", "passfail",
-                                      "samples")}
+        "points": [{k: r.get(k) for k in ("pin", "timing_type", "table", "side_index",
+                                          "related_slew", "constrained_slew", "value",
+                                          "passfail", "samples", "simulations", "runs", "hits",
+                                          "cpu", "prediction", "gap")}
                    for r in searches if "value" in r],
         "wall": outcome.wall,
-        "workers": workers(),
+        "workers": outcome.workers or workers(),
     }
     return {"cell": cell_name, "corner": ctx.corner, "kit_digest": digest,
             "ngspice": kit.ngspice_version(), "constraints": constraints,
@@ -745,3 +814,68 @@ def run_searches(ctx: Context, searches: list[dict], *, jobs=None, label="search
                 bar.done(progress_key("search", result), result)
     bar.close()
     return results
+
+
+# ---------------------------------------------------------------------------
+# ngspice start-up share
+# ---------------------------------------------------------------------------
+def _child_cpu() -> float:
+    times = os.times()
+    return times.children_user + times.children_system
+
+
+def startup_share(ctx: Context, repeats: int = 5, margin: float = 200e-12) -> dict:
+    """CPU seconds of one constraint deck, whole and cut to a 1 ps transient.
+
+    The deck is the CI sample's D setup at its first grid point. The cut
+    deck parses the netlist, loads the models and solves the operating
+    point, which is what every run pays before its transient: its median
+    over the whole deck's median is the start-up share. As a second
+    measure, `repeats` margins in one batch run are set against as many
+    lone runs; the saving per margin is the start-up that batching avoids.
+    """
+    if repeats < 1:
+        raise CharacterisationError("the start-up share needs at least one repeat")
+    cell = _cell(SAMPLE_CELL)
+    constraint = next(c for c in cell.constraints if c.pin == SAMPLE_PIN
+                      and "setup_rising" in c.checks)
+    slew = CONSTRAINT_GRID[0][0] * ctx.time_unit
+    check = method.Check(cell, constraint, "setup_rising", "rise", slew,
+                         CONSTRAINT_GRID[1][0] * ctx.time_unit, cell.side_states(constraint)[0])
+    loads = {out: method.CONSTRAINT_LOAD for out in cell.outputs}
+    title = {"check": "setup_rising", "pin": check.pin, "related_pin": check.related_pin}
+    runner = _runner(ctx)
+    vectors = _vectors(cell)
+
+    def timed(deck: str) -> float:
+        started = _child_cpu()
+        runner._ngspice("constraint", cell.name, deck)
+        return _child_cpu() - started
+
+    def deck(setting, stop):
+        fields = _deck_fields(ctx, cell, setting.waveforms, loads, title)
+        return runner._deck("constraint", cell.name, vectors, stop, fields)[0]
+
+    setting = method.plan(check, ctx.elec, margin)
+    whole = sorted(timed(deck(setting, setting.stop)) for _ in range(repeats))
+    cut = sorted(timed(deck(setting, 1e-12)) for _ in range(repeats))
+    margins = [margin + n * 1e-12 for n in range(repeats)]
+    items = [dict(_deck_fields(ctx, cell, s.waveforms, loads, title), stop=s.stop)
+             for s in (method.plan(check, ctx.elec, m) for m in margins)]
+    lone = sum(timed(deck(s, s.stop)) for s in (method.plan(check, ctx.elec, m)
+                                                 for m in margins))
+    # a build folder of its own, emptied first, so no margin comes from a cache
+    folder = Path(ctx.build) / "startup"
+    shutil.rmtree(folder, ignore_errors=True)
+    batcher = spice.Runner(folder, ctx.elec.section)
+    started = _child_cpu()
+    batcher.run_many("constraint", cell.name, vectors, items)
+    batch = _child_cpu() - started
+    if batcher.runs != 1 or batcher.count != repeats:
+        raise CharacterisationError(f"the batch took {batcher.runs} runs for {batcher.count}"
+                                    f" margins, not one run for {repeats}")
+    middle = repeats // 2
+    return {"repeats": repeats, "whole": whole[middle], "startup": cut[middle],
+            "share": cut[middle] / whole[middle],
+            "saving_per_margin": (lone - batch) / max(1, repeats - 1),
+            "lone": lone, "batch": batch}

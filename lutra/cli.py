@@ -8,7 +8,7 @@ from pathlib import Path
 
 from lutra import characterise as chz
 from lutra import corners, kit, liberty
-from lutra.proof import classes, report, study, unseen
+from lutra.proof import classes, report, sidebyside, study, unseen
 from lutra.liberty import LibertyError, parser
 from lutra.liberty.merge import merge as merge_files, merge_checked
 
@@ -99,18 +99,30 @@ def cmd_corners(args):
 def cmd_characterise(args):
     ctx = chz.context(args.corner, Path(args.build))
     digest = kit.kit_digest(ctx.elec.section)
-    outcome = chz.run_all(ctx, args.cells, jobs=args.jobs, grids=chz.load_grids(args.corner))
+    # a run of some pins or of the constraints alone writes its records and no
+    # Liberty file, since the file would lack the groups that were not run
+    partial = args.pins is not None or args.constraints_only
+    outcome = chz.run_all(ctx, args.cells, jobs=args.jobs, grids=chz.load_grids(args.corner),
+                          pins=args.pins, search_kind=args.search,
+                          delays_too=not args.constraints_only)
     misses = []
     for name in args.cells:
-        rec = chz.record(ctx, name, outcome, digest=digest)
-        chz.save_record(Path(args.build), rec)
-        target = ROOT / "lib" / args.corner / f"{name}.lib"
-        chz.write_liberty(args.corner, [rec], target)
+        rec = chz.record(ctx, name, outcome, digest=digest,
+                         delays_too=not args.constraints_only)
+        saved = chz.save_record(Path(args.build), rec)
+        if partial:
+            wrote = f"wrote the record {saved}, and no Liberty file for a partial run"
+        else:
+            target = Path(args.out) / args.corner / f"{name}.lib"
+            chz.write_liberty(args.corner, [rec], target)
+            wrote = f"wrote {target}"
         stats = rec["stats"]
-        print(f"{name}: {stats['searches']} searches, first points "
-              f"{_mean(stats['simulations_first'])} and seeded {_mean(stats['simulations_seeded'])}"
-              f" simulations, {stats['search_cpu'] + stats['delay_cpu']:.0f} s CPU;"
-              f" wrote {target.relative_to(ROOT)}")
+        print(f"{name}: {stats['searches']} searches by {args.search}, first points"
+              f" {_mean(stats['simulations_first'])} and seeded"
+              f" {_mean(stats['simulations_seeded'])} simulations, in"
+              f" {_mean(stats['runs_first'])} and {_mean(stats['runs_seeded'])} ngspice runs,"
+              f" {stats['hits']} from the cache,"
+              f" {stats['search_cpu'] + stats['delay_cpu']:.0f} s CPU; {wrote}")
         misses += rec["left_out"]
     _report_misses(misses)
 
@@ -124,17 +136,42 @@ def cmd_sample(args):
     outcome = chz.run_all(ctx, [chz.SAMPLE_CELL], seeds=seeds, pins=[chz.SAMPLE_PIN],
                           points=points, delay_points=delay_points, delay_outputs=["Q"],
                           asynchronous=False, jobs=args.jobs,
-                          grids=chz.load_grids(chz.SAMPLE_CORNER))
+                          grids=chz.load_grids(chz.SAMPLE_CORNER), search_kind=args.search)
     rec = chz.record(ctx, chz.SAMPLE_CELL, outcome, delay_points=delay_points,
                      delay_outputs=["Q"], digest=digest)
     chz.save_record(Path(args.build) / "sample", rec)
     target = Path(args.out) / chz.SAMPLE_CORNER / f"{chz.SAMPLE_CELL}.lib"
     chz.write_liberty(chz.SAMPLE_CORNER, [rec], target)
     stats = rec["stats"]
-    print(f"sample: {stats['searches']} searches, {_mean(stats['simulations_seeded'])} simulations"
-          f" each, {stats['wall']:.0f} s on {stats['workers']} workers; wrote {target}")
+    print(f"sample: {stats['searches']} searches by {args.search},"
+          f" {_mean(stats['simulations_seeded'])} simulations in"
+          f" {_mean(stats['runs_seeded'])} ngspice runs each, {stats['wall']:.0f} s on"
+          f" {stats['workers']} workers; wrote {target}")
     # a group left out is missing from the built file, which the rebuilt comparison fails
     _report_misses(rec["left_out"])
+
+
+def cmd_startup(args):
+    ctx = chz.context(chz.SAMPLE_CORNER, Path(args.build))
+    found = chz.startup_share(ctx, args.repeats)
+    print(f"startup: one constraint deck of {chz.SAMPLE_CELL}, medians of {found['repeats']}:"
+          f" whole {found['whole']:.3f} CPU s, cut to a 1 ps transient"
+          f" {found['startup']:.3f} CPU s, share {100 * found['share']:.0f} %")
+    print(f"startup: {found['repeats']} margins in one batch run {found['batch']:.3f} CPU s"
+          f" against {found['lone']:.3f} CPU s alone, saving"
+          f" {found['saving_per_margin']:.3f} CPU s per added margin")
+
+
+def cmd_side_by_side(args):
+    paths = [Path(args.first), Path(args.second)]
+    records = [sidebyside.load(path) for path in paths]
+    text = sidebyside.report_text(args.names or paths, records,
+                                  "lutra side-by-side " + " ".join(args.names or map(str, paths)))
+    if args.out:
+        chz.write_atomic(Path(args.out), text)
+        print(f"wrote {args.out}")
+    else:
+        print(text)
 
 
 def cmd_extract_sample(args):
@@ -171,13 +208,15 @@ def cmd_study(args):
     ctx = chz.context(args.corner, Path(args.build))
     found = _study_tables(args.corner, args.cells)
     if args.grids:
-        # bisect on the grids of the grid file before the files are written on them
+        # search on the grids of the grid file before the files are written on them
         ahead = study.on_grids(found, chz.load_grids(args.corner))
-        study.run_study(ctx, ahead, args.name, reuse=args.reuse or [], jobs=args.jobs)
-        print(f"{args.name}: bisected on the grid file's grids; judge it once the files"
+        study.run_study(ctx, ahead, args.name, reuse=args.reuse or [], jobs=args.jobs,
+                        search_kind=args.search)
+        print(f"{args.name}: searched on the grid file's grids; judge it once the files"
               f" are written on them")
         return 0
-    run = study.run_study(ctx, found, args.name, reuse=args.reuse or [], jobs=args.jobs)
+    run = study.run_study(ctx, found, args.name, reuse=args.reuse or [], jobs=args.jobs,
+                          search_kind=args.search)
     rows = study.judge(found, run, ctx.time_unit / 1e-12)
     misses = [row for row in rows if not row["meets"]]
     worst = max(rows, key=lambda row: -1 if row["error_ps"] is None
@@ -422,15 +461,34 @@ def main(argv=None):
     run.add_argument("--corner", default="typ_1p20V_25C")
     run.add_argument("--build", default="build")
     run.add_argument("--jobs", type=int)
+    run.add_argument("--search", choices=chz.SEARCHES, default=chz.SEARCHES[0])
+    run.add_argument("--pins", nargs="+", help="constrained pins, default all")
+    run.add_argument("--constraints-only", action="store_true",
+                     help="leave out the delay and capacitance runs")
+    run.add_argument("--out", default=str(ROOT / "lib"),
+                     help="folder of the per-corner files of a whole run")
 
     sample = commands.add_parser("sample", help="re-characterise the CI sample")
     sample.add_argument("--build", default="build")
     sample.add_argument("--out", default="build/sample")
     sample.add_argument("--jobs", type=int)
+    sample.add_argument("--search", choices=chz.SEARCHES, default=chz.SEARCHES[0])
 
     commands.add_parser("extract-sample", help="cut the committed sample from the full file")
 
-    studied = commands.add_parser("study", help="bisect at every midpoint of the written tables")
+    compared = commands.add_parser("side-by-side",
+                                   help="cost and agreement of two searches' result records")
+    compared.add_argument("first")
+    compared.add_argument("second")
+    compared.add_argument("--names", nargs=2, help="how the report names the two records")
+    compared.add_argument("--out")
+
+    started = commands.add_parser("startup", help="measure ngspice's start-up share of a run")
+    started.add_argument("--repeats", type=int, default=9)
+    started.add_argument("--build", default="build")
+
+    studied = commands.add_parser("study", help="search at every midpoint of the written tables")
+    studied.add_argument("--search", choices=chz.SEARCHES, default=chz.SEARCHES[0])
     studied.add_argument("cells", nargs="+")
     studied.add_argument("--corner", default="typ_1p20V_25C")
     studied.add_argument("--name", required=True, help="run name, for example S1")
@@ -438,7 +496,7 @@ def main(argv=None):
     studied.add_argument("--build", default="build")
     studied.add_argument("--jobs", type=int)
     studied.add_argument("--grids", action="store_true",
-                         help="bisect on grids/CORNER.toml, predicted from the written tables")
+                         help="search on grids/CORNER.toml, predicted from the written tables")
 
     refined = commands.add_parser("refine", help="add the midpoints that missed to each grid")
     refined.add_argument("cells", nargs="+")
@@ -451,7 +509,7 @@ def main(argv=None):
 
     checks = commands.add_parser("check", help="accuracy gates")
     gates = checks.add_subparsers(dest="gate", required=True)
-    unseen_gate = gates.add_parser("unseen", help="bisections at fixed off-grid points")
+    unseen_gate = gates.add_parser("unseen", help="direct searches at fixed off-grid points")
     unseen_gate.add_argument("--corner", default="typ_1p20V_25C")
     unseen_gate.add_argument("--lib", help="library to judge, default the merged one")
     unseen_gate.add_argument("--points", default="signoff/unseen_points.toml")
@@ -481,12 +539,13 @@ def main(argv=None):
     else:
         handler = {"corners": cmd_corners, "characterise": cmd_characterise,
                    "sample": cmd_sample, "extract-sample": cmd_extract_sample,
+                   "startup": cmd_startup, "side-by-side": cmd_side_by_side,
                    "study": cmd_study, "refine": cmd_refine, "rewrite": cmd_rewrite,
                    "report": cmd_report}[args.command]
     try:
         return handler(args) or 0
     except (chz.CharacterisationError, kit.KitError, LibertyError, study.StudyError,
-            unseen.UnseenError) as error:
+            unseen.UnseenError, sidebyside.SideBySideError) as error:
         print(f"lutra: {error}", file=sys.stderr)
         return 2
 

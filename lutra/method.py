@@ -1,6 +1,7 @@
 # ---------------------------------------------------------------------------
 # method.py  Stimulus sequences and pass criteria of each check
 # ---------------------------------------------------------------------------
+import math
 from dataclasses import dataclass, field
 
 from lutra import arcs, measure
@@ -271,3 +272,30 @@ def pushout_passes(sample: Sample, reference: Sample, elec: Electrical, criterio
         elif value >= EXCURSION * elec.vdd:
             return False
     return True
+
+
+def pushout_metric(sample: Sample, reference: Sample, elec: Electrical,
+                   criterion: str) -> float | None:
+    """The pushout criterion on a continuous scale: at most 0 passes.
+
+    Delay: the log of the worst output's growth over its reference, as a
+    share of p times that reference. Excursion: the log of the worst
+    excursion over g times VDD. Near the pushout value both grow close to
+    exponentially as the margin shrinks, so the log is close to a straight
+    line there. None where the sample fails the pass-fail criterion, misses
+    a measurement or has no growth at all. The search places samples with
+    it; pushout_passes still judges each one.
+    """
+    if criterion not in ("delay", "excursion"):
+        raise MethodError(f"unknown criterion {criterion!r}")
+    if set(sample.metrics) != set(reference.metrics):
+        raise MethodError(f"outputs {sorted(sample.metrics)} differ from the reference's"
+                          f" {sorted(reference.metrics)}")
+    if not sample.passed or any(v is None for v in sample.metrics.values()):
+        return None
+    if criterion == "delay":
+        worst = max((sample.metrics[out] - limit) / (PUSHOUT * limit)
+                    for out, limit in reference.metrics.items())
+    else:
+        worst = max(sample.metrics.values()) / (EXCURSION * elec.vdd)
+    return math.log(worst) if worst > 0 else None

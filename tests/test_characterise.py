@@ -33,7 +33,7 @@ def search_result(i, j, value, side_index, table="rise_constraint", **extra):
                   index_1=[axis_1[k] for k in rows], index_2=[axis_2[k] for k in cols],
                   related_slew=axis_1[i], constrained_slew=axis_2[j],
                   value=value, passfail=None if value is None else value - 0.01, samples=20,
-                  good=True, problems=[], simulations=20, cpu=1.0, prediction=0.1)
+                  good=True, problems=[], simulations=20, runs=7, cpu=1.0, prediction=0.1)
     result.update(extra)
     return result
 
@@ -132,6 +132,33 @@ def test_prediction_extrapolates_the_row():
     assert chz._prediction({}, 0, 0) is None
 
 
+def test_prediction_carries_the_row_change_to_the_next_column():
+    # corners all differ: the step from row 1 to row 2 at column 2 is -0.03
+    done = {(1, 2): 0.31, (1, 3): 0.47, (2, 2): 0.28, (0, 3): 0.5}
+    assert chz._prediction(done, 2, 3) == pytest.approx(0.47 + 0.28 - 0.31)
+    # the same in the other order of the neighbours' values
+    done = {(1, 2): 0.28, (1, 3): 0.31, (2, 2): 0.47}
+    assert chz._prediction(done, 2, 3) == pytest.approx(0.31 + 0.47 - 0.28)
+    # without the diagonal point the row is extrapolated
+    done = {(2, 1): 0.2, (2, 2): 0.28, (1, 3): 0.47}
+    axis = chz.CONSTRAINT_GRID[1]
+    expected = 0.28 + (0.2 - 0.28) * (axis[3] - axis[2]) / (axis[1] - axis[2])
+    assert chz._prediction(done, 2, 3) == pytest.approx(expected)
+
+
+def test_first_column_extrapolates_down_the_column():
+    done = {(0, 0): 0.12, (1, 0): 0.09}
+    axis = chz.CONSTRAINT_GRID[0]
+    expected = 0.09 + (0.12 - 0.09) * (axis[2] - axis[1]) / (axis[0] - axis[1])
+    assert chz._prediction(done, 2, 0) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("point, needs", [
+    ((0, 0), []), ((0, 3), [(0, 2)]), ((2, 0), [(1, 0)]), ((2, 3), [(1, 3), (2, 2)])])
+def test_points_wait_for_the_point_before_them_in_each_axis(point, needs):
+    assert chz._depends(*point) == needs
+
+
 def test_seeds_from_the_committed_file_cover_the_sample():
     values = chz.committed_values(ROOT / "lib" / "typ_1p20V_25C" / f"{CELL}.lib", CELL)
     points, _ = cli.sample_points()
@@ -190,11 +217,13 @@ OTHER = "sg13g2_dfrbpq_2"
 
 def test_statistics_count_only_their_own_cell():
     outcome = outcome_with([0.1, 0.2, 0.3, 0.4], [0.1] * 4)
-    first = search_result(0, 0, 0.5, 2, prediction=None, samples=31, cpu=2.5)
-    broken = search_result(4, 3, None, 2, prediction=None, samples=4, cpu=0.5,
-                           error="SimulationError: ngspice exited 1")
+    first = search_result(0, 0, 0.5, 2, prediction=None, samples=30, simulations=31, runs=9,
+                          hits=2, cpu=2.5)
+    broken = search_result(4, 3, None, 2, prediction=None, samples=4, simulations=4, runs=3,
+                           cpu=0.5, error="SimulationError: ngspice exited 1")
     del broken["value"]
-    foreign = search_result(0, 0, 0.9, 0, cell=OTHER, prediction=None, samples=50, cpu=40.0)
+    foreign = search_result(0, 0, 0.9, 0, cell=OTHER, prediction=None, samples=50,
+                            simulations=50, runs=50, cpu=40.0)
     outcome.searches += [first, broken, foreign]
     outcome.delays += [dict(cell=CELL,  output="Q",   i=0, j=0, found=[], simulations=5,   cpu=1.5),
                        dict(cell=CELL,  output="Q_N", i=0, j=0, found=[], simulations=7,   cpu=2.0),
@@ -209,8 +238,12 @@ def test_statistics_count_only_their_own_cell():
 
     stats = chz.record(CTX, CELL, outcome, delay_points=DELAY_POINTS, digest="d")["stats"]
     assert stats["searches"] == 10
+    # ngspice transients and runs, not samples, which may come from the cache
     assert stats["simulations_first"] == [31, 4]
     assert stats["simulations_seeded"] == [20] * 8
+    assert stats["runs_first"] == [9, 3]
+    assert stats["runs_seeded"] == [7] * 8
+    assert stats["hits"] == 2
     assert stats["search_cpu"] == pytest.approx(11.0)
     assert stats["delay_simulations"] == 12
     assert stats["delay_cpu"] == pytest.approx(3.5)
@@ -222,7 +255,8 @@ def test_statistics_count_only_their_own_cell():
                                        table="rise_constraint", side_index=2,
                                        related_slew=chz.CONSTRAINT_GRID[0][0],
                                        constrained_slew=chz.CONSTRAINT_GRID[1][0],
-                                       value=0.5, passfail=0.49, samples=31)
+                                       value=0.5, passfail=0.49, samples=30, simulations=31,
+                                       runs=9, hits=2, cpu=2.5, prediction=None, gap=None)
     assert stats["wall"] == 12.0
     assert stats["workers"] == chz.workers()
 
@@ -358,6 +392,72 @@ def test_capacitance_jobs_cover_every_level(monkeypatch):
     found = [(job["pin"], tuple(sorted(job["side"].items())), job["stored"])
              for job in of_kind(calls, "capacitance")]
     assert sorted(found) == sorted(expected)
+
+
+def test_jobs_start_after_both_neighbours_with_value_and_gap(monkeypatch):
+    calls = []
+    values = {}
+
+    def dispatch(ctx, kind, job):
+        calls.append((kind, dict(job)))
+        # a value that differs at every point, and a gap that grows along the row
+        value = 0.1 + 0.03 * job["i"] + 0.05 * job["j"] + 0.001 * job["i"] * job["j"]
+        values[(job["table"], job["i"], job["j"])] = value
+        return dict(job, value=value, passfail=value - 0.01 - 0.002 * job["j"], samples=10,
+                    good=True, problems=[], simulations=10, runs=5, cpu=1.0)
+
+    monkeypatch.setattr(chz, "ProcessPoolExecutor", ThreadPoolExecutor)
+    monkeypatch.setattr(chz, "_dispatch", dispatch)
+    outcome = chz.run_all(CTX, [CELL], pins=["D"], jobs=1, delays_too=False,
+                          search_kind="bisection")
+    assert outcome.workers == 1
+    assert chz.record(CTX, CELL, outcome, digest="d", delays_too=False)["stats"]["workers"] == 1
+    searches = of_kind(calls, "search")
+    assert searches and all(job["search"] == "bisection" for job in searches)
+    assert not of_kind(calls, "delay") and not of_kind(calls, "capacitance")
+    order = {(job["timing_type"], job["table"], job["i"], job["j"]): n
+             for n, job in enumerate(searches)}
+    for job in searches:
+        here = (job["timing_type"], job["table"], job["i"], job["j"])
+        for i, j in chz._depends(job["i"], job["j"]):
+            assert order[(job["timing_type"], job["table"], i, j)] < order[here]
+        if job["i"] and job["j"]:
+            key = job["table"]
+            plane = values[(key, job["i"] - 1, job["j"])] + values[(key, job["i"], job["j"] - 1)] \
+                - values[(key, job["i"] - 1, job["j"] - 1)]
+            assert job["prediction"] == pytest.approx(plane)
+            assert job["gap"] == pytest.approx(0.01 + 0.002 * job["j"])
+
+
+@pytest.mark.parametrize("value, written", [
+    (0.56975, 0.5698), (0.56974999999999998, 0.5698), (0.1225, 0.1225),
+    (0.12250000000001, 0.1225), (0.12251, 0.1226), (-0.01925, -0.0192), (-0.0194, -0.0194)])
+def test_constraint_values_round_up_to_the_resolution(value, written):
+    assert chz.ceil_resolution(value) == written
+
+
+def test_a_partial_run_writes_records_and_no_liberty(monkeypatch, tmp_path, capsys):
+    calls = fake_pool(monkeypatch)
+    monkeypatch.setattr(chz, "_RUNNERS", {})
+    out = tmp_path / "lib"
+    args = ["characterise", CELL, "--pins", "D", "--constraints-only", "--jobs", "1",
+            "--build", str(tmp_path / "build"), "--out", str(out)]
+    assert cli.main(args) == 0
+    assert not of_kind(calls, "delay") and not of_kind(calls, "capacitance")
+    assert not out.exists()
+    rec = json.loads((tmp_path / "build" / "results" / "typ_1p20V_25C" /
+                      f"{CELL}.json").read_text())
+    # the delay arcs and RESET_B groups were not run, so none is left out
+    assert rec["left_out"] == []
+    assert {c["pin"] for c in rec["constraints"]} == {"D"}
+    assert "no Liberty file" in capsys.readouterr().out
+
+
+def test_an_unknown_search_is_refused(monkeypatch):
+    calls = fake_pool(monkeypatch)
+    with pytest.raises(chz.CharacterisationError, match="unknown search"):
+        chz.run_all(CTX, [CELL], pins=["D"], search_kind="golden")
+    assert calls == []
 
 
 def test_a_failed_search_drops_the_rest_of_its_group(monkeypatch):

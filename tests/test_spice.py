@@ -240,6 +240,113 @@ def test_runner_cache_and_broken_entry(runner):
 
 
 # ---------------------------------------------------------------------------
+# Batches of decks in one ngspice run
+# ---------------------------------------------------------------------------
+BATCH_DECK = """\
+* lutra batch case on {cell} ({subcircuit})
+{sources}
+ra a b 1k
+cb b 0 10f
+.control
+set filetype=binary
+tran {step} {stop} 0 {max_step}
+write {raw} {vectors}
+.endc
+.end
+"""
+
+
+@pytest.fixture
+def batch_runner(tmp_path, monkeypatch):
+    decks = tmp_path / "decks"
+    decks.mkdir()
+    (decks / "batch.sp").write_text(BATCH_DECK)
+    monkeypatch.setattr(spice, "DECKS", decks)
+    spice.template.cache_clear()
+    yield lambda name: Runner(tmp_path / name, SECTION)
+    spice.template.cache_clear()
+
+
+def batch_item(start, stop=1e-9):
+    sources = f"va a 0 pwl(0 0 {start:.6e} 0 {start + 50 * PS:.6e} 1.2)\nvz z 0 pwl(0 0.6)"
+    return dict(sources=sources, step="1e-12", max_step="20e-12", stop=stop)
+
+
+VECTORS = ["v(a)", "v(b)"]
+
+
+@pytest.mark.sim
+def test_batch_equals_lone_runs(batch_runner):
+    items = [batch_item(100 * PS), batch_item(250 * PS, 1.2e-9), batch_item(400 * PS)]
+    together = batch_runner("together")
+    found = together.run_many("batch", CELL, VECTORS, items)
+    assert (together.runs, together.count, together.hits) == (1, 3, 0)
+
+    alone = batch_runner("alone")
+    for item, data in zip(items, found):
+        fields = dict(item)
+        single = alone.run("batch", CELL, VECTORS, fields.pop("stop"), **fields)
+        assert list(single.time) == list(data.time)
+        assert list(single["v(b)"]) == list(data["v(b)"])
+    assert alone.runs == 3
+    # each raw file sits under the key of its lone deck
+    assert sorted(p.name for p in cached_files(together)) == \
+        sorted(p.name for p in cached_files(alone))
+    # the edges moved with their items
+    crossings = [data.time[next(n for n, v in enumerate(data["v(a)"]) if v > 0.6)]
+                 for data in found]
+    assert crossings[0] < crossings[1] < crossings[2]
+
+
+@pytest.mark.sim
+def test_batch_reads_cached_decks_back(batch_runner):
+    runner = batch_runner("build")
+    first = batch_item(100 * PS)
+    runner.run_many("batch", CELL, VECTORS, [first])
+    assert (runner.runs, runner.count) == (1, 1)
+    runner.run_many("batch", CELL, VECTORS, [first, batch_item(200 * PS), batch_item(300 * PS)])
+    assert (runner.runs, runner.count, runner.hits) == (2, 3, 1)
+
+
+def test_batch_of_decks_that_differ_beyond_sources_is_refused(batch_runner):
+    runner = batch_runner("build")
+    other = dict(batch_item(200 * PS), step="2e-12")
+    with pytest.raises(SimulationError, match="differ beyond their sources"):
+        runner.run_many("batch", CELL, VECTORS, [batch_item(100 * PS), other])
+    assert runner.runs == 0
+
+
+def test_batch_of_decks_with_other_sources_is_refused(batch_runner):
+    runner = batch_runner("build")
+    other = batch_item(200 * PS)
+    other["sources"] = other["sources"].replace("vz z", "vy y")
+    with pytest.raises(SimulationError, match="differ beyond their sources"):
+        runner.run_many("batch", CELL, VECTORS, [batch_item(100 * PS), other])
+
+
+@pytest.mark.parametrize("line", ["va a 0 1.2", "va a 0 pwl(0 0", "ra a b 1k"])
+def test_alter_lines_refuse_a_line_that_is_not_a_pwl_source(line):
+    with pytest.raises(SimulationError, match="not a PWL source"):
+        spice.alter_lines(line)
+
+
+def test_alter_lines_set_every_source():
+    assert spice.alter_lines("va a 0 pwl(0 0 1e-10 1.2)\nvz z 0 pwl(0 0.6)") == [
+        "alter @va[pwl] = [ 0 0 1e-10 1.2 ]", "alter @vz[pwl] = [ 0 0.6 ]"]
+
+
+@pytest.mark.sim
+def test_failing_batch_runs_its_decks_alone(batch_runner):
+    runner = batch_runner("build")
+    broken = batch_item(200 * PS, stop=-1e-9)
+    with pytest.raises(SimulationError):
+        runner.run_many("batch", CELL, VECTORS, [batch_item(100 * PS), broken])
+    # the batch, then the first deck alone, then the broken one alone
+    assert runner.runs == 3
+    assert len(cached_files(runner)) == 1
+
+
+# ---------------------------------------------------------------------------
 # Worker count
 # ---------------------------------------------------------------------------
 def test_workers_follow_affinity_mask():

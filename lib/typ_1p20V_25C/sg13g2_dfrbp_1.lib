@@ -283,34 +283,34 @@ library (lutra_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0593, 0.1000, 0.2500, 0.4000, 0.8000, 1.2000, 1.8537, 2.5074");
           index_2 ("0.0186, 0.1593, 0.3000, 0.4750, 0.6500, 1.0000, 1.7537, 2.5074");
           values ( \
-            "-0.0401, -0.0879, -0.1168, -0.1419, -0.1611, -0.1895, -0.2284, -0.2523", \
-            "-0.0311, -0.0798, -0.1105, -0.1361, -0.1555, -0.1849, -0.2255, -0.2512", \
-            "-0.0255, -0.0752, -0.1087, -0.1366, -0.1571, -0.1871, -0.2297, -0.2570", \
-            "-0.0136, -0.0638, -0.1007, -0.1349, -0.1618, -0.2024, -0.2565, -0.2888", \
-            "-0.0046, -0.0545, -0.0924, -0.1277, -0.1559, -0.1997, -0.2648, -0.3072", \
-            "0.0141, -0.0354, -0.0740, -0.1095, -0.1383, -0.1845, -0.2558, -0.3066", \
-            "0.0292, -0.0201, -0.0588, -0.0946, -0.1234, -0.1697, -0.2428, -0.2963", \
-            "0.0496, 0.0006, -0.0383, -0.0744, -0.1032, -0.1496, -0.2233, -0.2784", \
-            "0.0663, 0.0178, -0.0213, -0.0575, -0.0865, -0.1329, -0.2070, -0.2630" \
+            "-0.0400, -0.0877, -0.1167, -0.1417, -0.1610, -0.1895, -0.2282, -0.2525", \
+            "-0.0310, -0.0797, -0.1105, -0.1360, -0.1555, -0.1847, -0.2255, -0.2512", \
+            "-0.0255, -0.0752, -0.1087, -0.1365, -0.1570, -0.1870, -0.2297, -0.2570", \
+            "-0.0137, -0.0637, -0.1007, -0.1347, -0.1617, -0.2025, -0.2565, -0.2887", \
+            "-0.0047, -0.0545, -0.0925, -0.1275, -0.1557, -0.1997, -0.2647, -0.3072", \
+            "0.0143, -0.0355, -0.0740, -0.1095, -0.1382, -0.1845, -0.2557, -0.3067", \
+            "0.0293, -0.0200, -0.0587, -0.0945, -0.1232, -0.1695, -0.2427, -0.2962", \
+            "0.0495, 0.0005, -0.0382, -0.0742, -0.1032, -0.1495, -0.2232, -0.2785", \
+            "0.0665, 0.0178, -0.0212, -0.0575, -0.0865, -0.1330, -0.2070, -0.2630" \
           );
         }
         fall_constraint (lutra_constraint) {
           index_1 ("0.0186, 0.0593, 0.1000, 0.2500, 0.4000, 0.6000, 0.8000, 1.0000, 1.2000, 1.5269, 1.8537, 2.1806, 2.5074");
           index_2 ("0.0186, 0.1593, 0.3000, 0.4750, 0.6500, 1.0000, 1.7537, 2.5074");
           values ( \
-            "-0.0194, -0.0759, -0.1141, -0.1460, -0.1697, -0.2052, -0.2589, -0.2979", \
-            "-0.0050, -0.0620, -0.1022, -0.1379, -0.1645, -0.2041, -0.2623, -0.3050", \
-            "0.0076, -0.0495, -0.0915, -0.1293, -0.1586, -0.2032, -0.2682, -0.3144", \
-            "0.0405, -0.0164, -0.0605, -0.1023, -0.1358, -0.1886, -0.2700, -0.3299", \
-            "0.0634, 0.0067, -0.0385, -0.0816, -0.1167, -0.1727, -0.2613, -0.3275", \
-            "0.0872, 0.0305, -0.0153, -0.0595, -0.0957, -0.1545, -0.2487, -0.3200", \
-            "0.1065, 0.0500, 0.0037, -0.0410, -0.0781, -0.1386, -0.2364, -0.3111", \
-            "0.1233, 0.0669, 0.0204, -0.0248, -0.0624, -0.1242, -0.2246, -0.3018", \
-            "0.1382, 0.0820, 0.0354, -0.0101, -0.0481, -0.1109, -0.2135, -0.2927", \
-            "0.1599, 0.1039, 0.0572, 0.0112, -0.0273, -0.0908, -0.1957, -0.2773", \
-            "0.1791, 0.1233, 0.0767, 0.0304, -0.0083, -0.0727, -0.1789, -0.2620", \
-            "0.1964, 0.1410, 0.0945, 0.0481, 0.0092, -0.0555, -0.1630, -0.2474", \
-            "0.2126, 0.1574, 0.1110, 0.0645, 0.0256, -0.0394, -0.1478, -0.2330" \
+            "-0.0192, -0.0760, -0.1140, -0.1460, -0.1695, -0.2050, -0.2587, -0.2980", \
+            "-0.0050, -0.0620, -0.1022, -0.1377, -0.1645, -0.2040, -0.2622, -0.3050", \
+            "0.0078, -0.0495, -0.0915, -0.1292, -0.1585, -0.2030, -0.2682, -0.3145", \
+            "0.0405, -0.0162, -0.0605, -0.1022, -0.1357, -0.1885, -0.2700, -0.3300", \
+            "0.0635, 0.0068, -0.0385, -0.0815, -0.1165, -0.1727, -0.2612, -0.3275", \
+            "0.0873, 0.0305, -0.0152, -0.0595, -0.0957, -0.1545, -0.2485, -0.3200", \
+            "0.1065, 0.0500, 0.0038, -0.0410, -0.0780, -0.1385, -0.2362, -0.3110", \
+            "0.1233, 0.0670, 0.0205, -0.0247, -0.0622, -0.1242, -0.2245, -0.3020", \
+            "0.1383, 0.0820, 0.0355, -0.0100, -0.0482, -0.1107, -0.2132, -0.2927", \
+            "0.1600, 0.1038, 0.0573, 0.0113, -0.0272, -0.0907, -0.1955, -0.2772", \
+            "0.1790, 0.1233, 0.0768, 0.0305, -0.0082, -0.0725, -0.1790, -0.2620", \
+            "0.1965, 0.1410, 0.0945, 0.0483, 0.0093, -0.0555, -0.1630, -0.2472", \
+            "0.2128, 0.1575, 0.1110, 0.0648, 0.0258, -0.0395, -0.1477, -0.2327" \
           );
         }
       }
@@ -321,30 +321,30 @@ library (lutra_typ_1p20V_25C) {
           index_1 ("0.0186, 0.1000, 0.2500, 0.4000, 0.8000, 1.2000, 1.8537, 2.5074");
           index_2 ("0.0186, 0.1593, 0.3000, 0.6500, 1.0000, 2.5074");
           values ( \
-            "0.1227, 0.1763, 0.2250, 0.3153, 0.3821, 0.5702", \
-            "0.0935, 0.1469, 0.1954, 0.2836, 0.3487, 0.5324", \
-            "0.0705, 0.1232, 0.1694, 0.2529, 0.3149, 0.4908", \
-            "0.0564, 0.1083, 0.1530, 0.2335, 0.2933, 0.4641", \
-            "0.0292, 0.0801, 0.1229, 0.1987, 0.2549, 0.4164", \
-            "0.0085, 0.0592, 0.1009, 0.1743, 0.2284, 0.3843", \
-            "-0.0168, 0.0331, 0.0743, 0.1456, 0.1977, 0.3478", \
-            "-0.0367, 0.0131, 0.0537, 0.1243, 0.1753, 0.3225" \
+            "0.1228, 0.1763, 0.2250, 0.3153, 0.3823, 0.5703", \
+            "0.0935, 0.1470, 0.1953, 0.2835, 0.3488, 0.5323", \
+            "0.0705, 0.1233, 0.1695, 0.2530, 0.3150, 0.4910", \
+            "0.0565, 0.1085, 0.1530, 0.2335, 0.2933, 0.4640", \
+            "0.0293, 0.0803, 0.1228, 0.1988, 0.2550, 0.4163", \
+            "0.0088, 0.0593, 0.1010, 0.1743, 0.2285, 0.3843", \
+            "-0.0167, 0.0333, 0.0743, 0.1458, 0.1978, 0.3480", \
+            "-0.0365, 0.0130, 0.0538, 0.1243, 0.1753, 0.3225" \
           );
         }
         fall_constraint (lutra_constraint) {
           index_1 ("0.0186, 0.1000, 0.2500, 0.4000, 0.6000, 0.8000, 1.2000, 1.8537, 2.1806, 2.5074");
           index_2 ("0.0186, 0.0890, 0.1593, 0.3000, 0.4750, 0.6500, 1.0000, 1.7537, 2.5074");
           values ( \
-            "0.1201, 0.1500, 0.1794, 0.2325, 0.2873, 0.3326, 0.4072, 0.5303, 0.6284", \
-            "0.0838, 0.1137, 0.1433, 0.1969, 0.2519, 0.2973, 0.3714, 0.4927, 0.5888", \
-            "0.0411, 0.0712, 0.1009, 0.1544, 0.2101, 0.2558, 0.3301, 0.4501, 0.5435", \
-            "0.0119, 0.0419, 0.0716, 0.1250, 0.1808, 0.2267, 0.3016, 0.4224, 0.5157", \
-            "-0.0177, 0.0122, 0.0413, 0.0944, 0.1501, 0.1961, 0.2716, 0.3938, 0.4877", \
-            "-0.0417, -0.0120, 0.0168, 0.0694, 0.1252, 0.1713, 0.2470, 0.3701, 0.4649", \
-            "-0.0804, -0.0509, -0.0223, 0.0297, 0.0850, 0.1311, 0.2071, 0.3313, 0.4275", \
-            "-0.1285, -0.0991, -0.0709, -0.0197, 0.0351, 0.0809, 0.1569, 0.2822, 0.3794", \
-            "-0.1486, -0.1191, -0.0911, -0.0402, 0.0143, 0.0601, 0.1360, 0.2613, 0.3591", \
-            "-0.1666, -0.1373, -0.1094, -0.0587, -0.0043, 0.0413, 0.1170, 0.2427, 0.3408" \
+            "0.1203, 0.1500, 0.1795, 0.2325, 0.2873, 0.3328, 0.4073, 0.5303, 0.6283", \
+            "0.0838, 0.1138, 0.1433, 0.1968, 0.2520, 0.2973, 0.3715, 0.4928, 0.5888", \
+            "0.0410, 0.0713, 0.1010, 0.1545, 0.2103, 0.2558, 0.3300, 0.4503, 0.5435", \
+            "0.0120, 0.0420, 0.0718, 0.1250, 0.1808, 0.2268, 0.3015, 0.4225, 0.5158", \
+            "-0.0177, 0.0123, 0.0415, 0.0945, 0.1503, 0.1963, 0.2718, 0.3938, 0.4878", \
+            "-0.0417, -0.0120, 0.0170, 0.0695, 0.1253, 0.1713, 0.2470, 0.3700, 0.4650", \
+            "-0.0802, -0.0507, -0.0222, 0.0298, 0.0850, 0.1310, 0.2070, 0.3313, 0.4275", \
+            "-0.1285, -0.0992, -0.0710, -0.0197, 0.0353, 0.0810, 0.1570, 0.2820, 0.3795", \
+            "-0.1485, -0.1192, -0.0910, -0.0400, 0.0145, 0.0600, 0.1360, 0.2615, 0.3593", \
+            "-0.1665, -0.1372, -0.1092, -0.0585, -0.0042, 0.0413, 0.1170, 0.2428, 0.3408" \
           );
         }
       }
@@ -361,14 +361,14 @@ library (lutra_typ_1p20V_25C) {
           index_1 ("0.0186, 0.1000, 0.2500, 0.4000, 0.8000, 1.2000, 1.8537, 2.5074");
           index_2 ("0.0186, 0.1593, 0.3000, 0.6500, 1.0000, 2.5074");
           values ( \
-            "0.1320, 0.1823, 0.2278, 0.3166, 0.3862, 0.6122", \
-            "0.1028, 0.1531, 0.1983, 0.2856, 0.3543, 0.5774", \
-            "0.0801, 0.1296, 0.1733, 0.2572, 0.3235, 0.5411", \
-            "0.0659, 0.1152, 0.1580, 0.2394, 0.3041, 0.5179", \
-            "0.0388, 0.0877, 0.1295, 0.2081, 0.2702, 0.4771", \
-            "0.0182, 0.0670, 0.1085, 0.1855, 0.2462, 0.4495", \
-            "-0.0073, 0.0413, 0.0825, 0.1586, 0.2177, 0.4167", \
-            "-0.0270, 0.0212, 0.0623, 0.1380, 0.1965, 0.3930" \
+            "0.1323, 0.1825, 0.2278, 0.3165, 0.3863, 0.6123", \
+            "0.1030, 0.1530, 0.1983, 0.2855, 0.3543, 0.5775", \
+            "0.0800, 0.1298, 0.1735, 0.2570, 0.3235, 0.5413", \
+            "0.0660, 0.1153, 0.1580, 0.2395, 0.3043, 0.5180", \
+            "0.0390, 0.0878, 0.1295, 0.2080, 0.2703, 0.4773", \
+            "0.0183, 0.0670, 0.1085, 0.1855, 0.2463, 0.4495", \
+            "-0.0072, 0.0413, 0.0825, 0.1585, 0.2178, 0.4168", \
+            "-0.0270, 0.0213, 0.0625, 0.1380, 0.1965, 0.3930" \
           );
         }
       }
@@ -379,13 +379,13 @@ library (lutra_typ_1p20V_25C) {
           index_1 ("0.0186, 0.1000, 0.4000, 0.8000, 1.2000, 1.8537, 2.5074");
           index_2 ("0.0186, 0.1593, 0.3000, 0.6500, 1.0000, 2.5074");
           values ( \
-            "-0.1031, -0.1532, -0.1977, -0.2798, -0.3436, -0.5431", \
-            "-0.0811, -0.1312, -0.1748, -0.2553, -0.3182, -0.5172", \
-            "-0.0503, -0.0993, -0.1410, -0.2180, -0.2786, -0.4750", \
-            "-0.0271, -0.0758, -0.1171, -0.1926, -0.2517, -0.4465", \
-            "-0.0096, -0.0582, -0.0994, -0.1743, -0.2329, -0.4266", \
-            "0.0128, -0.0355, -0.0767, -0.1516, -0.2094, -0.4022", \
-            "0.0310, -0.0173, -0.0582, -0.1329, -0.1907, -0.3832" \
+            "-0.1030, -0.1532, -0.1975, -0.2800, -0.3435, -0.5430", \
+            "-0.0812, -0.1312, -0.1747, -0.2555, -0.3182, -0.5172", \
+            "-0.0502, -0.0992, -0.1410, -0.2180, -0.2785, -0.4750", \
+            "-0.0270, -0.0757, -0.1170, -0.1925, -0.2517, -0.4465", \
+            "-0.0097, -0.0582, -0.0995, -0.1742, -0.2327, -0.4265", \
+            "0.0130, -0.0355, -0.0765, -0.1515, -0.2092, -0.4022", \
+            "0.0310, -0.0172, -0.0582, -0.1330, -0.1905, -0.3832" \
           );
         }
       }

@@ -185,34 +185,34 @@ library (lutra_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0593, 0.1000, 0.2500, 0.4000, 0.8000, 1.2000, 1.8537, 2.5074");
           index_2 ("0.0186, 0.1593, 0.3000, 0.4750, 0.6500, 1.0000, 1.7537, 2.5074");
           values ( \
-            "-0.0481, -0.0992, -0.1345, -0.1648, -0.1875, -0.2214, -0.2683, -0.2991", \
-            "-0.0390, -0.0901, -0.1264, -0.1586, -0.1826, -0.2176, -0.2662, -0.2978", \
-            "-0.0331, -0.0844, -0.1214, -0.1550, -0.1810, -0.2187, -0.2699, -0.3028", \
-            "-0.0198, -0.0703, -0.1088, -0.1446, -0.1729, -0.2172, -0.2818, -0.3237", \
-            "-0.0099, -0.0601, -0.0989, -0.1351, -0.1640, -0.2099, -0.2791, -0.3273", \
-            "0.0099, -0.0398, -0.0789, -0.1149, -0.1443, -0.1912, -0.2643, -0.3171", \
-            "0.0254, -0.0239, -0.0631, -0.0992, -0.1284, -0.1754, -0.2495, -0.3045", \
-            "0.0460, -0.0029, -0.0422, -0.0785, -0.1076, -0.1545, -0.2290, -0.2851", \
-            "0.0631, 0.0143, -0.0249, -0.0613, -0.0906, -0.1375, -0.2124, -0.2690" \
+            "-0.0480, -0.0992, -0.1345, -0.1647, -0.1875, -0.2212, -0.2685, -0.2992", \
+            "-0.0390, -0.0900, -0.1262, -0.1585, -0.1825, -0.2175, -0.2662, -0.2977", \
+            "-0.0330, -0.0845, -0.1212, -0.1550, -0.1810, -0.2187, -0.2697, -0.3027", \
+            "-0.0197, -0.0702, -0.1087, -0.1445, -0.1730, -0.2170, -0.2817, -0.3235", \
+            "-0.0100, -0.0600, -0.0987, -0.1350, -0.1640, -0.2100, -0.2790, -0.3272", \
+            "0.0100, -0.0397, -0.0787, -0.1147, -0.1442, -0.1912, -0.2642, -0.3172", \
+            "0.0255, -0.0240, -0.0630, -0.0992, -0.1282, -0.1752, -0.2495, -0.3042", \
+            "0.0463, -0.0030, -0.0420, -0.0785, -0.1075, -0.1545, -0.2290, -0.2850", \
+            "0.0630, 0.0143, -0.0247, -0.0612, -0.0905, -0.1375, -0.2122, -0.2690" \
           );
         }
         fall_constraint (lutra_constraint) {
           index_1 ("0.0186, 0.0593, 0.1000, 0.2500, 0.4000, 0.6000, 0.8000, 1.0000, 1.2000, 1.5269, 1.8537, 2.1806, 2.5074");
           index_2 ("0.0186, 0.1593, 0.3000, 0.4750, 0.6500, 1.0000, 1.7537, 2.5074");
           values ( \
-            "-0.0215, -0.0785, -0.1179, -0.1518, -0.1769, -0.2148, -0.2723, -0.3141", \
-            "-0.0071, -0.0647, -0.1061, -0.1431, -0.1711, -0.2136, -0.2763, -0.3217", \
-            "0.0052, -0.0523, -0.0952, -0.1343, -0.1648, -0.2114, -0.2808, -0.3309", \
-            "0.0379, -0.0193, -0.0641, -0.1065, -0.1407, -0.1950, -0.2788, -0.3413", \
-            "0.0612, 0.0042, -0.0415, -0.0852, -0.1206, -0.1778, -0.2678, -0.3359", \
-            "0.0854, 0.0286, -0.0175, -0.0621, -0.0987, -0.1580, -0.2529, -0.3252", \
-            "0.1055, 0.0490, 0.0026, -0.0425, -0.0796, -0.1405, -0.2387, -0.3140", \
-            "0.1230, 0.0664, 0.0200, -0.0252, -0.0629, -0.1248, -0.2254, -0.3030", \
-            "0.1386, 0.0822, 0.0359, -0.0096, -0.0476, -0.1101, -0.2125, -0.2920", \
-            "0.1611, 0.1052, 0.0589, 0.0132, -0.0250, -0.0884, -0.1930, -0.2749", \
-            "0.1812, 0.1256, 0.0794, 0.0335, -0.0048, -0.0688, -0.1749, -0.2585", \
-            "0.1993, 0.1439, 0.0979, 0.0521, 0.0136, -0.0505, -0.1581, -0.2429", \
-            "0.2161, 0.1609, 0.1151, 0.0693, 0.0308, -0.0338, -0.1421, -0.2279" \
+            "-0.0215, -0.0785, -0.1180, -0.1517, -0.1770, -0.2147, -0.2722, -0.3142", \
+            "-0.0072, -0.0647, -0.1060, -0.1430, -0.1712, -0.2135, -0.2762, -0.3217", \
+            "0.0053, -0.0522, -0.0950, -0.1342, -0.1647, -0.2112, -0.2810, -0.3307", \
+            "0.0380, -0.0192, -0.0640, -0.1065, -0.1407, -0.1947, -0.2787, -0.3412", \
+            "0.0613, 0.0043, -0.0415, -0.0850, -0.1207, -0.1777, -0.2680, -0.3357", \
+            "0.0855, 0.0288, -0.0175, -0.0620, -0.0985, -0.1580, -0.2530, -0.3252", \
+            "0.1055, 0.0490, 0.0025, -0.0425, -0.0797, -0.1405, -0.2387, -0.3140", \
+            "0.1230, 0.0665, 0.0200, -0.0252, -0.0627, -0.1247, -0.2255, -0.3030", \
+            "0.1385, 0.0823, 0.0358, -0.0095, -0.0475, -0.1100, -0.2125, -0.2920", \
+            "0.1613, 0.1053, 0.0590, 0.0133, -0.0250, -0.0882, -0.1930, -0.2747", \
+            "0.1813, 0.1255, 0.0795, 0.0335, -0.0047, -0.0687, -0.1750, -0.2585", \
+            "0.1995, 0.1440, 0.0980, 0.0523, 0.0138, -0.0505, -0.1580, -0.2430", \
+            "0.2160, 0.1610, 0.1153, 0.0695, 0.0308, -0.0337, -0.1422, -0.2280" \
           );
         }
       }
@@ -223,30 +223,30 @@ library (lutra_typ_1p20V_25C) {
           index_1 ("0.0186, 0.1000, 0.2500, 0.4000, 0.8000, 1.2000, 1.8537, 2.5074");
           index_2 ("0.0186, 0.1593, 0.3000, 0.6500, 1.0000, 2.5074");
           values ( \
-            "0.1220, 0.1756, 0.2241, 0.3138, 0.3799, 0.5647", \
-            "0.0925, 0.1461, 0.1941, 0.2820, 0.3465, 0.5272", \
-            "0.0696, 0.1222, 0.1683, 0.2512, 0.3128, 0.4865", \
-            "0.0557, 0.1075, 0.1521, 0.2322, 0.2916, 0.4608", \
-            "0.0288, 0.0797, 0.1225, 0.1982, 0.2543, 0.4155", \
-            "0.0083, 0.0588, 0.1008, 0.1744, 0.2287, 0.3849", \
-            "-0.0174, 0.0327, 0.0737, 0.1455, 0.1975, 0.3485", \
-            "-0.0374, 0.0123, 0.0529, 0.1235, 0.1746, 0.3224" \
+            "0.1220, 0.1755, 0.2240, 0.3140, 0.3800, 0.5648", \
+            "0.0925, 0.1460, 0.1943, 0.2820, 0.3465, 0.5273", \
+            "0.0695, 0.1223, 0.1683, 0.2513, 0.3128, 0.4868", \
+            "0.0558, 0.1075, 0.1520, 0.2323, 0.2918, 0.4608", \
+            "0.0288, 0.0798, 0.1225, 0.1983, 0.2545, 0.4155", \
+            "0.0083, 0.0590, 0.1008, 0.1743, 0.2288, 0.3850", \
+            "-0.0175, 0.0328, 0.0738, 0.1453, 0.1975, 0.3485", \
+            "-0.0375, 0.0123, 0.0530, 0.1235, 0.1748, 0.3225" \
           );
         }
         fall_constraint (lutra_constraint) {
           index_1 ("0.0186, 0.1000, 0.2500, 0.4000, 0.6000, 0.8000, 1.2000, 1.8537, 2.1806, 2.5074");
           index_2 ("0.0186, 0.0890, 0.1593, 0.3000, 0.4750, 0.6500, 1.0000, 1.7537, 2.5074");
           values ( \
-            "0.1165, 0.1465, 0.1759, 0.2288, 0.2832, 0.3283, 0.4015, 0.5217, 0.6165", \
-            "0.0803, 0.1102, 0.1399, 0.1935, 0.2484, 0.2937, 0.3671, 0.4865, 0.5800", \
-            "0.0378, 0.0679, 0.0977, 0.1513, 0.2068, 0.2525, 0.3265, 0.4460, 0.5383", \
-            "0.0089, 0.0390, 0.0687, 0.1219, 0.1775, 0.2234, 0.2980, 0.4188, 0.5114", \
-            "-0.0206, 0.0093, 0.0386, 0.0915, 0.1470, 0.1930, 0.2682, 0.3901, 0.4840", \
-            "-0.0445, -0.0148, 0.0142, 0.0667, 0.1223, 0.1681, 0.2436, 0.3664, 0.4609", \
-            "-0.0830, -0.0533, -0.0249, 0.0271, 0.0822, 0.1282, 0.2037, 0.3276, 0.4235", \
-            "-0.1310, -0.1016, -0.0736, -0.0224, 0.0323, 0.0778, 0.1536, 0.2783, 0.3754", \
-            "-0.1510, -0.1216, -0.0937, -0.0427, 0.0116, 0.0571, 0.1327, 0.2578, 0.3551", \
-            "-0.1691, -0.1396, -0.1120, -0.0611, -0.0071, 0.0382, 0.1137, 0.2389, 0.3367" \
+            "0.1165, 0.1463, 0.1760, 0.2288, 0.2833, 0.3283, 0.4015, 0.5218, 0.6165", \
+            "0.0803, 0.1103, 0.1400, 0.1935, 0.2485, 0.2938, 0.3670, 0.4865, 0.5800", \
+            "0.0378, 0.0680, 0.0978, 0.1515, 0.2070, 0.2525, 0.3265, 0.4460, 0.5383", \
+            "0.0090, 0.0390, 0.0688, 0.1220, 0.1778, 0.2235, 0.2980, 0.4188, 0.5115", \
+            "-0.0205, 0.0093, 0.0385, 0.0915, 0.1473, 0.1930, 0.2683, 0.3900, 0.4838", \
+            "-0.0445, -0.0147, 0.0143, 0.0668, 0.1223, 0.1683, 0.2438, 0.3665, 0.4610", \
+            "-0.0830, -0.0532, -0.0247, 0.0270, 0.0823, 0.1283, 0.2038, 0.3278, 0.4235", \
+            "-0.1310, -0.1015, -0.0735, -0.0222, 0.0323, 0.0780, 0.1538, 0.2783, 0.3755", \
+            "-0.1510, -0.1217, -0.0935, -0.0425, 0.0118, 0.0573, 0.1328, 0.2578, 0.3553", \
+            "-0.1690, -0.1397, -0.1117, -0.0610, -0.0070, 0.0383, 0.1138, 0.2390, 0.3368" \
           );
         }
       }
@@ -263,14 +263,14 @@ library (lutra_typ_1p20V_25C) {
           index_1 ("0.0186, 0.1000, 0.2500, 0.4000, 0.8000, 1.2000, 1.8537, 2.5074");
           index_2 ("0.0186, 0.1593, 0.3000, 0.6500, 1.0000, 2.5074");
           values ( \
-            "0.1313, 0.1816, 0.2269, 0.3146, 0.3831, 0.6032", \
-            "0.1020, 0.1522, 0.1971, 0.2835, 0.3513, 0.5695", \
-            "0.0791, 0.1286, 0.1723, 0.2555, 0.3208, 0.5344", \
-            "0.0651, 0.1145, 0.1571, 0.2381, 0.3021, 0.5123", \
-            "0.0383, 0.0873, 0.1292, 0.2075, 0.2694, 0.4747", \
-            "0.0179, 0.0667, 0.1082, 0.1855, 0.2463, 0.4491", \
-            "-0.0079, 0.0406, 0.0820, 0.1583, 0.2177, 0.4178", \
-            "-0.0278, 0.0205, 0.0616, 0.1374, 0.1961, 0.3941" \
+            "0.1313, 0.1818, 0.2270, 0.3145, 0.3833, 0.6033", \
+            "0.1020, 0.1523, 0.1973, 0.2835, 0.3513, 0.5695", \
+            "0.0790, 0.1288, 0.1725, 0.2555, 0.3210, 0.5345", \
+            "0.0653, 0.1145, 0.1573, 0.2383, 0.3023, 0.5125", \
+            "0.0385, 0.0873, 0.1293, 0.2075, 0.2695, 0.4748", \
+            "0.0180, 0.0668, 0.1083, 0.1855, 0.2463, 0.4490", \
+            "-0.0077, 0.0408, 0.0820, 0.1583, 0.2178, 0.4180", \
+            "-0.0277, 0.0205, 0.0618, 0.1373, 0.1960, 0.3943" \
           );
         }
       }
@@ -281,14 +281,14 @@ library (lutra_typ_1p20V_25C) {
           index_1 ("0.0186, 0.1000, 0.2500, 0.4000, 0.8000, 1.2000, 1.8537, 2.5074");
           index_2 ("0.0186, 0.1593, 0.3000, 0.6500, 1.0000, 2.5074");
           values ( \
-            "-0.1007, -0.1510, -0.1952, -0.2767, -0.3397, -0.5371", \
-            "-0.0794, -0.1294, -0.1727, -0.2528, -0.3148, -0.5118", \
-            "-0.0608, -0.1102, -0.1525, -0.2301, -0.2911, -0.4864", \
-            "-0.0486, -0.0976, -0.1392, -0.2158, -0.2757, -0.4704", \
-            "-0.0250, -0.0737, -0.1148, -0.1899, -0.2488, -0.4420", \
-            "-0.0074, -0.0560, -0.0970, -0.1716, -0.2299, -0.4224", \
-            "0.0152, -0.0332, -0.0742, -0.1487, -0.2064, -0.3983", \
-            "0.0334, -0.0148, -0.0558, -0.1304, -0.1878, -0.3794" \
+            "-0.1007, -0.1510, -0.1950, -0.2767, -0.3397, -0.5370", \
+            "-0.0792, -0.1292, -0.1727, -0.2527, -0.3147, -0.5117", \
+            "-0.0607, -0.1102, -0.1525, -0.2302, -0.2910, -0.4865", \
+            "-0.0485, -0.0975, -0.1392, -0.2157, -0.2757, -0.4702", \
+            "-0.0250, -0.0737, -0.1147, -0.1900, -0.2487, -0.4420", \
+            "-0.0072, -0.0560, -0.0970, -0.1717, -0.2297, -0.4225", \
+            "0.0153, -0.0332, -0.0742, -0.1487, -0.2062, -0.3982", \
+            "0.0333, -0.0147, -0.0557, -0.1302, -0.1877, -0.3792" \
           );
         }
       }

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# unseen.py  Direct bisections at fixed off-grid points
+# unseen.py  Direct searches at fixed off-grid points
 # ---------------------------------------------------------------------------
 import json
 import tomllib
@@ -240,7 +240,7 @@ def run(ctx, library_path: Path, points_path: Path, jobs=None) -> int:
             print(f"MISS  {row['point']} side {row['side']}: {row['problem']}")
             continue
         print(f"{'PASS' if row['meets'] else 'MISS'}  {row['point']} side {row['side']}:"
-              f" table {row['table_ps']:.2f} ps, bisection {row['simulated_ps']:.2f} ps,"
+              f" table {row['table_ps']:.2f} ps, direct search {row['simulated_ps']:.2f} ps,"
               f" error {row['error_ps']:+.2f} ps, bound {row['bound_ps']:.2f} ps")
     top = worst(rows)
     if top is not None:

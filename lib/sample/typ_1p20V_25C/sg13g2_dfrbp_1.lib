@@ -132,16 +132,16 @@ library (lutra_typ_1p20V_25C) {
           index_1 ("0.0186, 2.5074");
           index_2 ("0.0186, 2.5074");
           values ( \
-            "-0.0401, -0.2523", \
-            "0.0663, -0.2630" \
+            "-0.0400, -0.2525", \
+            "0.0665, -0.2630" \
           );
         }
         fall_constraint (lutra_constraint) {
           index_1 ("0.0186, 2.5074");
           index_2 ("0.0186, 2.5074");
           values ( \
-            "-0.0194, -0.2979", \
-            "0.2126, -0.2330" \
+            "-0.0192, -0.2980", \
+            "0.2128, -0.2327" \
           );
         }
       }
@@ -152,16 +152,16 @@ library (lutra_typ_1p20V_25C) {
           index_1 ("0.0186, 2.5074");
           index_2 ("0.0186, 2.5074");
           values ( \
-            "0.1227, 0.5702", \
-            "-0.0367, 0.3225" \
+            "0.1228, 0.5703", \
+            "-0.0365, 0.3225" \
           );
         }
         fall_constraint (lutra_constraint) {
           index_1 ("0.0186, 2.5074");
           index_2 ("0.0186, 2.5074");
           values ( \
-            "0.1201, 0.6284", \
-            "-0.1666, 0.3408" \
+            "0.1203, 0.6283", \
+            "-0.1665, 0.3408" \
           );
         }
       }

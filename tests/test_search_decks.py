@@ -1,0 +1,92 @@
+# ---------------------------------------------------------------------------
+# test_search_decks.py  Both searches, batches and start-up on the kit's flop
+# ---------------------------------------------------------------------------
+from pathlib import Path
+
+import pytest
+
+from lutra import characterise as chz
+from lutra import method
+
+CELL = "sg13g2_dfrbp_1"
+CORNER = "typ_1p20V_25C"
+
+
+@pytest.fixture
+def ctx(tmp_path, monkeypatch):
+    monkeypatch.setattr(chz, "_RUNNERS", {})
+    return chz.context(CORNER, tmp_path / "build")
+
+
+def setup_job(search, prediction=None, related=0.0186, constrained=0.0186, gap=None):
+    cell = chz._cell(CELL)
+    constraint = next(c for c in cell.constraints if c.pin == "D")
+    job = dict(cell=CELL, pin="D", timing_type="setup_rising", table="rise_constraint",
+               edge="rise", side=cell.side_states(constraint)[0], side_index=0, when="",
+               cls=constraint.cls, i=0, j=0, related_slew=related, constrained_slew=constrained,
+               search=search)
+    if prediction is not None:
+        job["prediction"] = prediction
+    if gap is not None:
+        job["gap"] = gap
+    return job
+
+
+# ---------------------------------------------------------------------------
+# The new search against the bisection, on the same deck
+# ---------------------------------------------------------------------------
+@pytest.mark.sim
+def test_interpolation_agrees_with_bisection_on_the_same_deck(ctx):
+    # D setup rise at 18.6 ps on both pins: 122.7 ps pushout and 94 ps pass-fail, so
+    # a factor of 2 or the two criteria exchanged is far outside the bounds below
+    old = chz.run_search(ctx, setup_job("bisection", prediction=0.1227))
+    new = chz.run_search(ctx, setup_job("interpolation", prediction=0.1227))
+    assert old["good"] and new["good"], (old["problems"], new["problems"])
+    assert abs(new["value"] - old["value"]) <= 0.5e-3
+    assert abs(new["passfail"] - old["passfail"]) <= 1e-3
+    assert new["value"] - new["passfail"] > 0.02
+    # every new margin lies on its lattice
+    assert round(new["value"] / 0.25e-3, 6) == round(new["value"] / 0.25e-3)
+    assert round(new["passfail"] / 1e-3, 6) == round(new["passfail"] / 1e-3)
+
+
+# ---------------------------------------------------------------------------
+# Batches on the flop's constraint deck
+# ---------------------------------------------------------------------------
+@pytest.mark.sim
+def test_batch_of_flop_decks_equals_lone_runs(ctx, tmp_path):
+    cell = chz._cell(CELL)
+    constraint = next(c for c in cell.constraints if c.pin == "D")
+    check = method.Check(cell, constraint, "setup_rising", "rise", 18.6e-12, 18.6e-12,
+                         cell.side_states(constraint)[0])
+    loads = {out: method.CONSTRAINT_LOAD for out in cell.outputs}
+    vectors = chz._vectors(cell)
+    margins = [100e-12, 122.5e-12, 300e-12]
+    plans = [method.plan(check, ctx.elec, margin) for margin in margins]
+    items = [dict(chz._deck_fields(ctx, cell, p.waveforms, loads), stop=p.stop) for p in plans]
+    runner = chz._runner(ctx)
+    together = runner.run_many("constraint", CELL, vectors, items)
+    assert (runner.runs, runner.count) == (1, 3)
+    lone = chz.spice.Runner(tmp_path / "lone", ctx.elec.section)
+    for item, data in zip(items, together):
+        fields = dict(item)
+        single = lone.run("constraint", CELL, vectors, fields.pop("stop"), **fields)
+        for name in ["time"] + vectors:
+            assert list(single[name]) == list(data[name]), name
+
+
+# ---------------------------------------------------------------------------
+# Start-up share
+# ---------------------------------------------------------------------------
+@pytest.mark.sim
+def test_startup_share_agrees_with_the_batch_saving(ctx):
+    found = chz.startup_share(ctx, repeats=5)
+    assert 0 < found["startup"] < found["whole"]
+    assert found["batch"] < found["lone"]
+    # two measures of the same cost: a cut deck, and what a batch saves per margin
+    assert 0.5 < found["saving_per_margin"] / found["startup"] < 2.0
+
+
+def test_startup_share_needs_a_repeat(ctx):
+    with pytest.raises(chz.CharacterisationError, match="repeat"):
+        chz.startup_share(ctx, repeats=0)

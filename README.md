@@ -15,6 +15,20 @@ make test     # unit tests, CI sample, merge, accuracy gates, signoff run, repor
 
 On a terminal a characterisation shows one progress bar for its jobs. When its output goes to a log or a pipe, it prints one line for each table as its last job finishes, with the cell, the group, the table, and the jobs, simulations and CPU seconds it took. The grid study and the unseen-points gate print the same lines for their searches.
 
+## Searches
+
+Constraint values come from the interpolating search of the method datasheet, section 4 (Search). `--search bisection` on `lutra characterise`, `lutra sample` and `lutra study` selects the earlier bisection instead, with the same criteria, widths, checks and limits. Two searches are compared on the same tables with an empty cache as below; a run of some pins (`--pins`) or of the constraints alone (`--constraints-only`) writes its result record and no Liberty file, and `lutra side-by-side` writes the two searches' cost per point and per table and the largest difference between their entries.
+
+```
+lutra characterise sg13g2_dfrbp_1 --pins D --constraints-only --search bisection \
+    --build build/sbs-bisection
+lutra characterise sg13g2_dfrbp_1 --pins D --constraints-only --build build/sbs-interpolation
+lutra side-by-side build/sbs-bisection/results/typ_1p20V_25C/sg13g2_dfrbp_1.json \
+    build/sbs-interpolation/results/typ_1p20V_25C/sg13g2_dfrbp_1.json --names B I
+```
+
+`lutra startup` runs one constraint deck whole and cut to a 1 ps transient, and a batch of margins against as many lone runs, and prints ngspice's start-up share of a run.
+
 ## Accuracy gates and reports
 
 Three gates judge the written library, and CI fails when one misses. None of them may stand on the pending list.
@@ -22,12 +36,12 @@ Three gates judge the written library, and CI fails when one misses. None of the
 | Command | Gate |
 |---|---|
 | `signoff run signoff/lutra.toml` | kit median: the median constraint error against the kit's tables, at most 25 % per corner |
-| `make unseen` (`lutra check unseen`) | direct bisections at the off-grid points of `signoff/unseen_points.toml` against the merged library as OpenSTA interpolates it, within 2 ps or 5 %, whichever is larger |
+| `make unseen` (`lutra check unseen`) | direct searches at the off-grid points of `signoff/unseen_points.toml` against the merged library as OpenSTA interpolates it, within 2 ps or 5 %, whichever is larger |
 | `make classes` (`lutra check classes`) | the median absolute error of each arc class against the kit, read from the last `signoff` run, within its bound in `signoff/class_bounds.toml` |
 
 `make report` writes `reports/CORNER/CELL.md`, the error histograms against the kit per arc class and the list of misses, from the last `signoff` run, and PNG histograms to `build/reports/`. `make test` fails when the committed pages differ from the ones it writes.
 
-The interpolation study runs outside CI. `make study STUDY=S1` bisects every midpoint of every constraint table of the committed files and writes `reports/CORNER/study_S1.md`. `lutra refine CELL... --run S1` adds the midpoints that missed to each table's own grid in `grids/CORNER.toml`, which `make characterise` then uses.
+The interpolation study runs outside CI. `make study STUDY=S1` searches every midpoint of every constraint table of the committed files and writes `reports/CORNER/study_S1.md`. `lutra refine CELL... --run S1` adds the midpoints that missed to each table's own grid in `grids/CORNER.toml`, which `make characterise` then uses.
 
 ## Liberty editor
 

@@ -9,8 +9,8 @@ The table below gives the figures of every arc class of the cell. Constraint cla
 
 | Class | Entries | Median error (ps) | Median absolute error (ps) | Bound (ps) |
 |---|---:|---:|---:|---:|
-| data | 314 | 8.00 | 8.93 | 40.60 |
-| async | 90 | 2.55 | 10.46 | 12.20 |
+| data | 314 | 7.91 | 8.87 | 40.60 |
+| async | 90 | 2.52 | 10.41 | 12.20 |
 | delay | 384 | -11.11 | 11.11 | n/a |
 | transition | 384 | -1.46 | 2.97 | n/a |
 
@@ -28,11 +28,11 @@ Each class is counted by its error in ps and in percent of the kit value. A bin 
     [  -10,    -5)     22  #############
     [   -5,    -2)     12  #######
     [   -2,    -1)      9  ######
-    [   -1,     0)     10  ######
-    [    0,     1)     15  #########
+    [   -1,     0)      8  #####
+    [    0,     1)     17  ##########
     [    1,     2)     12  #######
-    [    2,     5)     33  ###################
-    [    5,    10)     60  ##################################
+    [    2,     5)     32  ###################
+    [    5,    10)     61  ###################################
     [   10,    20)     71  ########################################
     [   20,    50)     47  ###########################
     [   50,   inf)     18  ###########
@@ -41,15 +41,15 @@ Each class is counted by its error in ps and in percent of the kit value. A bin 
     [ -inf,   -50)      3  ##
     [  -50,   -25)      4  ###
     [  -25,   -10)      6  ####
-    [  -10,    -5)     10  ######
-    [   -5,    -2)     12  #######
-    [   -2,     0)     23  ############
-    [    0,     2)     36  ###################
-    [    2,     5)     44  #######################
+    [  -10,    -5)      9  #####
+    [   -5,    -2)     13  #######
+    [   -2,     0)     21  ###########
+    [    0,     2)     35  ##################
+    [    2,     5)     47  #########################
     [    5,    10)     60  ###############################
     [   10,    25)     78  ########################################
-    [   25,    50)     24  #############
-    [   50,   inf)     14  ########
+    [   25,    50)     23  ############
+    [   50,   inf)     15  ########
 ```
 
 ### 2.2 async
@@ -63,8 +63,8 @@ Each class is counted by its error in ps and in percent of the kit value. A bin 
     [   -5,    -2)      5  ##########
     [   -2,    -1)      1  ##
     [   -1,     0)      5  ##########
-    [    0,     1)      3  ######
-    [    1,     2)      1  ##
+    [    0,     1)      2  ####
+    [    1,     2)      2  ####
     [    2,     5)     10  ####################
     [    5,    10)      7  ##############
     [   10,    20)     21  ########################################
@@ -75,9 +75,9 @@ Each class is counted by its error in ps and in percent of the kit value. A bin 
     [ -inf,   -50)      1  ###
     [  -50,   -25)      4  ##########
     [  -25,   -10)      4  ##########
-    [  -10,    -5)     14  #################################
+    [  -10,    -5)     13  ###############################
     [   -5,    -2)      9  ######################
-    [   -2,     0)      8  ###################
+    [   -2,     0)      9  ######################
     [    0,     2)      7  #################
     [    2,     5)     13  ###############################
     [    5,    10)     17  ########################################
@@ -160,63 +160,63 @@ The constraint entries below exceed the bound of their class.
 
 | Cell | Arc | Timing type | Table | Index | Own (ps) | Kit (ps) | Error (ps) |
 |---|---|---|---|---|---:|---:|---:|
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 0 5 | -205.20 | -262.28 | 57.08 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 0 6 | -258.90 | -346.39 | 87.49 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 0 7 | -297.90 | -414.72 | 116.82 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 1 5 | -204.10 | -255.55 | 51.45 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 1 6 | -262.30 | -341.00 | 78.70 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 0 5 | -205.00 | -262.28 | 57.28 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 0 6 | -258.70 | -346.39 | 87.69 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 0 7 | -298.00 | -414.72 | 116.72 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 1 5 | -204.00 | -255.55 | 51.55 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 1 6 | -262.20 | -341.00 | 78.80 |
 | sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 1 7 | -305.00 | -410.53 | 105.53 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 2 5 | -203.20 | -248.81 | 45.61 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 2 5 | -203.00 | -248.81 | 45.81 |
 | sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 2 6 | -268.20 | -335.61 | 67.41 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 2 7 | -314.40 | -406.34 | 91.94 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 2 7 | -314.50 | -406.34 | 91.84 |
 | sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 3 6 | -270.00 | -315.76 | 45.76 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 3 7 | -329.90 | -390.89 | 60.99 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 3 7 | -330.00 | -390.89 | 60.89 |
 | sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 4 7 | -327.50 | -375.45 | 47.95 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 0 4 | -161.10 | -204.04 | 42.94 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 0 4 | -161.00 | -204.04 | 43.04 |
 | sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 0 5 | -189.50 | -242.29 | 52.79 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 0 6 | -228.40 | -297.90 | 69.50 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 0 7 | -252.30 | -339.17 | 86.87 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 0 6 | -228.20 | -297.90 | 69.70 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 0 7 | -252.50 | -339.17 | 86.67 |
 | sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 1 4 | -155.50 | -199.98 | 44.48 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 1 5 | -184.90 | -238.72 | 53.82 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 1 5 | -184.70 | -238.72 | 54.02 |
 | sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 1 6 | -225.50 | -295.50 | 70.00 |
 | sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 1 7 | -251.20 | -338.01 | 86.81 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 2 5 | -187.10 | -235.14 | 48.04 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 2 5 | -187.00 | -235.14 | 48.14 |
 | sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 2 6 | -229.70 | -293.09 | 63.39 |
 | sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 2 7 | -257.00 | -336.85 | 79.85 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 3 7 | -288.80 | -332.57 | 43.77 |
-| sg13g2_dfrbp_1 | CLK-D | setup_rising | rise_constraint | 0 5 | 570.20 | 514.56 | 55.64 |
-| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 0 1 | 182.30 | 162.78 | 19.53 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 3 7 | -288.70 | -332.57 | 43.87 |
+| sg13g2_dfrbp_1 | CLK-D | setup_rising | rise_constraint | 0 5 | 570.30 | 514.56 | 55.74 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 0 0 | 132.30 | 119.81 | 12.49 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 0 1 | 182.50 | 162.78 | 19.72 |
 | sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 0 2 | 227.80 | 205.74 | 22.06 |
-| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 0 3 | 316.60 | 296.06 | 20.54 |
-| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 0 4 | 386.20 | 359.60 | 26.60 |
-| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 0 5 | 612.20 | 565.83 | 46.37 |
-| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 1 5 | 577.40 | 550.27 | 27.13 |
-| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 2 5 | 541.10 | 521.59 | 19.51 |
-| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 3 5 | 517.90 | 492.92 | 24.98 |
-| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 4 1 | 87.70 | 74.97 | 12.73 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 0 3 | 316.50 | 296.06 | 20.44 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 0 4 | 386.30 | 359.60 | 26.70 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 0 5 | 612.30 | 565.83 | 46.47 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 1 5 | 577.50 | 550.27 | 27.23 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 2 5 | 541.30 | 521.59 | 19.71 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 3 5 | 518.00 | 492.92 | 25.08 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 4 1 | 87.80 | 74.97 | 12.83 |
 | sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 4 2 | 129.50 | 114.33 | 15.17 |
-| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 4 4 | 270.20 | 254.78 | 15.42 |
-| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 4 5 | 477.10 | 452.26 | 24.84 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 4 4 | 270.30 | 254.78 | 15.52 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 4 5 | 477.30 | 452.26 | 25.04 |
 | sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 5 1 | 67.00 | 53.82 | 13.18 |
 | sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 5 2 | 108.50 | 92.54 | 15.96 |
-| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 5 4 | 246.20 | 230.87 | 15.33 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 5 4 | 246.30 | 230.87 | 15.43 |
 | sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 5 5 | 449.50 | 426.30 | 23.20 |
 | sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 6 2 | 82.50 | 70.21 | 12.29 |
-| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 6 5 | 416.70 | 399.73 | 16.97 |
-| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 7 2 | 62.30 | 49.28 | 13.02 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 6 5 | 416.80 | 399.73 | 17.07 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 7 2 | 62.50 | 49.28 | 13.22 |
 | sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 7 5 | 393.00 | 374.85 | 18.15 |
-| sg13g2_dfrbp_1 | CLK-RESET_B | removal_rising | rise_constraint | 0 5 | -543.10 | -528.05 | -15.05 |
-| sg13g2_dfrbp_1 | CLK-RESET_B | removal_rising | rise_constraint | 3 2 | -117.10 | -104.21 | -12.89 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | removal_rising | rise_constraint | 0 5 | -543.00 | -528.05 | -14.95 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | removal_rising | rise_constraint | 3 2 | -117.00 | -104.21 | -12.79 |
 | sg13g2_dfrbp_1 | CLK-RESET_B | removal_rising | rise_constraint | 3 5 | -446.50 | -432.19 | -14.31 |
 | sg13g2_dfrbp_1 | CLK-RESET_B | removal_rising | rise_constraint | 4 1 | -58.20 | -45.81 | -12.39 |
-| sg13g2_dfrbp_1 | CLK-RESET_B | removal_rising | rise_constraint | 4 2 | -99.40 | -84.43 | -14.97 |
-| sg13g2_dfrbp_1 | CLK-RESET_B | removal_rising | rise_constraint | 4 4 | -232.90 | -220.69 | -12.21 |
-| sg13g2_dfrbp_1 | CLK-RESET_B | removal_rising | rise_constraint | 4 5 | -426.60 | -408.92 | -17.68 |
-| sg13g2_dfrbp_1 | CLK-RESET_B | removal_rising | rise_constraint | 5 2 | -76.70 | -62.78 | -13.92 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | removal_rising | rise_constraint | 4 2 | -99.50 | -84.43 | -15.07 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | removal_rising | rise_constraint | 4 5 | -426.50 | -408.92 | -17.58 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | removal_rising | rise_constraint | 5 2 | -76.50 | -62.78 | -13.72 |
 | sg13g2_dfrbp_1 | CLK-RESET_B | removal_rising | rise_constraint | 5 5 | -402.20 | -385.22 | -16.98 |
-| sg13g2_dfrbp_1 | CLK-RESET_B | removal_rising | rise_constraint | 6 1 | -17.30 | -4.01 | -13.29 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | removal_rising | rise_constraint | 6 1 | -17.20 | -4.01 | -13.19 |
 | sg13g2_dfrbp_1 | CLK-RESET_B | removal_rising | rise_constraint | 6 2 | -58.20 | -42.28 | -15.92 |
-| sg13g2_dfrbp_1 | CLK-RESET_B | removal_rising | rise_constraint | 6 4 | -190.70 | -177.51 | -13.19 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | removal_rising | rise_constraint | 6 4 | -190.50 | -177.51 | -12.99 |
 | sg13g2_dfrbp_1 | CLK-RESET_B | removal_rising | rise_constraint | 6 5 | -383.20 | -363.04 | -20.16 |
 
 ## 4 Groups left out

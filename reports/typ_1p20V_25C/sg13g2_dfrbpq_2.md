@@ -9,8 +9,8 @@ The table below gives the figures of every arc class of the cell. Constraint cla
 
 | Class | Entries | Median error (ps) | Median absolute error (ps) | Bound (ps) |
 |---|---:|---:|---:|---:|
-| data | 314 | 7.13 | 8.28 | 40.60 |
-| async | 96 | 1.62 | 9.99 | 12.20 |
+| data | 314 | 7.25 | 8.30 | 40.60 |
+| async | 96 | 1.67 | 10.02 | 12.20 |
 | delay | 192 | -16.57 | 16.57 | n/a |
 | transition | 192 | -2.46 | 2.46 | n/a |
 
@@ -26,28 +26,28 @@ Each class is counted by its error in ps and in percent of the kit value. A bin 
     [  -50,   -20)      0
     [  -20,   -10)      9  ######
     [  -10,    -5)     19  ############
-    [   -5,    -2)     23  ###############
-    [   -2,    -1)     10  #######
-    [   -1,     0)      7  #####
+    [   -5,    -2)     22  ##############
+    [   -2,    -1)     11  #######
+    [   -1,     0)      8  #####
     [    0,     1)     15  ##########
-    [    1,     2)     11  #######
-    [    2,     5)     36  #######################
-    [    5,    10)     62  #######################################
-    [   10,    20)     65  ########################################
-    [   20,    50)     46  #############################
+    [    1,     2)     10  #######
+    [    2,     5)     35  ######################
+    [    5,    10)     62  ######################################
+    [   10,    20)     66  ########################################
+    [   20,    50)     46  ############################
     [   50,   inf)     11  #######
 
          error (%)  count
     [ -inf,   -50)      3  ##
     [  -50,   -25)      4  ###
     [  -25,   -10)      7  ####
-    [  -10,    -5)     11  #######
+    [  -10,    -5)     11  ######
     [   -5,    -2)     21  ############
-    [   -2,     0)     22  #############
-    [    0,     2)     35  ####################
-    [    2,     5)     44  #########################
-    [    5,    10)     64  ####################################
-    [   10,    25)     73  ########################################
+    [   -2,     0)     23  #############
+    [    0,     2)     32  ##################
+    [    2,     5)     46  #########################
+    [    5,    10)     63  ###################################
+    [   10,    25)     74  ########################################
     [   25,    50)     16  #########
     [   50,   inf)     14  ########
 ```
@@ -58,16 +58,16 @@ Each class is counted by its error in ps and in percent of the kit value. A bin 
         error (ps)  count
     [ -inf,   -50)      0
     [  -50,   -20)      0
-    [  -20,   -10)     19  ###################################
-    [  -10,    -5)     10  ###################
+    [  -20,   -10)     19  ##################################
+    [  -10,    -5)     10  ##################
     [   -5,    -2)      6  ###########
     [   -2,    -1)      2  ####
-    [   -1,     0)      4  ########
-    [    0,     1)      5  ##########
-    [    1,     2)      4  ########
+    [   -1,     0)      4  #######
+    [    0,     1)      4  #######
+    [    1,     2)      5  #########
     [    2,     5)      6  ###########
-    [    5,    10)     11  ####################
-    [   10,    20)     22  ########################################
+    [    5,    10)     10  ##################
+    [   10,    20)     23  ########################################
     [   20,    50)      7  #############
     [   50,   inf)      0
 
@@ -75,14 +75,14 @@ Each class is counted by its error in ps and in percent of the kit value. A bin 
     [ -inf,   -50)      3  ########
     [  -50,   -25)      2  ######
     [  -25,   -10)      4  ###########
-    [  -10,    -5)     13  ###################################
-    [   -5,    -2)     11  ##############################
+    [  -10,    -5)     12  ################################
+    [   -5,    -2)     12  ################################
     [   -2,     0)      8  ######################
     [    0,     2)     12  ################################
     [    2,     5)     13  ###################################
     [    5,    10)     15  ########################################
-    [   10,    25)     11  ##############################
-    [   25,    50)      3  ########
+    [   10,    25)     10  ###########################
+    [   25,    50)      4  ###########
     [   50,   inf)      1  ###
 ```
 
@@ -160,54 +160,54 @@ The constraint entries below exceed the bound of their class.
 
 | Cell | Arc | Timing type | Table | Index | Own (ps) | Kit (ps) | Error (ps) |
 |---|---|---|---|---|---:|---:|---:|
-| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 0 5 | -214.80 | -267.37 | 52.57 |
-| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 0 6 | -272.30 | -352.69 | 80.39 |
-| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 0 7 | -314.10 | -422.81 | 108.71 |
-| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 1 5 | -213.60 | -260.36 | 46.76 |
-| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 1 6 | -276.30 | -347.10 | 70.80 |
+| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 0 5 | -214.70 | -267.37 | 52.67 |
+| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 0 6 | -272.20 | -352.69 | 80.49 |
+| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 0 7 | -314.20 | -422.81 | 108.62 |
+| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 1 5 | -213.50 | -260.36 | 46.86 |
+| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 1 6 | -276.20 | -347.10 | 70.90 |
 | sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 1 7 | -321.70 | -418.41 | 96.71 |
-| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 2 5 | -211.40 | -253.35 | 41.95 |
-| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 2 6 | -280.80 | -341.50 | 60.70 |
-| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 2 7 | -330.90 | -414.01 | 83.11 |
-| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 3 6 | -278.80 | -320.88 | 42.08 |
-| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 3 7 | -341.30 | -397.78 | 56.48 |
-| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 4 7 | -335.90 | -381.55 | 45.65 |
-| sg13g2_dfrbpq_2 | CLK-D | hold_rising | rise_constraint | 0 6 | -268.30 | -314.20 | 45.90 |
-| sg13g2_dfrbpq_2 | CLK-D | hold_rising | rise_constraint | 0 7 | -299.10 | -360.75 | 61.65 |
+| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 2 5 | -211.20 | -253.35 | 42.15 |
+| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 2 6 | -281.00 | -341.50 | 60.50 |
+| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 2 7 | -330.70 | -414.01 | 83.31 |
+| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 3 6 | -278.70 | -320.88 | 42.18 |
+| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 3 7 | -341.20 | -397.78 | 56.58 |
+| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 4 7 | -335.70 | -381.55 | 45.85 |
+| sg13g2_dfrbpq_2 | CLK-D | hold_rising | rise_constraint | 0 6 | -268.50 | -314.20 | 45.70 |
+| sg13g2_dfrbpq_2 | CLK-D | hold_rising | rise_constraint | 0 7 | -299.20 | -360.75 | 61.55 |
 | sg13g2_dfrbpq_2 | CLK-D | hold_rising | rise_constraint | 1 6 | -266.20 | -311.03 | 44.83 |
-| sg13g2_dfrbpq_2 | CLK-D | hold_rising | rise_constraint | 1 7 | -297.80 | -358.28 | 60.48 |
-| sg13g2_dfrbpq_2 | CLK-D | hold_rising | rise_constraint | 2 7 | -302.80 | -355.80 | 53.00 |
-| sg13g2_dfrbpq_2 | CLK-D | setup_rising | rise_constraint | 0 5 | 564.70 | 517.26 | 47.44 |
-| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 0 1 | 181.60 | 162.78 | 18.82 |
-| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 0 2 | 226.90 | 205.74 | 21.16 |
-| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 0 3 | 314.60 | 296.06 | 18.54 |
-| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 0 4 | 383.10 | 359.60 | 23.50 |
-| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 0 5 | 603.20 | 563.13 | 40.07 |
+| sg13g2_dfrbpq_2 | CLK-D | hold_rising | rise_constraint | 1 7 | -297.70 | -358.28 | 60.58 |
+| sg13g2_dfrbpq_2 | CLK-D | hold_rising | rise_constraint | 2 7 | -302.70 | -355.80 | 53.10 |
+| sg13g2_dfrbpq_2 | CLK-D | setup_rising | rise_constraint | 0 5 | 564.80 | 517.26 | 47.54 |
+| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 0 1 | 181.80 | 162.78 | 19.03 |
+| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 0 2 | 227.00 | 205.74 | 21.26 |
+| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 0 3 | 314.50 | 296.06 | 18.44 |
+| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 0 4 | 383.30 | 359.60 | 23.70 |
+| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 0 5 | 603.30 | 563.13 | 40.17 |
 | sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 1 5 | 569.50 | 548.01 | 21.49 |
-| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 2 5 | 534.40 | 520.15 | 14.25 |
-| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 3 5 | 512.30 | 492.29 | 20.01 |
+| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 2 5 | 534.50 | 520.15 | 14.35 |
+| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 3 5 | 512.50 | 492.29 | 20.21 |
 | sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 4 1 | 87.30 | 73.16 | 14.14 |
-| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 4 2 | 129.20 | 113.23 | 15.97 |
-| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 4 4 | 269.40 | 255.45 | 13.95 |
-| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 4 5 | 474.70 | 452.26 | 22.44 |
-| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 5 1 | 66.70 | 51.98 | 14.72 |
-| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 5 2 | 108.20 | 91.43 | 16.77 |
+| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 4 2 | 129.30 | 113.23 | 16.07 |
+| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 4 4 | 269.50 | 255.45 | 14.05 |
+| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 4 5 | 474.80 | 452.26 | 22.54 |
+| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 5 1 | 66.80 | 51.98 | 14.82 |
+| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 5 2 | 108.30 | 91.43 | 16.87 |
 | sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 5 4 | 246.30 | 232.47 | 13.83 |
-| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 5 5 | 449.10 | 426.30 | 22.80 |
+| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 5 5 | 449.00 | 426.30 | 22.70 |
 | sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 6 2 | 82.00 | 69.62 | 12.38 |
-| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 6 5 | 417.80 | 399.73 | 18.07 |
-| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 7 2 | 61.60 | 49.28 | 12.32 |
-| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 7 5 | 394.10 | 374.85 | 19.25 |
-| sg13g2_dfrbpq_2 | CLK-RESET_B | removal_rising | rise_constraint | 0 5 | -537.10 | -519.96 | -17.14 |
+| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 6 5 | 418.00 | 399.73 | 18.27 |
+| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 7 2 | 61.80 | 49.28 | 12.52 |
+| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 7 5 | 394.30 | 374.85 | 19.45 |
+| sg13g2_dfrbpq_2 | CLK-RESET_B | removal_rising | rise_constraint | 0 5 | -537.00 | -519.96 | -17.04 |
 | sg13g2_dfrbpq_2 | CLK-RESET_B | removal_rising | rise_constraint | 4 5 | -442.00 | -429.41 | -12.59 |
 | sg13g2_dfrbpq_2 | CLK-RESET_B | removal_rising | rise_constraint | 5 2 | -97.00 | -83.31 | -13.69 |
-| sg13g2_dfrbpq_2 | CLK-RESET_B | removal_rising | rise_constraint | 5 5 | -422.40 | -406.11 | -16.29 |
+| sg13g2_dfrbpq_2 | CLK-RESET_B | removal_rising | rise_constraint | 5 5 | -422.50 | -406.11 | -16.39 |
 | sg13g2_dfrbpq_2 | CLK-RESET_B | removal_rising | rise_constraint | 6 2 | -74.20 | -60.90 | -13.30 |
-| sg13g2_dfrbpq_2 | CLK-RESET_B | removal_rising | rise_constraint | 6 5 | -398.30 | -382.33 | -15.97 |
-| sg13g2_dfrbpq_2 | CLK-RESET_B | removal_rising | rise_constraint | 7 1 | -14.80 | -1.30 | -13.50 |
-| sg13g2_dfrbpq_2 | CLK-RESET_B | removal_rising | rise_constraint | 7 2 | -55.80 | -39.55 | -16.25 |
-| sg13g2_dfrbpq_2 | CLK-RESET_B | removal_rising | rise_constraint | 7 4 | -187.80 | -174.71 | -13.09 |
-| sg13g2_dfrbpq_2 | CLK-RESET_B | removal_rising | rise_constraint | 7 5 | -379.40 | -360.09 | -19.31 |
+| sg13g2_dfrbpq_2 | CLK-RESET_B | removal_rising | rise_constraint | 6 5 | -398.20 | -382.33 | -15.87 |
+| sg13g2_dfrbpq_2 | CLK-RESET_B | removal_rising | rise_constraint | 7 1 | -14.70 | -1.30 | -13.40 |
+| sg13g2_dfrbpq_2 | CLK-RESET_B | removal_rising | rise_constraint | 7 2 | -55.70 | -39.55 | -16.15 |
+| sg13g2_dfrbpq_2 | CLK-RESET_B | removal_rising | rise_constraint | 7 4 | -187.70 | -174.71 | -12.99 |
+| sg13g2_dfrbpq_2 | CLK-RESET_B | removal_rising | rise_constraint | 7 5 | -379.20 | -360.09 | -19.11 |
 
 ## 4 Groups left out
 
