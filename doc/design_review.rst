@@ -403,6 +403,11 @@ The table below holds every failing case found in the plan and in the builds, wi
      - high
      - None while the checks keep their offsets: no check is dropped to meet a cost goal. The measured figure stands on the pending list.
      - ``plan:budget:simulations-seeded`` in ``signoff/pending``
+   * - S-5
+     - Of 20 single-line mutants of the new search, batch runner, scheduler and side-by-side report, each applied to a copy of the project, five passed the unit tests: the pass-fail gallop starting from the far end, no bisection step when the bracket stalls, no Illinois weights, and the two checks of samples below the fail ends narrowed.
+     - medium
+     - A case for each: a gap 1 or 2 ps off on the metastable curve, a metric whose size tells nothing of the distance, a pushing margin two steps below the bracket, and a capturing window 10 ps below the pass-fail value. A sixth mutant, the smaller of the two secant estimates taken instead of the larger, changes one simulation in about 1,160 over 100 model searches, and no test tells the two apart.
+     - ``test_interpolation.py`` gallop, metric that tells nothing, pass below the bracket, pass far below the pass-fail value
    * - I-1
      - ``lutra characterise --pins D --constraints-only`` stopped at the Liberty writer (no capacitance for CLK) after all its searches, and its record named the delay arcs that were never run as left out, so the side-by-side report refused it.
      - high

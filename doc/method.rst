@@ -1,6 +1,6 @@
-===========================
+=============================
 LUTRA characterisation method
-===========================
+=============================
 
 1 Design
 ========
@@ -382,6 +382,9 @@ The runs are listed below.
    * - U3
      - ``lutra check unseen`` on the merged files of T6, within SO4
      - all 8 points within the bound, worst -3.19 ps against 11.29 ps
+   * - CI12
+     - ``bash .ci/run`` on a clean clone of commit b43a23e (the files of T6) with an empty HOME under ``taskset -c 0,1``
+     - 6 min 10 s wall, every gate passed, the CI sample equal to the committed one, SIGNOFF OPEN with only pending rows open, see section 9
 
 8 Sign-off and second opinions
 ==============================
@@ -435,31 +438,43 @@ The second opinions are unit tests and run in CI. The table below gives the figu
 9 CI stage times
 ================
 
-The stage times below were measured in run CI8, on 2 cores while run S3 held the other 6 cores of the machine.
+The stage times below were measured in run CI12, on 2 cores with the interpolating search, while unit tests of single-line mutants ran on 4 other cores for its first two minutes. The column for run CI8, the last one with the bisection, was measured while run S3 held the other 6 cores.
 
 .. list-table::
    :header-rows: 1
 
    * - Stage
-     - Time
-   * - set-up (virtual environment from the package index)
+     - CI12
+     - CI8
+   * - set-up (virtual environment from the package index) and the pending list
+     - 18 s
      - 34 s
    * - unit tests
+     - 104 s (954 tests)
      - 107 s (728 tests)
-   * - CI sample
+   * - CI sample (16 searches, 4 delay points, 48 capacitance runs)
+     - 91 s, 16.9 simulations in 11.0 ngspice runs a search
      - 247 s
    * - merge, with the header and digest checks
+     - 1 s
      - 2 s
    * - unseen-points gate (8 points, 1 side state each)
+     - 35 s
      - 106 s
    * - ``signoff run``, with the two planted faults
-     - 309 s, of which the faults' rebuilds and checks took 271 s
+     - 116 s, of which the faults' rebuilds and checks took 100 s
+     - 309 s, of which 271 s
    * - class bounds
      - 1 s
+     - 1 s
    * - reports written again and compared
+     - 4 s
      - 8 s
    * - whole ``.ci/run``
-     - 13 min 34 s, SIGNOFF OPEN with only pending rows open
+     - 6 min 10 s, SIGNOFF OPEN with only pending rows open
+     - 13 min 34 s
+
+A search of the CI sample takes more simulations than a seeded point of a whole run (13), because the committed file gives no pass-fail gap, so its pass-fail ladder starts from the estimate of section 4.
 
 10 Liberty editor
 =================

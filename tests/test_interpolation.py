@@ -504,3 +504,84 @@ def test_own_reference_goes_with_the_first_ladder():
     searcher(model).run(prediction)
     centre = round(prediction / STEP)
     assert model.calls[0] == [WINDOW, (centre - 1) * STEP, centre * STEP]
+
+
+@pytest.mark.parametrize("error", [-2.0, -1.0, 0.0, 1.0, 2.0])
+def test_passfail_gallop_starts_at_the_end_nearer_the_estimate(error):
+    # no prediction, so the widening already left failing margins far below the
+    # pass-fail value; a gap a few ps off must not send the gallop up from them
+    model = Metastable(30.4 * PS)
+    gap = model.pushout_boundary() - 31 * PS + error * PS
+    result = searcher(model).run(None, gap=gap)
+    assert_exact(result, model)
+    assert result.simulations <= 19
+
+
+class Scrambled:
+    """Passes above the boundary, but the size of its metric tells nothing of the distance.
+
+    Every interpolation is misled; only the bisection steps and the Illinois
+    weights keep the bracket shrinking.
+    """
+
+    def __init__(self, boundary=37.1 * PS, passfail=11.6 * PS, seed=3):
+        self.boundary = boundary
+        self.passfail_boundary = passfail
+        self.seed = seed
+        self.calls = []
+
+    def pushout_boundary(self):
+        return self.boundary
+
+    def __call__(self, margins):
+        self.calls.append(list(margins))
+        found = []
+        for margin in margins:
+            draw = random.Random(f"{self.seed}/{round(margin / PS, 6)}").uniform(0.05, 0.95)
+            if margin <= self.passfail_boundary:
+                found.append(outcome(False, {"Q": None}))
+            elif margin < self.boundary:
+                found.append(outcome(True, {"Q": 100 * PS * (1 + 0.1 * (1 + 20 * draw))}))
+            else:
+                found.append(outcome(True, {"Q": 100 * PS * (1 + 0.1 * draw)}))
+        return found
+
+
+def test_metric_that_tells_nothing_still_converges():
+    spent = []
+    for seed in range(8):
+        for offset in (None, -60 * PS, -7 * PS, 3 * PS, 30 * PS):
+            model = Scrambled(seed=seed)
+            prediction = None if offset is None else model.pushout_boundary() + offset
+            result = searcher(model).run(prediction)
+            assert_exact(result, model)
+            spent.append(result.simulations)
+    # 1113 simulations over the 40 searches when this test was written; without the
+    # bisection steps one search passes the limit of 40, without the Illinois
+    # weights the 40 take 1133
+    assert sum(spent) <= 1120
+
+
+def test_pushout_pass_one_step_below_the_bracket():
+    # the prediction's ladder meets a pushing margin 0.75 ps below the value, two
+    # steps under the fail end, and a failing one above it
+    model = Ramp()
+    top = lattice_above(model.pushout_boundary(), STEP)
+    model.features.append((top - 3 * STEP - 0.1 * PS, top - 3 * STEP + 0.1 * PS, True,
+                           100 * PS))
+    result = searcher(model).run(top - 2 * STEP)
+    assert result.value == pytest.approx(top, abs=1e-18)
+    assert not result.good
+    assert any("pushout passes at" in problem for problem in result.problems)
+
+
+def test_passfail_pass_far_below_the_passfail_value():
+    # the widening from margin 0 lands in a window where the flop captures, 10 ps
+    # below the pass-fail value and away from the two margins checked below it; the
+    # gap puts the pass-fail ladder at 5 and 6 ps, in the failing region above it
+    model = Ramp(boundary=10.3 * PS, features=[(-0.5 * PS, 0.5 * PS, True, 1000 * PS)])
+    result = searcher(model).run(None, gap=23.75 * PS)
+    assert result.passfail == pytest.approx(11 * PS, abs=1e-18)
+    assert not result.good
+    assert any("passes at +0.00 ps, below the pass-fail value" in problem
+               for problem in result.problems)

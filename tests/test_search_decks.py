@@ -45,6 +45,13 @@ def test_interpolation_agrees_with_bisection_on_the_same_deck(ctx):
     assert abs(new["value"] - old["value"]) <= 0.5e-3
     assert abs(new["passfail"] - old["passfail"]) <= 1e-3
     assert new["value"] - new["passfail"] > 0.02
+    # counts: every margin a search took is a fresh transient or a cache hit; the
+    # bisection runs one margin a run, the interpolating search batches them, and
+    # the reference deck at the reference margin is the same for both
+    assert (old["simulations"], old["runs"], old["hits"]) == (old["samples"], old["samples"], 0)
+    assert new["hits"] >= 1
+    assert new["simulations"] + new["hits"] == new["samples"]
+    assert new["runs"] < new["simulations"]
     # every new margin lies on its lattice
     assert round(new["value"] / 0.25e-3, 6) == round(new["value"] / 0.25e-3)
     assert round(new["passfail"] / 1e-3, 6) == round(new["passfail"] / 1e-3)
