@@ -396,7 +396,7 @@ The table below holds every failing case found in the plan and in the builds, wi
    * - S-3
      - ``alterparam`` with ``reset`` re-parses the model section for each margin, so a batch of three margins cost as much CPU as three runs.
      - low
-     - Batches set each PWL source with ``alter @v[pwl]``, which keeps the parsed models; three margins then cost 2.40 CPU s against 2.97 s alone.
+     - Batches set each PWL source with ``alter @v[pwl]``, which keeps the parsed models; nine margins then cost 3.98 CPU s against 6.42 s alone (run ST2, method datasheet, section 7.1).
      - ``test_spice.py`` and ``test_search_decks.py`` batches equal lone runs; ``lutra startup``
    * - S-4
      - The goal of 8 simulations per seeded point is below what the checks of section 4 need: the reference, the two ends of each bracket and the five check margins are 10 simulations before any search step.

@@ -191,13 +191,19 @@ Run T6 characterised both cells with the interpolating search and an empty cache
      - -0.2 ps to +0.3 ps over 410 entries
      - T6
    * - ngspice start-up share of a constraint run
-     - 33 %: 0.31 of 0.95 CPU s for the deck cut to a 1 ps transient
+     - 35 %: 0.19 of 0.54 CPU s for the deck cut to a 1 ps transient
      -
-     - ST1
+     - ST2
+   * - the same start-up from the whole runs, less the transient analysis time that ngspice reports
+     - 0.18 CPU s
+     -
+     - ST2
    * - CPU that a batch saves per added margin
-     - 0.29 s, 9 margins in one run against 9 lone runs
+     - 0.31 s, 9 margins in one run against 9 lone runs
      -
-     - ST1
+     - ST2
+
+CPU seconds of the same deck vary between runs on this machine: the whole deck took a median 0.95 CPU s in run ST1 and 0.54 CPU s in run ST2, half an hour apart, with no other run on the machine either time. Shares and ratios are therefore compared, and CPU seconds only within one run.
 
 The goals of the plan are 8 simulations per seeded point and 12 at the first point of a table. Neither is met, and both stand on the pending list with these figures. The checks of section 4 alone take 10 simulations a point: the reference, the two ends of each bracket and five check margins. A seeded search reached that floor at 29 of the 310 seeded points of run SI1, and at most 24 simulations at any. A first point has no prediction, so its search starts at margin 0 and widens by 20 ps, 40 ps and so on before its brackets close.
 
@@ -374,8 +380,11 @@ The runs are listed below.
      - ``lutra characterise sg13g2_dfrbp_1 sg13g2_dfrbpq_2 --jobs 6 --build build/t6`` on the grids of S2 with an empty cache, 6 workers, the first 14 min beside SB1
      - 814 searches, 27.6 min wall, no group left out; the committed files
    * - ST1
+     - ``taskset -c 7 lutra startup --repeats 9`` on a machine with no other run, before the rusage measure was added
+     - whole deck 0.95 CPU s, cut deck 0.31 CPU s (33 %, medians of 9); 9 margins in one run 6.26 CPU s against 8.61 CPU s alone
+   * - ST2
      - ``taskset -c 7 lutra startup --repeats 9`` on a machine with no other run
-     - whole deck 0.95 CPU s, cut deck 0.31 CPU s (medians of 9); 9 margins in one run 6.26 CPU s against 8.61 CPU s alone
+     - whole deck 0.54 CPU s, cut deck 0.19 CPU s, whole deck less ngspice's transient time 0.18 CPU s (medians of 9); 9 margins in one run 3.98 CPU s against 6.42 CPU s alone
    * - SO4
      - ``make sample lib unseen signoff classes report`` on the files of T6, 8 workers, an empty cache
      - the CI sample equal to the committed one (0 entries differ), SIGNOFF OPEN with only pending rows open, kit median 6.34 % for constraints, arcs 54 of 54, both planted faults caught; the reference CSV of the committed reports

@@ -4,6 +4,7 @@
 import json
 import math
 import os
+import re
 import shutil
 import sys
 import time
@@ -819,6 +820,9 @@ def run_searches(ctx: Context, searches: list[dict], *, jobs=None, label="search
 # ---------------------------------------------------------------------------
 # ngspice start-up share
 # ---------------------------------------------------------------------------
+TRANSIENT_TIME = re.compile(r"^\s*Transient analysis time\s*=\s*([0-9.eE+-]+)", re.M)
+
+
 def _child_cpu() -> float:
     times = os.times()
     return times.children_user + times.children_system
@@ -830,9 +834,12 @@ def startup_share(ctx: Context, repeats: int = 5, margin: float = 200e-12) -> di
     The deck is the CI sample's D setup at its first grid point. The cut
     deck parses the netlist, loads the models and solves the operating
     point, which is what every run pays before its transient: its median
-    over the whole deck's median is the start-up share. As a second
-    measure, `repeats` margins in one batch run are set against as many
-    lone runs; the saving per margin is the start-up that batching avoids.
+    over the whole deck's median is the start-up share. The second
+    measure comes from the whole runs themselves: each one's CPU less the
+    transient analysis time that ngspice's rusage reports for it. Last,
+    `repeats` margins in one batch run are set against as many lone runs,
+    which gives what batching saves per added margin; that difference of
+    two sums is the noisiest of the three.
     """
     if repeats < 1:
         raise CharacterisationError("the start-up share needs at least one repeat")
@@ -852,6 +859,20 @@ def startup_share(ctx: Context, repeats: int = 5, margin: float = 200e-12) -> di
         runner._ngspice("constraint", cell.name, deck)
         return _child_cpu() - started
 
+    def before_transient(deck: str) -> float:
+        """CPU of the run less ngspice's own transient analysis time."""
+        head, found, tail = deck.rpartition(".endc")
+        if not found:
+            raise CharacterisationError("the constraint deck has no .endc to add rusage to")
+        started = _child_cpu()
+        log = runner._ngspice("constraint", cell.name, head + "rusage all\n" + found + tail)
+        spent = _child_cpu() - started
+        analysis = TRANSIENT_TIME.findall(log)
+        if len(analysis) != 1:
+            raise CharacterisationError(f"ngspice reported {len(analysis)} transient analysis"
+                                        f" times, not one")
+        return spent - float(analysis[0])
+
     def deck(setting, stop):
         fields = _deck_fields(ctx, cell, setting.waveforms, loads, title)
         return runner._deck("constraint", cell.name, vectors, stop, fields)[0]
@@ -859,6 +880,7 @@ def startup_share(ctx: Context, repeats: int = 5, margin: float = 200e-12) -> di
     setting = method.plan(check, ctx.elec, margin)
     whole = sorted(timed(deck(setting, setting.stop)) for _ in range(repeats))
     cut = sorted(timed(deck(setting, 1e-12)) for _ in range(repeats))
+    before = sorted(before_transient(deck(setting, setting.stop)) for _ in range(repeats))
     margins = [margin + n * 1e-12 for n in range(repeats)]
     items = [dict(_deck_fields(ctx, cell, s.waveforms, loads, title), stop=s.stop)
              for s in (method.plan(check, ctx.elec, m) for m in margins)]
@@ -876,6 +898,6 @@ def startup_share(ctx: Context, repeats: int = 5, margin: float = 200e-12) -> di
                                     f" margins, not one run for {repeats}")
     middle = repeats // 2
     return {"repeats": repeats, "whole": whole[middle], "startup": cut[middle],
-            "share": cut[middle] / whole[middle],
+            "share": cut[middle] / whole[middle], "before_transient": before[middle],
             "saving_per_margin": (lone - batch) / max(1, repeats - 1),
             "lone": lone, "batch": batch}

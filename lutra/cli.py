@@ -157,6 +157,8 @@ def cmd_startup(args):
     print(f"startup: one constraint deck of {chz.SAMPLE_CELL}, medians of {found['repeats']}:"
           f" whole {found['whole']:.3f} CPU s, cut to a 1 ps transient"
           f" {found['startup']:.3f} CPU s, share {100 * found['share']:.0f} %")
+    print(f"startup: whole deck less ngspice's own transient analysis time"
+          f" {found['before_transient']:.3f} CPU s (median)")
     print(f"startup: {found['repeats']} margins in one batch run {found['batch']:.3f} CPU s"
           f" against {found['lone']:.3f} CPU s alone, saving"
           f" {found['saving_per_margin']:.3f} CPU s per added margin")

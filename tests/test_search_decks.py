@@ -89,9 +89,23 @@ def test_batch_of_flop_decks_equals_lone_runs(ctx, tmp_path):
 def test_startup_share_agrees_with_the_batch_saving(ctx):
     found = chz.startup_share(ctx, repeats=5)
     assert 0 < found["startup"] < found["whole"]
+    # two measures of the same cost: a deck cut to 1 ps, and the whole deck less
+    # the transient time that ngspice reports for it in the same run
+    assert 0.5 < found["before_transient"] / found["startup"] < 2.0
+    # the batch saving is a difference of two noisy sums, so only its sign is held
     assert found["batch"] < found["lone"]
-    # two measures of the same cost: a cut deck, and what a batch saves per margin
-    assert 0.5 < found["saving_per_margin"] / found["startup"] < 2.0
+
+
+def test_transient_time_is_read_from_the_rusage_report():
+    log = "Total analysis time (seconds) = 0.785016\nTransient analysis time = 0.771005\n"
+    assert [float(x) for x in chz.TRANSIENT_TIME.findall(log)] == [0.771005]
+    assert chz.TRANSIENT_TIME.findall("Transient load time = 0.7\n") == []
+
+
+def test_startup_share_without_a_rusage_report_fails(ctx, monkeypatch):
+    monkeypatch.setattr(chz.spice.Runner, "_ngspice", lambda self, kind, cell, deck: "")
+    with pytest.raises(chz.CharacterisationError, match="0 transient analysis times"):
+        chz.startup_share(ctx, repeats=1)
 
 
 def test_startup_share_needs_a_repeat(ctx):
