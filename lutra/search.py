@@ -229,7 +229,6 @@ class Interpolation:
         self.spent = 0                            # simulations, the reference's counted
         self.runs = 0
         self.reference = None
-        self.estimates = []                       # where each interpolation pointed, in steps
 
     # -----------------------------------------------------------------------
     # Sampling
@@ -336,7 +335,6 @@ class Interpolation:
             if len(near) == 2:
                 x = self.secant(near[0], metric[near[0]], near[1], metric[near[1]])
                 if x is not None and abs(x - end) <= reach and (x - end) * (target - end) > 0:
-                    self.estimates.append(x)
                     top = math.ceil(x - 1e-9)
                     return [top - 1, top]
             return [round(target)]
@@ -368,9 +366,7 @@ class Interpolation:
                     weight_high = 0.5 * high
                 x = self.secant(fail, weight_low, good, weight_high)
         if x is None or not fail < x < good:
-            self.estimates.append(None)
             return [(fail + good) // 2]
-        self.estimates.append(x)
         top = math.ceil(x - 1e-9)
         steps = [s for s in (top - 1, top) if fail < s < good]
         return steps or [(fail + good) // 2]
