@@ -4,7 +4,7 @@
 PYTHON  ?= python3.11
 VENV    := .venv
 PY      := $(VENV)/bin/python
-LUTRA   := $(PY) -m lutra.cli
+LUTRA   := bin/lutra
 CORNER  ?= typ_1p20V_25C
 CELLS   ?= sg13g2_dfrbp_1
 BUILT   := typ_1p20V_25C
@@ -23,8 +23,8 @@ all: characterise lib
 # ---------------------------------------------------------------------------
 # Environment
 # ---------------------------------------------------------------------------
-# dependencies only; the package always runs from this folder, so a copy of
-# the project never imports another copy's sources
+# dependencies only; bin/lutra puts its own clone first on the module path,
+# so a copy of the project never imports another copy's sources
 venv: $(VENV)/.done
 $(VENV)/.done: pyproject.toml
 	$(PYTHON) -m venv $(VENV)

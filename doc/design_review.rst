@@ -2,7 +2,7 @@
 LUTRA design review findings
 =============================
 
-The table below holds every failing case found in the plan and in the builds, with its severity, the fix (or the reason for none) and the test or run that covers it. DR rows come from the review of the plan, R rows from the second review of the plan, B rows from the first build, and F rows from a review of the first build's changes to the plan by one reviewer who had no part in the work. L rows come from the build of the Liberty editor (build order step 2), and E rows from a review of that build by one reviewer who had no part in it, each with a failing case that was run. G rows come from the build of the accuracy gates and the grid study (build order step 3), and V rows from a review of that build by one reviewer who had no part in it, again each with a failing case that was run. M rows are mutants of a seeded draw of 40 single-line mutants over ``lutra/`` that the unit tests let through at a review of the first build, and P rows are the other findings of that review. Each M row names the test that now fails on the mutant, found by applying the mutant once to a copy of the project and running the unit tests there. S rows come from the build of the search-cost step (build order step 4), and I rows from a review of that build by one reviewer who had no part in it, each with a failing case that was run or worked through the code. A row whose part is not built yet names the build step that will cover it.
+The table below holds every failing case found in the plan and in the builds, with its severity, the fix (or the reason for none) and the test or run that covers it. DR rows come from the review of the plan, R rows from the second review of the plan, B rows from the first build, and F rows from a review of the first build's changes to the plan by one reviewer who had no part in the work. L rows come from the build of the Liberty editor (build order step 2), and E rows from a review of that build by one reviewer who had no part in it, each with a failing case that was run. G rows come from the build of the accuracy gates and the grid study (build order step 3), and V rows from a review of that build by one reviewer who had no part in it, again each with a failing case that was run. M rows are mutants of seeded draws of 40 single-line mutants over ``lutra/`` that the unit tests let through, M-1 to M-9 at a review of the first build and M-10 to M-14 at a review of the landing of the Liberty editor, the accuracy gates and the first repair. P rows are the other findings of the first of those reviews. Each M row names the test that now fails on the mutant, found by applying the mutant once to a copy of the project and running the unit tests there, or says why no output can change. S rows come from the build of the search-cost step (build order step 4), and I rows from a review of that build by one reviewer who had no part in it, each with a failing case that was run or worked through the code. A row whose part is not built yet names the build step that will cover it.
 
 .. list-table::
    :header-rows: 1
@@ -368,6 +368,31 @@ The table below holds every failing case found in the plan and in the builds, wi
      - medium
      - Every pin, side state and stored value: each window holds one full ramp of the measured pin in its direction and no edge of another pin, and the stop lies after the last window.
      - ``test_delays.py`` capacitance windows hold one edge
+   * - M-10
+     - A record built from the results of two cells kept the other cell's capacitance and dropped its own (``result["cell"] != cell_name`` made ``==`` in the capacitance loop), and no test mixed cells there.
+     - medium
+     - Tests with two cells' capacitance, search, delay and failed results in both orders, and a capacitance result without its value, which must fail.
+     - ``test_characterise.py`` capacitance counts only its own cell in both orders; failures of another cell leave nothing out
+   * - M-11
+     - ``corner_name not in table`` made ``in`` in the corner context, so every known corner was refused and an unknown one ended in a bare KeyError. No test built a context.
+     - medium
+     - Tests build the typical corner's context, refuse the made-up corner nokit_1p20V_25C by name, and refuse a supply or temperature 2e-9 away from the kit header while accepting 0.5e-9.
+     - ``test_characterise.py`` corner context tests
+   * - M-12
+     - ``NEIGHBOURS = 3`` made 6 in the crossing measurement.
+     - none
+     - None needed. PCHIP takes the slope at a sample from that sample's two neighbours alone, so the cubic on the bracketing pair is the same for any window holding one sample either side of the pair, and near the waveform's ends both windows clip to the same samples. A test holds the crossings of 100 seeded random waveforms, both directions, identical to the bit with 1, 3 and 6 neighbours.
+     - equivalent mutant, so no test can fail on it; ``test_measure.py`` crossing needs one neighbour either side of the pair
+   * - M-13
+     - A delay deck's input in neither the next-state function nor the asynchronous pins started at a default level of 0, and 1 passed as well.
+     - low
+     - Such an input now ends the plan with a MethodError that names it. Every input of the committed cells is the clock, a pin of the next-state function or an asynchronous pin, so no deck changes.
+     - ``test_delays.py`` input without a starting level fails
+   * - M-14
+     - ``RETURN_GAP`` 1 ns made 2 ns, so the clock returned 1 ns later than the method datasheet's table gives, and no test looked at the return's time.
+     - low
+     - The return's crossing is worked from the PWL corners of a setup deck, with symmetric and skewed thresholds, against the measured ramp's end plus 1 ns.
+     - ``test_method.py`` flop clock returns 1 ns after its measured ramp ends
    * - P-1
      - The pending list lacked parts of the specification that were not built, so an empty list would not have meant a finished library.
      - medium

@@ -6,13 +6,13 @@ import sys
 import time
 from pathlib import Path
 
-from lutra import characterise as chz
-from lutra import corners, kit, liberty
+from lutra import arcs, corners, kit, liberty
+from lutra.characterise import base, grid, output, records, schedule, startup, worker
 from lutra.proof import classes, report, sidebyside, study, unseen
 from lutra.liberty import LibertyError, parser
 from lutra.liberty.merge import merge as merge_files, merge_checked
 
-ROOT = chz.ROOT
+ROOT = base.ROOT
 
 
 # ---------------------------------------------------------------------------
@@ -22,7 +22,7 @@ def record_from_liberty(path: Path, cell_name: str) -> dict:
     library = parser.parse_file(path)
     cell = library.find("cell", cell_name)
     if cell is None:
-        raise chz.CharacterisationError(f"{path} holds no cell {cell_name}")
+        raise base.CharacterisationError(f"{path} holds no cell {cell_name}")
     known = liberty.tables.templates(library, str(path))
     rec = {"cell": cell_name, "constraints": [], "delays": [], "capacitance": {}}
     for pin in cell.groups("pin"):
@@ -34,7 +34,7 @@ def record_from_liberty(path: Path, cell_name: str) -> dict:
                      "timing_type": timing.attr("timing_type"), "when": timing.attr("when") or ""}
             if timing.attr("timing_sense"):
                 entry["timing_sense"] = timing.attr("timing_sense")
-            kind = "constraints" if entry["timing_type"] in chz.arcs.CHECK_KIND else "delays"
+            kind = "constraints" if entry["timing_type"] in arcs.CHECK_KIND else "delays"
             for group in timing.groups():
                 table = liberty.table(group, known, str(path))
                 if "index_1" not in entry:
@@ -58,7 +58,7 @@ def sample_record(full: dict) -> dict:
               "cell_fall", "fall_transition")
     for kind in ("constraints", "delays"):
         for entry in full[kind]:
-            if kind == "constraints" and entry["pin"] != chz.SAMPLE_PIN:
+            if kind == "constraints" and entry["pin"] != grid.SAMPLE_PIN:
                 continue
             if kind == "delays" and entry["related_pin"] != "CLK":
                 continue
@@ -83,7 +83,7 @@ def sample_record(full: dict) -> dict:
 
 def sample_points():
     """Table corners; constraint positions count from each table's own end."""
-    slews, loads = len(chz.DELAY_GRID[0]) - 1, len(chz.DELAY_GRID[1]) - 1
+    slews, loads = len(grid.DELAY_GRID[0]) - 1, len(grid.DELAY_GRID[1]) - 1
     return ([(0, 0), (0, -1), (-1, 0), (-1, -1)],
             [(0, 0), (0, loads), (slews, 0), (slews, loads)])
 
@@ -97,24 +97,24 @@ def cmd_corners(args):
 
 
 def cmd_characterise(args):
-    ctx = chz.context(args.corner, Path(args.build))
+    ctx = base.context(args.corner, Path(args.build))
     digest = kit.kit_digest(ctx.elec.section)
     # a run of some pins or of the constraints alone writes its records and no
     # Liberty file, since the file would lack the groups that were not run
     partial = args.pins is not None or args.constraints_only
-    outcome = chz.run_all(ctx, args.cells, jobs=args.jobs, grids=chz.load_grids(args.corner),
-                          pins=args.pins, search_kind=args.search,
-                          delays_too=not args.constraints_only)
+    outcome = schedule.run_all(ctx, args.cells, jobs=args.jobs, grids=grid.load_grids(args.corner),
+                               pins=args.pins, search_kind=args.search,
+                               delays_too=not args.constraints_only)
     misses = []
     for name in args.cells:
-        rec = chz.record(ctx, name, outcome, digest=digest,
-                         delays_too=not args.constraints_only)
-        saved = chz.save_record(Path(args.build), rec)
+        rec = records.record(ctx, name, outcome, digest=digest,
+                             delays_too=not args.constraints_only)
+        saved = records.save_record(Path(args.build), rec)
         if partial:
             wrote = f"wrote the record {saved}, and no Liberty file for a partial run"
         else:
             target = Path(args.out) / args.corner / f"{name}.lib"
-            chz.write_liberty(args.corner, [rec], target)
+            output.write_liberty(args.corner, [rec], target)
             wrote = f"wrote {target}"
         stats = rec["stats"]
         print(f"{name}: {stats['searches']} searches by {args.search}, first points"
@@ -128,20 +128,20 @@ def cmd_characterise(args):
 
 
 def cmd_sample(args):
-    ctx = chz.context(chz.SAMPLE_CORNER, Path(args.build))
+    ctx = base.context(grid.SAMPLE_CORNER, Path(args.build))
     digest = kit.kit_digest(ctx.elec.section)
-    committed = ROOT / "lib" / chz.SAMPLE_CORNER / f"{chz.SAMPLE_CELL}.lib"
-    seeds = chz.committed_values(committed, chz.SAMPLE_CELL)
+    committed = ROOT / "lib" / grid.SAMPLE_CORNER / f"{grid.SAMPLE_CELL}.lib"
+    seeds = grid.committed_values(committed, grid.SAMPLE_CELL)
     points, delay_points = sample_points()
-    outcome = chz.run_all(ctx, [chz.SAMPLE_CELL], seeds=seeds, pins=[chz.SAMPLE_PIN],
-                          points=points, delay_points=delay_points, delay_outputs=["Q"],
-                          asynchronous=False, jobs=args.jobs,
-                          grids=chz.load_grids(chz.SAMPLE_CORNER), search_kind=args.search)
-    rec = chz.record(ctx, chz.SAMPLE_CELL, outcome, delay_points=delay_points,
-                     delay_outputs=["Q"], digest=digest)
-    chz.save_record(Path(args.build) / "sample", rec)
-    target = Path(args.out) / chz.SAMPLE_CORNER / f"{chz.SAMPLE_CELL}.lib"
-    chz.write_liberty(chz.SAMPLE_CORNER, [rec], target)
+    outcome = schedule.run_all(ctx, [grid.SAMPLE_CELL], seeds=seeds, pins=[grid.SAMPLE_PIN],
+                               points=points, delay_points=delay_points, delay_outputs=["Q"],
+                               asynchronous=False, jobs=args.jobs,
+                               grids=grid.load_grids(grid.SAMPLE_CORNER), search_kind=args.search)
+    rec = records.record(ctx, grid.SAMPLE_CELL, outcome, delay_points=delay_points,
+                         delay_outputs=["Q"], digest=digest)
+    records.save_record(Path(args.build) / "sample", rec)
+    target = Path(args.out) / grid.SAMPLE_CORNER / f"{grid.SAMPLE_CELL}.lib"
+    output.write_liberty(grid.SAMPLE_CORNER, [rec], target)
     stats = rec["stats"]
     print(f"sample: {stats['searches']} searches by {args.search},"
           f" {_mean(stats['simulations_seeded'])} simulations in"
@@ -152,9 +152,9 @@ def cmd_sample(args):
 
 
 def cmd_startup(args):
-    ctx = chz.context(chz.SAMPLE_CORNER, Path(args.build))
-    found = chz.startup_share(ctx, args.repeats)
-    print(f"startup: one constraint deck of {chz.SAMPLE_CELL}, medians of {found['repeats']}:"
+    ctx = base.context(grid.SAMPLE_CORNER, Path(args.build))
+    found = startup.startup_share(ctx, args.repeats)
+    print(f"startup: one constraint deck of {grid.SAMPLE_CELL}, medians of {found['repeats']}:"
           f" whole {found['whole']:.3f} CPU s, cut to a 1 ps transient"
           f" {found['startup']:.3f} CPU s, share {100 * found['share']:.0f} %")
     print(f"startup: whole deck less ngspice's own transient analysis time"
@@ -170,17 +170,17 @@ def cmd_side_by_side(args):
     text = sidebyside.report_text(args.names or paths, records,
                                   "lutra side-by-side " + " ".join(args.names or map(str, paths)))
     if args.out:
-        chz.write_atomic(Path(args.out), text)
+        base.write_atomic(Path(args.out), text)
         print(f"wrote {args.out}")
     else:
         print(text)
 
 
 def cmd_extract_sample(args):
-    full = ROOT / "lib" / chz.SAMPLE_CORNER / f"{chz.SAMPLE_CELL}.lib"
-    rec = sample_record(record_from_liberty(full, chz.SAMPLE_CELL))
-    target = ROOT / "lib" / "sample" / chz.SAMPLE_CORNER / f"{chz.SAMPLE_CELL}.lib"
-    chz.write_liberty(chz.SAMPLE_CORNER, [rec], target)
+    full = ROOT / "lib" / grid.SAMPLE_CORNER / f"{grid.SAMPLE_CELL}.lib"
+    rec = sample_record(record_from_liberty(full, grid.SAMPLE_CELL))
+    target = ROOT / "lib" / "sample" / grid.SAMPLE_CORNER / f"{grid.SAMPLE_CELL}.lib"
+    output.write_liberty(grid.SAMPLE_CORNER, [rec], target)
     print(f"wrote {target.relative_to(ROOT)} from {full.relative_to(ROOT)}")
 
 
@@ -207,11 +207,11 @@ def _files_at(folder: str) -> str:
 
 
 def cmd_study(args):
-    ctx = chz.context(args.corner, Path(args.build))
+    ctx = base.context(args.corner, Path(args.build))
     found = _study_tables(args.corner, args.cells)
     if args.grids:
         # search on the grids of the grid file before the files are written on them
-        ahead = study.on_grids(found, chz.load_grids(args.corner))
+        ahead = study.on_grids(found, grid.load_grids(args.corner))
         study.run_study(ctx, ahead, args.name, reuse=args.reuse or [], jobs=args.jobs,
                         search_kind=args.search)
         print(f"{args.name}: searched on the grid file's grids; judge it once the files"
@@ -231,21 +231,21 @@ def cmd_study(args):
     command = f"lutra study {' '.join(args.cells)} --corner {args.corner} --name {args.name}"
     command += "".join(f" --reuse {name}" for name in args.reuse or [])
     out = ROOT / "reports" / args.corner / f"study_{args.name}.md"
-    chz.write_atomic(out, study.report_text(run, found, rows, command,
-                                            _files_at(f"lib/{args.corner}")))
+    base.write_atomic(out, study.report_text(run, found, rows, command,
+                                             _files_at(f"lib/{args.corner}")))
     print(f"wrote {out.relative_to(ROOT)}")
 
 
 def cmd_refine(args):
-    ctx = chz.context(args.corner, Path(args.build))
+    ctx = base.context(args.corner, Path(args.build))
     found = _study_tables(args.corner, args.cells)
     rows = study.judge(found, study.load_run(Path(args.build), args.corner, args.run),
                        ctx.time_unit / 1e-12)
-    path = chz.GRIDS / f"{args.corner}.toml"
+    path = grid.GRIDS / f"{args.corner}.toml"
     grids = study.refined_grids(found, rows, args.run, study.read_grid_file(path))
     command = f"lutra refine {' '.join(args.cells)} --corner {args.corner} --run {args.run}"
-    chz.write_atomic(path, study.grid_text(args.corner, grids, command))
-    chz.load_grids(args.corner)
+    base.write_atomic(path, study.grid_text(args.corner, grids, command))
+    grid.load_grids(args.corner)
     for key, entry in sorted(grids.items()):
         print(f"{key}: {len(entry['index_1'])} by {len(entry['index_2'])}")
     print(f"wrote {path.relative_to(ROOT)}")
@@ -255,10 +255,10 @@ def cmd_rewrite(args):
     """Write each per-cell file of a corner again from its own values."""
     files = sorted((ROOT / "lib" / args.corner).glob("*.lib"))
     if not files:
-        raise chz.CharacterisationError(f"no per-cell files in lib/{args.corner}")
+        raise base.CharacterisationError(f"no per-cell files in lib/{args.corner}")
     for path in files:
         rec = record_from_liberty(path, path.stem)
-        chz.write_liberty(args.corner, [rec], path)
+        output.write_liberty(args.corner, [rec], path)
         print(f"rewrote {path.relative_to(ROOT)}")
 
 
@@ -266,7 +266,7 @@ def cmd_rewrite(args):
 # Accuracy gates
 # ---------------------------------------------------------------------------
 def cmd_check_unseen(args):
-    ctx = chz.context(args.corner, Path(args.build))
+    ctx = base.context(args.corner, Path(args.build))
     library = Path(args.lib or f"build/lib/{args.corner}/lutra_{args.corner}.lib")
     return unseen.run(ctx, library, Path(args.points), jobs=args.jobs)
 
@@ -303,7 +303,7 @@ def cmd_report(args):
 # ---------------------------------------------------------------------------
 def _emit(text: str, out) -> None:
     if out:
-        chz.write_atomic(Path(out), text)
+        base.write_atomic(Path(out), text)
         print(f"wrote {out}", file=sys.stderr)
     else:
         sys.stdout.write(text)
@@ -345,7 +345,7 @@ def cmd_lib_merge(args):
         expected = kit.kit_digest(known[args.corner].section)
         text = merge_checked(files, liberty.kit_library(args.corner), expected)
         out = args.out or Path("build/lib") / args.corner / f"lutra_{args.corner}.lib"
-        chz.write_atomic(Path(out), text)
+        base.write_atomic(Path(out), text)
         print(f"merged {len(files)} cells into {out}")
         return
     if not args.files:
@@ -463,7 +463,7 @@ def main(argv=None):
     run.add_argument("--corner", default="typ_1p20V_25C")
     run.add_argument("--build", default="build")
     run.add_argument("--jobs", type=int)
-    run.add_argument("--search", choices=chz.SEARCHES, default=chz.SEARCHES[0])
+    run.add_argument("--search", choices=worker.SEARCHES, default=worker.SEARCHES[0])
     run.add_argument("--pins", nargs="+", help="constrained pins, default all")
     run.add_argument("--constraints-only", action="store_true",
                      help="leave out the delay and capacitance runs")
@@ -474,7 +474,7 @@ def main(argv=None):
     sample.add_argument("--build", default="build")
     sample.add_argument("--out", default="build/sample")
     sample.add_argument("--jobs", type=int)
-    sample.add_argument("--search", choices=chz.SEARCHES, default=chz.SEARCHES[0])
+    sample.add_argument("--search", choices=worker.SEARCHES, default=worker.SEARCHES[0])
 
     commands.add_parser("extract-sample", help="cut the committed sample from the full file")
 
@@ -490,7 +490,7 @@ def main(argv=None):
     started.add_argument("--build", default="build")
 
     studied = commands.add_parser("study", help="search at every midpoint of the written tables")
-    studied.add_argument("--search", choices=chz.SEARCHES, default=chz.SEARCHES[0])
+    studied.add_argument("--search", choices=worker.SEARCHES, default=worker.SEARCHES[0])
     studied.add_argument("cells", nargs="+")
     studied.add_argument("--corner", default="typ_1p20V_25C")
     studied.add_argument("--name", required=True, help="run name, for example S1")
@@ -546,7 +546,7 @@ def main(argv=None):
                    "report": cmd_report}[args.command]
     try:
         return handler(args) or 0
-    except (chz.CharacterisationError, kit.KitError, LibertyError, study.StudyError,
+    except (base.CharacterisationError, kit.KitError, LibertyError, study.StudyError,
             unseen.UnseenError, sidebyside.SideBySideError) as error:
         print(f"lutra: {error}", file=sys.stderr)
         return 2

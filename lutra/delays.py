@@ -83,8 +83,13 @@ def plan_delays(cell, elec: Electrical, slew: float, load: float, output: str,
     zero = cell.loading_vector(0, inactive)
     timeline = Timeline(elec)
     for pin in cell.inputs:
-        level = zero.get(pin, inactive.get(pin, 0))
-        timeline.waveforms[pin] = Waveform(0 if pin == clock else level)
+        if pin == clock:
+            level = 0
+        elif pin in zero:
+            level = zero[pin]
+        else:
+            raise MethodError(f"no starting level for input {pin} of {cell.name}")
+        timeline.waveforms[pin] = Waveform(level)
     settle = settle_time(load)
     measurements = []
 

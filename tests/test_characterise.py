@@ -1,6 +1,7 @@
 # ---------------------------------------------------------------------------
 # test_characterise.py  Worst side state, records and seeds
 # ---------------------------------------------------------------------------
+import dataclasses
 import io
 import itertools
 import json
@@ -11,14 +12,14 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lutra import characterise as chz
-from lutra import cli, delays, method
+from lutra import cli, corners, delays, method
+from lutra.characterise import base, grid, progress, records, schedule, worker
 
 ROOT = Path(__file__).resolve().parent.parent
 ELEC = method.Electrical(vdd=1.2, temperature=25, section="mos_tt", corner="typ_1p20V_25C",
                          input_rise=0.5, input_fall=0.5, output_rise=0.5, output_fall=0.5,
                          slew_low=0.2, slew_high=0.8, derate=1.0)
-CTX = chz.Context("typ_1p20V_25C", "build", ELEC, 1e-9, 1e-12)
+CTX = base.Context("typ_1p20V_25C", "build", ELEC, 1e-9, 1e-12)
 CELL = "sg13g2_dfrbp_1"
 POINTS = [(0, 0), (0, 3), (4, 0), (4, 3)]
 DELAY_POINTS = [(0, 0), (0, 7), (7, 0), (7, 7)]
@@ -26,7 +27,7 @@ DELAY_POINTS = [(0, 0), (0, 7), (7, 0), (7, 7)]
 
 def search_result(i, j, value, side_index, table="rise_constraint", **extra):
     rows, cols = [0, 4], [0, 3]
-    axis_1, axis_2 = chz.CONSTRAINT_GRID
+    axis_1, axis_2 = grid.CONSTRAINT_GRID
     result = dict(cell=CELL, pin="D", timing_type="setup_rising", table=table, edge="rise",
                   side={"RESET_B": 1}, side_index=side_index, when="", cls="data", i=i, j=j,
                   row=rows.index(i), col=cols.index(j),
@@ -39,7 +40,7 @@ def search_result(i, j, value, side_index, table="rise_constraint", **extra):
 
 
 def outcome_with(first, second, errors=()):
-    outcome = chz.Outcome()
+    outcome = schedule.Outcome()
     for n, (i, j) in enumerate(POINTS):
         outcome.searches.append(search_result(i, j, first[n], 0))
         outcome.searches.append(search_result(i, j, second[n], 1))
@@ -49,7 +50,7 @@ def outcome_with(first, second, errors=()):
 
 
 def setup_table(outcome):
-    rec = chz.record(CTX, CELL, outcome, delay_points=DELAY_POINTS, digest="d")
+    rec = records.record(CTX, CELL, outcome, delay_points=DELAY_POINTS, digest="d")
     return rec, [c for c in rec["constraints"] if c["timing_type"] == "setup_rising"]
 
 
@@ -103,13 +104,13 @@ def delay_result(i, j, side_index, delay, transition=0.05):
 
 
 def clear_arc(outcome):
-    rec = chz.record(CTX, CELL, outcome, delay_points=None, digest="d")
+    rec = records.record(CTX, CELL, outcome, delay_points=None, digest="d")
     return [d for d in rec["delays"] if d["timing_type"] == "clear"]
 
 
 def test_slowest_clear_side_state_is_written_in_both_orders():
     for slow_state in (0, 3):
-        outcome = chz.Outcome()
+        outcome = schedule.Outcome()
         for i in range(8):
             for j in range(8):
                 for side in range(4):
@@ -125,55 +126,55 @@ def test_slowest_clear_side_state_is_written_in_both_orders():
 # ---------------------------------------------------------------------------
 def test_prediction_extrapolates_the_row():
     done = {(0, 0): 0.10, (0, 1): 0.20}
-    axis = chz.CONSTRAINT_GRID[1]
+    axis = grid.CONSTRAINT_GRID[1]
     expected = 0.10 + 0.10 * (axis[2] - axis[0]) / (axis[1] - axis[0])
-    assert chz._prediction(done, 0, 2) == pytest.approx(expected)
-    assert chz._prediction({(0, 0): 0.1}, 0, 1) == 0.1
-    assert chz._prediction({}, 0, 0) is None
+    assert grid._prediction(done, 0, 2) == pytest.approx(expected)
+    assert grid._prediction({(0, 0): 0.1}, 0, 1) == 0.1
+    assert grid._prediction({}, 0, 0) is None
 
 
 def test_prediction_carries_the_row_change_to_the_next_column():
     # corners all differ: the step from row 1 to row 2 at column 2 is -0.03
     done = {(1, 2): 0.31, (1, 3): 0.47, (2, 2): 0.28, (0, 3): 0.5}
-    assert chz._prediction(done, 2, 3) == pytest.approx(0.47 + 0.28 - 0.31)
+    assert grid._prediction(done, 2, 3) == pytest.approx(0.47 + 0.28 - 0.31)
     # the same in the other order of the neighbours' values
     done = {(1, 2): 0.28, (1, 3): 0.31, (2, 2): 0.47}
-    assert chz._prediction(done, 2, 3) == pytest.approx(0.31 + 0.47 - 0.28)
+    assert grid._prediction(done, 2, 3) == pytest.approx(0.31 + 0.47 - 0.28)
     # without the diagonal point the row is extrapolated
     done = {(2, 1): 0.2, (2, 2): 0.28, (1, 3): 0.47}
-    axis = chz.CONSTRAINT_GRID[1]
+    axis = grid.CONSTRAINT_GRID[1]
     expected = 0.28 + (0.2 - 0.28) * (axis[3] - axis[2]) / (axis[1] - axis[2])
-    assert chz._prediction(done, 2, 3) == pytest.approx(expected)
+    assert grid._prediction(done, 2, 3) == pytest.approx(expected)
 
 
 def test_first_column_extrapolates_down_the_column():
     done = {(0, 0): 0.12, (1, 0): 0.09}
-    axis = chz.CONSTRAINT_GRID[0]
+    axis = grid.CONSTRAINT_GRID[0]
     expected = 0.09 + (0.12 - 0.09) * (axis[2] - axis[1]) / (axis[0] - axis[1])
-    assert chz._prediction(done, 2, 0) == pytest.approx(expected)
+    assert grid._prediction(done, 2, 0) == pytest.approx(expected)
 
 
 @pytest.mark.parametrize("point, needs", [
     ((0, 0), []), ((0, 3), [(0, 2)]), ((2, 0), [(1, 0)]), ((2, 3), [(1, 3), (2, 2)])])
 def test_points_wait_for_the_point_before_them_in_each_axis(point, needs):
-    assert chz._depends(*point) == needs
+    assert grid._depends(*point) == needs
 
 
 def test_seeds_from_the_committed_file_cover_the_sample():
-    values = chz.committed_values(ROOT / "lib" / "typ_1p20V_25C" / f"{CELL}.lib", CELL)
+    values = grid.committed_values(ROOT / "lib" / "typ_1p20V_25C" / f"{CELL}.lib", CELL)
     points, _ = cli.sample_points()
     for table in ("rise_constraint", "fall_constraint"):
         for check in ("setup_rising", "hold_rising"):
             for i, j in points:
-                axes = chz.load_grids("typ_1p20V_25C").get(
-                    chz.table_key(CELL, "D", check, table), chz.CONSTRAINT_GRID)
-                key = chz.seed_key(CELL, "D", check, table, axes[0][i], axes[1][j])
+                axes = grid.load_grids("typ_1p20V_25C").get(
+                    grid.table_key(CELL, "D", check, table), grid.CONSTRAINT_GRID)
+                key = grid.seed_key(CELL, "D", check, table, axes[0][i], axes[1][j])
                 assert key in values
 
 
 def test_seeds_from_a_missing_cell_fail():
-    with pytest.raises(chz.CharacterisationError):
-        chz.committed_values(ROOT / "lib" / "typ_1p20V_25C" / f"{CELL}.lib", "nocell")
+    with pytest.raises(base.CharacterisationError):
+        grid.committed_values(ROOT / "lib" / "typ_1p20V_25C" / f"{CELL}.lib", "nocell")
 
 
 def test_seeds_from_a_garbled_table_fail(tmp_path):
@@ -182,8 +183,8 @@ def test_seeds_from_a_garbled_table_fail(tmp_path):
     tail = text[start:].replace('index_1 ("0.0186, 0.1000,', 'index_1 ("0.0186, 0.0500, 0.1000,', 1)
     broken = tmp_path / "broken.lib"
     broken.write_text(text[:start] + tail)
-    with pytest.raises(chz.CharacterisationError):
-        chz.committed_values(broken, CELL)
+    with pytest.raises(base.CharacterisationError):
+        grid.committed_values(broken, CELL)
 
 
 def refined(entry, extra):
@@ -236,7 +237,7 @@ def test_statistics_count_only_their_own_cell():
                                   cpu=30.0)]
     outcome.wall = 12.0
 
-    stats = chz.record(CTX, CELL, outcome, delay_points=DELAY_POINTS, digest="d")["stats"]
+    stats = records.record(CTX, CELL, outcome, delay_points=DELAY_POINTS, digest="d")["stats"]
     assert stats["searches"] == 10
     # ngspice transients and runs, not samples, which may come from the cache
     assert stats["simulations_first"] == [31, 4]
@@ -253,18 +254,99 @@ def test_statistics_count_only_their_own_cell():
         [0.1, 0.1, 0.2, 0.1, 0.3, 0.1, 0.4, 0.1, 0.5]
     assert stats["points"][-1] == dict(pin="D", timing_type="setup_rising",
                                        table="rise_constraint", side_index=2,
-                                       related_slew=chz.CONSTRAINT_GRID[0][0],
-                                       constrained_slew=chz.CONSTRAINT_GRID[1][0],
+                                       related_slew=grid.CONSTRAINT_GRID[0][0],
+                                       constrained_slew=grid.CONSTRAINT_GRID[1][0],
                                        value=0.5, passfail=0.49, samples=30, simulations=31,
                                        runs=9, hits=2, cpu=2.5, prediction=None, gap=None)
     assert stats["wall"] == 12.0
-    assert stats["workers"] == chz.workers()
+    assert stats["workers"] == base.workers()
+
+
+def capacitance(cell, pin, rise, fall=None, **extra):
+    return dict(cell=cell, pin=pin, side={}, stored=0, rise=rise,
+                fall=rise if fall is None else fall, simulations=2, cpu=0.5, **extra)
+
+
+@pytest.mark.parametrize("own, foreign", [(0.002, 0.004), (0.004, 0.002)])
+def test_capacitance_counts_only_its_own_cell_in_both_orders(own, foreign):
+    for first_cell in (CELL, OTHER):
+        outcome = outcome_with([0.1] * 4, [0.1] * 4)
+        mine = [capacitance(CELL, "D", own, 0.003), capacitance(CELL, "D", 0.001)]
+        theirs = [capacitance(OTHER, "D", foreign), capacitance(OTHER, "CLK", foreign)]
+        outcome.capacitances += mine + theirs if first_cell == CELL else theirs + mine
+        rec = records.record(CTX, CELL, outcome, delay_points=DELAY_POINTS, digest="d",
+                             delays_too=False)
+        assert rec["capacitance"] == {"D": {"rise": own, "fall": 0.003}}
+        assert rec["left_out"] == []
+
+
+def test_failures_of_another_cell_leave_nothing_out():
+    outcome = outcome_with([0.1] * 4, [0.1] * 4)
+    broken = search_result(0, 0, None, 0, cell=OTHER, error="SimulationError: ngspice exited 1")
+    outcome.searches.append(broken)
+    outcome.delays.append(dict(delay_result(0, 0, 0, 0.2), cell=OTHER, error="MethodError: x"))
+    outcome.capacitances.append(capacitance(OTHER, "D", 0.0, error="MethodError: y"))
+    outcome.capacitances.append(capacitance(CELL, "D", 0.002))
+    rec = records.record(CTX, CELL, outcome, delay_points=DELAY_POINTS, digest="d",
+                         delays_too=False)
+    assert rec["left_out"] == []
+    assert rec["capacitance"] == {"D": {"rise": 0.002, "fall": 0.002}}
+    assert [c["timing_type"] for c in rec["constraints"]] == ["setup_rising"]
+
+
+def test_an_error_of_its_own_cell_leaves_the_capacitance_out():
+    outcome = outcome_with([0.1] * 4, [0.1] * 4)
+    outcome.capacitances.append(capacitance(CELL, "D", 0.0, error="MethodError: y"))
+    rec = records.record(CTX, CELL, outcome, delay_points=DELAY_POINTS, digest="d",
+                         delays_too=False)
+    assert rec["left_out"] == [{"group": f"{CELL}/D/capacitance", "reason": "MethodError: y"}]
+    assert rec["capacitance"] == {}
+
+
+def test_a_capacitance_result_without_its_value_fails():
+    outcome = outcome_with([0.1] * 4, [0.1] * 4)
+    garbled = capacitance(CELL, "D", 0.002)
+    del garbled["fall"]
+    outcome.capacitances.append(garbled)
+    with pytest.raises(KeyError, match="fall"):
+        records.record(CTX, CELL, outcome, delay_points=DELAY_POINTS, digest="d")
+
+
+# ---------------------------------------------------------------------------
+# Corner context
+# ---------------------------------------------------------------------------
+def test_context_of_the_typical_corner(tmp_path):
+    ctx = base.context("typ_1p20V_25C", tmp_path)
+    assert (ctx.corner, ctx.build) == ("typ_1p20V_25C", str(tmp_path))
+    assert (ctx.elec.vdd, ctx.elec.temperature, ctx.elec.section) == (1.2, 25.0, "mos_tt")
+    assert (ctx.time_unit, ctx.capacitance_unit) == (1e-9, 1e-12)
+
+
+def test_context_of_an_unknown_corner_fails(tmp_path):
+    with pytest.raises(base.CharacterisationError, match="nokit_1p20V_25C not in corners.toml"):
+        base.context("nokit_1p20V_25C", tmp_path)
+
+
+@pytest.mark.parametrize("field, change, refused", [
+    ("vdd", 0.5e-9, False), ("vdd", 2e-9, True), ("vdd", -2e-9, True),
+    ("temperature", 0.5e-9, False), ("temperature", 2e-9, True), ("temperature", -2e-9, True)])
+def test_context_refuses_a_corner_that_disagrees_with_the_kit_header(monkeypatch, tmp_path,
+                                                                     field, change, refused):
+    table = corners.load()
+    corner = table["typ_1p20V_25C"]
+    moved = dataclasses.replace(corner, **{field: getattr(corner, field) + change})
+    monkeypatch.setattr(corners, "load", lambda: {**table, "typ_1p20V_25C": moved})
+    if refused:
+        with pytest.raises(base.CharacterisationError, match="disagree"):
+            base.context("typ_1p20V_25C", tmp_path)
+    else:
+        assert base.context("typ_1p20V_25C", tmp_path).elec.vdd == pytest.approx(1.2)
 
 
 # ---------------------------------------------------------------------------
 # Work list
 # ---------------------------------------------------------------------------
-REFINED = chz.table_key(CELL, "D", "setup_rising", "rise_constraint")
+REFINED = grid.table_key(CELL, "D", "setup_rising", "rise_constraint")
 GRIDS = {REFINED: ([0.0186, 0.05, 0.1, 0.4, 1.2, 2.5074], [0.0186, 0.1, 0.3, 1.0, 2.5074])}
 SAMPLE, _ = cli.sample_points()
 
@@ -283,8 +365,8 @@ def fake_pool(monkeypatch, failing=()):
             return dict(job, found=[], simulations=1, cpu=0.25)
         return dict(job, rise=0.002, fall=0.0021, simulations=2, cpu=0.25)
 
-    monkeypatch.setattr(chz, "ProcessPoolExecutor", ThreadPoolExecutor)
-    monkeypatch.setattr(chz, "_dispatch", dispatch)
+    monkeypatch.setattr(schedule, "ProcessPoolExecutor", ThreadPoolExecutor)
+    monkeypatch.setattr(worker, "_dispatch", dispatch)
     return calls
 
 
@@ -295,13 +377,13 @@ def of_kind(calls, kind):
 @pytest.mark.parametrize("points", [None, SAMPLE], ids=["whole", "sample"])
 def test_search_jobs_take_their_own_grid(monkeypatch, points):
     calls = fake_pool(monkeypatch)
-    cell = chz._cell(CELL)
-    chz.run_all(CTX, [CELL], points=points, delay_points=[(0, 0)], grids=GRIDS, jobs=2)
+    cell = base._cell(CELL)
+    schedule.run_all(CTX, [CELL], points=points, delay_points=[(0, 0)], grids=GRIDS, jobs=2)
 
     found = {}
     for job in of_kind(calls, "search"):
-        key = chz.table_key(CELL, job["pin"], job["timing_type"], job["table"], job["when"])
-        axes = GRIDS.get(key, chz.CONSTRAINT_GRID)
+        key = grid.table_key(CELL, job["pin"], job["timing_type"], job["table"], job["when"])
+        axes = GRIDS.get(key, grid.CONSTRAINT_GRID)
         assert job["related_slew"] == axes[0][job["i"]]
         assert job["constrained_slew"] == axes[1][job["j"]]
         constraint = next(c for c in cell.constraints if c.pin == job["pin"])
@@ -309,7 +391,8 @@ def test_search_jobs_take_their_own_grid(monkeypatch, points):
         found.setdefault(key, set()).add((job["i"], job["j"]))
 
     # every table, on its whole grid or at the sample points
-    assert sorted(found) == sorted(chz.table_key(CELL, pin, check, table) for pin, check, table in (
+    table_key = grid.table_key
+    assert sorted(found) == sorted(table_key(CELL, pin, check, table) for pin, check, table in (
         ("D",       "setup_rising",    "rise_constraint"),
         ("D",       "setup_rising",    "fall_constraint"),
         ("D",       "hold_rising",     "rise_constraint"),
@@ -317,7 +400,7 @@ def test_search_jobs_take_their_own_grid(monkeypatch, points):
         ("RESET_B", "recovery_rising", "rise_constraint"),
         ("RESET_B", "removal_rising",  "rise_constraint")))
     for key, positions in found.items():
-        rows, cols = (len(axis) for axis in GRIDS.get(key, chz.CONSTRAINT_GRID))
+        rows, cols = (len(axis) for axis in GRIDS.get(key, grid.CONSTRAINT_GRID))
         if points is None:
             assert positions == set(itertools.product(range(rows), range(cols)))
         else:
@@ -329,10 +412,10 @@ def sample_seeds():
     seeds, expected = {}, {}
     for n, (check, table) in enumerate(itertools.product(("setup_rising", "hold_rising"),
                                                          ("rise_constraint", "fall_constraint"))):
-        axes = GRIDS.get(chz.table_key(CELL, "D", check, table), chz.CONSTRAINT_GRID)
+        axes = GRIDS.get(grid.table_key(CELL, "D", check, table), grid.CONSTRAINT_GRID)
         for m, (i, j) in enumerate(SAMPLE):
             value = 0.1 * n + 0.01 * m
-            seeds[chz.seed_key(CELL, "D", check, table, axes[0][i], axes[1][j])] = value
+            seeds[grid.seed_key(CELL, "D", check, table, axes[0][i], axes[1][j])] = value
             expected[(check, table, i % len(axes[0]), j % len(axes[1]))] = value
     return seeds, expected
 
@@ -340,8 +423,8 @@ def sample_seeds():
 def test_seeded_jobs_carry_the_committed_value(monkeypatch):
     calls = fake_pool(monkeypatch)
     seeds, expected = sample_seeds()
-    chz.run_all(CTX, [CELL], seeds=seeds, pins=["D"], points=SAMPLE, delay_points=[(0, 0)],
-                grids=GRIDS, jobs=2)
+    schedule.run_all(CTX, [CELL], seeds=seeds, pins=["D"], points=SAMPLE, delay_points=[(0, 0)],
+                     grids=GRIDS, jobs=2)
     searches = of_kind(calls, "search")
     assert len(searches) == len(expected)
     for job in searches:
@@ -352,9 +435,9 @@ def test_a_missing_seed_stops_the_run(monkeypatch):
     calls = fake_pool(monkeypatch)
     seeds, _ = sample_seeds()
     seeds.pop(next(iter(seeds)))
-    with pytest.raises(chz.CharacterisationError, match="no committed value"):
-        chz.run_all(CTX, [CELL], seeds=seeds, pins=["D"], points=SAMPLE, delay_points=[(0, 0)],
-                    grids=GRIDS, jobs=2)
+    with pytest.raises(base.CharacterisationError, match="no committed value"):
+        schedule.run_all(CTX, [CELL], seeds=seeds, pins=["D"], points=SAMPLE, delay_points=[(0, 0)],
+                         grids=GRIDS, jobs=2)
     assert calls == []
 
 
@@ -362,16 +445,16 @@ def test_a_missing_seed_stops_the_run(monkeypatch):
 def test_delay_jobs_cover_the_side_states(monkeypatch, asynchronous):
     calls = fake_pool(monkeypatch)
     chosen = [(0, 7), (3, 2), (7, 0)]
-    chz.run_all(CTX, [CELL], pins=["D"], points=[(0, 0)], delay_points=chosen,
-                asynchronous=asynchronous, jobs=2)
-    states = delays.delay_side_states(chz._cell(CELL))
+    schedule.run_all(CTX, [CELL], pins=["D"], points=[(0, 0)], delay_points=chosen,
+                     asynchronous=asynchronous, jobs=2)
+    states = delays.delay_side_states(base._cell(CELL))
     if not asynchronous:
         states = states[:1]
 
     found = {}
     for job in of_kind(calls, "delay"):
-        assert job["slew"] == chz.DELAY_GRID[0][job["i"]]
-        assert job["load"] == chz.DELAY_GRID[1][job["j"]]
+        assert job["slew"] == grid.DELAY_GRID[0][job["i"]]
+        assert job["load"] == grid.DELAY_GRID[1][job["j"]]
         assert job["side"] == states[job["side_index"]]
         assert job["asynchronous"] is asynchronous
         found.setdefault((job["output"], job["i"], job["j"]), []).append(job["side_index"])
@@ -381,8 +464,8 @@ def test_delay_jobs_cover_the_side_states(monkeypatch, asynchronous):
 
 def test_capacitance_jobs_cover_every_level(monkeypatch):
     calls = fake_pool(monkeypatch)
-    chz.run_all(CTX, [CELL], pins=["D"], points=[(0, 0)], delay_points=[(0, 0)], jobs=2)
-    inputs = chz._cell(CELL).inputs
+    schedule.run_all(CTX, [CELL], pins=["D"], points=[(0, 0)], delay_points=[(0, 0)], jobs=2)
+    inputs = base._cell(CELL).inputs
     expected = []
     for pin in inputs:
         others = [name for name in inputs if name != pin]
@@ -406,12 +489,12 @@ def test_jobs_start_after_both_neighbours_with_value_and_gap(monkeypatch):
         return dict(job, value=value, passfail=value - 0.01 - 0.002 * job["j"], samples=10,
                     good=True, problems=[], simulations=10, runs=5, cpu=1.0)
 
-    monkeypatch.setattr(chz, "ProcessPoolExecutor", ThreadPoolExecutor)
-    monkeypatch.setattr(chz, "_dispatch", dispatch)
-    outcome = chz.run_all(CTX, [CELL], pins=["D"], jobs=1, delays_too=False,
-                          search_kind="bisection")
+    monkeypatch.setattr(schedule, "ProcessPoolExecutor", ThreadPoolExecutor)
+    monkeypatch.setattr(worker, "_dispatch", dispatch)
+    outcome = schedule.run_all(CTX, [CELL], pins=["D"], jobs=1, delays_too=False,
+                               search_kind="bisection")
     assert outcome.workers == 1
-    assert chz.record(CTX, CELL, outcome, digest="d", delays_too=False)["stats"]["workers"] == 1
+    assert records.record(CTX, CELL, outcome, digest="d", delays_too=False)["stats"]["workers"] == 1
     searches = of_kind(calls, "search")
     assert searches and all(job["search"] == "bisection" for job in searches)
     assert not of_kind(calls, "delay") and not of_kind(calls, "capacitance")
@@ -419,7 +502,7 @@ def test_jobs_start_after_both_neighbours_with_value_and_gap(monkeypatch):
              for n, job in enumerate(searches)}
     for job in searches:
         here = (job["timing_type"], job["table"], job["i"], job["j"])
-        for i, j in chz._depends(job["i"], job["j"]):
+        for i, j in grid._depends(job["i"], job["j"]):
             assert order[(job["timing_type"], job["table"], i, j)] < order[here]
         if job["i"] and job["j"]:
             key = job["table"]
@@ -433,12 +516,12 @@ def test_jobs_start_after_both_neighbours_with_value_and_gap(monkeypatch):
     (0.56975, 0.5698), (0.56974999999999998, 0.5698), (0.1225, 0.1225),
     (0.12250000000001, 0.1225), (0.12251, 0.1226), (-0.01925, -0.0192), (-0.0194, -0.0194)])
 def test_constraint_values_round_up_to_the_resolution(value, written):
-    assert chz.ceil_resolution(value) == written
+    assert records.ceil_resolution(value) == written
 
 
 def test_a_partial_run_writes_records_and_no_liberty(monkeypatch, tmp_path, capsys):
     calls = fake_pool(monkeypatch)
-    monkeypatch.setattr(chz, "_RUNNERS", {})
+    monkeypatch.setattr(worker, "_RUNNERS", {})
     out = tmp_path / "lib"
     args = ["characterise", CELL, "--pins", "D", "--constraints-only", "--jobs", "1",
             "--build", str(tmp_path / "build"), "--out", str(out)]
@@ -455,14 +538,14 @@ def test_a_partial_run_writes_records_and_no_liberty(monkeypatch, tmp_path, caps
 
 def test_an_unknown_search_is_refused(monkeypatch):
     calls = fake_pool(monkeypatch)
-    with pytest.raises(chz.CharacterisationError, match="unknown search"):
-        chz.run_all(CTX, [CELL], pins=["D"], search_kind="golden")
+    with pytest.raises(base.CharacterisationError, match="unknown search"):
+        schedule.run_all(CTX, [CELL], pins=["D"], search_kind="golden")
     assert calls == []
 
 
 def test_a_failed_search_drops_the_rest_of_its_group(monkeypatch):
     calls = fake_pool(monkeypatch, failing=("setup_rising",))
-    outcome = chz.run_all(CTX, [CELL], pins=["D"], delay_points=[(0, 0)], jobs=2)
+    outcome = schedule.run_all(CTX, [CELL], pins=["D"], delay_points=[(0, 0)], jobs=2)
     searches = of_kind(calls, "search")
     assert sorted((job["table"], job["i"], job["j"]) for job in searches
                   if job["timing_type"] == "setup_rising") == [("fall_constraint", 0, 0),
@@ -473,7 +556,7 @@ def test_a_failed_search_drops_the_rest_of_its_group(monkeypatch):
 
 def test_run_all_reports_each_table_once(monkeypatch, capsys):
     fake_pool(monkeypatch, failing=("setup_rising",))
-    chz.run_all(CTX, [CELL], pins=["D"], delay_points=[(0, 0)], jobs=2)
+    schedule.run_all(CTX, [CELL], pins=["D"], delay_points=[(0, 0)], jobs=2)
     head = f"{CTX.corner} {CELL}"
     assert sorted(capsys.readouterr().err.splitlines()) == sorted([
         f"{head} D/setup_rising rise_constraint: 1 jobs, 12 simulations, 2 CPU s",
@@ -525,16 +608,16 @@ class FakeRunner:
 
 def fake_runner(monkeypatch, data):
     runner = FakeRunner(data)
-    monkeypatch.setattr(chz, "_runner", lambda ctx: runner)
+    monkeypatch.setattr(worker, "_runner", lambda ctx: runner)
     return runner
 
 
 def test_capacitance_from_the_charge_in_each_window(monkeypatch):
-    _, windows, stop = delays.plan_capacitance(chz._cell(CELL), ELEC, "D", SIDE, 1)
+    _, windows, stop = delays.plan_capacitance(base._cell(CELL), ELEC, "D", SIDE, 1)
     charges = {"rise": 2.5e-15 * ELEC.vdd, "fall": 1.75e-15 * ELEC.vdd}
     runner = fake_runner(monkeypatch, Pulses("D", windows, stop, charges))
 
-    result = chz.run_capacitance(CTX, CAPACITANCE_JOB)
+    result = worker.run_capacitance(CTX, CAPACITANCE_JOB)
     assert "error" not in result
     assert result["rise"] == pytest.approx(0.0025, rel=1e-9)
     assert result["fall"] == pytest.approx(0.00175, rel=1e-9)
@@ -549,23 +632,23 @@ def test_capacitance_from_the_charge_in_each_window(monkeypatch):
 
 
 def test_capacitance_from_too_few_samples_is_an_error(monkeypatch):
-    _, windows, stop = delays.plan_capacitance(chz._cell(CELL), ELEC, "D", SIDE, 1)
+    _, windows, stop = delays.plan_capacitance(base._cell(CELL), ELEC, "D", SIDE, 1)
     data = Pulses("D", windows, stop, {"rise": 1e-15, "fall": 1e-15})
     data.time = np.array([0.0, stop])
     data.columns["i(vd)"] = np.zeros(2)
     fake_runner(monkeypatch, data)
 
-    result = chz.run_capacitance(CTX, CAPACITANCE_JOB)
+    result = worker.run_capacitance(CTX, CAPACITANCE_JOB)
     assert result["error"].startswith("MethodError: too few points")
     assert "rise" not in result and result["simulations"] == 1
 
 
 def test_simulate_passes_the_plan_to_the_runner(monkeypatch):
-    cell = chz._cell(CELL)
+    cell = base._cell(CELL)
     waveforms, _, stop = delays.plan_capacitance(cell, ELEC, "CLK", {"D": 1, "RESET_B": 1}, 0)
     runner = fake_runner(monkeypatch, object())
-    data = chz._simulate(CTX, "delay", cell, waveforms, stop, {"Q": 2e-15, "Q_N": 3e-15},
-                         currents=["CLK"])
+    data = worker._simulate(CTX, "delay", cell, waveforms, stop, {"Q": 2e-15, "Q_N": 3e-15},
+                            currents=["CLK"])
     assert data is runner.data
     [call] = runner.calls
     assert call["stop"] == stop
@@ -577,11 +660,11 @@ def test_simulate_passes_the_plan_to_the_runner(monkeypatch):
 
 
 def test_simulate_needs_a_load_per_output(monkeypatch):
-    cell = chz._cell(CELL)
+    cell = base._cell(CELL)
     waveforms, _, stop = delays.plan_capacitance(cell, ELEC, "CLK", {"D": 1, "RESET_B": 1}, 0)
     runner = fake_runner(monkeypatch, object())
     with pytest.raises(KeyError):
-        chz._simulate(CTX, "delay", cell, waveforms, stop, {"Q": 2e-15})
+        worker._simulate(CTX, "delay", cell, waveforms, stop, {"Q": 2e-15})
     assert runner.calls == []
 
 
@@ -594,18 +677,18 @@ def saved(**extra):
 
 
 def test_saved_record_reads_back(tmp_path):
-    rec = saved(constraint=chz._cell(CELL).constraints[0])
-    path = chz.save_record(tmp_path, rec)
+    rec = saved(constraint=base._cell(CELL).constraints[0])
+    path = records.save_record(tmp_path, rec)
     assert path == tmp_path / "results" / CTX.corner / f"{CELL}.json"
     assert json.loads(path.read_text()) == dict(rec, constraint=asdict(rec["constraint"]))
     assert [entry.name for entry in path.parent.iterdir()] == [f"{CELL}.json"]
 
 
 def test_unwritable_record_keeps_the_earlier_file(tmp_path):
-    path = chz.save_record(tmp_path, saved())
+    path = records.save_record(tmp_path, saved())
     before = path.read_text()
     with pytest.raises(TypeError):
-        chz.save_record(tmp_path, saved(extra={1, 2}))
+        records.save_record(tmp_path, saved(extra={1, 2}))
     assert path.read_text() == before
 
 
@@ -613,12 +696,12 @@ def test_record_without_a_corner_is_refused(tmp_path):
     rec = saved()
     del rec["corner"]
     with pytest.raises(KeyError):
-        chz.save_record(tmp_path, rec)
+        records.save_record(tmp_path, rec)
     assert not (tmp_path / "results").exists()
 
 
 def test_interrupted_save_keeps_the_earlier_file(tmp_path, monkeypatch):
-    path = chz.save_record(tmp_path, saved())
+    path = records.save_record(tmp_path, saved())
     before = path.read_text()
     write = Path.write_text
 
@@ -628,7 +711,7 @@ def test_interrupted_save_keeps_the_earlier_file(tmp_path, monkeypatch):
 
     monkeypatch.setattr(Path, "write_text", half)
     with pytest.raises(OSError, match="no space"):
-        chz.save_record(tmp_path, saved(wall=99.0))
+        records.save_record(tmp_path, saved(wall=99.0))
     assert path.read_text() == before
     assert [entry.name for entry in path.parent.iterdir()] == [f"{CELL}.json"]
 
@@ -642,8 +725,8 @@ DELAY_KEY = (CELL, "Q delays", "all arcs")
 
 def test_progress_line_when_the_last_job_of_a_table_ends():
     stream = io.StringIO()
-    bar = chz.Progress("typ", [SETUP_KEY, SETUP_KEY, SETUP_KEY, DELAY_KEY], "job",
-                       stream=stream, terminal=False)
+    bar = progress.Progress("typ", [SETUP_KEY, SETUP_KEY, SETUP_KEY, DELAY_KEY], "job",
+                            stream=stream, terminal=False)
     bar.done(SETUP_KEY, {"simulations": 12, "cpu": 1.25})
     bar.done(DELAY_KEY, {"simulations": 3, "cpu": 2.0})
     delay_line = f"typ {CELL} Q delays all arcs: 1 jobs, 3 simulations, 2 CPU s\n"
@@ -656,16 +739,16 @@ def test_progress_line_when_the_last_job_of_a_table_ends():
     assert stream.getvalue() == delay_line + \
         f"typ {CELL} D/setup_rising rise_constraint: 2 jobs, 20 simulations, 3 CPU s\n"
 
-    with pytest.raises(chz.CharacterisationError, match="outstanding"):
+    with pytest.raises(base.CharacterisationError, match="outstanding"):
         bar.done(SETUP_KEY, {"simulations": 1, "cpu": 0.1})
-    with pytest.raises(chz.CharacterisationError, match="outstanding"):
+    with pytest.raises(base.CharacterisationError, match="outstanding"):
         bar.done((CELL, "CLK", "capacitance"), {"simulations": 1, "cpu": 0.1})
     bar.close()
 
 
 def test_progress_on_a_terminal_prints_no_table_lines():
     stream = io.StringIO()
-    bar = chz.Progress("typ", [SETUP_KEY, DELAY_KEY], "job", stream=stream, terminal=True)
+    bar = progress.Progress("typ", [SETUP_KEY, DELAY_KEY], "job", stream=stream, terminal=True)
     bar.done(SETUP_KEY, {"simulations": 12, "cpu": 1.0})
     bar.done(DELAY_KEY, {"simulations": 3, "cpu": 1.0})
     bar.close()
@@ -675,16 +758,17 @@ def test_progress_on_a_terminal_prints_no_table_lines():
 def test_progress_keys_group_side_states_and_points():
     searches = [dict(cell=CELL, pin="D", timing_type="setup_rising", table="rise_constraint",
                      when="", i=i, side_index=side) for i in (0, 4) for side in (0, 1)]
-    assert {chz.progress_key("search", job) for job in searches} == {SETUP_KEY}
-    assert chz.progress_key("search", dict(searches[0], when="RESET_B")) == \
+    assert {progress.progress_key("search", job) for job in searches} == {SETUP_KEY}
+    assert progress.progress_key("search", dict(searches[0], when="RESET_B")) == \
         (CELL, "D/setup_rising[RESET_B]", "rise_constraint")
-    assert chz.progress_key("delay", dict(cell=CELL, output="Q", i=3, side_index=2)) == DELAY_KEY
-    assert chz.progress_key("capacitance", dict(cell=CELL, pin="CLK", stored=1)) == \
+    assert progress.progress_key("delay", dict(cell=CELL, output="Q", i=3, side_index=2)) == \
+        DELAY_KEY
+    assert progress.progress_key("capacitance", dict(cell=CELL, pin="CLK", stored=1)) == \
         (CELL, "CLK", "capacitance")
 
 
 def test_progress_key_refuses_an_unknown_kind_or_a_bare_job():
-    with pytest.raises(chz.CharacterisationError, match="unknown job kind"):
-        chz.progress_key("leakage", dict(cell=CELL, pin="D"))
+    with pytest.raises(base.CharacterisationError, match="unknown job kind"):
+        progress.progress_key("leakage", dict(cell=CELL, pin="D"))
     with pytest.raises(KeyError):
-        chz.progress_key("delay", dict(cell=CELL))
+        progress.progress_key("delay", dict(cell=CELL))

@@ -1,6 +1,7 @@
 # ---------------------------------------------------------------------------
 # test_delays.py  Delay plans, their evaluation and the charge integral
 # ---------------------------------------------------------------------------
+import dataclasses
 import itertools
 
 import numpy as np
@@ -119,6 +120,13 @@ def test_output_settled_before_measured_edge(load):
             assert gap >= delays.settle_time(load), \
                 f"{item.arc} edge {gap / PS:.0f} ps after the last change of the stored value"
     assert plan.stop - plan.measurements[-1].time >= delays.settle_time(load)
+
+
+def test_an_input_without_a_starting_level_fails():
+    # a pin in neither the next state nor the asynchronous pins gets no level
+    cell = dataclasses.replace(CELL, inputs=CELL.inputs + ["TE"])
+    with pytest.raises(method.MethodError, match="TE"):
+        delays.plan_delays(cell, ELEC, 100e-12, 5e-15, "Q", delays.delay_side_states(CELL)[0])
 
 
 def test_unknown_output_raises():

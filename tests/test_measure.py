@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lutra import kit
+from lutra import kit, measure
 from lutra.measure import (MeasureError, crossing, excursion, final_level, settled,
                            transition)
 from lutra.rawfile import read
@@ -55,6 +55,23 @@ def test_exponential_crossings():
     assert crossing(time, VDD - values, VDD / 2, "fall") == pytest.approx(TAU * math.log(2), abs=0.05e-12)
     level = VDD * (1 - math.exp(-3))
     assert crossing(time, values, level, "rise") == pytest.approx(3 * TAU, abs=0.1e-12)
+
+
+def test_crossing_needs_one_neighbour_either_side_of_the_pair(monkeypatch):
+    # PCHIP slopes come from adjacent samples, so a wider window changes nothing
+    generator = np.random.default_rng(7)
+    found = {}
+    for neighbours in (1, 3, 6):
+        monkeypatch.setattr(measure, "NEIGHBOURS", neighbours)
+        found[neighbours] = []
+        for _ in range(100):
+            time = np.cumsum(generator.uniform(0.1, 1.0, 40))
+            values = np.cumsum(generator.uniform(-0.5, 1.0, 40))
+            level = float(values[0] + values[-1]) / 2
+            found[neighbours] += [crossing(time, values, level, "rise"),
+                                  crossing(time, -values, -level, "fall")]
+        generator = np.random.default_rng(7)
+    assert found[1] == found[3] == found[6]
 
 
 def test_crossing_on_a_sample():

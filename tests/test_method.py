@@ -345,6 +345,18 @@ def test_flop_clock_returns_after_the_measured_edge():
     assert [edge.level for edge in edges] == [1, 0]
 
 
+@pytest.mark.parametrize("elec", [ELEC, SKEWED], ids=["symmetric", "skewed"])
+def test_flop_clock_returns_one_ns_after_its_measured_ramp_ends(elec):
+    # the clock return row of the datasheet's method table, worked from the PWL corners
+    setting = method.plan(make_check("setup_rising", "rise", related_slew=400 * PS), elec, 100 * PS)
+    corners = points(setting, "CLK", elec)
+    ramp_end = next(t for t, v in corners if t > setting.related_time and v == elec.vdd)
+    level = elec.input_threshold("fall") * elec.vdd
+    back = [t for t, direction in crossings(corners, level)
+            if direction == "fall" and t > setting.related_time]
+    assert back[0] == pytest.approx(ramp_end + 1e-9, abs=1e-15)
+
+
 def test_latch_gate_stays_closed_after_the_measured_edge():
     edges = _related_edges("cell_latch", CASE_FOLDER, "hold_falling", "G")
     assert [edge.level for edge in edges] == [0]

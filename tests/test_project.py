@@ -1,14 +1,17 @@
 # ---------------------------------------------------------------------------
 # test_project.py  Sign-off configuration, pending list and committed files
 # ---------------------------------------------------------------------------
+import ast
+import io
 import re
 import tomllib
 from pathlib import Path
 
+import docutils.core
 import pytest
 
-from lutra import characterise as chz
 from lutra import cli, corners, kit
+from lutra.characterise import grid
 from lutra.liberty import build
 from lutra.liberty.merge import check_digest
 from lutra.proof import report
@@ -272,10 +275,10 @@ def test_committed_file_size_and_digest(path):
 
 
 def test_sample_equals_the_same_groups_of_the_full_file():
-    full = ROOT / "lib" / chz.SAMPLE_CORNER / f"{chz.SAMPLE_CELL}.lib"
-    sample = ROOT / "lib" / "sample" / chz.SAMPLE_CORNER / f"{chz.SAMPLE_CELL}.lib"
-    expected = cli.sample_record(cli.record_from_liberty(full, chz.SAMPLE_CELL))
-    found = cli.record_from_liberty(sample, chz.SAMPLE_CELL)
+    full = ROOT / "lib" / grid.SAMPLE_CORNER / f"{grid.SAMPLE_CELL}.lib"
+    sample = ROOT / "lib" / "sample" / grid.SAMPLE_CORNER / f"{grid.SAMPLE_CELL}.lib"
+    expected = cli.sample_record(cli.record_from_liberty(full, grid.SAMPLE_CELL))
+    found = cli.record_from_liberty(sample, grid.SAMPLE_CELL)
     assert found["constraints"] == expected["constraints"]
     assert found["delays"] == expected["delays"]
     assert {c["timing_type"] for c in found["constraints"]} == {"setup_rising", "hold_rising"}
@@ -285,12 +288,78 @@ def test_sample_equals_the_same_groups_of_the_full_file():
 def test_committed_tables_sit_on_their_own_grids():
     """Each constraint table of lib/CORNER has the grid that grids/CORNER.toml gives it."""
     for folder in sorted(path for path in (ROOT / "lib").iterdir() if path.name != "sample"):
-        grids = chz.load_grids(folder.name)
+        grids = grid.load_grids(folder.name)
         for path in sorted(folder.glob("*.lib")):
             rec = cli.record_from_liberty(path, path.stem)
             for entry in rec["constraints"]:
                 for name, axes in entry["grids"].items():
-                    key = chz.table_key(path.stem, entry["pin"], entry["timing_type"], name,
-                                        entry["when"])
-                    expected = grids.get(key, chz.CONSTRAINT_GRID)
+                    key = grid.table_key(path.stem, entry["pin"], entry["timing_type"], name,
+                                         entry["when"])
+                    expected = grids.get(key, grid.CONSTRAINT_GRID)
                     assert [list(axis) for axis in axes] == [list(a) for a in expected], key
+
+
+# ---------------------------------------------------------------------------
+# Characterisation stages
+# ---------------------------------------------------------------------------
+STAGES = ["base", "grid", "worker", "progress", "schedule", "records", "output", "startup"]
+
+
+def stage_imports(path: Path) -> set[str]:
+    """Stages of lutra.characterise that a module imports."""
+    found = set()
+    for node in ast.walk(ast.parse(path.read_text())):
+        if isinstance(node, ast.ImportFrom) and node.module == "lutra.characterise":
+            found |= {alias.name for alias in node.names}
+        elif isinstance(node, ast.ImportFrom) and node.module and \
+                node.module.startswith("lutra.characterise."):
+            found.add(node.module.split(".")[2])
+        elif isinstance(node, ast.Import):
+            found |= {alias.name.split(".")[2] for alias in node.names
+                      if alias.name.startswith("lutra.characterise.")}
+    return found
+
+
+def backward_imports(folder: Path, stages: list[str]) -> list[str]:
+    modules = sorted(path.stem for path in folder.glob("*.py") if path.stem != "__init__")
+    if modules != sorted(stages):
+        return [f"modules {modules} are not the stages {sorted(stages)}"]
+    return [f"{name} imports {used}" for position, name in enumerate(stages)
+            for used in sorted(stage_imports(folder / f"{name}.py"))
+            if used not in stages[:position]]
+
+
+def test_characterise_stages_import_only_earlier_stages():
+    assert backward_imports(ROOT / "lutra" / "characterise", STAGES) == []
+
+
+def test_a_stage_importing_a_later_one_is_found(tmp_path):
+    for name in STAGES:
+        (tmp_path / f"{name}.py").write_text("from lutra.characterise import base\n")
+    (tmp_path / "grid.py").write_text("from lutra.characterise.records import record\n")
+    (tmp_path / "worker.py").write_text("from lutra.characterise import grid, schedule\n")
+    assert backward_imports(tmp_path, STAGES) == ["base imports base", "grid imports records",
+                                                  "worker imports schedule"]
+    (tmp_path / "extra.py").write_text("")
+    assert backward_imports(tmp_path, STAGES)[0].startswith("modules")
+
+
+# ---------------------------------------------------------------------------
+# Documents
+# ---------------------------------------------------------------------------
+def rst_warnings(path: Path) -> str:
+    stream = io.StringIO()
+    docutils.core.publish_doctree(path.read_text(), source_path=str(path), settings_overrides={
+        "report_level": 2, "halt_level": 5, "warning_stream": stream})
+    return stream.getvalue()
+
+
+@pytest.mark.parametrize("name", ["method.rst", "design_review.rst"])
+def test_documents_parse_without_warnings(name):
+    assert rst_warnings(ROOT / "doc" / name) == ""
+
+
+def test_a_short_title_overline_is_found(tmp_path):
+    path = tmp_path / "short.rst"
+    path.write_text("=====\nLUTRA characterisation method\n=====\n\nText.\n")
+    assert "Title overline too short" in rst_warnings(path)

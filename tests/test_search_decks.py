@@ -5,8 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from lutra import characterise as chz
-from lutra import method
+from lutra import method, spice
+from lutra.characterise import base, startup, worker
 
 CELL = "sg13g2_dfrbp_1"
 CORNER = "typ_1p20V_25C"
@@ -14,12 +14,12 @@ CORNER = "typ_1p20V_25C"
 
 @pytest.fixture
 def ctx(tmp_path, monkeypatch):
-    monkeypatch.setattr(chz, "_RUNNERS", {})
-    return chz.context(CORNER, tmp_path / "build")
+    monkeypatch.setattr(worker, "_RUNNERS", {})
+    return base.context(CORNER, tmp_path / "build")
 
 
 def setup_job(search, prediction=None, related=0.0186, constrained=0.0186, gap=None):
-    cell = chz._cell(CELL)
+    cell = base._cell(CELL)
     constraint = next(c for c in cell.constraints if c.pin == "D")
     job = dict(cell=CELL, pin="D", timing_type="setup_rising", table="rise_constraint",
                edge="rise", side=cell.side_states(constraint)[0], side_index=0, when="",
@@ -39,8 +39,8 @@ def setup_job(search, prediction=None, related=0.0186, constrained=0.0186, gap=N
 def test_interpolation_agrees_with_bisection_on_the_same_deck(ctx):
     # D setup rise at 18.6 ps on both pins: 122.7 ps pushout and 94 ps pass-fail, so
     # a factor of 2 or the two criteria exchanged is far outside the bounds below
-    old = chz.run_search(ctx, setup_job("bisection", prediction=0.1227))
-    new = chz.run_search(ctx, setup_job("interpolation", prediction=0.1227))
+    old = worker.run_search(ctx, setup_job("bisection", prediction=0.1227))
+    new = worker.run_search(ctx, setup_job("interpolation", prediction=0.1227))
     assert old["good"] and new["good"], (old["problems"], new["problems"])
     assert abs(new["value"] - old["value"]) <= 0.5e-3
     assert abs(new["passfail"] - old["passfail"]) <= 1e-3
@@ -62,19 +62,19 @@ def test_interpolation_agrees_with_bisection_on_the_same_deck(ctx):
 # ---------------------------------------------------------------------------
 @pytest.mark.sim
 def test_batch_of_flop_decks_equals_lone_runs(ctx, tmp_path):
-    cell = chz._cell(CELL)
+    cell = base._cell(CELL)
     constraint = next(c for c in cell.constraints if c.pin == "D")
     check = method.Check(cell, constraint, "setup_rising", "rise", 18.6e-12, 18.6e-12,
                          cell.side_states(constraint)[0])
     loads = {out: method.CONSTRAINT_LOAD for out in cell.outputs}
-    vectors = chz._vectors(cell)
+    vectors = worker._vectors(cell)
     margins = [100e-12, 122.5e-12, 300e-12]
     plans = [method.plan(check, ctx.elec, margin) for margin in margins]
-    items = [dict(chz._deck_fields(ctx, cell, p.waveforms, loads), stop=p.stop) for p in plans]
-    runner = chz._runner(ctx)
+    items = [dict(worker._deck_fields(ctx, cell, p.waveforms, loads), stop=p.stop) for p in plans]
+    runner = worker._runner(ctx)
     together = runner.run_many("constraint", CELL, vectors, items)
     assert (runner.runs, runner.count) == (1, 3)
-    lone = chz.spice.Runner(tmp_path / "lone", ctx.elec.section)
+    lone = spice.Runner(tmp_path / "lone", ctx.elec.section)
     for item, data in zip(items, together):
         fields = dict(item)
         single = lone.run("constraint", CELL, vectors, fields.pop("stop"), **fields)
@@ -87,7 +87,7 @@ def test_batch_of_flop_decks_equals_lone_runs(ctx, tmp_path):
 # ---------------------------------------------------------------------------
 @pytest.mark.sim
 def test_startup_share_agrees_with_the_batch_saving(ctx):
-    found = chz.startup_share(ctx, repeats=5)
+    found = startup.startup_share(ctx, repeats=5)
     assert 0 < found["startup"] < found["whole"]
     # two measures of the same cost: a deck cut to 1 ps, and the whole deck less
     # the transient time that ngspice reports for it in the same run
@@ -98,16 +98,16 @@ def test_startup_share_agrees_with_the_batch_saving(ctx):
 
 def test_transient_time_is_read_from_the_rusage_report():
     log = "Total analysis time (seconds) = 0.785016\nTransient analysis time = 0.771005\n"
-    assert [float(x) for x in chz.TRANSIENT_TIME.findall(log)] == [0.771005]
-    assert chz.TRANSIENT_TIME.findall("Transient load time = 0.7\n") == []
+    assert [float(x) for x in startup.TRANSIENT_TIME.findall(log)] == [0.771005]
+    assert startup.TRANSIENT_TIME.findall("Transient load time = 0.7\n") == []
 
 
 def test_startup_share_without_a_rusage_report_fails(ctx, monkeypatch):
-    monkeypatch.setattr(chz.spice.Runner, "_ngspice", lambda self, kind, cell, deck: "")
-    with pytest.raises(chz.CharacterisationError, match="0 transient analysis times"):
-        chz.startup_share(ctx, repeats=1)
+    monkeypatch.setattr(spice.Runner, "_ngspice", lambda self, kind, cell, deck: "")
+    with pytest.raises(base.CharacterisationError, match="0 transient analysis times"):
+        startup.startup_share(ctx, repeats=1)
 
 
 def test_startup_share_needs_a_repeat(ctx):
-    with pytest.raises(chz.CharacterisationError, match="repeat"):
-        chz.startup_share(ctx, repeats=0)
+    with pytest.raises(base.CharacterisationError, match="repeat"):
+        startup.startup_share(ctx, repeats=0)

@@ -351,6 +351,6 @@ def test_failing_batch_runs_its_decks_alone(batch_runner):
 # ---------------------------------------------------------------------------
 def test_workers_follow_affinity_mask():
     run = subprocess.run(["taskset", "-c", "0,1", sys.executable, "-c",
-                          "from lutra.characterise import workers; print(workers())"],
+                          "from lutra.characterise.base import workers; print(workers())"],
                          cwd=ROOT, capture_output=True, text=True, check=True)
     assert run.stdout.strip() == "2"

@@ -7,7 +7,7 @@ import tomllib
 from pathlib import Path
 
 from lutra import arcs, cells
-from lutra import characterise as chz
+from lutra.characterise import base, grid, schedule, worker
 from lutra.liberty import LibertyError, parser, tables
 from lutra.proof import lookup
 
@@ -70,8 +70,8 @@ def midpoints(axis: list[float]) -> list[float]:
 
 
 def key_of(table: dict) -> str:
-    return chz.table_key(table["cell"], table["pin"], table["timing_type"], table["table"],
-                         table.get("when", ""))
+    return grid.table_key(table["cell"], table["pin"], table["timing_type"], table["table"],
+                          table.get("when", ""))
 
 
 def oversampled(index_1: list[float], index_2: list[float]) -> list[tuple]:
@@ -144,7 +144,7 @@ def measured(run: dict) -> dict:
 
 
 def run_study(ctx, found: list[dict], name: str, reuse: list[str] = (), jobs=None,
-              search_kind: str = chz.SEARCHES[0]) -> dict:
+              search_kind: str = worker.SEARCHES[0]) -> dict:
     """Run the study, or read it back when a run of that name has finished."""
     path = Path(ctx.build) / STUDY / ctx.corner / f"{name}.json"
     if path.is_file():
@@ -154,16 +154,16 @@ def run_study(ctx, found: list[dict], name: str, reuse: list[str] = (), jobs=Non
         done.update({k: v for k, v in measured(load_run(Path(ctx.build), ctx.corner,
                                                           earlier)).items() if v is not None})
     searches = [dict(job, search=search_kind) for job in study_jobs(found, done)]
-    started, wall = chz.cpu_seconds(), time.time()
-    results = chz.run_searches(ctx, searches, jobs=jobs, label=name) if searches else []
+    started, wall = base.cpu_seconds(), time.time()
+    results = schedule.run_searches(ctx, searches, jobs=jobs, label=name) if searches else []
     run = {"name": name, "corner": ctx.corner, "search": search_kind,
            "reused": list(reuse), "done": done,
            "results": results, "searches": len(results),
            "simulations": sum(r.get("simulations", 0) for r in results),
            "cpu": sum(r.get("cpu", 0.0) for r in results),
-           "parent_cpu": chz.cpu_seconds() - started, "wall": time.time() - wall,
-           "workers": jobs or chz.workers()}
-    chz.write_atomic(path, json.dumps(run, indent=1))
+           "parent_cpu": base.cpu_seconds() - started, "wall": time.time() - wall,
+           "workers": jobs or base.workers()}
+    base.write_atomic(path, json.dumps(run, indent=1))
     return run
 
 

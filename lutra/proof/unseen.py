@@ -7,7 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from lutra import arcs, cells
-from lutra import characterise as chz
+from lutra.characterise import base, schedule
 from lutra.liberty import LibertyError, parser, tables
 from lutra.proof import lookup
 
@@ -232,7 +232,7 @@ def run(ctx, library_path: Path, points_path: Path, jobs=None) -> int:
         raise UnseenError(f"{library_path}: {error}") from None
     coverage(library, points, str(library_path))
     searches = jobs_for(library, points, str(library_path))
-    results = chz.run_searches(ctx, searches, jobs=jobs, label="unseen points")
+    results = schedule.run_searches(ctx, searches, jobs=jobs, label="unseen points")
     rows, misses = verdict(results, points, ctx.time_unit / 1e-12)
 
     for row in rows:
@@ -256,5 +256,5 @@ def run(ctx, library_path: Path, points_path: Path, jobs=None) -> int:
         print(f"unseen points: all {len(rows)} within the bound")
     print(f"{simulations} simulations")
     out = Path(ctx.build) / "unseen" / f"{ctx.corner}.json"
-    chz.write_atomic(out, json.dumps({"rows": rows, "results": results}, indent=1))
+    base.write_atomic(out, json.dumps({"rows": rows, "results": results}, indent=1))
     return 1 if misses else 0

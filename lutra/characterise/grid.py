@@ -1,0 +1,197 @@
+# ---------------------------------------------------------------------------
+# grid.py  Grids, table points, predictions and seeds
+# ---------------------------------------------------------------------------
+import tomllib
+from pathlib import Path
+
+from lutra import arcs, cells
+from lutra.characterise.base import ROOT, CharacterisationError, _cell
+from lutra.liberty import LibertyError, parser, tables
+
+
+# starting grids, library units (ns, pF)
+CONSTRAINT_GRID = ([0.0186, 0.1, 0.4, 1.2, 2.5074],
+                   [0.0186, 0.3, 1.0, 2.5074])
+DELAY_GRID = ([0.0186, 0.05, 0.1, 0.2, 0.4, 0.8, 1.5, 2.5074],
+              [0.001, 0.005, 0.0117, 0.0234, 0.05, 0.1, 0.18, 0.3])
+
+# refined constraint grids, one file per corner
+GRIDS = ROOT / "grids"
+
+# the CI sample: grid corners of the D tables and the CLK to Q arc
+SAMPLE_CELL = "sg13g2_dfrbp_1"
+SAMPLE_CORNER = "typ_1p20V_25C"
+SAMPLE_PIN = "D"
+
+
+# ---------------------------------------------------------------------------
+# Table points
+# ---------------------------------------------------------------------------
+def table_key(cell: str, pin: str, timing_type: str, table: str, when: str = "") -> str:
+    key = f"{cell}/{pin}/{timing_type}/{table}"
+    return f"{key}[{when}]" if when else key
+
+
+def _table_keys(cell_name: str) -> set[str]:
+    cell = _cell(cell_name)
+    keys = set()
+    for constraint in cell.constraints:
+        inactive = cell.async_inactive()
+        asserted = 1 - inactive[constraint.pin] if constraint.pin in inactive else None
+        for timing_type in constraint.checks:
+            for table in arcs.table_edges(timing_type, asserted):
+                keys.add(table_key(cell_name, constraint.pin, timing_type, table,
+                                   constraint.when))
+    return keys
+
+
+def _on_resolution(value: float) -> bool:
+    return abs(value * 1e4 - round(value * 1e4)) < 1e-6
+
+
+def load_grids(corner: str, folder: Path = GRIDS) -> dict:
+    """Own index_1 and index_2 of refined tables, by table_key."""
+    path = Path(folder) / f"{corner}.toml"
+    if not path.is_file():
+        return {}
+    try:
+        with open(path, "rb") as handle:
+            data = tomllib.load(handle)
+    except tomllib.TOMLDecodeError as error:
+        raise CharacterisationError(f"{path}: {error}") from None
+    grids = {}
+    for key, entry in data.get("table", {}).items():
+        cell_name = key.split("/", 1)[0]
+        try:
+            known = _table_keys(cell_name)
+        except cells.CellError as error:
+            raise CharacterisationError(f"{path}: {key}: {error}") from None
+        if key not in known:
+            raise CharacterisationError(f"{path}: {key} names no constraint table of "
+                                        f"{cell_name}")
+        axes = []
+        for number, start in ((1, CONSTRAINT_GRID[0]), (2, CONSTRAINT_GRID[1])):
+            points = entry.get(f"index_{number}")
+            if not isinstance(points, list) or not all(
+                    isinstance(x, (int, float)) for x in points):
+                raise CharacterisationError(f"{path}: {key} has no list index_{number}")
+            if any(b <= a for a, b in zip(points, points[1:])):
+                raise CharacterisationError(f"{path}: {key} index_{number} is not increasing")
+            missing = [x for x in start if not any(abs(x - y) < 1e-9 for y in points)]
+            if missing:
+                raise CharacterisationError(f"{path}: {key} index_{number} drops the starting"
+                                            f" point {missing[0]}")
+            outside = [x for x in points if x < start[0] - 1e-9 or x > start[-1] + 1e-9]
+            if outside:
+                raise CharacterisationError(f"{path}: {key} index_{number} point {outside[0]}"
+                                            f" lies beyond the starting grid")
+            fine = [x for x in points if not _on_resolution(x)]
+            if fine:
+                raise CharacterisationError(f"{path}: {key} index_{number} point {fine[0]} is"
+                                            f" finer than the 0.1 ps resolution")
+            axes.append([float(x) for x in points])
+        grids[key] = tuple(axes)
+    return grids
+
+
+def constraint_tables(cell, pins=None, points=None, grids=None):
+    """Every (pin, timing_type, table, edge, side) with its own grid.
+
+    points holds (i, j) positions in each table's own grid, negative
+    ones counted from the end, or None for the whole grid.
+    """
+    tables = []
+    for constraint in cell.constraints:
+        if pins is not None and constraint.pin not in pins:
+            continue
+        inactive = cell.async_inactive()
+        asserted = 1 - inactive[constraint.pin] if constraint.pin in inactive else None
+        for timing_type in constraint.checks:
+            for table, edge in arcs.table_edges(timing_type, asserted).items():
+                axes = (grids or {}).get(table_key(cell.name, constraint.pin, timing_type, table,
+                                                   constraint.when), CONSTRAINT_GRID)
+                for side_index, side in enumerate(cell.side_states(constraint)):
+                    tables.append(dict(pin=constraint.pin, timing_type=timing_type,
+                                       table=table, edge=edge, side=side,
+                                       side_index=side_index, when=constraint.when,
+                                       cls=constraint.cls, axes=axes,
+                                       points=_positions(axes, points)))
+    return tables
+
+
+def _positions(axes, points):
+    rows, cols = len(axes[0]), len(axes[1])
+    if points is None:
+        return [(i, j) for i in range(rows) for j in range(cols)]
+    return sorted({(i % rows, j % cols) for i, j in points})
+
+
+def _prediction(done: dict, i: int, j: int, axes=CONSTRAINT_GRID):
+    """A point's value from finished points of its table.
+
+    With the points before it in both axes finished, the change from row
+    i - 1 to row i at column j - 1 is carried over to column j. Otherwise
+    the two nearest finished points of the row, or of the first column,
+    are extrapolated.
+    """
+    corner = [done.get(point) for point in ((i - 1, j), (i, j - 1), (i - 1, j - 1))]
+    if i > 0 and j > 0 and None not in corner:
+        return corner[0] + corner[1] - corner[2]
+    axis_1, axis_2 = axes
+    if j > 0:
+        points = [(axis_2[k], done.get((i, k))) for k in (j - 1, j - 2) if k >= 0]
+        target = axis_2[j]
+    elif i > 0:
+        points = [(axis_1[k], done.get((k, 0))) for k in (i - 1, i - 2) if k >= 0]
+        target = axis_1[i]
+    else:
+        return None
+    points = [(x, v) for x, v in points if v is not None]
+    if not points:
+        return None
+    if len(points) == 1:
+        return points[0][1]
+    (x1, v1), (x2, v2) = points
+    return v1 + (v2 - v1) * (target - x1) / (x2 - x1)
+
+
+def _depends(i: int, j: int) -> list:
+    """The points a point waits for: the one before it in each axis."""
+    return [point for point in ((i - 1, j), (i, j - 1)) if min(point) >= 0]
+
+
+# ---------------------------------------------------------------------------
+# Seeds from a committed file
+# ---------------------------------------------------------------------------
+def seed_key(cell: str, pin: str, timing_type: str, table: str, related: float,
+             constrained: float, when: str = "") -> tuple:
+    return (cell, pin, timing_type, table, round(related, 6), round(constrained, 6), when)
+
+
+def committed_values(path: Path, cell_name: str) -> dict:
+    """Constraint values of a Liberty file, keyed by seed_key."""
+    try:
+        library = parser.parse_file(path)
+    except LibertyError as error:
+        raise CharacterisationError(str(error)) from None
+    cell = library.find("cell", cell_name)
+    if cell is None:
+        raise CharacterisationError(f"{path} holds no cell {cell_name}")
+    known = tables.templates(library, str(path))
+    values = {}
+    for pin in cell.groups("pin"):
+        for timing in pin.groups("timing"):
+            timing_type = timing.attr("timing_type")
+            if timing_type not in arcs.CHECK_KIND:
+                continue
+            for group in timing.groups():
+                if group.kind not in ("rise_constraint", "fall_constraint"):
+                    continue
+                table = tables.table(group, known, str(path))
+                rows = table.values()
+                for a, x in enumerate(table.axis(1)):
+                    for b, y in enumerate(table.axis(2)):
+                        key = seed_key(cell_name, pin.name, timing_type, group.kind, x, y,
+                                       timing.attr("when") or "")
+                        values[key] = rows[a][b]
+    return values

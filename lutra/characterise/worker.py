@@ -1,0 +1,167 @@
+# ---------------------------------------------------------------------------
+# worker.py  Search, delay and capacitance jobs run in the pool
+# ---------------------------------------------------------------------------
+from pathlib import Path
+
+from lutra import cells, delays, kit, method, search, spice
+from lutra.characterise.base import CharacterisationError, Context, _cell, cpu_seconds
+from lutra.characterise.grid import DELAY_GRID
+
+
+_RUNNERS = {}
+
+
+def _runner(ctx: Context) -> spice.Runner:
+    key = (ctx.build, ctx.elec.section)
+    if key not in _RUNNERS:
+        _RUNNERS[key] = spice.Runner(Path(ctx.build), ctx.elec.section)
+    return _RUNNERS[key]
+
+
+def _vectors(cell, currents=()) -> list[str]:
+    return [f"v({pin.lower()})" for pin in cell.inputs + cell.outputs] + \
+        [f"i(v{pin.lower()})" for pin in currents]
+
+
+def _deck_fields(ctx: Context, cell, waveforms, loads: dict, title=None) -> dict:
+    fields = dict(title or {})
+    fields.setdefault("check", "")
+    fields.setdefault("pin", "")
+    fields.setdefault("related_pin", "")
+    fields.update(
+        corner=ctx.corner, section=ctx.elec.section, temperature=ctx.elec.temperature,
+        vdd=ctx.elec.vdd, sources=method.sources(waveforms, ctx.elec),
+        ports=" ".join(kit.subcircuit_ports(cell.name)),
+        loads="\n".join(f"c{out.lower()} {out} 0 {loads[out]:.6e}" for out in cell.outputs),
+        step="1e-12", max_step="20e-12")
+    return fields
+
+
+def _simulate(ctx: Context, kind: str, cell, waveforms, stop: float, loads: dict,
+              currents=(), title=None):
+    fields = dict(title or {})
+    fields.setdefault("check", kind)
+    return _runner(ctx).run(kind, cell.name, _vectors(cell, currents), stop,
+                            **_deck_fields(ctx, cell, waveforms, loads, fields))
+
+
+FAILURES = (method.MethodError, spice.SimulationError, cells.CellError, ValueError)
+
+
+SEARCHES = ("interpolation", "bisection")
+
+
+def run_search(ctx: Context, job: dict) -> dict:
+    started = cpu_seconds()
+    cell = _cell(job["cell"])
+    constraint = next(c for c in cell.constraints if c.pin == job["pin"]
+                      and job["timing_type"] in c.checks and c.when == job.get("when", ""))
+    check = method.Check(cell, constraint, job["timing_type"], job["edge"],
+                         job["related_slew"] * ctx.time_unit,
+                         job["constrained_slew"] * ctx.time_unit, job["side"])
+    elec = ctx.elec
+    criterion = "excursion" if check.kind == "removal" else "delay"
+    loads = {out: method.CONSTRAINT_LOAD for out in cell.outputs}
+    runner = _runner(ctx)
+    before, batches, hits = runner.count, runner.runs, runner.hits
+    title = {"check": job["timing_type"], "pin": check.pin, "related_pin": check.related_pin}
+
+    def settings(chosen, margins):
+        return [method.plan(chosen, elec, margin) for margin in margins]
+
+    def simulate(chosen, margins):
+        plans = settings(chosen, margins)
+        found = runner.run_many("constraint", cell.name, _vectors(cell), [
+            dict(_deck_fields(ctx, cell, setting.waveforms, loads, title), stop=setting.stop)
+            for setting in plans])
+        return [method.evaluate(data, chosen, elec, setting, margin)
+                for data, setting, margin in zip(found, plans, margins)]
+
+    def pushes(sample, reference):
+        return method.pushout_passes(sample, reference, elec, criterion)
+
+    kind = job.get("search", SEARCHES[0])
+    if kind == "bisection":
+        finder = search.Search(lambda margin: simulate(check, [margin])[0], pushes,
+                               check.window(elec), criterion)
+    elif kind == "interpolation":
+        finder = search.Interpolation(
+            lambda margins: simulate(check, margins), pushes,
+            lambda sample, reference: method.pushout_metric(sample, reference, elec, criterion),
+            check.window(elec), criterion)
+    else:
+        raise CharacterisationError(f"unknown search {kind!r}")
+    prediction = job.get("prediction")
+    prediction = None if prediction is None else prediction * ctx.time_unit
+    out = dict(job)
+    try:
+        if kind == "bisection":
+            result = finder.run(prediction)
+        else:
+            gap = job.get("gap")
+            result = finder.run(prediction, gap=None if gap is None else gap * ctx.time_unit)
+    except (search.SearchError,) + FAILURES as error:
+        out.update(error=f"{type(error).__name__}: {error}", samples=len(finder.samples))
+    else:
+        out.update(value=result.value / ctx.time_unit, passfail=result.passfail / ctx.time_unit,
+                   samples=result.simulations, good=result.good, problems=result.problems)
+    # ngspice transients and processes of this search; cache hits are counted apart
+    out.update(simulations=runner.count - before, runs=runner.runs - batches,
+               hits=runner.hits - hits, cpu=cpu_seconds() - started)
+    return out
+
+
+def _accounted(ctx: Context, job: dict, measure) -> dict:
+    """Run measure(cell) for one job, with its error, count and CPU time."""
+    started = cpu_seconds()
+    runner = _runner(ctx)
+    before = runner.count
+    out = dict(job)
+    try:
+        out.update(measure(_cell(job["cell"])))
+    except FAILURES as error:
+        out.update(error=f"{type(error).__name__}: {error}")
+    out.update(simulations=runner.count - before, cpu=cpu_seconds() - started)
+    return out
+
+
+def run_delay(ctx: Context, job: dict) -> dict:
+    def measure(cell):
+        smallest = DELAY_GRID[1][0] * ctx.capacitance_unit
+        loads = {name: smallest for name in cell.outputs}
+        loads[job["output"]] = job["load"] * ctx.capacitance_unit
+        plan = delays.plan_delays(cell, ctx.elec, job["slew"] * ctx.time_unit,
+                                  loads[job["output"]], job["output"], job["side"],
+                                  asynchronous=job.get("asynchronous", True))
+        data = _simulate(ctx, "delay", cell, plan.waveforms, plan.stop, loads,
+                         title={"pin": job["output"], "related_pin": "all"})
+        found = delays.evaluate_delays(data, plan, ctx.elec)
+        return {"found": [dict(item, delay=item["delay"] / ctx.time_unit,
+                               transition=item["transition"] / ctx.time_unit)
+                          for item in found]}
+
+    return _accounted(ctx, job, measure)
+
+
+def run_capacitance(ctx: Context, job: dict) -> dict:
+    def measure(cell):
+        smallest = DELAY_GRID[1][0] * ctx.capacitance_unit
+        waveforms, windows, stop = delays.plan_capacitance(cell, ctx.elec, job["pin"],
+                                                           job["side"], job.get("stored"))
+        data = _simulate(ctx, "capacitance", cell, waveforms, stop,
+                         {name: smallest for name in cell.outputs}, currents=[job["pin"]],
+                         title={"pin": job["pin"]})
+        found = {}
+        for name, (start, end) in windows.items():
+            charge = delays.charge(data, f"v{job['pin'].lower()}", start, end)
+            found[name] = abs(charge) / ctx.elec.vdd / ctx.capacitance_unit
+        return found
+
+    return _accounted(ctx, job, measure)
+
+
+JOBS = {"search": run_search, "delay": run_delay, "capacitance": run_capacitance}
+
+
+def _dispatch(ctx: Context, kind: str, job: dict) -> dict:
+    return JOBS[kind](ctx, job)

@@ -11,23 +11,27 @@ make          # characterise the default cell at the default corner, merge, prin
 make test     # unit tests, CI sample, merge, accuracy gates, signoff run, reports, pending list
 ```
 
+After set-up every verb runs as `bin/lutra VERB`, the form this page uses. The script runs the package of the clone that holds it from any folder. Paths in options (such as `--build`) and their defaults are taken relative to the current folder, so the commands below are given from the repository root.
+
 `make CELLS="sg13g2_dfrbp_1 sg13g2_dfrbpq_2" CORNER=typ_1p20V_25C` characterises other cells. Per-cell Liberty files are written to `lib/CORNER/CELL.lib` and merged into `build/lib/CORNER/lutra_CORNER.lib` by `make lib`, which refuses a file whose header differs from the kit's header of its corner or whose kit digest differs from the kit on the machine. `.ci/run` installs the Debian packages it needs and calls `make test`.
+
+`make rewrite` (`bin/lutra rewrite --corner CORNER`) writes each per-cell file of a corner again from its own values. The CI sample in `lib/sample/` is cut from the committed file of its cell by `bin/lutra extract-sample`, and `bin/lutra sample` characterises it again into `build/sample/`.
 
 On a terminal a characterisation shows one progress bar for its jobs. When its output goes to a log or a pipe, it prints one line for each table as its last job finishes, with the cell, the group, the table, and the jobs, simulations and CPU seconds it took. The grid study and the unseen-points gate print the same lines for their searches.
 
 ## Searches
 
-Constraint values come from the interpolating search of the method datasheet, section 4 (Search). `--search bisection` on `lutra characterise`, `lutra sample` and `lutra study` selects the earlier bisection instead, with the same criteria, widths, checks and limits. Two searches are compared on the same tables with an empty cache as below; a run of some pins (`--pins`) or of the constraints alone (`--constraints-only`) writes its result record and no Liberty file, and `lutra side-by-side` writes the two searches' cost per point and per table and the largest difference between their entries.
+Constraint values come from the interpolating search of the method datasheet, section 4 (Search). `--search bisection` on `bin/lutra characterise`, `bin/lutra sample` and `bin/lutra study` selects the earlier bisection instead, with the same criteria, widths, checks and limits. Two searches are compared on the same tables with an empty cache as below; a run of some pins (`--pins`) or of the constraints alone (`--constraints-only`) writes its result record and no Liberty file, and `bin/lutra side-by-side` writes the two searches' cost per point and per table and the largest difference between their entries.
 
 ```
-lutra characterise sg13g2_dfrbp_1 --pins D --constraints-only --search bisection \
+bin/lutra characterise sg13g2_dfrbp_1 --pins D --constraints-only --search bisection \
     --build build/sbs-bisection
-lutra characterise sg13g2_dfrbp_1 --pins D --constraints-only --build build/sbs-interpolation
-lutra side-by-side build/sbs-bisection/results/typ_1p20V_25C/sg13g2_dfrbp_1.json \
+bin/lutra characterise sg13g2_dfrbp_1 --pins D --constraints-only --build build/sbs-interpolation
+bin/lutra side-by-side build/sbs-bisection/results/typ_1p20V_25C/sg13g2_dfrbp_1.json \
     build/sbs-interpolation/results/typ_1p20V_25C/sg13g2_dfrbp_1.json --names B I
 ```
 
-`lutra startup` runs one constraint deck whole and cut to a 1 ps transient, and a batch of margins against as many lone runs, and prints ngspice's start-up share of a run.
+`bin/lutra startup` runs one constraint deck whole and cut to a 1 ps transient, and a batch of margins against as many lone runs, and prints ngspice's start-up share of a run.
 
 ## Accuracy gates and reports
 
@@ -36,27 +40,27 @@ Three gates judge the written library, and CI fails when one misses. None of the
 | Command | Gate |
 |---|---|
 | `signoff run signoff/lutra.toml` | kit median: the median constraint error against the kit's tables, at most 25 % per corner |
-| `make unseen` (`lutra check unseen`) | direct searches at the off-grid points of `signoff/unseen_points.toml` against the merged library as OpenSTA interpolates it, within 2 ps or 5 %, whichever is larger |
-| `make classes` (`lutra check classes`) | the median absolute error of each arc class against the kit, read from the last `signoff` run, within its bound in `signoff/class_bounds.toml` |
+| `make unseen` (`bin/lutra check unseen`) | direct searches at the off-grid points of `signoff/unseen_points.toml` against the merged library as OpenSTA interpolates it, within 2 ps or 5 %, whichever is larger |
+| `make classes` (`bin/lutra check classes`) | the median absolute error of each arc class against the kit, read from the last `signoff` run, within its bound in `signoff/class_bounds.toml` |
 
-`make report` writes `reports/CORNER/CELL.md`, the error histograms against the kit per arc class and the list of misses, from the last `signoff` run, and PNG histograms to `build/reports/`. `make test` fails when the committed pages differ from the ones it writes.
+`make report` (`bin/lutra report`) writes `reports/CORNER/CELL.md`, the error histograms against the kit per arc class and the list of misses, from the last `signoff` run, and PNG histograms to `build/reports/`. `make test` fails when the committed pages differ from the ones it writes.
 
-The interpolation study runs outside CI. `make study STUDY=S1` searches every midpoint of every constraint table of the committed files and writes `reports/CORNER/study_S1.md`. `lutra refine CELL... --run S1` adds the midpoints that missed to each table's own grid in `grids/CORNER.toml`, which `make characterise` then uses.
+The interpolation study runs outside CI. `make study STUDY=S1` searches every midpoint of every constraint table of the committed files and writes `reports/CORNER/study_S1.md`. `bin/lutra refine CELL... --run S1` adds the midpoints that missed to each table's own grid in `grids/CORNER.toml`, which `make characterise` then uses.
 
 ## Liberty editor
 
-`lutra lib` edits Liberty files with the same parser and writer that produce the library. The package runs from the repository root, where the verbs are called as `.venv/bin/python -m lutra.cli lib VERB`. Each prints to standard output unless `-o` names a file.
+`bin/lutra lib VERB` edits Liberty files with the same parser and writer that produce the library. Each verb prints to standard output unless `-o` names a file.
 
 | Command | Action |
 |---|---|
-| `lutra lib parse FILE... [--time]` | parse and check every table against its indices |
-| `lutra lib write FILE` | canonical text |
-| `lutra lib merge FILE...` | one library from per-cell files with identical headers |
-| `lutra lib merge --corner CORNER` | the checked merge of `make lib` |
-| `lutra lib subset FILE CELL...` | keep the named cells |
-| `lutra lib scale FILE --table KIND --factor K` | multiply a table kind by K, exactly |
-| `lutra lib convert FILE --time ps --capacitance ff` | rewrite the file in other units, exactly |
-| `lutra lib match FILE --corner CORNER` | compare the header with the kit's |
+| `bin/lutra lib parse FILE... [--time]` | parse and check every table against its indices |
+| `bin/lutra lib write FILE` | canonical text |
+| `bin/lutra lib merge FILE...` | one library from per-cell files with identical headers |
+| `bin/lutra lib merge --corner CORNER` | the checked merge of `make lib` |
+| `bin/lutra lib subset FILE CELL...` | keep the named cells |
+| `bin/lutra lib scale FILE --table KIND --factor K` | multiply a table kind by K, exactly |
+| `bin/lutra lib convert FILE --time ps --capacitance ff` | rewrite the file in other units, exactly |
+| `bin/lutra lib match FILE --corner CORNER` | compare the header with the kit's |
 
 `make bench` prints the parse time of each of the kit's Liberty files and fails one that takes more than 10 s. Scaling and conversion never round. The method datasheet, section 10 (Liberty editor), gives the rule for the places they write.
 
@@ -77,12 +81,13 @@ The tools below must be on the machine. The Python packages are pinned in `pypro
 
 | Path | Holds |
 |---|---|
+| bin/ | the `lutra` command |
 | lutra/ | the Python package |
 | decks/ | SPICE deck templates |
 | cells/ | cell descriptions |
-| corners/ | corners.toml, generated by `lutra corners` |
+| corners/ | corners.toml, generated by `bin/lutra corners` |
 | lib/ | committed per-cell Liberty files and the CI sample |
-| grids/ | each refined constraint table's own grid per corner, generated by `lutra refine` |
+| grids/ | each refined constraint table's own grid per corner, generated by `bin/lutra refine` |
 | reports/ | per-cell accuracy pages and study results, generated |
 | signoff/ | sign-off configuration, locked limits, class bounds, the unseen points and the pending list |
 | tests/ | unit tests, cases, fixtures and planted faults |
