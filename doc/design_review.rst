@@ -2,7 +2,7 @@
 LUTRA design review findings
 =============================
 
-The table below holds every failing case found in the plan and in the builds, with its severity, the fix (or the reason for none) and the test or run that covers it. DR rows come from the review of the plan, R rows from the second review of the plan, B rows from the first build, and F rows from a review of the first build's changes to the plan by one reviewer who had no part in the work. L rows come from the build of the Liberty editor (build order step 2), and E rows from a review of that build by one reviewer who had no part in it, each with a failing case that was run. G rows come from the build of the accuracy gates and the grid study (build order step 3), and V rows from a review of that build by one reviewer who had no part in it, again each with a failing case that was run. M rows are mutants of seeded draws of 40 single-line mutants over ``lutra/`` that the unit tests let through, M-1 to M-9 at a review of the first build and M-10 to M-14 at a review of the landing of the Liberty editor, the accuracy gates and the first repair. P rows are the other findings of the first of those reviews. Each M row names the test that now fails on the mutant, found by applying the mutant once to a copy of the project and running the unit tests there, or says why no output can change. S rows come from the build of the search-cost step (build order step 4), and I rows from a review of that build by one reviewer who had no part in it, each with a failing case that was run or worked through the code. A row whose part is not built yet names the build step that will cover it.
+The table below holds every failing case found in the plan and in the builds, with its severity, the fix (or the reason for none) and the test or run that covers it. DR rows come from the review of the plan, R rows from the second review of the plan, B rows from the first build, and F rows from a review of the first build's changes to the plan by one reviewer who had no part in the work. L rows come from the build of the Liberty editor (build order step 2), and E rows from a review of that build by one reviewer who had no part in it, each with a failing case that was run. G rows come from the build of the accuracy gates and the grid study (build order step 3), and V rows from a review of that build by one reviewer who had no part in it, again each with a failing case that was run. M rows are mutants of seeded draws of 40 single-line mutants over ``lutra/`` that the unit tests let through, M-1 to M-9 at a review of the first build and M-10 to M-14 at a review of the landing of the Liberty editor, the accuracy gates and the first repair. P rows are the other findings of the first of those reviews. Each M row names the test that now fails on the mutant, found by applying the mutant once to a copy of the project and running the unit tests there, or says why no output can change. S rows come from the build of the search-cost step (build order step 4), and I rows from a review of that build by one reviewer who had no part in it, each with a failing case that was run or worked through the code. C rows come from a review, by one reviewer who had no part in the work, of the split of the characterisation driver into one module for each stage and of the ``bin/lutra`` command, each with a failing case that was run. A row whose part is not built yet names the build step that will cover it.
 
 .. list-table::
    :header-rows: 1
@@ -468,3 +468,38 @@ The table below holds every failing case found in the plan and in the builds, wi
      - low
      - Constraint values are written rounded up to 0.1 ps, the safe side.
      - ``test_characterise.py`` constraint values round up to the resolution
+   * - C-1
+     - The command test cloned the last commit, so a fault in an uncommitted ``bin/lutra`` (``-P`` removed) passed it, and in a copy of the project without ``.venv`` the test failed whatever the fault.
+     - medium
+     - The test copies the files that a clone of the working tree would hold, committed or not, and links the running environment as the copy's ``.venv``.
+     - ``test_command.py`` script is the working tree one; each fault of C-2, C-3 and C-5 applied once to a copy without ``.venv``
+   * - C-2
+     - No test ran ``bin/lutra`` with PYTHONPATH already set. A script that put the clone after it passed every test, and a run with PYTHONPATH naming another copy then imported that copy's sources.
+     - medium
+     - Test with PYTHONPATH naming another copy.
+     - ``test_command.py`` clone goes before a module path already set
+   * - C-3
+     - A link to ``bin/lutra`` took the link's folder as the clone and reported a missing ``.venv``.
+     - medium
+     - The script follows links to itself before it takes its folder.
+     - ``test_command.py`` a link to the script runs the clone
+   * - C-4
+     - The stage-order test missed a relative import of a later stage (``from .progress import progress_key`` in ``worker.py``).
+     - low
+     - Relative imports are resolved against ``lutra.characterise``.
+     - ``test_project.py`` a stage importing a later one is found
+   * - C-5
+     - A ``.venv`` left half made by a failed install gave a ModuleNotFoundError traceback instead of the remedy.
+     - low
+     - The script also needs ``.venv/.done``, which ``make venv`` writes after every install succeeded.
+     - ``test_command.py`` missing environment fails with the remedy, half made
+   * - C-6
+     - The README said that every path and default was taken from the current folder, while ``characterise``, ``study``, ``refine``, ``rewrite`` and ``extract-sample`` write their committed files into the clone.
+     - low
+     - README sentence corrected.
+     - none, a document
+   * - C-7
+     - The method datasheet and the headers of generated files write bare ``lutra VERB``, which does not run after set-up, and the command test reads only the README.
+     - low
+     - None in the generated headers, which name the verb as it ran. The datasheet says that it names verbs of the ``lutra`` command, which runs as ``bin/lutra VERB``.
+     - none, a document

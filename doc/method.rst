@@ -7,7 +7,7 @@ LUTRA characterisation method
 
 Every table of the LUTRA library comes from ngspice runs on the kit's own standard-cell netlist with the corner's cornerMOSlv section. A constraint value is found by a search on the skew between the constrained and the related edge (section 4), a delay by one simulation per table point, and a capacitance from the charge that a pin's source delivers over one transition. Thresholds, slew derate and units are read from the kit's Liberty header of the same corner, so the stimulus and the measurement use the figures that the library states.
 
-The sign-off of the written library is ``signoff run signoff/lutra.toml``. Only a last line of SIGNOFF PASS is signed off.
+The sign-off of the written library is ``signoff run signoff/lutra.toml``. Only a last line of SIGNOFF PASS is signed off. The datasheet names the verbs of the ``lutra`` command, which runs as ``bin/lutra VERB`` from the repository root.
 
 2 Stimulus and measurement
 ==========================

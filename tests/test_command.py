@@ -3,7 +3,9 @@
 # ---------------------------------------------------------------------------
 import os
 import re
+import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -32,9 +34,21 @@ def run(command, folder) -> subprocess.CompletedProcess:
 
 
 def cloned(folder: Path) -> Path:
+    """The files a clone of the working tree would hold, committed or not."""
     copy = folder / "clone"
-    subprocess.run(["git", "clone", "-q", str(ROOT), str(copy)], check=True)
+    listed = subprocess.run(["git", "ls-files", "-z", "-co", "--exclude-standard"], cwd=ROOT,
+                            capture_output=True, text=True, check=True).stdout
+    for name in filter(None, listed.split("\0")):
+        source = ROOT / name
+        if source.is_file():
+            (copy / name).parent.mkdir(parents=True, exist_ok=True)
+            shutil.copy2(source, copy / name)
     return copy
+
+
+def environment_of(copy: Path) -> None:
+    # the running environment, which holds the dependencies and no lutra
+    (copy / ".venv").symlink_to(sys.prefix)
 
 
 def importer(stderr: str) -> str:
@@ -67,7 +81,7 @@ def bare_commands(text: str) -> list[str]:
 @pytest.fixture(scope="module")
 def clone(tmp_path_factory) -> Path:
     copy = cloned(tmp_path_factory.mktemp("command"))
-    (copy / ".venv").symlink_to(ROOT / ".venv")
+    environment_of(copy)
     with open(copy / "lutra" / "__init__.py", "a") as handle:
         handle.write(f"\nimport sys\nsys.stderr.write(f'{MARK}{{__file__}}\\n')\n")
     return copy
@@ -109,6 +123,25 @@ def test_clone_imports_its_own_sources_from_another_copy(clone):
     assert importer(found.stderr) == str(clone / "lutra" / "__init__.py")
 
 
+def test_clone_goes_before_a_module_path_already_set(clone):
+    found = run(["env", f"PYTHONPATH={ROOT}", clone / "bin" / "lutra", "lib", "--help"], ROOT)
+    assert found.returncode == 0, found.stderr
+    assert importer(found.stderr) == str(clone / "lutra" / "__init__.py")
+
+
+def test_a_link_to_the_script_runs_the_clone(clone, tmp_path):
+    (tmp_path / "bin").mkdir()
+    (tmp_path / "bin" / "lutra").symlink_to(clone / "bin" / "lutra")
+    found = run([tmp_path / "bin" / "lutra", "lib", "--help"], tmp_path)
+    assert found.returncode == 0, found.stderr
+    assert importer(found.stderr) == str(clone / "lutra" / "__init__.py")
+
+
+def test_script_is_the_working_tree_one(clone):
+    assert (clone / "bin" / "lutra").read_bytes() == (ROOT / "bin" / "lutra").read_bytes()
+    assert os.access(clone / "bin" / "lutra", os.X_OK)
+
+
 def test_merge_as_the_readme_writes_it_equals_the_original(clone, tmp_path):
     found = run(["bin/lutra", "lib", "merge", "--corner", CORNER], clone)
     assert found.returncode == 0, found.stderr
@@ -117,14 +150,21 @@ def test_merge_as_the_readme_writes_it_equals_the_original(clone, tmp_path):
 
     original = tmp_path / "original.lib"
     files = sorted((clone / "lib" / CORNER).glob("*.lib"))
-    again = run([ROOT / "bin" / "lutra", "lib", "merge", *files, "-o", original], tmp_path)
+    # this project's package, run without bin/lutra so that a copy lacking .venv works too
+    again = run(["env", f"PYTHONPATH={ROOT}", sys.executable, "-P", "-m", "lutra.cli", "lib",
+                 "merge", *files, "-o", original], tmp_path)
     assert again.returncode == 0, again.stderr
     assert MARK not in again.stderr
     assert merged.read_bytes() == original.read_bytes()
 
 
-def test_missing_environment_fails_with_the_remedy(tmp_path):
+@pytest.mark.parametrize("half_made", [False, True], ids=["missing", "half made"])
+def test_missing_environment_fails_with_the_remedy(tmp_path, half_made):
     copy = cloned(tmp_path)
+    if half_made:
+        # a python but no .done, as a failed install of the dependencies leaves it
+        (copy / ".venv" / "bin").mkdir(parents=True)
+        (copy / ".venv" / "bin" / "python").symlink_to(sys.executable)
     found = run([copy / "bin" / "lutra", "lib", "--help"], tmp_path)
     assert found.returncode == 1
     assert found.stdout == ""

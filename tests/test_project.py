@@ -309,11 +309,14 @@ def stage_imports(path: Path) -> set[str]:
     """Stages of lutra.characterise that a module imports."""
     found = set()
     for node in ast.walk(ast.parse(path.read_text())):
-        if isinstance(node, ast.ImportFrom) and node.module == "lutra.characterise":
-            found |= {alias.name for alias in node.names}
-        elif isinstance(node, ast.ImportFrom) and node.module and \
-                node.module.startswith("lutra.characterise."):
-            found.add(node.module.split(".")[2])
+        if isinstance(node, ast.ImportFrom):
+            # a relative import counts from lutra.characterise
+            parts = ["lutra", "characterise"][:3 - node.level] if node.level else []
+            module = ".".join(parts + ([node.module] if node.module else []))
+            if module == "lutra.characterise":
+                found |= {alias.name for alias in node.names}
+            elif module.startswith("lutra.characterise."):
+                found.add(module.split(".")[2])
         elif isinstance(node, ast.Import):
             found |= {alias.name.split(".")[2] for alias in node.names
                       if alias.name.startswith("lutra.characterise.")}
@@ -338,8 +341,11 @@ def test_a_stage_importing_a_later_one_is_found(tmp_path):
         (tmp_path / f"{name}.py").write_text("from lutra.characterise import base\n")
     (tmp_path / "grid.py").write_text("from lutra.characterise.records import record\n")
     (tmp_path / "worker.py").write_text("from lutra.characterise import grid, schedule\n")
-    assert backward_imports(tmp_path, STAGES) == ["base imports base", "grid imports records",
-                                                  "worker imports schedule"]
+    (tmp_path / "progress.py").write_text("from .records import record\nfrom . import output\n"
+                                          "from .. import cells\n")
+    assert backward_imports(tmp_path, STAGES) == [
+        "base imports base", "grid imports records", "worker imports schedule",
+        "progress imports output", "progress imports records"]
     (tmp_path / "extra.py").write_text("")
     assert backward_imports(tmp_path, STAGES)[0].startswith("modules")
 

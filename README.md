@@ -11,7 +11,7 @@ make          # characterise the default cell at the default corner, merge, prin
 make test     # unit tests, CI sample, merge, accuracy gates, signoff run, reports, pending list
 ```
 
-After set-up every verb runs as `bin/lutra VERB`, the form this page uses. The script runs the package of the clone that holds it from any folder. Paths in options (such as `--build`) and their defaults are taken relative to the current folder, so the commands below are given from the repository root.
+After set-up every verb runs as `bin/lutra VERB`, the form this page uses. The script runs the package of the clone that holds it from any folder, also through a link. The committed files that a verb writes (lib/, grids/, reports/) go into that clone. The build folder (`--build`), the inputs that `check` and `report` read by default, and every path given in an option are taken relative to the current folder, so the commands below are given from the repository root.
 
 `make CELLS="sg13g2_dfrbp_1 sg13g2_dfrbpq_2" CORNER=typ_1p20V_25C` characterises other cells. Per-cell Liberty files are written to `lib/CORNER/CELL.lib` and merged into `build/lib/CORNER/lutra_CORNER.lib` by `make lib`, which refuses a file whose header differs from the kit's header of its corner or whose kit digest differs from the kit on the machine. `.ci/run` installs the Debian packages it needs and calls `make test`.
 
