@@ -2,7 +2,7 @@
 LUTRA design review findings
 =============================
 
-The table below holds every failing case found in the plan and in the builds, with its severity, the fix (or the reason for none) and the test or run that covers it. DR rows come from the review of the plan, R rows from the second review of the plan, B rows from the first build, and F rows from a review of the first build's changes to the plan by one reviewer who had no part in the work. L rows come from the build of the Liberty editor (build order step 2), and E rows from a review of that build by one reviewer who had no part in it, each with a failing case that was run. G rows come from the build of the accuracy gates and the grid study (build order step 3), and V rows from a review of that build by one reviewer who had no part in it, again each with a failing case that was run. M rows are mutants of seeded draws of 40 single-line mutants over ``lutra/`` that the unit tests let through, M-1 to M-9 at a review of the first build and M-10 to M-14 at a review of the landing of the Liberty editor, the accuracy gates and the first repair. P rows are the other findings of the first of those reviews. Each M row names the test that now fails on the mutant, found by applying the mutant once to a copy of the project and running the unit tests there, or says why no output can change. S rows come from the build of the search-cost step (build order step 4), and I rows from a review of that build by one reviewer who had no part in it, each with a failing case that was run or worked through the code. C rows come from a review, by one reviewer who had no part in the work, of the split of the characterisation driver into one module for each stage and of the ``bin/lutra`` command, each with a failing case that was run. A row whose part is not built yet names the build step that will cover it.
+The table below holds every failing case found in the plan and in the builds, with its severity, the fix (or the reason for none) and the test or run that covers it. DR rows come from the review of the plan, R rows from the second review of the plan, B rows from the first build, and F rows from a review of the first build's changes to the plan by one reviewer who had no part in the work. L rows come from the build of the Liberty editor (build order step 2), and E rows from a review of that build by one reviewer who had no part in it, each with a failing case that was run. G rows come from the build of the accuracy gates and the grid study (build order step 3), and V rows from a review of that build by one reviewer who had no part in it, again each with a failing case that was run. M rows are mutants of seeded draws of 40 single-line mutants over ``lutra/`` that the unit tests let through, M-1 to M-9 at a review of the first build and M-10 to M-14 at a review of the landing of the Liberty editor, the accuracy gates and the first repair. P rows are the other findings of the first of those reviews. Each M row names the test that now fails on the mutant, found by applying the mutant once to a copy of the project and running the unit tests there, or says why no output can change. S rows come from the build of the search-cost step (build order step 4), and I rows from a review of that build by one reviewer who had no part in it, each with a failing case that was run or worked through the code. C rows come from a review, by one reviewer who had no part in the work, of the split of the characterisation driver into one module for each stage and of the ``bin/lutra`` command, each with a failing case that was run. W rows come from the build of the minimum pulse widths, and X rows from a review of that build by one reviewer who had no part in it. A row whose part is not built yet names the build step that will cover it.
 
 .. list-table::
    :header-rows: 1
@@ -503,3 +503,38 @@ The table below holds every failing case found in the plan and in the builds, wi
      - low
      - None in the generated headers, which name the verb as it ran. The datasheet says that it names verbs of the ``lutra`` command, which runs as ``bin/lutra VERB``.
      - none, a document
+   * - W-1
+     - The delay trend of the search fails pulse widths on the cell's own behaviour. The edge that ends a pulse speeds the output while it still moves, and a narrow triangle leaves the clock's inner nodes short of the rail: 18 of 128 searches of run P0 found a fall, up to 22 ps, and every CLK group would be left out.
+     - high
+     - The trend is measured and kept in the records for every pulse search but does not judge it; every other check of the search does. ``plan:search:pulse-delay-trend`` stays in ``signoff/pending`` until a trend criterion for two edges on one pin is built.
+     - ``test_search.py`` and ``test_interpolation.py`` unjudged trend cases; runs P0 and P1
+   * - W-2
+     - A planned width of 0 drew an apex 3e-15 V past the threshold by rounding, so the pulse was measured at width 0 and could pass on the outputs; the search then gave a pass-fail value of 0 ps.
+     - medium
+     - A width at or below 0 caps the apex at the threshold, and a measured width at or below 0.01 ps is no pulse.
+     - ``test_pulse.py`` width at or below 0, touching apex and search cases
+   * - W-3
+     - A width equal to the full ramp wrote two PWL corners at one time.
+     - low
+     - The flat top needs the second ramp to start after the first ends; at equality the apex is at the rail.
+     - ``test_pulse.py`` triangle and flat-top cases either side of the ramp
+   * - W-4
+     - From 0.516 ns up the kit's widths are those of a pulse that just reaches the rail (1.65 times the transition), while LUTRA judges a triangle on its measured crossings: 609.5 ps against 4138 ps for CLK high of sg13g2_dfrbp_1 at 2.5074 ns.
+     - medium
+     - None to the method, which judges the crossings that STA measures. The datasheet gives the difference (section 3.1), the report shows the pulse widths as a group of their own, and ``signoff``'s kit median takes them in (6.69 % in run SO5).
+     - run SO5; the pulse group of ``reports/typ_1p20V_25C``
+   * - W-5
+     - OpenSTA 3.1.0 links an instance to the first library read that holds its cell and takes the cell's timing from the last one; the plan said that the last library wins the link.
+     - low
+     - The README says it as OpenSTA does. The OpenSTA test compares every required width with the subset's and the kit's tables at the 18.6 ps transition.
+     - ``test_opensta.py`` width checks take the subset's values
+   * - W-6
+     - OpenSTA checks a pulse width only at a pin that a clock reaches, so a RESET_B left unclocked gave no width check and no sign of it.
+     - low
+     - The test clocks the reset port too and fails unless CLK and RESET_B of both flops are checked.
+     - ``test_opensta.py`` width checked on clock and reset
+   * - W-7
+     - The class gate raised on the min_pulse_width rows of ``signoff``'s reference CSV, and the report listed the new groups as left out.
+     - medium
+     - A pulse width row is of its own group, which the report shows and no class bound judges, and the report looks for every ``[[pulse]]`` table of the description.
+     - ``test_classes.py`` pulse width cases; ``test_report.py`` pulse group and left-out pulse width

@@ -74,6 +74,71 @@ The search variable S is the margin that the Liberty value describes, so a large
 
 Every output is judged, and the worse of Q and Q_N decides. The deck asserts that the reference crossing has the related edge's direction and lies within 1 ps of its planned time. Where a ``when`` leaves a side pin free, every allowed side state is searched and the largest margin is written.
 
+3.1 Pulse width
+---------------
+
+Every clock and asynchronous pin that the kit's cell constrains with ``min_pulse_width`` gets the same group, so the subset can stand in for the kit's cell in STA without losing a check: CLK high and low and RESET_B low on both flops, as the ``[[pulse]]`` tables of the cell descriptions name them. The group is written on the pin itself as ``timing_type : min_pulse_width`` with ``related_pin`` the pin, ``rise_constraint`` for the high pulse and ``fall_constraint`` for the low pulse, as the kit's groups use them. The table is one-dimensional on the pin's own transition (template ``lutra_pulse``, ``variable_1 : constrained_pin_transition``, ``index_1`` the 8 input transitions of the delay grid), and both edges of a pulse have that transition.
+
+The search variable S is the width between the pin's two input threshold crossings, so a larger S is safer. The search of section 4 runs on it with its limits, lattices and checks. The reference width is 2 ns plus one full ramp, a flat top of 2 ns at the rail. The written value is the pushout value, the largest over the side states.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pulse
+     - Initial state
+     - Measured edges
+     - Pass-fail criterion
+     - Pushout criterion
+   * - CLK high
+     - Q = old, then D = new 0.8 ns before the pulse starts
+     - CLK rises, then falls S later
+     - Q settles to new, and still holds it after the falling edge
+     - clock-to-output from the rising edge at most (1 + p) times the reference
+   * - CLK low
+     - CLK high after loading Q = old, then D = new
+     - CLK falls, then rises S later
+     - Q settles to new
+     - clock-to-output from the rising edge that ends the pulse at most (1 + p) times the reference
+   * - RESET_B low
+     - Q = 1, then the clock and D at their side levels, the clock first
+     - RESET_B falls, then rises S later
+     - Q settles to 0 and stays there after the release
+     - RESET_B-to-output from the falling edge at most (1 + p) times the reference
+
+The criteria are those of setup and recovery, for the same reason: the flop must take its new state through the pulse, and a narrow pulse may slow that by no more than the pushout, so a path timed with the table's clock-to-output still holds. A high pulse that ends too soon lets the slave latch lose the value it has just taken, which the settled level after the falling edge catches. A low pulse that ends too soon leaves the master no time to take D, and a clear that ends too soon lets the latches fall back to the stored 1. A clock pulse captures a 1 over a stored 0 and a 0 over a stored 1, from the first data vector that stores each. A RESET_B pulse runs under all four levels of CLK and D.
+
+Where a pulse is narrower than its ramps, the two ramps meet in a triangle short of the rail, and the PWL source draws it with its apex where the two lines cross. The width is measured on the pin's own waveform: the crossings are found by straight lines between time points, which are the PWL source's exact waveform, and they must lie within 0.01 ps of their plan. A pulse whose apex does not pass the threshold has no width and fails, whatever the outputs do. A pulse measured where none was planned, no pulse where one was, or a crossing off its plan ends the search with an error.
+
+The delay trend of section 4 is measured for every pulse search and kept in the result records, but it does not judge a pulse. The edge that ends a pulse acts on the output while the output still moves, so the delay falls as the width shrinks without any fault of the search. In run P0, 18 of the 128 searches found such a fall. At 18.6 ps the CLK high clock-to-Q_N of sg13g2_dfrbp_1 fell from 161.1 ps at 158 ps width to 158.9 ps at 120 ps, where the falling clock edge comes 40 ps before Q_N crosses. The capture after a CLK low triangle at 2.5074 ns fell by 22 ps as the triangle narrowed, since the clock's inner nodes no longer reach the rail. The Q fall after a RESET_B pulse fell by 0.14 ps. Judged, the trend would leave out every CLK group. The other checks of section 4 judge every pulse search. These are the margins above the value that must pass and those below the pass-fail value that must fail, every lattice sample below either fail end, and the convergence and count limits. ``plan:search:pulse-delay-trend`` in ``signoff/pending`` keeps the unjudged trend open until a trend criterion for stimuli of two edges on one pin is built.
+
+Run P1 wrote the tables below, in ps at the fastest transition (18.6 ps) beside the kit's. ``signoff`` re-simulates the first entry of each table (section 8), and a separately written deck checks the CLK high width of sg13g2_dfrbp_1 (``test_second_opinion_pulse.py``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - CLK high
+     - CLK low
+     - RESET_B low
+   * - sg13g2_dfrbp_1, LUTRA
+     - 108.0
+     - 149.8
+     - 113.8
+   * - sg13g2_dfrbp_1, kit
+     - 111.8
+     - 131.1
+     - 111.8
+   * - sg13g2_dfrbpq_2, LUTRA
+     - 85.0
+     - 146.3
+     - 110.0
+   * - sg13g2_dfrbpq_2, kit
+     - 89.4
+     - 131.1
+     - 108.6
+
+At slow transitions the two definitions part. The kit's widths from 0.516 ns up are 1.65 times the transition, the width at which a pulse just reaches the rail (4138 ps at 2.5074 ns), so the kit asks for a full-swing pulse. LUTRA judges a triangle on its measured crossings and writes 609.5 ps (CLK high), 442.3 ps (CLK low) and 869.3 ps (RESET_B low) for sg13g2_dfrbp_1 at 2.5074 ns. These rows enter ``signoff``'s kit median of constraints. The class gate bounds only the five arc classes of the specification, so ``lutra report`` shows the pulse widths as a group of their own with no bound. No interpolation study or unseen point has run on the pulse tables (``plan:study:pulse-tables``).
+
 4 Search
 ========
 
@@ -394,11 +459,20 @@ The runs are listed below.
    * - CI12
      - ``bash .ci/run`` on a clean clone of commit b43a23e (the files of T6) with an empty HOME under ``taskset -c 0,1``
      - 6 min 10 s wall, every gate passed, the CI sample equal to the committed one, SIGNOFF OPEN with only pending rows open, see section 9
+   * - P0
+     - every pulse width point of both cells searched alone with no prediction, by ``run_searches`` called from a script outside the repository, 6 workers, before the trend stopped judging pulse widths
+     - 128 searches, the same values as P1; 18 searches found a falling delay, in every CLK group of both cells and at one point of RESET_B of sg13g2_dfrbp_1 (section 3.1)
+   * - P1
+     - ``lutra characterise sg13g2_dfrbp_1 sg13g2_dfrbpq_2 --pulses-only --jobs 6 --build build/p1`` with an empty cache, 6 workers
+     - 128 searches, 4.7 min wall, 1,529 CPU s, a median of 19 simulations a point (first points 19.9 and 21.1, seeded 18.9 and 19.0), no group left out, 20 searches with an unjudged trend finding; the pulse widths of the committed files
+   * - SO5
+     - ``make sample`` and ``signoff run signoff/lutra.toml`` on the files of P1 under ``taskset -c 0-5``, then ``make classes report``
+     - the CI sample equal to the committed one, SIGNOFF OPEN with only pending rows open, kit median 6.69 % for constraints, arcs 60 of 60, both planted faults caught, both classes within their bounds; the reference CSV of the committed reports
 
 8 Sign-off and second opinions
 ==============================
 
-Run SO4, on the files of T6 and the CI sample rebuilt by the interpolating search, gives the results below for typ_1p20V_25C. The index-exchange fault row is from run SO2.
+Run SO4, on the files of T6 and the CI sample rebuilt by the interpolating search, gives the results below for typ_1p20V_25C. The index-exchange fault row is from run SO2. Run SO5 repeated it on the files of P1, which add the pulse widths; where its figure differs, it is given in the row.
 
 .. list-table::
    :header-rows: 1
@@ -406,11 +480,11 @@ Run SO4, on the files of T6 and the CI sample rebuilt by the interpolating searc
    * - Item
      - Result
    * - kit median error of constraints
-     - 6.34 % (goal at most 25 %)
+     - 6.34 % (goal at most 25 %); 6.69 % in SO5, whose 48 pulse width entries lie furthest from the kit at slow transitions (section 3.1)
    * - kit median error of delays and slews
      - 2.23 % over 1152 entries (bound 25 %)
    * - arcs
-     - 54 of 54 items pass, every delay, slew, constraint and capacitance item of both cells
+     - 54 of 54 items pass, every delay, slew, constraint and capacitance item of both cells; 60 of 60 in SO5, with the six pulse width items below
    * - liberty
      - OpenSTA reads the library with no complaint and Yosys reads it
    * - rebuilt
@@ -419,6 +493,40 @@ Run SO4, on the files of T6 and the CI sample rebuilt by the interpolating searc
      - caught by rebuilt: setup rise_constraint at the first grid point moves from 0.1228 ns to -0.9187 ns, fall_constraint from 0.1203 ns to -0.9147 ns
    * - fault, ``index_1`` and ``index_2`` exchanged (run SO2)
      - caught by the unseen-points gate: D setup rise of sg13g2_dfrbp_1 at (0.2713, 0.6271) ns moves from 244.7 ps to 127.0 ps against a bisection of 245.0 ps, and 5 of the 8 points miss
+
+``signoff`` judges each pulse width table at its first entry, 18.6 ps: the cell must work at a width a little above the table's value and be disturbed at about 0.7 times it. Run SO5 printed the items below, every one a pass.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell and table
+     - Table (ps)
+     - Works at (ps)
+     - Disturbed at (ps)
+   * - sg13g2_dfrbp_1 CLK high
+     - 108
+     - 115.1
+     - 75.6
+   * - sg13g2_dfrbp_1 CLK low
+     - 149.8
+     - 157.3
+     - 104.9
+   * - sg13g2_dfrbp_1 RESET_B low
+     - 113.8
+     - 120.9
+     - 79.66
+   * - sg13g2_dfrbpq_2 CLK high
+     - 85
+     - 91.48
+     - 59.5
+   * - sg13g2_dfrbpq_2 CLK low
+     - 146.3
+     - 153.6
+     - 102.4
+   * - sg13g2_dfrbpq_2 RESET_B low
+     - 110
+     - 116.5
+     - 77
 
 The second opinions are unit tests and run in CI. The table below gives the figures of their last run.
 

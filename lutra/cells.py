@@ -10,6 +10,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 
 CLASSES = {"data", "scan", "async", "latch", "gate"}
+PULSE_LEVELS = ("high", "low")
+# table of each pulse level: a high pulse begins with a rise
+PULSE_TABLES = {"high": "rise_constraint", "low": "fall_constraint"}
 CHECKS = {"setup_rising", "hold_rising", "setup_falling", "hold_falling",
           "recovery_rising", "removal_rising", "recovery_falling", "removal_falling"}
 ASYNC_CHECKS = {"recovery_rising", "removal_rising", "recovery_falling", "removal_falling"}
@@ -158,6 +161,12 @@ class Constraint:
 
 
 @dataclass
+class Pulse:
+    pin:    str
+    levels: list[str]         # "high", "low" or both
+
+
+@dataclass
 class Delay:
     pin:          str
     related_pin:  str
@@ -176,6 +185,7 @@ class Cell:
     functions:   dict[str, str]
     constraints: list[Constraint] = field(default_factory=list)
     delays:      list[Delay] = field(default_factory=list)
+    pulses:      list[Pulse] = field(default_factory=list)
 
     # Asynchronous inputs
     @property
@@ -268,6 +278,41 @@ class Cell:
                             f"{side_state} leaves the stored value at {old}")
         return old, new
 
+    def asserted_level(self, pin: str) -> int:
+        """Level of an asynchronous pin that clears or presets."""
+        if pin not in self.async_pins:
+            raise CellError(f"{self.name}: {pin} is not an asynchronous pin")
+        return 1 - self.async_inactive()[pin]
+
+    def pulse_side_states(self, pin: str, level: str) -> list[dict[str, int]]:
+        """Levels of the other inputs during a measured pulse, with its stored values.
+
+        A clock pulse captures a new value over a stored old one, each way,
+        from the first data vector that stores it. An asynchronous pulse
+        changes the stored value that it clears or presets, under every
+        level of the clock and the data.
+        """
+        if level not in PULSE_LEVELS:
+            raise CellError(f"pulse level must be high or low, not {level!r}")
+        inactive = self.async_inactive()
+        states = []
+        if pin == self.clock:
+            for new in (1, 0):
+                vector = self.loading_vector(new, inactive)
+                states.append({"inputs": {p: v for p, v in vector.items() if p != pin},
+                               "old": 1 - new, "new": new})
+            return states
+        asserted = self.asserted_level(pin)
+        if level != ("high" if asserted else "low"):
+            raise CellError(f"{self.name}: a {level} pulse of {pin} does not assert it")
+        free = [p for p in self.inputs if p not in self.async_pins]
+        for levels in _assignments(free):
+            state = {**inactive, **levels}
+            old = 1 - self.stored({**state, pin: asserted})
+            states.append({"inputs": self._ordered({p: v for p, v in state.items() if p != pin}),
+                           "old": old, "new": 1 - old})
+        return states
+
     def loading_vector(self, target: int, side_state: dict[str, int]) -> dict[str, int]:
         if target not in (0, 1):
             raise CellError(f"target level must be 0 or 1, not {target!r}")
@@ -333,7 +378,7 @@ def _pin(table: dict, key: str, pins: list[str], where: str) -> str:
 
 def _build(data: dict, stem: str) -> Cell:
     _check_keys(data, {"cell", "inputs", "outputs", "clock", "storage", "functions",
-                       "constraint", "delay"}, "top level")
+                       "constraint", "delay", "pulse"}, "top level")
     name = _string(data, "cell", "top level")
     if name != stem:
         raise CellError(f"cell {name!r} does not match the file name")
@@ -404,7 +449,31 @@ def _build(data: dict, stem: str) -> Cell:
                             _pin(table, "related_pin", inputs, where),
                             timing_type, timing_sense, when))
 
-    return Cell(name, inputs, outputs, clock, storage, functions, constraints, delays)
+    # Pulse widths, optional
+    pulses = []
+    raw = data.get("pulse", [])
+    if not isinstance(raw, list):
+        raise CellError("garbled [[pulse]] tables")
+    for index, table in enumerate(raw, 1):
+        where = f"pulse {index}"
+        if not isinstance(table, dict):
+            raise CellError(f"{where}: garbled [[pulse]] table")
+        _check_keys(table, {"pin", "levels"}, where)
+        pin = _pin(table, "pin", inputs, where)
+        levels = _strings(table, "levels", where)
+        if not set(levels) <= set(PULSE_LEVELS):
+            raise CellError(f"{where}: levels {levels} are not high or low")
+        if any(pulse.pin == pin for pulse in pulses):
+            raise CellError(f"{where}: {pin} has a pulse table already")
+        pulses.append(Pulse(pin, levels))
+
+    cell = Cell(name, inputs, outputs, clock, storage, functions, constraints, delays, pulses)
+    for pulse in pulses:
+        if pulse.pin != clock and pulse.pin not in cell.async_pins:
+            raise CellError(f"pulse of {pulse.pin}: neither the clock nor an asynchronous pin")
+        for level in pulse.levels:
+            cell.pulse_side_states(pulse.pin, level)
+    return cell
 
 
 def load(name: str, folder: str | Path = "cells") -> Cell:

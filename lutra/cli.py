@@ -6,7 +6,7 @@ import sys
 import time
 from pathlib import Path
 
-from lutra import arcs, corners, kit, liberty
+from lutra import arcs, corners, kit, liberty, pulse
 from lutra.characterise import base, grid, output, records, schedule, startup, worker
 from lutra.proof import classes, report, sidebyside, study, unseen
 from lutra.liberty import LibertyError, parser
@@ -24,7 +24,7 @@ def record_from_liberty(path: Path, cell_name: str) -> dict:
     if cell is None:
         raise base.CharacterisationError(f"{path} holds no cell {cell_name}")
     known = liberty.tables.templates(library, str(path))
-    rec = {"cell": cell_name, "constraints": [], "delays": [], "capacitance": {}}
+    rec = {"cell": cell_name, "constraints": [], "delays": [], "pulses": [], "capacitance": {}}
     for pin in cell.groups("pin"):
         rise, fall = pin.attr("rise_capacitance"), pin.attr("fall_capacitance")
         if rise is not None and fall is not None:
@@ -35,8 +35,18 @@ def record_from_liberty(path: Path, cell_name: str) -> dict:
             if timing.attr("timing_sense"):
                 entry["timing_sense"] = timing.attr("timing_sense")
             kind = "constraints" if entry["timing_type"] in arcs.CHECK_KIND else "delays"
+            if entry["timing_type"] == pulse.MIN_PULSE_WIDTH:
+                kind = "pulses"
             for group in timing.groups():
                 table = liberty.table(group, known, str(path))
+                if kind == "pulses":
+                    if len(table.indices) != 1:
+                        raise base.CharacterisationError(
+                            f"{path}: {cell_name}/{pin.name} {group.kind} of"
+                            f" {pulse.MIN_PULSE_WIDTH} is not one-dimensional")
+                    entry.setdefault("index_1", table.axis(1))
+                    entry[group.kind] = table.values()[0]
+                    continue
                 if "index_1" not in entry:
                     entry["index_1"], entry["index_2"] = table.axis(1), table.axis(2)
                 if kind == "constraints":
@@ -102,18 +112,25 @@ def cmd_characterise(args):
     # a run of some pins or of the constraints alone writes its records and no
     # Liberty file, since the file would lack the groups that were not run
     partial = args.pins is not None or args.constraints_only
+    whole = not (args.constraints_only or args.pulses_only)
     outcome = schedule.run_all(ctx, args.cells, jobs=args.jobs, grids=grid.load_grids(args.corner),
-                               pins=args.pins, search_kind=args.search,
-                               delays_too=not args.constraints_only)
+                               pins=args.pins, search_kind=args.search, delays_too=whole,
+                               constraints=not args.pulses_only,
+                               pulses=not args.constraints_only)
     misses = []
     for name in args.cells:
-        rec = records.record(ctx, name, outcome, digest=digest,
-                             delays_too=not args.constraints_only)
+        rec = records.record(ctx, name, outcome, digest=digest, delays_too=whole)
         saved = records.save_record(Path(args.build), rec)
+        target = Path(args.out) / args.corner / f"{name}.lib"
         if partial:
             wrote = f"wrote the record {saved}, and no Liberty file for a partial run"
+        elif args.pulses_only:
+            # every group but the pulse widths from the file as it stands
+            written = record_from_liberty(target, name)
+            written["pulses"] = rec["pulses"]
+            output.write_liberty(args.corner, [written], target)
+            wrote = f"wrote {target} with the pulse widths of this run"
         else:
-            target = Path(args.out) / args.corner / f"{name}.lib"
             output.write_liberty(args.corner, [rec], target)
             wrote = f"wrote {target}"
         stats = rec["stats"]
@@ -465,8 +482,12 @@ def main(argv=None):
     run.add_argument("--jobs", type=int)
     run.add_argument("--search", choices=worker.SEARCHES, default=worker.SEARCHES[0])
     run.add_argument("--pins", nargs="+", help="constrained pins, default all")
-    run.add_argument("--constraints-only", action="store_true",
-                     help="leave out the delay and capacitance runs")
+    only = run.add_mutually_exclusive_group()
+    only.add_argument("--constraints-only", action="store_true",
+                      help="leave out the delay, capacitance and pulse width runs")
+    only.add_argument("--pulses-only", action="store_true",
+                      help="run the pulse widths alone and write each cell's committed file"
+                           " again with them, every other group read back from it")
     run.add_argument("--out", default=str(ROOT / "lib"),
                      help="folder of the per-corner files of a whole run")
 

@@ -228,19 +228,25 @@ def reference_crossing(data, check: Check, elec: Electrical, planned: float) -> 
     return found[first]
 
 
-def evaluate(data, check: Check, elec: Electrical, setting: Plan, margin: float) -> Sample:
+def judge_outputs(data, expected: dict, elec: Electrical, reference: float, criterion: str,
+                  start: float) -> tuple[bool, dict]:
+    """Whether every output settles to its level after reference, and its metric.
+
+    The metric is the delay from reference to the output's threshold
+    crossing (None where it does not cross), or for an excursion the
+    largest distance from the level after start.
+    """
     time = data.time
     end = float(time[-1])
-    reference = reference_crossing(data, check, elec, setting.related_time)
     passed = True
     metrics = {}
-    for out, level in setting.expected.items():
+    for out, level in expected.items():
         wave = data[f"v({out.lower()})"]
         target = level * elec.vdd
         if not measure.settled(time, wave, target, elec.vdd, reference, end,
                                band=SETTLE_BAND):
             passed = False
-        if setting.criterion == "delay":
+        if criterion == "delay":
             direction = "rise" if level else "fall"
             threshold = elec.output_threshold(direction) * elec.vdd
             try:
@@ -249,7 +255,14 @@ def evaluate(data, check: Check, elec: Electrical, setting: Plan, margin: float)
             except measure.MeasureError:
                 metrics[out] = None
         else:
-            metrics[out] = measure.excursion(time, wave, target, setting.start, end)
+            metrics[out] = measure.excursion(time, wave, target, start, end)
+    return passed, metrics
+
+
+def evaluate(data, check: Check, elec: Electrical, setting: Plan, margin: float) -> Sample:
+    reference = reference_crossing(data, check, elec, setting.related_time)
+    passed, metrics = judge_outputs(data, setting.expected, elec, reference, setting.criterion,
+                                    setting.start)
     return Sample(margin, passed, metrics)
 
 

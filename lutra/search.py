@@ -35,6 +35,7 @@ class Result:
     monotonic: bool
     problems: list = field(default_factory=list)
     runs: int = 0             # ngspice runs; a batch of margins is one run
+    trend: list = field(default_factory=list)   # delay trend findings, whether judged or not
 
     @property
     def good(self) -> bool:
@@ -50,9 +51,10 @@ class Search:
     """
 
     def __init__(self, sample, pushout, window: float, criterion: str,
-                 limits: Limits = Limits()):
+                 limits: Limits = Limits(), trend: bool = True):
         if criterion not in ("delay", "excursion"):
             raise SearchError(f"unknown criterion {criterion!r}")
+        self.trend = trend
         self.sample_function = sample
         self.pushout_function = pushout
         self.window = window
@@ -156,12 +158,13 @@ class Search:
             margin = self.clamp(pf_fail - extra)
             if self.passes(margin):
                 problems.append(f"passes at {margin / PS:+.2f} ps, below the pass-fail value")
-        problems += self.metric_trend(good + max(limits.above))
+        trend = self.metric_trend(good + max(limits.above))
+        problems += trend if self.trend else []
         return Result(value=good, fail=fail, passfail=pf_good, passfail_fail=pf_fail,
                       simulations=len(self.samples), converged=converged,
                       monotonic=not problems,
                       problems=problems + ([] if converged else ["bracket wider than its limit"]),
-                      runs=len(self.samples))
+                      runs=len(self.samples), trend=trend)
 
     def metric_trend(self, upper: float) -> list[str]:
         return metric_trend(self.samples, upper, self.criterion, self.limits)
@@ -211,9 +214,10 @@ class Interpolation:
     """
 
     def __init__(self, sample, pushout, metric, window: float, criterion: str,
-                 limits: Limits = Limits()):
+                 limits: Limits = Limits(), trend: bool = True):
         if criterion not in ("delay", "excursion"):
             raise SearchError(f"unknown criterion {criterion!r}")
+        self.trend = trend
         ratio = limits.passfail_width / limits.pushout_width
         if ratio < 1 - 1e-9 or abs(ratio - round(ratio)) > 1e-9:
             raise SearchError("the pass-fail width is not a whole multiple of the pushout width")
@@ -543,10 +547,11 @@ class Interpolation:
             elif step < pf_fail * unit and step not in below and sample.passed:
                 problems.append(f"passes at {self.margin(step) / PS:+.2f} ps,"
                                 f" below the pass-fail value")
-        problems += metric_trend(self.samples, self.margin(good) + max(limits.above),
-                                 self.criterion, limits)
+        trend = metric_trend(self.samples, self.margin(good) + max(limits.above),
+                             self.criterion, limits)
+        problems += trend if self.trend else []
         return Result(value=self.margin(good), fail=self.margin(fail),
                       passfail=self.margin(pf_good * unit),
                       passfail_fail=self.margin(pf_fail * unit),
                       simulations=self.spent, converged=True,
-                      monotonic=not problems, problems=problems, runs=self.runs)
+                      monotonic=not problems, problems=problems, runs=self.runs, trend=trend)

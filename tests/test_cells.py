@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from lutra import kit
-from lutra.cells import CHECKS, CellError, evaluate, load
+from lutra.cells import CHECKS, PULSE_TABLES, CellError, evaluate, load
 
 FLOPS = ["sg13g2_dfrbp_1", "sg13g2_dfrbpq_2"]
 CASES = Path(__file__).parent / "cases"
@@ -24,12 +24,15 @@ def kit_cell(name: str) -> dict:
                   if re.match(rf"\s*cell\s*\(\s*\"?{name}\"?\s*\)\s*{{", line)), None)
     if start is None:
         raise AssertionError(f"{name} not in the kit Liberty")
-    found = {"functions": {}, "ff": {}, "ff_names": None, "arcs": set(), "checks": set()}
+    found = {"functions": {}, "ff": {}, "ff_names": None, "arcs": set(), "checks": set(),
+             "pulses": set()}
     groups, timing = [], {}
     for line in lines[start:]:
         opening = re.match(r"\s*(\w+)\s*\(([^)]*)\)\s*{", line)
         attribute = re.match(r"\s*(\w+)\s*:\s*\"?([^\";]*)\"?\s*;", line)
         if opening:
+            if groups and groups[-1][0] == "timing" and opening.group(1).endswith("_constraint"):
+                timing.setdefault("tables", []).append(opening.group(1))
             groups.append((opening.group(1), opening.group(2).strip().strip('"')))
             if opening.group(1) == "ff":
                 found["ff_names"] = opening.group(2).replace(" ", "")
@@ -42,6 +45,9 @@ def kit_cell(name: str) -> dict:
                                    timing["timing_type"], timing["timing_sense"]))
             elif kind == "timing" and timing.get("timing_type") in CHECKS:
                 found["checks"].add((groups[-1][1], timing["related_pin"], timing["timing_type"]))
+            elif kind == "timing" and timing.get("timing_type") == "min_pulse_width":
+                for table in timing.get("tables", []):
+                    found["pulses"].add((groups[-1][1], timing["related_pin"], table))
             if not groups:
                 return found
         elif attribute and groups:
@@ -88,6 +94,15 @@ def test_constraint_arcs_match_kit(name):
     cell = load(name)
     ours = {(c.pin, c.related_pin, check) for c in cell.constraints for check in c.checks}
     assert ours == kit_cell(name)["checks"]
+
+
+@pytest.mark.parametrize("name", FLOPS)
+def test_pulse_widths_match_kit(name):
+    cell = load(name)
+    ours = {(p.pin, p.pin, PULSE_TABLES[level]) for p in cell.pulses for level in p.levels}
+    assert ours == kit_cell(name)["pulses"]
+    assert ours == {("CLK", "CLK", "rise_constraint"), ("CLK", "CLK", "fall_constraint"),
+                    ("RESET_B", "RESET_B", "fall_constraint")}
 
 
 def test_kit_scan_refuses_unknown_cell():
@@ -179,11 +194,27 @@ def test_missing_storage_raises(tmp_path):
     ('[[constraint]]', '[[constraint]]\nwhen        = "!D ^"'),
     ('[[delay]]', '[[delay]]\nwhen         = "Q"'),
     ('cell    = ', 'cell    == '),
+    ('levels = ["low"]', 'levels = ["high"]'),
+    ('levels = ["low"]', 'levels = ["down"]'),
+    ('levels = ["low"]', 'levels = []'),
+    ('levels = ["low"]', 'levels = "low"'),
+    ('levels = ["low"]', 'levels = ["low", "low"]'),
+    ('pin    = "RESET_B"', 'pin    = "D"'),
+    ('pin    = "RESET_B"', 'pin    = "CLK"'),
+    ('pin    = "RESET_B"', 'pin    = "Q"'),
+    ('[[pulse]]\npin    = "CLK"', '[[pulse]]\npin    = "CLK"\nwidth  = 1'),
+    ('[[pulse]]\npin    = "CLK"', 'pulse = "CLK"\n[[other]]\npin    = "CLK"'),
 ])
 def test_garbled_description_raises(tmp_path, old, new):
     folder = _variant(tmp_path, old, new)
     with pytest.raises(CellError, match=r"sg13g2_dfrbp_1\.toml"):
         load("sg13g2_dfrbp_1", folder)
+
+
+def test_description_without_pulses_loads(tmp_path):
+    text = (CELLS / "sg13g2_dfrbp_1.toml").read_text()
+    (tmp_path / "sg13g2_dfrbp_1.toml").write_text(text[:text.index("# Pulse widths")])
+    assert load("sg13g2_dfrbp_1", tmp_path).pulses == []
 
 
 @pytest.mark.parametrize("name", FLOPS)
@@ -248,6 +279,32 @@ def test_flop_old_new(name, check):
     data = cell.constraints[0]
     assert cell.old_new(data, check, {"RESET_B": 1}, "rise") == (0, 1)
     assert cell.old_new(data, check, {"RESET_B": 1}, "fall") == (1, 0)
+
+
+@pytest.mark.parametrize("level", ["high", "low"])
+def test_clock_pulse_captures_either_value(level):
+    states = load("sg13g2_dfrbp_1").pulse_side_states("CLK", level)
+    assert states == [{"inputs": {"D": 1, "RESET_B": 1}, "old": 0, "new": 1},
+                      {"inputs": {"D": 0, "RESET_B": 1}, "old": 1, "new": 0}]
+
+
+def test_clear_pulse_clears_a_stored_one_under_every_clock_and_data_level():
+    states = load("sg13g2_dfrbpq_2").pulse_side_states("RESET_B", "low")
+    assert [s["inputs"] for s in states] == [{"CLK": c, "D": d} for c in (0, 1) for d in (0, 1)]
+    assert all((s["old"], s["new"]) == (1, 0) for s in states)
+
+
+def test_preset_pulse_sets_a_stored_zero():
+    states = load("cell_setflop", CASES).pulse_side_states("SN", "low")
+    assert [s["inputs"] for s in states] == [{"CK": c, "D": d, "RN": 1}
+                                             for c in (0, 1) for d in (0, 1)]
+    assert all((s["old"], s["new"]) == (0, 1) for s in states)
+
+
+@pytest.mark.parametrize("pin, level", [("RESET_B", "high"), ("D", "low"), ("CLK", "middle")])
+def test_pulse_that_asserts_nothing_raises(pin, level):
+    with pytest.raises(CellError):
+        load("sg13g2_dfrbp_1").pulse_side_states(pin, level)
 
 
 def test_flop_recovery_old_new():

@@ -95,6 +95,86 @@ def test_a_missing_point_leaves_the_group_out():
 
 
 # ---------------------------------------------------------------------------
+# Pulse widths
+# ---------------------------------------------------------------------------
+def pulse_result(pin, level, i, side_index, value, **extra):
+    slews = grid.DELAY_GRID[0]
+    result = dict(cell=CELL, pin=pin, timing_type="min_pulse_width", level=level,
+                  table={"high": "rise_constraint", "low": "fall_constraint"}[level],
+                  edge="rise" if level == "high" else "fall", side={"inputs": {}},
+                  side_index=side_index, when="", cls="pulse", i=i, j=0, row=i, col=0,
+                  index_1=list(slews), index_2=[0.0], related_slew=slews[i],
+                  constrained_slew=slews[i], value=value, passfail=value - 0.01, samples=20,
+                  good=True, problems=[], simulations=20, runs=7, cpu=1.0, prediction=None)
+    result.update(extra)
+    return result
+
+
+def pulse_outcome(high, low, reset=None):
+    """high and low: per side state, one value for every transition of the grid."""
+    outcome = schedule.Outcome()
+    rows = range(len(grid.DELAY_GRID[0]))
+    for pin, level, sides in (("CLK", "high", high), ("CLK", "low", low),
+                              ("RESET_B", "low", reset or [[0.09] * 8])):
+        for side_index, values in enumerate(sides):
+            outcome.searches += [pulse_result(pin, level, i, side_index, values[i]) for i in rows]
+    return outcome
+
+
+def pulse_groups(outcome):
+    rec = records.record(CTX, CELL, outcome, digest="d", delays_too=False)
+    return rec, {entry["pin"]: entry for entry in rec["pulses"]}
+
+
+def test_pulse_widths_go_to_their_own_tables_in_both_orders():
+    wide, narrow = [0.2 + 0.01 * i for i in range(8)], [0.1 + 0.01 * i for i in range(8)]
+    for high, low in ((wide, narrow), (narrow, wide)):
+        rec, groups = pulse_groups(pulse_outcome([high], [low]))
+        assert rec["constraints"] == [] and rec["left_out"] == []
+        clock = groups["CLK"]
+        assert clock["related_pin"] == "CLK" and clock["timing_type"] == "min_pulse_width"
+        assert clock["index_1"] == list(grid.DELAY_GRID[0])
+        assert clock["rise_constraint"] == [round(v, 4) for v in high]
+        assert clock["fall_constraint"] == [round(v, 4) for v in low]
+        assert groups["RESET_B"]["rise_constraint"] is None
+        assert groups["RESET_B"]["fall_constraint"] == [0.09] * 8
+
+
+def test_widest_side_state_is_written_in_both_orders():
+    first, second = [0.1] * 4 + [0.3] * 4, [0.2] * 4 + [0.15] * 4
+    for sides in ((first, second), (second, first)):
+        _, groups = pulse_groups(pulse_outcome(list(sides), [[0.1] * 8]))
+        assert groups["CLK"]["rise_constraint"] == [0.2] * 4 + [0.3] * 4
+
+
+def test_a_pulse_width_rounds_up_to_the_resolution():
+    _, groups = pulse_groups(pulse_outcome([[0.10801] * 8], [[0.1] * 8]))
+    assert groups["CLK"]["rise_constraint"] == [0.1081] * 8
+
+
+@pytest.mark.parametrize("change", [
+    {"good": False, "problems": ["Q falls from 1.8810e-10 at +158.00 ps"]},
+    {"error": "MethodError: CLK never crosses its threshold"},
+])
+def test_a_failed_pulse_search_leaves_its_pin_out(change):
+    outcome = pulse_outcome([[0.1] * 8], [[0.1] * 8])
+    bad = next(r for r in outcome.searches if r["pin"] == "CLK" and r["level"] == "low")
+    bad.update(change)
+    rec, groups = pulse_groups(outcome)
+    assert sorted(groups) == ["RESET_B"]
+    assert [item["group"] for item in rec["left_out"]] == [f"{CELL}/CLK/min_pulse_width"]
+
+
+def test_a_missing_pulse_point_leaves_its_pin_out():
+    outcome = pulse_outcome([[0.1] * 8], [[0.1] * 8])
+    outcome.searches = [r for r in outcome.searches if not (r["pin"] == "RESET_B" and r["i"] == 7)]
+    rec, groups = pulse_groups(outcome)
+    assert sorted(groups) == ["CLK"]
+    assert rec["left_out"] == [{"group": f"{CELL}/RESET_B/min_pulse_width",
+                                "reason": "incomplete table"}]
+
+
+# ---------------------------------------------------------------------------
 # Slowest delay side state
 # ---------------------------------------------------------------------------
 def delay_result(i, j, side_index, delay, transition=0.05):
@@ -170,6 +250,33 @@ def test_seeds_from_the_committed_file_cover_the_sample():
                     grid.table_key(CELL, "D", check, table), grid.CONSTRAINT_GRID)
                 key = grid.seed_key(CELL, "D", check, table, axes[0][i], axes[1][j])
                 assert key in values
+
+
+def test_seeds_from_the_committed_file_hold_the_pulse_widths():
+    path = ROOT / "lib" / "typ_1p20V_25C" / f"{CELL}.lib"
+    values = grid.committed_values(path, CELL)
+    written = {p["pin"]: p for p in cli.record_from_liberty(path, CELL)["pulses"]}
+    for pin, table in (("CLK", "rise_constraint"), ("CLK", "fall_constraint"),
+                       ("RESET_B", "fall_constraint")):
+        for n, slew in enumerate(grid.DELAY_GRID[0]):
+            key = grid.seed_key(CELL, pin, "min_pulse_width", table, slew, grid.PULSE_AXIS[0])
+            assert values[key] == written[pin][table][n]
+    assert not any(key[2] == "min_pulse_width" and key[3] == "rise_constraint" and
+                   key[1] == "RESET_B" for key in values)
+
+
+def test_seeds_from_a_two_dimensional_pulse_table_fail(tmp_path):
+    text = (ROOT / "lib" / "typ_1p20V_25C" / f"{CELL}.lib").read_text()
+    start = text.index("rise_constraint (lutra_pulse)")
+    end = text.index("}", start) + 1
+    table = ('rise_constraint (lutra_constraint) {\n index_1 ("0.0186, 0.0500");\n'
+             ' index_2 ("0.0186, 0.3000");\n values ("0.1, 0.1", "0.1, 0.1");\n}')
+    broken = tmp_path / "broken.lib"
+    broken.write_text(text[:start] + table + text[end:])
+    with pytest.raises(base.CharacterisationError, match="not one-dimensional"):
+        grid.committed_values(broken, CELL)
+    with pytest.raises(base.CharacterisationError, match="not one-dimensional"):
+        cli.record_from_liberty(broken, CELL)
 
 
 def test_seeds_from_a_missing_cell_fail():
@@ -257,7 +364,8 @@ def test_statistics_count_only_their_own_cell():
                                        related_slew=grid.CONSTRAINT_GRID[0][0],
                                        constrained_slew=grid.CONSTRAINT_GRID[1][0],
                                        value=0.5, passfail=0.49, samples=30, simulations=31,
-                                       runs=9, hits=2, cpu=2.5, prediction=None, gap=None)
+                                       runs=9, hits=2, cpu=2.5, prediction=None, gap=None,
+                                       trend=None)
     assert stats["wall"] == 12.0
     assert stats["workers"] == base.workers()
 
@@ -382,6 +490,8 @@ def test_search_jobs_take_their_own_grid(monkeypatch, points):
 
     found = {}
     for job in of_kind(calls, "search"):
+        if job["timing_type"] == "min_pulse_width":
+            continue
         key = grid.table_key(CELL, job["pin"], job["timing_type"], job["table"], job["when"])
         axes = GRIDS.get(key, grid.CONSTRAINT_GRID)
         assert job["related_slew"] == axes[0][job["i"]]
@@ -405,6 +515,38 @@ def test_search_jobs_take_their_own_grid(monkeypatch, points):
             assert positions == set(itertools.product(range(rows), range(cols)))
         else:
             assert positions == {(i % rows, j % cols) for i, j in points}
+
+
+@pytest.mark.parametrize("points", [None, SAMPLE], ids=["whole", "sample"])
+def test_pulse_jobs_run_each_level_and_side_on_the_delay_grid(monkeypatch, points):
+    calls = fake_pool(monkeypatch)
+    cell = base._cell(CELL)
+    schedule.run_all(CTX, [CELL], points=points, delay_points=[(0, 0)], jobs=2)
+    found = {}
+    for job in of_kind(calls, "search"):
+        if job["timing_type"] != "min_pulse_width":
+            continue
+        # one transition, the pin's own, on both of the job's slews
+        assert job["related_slew"] == job["constrained_slew"] == grid.DELAY_GRID[0][job["i"]]
+        assert job["j"] == 0 and job["when"] == "" and job["cls"] == "pulse"
+        assert job["table"] == {"high": "rise_constraint", "low": "fall_constraint"}[job["level"]]
+        assert job["side"] == cell.pulse_side_states(job["pin"], job["level"])[job["side_index"]]
+        found.setdefault((job["pin"], job["level"], job["side_index"]), set()).add(job["i"])
+    assert sorted(found) == [("CLK", "high", 0), ("CLK", "high", 1), ("CLK", "low", 0),
+                             ("CLK", "low", 1)] + [("RESET_B", "low", n) for n in range(4)]
+    rows = len(grid.DELAY_GRID[0])
+    expected = set(range(rows)) if points is None else {i % rows for i, _ in points}
+    assert all(indices == expected for indices in found.values())
+
+
+@pytest.mark.parametrize("constraints, pulses", [(True, False), (False, True)])
+def test_constraints_and_pulses_run_apart(monkeypatch, constraints, pulses):
+    calls = fake_pool(monkeypatch)
+    schedule.run_all(CTX, [CELL], delays_too=False, constraints=constraints, pulses=pulses,
+                     jobs=2)
+    kinds = {job["timing_type"] == "min_pulse_width" for job in of_kind(calls, "search")}
+    assert kinds == {pulses}
+    assert of_kind(calls, "delay") == [] and of_kind(calls, "capacitance") == []
 
 
 def sample_seeds():
@@ -534,6 +676,30 @@ def test_a_partial_run_writes_records_and_no_liberty(monkeypatch, tmp_path, caps
     assert rec["left_out"] == []
     assert {c["pin"] for c in rec["constraints"]} == {"D"}
     assert "no Liberty file" in capsys.readouterr().out
+
+
+def test_a_pulse_run_writes_the_file_again_with_its_widths(monkeypatch, tmp_path, capsys):
+    calls = fake_pool(monkeypatch)
+    monkeypatch.setattr(worker, "_RUNNERS", {})
+    out = tmp_path / "lib"
+    committed = ROOT / "lib" / "typ_1p20V_25C" / f"{CELL}.lib"
+    (out / "typ_1p20V_25C").mkdir(parents=True)
+    target = out / "typ_1p20V_25C" / f"{CELL}.lib"
+    target.write_text(committed.read_text())
+    args = ["characterise", CELL, "--pulses-only", "--jobs", "1",
+            "--build", str(tmp_path / "build"), "--out", str(out)]
+    assert cli.main(args) == 0
+    assert {job["timing_type"] for job in of_kind(calls, "search")} == {"min_pulse_width"}
+    assert not of_kind(calls, "delay") and not of_kind(calls, "capacitance")
+    written = cli.record_from_liberty(target, CELL)
+    before = cli.record_from_liberty(committed, CELL)
+    # every width is the fake search's 0.1 ns; every other group as it stood
+    assert [(p["pin"], p.get("rise_constraint"), p.get("fall_constraint"))
+            for p in written["pulses"]] == [("CLK", [0.1] * 8, [0.1] * 8),
+                                            ("RESET_B", None, [0.1] * 8)]
+    for name in ("constraints", "delays", "capacitance"):
+        assert written[name] == before[name]
+    assert "with the pulse widths of this run" in capsys.readouterr().out
 
 
 def test_an_unknown_search_is_refused(monkeypatch):

@@ -45,6 +45,11 @@ def cut(group: Group, known: dict, span: list[int]) -> None:
     """Keep the first span[0] x span[1] entries of a table."""
     shape = liberty.table(group, known)
     rows, columns = span
+    if len(shape.indices) == 1:
+        # a pulse width: one row, its one index counted as the first
+        group.set_complex("index_1", [quote(", ".join(shape.indices[0][:rows]))])
+        group.set_complex("values", [quote(", ".join(shape.rows[0][:rows]))])
+        return
     group.set_complex("index_1", [quote(", ".join(shape.indices[0][:rows]))])
     group.set_complex("index_2", [quote(", ".join(shape.indices[1][:columns]))])
     group.set_complex("values", [quote(", ".join(row[:columns])) for row in shape.rows[:rows]])
@@ -106,11 +111,14 @@ def complete_rows(lib_dir: Path) -> list[str]:
         library = liberty.parse_file(path)
         known = liberty.tables.templates(library)
         for key, _, group in tables_of(library, path.stem):
-            for i, values in enumerate(liberty.table(group, known).values()):
+            table = liberty.table(group, known)
+            for i, values in enumerate(table.values()):
                 for j, value in enumerate(values):
                     kit = round(1000 * value, 1)
                     error = 1.5 if (i + j) % 2 else -1.5
-                    rows.append(f"{','.join(key)},{i} {j},{kit + error:.1f},{kit:.1f}")
+                    # a one-dimensional table, a pulse width, has one index
+                    index = f"{j}" if len(table.indices) == 1 else f"{i} {j}"
+                    rows.append(f"{','.join(key)},{index},{kit + error:.1f},{kit:.1f}")
     return rows
 
 
@@ -512,3 +520,44 @@ def test_criteria_reasons_worked_by_hand(tmp_path):
         classes.criteria_reasons(csv_path, "typ_1p20V_25C", lib_dir, [record])
     with pytest.raises(classes.ClassError):
         classes.criteria_reasons(csv_path, "typ_1p20V_25C", lib_dir, [tmp_path / "none.json"])
+
+
+# ---------------------------------------------------------------------------
+# Pulse widths: their own group, not a constraint class
+# ---------------------------------------------------------------------------
+@pytest.mark.parametrize("arc, table", [("CLK-CLK", "rise_constraint"),
+                                        ("CLK-CLK", "fall_constraint"),
+                                        ("RESET_B-RESET_B", "fall_constraint")])
+def test_a_pulse_width_row_is_of_the_pulse_group(arc, table):
+    from lutra import cells
+    related, pin = arc.split("-")
+    cell = cells.load("sg13g2_dfrbp_1")
+    assert classes.classify(cell, related, pin, "min_pulse_width", table, "row") == "pulse"
+    assert "pulse" not in classes.CONSTRAINT_CLASSES and "pulse" in classes.ORDER
+
+
+@pytest.mark.parametrize("related, pin, table", [
+    ("RESET_B", "RESET_B", "rise_constraint"),    # no high pulse of the clear
+    ("D", "D", "rise_constraint"),                # no pulse on the data pin
+    ("CLK", "RESET_B", "fall_constraint"),        # a width relates to its own pin
+    ("CLK", "CLK", "cell_rise"),                  # not a constraint table
+])
+def test_a_pulse_width_row_the_description_lacks_fails(related, pin, table):
+    from lutra import cells
+    with pytest.raises(ClassError):
+        classes.classify(cells.load("sg13g2_dfrbp_1"), related, pin, "min_pulse_width", table,
+                         "row")
+
+
+def test_pulse_rows_are_not_judged_by_a_class_bound(complete, tmp_path):
+    lib_dir, reference = complete
+    # every pulse row 900 ps off the kit, far past any class cap: no class takes it
+    rows = [row if ",min_pulse_width," not in row else
+            ",".join(row.split(",")[:5] + [f"{float(row.split(',')[6]) + 900:.1f}",
+                                           row.split(",")[6]])
+            for row in csv_rows(reference)]
+    shifted = write_csv(tmp_path / "shifted.csv", rows)
+    bounds = write_bounds(tmp_path / "bounds.toml", {"data": 1.5, "async": 1.5})
+    judged = {result.cls: result for result in check(shifted, bounds, CORNER, lib_dir)}
+    assert sorted(judged) == ["async", "data"]
+    assert all(result.passed for result in judged.values())

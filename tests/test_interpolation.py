@@ -118,11 +118,11 @@ class Step:
         return found
 
 
-def searcher(model, criterion="delay", **limits):
+def searcher(model, criterion="delay", trend=True, **limits):
     return Interpolation(
         model, lambda s, r: method.pushout_passes(s, r, ELEC, criterion),
         lambda s, r: method.pushout_metric(s, r, ELEC, criterion),
-        WINDOW, criterion, Limits(**limits))
+        WINDOW, criterion, Limits(**limits), trend=trend)
 
 
 def lattice_above(value, width):
@@ -447,6 +447,19 @@ def test_metric_drop_limit(criterion, limit, share, falls):
     assert result.good is not falls
     if falls:
         assert any("falls from" in problem for problem in result.problems)
+
+
+@pytest.mark.parametrize("share, falls", [(0.9, False), (1.1, True)])
+def test_unjudged_trend_is_kept_and_leaves_the_result_good(share, falls):
+    model = Ramp("delay")
+    top = lattice_above(model.pushout_boundary(), STEP)
+    model.features.append((top + 4.9 * PS, top + 5.1 * PS, True, model.base - share * 0.1 * PS))
+    judged = searcher(model).run(model.pushout_boundary())
+    kept = searcher(model, trend=False).run(model.pushout_boundary())
+    assert kept.value == judged.value and kept.good
+    assert kept.trend == judged.trend and bool(kept.trend) is falls
+    assert not any("falls from" in problem for problem in kept.problems)
+    assert judged.good is not falls
 
 
 def test_missing_metric_at_passing_margin():

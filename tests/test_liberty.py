@@ -162,7 +162,7 @@ def test_kit_header_changes_only_what_it_should(header):
     assert header.name == f"lutra_{CORNER}"
     assert not header.groups("cell")
     assert not [group for group in header.groups() if group.kind in DROPPED
-                and group.name not in ("lutra_constraint", "lutra_delay")]
+                and group.name not in ("lutra_constraint", "lutra_delay", "lutra_pulse")]
     assert header.complexes("voltage_map") == [Complex("voltage_map", ["VDD", "1.2"]),
                                                Complex("voltage_map", ["VSS", "0.0"])]
 
@@ -173,6 +173,11 @@ def test_kit_header_changes_only_what_it_should(header):
     assert constraint.complex("index_2").values == ['"0.0300, 0.3000, 1.0000, 2.4000"']
     delay = header.find("lu_table_template", "lutra_delay")
     assert delay.complex("index_2").values[0].startswith('"0.00100, 0.00500,')
+    width = header.find("lu_table_template", "lutra_pulse")
+    assert width.attr("variable_1") == "constrained_pin_transition"
+    assert width.attr("variable_2") is None and width.complex("index_2") is None
+    assert width.complex("index_1").values == [
+        '"0.0200, 0.0500, 0.1000, 0.2000, 0.4000, 0.8000, 1.6000, 2.5000"']
 
     def kept(group):
         return [child for child in group.children
@@ -308,6 +313,71 @@ def test_when_null_tables_and_delays():
     rise = delay.find("cell_rise", "lutra_delay")
     assert rise.complex("index_2").values == ['"0.00100, 0.05000, 0.30000"']
     assert rise.complex("values").values[0] == '"0.2012, 0.2500, 0.6100"'
+
+
+PULSES = [
+    {"pin": "CLK", "related_pin": "CLK", "timing_type": "min_pulse_width", "when": "",
+     "index_1": DELAY_GRID[0], "rise_constraint": [0.108 + 0.01 * n for n in range(8)],
+     "fall_constraint": [0.1355 + 0.02 * n for n in range(8)]},
+    {"pin": "RESET_B", "related_pin": "RESET_B", "timing_type": "min_pulse_width", "when": "",
+     "index_1": DELAY_GRID[0], "rise_constraint": None,
+     "fall_constraint": [0.0965 + 0.03 * n for n in range(8)]},
+]
+
+
+def with_pulses():
+    return record() | {"pulses": copy.deepcopy(PULSES)}
+
+
+def test_pulse_width_tables_have_one_axis():
+    cell = cell_group(DESCRIPTION, with_pulses(), 52.6176)
+    timings = {pin: [t for t in cell.find("pin", pin).groups("timing")
+                     if t.attr("timing_type") == "min_pulse_width"] for pin in ("CLK", "RESET_B")}
+    assert [len(found) for found in timings.values()] == [1, 1]
+    clock, reset = timings["CLK"][0], timings["RESET_B"][0]
+    assert clock.attr("related_pin") == "CLK" and reset.attr("related_pin") == "RESET_B"
+    assert [group.kind for group in clock.groups()] == ["rise_constraint", "fall_constraint"]
+    assert [group.kind for group in reset.groups()] == ["fall_constraint"]
+    rise = clock.find("rise_constraint", "lutra_pulse")
+    assert rise.complex("index_2") is None
+    assert rise.complex("index_1").values == [
+        '"0.0200, 0.0500, 0.1000, 0.2000, 0.4000, 0.8000, 1.6000, 2.5000"']
+    assert _rows(rise) == [[round(0.108 + 0.01 * n, 4) for n in range(8)]]
+    assert _rows(clock.find("fall_constraint"))[0][7] == 0.2755
+    assert clock.attr("timing_sense") is None and clock.attr("when") is None
+
+
+def test_pulse_width_tables_read_back(tmp_path, header):
+    from lutra import cli
+    path = tmp_path / "sg13g2_dfrbp_1.lib"
+    path.write_text(library_text(CORNER, header, [cell_group(DESCRIPTION, with_pulses(), 52.6)]))
+    back = cli.record_from_liberty(path, "sg13g2_dfrbp_1")
+    assert [(entry["pin"], entry["related_pin"], entry["timing_type"])
+            for entry in back["pulses"]] == [("CLK", "CLK", "min_pulse_width"),
+                                             ("RESET_B", "RESET_B", "min_pulse_width")]
+    clock = next(entry for entry in back["pulses"] if entry["pin"] == "CLK")
+    assert clock["rise_constraint"] == [round(0.108 + 0.01 * n, 4) for n in range(8)]
+    assert clock["index_1"] == DELAY_GRID[0]
+    reset = next(entry for entry in back["pulses"] if entry["pin"] == "RESET_B")
+    assert "rise_constraint" not in reset and len(reset["fall_constraint"]) == 8
+    assert all(entry["timing_type"] != "min_pulse_width"
+               for entry in back["constraints"] + back["delays"])
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda p: p[0].update(related_pin="D"), "relates to its own pin"),
+    (lambda p: p[0].update(timing_type="setup_rising"), "relates to its own pin"),
+    (lambda p: p[0]["rise_constraint"].pop(), "one row of 8"),
+    (lambda p: p[0].update(rise_constraint=[[0.1] * 8]), "one row of 8"),
+    (lambda p: p[1].update(fall_constraint=None), "holds no table"),
+    (lambda p: p[1].update(pin="Q", related_pin="Q"), "not an input"),
+    (lambda p: p[0].update(index_1=[0.02, 0.02] + DELAY_GRID[0][2:]), "increasing"),
+])
+def test_bad_pulse_width_raises(edit, message):
+    changed = with_pulses()
+    edit(changed["pulses"])
+    with pytest.raises(LibertyError, match=message):
+        cell_group(DESCRIPTION, changed, 52.6176)
 
 
 @pytest.mark.parametrize("edit, message", [

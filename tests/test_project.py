@@ -246,6 +246,27 @@ def test_every_timing_group_of_the_kit_is_built_or_pending(path, kit_typ):
     assert groups_missing(timing_groups(kit_typ, path.stem), own, path.stem, keys) == []
 
 
+def stale_rows(own_groups, cell_name: str, keys) -> list[str]:
+    """plan:timing rows of groups that the written file holds after all."""
+    return sorted(key for key in keys if any(
+        key == f"plan:timing:{cell_name}/{pin}/{timing_type}" for pin, timing_type in own_groups))
+
+
+@pytest.mark.parametrize("path", sorted((ROOT / "lib" / "typ_1p20V_25C").glob("*.lib")),
+                         ids=lambda p: p.stem)
+def test_no_plan_row_for_a_written_group(path):
+    from lutra.liberty import parser
+    keys = {key for key, _ in pending_rows(PENDING.read_text())}
+    assert stale_rows(timing_groups(parser.parse_file(path), path.stem), path.stem, keys) == []
+
+
+def test_a_stale_plan_row_is_found():
+    keys = {"plan:timing:cell_a/CLK/min_pulse_width", "plan:timing:cell_b/CLK/min_pulse_width"}
+    own = {("CLK", "min_pulse_width"), ("D", "setup_rising")}
+    assert stale_rows(own, "cell_a", keys) == ["plan:timing:cell_a/CLK/min_pulse_width"]
+    assert stale_rows({("D", "setup_rising")}, "cell_a", keys) == []
+
+
 def test_a_kit_group_without_row_is_found():
     kit_groups = {("D", "setup_rising"), ("CLK", "min_pulse_width"), ("RESET_B", "min_pulse_width")}
     own = {("D", "setup_rising")}

@@ -56,7 +56,14 @@ def constraint_rows(own: list[float]) -> list[str]:
               ("CLK-D", "hold_rising", "fall_constraint"),
               ("CLK-RESET_B", "recovery_rising", "rise_constraint"),
               ("CLK-RESET_B", "removal_rising", "rise_constraint")]
-    return [f"{CELL},{','.join(table)},0 0,{value!r},100.0" for table, value in zip(tables, own)]
+    return [f"{CELL},{','.join(table)},0 0,{value!r},100.0" for table, value in zip(tables, own)] \
+        + PULSE_ROWS
+
+
+# the pulse width rows of the small case, which the constraint cases keep
+PULSE_ROWS = [f"{CELL},CLK-CLK,min_pulse_width,rise_constraint,0,108.0,111.8",
+              f"{CELL},CLK-CLK,min_pulse_width,fall_constraint,0,149.8,131.1",
+              f"{CELL},RESET_B-RESET_B,min_pulse_width,fall_constraint,0,113.8,111.8"]
 
 
 def section(text: str, title: str) -> str:
@@ -116,16 +123,20 @@ def test_first_line_and_one_page_per_built_cell(folders):
 def test_classes_in_order_with_their_figures(folders):
     text = run(folders)[0].read_text()
     titles = [line for line in text.splitlines() if line.startswith("### ")]
-    assert titles == ["### 2.1 data", "### 2.2 async", "### 2.3 delay", "### 2.4 transition"]
+    assert titles == ["### 2.1 data", "### 2.2 async", "### 2.3 delay", "### 2.4 transition",
+                      "### 2.5 pulse"]
     # data errors 10, -5, 8, -3 ps on this cell: median 2.5, median absolute 6.5
     assert "| data | 4 | 2.50 | 6.50 | 7.00 |" in text
     assert "| delay | 2 | -5.50 | 6.50 | n/a |" in text
+    # pulse errors -3.8, 18.7, 2.0 ps: median 2.0, median absolute 3.8, and no bound
+    assert "| pulse | 3 | 2.00 | 3.80 | n/a |" in text
 
 
 def test_images_go_to_the_image_folder(folders):
     run(folders)
     images = sorted(path.name for path in folders["png_dir"].iterdir())
-    assert images == [f"{CELL}_{cls}.png" for cls in ("async", "data", "delay", "transition")]
+    assert images == [f"{CELL}_{cls}.png"
+                      for cls in ("async", "data", "delay", "pulse", "transition")]
     assert [path.suffix for path in folders["out_dir"].iterdir()] == [".md"]
 
 
@@ -180,6 +191,19 @@ def test_a_complete_liberty_file_leaves_nothing_out(folders, tmp_path):
     pending.write_text("")
     groups = section(run(folders, pending_path=pending)[0].read_text(), "## 4 Groups left out")
     assert "Every constraint group of the cell description is in" in groups
+    assert "every delay arc and pulse width." in groups
+
+
+def test_a_left_out_pulse_width_takes_its_pending_reason(folders, tmp_path):
+    leave_out(folders, "CLK", "min_pulse_width")
+    pending = tmp_path / "pending"
+    pending.write_text(f"arc:left-out:{CELL}/{CORNER}/CLK/min_pulse_width   trend at 18.6 ps\n")
+    groups = section(run(folders, pending_path=pending)[0].read_text(), "## 4 Groups left out")
+    assert f"| {CELL}/CLK/min_pulse_width | CLK | trend at 18.6 ps |" in groups
+    assert "RESET_B/min_pulse_width" not in groups
+    pending.write_text("")
+    with pytest.raises(ReportError, match=f"{CELL}/CLK/min_pulse_width"):
+        run(folders, pending_path=pending)
 
 
 PRESET = f"{CELL}/Q_N/RESET_B/preset"

@@ -81,8 +81,8 @@ def pushout(criterion):
     return lambda sample, reference: method.pushout_passes(sample, reference, ELEC, criterion)
 
 
-def searcher(model, criterion="delay", **limits):
-    return Search(model, pushout(criterion), WINDOW, criterion, Limits(**limits))
+def searcher(model, criterion="delay", trend=True, **limits):
+    return Search(model, pushout(criterion), WINDOW, criterion, Limits(**limits), trend=trend)
 
 
 def assert_accurate(result, model):
@@ -324,6 +324,19 @@ def test_metric_drop_limit(criterion, limit, share, falls):
     assert result.good is not falls
     if falls:
         assert any("falls from" in problem for problem in result.problems)
+
+
+@pytest.mark.parametrize("share, falls", [(0.9, False), (1.1, True)])
+def test_unjudged_trend_is_kept_and_leaves_the_result_good(share, falls):
+    model = Ramp()
+    top = model.pushout_boundary
+    model.features.append((top + 4 * PS, top + 6 * PS, True, model.base - share * 0.1 * PS))
+    judged = searcher(model).run()
+    kept = searcher(model, trend=False).run()
+    assert kept.value == judged.value and kept.good
+    assert kept.trend == judged.trend and bool(kept.trend) is falls
+    assert not any("falls from" in problem for problem in kept.problems)
+    assert judged.good is not falls
 
 
 def test_missing_metric_at_passing_margin():

@@ -180,40 +180,46 @@ TOOL_FAIL = re.compile(r"^\s*(fatal|.*timestep too small|.*singular matrix|error
                        re.M | re.I)
 
 
-def measurements(output: str) -> dict:
-    """Every measure of the deck; a failed measure is None, a missing one raises."""
+def run_deck(folder: Path, name: str, deck: str) -> str:
+    """Run deck in a new folder beside the kit set-up and the cell; stdout and stderr."""
+    run_dir = folder / name
+    run_dir.mkdir()
+    shutil.copy(kit.spiceinit(), run_dir / ".spiceinit")
+    (run_dir / f"{CELL}.sp").write_text(kit.subcircuit(CELL))
+    (run_dir / "deck.sp").write_text(deck)
+    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run_dir, capture_output=True,
+                         text=True, stdin=subprocess.DEVNULL, timeout=900,
+                         env={**os.environ, "PDK": kit.KIT})
+    if run.returncode != 0:
+        raise SecondOpinionError(f"ngspice exit {run.returncode}: {run.stderr[-2000:]}")
+    return run.stdout + run.stderr
+
+
+def measurements(output: str, measures: tuple) -> dict:
+    """Every one of measures; a failed measure is None, a missing one raises."""
     problem = TOOL_FAIL.search(output)
     if problem:
         raise SecondOpinionError(f"ngspice: {problem.group(0).strip()}")
     found = {}
     for name, value in RESULT.findall(output):
-        if name in MEASURES:
+        if name in measures:
             try:
                 found[name] = float(value)
             except ValueError:
                 raise SecondOpinionError(f"measure {name} reads {value!r}") from None
     for name in FAILED.findall(output):
-        if name in MEASURES and name not in found:
+        if name in measures and name not in found:
             found[name] = None
-    missing = [name for name in MEASURES if name not in found]
+    missing = [name for name in measures if name not in found]
     if missing:
         raise SecondOpinionError(f"ngspice printed no result for {missing}")
     return found
 
 
 def simulate(folder: Path, check: str, margin: float) -> dict:
-    run_dir = folder / f"{check}_{margin / PS:+.3f}ps"
-    run_dir.mkdir()
-    shutil.copy(kit.spiceinit(), run_dir / ".spiceinit")
-    (run_dir / f"{CELL}.sp").write_text(kit.subcircuit(CELL))
     timing = stimulus(check, margin)
-    (run_dir / "deck.sp").write_text(render(check, margin, timing))
-    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run_dir, capture_output=True,
-                         text=True, stdin=subprocess.DEVNULL, timeout=900,
-                         env={**os.environ, "PDK": kit.KIT})
-    if run.returncode != 0:
-        raise SecondOpinionError(f"ngspice exit {run.returncode}: {run.stderr[-2000:]}")
-    found = measurements(run.stdout + run.stderr)
+    output = run_deck(folder, f"{check}_{margin / PS:+.3f}ps", render(check, margin, timing))
+    found = measurements(output, MEASURES)
 
     # the stimulus must cross where it was planned
     for name, planned in (("clock_at", CLOCK), ("data_at", timing["data_at"])):
@@ -229,23 +235,29 @@ def captured(sample: dict) -> bool:
     return level >= (1 - BAND) * VDD
 
 
+def check_reference(reference: dict) -> None:
+    for name in ("delay", "delay_qn"):
+        limit = reference.get(name)
+        if limit is None or not math.isfinite(limit) or limit <= 0:
+            raise SecondOpinionError(f"unusable reference {name} {limit!r}")
+
+
+def within_pushout(sample: dict, reference: dict) -> bool:
+    for name in ("delay", "delay_qn"):
+        delay = sample.get(name)
+        if delay is None or delay > (1 + PUSHOUT) * reference[name]:
+            return False
+    return True
+
+
 def passes(sample: dict, reference: dict) -> bool:
     """Q captures and both Q and Q_N stay within the pushout of the reference.
 
     The library value is set by whichever output reaches its own pushout
     first, so both outputs are judged.
     """
-    for name in ("delay", "delay_qn"):
-        limit = reference.get(name)
-        if limit is None or not math.isfinite(limit) or limit <= 0:
-            raise SecondOpinionError(f"unusable reference {name} {limit!r}")
-    if not captured(sample):
-        return False
-    for name in ("delay", "delay_qn"):
-        delay = sample.get(name)
-        if delay is None or delay > (1 + PUSHOUT) * reference[name]:
-            return False
-    return True
+    check_reference(reference)
+    return captured(sample) and within_pushout(sample, reference)
 
 
 # ---------------------------------------------------------------------------
@@ -457,14 +469,14 @@ FAILED_DELAY = """Error: measure  delay  trig(TARG) : out of interval
 
 
 def test_output_is_read():
-    found = measurements(GOOD_OUTPUT)
+    found = measurements(GOOD_OUTPUT, MEASURES)
     assert found["delay"] == pytest.approx(206.298e-12)
     assert found["q_end"] == 1.2
 
 
 def test_failed_measure_reads_as_none():
     text = GOOD_OUTPUT.replace(GOOD_OUTPUT.splitlines()[3] + "\n", FAILED_DELAY)
-    assert measurements(text)["delay"] is None
+    assert measurements(text, MEASURES)["delay"] is None
 
 
 @pytest.mark.parametrize("text", [
@@ -476,7 +488,7 @@ def test_failed_measure_reads_as_none():
 ])
 def test_garbled_output_raises(text):
     with pytest.raises(SecondOpinionError):
-        measurements(text)
+        measurements(text, MEASURES)
 
 
 # ---------------------------------------------------------------------------

@@ -53,6 +53,10 @@ library (lutra_typ_1p20V_25C) {
     index_1 ("0.0186, 0.0500, 0.1000, 0.2000, 0.4000, 0.8000, 1.5000, 2.5074");
     index_2 ("0.00100, 0.00500, 0.01170, 0.02340, 0.05000, 0.10000, 0.18000, 0.30000");
   }
+  lu_table_template (lutra_pulse) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.0186, 0.0500, 0.1000, 0.2000, 0.4000, 0.8000, 1.5000, 2.5074");
+  }
   cell (sg13g2_dfrbp_1) {
     area : 52.6176;
     pg_pin (VDD) {
@@ -270,6 +274,22 @@ library (lutra_typ_1p20V_25C) {
       capacitance : 0.00375;
       rise_capacitance : 0.00375;
       fall_capacitance : 0.00375;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (lutra_pulse) {
+          index_1 ("0.0186, 0.0500, 0.1000, 0.2000, 0.4000, 0.8000, 1.5000, 2.5074");
+          values ( \
+            "0.1080, 0.1133, 0.1358, 0.1858, 0.2623, 0.3668, 0.4883, 0.6095" \
+          );
+        }
+        fall_constraint (lutra_pulse) {
+          index_1 ("0.0186, 0.0500, 0.1000, 0.2000, 0.4000, 0.8000, 1.5000, 2.5074");
+          values ( \
+            "0.1498, 0.1483, 0.1503, 0.1833, 0.2363, 0.3028, 0.3758, 0.4423" \
+          );
+        }
+      }
     }
     pin (D) {
       direction : "input";
@@ -386,6 +406,16 @@ library (lutra_typ_1p20V_25C) {
             "-0.0097, -0.0582, -0.0995, -0.1742, -0.2327, -0.4265", \
             "0.0130, -0.0355, -0.0765, -0.1515, -0.2092, -0.4022", \
             "0.0310, -0.0172, -0.0582, -0.1330, -0.1905, -0.3832" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_type : min_pulse_width;
+        fall_constraint (lutra_pulse) {
+          index_1 ("0.0186, 0.0500, 0.1000, 0.2000, 0.4000, 0.8000, 1.5000, 2.5074");
+          values ( \
+            "0.1138, 0.1410, 0.1860, 0.2730, 0.3905, 0.5393, 0.7030, 0.8693" \
           );
         }
       }

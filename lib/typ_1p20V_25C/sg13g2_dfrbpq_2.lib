@@ -53,6 +53,10 @@ library (lutra_typ_1p20V_25C) {
     index_1 ("0.0186, 0.0500, 0.1000, 0.2000, 0.4000, 0.8000, 1.5000, 2.5074");
     index_2 ("0.00100, 0.00500, 0.01170, 0.02340, 0.05000, 0.10000, 0.18000, 0.30000");
   }
+  lu_table_template (lutra_pulse) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.0186, 0.0500, 0.1000, 0.2000, 0.4000, 0.8000, 1.5000, 2.5074");
+  }
   cell (sg13g2_dfrbpq_2) {
     area : 50.8032;
     pg_pin (VDD) {
@@ -172,6 +176,22 @@ library (lutra_typ_1p20V_25C) {
       capacitance : 0.00375;
       rise_capacitance : 0.00375;
       fall_capacitance : 0.00375;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (lutra_pulse) {
+          index_1 ("0.0186, 0.0500, 0.1000, 0.2000, 0.4000, 0.8000, 1.5000, 2.5074");
+          values ( \
+            "0.0850, 0.0955, 0.1268, 0.1790, 0.2530, 0.3515, 0.4665, 0.5833" \
+          );
+        }
+        fall_constraint (lutra_pulse) {
+          index_1 ("0.0186, 0.0500, 0.1000, 0.2000, 0.4000, 0.8000, 1.5000, 2.5074");
+          values ( \
+            "0.1463, 0.1448, 0.1478, 0.1830, 0.2358, 0.3020, 0.3750, 0.4418" \
+          );
+        }
+      }
     }
     pin (D) {
       direction : "input";
@@ -289,6 +309,16 @@ library (lutra_typ_1p20V_25C) {
             "-0.0072, -0.0560, -0.0970, -0.1717, -0.2297, -0.4225", \
             "0.0153, -0.0332, -0.0742, -0.1487, -0.2062, -0.3982", \
             "0.0333, -0.0147, -0.0557, -0.1302, -0.1877, -0.3792" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_type : min_pulse_width;
+        fall_constraint (lutra_pulse) {
+          index_1 ("0.0186, 0.0500, 0.1000, 0.2000, 0.4000, 0.8000, 1.5000, 2.5074");
+          values ( \
+            "0.1100, 0.1373, 0.1828, 0.2693, 0.3845, 0.5303, 0.6913, 0.8555" \
           );
         }
       }

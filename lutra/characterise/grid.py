@@ -4,7 +4,7 @@
 import tomllib
 from pathlib import Path
 
-from lutra import arcs, cells
+from lutra import arcs, cells, pulse
 from lutra.characterise.base import ROOT, CharacterisationError, _cell
 from lutra.liberty import LibertyError, parser, tables
 
@@ -14,6 +14,11 @@ CONSTRAINT_GRID = ([0.0186, 0.1, 0.4, 1.2, 2.5074],
                    [0.0186, 0.3, 1.0, 2.5074])
 DELAY_GRID = ([0.0186, 0.05, 0.1, 0.2, 0.4, 0.8, 1.5, 2.5074],
               [0.001, 0.005, 0.0117, 0.0234, 0.05, 0.1, 0.18, 0.3])
+
+# a pulse width table has one axis, the delay grid's transitions; its second
+# axis holds one placeholder point so that the scheduling and predictions of
+# two-dimensional tables run along index_1
+PULSE_AXIS = (0.0,)
 
 # refined constraint grids, one file per corner
 GRIDS = ROOT / "grids"
@@ -119,6 +124,23 @@ def constraint_tables(cell, pins=None, points=None, grids=None):
     return tables
 
 
+def pulse_tables(cell, pins=None, points=None):
+    """Every (pin, level, table, side) of the cell's pulse widths, on the delay grid."""
+    tables = []
+    axes = (list(DELAY_GRID[0]), list(PULSE_AXIS))
+    for entry in cell.pulses:
+        if pins is not None and entry.pin not in pins:
+            continue
+        for level in entry.levels:
+            for side_index, side in enumerate(cell.pulse_side_states(entry.pin, level)):
+                tables.append(dict(pin=entry.pin, timing_type=pulse.MIN_PULSE_WIDTH,
+                                   table=cells.PULSE_TABLES[level],
+                                   edge="rise" if level == "high" else "fall", level=level,
+                                   side=side, side_index=side_index, when="", cls="pulse",
+                                   axes=axes, points=_positions(axes, points)))
+    return tables
+
+
 def _positions(axes, points):
     rows, cols = len(axes[0]), len(axes[1])
     if points is None:
@@ -182,13 +204,23 @@ def committed_values(path: Path, cell_name: str) -> dict:
     for pin in cell.groups("pin"):
         for timing in pin.groups("timing"):
             timing_type = timing.attr("timing_type")
-            if timing_type not in arcs.CHECK_KIND:
+            if timing_type not in arcs.CHECK_KIND and timing_type != pulse.MIN_PULSE_WIDTH:
                 continue
             for group in timing.groups():
                 if group.kind not in ("rise_constraint", "fall_constraint"):
                     continue
                 table = tables.table(group, known, str(path))
                 rows = table.values()
+                if timing_type == pulse.MIN_PULSE_WIDTH:
+                    if len(table.indices) != 1:
+                        raise CharacterisationError(f"{path}: {cell_name}/{pin.name}"
+                                                    f" {group.kind} of {timing_type} is not"
+                                                    f" one-dimensional")
+                    for a, x in enumerate(table.axis(1)):
+                        key = seed_key(cell_name, pin.name, timing_type, group.kind, x,
+                                       PULSE_AXIS[0])
+                        values[key] = rows[0][a]
+                    continue
                 for a, x in enumerate(table.axis(1)):
                     for b, y in enumerate(table.axis(2)):
                         key = seed_key(cell_name, pin.name, timing_type, group.kind, x, y,

@@ -6,7 +6,7 @@ import math
 from dataclasses import asdict
 from pathlib import Path
 
-from lutra import kit
+from lutra import kit, pulse
 from lutra.characterise.base import CharacterisationError, Context, _cell, workers, write_atomic
 from lutra.characterise.grid import DELAY_GRID
 from lutra.characterise.schedule import Outcome
@@ -27,8 +27,9 @@ def record(ctx: Context, cell_name: str, outcome: Outcome, *, delay_points=None,
     for result in outcome.searches:
         if result["cell"] != cell_name:
             continue
+        width = result["timing_type"] == pulse.MIN_PULSE_WIDTH
         group = groups.setdefault((result["pin"], result["timing_type"], result["when"]), {
-            "pin": result["pin"], "related_pin": next(
+            "pin": result["pin"], "related_pin": result["pin"] if width else next(
                 c.related_pin for c in cell.constraints if c.pin == result["pin"]),
             "timing_type": result["timing_type"], "when": result["when"],
             "class": result["cls"], "grids": {}, "tables": {}, "errors": []})
@@ -50,6 +51,7 @@ def record(ctx: Context, cell_name: str, outcome: Outcome, *, delay_points=None,
         table[point] = max(table.get(point, result["value"]), result["value"])
 
     constraints = []
+    pulses = []
     for (pin, timing_type, _), group in sorted(groups.items()):
         complete = group["tables"] and all(
             len(values) == len(group["grids"][name][0]) * len(group["grids"][name][1])
@@ -59,6 +61,21 @@ def record(ctx: Context, cell_name: str, outcome: Outcome, *, delay_points=None,
             left_out.append({"group": f"{cell_name}/{pin}/{timing_type}", "reason": reason})
             continue
         entry = {k: group[k] for k in ("pin", "related_pin", "timing_type", "when")}
+        if timing_type == pulse.MIN_PULSE_WIDTH:
+            # one axis: the values of the placeholder column
+            for name in ("rise_constraint", "fall_constraint"):
+                values = group["tables"].get(name)
+                if values is None:
+                    entry[name] = None
+                    continue
+                rows = group["grids"][name][0]
+                entry.setdefault("index_1", rows)
+                if rows != entry["index_1"]:
+                    raise CharacterisationError(f"{cell_name}/{pin}/{timing_type}: tables on two"
+                                                f" grids")
+                entry[name] = [ceil_resolution(values[(a, 0)]) for a in range(len(rows))]
+            pulses.append(entry)
+            continue
         present = [name for name in ("rise_constraint", "fall_constraint")
                    if name in group["tables"]]
         entry["index_1"], entry["index_2"] = group["grids"][present[0]]
@@ -147,13 +164,13 @@ def record(ctx: Context, cell_name: str, outcome: Outcome, *, delay_points=None,
         "points": [{k: r.get(k) for k in ("pin", "timing_type", "table", "side_index",
                                           "related_slew", "constrained_slew", "value",
                                           "passfail", "samples", "simulations", "runs", "hits",
-                                          "cpu", "prediction", "gap")}
+                                          "cpu", "prediction", "gap", "trend")}
                    for r in searches if "value" in r],
         "wall": outcome.wall,
         "workers": outcome.workers or workers(),
     }
     return {"cell": cell_name, "corner": ctx.corner, "kit_digest": digest,
-            "ngspice": kit.ngspice_version(), "constraints": constraints,
+            "ngspice": kit.ngspice_version(), "constraints": constraints, "pulses": pulses,
             "delays": delay_entries, "capacitance": capacitance, "left_out": left_out,
             "stats": stats}
 

@@ -5,11 +5,11 @@ import time
 from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 from dataclasses import dataclass, field
 
-from lutra import delays
+from lutra import delays, pulse
 from lutra.characterise import worker
 from lutra.characterise.base import CharacterisationError, Context, _cell, workers
 from lutra.characterise.grid import (DELAY_GRID, _depends, _prediction, constraint_tables,
-                                     seed_key)
+                                     pulse_tables, seed_key)
 from lutra.characterise.progress import Progress, progress_key
 from lutra.characterise.worker import SEARCHES
 
@@ -25,11 +25,13 @@ class Outcome:
 
 def run_all(ctx: Context, cell_names: list[str], *, seeds=None, pins=None, points=None,
             delay_points=None, delay_outputs=None, asynchronous=True, jobs=None,
-            grids=None, search_kind=SEARCHES[0], delays_too=True) -> Outcome:
+            grids=None, search_kind=SEARCHES[0], delays_too=True, constraints=True,
+            pulses=True) -> Outcome:
     """Run every job; seeds maps seed_key(...) to a value.
 
     search_kind names the constraint search; delays_too=False leaves out
-    the delay and capacitance jobs.
+    the delay and capacitance jobs, constraints=False the constraint
+    searches and pulses=False the pulse width searches.
     """
     if search_kind not in SEARCHES:
         raise CharacterisationError(f"unknown search {search_kind!r}")
@@ -43,7 +45,9 @@ def run_all(ctx: Context, cell_names: list[str], *, seeds=None, pins=None, point
 
     for name in cell_names:
         cell = _cell(name)
-        for table in constraint_tables(cell, pins, points, grids):
+        tables = constraint_tables(cell, pins, points, grids) if constraints else []
+        tables += pulse_tables(cell, pins, points) if pulses else []
+        for table in tables:
             key = (name, table["pin"], table["timing_type"], table["table"], table["side_index"])
             finished[key] = {}
             gaps[key] = {}
@@ -58,6 +62,9 @@ def run_all(ctx: Context, cell_names: list[str], *, seeds=None, pins=None, point
                            index_2=[axes[1][k] for k in cols],
                            related_slew=axes[0][i], constrained_slew=axes[1][j],
                            search=search_kind)
+                if table["timing_type"] == pulse.MIN_PULSE_WIDTH:
+                    # a pulse has one transition, its pin's own
+                    job["constrained_slew"] = axes[0][i]
                 key_seed = seed_key(name, table["pin"], table["timing_type"], table["table"],
                                     axes[0][i], axes[1][j], table["when"])
                 if seeds is not None:

@@ -3,7 +3,7 @@
 # ---------------------------------------------------------------------------
 from pathlib import Path
 
-from lutra import cells, delays, kit, method, search, spice
+from lutra import cells, delays, kit, method, pulse, search, spice
 from lutra.characterise.base import CharacterisationError, Context, _cell, cpu_seconds
 from lutra.characterise.grid import DELAY_GRID
 
@@ -51,30 +51,50 @@ FAILURES = (method.MethodError, spice.SimulationError, cells.CellError, ValueErr
 SEARCHES = ("interpolation", "bisection")
 
 
-def run_search(ctx: Context, job: dict) -> dict:
-    started = cpu_seconds()
-    cell = _cell(job["cell"])
+def _constraint_steps(ctx: Context, cell, job: dict):
+    """Check, deck kind, title, plan and evaluate of a constraint search."""
     constraint = next(c for c in cell.constraints if c.pin == job["pin"]
                       and job["timing_type"] in c.checks and c.when == job.get("when", ""))
     check = method.Check(cell, constraint, job["timing_type"], job["edge"],
                          job["related_slew"] * ctx.time_unit,
                          job["constrained_slew"] * ctx.time_unit, job["side"])
-    elec = ctx.elec
+    title = {"check": job["timing_type"], "pin": check.pin, "related_pin": check.related_pin}
     criterion = "excursion" if check.kind == "removal" else "delay"
+    return check, "constraint", title, criterion, method.plan, method.evaluate, True
+
+
+def _pulse_steps(ctx: Context, cell, job: dict):
+    """The same for a pulse width search, at the pin's own transition.
+
+    The delay trend is measured and kept but does not judge a pulse: the
+    edge that ends the pulse acts on the output while it still moves, so
+    the delay falls legitimately as the width shrinks (method datasheet,
+    section 3.1).
+    """
+    if not any(p.pin == job["pin"] and job["level"] in p.levels for p in cell.pulses):
+        raise CharacterisationError(f"{cell.name} has no {job['level']} pulse on {job['pin']}")
+    check = pulse.PulseCheck(cell, job["pin"], job["level"], job["related_slew"] * ctx.time_unit,
+                             job["side"])
+    title = {"check": f"{job['level']} {pulse.MIN_PULSE_WIDTH}", "pin": check.pin}
+    return check, "pulse", title, "delay", pulse.plan, pulse.evaluate, False
+
+
+def run_search(ctx: Context, job: dict) -> dict:
+    started = cpu_seconds()
+    cell = _cell(job["cell"])
+    steps = _pulse_steps if job["timing_type"] == pulse.MIN_PULSE_WIDTH else _constraint_steps
+    check, deck, title, criterion, plan, evaluate, trend = steps(ctx, cell, job)
+    elec = ctx.elec
     loads = {out: method.CONSTRAINT_LOAD for out in cell.outputs}
     runner = _runner(ctx)
     before, batches, hits = runner.count, runner.runs, runner.hits
-    title = {"check": job["timing_type"], "pin": check.pin, "related_pin": check.related_pin}
-
-    def settings(chosen, margins):
-        return [method.plan(chosen, elec, margin) for margin in margins]
 
     def simulate(chosen, margins):
-        plans = settings(chosen, margins)
-        found = runner.run_many("constraint", cell.name, _vectors(cell), [
+        plans = [plan(chosen, elec, margin) for margin in margins]
+        found = runner.run_many(deck, cell.name, _vectors(cell), [
             dict(_deck_fields(ctx, cell, setting.waveforms, loads, title), stop=setting.stop)
             for setting in plans])
-        return [method.evaluate(data, chosen, elec, setting, margin)
+        return [evaluate(data, chosen, elec, setting, margin)
                 for data, setting, margin in zip(found, plans, margins)]
 
     def pushes(sample, reference):
@@ -83,12 +103,12 @@ def run_search(ctx: Context, job: dict) -> dict:
     kind = job.get("search", SEARCHES[0])
     if kind == "bisection":
         finder = search.Search(lambda margin: simulate(check, [margin])[0], pushes,
-                               check.window(elec), criterion)
+                               check.window(elec), criterion, trend=trend)
     elif kind == "interpolation":
         finder = search.Interpolation(
             lambda margins: simulate(check, margins), pushes,
             lambda sample, reference: method.pushout_metric(sample, reference, elec, criterion),
-            check.window(elec), criterion)
+            check.window(elec), criterion, trend=trend)
     else:
         raise CharacterisationError(f"unknown search {kind!r}")
     prediction = job.get("prediction")
@@ -104,7 +124,8 @@ def run_search(ctx: Context, job: dict) -> dict:
         out.update(error=f"{type(error).__name__}: {error}", samples=len(finder.samples))
     else:
         out.update(value=result.value / ctx.time_unit, passfail=result.passfail / ctx.time_unit,
-                   samples=result.simulations, good=result.good, problems=result.problems)
+                   samples=result.simulations, good=result.good, problems=result.problems,
+                   trend=result.trend)
     # ngspice transients and processes of this search; cache hits are counted apart
     out.update(simulations=runner.count - before, runs=runner.runs - batches,
                hits=runner.hits - hits, cpu=cpu_seconds() - started)

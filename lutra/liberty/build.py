@@ -33,6 +33,34 @@ def _table(name, template, arc, second_places) -> Group:
     ])
 
 
+def _pulse_table(name, arc) -> Group:
+    """A one-dimensional table on the pin's own transition."""
+    where = f"{arc['pin']} {arc['timing_type']} {name}"
+    index_1 = axis_text(arc["index_1"], TIME_PLACES, f"{where} index_1")
+    values = arc[name]
+    if not isinstance(values, list) or len(values) != len(arc["index_1"]) or \
+            any(isinstance(value, list) for value in values):
+        raise LibertyError(f"{where}: values are not one row of {len(arc['index_1'])} numbers")
+    return Group(name, ["lutra_pulse"], [
+        Complex("index_1", [index_1]),
+        Complex("values", [number_list(values, TIME_PLACES)]),
+    ])
+
+
+def _pulse_timing(arc) -> Group:
+    if arc["related_pin"] != arc["pin"] or arc["timing_type"] != "min_pulse_width":
+        raise LibertyError(f"{arc['pin']}: a pulse width relates to its own pin, not"
+                           f" {arc['related_pin']} as {arc['timing_type']}")
+    present = [name for name in CONSTRAINT_TABLES if arc.get(name) is not None]
+    if not present:
+        raise LibertyError(f"{arc['pin']} min_pulse_width holds no table")
+    return Group("timing", [], [
+        Attribute("related_pin", quote(arc["related_pin"])),
+        Attribute("timing_type", arc["timing_type"]),
+        *[_pulse_table(name, arc) for name in present],
+    ])
+
+
 def _timing(arc, tables, template, second_places, with_sense) -> Group:
     timing = Group("timing", [], [
         Attribute("related_pin", quote(arc["related_pin"])),
@@ -99,6 +127,10 @@ def cell_group(description: dict, record: dict, area: float) -> Group:
                                f"names a pin that is not an input")
         pins[arc["pin"]].children.append(
             _timing(arc, CONSTRAINT_TABLES, "lutra_constraint", TIME_PLACES, False))
+    for arc in record.get("pulses") or []:
+        if arc["pin"] not in inputs:
+            raise LibertyError(f"{name}: pulse width on {arc['pin']}, which is not an input")
+        pins[arc["pin"]].children.append(_pulse_timing(arc))
     for arc in record.get("delays") or []:
         if arc["pin"] not in outputs or arc["related_pin"] not in inputs:
             raise LibertyError(f"{name}: delay {arc['related_pin']} to {arc['pin']} "

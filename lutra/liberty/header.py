@@ -65,8 +65,8 @@ def kit_library(corner: str) -> Group:
 
 
 def _template(name, variables, grid, places, what) -> Group:
-    if len(grid) != 2:
-        raise LibertyError(f"{what} grid must hold index_1 and index_2")
+    if len(grid) != len(variables):
+        raise LibertyError(f"{what} grid must hold {len(variables)} indices")
     children = [Attribute(f"variable_{n + 1}", variable) for n, variable in enumerate(variables)]
     children += [Complex(f"index_{n + 1}", [axis_text(points, places[n], f"{what} index_{n + 1}")])
                  for n, points in enumerate(grid)]
@@ -95,6 +95,9 @@ def kit_header(corner: str, *, constraint_grid, delay_grid) -> Group:
                   constraint_grid, (TIME_PLACES, TIME_PLACES), "constraint"),
         _template("lutra_delay", ["input_net_transition", "total_output_net_capacitance"],
                   delay_grid, (TIME_PLACES, CAPACITANCE_PLACES), "delay"),
+        # pulse widths, on the delay grid's transitions
+        _template("lutra_pulse", ["constrained_pin_transition"], delay_grid[:1], (TIME_PLACES,),
+                  "pulse"),
     ]
     library.children[position:position] = templates
 

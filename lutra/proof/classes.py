@@ -12,14 +12,17 @@ from pathlib import Path
 
 from lutra import cells, liberty
 from lutra.arcs import CHECK_KIND
+from lutra.pulse import MIN_PULSE_WIDTH
 
 COLUMNS = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")
 
-# constraint classes first, then the delay groups of the report
+# constraint classes first, then the delay groups and the pulse widths of the
+# report; the specification bounds only the constraint classes
 CONSTRAINT_CLASSES = ("data", "scan", "async", "latch", "gate")
 DELAY_GROUPS = {"cell_rise": "delay", "cell_fall": "delay",
                 "rise_transition": "transition", "fall_transition": "transition"}
-ORDER = CONSTRAINT_CLASSES + ("delay", "transition")
+PULSE_GROUP = "pulse"
+ORDER = CONSTRAINT_CLASSES + ("delay", "transition", PULSE_GROUP)
 
 CONSTRAINT_TABLES = {"rise_constraint", "fall_constraint"}
 TABLE_KINDS       = CONSTRAINT_TABLES | set(DELAY_GROUPS)
@@ -82,7 +85,16 @@ def _description(name: str, known: dict) -> cells.Cell:
 
 def classify(cell: cells.Cell, related_pin: str, pin: str, timing_type: str, table: str,
              where: str) -> str:
-    """Arc class of a constraint row, or delay or transition for a delay row."""
+    """Arc class of a constraint row, delay or transition for a delay row, pulse for a width."""
+    if timing_type == MIN_PULSE_WIDTH:
+        level = {"rise_constraint": "high", "fall_constraint": "low"}.get(table)
+        if level is None:
+            raise ClassError(f"{where}: {table!r} is not a pulse width table")
+        if related_pin == pin and any(entry.pin == pin and level in entry.levels
+                                      for entry in cell.pulses):
+            return PULSE_GROUP
+        raise ClassError(f"{where}: {cell.name} has no {level} pulse width on {pin}"
+                         f" related to {related_pin}")
     if timing_type in CHECK_KIND:
         if table not in CONSTRAINT_TABLES:
             raise ClassError(f"{where}: {table!r} is not a constraint table")

@@ -7,6 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from lutra import cells, liberty
+from lutra.pulse import MIN_PULSE_WIDTH
 from lutra.proof.classes import (CONSTRAINT_CLASSES, ORDER, SLACK_PS, ClassError, Entry,
                                  check_coverage, check_corner, liberty_files, library_tables,
                                  median, read_bounds, read_reference)
@@ -172,6 +173,14 @@ def left_out(description: cells.Cell, lib_path: Path, corner: str,
             missing.append(LeftOut(f"{name}/{constraint.pin}/{timing_type}",
                                    constraint.related_pin, reasons(pending, key)))
 
+    # pulse widths, one group per pin holding a table per level
+    for entry in description.pulses:
+        if _present(timings(entry.pin), entry.pin, MIN_PULSE_WIDTH):
+            continue
+        key = pending_key(name, corner, entry.pin, MIN_PULSE_WIDTH)
+        missing.append(LeftOut(f"{name}/{entry.pin}/{MIN_PULSE_WIDTH}", entry.pin,
+                               reasons(pending, key)))
+
     # delay arcs are named with their related pin, as the characterisation record names them
     for delay in description.delays:
         if _present(timings(delay.pin), delay.related_pin, delay.timing_type):
@@ -267,14 +276,14 @@ def page(cell: str, corner: str, csv_path, bounds_path, lib_path, summaries: lis
     # groups left out
     lines += ["## 4 Groups left out", ""]
     if groups:
-        lines += [f"The constraint groups and delay arcs below are called for by the cell "
+        lines += [f"The constraint groups, delay arcs and pulse widths below are called for by the cell "
                   f"description but are not in {lib_path}.", "",
                   "| Group | Related pin | Reason |", "|---|---|---|"]
         for group in groups:
             lines.append(f"| {group.group} | {group.related_pin} | {group.reason} |")
     else:
         lines.append(f"Every constraint group of the cell description is in {lib_path}, "
-                     f"and so is every delay arc.")
+                     f"and so is every delay arc and pulse width.")
     lines.append("")
     return "\n".join(lines)
 

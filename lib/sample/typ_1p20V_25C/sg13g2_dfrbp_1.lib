@@ -53,6 +53,10 @@ library (lutra_typ_1p20V_25C) {
     index_1 ("0.0186, 0.0500, 0.1000, 0.2000, 0.4000, 0.8000, 1.5000, 2.5074");
     index_2 ("0.00100, 0.00500, 0.01170, 0.02340, 0.05000, 0.10000, 0.18000, 0.30000");
   }
+  lu_table_template (lutra_pulse) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.0186, 0.0500, 0.1000, 0.2000, 0.4000, 0.8000, 1.5000, 2.5074");
+  }
   cell (sg13g2_dfrbp_1) {
     area : 52.6176;
     pg_pin (VDD) {

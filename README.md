@@ -1,6 +1,6 @@
 # LUTRA
 
-LUTRA characterises the sequential cells of the IHP SG13G2 standard-cell library in ngspice and writes a Liberty subset (setup, hold, recovery and removal checks, clock-to-output and clear arcs, input capacitance) for a registered I/O macro. Every table comes from the project's own transistor-level runs on the kit's SPICE netlists. The kit's Liberty files are read for their header and for comparison only.
+LUTRA characterises the sequential cells of the IHP SG13G2 standard-cell library in ngspice and writes a Liberty subset (setup, hold, recovery and removal checks, minimum pulse widths, clock-to-output and clear arcs, input capacitance) for a registered I/O macro. Every table comes from the project's own transistor-level runs on the kit's SPICE netlists. The kit's Liberty files are read for their header and for comparison only.
 
 ## Set-up and use
 
@@ -30,6 +30,8 @@ bin/lutra characterise sg13g2_dfrbp_1 --pins D --constraints-only --build build/
 bin/lutra side-by-side build/sbs-bisection/results/typ_1p20V_25C/sg13g2_dfrbp_1.json \
     build/sbs-interpolation/results/typ_1p20V_25C/sg13g2_dfrbp_1.json --names B I
 ```
+
+Minimum pulse widths (CLK high and low, RESET_B low) come from the same search on the width between the pin's threshold crossings (method datasheet, section 3.1). `bin/lutra characterise CELL... --pulses-only` runs them alone and writes each cell's committed file again with them, every other group read back from the file as it stands.
 
 `bin/lutra startup` runs one constraint deck whole and cut to a 1 ps transient, and a batch of margins against as many lone runs, and prints ngspice's start-up share of a run.
 
@@ -64,6 +66,21 @@ The interpolation study runs outside CI. `make study STUDY=S1` searches every mi
 
 `make bench` prints the parse time of each of the kit's Liberty files and fails one that takes more than 10 s. Scaling and conversion never round. The method datasheet, section 10 (Liberty editor), gives the rule for the places they write.
 
+## OpenSTA beside the kit's library
+
+A design that uses the subset reads it into OpenSTA together with the kit's library of the same corner. OpenSTA 3.1.0 links each instance to the first library read that holds its cell and takes the cell's timing from the last one, so the merged subset must be read after the kit's library. OpenSTA then matches the ports and timing groups of the two cells of each name. The subset's cells declare pg_pin VDD and VSS and the kit's cells do not, so a warning of the following form is expected for each cell and supply pin:
+
+```
+Warning 1110: cell lutra_typ_1p20V_25C/sg13g2_dfrbp_1 port VDD not found in cell sg13g2_stdcell_typ_1p20V_25C/sg13g2_dfrbp_1.
+```
+
+`tests/test_opensta.py` merges the committed files of typ_1p20V_25C, reads them after the kit's library with one sg13g2_dfrbp_1 and one sg13g2_dfrbpq_2 (`tests/cases/opensta_pair.v`), and fails when:
+
+- any other warning is printed, such as Warning 1111 for a timing group of the kit's cell that the subset's cell lacks
+- no pulse-width check is reported for CLK or RESET_B of either flop
+- a required width differs from the subset's table at the ports' 18.6 ps transition, the tables' first index (the kit's values differ there, so the test tells which library gave the width)
+- `sta` is missing, exits with an error or runs longer than 60 s
+
 ## Tools
 
 The tools below must be on the machine. The Python packages are pinned in `pyproject.toml` and installed into `.venv` by make.
@@ -73,6 +90,7 @@ The tools below must be on the machine. The Python packages are pinned in `pypro
 | ngspice (45, with OSDI) | every simulation |
 | Python 3.11 | the `lutra` package |
 | signoff | the project's sign-off (`signoff run signoff/lutra.toml`) |
+| OpenSTA (`sta`, 3.1.0) | the subset read beside the kit's library (`tests/test_opensta.py`) |
 | make, patch, taskset | jobs, planted faults, CI timing |
 
 `signoff` is the project's sign-off. Its last line gives the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which `make test` prints at the end.

@@ -13,6 +13,7 @@ The table below gives the figures of every arc class of the cell. Constraint cla
 | async | 96 | 1.67 | 10.02 | 12.20 |
 | delay | 192 | -16.57 | 16.57 | n/a |
 | transition | 192 | -2.46 | 2.46 | n/a |
+| pulse | 24 | -252.29 | 252.29 | n/a |
 
 ## 2 Error histograms
 
@@ -154,6 +155,40 @@ Each class is counted by its error in ps and in percent of the kit value. A bin 
     [   50,   inf)      0
 ```
 
+### 2.5 pulse
+
+```text
+        error (ps)  count
+    [ -inf,   -50)     17  ########################################
+    [  -50,   -20)      3  ########
+    [  -20,   -10)      1  ###
+    [  -10,    -5)      0
+    [   -5,    -2)      1  ###
+    [   -2,    -1)      0
+    [   -1,     0)      0
+    [    0,     1)      0
+    [    1,     2)      1  ###
+    [    2,     5)      0
+    [    5,    10)      0
+    [   10,    20)      1  ###
+    [   20,    50)      0
+    [   50,   inf)      0
+
+         error (%)  count
+    [ -inf,   -50)     13  ########################################
+    [  -50,   -25)      5  ################
+    [  -25,   -10)      3  ##########
+    [  -10,    -5)      0
+    [   -5,    -2)      1  ####
+    [   -2,     0)      0
+    [    0,     2)      1  ####
+    [    2,     5)      0
+    [    5,    10)      0
+    [   10,    25)      1  ####
+    [   25,    50)      0
+    [   50,   inf)      0
+```
+
 ## 3 Misses
 
 The constraint entries below exceed the bound of their class.
@@ -211,4 +246,4 @@ The constraint entries below exceed the bound of their class.
 
 ## 4 Groups left out
 
-Every constraint group of the cell description is in lib/typ_1p20V_25C/sg13g2_dfrbpq_2.lib, and so is every delay arc.
+Every constraint group of the cell description is in lib/typ_1p20V_25C/sg13g2_dfrbpq_2.lib, and so is every delay arc and pulse width.
