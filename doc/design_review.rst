@@ -538,3 +538,44 @@ The table below holds every failing case found in the plan and in the builds, wi
      - medium
      - A pulse width row is of its own group, which the report shows and no class bound judges, and the report looks for every ``[[pulse]]`` table of the description.
      - ``test_classes.py`` pulse width cases; ``test_report.py`` pulse group and left-out pulse width
+   * - X-1
+     - With the pushout one-sided, a CLK low pulse of sg13g2_dfrbp_1 at 2.5074 ns as wide as the written 442.3 ps gave a clock-to-Q of 403.1 ps against a reference of 478.7 ps, 16 % faster than the delay table, which a hold check downstream takes as the earliest arrival.
+     - medium
+     - None yet. A pushout holding the delay within p either way was tried in run P2: below the too-fast band the delay swings back inside p before the pass-fail edge, so a passing width lay below a failing one and the search left both CLK groups out. The pushout stays one-sided as the issue states it, section 3.1 gives the limit, and ``plan:method:pulse-min-delay`` keeps it open.
+     - ``test_pulse.py`` fast-band flop, a listed miss; run P2
+   * - X-2
+     - With the trend not judged, a band of too slow widths between S + 5 ps and S + 50 ps went unseen: a made-up flop 30 % slow from 63 to 83 ps gave a value of 41.25 ps and no problem, and the bisection likewise with a band from 52 to 72 ps.
+     - medium
+     - A pulse search also needs S + 10, 20, 30 and 40 ps to pass.
+     - ``test_pulse.py`` slow band above the value, both searches
+   * - X-3
+     - ``--pulses-only`` wrote every other group back under the current kit digest, so a file of an older kit passed the digest check afterwards; a missing file failed only after all 64 searches.
+     - medium
+     - The run checks each file's digest against the kit, and that the file is there, before it starts.
+     - ``test_characterise.py`` a pulse run needs a file of this kit, stale and missing
+   * - X-4
+     - No test said which searches the delay trend judges: turning it off for every constraint search, or on for pulses, left every test passing.
+     - medium
+     - A test records the arguments each search is built with.
+     - ``test_characterise.py`` each search takes its own criteria
+   * - X-5
+     - 124 lattice steps of 0.25 ps exceed the full ramp of an 18.6 ps transition by 4e-25 s, so W-3's strict comparison still wrote two PWL corners at one time.
+     - low
+     - A flat top shorter than 1 fs is drawn as an apex.
+     - ``test_pulse.py`` a width equal to its ramp has one apex
+   * - X-6
+     - Reading a file whose two pulse tables of one pin had different ``index_1`` put the second table's values on the first's index.
+     - low
+     - Reading refuses pulse tables of one pin on two indices, as the builder writes one.
+     - ``test_liberty.py`` pulse tables on two indices
+   * - X-7
+     - A ``[[pulse]]`` on a latch's enable was accepted, and its low pulse would pass at any width, since the latch is open before the pulse.
+     - low
+     - A clock pulse needs a flip-flop until latch sequences are built (build order step 7).
+     - ``test_cells.py`` a pulse on a latch enable is refused
+   * - X-8
+     - No case sat just past the 0.01 ps no-pulse width or checked the side-edge gap against the datasheet, the OpenSTA test read only the first index, and the datasheet said that every lattice sample below the fail ends is checked, which holds for the interpolating search only.
+     - low
+     - Cases at 0.9 and 1.1 times the tolerance, the side edges at 1.2 ns and 1.5 ns, OpenSTA at 0.3 ns and 2.0 ns against the table, and the datasheet sentence corrected.
+     - ``test_pulse.py`` tolerance and side-edge cases; ``test_opensta.py`` off the grid
+

@@ -79,7 +79,7 @@ Every output is judged, and the worse of Q and Q_N decides. The deck asserts tha
 
 Every clock and asynchronous pin that the kit's cell constrains with ``min_pulse_width`` gets the same group, so the subset can stand in for the kit's cell in STA without losing a check: CLK high and low and RESET_B low on both flops, as the ``[[pulse]]`` tables of the cell descriptions name them. The group is written on the pin itself as ``timing_type : min_pulse_width`` with ``related_pin`` the pin, ``rise_constraint`` for the high pulse and ``fall_constraint`` for the low pulse, as the kit's groups use them. The table is one-dimensional on the pin's own transition (template ``lutra_pulse``, ``variable_1 : constrained_pin_transition``, ``index_1`` the 8 input transitions of the delay grid), and both edges of a pulse have that transition.
 
-The search variable S is the width between the pin's two input threshold crossings, so a larger S is safer. The search of section 4 runs on it with its limits, lattices and checks. The reference width is 2 ns plus one full ramp, a flat top of 2 ns at the rail. The written value is the pushout value, the largest over the side states.
+The search variable S is the width between the pin's two input threshold crossings, so a larger S is safer. The search of section 4 runs on it with its limits, lattices and checks, and four more margins that must pass, S + 10, 20, 30 and 40 ps. The reference width is 2 ns plus one full ramp, a flat top of 2 ns at the rail. The written value is the pushout value, the largest over the side states.
 
 .. list-table::
    :header-rows: 1
@@ -90,28 +90,30 @@ The search variable S is the width between the pin's two input threshold crossin
      - Pass-fail criterion
      - Pushout criterion
    * - CLK high
-     - Q = old, then D = new 0.8 ns before the pulse starts
+     - Q = old, then D = new at 1.2 ns, 0.8 ns before the pulse starts
      - CLK rises, then falls S later
      - Q settles to new, and still holds it after the falling edge
      - clock-to-output from the rising edge at most (1 + p) times the reference
    * - CLK low
-     - CLK high after loading Q = old, then D = new
+     - CLK high after loading Q = old, then D = new at 1.2 ns
      - CLK falls, then rises S later
      - Q settles to new
      - clock-to-output from the rising edge that ends the pulse at most (1 + p) times the reference
    * - RESET_B low
-     - Q = 1, then the clock and D at their side levels, the clock first
+     - Q = 1, then the clock at 1.2 ns and D 0.3 ns after it, each at its side level
      - RESET_B falls, then rises S later
      - Q settles to 0 and stays there after the release
      - RESET_B-to-output from the falling edge at most (1 + p) times the reference
 
-The criteria are those of setup and recovery, for the same reason: the flop must take its new state through the pulse, and a narrow pulse may slow that by no more than the pushout, so a path timed with the table's clock-to-output still holds. A high pulse that ends too soon lets the slave latch lose the value it has just taken, which the settled level after the falling edge catches. A low pulse that ends too soon leaves the master no time to take D, and a clear that ends too soon lets the latches fall back to the stored 1. A clock pulse captures a 1 over a stored 0 and a 0 over a stored 1, from the first data vector that stores each. A RESET_B pulse runs under all four levels of CLK and D.
+The criteria are those of setup and recovery, for the same reason: the flop must take its new state through the pulse, and a narrow pulse may slow that by no more than the pushout, so a path timed at its latest with the table's clock-to-output still holds. A high pulse that ends too soon lets the slave latch lose the value it has just taken, which the settled level after the falling edge catches. A low pulse that ends too soon leaves the master no time to take D, and a clear that ends too soon lets the latches fall back to the stored 1. A clock pulse captures a 1 over a stored 0 and a 0 over a stored 1, from the first data vector that stores each. A RESET_B pulse runs under all four levels of CLK and D.
 
 Where a pulse is narrower than its ramps, the two ramps meet in a triangle short of the rail, and the PWL source draws it with its apex where the two lines cross. The width is measured on the pin's own waveform: the crossings are found by straight lines between time points, which are the PWL source's exact waveform, and they must lie within 0.01 ps of their plan. A pulse whose apex does not pass the threshold has no width and fails, whatever the outputs do. A pulse measured where none was planned, no pulse where one was, or a crossing off its plan ends the search with an error.
 
-The delay trend of section 4 is measured for every pulse search and kept in the result records, but it does not judge a pulse. The edge that ends a pulse acts on the output while the output still moves, so the delay falls as the width shrinks without any fault of the search. In run P0, 18 of the 128 searches found such a fall. At 18.6 ps the CLK high clock-to-Q_N of sg13g2_dfrbp_1 fell from 161.1 ps at 158 ps width to 158.9 ps at 120 ps, where the falling clock edge comes 40 ps before Q_N crosses. The capture after a CLK low triangle at 2.5074 ns fell by 22 ps as the triangle narrowed, since the clock's inner nodes no longer reach the rail. The Q fall after a RESET_B pulse fell by 0.14 ps. Judged, the trend would leave out every CLK group. The other checks of section 4 judge every pulse search. These are the margins above the value that must pass and those below the pass-fail value that must fail, every lattice sample below either fail end, and the convergence and count limits. ``plan:search:pulse-delay-trend`` in ``signoff/pending`` keeps the unjudged trend open until a trend criterion for stimuli of two edges on one pin is built.
+The delay trend of section 4 is measured for every pulse search and kept in the result records, but it does not judge a pulse. The edge that ends a pulse acts on the output while the output still moves, so the delay falls as the width shrinks without any fault of the search. In run P0, 18 of the 128 searches found such a fall. At 18.6 ps the CLK high clock-to-Q_N of sg13g2_dfrbp_1 fell from 161.1 ps at 158 ps width to 158.9 ps at 120 ps, where the falling clock edge comes 40 ps before Q_N crosses. The capture after a CLK low triangle at 2.5074 ns fell by 22 ps as the triangle narrowed, since the clock's inner nodes no longer reach the rail. The Q fall after a RESET_B pulse fell by 0.14 ps. Judged, the trend would leave out every CLK group. The other checks of section 4 judge every pulse search. These are the margins above the value that must pass and those below the pass-fail value that must fail, the convergence and count limits, and in the interpolating search every lattice sample below either fail end. Since the trend no longer looks at the 50 ps above the value, the four margins between S + 5 ps and S + 50 ps must pass as well, so that a band of too slow widths there is found (design review, row X-2). They cost 4 simulations a point (run P3). ``plan:search:pulse-delay-trend`` in ``signoff/pending`` keeps the unjudged trend open until a trend criterion for stimuli of two edges on one pin is built.
 
-Run P1 wrote the tables below, in ps at the fastest transition (18.6 ps) beside the kit's. ``signoff`` re-simulates the first entry of each table (section 8), and a separately written deck checks the CLK high width of sg13g2_dfrbp_1 (``test_second_opinion_pulse.py``).
+The pushout bounds the delay from above only, as for setup, so a pulse may also make the output faster than its reference, which the table's clock-to-output does not show to a hold check downstream. At 2.5074 ns, a CLK low pulse of sg13g2_dfrbp_1 as wide as the written 442.3 ps gives a clock-to-Q of 403.1 ps when it captures a 0, against 478.7 ps at the reference width, 16 % faster (run P4). A pushout holding the delay within p either way was tried in run P2. Below the too-fast band the delay swings back inside p before the pass-fail edge, so a passing width lay below a failing one, and the search left both CLK groups out. The one-sided pushout stays, and ``plan:method:pulse-min-delay`` keeps the limit open.
+
+Run P3 wrote the tables below, in ps at the fastest transition (18.6 ps) beside the kit's. Run P1, before the four margins were added, gave the same values. ``signoff`` re-simulates the first entry of each table (section 8), and a separately written deck checks the CLK high width of sg13g2_dfrbp_1 (``test_second_opinion_pulse.py``).
 
 .. list-table::
    :header-rows: 1
@@ -464,9 +466,18 @@ The runs are listed below.
      - 128 searches, the same values as P1; 18 searches found a falling delay, in every CLK group of both cells and at one point of RESET_B of sg13g2_dfrbp_1 (section 3.1)
    * - P1
      - ``lutra characterise sg13g2_dfrbp_1 sg13g2_dfrbpq_2 --pulses-only --jobs 6 --build build/p1`` with an empty cache, 6 workers
-     - 128 searches, 4.7 min wall, 1,529 CPU s, a median of 19 simulations a point (first points 19.9 and 21.1, seeded 18.9 and 19.0), no group left out, 20 searches with an unjudged trend finding; the pulse widths of the committed files
+     - 128 searches, 4.7 min wall, 1,529 CPU s, a median of 19 simulations a point (first points 19.9 and 21.1, seeded 18.9 and 19.0), no group left out, 20 searches with an unjudged trend finding; the values that P3 wrote again
+   * - P2
+     - ``lutra characterise sg13g2_dfrbp_1 sg13g2_dfrbpq_2 --pulses-only --jobs 6 --build build/p2`` with a pushout holding the delay within p either way, 6 workers
+     - 121 searches; both CLK groups left out, sg13g2_dfrbp_1 at 0.8 ns (a pass at 276.00 ps below a failure at 307.25 ps) and sg13g2_dfrbpq_2 at 1.5 ns (341.00 ps below 401.25 ps); not committed
+   * - P3
+     - ``lutra characterise sg13g2_dfrbp_1 sg13g2_dfrbpq_2 --pulses-only --jobs 6 --build build/p3`` with an empty cache, 6 workers, with the four margins above the value
+     - 128 searches, 4.3 min wall, 1,382 CPU s, a median of 23 simulations a point (first points 23.9 and 25.0, seeded 22.9 and 23.0), no group left out, the values of P1, 25 searches with an unjudged trend finding; the pulse widths of the committed files
+   * - P4
+     - the CLK low pulse of sg13g2_dfrbp_1 at 2.5074 ns capturing a 0, at widths of 398, 410, 442.3, 500 and 6179 ps, by ``pulse.plan`` and ``pulse.evaluate`` from a script outside the repository
+     - clock-to-Q 473.6, 376.9, 403.1, 435.2 and 478.7 ps, every width passing the pass-fail criterion
    * - SO5
-     - ``make sample`` and ``signoff run signoff/lutra.toml`` on the files of P1 under ``taskset -c 0-5``, then ``make classes report``
+     - ``make sample`` and ``signoff run signoff/lutra.toml`` on the files of P1, the same as those of P3, under ``taskset -c 0-5``, then ``make classes report``
      - the CI sample equal to the committed one, SIGNOFF OPEN with only pending rows open, kit median 6.69 % for constraints, arcs 60 of 60, both planted faults caught, both classes within their bounds; the reference CSV of the committed reports
 
 8 Sign-off and second opinions

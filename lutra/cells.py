@@ -471,6 +471,9 @@ def _build(data: dict, stem: str) -> Cell:
     for pulse in pulses:
         if pulse.pin != clock and pulse.pin not in cell.async_pins:
             raise CellError(f"pulse of {pulse.pin}: neither the clock nor an asynchronous pin")
+        # a latch's enable needs sequences of its own, not built yet
+        if pulse.pin == clock and storage.kind != "ff":
+            raise CellError(f"pulse of {pulse.pin}: a clock pulse needs a flip-flop")
         for level in pulse.levels:
             cell.pulse_side_states(pulse.pin, level)
     return cell

@@ -10,7 +10,7 @@ from lutra import arcs, corners, kit, liberty, pulse
 from lutra.characterise import base, grid, output, records, schedule, startup, worker
 from lutra.proof import classes, report, sidebyside, study, unseen
 from lutra.liberty import LibertyError, parser
-from lutra.liberty.merge import merge as merge_files, merge_checked
+from lutra.liberty.merge import check_digest, merge as merge_files, merge_checked
 
 ROOT = base.ROOT
 
@@ -44,7 +44,11 @@ def record_from_liberty(path: Path, cell_name: str) -> dict:
                         raise base.CharacterisationError(
                             f"{path}: {cell_name}/{pin.name} {group.kind} of"
                             f" {pulse.MIN_PULSE_WIDTH} is not one-dimensional")
-                    entry.setdefault("index_1", table.axis(1))
+                    # the record holds one index for both tables, as they are written
+                    if entry.setdefault("index_1", table.axis(1)) != table.axis(1):
+                        raise base.CharacterisationError(
+                            f"{path}: {cell_name}/{pin.name} {pulse.MIN_PULSE_WIDTH} tables on"
+                            f" two indices")
                     entry[group.kind] = table.values()[0]
                     continue
                 if "index_1" not in entry:
@@ -113,6 +117,16 @@ def cmd_characterise(args):
     # Liberty file, since the file would lack the groups that were not run
     partial = args.pins is not None or args.constraints_only
     whole = not (args.constraints_only or args.pulses_only)
+    if args.pulses_only and not partial:
+        # the groups read back must come from the kit on this machine
+        for name in args.cells:
+            target = Path(args.out) / args.corner / f"{name}.lib"
+            if not target.is_file():
+                raise base.CharacterisationError(f"no {target} to add the pulse widths to")
+            try:
+                check_digest(target, digest)
+            except LibertyError as error:
+                raise base.CharacterisationError(str(error)) from None
     outcome = schedule.run_all(ctx, args.cells, jobs=args.jobs, grids=grid.load_grids(args.corner),
                                pins=args.pins, search_kind=args.search, delays_too=whole,
                                constraints=not args.pulses_only,

@@ -5,6 +5,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from lutra import search
 from lutra.cells import PULSE_TABLES
 from lutra.method import (FAST_SLEW, INIT_EDGE, INIT_WIDTH, OBSERVE, PRESET_DATA, READY,
                           REFERENCE_MARGIN, Electrical, MethodError, Sample, judge_outputs)
@@ -13,6 +14,11 @@ from lutra.spice import Edge, SimulationError, Waveform
 MIN_PULSE_WIDTH   = "min_pulse_width"
 SIDE_GAP          = 0.3e-9    # between the side edges before the pulse
 PLANNED_TOLERANCE = 0.01e-12  # measured against planned crossings of the PWL source
+CORNER_GAP        = 1e-15     # a flat top shorter than this is drawn as an apex
+
+# the search's limits, with more margins above the value that must pass, since
+# the delay trend does not judge a pulse (method datasheet, section 3.1)
+LIMITS = search.Limits(above=tuple(extra * search.PS for extra in (0.25, 5, 10, 20, 30, 40, 50)))
 
 
 @dataclass
@@ -110,7 +116,7 @@ class PulseWaveform:
         if begin_1 <= points[-1][0]:
             raise SimulationError(f"pulse overlaps the edge before it near {self.first.time:.4e} s")
         low, high = level * vdd, self.first.level * vdd
-        if begin_2 > begin_1 + full_1:
+        if begin_2 > begin_1 + full_1 + CORNER_GAP:
             return points + [(begin_1, low), (begin_1 + full_1, high),
                              (begin_2, high), (begin_2 + full_2, low)]
         # share of the swing where the lines meet: (t - b1)/r1 = 1 - (t - b2)/r2

@@ -211,6 +211,15 @@ def test_garbled_description_raises(tmp_path, old, new):
         load("sg13g2_dfrbp_1", folder)
 
 
+def test_a_pulse_on_a_latch_enable_is_refused(tmp_path):
+    text = (CASES / "cell_latch.toml").read_text()
+    (tmp_path / "cell_latch.toml").write_text(text + '\n[[pulse]]\npin    = "G"\n'
+                                                     'levels = ["high", "low"]\n')
+    with pytest.raises(CellError, match="needs a flip-flop"):
+        load("cell_latch", tmp_path)
+    assert load("cell_latch", CASES).pulses == []
+
+
 def test_description_without_pulses_loads(tmp_path):
     text = (CELLS / "sg13g2_dfrbp_1.toml").read_text()
     (tmp_path / "sg13g2_dfrbp_1.toml").write_text(text[:text.index("# Pulse widths")])
@@ -253,6 +262,8 @@ def test_output_values():
 
 def test_next_state_of_latch(tmp_path):
     text = (CELLS / "sg13g2_dfrbp_1.toml").read_text()
+    # a latch takes no clock pulse table
+    text = text[:text.index("# Pulse widths")]
     text = text.replace('kind       = "ff"', 'kind       = "latch"')
     text = text.replace('clocked_on = "CLK"\nnext_state = "D"',
                         'enable     = "CLK"\ndata_in    = "!D"')

@@ -702,6 +702,50 @@ def test_a_pulse_run_writes_the_file_again_with_its_widths(monkeypatch, tmp_path
     assert "with the pulse widths of this run" in capsys.readouterr().out
 
 
+@pytest.mark.parametrize("change", ["stale", "missing"])
+def test_a_pulse_run_needs_a_file_of_this_kit(monkeypatch, tmp_path, capsys, change):
+    calls = fake_pool(monkeypatch)
+    monkeypatch.setattr(worker, "_RUNNERS", {})
+    out = tmp_path / "lib"
+    (out / "typ_1p20V_25C").mkdir(parents=True)
+    if change == "stale":
+        text = (ROOT / "lib" / "typ_1p20V_25C" / f"{CELL}.lib").read_text()
+        digest = text.split("lutra kit digest ", 1)[1].split(";", 1)[0]
+        (out / "typ_1p20V_25C" / f"{CELL}.lib").write_text(
+            text.replace(f"lutra kit digest {digest}", "lutra kit digest 0ld0ld0ld0ld0ld0", 1))
+    args = ["characterise", CELL, "--pulses-only", "--jobs", "1",
+            "--build", str(tmp_path / "build"), "--out", str(out)]
+    assert cli.main(args) == 2
+    assert calls == []
+    assert ("0ld0ld0ld0ld0ld0" if change == "stale" else "no ") in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("kind", ["interpolation", "bisection"])
+def test_each_search_takes_its_own_criteria(monkeypatch, kind):
+    made = []
+
+    class Stop(Exception):
+        pass
+
+    def recorder(*args, **kwargs):
+        made.append((args, kwargs))
+        raise Stop
+
+    monkeypatch.setattr(worker.search, "Interpolation", recorder)
+    monkeypatch.setattr(worker.search, "Search", recorder)
+    pulse_job = dict(pulse_result("CLK", "high", 0, 0, 0.1), cell=CELL, search=kind,
+                     side=base._cell(CELL).pulse_side_states("CLK", "high")[0])
+    setup_job = dict(search_result(0, 0, 0.1, 0), cell=CELL, search=kind)
+    for job in (setup_job, pulse_job):
+        with pytest.raises(Stop):
+            worker.run_search(CTX, job)
+    (setup_args, setup_kwargs), (pulse_args, pulse_kwargs) = made
+    assert setup_kwargs == {"trend": True} and pulse_kwargs == {"trend": False}
+    assert setup_args[-1] == worker.search.Limits()
+    assert pulse_args[-1] == worker.pulse.LIMITS != worker.search.Limits()
+    assert setup_args[-2] == pulse_args[-2] == "delay"
+
+
 def test_an_unknown_search_is_refused(monkeypatch):
     calls = fake_pool(monkeypatch)
     with pytest.raises(base.CharacterisationError, match="unknown search"):

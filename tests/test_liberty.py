@@ -364,6 +364,18 @@ def test_pulse_width_tables_read_back(tmp_path, header):
                for entry in back["constraints"] + back["delays"])
 
 
+def test_pulse_tables_on_two_indices_are_refused_on_reading(tmp_path, header):
+    from lutra import cli
+    from lutra.characterise.base import CharacterisationError
+    text = library_text(CORNER, header, [cell_group(DESCRIPTION, with_pulses(), 52.6)])
+    start = text.index("fall_constraint (lutra_pulse)")
+    own = '"0.0200, 0.0500, 0.1000, 0.2000, 0.4000, 0.8000, 1.6000, 2.5000"'
+    path = tmp_path / "sg13g2_dfrbp_1.lib"
+    path.write_text(text[:start] + text[start:].replace(own, own.replace("2.5000", "3.0000"), 1))
+    with pytest.raises(CharacterisationError, match="two indices"):
+        cli.record_from_liberty(path, "sg13g2_dfrbp_1")
+
+
 @pytest.mark.parametrize("edit, message", [
     (lambda p: p[0].update(related_pin="D"), "relates to its own pin"),
     (lambda p: p[0].update(timing_type="setup_rising"), "relates to its own pin"),

@@ -7,6 +7,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from lutra import corners, kit, liberty
@@ -30,6 +31,11 @@ SUPPLY_PIN  = re.compile(rf"cell {SUBSET_LIBRARY}/(\w+) port (VDD|VSS) not found
 WIDTH_GROUP = re.compile(r"timing group width not found")
 WIDTH_ROW   = re.compile(r"(\S+/\S+) \((high|low)\)\s+(\S+)\s+\S+\s+\S+ \((?:MET|VIOLATED)\)")
 SLEW        = 0.0186     # ns, the clock and reset transition: the tables' first index
+# off the grid: inside the table and in its last interval
+OFF_GRID    = (0.3, 2.0)
+MARKER      = "lutra transition"
+# the report prints 4 digits: half its last digit, and the float rounding of a half
+PRINTED     = 0.5e-4 + 1e-12
 
 SUPPLY_LINE = (f"Warning 1110: cell {SUBSET_LIBRARY}/sg13g2_dfrbp_1 port VDD not found "
                f"in cell {KIT_LIBRARY}/sg13g2_dfrbp_1.")
@@ -80,8 +86,20 @@ def required_widths(output: str) -> dict[tuple[str, str], float]:
     return found
 
 
-def first_width(path: Path, cell: str, pin: str, table: str) -> float:
-    """The first entry of a min_pulse_width table of a Liberty file."""
+def by_transition(output: str) -> dict[float, str]:
+    """The report after each transition marker, by transition."""
+    parts = output.split(MARKER + " ")
+    if len(parts) != 1 + 1 + len(OFF_GRID):
+        raise OutputError(f"{len(parts) - 1} transition markers, not {1 + len(OFF_GRID)}")
+    found = {}
+    for part in parts[1:]:
+        head, _, body = part.partition("\n")
+        found[float(head)] = body
+    return found
+
+
+def width_table(path: Path, cell: str, pin: str, table: str) -> tuple[list, list]:
+    """index_1 and values of a min_pulse_width table of a Liberty file."""
     library = liberty.parse_file(path)
     known = liberty.tables.templates(library)
     timings = [timing for timing in library.find("cell", cell).find("pin", pin).groups("timing")
@@ -89,9 +107,15 @@ def first_width(path: Path, cell: str, pin: str, table: str) -> float:
     if len(timings) != 1 or timings[0].find(table) is None:
         raise OutputError(f"{path.name}: {cell}/{pin} has no min_pulse_width {table}")
     shape = liberty.table(timings[0].find(table), known)
-    if shape.axis(1)[0] != SLEW:
-        raise OutputError(f"{path.name}: {cell}/{pin} {table} starts at {shape.axis(1)[0]}")
-    return shape.values()[0][0]
+    return shape.axis(1), shape.values()[0]
+
+
+def first_width(path: Path, cell: str, pin: str, table: str) -> float:
+    """The first entry of a min_pulse_width table of a Liberty file."""
+    index, values = width_table(path, cell, pin, table)
+    if index[0] != SLEW:
+        raise OutputError(f"{path.name}: {cell}/{pin} {table} starts at {index[0]}")
+    return values[0]
 
 
 # ---------------------------------------------------------------------------
@@ -131,7 +155,12 @@ def opensta(tmp_path_factory):
         "set_propagated_clock [all_clocks]",
         f"set_input_transition {SLEW} [get_ports {{clk rst_n}}]",
         "report_checks",
+        f'puts "{MARKER} {SLEW}"',
         "report_check_types -min_pulse_width -format end -max_count 100 -digits 4",
+        *[line for slew in OFF_GRID for line in (
+            f"set_input_transition {slew} [get_ports {{clk rst_n}}]",
+            f'puts "{MARKER} {slew}"',
+            "report_check_types -min_pulse_width -format end -max_count 100 -digits 4")],
     ]) + "\n")
 
     # run
@@ -172,17 +201,32 @@ LEVELS    = {"high": "rise_constraint", "low": "fall_constraint"}
 
 
 def test_width_checks_take_the_subsets_values(opensta):
-    required = required_widths(opensta)
+    required = required_widths(by_transition(opensta)[SLEW])
     kit_file = kit.liberty(CORNER)
     for (pin_path, level), width in sorted(required.items()):
         instance, pin = pin_path.split("/")
         cell, table = INSTANCES[instance], LEVELS[level]
         ours = first_width(ROOT / "lib" / CORNER / f"{cell}.lib", cell, pin, table)
         theirs = first_width(kit_file, cell, pin, table)
-        assert width == pytest.approx(ours, abs=5e-5), (pin_path, level, width, ours, theirs)
+        assert width == pytest.approx(ours, abs=PRINTED), (pin_path, level, width, ours, theirs)
         # the kit's value differs by more than the report's last digit, so this tells them apart
         assert abs(ours - theirs) > 1e-3, (pin_path, level, ours, theirs)
     assert len(required) == 6
+
+
+@pytest.mark.parametrize("slew", OFF_GRID)
+def test_width_checks_off_the_grid_interpolate_the_subsets_table(opensta, slew):
+    required = required_widths(by_transition(opensta)[slew])
+    assert len(required) == 6
+    for (pin_path, level), width in sorted(required.items()):
+        instance, pin = pin_path.split("/")
+        cell = INSTANCES[instance]
+        index, values = width_table(ROOT / "lib" / CORNER / f"{cell}.lib", cell, pin,
+                                    LEVELS[level])
+        assert index[-2] < 2.0 < index[-1] and index[0] < 0.3 < index[-1]
+        assert 0.3 not in index and 2.0 not in index
+        expected = float(np.interp(slew, index, values))
+        assert width == pytest.approx(expected, abs=PRINTED), (pin_path, level, slew, width)
 
 
 # ---------------------------------------------------------------------------
@@ -206,6 +250,16 @@ def test_parser_refuses_garbled_warning(line):
 
 
 ROW = "first/CLK (high)                        0.1080    5.0000    4.8920 (MET)"
+
+
+def test_reports_are_split_at_their_markers():
+    text = "".join(f"{MARKER} {slew}\n{ROW.replace('0.1080', str(slew))}\n"
+                   for slew in (SLEW,) + OFF_GRID)
+    found = by_transition("head\n" + text)
+    assert sorted(found) == sorted((SLEW,) + OFF_GRID)
+    assert required_widths(found[0.3]) == {("first/CLK", "high"): 0.3}
+    with pytest.raises(OutputError, match="markers"):
+        by_transition("head\n" + text.split(f"{MARKER} 2.0")[0])
 
 
 def test_required_width_is_read():

@@ -1,6 +1,7 @@
 # ---------------------------------------------------------------------------
 # test_pulse.py  Pulse width stimulus, crossings, criteria and search
 # ---------------------------------------------------------------------------
+import dataclasses
 import math
 
 import numpy as np
@@ -360,6 +361,15 @@ def test_reset_plan(index):
     assert setting.expected == {"Q": 0, "Q_N": 1}
 
 
+def test_reset_side_edges_at_the_datasheet_times():
+    # the clock at 1.2 ns and the data 0.3 ns after it (method datasheet, section 3.1)
+    setting = pulse.plan(make_check("RESET_B", "low", 2), ELEC, 300 * PS)
+    found = {pin: [t for t, _ in corner_crossings(points(setting.waveforms[pin]), 0.5 * VDD)
+                   if 1.0e-9 < t < 2.0e-9] for pin in ("CLK", "D")}
+    assert found == {"CLK": [pytest.approx(1.2e-9, abs=1e-18)],
+                     "D": [pytest.approx(1.5e-9, abs=1e-18)]}
+
+
 @pytest.mark.parametrize("gap, fits", [(0.399e-9, True), (0.401e-9, False)])
 def test_side_edges_must_end_a_gap_before_ready(monkeypatch, gap, fits):
     # CLK and D both move, at 1.2 ns and 1.2 ns plus the gap
@@ -634,18 +644,23 @@ class StepFlop(Flop):
         return self.boundary
 
 
-def pulse_search(check, flop, **limits):
-    """Interpolating search wired as the worker wires it, with the flop for ngspice."""
+def pulse_search(check, flop, kind="interpolation", **limits):
+    """A search wired as the worker wires it, with the flop for ngspice."""
 
     def simulate(widths):
         plans = [pulse.plan(check, ELEC, width) for width in widths]
         return [pulse.evaluate(flop.data(setting), check, ELEC, setting, width)
                 for setting, width in zip(plans, widths)]
 
+    chosen = dataclasses.replace(pulse.LIMITS, **limits)
+    pushes = lambda sample, reference: method.pushout_passes(sample, reference, ELEC, "delay")
+    if kind == "bisection":
+        return search.Search(lambda width: simulate([width])[0], pushes,
+                             check.window(ELEC), "delay", chosen, trend=False)
     return search.Interpolation(
-        simulate, lambda sample, reference: method.pushout_passes(sample, reference, ELEC, "delay"),
+        simulate, pushes,
         lambda sample, reference: method.pushout_metric(sample, reference, ELEC, "delay"),
-        check.window(ELEC), "delay", search.Limits(**limits))
+        check.window(ELEC), "delay", chosen, trend=False)
 
 
 def lattice_above(value, width):
@@ -735,3 +750,84 @@ def test_search_passfail_doublings_limit(gap, reachable):
     else:
         with pytest.raises(search.SearchError, match="pass-fail failing margin"):
             finder.run(40.25 * PS, gap=gap * PS)
+
+
+class FastFlop(Flop):
+    """A flop whose output is faster than its reference by share over a band of widths."""
+
+    def __init__(self, check, low, high, share, w0=41.1 * PS):
+        super().__init__(check, w0, shape={"Q": (120 * PS, 0.02), "Q_N": (100 * PS, 0.02)})
+        self.low, self.high, self.share = low, high, share
+
+    def delay(self, out, width):
+        d0 = super().delay(out, width)
+        return d0 * self.share if self.low <= width < self.high else d0
+
+
+@pytest.mark.parametrize("share, fast", [
+    pytest.param(0.85, True, marks=pytest.mark.xfail(
+        strict=True, reason="listed miss plan:method:pulse-min-delay: the pushout bounds a "
+                            "pulse's delay from above only")),
+    (0.95, False)])
+def test_a_width_that_speeds_the_output_past_p_does_not_pass(share, fast):
+    # the output 15 % fast from the pass-fail edge to 71.1 ps should be refused; 5 % passes
+    check = make_check("CLK", "low")
+    flop = FastFlop(check, 41.1 * PS, 71.1 * PS, share)
+    result = pulse_search(check, flop).run()
+    assert result.good, result.problems
+    if fast:
+        assert result.value == pytest.approx(lattice_above(71.1 * PS, STEP), abs=1e-18)
+    else:
+        assert 41.1 * PS < result.value < 42 * PS
+
+
+class BandFlop(Flop):
+    """A flop whose output is 30 % slow over a band of widths above a fast stretch."""
+
+    def __init__(self, check, low, high, w0=41.1 * PS):
+        super().__init__(check, w0, shape={"Q": (120 * PS, 0.02), "Q_N": (100 * PS, 0.02)})
+        self.low, self.high = low, high
+
+    def delay(self, out, width):
+        d0 = self.shape[out][0]
+        return d0 * (1.3 if self.low <= width < self.high else 0.97)
+
+
+@pytest.mark.parametrize("kind, band, prediction", [
+    ("interpolation", (63, 83), None), ("bisection", (52, 72), 42.0)])
+def test_a_slow_band_above_the_value_is_found(kind, band, prediction):
+    # the delay trend does not judge a pulse, so the margins above the value must
+    check = make_check("CLK", "high")
+    flop = BandFlop(check, band[0] * PS, band[1] * PS)
+    result = pulse_search(check, flop, kind).run(None if prediction is None else
+                                                prediction * PS)
+    assert not result.good
+    assert any("above the value" in problem for problem in result.problems)
+
+
+def test_a_width_equal_to_its_ramp_has_one_apex():
+    # 124 lattice steps of 0.25 ps and the full ramp of an 18.6 ps transition differ
+    # only in the last bit
+    ramp = 0.0186e-9 / 0.6
+    width = 124 * STEP
+    assert width != ramp and abs(width - ramp) < 1e-24
+    wave = pulse.PulseWaveform(Waveform(0), Edge(1000 * PS, 1, 0.0186e-9),
+                               Edge(1000 * PS + width, 0, 0.0186e-9))
+    found = points(wave, ELEC)
+    times = [t for t, _ in found]
+    assert len(found) == 4 and len(set(times)) == 4
+    assert found[2][1] == pytest.approx(VDD, abs=1e-9)
+
+
+@pytest.mark.parametrize("pin, level", KINDS, ids=KIND_IDS)
+@pytest.mark.parametrize("share, pulse_found", [(0.9, False), (1.1, True)])
+def test_a_measured_width_at_the_tolerance_is_no_pulse(pin, level, share, pulse_found):
+    check = make_check(pin, level)
+    width = share * pulse.PLANNED_TOLERANCE
+    setting = pulse.plan(check, ELEC, width)
+    run = Run(setting, switched(setting, setting.first + 200 * PS))
+    measured = pulse.measured_width(run, check, ELEC, setting)
+    if pulse_found:
+        assert measured == pytest.approx(width, rel=1e-3)
+    else:
+        assert measured is None

@@ -1,6 +1,7 @@
 # ---------------------------------------------------------------------------
 # worker.py  Search, delay and capacitance jobs run in the pool
 # ---------------------------------------------------------------------------
+from dataclasses import dataclass
 from pathlib import Path
 
 from lutra import cells, delays, kit, method, pulse, search, spice
@@ -51,8 +52,22 @@ FAILURES = (method.MethodError, spice.SimulationError, cells.CellError, ValueErr
 SEARCHES = ("interpolation", "bisection")
 
 
-def _constraint_steps(ctx: Context, cell, job: dict):
-    """Check, deck kind, title, plan and evaluate of a constraint search."""
+@dataclass
+class Steps:
+    """What a search needs of its check: the deck, its criteria and its limits."""
+    check: object
+    deck: str                # deck template
+    title: dict
+    criterion: str           # "delay" or "excursion"
+    plan: object             # plan(check, elec, margin)
+    evaluate: object         # evaluate(data, check, elec, plan, margin)
+    pushes: object           # pushes(sample, reference)
+    metric: object           # metric(sample, reference)
+    limits: search.Limits
+    trend: bool              # whether the delay trend judges the result
+
+
+def _constraint_steps(ctx: Context, cell, job: dict) -> Steps:
     constraint = next(c for c in cell.constraints if c.pin == job["pin"]
                       and job["timing_type"] in c.checks and c.when == job.get("when", ""))
     check = method.Check(cell, constraint, job["timing_type"], job["edge"],
@@ -60,55 +75,60 @@ def _constraint_steps(ctx: Context, cell, job: dict):
                          job["constrained_slew"] * ctx.time_unit, job["side"])
     title = {"check": job["timing_type"], "pin": check.pin, "related_pin": check.related_pin}
     criterion = "excursion" if check.kind == "removal" else "delay"
-    return check, "constraint", title, criterion, method.plan, method.evaluate, True
+    elec = ctx.elec
+    return Steps(check, "constraint", title, criterion, method.plan, method.evaluate,
+                 lambda sample, ref: method.pushout_passes(sample, ref, elec, criterion),
+                 lambda sample, ref: method.pushout_metric(sample, ref, elec, criterion),
+                 search.Limits(), True)
 
 
-def _pulse_steps(ctx: Context, cell, job: dict):
-    """The same for a pulse width search, at the pin's own transition.
+def _pulse_steps(ctx: Context, cell, job: dict) -> Steps:
+    """A pulse width search, at the pin's own transition.
 
     The delay trend is measured and kept but does not judge a pulse: the
     edge that ends the pulse acts on the output while it still moves, so
-    the delay falls legitimately as the width shrinks (method datasheet,
-    section 3.1).
+    the delay may fall as the width shrinks (method datasheet, section 3.1).
+    More margins above the value must pass instead.
     """
     if not any(p.pin == job["pin"] and job["level"] in p.levels for p in cell.pulses):
         raise CharacterisationError(f"{cell.name} has no {job['level']} pulse on {job['pin']}")
     check = pulse.PulseCheck(cell, job["pin"], job["level"], job["related_slew"] * ctx.time_unit,
                              job["side"])
     title = {"check": f"{job['level']} {pulse.MIN_PULSE_WIDTH}", "pin": check.pin}
-    return check, "pulse", title, "delay", pulse.plan, pulse.evaluate, False
+    elec = ctx.elec
+    return Steps(check, "pulse", title, "delay", pulse.plan, pulse.evaluate,
+                 lambda sample, ref: method.pushout_passes(sample, ref, elec, "delay"),
+                 lambda sample, ref: method.pushout_metric(sample, ref, elec, "delay"),
+                 pulse.LIMITS, False)
 
 
 def run_search(ctx: Context, job: dict) -> dict:
     started = cpu_seconds()
     cell = _cell(job["cell"])
-    steps = _pulse_steps if job["timing_type"] == pulse.MIN_PULSE_WIDTH else _constraint_steps
-    check, deck, title, criterion, plan, evaluate, trend = steps(ctx, cell, job)
-    elec = ctx.elec
+    steps = (_pulse_steps if job["timing_type"] == pulse.MIN_PULSE_WIDTH
+             else _constraint_steps)(ctx, cell, job)
+    check, elec = steps.check, ctx.elec
     loads = {out: method.CONSTRAINT_LOAD for out in cell.outputs}
     runner = _runner(ctx)
     before, batches, hits = runner.count, runner.runs, runner.hits
 
     def simulate(chosen, margins):
-        plans = [plan(chosen, elec, margin) for margin in margins]
-        found = runner.run_many(deck, cell.name, _vectors(cell), [
-            dict(_deck_fields(ctx, cell, setting.waveforms, loads, title), stop=setting.stop)
-            for setting in plans])
-        return [evaluate(data, chosen, elec, setting, margin)
+        plans = [steps.plan(chosen, elec, margin) for margin in margins]
+        found = runner.run_many(steps.deck, cell.name, _vectors(cell), [
+            dict(_deck_fields(ctx, cell, setting.waveforms, loads, steps.title),
+                 stop=setting.stop) for setting in plans])
+        return [steps.evaluate(data, chosen, elec, setting, margin)
                 for data, setting, margin in zip(found, plans, margins)]
-
-    def pushes(sample, reference):
-        return method.pushout_passes(sample, reference, elec, criterion)
 
     kind = job.get("search", SEARCHES[0])
     if kind == "bisection":
-        finder = search.Search(lambda margin: simulate(check, [margin])[0], pushes,
-                               check.window(elec), criterion, trend=trend)
+        finder = search.Search(lambda margin: simulate(check, [margin])[0], steps.pushes,
+                               check.window(elec), steps.criterion, steps.limits,
+                               trend=steps.trend)
     elif kind == "interpolation":
-        finder = search.Interpolation(
-            lambda margins: simulate(check, margins), pushes,
-            lambda sample, reference: method.pushout_metric(sample, reference, elec, criterion),
-            check.window(elec), criterion, trend=trend)
+        finder = search.Interpolation(lambda margins: simulate(check, margins), steps.pushes,
+                                      steps.metric, check.window(elec), steps.criterion,
+                                      steps.limits, trend=steps.trend)
     else:
         raise CharacterisationError(f"unknown search {kind!r}")
     prediction = job.get("prediction")
