@@ -14,7 +14,7 @@ endif
 export PDK      := ihp-sg13g2
 
 .PHONY: all venv corners characterise lib rewrite bench sample extract-sample unseen classes \
-	report report-check study unit signoff pending test clean
+	report report-check paths study unit signoff pending test clean
 
 all: characterise lib
 	@echo "per-cell files: lib/$(CORNER)/"
@@ -79,6 +79,15 @@ report-check: venv
 	    { echo "reports/$(BUILT) is stale: run make report and commit it"; exit 1; }; \
 	done
 
+# timed paths of every built corner against ngspice; the committed short
+# reports must equal the ones this run writes
+paths: venv
+	@for corner in $(BUILT); do \
+	  $(LUTRA) paths --corner $$corner --out build/paths || exit 1; \
+	  diff -u reports/timed_paths.$$corner.txt build/paths/timed_paths.$$corner.txt || \
+	    { echo "reports/timed_paths.$$corner.txt is stale: run bin/lutra paths --corner $$corner --out reports and commit it"; exit 1; }; \
+	done
+
 # outside CI: every midpoint of the committed tables, STUDY names the run
 study: venv
 	$(LUTRA) study sg13g2_dfrbp_1 sg13g2_dfrbpq_2 --corner $(CORNER) --name $(STUDY)
@@ -104,6 +113,7 @@ test: venv
 	stage $(MAKE) --no-print-directory unit; \
 	stage $(MAKE) --no-print-directory sample; \
 	stage $(MAKE) --no-print-directory lib; \
+	stage $(MAKE) --no-print-directory paths; \
 	stage $(MAKE) --no-print-directory unseen; \
 	stage $(MAKE) --no-print-directory signoff; \
 	stage $(MAKE) --no-print-directory classes; \

@@ -2,7 +2,7 @@
 LUTRA design review findings
 =============================
 
-The table below holds every failing case found in the plan and in the builds, with its severity, the fix (or the reason for none) and the test or run that covers it. DR rows come from the review of the plan, R rows from the second review of the plan, B rows from the first build, and F rows from a review of the first build's changes to the plan by one reviewer who had no part in the work. L rows come from the build of the Liberty editor (build order step 2), and E rows from a review of that build by one reviewer who had no part in it, each with a failing case that was run. G rows come from the build of the accuracy gates and the grid study (build order step 3), and V rows from a review of that build by one reviewer who had no part in it, again each with a failing case that was run. M rows are mutants of seeded draws of 40 single-line mutants over ``lutra/`` that the unit tests let through, M-1 to M-9 at a review of the first build and M-10 to M-14 at a review of the landing of the Liberty editor, the accuracy gates and the first repair. P rows are the other findings of the first of those reviews. Each M row names the test that now fails on the mutant, found by applying the mutant once to a copy of the project and running the unit tests there, or says why no output can change. S rows come from the build of the search-cost step (build order step 4), and I rows from a review of that build by one reviewer who had no part in it, each with a failing case that was run or worked through the code. C rows come from a review, by one reviewer who had no part in the work, of the split of the characterisation driver into one module for each stage and of the ``bin/lutra`` command, each with a failing case that was run. W rows come from the build of the minimum pulse widths, and X rows from a review of that build by one reviewer who had no part in it. A row whose part is not built yet names the build step that will cover it.
+The table below holds every failing case found in the plan and in the builds, with its severity, the fix (or the reason for none) and the test or run that covers it. DR rows come from the review of the plan, R rows from the second review of the plan, B rows from the first build, and F rows from a review of the first build's changes to the plan by one reviewer who had no part in the work. L rows come from the build of the Liberty editor (build order step 2), and E rows from a review of that build by one reviewer who had no part in it, each with a failing case that was run. G rows come from the build of the accuracy gates and the grid study (build order step 3), and V rows from a review of that build by one reviewer who had no part in it, again each with a failing case that was run. M rows are mutants of seeded draws of 40 single-line mutants over ``lutra/`` that the unit tests let through, M-1 to M-9 at a review of the first build and M-10 to M-14 at a review of the landing of the Liberty editor, the accuracy gates and the first repair. P rows are the other findings of the first of those reviews. Each M row names the test that now fails on the mutant, found by applying the mutant once to a copy of the project and running the unit tests there, or says why no output can change. S rows come from the build of the search-cost step (build order step 4), and I rows from a review of that build by one reviewer who had no part in it, each with a failing case that was run or worked through the code. C rows come from a review, by one reviewer who had no part in the work, of the split of the characterisation driver into one module for each stage and of the ``bin/lutra`` command, each with a failing case that was run. W rows come from the build of the minimum pulse widths, and X rows from a review of that build by one reviewer who had no part in it. T rows come from the build of the timed paths (build order step 5). A row whose part is not built yet names the build step that will cover it.
 
 .. list-table::
    :header-rows: 1
@@ -578,4 +578,28 @@ The table below holds every failing case found in the plan and in the builds, wi
      - low
      - Cases at 0.9 and 1.1 times the tolerance, the side edges at 1.2 ns and 1.5 ns, OpenSTA at 0.3 ns and 2.0 ns against the table, and the datasheet sentence corrected.
      - ``test_pulse.py`` tolerance and side-edge cases; ``test_opensta.py`` off the grid
-
+   * - T-1
+     - The timed-path check judged a capture by the level stored at the next edge alone. The hold skews it found lay 15.8 % and 17.4 % above OpenSTA's hold slacks (run TP0), because the library's hold is the skew at which clock-to-output has grown by 10 %, well before a wrong value is stored.
+     - high
+     - A capture is judged by the method's criteria: an output that changes crosses within 10 % of its clock-to-output at the SDC's period, and an output that holds stays within 10 % of VDD.
+     - run TP1 (hold -5.88 % and +0.79 %); ``test_paths.py`` pushout and excursion cases just past their limits
+   * - T-2
+     - With only the receiving pins as loads the setup-limited period is near 0.3 ns, where a 50 % duty cycle leaves each clock phase under the CLK low width of about 150 ps. The ngspice period would then be set by the pulse width, which OpenSTA's setup paths do not hold.
+     - medium
+     - The tap port carries 0.1 pF, which puts the critical path near 0.5 ns and each phase near 250 ps.
+     - run TP1, critical path tap_reg/Q to bank0/D
+   * - T-3
+     - ``dfflibmap`` maps every inferred flop to sg13g2_dfrbpq_2 (DR-9), so sg13g2_dfrbp_1 and its Q_N arc would go untimed.
+     - medium
+     - Two sg13g2_dfrbp_1 are instantiated by name, one launching from Q_N. The OpenSTA script fails unless every cell of the subset starts or ends a reported path.
+     - ``test_timed_paths.py`` every subset cell is on a reported path; run TP1
+   * - T-4
+     - A run of the design with 8 registers took 23 s, 93 % of it in the device model evaluation, so bisections from fixed wide limits at every endpoint would take about 40 CPU minutes a corner.
+     - medium
+     - 6 registers, each bisection started from OpenSTA's figure plus and minus 25 % with both ends simulated, and the hold checked at the endpoint of least hold slack of each capturing cell. A figure outside the starting interval fails the run, since it is more than 10 % off.
+     - run TP1 (25 ngspice runs); ``test_paths.py`` bisection ends
+   * - T-5
+     - ngspice moves the inputs half a period after the clock at every period it tries, while OpenSTA takes the SDC's input delay, so a changed SDC could time other input paths than the ones simulated.
+     - low
+     - Reading the SDC refuses an input delay other than half the period, and any line it does not read.
+     - ``test_paths.py`` SDC cases

@@ -479,6 +479,12 @@ The runs are listed below.
    * - SO5
      - ``make sample`` and ``signoff run signoff/lutra.toml`` on the files of P1, the same as those of P3, under ``taskset -c 0-5``, then ``make classes report``
      - the CI sample equal to the committed one, SIGNOFF OPEN with only pending rows open, kit median 6.69 % for constraints, arcs 60 of 60, both planted faults caught, both classes within their bounds; the reference CSV of the committed reports
+   * - TP0
+     - ``bin/lutra paths --corner typ_1p20V_25C`` under ``taskset -c 0,1``, with the stored level at the next edge as the only criterion of a capture, 8 clock edges a run and bisections from fixed wide limits
+     - arrivals as in TP1, smallest period 0.4778 ns in ngspice (+4.49 %), hold skews 0.1978 ns and 0.2089 ns against hold slacks of 0.1666 ns and 0.1725 ns (-15.79 % and -17.42 %, both missed); not committed
+   * - TP1
+     - ``bin/lutra paths --corner typ_1p20V_25C --build build/tp1`` under ``taskset -c 2,3`` with an empty cache, while a review ran ngspice on two other cores
+     - 25 ngspice runs, 195 s wall on 2 workers, 23 of 23 figures within 10 % (section 12); its report is the committed ``reports/timed_paths.typ_1p20V_25C.txt``
 
 8 Sign-off and second opinions
 ==============================
@@ -981,3 +987,102 @@ Run U3 (``lutra check unseen`` on the merged files of T6, within run SO4) gave t
      - +3.38
      - 17.89
 
+
+12 Timed paths
+==============
+
+The merged subset of each built corner is checked on whole register paths of a small design, ``synth/lutra_paths.v``. Yosys maps its four inferred flops with ``dfflibmap`` to sg13g2_dfrbpq_2, and two sg13g2_dfrbp_1 are instantiated by name. No combinational cell lies on a path, so every arrival is a clock-to-output arc of the subset into the input capacitance of the receiving pins and the port load, with no net delay on either side. The registers are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Instance
+     - Cell
+     - D from
+     - Output load besides the receiving pins
+   * - sr0_reg
+     - sg13g2_dfrbpq_2
+     - port din
+     - none
+   * - tap_reg
+     - sg13g2_dfrbpq_2
+     - sr0_reg/Q
+     - port tap, 0.1 pF
+   * - dout_reg
+     - sg13g2_dfrbpq_2
+     - tap_reg/Q
+     - port dout, 5 fF
+   * - bank0
+     - sg13g2_dfrbp_1
+     - tap_reg/Q
+     - port bout on Q, 5 fF
+   * - bank1
+     - sg13g2_dfrbp_1
+     - bank0/Q_N
+     - port bout_n on Q_N, 5 fF
+   * - tout_reg
+     - sg13g2_dfrbpq_2
+     - bank1/Q
+     - port tout, 5 fF
+
+The 0.1 pF on tap_reg/Q lengthens the critical path to about 0.5 ns. With the lighter loads alone the setup-limited period would be near 0.3 ns, where a 50 % duty cycle leaves each clock phase below the CLK low width of about 150 ps, and the period would be set by the pulse width, which OpenSTA's setup paths do not hold.
+
+OpenSTA reads the merged subset alone with ``sta/lutra_paths.sdc``: a 1.0 ns clock with an 18.6 ps transition, inputs that move half a period after the clock with an 18.6 ps transition, and the port loads above. For every register input and output port and each edge, the latest and the earliest path are reported. ngspice runs the netlist with the kit's subcircuits and the corner's model section, the same transitions and loads, and a data input that toggles at every one of 6 clock edges, so that each register-driven D pin sees both edges. A register captures correctly when the method's own criteria of section 3 hold for each of its outputs at each edge: an output that changes must settle and cross within 10 % of its clock-to-output at the SDC's period, and an output that holds must stay within 10 % of VDD of its level. Judging only the stored level instead put the hold skew 15.8 % and 17.4 % above OpenSTA's hold slack, since the library's hold is the skew at which clock-to-output has grown by 10 %, well before a wrong value is stored.
+
+The three figures are compared with ngspice's value as the reference, and each must lie within 10 % of it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - OpenSTA
+     - ngspice
+   * - arrival at each register-driven D pin and edge
+     - data arrival time of the latest and the earliest path
+     - the latest and the earliest clock-to-pin delay at the 50 % crossings, at the SDC's period
+   * - smallest clock period
+     - the largest arrival plus setup time over the register paths
+     - the smallest period at which every register captures correctly
+   * - hold, at the endpoint of least hold slack of each capturing cell
+     - hold slack
+     - the largest delay of the capturing register's clock at which every register captures correctly
+
+Each ngspice figure of the period and the hold comes from a bisection that starts from OpenSTA's figure plus and minus 25 %, simulates both ends, which must pass and fail as expected, and then halves the interval 6 times. The interval left is about 4 ps for the period and 1.3 ps for the skew. A figure outside the starting interval is more than 10 % off, so the run fails there with both ends named. Paths from and to the ports, and the recovery and removal checks from the reset port, are reported by OpenSTA but not compared.
+
+Run TP1 gave the figures below for typ_1p20V_25C, from ``reports/timed_paths.typ_1p20V_25C.txt``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Where
+     - OpenSTA (ns)
+     - ngspice (ns)
+     - Error
+   * - arrival, worst of 20
+     - tout_reg/D rise, earliest
+     - 0.1814
+     - 0.1746
+     - +3.91 %
+   * - arrival on the critical net
+     - bank0/D rise, latest
+     - 0.3035
+     - 0.3022
+     - +0.43 %
+   * - smallest period
+     - tap_reg/Q to bank0/D
+     - 0.4992
+     - 0.5109
+     - -2.29 %
+   * - hold
+     - bank0/Q_N to bank1/D
+     - 0.1666
+     - 0.1653
+     - +0.79 %
+   * - hold
+     - sr0_reg/Q to tap_reg/D
+     - 0.1725
+     - 0.1833
+     - -5.88 %
+
+Every arrival lies above ngspice's value, by 0.36 % on the heavily loaded net to 3.91 % on the lightly loaded ones, as the clock-to-output tables do at small loads. OpenSTA's smallest period lies 2.29 % below ngspice's, because a capture at the setup time already delays its output by 10 %, which the next register's path then carries. At one endpoint the arrival, the period and the hold slack are also worked by hand from the subset's tables (``tests/test_timed_paths.py``), and the ngspice arrival there is held within 2 % of the clock-to-output table, closer than the 10 % between its rise and fall values.

@@ -8,6 +8,7 @@ from pathlib import Path
 
 from lutra import arcs, corners, kit, liberty, pulse
 from lutra.characterise import base, grid, output, records, schedule, startup, worker
+from lutra.paths import design as path_design, run as path_run
 from lutra.proof import classes, report, sidebyside, study, unseen
 from lutra.liberty import LibertyError, parser
 from lutra.liberty.merge import check_digest, merge as merge_files, merge_checked
@@ -330,6 +331,21 @@ def cmd_report(args):
 
 
 # ---------------------------------------------------------------------------
+# Timed paths
+# ---------------------------------------------------------------------------
+def cmd_paths(args):
+    text, passed = path_run.run(args.corner, Path(args.build), jobs=args.jobs)
+    target = Path(args.out) / f"timed_paths.{args.corner}.txt"
+    base.write_atomic(target, text)
+    print(text, end="")
+    print(f"wrote {target}")
+    if not passed:
+        print(f"lutra paths: a figure of {args.corner} is more than 10 % off ngspice's")
+        return 1
+    return 0
+
+
+# ---------------------------------------------------------------------------
 # lutra lib: the Liberty editor
 # ---------------------------------------------------------------------------
 def _emit(text: str, out) -> None:
@@ -566,6 +582,13 @@ def main(argv=None):
     reported.add_argument("--bounds", default="signoff/class_bounds.toml")
     reported.add_argument("--out", help="folder of the pages, default reports/CORNER")
 
+    timed = commands.add_parser("paths", help="timed paths through the mapped design, checked"
+                                              " in ngspice")
+    timed.add_argument("--corner", default="typ_1p20V_25C")
+    timed.add_argument("--build", default="build")
+    timed.add_argument("--out", default="build/paths", help="folder of the short report")
+    timed.add_argument("--jobs", type=int)
+
     _lib_commands(commands)
 
     args = top.parse_args(argv)
@@ -578,11 +601,11 @@ def main(argv=None):
                    "sample": cmd_sample, "extract-sample": cmd_extract_sample,
                    "startup": cmd_startup, "side-by-side": cmd_side_by_side,
                    "study": cmd_study, "refine": cmd_refine, "rewrite": cmd_rewrite,
-                   "report": cmd_report}[args.command]
+                   "report": cmd_report, "paths": cmd_paths}[args.command]
     try:
         return handler(args) or 0
     except (base.CharacterisationError, kit.KitError, LibertyError, study.StudyError,
-            unseen.UnseenError, sidebyside.SideBySideError) as error:
+            unseen.UnseenError, sidebyside.SideBySideError, path_design.PathError) as error:
         print(f"lutra: {error}", file=sys.stderr)
         return 2
 

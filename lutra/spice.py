@@ -93,6 +93,13 @@ def render(kind: str, **fields) -> str:
         raise SimulationError(f"deck {kind} needs field {missing}") from None
 
 
+def subcircuit_text(cell) -> str:
+    """The kit's subcircuit of one cell, or of a tuple of cells joined."""
+    if isinstance(cell, str):
+        return kit.subcircuit(cell)
+    return "".join(kit.subcircuit(name) for name in cell)
+
+
 # ---------------------------------------------------------------------------
 # Cache key
 # ---------------------------------------------------------------------------
@@ -139,7 +146,7 @@ class Runner:
         stop_text = f"{stop:.6e}"
         deck = render(kind, cell=cell, subcircuit="cell.sp", raw="out.raw",
                       vectors=" ".join(vectors), stop=stop_text, **fields)
-        key = cache_key(deck, kit.subcircuit(cell), self.section)
+        key = cache_key(deck, subcircuit_text(cell), self.section)
         # ngspice may end a hair before the printed stop time
         return deck, self.cache / key[:2] / f"{key}.raw", float(stop_text) * (1 - 1e-9)
 
@@ -161,7 +168,7 @@ class Runner:
         os.replace(staged, cached)
 
     def _ngspice(self, kind: str, cell: str, deck: str) -> str:
-        (self.folder / "cell.sp").write_text(kit.subcircuit(cell))
+        (self.folder / "cell.sp").write_text(subcircuit_text(cell))
         (self.folder / "deck.sp").write_text(deck)
         env = dict(os.environ, PDK=kit.KIT, OMP_NUM_THREADS="1")
         done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=self.folder, env=env,

@@ -37,13 +37,14 @@ Minimum pulse widths (CLK high and low, RESET_B low) come from the same search o
 
 ## Accuracy gates and reports
 
-Three gates judge the written library, and CI fails when one misses. None of them may stand on the pending list.
+Four gates judge the written library, and CI fails when one misses. None of them may stand on the pending list.
 
 | Command | Gate |
 |---|---|
 | `signoff run signoff/lutra.toml` | kit median: the median constraint error against the kit's tables, at most 25 % per corner |
 | `make unseen` (`bin/lutra check unseen`) | direct searches at the off-grid points of `signoff/unseen_points.toml` against the merged library as OpenSTA interpolates it, within 2 ps or 5 %, whichever is larger |
 | `make classes` (`bin/lutra check classes`) | the median absolute error of each arc class against the kit, read from the last `signoff` run, within its bound in `signoff/class_bounds.toml` |
+| `make paths` (`bin/lutra paths`) | timed paths through a mapped design: OpenSTA's arrivals, smallest clock period and hold slacks against ngspice's, each within 10 % |
 
 `make report` (`bin/lutra report`) writes `reports/CORNER/CELL.md`, the error histograms against the kit per arc class and the list of misses, from the last `signoff` run, and PNG histograms to `build/reports/`. `make test` fails when the committed pages differ from the ones it writes.
 
@@ -66,19 +67,47 @@ The interpolation study runs outside CI. `make study STUDY=S1` searches every mi
 
 `make bench` prints the parse time of each of the kit's Liberty files and fails one that takes more than 10 s. Scaling and conversion never round. The method datasheet, section 10 (Liberty editor), gives the rule for the places they write.
 
+## Timed paths
+
+`make paths` checks the merged subset of every built corner on a small registered design, `synth/lutra_paths.v`. Its reset shift register and tail flop are inferred, and Yosys (`synth/lutra_paths.tcl`) maps them with `dfflibmap`, which picks sg13g2_dfrbpq_2, the reset flop with the fewest pins. Two sg13g2_dfrbp_1 are instantiated by name, one launching from Q_N, so that every cell of the subset starts and ends a register-to-register path. No combinational cell lies on a path, so every figure comes from the subset's own tables.
+
+OpenSTA (`sta/lutra_paths.tcl`) reads the merged subset alone with `sta/lutra_paths.sdc` and reports the latest and earliest path to every endpoint for each edge. It fails unless every cell of the subset starts or ends a reported path, and `bin/lutra paths` fails on any warning or error from Yosys or OpenSTA. The same netlist then runs in ngspice with the kit's subcircuits, the corner's model section, the SDC's clock and input transitions and its port loads. Every register must capture by the method's own criteria (clock-to-output within 10 % of its value at the SDC's period, or a held output within 10 % of VDD), and three figures are compared:
+
+| Figure | OpenSTA | ngspice |
+|---|---|---|
+| arrival at each register-driven D pin, each edge | data arrival time | clock crossing to the pin's 50 % crossing, at the SDC's period |
+| smallest clock period | latest arrival plus setup time over the register paths | bisection on the period |
+| hold, at the endpoint of least hold slack of each capturing cell | hold slack | bisection on a delay of the capturing register's clock |
+
+Each bisection starts from OpenSTA's figure plus and minus 25 %, simulates both ends, and halves the interval 6 times. A figure more than 10 % off ngspice's value fails the target. The short result goes to `build/paths/timed_paths.CORNER.txt`, and the target fails when it differs from the committed `reports/timed_paths.CORNER.txt`. `bin/lutra paths --corner CORNER --out reports` writes the committed one. The method datasheet, section 12 (Timed paths), gives the figures.
+
 ## OpenSTA beside the kit's library
 
-A design that uses the subset reads it into OpenSTA together with the kit's library of the same corner. OpenSTA 3.1.0 links each instance to the first library read that holds its cell and takes the cell's timing from the last one, so the merged subset must be read after the kit's library. OpenSTA then matches the ports and timing groups of the two cells of each name. The subset's cells declare pg_pin VDD and VSS and the kit's cells do not, so a warning of the following form is expected for each cell and supply pin:
+A design that uses the subset reads it into OpenSTA together with the kit's library of the same corner. OpenSTA 3.1.0 links each instance to the first library read that holds its cell, as the instance's `liberty_cell` property shows, but it times the cell with the delays and checks of the last library read that holds it. The merged subset must therefore be read after the kit's library.
 
-```
-Warning 1110: cell lutra_typ_1p20V_25C/sg13g2_dfrbp_1 port VDD not found in cell sg13g2_stdcell_typ_1p20V_25C/sg13g2_dfrbp_1.
-```
+When the second library is read, OpenSTA matches the ports and timing groups of the two cells of each name. The subset's cells declare pg_pin VDD and VSS and the kit's cells declare no pg_pin, which gives the warnings below with `tests/cases/opensta_pair.v` (one sg13g2_dfrbp_1 and one sg13g2_dfrbpq_2). The lines are the same in both orders and name the subset's cell first. Each line is printed twice, once for each of the min and max analysis points (with `read_liberty -max` each is printed once). No Warning 1111 (timing group not found) is printed in either order.
 
-`tests/test_opensta.py` merges the committed files of typ_1p20V_25C, reads them after the kit's library with one sg13g2_dfrbp_1 and one sg13g2_dfrbpq_2 (`tests/cases/opensta_pair.v`), and fails when:
+| Order of reading | Warning | Text, for each cell and for VDD and VSS | Cause |
+|---|---|---|---|
+| kit's library, then subset | 1110 | `cell lutra_typ_1p20V_25C/sg13g2_dfrbp_1 port VDD not found in cell sg13g2_stdcell_typ_1p20V_25C/sg13g2_dfrbp_1.` | pg_pin VDD and VSS of the subset's cell |
+| subset, then kit's library | 1110 | the same lines as above | pg_pin VDD and VSS of the subset's cell |
 
-- any other warning is printed, such as Warning 1111 for a timing group of the kit's cell that the subset's cell lacks
+The setup time at second/D shows which library times the cell. The clock transition is set to 0.3 ns (`set_clock_transition`), between grid points of both libraries' setup_rising tables, and report_checks prints a rising data edge at second/D, to which the rise_constraint table applies. The table below gives the library setup time that report_checks prints (4 digits) beside each library's table interpolated at the printed data transition.
+
+| Order of reading | Data transition at second/D (ns) | Library setup time (ns) | Subset's table (ns) | Kit's table (ns) |
+|---|---|---|---|---|
+| kit's library, then subset | 0.0217 | 0.0661 | 0.06609 | 0.07255 |
+| subset, then kit's library | 0.0223 | 0.0727 | 0.06631 | 0.07273 |
+
+The data transition at second/D differs between the orders, and each table is interpolated at the transition printed in its own run. Note that the setup_rising tables of sg13g2_dfrbpq_2 pin D hold constrained_pin_transition in index_1 in the kit's library and related_pin_transition in the subset, so each table is read by the variables of its own template.
+
+`tests/test_opensta.py` merges the committed files of typ_1p20V_25C, reads them with `tests/cases/opensta_pair.v` and fails when:
+
+- a warning outside the table above is printed in either order (`test_only_supply_pin_warnings`, `test_each_order_prints_only_supply_pin_warnings`), or a line of the table is not printed exactly twice in the setup runs
 - no pulse-width check is reported for CLK or RESET_B of either flop
-- a required width differs from the subset's table at the ports' 18.6 ps transition, the tables' first index (the kit's values differ there, so the test tells which library gave the width)
+- a required width differs from the subset's table at the ports' 18.6 ps transition, the tables' first index, or at 0.3 ns and 2.0 ns between its grid points (the kit's values differ at 18.6 ps, so the test tells which library gave the width)
+- the setup time at second/D differs from the subset's table when the kit's library is read first (`test_kit_first_takes_the_subsets_setup_time`), or from the kit's table when the subset is read first (`test_subset_first_takes_the_kits_setup_time`), by more than half the last printed digit over the rounding of the printed data transition
+- in either order the other library's table comes within 1 ps of the printed setup time, so that the value would not tell the libraries apart (`test_setup_times_tell_the_libraries_apart`)
 - `sta` is missing, exits with an error or runs longer than 60 s
 
 ## Tools
@@ -90,7 +119,8 @@ The tools below must be on the machine. The Python packages are pinned in `pypro
 | ngspice (45, with OSDI) | every simulation |
 | Python 3.11 | the `lutra` package |
 | signoff | the project's sign-off (`signoff run signoff/lutra.toml`) |
-| OpenSTA (`sta`, 3.1.0) | the subset read beside the kit's library (`tests/test_opensta.py`) |
+| OpenSTA (`sta`, 3.1.0) | timed paths, and the subset read beside the kit's library (`tests/test_opensta.py`) |
+| Yosys (0.69) | the timed-path design mapped to the subset |
 | make, patch, taskset | jobs, planted faults, CI timing |
 
 `signoff` is the project's sign-off. Its last line gives the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which `make test` prints at the end.
@@ -108,5 +138,7 @@ The tools below must be on the machine. The Python packages are pinned in `pypro
 | grids/ | each refined constraint table's own grid per corner, generated by `bin/lutra refine` |
 | reports/ | per-cell accuracy pages and study results, generated |
 | signoff/ | sign-off configuration, locked limits, class bounds, the unseen points and the pending list |
+| synth/ | the timed-path design and its Yosys script |
+| sta/ | the OpenSTA script and SDC of the timed paths |
 | tests/ | unit tests, cases, fixtures and planted faults |
 | doc/ | method datasheet and design review |
