@@ -2,7 +2,7 @@
 LUTRA design review findings
 =============================
 
-The table below holds every failing case found in the plan and in the builds, with its severity, the fix (or the reason for none) and the test or run that covers it. DR rows come from the review of the plan, R rows from the second review of the plan, B rows from the first build, and F rows from a review of the first build's changes to the plan by one reviewer who had no part in the work. L rows come from the build of the Liberty editor (build order step 2), and E rows from a review of that build by one reviewer who had no part in it, each with a failing case that was run. G rows come from the build of the accuracy gates and the grid study (build order step 3), and V rows from a review of that build by one reviewer who had no part in it, again each with a failing case that was run. M rows are mutants of seeded draws of 40 single-line mutants over ``lutra/`` that the unit tests let through, M-1 to M-9 at a review of the first build and M-10 to M-14 at a review of the landing of the Liberty editor, the accuracy gates and the first repair. P rows are the other findings of the first of those reviews. Each M row names the test that now fails on the mutant, found by applying the mutant once to a copy of the project and running the unit tests there, or says why no output can change. S rows come from the build of the search-cost step (build order step 4), and I rows from a review of that build by one reviewer who had no part in it, each with a failing case that was run or worked through the code. C rows come from a review, by one reviewer who had no part in the work, of the split of the characterisation driver into one module for each stage and of the ``bin/lutra`` command, each with a failing case that was run. W rows come from the build of the minimum pulse widths, and X rows from a review of that build by one reviewer who had no part in it. T rows come from the build of the timed paths (build order step 5). A row whose part is not built yet names the build step that will cover it.
+The table below holds every failing case found in the plan and in the builds, with its severity, the fix (or the reason for none) and the test or run that covers it. DR rows come from the review of the plan, R rows from the second review of the plan, B rows from the first build, and F rows from a review of the first build's changes to the plan by one reviewer who had no part in the work. L rows come from the build of the Liberty editor (build order step 2), and E rows from a review of that build by one reviewer who had no part in it, each with a failing case that was run. G rows come from the build of the accuracy gates and the grid study (build order step 3), and V rows from a review of that build by one reviewer who had no part in it, again each with a failing case that was run. M rows are mutants of seeded draws of 40 single-line mutants over ``lutra/`` that the unit tests let through, M-1 to M-9 at a review of the first build and M-10 to M-14 at a review of the landing of the Liberty editor, the accuracy gates and the first repair. P rows are the other findings of the first of those reviews. Each M row names the test that now fails on the mutant, found by applying the mutant once to a copy of the project and running the unit tests there, or says why no output can change. S rows come from the build of the search-cost step (build order step 4), and I rows from a review of that build by one reviewer who had no part in it, each with a failing case that was run or worked through the code. C rows come from a review, by one reviewer who had no part in the work, of the split of the characterisation driver into one module for each stage and of the ``bin/lutra`` command, each with a failing case that was run. W rows come from the build of the minimum pulse widths, and X rows from a review of that build by one reviewer who had no part in it. T rows come from the build of the timed paths (build order step 5), and Y rows from a review of that build by one reviewer who had no part in it. A row whose part is not built yet names the build step that will cover it.
 
 .. list-table::
    :header-rows: 1
@@ -582,24 +582,59 @@ The table below holds every failing case found in the plan and in the builds, wi
      - The timed-path check judged a capture by the level stored at the next edge alone. The hold skews it found lay 15.8 % and 17.4 % above OpenSTA's hold slacks (run TP0), because the library's hold is the skew at which clock-to-output has grown by 10 %, well before a wrong value is stored.
      - high
      - A capture is judged by the method's criteria: an output that changes crosses within 10 % of its clock-to-output at the SDC's period, and an output that holds stays within 10 % of VDD.
-     - run TP1 (hold -5.88 % and +0.79 %); ``test_paths.py`` pushout and excursion cases just past their limits
+     - runs TP1 and TP2 (hold +0.79 % at bank1 in both); ``test_paths.py`` pushout and excursion cases just past their limits
    * - T-2
      - With only the receiving pins as loads the setup-limited period is near 0.3 ns, where a 50 % duty cycle leaves each clock phase under the CLK low width of about 150 ps. The ngspice period would then be set by the pulse width, which OpenSTA's setup paths do not hold.
      - medium
      - The tap port carries 0.1 pF, which puts the critical path near 0.5 ns and each phase near 250 ps.
-     - run TP1, critical path tap_reg/Q to bank0/D
+     - run TP2, critical path tap_reg/Q to bank0/D
    * - T-3
      - ``dfflibmap`` maps every inferred flop to sg13g2_dfrbpq_2 (DR-9), so sg13g2_dfrbp_1 and its Q_N arc would go untimed.
      - medium
      - Two sg13g2_dfrbp_1 are instantiated by name, one launching from Q_N. The OpenSTA script fails unless every cell of the subset starts or ends a reported path.
-     - ``test_timed_paths.py`` every subset cell is on a reported path; run TP1
+     - ``test_timed_paths.py`` every subset cell is on a reported path; ``test_paths.py`` coverage cases (Y-3)
    * - T-4
      - A run of the design with 8 registers took 23 s, 93 % of it in the device model evaluation, so bisections from fixed wide limits at every endpoint would take about 40 CPU minutes a corner.
      - medium
      - 6 registers, each bisection started from OpenSTA's figure plus and minus 25 % with both ends simulated, and the hold checked at the endpoint of least hold slack of each capturing cell. A figure outside the starting interval fails the run, since it is more than 10 % off.
-     - run TP1 (25 ngspice runs); ``test_paths.py`` bisection ends
+     - run TP2 (26 ngspice runs); ``test_paths.py`` bisection ends
    * - T-5
      - ngspice moves the inputs half a period after the clock at every period it tries, while OpenSTA takes the SDC's input delay, so a changed SDC could time other input paths than the ones simulated.
      - low
      - Reading the SDC refuses an input delay other than half the period, and any line it does not read.
      - ``test_paths.py`` SDC cases
+   * - Y-1
+     - The gate passed libraries with badly wrong constraint tables. With every setup, hold, recovery and removal table scaled by 1.3, or the rise and fall tables of setup_rising and hold_rising exchanged, a full run kept 23 of 23 figures within 10 %, because clock-to-output makes up most of each slack.
+     - high
+     - The setup time on the critical path and the hold time at each hold endpoint are compared in place, within 10 % or 5 ps, whichever is larger.
+     - ``test_timed_paths.py`` a wrong constraint table misses a time in place (both faults); run TP2
+   * - Y-2
+     - The allowed growth of clock-to-output was p of its value at the design's load. tap_reg/Q drives 0.1 pF, so its allowance was about twice the characterisation's at 5 fF, and the hold skew at tap_reg lay 5.88 % above its slack. With the tap port at 5 fF it equalled the slack.
+     - medium
+     - A second relaxed run with every port at 5 fF gives each output's allowance, added to its relaxed clock-to-output at the design's load.
+     - ``test_paths.py`` limits cases; run TP2 (hold +0.00 % at tap_reg)
+   * - Y-3
+     - The coverage step counted paths from the ports and to the reset pins. A design whose sg13g2_dfrbp_1 took D from the din port passed 14 of 14 figures with that cell's clock-to-Q tables scaled by 1.5.
+     - medium
+     - ``bin/lutra paths`` fails unless every subset cell launches and captures a compared register path and has a hold figure.
+     - ``test_paths.py`` coverage cases
+   * - Y-4
+     - The datasheet put the period error down to a pushout carried to the next register, but at the passing period tap_reg/Q was not delayed.
+     - low
+     - The datasheet gives the setup time in place as the difference.
+     - run TP3
+   * - Y-5
+     - The datasheet said that a changing output must settle, while the check reads its level at the next edge against half VDD.
+     - low
+     - The datasheet and README say what the check judges.
+     - ``doc/method.rst`` section 12
+   * - Y-6
+     - A bisection whose end did not pass or fail as expected named one end only, while the datasheet said both.
+     - low
+     - The message names both ends.
+     - ``test_paths.py`` a bisection with a wrong end fails
+   * - Y-7
+     - The printed run count added cache hits, and the plan's latch stage and gated clock were neither built nor listed.
+     - low
+     - Runs and cache hits are printed apart. The datasheet says that the latch stage and the gated clock come with their cells, whose rows stand on the pending list; the timed-path gate itself may not stand there.
+     - ``doc/method.rst`` section 12; the pending rows of sg13g2_dlhrq_1 and sg13g2_slgcp_1

@@ -484,7 +484,13 @@ The runs are listed below.
      - arrivals as in TP1, smallest period 0.4778 ns in ngspice (+4.49 %), hold skews 0.1978 ns and 0.2089 ns against hold slacks of 0.1666 ns and 0.1725 ns (-15.79 % and -17.42 %, both missed); not committed
    * - TP1
      - ``bin/lutra paths --corner typ_1p20V_25C --build build/tp1`` under ``taskset -c 2,3`` with an empty cache, while a review ran ngspice on two other cores
-     - 25 ngspice runs, 195 s wall on 2 workers, 23 of 23 figures within 10 % (section 12); its report is the committed ``reports/timed_paths.typ_1p20V_25C.txt``
+     - 25 ngspice runs, 195 s wall on 2 workers, 23 of 23 figures within 10 %, with p of the clock-to-output at the design's own load allowed; hold skew at tap_reg 0.1833 ns against a slack of 0.1725 ns (-5.88 %); not committed
+   * - TP2
+     - ``bin/lutra paths --corner typ_1p20V_25C`` under ``taskset -c 2-5``, no run of its decks cached, with the allowance taken at 5 fF and the times in place
+     - 26 ngspice runs, 110 s wall on 4 workers, 26 of 26 figures within their bounds (section 12); the committed ``reports/timed_paths.typ_1p20V_25C.txt``
+   * - TP3
+     - the design at the passing period of TP2, 0.5109 ns, read back from the cache of TP2 by ``transistor.captures`` from a script outside the repository
+     - clock-to-Q of tap_reg 302.33 ps rising against 302.20 ps at the SDC's period (+0.04 %) and 266.76 ps falling against 272.72 ps; latest arrival at bank0/D 0.3023 ns
 
 8 Sign-off and second opinions
 ==============================
@@ -1027,9 +1033,11 @@ The merged subset of each built corner is checked on whole register paths of a s
 
 The 0.1 pF on tap_reg/Q lengthens the critical path to about 0.5 ns. With the lighter loads alone the setup-limited period would be near 0.3 ns, where a 50 % duty cycle leaves each clock phase below the CLK low width of about 150 ps, and the period would be set by the pulse width, which OpenSTA's setup paths do not hold.
 
-OpenSTA reads the merged subset alone with ``sta/lutra_paths.sdc``: a 1.0 ns clock with an 18.6 ps transition, inputs that move half a period after the clock with an 18.6 ps transition, and the port loads above. For every register input and output port and each edge, the latest and the earliest path are reported. ngspice runs the netlist with the kit's subcircuits and the corner's model section, the same transitions and loads, and a data input that toggles at every one of 6 clock edges, so that each register-driven D pin sees both edges. A register captures correctly when the method's own criteria of section 3 hold for each of its outputs at each edge: an output that changes must settle and cross within 10 % of its clock-to-output at the SDC's period, and an output that holds must stay within 10 % of VDD of its level. Judging only the stored level instead put the hold skew 15.8 % and 17.4 % above OpenSTA's hold slack, since the library's hold is the skew at which clock-to-output has grown by 10 %, well before a wrong value is stored.
+OpenSTA reads the merged subset alone with ``sta/lutra_paths.sdc``: a 1.0 ns clock with an 18.6 ps transition, inputs that move half a period after the clock with an 18.6 ps transition, and the port loads above. For every register input and output port and each edge, the latest and the earliest path are reported. ngspice runs the netlist with the kit's subcircuits and the corner's model section, the same transitions and loads, and a data input that toggles at every one of 6 clock edges, so that each register-driven D pin sees both edges.
 
-The three figures are compared with ngspice's value as the reference, and each must lie within 10 % of it.
+A register captures correctly when the criteria of section 3 hold for each of its outputs at each edge. An output that changes must cross its threshold no later than its clock-to-output at the SDC's period plus p times its clock-to-output with every port at the characterisation's 5 fF, and must stand beyond half VDD at the next edge. An output that holds must stay within g times VDD of its level. The two relaxed runs, at the design's loads and at 5 fF, give these limits. The allowance is taken at the load that the library's constraints were characterised with, since the growth of a marginal capture arises inside the cell, ahead of the output stage that the load slows. Judging only the stored level put the hold skews 15.8 % and 17.4 % above OpenSTA's hold slacks (run TP0), since the library's hold is the skew at which clock-to-output has grown by p, well before a wrong value is stored. Allowing p of the clock-to-output at the design's own load put the skew at tap_reg 5.88 % above its slack (run TP1), because tap_reg/Q drives 0.1 pF and its allowance was twice the characterisation's.
+
+The figures below are compared with ngspice's value as the reference. The first three must lie within 10 % of it. The setup and hold times in place must lie within 10 % or 5 ps, whichever is larger, where 5 ps is the period's bisection interval of about 4 ps plus 1 ps.
 
 .. list-table::
    :header-rows: 1
@@ -1046,10 +1054,18 @@ The three figures are compared with ngspice's value as the reference, and each m
    * - hold, at the endpoint of least hold slack of each capturing cell
      - hold slack
      - the largest delay of the capturing register's clock at which every register captures correctly
+   * - setup time in place, on the critical path
+     - library setup time
+     - the smallest period less the latest arrival
+   * - hold time in place, at each hold endpoint
+     - library hold time of the edge of least slack
+     - the earliest arrival of that edge less the largest skew
 
-Each ngspice figure of the period and the hold comes from a bisection that starts from OpenSTA's figure plus and minus 25 %, simulates both ends, which must pass and fail as expected, and then halves the interval 6 times. The interval left is about 4 ps for the period and 1.3 ps for the skew. A figure outside the starting interval is more than 10 % off, so the run fails there with both ends named. Paths from and to the ports, and the recovery and removal checks from the reset port, are reported by OpenSTA but not compared.
+Clock-to-output makes up most of each slack (the hold time at tap_reg is 0.0206 ns of a 0.1725 ns slack), so the first three figures hardly move with the constraint tables. The times in place hold them. With every setup, hold, recovery and removal table scaled by 1.3, the first three figures stay within 10 %, and the setup time in place misses by 45.7 ps against 20.9 ps and both hold times by 6.1 ps and 5.1 ps against 5 ps. With the rise and fall tables of setup_rising and hold_rising exchanged, the hold time at bank1/D misses by 18.8 ps. ``tests/test_timed_paths.py`` plants both faults in a copy of the merged subset and judges OpenSTA's figures against the committed ngspice ones.
 
-Run TP1 gave the figures below for typ_1p20V_25C, from ``reports/timed_paths.typ_1p20V_25C.txt``.
+Each ngspice figure of the period and the hold comes from a bisection that starts from OpenSTA's figure plus and minus 25 %, simulates both ends, which must pass and fail as expected, and then halves the interval 6 times. The interval left is about 4 ps for the period and 1.3 ps for the skew. A figure outside the starting interval is more than 10 % off, so the run fails there, naming both ends. ``bin/lutra paths`` fails unless every cell of the subset launches and captures a compared register path and has a hold figure. Paths from and to the ports, and the recovery and removal checks from the reset port, are reported by OpenSTA but not compared. The latch stage and the gated clock of the plan's timed-path design come with sg13g2_dlhrq_1 and sg13g2_slgcp_1 (build order step 7), whose rows stand on the pending list.
+
+Run TP2 gave the figures below for typ_1p20V_25C, from ``reports/timed_paths.typ_1p20V_25C.txt``.
 
 .. list-table::
    :header-rows: 1
@@ -1058,31 +1074,55 @@ Run TP1 gave the figures below for typ_1p20V_25C, from ``reports/timed_paths.typ
      - Where
      - OpenSTA (ns)
      - ngspice (ns)
-     - Error
+     - Difference (ps)
+     - Bound (ps)
    * - arrival, worst of 20
      - tout_reg/D rise, earliest
      - 0.1814
      - 0.1746
-     - +3.91 %
+     - +6.8
+     - 17.5
    * - arrival on the critical net
      - bank0/D rise, latest
      - 0.3035
      - 0.3022
-     - +0.43 %
+     - +1.3
+     - 30.2
    * - smallest period
      - tap_reg/Q to bank0/D
      - 0.4992
      - 0.5109
-     - -2.29 %
+     - -11.7
+     - 51.1
    * - hold
      - bank0/Q_N to bank1/D
      - 0.1666
      - 0.1653
-     - +0.79 %
+     - +1.3
+     - 16.5
    * - hold
      - sr0_reg/Q to tap_reg/D
      - 0.1725
-     - 0.1833
-     - -5.88 %
+     - 0.1725
+     - +0.0
+     - 17.2
+   * - setup time in place
+     - bank0/D rise
+     - 0.1957
+     - 0.2087
+     - -13.0
+     - 20.9
+   * - hold time in place
+     - bank1/D fall
+     - -0.0257
+     - -0.0274
+     - +1.7
+     - 5.0
+   * - hold time in place
+     - tap_reg/D fall
+     - -0.0206
+     - -0.0217
+     - +1.1
+     - 5.0
 
-Every arrival lies above ngspice's value, by 0.36 % on the heavily loaded net to 3.91 % on the lightly loaded ones, as the clock-to-output tables do at small loads. OpenSTA's smallest period lies 2.29 % below ngspice's, because a capture at the setup time already delays its output by 10 %, which the next register's path then carries. At one endpoint the arrival, the period and the hold slack are also worked by hand from the subset's tables (``tests/test_timed_paths.py``), and the ngspice arrival there is held within 2 % of the clock-to-output table, closer than the 10 % between its rise and fall values.
+Every arrival lies above ngspice's value, by 0.36 % on the heavily loaded net to 3.91 % on the lightly loaded ones, as the clock-to-output tables do at small loads. OpenSTA's smallest period lies 2.29 % below ngspice's. At the passing period tap_reg/Q is not delayed (run TP3), so the difference lies in the setup time, 0.2087 ns in place against 0.1957 ns from the table at a data transition of 0.215 ns. That data edge is the waveform of tap_reg/Q under 0.1 pF rather than the straight ramp of the characterisation, and its transition lies between grid points of the table; how the 13 ps divide between the two was not measured. At one endpoint the arrival, the period and the hold slack are also worked by hand from the subset's tables (``tests/test_timed_paths.py``), and the ngspice arrival there is held within 2 % of the clock-to-output table, closer than the 10 % between its rise and fall values.

@@ -105,6 +105,24 @@ def test_figure_against_a_non_positive_ngspice_value_fails(kind, spice):
         figure.passed
 
 
+FLOOR_NS = compare.FLOOR / NS
+
+
+@pytest.mark.parametrize("spice, difference, passed", [
+    (-0.0274, FLOOR_NS * (1 - NUDGE), True),
+    (-0.0274, FLOOR_NS * (1 + NUDGE), False),
+    (-0.0274, -FLOOR_NS * (1 + NUDGE), False),
+    (0.0, FLOOR_NS * (1 - NUDGE), True),
+    (0.2087, 0.02087 * (1 - NUDGE), True),
+    (0.2087, -0.02087 * (1 + NUDGE), False),
+])
+def test_time_in_place_takes_the_larger_of_ten_percent_and_the_floor(spice, difference,
+                                                                     passed):
+    figure = Figure("hold time", "bank1/D fall", spice + difference, spice, FLOOR_NS)
+    assert figure.bound == pytest.approx(max(0.1 * abs(spice), FLOOR_NS))
+    assert figure.passed is passed
+
+
 def error_of(error: float, where: str) -> Figure:
     return Figure("arrival", where, 1.0 + error, 1.0)
 
@@ -117,6 +135,14 @@ def error_of(error: float, where: str) -> Figure:
 def test_worst_figure_has_the_largest_error_magnitude(order, errors, expected):
     figures = [error_of(error, str(error)) for error in errors][::order]
     assert compare.worst(figures).where == expected
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_figure_is_the_largest_share_of_its_bound(order):
+    # 4 ps against a 5 ps floor outweighs 6 % against 10 %
+    figures = [Figure("setup time", "percent", 0.212, 0.2),
+               Figure("hold time", "floor", -0.024, -0.028, FLOOR_NS)][::order]
+    assert compare.worst(figures).where == "floor"
 
 
 def test_worst_of_no_figure_fails():
@@ -528,9 +554,12 @@ def test_bisection_brackets_the_edge(passing, failing, above, steps):
         assert found_pass <= edge < found_fail
 
 
+ENDS = r"between 1.2500e\+00 \(must pass\) and 7.5000e-01 \(must fail\)"
+
+
 @pytest.mark.parametrize("edge, message", [
-    (1.3, "fails at 1.2500e\\+00, which must pass"),
-    (0.7, "passes at 7.5000e-01, which must fail"),
+    (1.3, rf"fails at 1.2500e\+00, {ENDS}"),
+    (0.7, rf"passes at 7.5000e-01, {ENDS}"),
 ])
 def test_bisection_with_a_wrong_end_fails(edge, message):
     with pytest.raises(PathError, match=message):
@@ -540,8 +569,9 @@ def test_bisection_with_a_wrong_end_fails(edge, message):
 # ---------------------------------------------------------------------------
 # Captures
 # ---------------------------------------------------------------------------
-REFERENCE = {("tap_reg", "Q", "rise"): 200 * PS}
-PUSHED    = (1 + PUSHOUT) * 200 * PS
+# relaxed 200 ps at the design's load, 160 ps at the characterisation's
+PUSHED    = 200 * PS + PUSHOUT * 160 * PS
+LATEST    = {("tap_reg", "Q", "rise"): PUSHED}
 MOVED     = EXCURSION * VDD
 
 
@@ -563,7 +593,7 @@ def held(excursion, sampled=0) -> Capture:
     (held(0.0, sampled=1), "tap_reg/Q edge 2: holds 1, not 0"),
 ])
 def test_capture_is_judged_against_its_relaxed_run(capture, message):
-    wrong = transistor.failures([capture], REFERENCE, VDD)
+    wrong = transistor.failures([capture], LATEST, VDD)
     if message is None:
         assert wrong == []
     else:
@@ -572,7 +602,7 @@ def test_capture_is_judged_against_its_relaxed_run(capture, message):
 
 def test_capture_without_a_relaxed_reference_fails():
     with pytest.raises(PathError, match="no relaxed clock-to-output"):
-        transistor.failures([changed(200 * PS, register="bank0")], REFERENCE, VDD)
+        transistor.failures([changed(200 * PS, register="bank0")], LATEST, VDD)
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -581,6 +611,30 @@ def test_reference_is_the_latest_delay_of_each_output_and_direction(order):
              Capture("tap_reg", "Q", 2, 0, "fall", 180 * PS, 0, 0.0)][::order]
     assert transistor.references(found) == {("tap_reg", "Q", "rise"): 230 * PS,
                                             ("tap_reg", "Q", "fall"): 180 * PS}
+
+
+def test_limit_is_the_relaxed_delay_plus_pushout_of_the_lightly_loaded_one():
+    relaxed = {("tap_reg", "Q", "rise"): 300 * PS, ("bank0", "Q_N", "fall"): 140 * PS}
+    lightly = {("tap_reg", "Q", "rise"): 160 * PS, ("bank0", "Q_N", "fall"): 130 * PS}
+    found = transistor.limits(relaxed, lightly)
+    assert found[("tap_reg", "Q", "rise")] == pytest.approx(300 * PS + PUSHOUT * 160 * PS)
+    assert found[("bank0", "Q_N", "fall")] == pytest.approx(140 * PS + PUSHOUT * 130 * PS)
+
+
+@pytest.mark.parametrize("missing", ["relaxed", "lightly"])
+def test_limit_of_an_output_measured_in_one_run_only_fails(missing):
+    runs = {"relaxed": {("tap_reg", "Q", "rise"): 300 * PS},
+            "lightly": {("tap_reg", "Q", "rise"): 160 * PS}}
+    runs[missing][("bank0", "Q", "fall")] = 150 * PS
+    with pytest.raises(PathError, match="measured different outputs"):
+        transistor.limits(runs["relaxed"], runs["lightly"])
+
+
+def test_light_bench_puts_every_port_at_the_constraint_load(netlist):
+    bench = dataclasses.replace(hand_bench(netlist), loads={"tap": 100e-15, "dout": 5e-15})
+    lightly = transistor.light(bench)
+    assert lightly.loads == {"tap": method.CONSTRAINT_LOAD, "dout": method.CONSTRAINT_LOAD}
+    assert dataclasses.replace(lightly, loads=bench.loads) == bench
 
 
 @pytest.mark.parametrize("capture", [changed(None), changed(200 * PS, sampled=0)])
@@ -683,3 +737,54 @@ def test_unconnected_output_gets_its_own_node(netlist):
     cell, nodes = instance_nodes(transistor.instance_lines(hand_bench(trimmed), None))["xbank1"]
     ports = kit.subcircuit_ports(cell)
     assert nodes[ports.index("Q_N")] == "bank1_q_n"
+
+
+# ---------------------------------------------------------------------------
+# Setup and hold in place, cell coverage
+# ---------------------------------------------------------------------------
+@pytest.mark.parametrize("order", [1, -1])
+def test_times_in_place_take_the_latest_and_earliest_arrival(order):
+    critical = reported("bank0/D", "rise", "max", arrival=0.3035, check_time=-0.1957)
+    hold = reported("bank1/D", "fall", "min", launch="bank0/Q_N", arrival=0.1409,
+                    check_time=-0.0257, slack=0.1666)
+    measured = {("bank0/D", "rise"): [0.3020 * NS, 0.3024 * NS, 0.3022 * NS][::order],
+                ("bank1/D", "fall"): [0.1381 * NS, 0.1379 * NS, 0.1380 * NS][::order]}
+    period = Figure("period", "tap_reg/Q -> bank0/D", 0.4992, 0.5109)
+    skew = Figure("hold", "bank0/Q_N -> bank1/D", 0.1666, 0.1653)
+    setup, held = compare.in_place(period, critical, measured, [hold], [skew], NS)
+    assert (setup.sta, held.sta) == (0.1957, -0.0257)
+    assert setup.spice == pytest.approx(0.5109 - 0.3024)
+    assert held.spice == pytest.approx(0.1379 - 0.1653)
+    assert setup.floor == held.floor == pytest.approx(FLOOR_NS)
+
+
+CELL_OF = {"sr0_reg": "sg13g2_dfrbpq_2", "tap_reg": "sg13g2_dfrbpq_2",
+           "dout_reg": "sg13g2_dfrbpq_2", "bank0": "sg13g2_dfrbp_1", "bank1": "sg13g2_dfrbp_1",
+           "tout_reg": "sg13g2_dfrbpq_2"}
+COVERED = [reported("bank0/D", launch="tap_reg/Q"), reported("bank1/D", launch="bank0/Q_N"),
+           reported("tout_reg/D", launch="bank1/Q")]
+HOLDS   = [reported("bank1/D", kind="min", launch="bank0/Q_N"),
+           reported("tap_reg/D", kind="min", launch="sr0_reg/Q")]
+
+
+def test_coverage_holds_when_every_cell_launches_captures_and_has_a_hold():
+    compare.coverage(SUBSET, CELL_OF, COVERED, HOLDS)
+
+
+@pytest.mark.parametrize("paths, holds, message", [
+    (COVERED[:2], HOLDS, "sg13g2_dfrbpq_2 captures"),
+    (COVERED[:1], HOLDS, "sg13g2_dfrbp_1 launches"),
+    ([reported("bank0/D", launch="tap_reg/Q"), reported("tout_reg/D", launch="tap_reg/Q")],
+     HOLDS, "sg13g2_dfrbp_1 launches"),
+    (COVERED, HOLDS[:1], "sg13g2_dfrbpq_2 has a hold figure"),
+    (COVERED, HOLDS[1:], "sg13g2_dfrbp_1 has a hold figure"),
+])
+def test_coverage_fails_for_a_cell_without_a_compared_role(paths, holds, message):
+    with pytest.raises(PathError, match=message):
+        compare.coverage(SUBSET, CELL_OF, paths, holds)
+
+
+def test_coverage_counts_no_path_from_a_port():
+    from_port = [reported("sr0_reg/D", launch="din")] + COVERED[:2]
+    with pytest.raises(PathError, match="sg13g2_dfrbpq_2 captures"):
+        compare.coverage(SUBSET, CELL_OF, from_port, HOLDS)

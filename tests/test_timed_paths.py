@@ -1,13 +1,14 @@
 # ---------------------------------------------------------------------------
 # test_timed_paths.py  Path figures worked by hand from the subset's tables
 # ---------------------------------------------------------------------------
+import re
 from pathlib import Path
 
 import pytest
 
 from lutra import corners, kit, liberty
 from lutra.characterise import base
-from lutra.liberty import merge_checked
+from lutra.liberty import merge_checked, scale
 from lutra.paths import compare, design, opensta, transistor
 from lutra.proof.lookup import interpolate
 from lutra.spice import Runner
@@ -161,3 +162,79 @@ def test_ngspice_arrival_agrees_with_the_clock_to_q_table(timed, library, tmp_pa
         assert spice == pytest.approx(hand, rel=SECOND_OPINION), edge
         # a swapped edge would be caught
         assert abs(spice - other) > 2 * SECOND_OPINION * hand, edge
+
+
+# ---------------------------------------------------------------------------
+# Planted library faults against the committed ngspice figures
+# ---------------------------------------------------------------------------
+COMMITTED = ROOT / "reports" / f"timed_paths.{CORNER}.txt"
+ROW       = re.compile(r"  (\S+(?: \S+)*?)\s+(-?\d+\.\d{4})\s+(-?\d+\.\d{4})\s+[-+]\d+\.\d"
+                       r"\s+\d+\.\d(?:  MISS)?")
+
+
+def committed_figures() -> dict:
+    """ngspice's side of the committed report: rows by section and place."""
+    found, section = {}, None
+    for line in COMMITTED.read_text().splitlines():
+        if line and not line.startswith((" ", "#")):
+            section = line.split()[0]
+            continue
+        match = ROW.fullmatch(line)
+        if match:
+            found[(section, match.group(1))] = float(match.group(3))
+    return found
+
+
+def figures_of(library_path: Path, folder: Path) -> list:
+    """Every compared figure of an OpenSTA run on a library, ngspice's side committed."""
+    verilog, netlist_json = opensta.synthesise(library_path, folder)
+    paths, _ = opensta.read_report(opensta.timing(library_path, verilog, folder))
+    spice = committed_figures()
+    measured = {}
+    for (section, where), value in spice.items():
+        if section == "arrival":
+            endpoint, edge, _ = where.split()
+            measured.setdefault((endpoint, edge), []).append(value * 1e-9)
+    arrivals = compare.arrival_figures(paths, measured, 1e-9)
+    period, critical = compare.sta_period(paths)
+    period_figure = compare.Figure("period", "", period,
+                                   spice[("smallest", f"{critical.launch} -> {critical.endpoint}")])
+    slacks = compare.hold_slacks(paths)
+    holds, hold_figures = [], []
+    for (section, where), value in spice.items():
+        if section == "hold:":
+            path = slacks[where.split(" -> ")[1]]
+            holds.append(path)
+            hold_figures.append(compare.Figure("hold", where, path.slack, value))
+    times = compare.in_place(period_figure, critical, measured, holds, hold_figures, 1e-9)
+    return arrivals + [period_figure] + hold_figures + times
+
+
+def swap_constraints(library) -> None:
+    for cell in library.groups("cell"):
+        for pin in cell.groups("pin"):
+            for timing in pin.groups("timing"):
+                if timing.attr("timing_type") in ("setup_rising", "hold_rising"):
+                    for table in timing.groups():
+                        table.kind = {"rise_constraint": "fall_constraint",
+                                      "fall_constraint": "rise_constraint"}.get(table.kind,
+                                                                                table.kind)
+
+
+def test_committed_figures_pass_on_the_subset(subset, tmp_path):
+    figures = figures_of(subset, tmp_path)
+    assert len(figures) == 26
+    assert all(figure.passed for figure in figures)
+
+
+@pytest.mark.parametrize("fault", ["constraints times 1.3", "rise and fall swapped"])
+def test_a_wrong_constraint_table_misses_a_time_in_place(subset, tmp_path, fault):
+    library = liberty.parse_file(subset)
+    if fault == "constraints times 1.3":
+        scale(library, ["rise_constraint", "fall_constraint"], "1.3")
+    else:
+        swap_constraints(library)
+    planted = tmp_path / subset.name
+    planted.write_text(liberty.write(library))
+    missed = [figure for figure in figures_of(planted, tmp_path) if not figure.passed]
+    assert any(figure.kind in ("setup time", "hold time") for figure in missed), fault

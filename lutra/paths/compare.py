@@ -1,39 +1,54 @@
 # ---------------------------------------------------------------------------
-# compare.py  OpenSTA's path figures against ngspice's, within 10 %
+# compare.py  OpenSTA's path figures against ngspice's, and their bounds
 # ---------------------------------------------------------------------------
 from dataclasses import dataclass
 
 from lutra.paths.design import PathError
 
 LIMIT = 0.10             # of the ngspice value, every figure
+# setup and hold in place: a floor for times near zero, the period's
+# bisection interval of about 4 ps plus 1 ps
+FLOOR = 5e-12            # seconds
 
 
 @dataclass(frozen=True)
 class Figure:
-    kind: str            # arrival, period or hold
+    kind: str            # arrival, period, hold, setup time or hold time
     where: str
     sta: float           # library time unit
     spice: float
+    floor: float = 0.0   # library time unit
 
     @property
     def error(self) -> float:
-        if self.spice <= 0:
+        """Relative to ngspice's value; a figure with a floor may sit at zero."""
+        if self.spice <= 0 and not self.floor:
             raise PathError(f"{self.kind} at {self.where}: ngspice gives {self.spice}, which"
                             f" is not positive")
-        return (self.sta - self.spice) / self.spice
+        if self.spice == 0:
+            return float("inf") if self.sta != self.spice else 0.0
+        return (self.sta - self.spice) / abs(self.spice)
+
+    @property
+    def bound(self) -> float:
+        if self.spice <= 0 and not self.floor:
+            raise PathError(f"{self.kind} at {self.where}: ngspice gives {self.spice}, which"
+                            f" is not positive")
+        return max(LIMIT * abs(self.spice), self.floor)
 
     @property
     def passed(self) -> bool:
-        return abs(self.error) <= LIMIT
+        return abs(self.sta - self.spice) <= self.bound + 1e-12
 
 
 def worst(figures: list) -> Figure:
-    """The figure of the largest error magnitude, the first of equals."""
+    """The figure whose difference is the largest share of its bound, the first of equals."""
     if not figures:
         raise PathError("no figure to judge")
     found = figures[0]
     for figure in figures[1:]:
-        if abs(figure.error) > abs(found.error):
+        if abs(figure.sta - figure.spice) / figure.bound > \
+                abs(found.sta - found.spice) / found.bound:
             found = figure
     return found
 
@@ -103,3 +118,41 @@ def arrival_figures(paths: list, measured: dict, to_unit: float) -> list:
         figures.append(Figure("arrival", f"{endpoint} {edge} max", kinds["max"], max(times)))
         figures.append(Figure("arrival", f"{endpoint} {edge} min", kinds["min"], min(times)))
     return figures
+
+
+def in_place(period: Figure, critical, measured: dict, holds: list, hold_figures: list,
+             to_unit: float) -> list:
+    """Setup and hold times as the design sees them, both sides.
+
+    ngspice's setup time is its smallest period less its latest arrival on
+    OpenSTA's critical path, and its hold time the earliest arrival at a
+    hold endpoint less the largest skew there. OpenSTA's are the library
+    times on the same paths. The slacks alone hardly move with the
+    constraint tables, since clock-to-output makes up most of them.
+    """
+    floor = FLOOR / to_unit
+    arrival = max(measured[(critical.endpoint, critical.edge)]) / to_unit
+    figures = [Figure("setup time", f"{critical.endpoint} {critical.edge}",
+                      -critical.check_time, period.spice - arrival, floor)]
+    for path, figure in zip(holds, hold_figures):
+        arrival = min(measured[(path.endpoint, path.edge)]) / to_unit
+        figures.append(Figure("hold time", f"{path.endpoint} {path.edge}", path.check_time,
+                              arrival - figure.spice, floor))
+    return figures
+
+
+def coverage(cells: set, cell_of: dict, paths: list, holds: list) -> None:
+    """Every subset cell launches and captures a register path and has a hold figure.
+
+    arrival_figures compares every register path, so these are the cells
+    of compared figures.
+    """
+    registered = register_paths(paths)
+    roles = {
+        "launches":          {cell_of[path.launch.split("/")[0]] for path in registered},
+        "captures":          {cell_of[path.endpoint.split("/")[0]] for path in registered},
+        "has a hold figure": {cell_of[path.endpoint.split("/")[0]] for path in holds},
+    }
+    missing = [f"{cell} {role}" for role, found in roles.items() for cell in sorted(cells - found)]
+    if missing:
+        raise PathError("no compared register path where " + ", ".join(missing))

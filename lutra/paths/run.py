@@ -16,17 +16,17 @@ COMMAND = "bin/lutra paths --corner {corner}"
 # ---------------------------------------------------------------------------
 # ngspice tasks, one a worker
 # ---------------------------------------------------------------------------
-def _task(build: str, bench: transistor.Bench, kind: str, argument, reference: dict):
+def _task(build: str, bench: transistor.Bench, kind: str, argument, latest: dict):
     runner = Runner(Path(build), bench.elec.section)
     if kind == "relaxed":
         found = transistor.captures(transistor.simulate(runner, bench, bench.period), bench,
                                     bench.period)
     elif kind == "period":
-        found = transistor.smallest_period(runner, bench, reference, argument)
+        found = transistor.smallest_period(runner, bench, latest, argument)
     else:
         register, guess = argument
-        found = transistor.largest_skew(runner, bench, reference, register, guess)
-    return found, runner.count + runner.hits
+        found = transistor.largest_skew(runner, bench, latest, register, guess)
+    return found, runner.count, runner.hits
 
 
 def subset_cells(path: Path) -> set:
@@ -61,34 +61,48 @@ def run(corner: str, build: Path, jobs: int | None = None) -> tuple[str, bool]:
     cell_of = {instance.name: instance.cell for instance in netlist.instances}
     holds = compare.hold_endpoints(paths, cell_of)
 
-    # ngspice: the relaxed run first, since it gives every clock-to-output reference
+    # ngspice: the relaxed runs first, at the design's loads and at the
+    # characterisation's, since they give every clock-to-output limit
     tasks = [("period", period * to_s)]
     tasks += [("hold", (path.endpoint.split("/")[0], path.slack * to_s)) for path in holds]
     started = time.time()
+    runs = hits = 0
     with ProcessPoolExecutor(max_workers=jobs or base.workers()) as pool:
-        relaxed, runs = pool.submit(_task, str(build), bench, "relaxed", None, {}).result()
-        reference = transistor.references(relaxed)
-        futures = [pool.submit(_task, str(build), bench, kind, argument, reference)
+        relaxed_runs = [pool.submit(_task, str(build), each, "relaxed", None, {})
+                        for each in (bench, transistor.light(bench))]
+        found = []
+        for future in relaxed_runs:
+            captured, count, cached = future.result()
+            found.append(captured)
+            runs, hits = runs + count, hits + cached
+        relaxed = found[0]
+        latest = transistor.limits(transistor.references(found[0]),
+                                   transistor.references(found[1]))
+        futures = [pool.submit(_task, str(build), bench, kind, argument, latest)
                    for kind, argument in tasks]
         results = []
         for future in futures:
-            found, count = future.result()
-            results.append(found)
-            runs += count
+            bracket, count, cached = future.result()
+            results.append(bracket)
+            runs, hits = runs + count, hits + cached
     wall = time.time() - started
     period_bracket, hold_brackets = results[0], results[1:]
 
     # figures
-    arrivals = compare.arrival_figures(paths, transistor.arrivals(relaxed, bench), to_s)
+    measured = transistor.arrivals(relaxed, bench)
+    arrivals = compare.arrival_figures(paths, measured, to_s)
+    compare.coverage(cells, cell_of, paths, holds)
     period_figure = compare.Figure("period", f"{critical.launch} -> {critical.endpoint}",
                                    period, period_bracket[0] / to_s)
     hold_figures = [compare.Figure("hold", f"{path.launch} -> {path.endpoint}", path.slack,
                                    bracket[0] / to_s)
                     for path, bracket in zip(holds, hold_brackets)]
-    figures = arrivals + [period_figure] + hold_figures
+    times = compare.in_place(period_figure, critical, measured, holds, hold_figures, to_s)
+    figures = arrivals + [period_figure] + hold_figures + times
     text = report_text(corner, netlist, arrivals, period_figure, period_bracket, hold_figures,
-                       hold_brackets, to_s)
-    print(f"{corner}: {runs} ngspice runs in {wall:.0f} s on {jobs or base.workers()} workers")
+                       hold_brackets, times, to_s)
+    print(f"{corner}: {runs} ngspice runs and {hits} cached in {wall:.0f} s on"
+          f" {jobs or base.workers()} workers")
     return text, all(figure.passed for figure in figures)
 
 
@@ -98,41 +112,55 @@ def run(corner: str, build: Path, jobs: int | None = None) -> tuple[str, bool]:
 def _row(figure: compare.Figure) -> str:
     mark = "" if figure.passed else "  MISS"
     return (f"  {figure.where:<34} {figure.sta:>8.4f} {figure.spice:>8.4f}"
-            f" {100 * figure.error:>+7.2f}{mark}")
+            f" {1000 * (figure.sta - figure.spice):>+8.1f} {1000 * figure.bound:>6.1f}{mark}")
+
+
+HEADER = f"{'OpenSTA':>8} {'ngspice':>8} {'diff ps':>8} {'bound':>6}"
 
 
 def report_text(corner, netlist, arrivals, period, period_bracket, holds, hold_brackets,
-                to_s) -> str:
-    figures = arrivals + [period] + holds
+                times, to_s) -> str:
+    figures = arrivals + [period] + holds + times
     lines = [
         f"# timed_paths.{corner}.txt  generated by {COMMAND.format(corner=corner)}",
         f"# design {netlist.top}: {len(netlist.instances)} registers mapped by Yosys to the"
         f" merged subset, timed by OpenSTA",
-        f"# with sta/lutra_paths.sdc and simulated by ngspice with the kit's subcircuits",
-        f"# every figure within {100 * compare.LIMIT:.0f} % of ngspice's value; times in ns",
+        "# with sta/lutra_paths.sdc and simulated by ngspice with the kit's subcircuits",
+        f"# times in ns; bound in ps, {100 * compare.LIMIT:.0f} % of ngspice's value, and at"
+        f" least {1e12 * compare.FLOOR:.0f} ps for setup and hold times",
         "",
         "arrival at each capturing D pin, clock edge to the pin's 50 % crossing",
-        f"  {'endpoint, edge, path':<34} {'OpenSTA':>8} {'ngspice':>8} {'error %':>7}",
+        f"  {'endpoint, edge, path':<34} {HEADER}",
         *[_row(figure) for figure in arrivals],
         "",
         "smallest clock period at which every register captures",
-        f"  {'critical path':<34} {'OpenSTA':>8} {'ngspice':>8} {'error %':>7}",
+        f"  {'critical path':<34} {HEADER}",
         _row(period),
         f"  ngspice passes at {period_bracket[0] / to_s:.4f} and fails at"
         f" {period_bracket[1] / to_s:.4f}",
         "",
         "hold: OpenSTA's hold slack against the largest clock skew of the capturing register",
-        f"  {'path':<34} {'OpenSTA':>8} {'ngspice':>8} {'error %':>7}",
+        f"  {'path':<34} {HEADER}",
     ]
     for figure, (passing, failing) in zip(holds, hold_brackets):
         lines.append(_row(figure))
         lines.append(f"  ngspice passes at a skew of {passing / to_s:.4f} and fails at"
                      f" {failing / to_s:.4f}")
+    lines += [
+        "",
+        "setup and hold times in place: the library's against ngspice's period less its",
+        "arrival, and its arrival less its largest skew",
+        f"  {'endpoint, edge':<34} {HEADER}",
+        *[_row(figure) for figure in times],
+    ]
     misses = [figure for figure in figures if not figure.passed]
-    lines += ["", "worst error of each figure"]
-    for kind, group in (("arrival", arrivals), ("period", [period]), ("hold", holds)):
+    lines += ["", "worst error of each figure, relative to its bound"]
+    for kind, group in (("arrival", arrivals), ("period", [period]), ("hold", holds),
+                        ("in place", times)):
         found = compare.worst(group)
-        lines.append(f"  {kind:<8} {100 * found.error:+.2f} % at {found.where}")
-    lines += ["", f"{len(figures) - len(misses)} of {len(figures)} figures within"
-                  f" {100 * compare.LIMIT:.0f} %" + (f", {len(misses)} missed" if misses else "")]
+        lines.append(f"  {kind:<8} {1000 * (found.sta - found.spice):+.1f} ps"
+                     f" ({100 * found.error:+.2f} %) against {1000 * found.bound:.1f} ps"
+                     f" at {found.where}")
+    lines += ["", f"{len(figures) - len(misses)} of {len(figures)} figures within their bounds"
+                  + (f", {len(misses)} missed" if misses else "")]
     return "\n".join(lines) + "\n"

@@ -1,10 +1,11 @@
 # ---------------------------------------------------------------------------
 # transistor.py  The mapped design in ngspice: arrivals, period, hold skew
 # ---------------------------------------------------------------------------
+import dataclasses
 from dataclasses import dataclass, field
 
 from lutra import cells, kit, measure
-from lutra.method import EXCURSION, PUSHOUT
+from lutra.method import CONSTRAINT_LOAD, EXCURSION, PUSHOUT
 from lutra.paths.design import (Netlist, PathError, expand_ports, expected_states, node,
                                 registers)
 from lutra.spice import Runner, Waveform, pwl_text
@@ -242,12 +243,32 @@ def references(found: list) -> dict:
     return table
 
 
-def failures(found: list, reference: dict, vdd: float) -> list:
+def light(bench: Bench) -> Bench:
+    """The same design with every output port at the characterisation's load."""
+    return dataclasses.replace(bench, loads=dict.fromkeys(bench.loads, CONSTRAINT_LOAD))
+
+
+def limits(relaxed: dict, lightly_loaded: dict) -> dict:
+    """Latest clock-to-output that still passes, for each output and direction.
+
+    The characterisation lets clock-to-output grow by PUSHOUT of its value
+    at CONSTRAINT_LOAD. The growth of a marginal capture comes from inside
+    the cell and hardly depends on the load, so each output may grow by
+    that much over its relaxed value at the design's own load.
+    """
+    if set(relaxed) != set(lightly_loaded):
+        raise PathError("the relaxed runs at the design's and the characterisation's loads"
+                        " measured different outputs")
+    return {key: relaxed[key] + PUSHOUT * lightly_loaded[key] for key in relaxed}
+
+
+def failures(found: list, latest: dict, vdd: float) -> list:
     """Captures that break the characterisation's own criteria.
 
-    An output that changes must settle and cross within PUSHOUT of its
-    clock-to-output in the relaxed run. An output that holds must stay
-    within EXCURSION of VDD of its level.
+    An output that changes must cross its threshold by its latest
+    clock-to-output (see limits) and stand beyond half VDD at the next
+    edge. An output that holds must stay within EXCURSION of VDD of its
+    level.
     """
     wrong = []
     for capture in found:
@@ -259,11 +280,11 @@ def failures(found: list, reference: dict, vdd: float) -> list:
                 wrong.append(f"{where}: moves {capture.excursion:.3f} V off its level")
         else:
             key = (capture.register, capture.pin, capture.direction)
-            if key not in reference:
+            if key not in latest:
                 raise PathError(f"no relaxed clock-to-output for {key}")
-            if capture.delay is None or capture.delay > (1 + PUSHOUT) * reference[key]:
+            if capture.delay is None or capture.delay > latest[key]:
                 wrong.append(f"{where}: clock to output {capture.delay} s against"
-                             f" {reference[key]:.4e} s")
+                             f" {latest[key]:.4e} s")
     return wrong
 
 
@@ -305,10 +326,11 @@ def bisect(passes, passing: float, failing: float, steps: int) -> tuple[float, f
     step then halves the interval, so the result is within
     |failing - passing| / 2**steps.
     """
+    ends = f"between {passing:.4e} (must pass) and {failing:.4e} (must fail)"
     if not passes(passing):
-        raise PathError(f"the design fails at {passing:.4e}, which must pass")
+        raise PathError(f"the design fails at {passing:.4e}, {ends}")
     if passes(failing):
-        raise PathError(f"the design passes at {failing:.4e}, which must fail")
+        raise PathError(f"the design passes at {failing:.4e}, {ends}")
     for _ in range(steps):
         middle = (passing + failing) / 2
         if passes(middle):
@@ -318,16 +340,16 @@ def bisect(passes, passing: float, failing: float, steps: int) -> tuple[float, f
     return passing, failing
 
 
-def smallest_period(runner: Runner, bench: Bench, reference: dict,
+def smallest_period(runner: Runner, bench: Bench, latest: dict,
                     guess: float) -> tuple[float, float]:
     """Smallest period at which every register captures, within BRACKET of a guess."""
     def passes(period):
         found = captures(simulate(runner, bench, period), bench, period)
-        return not failures(found, reference, bench.elec.vdd)
+        return not failures(found, latest, bench.elec.vdd)
     return bisect(passes, guess * (1 + BRACKET), guess * (1 - BRACKET), PERIOD_STEPS)
 
 
-def largest_skew(runner: Runner, bench: Bench, reference: dict, register: str,
+def largest_skew(runner: Runner, bench: Bench, latest: dict, register: str,
                  guess: float) -> tuple[float, float]:
     """Largest delay of one register's clock at which every register still captures."""
     failing = guess * (1 + BRACKET)
@@ -337,5 +359,5 @@ def largest_skew(runner: Runner, bench: Bench, reference: dict, register: str,
     def passes(skew):
         data = simulate(runner, bench, bench.period, register, skew)
         found = captures(data, bench, bench.period, register, skew)
-        return not failures(found, reference, bench.elec.vdd)
+        return not failures(found, latest, bench.elec.vdd)
     return bisect(passes, guess * (1 - BRACKET), failing, SKEW_STEPS)

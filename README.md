@@ -44,7 +44,7 @@ Four gates judge the written library, and CI fails when one misses. None of them
 | `signoff run signoff/lutra.toml` | kit median: the median constraint error against the kit's tables, at most 25 % per corner |
 | `make unseen` (`bin/lutra check unseen`) | direct searches at the off-grid points of `signoff/unseen_points.toml` against the merged library as OpenSTA interpolates it, within 2 ps or 5 %, whichever is larger |
 | `make classes` (`bin/lutra check classes`) | the median absolute error of each arc class against the kit, read from the last `signoff` run, within its bound in `signoff/class_bounds.toml` |
-| `make paths` (`bin/lutra paths`) | timed paths through a mapped design: OpenSTA's arrivals, smallest clock period and hold slacks against ngspice's, each within 10 % |
+| `make paths` (`bin/lutra paths`) | timed paths through a mapped design: OpenSTA's arrivals, smallest clock period, hold slacks, and setup and hold times in place against ngspice's (section Timed paths) |
 
 `make report` (`bin/lutra report`) writes `reports/CORNER/CELL.md`, the error histograms against the kit per arc class and the list of misses, from the last `signoff` run, and PNG histograms to `build/reports/`. `make test` fails when the committed pages differ from the ones it writes.
 
@@ -71,15 +71,16 @@ The interpolation study runs outside CI. `make study STUDY=S1` searches every mi
 
 `make paths` checks the merged subset of every built corner on a small registered design, `synth/lutra_paths.v`. Its reset shift register and tail flop are inferred, and Yosys (`synth/lutra_paths.tcl`) maps them with `dfflibmap`, which picks sg13g2_dfrbpq_2, the reset flop with the fewest pins. Two sg13g2_dfrbp_1 are instantiated by name, one launching from Q_N, so that every cell of the subset starts and ends a register-to-register path. No combinational cell lies on a path, so every figure comes from the subset's own tables.
 
-OpenSTA (`sta/lutra_paths.tcl`) reads the merged subset alone with `sta/lutra_paths.sdc` and reports the latest and earliest path to every endpoint for each edge. It fails unless every cell of the subset starts or ends a reported path, and `bin/lutra paths` fails on any warning or error from Yosys or OpenSTA. The same netlist then runs in ngspice with the kit's subcircuits, the corner's model section, the SDC's clock and input transitions and its port loads. Every register must capture by the method's own criteria (clock-to-output within 10 % of its value at the SDC's period, or a held output within 10 % of VDD), and three figures are compared:
+OpenSTA (`sta/lutra_paths.tcl`) reads the merged subset alone with `sta/lutra_paths.sdc` and reports the latest and earliest path to every endpoint for each edge. It fails unless every cell of the subset starts or ends a reported path, and `bin/lutra paths` fails on any warning or error from Yosys or OpenSTA, and unless every cell launches and captures a compared register path and has a hold figure. The same netlist then runs in ngspice with the kit's subcircuits, the corner's model section, the SDC's clock and input transitions and its port loads. Every register must capture by the method's own criteria: a changing output crosses its threshold within its clock-to-output at the SDC's period plus 10 % of its clock-to-output at 5 fF, and reads beyond half VDD at the next edge, and a held output stays within 10 % of VDD. The figures below are compared.
 
-| Figure | OpenSTA | ngspice |
-|---|---|---|
-| arrival at each register-driven D pin, each edge | data arrival time | clock crossing to the pin's 50 % crossing, at the SDC's period |
-| smallest clock period | latest arrival plus setup time over the register paths | bisection on the period |
-| hold, at the endpoint of least hold slack of each capturing cell | hold slack | bisection on a delay of the capturing register's clock |
+| Figure | OpenSTA | ngspice | Bound |
+|---|---|---|---|
+| arrival at each register-driven D pin, each edge | data arrival time | clock crossing to the pin's 50 % crossing, at the SDC's period | 10 % |
+| smallest clock period | latest arrival plus setup time over the register paths | bisection on the period | 10 % |
+| hold, at the endpoint of least hold slack of each capturing cell | hold slack | bisection on a delay of the capturing register's clock | 10 % |
+| setup and hold times in place | library setup and hold times on those paths | period less arrival, arrival less skew | 10 % or 5 ps |
 
-Each bisection starts from OpenSTA's figure plus and minus 25 %, simulates both ends, and halves the interval 6 times. A figure more than 10 % off ngspice's value fails the target. The short result goes to `build/paths/timed_paths.CORNER.txt`, and the target fails when it differs from the committed `reports/timed_paths.CORNER.txt`. `bin/lutra paths --corner CORNER --out reports` writes the committed one. The method datasheet, section 12 (Timed paths), gives the figures.
+Each bisection starts from OpenSTA's figure plus and minus 25 %, simulates both ends, and halves the interval 6 times. A figure outside its bound fails the target. The short result goes to `build/paths/timed_paths.CORNER.txt`, and the target fails when it differs from the committed `reports/timed_paths.CORNER.txt`. `bin/lutra paths --corner CORNER --out reports` writes the committed one. The method datasheet, section 12 (Timed paths), gives the figures and why the times in place are needed.
 
 ## OpenSTA beside the kit's library
 
