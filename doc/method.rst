@@ -461,6 +461,9 @@ The runs are listed below.
    * - CI12
      - ``bash .ci/run`` on a clean clone of commit b43a23e (the files of T6) with an empty HOME under ``taskset -c 0,1``
      - 6 min 10 s wall, every gate passed, the CI sample equal to the committed one, SIGNOFF OPEN with only pending rows open, see section 9
+   * - CI21
+     - ``bash .ci/run`` on a clean clone of commit ffaff3c (the timed paths after review) with an empty HOME under ``taskset -c 0,1``
+     - 14 min 1 s wall, every gate passed, 26 of 26 timed-path figures within their bounds and the report equal to the committed one, SIGNOFF OPEN with only pending rows open, see section 9
    * - P0
      - every pulse width point of both cells searched alone with no prediction, by ``run_searches`` called from a script outside the repository, 6 workers, before the trend stopped judging pulse widths
      - 128 searches, the same values as P1; 18 searches found a falling delay, in every CLK group of both cells and at one point of RESET_B of sg13g2_dfrbp_1 (section 3.1)
@@ -578,39 +581,53 @@ The second opinions are unit tests and run in CI. The table below gives the figu
 9 CI stage times
 ================
 
-The stage times below were measured in run CI12, on 2 cores with the interpolating search, while unit tests of single-line mutants ran on 4 other cores for its first two minutes. The column for run CI8, the last one with the bisection, was measured while run S3 held the other 6 cores.
+The stage times below were measured in run CI21, on 2 cores of an otherwise idle machine with the timed paths, and in run CI12, on 2 cores with the interpolating search, while unit tests of single-line mutants ran on 4 other cores for its first two minutes. The column for run CI8, the last one with the bisection, was measured while run S3 held the other 6 cores.
 
 .. list-table::
    :header-rows: 1
 
    * - Stage
+     - CI21
      - CI12
      - CI8
    * - set-up (virtual environment from the package index) and the pending list
+     - 27 s
      - 18 s
      - 34 s
    * - unit tests
+     - 236 s (1535 tests)
      - 104 s (954 tests)
      - 107 s (728 tests)
    * - CI sample (16 searches, 4 delay points, 48 capacitance runs)
+     - 107 s, 16.9 simulations in 11.0 ngspice runs a search
      - 91 s, 16.9 simulations in 11.0 ngspice runs a search
      - 247 s
    * - merge, with the header and digest checks
+     - 2 s
      - 1 s
      - 2 s
+   * - timed paths (Yosys, OpenSTA and 26 ngspice runs)
+     - 194 s
+     - not built
+     - not built
    * - unseen-points gate (8 points, 1 side state each)
+     - 68 s
      - 35 s
      - 106 s
    * - ``signoff run``, with the two planted faults
-     - 116 s, of which the faults' rebuilds and checks took 100 s
+     - 199 s, of which the faults' rebuilds and checks took 166 s
+     - 116 s, of which 100 s
      - 309 s, of which 271 s
    * - class bounds
+     - 2 s
      - 1 s
      - 1 s
    * - reports written again and compared
+     - 6 s
      - 4 s
      - 8 s
    * - whole ``.ci/run``
+     - 14 min 1 s, SIGNOFF OPEN with only pending rows open
      - 6 min 10 s, SIGNOFF OPEN with only pending rows open
      - 13 min 34 s
 

@@ -60,6 +60,7 @@ def run(corner: str, build: Path, jobs: int | None = None) -> tuple[str, bool]:
     period, critical = compare.sta_period(paths)
     cell_of = {instance.name: instance.cell for instance in netlist.instances}
     holds = compare.hold_endpoints(paths, cell_of)
+    compare.coverage(cells, cell_of, paths, holds)
 
     # ngspice: the relaxed runs first, at the design's loads and at the
     # characterisation's, since they give every clock-to-output limit
@@ -91,7 +92,6 @@ def run(corner: str, build: Path, jobs: int | None = None) -> tuple[str, bool]:
     # figures
     measured = transistor.arrivals(relaxed, bench)
     arrivals = compare.arrival_figures(paths, measured, to_s)
-    compare.coverage(cells, cell_of, paths, holds)
     period_figure = compare.Figure("period", f"{critical.launch} -> {critical.endpoint}",
                                    period, period_bracket[0] / to_s)
     hold_figures = [compare.Figure("hold", f"{path.launch} -> {path.endpoint}", path.slack,
