@@ -88,9 +88,11 @@ paths: venv
 	    { echo "reports/timed_paths.$$corner.txt is stale: run bin/lutra paths --corner $$corner --out reports and commit it"; exit 1; }; \
 	done
 
-# outside CI: every midpoint of the committed tables, STUDY names the run
+# outside CI: every midpoint of the committed tables, STUDY names the run and
+# GROUP the tables (constraint, pulse or delay)
+GROUP ?= constraint
 study: venv
-	$(LUTRA) study sg13g2_dfrbp_1 sg13g2_dfrbpq_2 --corner $(CORNER) --name $(STUDY)
+	$(LUTRA) study sg13g2_dfrbp_1 sg13g2_dfrbpq_2 --corner $(CORNER) --name $(STUDY) --group $(GROUP)
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off

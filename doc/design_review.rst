@@ -2,7 +2,7 @@
 LUTRA design review findings
 =============================
 
-The table below holds every failing case found in the plan and in the builds, with its severity, the fix (or the reason for none) and the test or run that covers it. DR rows come from the review of the plan, R rows from the second review of the plan, B rows from the first build, and F rows from a review of the first build's changes to the plan by one reviewer who had no part in the work. L rows come from the build of the Liberty editor (build order step 2), and E rows from a review of that build by one reviewer who had no part in it, each with a failing case that was run. G rows come from the build of the accuracy gates and the grid study (build order step 3), and V rows from a review of that build by one reviewer who had no part in it, again each with a failing case that was run. M rows are mutants of seeded draws of 40 single-line mutants over ``lutra/`` that the unit tests let through, M-1 to M-9 at a review of the first build and M-10 to M-14 at a review of the landing of the Liberty editor, the accuracy gates and the first repair. P rows are the other findings of the first of those reviews. Each M row names the test that now fails on the mutant, found by applying the mutant once to a copy of the project and running the unit tests there, or says why no output can change. S rows come from the build of the search-cost step (build order step 4), and I rows from a review of that build by one reviewer who had no part in it, each with a failing case that was run or worked through the code. C rows come from a review, by one reviewer who had no part in the work, of the split of the characterisation driver into one module for each stage and of the ``bin/lutra`` command, each with a failing case that was run. W rows come from the build of the minimum pulse widths, and X rows from a review of that build by one reviewer who had no part in it. T rows come from the build of the timed paths (build order step 5), and Y rows from a review of that build by one reviewer who had no part in it. A row whose part is not built yet names the build step that will cover it.
+The table below holds every failing case found in the plan and in the builds, with its severity, the fix (or the reason for none) and the test or run that covers it. DR rows come from the review of the plan, R rows from the second review of the plan, B rows from the first build, and F rows from a review of the first build's changes to the plan by one reviewer who had no part in the work. L rows come from the build of the Liberty editor (build order step 2), and E rows from a review of that build by one reviewer who had no part in it, each with a failing case that was run. G rows come from the build of the accuracy gates and the grid study (build order step 3), and V rows from a review of that build by one reviewer who had no part in it, again each with a failing case that was run. M rows are mutants of seeded draws of 40 single-line mutants over ``lutra/`` that the unit tests let through, M-1 to M-9 at a review of the first build, M-10 to M-14 at a review of the landing of the Liberty editor, the accuracy gates and the first repair, and M-15 to M-19 at a review of the landings of the search-cost step, the second repair and the pulse widths (seed 20261221). P rows are the other findings of the first of those reviews. Each M row names the test that now fails on the mutant, found by applying the mutant once to a copy of the project and running the unit tests there, or says why no output can change. S rows come from the build of the search-cost step (build order step 4), and I rows from a review of that build by one reviewer who had no part in it, each with a failing case that was run or worked through the code. C rows come from a review, by one reviewer who had no part in the work, of the split of the characterisation driver into one module for each stage and of the ``bin/lutra`` command, each with a failing case that was run. W rows come from the build of the minimum pulse widths, and X rows from a review of that build by one reviewer who had no part in it. T rows come from the build of the timed paths (build order step 5), and Y rows from a review of that build by one reviewer who had no part in it. Z rows come from the repair that put the pulse width tables under the unseen-points gate and the interpolation study, studied the delay and slew tables and added the recovery and removal second opinion, and K rows from a review of that repair by one reviewer who had no part in it. A row whose part is not built yet names the build step that will cover it.
 
 .. list-table::
    :header-rows: 1
@@ -393,6 +393,31 @@ The table below holds every failing case found in the plan and in the builds, wi
      - low
      - The return's crossing is worked from the PWL corners of a setup deck, with symmetric and skewed thresholds, against the measured ramp's end plus 1 ns.
      - ``test_method.py`` flop clock returns 1 ns after its measured ramp ends
+   * - M-15
+     - ``FAST_SLEW = 18.6e-12`` made ``3.72e-11`` in ``lutra/method.py``: the initialising edges ran at twice the datasheet's transition, and no test read a deck's edges.
+     - low
+     - A test reads the PWL corners of a rendered constraint deck and holds every edge other than the two measured ones, the two clock-loading edges among them, to 18.6 ps.
+     - ``test_method.py`` deck initialising edges have the datasheet transition
+   * - M-16
+     - ``max(1, ...)`` made ``max(2, ...)`` in ``cpu_per_simulation`` of ``lutra/proof/sidebyside.py``. A record with no simulation also gave a CPU time per simulation, its total divided by 1.
+     - low
+     - No simulation now gives none, printed as such, and tests hold one and two simulations to their CPU time.
+     - ``test_sidebyside.py`` CPU per simulation of a lone point, and without simulations
+   * - M-17
+     - ``limit is None or limit <= 0`` made ``and`` in the pass-fail growth estimate of ``lutra/search.py``, and no test fed it a reference without a usable delay.
+     - low
+     - Tests feed a missing, zero, -1 fs and -80 ps reference delay on each output, which must give no estimate, and 80 ps and 1 fs, which must give one.
+     - ``test_search.py`` pass-fail estimate refuses a missing or non-positive reference delay
+   * - M-18
+     - ``count += 1`` made ``+= 2`` in ``check_tables`` of ``lutra/liberty/tables.py``. The count went unread: ``lib parse`` counted the tables apart.
+     - low
+     - ``lib parse`` prints the count of ``check_tables``, and a Liberty case whose comment states its 7 tables holds both to it, with a file one table short and a garbled table.
+     - ``test_liberty.py`` table count held against the hand count
+   * - M-19
+     - ``edge="rise" if level == "high"`` made ``!=`` in the pulse jobs of ``lutra/characterise/grid.py``: the field was never read, since the level sets a pulse's edges.
+     - none
+     - The field is removed from pulse jobs, and a test holds that a pulse job carries its level and no edge.
+     - ``test_table_study.py`` pulse and delay jobs run on the refined grids
    * - P-1
      - The pending list lacked parts of the specification that were not built, so an empty list would not have meant a finished library.
      - medium
@@ -638,3 +663,74 @@ The table below holds every failing case found in the plan and in the builds, wi
      - low
      - Runs and cache hits are printed apart. The datasheet says that the latch stage and the gated clock come with their cells, whose rows stand on the pending list; the timed-path gate itself may not stand there.
      - ``doc/method.rst`` section 12; the pending rows of sg13g2_dlhrq_1 and sg13g2_slgcp_1
+   * - Z-1
+     - The ``min_pulse_width`` tables were neither in the interpolation study nor under the unseen-points gate, and the gate stood on the pending list. Run S4 found 26 of 42 midpoints more than 2 ps below the direct width, down to -8.85 ps (RESET_B low of sg13g2_dfrbp_1 at 0.6 ns), all within the bound.
+     - medium
+     - The study takes pulse width tables, and a midpoint more than 2 ps low gains a point as well as a miss. Two rounds (S4, S6) added 4 to 8 points a table, and S7 found every midpoint within -1.95 ps and +1.80 ps. Six pulse width points joined the gate.
+     - ``test_table_study.py`` pulse study and refinement cases; runs S4, S6, S7 and U4
+   * - Z-2
+     - The unseen-points gate could run with no pulse width point, or with points of one cell only.
+     - medium
+     - Coverage needs a point inside and one in the last interval of each pulse kind of the library, and a point on each cell with pulse width tables.
+     - ``test_table_study.py`` pulse coverage needs both places of each kind and both cells
+   * - Z-3
+     - The delay and slew tables kept the 8 by 8 starting grid with no check between points.
+     - medium
+     - The study simulates each output once at every off-grid point and side state, and judges each table. Run S5 found all 2898 points within the bound, so no table gained a point. Each delay and slew table may carry its own grid, and an output is simulated on the union of its tables' grids.
+     - ``test_table_study.py`` delay study cases; run S5
+   * - Z-4
+     - Two pulse width tables of one pin could not hold different indices: the reader refused them.
+     - medium
+     - Each pulse width table is read, written and characterised on its own index.
+     - ``test_liberty.py`` pulse tables on two indices keep their own; ``test_project.py`` committed tables sit on their own grids
+   * - Z-5
+     - No recovery or removal value had been compared with a separately written deck. Run first with the transient of the datasheet's row, which omitted the ``abstol``, ``vntol`` and ``chgtol`` that ``lutra/spice.py`` sets, the deck passed recovery 2.3 ps below its value.
+     - medium
+     - A separate deck checks recovery and removal of sg13g2_dfrbp_1 at the first entry at +1 ps and -1 ps, and fails with the release edge or the margin's sign reversed. The datasheet row gives all the options.
+     - ``test_second_opinion_async.py``
+
+   * - K-1
+     - Two tests of ``test_characterise.py`` read the pulse widths of the committed file by position in the delay grid, so they failed once the pulse tables had their own grids.
+     - high
+     - Both read each table's own grid.
+     - ``test_characterise.py`` seeds hold the pulse widths; a pulse run writes the file again
+   * - K-2
+     - Removing the pulse width rule from the gate's coverage, or keying it on the pin alone, passed every test, so CLK high points could stand in for CLK low.
+     - medium
+     - Tests of the gate's coverage on the merged committed files: the list without its pulse width points, and without its CLK low points, must fail.
+     - ``test_table_study.py`` the gate refuses a list without its pulse points; CLK high points do not stand in for CLK low
+   * - K-3
+     - The study's checks of a pulse width or delay table's variables had no test, so a table on exchanged axes would be studied on the wrong variables.
+     - low
+     - Tests on copies of the committed file with the variables exchanged; the study also refuses an arc that lacks one of its tables.
+     - ``test_table_study.py`` a table on other variables is refused by the study; a delay table missing from its arc
+   * - K-4
+     - ``characterise --delays-only`` had no test.
+     - low
+     - A test runs it with a recording pool: delay jobs alone, and every other group of the file kept.
+     - ``test_characterise.py`` a delay run writes the file again with its tables
+   * - K-5
+     - The grid file took a grid for a table its arc never writes (the rise tables of a clear arc, 32 more delay simulations a run), stray keys, a NaN, and a misspelt section that dropped every grid.
+     - low
+     - Each arc's own tables (a clear falls, a preset rises), and the reader refuses other keys and sections and a number that is not finite.
+     - ``test_table_study.py`` a grid file with stray or garbled entries fails
+   * - K-6
+     - An interval of one resolution step gave a midpoint on one of its ends, which refinement then added again.
+     - low
+     - An interval too narrow for a point of the written resolution has no midpoint.
+     - ``test_table_study.py`` an interval at the resolution has no midpoint
+   * - K-7
+     - The unseen-points gate grows from 8 searches to 24, and the datasheet's CI times still gave 8 points.
+     - low
+     - The stage times of the CI run on the final commit are in the datasheet.
+     - ``doc/method.rst`` section 9
+   * - K-8
+     - 526 of 1449 delay midpoints read more than 2 ps low, down to -6.75 ps, within the bound; the report showed only each table's worst share of its bound.
+     - low
+     - The delay report gives each table's signed range and low count, and the datasheet says why the one-sided rule of the pulse widths is not applied to delays.
+     - ``test_table_study.py`` delay report counts the midpoints that read low; ``doc/method.rst`` section 11.7
+   * - K-9
+     - The inside pulse width points at 0.6271 ns lay 14 % into their interval, where reading low between points shows about half as much as at the middle.
+     - low
+     - The inside points moved to 0.7113 ns, 56 % of the way (run U5).
+     - ``signoff/unseen_points.toml``; run U5

@@ -34,7 +34,7 @@ Inputs are straight rail-to-rail ramps. A table transition T is the time between
    * - clock return
      - 1 ns after the end of each measured clock ramp
    * - transient
-     - ``method=gear reltol=1e-4``, 1 ps print step, 20 ps largest step, one thread
+     - ``method=gear reltol=1e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-16``, 1 ps print step, 20 ps largest step, one thread
 
 Each deck first loads the required state with a fast clock pulse and then applies the two measured edges. The first measured ramp always starts 2 ns into the run, and the second follows at the margin under test. The clock returns to its idle level after every measured edge, as a real clock does, so a deck built against the wrong clock edge still yields a value.
 
@@ -139,7 +139,7 @@ Run P3 wrote the tables below, in ps at the fastest transition (18.6 ps) beside 
      - 131.1
      - 108.6
 
-At slow transitions the two definitions part. The kit's widths from 0.516 ns up are 1.65 times the transition, the width at which a pulse just reaches the rail (4138 ps at 2.5074 ns), so the kit asks for a full-swing pulse. LUTRA judges a triangle on its measured crossings and writes 609.5 ps (CLK high), 442.3 ps (CLK low) and 869.3 ps (RESET_B low) for sg13g2_dfrbp_1 at 2.5074 ns. These rows enter ``signoff``'s kit median of constraints. The class gate bounds only the five arc classes of the specification, so ``lutra report`` shows the pulse widths as a group of their own with no bound. No interpolation study or unseen point has run on the pulse tables (``plan:study:pulse-tables``).
+At slow transitions the two definitions part. The kit's widths from 0.516 ns up are 1.65 times the transition, the width at which a pulse just reaches the rail (4138 ps at 2.5074 ns), so the kit asks for a full-swing pulse. LUTRA judges a triangle on its measured crossings and writes 609.5 ps (CLK high), 442.3 ps (CLK low) and 869.3 ps (RESET_B low) for sg13g2_dfrbp_1 at 2.5074 ns. These rows enter ``signoff``'s kit median of constraints. The class gate bounds only the five arc classes of the specification, so ``lutra report`` shows the pulse widths as a group of their own with no bound. The pulse width tables have their own grids from the interpolation study, and the unseen-points gate holds a point inside each pulse kind's table and one in its last interval (section 11).
 
 4 Search
 ========
@@ -194,7 +194,7 @@ Input capacitance is the charge drawn from the pin's source over a 100 ps transi
 6 Grids and output
 ==================
 
-Constraint tables start from 5 related-pin transitions (0.0186, 0.1, 0.4, 1.2, 2.5074 ns) on ``index_1`` and 4 constrained-pin transitions (0.0186, 0.3, 1.0, 2.5074 ns) on ``index_2``, the grid of the shared template. The interpolation study of section 11 adds points to a table's own indices, and ``grids/CORNER.toml`` gives the grid of every table that has gained points. At typ_1p20V_25C every constraint table of both cells is refined, to between 7 by 6 and 13 by 8 points (runs S1 and S2). Delay and slew tables use 8 input transitions (0.0186 to 2.5074 ns) by 8 loads (0.001 to 0.3 pF). Every table carries its own indices. Constraint values are rounded up to 0.1 ps, the safe side, and the other values rounded to 0.1 ps and 0.01 fF. The library ``comment`` holds the kit digest, a hash of the whole standard-cell netlist, the ``.spiceinit``, every model file that the section loads (its includes followed, so the parameter file sg13g2_moslv_parm.lib is covered), every OSDI binary and the ngspice version line. The cache key of a run hashes the deck, the subcircuit and the same kit files.
+Constraint tables start from 5 related-pin transitions (0.0186, 0.1, 0.4, 1.2, 2.5074 ns) on ``index_1`` and 4 constrained-pin transitions (0.0186, 0.3, 1.0, 2.5074 ns) on ``index_2``, the grid of the shared template. Delay and slew tables start from 8 input transitions (0.0186 to 2.5074 ns) by 8 loads (0.001 to 0.3 pF), and pulse width tables from the same 8 transitions on their one index. The interpolation study of section 11 adds points to a table's own indices, and ``grids/CORNER.toml`` gives the grid of every table that has gained points, keyed by cell, pin, timing type and table, and for a delay or slew table by cell, output, related pin, timing type and table. At typ_1p20V_25C every constraint table of both cells is refined, to between 7 by 6 and 13 by 8 points (runs S1 and S2), and every pulse width table, to 12 transitions (CLK) and 15 or 16 (RESET_B) (runs S4 and S6). The delay and slew tables keep their 8 by 8 starting grid, since every midpoint meets the bound there (run S5). One delay simulation gives every table of its output, so an output is simulated on the union of its tables' grids and each table takes its own points. Every table carries its own indices. Constraint values are rounded up to 0.1 ps, the safe side, and the other values rounded to 0.1 ps and 0.01 fF. The library ``comment`` holds the kit digest, a hash of the whole standard-cell netlist, the ``.spiceinit``, every model file that the section loads (its includes followed, so the parameter file sg13g2_moslv_parm.lib is covered), every OSDI binary and the ngspice version line. The cache key of a run hashes the deck, the subcircuit and the same kit files.
 
 7 Measured figures
 ==================
@@ -494,6 +494,30 @@ The runs are listed below.
    * - TP3
      - the design at the passing period of TP2, 0.5109 ns, read back from the cache of TP2 by ``transistor.captures`` from a script outside the repository
      - clock-to-Q of tap_reg 302.33 ps rising against 302.20 ps at the SDC's period (+0.04 %) and 266.76 ps falling against 272.72 ps; latest arrival at bank0/D 0.3023 ns
+   * - S4
+     - ``lutra study sg13g2_dfrbp_1 sg13g2_dfrbpq_2 --group pulse --name S4 --jobs 5`` on the files of P3, beside S5
+     - 112 searches, 2,526 simulations, 1,491 CPU s, 310 s wall; 42 midpoints, none outside the bound, 26 more than 2 ps low (section 11.6)
+   * - S5
+     - ``lutra study sg13g2_dfrbp_1 sg13g2_dfrbpq_2 --group delay --name S5 --jobs 3`` on the files of P3, beside S4, P5 and S6
+     - 1,932 delay simulations, 2,808 CPU s, 949 s wall; 2898 off-grid points, every one within the bound (section 11.7)
+   * - P5
+     - ``lutra characterise sg13g2_dfrbp_1 sg13g2_dfrbpq_2 --pulses-only --jobs 5`` on the grids of S4, with the cache of P3 and S4, beside S5
+     - 100 searches a cell, 994 and 1,054 CPU s, 534 and 538 samples from the cache, no group left out
+   * - S6
+     - ``lutra study sg13g2_dfrbp_1 sg13g2_dfrbpq_2 --group pulse --name S6 --reuse S4 --jobs 5`` on the files of P5
+     - 144 searches, 3,613 simulations, 2,282 CPU s, 467 s wall; 68 midpoints, none outside the bound, 5 more than 2 ps low
+   * - P6
+     - ``lutra characterise sg13g2_dfrbp_1 sg13g2_dfrbpq_2 --pulses-only --jobs 7`` on the grids of S6, with the cache of the runs before
+     - 112 and 108 searches, 84 and 56 CPU s, 2,075 and 2,066 samples from the cache, no group left out; the pulse widths of the committed files
+   * - S7
+     - ``lutra study sg13g2_dfrbp_1 sg13g2_dfrbpq_2 --group pulse --name S7 --reuse S4 --reuse S6 --jobs 6`` on the files of P6
+     - 40 searches, 1,071 simulations, 740 CPU s, 132 s wall; 73 midpoints, none outside the bound and none more than 2 ps low
+   * - U4
+     - ``lutra check unseen --jobs 6`` on the merged files of P6, with the cache of the runs before
+     - all 14 points within the bound, 551 simulations; the six pulse width points, three of them inside at 0.6271 ns, read 0.24 to 0.85 ps low
+   * - U5
+     - ``lutra check unseen --jobs 6`` on the merged files of P6, the inside pulse width points moved to 0.7113 ns, with the cache of U4
+     - all 14 points within the bound, 203 simulations; the six pulse width points read 0.53 to 1.50 ps low (section 11.5)
 
 8 Sign-off and second opinions
 ==============================
@@ -574,9 +598,20 @@ The second opinions are unit tests and run in CI. The table below gives the figu
    * - hold, D fall, 18.6 ps on both pins (-19.4 ps)
      - the same deck
      - Q_N 175.8 ps at +1 ps, 177.9 ps at -1 ps, limit 177.0 ps
+   * - recovery, RESET_B release, 18.6 ps on both pins (132.3 ps), sg13g2_dfrbp_1
+     - a separately written deck with ngspice ``meas``, D at 1, 5 fF on both outputs, 1 ps largest step
+     - captures with Q_N at 176.0 ps against a limit of 177.0 ps (1.1 times 160.9 ps) at +1 ps; Q_N at 177.5 ps at -1 ps
+   * - removal, RESET_B release, 18.6 ps on both pins (-103.0 ps), sg13g2_dfrbp_1
+     - the same deck
+     - Q holds the reset level within 0.0013 V and Q_N within 0.025 V (g = 0.12 V) at +1 ps; Q captures the 1 at -1 ps
+   * - the release edge of both checks reversed, or the margin's sign
+     - the same deck
+     - neither check passes at +1 ps and fails at -1 ps: a reversed edge asserts the clear, and a reversed sign puts the release on the other side of the clock
    * - input capacitance of D and CLK
      - gate area at 15 fF/um2 plus 0.3 fF/um overlap per side
      - committed values 0.80 and 0.79 times the estimate (factor 1.6 allowed)
+
+The recovery and removal deck (``test_second_opinion_async.py``) first ran with a 20 ps largest step and ngspice's default ``abstol``, ``vntol`` and ``chgtol``, and then both samples 1 ps below the committed values passed: recovery passed down to 2.3 ps below its value. With the tolerances of the transient row of section 2, or with a largest step of 1 ps, both boundaries lie between the two samples again. The deck keeps the 1 ps step. At -1 ps recovery fails on Q_N alone, since Q still lies within its own limit, so both outputs are judged, as the method does.
 
 9 CI stage times
 ================
@@ -782,10 +817,12 @@ The gate reads the merged library of the corner and, for each point of ``signoff
 
 The points lie inside the table at 0.2713 ns related and 0.6271 ns constrained transition, and in the last interval of both axes at 2.3311 ns and 2.2419 ns. Neither is a midpoint that refinement by halving can reach. The list holds D setup rise of sg13g2_dfrbp_1, D hold fall of sg13g2_dfrbpq_2, RESET_B recovery of sg13g2_dfrbpq_2 and RESET_B removal of sg13g2_dfrbp_1.
 
+A pulse width point has one transition, the pin's own. The gate reads the one-dimensional table linearly, as OpenSTA does, searches the width at every side state of the pulse with the search of section 3.1, and judges the largest width against the table, since the table holds the widest. Each pulse kind of the library (a pin and level: CLK high, CLK low and RESET_B low) needs a point inside its table and one in its last interval, and each cell with a pulse width table needs a point of its own. The list holds CLK high of sg13g2_dfrbp_1 at 0.7113 ns and of sg13g2_dfrbpq_2 at 2.3311 ns, CLK low of sg13g2_dfrbpq_2 at 0.7113 ns and of sg13g2_dfrbp_1 at 2.3311 ns, and RESET_B low of sg13g2_dfrbp_1 at 0.7113 ns and of sg13g2_dfrbpq_2 at 2.3311 ns. Neither transition is a point that halving the refined grids has reached. 0.7113 ns lies 56 % of the way from 0.6 ns to 0.8 ns, near the middle of its interval, where a table that reads low between points reads lowest; a point at 0.6271 ns, 14 % of the way (run U4), would see about half of that.
+
 11.2 Interpolation study and grid refinement
 --------------------------------------------
 
-The study follows the article comparing NLDM with the scalable polynomial delay model, which checks a 7 by 7 table against a 13 by 13 oversampled one. Every interval of both axes of every constraint table is halved, the last interval included, and every resulting point that is off the grid is searched and compared with bilinear interpolation of the written table. Points are searched once per side state and the largest is taken, as for a grid point. A miss off the grid in one axis adds that interval's midpoint to the table's own index of that axis, and a miss at a centre adds both. Points go into the table's own ``index_1`` and ``index_2``, never into the shared template, and ``grids/CORNER.toml`` records each table's grid with the study run that added each point. A point whose search fails adds nothing, since a grid point there would fail in the same way. Midpoints are rounded to 0.1 ps, the resolution of the written index. With ``--grids`` the study searches on the grids of ``grids/CORNER.toml`` before the files are written on them, each search starting from the written table interpolated there, and the run is judged once the files are written. Runs S2 and S3 ran so, beside the characterisations T4 and T5. A later run reads the points of earlier runs at the same transitions (``--reuse``) instead of bisecting them again. Runs S1 to S3 used the bisection; ``lutra study`` now runs the interpolating search unless ``--search bisection`` is given, and its report names the search.
+The study follows the article comparing NLDM with the scalable polynomial delay model, which checks a 7 by 7 table against a 13 by 13 oversampled one. Every interval of both axes of every constraint table is halved, the last interval included (the pulse width and delay tables follow in sections 11.6 and 11.7), and every resulting point that is off the grid is searched and compared with bilinear interpolation of the written table. Points are searched once per side state and the largest is taken, as for a grid point. A miss off the grid in one axis adds that interval's midpoint to the table's own index of that axis, and a miss at a centre adds both. Points go into the table's own ``index_1`` and ``index_2``, never into the shared template, and ``grids/CORNER.toml`` records each table's grid with the study run that added each point. A point whose search fails adds nothing, since a grid point there would fail in the same way. Midpoints are rounded to 0.1 ps, the resolution of the written index. With ``--grids`` the study searches on the grids of ``grids/CORNER.toml`` before the files are written on them, each search starting from the written table interpolated there, and the run is judged once the files are written. Runs S2 and S3 ran so, beside the characterisations T4 and T5. A later run reads the points of earlier runs at the same transitions (``--reuse``) instead of bisecting them again. Runs S1 to S3 used the bisection; ``lutra study`` now runs the interpolating search unless ``--search bisection`` is given, and its report names the search.
 
 Run S1 bisected the 516 off-grid points of the twelve 5 by 4 tables of run T3 (43 a table). 140 points missed the bound: 80 of 171 in the hold tables, 36 of 172 in setup, 12 of 86 in recovery and 11 of 86 in removal. The largest error is +18.8 ps (hold rise of sg13g2_dfrbp_1 at 0.25 ns and 1.7537 ns, bound 12.8 ps), and 99 of the 140 misses are positive, so the starting grid mostly overstates hold. 71 misses lie off the grid in ``index_2`` only, 35 in ``index_1`` only and 34 at centres. One search failed its checks (hold rise of sg13g2_dfrbp_1 at 0.0593 ns and 2.5074 ns, where clock-to-Q changes by 0.06 ps per ps of margin and the pushout at 0.25 ps above the value missed by 0.015 ps), and it added no point. The run took 10,912 simulations (21.1 a search), 244 CPU minutes and 37 minutes on 8 workers. The table below gives each table's result and the points that S1 added. Errors are the table minus the bisection, and the worst point is the one whose error takes the largest share of its bound.
 
@@ -1010,6 +1047,104 @@ Run U3 (``lutra check unseen`` on the merged files of T6, within run SO4) gave t
      - +3.38
      - 17.89
 
+
+Run U5, on the merged files of P6, gave the same errors at the eight constraint points and the errors below at the six pulse width points. Each pulse width is judged at the largest of its side states' searched widths. Run U4, with the inside points at 0.6271 ns, read 0.24 to 0.82 ps low there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table
+     - Transition (ns)
+     - Table (ps)
+     - Direct search (ps)
+     - Error (ps)
+     - Bound (ps)
+   * - sg13g2_dfrbp_1 CLK high
+     - 0.7113
+     - 345.96
+     - 347.00
+     - -1.04
+     - 17.35
+   * - sg13g2_dfrbpq_2 CLK high
+     - 2.3311
+     - 564.47
+     - 565.25
+     - -0.78
+     - 28.26
+   * - sg13g2_dfrbpq_2 CLK low
+     - 0.7113
+     - 289.05
+     - 289.75
+     - -0.70
+     - 14.49
+   * - sg13g2_dfrbp_1 CLK low
+     - 2.3311
+     - 431.97
+     - 432.50
+     - -0.53
+     - 21.63
+   * - sg13g2_dfrbp_1 RESET_B low
+     - 0.7113
+     - 510.25
+     - 511.75
+     - -1.50
+     - 25.59
+   * - sg13g2_dfrbpq_2 RESET_B low
+     - 2.3311
+     - 828.65
+     - 829.50
+     - -0.85
+     - 41.48
+
+11.6 Pulse width tables between points
+--------------------------------------
+
+``lutra study --group pulse`` halves every interval of the one index of each ``min_pulse_width`` table, the last interval included, searches the width at every side state of each midpoint with the search of section 3.1, and compares the largest with linear interpolation of the written table. The bound is that of the unseen points. The width grows as a concave curve of the transition, so a straight line between two points reads below it, on the side that lets STA accept a pulse narrower than the cell needs. An interval whose midpoint reads more than 2 ps below the direct width therefore gains its midpoint as well as one that misses the bound, and refinement goes on until no midpoint does either. A pulse point costs one search a side state, so the grid can afford it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Files judged
+     - Midpoints
+     - Searches
+     - Outside the bound
+     - More than 2 ps low
+     - Signed errors (ps)
+     - Points added
+   * - S4
+     - P3, the 8 transitions of the delay grid
+     - 42
+     - 112
+     - 0
+     - 26
+     - -8.85 to +1.80
+     - 0.3, 0.6, 1.15, 2.0037 ns to every table, and 0.15 ns to both RESET_B tables
+   * - S6
+     - P5, 12 transitions (CLK) and 13 (RESET_B)
+     - 68
+     - 144
+     - 0
+     - 5, all RESET_B
+     - -2.85 to +1.80
+     - 0.25, 0.5, 0.975 ns to RESET_B of sg13g2_dfrbp_1, and 0.5, 0.975 ns to RESET_B of sg13g2_dfrbpq_2
+   * - S7
+     - P6, 12 transitions (CLK), 16 (RESET_B of sg13g2_dfrbp_1) and 15 (RESET_B of sg13g2_dfrbpq_2)
+     - 73
+     - 40, the other 33 midpoints read from S4 and S6
+     - 0
+     - 0
+     - -1.95 to +1.80
+     - none
+
+Before refinement, every midpoint from 0.3 ns up read low, by 2.85 to 8.85 ps, and the largest were RESET_B low at 0.6 ns and 1.15 ns (-8.85 ps for sg13g2_dfrbp_1). On the written grids no midpoint reads more than 1.95 ps low (RESET_B low of sg13g2_dfrbpq_2 at 0.25 ns, run S7), and where the width is close to a parabola of the transition over one interval the midpoint holds the interval's largest error. The six unseen points of the pulse tables, which lie off every midpoint, read 0.53 to 1.50 ps low (run U5). Every grid point that S4 and S6 added was characterised again by P5 and P6, and each equals the midpoint's searched width rounded up to 0.1 ps; the widths at the starting transitions did not change. Each report (``reports/typ_1p20V_25C/study_S4.md``, ``study_S6.md`` and ``study_S7.md``) lists the signed error of every midpoint. The per-cell files are 21.8 KB (sg13g2_dfrbp_1) and 16.1 KB (sg13g2_dfrbpq_2) with the refined pulse tables, under the 50 KB limit.
+
+11.7 Delay and slew tables
+--------------------------
+
+``lutra study --group delay`` halves every interval of both axes of every delay and slew table, the last interval included, simulates each output once at each off-grid point and side state of section 5, takes the slowest delay and the largest transition over the side states as the characterisation does, and compares them with bilinear interpolation of the written table. One simulation gives every table of its output, so a point is simulated once for all of them. Load midpoints keep 0.01 fF, the resolution of the written load index.
+
+Run S5 judged the 8 by 8 tables of both cells: 18 tables, 2898 off-grid points from 1932 simulations, 46.8 CPU min and 15.8 min on 3 workers. Every point meets the bound, so no table gained a point and the files keep 64 entries a table. The point nearest its bound is the Q_N fall transition of sg13g2_dfrbp_1 at 0.3 ns and 0.003 pF, -0.87 ps against 2.08 ps. Every delay table reads lowest at the centre of 1.15 ns and 0.003 pF but one (Q_N fall of sg13g2_dfrbp_1 from CLK, at 1.15 ns and 0.0367 pF), by 3.8 to 6.8 ps; the largest is the Q_N rise of the RESET_B arc of sg13g2_dfrbp_1, -6.75 ps, within its 5 % bound. The error lies mostly along the transition axis: at 0.6 ns the Q rise of sg13g2_dfrbp_1 reads 2.9 ps low at the grid's own loads and 0.6 ps low at 0.4 ns and 0.003 pF. The delay is concave in the input transition, so a straight line between two transitions lies below it, and STA reports such a path a few ps faster than the cell. The slew tables read within -0.91 ps and +1.33 ps. In all, 526 of the 1449 delay midpoints read more than 2 ps low and none of the 1449 slew midpoints does (``reports/typ_1p20V_25C/study_S5.md``, section 4). The one-sided rule of the pulse widths is not applied to the delay tables: they meet the bound of the specification, and the rule would refine nearly every delay table. So at such points STA times a setup path up to 6.75 ps (within 5 %) faster than the cells, and a hold path as much faster, which is the safe side for hold.
 
 12 Timed paths
 ==============

@@ -45,17 +45,14 @@ def record_from_liberty(path: Path, cell_name: str) -> dict:
                         raise base.CharacterisationError(
                             f"{path}: {cell_name}/{pin.name} {group.kind} of"
                             f" {pulse.MIN_PULSE_WIDTH} is not one-dimensional")
-                    # the record holds one index for both tables, as they are written
-                    if entry.setdefault("index_1", table.axis(1)) != table.axis(1):
-                        raise base.CharacterisationError(
-                            f"{path}: {cell_name}/{pin.name} {pulse.MIN_PULSE_WIDTH} tables on"
-                            f" two indices")
+                    # each table on its own index, the first one's also the entry's
+                    entry.setdefault("index_1", table.axis(1))
+                    entry.setdefault("grids", {})[group.kind] = table.axis(1)
                     entry[group.kind] = table.values()[0]
                     continue
                 if "index_1" not in entry:
                     entry["index_1"], entry["index_2"] = table.axis(1), table.axis(2)
-                if kind == "constraints":
-                    entry.setdefault("grids", {})[group.kind] = (table.axis(1), table.axis(2))
+                entry.setdefault("grids", {})[group.kind] = (table.axis(1), table.axis(2))
                 entry[group.kind] = table.values()
             rec[kind].append(entry)
     return rec
@@ -90,17 +87,15 @@ def sample_record(full: dict) -> dict:
                 grids[name] = ([points_1[i] for i in first], [points_2[j] for j in second])
                 cut[name] = [[entry[name][i][j] for j in second] for i in first]
             cut["index_1"], cut["index_2"] = next(iter(grids.values()))
-            if kind == "constraints":
-                cut["grids"] = grids
+            cut["grids"] = grids
             out[kind].append(cut)
     return out
 
 
 def sample_points():
-    """Table corners; constraint positions count from each table's own end."""
-    slews, loads = len(grid.DELAY_GRID[0]) - 1, len(grid.DELAY_GRID[1]) - 1
-    return ([(0, 0), (0, -1), (-1, 0), (-1, -1)],
-            [(0, 0), (0, loads), (slews, 0), (slews, loads)])
+    """Table corners; positions count from each table's and each output's own end."""
+    corners = [(0, 0), (0, -1), (-1, 0), (-1, -1)]
+    return corners, corners
 
 
 # ---------------------------------------------------------------------------
@@ -111,40 +106,51 @@ def cmd_corners(args):
     print(f"wrote {path.relative_to(ROOT)}")
 
 
+GROUP_NAMES = {"pulses": "pulse widths", "delays": "delay and slew tables"}
+
+
 def cmd_characterise(args):
     ctx = base.context(args.corner, Path(args.build))
     digest = kit.kit_digest(ctx.elec.section)
+    grids = grid.load_grids(args.corner)
     # a run of some pins or of the constraints alone writes its records and no
     # Liberty file, since the file would lack the groups that were not run
     partial = args.pins is not None or args.constraints_only
-    whole = not (args.constraints_only or args.pulses_only)
-    if args.pulses_only and not partial:
+    whole = not (args.constraints_only or args.pulses_only or args.delays_only)
+    # a run of one group kind writes the committed file again with that kind
+    alone = {"pulses": args.pulses_only, "delays": args.delays_only}
+    kind_alone = next((kind for kind, chosen in alone.items() if chosen), None)
+    if kind_alone and not partial:
         # the groups read back must come from the kit on this machine
         for name in args.cells:
             target = Path(args.out) / args.corner / f"{name}.lib"
             if not target.is_file():
-                raise base.CharacterisationError(f"no {target} to add the pulse widths to")
+                raise base.CharacterisationError(f"no {target} to add the"
+                                                 f" {GROUP_NAMES[kind_alone]} to")
             try:
                 check_digest(target, digest)
             except LibertyError as error:
                 raise base.CharacterisationError(str(error)) from None
-    outcome = schedule.run_all(ctx, args.cells, jobs=args.jobs, grids=grid.load_grids(args.corner),
-                               pins=args.pins, search_kind=args.search, delays_too=whole,
-                               constraints=not args.pulses_only,
-                               pulses=not args.constraints_only)
+    outcome = schedule.run_all(ctx, args.cells, jobs=args.jobs, grids=grids,
+                               pins=args.pins, search_kind=args.search,
+                               delays_too=whole or args.delays_only,
+                               capacitance=not args.delays_only,
+                               constraints=whole or args.constraints_only,
+                               pulses=whole or args.pulses_only)
     misses = []
     for name in args.cells:
-        rec = records.record(ctx, name, outcome, digest=digest, delays_too=whole)
+        rec = records.record(ctx, name, outcome, digest=digest,
+                             delays_too=whole or args.delays_only, grids=grids)
         saved = records.save_record(Path(args.build), rec)
         target = Path(args.out) / args.corner / f"{name}.lib"
         if partial:
             wrote = f"wrote the record {saved}, and no Liberty file for a partial run"
-        elif args.pulses_only:
-            # every group but the pulse widths from the file as it stands
+        elif kind_alone:
+            # every group but this kind from the file as it stands
             written = record_from_liberty(target, name)
-            written["pulses"] = rec["pulses"]
+            written[kind_alone] = rec[kind_alone]
             output.write_liberty(args.corner, [written], target)
-            wrote = f"wrote {target} with the pulse widths of this run"
+            wrote = f"wrote {target} with the {GROUP_NAMES[kind_alone]} of this run"
         else:
             output.write_liberty(args.corner, [rec], target)
             wrote = f"wrote {target}"
@@ -153,7 +159,7 @@ def cmd_characterise(args):
               f" {_mean(stats['simulations_first'])} and seeded"
               f" {_mean(stats['simulations_seeded'])} simulations, in"
               f" {_mean(stats['runs_first'])} and {_mean(stats['runs_seeded'])} ngspice runs,"
-              f" {stats['hits']} from the cache,"
+              f" {stats['hits']} from the cache, {stats['delay_simulations']} delay simulations,"
               f" {stats['search_cpu'] + stats['delay_cpu']:.0f} s CPU; {wrote}")
         misses += rec["left_out"]
     _report_misses(misses)
@@ -170,7 +176,8 @@ def cmd_sample(args):
                                asynchronous=False, jobs=args.jobs,
                                grids=grid.load_grids(grid.SAMPLE_CORNER), search_kind=args.search)
     rec = records.record(ctx, grid.SAMPLE_CELL, outcome, delay_points=delay_points,
-                         delay_outputs=["Q"], digest=digest)
+                         delay_outputs=["Q"], digest=digest,
+                         grids=grid.load_grids(grid.SAMPLE_CORNER))
     records.save_record(Path(args.build) / "sample", rec)
     target = Path(args.out) / grid.SAMPLE_CORNER / f"{grid.SAMPLE_CELL}.lib"
     output.write_liberty(grid.SAMPLE_CORNER, [rec], target)
@@ -219,10 +226,10 @@ def cmd_extract_sample(args):
 # ---------------------------------------------------------------------------
 # Interpolation study
 # ---------------------------------------------------------------------------
-def _study_tables(corner, names):
+def _study_tables(corner, names, group):
     found = []
     for name in names:
-        found += study.written_tables(ROOT / "lib" / corner / f"{name}.lib", name)
+        found += study.written_tables(ROOT / "lib" / corner / f"{name}.lib", name, group)
     return found
 
 
@@ -240,7 +247,7 @@ def _files_at(folder: str) -> str:
 
 def cmd_study(args):
     ctx = base.context(args.corner, Path(args.build))
-    found = _study_tables(args.corner, args.cells)
+    found = _study_tables(args.corner, args.cells, args.group)
     if args.grids:
         # search on the grids of the grid file before the files are written on them
         ahead = study.on_grids(found, grid.load_grids(args.corner))
@@ -255,12 +262,14 @@ def cmd_study(args):
     misses = [row for row in rows if not row["meets"]]
     worst = max(rows, key=lambda row: -1 if row["error_ps"] is None
                 else abs(row["error_ps"]) / row["bound_ps"])
-    print(f"{args.name}: {len(rows)} off-grid points, {run['searches']} searches,"
+    print(f"{args.name}: {len(rows)} off-grid points, {run['searches']} direct runs,"
           f" {run['simulations']} simulations, {run['cpu']:.0f} s CPU, {run['wall']:.0f} s"
           f" on {run['workers']} workers; {len(misses)} outside the bound")
     print(f"worst: {worst['table']} at ({worst['related']}, {worst['constrained']})"
           f" error {worst['error_ps']} ps, bound {worst['bound_ps']} ps")
     command = f"lutra study {' '.join(args.cells)} --corner {args.corner} --name {args.name}"
+    if args.group != study.GROUPS[0]:
+        command += f" --group {args.group}"
     command += "".join(f" --reuse {name}" for name in args.reuse or [])
     out = ROOT / "reports" / args.corner / f"study_{args.name}.md"
     base.write_atomic(out, study.report_text(run, found, rows, command,
@@ -270,16 +279,17 @@ def cmd_study(args):
 
 def cmd_refine(args):
     ctx = base.context(args.corner, Path(args.build))
-    found = _study_tables(args.corner, args.cells)
-    rows = study.judge(found, study.load_run(Path(args.build), args.corner, args.run),
-                       ctx.time_unit / 1e-12)
+    run = study.load_run(Path(args.build), args.corner, args.run)
+    found = _study_tables(args.corner, args.cells, run.get("group", study.GROUPS[0]))
+    rows = study.judge(found, run, ctx.time_unit / 1e-12)
     path = grid.GRIDS / f"{args.corner}.toml"
     grids = study.refined_grids(found, rows, args.run, study.read_grid_file(path))
     command = f"lutra refine {' '.join(args.cells)} --corner {args.corner} --run {args.run}"
     base.write_atomic(path, study.grid_text(args.corner, grids, command))
     grid.load_grids(args.corner)
     for key, entry in sorted(grids.items()):
-        print(f"{key}: {len(entry['index_1'])} by {len(entry['index_2'])}")
+        second = "" if entry.get("index_2") is None else f" by {len(entry['index_2'])}"
+        print(f"{key}: {len(entry['index_1'])}{second}")
     print(f"wrote {path.relative_to(ROOT)}")
 
 
@@ -363,7 +373,8 @@ def cmd_lib_parse(args):
         library = liberty.parse_file(path)
         elapsed = time.perf_counter() - start
         cells = len(library.groups("cell"))
-        tables = sum(1 for _ in liberty.tables.table_groups(library))
+        # the count of the check that every table passed at parse time
+        tables = liberty.check_tables(library, str(path))
         line = f"{path}: {cells} cells, {tables} tables"
         if args.time or args.limit is not None:
             line += f", parsed in {elapsed:.2f} s"
@@ -518,6 +529,9 @@ def main(argv=None):
     only.add_argument("--pulses-only", action="store_true",
                       help="run the pulse widths alone and write each cell's committed file"
                            " again with them, every other group read back from it")
+    only.add_argument("--delays-only", action="store_true",
+                      help="run the delay and slew tables alone and write each cell's"
+                           " committed file again with them, every other group read back")
     run.add_argument("--out", default=str(ROOT / "lib"),
                      help="folder of the per-corner files of a whole run")
 
@@ -550,6 +564,9 @@ def main(argv=None):
     studied.add_argument("--jobs", type=int)
     studied.add_argument("--grids", action="store_true",
                          help="search on grids/CORNER.toml, predicted from the written tables")
+    studied.add_argument("--group", choices=study.GROUPS, default=study.GROUPS[0],
+                         help="the tables to study: constraint, pulse (min_pulse_width) or"
+                              " delay (delay and slew)")
 
     refined = commands.add_parser("refine", help="add the midpoints that missed to each grid")
     refined.add_argument("cells", nargs="+")

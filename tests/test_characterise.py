@@ -178,7 +178,8 @@ def test_a_missing_pulse_point_leaves_its_pin_out():
 # Slowest delay side state
 # ---------------------------------------------------------------------------
 def delay_result(i, j, side_index, delay, transition=0.05):
-    return dict(cell=CELL, output="Q", i=i, j=j, side_index=side_index, cpu=1.0, simulations=1,
+    return dict(cell=CELL, output="Q", i=i, j=j, slew=grid.DELAY_GRID[0][i],
+                load=grid.DELAY_GRID[1][j], side_index=side_index, cpu=1.0, simulations=1,
                 found=[{"arc": "RESET_B", "output": "Q", "direction": "fall",
                         "delay": delay, "transition": transition}])
 
@@ -258,7 +259,8 @@ def test_seeds_from_the_committed_file_hold_the_pulse_widths():
     written = {p["pin"]: p for p in cli.record_from_liberty(path, CELL)["pulses"]}
     for pin, table in (("CLK", "rise_constraint"), ("CLK", "fall_constraint"),
                        ("RESET_B", "fall_constraint")):
-        for n, slew in enumerate(grid.DELAY_GRID[0]):
+        # each table on its own refined index
+        for n, slew in enumerate(written[pin]["grids"][table]):
             key = grid.seed_key(CELL, pin, "min_pulse_width", table, slew, grid.PULSE_AXIS[0])
             assert values[key] == written[pin][table][n]
     assert not any(key[2] == "min_pulse_width" and key[3] == "rise_constraint" and
@@ -333,9 +335,9 @@ def test_statistics_count_only_their_own_cell():
     foreign = search_result(0, 0, 0.9, 0, cell=OTHER, prediction=None, samples=50,
                             simulations=50, runs=50, cpu=40.0)
     outcome.searches += [first, broken, foreign]
-    outcome.delays += [dict(cell=CELL,  output="Q",   i=0, j=0, found=[], simulations=5,   cpu=1.5),
-                       dict(cell=CELL,  output="Q_N", i=0, j=0, found=[], simulations=7,   cpu=2.0),
-                       dict(cell=OTHER, output="Q",   i=0, j=0, found=[], simulations=100, cpu=90.0)]
+    outcome.delays += [dict(cell=CELL,  output="Q",   i=0, j=0, slew=0.0186, load=0.001, found=[], simulations=5,   cpu=1.5),
+                       dict(cell=CELL,  output="Q_N", i=0, j=0, slew=0.0186, load=0.001, found=[], simulations=7,   cpu=2.0),
+                       dict(cell=OTHER, output="Q",   i=0, j=0, slew=0.0186, load=0.001, found=[], simulations=100, cpu=90.0)]
     outcome.capacitances += [dict(cell=CELL,  pin="D",   rise=0.002, fall=0.002, simulations=2,
                                   cpu=0.25),
                              dict(cell=CELL,  pin="CLK", rise=0.003, fall=0.003, simulations=2,
@@ -678,28 +680,72 @@ def test_a_partial_run_writes_records_and_no_liberty(monkeypatch, tmp_path, caps
     assert "no Liberty file" in capsys.readouterr().out
 
 
-def test_a_pulse_run_writes_the_file_again_with_its_widths(monkeypatch, tmp_path, capsys):
-    calls = fake_pool(monkeypatch)
+def committed_copy(monkeypatch, tmp_path, only: str):
+    """The committed file in a folder of its own, and the arguments of a run of one kind."""
     monkeypatch.setattr(worker, "_RUNNERS", {})
     out = tmp_path / "lib"
     committed = ROOT / "lib" / "typ_1p20V_25C" / f"{CELL}.lib"
     (out / "typ_1p20V_25C").mkdir(parents=True)
     target = out / "typ_1p20V_25C" / f"{CELL}.lib"
     target.write_text(committed.read_text())
-    args = ["characterise", CELL, "--pulses-only", "--jobs", "1",
-            "--build", str(tmp_path / "build"), "--out", str(out)]
+    return committed, target, ["characterise", CELL, only, "--jobs", "1",
+                               "--build", str(tmp_path / "build"), "--out", str(out)]
+
+
+def test_a_pulse_run_writes_the_file_again_with_its_widths(monkeypatch, tmp_path, capsys):
+    calls = fake_pool(monkeypatch)
+    committed, target, args = committed_copy(monkeypatch, tmp_path, "--pulses-only")
     assert cli.main(args) == 0
     assert {job["timing_type"] for job in of_kind(calls, "search")} == {"min_pulse_width"}
     assert not of_kind(calls, "delay") and not of_kind(calls, "capacitance")
     written = cli.record_from_liberty(target, CELL)
     before = cli.record_from_liberty(committed, CELL)
-    # every width is the fake search's 0.1 ns; every other group as it stood
+    # every width is the fake search's 0.1 ns, on each table's committed grid;
+    # every other group as it stood
+    grids = {(p["pin"], name): axis for p in before["pulses"] for name, axis in p["grids"].items()}
     assert [(p["pin"], p.get("rise_constraint"), p.get("fall_constraint"))
-            for p in written["pulses"]] == [("CLK", [0.1] * 8, [0.1] * 8),
-                                            ("RESET_B", None, [0.1] * 8)]
+            for p in written["pulses"]] == [
+        ("CLK", [0.1] * len(grids[("CLK", "rise_constraint")]),
+         [0.1] * len(grids[("CLK", "fall_constraint")])),
+        ("RESET_B", None, [0.1] * len(grids[("RESET_B", "fall_constraint")]))]
+    for entry in written["pulses"]:
+        for name, axis in entry["grids"].items():
+            assert axis == grids[(entry["pin"], name)]
     for name in ("constraints", "delays", "capacitance"):
         assert written[name] == before[name]
     assert "with the pulse widths of this run" in capsys.readouterr().out
+
+
+def test_a_delay_run_writes_the_file_again_with_its_tables(monkeypatch, tmp_path, capsys):
+    calls = []
+
+    def dispatch(ctx, kind, job):
+        calls.append((kind, dict(job)))
+        # every delay 0.2 ns and every transition 0.05 ns, under every side state
+        found = [{"arc": "RESET_B", "output": job["output"], "direction":
+                  "fall" if job["output"] == "Q" else "rise", "delay": 0.2, "transition": 0.05}]
+        if job["side_index"] == 0:
+            found += [{"arc": "clock", "output": job["output"], "direction": direction,
+                       "delay": 0.2, "transition": 0.05} for direction in ("rise", "fall")]
+        return dict(job, found=found, simulations=1, cpu=0.1)
+
+    monkeypatch.setattr(schedule, "ProcessPoolExecutor", ThreadPoolExecutor)
+    monkeypatch.setattr(worker, "_dispatch", dispatch)
+    committed, target, args = committed_copy(monkeypatch, tmp_path, "--delays-only")
+    assert cli.main(args) == 0
+    assert {kind for kind, _ in calls} == {"delay"}
+    written = cli.record_from_liberty(target, CELL)
+    before = cli.record_from_liberty(committed, CELL)
+    assert len(written["delays"]) == len(before["delays"]) == 4
+    for entry in written["delays"]:
+        for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            if entry.get(name) is None:
+                continue
+            value = 0.2 if name.startswith("cell_") else 0.05
+            assert all(v == value for row in entry[name] for v in row), (entry["pin"], name)
+    for name in ("constraints", "pulses", "capacitance"):
+        assert written[name] == before[name]
+    assert "with the delay and slew tables of this run" in capsys.readouterr().out
 
 
 @pytest.mark.parametrize("change", ["stale", "missing"])

@@ -3,14 +3,15 @@
 # ---------------------------------------------------------------------------
 import copy
 import json
+import re
 from pathlib import Path
 
 import pytest
 
-from lutra import kit
+from lutra import cli, kit
 from lutra.liberty import (Attribute, Complex, Group, LibertyError, cell_group, check_digest,
-                           check_size, kit_header, library_text, merge, parse, parse_file,
-                           stamp, subset, thresholds, write)
+                           check_size, check_tables, kit_header, library_text, merge, parse,
+                           parse_file, stamp, subset, thresholds, write)
 from lutra.liberty.build import SIZE_LIMIT
 from lutra.liberty.header import DROPPED, DROPPED_ATTRIBUTES
 
@@ -117,6 +118,56 @@ def test_missing_file_raises(tmp_path):
 def test_empty_input_raises():
     with pytest.raises(LibertyError, match="end of file"):
         parse("", "empty.lib")
+
+
+# ---------------------------------------------------------------------------
+# Table count
+# ---------------------------------------------------------------------------
+COUNT_CASE = CASES / "liberty_table_count.lib"
+FLOP_B_CELL_FALL = """        cell_fall (delay_2) {
+          values ("0.1700, 0.3100", "0.2800, 0.4200");
+        }
+"""
+
+
+def stated_count(text: str) -> int:
+    return int(re.search(r"/\* (\d+) tables:", text).group(1))
+
+
+def parse_line(path, capsys) -> str:
+    capsys.readouterr()
+    assert cli.main(["lib", "parse", str(path)]) == 0
+    return capsys.readouterr().out.strip()
+
+
+def test_table_count_held_against_the_hand_count(capsys):
+    text = COUNT_CASE.read_text()
+    assert stated_count(text) == 7
+    assert check_tables(parse_file(COUNT_CASE)) == 7
+    assert parse_line(COUNT_CASE, capsys) == f"{COUNT_CASE}: 2 cells, 7 tables"
+
+
+def test_table_count_one_table_fewer(tmp_path, capsys):
+    text = COUNT_CASE.read_text()
+    assert text.count(FLOP_B_CELL_FALL) == 1
+    fewer = tmp_path / "fewer.lib"
+    fewer.write_text(text.replace(FLOP_B_CELL_FALL, ""))
+    assert check_tables(parse_file(fewer)) == 6
+    assert parse_line(fewer, capsys) == f"{fewer}: 2 cells, 6 tables"
+
+
+def test_table_count_of_a_garbled_table_fails(tmp_path, capsys):
+    library = parse_file(COUNT_CASE)
+    table = library.find("cell", "flop_b").find("pin", "Q").find("timing").find("cell_fall")
+    table.complex("values").values[0] = '"0.1700"'
+    with pytest.raises(LibertyError, match="values row 1 holds 1 numbers"):
+        check_tables(library)
+
+    garbled = tmp_path / "garbled.lib"
+    garbled.write_text(COUNT_CASE.read_text().replace('"0.1700, 0.3100"', '"0.1700"'))
+    capsys.readouterr()
+    assert cli.main(["lib", "parse", str(garbled)]) == 2
+    assert "values row 1 holds 1 numbers" in capsys.readouterr().err
 
 
 # ---------------------------------------------------------------------------
@@ -364,16 +415,33 @@ def test_pulse_width_tables_read_back(tmp_path, header):
                for entry in back["constraints"] + back["delays"])
 
 
-def test_pulse_tables_on_two_indices_are_refused_on_reading(tmp_path, header):
+def test_pulse_tables_on_two_indices_keep_their_own_on_reading_and_writing(tmp_path, header):
+    """A refined pulse table has its own index; reading and writing keep each one."""
     from lutra import cli
-    from lutra.characterise.base import CharacterisationError
+    from lutra.liberty import parser
     text = library_text(CORNER, header, [cell_group(DESCRIPTION, with_pulses(), 52.6)])
     start = text.index("fall_constraint (lutra_pulse)")
     own = '"0.0200, 0.0500, 0.1000, 0.2000, 0.4000, 0.8000, 1.6000, 2.5000"'
+    refined = '"0.0200, 0.0500, 0.1000, 0.2000, 0.4000, 0.6000, 0.8000, 1.6000, 2.5000"'
+    old_values = text[start:].split("values", 1)[1].split(";", 1)[0]
+    numbers = [float(x) for x in old_values.replace('"', " ").replace("(", " ").replace(
+        ")", " ").replace("\\", " ").replace(",", " ").split()]
+    added = numbers[:5] + [0.5] + numbers[5:]
+    new_values = ' ( \\\n            "' + ", ".join(f"{x:.4f}" for x in added) + '" \\\n          )'
+    changed = text[start:].replace(own, refined, 1).replace(old_values, new_values, 1)
     path = tmp_path / "sg13g2_dfrbp_1.lib"
-    path.write_text(text[:start] + text[start:].replace(own, own.replace("2.5000", "3.0000"), 1))
-    with pytest.raises(CharacterisationError, match="two indices"):
-        cli.record_from_liberty(path, "sg13g2_dfrbp_1")
+    path.write_text(text[:start] + changed)
+    rec = cli.record_from_liberty(path, "sg13g2_dfrbp_1")
+    clock = next(entry for entry in rec["pulses"] if entry["pin"] == "CLK")
+    assert clock["grids"]["rise_constraint"] == DELAY_GRID[0]
+    assert clock["grids"]["fall_constraint"] == DELAY_GRID[0][:5] + [0.6] + DELAY_GRID[0][5:]
+    assert clock["fall_constraint"] == added
+    again = library_text(CORNER, header, [cell_group(DESCRIPTION, rec, 52.6)])
+    parsed = parser.parse(again, "again")
+    pin = parsed.find("cell", "sg13g2_dfrbp_1").find("pin", "CLK")
+    widths = next(t for t in pin.groups("timing") if t.attr("timing_type") == "min_pulse_width")
+    assert widths.find("fall_constraint").complex("index_1").values == [refined]
+    assert widths.find("rise_constraint").complex("index_1").values == [own]
 
 
 @pytest.mark.parametrize("edit, message", [

@@ -7,7 +7,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from lutra import arcs, cells, method
+from lutra import arcs, cells, kit, method, spice
 from lutra.spice import Waveform
 
 CASE_FOLDER = Path(__file__).parent / "cases"
@@ -360,3 +360,65 @@ def test_flop_clock_returns_one_ns_after_its_measured_ramp_ends(elec):
 def test_latch_gate_stays_closed_after_the_measured_edge():
     edges = _related_edges("cell_latch", CASE_FOLDER, "hold_falling", "G")
     assert [edge.level for edge in edges] == [0]
+
+
+# ---------------------------------------------------------------------------
+# Initialising edges in the rendered deck
+# ---------------------------------------------------------------------------
+DATASHEET_FAST_SLEW = 18.6 * PS
+
+
+def deck_sources(setting, check):
+    """PWL corners of each source line of the rendered constraint deck, by pin."""
+    cell = check.cell
+    deck = spice.render(
+        "constraint", check=check.timing_type, pin=check.pin, related_pin=check.related_pin,
+        cell=cell.name, corner=ELEC.corner, section=ELEC.section, subcircuit="cell.sp",
+        temperature=ELEC.temperature, vdd=ELEC.vdd, sources=method.sources(setting.waveforms, ELEC),
+        ports=" ".join(kit.subcircuit_ports(cell.name)), loads="", raw="out.raw",
+        vectors="v(q)", stop=f"{setting.stop:.6e}", step="1e-12", max_step="20e-12")
+    found = {}
+    for line in deck.splitlines():
+        words = line.split(None, 3)
+        if len(words) == 4 and words[3].startswith("pwl(") and words[3].endswith(")"):
+            values = [float(word) for word in words[3][4:-1].split()]
+            found[words[1]] = list(zip(values[0::2], values[1::2]))
+    return found
+
+
+def ramps(corners):
+    """Mid-swing crossing and 20 to 80 % slew of every ramp of a PWL source."""
+    found = []
+    for (t0, v0), (t1, v1) in zip(corners, corners[1:]):
+        if v0 != v1:
+            found.append((t0 + 0.5 * (t1 - t0), 0.6 * (t1 - t0)))
+    return found
+
+
+@pytest.mark.parametrize("timing_type, edge", CASES)
+def test_deck_initialising_edges_have_the_datasheet_transition(timing_type, edge):
+    check = make_check(timing_type, edge)
+    setting = method.plan(check, ELEC, 37 * PS)
+    sources = deck_sources(setting, check)
+    assert set(sources) == set(CELL.inputs)
+
+    # the two clock edges that load the state come before the measured ramps
+    clock = ramps(sources["CLK"])
+    loading = [slew for moment, slew in clock if moment < method.READY]
+    assert len(loading) == 2
+    for slew in loading:
+        assert slew == pytest.approx(DATASHEET_FAST_SLEW, abs=0.01 * PS)
+
+    # every other edge is an initialising one, the two measured edges apart
+    measured = {(check.related_pin, setting.related_time): check.related_slew,
+                (check.pin, setting.constrained_time): check.constrained_slew}
+    others = 0
+    for pin, corners in sources.items():
+        for moment, slew in ramps(corners):
+            key = next((item for item in measured
+                        if item[0] == pin and abs(item[1] - moment) < 0.01 * PS), None)
+            want = measured.pop(key) if key else DATASHEET_FAST_SLEW
+            others += key is None
+            assert slew == pytest.approx(want, abs=0.01 * PS), (pin, moment)
+    assert not measured
+    assert others >= 3

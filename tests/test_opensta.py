@@ -34,8 +34,9 @@ SUPPLY_PIN  = re.compile(rf"cell {SUBSET_LIBRARY}/(\w+) port (VDD|VSS) not found
 WIDTH_GROUP = re.compile(r"timing group width not found")
 WIDTH_ROW   = re.compile(r"(\S+/\S+) \((high|low)\)\s+(\S+)\s+\S+\s+\S+ \((?:MET|VIOLATED)\)")
 SLEW        = 0.0186     # ns, the clock and reset transition: the tables' first index
-# off the grid: inside the table and in its last interval
-OFF_GRID    = (0.3, 2.0)
+# off the grid: inside the table and in its last interval, off every point
+# that halving the refined pulse width grids has reached
+OFF_GRID    = (0.2713, 2.3311)
 MARKER      = "lutra transition"
 # the report prints 4 digits: half its last digit, and the float rounding of a half
 PRINTED     = 0.5e-4 + 1e-12
@@ -319,8 +320,9 @@ def test_width_checks_off_the_grid_interpolate_the_subsets_table(opensta, slew):
         cell = INSTANCES[instance]
         index, values = width_table(ROOT / "lib" / CORNER / f"{cell}.lib", cell, pin,
                                     LEVELS[level])
-        assert index[-2] < 2.0 < index[-1] and index[0] < 0.3 < index[-1]
-        assert 0.3 not in index and 2.0 not in index
+        inside, last = OFF_GRID
+        assert index[-2] < last < index[-1] and index[0] < inside < index[-1]
+        assert inside not in index and last not in index
         expected = float(np.interp(slew, index, values))
         assert width == pytest.approx(expected, abs=PRINTED), (pin_path, level, slew, width)
 
@@ -407,9 +409,10 @@ def test_reports_are_split_at_their_markers():
                    for slew in (SLEW,) + OFF_GRID)
     found = by_transition("head\n" + text)
     assert sorted(found) == sorted((SLEW,) + OFF_GRID)
-    assert required_widths(found[0.3]) == {("first/CLK", "high"): 0.3}
+    inside, last = OFF_GRID
+    assert required_widths(found[inside]) == {("first/CLK", "high"): inside}
     with pytest.raises(OutputError, match="markers"):
-        by_transition("head\n" + text.split(f"{MARKER} 2.0")[0])
+        by_transition("head\n" + text.split(f"{MARKER} {last}")[0])
 
 
 def test_required_width_is_read():

@@ -307,7 +307,7 @@ def test_sample_equals_the_same_groups_of_the_full_file():
 
 
 def test_committed_tables_sit_on_their_own_grids():
-    """Each constraint table of lib/CORNER has the grid that grids/CORNER.toml gives it."""
+    """Each table of lib/CORNER has the grid that grids/CORNER.toml gives it."""
     for folder in sorted(path for path in (ROOT / "lib").iterdir() if path.name != "sample"):
         grids = grid.load_grids(folder.name)
         for path in sorted(folder.glob("*.lib")):
@@ -317,6 +317,17 @@ def test_committed_tables_sit_on_their_own_grids():
                     key = grid.table_key(path.stem, entry["pin"], entry["timing_type"], name,
                                          entry["when"])
                     expected = grids.get(key, grid.CONSTRAINT_GRID)
+                    assert [list(axis) for axis in axes] == [list(a) for a in expected], key
+            for entry in rec["pulses"]:
+                for name, axis in entry["grids"].items():
+                    key = grid.table_key(path.stem, entry["pin"], entry["timing_type"], name)
+                    expected = grids.get(key, (grid.DELAY_GRID[0],))[0]
+                    assert list(axis) == list(expected), key
+            for entry in rec["delays"]:
+                for name, axes in entry["grids"].items():
+                    key = grid.delay_key(path.stem, entry["pin"], entry["related_pin"],
+                                         entry["timing_type"], name, entry["when"])
+                    expected = grids.get(key, grid.DELAY_GRID)
                     assert [list(axis) for axis in axes] == [list(a) for a in expected], key
 
 

@@ -281,7 +281,8 @@ def test_points_on_the_grid_outside_it_or_not_in_the_last_interval_fail(tmp_path
 
 def test_jobs_start_from_the_sta_value():
     points = unseen.load_points(ROOT / "signoff" / "unseen_points.toml", CORNER)
-    mine = [p for p in points if p.cell == CELL]
+    # constraint points; the pulse width points have their own test
+    mine = [p for p in points if p.cell == CELL and not p.width]
     jobs = unseen.jobs_for(committed_library(), mine, "committed")
     assert len(jobs) == len(mine)
     lib = committed_library()

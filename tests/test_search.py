@@ -6,7 +6,7 @@ from types import SimpleNamespace
 import pytest
 
 from lutra import method
-from lutra.search import PS, Limits, Search, SearchError
+from lutra.search import PS, Interpolation, Limits, Search, SearchError
 
 WINDOW = 2.2e-9
 VDD = 1.2
@@ -372,3 +372,30 @@ def test_reference_without_any_metric():
         return outcome(margin > 0.0, {})
     with pytest.raises(SearchError):
         searcher(sample).run()
+
+
+# ---------------------------------------------------------------------------
+# Pass-fail estimate of the interpolating search
+# ---------------------------------------------------------------------------
+def growth_estimate(output, delay):
+    """Estimate from samples 30 and 40 ps above a pass-fail boundary at 0 ps."""
+    model = Hyperbolic(0.0)
+    search = Interpolation(lambda margins: [model(margin) for margin in margins],
+                           pushout("delay"), lambda sample, reference: None, WINDOW, "delay")
+    search.reference = outcome(True, dict({"Q": 100 * PS, "Q_N": 120 * PS}, **{output: delay}))
+    search.visit([120, 160])
+    return search.passfail_estimate(160)
+
+
+@pytest.mark.parametrize("output", ["Q", "Q_N"])
+@pytest.mark.parametrize("delay", [80 * PS, 1e-3 * PS], ids=["80ps", "1fs"])
+def test_passfail_estimate_takes_a_positive_reference_delay(output, delay):
+    estimate = growth_estimate(output, delay)
+    assert estimate is not None and estimate < 120
+
+
+@pytest.mark.parametrize("output", ["Q", "Q_N"])
+@pytest.mark.parametrize("delay", [None, 0.0, -1e-3 * PS, -80 * PS],
+                         ids=["missing", "zero", "-1fs", "-80ps"])
+def test_passfail_estimate_refuses_a_missing_or_non_positive_reference_delay(output, delay):
+    assert growth_estimate(output, delay) is None

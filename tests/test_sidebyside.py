@@ -99,6 +99,26 @@ def test_cost_by_hand():
     assert found["cpu_per_table"] == {("D", "setup_rising", "rise_constraint"): 30.0}
 
 
+@pytest.mark.parametrize("simulations, expected", [(1, 7.5), (2, 3.75)])
+def test_cpu_per_simulation_of_a_lone_point(simulations, expected):
+    lone = record([point(0.0186, 0.0186, 0.1, 0.08, simulations, 1, 7.5, prediction=None)])
+    assert sidebyside.cost(lone)["cpu_per_simulation"] == pytest.approx(expected)
+
+
+def test_cpu_per_simulation_without_simulations_says_none():
+    assert sidebyside.cost(record([]))["cpu_per_simulation"] is None
+    idle = record([point(0.0186, 0.0186, 0.1, 0.08, 0, 0, 7.5, prediction=None)])
+    assert sidebyside.cost(idle)["cpu_per_simulation"] is None
+
+
+def test_report_shows_none_for_cpu_per_simulation_without_simulations():
+    first, second = pair()
+    for item in second["stats"]["points"]:
+        item["simulations"] = 0
+    text = sidebyside.report_text(["one.json", "two.json"], [first, second], "test")
+    assert "| CPU seconds per simulation | 0.80 | none |" in text
+
+
 def test_cost_of_a_record_with_a_group_left_out_is_refused():
     _, second = pair()
     second["left_out"] = [{"group": "sg13g2_dfrbp_1/D/setup_rising", "reason": "x"}]

@@ -278,15 +278,15 @@ library (lutra_typ_1p20V_25C) {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (lutra_pulse) {
-          index_1 ("0.0186, 0.0500, 0.1000, 0.2000, 0.4000, 0.8000, 1.5000, 2.5074");
+          index_1 ("0.0186, 0.0500, 0.1000, 0.2000, 0.3000, 0.4000, 0.6000, 0.8000, 1.1500, 1.5000, 2.0037, 2.5074");
           values ( \
-            "0.1080, 0.1133, 0.1358, 0.1858, 0.2623, 0.3668, 0.4883, 0.6095" \
+            "0.1080, 0.1133, 0.1358, 0.1858, 0.2273, 0.2623, 0.3198, 0.3668, 0.4335, 0.4883, 0.5538, 0.6095" \
           );
         }
         fall_constraint (lutra_pulse) {
-          index_1 ("0.0186, 0.0500, 0.1000, 0.2000, 0.4000, 0.8000, 1.5000, 2.5074");
+          index_1 ("0.0186, 0.0500, 0.1000, 0.2000, 0.3000, 0.4000, 0.6000, 0.8000, 1.1500, 1.5000, 2.0037, 2.5074");
           values ( \
-            "0.1498, 0.1483, 0.1503, 0.1833, 0.2363, 0.3028, 0.3758, 0.4423" \
+            "0.1498, 0.1483, 0.1503, 0.1833, 0.2128, 0.2363, 0.2733, 0.3028, 0.3435, 0.3758, 0.4128, 0.4423" \
           );
         }
       }
@@ -413,9 +413,9 @@ library (lutra_typ_1p20V_25C) {
         related_pin : "RESET_B";
         timing_type : min_pulse_width;
         fall_constraint (lutra_pulse) {
-          index_1 ("0.0186, 0.0500, 0.1000, 0.2000, 0.4000, 0.8000, 1.5000, 2.5074");
+          index_1 ("0.0186, 0.0500, 0.1000, 0.1500, 0.2000, 0.2500, 0.3000, 0.4000, 0.5000, 0.6000, 0.8000, 0.9750, 1.1500, 1.5000, 2.0037, 2.5074");
           values ( \
-            "0.1138, 0.1410, 0.1860, 0.2730, 0.3905, 0.5393, 0.7030, 0.8693" \
+            "0.1138, 0.1410, 0.1860, 0.2325, 0.2730, 0.3078, 0.3383, 0.3905, 0.4350, 0.4738, 0.5393, 0.5875, 0.6300, 0.7030, 0.7918, 0.8693" \
           );
         }
       }

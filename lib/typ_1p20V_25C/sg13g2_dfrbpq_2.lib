@@ -180,15 +180,15 @@ library (lutra_typ_1p20V_25C) {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (lutra_pulse) {
-          index_1 ("0.0186, 0.0500, 0.1000, 0.2000, 0.4000, 0.8000, 1.5000, 2.5074");
+          index_1 ("0.0186, 0.0500, 0.1000, 0.2000, 0.3000, 0.4000, 0.6000, 0.8000, 1.1500, 1.5000, 2.0037, 2.5074");
           values ( \
-            "0.0850, 0.0955, 0.1268, 0.1790, 0.2530, 0.3515, 0.4665, 0.5833" \
+            "0.0850, 0.0955, 0.1268, 0.1790, 0.2195, 0.2530, 0.3073, 0.3515, 0.4145, 0.4665, 0.5295, 0.5833" \
           );
         }
         fall_constraint (lutra_pulse) {
-          index_1 ("0.0186, 0.0500, 0.1000, 0.2000, 0.4000, 0.8000, 1.5000, 2.5074");
+          index_1 ("0.0186, 0.0500, 0.1000, 0.2000, 0.3000, 0.4000, 0.6000, 0.8000, 1.1500, 1.5000, 2.0037, 2.5074");
           values ( \
-            "0.1463, 0.1448, 0.1478, 0.1830, 0.2358, 0.3020, 0.3750, 0.4418" \
+            "0.1463, 0.1448, 0.1478, 0.1830, 0.2123, 0.2358, 0.2728, 0.3020, 0.3428, 0.3750, 0.4120, 0.4418" \
           );
         }
       }
@@ -316,9 +316,9 @@ library (lutra_typ_1p20V_25C) {
         related_pin : "RESET_B";
         timing_type : min_pulse_width;
         fall_constraint (lutra_pulse) {
-          index_1 ("0.0186, 0.0500, 0.1000, 0.2000, 0.4000, 0.8000, 1.5000, 2.5074");
+          index_1 ("0.0186, 0.0500, 0.1000, 0.1500, 0.2000, 0.3000, 0.4000, 0.5000, 0.6000, 0.8000, 0.9750, 1.1500, 1.5000, 2.0037, 2.5074");
           values ( \
-            "0.1100, 0.1373, 0.1828, 0.2693, 0.3845, 0.5303, 0.6913, 0.8555" \
+            "0.1100, 0.1373, 0.1828, 0.2293, 0.2693, 0.3333, 0.3845, 0.4280, 0.4660, 0.5303, 0.5775, 0.6193, 0.6913, 0.7788, 0.8555" \
           );
         }
       }

@@ -1,12 +1,14 @@
 # ---------------------------------------------------------------------------
 # grid.py  Grids, table points, predictions and seeds
 # ---------------------------------------------------------------------------
+import math
 import tomllib
 from pathlib import Path
 
 from lutra import arcs, cells, pulse
 from lutra.characterise.base import ROOT, CharacterisationError, _cell
 from lutra.liberty import LibertyError, parser, tables
+from lutra.liberty.tree import CAPACITANCE_PLACES, TIME_PLACES
 
 
 # starting grids, library units (ns, pF)
@@ -14,6 +16,7 @@ CONSTRAINT_GRID = ([0.0186, 0.1, 0.4, 1.2, 2.5074],
                    [0.0186, 0.3, 1.0, 2.5074])
 DELAY_GRID = ([0.0186, 0.05, 0.1, 0.2, 0.4, 0.8, 1.5, 2.5074],
               [0.001, 0.005, 0.0117, 0.0234, 0.05, 0.1, 0.18, 0.3])
+DELAY_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 
 # a pulse width table has one axis, the delay grid's transitions; its second
 # axis holds one placeholder point so that the scheduling and predictions of
@@ -37,25 +40,63 @@ def table_key(cell: str, pin: str, timing_type: str, table: str, when: str = "")
     return f"{key}[{when}]" if when else key
 
 
-def _table_keys(cell_name: str) -> set[str]:
+def delay_key(cell: str, pin: str, related_pin: str, timing_type: str, table: str,
+              when: str = "") -> str:
+    """A delay or slew table: the output, then the pin the arc starts from."""
+    key = f"{cell}/{pin}/{related_pin}/{timing_type}/{table}"
+    return f"{key}[{when}]" if when else key
+
+
+def _table_keys(cell_name: str) -> dict[str, tuple]:
+    """Every table of the cell that may carry its own grid, with its starting grid.
+
+    A pulse width table has one axis, so its starting grid holds one.
+    """
     cell = _cell(cell_name)
-    keys = set()
+    keys = {}
     for constraint in cell.constraints:
         inactive = cell.async_inactive()
         asserted = 1 - inactive[constraint.pin] if constraint.pin in inactive else None
         for timing_type in constraint.checks:
             for table in arcs.table_edges(timing_type, asserted):
-                keys.add(table_key(cell_name, constraint.pin, timing_type, table,
-                                   constraint.when))
+                keys[table_key(cell_name, constraint.pin, timing_type, table,
+                               constraint.when)] = CONSTRAINT_GRID
+    for entry in cell.pulses:
+        for level in entry.levels:
+            keys[table_key(cell_name, entry.pin, pulse.MIN_PULSE_WIDTH,
+                           cells.PULSE_TABLES[level])] = (DELAY_GRID[0],)
+    for arc in cell.delays:
+        for table in delay_tables_of(arc.timing_type):
+            keys[delay_key(cell_name, arc.pin, arc.related_pin, arc.timing_type, table,
+                           arc.when)] = DELAY_GRID
     return keys
 
 
-def _on_resolution(value: float) -> bool:
-    return abs(value * 1e4 - round(value * 1e4)) < 1e-6
+def delay_tables_of(timing_type: str) -> tuple[str, ...]:
+    """The delay and slew tables an arc writes: a clear only falls, a preset only rises."""
+    if timing_type == "clear":
+        return ("cell_fall", "fall_transition")
+    if timing_type == "preset":
+        return ("cell_rise", "rise_transition")
+    return DELAY_TABLES
+
+
+def _on_resolution(value: float, places: int = TIME_PLACES) -> bool:
+    scale = 10 ** places
+    return abs(value * scale - round(value * scale)) < 1e-6
+
+
+def places_of(key: str, number: int) -> int:
+    """Decimal places of a table's written index: 0.1 ps, and 0.01 fF for loads."""
+    return CAPACITANCE_PLACES if number == 2 and key.count("/") >= 4 else TIME_PLACES
 
 
 def load_grids(corner: str, folder: Path = GRIDS) -> dict:
-    """Own index_1 and index_2 of refined tables, by table_key."""
+    """Own indices of refined tables, by table_key or delay_key.
+
+    A pulse width table's entry has index_1 alone and comes back with
+    the placeholder second axis of PULSE_AXIS.
+    """
     path = Path(folder) / f"{corner}.toml"
     if not path.is_file():
         return {}
@@ -64,22 +105,31 @@ def load_grids(corner: str, folder: Path = GRIDS) -> dict:
             data = tomllib.load(handle)
     except tomllib.TOMLDecodeError as error:
         raise CharacterisationError(f"{path}: {error}") from None
+    if set(data) - {"table"}:
+        raise CharacterisationError(f"{path}: unknown section {sorted(set(data) - {'table'})[0]}")
     grids = {}
     for key, entry in data.get("table", {}).items():
         cell_name = key.split("/", 1)[0]
+        if not isinstance(entry, dict) or set(entry) - {"index_1", "index_2", "added"}:
+            raise CharacterisationError(f"{path}: {key} holds keys other than index_1, index_2"
+                                        f" and added")
         try:
             known = _table_keys(cell_name)
         except cells.CellError as error:
             raise CharacterisationError(f"{path}: {key}: {error}") from None
         if key not in known:
-            raise CharacterisationError(f"{path}: {key} names no constraint table of "
-                                        f"{cell_name}")
+            raise CharacterisationError(f"{path}: {key} names no table of {cell_name}")
+        starting = known[key]
+        if len(starting) == 1 and "index_2" in entry:
+            raise CharacterisationError(f"{path}: {key} is one-dimensional but has an index_2")
         axes = []
-        for number, start in ((1, CONSTRAINT_GRID[0]), (2, CONSTRAINT_GRID[1])):
+        for number, start in enumerate(starting, 1):
             points = entry.get(f"index_{number}")
             if not isinstance(points, list) or not all(
-                    isinstance(x, (int, float)) for x in points):
-                raise CharacterisationError(f"{path}: {key} has no list index_{number}")
+                    isinstance(x, (int, float)) and not isinstance(x, bool)
+                    and math.isfinite(x) for x in points):
+                raise CharacterisationError(f"{path}: {key} has no list index_{number} of"
+                                            f" finite numbers")
             if any(b <= a for a, b in zip(points, points[1:])):
                 raise CharacterisationError(f"{path}: {key} index_{number} is not increasing")
             missing = [x for x in start if not any(abs(x - y) < 1e-9 for y in points)]
@@ -90,13 +140,34 @@ def load_grids(corner: str, folder: Path = GRIDS) -> dict:
             if outside:
                 raise CharacterisationError(f"{path}: {key} index_{number} point {outside[0]}"
                                             f" lies beyond the starting grid")
-            fine = [x for x in points if not _on_resolution(x)]
+            fine = [x for x in points if not _on_resolution(x, places_of(key, number))]
             if fine:
                 raise CharacterisationError(f"{path}: {key} index_{number} point {fine[0]} is"
-                                            f" finer than the 0.1 ps resolution")
+                                            f" finer than the written resolution")
             axes.append([float(x) for x in points])
+        if len(axes) == 1:
+            axes.append(list(PULSE_AXIS))
         grids[key] = tuple(axes)
     return grids
+
+
+def delay_axes(cell, output: str, grids: dict | None) -> tuple[list, list]:
+    """Transitions and loads at which one output's delays are simulated.
+
+    One simulation gives every delay and slew table of the output, so the
+    points are the union of those tables' own grids.
+    """
+    slews, loads = set(DELAY_GRID[0]), set(DELAY_GRID[1])
+    for arc in cell.delays:
+        if arc.pin != output:
+            continue
+        for table in DELAY_TABLES:
+            axes = (grids or {}).get(delay_key(cell.name, arc.pin, arc.related_pin,
+                                               arc.timing_type, table, arc.when))
+            if axes is not None:
+                slews |= set(axes[0])
+                loads |= set(axes[1])
+    return sorted(slews), sorted(loads)
 
 
 def constraint_tables(cell, pins=None, points=None, grids=None):
@@ -124,18 +195,23 @@ def constraint_tables(cell, pins=None, points=None, grids=None):
     return tables
 
 
-def pulse_tables(cell, pins=None, points=None):
-    """Every (pin, level, table, side) of the cell's pulse widths, on the delay grid."""
+def pulse_tables(cell, pins=None, points=None, grids=None):
+    """Every (pin, level, table, side) of the cell's pulse widths, on its own grid.
+
+    The starting grid is the delay grid's transitions. The level alone
+    sets a pulse's edges, so a job carries no edge.
+    """
     tables = []
-    axes = (list(DELAY_GRID[0]), list(PULSE_AXIS))
     for entry in cell.pulses:
         if pins is not None and entry.pin not in pins:
             continue
         for level in entry.levels:
+            name = cells.PULSE_TABLES[level]
+            axes = (grids or {}).get(table_key(cell.name, entry.pin, pulse.MIN_PULSE_WIDTH, name),
+                                     (list(DELAY_GRID[0]), list(PULSE_AXIS)))
             for side_index, side in enumerate(cell.pulse_side_states(entry.pin, level)):
                 tables.append(dict(pin=entry.pin, timing_type=pulse.MIN_PULSE_WIDTH,
-                                   table=cells.PULSE_TABLES[level],
-                                   edge="rise" if level == "high" else "fall", level=level,
+                                   table=name, level=level,
                                    side=side, side_index=side_index, when="", cls="pulse",
                                    axes=axes, points=_positions(axes, points)))
     return tables

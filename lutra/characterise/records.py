@@ -8,7 +8,7 @@ from pathlib import Path
 
 from lutra import kit, pulse
 from lutra.characterise.base import CharacterisationError, Context, _cell, workers, write_atomic
-from lutra.characterise.grid import DELAY_GRID
+from lutra.characterise.grid import DELAY_GRID, DELAY_TABLES, delay_key
 from lutra.characterise.schedule import Outcome
 from lutra.characterise.worker import SEARCHES
 
@@ -19,8 +19,12 @@ def ceil_resolution(value: float) -> float:
 
 
 def record(ctx: Context, cell_name: str, outcome: Outcome, *, delay_points=None,
-           delay_outputs=None, digest: str, delays_too: bool = True) -> dict:
-    """delays_too=False: the run had no delay or capacitance jobs, so none is left out."""
+           delay_outputs=None, digest: str, delays_too: bool = True, grids=None) -> dict:
+    """delays_too=False: the run had no delay or capacitance jobs, so none is left out.
+
+    grids gives the refined grids of delay and slew tables by delay_key;
+    with delay_points, each table keeps those of its points that were run.
+    """
     cell = _cell(cell_name)
     left_out = []
     groups = {}
@@ -62,7 +66,8 @@ def record(ctx: Context, cell_name: str, outcome: Outcome, *, delay_points=None,
             continue
         entry = {k: group[k] for k in ("pin", "related_pin", "timing_type", "when")}
         if timing_type == pulse.MIN_PULSE_WIDTH:
-            # one axis: the values of the placeholder column
+            # one axis, each table's own: the values of the placeholder column
+            entry["grids"] = {}
             for name in ("rise_constraint", "fall_constraint"):
                 values = group["tables"].get(name)
                 if values is None:
@@ -70,9 +75,7 @@ def record(ctx: Context, cell_name: str, outcome: Outcome, *, delay_points=None,
                     continue
                 rows = group["grids"][name][0]
                 entry.setdefault("index_1", rows)
-                if rows != entry["index_1"]:
-                    raise CharacterisationError(f"{cell_name}/{pin}/{timing_type}: tables on two"
-                                                f" grids")
+                entry["grids"][name] = rows
                 entry[name] = [ceil_resolution(values[(a, 0)]) for a in range(len(rows))]
             pulses.append(entry)
             continue
@@ -90,9 +93,7 @@ def record(ctx: Context, cell_name: str, outcome: Outcome, *, delay_points=None,
                            for a in range(len(rows))]
         constraints.append(entry)
 
-    # delay arcs
-    slews = sorted({i for i, _ in delay_points}) if delay_points else list(range(8))
-    loads = sorted({j for _, j in delay_points}) if delay_points else list(range(8))
+    # delay arcs, each table on its own grid from the points of its output
     delay_entries = []
     for arc in cell.delays if delays_too else ():
         if delay_points and arc.related_pin != cell.clock:
@@ -102,33 +103,49 @@ def record(ctx: Context, cell_name: str, outcome: Outcome, *, delay_points=None,
         source = "clock" if arc.related_pin == cell.clock else arc.related_pin
         tables = {}
         errors = []
+        run = set()
         for result in outcome.delays:
             if result["cell"] != cell_name or result["output"] != arc.pin:
                 continue
             if "error" in result:
                 errors.append(result["error"])
                 continue
+            point = (round(result["slew"], 6), round(result["load"], 6))
+            run.add(point)
             for item in result["found"]:
                 if item["arc"] != source:
                     continue
-                point = (slews.index(result["i"]), loads.index(result["j"]))
                 delay_name = "cell_rise" if item["direction"] == "rise" else "cell_fall"
                 slew_name = "rise_transition" if item["direction"] == "rise" else "fall_transition"
                 for name, value in ((delay_name, item["delay"]), (slew_name, item["transition"])):
                     table = tables.setdefault(name, {})
                     table[point] = max(table.get(point, value), value)
-        if errors or not tables or any(len(t) != len(slews) * len(loads) for t in tables.values()):
-            left_out.append({"group": f"{cell_name}/{arc.pin}/{arc.related_pin}/{arc.timing_type}",
-                             "reason": errors[0] if errors else "incomplete table"})
-            continue
         entry = dict(pin=arc.pin, related_pin=arc.related_pin, timing_type=arc.timing_type,
-                     timing_sense=arc.timing_sense, when=arc.when,
-                     index_1=[DELAY_GRID[0][i] for i in slews],
-                     index_2=[DELAY_GRID[1][j] for j in loads])
-        for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+                     timing_sense=arc.timing_sense, when=arc.when, grids={})
+        missing = None
+        for name in DELAY_TABLES:
             values = tables.get(name)
-            entry[name] = None if values is None else [
-                [round(values[(a, b)], 4) for b in range(len(loads))] for a in range(len(slews))]
+            if values is None:
+                entry[name] = None
+                continue
+            own = (grids or {}).get(delay_key(cell_name, arc.pin, arc.related_pin,
+                                              arc.timing_type, name, arc.when), DELAY_GRID)
+            axis_1, axis_2 = (list(axis) for axis in own)
+            if delay_points:
+                axis_1 = [x for x in axis_1 if any(abs(x - p[0]) < 1e-9 for p in run)]
+                axis_2 = [y for y in axis_2 if any(abs(y - p[1]) < 1e-9 for p in run)]
+            keys = [[(round(x, 6), round(y, 6)) for y in axis_2] for x in axis_1]
+            if not axis_1 or not axis_2 or any(k not in values for row in keys for k in row):
+                missing = missing or f"incomplete table {name}"
+                continue
+            entry["grids"][name] = (axis_1, axis_2)
+            entry.setdefault("index_1", axis_1)
+            entry.setdefault("index_2", axis_2)
+            entry[name] = [[round(values[k], 4) for k in row] for row in keys]
+        if errors or not tables or missing:
+            left_out.append({"group": f"{cell_name}/{arc.pin}/{arc.related_pin}/{arc.timing_type}",
+                             "reason": errors[0] if errors else missing or "incomplete table"})
+            continue
         delay_entries.append(entry)
 
     # capacitance, the largest over the other pins' states

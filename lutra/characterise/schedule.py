@@ -8,8 +8,8 @@ from dataclasses import dataclass, field
 from lutra import delays, pulse
 from lutra.characterise import worker
 from lutra.characterise.base import CharacterisationError, Context, _cell, workers
-from lutra.characterise.grid import (DELAY_GRID, _depends, _prediction, constraint_tables,
-                                     pulse_tables, seed_key)
+from lutra.characterise.grid import (_depends, _prediction, _positions, constraint_tables,
+                                     delay_axes, pulse_tables, seed_key)
 from lutra.characterise.progress import Progress, progress_key
 from lutra.characterise.worker import SEARCHES
 
@@ -26,12 +26,17 @@ class Outcome:
 def run_all(ctx: Context, cell_names: list[str], *, seeds=None, pins=None, points=None,
             delay_points=None, delay_outputs=None, asynchronous=True, jobs=None,
             grids=None, search_kind=SEARCHES[0], delays_too=True, constraints=True,
-            pulses=True) -> Outcome:
+            pulses=True, capacitance=True) -> Outcome:
     """Run every job; seeds maps seed_key(...) to a value.
 
+    points and delay_points hold (i, j) positions in each table's own
+    grid and in each output's delay points, negative ones counted from
+    the end, or None for all of them.
+
     search_kind names the constraint search; delays_too=False leaves out
-    the delay and capacitance jobs, constraints=False the constraint
-    searches and pulses=False the pulse width searches.
+    the delay and capacitance jobs, capacitance=False the capacitance jobs
+    alone, constraints=False the
+    constraint searches and pulses=False the pulse width searches.
     """
     if search_kind not in SEARCHES:
         raise CharacterisationError(f"unknown search {search_kind!r}")
@@ -46,7 +51,7 @@ def run_all(ctx: Context, cell_names: list[str], *, seeds=None, pins=None, point
     for name in cell_names:
         cell = _cell(name)
         tables = constraint_tables(cell, pins, points, grids) if constraints else []
-        tables += pulse_tables(cell, pins, points) if pulses else []
+        tables += pulse_tables(cell, pins, points, grids) if pulses else []
         for table in tables:
             key = (name, table["pin"], table["timing_type"], table["table"], table["side_index"])
             finished[key] = {}
@@ -79,19 +84,19 @@ def run_all(ctx: Context, cell_names: list[str], *, seeds=None, pins=None, point
 
         if not delays_too:
             continue
-        slews = range(len(DELAY_GRID[0]))
-        loads = range(len(DELAY_GRID[1]))
         for output in delay_outputs or cell.outputs:
-            for i, j in delay_points or [(i, j) for i in slews for j in loads]:
+            # one simulation gives every table of the output, on the union of their grids
+            axes = delay_axes(cell, output, grids)
+            for i, j in _positions(axes, delay_points):
                 states = delays.delay_side_states(cell)
                 if not asynchronous:
                     states = states[:1]
                 for side_index, side in enumerate(states):
                     pending.append(("delay", dict(cell=name, output=output, i=i, j=j,
-                                                  slew=DELAY_GRID[0][i], load=DELAY_GRID[1][j],
+                                                  slew=axes[0][i], load=axes[1][j],
                                                   side=side, side_index=side_index,
                                                   asynchronous=asynchronous)))
-        for pin in cell.inputs:
+        for pin in cell.inputs if capacitance else ():
             others = [p for p in cell.inputs if p != pin]
             for levels in range(2 ** len(others)):
                 side = {p: (levels >> n) & 1 for n, p in enumerate(others)}
@@ -158,16 +163,23 @@ def run_all(ctx: Context, cell_names: list[str], *, seeds=None, pins=None, point
 # ---------------------------------------------------------------------------
 def run_searches(ctx: Context, searches: list[dict], *, jobs=None, label="searches") -> list[dict]:
     """Run search jobs that need no finished neighbour, in the pool."""
-    bar = Progress(f"{ctx.corner} {label}", [progress_key("search", job) for job in searches],
-                   "search")
+    return run_jobs(ctx, "search", searches, jobs=jobs, label=label)
+
+
+def run_jobs(ctx: Context, kind: str, items: list[dict], *, jobs=None,
+             label="jobs") -> list[dict]:
+    """Run independent jobs of one kind (search, delay or capacitance) in the pool."""
+    if kind not in worker.JOBS:
+        raise CharacterisationError(f"unknown job kind {kind!r}")
+    bar = Progress(f"{ctx.corner} {label}", [progress_key(kind, job) for job in items], kind)
     results = []
     with ProcessPoolExecutor(max_workers=jobs or workers()) as pool:
-        running = {pool.submit(worker._dispatch, ctx, "search", job) for job in searches}
+        running = {pool.submit(worker._dispatch, ctx, kind, job) for job in items}
         while running:
             done, running = wait(running, return_when=FIRST_COMPLETED)
             for future in done:
                 result = future.result()
                 results.append(result)
-                bar.done(progress_key("search", result), result)
+                bar.done(progress_key(kind, result), result)
     bar.close()
     return results

@@ -34,13 +34,14 @@ def _table(name, template, arc, second_places) -> Group:
 
 
 def _pulse_table(name, arc) -> Group:
-    """A one-dimensional table on the pin's own transition."""
+    """A one-dimensional table on the pin's own transition, on its own index."""
     where = f"{arc['pin']} {arc['timing_type']} {name}"
-    index_1 = axis_text(arc["index_1"], TIME_PLACES, f"{where} index_1")
+    points = (arc.get("grids") or {}).get(name) or arc["index_1"]
+    index_1 = axis_text(points, TIME_PLACES, f"{where} index_1")
     values = arc[name]
-    if not isinstance(values, list) or len(values) != len(arc["index_1"]) or \
+    if not isinstance(values, list) or len(values) != len(points) or \
             any(isinstance(value, list) for value in values):
-        raise LibertyError(f"{where}: values are not one row of {len(arc['index_1'])} numbers")
+        raise LibertyError(f"{where}: values are not one row of {len(points)} numbers")
     return Group(name, ["lutra_pulse"], [
         Complex("index_1", [index_1]),
         Complex("values", [number_list(values, TIME_PLACES)]),

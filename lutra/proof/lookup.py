@@ -67,6 +67,18 @@ def table_value(table: tables.Table, related: float, constrained: float) -> floa
     return interpolate(table.axis(1), table.axis(2), table.values(), first, second)
 
 
+def pulse_value(table: tables.Table, transition: float) -> float:
+    """Value of a one-dimensional pulse width table: linear inside, beyond its ends."""
+    if table.variables != [CONSTRAINED]:
+        raise LookupFailure(f"{table.where}: variables {table.variables} are not the pin's own"
+                            f" transition of a pulse width")
+    values = table.values()
+    if len(values) != 1:
+        raise LookupFailure(f"{table.where}: a pulse width table holds one row, not"
+                            f" {len(values)}")
+    return interpolate(table.axis(1), [0.0], [[value] for value in values[0]], transition, 0.0)
+
+
 # ---------------------------------------------------------------------------
 # Arc selection
 # ---------------------------------------------------------------------------

@@ -53,6 +53,8 @@ def cost(rec: dict) -> dict:
     def median(values):
         return statistics.median(values) if values else None
 
+    simulations = sum(p["simulations"] for p in points)
+
     return {"search": ", ".join(rec["stats"].get("search", [])) or "unknown",
             "points": len(points), "first_points": len(first),
             "simulations_first": median([p["simulations"] for p in first]),
@@ -60,8 +62,8 @@ def cost(rec: dict) -> dict:
             "mean_seeded": statistics.mean(p["simulations"] for p in seeded) if seeded else None,
             "runs_first": median([p["runs"] for p in first]),
             "runs_seeded": median([p["runs"] for p in seeded]),
-            "cpu_per_simulation": sum(p["cpu"] for p in points) /
-            max(1, sum(p["simulations"] for p in points)),
+            "cpu_per_simulation": sum(p["cpu"] for p in points) / simulations
+            if simulations else None,
             "cpu_per_point": statistics.mean(p["cpu"] for p in points) if points else None,
             "cpu_per_table": tables, "cpu": sum(p["cpu"] for p in points)}
 

@@ -6,12 +6,25 @@ import time
 import tomllib
 from pathlib import Path
 
-from lutra import arcs, cells
+from lutra import arcs, cells, delays, pulse
 from lutra.characterise import base, grid, schedule, worker
 from lutra.liberty import LibertyError, parser, tables
 from lutra.proof import lookup
 
 STUDY = "study"
+
+# table groups the study judges, each with its own direct runs
+GROUPS = ("constraint", "pulse", "delay")
+
+# a pulse width table whose midpoint reads more than this below the direct
+# width gains the midpoint, within the bound or not: the width is concave in
+# the transition, so a straight line between points reads low, on the side
+# that lets STA accept too narrow a pulse
+PULSE_LOW_PS = 2.0
+
+# axes of a delay or slew table
+DELAY_SLEW = "input_net_transition"
+DELAY_LOAD = "total_output_net_capacitance"
 
 
 class StudyError(RuntimeError):
@@ -21,17 +34,32 @@ class StudyError(RuntimeError):
 # ---------------------------------------------------------------------------
 # Tables of a written file
 # ---------------------------------------------------------------------------
-def written_tables(path: Path, cell_name: str) -> list[dict]:
-    """Every constraint table of a per-cell file, with its own grid."""
+def _library(path: Path, cell_name: str):
     try:
         library = parser.parse_file(path)
     except (LibertyError, OSError) as error:
         raise StudyError(f"{path}: {error}") from None
-    known = tables.templates(library, str(path))
-    cell = cells.load(cell_name)
     group = library.find("cell", cell_name)
     if group is None:
         raise StudyError(f"{path} holds no cell {cell_name}")
+    return library, tables.templates(library, str(path)), group
+
+
+def written_tables(path: Path, cell_name: str, kind: str = "constraint") -> list[dict]:
+    """Every table of one group kind of a per-cell file, with its own grid.
+
+    kind is constraint, pulse (min_pulse_width, one axis, the second
+    index a placeholder) or delay (delay and slew tables by input
+    transition and load).
+    """
+    if kind not in GROUPS:
+        raise StudyError(f"unknown table group {kind!r}, not one of {GROUPS}")
+    library, known, group = _library(path, cell_name)
+    cell = cells.load(cell_name)
+    if kind == "pulse":
+        return _pulse_tables(path, known, group, cell)
+    if kind == "delay":
+        return _delay_tables(path, known, group, cell)
     found = []
     for constraint in cell.constraints:
         pin = group.find("pin", constraint.pin)
@@ -52,7 +80,7 @@ def written_tables(path: Path, cell_name: str) -> list[dict]:
                 table = tables.table(table_group, known, str(path))
                 if table.variables != [lookup.RELATED, lookup.CONSTRAINED]:
                     raise StudyError(f"{table.where}: variables {table.variables}")
-                found.append(dict(cell=cell_name, pin=constraint.pin,
+                found.append(dict(group="constraint", cell=cell_name, pin=constraint.pin,
                                   related_pin=constraint.related_pin, timing_type=timing_type,
                                   table=name, edge=edge, cls=constraint.cls,
                                   when=constraint.when,
@@ -61,26 +89,99 @@ def written_tables(path: Path, cell_name: str) -> list[dict]:
     return found
 
 
+def _pulse_tables(path, known, group, cell) -> list[dict]:
+    found = []
+    for entry in cell.pulses:
+        pin = group.find("pin", entry.pin)
+        timings = [] if pin is None else [t for t in pin.groups("timing")
+                                          if t.attr("timing_type") == pulse.MIN_PULSE_WIDTH]
+        if len(timings) != 1:
+            raise StudyError(f"{path}: {cell.name}/{entry.pin} holds {len(timings)}"
+                             f" {pulse.MIN_PULSE_WIDTH} groups")
+        for level in entry.levels:
+            name = cells.PULSE_TABLES[level]
+            table_group = timings[0].find(name)
+            if table_group is None:
+                raise StudyError(f"{path}: {cell.name}/{entry.pin} has no {name} of"
+                                 f" {pulse.MIN_PULSE_WIDTH}")
+            table = tables.table(table_group, known, str(path))
+            if table.variables != [lookup.CONSTRAINED]:
+                raise StudyError(f"{table.where}: variables {table.variables}")
+            found.append(dict(group="pulse", cell=cell.name, pin=entry.pin,
+                              related_pin=entry.pin, timing_type=pulse.MIN_PULSE_WIDTH,
+                              table=name, level=level, cls="pulse", when="",
+                              sides=cell.pulse_side_states(entry.pin, level),
+                              index_1=table.axis(1), index_2=list(grid.PULSE_AXIS),
+                              values=[[value] for value in table.values()[0]]))
+    return found
+
+
+def _delay_tables(path, known, group, cell) -> list[dict]:
+    found = []
+    for arc in cell.delays:
+        pin = group.find("pin", arc.pin)
+        timings = [] if pin is None else [
+            t for t in pin.groups("timing") if t.attr("related_pin") == arc.related_pin
+            and t.attr("timing_type") == arc.timing_type and (t.attr("when") or "") == arc.when]
+        if len(timings) != 1:
+            raise StudyError(f"{path}: {cell.name}/{arc.pin} holds {len(timings)}"
+                             f" {arc.timing_type} groups from {arc.related_pin}")
+        for name in grid.delay_tables_of(arc.timing_type):
+            table_group = timings[0].find(name)
+            if table_group is None:
+                raise StudyError(f"{path}: {cell.name}/{arc.pin} {arc.timing_type} from"
+                                 f" {arc.related_pin} has no {name}")
+            table = tables.table(table_group, known, str(path))
+            if table.variables != [DELAY_SLEW, DELAY_LOAD]:
+                raise StudyError(f"{table.where}: variables {table.variables}")
+            found.append(dict(group="delay", cell=cell.name, pin=arc.pin,
+                              related_pin=arc.related_pin, timing_type=arc.timing_type,
+                              table=name, when=arc.when, cls="delay",
+                              source="clock" if arc.related_pin == cell.clock
+                              else arc.related_pin,
+                              direction="rise" if name in ("cell_rise", "rise_transition")
+                              else "fall", measure="delay" if name.startswith("cell_")
+                              else "transition",
+                              index_1=table.axis(1), index_2=table.axis(2),
+                              values=table.values()))
+    return found
+
+
 # ---------------------------------------------------------------------------
 # Oversampled points
 # ---------------------------------------------------------------------------
-def midpoints(axis: list[float]) -> list[float]:
-    """Interval midpoints at the 0.1 ps resolution of the written index."""
-    return [round((a + b) / 2, 4) for a, b in zip(axis, axis[1:])]
+def midpoints(axis: list[float], places: int = 4) -> list[float]:
+    """Interval midpoints at the resolution of the written index.
+
+    Times have 4 places in ns (0.1 ps) and loads 5 in pF (0.01 fF). An
+    interval too narrow to hold a point of that resolution has no
+    midpoint, so refinement cannot add a point that the grid holds.
+    """
+    found = []
+    for a, b in zip(axis, axis[1:]):
+        middle = round((a + b) / 2, places)
+        if a + 0.5 * 10 ** -places < middle < b - 0.5 * 10 ** -places:
+            found.append(middle)
+    return found
 
 
 def key_of(table: dict) -> str:
+    if table.get("group") == "delay":
+        return grid.delay_key(table["cell"], table["pin"], table["related_pin"],
+                              table["timing_type"], table["table"], table.get("when", ""))
     return grid.table_key(table["cell"], table["pin"], table["timing_type"], table["table"],
                           table.get("when", ""))
 
 
-def oversampled(index_1: list[float], index_2: list[float]) -> list[tuple]:
+def oversampled(index_1: list[float], index_2: list[float], places_2: int = 4) -> list[tuple]:
     """Off-grid points of the grid with every interval halved in both axes.
 
     Each is (related, constrained, kind): kind is axis_1 or axis_2 where
-    only that axis is off the grid, and centre where both are.
+    only that axis is off the grid, and centre where both are. A second
+    axis of one point, the placeholder of a pulse width table, adds no
+    midpoint.
     """
-    mids_1, mids_2 = midpoints(index_1), midpoints(index_2)
+    mids_1, mids_2 = midpoints(index_1), midpoints(index_2, places_2)
     points = []
     for x in sorted(index_1 + mids_1):
         for y in sorted(index_2 + mids_2):
@@ -94,30 +195,75 @@ def oversampled(index_1: list[float], index_2: list[float]) -> list[tuple]:
     return points
 
 
+def table_points(table: dict) -> list[tuple]:
+    """The oversampled points of one table, its loads on their own resolution."""
+    return oversampled(table["index_1"], table["index_2"],
+                       5 if table.get("group") == "delay" else 4)
+
+
 def point_key(table: dict, related: float, constrained: float) -> str:
     return f"{key_of(table)}@{related:.6f},{constrained:.6f}"
+
+
+def kind_of(found: list[dict]) -> str:
+    """The one group kind of a study's tables."""
+    kinds = {table.get("group", "constraint") for table in found}
+    if len(kinds) != 1:
+        raise StudyError(f"a study run judges one group kind, not {sorted(kinds)}")
+    return kinds.pop()
 
 
 # ---------------------------------------------------------------------------
 # Run
 # ---------------------------------------------------------------------------
 def study_jobs(found: list[dict], done: dict) -> list[dict]:
+    """One search per off-grid point and side state of constraint or pulse tables."""
     jobs = []
     for table in found:
-        for related, constrained, kind in oversampled(table["index_1"], table["index_2"]):
+        for related, constrained, kind in table_points(table):
             key = point_key(table, related, constrained)
             if key in done:
                 continue
             # a table on a new grid starts from the file it was refined from
             before = table.get("before") or (table["index_1"], table["index_2"], table["values"])
             prediction = lookup.interpolate(*before, related, constrained)
+            width = table.get("group") == "pulse"
             for side_index, side in enumerate(table["sides"]):
-                jobs.append(dict(cell=table["cell"], pin=table["pin"],
-                                 timing_type=table["timing_type"], table=table["table"],
-                                 when=table.get("when", ""),
-                                 edge=table["edge"], side=side, side_index=side_index,
-                                 related_slew=related, constrained_slew=constrained,
-                                 prediction=prediction, key=key, kind=kind))
+                job = dict(cell=table["cell"], pin=table["pin"],
+                           timing_type=table["timing_type"], table=table["table"],
+                           when=table.get("when", ""), side=side, side_index=side_index,
+                           related_slew=related,
+                           # a pulse has one transition, its pin's own
+                           constrained_slew=related if width else constrained,
+                           prediction=prediction, key=key, kind=kind)
+                if width:
+                    job.update(level=table["level"], cls="pulse")
+                else:
+                    job.update(edge=table["edge"])
+                jobs.append(job)
+    return jobs
+
+
+def delay_jobs(found: list[dict], done: dict) -> list[dict]:
+    """One delay simulation per output, off-grid point and side state.
+
+    One simulation gives every table of its output, so a point runs once
+    for all of them, and it is left out only where every table of the
+    output that needs it has it from an earlier run.
+    """
+    needed = {}
+    for table in found:
+        for related, constrained, _ in table_points(table):
+            if point_key(table, related, constrained) in done:
+                continue
+            needed.setdefault((table["cell"], table["pin"]), set()).add((related, constrained))
+    jobs = []
+    for (cell_name, output), points in sorted(needed.items()):
+        cell = cells.load(cell_name)
+        for slew, load in sorted(points):
+            for side_index, side in enumerate(delays.delay_side_states(cell)):
+                jobs.append(dict(cell=cell_name, output=output, slew=slew, load=load,
+                                 side=side, side_index=side_index, asynchronous=True))
     return jobs
 
 
@@ -129,8 +275,14 @@ def load_run(build: Path, corner: str, name: str) -> dict:
         raise StudyError(f"cannot read study run {path}: {error}") from None
 
 
-def measured(run: dict) -> dict:
-    """Largest value over side states per point; None where a search failed."""
+def measured(run: dict, found: list[dict] | None = None) -> dict:
+    """Largest value over side states per point; None where a run failed.
+
+    Searches carry their point's key. Delay simulations are read into
+    the points of the delay tables in found.
+    """
+    if run.get("group") == "delay":
+        return delay_values(found or [], run["results"])
     values = {}
     for result in run["results"]:
         key = result["key"]
@@ -143,20 +295,51 @@ def measured(run: dict) -> dict:
     return values
 
 
+def delay_values(found: list[dict], results: list[dict]) -> dict:
+    """Each delay table's value at each simulated point, the largest over side states.
+
+    A point at which a simulation of the output failed, or at which no
+    side state gave the table a value, is None.
+    """
+    failed = {(r["cell"], r["output"], r["slew"], r["load"]) for r in results if "error" in r}
+    collected = {}
+    for table in found:
+        for result in results:
+            if (result["cell"], result["output"]) != (table["cell"], table["pin"]):
+                continue
+            bucket = collected.setdefault(point_key(table, result["slew"], result["load"]), [])
+            if (result["cell"], result["output"], result["slew"], result["load"]) in failed:
+                bucket.append(None)
+                continue
+            # a side state under which the arc does not switch adds nothing
+            bucket += [item[table["measure"]] for item in result["found"]
+                       if item["arc"] == table["source"]
+                       and item["direction"] == table["direction"]]
+    return {key: None if not bucket or None in bucket else max(bucket)
+            for key, bucket in collected.items()}
+
+
 def run_study(ctx, found: list[dict], name: str, reuse: list[str] = (), jobs=None,
               search_kind: str = worker.SEARCHES[0]) -> dict:
     """Run the study, or read it back when a run of that name has finished."""
     path = Path(ctx.build) / STUDY / ctx.corner / f"{name}.json"
     if path.is_file():
         return load_run(Path(ctx.build), ctx.corner, name)
+    group = kind_of(found)
     done = {}
     for earlier in reuse:
-        done.update({k: v for k, v in measured(load_run(Path(ctx.build), ctx.corner,
-                                                          earlier)).items() if v is not None})
-    searches = [dict(job, search=search_kind) for job in study_jobs(found, done)]
+        done.update({k: v for k, v in measured(load_run(Path(ctx.build), ctx.corner, earlier),
+                                               found).items() if v is not None})
     started, wall = base.cpu_seconds(), time.time()
-    results = schedule.run_searches(ctx, searches, jobs=jobs, label=name) if searches else []
-    run = {"name": name, "corner": ctx.corner, "search": search_kind,
+    if group == "delay":
+        pending = delay_jobs(found, done)
+        results = schedule.run_jobs(ctx, "delay", pending, jobs=jobs, label=name) \
+            if pending else []
+        search_kind = "direct simulation"
+    else:
+        pending = [dict(job, search=search_kind) for job in study_jobs(found, done)]
+        results = schedule.run_searches(ctx, pending, jobs=jobs, label=name) if pending else []
+    run = {"name": name, "corner": ctx.corner, "group": group, "search": search_kind,
            "reused": list(reuse), "done": done,
            "results": results, "searches": len(results),
            "simulations": sum(r.get("simulations", 0) for r in results),
@@ -171,19 +354,19 @@ def run_study(ctx, found: list[dict], name: str, reuse: list[str] = (), jobs=Non
 # Judgement
 # ---------------------------------------------------------------------------
 def judge(found: list[dict], run: dict, to_ps: float) -> list[dict]:
-    """One row per table and off-grid point: table value against the bisection."""
+    """One row per table and off-grid point: table value against the direct run."""
     values = dict(run.get("done", {}))
-    values.update(measured(run))
+    values.update(measured(run, found))
     rows = []
     for table in found:
-        for related, constrained, kind in oversampled(table["index_1"], table["index_2"]):
+        for related, constrained, kind in table_points(table):
             key = point_key(table, related, constrained)
             if key not in values:
                 raise StudyError(f"{key} was not simulated in run {run['name']}")
             simulated = values[key]
             interpolated = lookup.interpolate(table["index_1"], table["index_2"],
                                               table["values"], related, constrained)
-            row = dict(table=key_of(table),
+            row = dict(table=key_of(table), key=key,
                        related=related, constrained=constrained, kind=kind,
                        table_ps=interpolated * to_ps, simulated_ps=None, error_ps=None,
                        bound_ps=None, meets=False)
@@ -201,11 +384,14 @@ def refinement(table: dict, rows: list[dict]) -> tuple[list[float], list[float]]
 
     A measured miss off the grid in one axis splits that axis's interval,
     and one at a centre splits both. A point whose search failed adds
-    nothing, since a grid point there would fail the same way.
+    nothing, since a grid point there would fail the same way. A pulse
+    width midpoint that reads more than PULSE_LOW_PS below the direct
+    width splits its interval too.
     """
     key = key_of(table)
-    misses = [row for row in rows if row["table"] == key and not row["meets"]
-              and row["error_ps"] is not None]
+    width = table.get("group") == "pulse"
+    misses = [row for row in rows if row["table"] == key and row["error_ps"] is not None
+              and (not row["meets"] or (width and row["error_ps"] < -PULSE_LOW_PS))]
     add_1, add_2 = set(), set()
     for row in misses:
         if row["kind"] in ("axis_1", "centre"):
@@ -218,12 +404,12 @@ def refinement(table: dict, rows: list[dict]) -> tuple[list[float], list[float]]
 # ---------------------------------------------------------------------------
 # Grid file
 # ---------------------------------------------------------------------------
-def _number(value: float) -> str:
-    return f"{value:.4f}".rstrip("0").rstrip(".")
+def _number(value: float, places: int = 4) -> str:
+    return f"{value:.{places}f}".rstrip("0").rstrip(".")
 
 
-def _numbers(values: list[float]) -> str:
-    return "[" + ", ".join(_number(value) for value in values) + "]"
+def _numbers(values: list[float], places: int = 4) -> str:
+    return "[" + ", ".join(_number(value, places) for value in values) + "]"
 
 
 def refined_grids(found: list[dict], rows: list[dict], run_name: str,
@@ -234,7 +420,9 @@ def refined_grids(found: list[dict], rows: list[dict], run_name: str,
     entry, and each index is the union of the earlier one, the written
     one and the new points.
     """
-    grids = {key: {"index_1": list(entry["index_1"]), "index_2": list(entry["index_2"]),
+    grids = {key: {"index_1": list(entry["index_1"]),
+                   # a pulse width table has index_1 alone
+                   "index_2": None if entry.get("index_2") is None else list(entry["index_2"]),
                    "added": [dict(item) for item in entry.get("added", [])]}
              for key, entry in earlier.items()}
     for table in found:
@@ -242,9 +430,12 @@ def refined_grids(found: list[dict], rows: list[dict], run_name: str,
         add_1, add_2 = refinement(table, rows)
         if not add_1 and not add_2 and key not in grids:
             continue
-        entry = grids.setdefault(key, {"index_1": [], "index_2": [], "added": []})
+        width = table.get("group") == "pulse"
+        entry = grids.setdefault(key, {"index_1": [], "index_2": None if width else [],
+                                       "added": []})
         entry["index_1"] = sorted(set(entry["index_1"]) | set(table["index_1"]) | set(add_1))
-        entry["index_2"] = sorted(set(entry["index_2"]) | set(table["index_2"]) | set(add_2))
+        if not width:
+            entry["index_2"] = sorted(set(entry["index_2"]) | set(table["index_2"]) | set(add_2))
         entry["added"] = [item for item in entry["added"] if item["run"] != run_name]
         if add_1 or add_2:
             entry["added"].append({"run": run_name, "index_1": add_1, "index_2": add_2})
@@ -253,17 +444,21 @@ def refined_grids(found: list[dict], rows: list[dict], run_name: str,
 
 def grid_text(corner: str, grids: dict, command: str) -> str:
     lines = [f"# generated by {command}; do not edit",
-             f"# own constraint grids at {corner}, ns, with the study runs that added points",
-             ""]
+             f"# own table grids at {corner}, transitions in ns and loads in pF, with the study"
+             f" runs that added points", ""]
     for key in sorted(grids):
         entry = grids[key]
+        places = grid.places_of(key, 2)
         lines.append(f'[table."{key}"]')
         lines.append(f"index_1 = {_numbers(entry['index_1'])}")
-        lines.append(f"index_2 = {_numbers(entry['index_2'])}")
+        if entry.get("index_2") is not None:
+            lines.append(f"index_2 = {_numbers(entry['index_2'], places)}")
         lines.append("added = [")
         for added in entry.get("added", []):
-            lines.append(f'  {{run = "{added["run"]}", index_1 = {_numbers(added["index_1"])},'
-                         f' index_2 = {_numbers(added["index_2"])}}},')
+            second = "" if entry.get("index_2") is None else \
+                f", index_2 = {_numbers(added['index_2'], places)}"
+            lines.append(f'  {{run = "{added["run"]}", index_1 = {_numbers(added["index_1"])}'
+                         f'{second}}},')
         lines.append("]")
         lines.append("")
     return "\n".join(lines)
@@ -282,75 +477,140 @@ def read_grid_file(path: Path) -> dict:
 # ---------------------------------------------------------------------------
 # Report
 # ---------------------------------------------------------------------------
+# what the report calls each group's tables, axes and direct runs
+WORDING = {
+    "constraint": dict(tables="constraint table", axes="in both axes", first="Related (ns)",
+                       second="Constrained (ns)"),
+    "pulse": dict(tables="min_pulse_width table", axes="in its one axis",
+                  first="Transition (ns)", second=None),
+    "delay": dict(tables="delay and slew table", axes="in both axes", first="Transition (ns)",
+                  second="Load (pF)"),
+}
+
+
 def report_text(run: dict, found: list[dict], rows: list[dict], command: str,
                 source: str) -> str:
     misses = [row for row in rows if not row["meets"]]
+    group = run.get("group", "constraint")
+    words = WORDING[group]
     # runs before the interpolating search have no search field and were bisections
     kind = run.get("search", "bisection")
     if kind == "bisection":
         verb, noun, value, unit = "bisected", "bisection", "bisected value", "ngspice runs"
+        runs_name = "searches"
+    elif group == "delay":
+        verb, noun, value, unit = ("simulated", "direct simulation", "simulated value",
+                                   "simulations")
+        runs_name = "delay simulations, one a side state"
     else:
         verb, noun, value, unit = (f"searched ({kind})", "direct search", "searched value",
                                    "simulations")
+        runs_name = "searches"
+    read = sum(1 for row in rows if row["key"] in run.get("done", {}))
     lines = [f"<!-- generated by {command}; do not edit -->",
              f"# Interpolation study {run['name']}, {run['corner']}", "",
-             f"Run {run['name']} {verb} every off-grid point of each constraint table in"
-             f" {source} with every interval halved in both axes, the last interval included,"
-             f" and compared the {noun} with bilinear interpolation of the written table."
+             f"Run {run['name']} {verb} every off-grid point of each {words['tables']} in"
+             f" {source}, with every interval halved {words['axes']}, the last interval included,"
+             f" and compared the {noun} with {'linear' if group == 'pulse' else 'bilinear'}"
+             f" interpolation of the written table."
              f" The bound is {lookup.UNSEEN_PS:g} ps or {lookup.UNSEEN_FRACTION:.0%} of the"
              f" {value}, whichever is larger.", ""]
 
     lines += ["## 1 Cost", "", "The cost of the run is given below. Points measured by an"
-              " earlier run at the same slews are read from it and cost nothing here.", "",
+              " earlier run at the same transitions are read from it and cost nothing here.", "",
               "| Figure | Value |", "|---|---|",
-              f"| searches | {run['searches']} |",
+              f"| {runs_name} | {run['searches']} |",
               f"| off-grid points judged | {len(rows)} |",
-              f"| of these, read from {', '.join(run['reused']) or 'no earlier run'} |"
-              f" {len(rows) - len({result['key'] for result in run['results']})} |",
+              f"| of these, read from {', '.join(run['reused']) or 'no earlier run'} | {read} |",
               f"| {unit} | {run['simulations']} |",
-              f"| CPU time of the searches | {run['cpu'] / 60:.1f} min |",
+              f"| CPU time of the {runs_name.split(',')[0]} | {run['cpu'] / 60:.1f} min |",
               f"| wall time | {run['wall'] / 60:.1f} min on {run['workers']} workers |", ""]
-    if run["searches"]:
+    if run["searches"] and group != "delay":
         lines += [f"That is {run['simulations'] / run['searches']:.1f} {unit} and"
                   f" {run['cpu'] / run['searches']:.1f} CPU seconds per search.", ""]
 
     lines += ["## 2 Tables", "", "Each table's worst point is the one whose error takes the"
               f" largest share of its bound. Errors are table minus {noun}.", "",
-              "| Table | Grid | Points | Outside | Worst error (ps) | Bound (ps) | At (ns) |",
+              "| Table | Grid | Points | Outside | Worst error (ps) | Bound (ps) | At |",
               "|---|---|---|---|---|---|---|"]
     for table in found:
         key = key_of(table)
         mine = [row for row in rows if row["table"] == key]
         measured_rows = [row for row in mine if row["error_ps"] is not None]
         outside = sum(not row["meets"] for row in mine)
-        grid = f"{len(table['index_1'])} by {len(table['index_2'])}"
+        size = f"{len(table['index_1'])}" if group == "pulse" else \
+            f"{len(table['index_1'])} by {len(table['index_2'])}"
         if measured_rows:
             top = max(measured_rows, key=lambda row: abs(row["error_ps"]) / row["bound_ps"])
-            worst_text = (f"{top['error_ps']:+.2f} | {top['bound_ps']:.2f} |"
-                          f" {top['related']:g}, {top['constrained']:g}")
+            worst_text = f"{top['error_ps']:+.2f} | {top['bound_ps']:.2f} | {_at(top, group)}"
         else:
             worst_text = "none measured | | "
-        lines.append(f"| {key} | {grid} | {len(mine)} | {outside} | {worst_text} |")
+        lines.append(f"| {key} | {size} | {len(mine)} | {outside} | {worst_text} |")
     lines.append("")
 
+    second = f" {words['second']} |" if words["second"] else ""
     lines += ["## 3 Points outside the bound", ""]
     if not misses:
         lines += ["Every off-grid point meets the bound.", ""]
     else:
-        lines += [f"{len(misses)} points miss the bound. A point whose search failed has no"
-                  f" error.", "",
-                  "| Table | Related (ns) | Constrained (ns) | Off the grid in | Table (ps) |"
+        lines += [f"{len(misses)} points miss the bound. A point whose direct run failed has"
+                  f" no error.", "",
+                  f"| Table | {words['first']} |{second} Off the grid in | Table (ps) |"
                   f" {noun.capitalize()} (ps) | Error (ps) | Bound (ps) |",
-                  "|---|---|---|---|---|---|---|---|"]
+                  "|---|---|" + ("---|" if second else "") + "---|---|---|---|---|"]
         for row in misses:
-            simulated = "failed" if row["simulated_ps"] is None else f"{row['simulated_ps']:.2f}"
-            error = "" if row["error_ps"] is None else f"{row['error_ps']:+.2f}"
-            bound = "" if row["bound_ps"] is None else f"{row['bound_ps']:.2f}"
-            lines.append(f"| {row['table']} | {row['related']:g} | {row['constrained']:g} |"
-                         f" {row['kind'].replace('_', ' ')} | {row['table_ps']:.2f} |"
-                         f" {simulated} | {error} | {bound} |")
+            lines.append(_row_text(row, group))
+        lines.append("")
+
+    if group == "pulse":
+        # the error between points is one-sided, so every midpoint is shown with its sign
+        errors = [row["error_ps"] for row in rows if row["error_ps"] is not None]
+        low = sum(error < -PULSE_LOW_PS for error in errors)
+        lines += ["## 4 Every midpoint", "",
+                  f"Signed errors, table minus {noun}. A negative error is a table that reads"
+                  f" below the width the cell needs, which lets STA accept too narrow a pulse."
+                  f" {low} of {len(rows)} midpoints read more than {PULSE_LOW_PS:g} ps low.", ""]
+        if errors:
+            lines += [f"The errors run from {min(errors):+.2f} ps to {max(errors):+.2f} ps.", ""]
+        lines += [f"| Table | {words['first']} | Off the grid in | Table (ps) |"
+                  f" {noun.capitalize()} (ps) | Error (ps) | Bound (ps) |",
+                  "|---|---|---|---|---|---|---|"]
+        lines += [_row_text(row, group) for row in rows]
+        lines.append("")
+    if group == "delay":
+        # a table that reads low makes a path faster than the cell in STA
+        lines += ["## 4 Signed errors", "",
+                  f"Errors are table minus {noun}; a negative error reads faster than the"
+                  f" cell. Low counts the midpoints more than {PULSE_LOW_PS:g} ps below.", "",
+                  "| Table | Low | Lowest (ps) | Highest (ps) |", "|---|---|---|---|"]
+        for table in found:
+            mine = [row["error_ps"] for row in rows
+                    if row["table"] == key_of(table) and row["error_ps"] is not None]
+            if not mine:
+                lines.append(f"| {key_of(table)} | none measured | | |")
+                continue
+            low = sum(error < -PULSE_LOW_PS for error in mine)
+            lines.append(f"| {key_of(table)} | {low} of {len(mine)} | {min(mine):+.2f} |"
+                         f" {max(mine):+.2f} |")
         lines.append("")
     return "\n".join(lines)
+
+
+def _at(row: dict, group: str) -> str:
+    if group == "pulse":
+        return f"{row['related']:g} ns"
+    unit = "pF" if group == "delay" else "ns"
+    return f"{row['related']:g} ns, {row['constrained']:g} {unit}"
+
+
+def _row_text(row: dict, group: str) -> str:
+    simulated = "failed" if row["simulated_ps"] is None else f"{row['simulated_ps']:.2f}"
+    error = "" if row["error_ps"] is None else f"{row['error_ps']:+.2f}"
+    bound = "" if row["bound_ps"] is None else f"{row['bound_ps']:.2f}"
+    second = "" if group == "pulse" else f" {row['constrained']:g} |"
+    return (f"| {row['table']} | {row['related']:g} |{second}"
+            f" {row['kind'].replace('_', ' ')} | {row['table_ps']:.2f} |"
+            f" {simulated} | {error} | {bound} |")
 
 
 def on_grids(found: list[dict], grids: dict) -> list[dict]:

@@ -6,14 +6,17 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from lutra import arcs, cells
+from lutra import arcs, cells, pulse
 from lutra.characterise import base, schedule
 from lutra.liberty import LibertyError, parser, tables
 from lutra.proof import lookup
 
 POINT_KEYS = {"cell", "pin", "timing_type", "table", "related", "constrained", "where"}
 OPTIONAL_KEYS = {"when"}
+# a pulse width point has one transition, its pin's own
+PULSE_KEYS = {"cell", "pin", "timing_type", "table", "transition", "where"}
 PLACES = ("inside", "last interval")
+LEVELS = {table: level for level, table in cells.PULSE_TABLES.items()}
 
 # setup-like and hold-like checks of each class
 FAMILY = {"setup": "setup", "recovery": "setup", "hold": "hold", "removal": "hold"}
@@ -35,9 +38,13 @@ class Point:
     when: str = ""           # the constraint group, where a pin has several
 
     @property
+    def width(self) -> bool:
+        return self.timing_type == pulse.MIN_PULSE_WIDTH
+
+    @property
     def name(self) -> str:
-        return (f"{self.cell}/{self.pin}/{self.timing_type}/{self.table}"
-                f" at ({self.related}, {self.constrained})")
+        at = f"({self.constrained})" if self.width else f"({self.related}, {self.constrained})"
+        return f"{self.cell}/{self.pin}/{self.timing_type}/{self.table} at {at}"
 
 
 # ---------------------------------------------------------------------------
@@ -57,24 +64,36 @@ def load_points(path: Path, corner: str) -> list[Point]:
     points = []
     for number, entry in enumerate(entries, 1):
         where = f"{path}: {corner} point {number}"
-        if not POINT_KEYS <= set(entry) <= POINT_KEYS | OPTIONAL_KEYS:
-            raise UnseenError(f"{where}: keys {sorted(entry)} are not {sorted(POINT_KEYS)}"
-                              f" and optionally {sorted(OPTIONAL_KEYS)}")
+        if entry.get("timing_type") == pulse.MIN_PULSE_WIDTH:
+            if set(entry) != PULSE_KEYS:
+                raise UnseenError(f"{where}: keys {sorted(entry)} of a pulse width point are"
+                                  f" not {sorted(PULSE_KEYS)}")
+            numbers = ("transition",)
+        else:
+            if not POINT_KEYS <= set(entry) <= POINT_KEYS | OPTIONAL_KEYS:
+                raise UnseenError(f"{where}: keys {sorted(entry)} are not {sorted(POINT_KEYS)}"
+                                  f" and optionally {sorted(OPTIONAL_KEYS)}")
+            numbers = ("related", "constrained")
         if not all(isinstance(entry[k], (int, float)) and not isinstance(entry[k], bool)
-                   for k in ("related", "constrained")):
-            raise UnseenError(f"{where}: related and constrained must be numbers")
+                   for k in numbers):
+            raise UnseenError(f"{where}: {' and '.join(numbers)} must be numbers")
         if entry["where"] not in PLACES:
             raise UnseenError(f"{where}: where {entry['where']!r} is not one of {PLACES}")
         if entry["table"] not in ("rise_constraint", "fall_constraint"):
             raise UnseenError(f"{where}: {entry['table']} is not a constraint table")
-        if entry["timing_type"] not in arcs.CHECK_KIND:
+        if entry["timing_type"] not in arcs.CHECK_KIND and \
+                entry["timing_type"] != pulse.MIN_PULSE_WIDTH:
             raise UnseenError(f"{where}: {entry['timing_type']} is not a constraint")
+        if "transition" in numbers:
+            entry = dict(entry)
+            transition = entry.pop("transition")
+            entry.update(related=transition, constrained=transition)
         points.append(Point(**entry))
     return points
 
 
 def check_off_grid(point: Point, table: tables.Table) -> None:
-    """A point must lie strictly inside a grid interval in both axes."""
+    """A point must lie strictly inside a grid interval in every axis."""
     value = {lookup.RELATED: point.related, lookup.CONSTRAINED: point.constrained}
     for number, variable in enumerate(table.variables, 1):
         axis = table.axis(number)
@@ -102,6 +121,40 @@ def _constraints(cell, point: Point) -> list:
     return found
 
 
+def _timings(library, point: Point, related_pin: str) -> list:
+    """The timing groups of the point's pin, type and related pin that hold its table."""
+    group = library.find("cell", point.cell)
+    pin = None if group is None else group.find("pin", point.pin)
+    return [] if pin is None else [
+        t for t in pin.groups("timing") if t.attr("timing_type") == point.timing_type
+        and t.attr("related_pin") == related_pin and t.find(point.table)]
+
+
+def _pulse_jobs(library, known, number: int, point: Point, source: str) -> list[dict]:
+    """One search per side state of a pulse width point, judged together.
+
+    The table holds the widest pulse over the side states, and STA reads
+    the one table of the pin and level.
+    """
+    cell = cells.load(point.cell)
+    level = LEVELS[point.table]
+    if not any(entry.pin == point.pin and level in entry.levels for entry in cell.pulses):
+        raise UnseenError(f"{point.name}: {point.cell} has no {level} pulse on {point.pin}")
+    timings = _timings(library, point, point.pin)
+    if len(timings) != 1:
+        raise UnseenError(f"{source}: {len(timings)} {point.name.split(' at ')[0]} tables")
+    table = tables.table(timings[0].find(point.table), known, source)
+    check_off_grid(point, table)
+    prediction = lookup.pulse_value(table, point.constrained)
+    where = timings[0].where(source)
+    return [dict(cell=point.cell, pin=point.pin, when="", timing_type=point.timing_type,
+                 table=point.table, level=level, cls="pulse", side=side,
+                 side_index=side_index, related_slew=point.related,
+                 constrained_slew=point.constrained, prediction=prediction, arcs=[where],
+                 number=number, where=point.where)
+            for side_index, side in enumerate(cell.pulse_side_states(point.pin, level))]
+
+
 def jobs_for(library, points: list[Point], source: str) -> list[dict]:
     """One search per point, constraint group and side state.
 
@@ -111,6 +164,9 @@ def jobs_for(library, points: list[Point], source: str) -> list[dict]:
     known = tables.templates(library, source)
     jobs = []
     for number, point in enumerate(points):
+        if point.width:
+            jobs += _pulse_jobs(library, known, number, point, source)
+            continue
         cell = cells.load(point.cell)
         for constraint in _constraints(cell, point):
             inactive = cell.async_inactive()
@@ -120,11 +176,7 @@ def jobs_for(library, points: list[Point], source: str) -> list[dict]:
                 raise UnseenError(f"{point.name}: {point.timing_type} has no {point.table}")
 
             # grid check on every arc's own table
-            group = library.find("cell", point.cell)
-            pin = None if group is None else group.find("pin", point.pin)
-            timings = [] if pin is None else [
-                t for t in pin.groups("timing") if t.attr("timing_type") == point.timing_type
-                and t.attr("related_pin") == constraint.related_pin and t.find(point.table)]
+            timings = _timings(library, point, constraint.related_pin)
             if not timings:
                 raise UnseenError(f"{source}: no {point.name.split(' at ')[0]} table")
             for timing in timings:
@@ -145,8 +197,37 @@ def jobs_for(library, points: list[Point], source: str) -> list[dict]:
     return jobs
 
 
+def pulse_coverage(library, points: list[Point], source: str) -> None:
+    """Every pulse width table kind needs a point inside and one in its last interval.
+
+    A kind is a pin and level; every cell with a pulse width table needs
+    a point of its own, so that each cell is probed.
+    """
+    needed, cells_needed = set(), set()
+    for group in library.groups("cell"):
+        for pin in group.groups("pin"):
+            for timing in pin.groups("timing"):
+                if timing.attr("timing_type") != pulse.MIN_PULSE_WIDTH:
+                    continue
+                for name in LEVELS:
+                    if timing.find(name) is not None:
+                        needed |= {(pin.name, name, place) for place in PLACES}
+                        cells_needed.add(group.name)
+    covered = {(p.pin, p.table, p.where) for p in points if p.width}
+    missing = sorted(needed - covered)
+    if missing:
+        pin, name, place = missing[0]
+        raise UnseenError(f"{source}: the point list has no {LEVELS[name]} pulse width point of"
+                          f" {pin} {'in the ' if place == 'last interval' else ''}{place}"
+                          f" ({len(missing)} such gaps)")
+    unprobed = sorted(cells_needed - {p.cell for p in points if p.width})
+    if unprobed:
+        raise UnseenError(f"{source}: no pulse width point probes {', '.join(unprobed)}")
+
+
 def coverage(library, points: list[Point], source: str) -> None:
     """Every class in the library needs a setup-like and a hold-like point in both places."""
+    pulse_coverage(library, points, source)
     needed = set()
     for group in library.groups("cell"):
         try:
@@ -162,6 +243,8 @@ def coverage(library, points: list[Point], source: str) -> None:
                 needed |= {(constraint.cls, family, place) for place in PLACES}
     covered = set()
     for point in points:
+        if point.width:
+            continue
         cell = cells.load(point.cell)
         for constraint in _constraints(cell, point):
             covered.add((constraint.cls, FAMILY[arcs.check_kind(point.timing_type)],
@@ -170,7 +253,7 @@ def coverage(library, points: list[Point], source: str) -> None:
     if missing:
         cls, family, place = missing[0]
         raise UnseenError(f"{source}: the point list has no {family}-like {cls} point"
-                          f" {'in the' if place == 'last interval' else ''} {place}"
+                          f" {'in the ' if place == 'last interval' else ''}{place}"
                           f" ({len(missing)} such gaps)")
 
 

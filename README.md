@@ -42,13 +42,13 @@ Four gates judge the written library, and CI fails when one misses. None of them
 | Command | Gate |
 |---|---|
 | `signoff run signoff/lutra.toml` | kit median: the median constraint error against the kit's tables, at most 25 % per corner |
-| `make unseen` (`bin/lutra check unseen`) | direct searches at the off-grid points of `signoff/unseen_points.toml` against the merged library as OpenSTA interpolates it, within 2 ps or 5 %, whichever is larger |
+| `make unseen` (`bin/lutra check unseen`) | direct searches at the off-grid points of `signoff/unseen_points.toml`, constraint and pulse width tables, against the merged library as OpenSTA interpolates it, within 2 ps or 5 %, whichever is larger |
 | `make classes` (`bin/lutra check classes`) | the median absolute error of each arc class against the kit, read from the last `signoff` run, within its bound in `signoff/class_bounds.toml` |
 | `make paths` (`bin/lutra paths`) | timed paths through a mapped design: OpenSTA's arrivals, smallest clock period, hold slacks, and setup and hold times in place against ngspice's (section Timed paths) |
 
 `make report` (`bin/lutra report`) writes `reports/CORNER/CELL.md`, the error histograms against the kit per arc class and the list of misses, from the last `signoff` run, and PNG histograms to `build/reports/`. `make test` fails when the committed pages differ from the ones it writes.
 
-The interpolation study runs outside CI. `make study STUDY=S1` searches every midpoint of every constraint table of the committed files and writes `reports/CORNER/study_S1.md`. `bin/lutra refine CELL... --run S1` adds the midpoints that missed to each table's own grid in `grids/CORNER.toml`, which `make characterise` then uses.
+The interpolation study runs outside CI. `make study STUDY=S1` searches every midpoint of every constraint table of the committed files and writes `reports/CORNER/study_S1.md`. `make study STUDY=S4 GROUP=pulse` does the same for the `min_pulse_width` tables, and `GROUP=delay` simulates every midpoint of the delay and slew tables. `bin/lutra refine CELL... --run S1` adds the midpoints that missed to each table's own grid in `grids/CORNER.toml`, and, for a pulse width table, every midpoint that reads more than 2 ps below the direct width, which `make characterise` then uses. `bin/lutra characterise CELL... --pulses-only` or `--delays-only` writes the pulse widths, or the delay and slew tables, again on their grids and keeps every other group of the file.
 
 ## Liberty editor
 
