@@ -464,6 +464,9 @@ The runs are listed below.
    * - CI21
      - ``bash .ci/run`` on a clean clone of commit ffaff3c (the timed paths after review) with an empty HOME under ``taskset -c 0,1``
      - 14 min 1 s wall, every gate passed, 26 of 26 timed-path figures within their bounds and the report equal to the committed one, SIGNOFF OPEN with only pending rows open, see section 9
+   * - CI23
+     - ``bash .ci/run`` on a clean clone of commit b30ce1e (the pulse width and delay tables through the study) with an empty HOME under ``taskset -c 0,1``
+     - 14 min 23 s wall, every gate passed, all 14 unseen points within the bound, 26 of 26 timed-path figures within their bounds, SIGNOFF OPEN with only pending rows open, see section 9
    * - P0
      - every pulse width point of both cells searched alone with no prediction, by ``run_searches`` called from a script outside the repository, 6 workers, before the trend stopped judging pulse widths
      - 128 searches, the same values as P1; 18 searches found a falling delay, in every CLK group of both cells and at one point of RESET_B of sg13g2_dfrbp_1 (section 3.1)
@@ -494,6 +497,9 @@ The runs are listed below.
    * - TP3
      - the design at the passing period of TP2, 0.5109 ns, read back from the cache of TP2 by ``transistor.captures`` from a script outside the repository
      - clock-to-Q of tap_reg 302.33 ps rising against 302.20 ps at the SDC's period (+0.04 %) and 266.76 ps falling against 272.72 ps; latest arrival at bank0/D 0.3023 ns
+   * - SO6
+     - ``make sample`` and ``signoff run signoff/lutra.toml`` on the files of P6, with the cache of the runs before, then ``make classes report``
+     - the CI sample equal to the committed one, SIGNOFF OPEN with only pending rows open, kit median 7.10 % for constraints and 2.23 % over 1152 delay and slew entries, arcs 60 of 60, both planted faults caught, both classes within their bounds; the reference CSV of the committed reports
    * - S4
      - ``lutra study sg13g2_dfrbp_1 sg13g2_dfrbpq_2 --group pulse --name S4 --jobs 5`` on the files of P3, beside S5
      - 112 searches, 2,526 simulations, 1,491 CPU s, 310 s wall; 42 midpoints, none outside the bound, 26 more than 2 ps low (section 11.6)
@@ -522,7 +528,7 @@ The runs are listed below.
 8 Sign-off and second opinions
 ==============================
 
-Run SO4, on the files of T6 and the CI sample rebuilt by the interpolating search, gives the results below for typ_1p20V_25C. The index-exchange fault row is from run SO2. Run SO5 repeated it on the files of P1, which add the pulse widths; where its figure differs, it is given in the row.
+Run SO4, on the files of T6 and the CI sample rebuilt by the interpolating search, gives the results below for typ_1p20V_25C. The index-exchange fault row is from run SO2. Run SO5 repeated it on the files of P1, which add the pulse widths, and run SO6 on the files of P6, whose pulse width tables are refined; where a figure differs, it is given in the row.
 
 .. list-table::
    :header-rows: 1
@@ -530,7 +536,7 @@ Run SO4, on the files of T6 and the CI sample rebuilt by the interpolating searc
    * - Item
      - Result
    * - kit median error of constraints
-     - 6.34 % (goal at most 25 %); 6.69 % in SO5, whose 48 pulse width entries lie furthest from the kit at slow transitions (section 3.1)
+     - 6.34 % (goal at most 25 %); 6.69 % in SO5, whose 48 pulse width entries lie furthest from the kit at slow transitions (section 3.1); 7.10 % in SO6, on the refined pulse width tables of P6 with 79 entries
    * - kit median error of delays and slews
      - 2.23 % over 1152 entries (bound 25 %)
    * - arcs
@@ -616,52 +622,63 @@ The recovery and removal deck (``test_second_opinion_async.py``) first ran with 
 9 CI stage times
 ================
 
-The stage times below were measured in run CI21, on 2 cores of an otherwise idle machine with the timed paths, and in run CI12, on 2 cores with the interpolating search, while unit tests of single-line mutants ran on 4 other cores for its first two minutes. The column for run CI8, the last one with the bisection, was measured while run S3 held the other 6 cores.
+The stage times below were measured in run CI23, on 2 cores of an otherwise idle machine with the pulse width points in the unseen-points gate, in run CI21, on 2 cores of an otherwise idle machine with the timed paths, and in run CI12, on 2 cores with the interpolating search, while unit tests of single-line mutants ran on 4 other cores for its first two minutes. The column for run CI8, the last one with the bisection, was measured while run S3 held the other 6 cores.
 
 .. list-table::
    :header-rows: 1
 
    * - Stage
+     - CI23
      - CI21
      - CI12
      - CI8
    * - set-up (virtual environment from the package index) and the pending list
+     - 21 s
      - 27 s
      - 18 s
      - 34 s
    * - unit tests
+     - 168 s (1663 tests)
      - 236 s (1535 tests)
      - 104 s (954 tests)
      - 107 s (728 tests)
    * - CI sample (16 searches, 4 delay points, 48 capacitance runs)
+     - 91 s, 16.9 simulations in 11.0 ngspice runs a search
      - 107 s, 16.9 simulations in 11.0 ngspice runs a search
      - 91 s, 16.9 simulations in 11.0 ngspice runs a search
      - 247 s
    * - merge, with the header and digest checks
+     - 1 s
      - 2 s
      - 1 s
      - 2 s
    * - timed paths (Yosys, OpenSTA and 26 ngspice runs)
+     - 192 s
      - 194 s
      - not built
      - not built
-   * - unseen-points gate (8 points, 1 side state each)
+   * - unseen-points gate (8 constraint points, 1 side state each, and from CI23 6 pulse width points)
+     - 181 s, 14 points and 24 searches (the 6 pulse width points at 2 or 4 side states)
      - 68 s
      - 35 s
      - 106 s
    * - ``signoff run``, with the two planted faults
+     - 201 s, of which 172 s
      - 199 s, of which the faults' rebuilds and checks took 166 s
      - 116 s, of which 100 s
      - 309 s, of which 271 s
    * - class bounds
      - 2 s
+     - 2 s
      - 1 s
      - 1 s
    * - reports written again and compared
      - 6 s
+     - 6 s
      - 4 s
      - 8 s
    * - whole ``.ci/run``
+     - 14 min 23 s, SIGNOFF OPEN with only pending rows open
      - 14 min 1 s, SIGNOFF OPEN with only pending rows open
      - 6 min 10 s, SIGNOFF OPEN with only pending rows open
      - 13 min 34 s
