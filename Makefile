@@ -7,16 +7,16 @@ PY      := $(VENV)/bin/python
 LUTRA   := bin/lutra
 CORNER  ?= typ_1p20V_25C
 CELLS   ?= sg13g2_dfrbp_1
-BUILT   := typ_1p20V_25C
+BUILT   := typ_1p20V_25C slow_1p08V_125C
 ifndef PDK_ROOT
 $(error PDK_ROOT must point at the folder that holds ihp-sg13g2)
 endif
 export PDK      := ihp-sg13g2
 
-.PHONY: all venv corners characterise lib rewrite bench sample extract-sample unseen classes \
+.PHONY: all venv corners characterise merge lib rewrite bench sample extract-sample unseen classes \
 	report report-check paths study unit signoff pending test clean
 
-all: characterise lib
+all: characterise merge
 	@echo "per-cell files: lib/$(CORNER)/"
 	@echo "merged library: build/lib/$(CORNER)/lutra_$(CORNER).lib"
 
@@ -41,42 +41,49 @@ corners: venv
 characterise: venv
 	$(LUTRA) characterise $(CELLS) --corner $(CORNER)
 
+merge: venv
+	$(LUTRA) lib merge --corner $(CORNER)
+
+# every built corner
 lib: venv
-	$(LUTRA) lib merge --corner $(BUILT)
+	@for corner in $(BUILT); do $(LUTRA) lib merge --corner $$corner || exit 1; done
 
 # each per-cell file of a corner written again from its own values
 rewrite: venv
-	$(LUTRA) rewrite --corner $(BUILT)
+	@for corner in $(BUILT); do $(LUTRA) rewrite --corner $$corner || exit 1; done
 
 # parse time of the kit's Liberty files, 10 s at most each
 bench: venv
 	$(LUTRA) lib parse --limit 10 $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/*.lib
 
+# the CI sample of every built corner
 sample: venv
-	$(LUTRA) sample
+	@for corner in $(BUILT); do $(LUTRA) sample --corner $$corner || exit 1; done
 
 extract-sample: venv
-	$(LUTRA) extract-sample
+	@for corner in $(BUILT); do $(LUTRA) extract-sample --corner $$corner || exit 1; done
 
 # ---------------------------------------------------------------------------
 # Accuracy gates, reports and the grid study
 # ---------------------------------------------------------------------------
 unseen: venv
-	$(LUTRA) check unseen --corner $(BUILT)
+	@for corner in $(BUILT); do $(LUTRA) check unseen --corner $$corner || exit 1; done
 
 # reads the reference CSV of the last signoff run
 classes: venv
-	$(LUTRA) check classes --corner $(BUILT)
+	@for corner in $(BUILT); do $(LUTRA) check classes --corner $$corner || exit 1; done
 
 report: venv
-	$(LUTRA) report --corner $(BUILT)
+	@for corner in $(BUILT); do $(LUTRA) report --corner $$corner || exit 1; done
 
 # committed reports equal the ones written from this run's reference CSV
 report-check: venv
-	$(LUTRA) report --corner $(BUILT) --out build/report-check/$(BUILT)
-	@for made in build/report-check/$(BUILT)/*.md; do \
-	  diff -u reports/$(BUILT)/$$(basename $$made) $$made || \
-	    { echo "reports/$(BUILT) is stale: run make report and commit it"; exit 1; }; \
+	@for corner in $(BUILT); do \
+	  $(LUTRA) report --corner $$corner --out build/report-check/$$corner || exit 1; \
+	  for made in build/report-check/$$corner/*.md; do \
+	    diff -u reports/$$corner/$$(basename $$made) $$made || \
+	      { echo "reports/$$corner is stale: run make report and commit it"; exit 1; }; \
+	  done; \
 	done
 
 # timed paths of every built corner against ngspice; the committed short

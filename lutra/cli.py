@@ -166,23 +166,24 @@ def cmd_characterise(args):
 
 
 def cmd_sample(args):
-    ctx = base.context(grid.SAMPLE_CORNER, Path(args.build))
+    corner = args.corner
+    ctx = base.context(corner, Path(args.build))
     digest = kit.kit_digest(ctx.elec.section)
-    committed = ROOT / "lib" / grid.SAMPLE_CORNER / f"{grid.SAMPLE_CELL}.lib"
+    committed = ROOT / "lib" / corner / f"{grid.SAMPLE_CELL}.lib"
     seeds = grid.committed_values(committed, grid.SAMPLE_CELL)
     points, delay_points = sample_points()
     outcome = schedule.run_all(ctx, [grid.SAMPLE_CELL], seeds=seeds, pins=[grid.SAMPLE_PIN],
                                points=points, delay_points=delay_points, delay_outputs=["Q"],
                                asynchronous=False, jobs=args.jobs,
-                               grids=grid.load_grids(grid.SAMPLE_CORNER), search_kind=args.search)
+                               grids=grid.load_grids(corner), search_kind=args.search)
     rec = records.record(ctx, grid.SAMPLE_CELL, outcome, delay_points=delay_points,
                          delay_outputs=["Q"], digest=digest,
-                         grids=grid.load_grids(grid.SAMPLE_CORNER))
+                         grids=grid.load_grids(corner))
     records.save_record(Path(args.build) / "sample", rec)
-    target = Path(args.out) / grid.SAMPLE_CORNER / f"{grid.SAMPLE_CELL}.lib"
-    output.write_liberty(grid.SAMPLE_CORNER, [rec], target)
+    target = Path(args.out) / corner / f"{grid.SAMPLE_CELL}.lib"
+    output.write_liberty(corner, [rec], target)
     stats = rec["stats"]
-    print(f"sample: {stats['searches']} searches by {args.search},"
+    print(f"sample at {corner}: {stats['searches']} searches by {args.search},"
           f" {_mean(stats['simulations_seeded'])} simulations in"
           f" {_mean(stats['runs_seeded'])} ngspice runs each, {stats['wall']:.0f} s on"
           f" {stats['workers']} workers; wrote {target}")
@@ -216,10 +217,10 @@ def cmd_side_by_side(args):
 
 
 def cmd_extract_sample(args):
-    full = ROOT / "lib" / grid.SAMPLE_CORNER / f"{grid.SAMPLE_CELL}.lib"
+    full = ROOT / "lib" / args.corner / f"{grid.SAMPLE_CELL}.lib"
     rec = sample_record(record_from_liberty(full, grid.SAMPLE_CELL))
-    target = ROOT / "lib" / "sample" / grid.SAMPLE_CORNER / f"{grid.SAMPLE_CELL}.lib"
-    output.write_liberty(grid.SAMPLE_CORNER, [rec], target)
+    target = ROOT / "lib" / "sample" / args.corner / f"{grid.SAMPLE_CELL}.lib"
+    output.write_liberty(args.corner, [rec], target)
     print(f"wrote {target.relative_to(ROOT)} from {full.relative_to(ROOT)}")
 
 
@@ -291,6 +292,24 @@ def cmd_refine(args):
         second = "" if entry.get("index_2") is None else f" by {len(entry['index_2'])}"
         print(f"{key}: {len(entry['index_1'])}{second}")
     print(f"wrote {path.relative_to(ROOT)}")
+
+
+def cmd_seed_grids(args):
+    """Start a corner's grid file from another corner's refined grids."""
+    if args.corner == args.source:
+        raise base.CharacterisationError(f"{args.corner} can't start from its own grids")
+    path = grid.GRIDS / f"{args.corner}.toml"
+    if path.is_file():
+        raise base.CharacterisationError(f"{path} exists; its own study refines it")
+    source = grid.GRIDS / f"{args.source}.toml"
+    if not source.is_file():
+        raise base.CharacterisationError(f"no grid file {source}")
+    grid.load_grids(args.source, grid.GRIDS)
+    grids = study.seeded_grids(study.read_grid_file(source), args.source)
+    command = f"lutra seed-grids --corner {args.corner} --from {args.source}"
+    base.write_atomic(path, study.grid_text(args.corner, grids, command))
+    grid.load_grids(args.corner, grid.GRIDS)
+    print(f"wrote {path}: {len(grids)} tables from {args.source}")
 
 
 def cmd_rewrite(args):
@@ -536,12 +555,15 @@ def main(argv=None):
                      help="folder of the per-corner files of a whole run")
 
     sample = commands.add_parser("sample", help="re-characterise the CI sample")
+    sample.add_argument("--corner", default=grid.SAMPLE_CORNER)
     sample.add_argument("--build", default="build")
     sample.add_argument("--out", default="build/sample")
     sample.add_argument("--jobs", type=int)
     sample.add_argument("--search", choices=worker.SEARCHES, default=worker.SEARCHES[0])
 
-    commands.add_parser("extract-sample", help="cut the committed sample from the full file")
+    extracted = commands.add_parser("extract-sample",
+                                    help="cut the committed sample from the full file")
+    extracted.add_argument("--corner", default=grid.SAMPLE_CORNER)
 
     compared = commands.add_parser("side-by-side",
                                    help="cost and agreement of two searches' result records")
@@ -573,6 +595,11 @@ def main(argv=None):
     refined.add_argument("--corner", default="typ_1p20V_25C")
     refined.add_argument("--run", required=True, help="study run to judge")
     refined.add_argument("--build", default="build")
+
+    seeded = commands.add_parser("seed-grids", help="start a corner's grid file from another"
+                                                    " corner's refined grids")
+    seeded.add_argument("--corner", required=True)
+    seeded.add_argument("--from", dest="source", required=True, help="corner whose grids it takes")
 
     rewritten = commands.add_parser("rewrite", help="write lib/CORNER again from its own values")
     rewritten.add_argument("--corner", default="typ_1p20V_25C")
@@ -617,7 +644,7 @@ def main(argv=None):
         handler = {"corners": cmd_corners, "characterise": cmd_characterise,
                    "sample": cmd_sample, "extract-sample": cmd_extract_sample,
                    "startup": cmd_startup, "side-by-side": cmd_side_by_side,
-                   "study": cmd_study, "refine": cmd_refine, "rewrite": cmd_rewrite,
+                   "study": cmd_study, "refine": cmd_refine, "seed-grids": cmd_seed_grids, "rewrite": cmd_rewrite,
                    "report": cmd_report, "paths": cmd_paths}[args.command]
     try:
         return handler(args) or 0

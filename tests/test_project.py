@@ -295,9 +295,19 @@ def test_committed_file_size_and_digest(path):
     check_digest(path, kit.kit_digest(corners.load()[corner].section))
 
 
-def test_sample_equals_the_same_groups_of_the_full_file():
-    full = ROOT / "lib" / grid.SAMPLE_CORNER / f"{grid.SAMPLE_CELL}.lib"
-    sample = ROOT / "lib" / "sample" / grid.SAMPLE_CORNER / f"{grid.SAMPLE_CELL}.lib"
+def sample_corners() -> list[str]:
+    return sorted(path.name for path in (ROOT / "lib" / "sample").iterdir())
+
+
+def test_every_corner_with_a_lib_has_its_sample():
+    with_lib = sorted(c["name"] for c in configuration()["corner"] if c.get("lib"))
+    assert sample_corners() == with_lib
+
+
+@pytest.mark.parametrize("corner", sample_corners())
+def test_sample_equals_the_same_groups_of_the_full_file(corner):
+    full = ROOT / "lib" / corner / f"{grid.SAMPLE_CELL}.lib"
+    sample = ROOT / "lib" / "sample" / corner / f"{grid.SAMPLE_CELL}.lib"
     expected = cli.sample_record(cli.record_from_liberty(full, grid.SAMPLE_CELL))
     found = cli.record_from_liberty(sample, grid.SAMPLE_CELL)
     assert found["constraints"] == expected["constraints"]

@@ -13,9 +13,11 @@ make test     # unit tests, CI sample, merge, accuracy gates, signoff run, repor
 
 After set-up every verb runs as `bin/lutra VERB`, the form this page uses. The script runs the package of the clone that holds it from any folder, also through a link. The committed files that a verb writes (lib/, grids/, reports/) go into that clone. The build folder (`--build`), the inputs that `check` and `report` read by default, and every path given in an option are taken relative to the current folder, so the commands below are given from the repository root.
 
-`make CELLS="sg13g2_dfrbp_1 sg13g2_dfrbpq_2" CORNER=typ_1p20V_25C` characterises other cells. Per-cell Liberty files are written to `lib/CORNER/CELL.lib` and merged into `build/lib/CORNER/lutra_CORNER.lib` by `make lib`, which refuses a file whose header differs from the kit's header of its corner or whose kit digest differs from the kit on the machine. `.ci/run` installs the Debian packages it needs and calls `make test`.
+Two corners are built, typ_1p20V_25C and slow_1p08V_125C. `make CELLS="sg13g2_dfrbp_1 sg13g2_dfrbpq_2" CORNER=slow_1p08V_125C` characterises other cells or another corner and merges that corner. Per-cell Liberty files are written to `lib/CORNER/CELL.lib` and merged into `build/lib/CORNER/lutra_CORNER.lib`. `make lib` merges every built corner and refuses a file whose header differs from the kit's header of its corner or whose kit digest differs from the kit on the machine. `.ci/run` installs the Debian packages it needs and calls `make test`.
 
-`make rewrite` (`bin/lutra rewrite --corner CORNER`) writes each per-cell file of a corner again from its own values. The CI sample in `lib/sample/` is cut from the committed file of its cell by `bin/lutra extract-sample`, and `bin/lutra sample` characterises it again into `build/sample/`.
+`make rewrite` (`bin/lutra rewrite --corner CORNER`) writes each per-cell file of every built corner again from its own values. The CI sample of each built corner in `lib/sample/CORNER/` is cut from the committed file of its cell by `bin/lutra extract-sample --corner CORNER`, and `bin/lutra sample --corner CORNER` characterises it again into `build/sample/`. Every gate, report and timed-path target of the Makefile runs at each built corner.
+
+A new corner starts from the refined grids of another: `bin/lutra seed-grids --corner slow_1p08V_125C --from typ_1p20V_25C` writes `grids/slow_1p08V_125C.toml`, in which each point keeps the run that added it, named with that run's corner. The corner's own study and `bin/lutra refine` then add points to it.
 
 On a terminal a characterisation shows one progress bar for its jobs. When its output goes to a log or a pipe, it prints one line for each table as its last job finishes, with the cell, the group, the table, and the jobs, simulations and CPU seconds it took. The grid study and the unseen-points gate print the same lines for their searches.
 
@@ -48,7 +50,7 @@ Four gates judge the written library, and CI fails when one misses. None of them
 
 `make report` (`bin/lutra report`) writes `reports/CORNER/CELL.md`, the error histograms against the kit per arc class and the list of misses, from the last `signoff` run, and PNG histograms to `build/reports/`. `make test` fails when the committed pages differ from the ones it writes.
 
-The interpolation study runs outside CI. `make study STUDY=S1` searches every midpoint of every constraint table of the committed files and writes `reports/CORNER/study_S1.md`. `make study STUDY=S4 GROUP=pulse` does the same for the `min_pulse_width` tables, and `GROUP=delay` simulates every midpoint of the delay and slew tables. `bin/lutra refine CELL... --run S1` adds the midpoints that missed to each table's own grid in `grids/CORNER.toml`, and, for a pulse width table, every midpoint that reads more than 2 ps below the direct width, which `make characterise` then uses. `bin/lutra characterise CELL... --pulses-only` or `--delays-only` writes the pulse widths, or the delay and slew tables, again on their grids and keeps every other group of the file.
+The interpolation study runs outside CI. `make study STUDY=S1 CORNER=typ_1p20V_25C` searches every midpoint of every constraint table of the committed files and writes `reports/CORNER/study_S1.md`. `make study STUDY=S4 GROUP=pulse` does the same for the `min_pulse_width` tables, and `GROUP=delay` simulates every midpoint of the delay and slew tables. `bin/lutra refine CELL... --run S1` adds the midpoints that missed to each table's own grid in `grids/CORNER.toml`, and, for a pulse width table, every midpoint that reads more than 2 ps below the direct width, which `make characterise` then uses. `bin/lutra characterise CELL... --pulses-only` or `--delays-only` writes the pulse widths, or the delay and slew tables, again on their grids and keeps every other group of the file.
 
 ## Liberty editor
 
@@ -136,7 +138,7 @@ The tools below must be on the machine. The Python packages are pinned in `pypro
 | cells/ | cell descriptions |
 | corners/ | corners.toml, generated by `bin/lutra corners` |
 | lib/ | committed per-cell Liberty files and the CI sample |
-| grids/ | each refined constraint table's own grid per corner, generated by `bin/lutra refine` |
+| grids/ | each refined table's own grid per corner, generated by `bin/lutra seed-grids` and `bin/lutra refine` |
 | reports/ | per-cell accuracy pages and study results, generated |
 | signoff/ | sign-off configuration, locked limits, class bounds, the unseen points and the pending list |
 | synth/ | the timed-path design and its Yosys script |
