@@ -298,6 +298,44 @@ library (lutra_slow_1p08V_125C) {
       fall_capacitance : 0.00163;
       timing () {
         related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (lutra_constraint) {
+          index_1 ("0.0186, 0.0593, 0.1000, 0.2500, 0.4000, 0.8000, 1.2000, 1.8537, 2.5074");
+          index_2 ("0.0186, 0.1593, 0.3000, 0.4750, 0.6500, 1.0000, 1.7537, 2.5074");
+          values ( \
+            "-0.0595, -0.1120, -0.1517, -0.1890, -0.2185, -0.2637, -0.3302, -0.3752", \
+            "-0.0502, -0.1030, -0.1442, -0.1817, -0.2115, -0.2575, -0.3260, -0.3732", \
+            "-0.0407, -0.0945, -0.1372, -0.1745, -0.2045, -0.2515, -0.3215, -0.3695", \
+            "-0.0232, -0.0775, -0.1267, -0.1732, -0.2097, -0.2627, -0.3380, -0.3907", \
+            "-0.0122, -0.0662, -0.1167, -0.1662, -0.2062, -0.2700, -0.3617, -0.4160", \
+            "0.0110, -0.0427, -0.0935, -0.1450, -0.1867, -0.2552, -0.3645, -0.4442", \
+            "0.0303, -0.0232, -0.0740, -0.1260, -0.1682, -0.2375, -0.3495, -0.4335", \
+            "0.0570, 0.0038, -0.0470, -0.0995, -0.1420, -0.2117, -0.3247, -0.4107", \
+            "0.0793, 0.0263, -0.0242, -0.0767, -0.1197, -0.1897, -0.3030, -0.3897" \
+          );
+        }
+        fall_constraint (lutra_constraint) {
+          index_1 ("0.0186, 0.0593, 0.1000, 0.2500, 0.4000, 0.6000, 0.8000, 1.0000, 1.2000, 1.5269, 1.8537, 2.1806, 2.5074");
+          index_2 ("0.0186, 0.1593, 0.3000, 0.4750, 0.6500, 1.0000, 1.7537, 2.5074");
+          values ( \
+            "-0.0265, -0.0887, -0.1422, -0.1900, -0.2247, -0.2770, -0.3545, -0.4100", \
+            "-0.0110, -0.0735, -0.1280, -0.1777, -0.2152, -0.2707, -0.3517, -0.4097", \
+            "0.0035, -0.0587, -0.1140, -0.1665, -0.2070, -0.2672, -0.3535, -0.4145", \
+            "0.0483, -0.0135, -0.0702, -0.1267, -0.1730, -0.2460, -0.3557, -0.4327", \
+            "0.0813, 0.0195, -0.0377, -0.0957, -0.1437, -0.2217, -0.3432, -0.4315", \
+            "0.1158, 0.0540, -0.0032, -0.0625, -0.1120, -0.1932, -0.3230, -0.4192", \
+            "0.1440, 0.0820, 0.0248, -0.0355, -0.0857, -0.1690, -0.3035, -0.4052", \
+            "0.1680, 0.1060, 0.0488, -0.0120, -0.0627, -0.1475, -0.2860, -0.3915", \
+            "0.1893, 0.1275, 0.0700, 0.0090, -0.0425, -0.1282, -0.2695, -0.3780", \
+            "0.2198, 0.1580, 0.1008, 0.0393, -0.0127, -0.1000, -0.2447, -0.3567", \
+            "0.2465, 0.1850, 0.1280, 0.0663, 0.0138, -0.0745, -0.2217, -0.3365", \
+            "0.2708, 0.2095, 0.1525, 0.0905, 0.0378, -0.0512, -0.2000, -0.3165", \
+            "0.2930, 0.2318, 0.1750, 0.1133, 0.0600, -0.0292, -0.1795, -0.2975" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (lutra_constraint) {
           index_1 ("0.0186, 0.1000, 0.2500, 0.4000, 0.8000, 1.2000, 1.8537, 2.5074");
