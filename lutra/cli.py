@@ -160,7 +160,8 @@ def cmd_characterise(args):
               f" {_mean(stats['simulations_seeded'])} simulations, in"
               f" {_mean(stats['runs_first'])} and {_mean(stats['runs_seeded'])} ngspice runs,"
               f" {stats['hits']} from the cache, {stats['delay_simulations']} delay simulations,"
-              f" {stats['search_cpu'] + stats['delay_cpu']:.0f} s CPU; {wrote}")
+              f" {stats['search_cpu'] + stats['delay_cpu']:.0f} s CPU,"
+              f" {len(stats.get('fine_step', []))} searches run again on the fine step; {wrote}")
         misses += rec["left_out"]
     _report_misses(misses)
 

@@ -368,6 +368,7 @@ def test_statistics_count_only_their_own_cell():
                                        value=0.5, passfail=0.49, samples=30, simulations=31,
                                        runs=9, hits=2, cpu=2.5, prediction=None, gap=None,
                                        trend=None)
+    assert stats["fine_step"] == []
     assert stats["wall"] == 12.0
     assert stats["workers"] == base.workers()
 
@@ -1028,3 +1029,83 @@ def test_progress_key_refuses_an_unknown_kind_or_a_bare_job():
         progress.progress_key("leakage", dict(cell=CELL, pin="D"))
     with pytest.raises(KeyError):
         progress.progress_key("delay", dict(cell=CELL))
+
+
+# ---------------------------------------------------------------------------
+# A search run again on the fine step
+# ---------------------------------------------------------------------------
+class BatchRunner:
+    def __init__(self):
+        self.count = self.runs = self.hits = 0
+        self.steps = []
+
+    def run_many(self, kind, cell, vectors, items):
+        self.steps += [item["max_step"] for item in items]
+        self.count += len(items)
+        self.runs += 1
+        return [None] * len(items)
+
+
+def scripted_search(monkeypatch, outcomes):
+    """Each search made takes the next outcome: a list of problems or an error."""
+    runner = BatchRunner()
+    monkeypatch.setattr(worker, "_runner", lambda ctx: runner)
+    monkeypatch.setattr(worker.method, "evaluate", lambda *args: None)
+    left = list(outcomes)
+
+    class Scripted:
+        def __init__(self, sample, *args, **kwargs):
+            self.sample, self.samples = sample, {}
+
+        def run(self, prediction=None, gap=None):
+            self.sample([0.1e-9])
+            outcome = left.pop(0)
+            if isinstance(outcome, Exception):
+                raise outcome
+            return worker.search.Result(value=0.1e-9, fail=0.09975e-9, passfail=0.09e-9,
+                                        passfail_fail=0.089e-9, simulations=1, converged=True,
+                                        monotonic=not outcome, problems=list(outcome), runs=1)
+
+    monkeypatch.setattr(worker.search, "Interpolation", Scripted)
+    return runner, left
+
+
+def retried_job():
+    job = dict(search_result(0, 0, None, 0), cell=CELL, search="interpolation")
+    for key in ("value", "passfail", "samples", "good", "problems", "simulations", "runs", "cpu"):
+        job.pop(key)
+    return job
+
+
+def test_a_search_that_fails_a_check_runs_again_whole_on_the_fine_step(monkeypatch):
+    first = ["pushout passes at -420.00 ps, below the failing -419.75 ps"]
+    runner, left = scripted_search(monkeypatch, [first, []])
+    out = worker.run_search(CTX, retried_job())
+    assert left == [] and runner.steps == ["20e-12", worker.FINE_STEP]
+    assert out["good"] and out["problems"] == [] and out["value"] == pytest.approx(0.1)
+    assert out["fine_step"] is True and out["problems_first"] == first
+    assert out["simulations"] == 2
+
+
+def test_a_search_that_passes_its_checks_is_not_run_again(monkeypatch):
+    runner, left = scripted_search(monkeypatch, [[], ["never taken"]])
+    out = worker.run_search(CTX, retried_job())
+    assert left == [["never taken"]] and runner.steps == ["20e-12"]
+    assert out["good"] and "fine_step" not in out
+
+
+def test_a_fine_step_search_that_fails_again_keeps_its_own_problems(monkeypatch):
+    runner, _ = scripted_search(monkeypatch, [["first"], ["second"]])
+    out = worker.run_search(CTX, retried_job())
+    assert not out["good"] and out["problems"] == ["second"]
+    assert out["problems_first"] == ["first"] and runner.steps[-1] == worker.FINE_STEP
+    group = records.record(CTX, CELL, schedule.Outcome([out], [], [], 0, 1), digest="0",
+                           delays_too=False)
+    assert group["left_out"] and "second" in group["left_out"][0]["reason"]
+
+
+def test_a_fine_step_search_that_raises_is_an_error(monkeypatch):
+    scripted_search(monkeypatch, [["first"], worker.search.SearchError("no failing margin")])
+    out = worker.run_search(CTX, retried_job())
+    assert out["error"] == "SearchError: no failing margin" and "value" not in out
+    assert out["fine_step"] is True

@@ -1,12 +1,14 @@
 # ---------------------------------------------------------------------------
-# test_second_opinion.py  Separate constraint deck and gate-area capacitance
+# test_second_opinion.py  Separate constraint deck per corner and gate-area capacitance
 # ---------------------------------------------------------------------------
+import itertools
 import math
 import os
 import re
 import shutil
 import subprocess
 from pathlib import Path
+from typing import NamedTuple
 
 import pytest
 
@@ -17,18 +19,43 @@ ROOT     = Path(__file__).resolve().parent.parent
 CASES    = Path(__file__).parent / "cases"
 TEMPLATE = CASES / "second_opinion_flop.sp"
 CELL     = "sg13g2_dfrbp_1"
-LIBERTY  = ROOT / "lib" / "typ_1p20V_25C" / f"{CELL}.lib"
 
-PS  = 1e-12
-NS  = 1e-9
-VDD = 1.2
+PS = 1e-12
+NS = 1e-9
+
+
+# ---------------------------------------------------------------------------
+# Corners
+# ---------------------------------------------------------------------------
+class Corner(NamedTuple):
+    section: str                     # cornerMOSlv.lib
+    vdd: float                       # V
+    temperature: float               # degC
+
+
+# Typed here rather than read from corners/corners.toml, so that an error
+# there does not pass into the second opinion as well.
+CORNERS = {
+    "typ_1p20V_25C":   Corner("mos_tt", 1.20,  25),
+    "slow_1p08V_125C": Corner("mos_ss", 1.08, 125),
+}
+TYPICAL = "typ_1p20V_25C"
+
+
+def liberty(corner: str) -> Path:
+    return ROOT / "lib" / corner / f"{CELL}.lib"
+
+
+LIBERTY = liberty(TYPICAL)
+VDD     = CORNERS[TYPICAL].vdd
 
 # ---------------------------------------------------------------------------
 # Stimulus and criteria
 # ---------------------------------------------------------------------------
 SLEW        = 0.0186                 # ns, 20-80 %
 RAMP        = SLEW * NS / 0.6        # full straight ramp, 31 ps
-INIT_RISE   = 0.2e-9                 # loading pulse, 50 % crossings
+THRESHOLD   = 0.5                    # of VDD, every crossing
+INIT_RISE   = 0.2e-9                 # loading pulse
 INIT_FALL   = 0.6e-9
 PRESET      = 1.0e-9                 # hold: D moves to 1 here
 CLOCK       = 3.0e-9                 # measured CLK crossing
@@ -45,6 +72,7 @@ CHECKS = {
     "setup": ("setup_rising", "rise_constraint", "rise"),
     "hold":  ("hold_rising",  "fall_constraint", "fall"),
 }
+CORNER_CHECKS = list(itertools.product(CORNERS, CHECKS))
 
 
 class SecondOpinionError(RuntimeError):
@@ -131,30 +159,31 @@ def pin_capacitance(path: Path, cell: str, pin: str, kind: str) -> float:
 # ---------------------------------------------------------------------------
 # Deck
 # ---------------------------------------------------------------------------
-def pwl(start: int, edges: list) -> tuple[str, float]:
+def pwl(start: int, edges: list, vdd: float = VDD) -> tuple[str, float]:
     """Straight ramps centred on each 50 % crossing; also the last ramp's end."""
-    points = [(0.0, start * VDD)]
+    points = [(0.0, start * vdd)]
     level = start
     for crossing, target in edges:
         begin, end = crossing - RAMP / 2, crossing + RAMP / 2
         if begin <= points[-1][0]:
             raise SecondOpinionError(f"edge at {crossing / PS:.1f} ps overlaps the one before")
-        points += [(begin, level * VDD), (end, target * VDD)]
+        points += [(begin, level * vdd), (end, target * vdd)]
         level = target
     text = " ".join(f"{time / PS:.3f}p {value:g}" for time, value in points)
     return text, points[-1][0]
 
 
-def stimulus(check: str, margin: float) -> dict:
+def stimulus(check: str, margin: float, vdd: float) -> dict:
     """Timed waveforms of one sample; Q is loaded to 0, then must capture 1."""
     clock_return = CLOCK + RAMP + RETURN_GAP
-    clock, clock_end = pwl(0, [(INIT_RISE, 1), (INIT_FALL, 0), (CLOCK, 1), (clock_return, 0)])
+    clock, clock_end = pwl(0, [(INIT_RISE, 1), (INIT_FALL, 0), (CLOCK, 1), (clock_return, 0)],
+                           vdd)
     if check == "setup":
         data_at = CLOCK - margin
-        data, data_end = pwl(0, [(data_at, 1)])
+        data, data_end = pwl(0, [(data_at, 1)], vdd)
     elif check == "hold":
         data_at = CLOCK + margin
-        data, data_end = pwl(0, [(PRESET, 1), (data_at, 0)])
+        data, data_end = pwl(0, [(PRESET, 1), (data_at, 0)], vdd)
     else:
         raise SecondOpinionError(f"unknown check {check!r}")
     if data_at - RAMP / 2 <= INIT_FALL + RAMP / 2:
@@ -163,11 +192,14 @@ def stimulus(check: str, margin: float) -> dict:
     return {"clock": clock, "data": data, "data_at": data_at, "stop": stop}
 
 
-def render(check: str, margin: float, timing: dict) -> str:
+def render(check: str, margin: float, timing: dict, corner: str) -> str:
+    section, vdd, temperature = CORNERS[corner]
     return TEMPLATE.read_text().format(
-        check=check, margin_ps=f"{margin / PS:.3f}", clock=timing["clock"], data=timing["data"],
-        data_edge=CHECKS[check][2], stop=f"{timing['stop'] / PS:.3f}p",
-        watch=f"{(CLOCK - RAMP) / PS:.3f}p", end=f"{(timing['stop'] - 5 * PS) / PS:.3f}p")
+        check=check, corner=corner, section=section, temperature=f"{temperature:g}",
+        vdd=f"{vdd:g}", half=f"{THRESHOLD * vdd:g}", margin_ps=f"{margin / PS:.3f}",
+        clock=timing["clock"], data=timing["data"], data_edge=CHECKS[check][2],
+        stop=f"{timing['stop'] / PS:.3f}p", watch=f"{(CLOCK - RAMP) / PS:.3f}p",
+        end=f"{(timing['stop'] - 5 * PS) / PS:.3f}p")
 
 
 # ---------------------------------------------------------------------------
@@ -216,9 +248,10 @@ def measurements(output: str, measures: tuple) -> dict:
     return found
 
 
-def simulate(folder: Path, check: str, margin: float) -> dict:
-    timing = stimulus(check, margin)
-    output = run_deck(folder, f"{check}_{margin / PS:+.3f}ps", render(check, margin, timing))
+def simulate(folder: Path, corner: str, check: str, margin: float) -> dict:
+    timing = stimulus(check, margin, CORNERS[corner].vdd)
+    output = run_deck(folder, f"{check}_{margin / PS:+.3f}ps",
+                      render(check, margin, timing, corner))
     found = measurements(output, MEASURES)
 
     # the stimulus must cross where it was planned
@@ -228,11 +261,11 @@ def simulate(folder: Path, check: str, margin: float) -> dict:
     return found
 
 
-def captured(sample: dict) -> bool:
+def captured(sample: dict, vdd: float) -> bool:
     level = sample["q_end"]
     if level is None or not math.isfinite(level):
         raise SecondOpinionError(f"no final level of Q in {sample}")
-    return level >= (1 - BAND) * VDD
+    return level >= (1 - BAND) * vdd
 
 
 def check_reference(reference: dict) -> None:
@@ -250,14 +283,14 @@ def within_pushout(sample: dict, reference: dict) -> bool:
     return True
 
 
-def passes(sample: dict, reference: dict) -> bool:
+def passes(sample: dict, reference: dict, vdd: float) -> bool:
     """Q captures and both Q and Q_N stay within the pushout of the reference.
 
     The library value is set by whichever output reaches its own pushout
     first, so both outputs are judged.
     """
     check_reference(reference)
-    return captured(sample) and within_pushout(sample, reference)
+    return captured(sample, vdd) and within_pushout(sample, reference)
 
 
 # ---------------------------------------------------------------------------
@@ -421,36 +454,59 @@ def test_lookup_of_missing_file_raises(tmp_path):
 # ---------------------------------------------------------------------------
 # Stimulus
 # ---------------------------------------------------------------------------
-def test_ramp_is_centred_on_its_crossing():
-    text, end = pwl(0, [(1e-9, 1)])
-    assert text == "0.000p 0 984.500p 0 1015.500p 1.2"
+@pytest.mark.parametrize("corner, high", [("typ_1p20V_25C", "1.2"), ("slow_1p08V_125C", "1.08")])
+def test_ramp_is_centred_on_its_crossing(corner, high):
+    text, end = pwl(0, [(1e-9, 1)], CORNERS[corner].vdd)
+    assert text == f"0.000p 0 984.500p 0 1015.500p {high}"
     assert end == pytest.approx(1015.5e-12)
 
 
 def test_setup_margin_reaching_the_loading_pulse_raises():
     limit = CLOCK - INIT_FALL - RAMP
-    assert stimulus("setup", limit - PS)["data_at"] == pytest.approx(INIT_FALL + RAMP + PS)
+    assert stimulus("setup", limit - PS, VDD)["data_at"] == pytest.approx(INIT_FALL + RAMP + PS)
     with pytest.raises(SecondOpinionError):
-        stimulus("setup", limit + PS)
+        stimulus("setup", limit + PS, VDD)
 
 
 def test_hold_margin_reaching_the_preset_edge_raises():
-    assert stimulus("hold", PRESET + RAMP - CLOCK + PS)["data_at"] == pytest.approx(PRESET + RAMP + PS)
+    assert stimulus("hold", PRESET + RAMP - CLOCK + PS, VDD)["data_at"] == \
+        pytest.approx(PRESET + RAMP + PS)
     with pytest.raises(SecondOpinionError):
-        stimulus("hold", PRESET + RAMP - CLOCK - PS)
+        stimulus("hold", PRESET + RAMP - CLOCK - PS, VDD)
 
 
 def test_unknown_check_raises():
     with pytest.raises(SecondOpinionError):
-        stimulus("removal", 0.1e-9)
+        stimulus("removal", 0.1e-9, VDD)
 
 
-@pytest.mark.parametrize("check", list(CHECKS))
-def test_rendered_deck_is_complete(check):
-    deck = render(check, 50 * PS, stimulus(check, 50 * PS))
-    assert deck.startswith("* second opinion: ")
+def source_levels(deck: str) -> set[float]:
+    levels = set()
+    for body in re.findall(r"pwl\(([^)]*)\)", deck):
+        levels.update(float(value) for value in body.split()[1::2])
+    return levels
+
+
+@pytest.mark.parametrize("corner, check", CORNER_CHECKS)
+def test_rendered_deck_is_complete(corner, check):
+    section, vdd, temperature = CORNERS[corner]
+    deck = render(check, 50 * PS, stimulus(check, 50 * PS, vdd), corner)
+    lines = deck.splitlines()
+    half = f"{vdd / 2:g}"
+    assert lines[0].startswith(f"* second opinion: {check} ")
+    assert f" at {corner}, " in lines[0]
     assert "{" not in deck and "}" not in deck
-    assert f"v(d)=0.6 {CHECKS[check][2]}=1" in deck
+
+    # corner
+    assert f".lib cornerMOSlv.lib {section}" in lines
+    assert f".temp {temperature:g}" in lines
+    assert f"VVDD VDD     0 {vdd:g}" in lines
+    assert f"VRST RESET_B 0 {vdd:g}" in lines
+    assert source_levels(deck) == {0.0, vdd}
+
+    # thresholds, in order clock_at, data_at, delay and delay_qn
+    assert re.findall(r"(?:val|v\(\w+\))=(\S+)", deck) == [half] * 6
+    assert f"v(d)={half} {CHECKS[check][2]}=1" in deck
 
 
 # ---------------------------------------------------------------------------
@@ -503,38 +559,40 @@ def sample(delay=187.9e-12, q_end=VDD, delay_qn=160.9e-12):
 
 def test_pushout_limit_passes_and_just_past_fails():
     limit = (1 + PUSHOUT) * REFERENCE_SAMPLE["delay"]
-    assert passes(sample(delay=limit), REFERENCE_SAMPLE)
-    assert not passes(sample(delay=limit * (1 + 1e-9)), REFERENCE_SAMPLE)
+    assert passes(sample(delay=limit), REFERENCE_SAMPLE, VDD)
+    assert not passes(sample(delay=limit * (1 + 1e-9)), REFERENCE_SAMPLE, VDD)
 
 
 def test_worse_output_decides_in_both_orders():
     limit_q = (1 + PUSHOUT) * REFERENCE_SAMPLE["delay"]
     limit_qn = (1 + PUSHOUT) * REFERENCE_SAMPLE["delay_qn"]
-    assert not passes(sample(delay=limit_q, delay_qn=limit_qn * 1.001), REFERENCE_SAMPLE)
-    assert not passes(sample(delay=limit_q * 1.001, delay_qn=limit_qn), REFERENCE_SAMPLE)
-    assert passes(sample(delay=limit_q, delay_qn=limit_qn), REFERENCE_SAMPLE)
+    assert not passes(sample(delay=limit_q, delay_qn=limit_qn * 1.001), REFERENCE_SAMPLE, VDD)
+    assert not passes(sample(delay=limit_q * 1.001, delay_qn=limit_qn), REFERENCE_SAMPLE, VDD)
+    assert passes(sample(delay=limit_q, delay_qn=limit_qn), REFERENCE_SAMPLE, VDD)
 
 
-def test_captured_level_limit_passes_and_just_below_fails():
-    assert passes(sample(q_end=(1 - BAND) * VDD), REFERENCE_SAMPLE)
-    assert not passes(sample(q_end=(1 - BAND) * VDD - 1e-6), REFERENCE_SAMPLE)
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_captured_level_limit_passes_and_just_below_fails(corner):
+    vdd = CORNERS[corner].vdd
+    assert passes(sample(q_end=(1 - BAND) * vdd), REFERENCE_SAMPLE, vdd)
+    assert not passes(sample(q_end=(1 - BAND) * vdd - 1e-6), REFERENCE_SAMPLE, vdd)
 
 
 def test_missing_crossing_fails():
-    assert not passes(sample(delay=None), REFERENCE_SAMPLE)
-    assert not passes(sample(delay_qn=None), REFERENCE_SAMPLE)
+    assert not passes(sample(delay=None), REFERENCE_SAMPLE, VDD)
+    assert not passes(sample(delay_qn=None), REFERENCE_SAMPLE, VDD)
 
 
 @pytest.mark.parametrize("reference", [sample(delay=None), sample(delay=0.0),
                                        sample(delay=float("nan")), {}])
 def test_unusable_reference_raises(reference):
     with pytest.raises(SecondOpinionError):
-        passes(sample(), reference)
+        passes(sample(), reference, VDD)
 
 
 def test_missing_final_level_raises():
     with pytest.raises(SecondOpinionError):
-        passes(sample(q_end=None), REFERENCE_SAMPLE)
+        passes(sample(q_end=None), REFERENCE_SAMPLE, VDD)
 
 
 # ---------------------------------------------------------------------------
@@ -545,25 +603,30 @@ def _ps(value):
 
 
 @pytest.mark.sim
-@pytest.mark.parametrize("check", list(CHECKS))
-def test_constraint_against_separate_deck(tmp_path, check):
+@pytest.mark.parametrize("corner, check", CORNER_CHECKS)
+def test_constraint_against_separate_deck(tmp_path, corner, check):
+    vdd = CORNERS[corner].vdd
     timing_type, table, _ = CHECKS[check]
-    value = constraint_value(LIBERTY, CELL, "D", "CLK", timing_type, table, SLEW, SLEW) * NS
+    path = liberty(corner)
+    # a corner that is not characterised yet fails here rather than being skipped
+    assert path.is_file(), f"{path.relative_to(ROOT)} is missing"
+    value = constraint_value(path, CELL, "D", "CLK", timing_type, table, SLEW, SLEW) * NS
 
-    reference = simulate(tmp_path, check, LARGE)
-    above = simulate(tmp_path, check, value + NUDGE)
-    below = simulate(tmp_path, check, value - NUDGE)
-    report = (f"{check} {table} value {_ps(value)}: reference Q {_ps(reference['delay'])}"
+    reference = simulate(tmp_path, corner, check, LARGE)
+    above = simulate(tmp_path, corner, check, value + NUDGE)
+    below = simulate(tmp_path, corner, check, value - NUDGE)
+    report = (f"{corner} {check} {table} value {_ps(value)}:"
+              f" reference Q {_ps(reference['delay'])}"
               f" (Q_N {_ps(reference['delay_qn'])}), at +1 ps Q {_ps(above['delay'])}"
               f" (Q_N {_ps(above['delay_qn'])}, Q ends {above['q_end']:.3f} V),"
               f" at -1 ps Q {_ps(below['delay'])} (Q_N {_ps(below['delay_qn'])},"
               f" Q ends {below['q_end']:.3f} V), limit {_ps((1 + PUSHOUT) * reference['delay'])}")
     print(report)
 
-    assert captured(reference), report
-    assert captured(above), report
-    assert passes(above, reference), report
-    assert not passes(below, reference), report
+    assert captured(reference, vdd), report
+    assert captured(above, vdd), report
+    assert passes(above, reference, vdd), report
+    assert not passes(below, reference, vdd), report
 
 
 # ---------------------------------------------------------------------------

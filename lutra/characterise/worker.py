@@ -102,6 +102,13 @@ def _pulse_steps(ctx: Context, cell, job: dict) -> Steps:
                  pulse.LIMITS, False)
 
 
+# largest transient step of a search run again after a failed check: with
+# the usual 20 ps the step control moves clock-to-output by about 0.03 ps
+# between neighbouring margins, which decides the pushout where the delay
+# hardly changes with the margin (method datasheet, section 4)
+FINE_STEP = "2e-12"
+
+
 def run_search(ctx: Context, job: dict) -> dict:
     started = cpu_seconds()
     cell = _cell(job["cell"])
@@ -112,36 +119,47 @@ def run_search(ctx: Context, job: dict) -> dict:
     runner = _runner(ctx)
     before, batches, hits = runner.count, runner.runs, runner.hits
 
-    def simulate(chosen, margins):
+    def simulate(chosen, margins, largest):
         plans = [steps.plan(chosen, elec, margin) for margin in margins]
         found = runner.run_many(steps.deck, cell.name, _vectors(cell), [
             dict(_deck_fields(ctx, cell, setting.waveforms, loads, steps.title),
-                 stop=setting.stop) for setting in plans])
+                 stop=setting.stop, **largest) for setting in plans])
         return [steps.evaluate(data, chosen, elec, setting, margin)
                 for data, setting, margin in zip(found, plans, margins)]
 
     kind = job.get("search", SEARCHES[0])
-    if kind == "bisection":
-        finder = search.Search(lambda margin: simulate(check, [margin])[0], steps.pushes,
-                               check.window(elec), steps.criterion, steps.limits,
-                               trend=steps.trend)
-    elif kind == "interpolation":
-        finder = search.Interpolation(lambda margins: simulate(check, margins), steps.pushes,
-                                      steps.metric, check.window(elec), steps.criterion,
-                                      steps.limits, trend=steps.trend)
-    else:
+    if kind not in SEARCHES:
         raise CharacterisationError(f"unknown search {kind!r}")
     prediction = job.get("prediction")
     prediction = None if prediction is None else prediction * ctx.time_unit
+    gap = job.get("gap")
+    gap = None if gap is None else gap * ctx.time_unit
+
+    finders = []
+
+    def searched(largest):
+        if kind == "bisection":
+            finder = search.Search(lambda margin: simulate(check, [margin], largest)[0],
+                                   steps.pushes, check.window(elec), steps.criterion,
+                                   steps.limits, trend=steps.trend)
+            finders.append(finder)
+            return finder.run(prediction)
+        finder = search.Interpolation(lambda margins: simulate(check, margins, largest),
+                                      steps.pushes, steps.metric, check.window(elec),
+                                      steps.criterion, steps.limits, trend=steps.trend)
+        finders.append(finder)
+        return finder.run(prediction, gap=gap)
+
     out = dict(job)
     try:
-        if kind == "bisection":
-            result = finder.run(prediction)
-        else:
-            gap = job.get("gap")
-            result = finder.run(prediction, gap=None if gap is None else gap * ctx.time_unit)
+        result = searched({})
+        if result.problems:
+            # the whole search again on the fine step, judged by the same checks
+            out.update(fine_step=True, problems_first=result.problems)
+            result = searched({"max_step": FINE_STEP})
     except (search.SearchError,) + FAILURES as error:
-        out.update(error=f"{type(error).__name__}: {error}", samples=len(finder.samples))
+        out.update(error=f"{type(error).__name__}: {error}",
+                   samples=len(finders[-1].samples))
     else:
         out.update(value=result.value / ctx.time_unit, passfail=result.passfail / ctx.time_unit,
                    samples=result.simulations, good=result.good, problems=result.problems,

@@ -1,15 +1,15 @@
-* second opinion: {check} sample of D to CLK on sg13g2_dfrbp_1, margin {margin_ps} ps
+* second opinion: {check} sample of D to CLK on sg13g2_dfrbp_1 at {corner}, margin {margin_ps} ps
 * ---------------------------------------------------------------------------
 * second_opinion_flop.sp  Separate constraint deck for sg13g2_dfrbp_1
 * ---------------------------------------------------------------------------
-.lib cornerMOSlv.lib mos_tt
+.lib cornerMOSlv.lib {section}
 .include sg13g2_dfrbp_1.sp
-.temp 25
+.temp {temperature}
 
 * supplies and clear
-VVDD VDD     0 1.2
+VVDD VDD     0 {vdd}
 VVSS VSS     0 0
-VRST RESET_B 0 1.2
+VRST RESET_B 0 {vdd}
 
 * stimulus
 VCLK CLK 0 pwl({clock})
@@ -23,10 +23,10 @@ CQN  Q_N 0 5f
 .control
 set num_threads=1
 tran 1p {stop}
-meas tran clock_at when v(clk)=0.6 rise=2
-meas tran data_at  when v(d)=0.6 {data_edge}=1
-meas tran delay    trig v(clk) val=0.6 rise=2 targ v(q)   val=0.6 rise=1 td={watch}
-meas tran delay_qn trig v(clk) val=0.6 rise=2 targ v(q_n) val=0.6 fall=1 td={watch}
+meas tran clock_at when v(clk)={half} rise=2
+meas tran data_at  when v(d)={half} {data_edge}=1
+meas tran delay    trig v(clk) val={half} rise=2 targ v(q)   val={half} rise=1 td={watch}
+meas tran delay_qn trig v(clk) val={half} rise=2 targ v(q_n) val={half} fall=1 td={watch}
 meas tran q_end    find v(q) at={end}
 .endc
 .end
