@@ -114,19 +114,20 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-# each stage prints its wall time; signoff fails the target on FAIL or ERROR
+# each stage prints its wall time, the corner stages one line a corner;
+# signoff fails the target on FAIL or ERROR
 test: venv
 	@set -e; \
 	stage() { start=$$(date +%s); "$$@"; echo "stage $$*: $$(( $$(date +%s) - start )) s" | tee -a build/stages.txt; }; \
 	mkdir -p build; : > build/stages.txt; \
 	stage $(MAKE) --no-print-directory unit; \
-	stage $(MAKE) --no-print-directory sample; \
+	for corner in $(BUILT); do stage $(MAKE) --no-print-directory sample BUILT=$$corner; done; \
 	stage $(MAKE) --no-print-directory lib; \
-	stage $(MAKE) --no-print-directory paths; \
-	stage $(MAKE) --no-print-directory unseen; \
+	for corner in $(BUILT); do stage $(MAKE) --no-print-directory paths BUILT=$$corner; done; \
+	for corner in $(BUILT); do stage $(MAKE) --no-print-directory unseen BUILT=$$corner; done; \
 	stage $(MAKE) --no-print-directory signoff; \
-	stage $(MAKE) --no-print-directory classes; \
-	stage $(MAKE) --no-print-directory report-check; \
+	for corner in $(BUILT); do stage $(MAKE) --no-print-directory classes BUILT=$$corner; done; \
+	for corner in $(BUILT); do stage $(MAKE) --no-print-directory report-check BUILT=$$corner; done; \
 	$(MAKE) --no-print-directory pending
 
 clean:

@@ -734,3 +734,23 @@ The table below holds every failing case found in the plan and in the builds, wi
      - low
      - The inside points moved to 0.7113 ns, 56 % of the way (run U5).
      - ``signoff/unseen_points.toml``; run U5
+   * - N-1
+     - At slow_1p08V_125C the 20 ps largest transient step moved clock-to-output by about 0.03 ps between neighbouring margins where the delay hardly changes with the margin, so D hold rise of sg13g2_dfrbp_1 at (0.4, 2.5074) ns passed the pushout at -420.00 ps below a failure at -419.75 ps, and the whole hold group was left out (run T7). Row G-4 had seen the same at typ in a study run.
+     - high
+     - A search that misses a check runs again whole on a 2 ps largest step, judged by the same checks. The point passed there at -416.0 ps, the value a scan on the 2 ps step gives (run T8).
+     - ``test_characterise.py`` a search that fails a check runs again whole on the fine step, one that passes is not run again, one that fails again keeps its own problems and leaves the group out, one that raises is an error
+   * - N-2
+     - A corner's grid file copied from another corner by hand would carry that corner's study runs as if they were its own, and nothing would tell the two apart.
+     - low
+     - ``lutra seed-grids`` writes the file, naming each earlier run with its corner, and refuses a corner seeded from itself, an existing file and a missing or garbled source.
+     - ``test_corner_grids.py`` seeding tests; slow grid runs name typ runs or own study reports
+   * - N-3
+     - With a second corner, a Makefile target that still named one corner would leave the other corner's gate unrun while CI stayed green.
+     - high
+     - Every gate, report, sample and timed-path target loops over ``BUILT``, and a test holds ``BUILT`` equal to the corners with a lib in ``signoff/lutra.toml``, each with its grid file, unseen points and class bounds.
+     - ``test_corner_grids.py`` every built corner of make has a signed lib and back; each built corner has its grids, points and bounds
+   * - N-4
+     - A slow deck that loaded mos_tt, 1.2 V or 25 degC would move every value by a similar ratio, which the kit median may not catch.
+     - high
+     - The constraint deck that the characterisation writes is checked line by line against a corner table typed in the test, and the typ deck is refused by the slow checker and the other way round. D setup and hold of sg13g2_dfrbp_1 at slow are compared with the separately written deck at +1 ps and -1 ps.
+     - ``test_corner_deck.py``; ``test_second_opinion.py`` at both corners

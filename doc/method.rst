@@ -180,6 +180,8 @@ A prediction is the committed value (for the CI sample), the written table inter
 
 The interpolating search also reports any lattice sample below the fail end that passes the pushout criterion and any sample below the pass-fail fail end that passes the pass-fail criterion. A search that cannot proceed (no new margin to simulate, a garbled sample, a batch that returns fewer samples than margins) ends in an error.
 
+A search that misses any check of the table above, or reports a sample out of order, is run again whole with a largest transient step of 2 ps in place of 20 ps, and is judged by the same checks. Where clock-to-output hardly changes with the margin, the step control of the 20 ps transient moves the delay by about 0.03 ps between neighbouring margins, which is more than the change over one 0.25 ps lattice step. At D hold rise of sg13g2_dfrbp_1 at slow_1p08V_125C, (0.4, 2.5074) ns, a scan of margins 0.25 ps apart on the 20 ps step passes and fails the pushout in turn between -421.5 and -419.5 ps, and on the 2 ps step the metric falls smoothly, by 0.0011 a step, and the value is -416.0 ps (run T8). The 2 ps step took 3.2 CPU s a simulation there against about 0.75 CPU s on the 20 ps step (run T7), so it is kept for the searches that need it. Every search of the committed typ files passed on the 20 ps step.
+
 The trend is confined to the region where the search decides. Further out, a slow data ramp that still moves during the clock edge shortens clock-to-output by a few ps (3.6 ps at 1295 ps margin with 2.5 ns transitions on both pins), which says nothing about the boundary. A result that misses any check, or a run that ends in an ngspice error, a convergence failure or a missing crossing where a pass is required, leaves the whole timing group out of the written file, and the group is reported by name.
 
 The Liberty tables hold the pushout value. The pass-fail value is kept in the result records. Over the 240 searches of run T3 the pushout value lies a median of 21.1 ps (largest 195 ps) above the pass-fail value.

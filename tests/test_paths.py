@@ -788,3 +788,41 @@ def test_coverage_counts_no_path_from_a_port():
     from_port = [reported("sr0_reg/D", launch="din")] + COVERED[:2]
     with pytest.raises(PathError, match="sg13g2_dfrbpq_2 captures"):
         compare.coverage(SUBSET, CELL_OF, from_port, HOLDS)
+
+
+# ---------------------------------------------------------------------------
+# Hold runs
+# ---------------------------------------------------------------------------
+def skew_runs(monkeypatch, netlist, edge):
+    """Runs of largest_skew against a design that holds up to a skew of edge."""
+    periods = []
+
+    def simulate(runner, bench, period, skewed=None, skew=0.0):
+        periods.append(period)
+        return skew
+
+    def captures(skew, bench, period, register, applied):
+        return [changed(PUSHED * (1 + NUDGE if skew > edge else 1 - NUDGE))]
+
+    monkeypatch.setattr(transistor, "simulate", simulate)
+    monkeypatch.setattr(transistor, "captures", captures)
+    return periods
+
+
+def test_hold_runs_take_twice_the_sdc_period(monkeypatch, netlist):
+    periods = skew_runs(monkeypatch, netlist, 0.2 * NS)
+    passing, failing = transistor.largest_skew(None, hand_bench(netlist), LATEST, "tap_reg",
+                                               0.2 * NS)
+    assert passing <= 0.2 * NS < failing
+    assert set(periods) == {2.0 * NS} and len(periods) == transistor.SKEW_STEPS + 2
+
+
+@pytest.mark.parametrize("guess, fails", [(0.79 * NS, False), (0.81 * NS, True)])
+def test_a_hold_skew_bracket_reaching_half_the_hold_period_fails(monkeypatch, netlist, guess,
+                                                                  fails):
+    skew_runs(monkeypatch, netlist, guess)
+    if fails:
+        with pytest.raises(PathError, match="reaches half the period"):
+            transistor.largest_skew(None, hand_bench(netlist), LATEST, "tap_reg", guess)
+    else:
+        transistor.largest_skew(None, hand_bench(netlist), LATEST, "tap_reg", guess)

@@ -25,6 +25,9 @@ BRACKET      = 0.25
 PERIOD_STEPS = 6
 SKEW_STEPS   = 6
 
+# hold runs, in SDC periods
+HOLD_PERIOD  = 2.0
+
 
 @dataclass
 class Bench:
@@ -351,13 +354,19 @@ def smallest_period(runner: Runner, bench: Bench, latest: dict,
 
 def largest_skew(runner: Runner, bench: Bench, latest: dict, register: str,
                  guess: float) -> tuple[float, float]:
-    """Largest delay of one register's clock at which every register still captures."""
+    """Largest delay of one register's clock at which every register still captures.
+
+    The delayed clock also launches the register's own output late, which
+    takes setup slack from the paths it starts. The runs therefore take
+    HOLD_PERIOD times the SDC's period, so that only the hold decides.
+    """
+    period = HOLD_PERIOD * bench.period
     failing = guess * (1 + BRACKET)
-    if failing >= bench.period / 2:
+    if failing >= period / 2:
         raise PathError(f"a skew of {failing:.4e} s reaches half the period")
 
     def passes(skew):
-        data = simulate(runner, bench, bench.period, register, skew)
-        found = captures(data, bench, bench.period, register, skew)
+        data = simulate(runner, bench, period, register, skew)
+        found = captures(data, bench, period, register, skew)
         return not failures(found, latest, bench.elec.vdd)
     return bisect(passes, guess * (1 - BRACKET), failing, SKEW_STEPS)
