@@ -2,7 +2,7 @@
 LUTRA design review findings
 =============================
 
-The table below holds every failing case found in the plan and in the builds, with its severity, the fix (or the reason for none) and the test or run that covers it. DR rows come from the review of the plan, R rows from the second review of the plan, B rows from the first build, and F rows from a review of the first build's changes to the plan by one reviewer who had no part in the work. L rows come from the build of the Liberty editor (build order step 2), and E rows from a review of that build by one reviewer who had no part in it, each with a failing case that was run. G rows come from the build of the accuracy gates and the grid study (build order step 3), and V rows from a review of that build by one reviewer who had no part in it, again each with a failing case that was run. M rows are mutants of seeded draws of 40 single-line mutants over ``lutra/`` that the unit tests let through, M-1 to M-9 at a review of the first build, M-10 to M-14 at a review of the landing of the Liberty editor, the accuracy gates and the first repair, and M-15 to M-19 at a review of the landings of the search-cost step, the second repair and the pulse widths (seed 20261221). P rows are the other findings of the first of those reviews. Each M row names the test that now fails on the mutant, found by applying the mutant once to a copy of the project and running the unit tests there, or says why no output can change. S rows come from the build of the search-cost step (build order step 4), and I rows from a review of that build by one reviewer who had no part in it, each with a failing case that was run or worked through the code. C rows come from a review, by one reviewer who had no part in the work, of the split of the characterisation driver into one module for each stage and of the ``bin/lutra`` command, each with a failing case that was run. W rows come from the build of the minimum pulse widths, and X rows from a review of that build by one reviewer who had no part in it. T rows come from the build of the timed paths (build order step 5), and Y rows from a review of that build by one reviewer who had no part in it. Z rows come from the repair that put the pulse width tables under the unseen-points gate and the interpolation study, studied the delay and slew tables and added the recovery and removal second opinion, and K rows from a review of that repair by one reviewer who had no part in it. A row whose part is not built yet names the build step that will cover it.
+The table below holds every failing case found in the plan and in the builds, with its severity, the fix (or the reason for none) and the test or run that covers it. DR rows come from the review of the plan, R rows from the second review of the plan, B rows from the first build, and F rows from a review of the first build's changes to the plan by one reviewer who had no part in the work. L rows come from the build of the Liberty editor (build order step 2), and E rows from a review of that build by one reviewer who had no part in it, each with a failing case that was run. G rows come from the build of the accuracy gates and the grid study (build order step 3), and V rows from a review of that build by one reviewer who had no part in it, again each with a failing case that was run. M rows are mutants of seeded draws of 40 single-line mutants over ``lutra/`` that the unit tests let through, M-1 to M-9 at a review of the first build, M-10 to M-14 at a review of the landing of the Liberty editor, the accuracy gates and the first repair, and M-15 to M-19 at a review of the landings of the search-cost step, the second repair and the pulse widths (seed 20261221). P rows are the other findings of the first of those reviews. Each M row names the test that now fails on the mutant, found by applying the mutant once to a copy of the project and running the unit tests there, or says why no output can change. S rows come from the build of the search-cost step (build order step 4), and I rows from a review of that build by one reviewer who had no part in it, each with a failing case that was run or worked through the code. C rows come from a review, by one reviewer who had no part in the work, of the split of the characterisation driver into one module for each stage and of the ``bin/lutra`` command, each with a failing case that was run. W rows come from the build of the minimum pulse widths, and X rows from a review of that build by one reviewer who had no part in it. T rows come from the build of the timed paths (build order step 5), and Y rows from a review of that build by one reviewer who had no part in it. Z rows come from the repair that put the pulse width tables under the unseen-points gate and the interpolation study, studied the delay and slew tables and added the recovery and removal second opinion, and K rows from a review of that repair by one reviewer who had no part in it. N rows come from the build of the slow corner (build order step 6), and Q rows from a review of that build by one reviewer who had no part in it. A row whose part is not built yet names the build step that will cover it.
 
 .. list-table::
    :header-rows: 1
@@ -754,3 +754,38 @@ The table below holds every failing case found in the plan and in the builds, wi
      - high
      - The constraint deck that the characterisation writes is checked line by line against a corner table typed in the test, and the typ deck is refused by the slow checker and the other way round. D setup and hold of sg13g2_dfrbp_1 at slow are compared with the separately written deck at +1 ps and -1 ps.
      - ``test_corner_deck.py``; ``test_second_opinion.py`` at both corners
+   * - Q-1
+     - With the slow files committed, ten tests of ``test_editor.py`` took the first file of a sorted list of every corner's files, now a slow one, and compared it with the typ header; the slow corner had no class bounds, timed-path report or report pages yet.
+     - high
+     - The editor tests read the files of their own corner, and the merge against the kit runs at every built corner. The built-corner test also needs each corner's timed-path report and report pages.
+     - ``test_editor.py`` committed files merge against the kit, per corner; ``test_corner_grids.py`` each built corner has its grids, points, bounds and reports
+   * - Q-2
+     - The fine-step rerun judged only the margins it visited itself. A pass-fail island at +94 ps that the first run reported was never reached by a rerun whose boundary had moved by 0.6 ps, and the rerun passed.
+     - medium
+     - A search returns the margins that missed a check, and the rerun simulates them on the 2 ps step and judges them with its own samples, in both searches.
+     - ``test_interpolation.py`` a rerun that moved its bracket judges the flagged margin again; ``test_search.py`` bisection judges the margins of an earlier search; ``test_characterise.py`` the margin that missed a check is judged again on the fine step
+   * - Q-3
+     - The record did not say which values came from the fine step, nor the first run's values.
+     - low
+     - Each point of the record carries a fine-step flag, and the list of fine-step searches gives the group, side, first problems, first and final values.
+     - ``test_characterise.py`` statistics count only their own cell; a search that fails a check runs again whole on the fine step
+   * - Q-4
+     - The checks that every kit timing group is built or pending read typ alone, so a group missing at slow passed every test.
+     - low
+     - Both checks run over every committed per-cell file, each against its own corner's kit Liberty file.
+     - ``test_project.py`` every timing group of the kit is built or pending, one case per corner and cell
+   * - Q-5
+     - The longer hold period had not been run at typ, and the datasheet did not give it.
+     - low
+     - Run TP4 wrote the typ report again with the same figures, and section 12 gives the hold period and why.
+     - the paths stage of CI at both corners; run TP4
+   * - Q-6
+     - A search that ends in an error out of order (a failing margin above a passing one) is not run again on the fine step, and the group is left out.
+     - low
+     - None. An error names no margin for the rerun to judge again, so such a rerun could pass a real fault. The datasheet says so. No search of runs T7 and T8 ended so.
+     - ``doc/method.rst`` section 4
+   * - Q-7
+     - ``lutra seed-grids`` wrote a grid file for a misspelt corner.
+     - low
+     - Both corners must be in corners.toml.
+     - ``test_corner_grids.py`` seeding an unknown corner fails and writes nothing

@@ -180,7 +180,7 @@ A prediction is the committed value (for the CI sample), the written table inter
 
 The interpolating search also reports any lattice sample below the fail end that passes the pushout criterion and any sample below the pass-fail fail end that passes the pass-fail criterion. A search that cannot proceed (no new margin to simulate, a garbled sample, a batch that returns fewer samples than margins) ends in an error.
 
-A search that misses any check of the table above, or reports a sample out of order, is run again whole with a largest transient step of 2 ps in place of 20 ps, and is judged by the same checks. Where clock-to-output hardly changes with the margin, the step control of the 20 ps transient moves the delay by about 0.03 ps between neighbouring margins, which is more than the change over one 0.25 ps lattice step. At D hold rise of sg13g2_dfrbp_1 at slow_1p08V_125C, (0.4, 2.5074) ns, a scan of margins 0.25 ps apart on the 20 ps step passes and fails the pushout in turn between -421.5 and -419.5 ps, and on the 2 ps step the metric falls smoothly, by 0.0011 a step, and the value is -416.0 ps (run T8). The 2 ps step took 3.2 CPU s a simulation there against about 0.75 CPU s on the 20 ps step (run T7), so it is kept for the searches that need it. Every search of the committed typ files passed on the 20 ps step.
+A search whose result misses a check of the table above, or reports a lattice sample out of order, is run again whole with a largest transient step of 2 ps in place of 20 ps. The margins that missed a check in the first run are simulated again on the 2 ps step with the rerun's own, and the same checks judge them all, so a rerun whose bracket has moved cannot step past a real fault. The result record lists each such search with its first problems, its first value and its final value. A search that ends in an error is not run again, since an error names no margin to judge. Where clock-to-output hardly changes with the margin, the step control of the 20 ps transient moves the delay by about 0.03 ps between neighbouring margins, which is more than the change over one 0.25 ps lattice step. At D hold rise of sg13g2_dfrbp_1 at slow_1p08V_125C, (0.4, 2.5074) ns, a scan of margins 0.25 ps apart on the 20 ps step passes and fails the pushout in turn between -421.5 and -419.5 ps, and on the 2 ps step the metric falls smoothly, by 0.0011 a step, and the value is -416.0 ps (run T8). The 2 ps step took 3.2 CPU s a simulation there against about 0.75 CPU s on the 20 ps step (run T7), so it is kept for the searches that need it. Every search of the committed typ files passed on the 20 ps step.
 
 The trend is confined to the region where the search decides. Further out, a slow data ramp that still moves during the clock edge shortens clock-to-output by a few ps (3.6 ps at 1295 ps margin with 2.5 ns transitions on both pins), which says nothing about the boundary. A result that misses any check, or a run that ends in an ngspice error, a convergence failure or a missing crossing where a pass is required, leaves the whole timing group out of the written file, and the group is reported by name.
 
@@ -1232,6 +1232,8 @@ The figures below are compared with ngspice's value as the reference. The first 
      - library hold time of the edge of least slack
      - the earliest arrival of that edge less the largest skew
 
+The hold runs take twice the SDC's period. A delayed clock also launches its register's output late, which takes setup slack from the paths that the register starts. At slow_1p08V_125C the path from tap_reg/Q to bank0/D has 0.19 ns of setup slack at 1.0 ns, less than the 0.27 ns hold slack of sr0_reg/Q to tap_reg/D, so at the SDC's period bank0 failed before tap_reg's hold did and the bisection's passing end failed. At typ_1p20V_25C the longer period leaves every figure of the report unchanged (run TP4).
+
 Clock-to-output makes up most of each slack (the hold time at tap_reg is 0.0206 ns of a 0.1725 ns slack), so the first three figures hardly move with the constraint tables. The times in place hold them. With every setup, hold, recovery and removal table scaled by 1.3, the first three figures stay within 10 %, and the setup time in place misses by 45.7 ps against 20.9 ps and both hold times by 6.1 ps and 5.1 ps against 5 ps. With the rise and fall tables of setup_rising and hold_rising exchanged, the hold time at bank1/D misses by 18.8 ps. ``tests/test_timed_paths.py`` plants both faults in a copy of the merged subset and judges OpenSTA's figures against the committed ngspice ones.
 
 Each ngspice figure of the period and the hold comes from a bisection that starts from OpenSTA's figure plus and minus 25 %, simulates both ends, which must pass and fail as expected, and then halves the interval 6 times. The interval left is about 4 ps for the period and 1.3 ps for the skew. A figure outside the starting interval is more than 10 % off, so the run fails there, naming both ends. ``bin/lutra paths`` fails unless every cell of the subset launches and captures a compared register path and has a hold figure. Paths from and to the ports, and the recovery and removal checks from the reset port, are reported by OpenSTA but not compared. The latch stage and the gated clock of the plan's timed-path design come with sg13g2_dlhrq_1 and sg13g2_slgcp_1 (build order step 7), whose rows stand on the pending list.
@@ -1297,3 +1299,59 @@ Run TP2 gave the figures below for typ_1p20V_25C, from ``reports/timed_paths.typ
      - 5.0
 
 Every arrival lies above ngspice's value, by 0.36 % on the heavily loaded net to 3.91 % on the lightly loaded ones, as the clock-to-output tables do at small loads. OpenSTA's smallest period lies 2.29 % below ngspice's. At the passing period tap_reg/Q is not delayed (run TP3), so the difference lies in the setup time, 0.2087 ns in place against 0.1957 ns from the table at a data transition of 0.215 ns. That data edge is the waveform of tap_reg/Q under 0.1 pF rather than the straight ramp of the characterisation, and its transition lies between grid points of the table; how the 13 ps divide between the two was not measured. At one endpoint the arrival, the period and the hold slack are also worked by hand from the subset's tables (``tests/test_timed_paths.py``), and the ngspice arrival there is held within 2 % of the clock-to-output table, closer than the 10 % between its rise and fall values.
+
+Run TP4 gave the figures below for slow_1p08V_125C, from ``reports/timed_paths.slow_1p08V_125C.txt``. All 26 figures lie within their bounds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Where
+     - OpenSTA (ns)
+     - ngspice (ns)
+     - Difference (ps)
+     - Bound (ps)
+   * - arrival, worst of 20
+     - tout_reg/D rise, earliest
+     - 0.2822
+     - 0.2719
+     - +10.3
+     - 27.2
+   * - smallest period
+     - tap_reg/Q to bank0/D
+     - 0.8083
+     - 0.8336
+     - -25.3
+     - 83.4
+   * - hold
+     - bank0/Q_N to bank1/D
+     - 0.2609
+     - 0.2568
+     - +4.1
+     - 25.7
+   * - hold
+     - sr0_reg/Q to tap_reg/D
+     - 0.2703
+     - 0.2703
+     - +0.0
+     - 27.0
+   * - setup time in place
+     - bank0/D rise
+     - 0.3346
+     - 0.3617
+     - -27.1
+     - 36.2
+   * - hold time in place
+     - bank1/D fall
+     - -0.0423
+     - -0.0427
+     - +0.4
+     - 5.0
+   * - hold time in place
+     - tap_reg/D fall
+     - -0.0326
+     - -0.0343
+     - +1.7
+     - 5.0
+
+The worst figure at slow is the setup time in place at bank0/D rise, 7.50 % of ngspice's value against the 10 % bound. The period and the setup time in place differ by about twice as many ps as at typ (-25.3 and -27.1 ps against -11.7 and -13.0 ps), which is 3.03 % and 7.50 % of ngspice's value against 2.29 % and 6.23 %.

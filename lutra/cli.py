@@ -297,6 +297,10 @@ def cmd_refine(args):
 
 def cmd_seed_grids(args):
     """Start a corner's grid file from another corner's refined grids."""
+    known = corners.load()
+    for name in (args.corner, args.source):
+        if name not in known:
+            raise base.CharacterisationError(f"corner {name} is not in corners.toml")
     if args.corner == args.source:
         raise base.CharacterisationError(f"{args.corner} can't start from its own grids")
     path = grid.GRIDS / f"{args.corner}.toml"

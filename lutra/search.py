@@ -36,6 +36,7 @@ class Result:
     problems: list = field(default_factory=list)
     runs: int = 0             # ngspice runs; a batch of margins is one run
     trend: list = field(default_factory=list)   # delay trend findings, whether judged or not
+    flagged: list = field(default_factory=list)  # margins that missed a check
 
     @property
     def good(self) -> bool:
@@ -112,7 +113,8 @@ class Search:
     # -----------------------------------------------------------------------
     # Whole search
     # -----------------------------------------------------------------------
-    def run(self, prediction: float | None = None) -> Result:
+    def run(self, prediction: float | None = None, judged=()) -> Result:
+        """judged: margins of an earlier search that missed a check, judged again here."""
         limits = self.limits
         self.reference = self.get(self.window)
         if not self.reference.passed or not self.reference.metrics or \
@@ -147,16 +149,24 @@ class Search:
                                        limits.passfail_width)
 
         # checks
-        problems = []
+        problems, flagged = [], []
         converged = good - fail <= limits.pushout_width + 1e-18 and \
             pf_good - pf_fail <= limits.passfail_width + 1e-18
-        for extra in limits.above + (start_good - good,):
-            margin = self.clamp(good + extra)
+        above = [self.clamp(good + extra) for extra in limits.above + (start_good - good,)]
+        below = [self.clamp(pf_fail - extra) for extra in limits.below]
+        for margin in sorted(set(self.clamp(m) for m in judged)):
+            (above if margin >= good else below if margin < pf_fail else []).append(margin)
+            if pf_fail <= margin < fail and self.pushes(margin):
+                flagged.append(margin)
+                problems.append(f"pushout passes at {margin / PS:+.2f} ps, below the failing"
+                                f" {fail / PS:+.2f} ps")
+        for margin in above:
             if not self.pushes(margin):
+                flagged.append(margin)
                 problems.append(f"fails at {margin / PS:+.2f} ps, above the value")
-        for extra in limits.below:
-            margin = self.clamp(pf_fail - extra)
+        for margin in below:
             if self.passes(margin):
+                flagged.append(margin)
                 problems.append(f"passes at {margin / PS:+.2f} ps, below the pass-fail value")
         trend = self.metric_trend(good + max(limits.above))
         problems += trend if self.trend else []
@@ -164,7 +174,7 @@ class Search:
                       simulations=len(self.samples), converged=converged,
                       monotonic=not problems,
                       problems=problems + ([] if converged else ["bracket wider than its limit"]),
-                      runs=len(self.samples), trend=trend)
+                      runs=len(self.samples), trend=trend, flagged=flagged)
 
     def metric_trend(self, upper: float) -> list[str]:
         return metric_trend(self.samples, upper, self.criterion, self.limits)
@@ -499,8 +509,12 @@ class Interpolation:
     # Whole search
     # -----------------------------------------------------------------------
     def run(self, prediction: float | None = None, reference=None,
-            gap: float | None = None) -> Result:
-        """gap predicts the pushout value less the pass-fail value."""
+            gap: float | None = None, judged=()) -> Result:
+        """gap predicts the pushout value less the pass-fail value.
+
+        judged: margins of an earlier search that missed a check. They are
+        simulated too, and the checks judge them with the lattice samples.
+        """
         limits = self.limits
         first = [self.margin(step) for step in self.first_steps(prediction)]
         if reference is None:
@@ -528,23 +542,30 @@ class Interpolation:
         unit = self.unit
         below = [pf_fail * unit - round(extra / width) for extra in limits.below]
         self.visit(below)
+        again = [self.clamp(round(margin / width)) for margin in judged]
+        self.visit(again)
 
-        problems = []
+        problems, flagged = [], []
         lattice = self.lattice()
-        for extra in limits.above + ((first_good - good) * width,):
-            step = self.clamp(good + round(extra / width))
+        above = [self.clamp(good + round(extra / width))
+                 for extra in limits.above + ((first_good - good) * width,)]
+        for step in sorted(set(above) | {step for step in again if step >= good}):
             if not self.pushes(lattice[step]):
+                flagged.append(self.margin(step))
                 problems.append(f"fails at {self.margin(step) / PS:+.2f} ps, above the value")
         for step in below:
             step = self.clamp(step)
             if lattice[step].passed:
+                flagged.append(self.margin(step))
                 problems.append(f"passes at {self.margin(step) / PS:+.2f} ps,"
                                 f" below the pass-fail value")
         for step, sample in sorted(lattice.items()):
             if step < fail and self.pushes(sample):
+                flagged.append(self.margin(step))
                 problems.append(f"pushout passes at {self.margin(step) / PS:+.2f} ps, below"
                                 f" the failing {self.margin(fail) / PS:+.2f} ps")
             elif step < pf_fail * unit and step not in below and sample.passed:
+                flagged.append(self.margin(step))
                 problems.append(f"passes at {self.margin(step) / PS:+.2f} ps,"
                                 f" below the pass-fail value")
         trend = metric_trend(self.samples, self.margin(good) + max(limits.above),
@@ -554,4 +575,5 @@ class Interpolation:
                       passfail=self.margin(pf_good * unit),
                       passfail_fail=self.margin(pf_fail * unit),
                       simulations=self.spent, converged=True,
-                      monotonic=not problems, problems=problems, runs=self.runs, trend=trend)
+                      monotonic=not problems, problems=problems, runs=self.runs, trend=trend,
+                      flagged=flagged)

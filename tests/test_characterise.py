@@ -367,7 +367,7 @@ def test_statistics_count_only_their_own_cell():
                                        constrained_slew=grid.CONSTRAINT_GRID[1][0],
                                        value=0.5, passfail=0.49, samples=30, simulations=31,
                                        runs=9, hits=2, cpu=2.5, prediction=None, gap=None,
-                                       trend=None)
+                                       trend=None, fine_step=None)
     assert stats["fine_step"] == []
     assert stats["wall"] == 12.0
     assert stats["workers"] == base.workers()
@@ -1052,19 +1052,22 @@ def scripted_search(monkeypatch, outcomes):
     monkeypatch.setattr(worker, "_runner", lambda ctx: runner)
     monkeypatch.setattr(worker.method, "evaluate", lambda *args: None)
     left = list(outcomes)
+    runner.judged = []
 
     class Scripted:
         def __init__(self, sample, *args, **kwargs):
             self.sample, self.samples = sample, {}
 
-        def run(self, prediction=None, gap=None):
+        def run(self, prediction=None, gap=None, judged=()):
+            runner.judged.append(list(judged))
             self.sample([0.1e-9])
             outcome = left.pop(0)
             if isinstance(outcome, Exception):
                 raise outcome
             return worker.search.Result(value=0.1e-9, fail=0.09975e-9, passfail=0.09e-9,
                                         passfail_fail=0.089e-9, simulations=1, converged=True,
-                                        monotonic=not outcome, problems=list(outcome), runs=1)
+                                        monotonic=not outcome, problems=list(outcome), runs=1,
+                                        flagged=[-0.42e-9] if outcome else [])
 
     monkeypatch.setattr(worker.search, "Interpolation", Scripted)
     return runner, left
@@ -1085,6 +1088,9 @@ def test_a_search_that_fails_a_check_runs_again_whole_on_the_fine_step(monkeypat
     assert out["good"] and out["problems"] == [] and out["value"] == pytest.approx(0.1)
     assert out["fine_step"] is True and out["problems_first"] == first
     assert out["simulations"] == 2
+    # the margin that missed a check is judged again on the fine step
+    assert runner.judged == [[], [-0.42e-9]]
+    assert out["value_first"] == pytest.approx(0.1) and out["passfail_first"] == pytest.approx(0.09)
 
 
 def test_a_search_that_passes_its_checks_is_not_run_again(monkeypatch):

@@ -73,6 +73,15 @@ def test_seeding_a_corner_from_itself_fails(tmp_path, monkeypatch):
         seed(tmp_path, monkeypatch, corner=TYP)
 
 
+@pytest.mark.parametrize("corner, source", [("slow_1p08V_125c", TYP), (SLOW, "nokit_1p20V_25C")])
+def test_seeding_an_unknown_corner_fails_and_writes_nothing(tmp_path, monkeypatch, corner,
+                                                            source):
+    (tmp_path / f"{TYP}.toml").write_text(SOURCE)
+    with pytest.raises(base.CharacterisationError, match="not in corners.toml"):
+        seed(tmp_path, monkeypatch, corner=corner, source=source)
+    assert sorted(path.name for path in tmp_path.iterdir()) == [f"{TYP}.toml"]
+
+
 def test_seeding_over_an_existing_grid_file_fails(tmp_path, monkeypatch):
     (tmp_path / f"{TYP}.toml").write_text(SOURCE)
     (tmp_path / f"{SLOW}.toml").write_text("# refined\n")
@@ -139,13 +148,16 @@ def test_a_makefile_without_one_built_list_fails(text):
         built_in_makefile(text)
 
 
-def test_each_built_corner_has_its_grids_points_and_bounds():
+def test_each_built_corner_has_its_grids_points_bounds_and_reports():
     with open(ROOT / "signoff" / "class_bounds.toml", "rb") as handle:
         bounds = tomllib.load(handle)
     for corner in corners_with_lib():
         assert (grid.GRIDS / f"{corner}.toml").is_file(), corner
         assert unseen.load_points(ROOT / "signoff" / "unseen_points.toml", corner), corner
         assert set(bounds[corner]) == {"data", "async"}, corner
+        assert (ROOT / "reports" / f"timed_paths.{corner}.txt").is_file(), corner
+        for cell in CELLS:
+            assert (ROOT / "reports" / corner / f"{cell}.md").is_file(), (corner, cell)
 
 
 def merged_library(corner: str):

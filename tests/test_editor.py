@@ -20,7 +20,9 @@ from lutra.liberty.tree import quote
 ROOT = Path(__file__).resolve().parent.parent
 CORNER = "typ_1p20V_25C"
 COMMITTED = sorted(path for folder in ("lib", "tests") for path in (ROOT / folder).rglob("*.lib"))
-CELL_FILES = sorted((ROOT / "lib").glob("*_*/*.lib"))
+ALL_FILES = sorted((ROOT / "lib").glob("*_*/*.lib"))
+# the files of CORNER, whose header the kit's tests below read
+CELL_FILES = sorted((ROOT / "lib" / CORNER).glob("*.lib"))
 KIT_CORNERS = list(corners.load())
 FACTORS = [("10", "0.1"), ("0.1", "10"), ("1000", "0.001"), ("0.001", "1000"),
            ("1.25", "0.8"), ("0.8", "1.25")]
@@ -81,7 +83,7 @@ def test_round_trip_kit_file(corner):
 # ---------------------------------------------------------------------------
 # Merge and subset
 # ---------------------------------------------------------------------------
-@pytest.mark.parametrize("folder", sorted({path.parent for path in CELL_FILES}), ids=_name)
+@pytest.mark.parametrize("folder", sorted({path.parent for path in ALL_FILES}), ids=_name)
 def test_merge_then_subset_returns_each_file(folder):
     files = sorted(folder.glob("*.lib"))
     merged = merge(files)
@@ -91,10 +93,11 @@ def test_merge_then_subset_returns_each_file(folder):
     assert subset(merged, list(reversed(names))) == merged
 
 
-def test_committed_files_merge_against_the_kit():
-    files = sorted((ROOT / "lib" / CORNER).glob("*.lib"))
-    expected = kit.kit_digest(corners.load()[CORNER].section)
-    text = merge_checked(files, kit_library(CORNER), expected)
+@pytest.mark.parametrize("corner", sorted({path.parent.name for path in ALL_FILES}))
+def test_committed_files_merge_against_the_kit(corner):
+    files = sorted((ROOT / "lib" / corner).glob("*.lib"))
+    expected = kit.kit_digest(corners.load()[corner].section)
+    text = merge_checked(files, kit_library(corner), expected)
     assert [cell.name for cell in parse(text).groups("cell")] == [path.stem for path in files]
 
 

@@ -598,3 +598,52 @@ def test_passfail_pass_far_below_the_passfail_value():
     assert not result.good
     assert any("passes at +0.00 ps, below the pass-fail value" in problem
                for problem in result.problems)
+
+
+# ---------------------------------------------------------------------------
+# Margins of an earlier search judged again
+# ---------------------------------------------------------------------------
+class Island:
+    """Hyperbolic above its boundary, and one margin below it that still captures."""
+
+    def __init__(self, boundary, island=94.0):
+        self.boundary, self.island = boundary, island
+
+    def one(self, margin):
+        step = round(margin / PS, 6)
+        if step >= self.boundary:
+            return outcome(True, {"Q": 100 * PS * (1 + 2.0 / (step - self.boundary + 2.0))})
+        if abs(step - self.island) < 1e-6:
+            return outcome(True, {"Q": 150 * PS})
+        return outcome(False, {"Q": None})
+
+    def __call__(self, margins):
+        return [self.one(margin) for margin in margins]
+
+
+def island_search(model):
+    return Interpolation(model, lambda s, r: method.pushout_passes(s, r, ELEC, "delay"),
+                         lambda s, r: method.pushout_metric(s, r, ELEC, "delay"),
+                         500 * PS, "delay")
+
+
+def test_a_margin_that_missed_a_check_is_flagged():
+    found = island_search(Island(100.0)).run(prediction=118 * PS)
+    assert "passes at +94.00 ps, below the pass-fail value" in found.problems
+    assert 94 * PS in found.flagged and not found.good
+
+
+def test_a_rerun_that_moved_its_bracket_judges_the_flagged_margin_again():
+    # the boundary moved by 0.6 ps, and the rerun's own checks never reach 94 ps
+    alone = island_search(Island(100.6)).run(prediction=118 * PS)
+    assert alone.good
+    again = island_search(Island(100.6)).run(prediction=118 * PS, judged=[94 * PS])
+    assert "passes at +94.00 ps, below the pass-fail value" in again.problems
+    assert not again.good and again.value == alone.value
+
+
+def test_a_judged_margin_that_now_holds_adds_no_problem():
+    finder = island_search(Island(100.6, island=50.0))
+    found = finder.run(prediction=118 * PS, judged=[94 * PS, 130 * PS])
+    assert found.good and found.flagged == []
+    assert {94.0, 130.0} <= set(finder.samples)

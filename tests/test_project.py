@@ -231,19 +231,34 @@ def groups_missing(kit_groups, own_groups, cell_name: str, keys) -> list[str]:
                   if f"plan:timing:{cell_name}/{pin}/{timing_type}" not in keys)
 
 
+# every committed per-cell file of a built corner
+BUILT_FILES = sorted(path for path in (ROOT / "lib").glob("*_*/*.lib")
+                     if path.parent.name != "sample")
+
+
+def _built_id(path):
+    return f"{path.parent.name}/{path.stem}"
+
+
 @pytest.fixture(scope="module")
-def kit_typ():
+def kit_libraries():
     from lutra.liberty import parser
-    return parser.parse_file(kit.liberty("typ_1p20V_25C"))
+    found = {}
+
+    def library(corner):
+        if corner not in found:
+            found[corner] = parser.parse_file(kit.liberty(corner))
+        return found[corner]
+    return library
 
 
-@pytest.mark.parametrize("path", sorted((ROOT / "lib" / "typ_1p20V_25C").glob("*.lib")),
-                         ids=lambda p: p.stem)
-def test_every_timing_group_of_the_kit_is_built_or_pending(path, kit_typ):
+@pytest.mark.parametrize("path", BUILT_FILES, ids=_built_id)
+def test_every_timing_group_of_the_kit_is_built_or_pending(path, kit_libraries):
     from lutra.liberty import parser
     keys = {key for key, _ in pending_rows(PENDING.read_text())}
     own = timing_groups(parser.parse_file(path), path.stem)
-    assert groups_missing(timing_groups(kit_typ, path.stem), own, path.stem, keys) == []
+    kit_groups = timing_groups(kit_libraries(path.parent.name), path.stem)
+    assert groups_missing(kit_groups, own, path.stem, keys) == []
 
 
 def stale_rows(own_groups, cell_name: str, keys) -> list[str]:
@@ -252,8 +267,7 @@ def stale_rows(own_groups, cell_name: str, keys) -> list[str]:
         key == f"plan:timing:{cell_name}/{pin}/{timing_type}" for pin, timing_type in own_groups))
 
 
-@pytest.mark.parametrize("path", sorted((ROOT / "lib" / "typ_1p20V_25C").glob("*.lib")),
-                         ids=lambda p: p.stem)
+@pytest.mark.parametrize("path", BUILT_FILES, ids=_built_id)
 def test_no_plan_row_for_a_written_group(path):
     from lutra.liberty import parser
     keys = {key for key, _ in pending_rows(PENDING.read_text())}

@@ -399,3 +399,26 @@ def test_passfail_estimate_takes_a_positive_reference_delay(output, delay):
                          ids=["missing", "zero", "-1fs", "-80ps"])
 def test_passfail_estimate_refuses_a_missing_or_non_positive_reference_delay(output, delay):
     assert growth_estimate(output, delay) is None
+
+
+# ---------------------------------------------------------------------------
+# Margins of an earlier search judged again
+# ---------------------------------------------------------------------------
+@pytest.mark.parametrize("judged, problem", [
+    ((), None),
+    ((-10 * PS,), "passes at -10.00 ps, below the pass-fail value"),
+    ((20 * PS,), "pushout passes at +20.00 ps, below the failing"),
+    ((45 * PS,), "fails at +45.00 ps, above the value"),
+])
+def test_bisection_judges_the_margins_of_an_earlier_search(judged, problem):
+    # a capture at -10 ps, a pushout pass at 20 ps and a miss at 45 ps,
+    # none of which the bisection's own checks reach
+    model = Ramp(features=[(-10.5 * PS, -9.5 * PS, True, 200 * PS),
+                           (19.9 * PS, 20.1 * PS, True, 100 * PS),
+                           (44.9 * PS, 45.1 * PS, False, None)])
+    found = searcher(model).run(prediction=29 * PS, judged=judged)
+    if problem is None:
+        assert found.good and found.flagged == []
+    else:
+        assert any(text.startswith(problem) for text in found.problems), found.problems
+        assert list(judged) == found.flagged

@@ -173,9 +173,10 @@ def record(ctx: Context, cell_name: str, outcome: Outcome, *, delay_points=None,
         "runs_first": [r.get("runs", 0) for r in searches if r.get("prediction") is None],
         "runs_seeded": [r.get("runs", 0) for r in searches if r.get("prediction") is not None],
         "search": sorted({r.get("search", SEARCHES[0]) for r in searches}),
-        "fine_step": [{k: r.get(k) for k in ("pin", "timing_type", "table", "side_index",
+        "fine_step": [{k: r.get(k) for k in ("pin", "timing_type", "table", "when", "side",
                                              "related_slew", "constrained_slew",
-                                             "problems_first")}
+                                             "problems_first", "value_first",
+                                             "passfail_first", "value", "passfail")}
                       for r in searches if r.get("fine_step")],
         "search_cpu": sum(r["cpu"] for r in searches),
         "delay_simulations": sum(r["simulations"] for r in outcome.delays if r["cell"] == cell_name),
@@ -185,7 +186,8 @@ def record(ctx: Context, cell_name: str, outcome: Outcome, *, delay_points=None,
         "points": [{k: r.get(k) for k in ("pin", "timing_type", "table", "side_index",
                                           "related_slew", "constrained_slew", "value",
                                           "passfail", "samples", "simulations", "runs", "hits",
-                                          "cpu", "prediction", "gap", "trend")}
+                                          "cpu", "prediction", "gap", "trend",
+                                          "fine_step")}
                    for r in searches if "value" in r],
         "wall": outcome.wall,
         "workers": outcome.workers or workers(),

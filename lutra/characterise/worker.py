@@ -137,29 +137,32 @@ def run_search(ctx: Context, job: dict) -> dict:
 
     finders = []
 
-    def searched(largest):
+    def searched(largest, judged=()):
         if kind == "bisection":
             finder = search.Search(lambda margin: simulate(check, [margin], largest)[0],
                                    steps.pushes, check.window(elec), steps.criterion,
                                    steps.limits, trend=steps.trend)
             finders.append(finder)
-            return finder.run(prediction)
+            return finder.run(prediction, judged=judged)
         finder = search.Interpolation(lambda margins: simulate(check, margins, largest),
                                       steps.pushes, steps.metric, check.window(elec),
                                       steps.criterion, steps.limits, trend=steps.trend)
         finders.append(finder)
-        return finder.run(prediction, gap=gap)
+        return finder.run(prediction, gap=gap, judged=judged)
 
     out = dict(job)
     try:
         result = searched({})
         if result.problems:
-            # the whole search again on the fine step, judged by the same checks
-            out.update(fine_step=True, problems_first=result.problems)
-            result = searched({"max_step": FINE_STEP})
+            # the whole search again on the fine step, with the margins that
+            # missed a check among its own and judged by the same checks
+            out.update(fine_step=True, problems_first=result.problems,
+                       value_first=result.value / ctx.time_unit,
+                       passfail_first=result.passfail / ctx.time_unit)
+            result = searched({"max_step": FINE_STEP}, result.flagged)
     except (search.SearchError,) + FAILURES as error:
         out.update(error=f"{type(error).__name__}: {error}",
-                   samples=len(finders[-1].samples))
+                   samples=len(finders[-1].samples) if finders else 0)
     else:
         out.update(value=result.value / ctx.time_unit, passfail=result.passfail / ctx.time_unit,
                    samples=result.simulations, good=result.good, problems=result.problems,
