@@ -2,6 +2,7 @@
 # cli.py  The lutra command
 # ---------------------------------------------------------------------------
 import argparse
+import fnmatch
 import sys
 import time
 from pathlib import Path
@@ -228,10 +229,14 @@ def cmd_extract_sample(args):
 # ---------------------------------------------------------------------------
 # Interpolation study
 # ---------------------------------------------------------------------------
-def _study_tables(corner, names, group):
+def _study_tables(corner, names, group, only=None):
     found = []
     for name in names:
         found += study.written_tables(ROOT / "lib" / corner / f"{name}.lib", name, group)
+    if only:
+        found = [table for table in found if fnmatch.fnmatchcase(study.key_of(table), only)]
+        if not found:
+            raise study.StudyError(f"no {group} table matches {only}")
     return found
 
 
@@ -249,17 +254,17 @@ def _files_at(folder: str) -> str:
 
 def cmd_study(args):
     ctx = base.context(args.corner, Path(args.build))
-    found = _study_tables(args.corner, args.cells, args.group)
+    found = _study_tables(args.corner, args.cells, args.group, args.only)
     if args.grids:
         # search on the grids of the grid file before the files are written on them
         ahead = study.on_grids(found, grid.load_grids(args.corner))
         study.run_study(ctx, ahead, args.name, reuse=args.reuse or [], jobs=args.jobs,
-                        search_kind=args.search)
+                        search_kind=args.search, only=args.only)
         print(f"{args.name}: searched on the grid file's grids; judge it once the files"
               f" are written on them")
         return 0
     run = study.run_study(ctx, found, args.name, reuse=args.reuse or [], jobs=args.jobs,
-                          search_kind=args.search)
+                          search_kind=args.search, only=args.only)
     rows = study.judge(found, run, ctx.time_unit / 1e-12)
     misses = [row for row in rows if not row["meets"]]
     worst = max(rows, key=lambda row: -1 if row["error_ps"] is None
@@ -273,6 +278,8 @@ def cmd_study(args):
     if args.group != study.GROUPS[0]:
         command += f" --group {args.group}"
     command += "".join(f" --reuse {name}" for name in args.reuse or [])
+    if args.only:
+        command += f" --only '{args.only}'"
     out = ROOT / "reports" / args.corner / f"study_{args.name}.md"
     base.write_atomic(out, study.report_text(run, found, rows, command,
                                              _files_at(f"lib/{args.corner}")))
@@ -282,7 +289,8 @@ def cmd_study(args):
 def cmd_refine(args):
     ctx = base.context(args.corner, Path(args.build))
     run = study.load_run(Path(args.build), args.corner, args.run)
-    found = _study_tables(args.corner, args.cells, run.get("group", study.GROUPS[0]))
+    found = _study_tables(args.corner, args.cells, run.get("group", study.GROUPS[0]),
+                          run.get("only"))
     rows = study.judge(found, run, ctx.time_unit / 1e-12)
     path = grid.GRIDS / f"{args.corner}.toml"
     grids = study.refined_grids(found, rows, args.run, study.read_grid_file(path))
@@ -591,6 +599,9 @@ def main(argv=None):
     studied.add_argument("--jobs", type=int)
     studied.add_argument("--grids", action="store_true",
                          help="search on grids/CORNER.toml, predicted from the written tables")
+    studied.add_argument("--only", metavar="PATTERN",
+                         help="the tables whose key matches, for example"
+                              " 'sg13g2_dfrbp_1/D/hold_rising/*'")
     studied.add_argument("--group", choices=study.GROUPS, default=study.GROUPS[0],
                          help="the tables to study: constraint, pulse (min_pulse_width) or"
                               " delay (delay and slew)")

@@ -177,3 +177,19 @@ def test_the_slow_points_probe_other_entries_than_typ():
         return {(p.cell, p.pin, p.timing_type, p.table, p.related, p.constrained)
                 for p in unseen.load_points(ROOT / "signoff" / "unseen_points.toml", corner)}
     assert not places(TYP) & places(SLOW)
+
+
+# ---------------------------------------------------------------------------
+# A study of some tables
+# ---------------------------------------------------------------------------
+def test_a_study_pattern_keeps_only_the_tables_it_matches():
+    every = cli._study_tables(TYP, [CELLS[0]], "constraint")
+    chosen = cli._study_tables(TYP, [CELLS[0]], "constraint", f"{CELLS[0]}/D/hold_rising/*")
+    assert sorted(study.key_of(table) for table in chosen) == [
+        f"{CELLS[0]}/D/hold_rising/fall_constraint", f"{CELLS[0]}/D/hold_rising/rise_constraint"]
+    assert len(every) > len(chosen)
+
+
+def test_a_study_pattern_that_matches_nothing_fails():
+    with pytest.raises(study.StudyError, match="no constraint table matches"):
+        cli._study_tables(TYP, [CELLS[0]], "constraint", f"{CELLS[0]}/D/hold_falling/*")

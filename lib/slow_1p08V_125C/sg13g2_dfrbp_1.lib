@@ -278,15 +278,15 @@ library (lutra_slow_1p08V_125C) {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (lutra_pulse) {
-          index_1 ("0.0186, 0.0500, 0.1000, 0.2000, 0.3000, 0.4000, 0.6000, 0.8000, 1.1500, 1.5000, 2.0037, 2.5074");
+          index_1 ("0.0186, 0.0500, 0.1000, 0.2000, 0.3000, 0.4000, 0.5000, 0.6000, 0.8000, 0.9750, 1.1500, 1.5000, 1.7518, 2.0037, 2.5074");
           values ( \
-            "0.1718, 0.1740, 0.1883, 0.2463, 0.3023, 0.3513, 0.4340, 0.5028, 0.6010, 0.6818, 0.7788, 0.8605" \
+            "0.1718, 0.1740, 0.1883, 0.2463, 0.3023, 0.3513, 0.3948, 0.4340, 0.5028, 0.5548, 0.6010, 0.6818, 0.7325, 0.7788, 0.8605" \
           );
         }
         fall_constraint (lutra_pulse) {
-          index_1 ("0.0186, 0.0500, 0.1000, 0.2000, 0.3000, 0.4000, 0.6000, 0.8000, 1.1500, 1.5000, 2.0037, 2.5074");
+          index_1 ("0.0186, 0.0500, 0.1000, 0.2000, 0.3000, 0.4000, 0.6000, 0.8000, 0.9750, 1.1500, 1.5000, 2.0037, 2.5074");
           values ( \
-            "0.2405, 0.2395, 0.2375, 0.2573, 0.2988, 0.3348, 0.3930, 0.4390, 0.5030, 0.5543, 0.6145, 0.6640" \
+            "0.2405, 0.2395, 0.2375, 0.2573, 0.2988, 0.3348, 0.3930, 0.4390, 0.4730, 0.5030, 0.5543, 0.6145, 0.6640" \
           );
         }
       }
@@ -413,9 +413,9 @@ library (lutra_slow_1p08V_125C) {
         related_pin : "RESET_B";
         timing_type : min_pulse_width;
         fall_constraint (lutra_pulse) {
-          index_1 ("0.0186, 0.0500, 0.1000, 0.1500, 0.2000, 0.2500, 0.3000, 0.4000, 0.5000, 0.6000, 0.8000, 0.9750, 1.1500, 1.5000, 2.0037, 2.5074");
+          index_1 ("0.0186, 0.0500, 0.1000, 0.1500, 0.2000, 0.2500, 0.3000, 0.4000, 0.5000, 0.6000, 0.7000, 0.8000, 0.9750, 1.1500, 1.3250, 1.5000, 1.7518, 2.0037, 2.2555, 2.5074");
           values ( \
-            "0.1725, 0.2008, 0.2468, 0.2943, 0.3433, 0.3920, 0.4368, 0.5148, 0.5818, 0.6410, 0.7438, 0.8210, 0.8895, 1.0073, 1.1453, 1.2598" \
+            "0.1725, 0.2008, 0.2468, 0.2943, 0.3433, 0.3920, 0.4368, 0.5148, 0.5818, 0.6410, 0.6948, 0.7438, 0.8210, 0.8895, 0.9513, 1.0073, 1.0800, 1.1453, 1.2048, 1.2598" \
           );
         }
       }

@@ -180,9 +180,9 @@ library (lutra_slow_1p08V_125C) {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (lutra_pulse) {
-          index_1 ("0.0186, 0.0500, 0.1000, 0.2000, 0.3000, 0.4000, 0.6000, 0.8000, 1.1500, 1.5000, 2.0037, 2.5074");
+          index_1 ("0.0186, 0.0500, 0.1000, 0.2000, 0.3000, 0.4000, 0.5000, 0.6000, 0.8000, 0.9750, 1.1500, 1.5000, 2.0037, 2.5074");
           values ( \
-            "0.1358, 0.1415, 0.1678, 0.2358, 0.2920, 0.3403, 0.4200, 0.4850, 0.5775, 0.6533, 0.7448, 0.8223" \
+            "0.1358, 0.1415, 0.1678, 0.2358, 0.2920, 0.3403, 0.3825, 0.4200, 0.4850, 0.5340, 0.5775, 0.6533, 0.7448, 0.8223" \
           );
         }
         fall_constraint (lutra_pulse) {
@@ -316,9 +316,9 @@ library (lutra_slow_1p08V_125C) {
         related_pin : "RESET_B";
         timing_type : min_pulse_width;
         fall_constraint (lutra_pulse) {
-          index_1 ("0.0186, 0.0500, 0.1000, 0.1500, 0.2000, 0.3000, 0.4000, 0.5000, 0.6000, 0.8000, 0.9750, 1.1500, 1.5000, 2.0037, 2.5074");
+          index_1 ("0.0186, 0.0500, 0.1000, 0.1500, 0.2000, 0.2500, 0.3000, 0.4000, 0.5000, 0.6000, 0.7000, 0.8000, 0.9750, 1.1500, 1.3250, 1.5000, 1.7518, 2.0037, 2.2555, 2.5074");
           values ( \
-            "0.1670, 0.1950, 0.2413, 0.2893, 0.3385, 0.4313, 0.5085, 0.5745, 0.6328, 0.7338, 0.8098, 0.8768, 0.9920, 1.1275, 1.2395" \
+            "0.1670, 0.1950, 0.2413, 0.2893, 0.3385, 0.3873, 0.4313, 0.5085, 0.5745, 0.6328, 0.6855, 0.7338, 0.8098, 0.8768, 0.9373, 0.9920, 1.0635, 1.1275, 1.1858, 1.2395" \
           );
         }
       }

@@ -320,8 +320,12 @@ def delay_values(found: list[dict], results: list[dict]) -> dict:
 
 
 def run_study(ctx, found: list[dict], name: str, reuse: list[str] = (), jobs=None,
-              search_kind: str = worker.SEARCHES[0]) -> dict:
-    """Run the study, or read it back when a run of that name has finished."""
+              search_kind: str = worker.SEARCHES[0], only: str | None = None) -> dict:
+    """Run the study, or read it back when a run of that name has finished.
+
+    only: the pattern that chose the tables, kept so that refine reads the
+    same ones.
+    """
     path = Path(ctx.build) / STUDY / ctx.corner / f"{name}.json"
     if path.is_file():
         return load_run(Path(ctx.build), ctx.corner, name)
@@ -340,7 +344,7 @@ def run_study(ctx, found: list[dict], name: str, reuse: list[str] = (), jobs=Non
         pending = [dict(job, search=search_kind) for job in study_jobs(found, done)]
         results = schedule.run_searches(ctx, pending, jobs=jobs, label=name) if pending else []
     run = {"name": name, "corner": ctx.corner, "group": group, "search": search_kind,
-           "reused": list(reuse), "done": done,
+           "only": only, "reused": list(reuse), "done": done,
            "results": results, "searches": len(results),
            "simulations": sum(r.get("simulations", 0) for r in results),
            "cpu": sum(r.get("cpu", 0.0) for r in results),
