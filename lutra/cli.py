@@ -289,8 +289,10 @@ def cmd_study(args):
 def cmd_refine(args):
     ctx = base.context(args.corner, Path(args.build))
     run = study.load_run(Path(args.build), args.corner, args.run)
-    found = _study_tables(args.corner, args.cells, run.get("group", study.GROUPS[0]),
-                          run.get("only"))
+    found = study.studied(_study_tables(args.corner, args.cells,
+                                        run.get("group", study.GROUPS[0]), run.get("only")), run)
+    if not found:
+        raise study.StudyError(f"run {args.run} studied no table of {' '.join(args.cells)}")
     rows = study.judge(found, run, ctx.time_unit / 1e-12)
     path = grid.GRIDS / f"{args.corner}.toml"
     grids = study.refined_grids(found, rows, args.run, study.read_grid_file(path))

@@ -193,3 +193,18 @@ def test_a_study_pattern_keeps_only_the_tables_it_matches():
 def test_a_study_pattern_that_matches_nothing_fails():
     with pytest.raises(study.StudyError, match="no constraint table matches"):
         cli._study_tables(TYP, [CELLS[0]], "constraint", f"{CELLS[0]}/D/hold_falling/*")
+
+
+def test_refine_judges_only_the_tables_its_run_studied():
+    tables = cli._study_tables(TYP, [CELLS[0]], "constraint", f"{CELLS[0]}/D/*")
+    setup = [table for table in tables if "setup" in study.key_of(table)]
+    hold = [table for table in tables if "hold" in study.key_of(table)]
+    related, constrained, _ = study.table_points(setup[0])[0]
+    run = {"group": "constraint", "done": {},
+           "results": [{"key": study.point_key(setup[0], related, constrained), "good": True,
+                        "value": 0.1}]}
+    assert study.studied(tables, run) == setup[:1]
+    run["done"] = {study.point_key(hold[1], related, constrained): 0.1}
+    assert sorted(map(study.key_of, study.studied(tables, run))) == \
+        sorted(map(study.key_of, [setup[0], hold[1]]))
+    assert study.studied(tables, {"group": "constraint", "done": {}, "results": []}) == []

@@ -217,22 +217,25 @@ library (lutra_slow_1p08V_125C) {
           );
         }
         fall_constraint (lutra_constraint) {
-          index_1 ("0.0186, 0.0593, 0.1000, 0.2500, 0.4000, 0.6000, 0.8000, 1.0000, 1.2000, 1.5269, 1.8537, 2.1806, 2.5074");
-          index_2 ("0.0186, 0.1593, 0.3000, 0.4750, 0.6500, 1.0000, 1.7537, 2.5074");
+          index_1 ("0.0186, 0.0593, 0.1000, 0.1750, 0.2500, 0.4000, 0.6000, 0.8000, 1.0000, 1.2000, 1.5269, 1.8537, 2.0171, 2.1806, 2.3440, 2.5074");
+          index_2 ("0.0186, 0.0890, 0.1593, 0.3000, 0.4750, 0.6500, 0.8250, 1.0000, 1.3769, 1.7537, 2.5074");
           values ( \
-            "-0.0295, -0.0922, -0.1467, -0.1967, -0.2340, -0.2895, -0.3722, -0.4320", \
-            "-0.0142, -0.0772, -0.1322, -0.1842, -0.2237, -0.2830, -0.3697, -0.4320", \
-            "0.0003, -0.0622, -0.1185, -0.1725, -0.2150, -0.2790, -0.3722, -0.4380", \
-            "0.0443, -0.0175, -0.0750, -0.1327, -0.1797, -0.2552, -0.3700, -0.4525", \
-            "0.0773, 0.0153, -0.0425, -0.1012, -0.1502, -0.2300, -0.3552, -0.4472", \
-            "0.1120, 0.0500, -0.0077, -0.0677, -0.1180, -0.2005, -0.3327, -0.4320", \
-            "0.1405, 0.0785, 0.0208, -0.0400, -0.0907, -0.1750, -0.3120, -0.4155", \
-            "0.1650, 0.1033, 0.0455, -0.0157, -0.0672, -0.1525, -0.2925, -0.3995", \
-            "0.1870, 0.1250, 0.0675, 0.0063, -0.0455, -0.1320, -0.2742, -0.3840", \
-            "0.2185, 0.1570, 0.0995, 0.0378, -0.0142, -0.1017, -0.2470, -0.3597", \
-            "0.2465, 0.1850, 0.1280, 0.0663, 0.0138, -0.0745, -0.2217, -0.3365", \
-            "0.2718, 0.2105, 0.1535, 0.0920, 0.0393, -0.0495, -0.1980, -0.3145", \
-            "0.2950, 0.2338, 0.1770, 0.1155, 0.0625, -0.0262, -0.1760, -0.2937" \
+            "-0.0295, -0.0612, -0.0922, -0.1467, -0.1967, -0.2340, -0.2642, -0.2895, -0.3350, -0.3722, -0.4320", \
+            "-0.0142, -0.0457, -0.0772, -0.1322, -0.1842, -0.2237, -0.2560, -0.2830, -0.3307, -0.3697, -0.4320", \
+            "0.0003, -0.0310, -0.0622, -0.1185, -0.1725, -0.2150, -0.2497, -0.2790, -0.3307, -0.3722, -0.4380", \
+            "0.0243, -0.0067, -0.0377, -0.0947, -0.1512, -0.1967, -0.2350, -0.2680, -0.3265, -0.3737, -0.4477", \
+            "0.0443, 0.0135, -0.0175, -0.0750, -0.1327, -0.1797, -0.2200, -0.2552, -0.3185, -0.3700, -0.4525", \
+            "0.0773, 0.0463, 0.0153, -0.0425, -0.1012, -0.1502, -0.1927, -0.2300, -0.2982, -0.3552, -0.4472", \
+            "0.1120, 0.0808, 0.0500, -0.0077, -0.0677, -0.1180, -0.1615, -0.2005, -0.2725, -0.3327, -0.4320", \
+            "0.1405, 0.1093, 0.0785, 0.0208, -0.0400, -0.0907, -0.1352, -0.1750, -0.2492, -0.3120, -0.4155", \
+            "0.1650, 0.1338, 0.1033, 0.0455, -0.0157, -0.0672, -0.1120, -0.1525, -0.2282, -0.2925, -0.3995", \
+            "0.1870, 0.1560, 0.1250, 0.0675, 0.0063, -0.0455, -0.0910, -0.1320, -0.2087, -0.2742, -0.3840", \
+            "0.2185, 0.1875, 0.1570, 0.0995, 0.0378, -0.0142, -0.0602, -0.1017, -0.1797, -0.2470, -0.3597", \
+            "0.2465, 0.2155, 0.1850, 0.1280, 0.0663, 0.0138, -0.0325, -0.0745, -0.1535, -0.2217, -0.3365", \
+            "0.2595, 0.2288, 0.1980, 0.1410, 0.0793, 0.0265, -0.0197, -0.0617, -0.1412, -0.2095, -0.3255", \
+            "0.2718, 0.2410, 0.2105, 0.1535, 0.0920, 0.0393, -0.0075, -0.0495, -0.1290, -0.1980, -0.3145", \
+            "0.2838, 0.2528, 0.2223, 0.1655, 0.1040, 0.0510, 0.0045, -0.0377, -0.1175, -0.1867, -0.3042", \
+            "0.2950, 0.2643, 0.2338, 0.1770, 0.1155, 0.0625, 0.0160, -0.0262, -0.1065, -0.1760, -0.2937" \
           );
         }
       }
@@ -254,7 +257,7 @@ library (lutra_slow_1p08V_125C) {
           );
         }
         fall_constraint (lutra_constraint) {
-          index_1 ("0.0186, 0.1000, 0.2500, 0.4000, 0.6000, 0.8000, 1.2000, 1.8537, 2.1806, 2.5074");
+          index_1 ("0.0186, 0.1000, 0.2500, 0.4000, 0.6000, 0.8000, 1.2000, 1.5269, 1.8537, 2.1806, 2.5074");
           index_2 ("0.0186, 0.0890, 0.1593, 0.3000, 0.4750, 0.6500, 1.0000, 1.7537, 2.5074");
           values ( \
             "0.1910, 0.2223, 0.2538, 0.3163, 0.3868, 0.4495, 0.5550, 0.7305, 0.8680", \
@@ -264,6 +267,7 @@ library (lutra_slow_1p08V_125C) {
             "0.0063, 0.0375, 0.0693, 0.1318, 0.2025, 0.2668, 0.3743, 0.5525, 0.6903", \
             "-0.0290, 0.0023, 0.0338, 0.0958, 0.1660, 0.2303, 0.3380, 0.5168, 0.6555", \
             "-0.0857, -0.0542, -0.0230, 0.0380, 0.1075, 0.1715, 0.2790, 0.4588, 0.5988", \
+            "-0.1235, -0.0922, -0.0610, -0.0005, 0.0688, 0.1323, 0.2395, 0.4195, 0.5603", \
             "-0.1565, -0.1252, -0.0940, -0.0337, 0.0350, 0.0983, 0.2053, 0.3855, 0.5268", \
             "-0.1855, -0.1545, -0.1232, -0.0635, 0.0050, 0.0680, 0.1748, 0.3550, 0.4965", \
             "-0.2120, -0.1810, -0.1497, -0.0902, -0.0220, 0.0408, 0.1473, 0.3275, 0.4693" \

@@ -295,6 +295,17 @@ def measured(run: dict, found: list[dict] | None = None) -> dict:
     return values
 
 
+def studied(found: list[dict], run: dict) -> list[dict]:
+    """The tables of found that the run searched or read any point of.
+
+    A table written after the run, such as a group that the run's files
+    left out, has no point in it and is not judged.
+    """
+    keys = set(run.get("done", {})) | set(measured(run, found))
+    tables = {key.split("@")[0] for key in keys}
+    return [table for table in found if key_of(table) in tables]
+
+
 def delay_values(found: list[dict], results: list[dict]) -> dict:
     """Each delay table's value at each simulated point, the largest over side states.
 
