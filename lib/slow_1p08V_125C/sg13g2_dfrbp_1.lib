@@ -315,22 +315,24 @@ library (lutra_slow_1p08V_125C) {
           );
         }
         fall_constraint (lutra_constraint) {
-          index_1 ("0.0186, 0.0593, 0.1000, 0.2500, 0.4000, 0.6000, 0.8000, 1.0000, 1.2000, 1.5269, 1.8537, 2.1806, 2.5074");
-          index_2 ("0.0186, 0.1593, 0.3000, 0.4750, 0.6500, 1.0000, 1.7537, 2.5074");
+          index_1 ("0.0186, 0.0593, 0.1000, 0.1750, 0.2500, 0.4000, 0.6000, 0.8000, 1.0000, 1.2000, 1.5269, 1.8537, 2.1806, 2.3440, 2.5074");
+          index_2 ("0.0186, 0.0890, 0.1593, 0.3000, 0.4750, 0.6500, 0.8250, 1.0000, 1.3769, 1.7537, 2.5074");
           values ( \
-            "-0.0265, -0.0887, -0.1422, -0.1900, -0.2247, -0.2770, -0.3545, -0.4100", \
-            "-0.0110, -0.0735, -0.1280, -0.1777, -0.2152, -0.2707, -0.3517, -0.4097", \
-            "0.0035, -0.0587, -0.1140, -0.1665, -0.2070, -0.2672, -0.3535, -0.4145", \
-            "0.0483, -0.0135, -0.0702, -0.1267, -0.1730, -0.2460, -0.3557, -0.4327", \
-            "0.0813, 0.0195, -0.0377, -0.0957, -0.1437, -0.2217, -0.3432, -0.4315", \
-            "0.1158, 0.0540, -0.0032, -0.0625, -0.1120, -0.1932, -0.3230, -0.4192", \
-            "0.1440, 0.0820, 0.0248, -0.0355, -0.0857, -0.1690, -0.3035, -0.4052", \
-            "0.1680, 0.1060, 0.0488, -0.0120, -0.0627, -0.1475, -0.2860, -0.3915", \
-            "0.1893, 0.1275, 0.0700, 0.0090, -0.0425, -0.1282, -0.2695, -0.3780", \
-            "0.2198, 0.1580, 0.1008, 0.0393, -0.0127, -0.1000, -0.2447, -0.3567", \
-            "0.2465, 0.1850, 0.1280, 0.0663, 0.0138, -0.0745, -0.2217, -0.3365", \
-            "0.2708, 0.2095, 0.1525, 0.0905, 0.0378, -0.0512, -0.2000, -0.3165", \
-            "0.2930, 0.2318, 0.1750, 0.1133, 0.0600, -0.0292, -0.1795, -0.2975" \
+            "-0.0265, -0.0582, -0.0887, -0.1422, -0.1900, -0.2247, -0.2532, -0.2770, -0.3197, -0.3545, -0.4100", \
+            "-0.0110, -0.0425, -0.0735, -0.1280, -0.1777, -0.2152, -0.2455, -0.2707, -0.3155, -0.3517, -0.4097", \
+            "0.0035, -0.0275, -0.0587, -0.1140, -0.1665, -0.2070, -0.2400, -0.2672, -0.3150, -0.3535, -0.4145", \
+            "0.0280, -0.0030, -0.0337, -0.0902, -0.1452, -0.1895, -0.2262, -0.2577, -0.3130, -0.3570, -0.4252", \
+            "0.0483, 0.0175, -0.0135, -0.0702, -0.1267, -0.1730, -0.2120, -0.2460, -0.3065, -0.3557, -0.4327", \
+            "0.0813, 0.0503, 0.0195, -0.0377, -0.0957, -0.1437, -0.1852, -0.2217, -0.2882, -0.3432, -0.4315", \
+            "0.1158, 0.0848, 0.0540, -0.0032, -0.0625, -0.1120, -0.1550, -0.1932, -0.2637, -0.3230, -0.4192", \
+            "0.1440, 0.1128, 0.0820, 0.0248, -0.0355, -0.0857, -0.1297, -0.1690, -0.2420, -0.3035, -0.4052", \
+            "0.1680, 0.1368, 0.1060, 0.0488, -0.0120, -0.0627, -0.1075, -0.1475, -0.2222, -0.2860, -0.3915", \
+            "0.1893, 0.1583, 0.1275, 0.0700, 0.0090, -0.0425, -0.0875, -0.1282, -0.2045, -0.2695, -0.3780", \
+            "0.2198, 0.1888, 0.1580, 0.1008, 0.0393, -0.0127, -0.0587, -0.1000, -0.1777, -0.2447, -0.3567", \
+            "0.2465, 0.2155, 0.1850, 0.1280, 0.0663, 0.0138, -0.0327, -0.0745, -0.1535, -0.2217, -0.3365", \
+            "0.2708, 0.2400, 0.2095, 0.1525, 0.0905, 0.0378, -0.0090, -0.0512, -0.1310, -0.2000, -0.3165", \
+            "0.2820, 0.2513, 0.2208, 0.1640, 0.1023, 0.0490, 0.0023, -0.0402, -0.1202, -0.1897, -0.3072", \
+            "0.2930, 0.2623, 0.2318, 0.1750, 0.1133, 0.0600, 0.0133, -0.0292, -0.1100, -0.1795, -0.2975" \
           );
         }
       }
@@ -352,7 +354,7 @@ library (lutra_slow_1p08V_125C) {
           );
         }
         fall_constraint (lutra_constraint) {
-          index_1 ("0.0186, 0.1000, 0.2500, 0.4000, 0.6000, 0.8000, 1.2000, 1.8537, 2.1806, 2.5074");
+          index_1 ("0.0186, 0.1000, 0.2500, 0.4000, 0.6000, 0.8000, 1.2000, 1.5269, 1.8537, 2.1806, 2.5074");
           index_2 ("0.0186, 0.0890, 0.1593, 0.3000, 0.4750, 0.6500, 1.0000, 1.7537, 2.5074");
           values ( \
             "0.1965, 0.2278, 0.2593, 0.3215, 0.3920, 0.4553, 0.5615, 0.7395, 0.8808", \
@@ -362,6 +364,7 @@ library (lutra_slow_1p08V_125C) {
             "0.0108, 0.0420, 0.0738, 0.1363, 0.2070, 0.2715, 0.3793, 0.5578, 0.6960", \
             "-0.0247, 0.0065, 0.0383, 0.1003, 0.1705, 0.2348, 0.3428, 0.5220, 0.6613", \
             "-0.0817, -0.0505, -0.0190, 0.0420, 0.1118, 0.1758, 0.2835, 0.4640, 0.6043", \
+            "-0.1197, -0.0885, -0.0572, 0.0035, 0.0728, 0.1363, 0.2440, 0.4248, 0.5660", \
             "-0.1527, -0.1215, -0.0902, -0.0300, 0.0388, 0.1023, 0.2098, 0.3908, 0.5323", \
             "-0.1820, -0.1507, -0.1195, -0.0595, 0.0088, 0.0723, 0.1793, 0.3603, 0.5023", \
             "-0.2085, -0.1772, -0.1462, -0.0865, -0.0182, 0.0448, 0.1515, 0.3325, 0.4748" \
