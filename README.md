@@ -50,7 +50,7 @@ Four gates judge the written library, and CI fails when one misses. None of them
 
 `make report` (`bin/lutra report`) writes `reports/CORNER/CELL.md`, the error histograms against the kit per arc class and the list of misses, from the last `signoff` run, and PNG histograms to `build/reports/`. `make test` fails when the committed pages differ from the ones it writes.
 
-The interpolation study runs outside CI. `make study STUDY=S1 CORNER=typ_1p20V_25C` searches every midpoint of every constraint table of the committed files and writes `reports/CORNER/study_S1.md`. `make study STUDY=S4 GROUP=pulse` does the same for the `min_pulse_width` tables, and `GROUP=delay` simulates every midpoint of the delay and slew tables. `bin/lutra refine CELL... --run S1` adds the midpoints that missed to each table's own grid in `grids/CORNER.toml`, and, for a pulse width table, every midpoint that reads more than 2 ps below the direct width, which `make characterise` then uses. `bin/lutra characterise CELL... --pulses-only` or `--delays-only` writes the pulse widths, or the delay and slew tables, again on their grids and keeps every other group of the file.
+The interpolation study runs outside CI. `make study STUDY=S1 CORNER=typ_1p20V_25C` searches every midpoint of every constraint table of the committed files and writes `reports/CORNER/study_S1.md`. `make study STUDY=S4 GROUP=pulse` does the same for the `min_pulse_width` tables, and `GROUP=delay` simulates every midpoint of the delay and slew tables. On `bin/lutra study`, `--only PATTERN` studies the tables whose key matches, for example `'sg13g2_dfrbp_1/D/hold_rising/*'`. `bin/lutra refine CELL... --run S1` adds the midpoints that missed to each table's own grid in `grids/CORNER.toml`, and, for a pulse width table, every midpoint that reads more than 2 ps below the direct width, which `make characterise` then uses. `bin/lutra characterise CELL... --pulses-only` or `--delays-only` writes the pulse widths, or the delay and slew tables, again on their grids and keeps every other group of the file.
 
 ## Liberty editor
 
