@@ -1300,7 +1300,7 @@ Run TP2 gave the figures below for typ_1p20V_25C, from ``reports/timed_paths.typ
 
 Every arrival lies above ngspice's value, by 0.36 % on the heavily loaded net to 3.91 % on the lightly loaded ones, as the clock-to-output tables do at small loads. OpenSTA's smallest period lies 2.29 % below ngspice's. At the passing period tap_reg/Q is not delayed (run TP3), so the difference lies in the setup time, 0.2087 ns in place against 0.1957 ns from the table at a data transition of 0.215 ns. That data edge is the waveform of tap_reg/Q under 0.1 pF rather than the straight ramp of the characterisation, and its transition lies between grid points of the table; how the 13 ps divide between the two was not measured. At one endpoint the arrival, the period and the hold slack are also worked by hand from the subset's tables (``tests/test_timed_paths.py``), and the ngspice arrival there is held within 2 % of the clock-to-output table, closer than the 10 % between its rise and fall values.
 
-Run TP4 gave the figures below for slow_1p08V_125C, from ``reports/timed_paths.slow_1p08V_125C.txt``. All 26 figures lie within their bounds.
+Run TP5, on the files of T9, gave the figures below for slow_1p08V_125C, from ``reports/timed_paths.slow_1p08V_125C.txt``. All 26 figures lie within their bounds.
 
 .. list-table::
    :header-rows: 1
@@ -1325,8 +1325,8 @@ Run TP4 gave the figures below for slow_1p08V_125C, from ``reports/timed_paths.s
      - 83.4
    * - hold
      - bank0/Q_N to bank1/D
-     - 0.2609
-     - 0.2568
+     - 0.2612
+     - 0.2571
      - +4.1
      - 25.7
    * - hold
@@ -1343,15 +1343,192 @@ Run TP4 gave the figures below for slow_1p08V_125C, from ``reports/timed_paths.s
      - 36.2
    * - hold time in place
      - bank1/D fall
-     - -0.0423
-     - -0.0427
+     - -0.0426
+     - -0.0430
      - +0.4
      - 5.0
    * - hold time in place
      - tap_reg/D fall
-     - -0.0326
+     - -0.0327
      - -0.0343
-     - +1.7
+     - +1.6
      - 5.0
 
 The worst figure at slow is the setup time in place at bank0/D rise, 7.50 % of ngspice's value against the 10 % bound. The period and the setup time in place differ by about twice as many ps as at typ (-25.3 and -27.1 ps against -11.7 and -13.0 ps), which is 3.03 % and 7.50 % of ngspice's value against 2.29 % and 6.23 %.
+
+13 Slow corner
+==============
+
+slow_1p08V_125C pairs the kit's Liberty file of that name with the section mos_ss of cornerMOSlv.lib, at 1.08 V and 125 degC. Its header, thresholds, derate and operating conditions are read from the kit's file and matched as at typ, and ``make lib`` merges its files into ``build/lib/slow_1p08V_125C/``. Every gate, report, sample and timed-path target of the Makefile runs at each corner of ``BUILT``, and ``make CORNER=slow_1p08V_125C`` characterises and merges that corner alone.
+
+13.1 Grids and characterisation
+-------------------------------
+
+Each table of the slow corner started from its refined typ grid, written to ``grids/slow_1p08V_125C.toml`` by ``lutra seed-grids``, which names every point with the typ run that added it (``typ_1p20V_25C S1``). The slow corner's own study runs then added the points named by their bare run names. The characterisation runs are listed below, each on 2 cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Command and conditions
+     - Result
+   * - T7
+     - ``lutra characterise sg13g2_dfrbp_1 sg13g2_dfrbpq_2 --corner slow_1p08V_125C --jobs 7`` on the seeded grids, no slow run in the cache
+     - 510 and 518 searches, first points 26.3 and 25.9 simulations and seeded points 15.5 and 15.4 (means), 212 CPU min, 30.8 min wall; D hold of sg13g2_dfrbp_1 left out (section 4)
+   * - T8
+     - sg13g2_dfrbp_1 again with the fine-step rerun of section 4, the cache of T7
+     - one search on the 2 ps step, D hold rise at (0.4, 2.5074) ns at -416.0 ps, no group left out
+   * - P7
+     - ``--pulses-only`` on the pulse grids that S9 refined, the cache of S9
+     - 136 and 132 searches, 333 CPU s, no group left out
+   * - T9
+     - both cells on the grids that S8 and S11 refined, the cache of the runs before
+     - 610 and 623 searches, 530 CPU s, nearly all from the cache, no group left out; the committed files
+
+13.2 Study passes
+-----------------
+
+The study of section 11 ran at slow on every group. The passes are listed below. A pass with ``--reuse`` reads the points of the earlier runs that are still midpoints and searches only the new ones, and S11 studied the D hold tables of sg13g2_dfrbp_1 alone (``--only``), since T7 had left them out of the files that S8 judged.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Group and files judged
+     - Midpoints
+     - Searches or simulations
+     - Simulations
+     - CPU min
+     - Wall
+     - Outside the bound
+     - Points added
+   * - S8
+     - constraint, T7 and T8, every table but D hold of sg13g2_dfrbp_1
+     - 1606
+     - 1606
+     - 31,240
+     - 407
+     - 84.8 min on 6 workers
+     - 10, and one failed search
+     - 1.5269 ns to index_1 of both D setup fall tables; 0.175, 2.0171, 2.344 ns and 0.089, 0.825, 1.3769 ns to D hold fall of sg13g2_dfrbpq_2
+   * - S9
+     - pulse, T7 and T8
+     - 73
+     - 204
+     - 5,242
+     - 64.4
+     - 40.3 min on 2 workers
+     - 0, and 15 more than 2 ps low
+     - 11 transitions over the CLK and RESET_B tables
+   * - S10
+     - delay, T7 and T8
+     - 2898
+     - 1932 simulations
+     - 1,932
+     - 43.0
+     - 29.4 min on 2 workers
+     - 0
+     - none
+   * - S11
+     - constraint, T8, D hold of sg13g2_dfrbp_1
+     - 454
+     - 454
+     - 8,536
+     - 106.5
+     - 49 min, 2 and then 6 workers
+     - 8
+     - 0.175, 2.344 ns and 0.089, 0.825, 1.3769 ns to D hold fall of sg13g2_dfrbp_1
+   * - S12
+     - pulse, P7
+     - 88
+     - 96
+     - 2,745
+     - 29.8
+     - 18.5 min on 2 workers
+     - 0, and none more than 2 ps low
+     - none
+   * - S13
+     - constraint, T9, sg13g2_dfrbpq_2, reusing S8
+     - 1267
+     - 311
+     - 6,594
+     - 84.5
+     - 24.5 min on 4 workers
+     - 0
+     - none
+   * - S14
+     - constraint, T9, sg13g2_dfrbp_1, reusing S8 and S11
+     - 1220
+     - 268
+     - 5,502
+     - 73.0
+     - 19.3 min on 4 workers
+     - 0
+     - none
+
+The constraint passes took 671 CPU minutes, against 1,091 for the three typ passes S1 to S3, because the slow grids started from the refined typ grids, and with the pulse and delay passes the study at slow took 808 CPU minutes. The worst constraint midpoints on the written grids are the D setup fall of sg13g2_dfrbpq_2 at (1.0, 0.1241) ns, +1.95 ps, and the D hold rise of sg13g2_dfrbp_1 at (0.175, 0.0186) ns, -1.95 ps, both against 2.0 ps. The failed search of S8 (D hold rise of sg13g2_dfrbpq_2 at (0.0389, 1.0) ns) ran before the fine-step rerun was built, and S13 searched it again and found it within the bound. The pulse midpoints read -1.96 to +8.15 ps on the written grids (S12), and the delay and slew tables keep their 8 by 8 grids: 532 of the 1449 delay midpoints read more than 2 ps low, down to -9.16 ps at the Q_N rise of the RESET_B arc of sg13g2_dfrbp_1 against a 36.9 ps bound, and the slews read within -1.39 and +1.93 ps (S10, section 11.7).
+
+The grid of every table at both corners is given below. The delay and slew tables are 8 by 8 at both corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+   * - sg13g2_dfrbp_1 D setup_rising rise_constraint
+     - 8 by 6
+     - 8 by 6
+   * - sg13g2_dfrbp_1 D setup_rising fall_constraint
+     - 10 by 9
+     - 11 by 9
+   * - sg13g2_dfrbp_1 D hold_rising rise_constraint
+     - 9 by 8
+     - 9 by 8
+   * - sg13g2_dfrbp_1 D hold_rising fall_constraint
+     - 13 by 8
+     - 15 by 11
+   * - sg13g2_dfrbp_1 RESET_B recovery_rising rise_constraint
+     - 8 by 6
+     - 8 by 6
+   * - sg13g2_dfrbp_1 RESET_B removal_rising rise_constraint
+     - 7 by 6
+     - 7 by 6
+   * - sg13g2_dfrbp_1 CLK min_pulse_width rise_constraint (high)
+     - 12
+     - 15
+   * - sg13g2_dfrbp_1 CLK min_pulse_width fall_constraint (low)
+     - 12
+     - 13
+   * - sg13g2_dfrbp_1 RESET_B min_pulse_width fall_constraint (low)
+     - 16
+     - 20
+   * - sg13g2_dfrbpq_2 D setup_rising rise_constraint
+     - 8 by 6
+     - 8 by 6
+   * - sg13g2_dfrbpq_2 D setup_rising fall_constraint
+     - 10 by 9
+     - 11 by 9
+   * - sg13g2_dfrbpq_2 D hold_rising rise_constraint
+     - 9 by 8
+     - 9 by 8
+   * - sg13g2_dfrbpq_2 D hold_rising fall_constraint
+     - 13 by 8
+     - 16 by 11
+   * - sg13g2_dfrbpq_2 RESET_B recovery_rising rise_constraint
+     - 8 by 6
+     - 8 by 6
+   * - sg13g2_dfrbpq_2 RESET_B removal_rising rise_constraint
+     - 8 by 6
+     - 8 by 6
+   * - sg13g2_dfrbpq_2 CLK min_pulse_width rise_constraint (high)
+     - 12
+     - 14
+   * - sg13g2_dfrbpq_2 CLK min_pulse_width fall_constraint (low)
+     - 12
+     - 12
+   * - sg13g2_dfrbpq_2 RESET_B min_pulse_width fall_constraint (low)
+     - 15
+     - 20
+
+The per-cell files at slow are 22.6 KB (sg13g2_dfrbp_1) and 17.1 KB (sg13g2_dfrbpq_2), under the 50 KB limit.
