@@ -754,6 +754,16 @@ The table below holds every failing case found in the plan and in the builds, wi
      - high
      - The constraint deck that the characterisation writes is checked line by line against a corner table typed in the test, and the typ deck is refused by the slow checker and the other way round. D setup and hold of sg13g2_dfrbp_1 at slow are compared with the separately written deck at +1 ps and -1 ps.
      - ``test_corner_deck.py``; ``test_second_opinion.py`` at both corners
+   * - N-5
+     - At slow the hold bisection of the timed paths failed at its passing end (0.2027 ns at sr0_reg/Q to tap_reg/D): the delayed clock also launched tap_reg late, and at the SDC's 1.0 ns period the path from tap_reg/Q to bank0/D had only 0.19 ns of setup slack.
+     - high
+     - The hold runs take twice the SDC's period. At typ the report is unchanged (run TP4), and at slow all 26 figures lie within their bounds (run TP5).
+     - ``test_paths.py`` hold runs take twice the SDC period; a hold skew bracket reaching half the hold period fails; the paths stage at both corners
+   * - N-6
+     - ``lutra refine --run S8`` refused to judge the slow files, since they held the D hold tables of sg13g2_dfrbp_1 that T8 wrote after S8 had started.
+     - low
+     - Refine judges the tables that its run studied, and fails when the run studied none of the named cells.
+     - ``test_corner_grids.py`` refine judges only the tables its run studied
    * - Q-1
      - With the slow files committed, ten tests of ``test_editor.py`` took the first file of a sorted list of every corner's files, now a slow one, and compared it with the typ header; the slow corner had no class bounds, timed-path report or report pages yet.
      - high

@@ -383,7 +383,7 @@ The figures below come from the bisection runs before build order step 4.
 7.3 Runs
 --------
 
-The runs are listed below.
+The runs at typ_1p20V_25C are listed below, and those at slow_1p08V_125C in section 13.
 
 .. list-table::
    :header-rows: 1
@@ -624,62 +624,73 @@ The recovery and removal deck (``test_second_opinion_async.py``) first ran with 
 9 CI stage times
 ================
 
-The stage times below were measured in run CI23, on 2 cores of an otherwise idle machine with the pulse width points in the unseen-points gate, in run CI21, on 2 cores of an otherwise idle machine with the timed paths, and in run CI12, on 2 cores with the interpolating search, while unit tests of single-line mutants ran on 4 other cores for its first two minutes. The column for run CI8, the last one with the bisection, was measured while run S3 held the other 6 cores.
+The stage times below were measured in run CI25, on 2 cores with both typ_1p20V_25C and slow_1p08V_125C built (each corner stage gives typ first), while short unit test runs took one other core at times, in run CI23, on 2 cores of an otherwise idle machine with the pulse width points in the unseen-points gate, in run CI21, on 2 cores of an otherwise idle machine with the timed paths, and in run CI12, on 2 cores with the interpolating search, while unit tests of single-line mutants ran on 4 other cores for its first two minutes. The column for run CI8, the last one with the bisection, was measured while run S3 held the other 6 cores.
 
 .. list-table::
    :header-rows: 1
 
    * - Stage
+     - CI25
      - CI23
      - CI21
      - CI12
      - CI8
    * - set-up (virtual environment from the package index) and the pending list
+     - 29 s
      - 21 s
      - 27 s
      - 18 s
      - 34 s
    * - unit tests
+     - 274 s (1743 tests)
      - 168 s (1663 tests)
      - 236 s (1535 tests)
      - 104 s (954 tests)
      - 107 s (728 tests)
    * - CI sample (16 searches, 4 delay points, 48 capacitance runs)
+     - 132 s and 120 s, 16.9 and 19.1 simulations in 11.0 and 13.1 ngspice runs a search
      - 91 s, 16.9 simulations in 11.0 ngspice runs a search
      - 107 s, 16.9 simulations in 11.0 ngspice runs a search
      - 91 s, 16.9 simulations in 11.0 ngspice runs a search
      - 247 s
    * - merge, with the header and digest checks
+     - 2 s
      - 1 s
      - 2 s
      - 1 s
      - 2 s
    * - timed paths (Yosys, OpenSTA and 26 ngspice runs)
+     - 249 s and 248 s, the hold runs at twice the SDC's period
      - 192 s
      - 194 s
      - not built
      - not built
    * - unseen-points gate (8 constraint points, 1 side state each, and from CI23 6 pulse width points)
+     - 226 s and 202 s, 14 points a corner
      - 181 s, 14 points and 24 searches (the 6 pulse width points at 2 or 4 side states)
      - 68 s
      - 35 s
      - 106 s
    * - ``signoff run``, with the two planted faults
+     - 273 s, of which the faults took 232 s
      - 201 s, of which 172 s
      - 199 s, of which the faults' rebuilds and checks took 166 s
      - 116 s, of which 100 s
      - 309 s, of which 271 s
    * - class bounds
+     - 1 s and 2 s
      - 2 s
      - 2 s
      - 1 s
      - 1 s
    * - reports written again and compared
+     - 4 s and 6 s
      - 6 s
      - 6 s
      - 4 s
      - 8 s
    * - whole ``.ci/run``
+     - 29 min 28 s, SIGNOFF OPEN with only pending rows open
      - 14 min 23 s, SIGNOFF OPEN with only pending rows open
      - 14 min 1 s, SIGNOFF OPEN with only pending rows open
      - 6 min 10 s, SIGNOFF OPEN with only pending rows open
@@ -1532,3 +1543,94 @@ The grid of every table at both corners is given below. The delay and slew table
      - 20
 
 The per-cell files at slow are 22.6 KB (sg13g2_dfrbp_1) and 17.1 KB (sg13g2_dfrbpq_2), under the 50 KB limit.
+
+13.3 Accuracy
+-------------
+
+The gates of section 11 and the timed paths of section 12 run at slow as at typ, each against its own ngspice runs. Run SO8, on the files of T9, gave the figures below. The unseen points are those of run U6, also on the files of T9.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+   * - kit median error of constraints (goal at most 25 %)
+     - 7.10 % over 893 entries
+     - 7.42 % over 1059 entries
+   * - kit median error of delays and slews (bound 25 %)
+     - 2.23 % over 1152 entries
+     - 2.20 % over 1152 entries
+   * - arcs items of ``signoff``
+     - 60 of 60
+     - 60 of 60
+   * - data class, median error against the kit and bound
+     - 8.59 ps against 40.6 ps
+     - 14.04 ps against 79.1 ps (cap 95.36 ps)
+   * - async class, median error against the kit and bound
+     - 10.13 ps against 12.2 ps
+     - 9.64 ps against 29.3 ps (cap 128.32 ps)
+   * - unseen points
+     - 14 of 14 within the bound (U5)
+     - 14 of 14 within the bound
+   * - worst unseen point, by share of its bound
+     - RESET_B low pulse of sg13g2_dfrbp_1 at 0.7113 ns, -1.50 ps against 25.59 ps
+     - recovery of sg13g2_dfrbp_1 at (0.5313, 0.2287) ns, +1.62 ps against 10.00 ps
+   * - worst timed path, by share of its bound
+     - setup time in place at bank0/D rise, -13.0 ps against 20.9 ps
+     - setup time in place at bank0/D rise, -27.1 ps against 36.2 ps
+
+The slow class bounds are measured as at typ (section 11.3) from the records of T9 and the reference CSV of SO8. Both sums are about twice the typ figures, because the gap between the pushout and pass-fail values grows with the slower cell (a median of 40.50 ps against 22.03 ps for data) and the kit's values lie further from the pass-fail value (38.51 ps against 18.55 ps). The unseen points at slow lie elsewhere in each table than at typ and on the other cell of each pair (``signoff/unseen_points.toml``). Their errors run from -3.15 to +3.23 ps, and the six pulse width points read 0.50 to 1.49 ps low.
+
+The separately written deck of section 8 runs at slow with the corner typed in the test, mos_ss at 1.08 V and 125 degC. At D of sg13g2_dfrbp_1 at 18.6 ps on both pins, the setup value of 211.3 ps passes 1 ps above it, with clock-to-Q of 317.5 ps and Q_N of 275.1 ps against limits of 322.2 and 275.8 ps, and fails 1 ps below it on Q_N (276.5 ps). The hold value of -26.5 ps passes and fails the same way (Q_N 274.4 ps at +1 ps, 276.6 ps at -1 ps). ``test_corner_deck.py`` renders the constraint deck that the characterisation writes at each corner and checks its model section, ``.temp``, supply and stimulus levels against the same typed table, and the typ deck is refused by the slow checks and the other way round.
+
+13.4 CI time at six cells and three corners
+-------------------------------------------
+
+Run CI25 took 29 min 28 s on 2 cores with 2 cells at 2 corners (section 9). The estimate below scales each of its stage times to the 6 cells of the specification at its 3 signed corners. Each rule is stated, and none was measured on cells that are not built.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - CI25
+     - Rule
+     - 6 cells, 3 corners
+   * - set-up and pending list
+     - 29 s
+     - constant
+     - 29 s
+   * - unit tests
+     - 274 s
+     - half as many tests again for the per-cell and per-corner cases
+     - 411 s
+   * - CI sample
+     - 126 s a corner
+     - one cell a corner
+     - 378 s
+   * - merge
+     - 2 s
+     - per corner
+     - 3 s
+   * - timed paths
+     - 247 s a corner, 26 ngspice runs
+     - 2 relaxed, 8 period and 8 hold runs for each of 6 capturing cells, 58 runs, each about 10 registers instead of 6
+     - 918 s a corner, 2754 s
+   * - unseen points
+     - 214 s a corner, 14 points
+     - 4 points for each of 5 classes and about 10 pulse width points, about 2.2 times the searches
+     - 470 s a corner, 1410 s
+   * - ``signoff run``
+     - 273 s, of which 232 s faults
+     - logic and arcs per cell and corner (4.5 times), the sample fault at 3 corners and the two faults not yet built (merge and dropped ``when``) about as long as the two built ones together
+     - 837 s
+   * - class bounds and reports
+     - 13 s
+     - per cell and corner
+     - 60 s
+   * - whole run
+     - 29 min 28 s
+     -
+     - about 98 min
+
+The estimate passes both 45 and 60 minutes. The timed paths grow most, since each capturing cell adds a hold bisection of 8 runs at every corner, and then the unseen points. Two changes, neither built, would keep the run under 60 minutes (about 57 by the same rules). The timed paths could confirm the committed ngspice brackets of ``reports/timed_paths.CORNER.txt``, simulating both ends of each (2 runs for each figure instead of 8, 16 runs a corner) and bisecting again only where an end no longer passes or fails as written, which cuts that stage to about 760 s. The unseen-points searches could start from a committed direct-search value of each point, as the CI sample starts from the committed table, which would bring a search near the 13 simulations of a seeded point (section 7.1) and the stage to about 920 s. The estimate stands on ``signoff/pending`` as ``plan:budget:ci-time``.

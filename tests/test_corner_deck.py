@@ -3,9 +3,9 @@
 # ---------------------------------------------------------------------------
 import re
 from pathlib import Path
-from typing import NamedTuple
 
 import pytest
+from test_second_opinion import CORNERS, TYPICAL, Corner
 
 from lutra import method, spice
 from lutra.characterise import base, worker
@@ -15,22 +15,7 @@ MODELS    = "cornerMOSlv.lib"
 SLEW      = 0.0186                   # ns, first grid point of both axes
 MARGIN    = 100e-12                  # any margin, the corner lines do not depend on it
 TOLERANCE = 1e-9
-
-
-class Corner(NamedTuple):
-    section: str
-    vdd: float                       # V
-    temperature: float               # degC
-
-
-# Typed here rather than read from corners/corners.toml, so that the checks
-# do not take the characterisation's own view of a corner.
-CORNERS = {
-    "typ_1p20V_25C":   Corner("mos_tt", 1.20,  25),
-    "slow_1p08V_125C": Corner("mos_ss", 1.08, 125),
-}
-TYPICAL = "typ_1p20V_25C"
-SLOW    = "slow_1p08V_125C"
+SLOW      = "slow_1p08V_125C"
 
 
 class DeckError(RuntimeError):

@@ -208,3 +208,11 @@ def test_refine_judges_only_the_tables_its_run_studied():
     assert sorted(map(study.key_of, study.studied(tables, run))) == \
         sorted(map(study.key_of, [setup[0], hold[1]]))
     assert study.studied(tables, {"group": "constraint", "done": {}, "results": []}) == []
+
+
+def test_refine_of_a_run_that_studied_none_of_the_cells_fails(monkeypatch, capsys):
+    empty = {"name": "S0", "group": "constraint", "done": {}, "results": []}
+    monkeypatch.setattr(study, "load_run", lambda build, corner, name: empty)
+    monkeypatch.setattr(grid, "GRIDS", Path("/nonexistent"))
+    assert cli.main(["refine", CELLS[0], "--corner", TYP, "--run", "S0"]) == 2
+    assert "studied no table" in capsys.readouterr().err
