@@ -624,30 +624,34 @@ The recovery and removal deck (``test_second_opinion_async.py``) first ran with 
 9 CI stage times
 ================
 
-The stage times below were measured in run CI25, on 2 cores with both typ_1p20V_25C and slow_1p08V_125C built (each corner stage gives typ first), while short unit test runs took one other core at times, in run CI23, on 2 cores of an otherwise idle machine with the pulse width points in the unseen-points gate, in run CI21, on 2 cores of an otherwise idle machine with the timed paths, and in run CI12, on 2 cores with the interpolating search, while unit tests of single-line mutants ran on 4 other cores for its first two minutes. The column for run CI8, the last one with the bisection, was measured while run S3 held the other 6 cores.
+The stage times below were measured in runs CI26 and CI25, on 2 cores with both typ_1p20V_25C and slow_1p08V_125C built (each corner stage gives typ first). CI26 ran on an otherwise idle machine, and CI25 while short unit test runs took one other core at times, which may account for its longer gate stages. The earlier columns come from run CI23, on 2 cores of an otherwise idle machine with the pulse width points in the unseen-points gate, in run CI21, on 2 cores of an otherwise idle machine with the timed paths, and in run CI12, on 2 cores with the interpolating search, while unit tests of single-line mutants ran on 4 other cores for its first two minutes. The column for run CI8, the last one with the bisection, was measured while run S3 held the other 6 cores.
 
 .. list-table::
    :header-rows: 1
 
    * - Stage
+     - CI26
      - CI25
      - CI23
      - CI21
      - CI12
      - CI8
    * - set-up (virtual environment from the package index) and the pending list
+     - 22 s
      - 29 s
      - 21 s
      - 27 s
      - 18 s
      - 34 s
    * - unit tests
+     - 226 s (1744 tests)
      - 274 s (1743 tests)
      - 168 s (1663 tests)
      - 236 s (1535 tests)
      - 104 s (954 tests)
      - 107 s (728 tests)
    * - CI sample (16 searches, 4 delay points, 48 capacitance runs)
+     - 112 s and 128 s
      - 132 s and 120 s, 16.9 and 19.1 simulations in 11.0 and 13.1 ngspice runs a search
      - 91 s, 16.9 simulations in 11.0 ngspice runs a search
      - 107 s, 16.9 simulations in 11.0 ngspice runs a search
@@ -655,41 +659,48 @@ The stage times below were measured in run CI25, on 2 cores with both typ_1p20V_
      - 247 s
    * - merge, with the header and digest checks
      - 2 s
+     - 2 s
      - 1 s
      - 2 s
      - 1 s
      - 2 s
    * - timed paths (Yosys, OpenSTA and 26 ngspice runs)
+     - 194 s and 163 s
      - 249 s and 248 s, the hold runs at twice the SDC's period
      - 192 s
      - 194 s
      - not built
      - not built
    * - unseen-points gate (8 constraint points, 1 side state each, and from CI23 6 pulse width points)
+     - 132 s and 165 s
      - 226 s and 202 s, 14 points a corner
      - 181 s, 14 points and 24 searches (the 6 pulse width points at 2 or 4 side states)
      - 68 s
      - 35 s
      - 106 s
    * - ``signoff run``, with the two planted faults
+     - 237 s, of which 192 s
      - 273 s, of which the faults took 232 s
      - 201 s, of which 172 s
      - 199 s, of which the faults' rebuilds and checks took 166 s
      - 116 s, of which 100 s
      - 309 s, of which 271 s
    * - class bounds
+     - 1 s and 1 s
      - 1 s and 2 s
      - 2 s
      - 2 s
      - 1 s
      - 1 s
    * - reports written again and compared
+     - 4 s and 4 s
      - 4 s and 6 s
      - 6 s
      - 6 s
      - 4 s
      - 8 s
    * - whole ``.ci/run``
+     - 23 min 11 s, SIGNOFF OPEN with only pending rows open
      - 29 min 28 s, SIGNOFF OPEN with only pending rows open
      - 14 min 23 s, SIGNOFF OPEN with only pending rows open
      - 14 min 1 s, SIGNOFF OPEN with only pending rows open
@@ -1587,50 +1598,50 @@ The separately written deck of section 8 runs at slow with the corner typed in t
 13.4 CI time at six cells and three corners
 -------------------------------------------
 
-Run CI25 took 29 min 28 s on 2 cores with 2 cells at 2 corners (section 9). The estimate below scales each of its stage times to the 6 cells of the specification at its 3 signed corners. Each rule is stated, and none was measured on cells that are not built.
+Run CI26 took 23 min 11 s on 2 cores with 2 cells at 2 corners (section 9). The estimate below scales each of its stage times to the 6 cells of the specification at its 3 signed corners. Each rule is stated, and none was measured on cells that are not built.
 
 .. list-table::
    :header-rows: 1
 
    * - Stage
-     - CI25
+     - CI26
      - Rule
      - 6 cells, 3 corners
    * - set-up and pending list
-     - 29 s
+     - 22 s
      - constant
-     - 29 s
+     - 22 s
    * - unit tests
-     - 274 s
+     - 226 s
      - half as many tests again for the per-cell and per-corner cases
-     - 411 s
+     - 339 s
    * - CI sample
-     - 126 s a corner
+     - 120 s a corner
      - one cell a corner
-     - 378 s
+     - 360 s
    * - merge
      - 2 s
      - per corner
      - 3 s
    * - timed paths
-     - 247 s a corner, 26 ngspice runs
+     - 179 s a corner, 26 ngspice runs
      - 2 relaxed, 8 period and 8 hold runs for each of 6 capturing cells, 58 runs, each about 10 registers instead of 6
-     - 918 s a corner, 2754 s
+     - 664 s a corner, 1991 s
    * - unseen points
-     - 214 s a corner, 14 points
+     - 149 s a corner, 14 points
      - 4 points for each of 5 classes and about 10 pulse width points, about 2.2 times the searches
-     - 470 s a corner, 1410 s
+     - 327 s a corner, 980 s
    * - ``signoff run``
-     - 273 s, of which 232 s faults
+     - 237 s, of which 192 s faults
      - logic and arcs per cell and corner (4.5 times), the sample fault at 3 corners and the two faults not yet built (merge and dropped ``when``) about as long as the two built ones together
-     - 837 s
+     - 760 s
    * - class bounds and reports
-     - 13 s
+     - 10 s
      - per cell and corner
-     - 60 s
+     - 45 s
    * - whole run
-     - 29 min 28 s
+     - 23 min 11 s
      -
-     - about 98 min
+     - about 75 min
 
-The estimate passes both 45 and 60 minutes. The timed paths grow most, since each capturing cell adds a hold bisection of 8 runs at every corner, and then the unseen points. Two changes, neither built, would keep the run under 60 minutes (about 57 by the same rules). The timed paths could confirm the committed ngspice brackets of ``reports/timed_paths.CORNER.txt``, simulating both ends of each (2 runs for each figure instead of 8, 16 runs a corner) and bisecting again only where an end no longer passes or fails as written, which cuts that stage to about 760 s. The unseen-points searches could start from a committed direct-search value of each point, as the CI sample starts from the committed table, which would bring a search near the 13 simulations of a seeded point (section 7.1) and the stage to about 920 s. The estimate stands on ``signoff/pending`` as ``plan:budget:ci-time``.
+The estimate passes both 45 and 60 minutes, and by the slower stage times of CI25 it would be about 98 minutes. The timed paths grow most, since each capturing cell adds a hold bisection of 8 runs at every corner, and then the unseen points. Two changes, neither built, would bring the run to about 45 minutes by the same rules. The timed paths could confirm the committed ngspice brackets of ``reports/timed_paths.CORNER.txt``, simulating both ends of each (2 runs for each figure instead of 8, 16 runs a corner) and bisecting again only where an end no longer passes or fails as written, which cuts that stage to about 550 s. The unseen-points searches could start from a committed direct-search value of each point, as the CI sample starts from the committed table, which would bring a search near the 13 simulations of a seeded point (section 7.1) and the stage to about 640 s. The estimate stands on ``signoff/pending`` as ``plan:budget:ci-time``.
