@@ -2,7 +2,7 @@
 LUTRA design review findings
 =============================
 
-The table below holds every failing case found in the plan and in the builds, with its severity, the fix (or the reason for none) and the test or run that covers it. DR rows come from the review of the plan, R rows from the second review of the plan, B rows from the first build, and F rows from a review of the first build's changes to the plan by one reviewer who had no part in the work. L rows come from the build of the Liberty editor (build order step 2), and E rows from a review of that build by one reviewer who had no part in it, each with a failing case that was run. G rows come from the build of the accuracy gates and the grid study (build order step 3), and V rows from a review of that build by one reviewer who had no part in it, again each with a failing case that was run. M rows are mutants of seeded draws of 40 single-line mutants over ``lutra/`` that the unit tests let through, M-1 to M-9 at a review of the first build, M-10 to M-14 at a review of the landing of the Liberty editor, the accuracy gates and the first repair, and M-15 to M-19 at a review of the landings of the search-cost step, the second repair and the pulse widths (seed 20261221). P rows are the other findings of the first of those reviews. Each M row names the test that now fails on the mutant, found by applying the mutant once to a copy of the project and running the unit tests there, or says why no output can change. S rows come from the build of the search-cost step (build order step 4), and I rows from a review of that build by one reviewer who had no part in it, each with a failing case that was run or worked through the code. C rows come from a review, by one reviewer who had no part in the work, of the split of the characterisation driver into one module for each stage and of the ``bin/lutra`` command, each with a failing case that was run. W rows come from the build of the minimum pulse widths, and X rows from a review of that build by one reviewer who had no part in it. T rows come from the build of the timed paths (build order step 5), and Y rows from a review of that build by one reviewer who had no part in it. Z rows come from the repair that put the pulse width tables under the unseen-points gate and the interpolation study, studied the delay and slew tables and added the recovery and removal second opinion, and K rows from a review of that repair by one reviewer who had no part in it. N rows come from the build of the slow corner (build order step 6), and Q rows from a review of that build by one reviewer who had no part in it. A row whose part is not built yet names the build step that will cover it.
+The table below holds every failing case found in the plan and in the builds, with its severity, the fix (or the reason for none) and the test or run that covers it. DR rows come from the review of the plan, R rows from the second review of the plan, B rows from the first build, and F rows from a review of the first build's changes to the plan by one reviewer who had no part in the work. L rows come from the build of the Liberty editor (build order step 2), and E rows from a review of that build by one reviewer who had no part in it, each with a failing case that was run. G rows come from the build of the accuracy gates and the grid study (build order step 3), and V rows from a review of that build by one reviewer who had no part in it, again each with a failing case that was run. M rows are mutants of seeded draws of 40 single-line mutants over ``lutra/`` that the unit tests let through, M-1 to M-9 at a review of the first build, M-10 to M-14 at a review of the landing of the Liberty editor, the accuracy gates and the first repair, M-15 to M-19 at a review of the landings of the search-cost step, the second repair and the pulse widths (seed 20261221), and M-20 to M-23 at a review of the landings of the timed paths, the third repair and the slow corner (seed 20261222). P rows are the other findings of the first of those reviews. Each M row names the test that now fails on the mutant, found by applying the mutant once to a copy of the project and running the unit tests there, or says why no output can change. S rows come from the build of the search-cost step (build order step 4), and I rows from a review of that build by one reviewer who had no part in it, each with a failing case that was run or worked through the code. C rows come from a review, by one reviewer who had no part in the work, of the split of the characterisation driver into one module for each stage and of the ``bin/lutra`` command, each with a failing case that was run. W rows come from the build of the minimum pulse widths, and X rows from a review of that build by one reviewer who had no part in it. T rows come from the build of the timed paths (build order step 5), and Y rows from a review of that build by one reviewer who had no part in it. Z rows come from the repair that put the pulse width tables under the unseen-points gate and the interpolation study, studied the delay and slew tables and added the recovery and removal second opinion, and K rows from a review of that repair by one reviewer who had no part in it. N rows come from the build of the slow corner (build order step 6), and Q rows from a review of that build by one reviewer who had no part in it. H rows come from the repair of the simulation settings, the study's judgement and the setup time in place, after a review of the landings of the timed paths, the third repair and the slow corner. A row whose part is not built yet names the build step that will cover it.
 
 .. list-table::
    :header-rows: 1
@@ -418,6 +418,26 @@ The table below holds every failing case found in the plan and in the builds, wi
      - none
      - The field is removed from pulse jobs, and a test holds that a pulse job carries its level and no edge.
      - ``test_table_study.py`` pulse and delay jobs run on the refined grids
+   * - M-20
+     - ``(table.axis(1), table.axis(2))`` made ``(table.axis(2), table.axis(2))`` where the class gate reads a constraint table's axes in ``lutra/proof/classes.py``. The test built its record points from the gate's own reading of the axes, so both moved together.
+     - medium
+     - The test reads the axes through the interpolation study's reader and holds that the two axes differ at the index it uses.
+     - ``test_classes.py`` criteria reasons worked by hand
+   * - M-21
+     - The default ``places_2 = 4`` of ``oversampled`` in ``lutra/proof/study.py`` made ``8``. Every caller of the product passed its own, and only tests used the default.
+     - none
+     - The default is removed, so every caller names the resolution of the second axis.
+     - ``test_proof.py`` oversampled points of a three by two grid
+   * - M-22
+     - ``pf_fail <= margin < fail`` made ``pf_fail < margin < fail`` in the bisection's checks of ``lutra/search.py``.
+     - none
+     - No fix: no output can change. ``pf_fail`` is always a margin whose sample fails the pass-fail criterion, and ``pushout_passes`` in ``lutra/method.py`` returns False for any sample that fails it, so the pushout never passes at ``pf_fail`` and the inclusive end never flags.
+     - ``test_search.py`` bisection judges the margins of an earlier search (the margins either side)
+   * - M-23
+     - ``@dataclass(frozen=True)`` made ``frozen=False`` on ``Entry`` in ``lutra/proof/classes.py``.
+     - low
+     - A test holds that an entry read from the reference cannot be changed and hashes by value, since one entry feeds the class medians, the report pages and the measured reasons.
+     - ``test_classes.py`` an entry read from the reference cannot be changed
    * - P-1
      - The pending list lacked parts of the specification that were not built, so an empty list would not have meant a finished library.
      - medium
@@ -799,3 +819,58 @@ The table below holds every failing case found in the plan and in the builds, wi
      - low
      - Both corners must be in corners.toml.
      - ``test_corner_grids.py`` seeding an unknown corner fails and writes nothing
+   * - H-1
+     - The study's verdicts sat inside a simulation error that no run had measured. At slow_1p08V_125C the worst midpoints of run S14 were +1.90 ps and +1.95 ps against a 2 ps bound, and the same search moved by 2.06 ps between 20 ps with ``reltol`` 1e-4 and 2 ps with 1e-5 at D setup fall (0.8, 0.0186) ns, and by 4.6 ps between 10 ps with 1e-4 and the fine settings at D hold rise (0.35, 1.5) ns. A comment in ``lutra/spice.py`` claimed that a tighter ``reltol`` moves constraint values by well under 0.25 ps.
+     - high
+     - Convergence runs CV1 and CV2 search 60 points a corner under four settings. The settings of the earlier files lay up to 1.50 ps (typ) and 2.00 ps (slow) from the converged values. ``reltol`` 1e-5 with the 20 ps step lies within 0.50 ps at both corners, for about 5 % more CPU. It is chosen for both, and the files were characterised again on it (T10, T11). With the inner points of H-10 the simulation error is 0.50 ps at typ and 0.75 ps at slow. The study and the unseen-points gate take it off every bound. The comment is gone.
+     - ``test_convergence.py`` held point of each corner within the error of its fine value; ``test_proof.py`` simulation error comes off the bound; method datasheet, section 4.1
+   * - H-2
+     - Constraint tables read low between grid points, on the optimistic side, with no rule to refine them. D setup rise at slow read 13.75 ps and 13.85 ps low at (2.5074, 1.7537) ns (run S14), and one table at typ read 10.6 ps low. Only the pulse width tables had a one-sided rule.
+     - high
+     - A constraint, delay or slew midpoint that reads low by more than half its bound gains a grid point, as a pulse width midpoint does at 2 ps. Every study page gives the signed error range of each table kind and counts the midpoints that read low.
+     - ``test_table_study.py`` constraint or delay midpoint just past half its bound low gains a point, and signed ranges in both orders. Runs S17 and S18 found 34 (typ) and 26 (slow) of the 234 midpoints of D setup rise reading low by more than half their bound, down to -13.10 and -18.25 ps. Studying both corners again under the new judgement is open on ``signoff/pending`` (``plan:study:simulation-error``).
+   * - H-3
+     - The timed paths read the library's setup time at bank0/D rise 13.0 ps (typ, TP2) and 27.1 ps (slow, TP5) below ngspice's figure in place, the optimistic side, and nothing split that difference between the table and the waveform.
+     - medium
+     - ``bin/lutra setup-split`` searches the capturing flop alone, on linear ramps of the D and CLK transitions that OpenSTA applies to the check, by the characterisation's method, and splits the difference into a table part and a waveform part that add up to it within OpenSTA's rounding.
+     - ``test_setup_split.py``; runs SP1 and SP2 (``reports/setup_split.CORNER.txt``): table part -0.62 and -0.93 ps, waveform part -12.40 and -26.20 ps at typ and slow; method datasheet, section 12.1
+   * - H-4
+     - The library comment and the records hold the kit digest but not the transient settings, so ``characterise --pulses-only`` under other settings would pass the digest check and write a file that mixes two settings; the merge could not tell them apart either.
+     - medium
+     - Not fixed yet: both corners' files are whole runs under the chosen settings (T10, T11). Stamping the settings into the comment and checking them with the digest is open on ``signoff/pending`` (``plan:method:settings-stamp``).
+     - ``signoff/pending``
+   * - H-5
+     - Study run records held no settings, so a run made under 1e-4 could be reused or refined under 1e-5 and judged with the new error without a word.
+     - medium
+     - Each run records its settings, and a run read back, reused or refined under other settings is refused.
+     - ``test_table_study.py`` a run of other settings is refused
+   * - H-6
+     - The timed-path decks ran at the old ``.options`` and step whatever the corner's settings, so the waveform part of the setup split held a settings difference.
+     - medium
+     - The paths decks take the corner's settings, and the timed paths of both corners ran again on them (TP6, TP7).
+     - ``test_paths.py`` paths deck carries the corner settings
+   * - H-7
+     - The fine-step rerun forced 2 ps even where a corner's own step is finer, and ``converge`` and ``characterise`` refused a corner without chosen settings, which a new corner needs before its convergence run.
+     - low
+     - The rerun takes the finer of 2 ps and the corner's step. ``converge`` runs under the settings it is given, and ``characterise --settings`` runs a corner before its settings are chosen.
+     - ``test_characterise.py`` every deck of a search carries the corner settings
+   * - H-8
+     - No test failed if ``judge`` dropped the simulation error, or if the deck went back to the old settings; ``within`` and the context took silent defaults.
+     - low
+     - A judge test puts a point 1.6 ps off at the 2 ps floor on either side with and without the error, a worker test reads the settings from every deck, and both defaults are gone.
+     - ``test_table_study.py`` judge takes the simulation error off the bound; ``test_characterise.py`` every deck of a search carries the corner settings
+   * - H-9
+     - The committed convergence pages were written before their second difference column, and the simulation error was typed in with no test against them. The split's verdict read as a check of the parts, though its residual is the table value less its print by construction.
+     - low
+     - ``converge`` reads a finished run back and writes its page again; a test holds each corner's error to its pages. The verdict says that it checks the table lookup against the timed-path report.
+     - ``test_convergence.py`` each simulation error is the one its page gives
+   * - H-10
+     - The convergence list held only the grid corners of each table, where the chosen settings lay within 0.50 ps of the fine settings. Re-characterising with the tighter ``reltol`` moved written values by up to 3.3 ps at inner grid points of D hold rise (slow, sg13g2_dfrbpq_2 at (0.4, 2.5074) ns), more than the 2.00 ps seen on the list, and there the chosen settings lay 0.75 ps from the fine settings.
+     - medium
+     - ``converge --at`` searches named points; runs CV3 and CV4 searched the three grid points of each cell's file that moved most, and each corner's simulation error is the largest over both of its runs: 0.50 ps at typ, 0.75 ps at slow. Points of neither run were not compared, as the method datasheet says.
+     - ``test_convergence.py`` the simulation error is the largest that the corner's pages give, and a named point outside its grid or garbled fails; method datasheet, section 4.1
+   * - H-11
+     - With ``reltol`` 1e-5 the transient takes a larger share of a constraint run, so the CPU that a batch saves is a smaller part of the sums it is read from. In the unit run before this landing, on a machine with every core busy, 5 margins in one batch took 7.23 CPU s against 6.92 s for the 5 lone runs, and the start-up test failed; three further runs of it passed.
+     - low
+     - ``startup_share`` sets lone runs against batches in 4 rounds, alternating which goes first, and sums both, so that a change of load during the measure falls on both sums. The test's check that the batch costs less is unchanged.
+     - ``test_search_decks.py`` start-up share agrees with the batch saving, and a start-up share of no round fails

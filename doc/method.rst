@@ -34,7 +34,7 @@ Inputs are straight rail-to-rail ramps. A table transition T is the time between
    * - clock return
      - 1 ns after the end of each measured clock ramp
    * - transient
-     - ``method=gear reltol=1e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-16``, 1 ps print step, 20 ps largest step, one thread
+     - ``method=gear reltol=1e-5 abstol=1e-12 vntol=1e-6 chgtol=1e-16``, 1 ps print step, 20 ps largest step, one thread, at both built corners (section 4.1)
 
 Each deck first loads the required state with a fast clock pulse and then applies the two measured edges. The first measured ramp always starts 2 ns into the run, and the second follows at the margin under test. The clock returns to its idle level after every measured edge, as a real clock does, so a deck built against the wrong clock edge still yields a value.
 
@@ -186,6 +186,144 @@ The trend is confined to the region where the search decides. Further out, a slo
 
 The Liberty tables hold the pushout value. The pass-fail value is kept in the result records. Over the 240 searches of run T3 the pushout value lies a median of 21.1 ps (largest 195 ps) above the pass-fail value.
 
+4.1 Transient settings and the simulation error
+-----------------------------------------------
+
+Each corner's transient settings are chosen from a convergence run (``lutra converge``). The run searches a fixed list of points by the method above under several settings: each constraint and pulse width table of both cells at the fastest and slowest transition of each axis, that is the four corners of a constraint table and the two ends of a pulse width table. That gives 18 tables and 60 points a corner, and every side state of each point is searched. The settings compared are the largest step and ``reltol`` of the previous transient row (20 ps, 1e-4), 20 ps with 1e-5, the fine settings (2 ps, 1e-5) and a reference (1 ps, 1e-6), which shows the fine settings converged. The other options stay as in section 2. The fine-step rerun of section 4 keeps the corner's ``reltol``.
+
+The table gives, for each corner's run, the largest difference over the 60 points of each settings from the fine settings and from the reference, and the CPU time of the 80 searches (60 points and their side states; the runs shared 8 cores with other runs, so the times compare settings within a run). Values lie on the search's 0.25 ps lattice.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Settings (largest step, reltol)
+     - Largest difference from the fine settings (ps)
+     - Largest difference from the reference (ps)
+     - Points more than 0.25 ps from the reference
+     - CPU (min)
+   * - CV1, typ_1p20V_25C
+     - 20 ps, 1e-4
+     - -1.50
+     - -1.50
+     - 17 of 60
+     - 17.9
+   * -
+     - 20 ps, 1e-5 (chosen)
+     - -0.50
+     - -0.50
+     - 4 of 60
+     - 18.7
+   * -
+     - 2 ps, 1e-5 (fine)
+     - 0
+     - -0.25
+     - 0 of 60
+     - 53.6
+   * -
+     - 1 ps, 1e-6 (reference)
+     - +0.25
+     - 0
+     - 0 of 60
+     - 113.6
+   * - CV2, slow_1p08V_125C
+     - 20 ps, 1e-4
+     - -2.00
+     - -2.00
+     - 27 of 60
+     - 18.4
+   * -
+     - 20 ps, 1e-5 (chosen)
+     - -0.50
+     - -0.50
+     - 5 of 60
+     - 19.4
+   * -
+     - 2 ps, 1e-5 (fine)
+     - 0
+     - -0.25
+     - 0 of 60
+     - 56.5
+   * -
+     - 1 ps, 1e-6 (reference)
+     - +0.25
+     - 0
+     - 0 of 60
+     - 123.3
+
+The fine settings lie within one lattice step of the reference at every point of both corners, so they are converged. The previous settings differ by up to 1.50 ps at typ and 2.00 ps at slow, and every difference of 1 ps or more (8 points at slow, 7 at typ) lies at a 2.5074 ns transition of one of the two pins, where a slow ramp keeps the flop's inner nodes near their threshold for long: D hold fall of sg13g2_dfrbp_1 at slow reads -297.50 ps against -295.50 ps, and RESET_B low of sg13g2_dfrbpq_2 at 2.5074 ns 1239.50 ps against 1241.50 ps. With a 20 ps largest step, ``reltol`` 1e-5 brings every point within 0.50 ps of both the fine settings and the reference, for 4.6 % (typ) and 5.4 % (slow) more CPU than 1e-4. The 2 ps step costs 2.9 times as much and the reference 6.3 times. A 20 ps largest step with ``reltol`` 1e-5 is therefore chosen at both corners. The tighter tolerance moves values by up to 2 ps, so the committed files of both corners were characterised again on the same grids (runs T10 and T11). The comment that a tighter ``reltol`` moves constraint values by well under 0.25 ps, which had no run behind it, is gone. At each of those 15 points the previous settings read below the converged value, the optimistic side; of all the points more than 0.25 ps away, 10 of 27 (slow) and 5 of 17 (typ) read above.
+
+The grid corners are not where the settings move values most. Between the earlier files and those of runs T10 and T11, searched on the same grids with ``reltol`` the only change, written values moved by up to 3.3 ps at slow and 2.0 ps at typ, every one of the largest in D hold_rising rise_constraint at a related transition of 0.25 to 0.8 ns and a constrained one of 1.0 to 2.5074 ns, inside the grid. Runs CV3 (typ) and CV4 (slow) therefore searched, under the same four settings, the three grid points of each cell's file that moved most (``lutra converge --at``). Their searches at the chosen settings were read from the simulation cache, so the runs give no CPU time for them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Settings (largest step, reltol)
+     - Largest difference from the fine settings (ps)
+     - Largest difference from the reference (ps)
+   * - CV3, typ_1p20V_25C, 6 points
+     - 20 ps, 1e-4
+     - -2.25
+     - -2.50
+   * -
+     - 20 ps, 1e-5 (chosen)
+     - -0.25
+     - -0.50
+   * -
+     - 2 ps, 1e-5 (fine)
+     - 0
+     - -0.25
+   * - CV4, slow_1p08V_125C, 6 points
+     - 20 ps, 1e-4
+     - -4.00
+     - -4.00
+   * -
+     - 20 ps, 1e-5 (chosen)
+     - -0.75
+     - -0.75
+   * -
+     - 2 ps, 1e-5 (fine)
+     - 0
+     - -0.25
+
+At slow the chosen settings lie 0.75 ps from the fine settings at D hold rise of sg13g2_dfrbpq_2 at (0.4, 2.5074) ns, -469.75 ps against -469.00 ps, and from the reference at sg13g2_dfrbp_1 at (0.4, 1.7537) ns, one lattice step more than anywhere on the grid corners. The corner's simulation error is the largest difference of its chosen settings from the fine settings or from the reference over the points of both of its runs: 0.50 ps at typ (CV1 and CV3) and 0.75 ps at slow (CV2 and CV4), a quarter and three eighths of the 2 ps floor of the bound. Only the points of these two runs were compared, so a larger difference elsewhere in a table is not excluded; the inner points were chosen where the change of ``reltol`` moved values most. Each error is given once here and held in ``lutra/characterise/settings.py``. The interpolation study and the unseen-points gate judge each point against its bound less that error (sections 11.1 and 11.2), so a point that the settings alone could push over the bound misses. ``test_convergence.py`` searches one point of each corner at the chosen settings and holds it within the error of the value that the convergence run found there at the fine settings.
+
+4.2 The files on the chosen settings
+------------------------------------
+
+The runs below characterised both corners again on the chosen settings and ran every gate of section 11 and the timed paths of section 12 on the new files. Each characterisation seeded every search from the committed file's value at its point (``--seed-committed``), and the two ran at the same time with 4 workers each on 8 cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Command and conditions
+     - Result
+   * - T10
+     - ``lutra characterise sg13g2_dfrbp_1 sg13g2_dfrbpq_2 --corner typ_1p20V_25C --seed-committed --jobs 4``, no cache at the chosen settings
+     - 516 and 518 searches, 17.8 simulations a search, 371 CPU min, 95 min wall; no group left out; values moved by up to 2.0 ps
+   * - T11
+     - the same at slow_1p08V_125C
+     - 610 and 623 searches, 20.8 and 21.0 simulations a search, 488 CPU min, 124 min wall; no group left out; values moved by up to 3.3 ps
+   * - U7
+     - ``lutra check unseen`` at each corner on the merged files of T10 and T11, bound less 0.50 ps (typ) and 0.50 ps (slow, before CV4)
+     - 14 of 14 within the bound at each corner; errors from -4.24 to +3.55 ps at typ and from -2.93 to +3.15 ps at slow; nearest its bound at slow +1.39 ps against 10.00 ps, 7.86 ps inside the bound less 0.75 ps
+   * - SO9
+     - ``signoff run signoff/lutra.toml`` on the files of T10 and T11
+     - arcs 120 of 120, faults 2 of 2, kit median of constraints 7.28 % (typ) and 7.59 % (slow) against 25 %
+   * - TP6, TP7
+     - ``lutra paths --corner CORNER --out reports`` on the files of T10 and T11
+     - 26 of 26 figures within their bounds at each corner (section 12)
+   * - SP1, SP2
+     - ``lutra setup-split --corner CORNER`` on the reports of TP6 and TP7
+     - section 12.1
+   * - S17, S18
+     - ``lutra study`` of D setup_rising rise_constraint of both cells, on the files of T10 (typ) and T11 (slow)
+     - section 11.2
+
+The class gate on the reference CSV of SO9 gives median errors of 8.62 ps (data) and 10.11 ps (async) at typ against bounds of 40.60 and 12.20 ps, and 13.55 ps and 9.87 ps at slow against 79.10 and 29.30 ps. The records of T10 and T11 give the two medians of each bound's reason (section 11.3) as 22.00 and 18.35 ps (data) and 3.75 and 7.88 ps (async) at typ, and 40.75 and 38.56 ps and 13.00 and 16.25 ps at slow. Their sums lie within 0.6 ps of the bounds, which stay those measured from T5 and T9. The seeded searches of T10 and T11 took more simulations than those of T7 (15.5 a seeded search), on grids that the study had refined since; what made the difference was not measured.
+
 5 Delay, slew and capacitance
 =============================
 
@@ -272,7 +410,7 @@ Run T6 characterised both cells with the interpolating search and an empty cache
      -
      - ST2
 
-CPU seconds of the same deck vary between runs on this machine: the whole deck took a median 0.95 CPU s in run ST1 and 0.54 CPU s in run ST2, half an hour apart, with no other run on the machine either time. Shares and ratios are therefore compared, and CPU seconds only within one run.
+CPU seconds of the same deck vary between runs on this machine: the whole deck took a median 0.95 CPU s in run ST1 and 0.54 CPU s in run ST2, half an hour apart, with no other run on the machine either time. Shares and ratios are therefore compared, and CPU seconds only within one run. ``lutra startup`` now sets lone runs against batches in 4 rounds of alternating order and sums them, so that a change of load during the measure falls on both sums; run ST2 measured one round.
 
 The goals of the plan are 8 simulations per seeded point and 12 at the first point of a table. Neither is met, and both stand on the pending list with these figures. The checks of section 4 alone take 10 simulations a point: the reference, the two ends of each bracket and five check margins. A seeded search reached that floor at 29 of the 310 seeded points of run SI1, and at most 24 simulations at any. A first point has no prediction, so its search starts at margin 0 and widens by 20 ps, 40 ps and so on before its brackets close.
 
@@ -856,6 +994,8 @@ Three gates judge the written library, and CI fails when one misses. They are ju
 
 The gate reads the merged library of the corner and, for each point of ``signoff/unseen_points.toml``, looks the table up as OpenSTA does: bilinear inside the table, linear beyond its ends, the axes taken by the template's variable names. At each side state of the simulation it takes every arc of the pin, related pin and timing type whose ``when`` holds or that has none, and the largest of their values. The interpolating search of section 4 starts from that value and runs with its checks (runs U1 and U2 used the bisection, from the value plus and minus 20 ps). Side states under which the same arcs apply are judged together against the largest of their searched values, since the table holds the worst of them. A point that is on a grid point, outside the table or not where its ``where`` says, a class of the library without a setup-like and a hold-like point inside and in the last interval, a failed search and an unparsed list all fail the gate.
 
+A point meets the gate when its error lies within its bound less the corner's simulation error of section 4.1, 0.50 ps at typ and 0.75 ps at slow, so within 1.50 ps and 1.25 ps where the 2 ps floor binds.
+
 The points lie inside the table at 0.2713 ns related and 0.6271 ns constrained transition, and in the last interval of both axes at 2.3311 ns and 2.2419 ns. Neither is a midpoint that refinement by halving can reach. The list holds D setup rise of sg13g2_dfrbp_1, D hold fall of sg13g2_dfrbpq_2, RESET_B recovery of sg13g2_dfrbpq_2 and RESET_B removal of sg13g2_dfrbp_1.
 
 A pulse width point has one transition, the pin's own. The gate reads the one-dimensional table linearly, as OpenSTA does, searches the width at every side state of the pulse with the search of section 3.1, and judges the largest width against the table, since the table holds the widest. Each pulse kind of the library (a pin and level: CLK high, CLK low and RESET_B low) needs a point inside its table and one in its last interval, and each cell with a pulse width table needs a point of its own. The list holds CLK high of sg13g2_dfrbp_1 at 0.7113 ns and of sg13g2_dfrbpq_2 at 2.3311 ns, CLK low of sg13g2_dfrbpq_2 at 0.7113 ns and of sg13g2_dfrbp_1 at 2.3311 ns, and RESET_B low of sg13g2_dfrbp_1 at 0.7113 ns and of sg13g2_dfrbpq_2 at 2.3311 ns. Neither transition is a point that halving the refined grids has reached. 0.7113 ns lies 56 % of the way from 0.6 ns to 0.8 ns, near the middle of its interval, where a table that reads low between points reads lowest; a point at 0.6271 ns, 14 % of the way (run U4), would see about half of that.
@@ -864,6 +1004,8 @@ A pulse width point has one transition, the pin's own. The gate reads the one-di
 --------------------------------------------
 
 The study follows the article comparing NLDM with the scalable polynomial delay model, which checks a 7 by 7 table against a 13 by 13 oversampled one. Every interval of both axes of every constraint table is halved, the last interval included (the pulse width and delay tables follow in sections 11.6 and 11.7), and every resulting point that is off the grid is searched and compared with bilinear interpolation of the written table. Points are searched once per side state and the largest is taken, as for a grid point. A miss off the grid in one axis adds that interval's midpoint to the table's own index of that axis, and a miss at a centre adds both. Points go into the table's own ``index_1`` and ``index_2``, never into the shared template, and ``grids/CORNER.toml`` records each table's grid with the study run that added each point. A point whose search fails adds nothing, since a grid point there would fail in the same way. Midpoints are rounded to 0.1 ps, the resolution of the written index. With ``--grids`` the study searches on the grids of ``grids/CORNER.toml`` before the files are written on them, each search starting from the written table interpolated there, and the run is judged once the files are written. Runs S2 and S3 ran so, beside the characterisations T4 and T5. A later run reads the points of earlier runs at the same transitions (``--reuse``) instead of bisecting them again. Runs S1 to S3 used the bisection; ``lutra study`` now runs the interpolating search unless ``--search bisection`` is given, and its report names the search.
+
+A point meets its bound less the corner's simulation error of section 4.1, and the run record holds the transient settings that its searches ran under: a run read back, reused or refined under other settings is refused. A constraint, delay or slew midpoint that reads low, the table below the direct value, by more than half its bound gains its grid point even within the bound, as a pulse width midpoint does at 2 ps (section 11.6): a lower setup, hold, recovery or removal time or a lower delay lets STA pass what fails in the cell. Every study page gives the signed error range of each table kind and counts the midpoints that read low. Runs S1 to S14 were judged before both rules, and the study of both corners under them is open (``plan:study:simulation-error`` in ``signoff/pending``). Runs S17 (typ, on the files of T10) and S18 (slow, on the files of T11) studied the D setup_rising rise_constraint tables of both cells under both rules (``reports/CORNER/study_S17.md`` and ``study_S18.md``). None of the 234 midpoints of either run lies outside its bound less the corner's simulation error. At typ 34 read low by more than half their bound, down to -13.10 ps, and at slow 26, down to -18.25 ps; the point of largest share at slow is still (2.5074, 1.7537) ns, -13.85 ps (sg13g2_dfrbp_1) and -13.75 ps (sg13g2_dfrbpq_2) against 20.24 ps. So the rule adds points to all four tables. S17 took 4059 simulations and 78.7 CPU minutes (20.2 CPU s a search) on 4 workers, and S18 4378 simulations and 76.9 CPU minutes on 5. No grid is refined from them yet, and the other tables are not studied under the rules.
 
 Run S1 bisected the 516 off-grid points of the twelve 5 by 4 tables of run T3 (43 a table). 140 points missed the bound: 80 of 171 in the hold tables, 36 of 172 in setup, 12 of 86 in recovery and 11 of 86 in removal. The largest error is +18.8 ps (hold rise of sg13g2_dfrbp_1 at 0.25 ns and 1.7537 ns, bound 12.8 ps), and 99 of the 140 misses are positive, so the starting grid mostly overstates hold. 71 misses lie off the grid in ``index_2`` only, 35 in ``index_1`` only and 34 at centres. One search failed its checks (hold rise of sg13g2_dfrbp_1 at 0.0593 ns and 2.5074 ns, where clock-to-Q changes by 0.06 ps per ps of margin and the pushout at 0.25 ps above the value missed by 0.015 ps), and it added no point. The run took 10,912 simulations (21.1 a search), 244 CPU minutes and 37 minutes on 8 workers. The table below gives each table's result and the points that S1 added. Errors are the table minus the bisection, and the worst point is the one whose error takes the largest share of its bound.
 
@@ -1185,7 +1327,7 @@ Before refinement, every midpoint from 0.3 ns up read low, by 2.85 to 8.85 ps, a
 
 ``lutra study --group delay`` halves every interval of both axes of every delay and slew table, the last interval included, simulates each output once at each off-grid point and side state of section 5, takes the slowest delay and the largest transition over the side states as the characterisation does, and compares them with bilinear interpolation of the written table. One simulation gives every table of its output, so a point is simulated once for all of them. Load midpoints keep 0.01 fF, the resolution of the written load index.
 
-Run S5 judged the 8 by 8 tables of both cells: 18 tables, 2898 off-grid points from 1932 simulations, 46.8 CPU min and 15.8 min on 3 workers. Every point meets the bound, so no table gained a point and the files keep 64 entries a table. The point nearest its bound is the Q_N fall transition of sg13g2_dfrbp_1 at 0.3 ns and 0.003 pF, -0.87 ps against 2.08 ps. Every delay table reads lowest at the centre of 1.15 ns and 0.003 pF but one (Q_N fall of sg13g2_dfrbp_1 from CLK, at 1.15 ns and 0.0367 pF), by 3.8 to 6.8 ps; the largest is the Q_N rise of the RESET_B arc of sg13g2_dfrbp_1, -6.75 ps, within its 5 % bound. The error lies mostly along the transition axis: at 0.6 ns the Q rise of sg13g2_dfrbp_1 reads 2.9 ps low at the grid's own loads and 0.6 ps low at 0.4 ns and 0.003 pF. The delay is concave in the input transition, so a straight line between two transitions lies below it, and STA reports such a path a few ps faster than the cell. The slew tables read within -0.91 ps and +1.33 ps. In all, 526 of the 1449 delay midpoints read more than 2 ps low and none of the 1449 slew midpoints does (``reports/typ_1p20V_25C/study_S5.md``, section 4). The one-sided rule of the pulse widths is not applied to the delay tables: they meet the bound of the specification, and the rule would refine nearly every delay table. So at such points STA times a setup path up to 6.75 ps (within 5 %) faster than the cells, and a hold path as much faster, which is the safe side for hold.
+Run S5 judged the 8 by 8 tables of both cells: 18 tables, 2898 off-grid points from 1932 simulations, 46.8 CPU min and 15.8 min on 3 workers. Every point meets the bound, so no table gained a point and the files keep 64 entries a table. The point nearest its bound is the Q_N fall transition of sg13g2_dfrbp_1 at 0.3 ns and 0.003 pF, -0.87 ps against 2.08 ps. Every delay table reads lowest at the centre of 1.15 ns and 0.003 pF but one (Q_N fall of sg13g2_dfrbp_1 from CLK, at 1.15 ns and 0.0367 pF), by 3.8 to 6.8 ps; the largest is the Q_N rise of the RESET_B arc of sg13g2_dfrbp_1, -6.75 ps, within its 5 % bound. The error lies mostly along the transition axis: at 0.6 ns the Q rise of sg13g2_dfrbp_1 reads 2.9 ps low at the grid's own loads and 0.6 ps low at 0.4 ns and 0.003 pF. The delay is concave in the input transition, so a straight line between two transitions lies below it, and STA reports such a path a few ps faster than the cell. The slew tables read within -0.91 ps and +1.33 ps. In all, 526 of the 1449 delay midpoints read more than 2 ps low and none of the 1449 slew midpoints does (``reports/typ_1p20V_25C/study_S5.md``, section 4). Runs S5 and S10 judged these tables before the one-sided rule of section 11.2 applied to them; at their points STA times a setup path up to 6.75 ps (within 5 %) faster than the cells. Under that rule a delay or slew midpoint that reads low by more than half its bound gains a grid point; the study of both corners under it is open (``plan:study:simulation-error`` in ``signoff/pending``).
 
 12 Timed paths
 ==============
@@ -1260,7 +1402,7 @@ Clock-to-output makes up most of each slack (the hold time at tap_reg is 0.0206 
 
 Each ngspice figure of the period and the hold comes from a bisection that starts from OpenSTA's figure plus and minus 25 %, simulates both ends, which must pass and fail as expected, and then halves the interval 6 times. The interval left is about 4 ps for the period and 1.3 ps for the skew. A figure outside the starting interval is more than 10 % off, so the run fails there, naming both ends. ``bin/lutra paths`` fails unless every cell of the subset launches and captures a compared register path and has a hold figure. Paths from and to the ports, and the recovery and removal checks from the reset port, are reported by OpenSTA but not compared. The latch stage and the gated clock of the plan's timed-path design come with sg13g2_dlhrq_1 and sg13g2_slgcp_1 (build order step 7), whose rows stand on the pending list.
 
-Run TP2 gave the figures below for typ_1p20V_25C, from ``reports/timed_paths.typ_1p20V_25C.txt``.
+Run TP6, on the files of T10, gave the figures below for typ_1p20V_25C, from ``reports/timed_paths.typ_1p20V_25C.txt``.
 
 .. list-table::
    :header-rows: 1
@@ -1279,14 +1421,14 @@ Run TP2 gave the figures below for typ_1p20V_25C, from ``reports/timed_paths.typ
      - 17.5
    * - arrival on the critical net
      - bank0/D rise, latest
-     - 0.3035
-     - 0.3022
+     - 0.3034
+     - 0.3021
      - +1.3
      - 30.2
    * - smallest period
      - tap_reg/Q to bank0/D
-     - 0.4992
-     - 0.5109
+     - 0.4993
+     - 0.5110
      - -11.7
      - 51.1
    * - hold
@@ -1297,21 +1439,21 @@ Run TP2 gave the figures below for typ_1p20V_25C, from ``reports/timed_paths.typ
      - 16.5
    * - hold
      - sr0_reg/Q to tap_reg/D
-     - 0.1725
-     - 0.1725
+     - 0.1724
+     - 0.1724
      - +0.0
      - 17.2
    * - setup time in place
      - bank0/D rise
-     - 0.1957
-     - 0.2087
+     - 0.1959
+     - 0.2089
      - -13.0
      - 20.9
    * - hold time in place
      - bank1/D fall
      - -0.0257
-     - -0.0274
-     - +1.7
+     - -0.0273
+     - +1.6
      - 5.0
    * - hold time in place
      - tap_reg/D fall
@@ -1320,9 +1462,9 @@ Run TP2 gave the figures below for typ_1p20V_25C, from ``reports/timed_paths.typ
      - +1.1
      - 5.0
 
-Every arrival lies above ngspice's value, by 0.36 % on the heavily loaded net to 3.91 % on the lightly loaded ones, as the clock-to-output tables do at small loads. OpenSTA's smallest period lies 2.29 % below ngspice's. At the passing period tap_reg/Q is not delayed (run TP3), so the difference lies in the setup time, 0.2087 ns in place against 0.1957 ns from the table at a data transition of 0.215 ns. That data edge is the waveform of tap_reg/Q under 0.1 pF rather than the straight ramp of the characterisation, and its transition lies between grid points of the table; how the 13 ps divide between the two was not measured. At one endpoint the arrival, the period and the hold slack are also worked by hand from the subset's tables (``tests/test_timed_paths.py``), and the ngspice arrival there is held within 2 % of the clock-to-output table, closer than the 10 % between its rise and fall values.
+Every arrival lies above ngspice's value, by 0.36 % on the heavily loaded net to 3.91 % on the lightly loaded ones, as the clock-to-output tables do at small loads. OpenSTA's smallest period lies 2.29 % below ngspice's. At the passing period tap_reg/Q is not delayed (run TP3), so the difference lies in the setup time, 0.2089 ns in place against 0.1959 ns from the table at a data transition of 0.215 ns. That data edge is the waveform of tap_reg/Q under 0.1 pF rather than the straight ramp of the characterisation, and its transition lies between grid points of the table; section 12.1 splits the 13 ps between the two. At one endpoint the arrival, the period and the hold slack are also worked by hand from the subset's tables (``tests/test_timed_paths.py``), and the ngspice arrival there is held within 2 % of the clock-to-output table, closer than the 10 % between its rise and fall values.
 
-Run TP5, on the files of T9, gave the figures below for slow_1p08V_125C, from ``reports/timed_paths.slow_1p08V_125C.txt``. All 26 figures lie within their bounds.
+Run TP7, on the files of T11, gave the figures below for slow_1p08V_125C, from ``reports/timed_paths.slow_1p08V_125C.txt``. All 26 figures lie within their bounds.
 
 .. list-table::
    :header-rows: 1
@@ -1341,8 +1483,8 @@ Run TP5, on the files of T9, gave the figures below for slow_1p08V_125C, from ``
      - 27.2
    * - smallest period
      - tap_reg/Q to bank0/D
-     - 0.8083
-     - 0.8336
+     - 0.8082
+     - 0.8335
      - -25.3
      - 83.4
    * - hold
@@ -1365,18 +1507,53 @@ Run TP5, on the files of T9, gave the figures below for slow_1p08V_125C, from ``
      - 36.2
    * - hold time in place
      - bank1/D fall
-     - -0.0426
-     - -0.0430
-     - +0.4
+     - -0.0427
+     - -0.0429
+     - +0.2
      - 5.0
    * - hold time in place
      - tap_reg/D fall
-     - -0.0327
-     - -0.0343
+     - -0.0328
+     - -0.0344
      - +1.6
      - 5.0
 
-The worst figure at slow is the setup time in place at bank0/D rise, 7.50 % of ngspice's value against the 10 % bound. The period and the setup time in place differ by about twice as many ps as at typ (-25.3 and -27.1 ps against -11.7 and -13.0 ps), which is 3.03 % and 7.50 % of ngspice's value against 2.29 % and 6.23 %.
+The worst figure at slow is the setup time in place at bank0/D rise, 7.50 % of ngspice's value against the 10 % bound. The period and the setup time in place differ by about twice as many ps as at typ (-25.3 and -27.1 ps against -11.7 and -13.0 ps), which is 3.03 % and 7.50 % of ngspice's value against 2.29 % and 6.21 % (runs TP7 and TP6; 6.23 % at typ in run TP2, and the same figures at slow in run TP5).
+
+12.1 The setup time in place split
+----------------------------------
+
+``bin/lutra setup-split`` splits the setup time in place at bank0/D rise, the figure of least margin at both corners, into a table part and a waveform part. It reads from OpenSTA the CLK and D transitions that the check applies, interpolates the setup table there as OpenSTA does, and searches sg13g2_dfrbp_1 alone on linear ramps of those two transitions, at its constraint load, by the search of section 4 under the corner's settings. The table part is the interpolated table less that direct value, and the waveform part is the direct value less ngspice's figure in place. The two add up to OpenSTA's figure less ngspice's within the 0.05 ps of the report's rounding, which the command checks. Runs SP1 (typ, on the timed paths of TP6) and SP2 (slow, on TP7) gave the figures below (``reports/setup_split.CORNER.txt``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ_1p20V_25C (SP1)
+     - slow_1p08V_125C (SP2)
+   * - CLK and D transitions at bank0
+     - 0.0186 and 0.2152 ns
+     - 0.0186 and 0.3321 ns
+   * - setup table, interpolated as OpenSTA does
+     - 0.195875 ns
+     - 0.334566 ns
+   * - direct search on linear ramps
+     - 0.196500 ns
+     - 0.335500 ns
+   * - ngspice in place
+     - 0.2089 ns
+     - 0.3617 ns
+   * - table part, table less direct
+     - -0.62 ps
+     - -0.93 ps
+   * - waveform part, direct less ngspice
+     - -12.40 ps
+     - -26.20 ps
+   * - period bisection interval of the in-place figure
+     - 3.9 ps
+     - 6.4 ps
+
+The table part is within 1 ps at both corners: at bank0's transitions the table reads what a direct search finds, and the low readings between grid points of section 11.2 do not reach this point. Almost all of the difference is the waveform part. ngspice's in-place figure comes from a period bisection that passes at its upper end, so it may lie up to the bisection interval above the true figure, and the waveform part lies between -12.4 and -8.5 ps at typ and between -26.2 and -19.8 ps at slow. It holds what a linear ramp at the characterisation's load leaves out: the shape of tap_reg/Q as it drives 0.1 pF, the design's loads on bank0's outputs, and capture judged for every register at a clock period. How it divides among these was not measured. A D pin that a slow, heavily loaded net drives therefore needs more setup than the library gives at its transition, by about 6 % (typ) and 7.5 % (slow) of the setup time here, inside the 10 % bound of the timed paths, and the README says so in its section on OpenSTA.
 
 13 Slow corner
 ==============
@@ -1593,7 +1770,7 @@ The gates of section 11 and the timed paths of section 12 run at slow as at typ,
 
 The slow class bounds are measured as at typ (section 11.3) from the records of T9 and the reference CSV of SO8. Both sums are about twice the typ figures, because the gap between the pushout and pass-fail values grows with the slower cell (a median of 40.50 ps against 22.03 ps for data) and the kit's values lie further from the pass-fail value (38.51 ps against 18.55 ps). The unseen points at slow lie elsewhere in each table than at typ and on the other cell of each pair (``signoff/unseen_points.toml``). Their errors run from -3.15 to +3.23 ps, and the six pulse width points read 0.50 to 1.49 ps low.
 
-The separately written deck of section 8 runs at slow with the corner typed in the test, mos_ss at 1.08 V and 125 degC. At D of sg13g2_dfrbp_1 at 18.6 ps on both pins, the setup value of 211.3 ps passes 1 ps above it, with clock-to-Q of 317.5 ps and Q_N of 275.1 ps against limits of 322.2 and 275.8 ps, and fails 1 ps below it on Q_N (276.5 ps). The hold value of -26.5 ps passes and fails the same way (Q_N 274.4 ps at +1 ps, 276.6 ps at -1 ps). ``test_corner_deck.py`` renders the constraint deck that the characterisation writes at each corner and checks its model section, ``.temp``, supply and stimulus levels against the same typed table, and the typ deck is refused by the slow checks and the other way round.
+The separately written deck of section 8 runs at slow with the corner typed in the test, mos_ss at 1.08 V and 125 degC. At D of sg13g2_dfrbp_1 at 18.6 ps on both pins, the setup value of 211.3 ps of the files of T9 (211.5 ps in T11) passes 1 ps above it, with clock-to-Q of 317.5 ps and Q_N of 275.1 ps against limits of 322.2 and 275.8 ps, and fails 1 ps below it on Q_N (276.5 ps). The hold value of -26.5 ps passes and fails the same way (Q_N 274.4 ps at +1 ps, 276.6 ps at -1 ps). ``test_corner_deck.py`` renders the constraint deck that the characterisation writes at each corner and checks its model section, ``.temp``, supply and stimulus levels against the same typed table, and the typ deck is refused by the slow checks and the other way round.
 
 13.4 CI time at six cells and three corners
 -------------------------------------------

@@ -9,8 +9,9 @@ from pathlib import Path
 
 from lutra import arcs, corners, kit, liberty, pulse
 from lutra.characterise import base, grid, output, records, schedule, startup, worker
-from lutra.paths import design as path_design, run as path_run
-from lutra.proof import classes, report, sidebyside, study, unseen
+from lutra.characterise import settings as transient
+from lutra.paths import design as path_design, run as path_run, split as setup_split
+from lutra.proof import classes, convergence, report, sidebyside, study, study_report, unseen
 from lutra.liberty import LibertyError, parser
 from lutra.liberty.merge import check_digest, merge as merge_files, merge_checked
 
@@ -111,7 +112,8 @@ GROUP_NAMES = {"pulses": "pulse widths", "delays": "delay and slew tables"}
 
 
 def cmd_characterise(args):
-    ctx = base.context(args.corner, Path(args.build))
+    given = convergence.parse_settings(args.settings) if args.settings else None
+    ctx = base.context(args.corner, Path(args.build), given)
     digest = kit.kit_digest(ctx.elec.section)
     grids = grid.load_grids(args.corner)
     # a run of some pins or of the constraints alone writes its records and no
@@ -132,7 +134,13 @@ def cmd_characterise(args):
                 check_digest(target, digest)
             except LibertyError as error:
                 raise base.CharacterisationError(str(error)) from None
-    outcome = schedule.run_all(ctx, args.cells, jobs=args.jobs, grids=grids,
+    seeds = None
+    if args.seed_committed:
+        seeds = {}
+        for name in args.cells:
+            seeds.update(grid.committed_values(ROOT / "lib" / args.corner / f"{name}.lib", name))
+    outcome = schedule.run_all(ctx, args.cells, jobs=args.jobs, grids=grids, seeds=seeds,
+                               strict_seeds=False,
                                pins=args.pins, search_kind=args.search,
                                delays_too=whole or args.delays_only,
                                capacitance=not args.delays_only,
@@ -201,8 +209,8 @@ def cmd_startup(args):
           f" {found['startup']:.3f} CPU s, share {100 * found['share']:.0f} %")
     print(f"startup: whole deck less ngspice's own transient analysis time"
           f" {found['before_transient']:.3f} CPU s (median)")
-    print(f"startup: {found['repeats']} margins in one batch run {found['batch']:.3f} CPU s"
-          f" against {found['lone']:.3f} CPU s alone, saving"
+    print(f"startup: {found['repeats']} margins in one batch run, {found['rounds']} rounds,"
+          f" {found['batch']:.3f} CPU s against {found['lone']:.3f} CPU s alone, saving"
           f" {found['saving_per_margin']:.3f} CPU s per added margin")
 
 
@@ -263,9 +271,10 @@ def cmd_study(args):
         print(f"{args.name}: searched on the grid file's grids; judge it once the files"
               f" are written on them")
         return 0
+    error_ps = transient.simulation_error(args.corner)
     run = study.run_study(ctx, found, args.name, reuse=args.reuse or [], jobs=args.jobs,
                           search_kind=args.search, only=args.only)
-    rows = study.judge(found, run, ctx.time_unit / 1e-12)
+    rows = study.judge(found, run, ctx.time_unit / 1e-12, error_ps)
     misses = [row for row in rows if not row["meets"]]
     worst = max(rows, key=lambda row: -1 if row["error_ps"] is None
                 else abs(row["error_ps"]) / row["bound_ps"])
@@ -281,19 +290,21 @@ def cmd_study(args):
     if args.only:
         command += f" --only '{args.only}'"
     out = ROOT / "reports" / args.corner / f"study_{args.name}.md"
-    base.write_atomic(out, study.report_text(run, found, rows, command,
-                                             _files_at(f"lib/{args.corner}")))
+    base.write_atomic(out, study_report.report_text(run, found, rows, command,
+                                                    _files_at(f"lib/{args.corner}"),
+                                                    transient.simulation_error(args.corner)))
     print(f"wrote {out.relative_to(ROOT)}")
 
 
 def cmd_refine(args):
     ctx = base.context(args.corner, Path(args.build))
-    run = study.load_run(Path(args.build), args.corner, args.run)
+    run = study.same_settings(study.load_run(Path(args.build), args.corner, args.run), ctx)
     found = study.studied(_study_tables(args.corner, args.cells,
                                         run.get("group", study.GROUPS[0]), run.get("only")), run)
     if not found:
         raise study.StudyError(f"run {args.run} studied no table of {' '.join(args.cells)}")
-    rows = study.judge(found, run, ctx.time_unit / 1e-12)
+    rows = study.judge(found, run, ctx.time_unit / 1e-12,
+                       transient.simulation_error(args.corner))
     path = grid.GRIDS / f"{args.corner}.toml"
     grids = study.refined_grids(found, rows, args.run, study.read_grid_file(path))
     command = f"lutra refine {' '.join(args.cells)} --corner {args.corner} --run {args.run}"
@@ -568,6 +579,13 @@ def main(argv=None):
                            " committed file again with them, every other group read back")
     run.add_argument("--out", default=str(ROOT / "lib"),
                      help="folder of the per-corner files of a whole run")
+    run.add_argument("--settings", metavar="STEP/RELTOL",
+                     help="transient settings in place of the corner's chosen ones, as"
+                          " 20e-12/1e-5: a corner is characterised once before its"
+                          " convergence run chooses them")
+    run.add_argument("--seed-committed", action="store_true",
+                     help="seed every constraint and pulse width search from the committed"
+                          " file's value at its point, as the CI sample is seeded")
 
     sample = commands.add_parser("sample", help="re-characterise the CI sample")
     sample.add_argument("--corner", default=grid.SAMPLE_CORNER)
@@ -651,6 +669,30 @@ def main(argv=None):
     timed.add_argument("--out", default="build/paths", help="folder of the short report")
     timed.add_argument("--jobs", type=int)
 
+    converged = commands.add_parser("converge", help="search a fixed point list under several"
+                                                     " transient settings")
+    converged.add_argument("cells", nargs="+")
+    converged.add_argument("--corner", default="typ_1p20V_25C")
+    converged.add_argument("--name", required=True, help="run name, for example CV1")
+    converged.add_argument("--settings", action="append", required=True,
+                           help="largest step and reltol, as 20e-12/1e-4; the fine settings"
+                                " are added")
+    converged.add_argument("--only", metavar="PATTERN", help="the points whose key matches")
+    converged.add_argument("--at", action="append", metavar="TABLE@RELATED,CONSTRAINED",
+                           help="search this point in place of the grid corners, as"
+                                " sg13g2_dfrbp_1/D/hold_rising/rise_constraint@0.4,1.7537")
+    converged.add_argument("--build", default="build")
+    converged.add_argument("--jobs", type=int)
+
+    splits = commands.add_parser("setup-split", help="split the setup time in place into a table"
+                                                     " and a waveform part")
+    splits.add_argument("--corner", default="typ_1p20V_25C")
+    splits.add_argument("--paths", help="timed-path report of the in-place figures, default"
+                                        " reports/timed_paths.CORNER.txt")
+    splits.add_argument("--build", default="build")
+    splits.add_argument("--out", help="folder of the report, default reports")
+    splits.add_argument("--jobs", type=int)
+
     _lib_commands(commands)
 
     args = top.parse_args(argv)
@@ -663,11 +705,14 @@ def main(argv=None):
                    "sample": cmd_sample, "extract-sample": cmd_extract_sample,
                    "startup": cmd_startup, "side-by-side": cmd_side_by_side,
                    "study": cmd_study, "refine": cmd_refine, "seed-grids": cmd_seed_grids, "rewrite": cmd_rewrite,
-                   "report": cmd_report, "paths": cmd_paths}[args.command]
+                   "report": cmd_report, "paths": cmd_paths,
+                   "converge": lambda a: convergence.command(a, ROOT),
+                   "setup-split": lambda a: setup_split.command(a, ROOT)}[args.command]
     try:
         return handler(args) or 0
     except (base.CharacterisationError, kit.KitError, LibertyError, study.StudyError,
-            unseen.UnseenError, sidebyside.SideBySideError, path_design.PathError) as error:
+            unseen.UnseenError, sidebyside.SideBySideError, path_design.PathError,
+            convergence.ConvergenceError, transient.SettingsError) as error:
         print(f"lutra: {error}", file=sys.stderr)
         return 2
 

@@ -14,8 +14,12 @@ from lutra import kit, rawfile
 
 DECKS = Path(__file__).resolve().parent.parent / "decks"
 
-# transient accuracy; a tighter reltol moves constraint values by well under 0.25 ps
-OPTIONS = "method=gear reltol=1e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-16"
+def options(reltol: str) -> str:
+    """The .options line of every deck but reltol, which each corner chooses."""
+    return f"method=gear reltol={reltol} abstol=1e-12 vntol=1e-6 chgtol=1e-16"
+
+
+OPTIONS = options("1e-4")
 
 ERROR_LINE = re.compile(r"^\s*(error|fatal|.*timestep too small|.*singular matrix"
                         r"|.*simulation interrupted|.*aborted|.*not a valid .*ignored)",

@@ -13,13 +13,14 @@ import numpy as np
 import pytest
 
 from lutra import cli, corners, delays, method
-from lutra.characterise import base, grid, progress, records, schedule, worker
+from lutra.characterise import base, grid, progress, records, schedule, settings, worker
 
 ROOT = Path(__file__).resolve().parent.parent
 ELEC = method.Electrical(vdd=1.2, temperature=25, section="mos_tt", corner="typ_1p20V_25C",
                          input_rise=0.5, input_fall=0.5, output_rise=0.5, output_fall=0.5,
                          slew_low=0.2, slew_high=0.8, derate=1.0)
-CTX = base.Context("typ_1p20V_25C", "build", ELEC, 1e-9, 1e-12)
+CTX = base.Context("typ_1p20V_25C", "build", ELEC, 1e-9, 1e-12,
+                   settings.CHOSEN["typ_1p20V_25C"])
 CELL = "sg13g2_dfrbp_1"
 POINTS = [(0, 0), (0, 3), (4, 0), (4, 3)]
 DELAY_POINTS = [(0, 0), (0, 7), (7, 0), (7, 7)]
@@ -586,6 +587,25 @@ def test_a_missing_seed_stops_the_run(monkeypatch):
     assert calls == []
 
 
+def test_a_point_without_a_seed_runs_unseeded_where_seeds_are_not_strict(monkeypatch):
+    calls = fake_pool(monkeypatch)
+    seeds, expected = sample_seeds()
+    dropped = next(iter(seeds))
+    seeds.pop(dropped)
+    schedule.run_all(CTX, [CELL], seeds=seeds, pins=["D"], points=SAMPLE, delay_points=[(0, 0)],
+                     grids=GRIDS, jobs=2, strict_seeds=False)
+    searches = of_kind(calls, "search")
+    assert len(searches) == len(expected)
+    unseeded = [job for job in searches
+                if grid.seed_key(CELL, "D", job["timing_type"], job["table"], job["related_slew"],
+                                 job["constrained_slew"]) == dropped]
+    assert len(unseeded) == 1 and "prediction" not in unseeded[0]
+    for job in searches:
+        if job is not unseeded[0]:
+            assert job["prediction"] == expected[(job["timing_type"], job["table"], job["i"],
+                                                  job["j"])]
+
+
 @pytest.mark.parametrize("asynchronous", [True, False])
 def test_delay_jobs_cover_the_side_states(monkeypatch, asynchronous):
     calls = fake_pool(monkeypatch)
@@ -1041,6 +1061,7 @@ class BatchRunner:
 
     def run_many(self, kind, cell, vectors, items):
         self.steps += [item["max_step"] for item in items]
+        self.options = getattr(self, "options", []) + [item["options"] for item in items]
         self.count += len(items)
         self.runs += 1
         return [None] * len(items)
@@ -1091,6 +1112,17 @@ def test_a_search_that_fails_a_check_runs_again_whole_on_the_fine_step(monkeypat
     # the margin that missed a check is judged again on the fine step
     assert runner.judged == [[], [-0.42e-9]]
     assert out["value_first"] == pytest.approx(0.1) and out["passfail_first"] == pytest.approx(0.09)
+
+
+@pytest.mark.parametrize("step, rerun", [("7e-12", worker.FINE_STEP), ("1e-12", "1e-12")])
+def test_every_deck_of_a_search_carries_the_corner_settings(monkeypatch, step, rerun):
+    first = ["pushout passes at -420.00 ps, below the failing -419.75 ps"]
+    runner, _ = scripted_search(monkeypatch, [first, []])
+    ctx = dataclasses.replace(CTX, settings=settings.Settings(step, "3e-6"))
+    worker.run_search(ctx, retried_job())
+    # the rerun keeps the corner's reltol and is never coarser than its step
+    assert runner.steps == [step, rerun]
+    assert all("reltol=3e-6" in options for options in runner.options)
 
 
 def test_a_search_that_passes_its_checks_is_not_run_again(monkeypatch):

@@ -490,8 +490,14 @@ def test_criteria_reasons_worked_by_hand(tmp_path):
     lib_dir.mkdir(parents=True)
     committed = Path(__file__).resolve().parent.parent / "lib" / "typ_1p20V_25C"
     (lib_dir / "sg13g2_dfrbp_1.lib").write_text((committed / "sg13g2_dfrbp_1.lib").read_text())
-    first = classes._axes(lib_dir, "typ_1p20V_25C")[0][
-        ("sg13g2_dfrbp_1", "CLK-D", "setup_rising", "rise_constraint")]
+    # the axes as the study reads them, apart from the gate's own reading,
+    # and unequal at index 1, so that a gate reading one axis twice fails
+    from lutra.proof import study
+    table = next(t for t in study.written_tables(lib_dir / "sg13g2_dfrbp_1.lib", "sg13g2_dfrbp_1")
+                 if t["pin"] == "D" and t["timing_type"] == "setup_rising"
+                 and t["table"] == "rise_constraint")
+    first = (table["index_1"], table["index_2"])
+    assert first[0][1] != first[1][1] and first[0][0] == first[1][0]
     csv_path = tmp_path / "reference.typ_1p20V_25C.csv"
     # own, kit in ps at three entries
     csv_path.write_text("cell,arc,timing_type,table,index,own_ps,kit_ps\n"
@@ -561,3 +567,17 @@ def test_pulse_rows_are_not_judged_by_a_class_bound(complete, tmp_path):
     judged = {result.cls: result for result in check(shifted, bounds, CORNER, lib_dir)}
     assert sorted(judged) == ["async", "data"]
     assert all(result.passed for result in judged.values())
+
+
+# ---------------------------------------------------------------------------
+# Entries
+# ---------------------------------------------------------------------------
+def test_an_entry_read_from_the_reference_cannot_be_changed():
+    # one entry feeds the class medians, the report pages and the measured
+    # reasons; none of them may change what another reads
+    import dataclasses
+    entry = classes.Entry("sg13g2_dfrbp_1", "CLK-D", "setup_rising", "rise_constraint", "0 0",
+                          100.0, 90.0, "data")
+    with pytest.raises(dataclasses.FrozenInstanceError):
+        entry.own_ps = 0.0
+    assert hash(entry) == hash(dataclasses.replace(entry))

@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from lutra import cli
-from lutra.characterise import base, grid
+from lutra.characterise import base, grid, settings
 from lutra.liberty import parser
 from lutra.proof import study, unseen
 
@@ -211,7 +211,9 @@ def test_refine_judges_only_the_tables_its_run_studied():
 
 
 def test_refine_of_a_run_that_studied_none_of_the_cells_fails(monkeypatch, capsys):
-    empty = {"name": "S0", "group": "constraint", "done": {}, "results": []}
+    chosen = settings.CHOSEN[TYP]
+    empty = {"name": "S0", "group": "constraint", "done": {}, "results": [],
+             "settings": {"max_step": chosen.max_step, "reltol": chosen.reltol}}
     monkeypatch.setattr(study, "load_run", lambda build, corner, name: empty)
     monkeypatch.setattr(grid, "GRIDS", Path("/nonexistent"))
     assert cli.main(["refine", CELLS[0], "--corner", TYP, "--run", "S0"]) == 2

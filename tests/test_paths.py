@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from lutra import kit, method
-from lutra.characterise import base
+from lutra.characterise import base, settings
 from lutra.method import EXCURSION, PUSHOUT
 from lutra.paths import compare, design, opensta, transistor
 from lutra.paths.compare import Figure
@@ -29,7 +29,7 @@ NUDGE    = 1e-6
 ELEC = method.Electrical(vdd=VDD, temperature=25.0, section="mos_tt", corner="typ_1p20V_25C",
                          input_rise=0.5, input_fall=0.5, output_rise=0.5, output_fall=0.5,
                          slew_low=0.2, slew_high=0.8, derate=1.0)
-CONTEXT = base.Context("typ_1p20V_25C", "build", ELEC, NS, PS)
+CONTEXT = base.Context("typ_1p20V_25C", "build", ELEC, NS, PS, settings.CHOSEN["typ_1p20V_25C"])
 
 # stored values worked by hand, with bank1 taking the inverse of bank0
 STORED = {
@@ -826,3 +826,18 @@ def test_a_hold_skew_bracket_reaching_half_the_hold_period_fails(monkeypatch, ne
             transistor.largest_skew(None, hand_bench(netlist), LATEST, "tap_reg", guess)
     else:
         transistor.largest_skew(None, hand_bench(netlist), LATEST, "tap_reg", guess)
+
+
+def test_paths_deck_carries_the_corner_settings(netlist):
+    class Fields:
+        def run(self, kind, names, vectors, stop, **fields):
+            self.fields = fields
+            return None
+
+    runner = Fields()
+    chosen = settings.Settings("7e-12", "3e-6")
+    bench = dataclasses.replace(hand_bench(netlist),
+                                corner=dataclasses.replace(CONTEXT, settings=chosen))
+    transistor.simulate(runner, bench, 1.0 * NS)
+    assert runner.fields["max_step"] == "7e-12"
+    assert "reltol=3e-6" in runner.fields["options"]

@@ -358,7 +358,7 @@ def test_committed_tables_sit_on_their_own_grids():
 # ---------------------------------------------------------------------------
 # Characterisation stages
 # ---------------------------------------------------------------------------
-STAGES = ["base", "grid", "worker", "progress", "schedule", "records", "output", "startup"]
+STAGES = ["settings", "base", "grid", "worker", "progress", "schedule", "records", "output", "startup"]
 
 
 def stage_imports(path: Path) -> set[str]:
@@ -400,7 +400,8 @@ def test_a_stage_importing_a_later_one_is_found(tmp_path):
     (tmp_path / "progress.py").write_text("from .records import record\nfrom . import output\n"
                                           "from .. import cells\n")
     assert backward_imports(tmp_path, STAGES) == [
-        "base imports base", "grid imports records", "worker imports schedule",
+        "settings imports base", "base imports base", "grid imports records",
+        "worker imports schedule",
         "progress imports output", "progress imports records"]
     (tmp_path / "extra.py").write_text("")
     assert backward_imports(tmp_path, STAGES)[0].startswith("modules")

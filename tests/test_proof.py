@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from lutra import cli
-from lutra.characterise import base, grid, output, schedule
+from lutra.characterise import base, grid, output, schedule, settings
 from lutra.liberty import LibertyError, parse, parser, tables, write
 from lutra.proof import lookup, study, unseen
 
@@ -177,16 +177,26 @@ def test_template_with_other_variables_fails():
 # Unseen-points bound
 # ---------------------------------------------------------------------------
 def test_two_ps_bound_just_past_and_inside():
-    assert lookup.within(12.0 + 1.99, 12.0)
-    assert not lookup.within(12.0 + 2.01, 12.0)
-    assert not lookup.within(12.0 - 2.01, 12.0)
+    assert lookup.within(12.0 + 1.99, 12.0, 0.0)
+    assert not lookup.within(12.0 + 2.01, 12.0, 0.0)
+    assert not lookup.within(12.0 - 2.01, 12.0, 0.0)
+
+
+def test_simulation_error_comes_off_the_bound():
+    assert lookup.within(12.0 + 1.49, 12.0, 0.5)
+    assert not lookup.within(12.0 + 1.51, 12.0, 0.5)
+    assert not lookup.within(12.0 - 1.51, 12.0, 0.5)
+    assert lookup.within(300.0 - 14.49, 300.0, 0.5)
+    assert not lookup.within(300.0 - 14.51, 300.0, 0.5)
+    with pytest.raises(lookup.LookupFailure):
+        lookup.within(12.0, 12.0, -0.1)
 
 
 def test_five_percent_bound_just_past_and_inside():
     assert lookup.bound_ps(-300.0) == pytest.approx(15.0)
-    assert lookup.within(300.0 + 14.9, 300.0)
-    assert not lookup.within(300.0 + 15.1, 300.0)
-    assert not lookup.within(-300.0 - 15.1, -300.0)
+    assert lookup.within(300.0 + 14.9, 300.0, 0.0)
+    assert not lookup.within(300.0 + 15.1, 300.0, 0.0)
+    assert not lookup.within(-300.0 - 15.1, -300.0, 0.0)
 
 
 def result(number, value, prediction, side_index=0, **extra):
@@ -204,28 +214,38 @@ POINTS = [unseen.Point(CELL, "D", "setup_rising", "rise_constraint", 0.2713, 0.6
 def test_verdict_passes_inside_and_misses_past_the_bound():
     # 2 ps binds at 20 ps, 5 % at 300 ps
     rows, misses = unseen.verdict([result(0, 0.020, 0.0219), result(1, 0.300, 0.3149)],
-                                  POINTS, 1000)
+                                  POINTS, 1000, 0.0)
     assert misses == 0
     rows, misses = unseen.verdict([result(0, 0.020, 0.0221), result(1, 0.300, 0.3149)],
-                                  POINTS, 1000)
+                                  POINTS, 1000, 0.0)
     assert misses == 1 and not rows[0]["meets"] and rows[1]["meets"]
+
+
+def test_verdict_takes_the_simulation_error_off_the_bound():
+    # 0.5 ps of simulation error leaves 1.5 ps at 20 ps and 14.5 ps at 300 ps
+    rows, misses = unseen.verdict([result(0, 0.020, 0.0214), result(1, 0.300, 0.3144)],
+                                  POINTS, 1000, 0.5)
+    assert misses == 0
+    rows, misses = unseen.verdict([result(0, 0.020, 0.0216), result(1, 0.300, 0.3146)],
+                                  POINTS, 1000, 0.5)
+    assert misses == 2
 
 
 def test_worst_point_in_both_orders():
     first = [result(0, 0.020, 0.0215), result(1, 0.300, 0.3030)]     # 1.5 of 2, 3 of 15
     second = [result(0, 0.020, 0.0205), result(1, 0.300, 0.3140)]    # 0.5 of 2, 14 of 15
-    rows, _ = unseen.verdict(first, POINTS, 1000)
+    rows, _ = unseen.verdict(first, POINTS, 1000, 0.0)
     assert unseen.worst(rows)["point"] == POINTS[0].name
-    rows, _ = unseen.verdict(second, POINTS, 1000)
+    rows, _ = unseen.verdict(second, POINTS, 1000, 0.0)
     assert unseen.worst(rows)["point"] == POINTS[1].name
 
 
 def test_failed_search_or_missing_point_is_a_miss():
     failed = result(1, None, 0.3, error="SearchError: no passing margin")
-    rows, misses = unseen.verdict([result(0, 0.1, 0.1), failed], POINTS, 1000)
+    rows, misses = unseen.verdict([result(0, 0.1, 0.1), failed], POINTS, 1000, 0.0)
     assert misses == 1 and "no passing margin" in rows[1]["problem"]
     rows, misses = unseen.verdict([result(0, 0.1, 0.1, good=False, problems=["x"])],
-                                  POINTS, 1000)
+                                  POINTS, 1000, 0.0)
     assert misses == 2
 
 
@@ -299,7 +319,7 @@ def test_jobs_start_from_the_sta_value():
 # Grid study
 # ---------------------------------------------------------------------------
 def test_oversampled_points_of_a_three_by_two_grid():
-    points = study.oversampled(INDEX_1, INDEX_2)
+    points = study.oversampled(INDEX_1, INDEX_2, 4)
     # 5 by 3 oversampled, less the 6 grid points
     assert len(points) == 9
     kinds = {(x, y): kind for x, y, kind in points}
@@ -312,7 +332,7 @@ def test_oversampled_points_of_a_three_by_two_grid():
 def row(kind, related, constrained, meets, key=f"{CELL}/D/setup_rising/rise_constraint",
         error_ps=3.0):
     return dict(table=key, kind=kind, related=related, constrained=constrained, meets=meets,
-                error_ps=error_ps)
+                error_ps=error_ps, bound_ps=4.0)
 
 
 TABLE = dict(cell=CELL, pin="D", timing_type="setup_rising", table="rise_constraint")
@@ -334,22 +354,22 @@ def test_centre_miss_splits_both_axes_and_other_tables_are_ignored():
 
 def test_judge_compares_the_table_with_each_measured_point():
     table = dict(TABLE, index_1=INDEX_1, index_2=INDEX_2, values=ROWS)
-    points = study.oversampled(INDEX_1, INDEX_2)
+    points = study.oversampled(INDEX_1, INDEX_2, 4)
     done = {study.point_key(table, x, y): by_hand(x, y) for x, y, _ in points}
     run = {"name": "t", "done": done, "results": []}
-    rows = study.judge([table], run, 1)
+    rows = study.judge([table], run, 1, 0.0)
     assert all(r["meets"] for r in rows)
     # 57.5 ps by hand; a bisection of 61 ps has a bound of 3.05 ps
     key = study.point_key(table, 0.8, 0.6)
     run["done"][key] += 3.5
-    rows = study.judge([table], run, 1)
+    rows = study.judge([table], run, 1, 0.0)
     assert [r for r in rows if not r["meets"]][0]["related"] == 0.8
 
 
 def test_judge_fails_on_a_point_never_simulated():
     table = dict(TABLE, index_1=INDEX_1, index_2=INDEX_2, values=ROWS)
     with pytest.raises(study.StudyError):
-        study.judge([table], {"name": "t", "done": {}, "results": []}, 1000)
+        study.judge([table], {"name": "t", "done": {}, "results": []}, 1000, 0.0)
 
 
 def test_failed_search_is_a_miss_of_the_study():
@@ -357,9 +377,9 @@ def test_failed_search_is_a_miss_of_the_study():
     key = study.point_key(table, 0.8, 0.6)
     run = {"name": "t", "results": [dict(key=key, error="SearchError: x", side_index=0)],
            "done": {study.point_key(table, x, y): by_hand(x, y)
-                    for x, y, _ in study.oversampled(INDEX_1, INDEX_2)
+                    for x, y, _ in study.oversampled(INDEX_1, INDEX_2, 4)
                     if (x, y) != (0.8, 0.6)}}
-    rows = study.judge([table], run, 1)
+    rows = study.judge([table], run, 1, 0.0)
     assert [r["related"] for r in rows if not r["meets"]] == [0.8]
 
 
@@ -549,17 +569,17 @@ def test_side_states_under_the_same_arcs_take_the_largest_bisection_in_both_orde
     for first, second in ((0.085, 0.115), (0.115, 0.085)):
         results = [result(0, first, 0.115, 0, arcs=["a"]), result(0, second, 0.115, 1, arcs=["a"]),
                    result(1, 0.300, 0.300, 0, arcs=["b"])]
-        rows, misses = unseen.verdict(results, POINTS, 1000)
+        rows, misses = unseen.verdict(results, POINTS, 1000, 0.0)
         assert misses == 0 and rows[0]["simulated_ps"] == pytest.approx(115)
 
 
 def test_side_states_under_other_arcs_are_judged_apart():
     results = [result(0, 0.085, 0.085, 0, arcs=["a"]), result(0, 0.115, 0.115, 1, arcs=["b"]),
                result(1, 0.300, 0.300, 0, arcs=["c"])]
-    rows, misses = unseen.verdict(results, POINTS, 1000)
+    rows, misses = unseen.verdict(results, POINTS, 1000, 0.0)
     assert misses == 0 and len(rows) == 3
     results[0]["prediction"] = 0.115
-    rows, misses = unseen.verdict(results, POINTS, 1000)
+    rows, misses = unseen.verdict(results, POINTS, 1000, 0.0)
     assert misses == 1
 
 
@@ -573,7 +593,7 @@ def test_failed_searches_are_not_counted_as_outside_the_bound(monkeypatch, capsy
     merged = tmp_path / "merged.lib"
     from lutra.liberty import merge
     merged.write_text(merge(sorted((ROOT / "lib" / CORNER).glob("*.lib"))))
-    ctx = base.Context(CORNER, str(tmp_path), None, 1e-9, 1e-12)
+    ctx = base.Context(CORNER, str(tmp_path), None, 1e-9, 1e-12, settings.CHOSEN[CORNER])
     assert unseen.run(ctx, merged, ROOT / "signoff" / "unseen_points.toml") == 1
     out = capsys.readouterr().out
     assert f"{len(points)} of {len(points)} not measured" in out

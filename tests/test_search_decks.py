@@ -111,3 +111,8 @@ def test_startup_share_without_a_rusage_report_fails(ctx, monkeypatch):
 def test_startup_share_needs_a_repeat(ctx):
     with pytest.raises(base.CharacterisationError, match="repeat"):
         startup.startup_share(ctx, repeats=0)
+
+
+def test_startup_share_needs_a_round(ctx):
+    with pytest.raises(base.CharacterisationError, match="round"):
+        startup.startup_share(ctx, repeats=1, rounds=0)

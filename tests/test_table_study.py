@@ -1,6 +1,7 @@
 # ---------------------------------------------------------------------------
 # test_table_study.py  Pulse width and delay tables: own grids, study, unseen points
 # ---------------------------------------------------------------------------
+import json
 from pathlib import Path
 
 import pytest
@@ -9,7 +10,7 @@ from test_characterise import CTX, fake_pool
 from lutra import cells, delays
 from lutra.characterise import base, grid, records, schedule
 from lutra.liberty import LibertyError, parser, tables
-from lutra.proof import lookup, study, unseen
+from lutra.proof import lookup, study, study_report, unseen
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNER = "typ_1p20V_25C"
@@ -211,10 +212,30 @@ def test_a_pulse_midpoint_just_past_two_ps_low_gains_a_point():
     # reading high within the bound is the safe side and adds nothing
     assert study.refinement(PULSE, [pulse_row(0.25, +3.5)]) == ([], [])
     assert study.refinement(PULSE, [pulse_row(0.25, +3.5, meets=False)]) == ([0.25], [])
-    # a constraint table gains no point for reading low within its bound
-    setup = dict(PULSE, group="constraint", pin="D", timing_type="setup_rising")
+
+
+
+def test_a_constraint_or_delay_midpoint_just_past_half_its_bound_low_gains_a_point():
+    setup = dict(PULSE, group="constraint", pin="D", timing_type="setup_rising",
+                 index_2=[0.1, 0.4])
     key = grid.table_key(CELL, "D", "setup_rising", "rise_constraint")
-    assert study.refinement(setup, [dict(pulse_row(0.25, -2.5), table=key)]) == ([], [])
+
+    def row(error_ps, bound_ps, kind="axis_1"):
+        return dict(pulse_row(0.25, error_ps), table=key, bound_ps=bound_ps, kind=kind)
+
+    # half of a 10 ps bound is 5 ps; the pulse rule's 2 ps does not apply
+    assert study.refinement(setup, [row(-5.01, 10.0)]) == ([0.25], [])
+    assert study.refinement(setup, [row(-4.99, 10.0)]) == ([], [])
+    assert study.refinement(setup, [row(-2.5, 10.0)]) == ([], [])
+    # half of the 2 ps floor is 1 ps; reading high is the safe side
+    assert study.refinement(setup, [row(-1.01, 2.0, "centre")]) == ([0.25], [0.0])
+    assert study.refinement(setup, [row(+1.9, 2.0)]) == ([], [])
+    delay = dict(setup, group="delay", table="cell_rise", related_pin="CLK",
+                 timing_type="rising_edge", pin="Q")
+    dkey = study.key_of(delay)
+    assert study.refinement(delay, [dict(row(-1.01, 2.0, "axis_2"), table=dkey)]) == \
+        ([], [0.0])
+    assert study.refinement(delay, [dict(row(-0.99, 2.0, "axis_2"), table=dkey)]) == ([], [])
 
 
 def test_a_pulse_study_refines_index_1_alone_and_the_grid_file_reads_back(tmp_path):
@@ -235,6 +256,20 @@ def test_a_pulse_study_refines_index_1_alone_and_the_grid_file_reads_back(tmp_pa
     assert [a["run"] for a in again[PULSE_KEY]["added"]] == ["S4", "S6"]
 
 
+def test_judge_takes_the_simulation_error_off_the_bound():
+    # the midpoint at 0.25 ns reads 25 ps, where the 2 ps floor binds: 1.6 ps
+    # off passes 2 ps and misses 2 ps less 0.5 ps, on either side
+    table = dict(PULSE, values=[[0.020], [0.030], [0.060]])
+    key = study.point_key(table, 0.25, 0.0)
+    other = study.point_key(table, 0.8, 0.0)
+    for direct, error, meets in ((0.0234, 0.0, True), (0.0234, 0.5, False),
+                                 (0.0266, 0.5, False), (0.0236, 0.5, True)):
+        run = {"name": "S", "corner": CORNER, "done": {key: direct, other: 0.045},
+               "results": []}
+        rows = [r for r in study.judge([table], run, 1000, error) if r["key"] == key]
+        assert rows[0]["meets"] is meets, (direct, error)
+
+
 def test_pulse_report_lists_every_midpoint_with_its_sign():
     table = dict(PULSE)
     key = study.point_key
@@ -242,10 +277,10 @@ def test_pulse_report_lists_every_midpoint_with_its_sign():
     run = {"name": "S4", "corner": CORNER, "group": "pulse", "search": "interpolation",
            "reused": [], "done": done, "results": [], "searches": 0, "simulations": 0,
            "cpu": 0.0, "wall": 0.0, "workers": 1}
-    rows = study.judge([table], run, 1000)
+    rows = study.judge([table], run, 1000, 0.0)
     # 250 ps and 450 ps by hand against 253 ps and 448 ps direct
     assert [round(r["error_ps"], 6) for r in rows] == [-3.0, 2.0]
-    text = study.report_text(run, [table], rows, "lutra study", "lib")
+    text = study_report.report_text(run, [table], rows, "lutra study", "lib", 0.0)
     assert "1 of 2 midpoints read more than 2 ps low" in text
     assert "from -3.00 ps to +2.00 ps" in text
     assert "| 0.25 | axis 1 | 250.00 | 253.00 | -3.00 |" in text
@@ -333,11 +368,11 @@ def test_delay_judge_and_refinement_split_the_load_axis():
     assert done[miss] == pytest.approx(0.03)
     done[miss] -= 0.00201
     run = {"name": "S5", "group": "delay", "done": done, "results": []}
-    rows = study.judge([table], run, 1000)
+    rows = study.judge([table], run, 1000, 0.0)
     assert [(r["related"], r["constrained"]) for r in rows if not r["meets"]] == [(0.1, 0.00835)]
     assert study.refinement(table, rows) == ([], [0.00835])
     done[miss] += 0.00002
-    assert all(r["meets"] for r in study.judge([table], run, 1000))
+    assert all(r["meets"] for r in study.judge([table], run, 1000, 0.0))
     text = study.grid_text(CORNER, study.refined_grids([table], rows, "S5", {}), "lutra refine")
     assert "index_2 = [0.001, 0.005, 0.00835, 0.0117]" in text
 
@@ -578,14 +613,58 @@ def test_delay_report_counts_the_midpoints_that_read_low():
                  timing_type="rising_edge", table="cell_rise", source="clock",
                  direction="rise", measure="delay", index_1=[0.1, 0.4],
                  index_2=[0.001, 0.005], values=[[0.1, 0.2], [0.12, 0.25]])
-    done = {}
-    for (x, y, _), offset in zip(study.table_points(table), (0.00201, 0.00199, -0.001, 0.0, 0.0)):
-        # offset is direct minus table: 2.01 ps and 1.99 ps low, 1 ps high, equal
-        done[study.point_key(table, x, y)] = lookup.interpolate(
-            table["index_1"], table["index_2"], table["values"], x, y) + offset
+    done, offsets = {}, []
+    for (x, y, _), share in zip(study.table_points(table), (0.01, -0.01, None, 0.0, 0.0)):
+        # direct minus table: 0.01 ps past and short of half the bound low, 1 ps high, equal
+        value = lookup.interpolate(table["index_1"], table["index_2"], table["values"], x, y)
+        # low by o at a bound of 5 % of value + o reads half the bound when o = value / 39
+        offset = -0.001 if share is None else (value / 39 + share * 1e-3 if share else 0.0)
+        offsets.append(offset)
+        done[study.point_key(table, x, y)] = value + offset
     run = {"name": "S5", "corner": CORNER, "group": "delay", "search": "direct simulation",
            "reused": [], "done": done, "results": [], "searches": 0, "simulations": 0,
            "cpu": 0.0, "wall": 0.0, "workers": 1}
-    rows = study.judge([table], run, 1000)
-    text = study.report_text(run, [table], rows, "lutra study", "lib")
-    assert f"| {study.key_of(table)} | 1 of 5 | -2.01 | +1.00 |" in text
+    rows = study.judge([table], run, 1000, 0.0)
+    text = study_report.report_text(run, [table], rows, "lutra study", "lib", 0.0)
+    assert f"| {study.key_of(table)} | 1 of 5 | {-max(offsets) * 1000:+.2f} | +1.00 |" in text
+
+
+def test_signed_ranges_by_kind_take_the_lowest_and_highest_in_both_orders():
+    setup = dict(PULSE, group="constraint", pin="D", timing_type="setup_rising",
+                 index_2=[0.1, 0.4])
+    key = study.key_of(setup)
+    width_key = study.key_of(PULSE)
+
+    def row(table, error_ps, bound_ps=2.0):
+        return dict(table=table, error_ps=error_ps, bound_ps=bound_ps, kind="axis_1",
+                    related=0.25, constrained=0.0, meets=True)
+
+    rows = [row(key, -1.5), row(key, +0.7), row(key, None), row(width_key, -2.5),
+            row(width_key, -1.5)]
+    for order in (rows, rows[::-1]):
+        ranges = study_report.signed_ranges([setup, PULSE], order)
+        # -1.5 ps reads low against half of a 2 ps bound; a width needs 2 ps
+        assert ranges["setup_rising rise_constraint"] == (-1.5, +0.7, 2, 1)
+        assert ranges["min_pulse_width high"] == (-2.5, -1.5, 2, 1)
+
+
+def test_a_run_of_other_settings_is_refused(tmp_path):
+    from lutra.characterise import settings
+    chosen = settings.CHOSEN[CORNER]
+    ctx = base.Context(CORNER, str(tmp_path), None, 1e-9, 1e-12, chosen)
+    folder = tmp_path / study.STUDY / CORNER
+    folder.mkdir(parents=True)
+    table = dict(PULSE)
+    own = {"max_step": chosen.max_step, "reltol": chosen.reltol}
+    for name, recorded in (("OLD", None), ("OTHER", dict(own, reltol="1e-4")),
+                           ("SAME", own)):
+        run = {"name": name, "corner": CORNER, "group": "pulse", "done": {}, "results": []}
+        if recorded is not None:
+            run["settings"] = recorded
+        (folder / f"{name}.json").write_text(json.dumps(run))
+    assert study.run_study(ctx, [table], "SAME")["name"] == "SAME"
+    for name in ("OLD", "OTHER"):
+        with pytest.raises(study.StudyError, match="settings"):
+            study.run_study(ctx, [table], name)
+        with pytest.raises(study.StudyError, match="settings"):
+            study.run_study(ctx, [table], "NEW", reuse=[name])

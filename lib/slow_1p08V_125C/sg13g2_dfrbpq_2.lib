@@ -83,56 +83,56 @@ library (lutra_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0500, 0.1000, 0.2000, 0.4000, 0.8000, 1.5000, 2.5074");
           index_2 ("0.00100, 0.00500, 0.01170, 0.02340, 0.05000, 0.10000, 0.18000, 0.30000");
           values ( \
-            "0.2417, 0.2556, 0.2732, 0.3002, 0.3585, 0.4667, 0.6394, 0.8982", \
-            "0.2554, 0.2694, 0.2869, 0.3139, 0.3722, 0.4804, 0.6530, 0.9118", \
-            "0.2778, 0.2918, 0.3094, 0.3363, 0.3946, 0.5028, 0.6755, 0.9343", \
-            "0.3195, 0.3335, 0.3511, 0.3780, 0.4364, 0.5446, 0.7172, 0.9760", \
-            "0.3844, 0.3984, 0.4160, 0.4429, 0.5012, 0.6095, 0.7821, 1.0409", \
-            "0.4772, 0.4912, 0.5088, 0.5357, 0.5940, 0.7022, 0.8749, 1.1337", \
-            "0.5913, 0.6054, 0.6230, 0.6499, 0.7082, 0.8165, 0.9891, 1.2480", \
-            "0.7093, 0.7236, 0.7414, 0.7683, 0.8266, 0.9348, 1.1075, 1.3663" \
+            "0.2416, 0.2556, 0.2731, 0.3000, 0.3584, 0.4666, 0.6393, 0.8981", \
+            "0.2553, 0.2693, 0.2869, 0.3138, 0.3721, 0.4804, 0.6530, 0.9119", \
+            "0.2778, 0.2918, 0.3094, 0.3363, 0.3946, 0.5029, 0.6755, 0.9344", \
+            "0.3196, 0.3337, 0.3512, 0.3781, 0.4364, 0.5447, 0.7174, 0.9762", \
+            "0.3845, 0.3985, 0.4161, 0.4430, 0.5013, 0.6096, 0.7822, 1.0411", \
+            "0.4771, 0.4911, 0.5087, 0.5356, 0.5939, 0.7021, 0.8748, 1.1336", \
+            "0.5911, 0.6053, 0.6229, 0.6497, 0.7081, 0.8163, 0.9890, 1.2479", \
+            "0.7092, 0.7236, 0.7413, 0.7682, 0.8265, 0.9348, 1.1075, 1.3663" \
           );
         }
         rise_transition (lutra_delay) {
           index_1 ("0.0186, 0.0500, 0.1000, 0.2000, 0.4000, 0.8000, 1.5000, 2.5074");
           index_2 ("0.00100, 0.00500, 0.01170, 0.02340, 0.05000, 0.10000, 0.18000, 0.30000");
           values ( \
-            "0.0269, 0.0371, 0.0548, 0.0883, 0.1685, 0.3220, 0.5688, 0.9392", \
-            "0.0269, 0.0371, 0.0548, 0.0883, 0.1685, 0.3220, 0.5688, 0.9392", \
-            "0.0269, 0.0371, 0.0548, 0.0884, 0.1685, 0.3221, 0.5688, 0.9392", \
-            "0.0269, 0.0371, 0.0548, 0.0884, 0.1685, 0.3221, 0.5688, 0.9392", \
-            "0.0270, 0.0371, 0.0548, 0.0883, 0.1685, 0.3221, 0.5688, 0.9392", \
-            "0.0271, 0.0372, 0.0549, 0.0884, 0.1685, 0.3220, 0.5688, 0.9392", \
-            "0.0276, 0.0376, 0.0552, 0.0886, 0.1686, 0.3221, 0.5688, 0.9392", \
-            "0.0285, 0.0384, 0.0558, 0.0889, 0.1687, 0.3221, 0.5688, 0.9392" \
+            "0.0268, 0.0369, 0.0545, 0.0880, 0.1683, 0.3220, 0.5688, 0.9392", \
+            "0.0268, 0.0369, 0.0545, 0.0880, 0.1683, 0.3220, 0.5688, 0.9392", \
+            "0.0268, 0.0369, 0.0545, 0.0880, 0.1683, 0.3220, 0.5688, 0.9392", \
+            "0.0268, 0.0369, 0.0546, 0.0880, 0.1683, 0.3220, 0.5688, 0.9392", \
+            "0.0269, 0.0370, 0.0546, 0.0880, 0.1683, 0.3220, 0.5688, 0.9392", \
+            "0.0270, 0.0371, 0.0546, 0.0880, 0.1683, 0.3220, 0.5688, 0.9392", \
+            "0.0274, 0.0374, 0.0549, 0.0882, 0.1684, 0.3220, 0.5688, 0.9392", \
+            "0.0284, 0.0382, 0.0554, 0.0885, 0.1685, 0.3221, 0.5688, 0.9392" \
           );
         }
         cell_fall (lutra_delay) {
           index_1 ("0.0186, 0.0500, 0.1000, 0.2000, 0.4000, 0.8000, 1.5000, 2.5074");
           index_2 ("0.00100, 0.00500, 0.01170, 0.02340, 0.05000, 0.10000, 0.18000, 0.30000");
           values ( \
-            "0.2356, 0.2488, 0.2654, 0.2897, 0.3402, 0.4325, 0.5795, 0.7994", \
-            "0.2494, 0.2625, 0.2791, 0.3035, 0.3540, 0.4463, 0.5932, 0.8132", \
-            "0.2722, 0.2853, 0.3019, 0.3262, 0.3768, 0.4691, 0.6160, 0.8360", \
-            "0.3145, 0.3276, 0.3441, 0.3685, 0.4190, 0.5114, 0.6583, 0.8783", \
-            "0.3775, 0.3907, 0.4073, 0.4316, 0.4822, 0.5745, 0.7213, 0.9413", \
-            "0.4646, 0.4778, 0.4943, 0.5187, 0.5691, 0.6615, 0.8084, 1.0283", \
-            "0.5665, 0.5796, 0.5962, 0.6206, 0.6711, 0.7634, 0.9103, 1.1303", \
-            "0.6684, 0.6815, 0.6980, 0.7224, 0.7729, 0.8652, 1.0121, 1.2321" \
+            "0.2354, 0.2486, 0.2651, 0.2895, 0.3400, 0.4324, 0.5792, 0.7992", \
+            "0.2493, 0.2624, 0.2790, 0.3033, 0.3538, 0.4462, 0.5931, 0.8131", \
+            "0.2721, 0.2852, 0.3018, 0.3261, 0.3766, 0.4690, 0.6159, 0.8359", \
+            "0.3144, 0.3275, 0.3441, 0.3684, 0.4190, 0.5113, 0.6582, 0.8782", \
+            "0.3775, 0.3907, 0.4072, 0.4316, 0.4821, 0.5744, 0.7213, 0.9414", \
+            "0.4644, 0.4776, 0.4941, 0.5185, 0.5690, 0.6614, 0.8082, 1.0282", \
+            "0.5664, 0.5796, 0.5961, 0.6205, 0.6710, 0.7634, 0.9102, 1.1303", \
+            "0.6684, 0.6815, 0.6981, 0.7224, 0.7729, 0.8653, 1.0122, 1.2322" \
           );
         }
         fall_transition (lutra_delay) {
           index_1 ("0.0186, 0.0500, 0.1000, 0.2000, 0.4000, 0.8000, 1.5000, 2.5074");
           index_2 ("0.00100, 0.00500, 0.01170, 0.02340, 0.05000, 0.10000, 0.18000, 0.30000");
           values ( \
-            "0.0241, 0.0336, 0.0489, 0.0757, 0.1391, 0.2609, 0.4574, 0.7526", \
-            "0.0241, 0.0336, 0.0489, 0.0757, 0.1391, 0.2609, 0.4574, 0.7526", \
-            "0.0241, 0.0336, 0.0489, 0.0757, 0.1391, 0.2609, 0.4574, 0.7526", \
-            "0.0241, 0.0336, 0.0489, 0.0757, 0.1391, 0.2609, 0.4574, 0.7526", \
-            "0.0241, 0.0336, 0.0489, 0.0757, 0.1391, 0.2609, 0.4574, 0.7526", \
-            "0.0241, 0.0336, 0.0489, 0.0758, 0.1391, 0.2609, 0.4574, 0.7526", \
-            "0.0241, 0.0336, 0.0489, 0.0758, 0.1391, 0.2609, 0.4574, 0.7526", \
-            "0.0240, 0.0336, 0.0488, 0.0758, 0.1391, 0.2609, 0.4574, 0.7526" \
+            "0.0240, 0.0335, 0.0486, 0.0754, 0.1388, 0.2609, 0.4574, 0.7526", \
+            "0.0240, 0.0335, 0.0486, 0.0754, 0.1388, 0.2609, 0.4574, 0.7526", \
+            "0.0240, 0.0335, 0.0486, 0.0754, 0.1388, 0.2609, 0.4574, 0.7526", \
+            "0.0240, 0.0335, 0.0486, 0.0755, 0.1388, 0.2609, 0.4574, 0.7526", \
+            "0.0240, 0.0335, 0.0486, 0.0754, 0.1388, 0.2609, 0.4574, 0.7526", \
+            "0.0240, 0.0335, 0.0486, 0.0754, 0.1388, 0.2608, 0.4574, 0.7526", \
+            "0.0240, 0.0334, 0.0486, 0.0754, 0.1388, 0.2609, 0.4574, 0.7526", \
+            "0.0240, 0.0334, 0.0485, 0.0754, 0.1388, 0.2609, 0.4574, 0.7526" \
           );
         }
       }
@@ -144,28 +144,28 @@ library (lutra_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0500, 0.1000, 0.2000, 0.4000, 0.8000, 1.5000, 2.5074");
           index_2 ("0.00100, 0.00500, 0.01170, 0.02340, 0.05000, 0.10000, 0.18000, 0.30000");
           values ( \
-            "0.3392, 0.3524, 0.3688, 0.3931, 0.4437, 0.5362, 0.6832, 0.9034", \
-            "0.3531, 0.3662, 0.3827, 0.4070, 0.4576, 0.5501, 0.6970, 0.9173", \
-            "0.3757, 0.3888, 0.4054, 0.4296, 0.4802, 0.5726, 0.7197, 0.9399", \
-            "0.4217, 0.4347, 0.4512, 0.4755, 0.5261, 0.6185, 0.7656, 0.9858", \
-            "0.5111, 0.5242, 0.5407, 0.5650, 0.6155, 0.7080, 0.8551, 1.0753", \
-            "0.6573, 0.6703, 0.6868, 0.7111, 0.7617, 0.8543, 1.0014, 1.2217", \
-            "0.8405, 0.8536, 0.8702, 0.8945, 0.9452, 1.0378, 1.1850, 1.4054", \
-            "1.0308, 1.0440, 1.0606, 1.0849, 1.1357, 1.2283, 1.3757, 1.5962" \
+            "0.3391, 0.3521, 0.3686, 0.3929, 0.4435, 0.5360, 0.6831, 0.9033", \
+            "0.3531, 0.3661, 0.3826, 0.4069, 0.4575, 0.5500, 0.6971, 0.9173", \
+            "0.3758, 0.3889, 0.4053, 0.4296, 0.4802, 0.5727, 0.7198, 0.9400", \
+            "0.4218, 0.4348, 0.4513, 0.4755, 0.5261, 0.6187, 0.7657, 0.9859", \
+            "0.5110, 0.5240, 0.5405, 0.5648, 0.6154, 0.7079, 0.8549, 1.0751", \
+            "0.6570, 0.6700, 0.6865, 0.7108, 0.7614, 0.8540, 1.0012, 1.2214", \
+            "0.8404, 0.8534, 0.8699, 0.8943, 0.9449, 1.0376, 1.1849, 1.4053", \
+            "1.0309, 1.0440, 1.0605, 1.0848, 1.1356, 1.2283, 1.3757, 1.5962" \
           );
         }
         fall_transition (lutra_delay) {
           index_1 ("0.0186, 0.0500, 0.1000, 0.2000, 0.4000, 0.8000, 1.5000, 2.5074");
           index_2 ("0.00100, 0.00500, 0.01170, 0.02340, 0.05000, 0.10000, 0.18000, 0.30000");
           values ( \
-            "0.0260, 0.0354, 0.0504, 0.0768, 0.1396, 0.2611, 0.4574, 0.7526", \
-            "0.0260, 0.0354, 0.0504, 0.0768, 0.1396, 0.2611, 0.4574, 0.7526", \
-            "0.0260, 0.0354, 0.0504, 0.0768, 0.1396, 0.2611, 0.4574, 0.7526", \
-            "0.0260, 0.0354, 0.0504, 0.0768, 0.1397, 0.2611, 0.4574, 0.7526", \
-            "0.0260, 0.0354, 0.0504, 0.0768, 0.1396, 0.2611, 0.4574, 0.7526", \
-            "0.0261, 0.0354, 0.0504, 0.0766, 0.1396, 0.2611, 0.4574, 0.7526", \
-            "0.0261, 0.0355, 0.0504, 0.0768, 0.1397, 0.2611, 0.4574, 0.7526", \
-            "0.0263, 0.0356, 0.0505, 0.0769, 0.1397, 0.2611, 0.4574, 0.7526" \
+            "0.0259, 0.0351, 0.0500, 0.0764, 0.1393, 0.2611, 0.4575, 0.7526", \
+            "0.0259, 0.0351, 0.0500, 0.0764, 0.1393, 0.2611, 0.4575, 0.7526", \
+            "0.0259, 0.0351, 0.0500, 0.0764, 0.1393, 0.2611, 0.4575, 0.7526", \
+            "0.0259, 0.0351, 0.0500, 0.0764, 0.1393, 0.2611, 0.4575, 0.7526", \
+            "0.0259, 0.0351, 0.0500, 0.0764, 0.1393, 0.2611, 0.4575, 0.7526", \
+            "0.0259, 0.0351, 0.0500, 0.0764, 0.1393, 0.2611, 0.4574, 0.7526", \
+            "0.0260, 0.0352, 0.0500, 0.0765, 0.1393, 0.2611, 0.4574, 0.7526", \
+            "0.0261, 0.0353, 0.0501, 0.0765, 0.1393, 0.2611, 0.4575, 0.7526" \
           );
         }
       }
@@ -173,22 +173,22 @@ library (lutra_slow_1p08V_125C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.00355;
-      rise_capacitance : 0.00355;
-      fall_capacitance : 0.00355;
+      capacitance : 0.00356;
+      rise_capacitance : 0.00356;
+      fall_capacitance : 0.00356;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (lutra_pulse) {
           index_1 ("0.0186, 0.0500, 0.1000, 0.2000, 0.3000, 0.4000, 0.5000, 0.6000, 0.8000, 0.9750, 1.1500, 1.5000, 2.0037, 2.5074");
           values ( \
-            "0.1358, 0.1415, 0.1678, 0.2358, 0.2920, 0.3403, 0.3825, 0.4200, 0.4850, 0.5340, 0.5775, 0.6533, 0.7448, 0.8223" \
+            "0.1358, 0.1418, 0.1680, 0.2360, 0.2928, 0.3410, 0.3830, 0.4205, 0.4855, 0.5343, 0.5778, 0.6535, 0.7448, 0.8223" \
           );
         }
         fall_constraint (lutra_pulse) {
           index_1 ("0.0186, 0.0500, 0.1000, 0.2000, 0.3000, 0.4000, 0.6000, 0.8000, 1.1500, 1.5000, 2.0037, 2.5074");
           values ( \
-            "0.2353, 0.2343, 0.2323, 0.2560, 0.2978, 0.3338, 0.3918, 0.4378, 0.5013, 0.5525, 0.6125, 0.6620" \
+            "0.2355, 0.2343, 0.2325, 0.2560, 0.2980, 0.3340, 0.3920, 0.4378, 0.5015, 0.5525, 0.6128, 0.6620" \
           );
         }
       }
@@ -205,37 +205,37 @@ library (lutra_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0593, 0.1000, 0.2500, 0.4000, 0.8000, 1.2000, 1.8537, 2.5074");
           index_2 ("0.0186, 0.1593, 0.3000, 0.4750, 0.6500, 1.0000, 1.7537, 2.5074");
           values ( \
-            "-0.0755, -0.1305, -0.1797, -0.2242, -0.2580, -0.3097, -0.3870, -0.4410", \
-            "-0.0652, -0.1200, -0.1700, -0.2162, -0.2517, -0.3055, -0.3835, -0.4380", \
-            "-0.0562, -0.1110, -0.1615, -0.2085, -0.2457, -0.3010, -0.3805, -0.4360", \
-            "-0.0367, -0.0910, -0.1427, -0.1932, -0.2345, -0.2995, -0.3950, -0.4580", \
-            "-0.0240, -0.0780, -0.1295, -0.1812, -0.2235, -0.2922, -0.3982, -0.4730", \
-            "0.0023, -0.0515, -0.1027, -0.1552, -0.1980, -0.2685, -0.3812, -0.4652", \
-            "0.0228, -0.0307, -0.0820, -0.1347, -0.1775, -0.2480, -0.3625, -0.4487", \
-            "0.0503, -0.0030, -0.0540, -0.1070, -0.1500, -0.2205, -0.3352, -0.4230", \
-            "0.0728, 0.0198, -0.0307, -0.0837, -0.1272, -0.1977, -0.3125, -0.4007" \
+            "-0.0755, -0.1310, -0.1797, -0.2235, -0.2575, -0.3095, -0.3865, -0.4400", \
+            "-0.0650, -0.1202, -0.1700, -0.2160, -0.2512, -0.3047, -0.3830, -0.4377", \
+            "-0.0560, -0.1110, -0.1610, -0.2080, -0.2450, -0.3002, -0.3795, -0.4350", \
+            "-0.0367, -0.0910, -0.1420, -0.1920, -0.2330, -0.2977, -0.3930, -0.4552", \
+            "-0.0237, -0.0780, -0.1290, -0.1797, -0.2217, -0.2900, -0.3955, -0.4697", \
+            "0.0020, -0.0517, -0.1025, -0.1542, -0.1967, -0.2667, -0.3792, -0.4632", \
+            "0.0225, -0.0312, -0.0817, -0.1340, -0.1765, -0.2467, -0.3610, -0.4472", \
+            "0.0498, -0.0037, -0.0540, -0.1065, -0.1495, -0.2197, -0.3342, -0.4220", \
+            "0.0723, 0.0190, -0.0310, -0.0835, -0.1267, -0.1972, -0.3117, -0.3997" \
           );
         }
         fall_constraint (lutra_constraint) {
           index_1 ("0.0186, 0.0593, 0.1000, 0.1750, 0.2500, 0.4000, 0.6000, 0.8000, 1.0000, 1.2000, 1.5269, 1.8537, 2.0171, 2.1806, 2.3440, 2.5074");
           index_2 ("0.0186, 0.0890, 0.1593, 0.3000, 0.4750, 0.6500, 0.8250, 1.0000, 1.3769, 1.7537, 2.5074");
           values ( \
-            "-0.0295, -0.0612, -0.0922, -0.1467, -0.1967, -0.2340, -0.2642, -0.2895, -0.3350, -0.3722, -0.4320", \
-            "-0.0142, -0.0457, -0.0772, -0.1322, -0.1842, -0.2237, -0.2560, -0.2830, -0.3307, -0.3697, -0.4320", \
-            "0.0003, -0.0310, -0.0622, -0.1185, -0.1725, -0.2150, -0.2497, -0.2790, -0.3307, -0.3722, -0.4380", \
-            "0.0243, -0.0067, -0.0377, -0.0947, -0.1512, -0.1967, -0.2350, -0.2680, -0.3265, -0.3737, -0.4477", \
-            "0.0443, 0.0135, -0.0175, -0.0750, -0.1327, -0.1797, -0.2200, -0.2552, -0.3185, -0.3700, -0.4525", \
-            "0.0773, 0.0463, 0.0153, -0.0425, -0.1012, -0.1502, -0.1927, -0.2300, -0.2982, -0.3552, -0.4472", \
-            "0.1120, 0.0808, 0.0500, -0.0077, -0.0677, -0.1180, -0.1615, -0.2005, -0.2725, -0.3327, -0.4320", \
-            "0.1405, 0.1093, 0.0785, 0.0208, -0.0400, -0.0907, -0.1352, -0.1750, -0.2492, -0.3120, -0.4155", \
-            "0.1650, 0.1338, 0.1033, 0.0455, -0.0157, -0.0672, -0.1120, -0.1525, -0.2282, -0.2925, -0.3995", \
-            "0.1870, 0.1560, 0.1250, 0.0675, 0.0063, -0.0455, -0.0910, -0.1320, -0.2087, -0.2742, -0.3840", \
-            "0.2185, 0.1875, 0.1570, 0.0995, 0.0378, -0.0142, -0.0602, -0.1017, -0.1797, -0.2470, -0.3597", \
-            "0.2465, 0.2155, 0.1850, 0.1280, 0.0663, 0.0138, -0.0325, -0.0745, -0.1535, -0.2217, -0.3365", \
-            "0.2595, 0.2288, 0.1980, 0.1410, 0.0793, 0.0265, -0.0197, -0.0617, -0.1412, -0.2095, -0.3255", \
-            "0.2718, 0.2410, 0.2105, 0.1535, 0.0920, 0.0393, -0.0075, -0.0495, -0.1290, -0.1980, -0.3145", \
-            "0.2838, 0.2528, 0.2223, 0.1655, 0.1040, 0.0510, 0.0045, -0.0377, -0.1175, -0.1867, -0.3042", \
-            "0.2950, 0.2643, 0.2338, 0.1770, 0.1155, 0.0625, 0.0160, -0.0262, -0.1065, -0.1760, -0.2937" \
+            "-0.0297, -0.0615, -0.0927, -0.1472, -0.1967, -0.2342, -0.2642, -0.2900, -0.3355, -0.3727, -0.4325", \
+            "-0.0142, -0.0457, -0.0770, -0.1325, -0.1840, -0.2237, -0.2560, -0.2830, -0.3307, -0.3697, -0.4322", \
+            "0.0000, -0.0312, -0.0622, -0.1185, -0.1722, -0.2147, -0.2495, -0.2790, -0.3305, -0.3717, -0.4375", \
+            "0.0240, -0.0070, -0.0377, -0.0945, -0.1507, -0.1962, -0.2345, -0.2675, -0.3260, -0.3732, -0.4472", \
+            "0.0443, 0.0133, -0.0175, -0.0747, -0.1320, -0.1792, -0.2195, -0.2545, -0.3177, -0.3695, -0.4517", \
+            "0.0773, 0.0460, 0.0153, -0.0420, -0.1007, -0.1497, -0.1920, -0.2292, -0.2975, -0.3542, -0.4465", \
+            "0.1120, 0.0805, 0.0498, -0.0075, -0.0672, -0.1172, -0.1610, -0.1997, -0.2717, -0.3322, -0.4312", \
+            "0.1405, 0.1093, 0.0783, 0.0210, -0.0392, -0.0900, -0.1345, -0.1745, -0.2485, -0.3112, -0.4150", \
+            "0.1653, 0.1338, 0.1030, 0.0458, -0.0150, -0.0662, -0.1112, -0.1517, -0.2275, -0.2920, -0.3987", \
+            "0.1870, 0.1558, 0.1250, 0.0678, 0.0068, -0.0447, -0.0902, -0.1310, -0.2080, -0.2737, -0.3832", \
+            "0.2188, 0.1875, 0.1568, 0.0998, 0.0385, -0.0135, -0.0592, -0.1007, -0.1787, -0.2460, -0.3587", \
+            "0.2468, 0.2155, 0.1848, 0.1280, 0.0668, 0.0145, -0.0317, -0.0735, -0.1525, -0.2205, -0.3355", \
+            "0.2598, 0.2285, 0.1978, 0.1413, 0.0800, 0.0275, -0.0187, -0.0607, -0.1400, -0.2085, -0.3242", \
+            "0.2720, 0.2410, 0.2103, 0.1538, 0.0925, 0.0400, -0.0062, -0.0482, -0.1280, -0.1970, -0.3135", \
+            "0.2838, 0.2528, 0.2220, 0.1658, 0.1045, 0.0520, 0.0055, -0.0365, -0.1165, -0.1857, -0.3030", \
+            "0.2953, 0.2643, 0.2335, 0.1773, 0.1163, 0.0638, 0.0170, -0.0250, -0.1052, -0.1747, -0.2925" \
           );
         }
       }
@@ -246,39 +246,39 @@ library (lutra_slow_1p08V_125C) {
           index_1 ("0.0186, 0.1000, 0.2500, 0.4000, 0.8000, 1.2000, 1.8537, 2.5074");
           index_2 ("0.0186, 0.1593, 0.3000, 0.6500, 1.0000, 2.5074");
           values ( \
-            "0.2093, 0.2648, 0.3213, 0.4443, 0.5413, 0.8293", \
-            "0.1723, 0.2278, 0.2845, 0.4070, 0.5035, 0.7880", \
-            "0.1363, 0.1920, 0.2478, 0.3665, 0.4595, 0.7360", \
-            "0.1155, 0.1705, 0.2258, 0.3413, 0.4313, 0.7005", \
-            "0.0788, 0.1330, 0.1868, 0.2970, 0.3823, 0.6385", \
-            "0.0510, 0.1053, 0.1585, 0.2658, 0.3485, 0.5963", \
-            "0.0150, 0.0690, 0.1215, 0.2265, 0.3065, 0.5460", \
-            "-0.0137, 0.0400, 0.0923, 0.1958, 0.2743, 0.5075" \
+            "0.2095, 0.2655, 0.3215, 0.4440, 0.5410, 0.8290", \
+            "0.1720, 0.2280, 0.2840, 0.4065, 0.5028, 0.7875", \
+            "0.1360, 0.1918, 0.2473, 0.3658, 0.4588, 0.7353", \
+            "0.1155, 0.1708, 0.2255, 0.3405, 0.4308, 0.7000", \
+            "0.0788, 0.1335, 0.1868, 0.2965, 0.3818, 0.6383", \
+            "0.0513, 0.1058, 0.1585, 0.2653, 0.3480, 0.5960", \
+            "0.0155, 0.0698, 0.1218, 0.2263, 0.3063, 0.5458", \
+            "-0.0132, 0.0410, 0.0925, 0.1955, 0.2740, 0.5075" \
           );
         }
         fall_constraint (lutra_constraint) {
           index_1 ("0.0186, 0.1000, 0.2500, 0.4000, 0.6000, 0.8000, 1.2000, 1.5269, 1.8537, 2.1806, 2.5074");
           index_2 ("0.0186, 0.0890, 0.1593, 0.3000, 0.4750, 0.6500, 1.0000, 1.7537, 2.5074");
           values ( \
-            "0.1910, 0.2223, 0.2538, 0.3163, 0.3868, 0.4495, 0.5550, 0.7305, 0.8680", \
-            "0.1523, 0.1835, 0.2150, 0.2775, 0.3483, 0.4115, 0.5175, 0.6925, 0.8293", \
-            "0.0920, 0.1233, 0.1553, 0.2183, 0.2893, 0.3535, 0.4603, 0.6360, 0.7725", \
-            "0.0498, 0.0810, 0.1130, 0.1760, 0.2470, 0.3110, 0.4183, 0.5955, 0.7323", \
-            "0.0063, 0.0375, 0.0693, 0.1318, 0.2025, 0.2668, 0.3743, 0.5525, 0.6903", \
-            "-0.0290, 0.0023, 0.0338, 0.0958, 0.1660, 0.2303, 0.3380, 0.5168, 0.6555", \
-            "-0.0857, -0.0542, -0.0230, 0.0380, 0.1075, 0.1715, 0.2790, 0.4588, 0.5988", \
-            "-0.1235, -0.0922, -0.0610, -0.0005, 0.0688, 0.1323, 0.2395, 0.4195, 0.5603", \
-            "-0.1565, -0.1252, -0.0940, -0.0337, 0.0350, 0.0983, 0.2053, 0.3855, 0.5268", \
-            "-0.1855, -0.1545, -0.1232, -0.0635, 0.0050, 0.0680, 0.1748, 0.3550, 0.4965", \
-            "-0.2120, -0.1810, -0.1497, -0.0902, -0.0220, 0.0408, 0.1473, 0.3275, 0.4693" \
+            "0.1913, 0.2228, 0.2545, 0.3163, 0.3865, 0.4495, 0.5550, 0.7305, 0.8683", \
+            "0.1523, 0.1838, 0.2155, 0.2775, 0.3480, 0.4115, 0.5173, 0.6923, 0.8293", \
+            "0.0920, 0.1235, 0.1555, 0.2180, 0.2890, 0.3530, 0.4598, 0.6358, 0.7723", \
+            "0.0498, 0.0815, 0.1135, 0.1758, 0.2465, 0.3108, 0.4180, 0.5950, 0.7320", \
+            "0.0063, 0.0378, 0.0698, 0.1318, 0.2023, 0.2663, 0.3738, 0.5520, 0.6900", \
+            "-0.0290, 0.0025, 0.0343, 0.0955, 0.1658, 0.2298, 0.3373, 0.5165, 0.6553", \
+            "-0.0857, -0.0542, -0.0227, 0.0378, 0.1070, 0.1708, 0.2783, 0.4583, 0.5985", \
+            "-0.1237, -0.0922, -0.0610, -0.0007, 0.0680, 0.1315, 0.2388, 0.4190, 0.5600", \
+            "-0.1567, -0.1252, -0.0940, -0.0342, 0.0343, 0.0975, 0.2045, 0.3850, 0.5263", \
+            "-0.1860, -0.1547, -0.1232, -0.0637, 0.0045, 0.0670, 0.1740, 0.3543, 0.4960", \
+            "-0.2125, -0.1812, -0.1500, -0.0905, -0.0227, 0.0398, 0.1463, 0.3268, 0.4685" \
           );
         }
       }
     }
     pin (RESET_B) {
       direction : "input";
-      capacitance : 0.00432;
-      rise_capacitance : 0.00422;
+      capacitance : 0.00433;
+      rise_capacitance : 0.00423;
       fall_capacitance : 0.00443;
       timing () {
         related_pin : "CLK";
@@ -287,14 +287,14 @@ library (lutra_slow_1p08V_125C) {
           index_1 ("0.0186, 0.1000, 0.2500, 0.4000, 0.8000, 1.2000, 1.8537, 2.5074");
           index_2 ("0.0186, 0.1593, 0.3000, 0.6500, 1.0000, 2.5074");
           values ( \
-            "0.2243, 0.2803, 0.3335, 0.4528, 0.5503, 0.8605", \
-            "0.1873, 0.2433, 0.2965, 0.4155, 0.5125, 0.8215", \
-            "0.1510, 0.2073, 0.2600, 0.3765, 0.4710, 0.7743", \
-            "0.1305, 0.1863, 0.2385, 0.3528, 0.4453, 0.7430", \
-            "0.0938, 0.1490, 0.2005, 0.3118, 0.4010, 0.6893", \
-            "0.0663, 0.1215, 0.1728, 0.2825, 0.3700, 0.6528", \
-            "0.0303, 0.0853, 0.1365, 0.2453, 0.3313, 0.6090", \
-            "0.0013, 0.0565, 0.1073, 0.2155, 0.3008, 0.5753" \
+            "0.2243, 0.2803, 0.3333, 0.4528, 0.5500, 0.8600", \
+            "0.1868, 0.2425, 0.2958, 0.4150, 0.5120, 0.8208", \
+            "0.1508, 0.2065, 0.2595, 0.3758, 0.4703, 0.7733", \
+            "0.1303, 0.1858, 0.2383, 0.3523, 0.4448, 0.7423", \
+            "0.0938, 0.1490, 0.2005, 0.3115, 0.4008, 0.6885", \
+            "0.0663, 0.1215, 0.1728, 0.2823, 0.3698, 0.6525", \
+            "0.0305, 0.0855, 0.1365, 0.2450, 0.3310, 0.6088", \
+            "0.0018, 0.0568, 0.1078, 0.2155, 0.3008, 0.5748" \
           );
         }
       }
@@ -305,14 +305,14 @@ library (lutra_slow_1p08V_125C) {
           index_1 ("0.0186, 0.1000, 0.2500, 0.4000, 0.8000, 1.2000, 1.8537, 2.5074");
           index_2 ("0.0186, 0.1593, 0.3000, 0.6500, 1.0000, 2.5074");
           values ( \
-            "-0.1710, -0.2270, -0.2802, -0.3950, -0.4855, -0.7670", \
-            "-0.1432, -0.1990, -0.2520, -0.3660, -0.4560, -0.7370", \
-            "-0.1165, -0.1725, -0.2247, -0.3360, -0.4242, -0.7017", \
-            "-0.0990, -0.1547, -0.2065, -0.3162, -0.4032, -0.6782", \
-            "-0.0662, -0.1215, -0.1727, -0.2807, -0.3655, -0.6362", \
-            "-0.0417, -0.0970, -0.1480, -0.2555, -0.3392, -0.6072", \
-            "-0.0105, -0.0657, -0.1165, -0.2237, -0.3070, -0.5720", \
-            "0.0145, -0.0405, -0.0912, -0.1982, -0.2812, -0.5447" \
+            "-0.1710, -0.2267, -0.2800, -0.3947, -0.4855, -0.7670", \
+            "-0.1427, -0.1987, -0.2517, -0.3655, -0.4555, -0.7365", \
+            "-0.1162, -0.1720, -0.2242, -0.3355, -0.4235, -0.7007", \
+            "-0.0987, -0.1542, -0.2062, -0.3157, -0.4025, -0.6772", \
+            "-0.0660, -0.1212, -0.1725, -0.2800, -0.3650, -0.6352", \
+            "-0.0417, -0.0970, -0.1480, -0.2547, -0.3387, -0.6062", \
+            "-0.0107, -0.0657, -0.1165, -0.2232, -0.3065, -0.5712", \
+            "0.0143, -0.0407, -0.0915, -0.1980, -0.2810, -0.5440" \
           );
         }
       }
@@ -322,7 +322,7 @@ library (lutra_slow_1p08V_125C) {
         fall_constraint (lutra_pulse) {
           index_1 ("0.0186, 0.0500, 0.1000, 0.1500, 0.2000, 0.2500, 0.3000, 0.4000, 0.5000, 0.6000, 0.7000, 0.8000, 0.9750, 1.1500, 1.3250, 1.5000, 1.7518, 2.0037, 2.2555, 2.5074");
           values ( \
-            "0.1670, 0.1950, 0.2413, 0.2893, 0.3385, 0.3873, 0.4313, 0.5085, 0.5745, 0.6328, 0.6855, 0.7338, 0.8098, 0.8768, 0.9373, 0.9920, 1.0635, 1.1275, 1.1858, 1.2395" \
+            "0.1673, 0.1955, 0.2420, 0.2900, 0.3393, 0.3880, 0.4320, 0.5090, 0.5750, 0.6333, 0.6860, 0.7343, 0.8103, 0.8775, 0.9380, 0.9930, 1.0645, 1.1288, 1.1873, 1.2410" \
           );
         }
       }

@@ -7,6 +7,7 @@ from functools import lru_cache
 from pathlib import Path
 
 from lutra import cells, corners, method
+from lutra.characterise import settings as transient
 from lutra.liberty import header
 
 
@@ -37,9 +38,11 @@ class Context:
     elec: method.Electrical
     time_unit: float
     capacitance_unit: float
+    settings: transient.Settings
 
 
-def context(corner_name: str, build_dir: Path) -> Context:
+def context(corner_name: str, build_dir: Path, chosen=None) -> Context:
+    """The corner's context, with its chosen transient settings unless given."""
     table = corners.load()
     if corner_name not in table:
         raise CharacterisationError(f"corner {corner_name} not in corners.toml")
@@ -48,8 +51,12 @@ def context(corner_name: str, build_dir: Path) -> Context:
     if abs(limits.nom_voltage - corner.vdd) > 1e-9 or \
             abs(limits.nom_temperature - corner.temperature) > 1e-9:
         raise CharacterisationError(f"corners.toml and the kit header of {corner_name} disagree")
+    try:
+        chosen = chosen or transient.chosen(corner_name)
+    except transient.SettingsError as error:
+        raise CharacterisationError(str(error)) from None
     return Context(corner_name, str(build_dir), method.electrical(corner, limits),
-                   limits.time_unit, limits.capacitance_unit)
+                   limits.time_unit, limits.capacitance_unit, chosen)
 
 
 @lru_cache(maxsize=None)

@@ -26,8 +26,12 @@ class Outcome:
 def run_all(ctx: Context, cell_names: list[str], *, seeds=None, pins=None, points=None,
             delay_points=None, delay_outputs=None, asynchronous=True, jobs=None,
             grids=None, search_kind=SEARCHES[0], delays_too=True, constraints=True,
-            pulses=True, capacitance=True) -> Outcome:
+            pulses=True, capacitance=True, strict_seeds=True) -> Outcome:
     """Run every job; seeds maps seed_key(...) to a value.
+
+    With strict_seeds every searched point needs a seed; without, a point
+    that has none, one that a refined grid added, is predicted from its
+    finished neighbours.
 
     points and delay_points hold (i, j) positions in each table's own
     grid and in each output's delay points, negative ones counted from
@@ -72,11 +76,11 @@ def run_all(ctx: Context, cell_names: list[str], *, seeds=None, pins=None, point
                     job["constrained_slew"] = axes[0][i]
                 key_seed = seed_key(name, table["pin"], table["timing_type"], table["table"],
                                     axes[0][i], axes[1][j], table["when"])
-                if seeds is not None:
-                    if key_seed not in seeds:
-                        raise CharacterisationError(f"no committed value to seed {key_seed}")
+                if seeds is not None and key_seed in seeds:
                     job["prediction"] = seeds[key_seed]
                     pending.append(("search", job))
+                elif seeds is not None and strict_seeds:
+                    raise CharacterisationError(f"no committed value to seed {key_seed}")
                 elif not _depends(i, j) or points is not None:
                     pending.append(("search", job))
                 else:

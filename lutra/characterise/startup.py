@@ -20,7 +20,8 @@ def _child_cpu() -> float:
     return times.children_user + times.children_system
 
 
-def startup_share(ctx: Context, repeats: int = 5, margin: float = 200e-12) -> dict:
+def startup_share(ctx: Context, repeats: int = 5, margin: float = 200e-12,
+                  rounds: int = 4) -> dict:
     """CPU seconds of one constraint deck, whole and cut to a 1 ps transient.
 
     The deck is the CI sample's D setup at its first grid point. The cut
@@ -30,11 +31,13 @@ def startup_share(ctx: Context, repeats: int = 5, margin: float = 200e-12) -> di
     measure comes from the whole runs themselves: each one's CPU less the
     transient analysis time that ngspice's rusage reports for it. Last,
     `repeats` margins in one batch run are set against as many lone runs,
-    which gives what batching saves per added margin; that difference of
-    two sums is the noisiest of the three.
+    `rounds` times, which gives what batching saves per added margin; that
+    difference of two sums is the noisiest of the three.
     """
     if repeats < 1:
         raise CharacterisationError("the start-up share needs at least one repeat")
+    if rounds < 1:
+        raise CharacterisationError("the start-up share needs at least one round")
     cell = _cell(SAMPLE_CELL)
     constraint = next(c for c in cell.constraints if c.pin == SAMPLE_PIN
                       and "setup_rising" in c.checks)
@@ -76,20 +79,37 @@ def startup_share(ctx: Context, repeats: int = 5, margin: float = 200e-12) -> di
     margins = [margin + n * 1e-12 for n in range(repeats)]
     items = [dict(worker._deck_fields(ctx, cell, s.waveforms, loads, title), stop=s.stop)
              for s in (method.plan(check, ctx.elec, m) for m in margins)]
-    lone = sum(timed(deck(s, s.stop)) for s in (method.plan(check, ctx.elec, m)
-                                                 for m in margins))
-    # a build folder of its own, emptied first, so no margin comes from a cache
-    folder = Path(ctx.build) / "startup"
-    shutil.rmtree(folder, ignore_errors=True)
-    batcher = spice.Runner(folder, ctx.elec.section)
-    started = _child_cpu()
-    batcher.run_many("constraint", cell.name, vectors, items)
-    batch = _child_cpu() - started
-    if batcher.runs != 1 or batcher.count != repeats:
-        raise CharacterisationError(f"the batch took {batcher.runs} runs for {batcher.count}"
-                                    f" margins, not one run for {repeats}")
+
+    def lone_runs() -> float:
+        return sum(timed(deck(s, s.stop)) for s in (method.plan(check, ctx.elec, m)
+                                                    for m in margins))
+
+    def batch_run() -> float:
+        # a build folder of its own, emptied first, so no margin comes from a cache
+        folder = Path(ctx.build) / "startup"
+        shutil.rmtree(folder, ignore_errors=True)
+        batcher = spice.Runner(folder, ctx.elec.section)
+        started = _child_cpu()
+        batcher.run_many("constraint", cell.name, vectors, items)
+        spent = _child_cpu() - started
+        if batcher.runs != 1 or batcher.count != repeats:
+            raise CharacterisationError(f"the batch took {batcher.runs} runs for"
+                                        f" {batcher.count} margins, not one run for {repeats}")
+        return spent
+
+    # lone runs and batches alternate in order round by round, so that a
+    # change of the machine's load during the measure falls on both sums
+    lone = batch = 0.0
+    for number in range(rounds):
+        if number % 2:
+            batch += batch_run()
+            lone += lone_runs()
+        else:
+            lone += lone_runs()
+            batch += batch_run()
     middle = repeats // 2
-    return {"repeats": repeats, "whole": whole[middle], "startup": cut[middle],
-            "share": cut[middle] / whole[middle], "before_transient": before[middle],
-            "saving_per_margin": (lone - batch) / max(1, repeats - 1),
+    return {"repeats": repeats, "rounds": rounds, "whole": whole[middle],
+            "startup": cut[middle], "share": cut[middle] / whole[middle],
+            "before_transient": before[middle],
+            "saving_per_margin": (lone - batch) / (rounds * max(1, repeats - 1)),
             "lone": lone, "batch": batch}

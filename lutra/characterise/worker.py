@@ -34,7 +34,7 @@ def _deck_fields(ctx: Context, cell, waveforms, loads: dict, title=None) -> dict
         vdd=ctx.elec.vdd, sources=method.sources(waveforms, ctx.elec),
         ports=" ".join(kit.subcircuit_ports(cell.name)),
         loads="\n".join(f"c{out.lower()} {out} 0 {loads[out]:.6e}" for out in cell.outputs),
-        step="1e-12", max_step="20e-12")
+        step="1e-12", max_step=ctx.settings.max_step, options=ctx.settings.options)
     return fields
 
 
@@ -109,6 +109,11 @@ def _pulse_steps(ctx: Context, cell, job: dict) -> Steps:
 FINE_STEP = "2e-12"
 
 
+def fine_step(chosen) -> str:
+    """The rerun's largest step: 2 ps, or the corner's own where that is finer."""
+    return chosen.max_step if float(chosen.max_step) < float(FINE_STEP) else FINE_STEP
+
+
 def run_search(ctx: Context, job: dict) -> dict:
     started = cpu_seconds()
     cell = _cell(job["cell"])
@@ -159,7 +164,7 @@ def run_search(ctx: Context, job: dict) -> dict:
             out.update(fine_step=True, problems_first=result.problems,
                        value_first=result.value / ctx.time_unit,
                        passfail_first=result.passfail / ctx.time_unit)
-            result = searched({"max_step": FINE_STEP}, result.flagged)
+            result = searched({"max_step": fine_step(ctx.settings)}, result.flagged)
     except (search.SearchError,) + FAILURES as error:
         out.update(error=f"{type(error).__name__}: {error}",
                    samples=len(finders[-1].samples) if finders else 0)

@@ -11,7 +11,6 @@ from lutra.paths.design import (Netlist, PathError, expand_ports, expected_state
 from lutra.spice import Runner, Waveform, pwl_text
 
 STEP         = "1e-12"
-MAX_STEP     = "20e-12"
 START        = 1.0e-9        # first clock edge
 RESET_LEAD   = 0.5e-9        # the reset is released this long before it
 CYCLES       = 6             # clock edges a run
@@ -158,7 +157,8 @@ def simulate(runner: Runner, bench: Bench, period: float, skewed: str | None = N
                       temperature=bench.elec.temperature, vdd=bench.elec.vdd,
                       sources=sources(bench, period, skew if skewed else None),
                       instances=instances, loads=load_lines(bench),
-                      step=STEP, max_step=MAX_STEP)
+                      step=STEP, max_step=bench.corner.settings.max_step,
+                      options=bench.corner.settings.options)
 
 
 def _clock_crossings(data, bench: Bench, period: float, name: str, delay: float) -> list:

@@ -23,8 +23,12 @@ def bound_ps(simulated_ps: float) -> float:
     return max(UNSEEN_PS, UNSEEN_FRACTION * abs(simulated_ps))
 
 
-def within(table_ps: float, simulated_ps: float) -> bool:
-    return abs(table_ps - simulated_ps) <= bound_ps(simulated_ps) + 1e-9
+def within(table_ps: float, simulated_ps: float, error_ps: float) -> bool:
+    """Within the bound less the simulation error of the corner's settings,
+    so that a point which the settings alone could push over the bound misses."""
+    if error_ps < 0:
+        raise LookupFailure(f"simulation error {error_ps} ps is negative")
+    return abs(table_ps - simulated_ps) <= bound_ps(simulated_ps) - error_ps + 1e-9
 
 
 # ---------------------------------------------------------------------------

@@ -22,6 +22,12 @@ GROUPS = ("constraint", "pulse", "delay")
 # that lets STA accept too narrow a pulse
 PULSE_LOW_PS = 2.0
 
+# a constraint or delay table whose midpoint reads lower than the direct
+# value by more than this share of the bound gains the midpoint: a lower
+# setup, hold, recovery or removal time or a lower delay lets STA pass
+# what fails in the cell
+LOW_SHARE = 0.5
+
 # axes of a delay or slew table
 DELAY_SLEW = "input_net_transition"
 DELAY_LOAD = "total_output_net_capacitance"
@@ -173,7 +179,7 @@ def key_of(table: dict) -> str:
                           table.get("when", ""))
 
 
-def oversampled(index_1: list[float], index_2: list[float], places_2: int = 4) -> list[tuple]:
+def oversampled(index_1: list[float], index_2: list[float], places_2: int) -> list[tuple]:
     """Off-grid points of the grid with every interval halved in both axes.
 
     Each is (related, constrained, kind): kind is axis_1 or axis_2 where
@@ -267,6 +273,19 @@ def delay_jobs(found: list[dict], done: dict) -> list[dict]:
     return jobs
 
 
+def settings_of(ctx) -> dict:
+    return {"max_step": ctx.settings.max_step, "reltol": ctx.settings.reltol}
+
+
+def same_settings(run: dict, ctx) -> dict:
+    """A run read back or reused must have searched under the corner's settings."""
+    if run.get("settings") != settings_of(ctx):
+        raise StudyError(f"study run {run.get('name')} searched under settings"
+                         f" {run.get('settings', 'not recorded')}, not the corner's"
+                         f" {settings_of(ctx)}")
+    return run
+
+
 def load_run(build: Path, corner: str, name: str) -> dict:
     path = Path(build) / STUDY / corner / f"{name}.json"
     try:
@@ -339,12 +358,12 @@ def run_study(ctx, found: list[dict], name: str, reuse: list[str] = (), jobs=Non
     """
     path = Path(ctx.build) / STUDY / ctx.corner / f"{name}.json"
     if path.is_file():
-        return load_run(Path(ctx.build), ctx.corner, name)
+        return same_settings(load_run(Path(ctx.build), ctx.corner, name), ctx)
     group = kind_of(found)
     done = {}
     for earlier in reuse:
-        done.update({k: v for k, v in measured(load_run(Path(ctx.build), ctx.corner, earlier),
-                                               found).items() if v is not None})
+        older = same_settings(load_run(Path(ctx.build), ctx.corner, earlier), ctx)
+        done.update({k: v for k, v in measured(older, found).items() if v is not None})
     started, wall = base.cpu_seconds(), time.time()
     if group == "delay":
         pending = delay_jobs(found, done)
@@ -355,6 +374,7 @@ def run_study(ctx, found: list[dict], name: str, reuse: list[str] = (), jobs=Non
         pending = [dict(job, search=search_kind) for job in study_jobs(found, done)]
         results = schedule.run_searches(ctx, pending, jobs=jobs, label=name) if pending else []
     run = {"name": name, "corner": ctx.corner, "group": group, "search": search_kind,
+           "settings": settings_of(ctx),
            "only": only, "reused": list(reuse), "done": done,
            "results": results, "searches": len(results),
            "simulations": sum(r.get("simulations", 0) for r in results),
@@ -368,8 +388,12 @@ def run_study(ctx, found: list[dict], name: str, reuse: list[str] = (), jobs=Non
 # ---------------------------------------------------------------------------
 # Judgement
 # ---------------------------------------------------------------------------
-def judge(found: list[dict], run: dict, to_ps: float) -> list[dict]:
-    """One row per table and off-grid point: table value against the direct run."""
+def judge(found: list[dict], run: dict, to_ps: float, error_ps: float) -> list[dict]:
+    """One row per table and off-grid point: table value against the direct run.
+
+    A point meets the bound less error_ps, the simulation error of the
+    corner's settings.
+    """
     values = dict(run.get("done", {}))
     values.update(measured(run, found))
     rows = []
@@ -389,9 +413,17 @@ def judge(found: list[dict], run: dict, to_ps: float) -> list[dict]:
                 row.update(simulated_ps=simulated * to_ps,
                            error_ps=(interpolated - simulated) * to_ps,
                            bound_ps=lookup.bound_ps(simulated * to_ps),
-                           meets=lookup.within(interpolated * to_ps, simulated * to_ps))
+                           meets=lookup.within(interpolated * to_ps, simulated * to_ps,
+                                               error_ps))
             rows.append(row)
     return rows
+
+
+def reads_low(row: dict, width: bool) -> bool:
+    """Whether a measured midpoint reads low enough to gain a grid point."""
+    if width:
+        return row["error_ps"] < -PULSE_LOW_PS
+    return row["error_ps"] < -LOW_SHARE * row["bound_ps"]
 
 
 def refinement(table: dict, rows: list[dict]) -> tuple[list[float], list[float]]:
@@ -399,14 +431,15 @@ def refinement(table: dict, rows: list[dict]) -> tuple[list[float], list[float]]
 
     A measured miss off the grid in one axis splits that axis's interval,
     and one at a centre splits both. A point whose search failed adds
-    nothing, since a grid point there would fail the same way. A pulse
-    width midpoint that reads more than PULSE_LOW_PS below the direct
-    width splits its interval too.
+    nothing, since a grid point there would fail the same way. A midpoint
+    that reads low splits its interval too: a pulse width more than
+    PULSE_LOW_PS below the direct width, any other value by more than
+    LOW_SHARE of its bound.
     """
     key = key_of(table)
     width = table.get("group") == "pulse"
     misses = [row for row in rows if row["table"] == key and row["error_ps"] is not None
-              and (not row["meets"] or (width and row["error_ps"] < -PULSE_LOW_PS))]
+              and (not row["meets"] or reads_low(row, width))]
     add_1, add_2 = set(), set()
     for row in misses:
         if row["kind"] in ("axis_1", "centre"):
@@ -505,145 +538,6 @@ def read_grid_file(path: Path) -> dict:
             return tomllib.load(handle).get("table", {})
     except tomllib.TOMLDecodeError as error:
         raise StudyError(f"{path}: {error}") from None
-
-
-# ---------------------------------------------------------------------------
-# Report
-# ---------------------------------------------------------------------------
-# what the report calls each group's tables, axes and direct runs
-WORDING = {
-    "constraint": dict(tables="constraint table", axes="in both axes", first="Related (ns)",
-                       second="Constrained (ns)"),
-    "pulse": dict(tables="min_pulse_width table", axes="in its one axis",
-                  first="Transition (ns)", second=None),
-    "delay": dict(tables="delay and slew table", axes="in both axes", first="Transition (ns)",
-                  second="Load (pF)"),
-}
-
-
-def report_text(run: dict, found: list[dict], rows: list[dict], command: str,
-                source: str) -> str:
-    misses = [row for row in rows if not row["meets"]]
-    group = run.get("group", "constraint")
-    words = WORDING[group]
-    # runs before the interpolating search have no search field and were bisections
-    kind = run.get("search", "bisection")
-    if kind == "bisection":
-        verb, noun, value, unit = "bisected", "bisection", "bisected value", "ngspice runs"
-        runs_name = "searches"
-    elif group == "delay":
-        verb, noun, value, unit = ("simulated", "direct simulation", "simulated value",
-                                   "simulations")
-        runs_name = "delay simulations, one a side state"
-    else:
-        verb, noun, value, unit = (f"searched ({kind})", "direct search", "searched value",
-                                   "simulations")
-        runs_name = "searches"
-    read = sum(1 for row in rows if row["key"] in run.get("done", {}))
-    lines = [f"<!-- generated by {command}; do not edit -->",
-             f"# Interpolation study {run['name']}, {run['corner']}", "",
-             f"Run {run['name']} {verb} every off-grid point of each {words['tables']} in"
-             f" {source}, with every interval halved {words['axes']}, the last interval included,"
-             f" and compared the {noun} with {'linear' if group == 'pulse' else 'bilinear'}"
-             f" interpolation of the written table."
-             f" The bound is {lookup.UNSEEN_PS:g} ps or {lookup.UNSEEN_FRACTION:.0%} of the"
-             f" {value}, whichever is larger.", ""]
-
-    lines += ["## 1 Cost", "", "The cost of the run is given below. Points measured by an"
-              " earlier run at the same transitions are read from it and cost nothing here.", "",
-              "| Figure | Value |", "|---|---|",
-              f"| {runs_name} | {run['searches']} |",
-              f"| off-grid points judged | {len(rows)} |",
-              f"| of these, read from {', '.join(run['reused']) or 'no earlier run'} | {read} |",
-              f"| {unit} | {run['simulations']} |",
-              f"| CPU time of the {runs_name.split(',')[0]} | {run['cpu'] / 60:.1f} min |",
-              f"| wall time | {run['wall'] / 60:.1f} min on {run['workers']} workers |", ""]
-    if run["searches"] and group != "delay":
-        lines += [f"That is {run['simulations'] / run['searches']:.1f} {unit} and"
-                  f" {run['cpu'] / run['searches']:.1f} CPU seconds per search.", ""]
-
-    lines += ["## 2 Tables", "", "Each table's worst point is the one whose error takes the"
-              f" largest share of its bound. Errors are table minus {noun}.", "",
-              "| Table | Grid | Points | Outside | Worst error (ps) | Bound (ps) | At |",
-              "|---|---|---|---|---|---|---|"]
-    for table in found:
-        key = key_of(table)
-        mine = [row for row in rows if row["table"] == key]
-        measured_rows = [row for row in mine if row["error_ps"] is not None]
-        outside = sum(not row["meets"] for row in mine)
-        size = f"{len(table['index_1'])}" if group == "pulse" else \
-            f"{len(table['index_1'])} by {len(table['index_2'])}"
-        if measured_rows:
-            top = max(measured_rows, key=lambda row: abs(row["error_ps"]) / row["bound_ps"])
-            worst_text = f"{top['error_ps']:+.2f} | {top['bound_ps']:.2f} | {_at(top, group)}"
-        else:
-            worst_text = "none measured | | "
-        lines.append(f"| {key} | {size} | {len(mine)} | {outside} | {worst_text} |")
-    lines.append("")
-
-    second = f" {words['second']} |" if words["second"] else ""
-    lines += ["## 3 Points outside the bound", ""]
-    if not misses:
-        lines += ["Every off-grid point meets the bound.", ""]
-    else:
-        lines += [f"{len(misses)} points miss the bound. A point whose direct run failed has"
-                  f" no error.", "",
-                  f"| Table | {words['first']} |{second} Off the grid in | Table (ps) |"
-                  f" {noun.capitalize()} (ps) | Error (ps) | Bound (ps) |",
-                  "|---|---|" + ("---|" if second else "") + "---|---|---|---|---|"]
-        for row in misses:
-            lines.append(_row_text(row, group))
-        lines.append("")
-
-    if group == "pulse":
-        # the error between points is one-sided, so every midpoint is shown with its sign
-        errors = [row["error_ps"] for row in rows if row["error_ps"] is not None]
-        low = sum(error < -PULSE_LOW_PS for error in errors)
-        lines += ["## 4 Every midpoint", "",
-                  f"Signed errors, table minus {noun}. A negative error is a table that reads"
-                  f" below the width the cell needs, which lets STA accept too narrow a pulse."
-                  f" {low} of {len(rows)} midpoints read more than {PULSE_LOW_PS:g} ps low.", ""]
-        if errors:
-            lines += [f"The errors run from {min(errors):+.2f} ps to {max(errors):+.2f} ps.", ""]
-        lines += [f"| Table | {words['first']} | Off the grid in | Table (ps) |"
-                  f" {noun.capitalize()} (ps) | Error (ps) | Bound (ps) |",
-                  "|---|---|---|---|---|---|---|"]
-        lines += [_row_text(row, group) for row in rows]
-        lines.append("")
-    if group == "delay":
-        # a table that reads low makes a path faster than the cell in STA
-        lines += ["## 4 Signed errors", "",
-                  f"Errors are table minus {noun}; a negative error reads faster than the"
-                  f" cell. Low counts the midpoints more than {PULSE_LOW_PS:g} ps below.", "",
-                  "| Table | Low | Lowest (ps) | Highest (ps) |", "|---|---|---|---|"]
-        for table in found:
-            mine = [row["error_ps"] for row in rows
-                    if row["table"] == key_of(table) and row["error_ps"] is not None]
-            if not mine:
-                lines.append(f"| {key_of(table)} | none measured | | |")
-                continue
-            low = sum(error < -PULSE_LOW_PS for error in mine)
-            lines.append(f"| {key_of(table)} | {low} of {len(mine)} | {min(mine):+.2f} |"
-                         f" {max(mine):+.2f} |")
-        lines.append("")
-    return "\n".join(lines)
-
-
-def _at(row: dict, group: str) -> str:
-    if group == "pulse":
-        return f"{row['related']:g} ns"
-    unit = "pF" if group == "delay" else "ns"
-    return f"{row['related']:g} ns, {row['constrained']:g} {unit}"
-
-
-def _row_text(row: dict, group: str) -> str:
-    simulated = "failed" if row["simulated_ps"] is None else f"{row['simulated_ps']:.2f}"
-    error = "" if row["error_ps"] is None else f"{row['error_ps']:+.2f}"
-    bound = "" if row["bound_ps"] is None else f"{row['bound_ps']:.2f}"
-    second = "" if group == "pulse" else f" {row['constrained']:g} |"
-    return (f"| {row['table']} | {row['related']:g} |{second}"
-            f" {row['kind'].replace('_', ' ')} | {row['table_ps']:.2f} |"
-            f" {simulated} | {error} | {bound} |")
 
 
 def on_grids(found: list[dict], grids: dict) -> list[dict]:

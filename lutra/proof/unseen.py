@@ -8,6 +8,7 @@ from pathlib import Path
 
 from lutra import arcs, cells, pulse
 from lutra.characterise import base, schedule
+from lutra.characterise import settings as transient
 from lutra.liberty import LibertyError, parser, tables
 from lutra.proof import lookup
 
@@ -260,8 +261,12 @@ def coverage(library, points: list[Point], source: str) -> None:
 # ---------------------------------------------------------------------------
 # Verdict
 # ---------------------------------------------------------------------------
-def verdict(results: list[dict], points: list[Point], to_ps: float) -> tuple[list[dict], int]:
+def verdict(results: list[dict], points: list[Point], to_ps: float,
+            error_ps: float) -> tuple[list[dict], int]:
     """One row per point and set of applied arcs, and the number of misses.
+
+    A point meets the bound less error_ps, the simulation error of the
+    corner's settings.
 
     Side states under which STA applies the same arcs are one row, judged
     against the largest of their bisections, since the table holds the
@@ -293,7 +298,7 @@ def verdict(results: list[dict], points: list[Point], to_ps: float) -> tuple[lis
             simulated = max(member["value"] for member in members) * to_ps
             row.update(simulated_ps=simulated, error_ps=row["table_ps"] - simulated,
                        bound_ps=lookup.bound_ps(simulated),
-                       meets=lookup.within(row["table_ps"], simulated))
+                       meets=lookup.within(row["table_ps"], simulated, error_ps))
         misses += not row["meets"]
         rows.append(row)
     return rows, misses
@@ -316,7 +321,8 @@ def run(ctx, library_path: Path, points_path: Path, jobs=None) -> int:
     coverage(library, points, str(library_path))
     searches = jobs_for(library, points, str(library_path))
     results = schedule.run_searches(ctx, searches, jobs=jobs, label="unseen points")
-    rows, misses = verdict(results, points, ctx.time_unit / 1e-12)
+    error_ps = transient.simulation_error(ctx.corner)
+    rows, misses = verdict(results, points, ctx.time_unit / 1e-12, error_ps)
 
     for row in rows:
         if row.get("error_ps") is None:
@@ -324,7 +330,8 @@ def run(ctx, library_path: Path, points_path: Path, jobs=None) -> int:
             continue
         print(f"{'PASS' if row['meets'] else 'MISS'}  {row['point']} side {row['side']}:"
               f" table {row['table_ps']:.2f} ps, direct search {row['simulated_ps']:.2f} ps,"
-              f" error {row['error_ps']:+.2f} ps, bound {row['bound_ps']:.2f} ps")
+              f" error {row['error_ps']:+.2f} ps, bound {row['bound_ps']:.2f} ps less"
+              f" {error_ps:.2f} ps")
     top = worst(rows)
     if top is not None:
         print(f"worst: {top['point']}, {top['error_ps']:+.2f} ps against {top['bound_ps']:.2f} ps")

@@ -83,32 +83,32 @@ library (lutra_slow_1p08V_125C) {
           index_1 ("0.0186, 2.5074");
           index_2 ("0.00100, 0.30000");
           values ( \
-            "0.2788, 1.5755", \
-            "0.7539, 2.0508" \
+            "0.2788, 1.5756", \
+            "0.7538, 2.0508" \
           );
         }
         rise_transition (lutra_delay) {
           index_1 ("0.0186, 2.5074");
           index_2 ("0.00100, 0.30000");
           values ( \
-            "0.0299, 1.8660", \
-            "0.0308, 1.8660" \
+            "0.0296, 1.8660", \
+            "0.0305, 1.8660" \
           );
         }
         cell_fall (lutra_delay) {
           index_1 ("0.0186, 2.5074");
           index_2 ("0.00100, 0.30000");
           values ( \
-            "0.2513, 1.3561", \
-            "0.6874, 1.7923" \
+            "0.2512, 1.3561", \
+            "0.6874, 1.7924" \
           );
         }
         fall_transition (lutra_delay) {
           index_1 ("0.0186, 2.5074");
           index_2 ("0.00100, 0.30000");
           values ( \
-            "0.0246, 1.4894", \
-            "0.0246, 1.4894" \
+            "0.0244, 1.4894", \
+            "0.0244, 1.4894" \
           );
         }
       }
@@ -120,9 +120,9 @@ library (lutra_slow_1p08V_125C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.00355;
-      rise_capacitance : 0.00355;
-      fall_capacitance : 0.00355;
+      capacitance : 0.00356;
+      rise_capacitance : 0.00356;
+      fall_capacitance : 0.00356;
     }
     pin (D) {
       direction : "input";
@@ -136,16 +136,16 @@ library (lutra_slow_1p08V_125C) {
           index_1 ("0.0186, 2.5074");
           index_2 ("0.0186, 2.5074");
           values ( \
-            "-0.0595, -0.3752", \
-            "0.0793, -0.3897" \
+            "-0.0595, -0.3747", \
+            "0.0785, -0.3890" \
           );
         }
         fall_constraint (lutra_constraint) {
           index_1 ("0.0186, 2.5074");
           index_2 ("0.0186, 2.5074");
           values ( \
-            "-0.0265, -0.4100", \
-            "0.2930, -0.2975" \
+            "-0.0265, -0.4102", \
+            "0.2933, -0.2960" \
           );
         }
       }
@@ -156,24 +156,24 @@ library (lutra_slow_1p08V_125C) {
           index_1 ("0.0186, 2.5074");
           index_2 ("0.0186, 2.5074");
           values ( \
-            "0.2113, 0.8360", \
-            "-0.0130, 0.5070" \
+            "0.2115, 0.8358", \
+            "-0.0122, 0.5073" \
           );
         }
         fall_constraint (lutra_constraint) {
           index_1 ("0.0186, 2.5074");
           index_2 ("0.0186, 2.5074");
           values ( \
-            "0.1965, 0.8808", \
-            "-0.2085, 0.4748" \
+            "0.1968, 0.8808", \
+            "-0.2087, 0.4743" \
           );
         }
       }
     }
     pin (RESET_B) {
       direction : "input";
-      capacitance : 0.00432;
-      rise_capacitance : 0.00422;
+      capacitance : 0.00433;
+      rise_capacitance : 0.00423;
       fall_capacitance : 0.00443;
     }
   }

@@ -84,31 +84,31 @@ library (lutra_typ_1p20V_25C) {
           index_2 ("0.00100, 0.30000");
           values ( \
             "0.1789, 1.0069", \
-            "0.5269, 1.3552" \
+            "0.5270, 1.3553" \
           );
         }
         rise_transition (lutra_delay) {
           index_1 ("0.0186, 2.5074");
           index_2 ("0.00100, 0.30000");
           values ( \
-            "0.0194, 1.2071", \
-            "0.0207, 1.2071" \
+            "0.0193, 1.2071", \
+            "0.0206, 1.2071" \
           );
         }
         cell_fall (lutra_delay) {
           index_1 ("0.0186, 2.5074");
           index_2 ("0.00100, 0.30000");
           values ( \
-            "0.1590, 0.8207", \
-            "0.4691, 1.1308" \
+            "0.1589, 0.8207", \
+            "0.4692, 1.1309" \
           );
         }
         fall_transition (lutra_delay) {
           index_1 ("0.0186, 2.5074");
           index_2 ("0.00100, 0.30000");
           values ( \
-            "0.0153, 0.8981", \
-            "0.0153, 0.8981" \
+            "0.0152, 0.8981", \
+            "0.0152, 0.8981" \
           );
         }
       }
@@ -126,8 +126,8 @@ library (lutra_typ_1p20V_25C) {
     }
     pin (D) {
       direction : "input";
-      capacitance : 0.00171;
-      rise_capacitance : 0.00171;
+      capacitance : 0.00172;
+      rise_capacitance : 0.00172;
       fall_capacitance : 0.00172;
       timing () {
         related_pin : "CLK";
@@ -136,8 +136,8 @@ library (lutra_typ_1p20V_25C) {
           index_1 ("0.0186, 2.5074");
           index_2 ("0.0186, 2.5074");
           values ( \
-            "-0.0400, -0.2525", \
-            "0.0665, -0.2630" \
+            "-0.0400, -0.2515", \
+            "0.0660, -0.2617" \
           );
         }
         fall_constraint (lutra_constraint) {
@@ -145,7 +145,7 @@ library (lutra_typ_1p20V_25C) {
           index_2 ("0.0186, 2.5074");
           values ( \
             "-0.0192, -0.2980", \
-            "0.2128, -0.2327" \
+            "0.2128, -0.2317" \
           );
         }
       }
@@ -157,24 +157,24 @@ library (lutra_typ_1p20V_25C) {
           index_2 ("0.0186, 2.5074");
           values ( \
             "0.1228, 0.5703", \
-            "-0.0365, 0.3225" \
+            "-0.0360, 0.3225" \
           );
         }
         fall_constraint (lutra_constraint) {
           index_1 ("0.0186, 2.5074");
           index_2 ("0.0186, 2.5074");
           values ( \
-            "0.1203, 0.6283", \
-            "-0.1665, 0.3408" \
+            "0.1203, 0.6285", \
+            "-0.1667, 0.3405" \
           );
         }
       }
     }
     pin (RESET_B) {
       direction : "input";
-      capacitance : 0.00458;
-      rise_capacitance : 0.00448;
-      fall_capacitance : 0.00469;
+      capacitance : 0.00460;
+      rise_capacitance : 0.00449;
+      fall_capacitance : 0.00470;
     }
   }
 }

@@ -37,6 +37,8 @@ Minimum pulse widths (CLK high and low, RESET_B low) come from the same search o
 
 `bin/lutra startup` runs one constraint deck whole and cut to a 1 ps transient, and a batch of margins against as many lone runs, and prints ngspice's start-up share of a run.
 
+Each built corner is characterised with the transient settings chosen for it in `lutra/characterise/settings.py` (method datasheet, section 4.1): a 20 ps largest step and `reltol` 1e-5 at both. `bin/lutra converge CELL... --corner CORNER --name CV1 --settings 20e-12/1e-4` searches every constraint and pulse width table at the fastest and slowest transition of each axis under each settings given and under the fine settings (2 ps, 1e-5), and writes `reports/CORNER/convergence_CV1.md`. With `--at TABLE@RELATED,CONSTRAINED` it searches the named points instead, such as the inner grid points that a change of settings moved most. The largest difference of the chosen settings from the fine settings or from the reference (1 ps, 1e-6), over both runs of the corner, is the corner's simulation error, which the study and the unseen-points gate take off every bound. `bin/lutra characterise CELL... --seed-committed` seeds each search from the committed file's value at its point, as the CI sample is seeded, and a point that a refined grid added from its neighbours.
+
 ## Accuracy gates and reports
 
 Four gates judge the written library, and CI fails when one misses. None of them may stand on the pending list.
@@ -44,13 +46,13 @@ Four gates judge the written library, and CI fails when one misses. None of them
 | Command | Gate |
 |---|---|
 | `signoff run signoff/lutra.toml` | kit median: the median constraint error against the kit's tables, at most 25 % per corner |
-| `make unseen` (`bin/lutra check unseen`) | direct searches at the off-grid points of `signoff/unseen_points.toml`, constraint and pulse width tables, against the merged library as OpenSTA interpolates it, within 2 ps or 5 %, whichever is larger |
+| `make unseen` (`bin/lutra check unseen`) | direct searches at the off-grid points of `signoff/unseen_points.toml`, constraint and pulse width tables, against the merged library as OpenSTA interpolates it, within 2 ps or 5 %, whichever is larger, less the corner's simulation error (0.50 ps at typ, 0.75 ps at slow) |
 | `make classes` (`bin/lutra check classes`) | the median absolute error of each arc class against the kit, read from the last `signoff` run, within its bound in `signoff/class_bounds.toml` |
 | `make paths` (`bin/lutra paths`) | timed paths through a mapped design: OpenSTA's arrivals, smallest clock period, hold slacks, and setup and hold times in place against ngspice's (section Timed paths) |
 
 `make report` (`bin/lutra report`) writes `reports/CORNER/CELL.md`, the error histograms against the kit per arc class and the list of misses, from the last `signoff` run, and PNG histograms to `build/reports/`. `make test` fails when the committed pages differ from the ones it writes.
 
-The interpolation study runs outside CI. `make study STUDY=S1 CORNER=typ_1p20V_25C` searches every midpoint of every constraint table of the committed files and writes `reports/CORNER/study_S1.md`. `make study STUDY=S4 GROUP=pulse` does the same for the `min_pulse_width` tables, and `GROUP=delay` simulates every midpoint of the delay and slew tables. On `bin/lutra study`, `--only PATTERN` studies the tables whose key matches, for example `'sg13g2_dfrbp_1/D/hold_rising/*'`. `bin/lutra refine CELL... --run S1` adds the midpoints that missed to each table's own grid in `grids/CORNER.toml`, and, for a pulse width table, every midpoint that reads more than 2 ps below the direct width, which `make characterise` then uses. `bin/lutra characterise CELL... --pulses-only` or `--delays-only` writes the pulse widths, or the delay and slew tables, again on their grids and keeps every other group of the file.
+The interpolation study runs outside CI. `make study STUDY=S1 CORNER=typ_1p20V_25C` searches every midpoint of every constraint table of the committed files and writes `reports/CORNER/study_S1.md`. `make study STUDY=S4 GROUP=pulse` does the same for the `min_pulse_width` tables, and `GROUP=delay` simulates every midpoint of the delay and slew tables. On `bin/lutra study`, `--only PATTERN` studies the tables whose key matches, for example `'sg13g2_dfrbp_1/D/hold_rising/*'`. A point meets the bound less the corner's simulation error. `bin/lutra refine CELL... --run S1` adds the midpoints that missed to each table's own grid in `grids/CORNER.toml`, and every midpoint that reads low: more than 2 ps below the direct width for a pulse width table, and more than half its bound below the direct value for a constraint, delay or slew table. `make characterise` then uses the grids. `bin/lutra characterise CELL... --pulses-only` or `--delays-only` writes the pulse widths, or the delay and slew tables, again on their grids and keeps every other group of the file.
 
 ## Liberty editor
 
@@ -84,6 +86,8 @@ OpenSTA (`sta/lutra_paths.tcl`) reads the merged subset alone with `sta/lutra_pa
 
 Each bisection starts from OpenSTA's figure plus and minus 25 %, simulates both ends, and halves the interval 6 times. A figure outside its bound fails the target. The short result goes to `build/paths/timed_paths.CORNER.txt`, and the target fails when it differs from the committed `reports/timed_paths.CORNER.txt`. `bin/lutra paths --corner CORNER --out reports` writes the committed one. The method datasheet, section 12 (Timed paths), gives the figures and why the times in place are needed.
 
+`bin/lutra setup-split --corner CORNER` splits the setup time in place at bank0/D rise into a table part and a waveform part. It reads from OpenSTA the D and CLK transitions of that check, interpolates the setup table there as OpenSTA does, and searches the capturing flop alone on linear ramps of those transitions by the characterisation's method. The table part is the table less that direct value, and the waveform part is the direct value less ngspice's figure in place, which holds the real shape of D, the design's loads and capture judged at a period. It writes `reports/setup_split.CORNER.txt`; after the tables change, run `bin/lutra paths` first and pass its report with `--paths`.
+
 ## OpenSTA beside the kit's library
 
 A design that uses the subset reads it into OpenSTA together with the kit's library of the same corner. OpenSTA 3.1.0 links each instance to the first library read that holds its cell, as the instance's `liberty_cell` property shows, but it times the cell with the delays and checks of the last library read that holds it. The merged subset must therefore be read after the kit's library.
@@ -112,6 +116,8 @@ The data transition at second/D differs between the orders, and each table is in
 - the setup time at second/D differs from the subset's table when the kit's library is read first (`test_kit_first_takes_the_subsets_setup_time`), or from the kit's table when the subset is read first (`test_subset_first_takes_the_kits_setup_time`), by more than half the last printed digit over the rounding of the printed data transition
 - in either order the other library's table comes within 1 ps of the printed setup time, so that the value would not tell the libraries apart (`test_setup_times_tell_the_libraries_apart`)
 - `sta` is missing, exits with an error or runs longer than 60 s
+
+The setup check at a D pin driven by a slow, heavily loaded net reads optimistic in place. In the timed-path design bank0/D is driven by tap_reg/Q under 0.1 pF, at a transition of 0.215 ns (typ) and 0.332 ns (slow), and OpenSTA's setup time there is 13.0 ps and 27.1 ps, 6.2 % and 7.5 %, below ngspice's figure in place (runs TP6 and TP7). Less than 1 ps of that is the table: a direct search on linear ramps of the same transitions finds the table's value. The rest, 12.4 ps and 26.2 ps, less up to the period bisection interval of 3.9 ps and 6.4 ps, is the waveform: the real edge under load, the design's loads and capture at a period need more setup than the linear ramp of the library (method datasheet, section 12.1; runs SP1 and SP2). An integrator whose registers capture from such nets keeps a setup margin of that size.
 
 ## Tools
 

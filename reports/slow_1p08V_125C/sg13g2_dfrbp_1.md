@@ -9,11 +9,11 @@ The table below gives the figures of every arc class of the cell. Constraint cla
 
 | Class | Entries | Median error (ps) | Median absolute error (ps) | Bound (ps) |
 |---|---:|---:|---:|---:|
-| data | 384 | 6.55 | 13.59 | 79.10 |
-| async | 90 | 3.85 | 10.20 | 29.30 |
-| delay | 384 | -15.12 | 15.54 | n/a |
-| transition | 384 | -2.28 | 3.84 | n/a |
-| pulse | 48 | -508.33 | 508.33 | n/a |
+| data | 384 | 6.70 | 13.36 | 79.10 |
+| async | 90 | 3.54 | 10.39 | 29.30 |
+| delay | 384 | -15.12 | 15.43 | n/a |
+| transition | 384 | -2.48 | 3.92 | n/a |
+| pulse | 48 | -507.93 | 507.93 | n/a |
 
 ## 2 Error histograms
 
@@ -24,32 +24,32 @@ Each class is counted by its error in ps and in percent of the kit value. A bin 
 ```text
         error (ps)  count
     [ -inf,   -50)      0
-    [  -50,   -20)     28  ##############
-    [  -20,   -10)     33  #################
-    [  -10,    -5)     32  ################
-    [   -5,    -2)     16  ########
-    [   -2,    -1)      5  ###
-    [   -1,     0)      7  ####
-    [    0,     1)     10  #####
-    [    1,     2)      9  #####
-    [    2,     5)     41  #####################
-    [    5,    10)     34  #################
-    [   10,    20)     46  #######################
-    [   20,    50)     80  ########################################
-    [   50,   inf)     43  ######################
+    [  -50,   -20)     28  ###############
+    [  -20,   -10)     34  ##################
+    [  -10,    -5)     28  ###############
+    [   -5,    -2)     16  #########
+    [   -2,    -1)      7  ####
+    [   -1,     0)      9  #####
+    [    0,     1)      9  #####
+    [    1,     2)     10  ######
+    [    2,     5)     37  ###################
+    [    5,    10)     35  ##################
+    [   10,    20)     48  #########################
+    [   20,    50)     78  ########################################
+    [   50,   inf)     45  ########################
 
          error (%)  count
     [ -inf,   -50)     11  ######
-    [  -50,   -25)     14  ########
-    [  -25,   -10)     29  ################
-    [  -10,    -5)     25  ##############
-    [   -5,    -2)     22  ############
-    [   -2,     0)     20  ###########
+    [  -50,   -25)     13  #######
+    [  -25,   -10)     26  ##############
+    [  -10,    -5)     28  ###############
+    [   -5,    -2)     25  #############
+    [   -2,     0)     19  ##########
     [    0,     2)     34  ##################
-    [    2,     5)     65  ###################################
-    [    5,    10)     44  ########################
-    [   10,    25)     76  ########################################
-    [   25,    50)     31  #################
+    [    2,     5)     62  ################################
+    [    5,    10)     44  #######################
+    [   10,    25)     78  ########################################
+    [   25,    50)     31  ################
     [   50,   inf)     13  #######
 ```
 
@@ -58,33 +58,33 @@ Each class is counted by its error in ps and in percent of the kit value. A bin 
 ```text
         error (ps)  count
     [ -inf,   -50)      0
-    [  -50,   -20)      7  #################
-    [  -20,   -10)     15  ####################################
-    [  -10,    -5)      7  #################
-    [   -5,    -2)      7  #################
-    [   -2,    -1)      2  #####
+    [  -50,   -20)      6  ###############
+    [  -20,   -10)     16  ########################################
+    [  -10,    -5)      7  ##################
+    [   -5,    -2)      8  ####################
+    [   -2,    -1)      0
     [   -1,     0)      2  #####
     [    0,     1)      1  ###
-    [    1,     2)      1  ###
-    [    2,     5)      5  ############
-    [    5,    10)     17  ########################################
-    [   10,    20)     14  #################################
-    [   20,    50)     11  ##########################
+    [    1,     2)      3  ########
+    [    2,     5)      6  ###############
+    [    5,    10)     15  ######################################
+    [   10,    20)     14  ###################################
+    [   20,    50)     11  ############################
     [   50,   inf)      1  ###
 
          error (%)  count
-    [ -inf,   -50)      3  ######
+    [ -inf,   -50)      3  #######
     [  -50,   -25)      0
-    [  -25,   -10)      5  ##########
-    [  -10,    -5)     11  ######################
-    [   -5,    -2)     11  ######################
-    [   -2,     0)     10  ####################
-    [    0,     2)      8  ################
-    [    2,     5)     20  ########################################
-    [    5,    10)     14  ############################
-    [   10,    25)      7  ##############
+    [  -25,   -10)      5  ###########
+    [  -10,    -5)     11  ########################
+    [   -5,    -2)     12  ##########################
+    [   -2,     0)      8  #################
+    [    0,     2)     10  ######################
+    [    2,     5)     19  ########################################
+    [    5,    10)     14  ##############################
+    [   10,    25)      7  ###############
     [   25,    50)      0
-    [   50,   inf)      1  ##
+    [   50,   inf)      1  ###
 ```
 
 ### 2.3 delay
@@ -93,13 +93,13 @@ Each class is counted by its error in ps and in percent of the kit value. A bin 
         error (ps)  count
     [ -inf,   -50)      0
     [  -50,   -20)    125  ######################################
-    [  -20,   -10)    135  ########################################
-    [  -10,    -5)     40  ############
-    [   -5,    -2)     28  #########
-    [   -2,    -1)      6  ##
-    [   -1,     0)      4  ##
-    [    0,     1)      7  ###
-    [    1,     2)      4  ##
+    [  -20,   -10)    132  ########################################
+    [  -10,    -5)     43  ##############
+    [   -5,    -2)     27  #########
+    [   -2,    -1)      8  ###
+    [   -1,     0)      3  #
+    [    0,     1)      8  ###
+    [    1,     2)      3  #
     [    2,     5)      5  ##
     [    5,    10)     14  #####
     [   10,    20)     16  #####
@@ -110,10 +110,10 @@ Each class is counted by its error in ps and in percent of the kit value. A bin 
     [ -inf,   -50)      0
     [  -50,   -25)      0
     [  -25,   -10)      0
-    [  -10,    -5)     43  ############
-    [   -5,    -2)    141  #####################################
-    [   -2,     0)    154  ########################################
-    [    0,     2)     35  ##########
+    [  -10,    -5)     42  ###########
+    [   -5,    -2)    140  ####################################
+    [   -2,     0)    156  ########################################
+    [    0,     2)     35  #########
     [    2,     5)     11  ###
     [    5,    10)      0
     [   10,    25)      0
@@ -127,15 +127,15 @@ Each class is counted by its error in ps and in percent of the kit value. A bin 
         error (ps)  count
     [ -inf,   -50)      0
     [  -50,   -20)      0
-    [  -20,   -10)     30  #############
-    [  -10,    -5)     79  #################################
-    [   -5,    -2)     96  ########################################
-    [   -2,    -1)     35  ###############
-    [   -1,     0)     32  ##############
-    [    0,     1)     16  #######
-    [    1,     2)     25  ###########
-    [    2,     5)     15  #######
-    [    5,    10)     24  ##########
+    [  -20,   -10)     30  ############
+    [  -10,    -5)     76  ##############################
+    [   -5,    -2)    104  ########################################
+    [   -2,    -1)     45  ##################
+    [   -1,     0)     25  ##########
+    [    0,     1)      8  ####
+    [    1,     2)     30  ############
+    [    2,     5)     11  #####
+    [    5,    10)     23  #########
     [   10,    20)     16  #######
     [   20,    50)     16  #######
     [   50,   inf)      0
@@ -144,12 +144,12 @@ Each class is counted by its error in ps and in percent of the kit value. A bin 
     [ -inf,   -50)      0
     [  -50,   -25)      0
     [  -25,   -10)      0
-    [  -10,    -5)     13  ###
-    [   -5,    -2)     59  ############
-    [   -2,     0)    200  ########################################
-    [    0,     2)     32  #######
-    [    2,     5)     25  #####
-    [    5,    10)     23  #####
+    [  -10,    -5)     22  #####
+    [   -5,    -2)     50  ##########
+    [   -2,     0)    208  ########################################
+    [    0,     2)     24  #####
+    [    2,     5)     26  #####
+    [    5,    10)     22  #####
     [   10,    25)     16  ####
     [   25,    50)     16  ####
     [   50,   inf)      0
@@ -181,8 +181,8 @@ Each class is counted by its error in ps and in percent of the kit value. A bin 
     [  -10,    -5)      2  ####
     [   -5,    -2)      1  ##
     [   -2,     0)      0
-    [    0,     2)      1  ##
-    [    2,     5)      0
+    [    0,     2)      0
+    [    2,     5)      1  ##
     [    5,    10)      0
     [   10,    25)      1  ##
     [   25,    50)      0
@@ -195,38 +195,38 @@ The constraint entries below exceed the bound of their class.
 
 | Cell | Arc | Timing type | Table | Index | Own (ps) | Kit (ps) | Error (ps) |
 |---|---|---|---|---|---:|---:|---:|
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 0 8 | -319.70 | -416.93 | 97.23 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 0 9 | -354.50 | -465.66 | 111.16 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 0 10 | -410.00 | -563.13 | 153.13 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 1 8 | -315.50 | -406.39 | 90.89 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 1 9 | -351.70 | -455.74 | 104.04 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 0 8 | -320.00 | -416.93 | 96.93 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 0 9 | -354.70 | -465.66 | 110.96 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 0 10 | -410.20 | -563.13 | 152.93 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 1 8 | -315.20 | -406.39 | 91.19 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 1 9 | -351.50 | -455.74 | 104.24 |
 | sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 1 10 | -409.70 | -554.45 | 144.75 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 2 8 | -315.00 | -395.86 | 80.86 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 2 9 | -353.50 | -445.82 | 92.32 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 2 8 | -314.70 | -395.86 | 81.16 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 2 9 | -353.20 | -445.82 | 92.62 |
 | sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 2 10 | -414.50 | -545.76 | 131.26 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 3 10 | -425.20 | -529.76 | 104.56 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 4 10 | -432.70 | -513.76 | 81.06 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 0 5 | -263.70 | -352.93 | 89.23 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 0 6 | -330.20 | -447.64 | 117.44 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 0 7 | -375.20 | -525.35 | 150.15 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 1 5 | -257.50 | -347.13 | 89.63 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 1 6 | -326.00 | -442.63 | 116.63 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 1 7 | -373.20 | -520.88 | 147.68 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 2 5 | -251.50 | -341.32 | 89.82 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 2 6 | -321.50 | -437.62 | 116.12 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 2 7 | -369.50 | -516.41 | 146.91 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 3 6 | -338.00 | -419.13 | 81.13 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 3 7 | -390.70 | -499.94 | 109.24 |
-| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 0 4 | 553.80 | 517.71 | 36.09 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 3 10 | -425.00 | -529.76 | 104.76 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 4 10 | -432.00 | -513.76 | 81.76 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 0 5 | -263.20 | -352.93 | 89.73 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 0 6 | -330.00 | -447.64 | 117.64 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 0 7 | -374.70 | -525.35 | 150.65 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 1 5 | -257.20 | -347.13 | 89.93 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 1 6 | -325.50 | -442.63 | 117.13 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 1 7 | -372.20 | -520.88 | 148.68 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 2 5 | -251.00 | -341.32 | 90.32 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 2 6 | -320.70 | -437.62 | 116.92 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 2 7 | -369.00 | -516.41 | 147.41 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 3 6 | -335.20 | -419.13 | 83.93 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 3 7 | -388.20 | -499.94 | 111.74 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 0 4 | 553.50 | 517.71 | 35.79 |
 | sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 0 5 | 869.80 | 803.28 | 66.52 |
-| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 1 5 | 830.50 | 783.96 | 46.54 |
-| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 2 5 | 782.50 | 748.34 | 34.16 |
-| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 3 5 | 750.30 | 712.73 | 37.57 |
-| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 4 5 | 694.30 | 659.28 | 35.02 |
-| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 5 5 | 656.00 | 622.87 | 33.13 |
-| sg13g2_dfrbp_1 | CLK-RESET_B | removal_rising | rise_constraint | 4 5 | -612.70 | -580.12 | -32.58 |
-| sg13g2_dfrbp_1 | CLK-RESET_B | removal_rising | rise_constraint | 5 5 | -577.70 | -545.71 | -31.99 |
-| sg13g2_dfrbp_1 | CLK-RESET_B | removal_rising | rise_constraint | 6 5 | -550.20 | -513.57 | -36.63 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 1 5 | 830.00 | 783.96 | 46.04 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 2 5 | 781.80 | 748.34 | 33.46 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 3 5 | 749.80 | 712.73 | 37.07 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 4 5 | 694.00 | 659.28 | 34.72 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 5 5 | 655.80 | 622.87 | 32.93 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | removal_rising | rise_constraint | 4 5 | -612.00 | -580.12 | -31.88 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | removal_rising | rise_constraint | 5 5 | -577.00 | -545.71 | -31.29 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | removal_rising | rise_constraint | 6 5 | -549.70 | -513.57 | -36.13 |
 
 ## 4 Groups left out
 

@@ -9,11 +9,11 @@ The table below gives the figures of every arc class of the cell. Constraint cla
 
 | Class | Entries | Median error (ps) | Median absolute error (ps) | Bound (ps) |
 |---|---:|---:|---:|---:|
-| data | 395 | 3.36 | 14.06 | 79.10 |
-| async | 96 | 0.94 | 8.77 | 29.30 |
-| delay | 192 | -25.45 | 25.45 | n/a |
-| transition | 192 | -3.77 | 3.77 | n/a |
-| pulse | 46 | -458.03 | 458.03 | n/a |
+| data | 395 | 3.20 | 14.15 | 79.10 |
+| async | 96 | 0.94 | 8.96 | 29.30 |
+| delay | 192 | -25.56 | 25.56 | n/a |
+| transition | 192 | -3.84 | 3.84 | n/a |
+| pulse | 46 | -457.53 | 457.53 | n/a |
 
 ## 2 Error histograms
 
@@ -24,32 +24,32 @@ Each class is counted by its error in ps and in percent of the kit value. A bin 
 ```text
         error (ps)  count
     [ -inf,   -50)      0
-    [  -50,   -20)     44  ######################
-    [  -20,   -10)     41  ####################
-    [  -10,    -5)     33  #################
+    [  -50,   -20)     41  ####################
+    [  -20,   -10)     43  #####################
+    [  -10,    -5)     33  ################
     [   -5,    -2)     21  ###########
-    [   -2,    -1)     12  ######
+    [   -2,    -1)     11  ######
     [   -1,     0)     13  #######
-    [    0,     1)      9  #####
+    [    0,     1)     10  #####
     [    1,     2)     15  ########
-    [    2,     5)     23  ############
-    [    5,    10)     29  ###############
-    [   10,    20)     45  ######################
-    [   20,    50)     82  ########################################
+    [    2,     5)     22  ###########
+    [    5,    10)     28  ##############
+    [   10,    20)     47  #######################
+    [   20,    50)     83  ########################################
     [   50,   inf)     28  ##############
 
          error (%)  count
-    [ -inf,   -50)     16  ########
+    [ -inf,   -50)     15  ########
     [  -50,   -25)     17  ########
     [  -25,   -10)     37  ##################
-    [  -10,    -5)     33  ################
-    [   -5,    -2)     32  ###############
-    [   -2,     0)     29  ##############
-    [    0,     2)     33  ################
-    [    2,     5)     53  #########################
-    [    5,    10)     38  ##################
-    [   10,    25)     86  ########################################
-    [   25,    50)     10  #####
+    [  -10,    -5)     35  #################
+    [   -5,    -2)     31  ###############
+    [   -2,     0)     27  #############
+    [    0,     2)     35  #################
+    [    2,     5)     52  #########################
+    [    5,    10)     39  ###################
+    [   10,    25)     85  ########################################
+    [   25,    50)     11  ######
     [   50,   inf)     11  ######
 ```
 
@@ -58,30 +58,30 @@ Each class is counted by its error in ps and in percent of the kit value. A bin 
 ```text
         error (ps)  count
     [ -inf,   -50)      0
-    [  -50,   -20)      7  ##################
-    [  -20,   -10)     16  ########################################
-    [  -10,    -5)     11  ############################
+    [  -50,   -20)      6  ###############
+    [  -20,   -10)     17  ########################################
+    [  -10,    -5)     11  ##########################
     [   -5,    -2)      6  ###############
     [   -2,    -1)      1  ###
-    [   -1,     0)      1  ###
+    [   -1,     0)      2  #####
     [    0,     1)      6  ###############
-    [    1,     2)      3  ########
-    [    2,     5)     11  ############################
-    [    5,    10)     16  ########################################
-    [   10,    20)      7  ##################
-    [   20,    50)     10  #########################
+    [    1,     2)      4  ##########
+    [    2,     5)     11  ##########################
+    [    5,    10)     13  ###############################
+    [   10,    20)      8  ###################
+    [   20,    50)     10  ########################
     [   50,   inf)      1  ###
 
          error (%)  count
-    [ -inf,   -50)      2  ####
-    [  -50,   -25)      3  #####
-    [  -25,   -10)      4  #######
-    [  -10,    -5)     11  ##################
-    [   -5,    -2)     12  ####################
-    [   -2,     0)     10  ################
-    [    0,     2)     16  ##########################
-    [    2,     5)     25  ########################################
-    [    5,    10)     10  ################
+    [ -inf,   -50)      3  ######
+    [  -50,   -25)      2  ####
+    [  -25,   -10)      3  ######
+    [  -10,    -5)     10  ##################
+    [   -5,    -2)     15  ###########################
+    [   -2,     0)     10  ##################
+    [    0,     2)     16  ############################
+    [    2,     5)     23  ########################################
+    [    5,    10)     11  ####################
     [   10,    25)      2  ####
     [   25,    50)      0
     [   50,   inf)      1  ##
@@ -129,9 +129,9 @@ Each class is counted by its error in ps and in percent of the kit value. A bin 
     [  -50,   -20)      0
     [  -20,   -10)      0
     [  -10,    -5)     61  #######################
-    [   -5,    -2)    107  ########################################
-    [   -2,    -1)      8  ###
-    [   -1,     0)     16  ######
+    [   -5,    -2)    108  ########################################
+    [   -2,    -1)      9  ####
+    [   -1,     0)     14  ######
     [    0,     1)      0
     [    1,     2)      0
     [    2,     5)      0
@@ -143,10 +143,10 @@ Each class is counted by its error in ps and in percent of the kit value. A bin 
          error (%)  count
     [ -inf,   -50)      0
     [  -50,   -25)      0
-    [  -25,   -10)     10  #####
-    [  -10,    -5)     46  ####################
-    [   -5,    -2)     42  ##################
-    [   -2,     0)     94  ########################################
+    [  -25,   -10)     17  ########
+    [  -10,    -5)     47  ######################
+    [   -5,    -2)     41  ###################
+    [   -2,     0)     87  ########################################
     [    0,     2)      0
     [    2,     5)      0
     [    5,    10)      0
@@ -195,27 +195,26 @@ The constraint entries below exceed the bound of their class.
 
 | Cell | Arc | Timing type | Table | Index | Own (ps) | Kit (ps) | Error (ps) |
 |---|---|---|---|---|---:|---:|---:|
-| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 0 8 | -335.00 | -422.34 | 87.34 |
-| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 0 9 | -372.20 | -471.96 | 99.76 |
-| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 0 10 | -432.00 | -571.23 | 139.23 |
+| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 0 8 | -335.50 | -422.34 | 86.84 |
+| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 0 9 | -372.70 | -471.96 | 99.26 |
+| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 0 10 | -432.50 | -571.23 | 138.73 |
 | sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 1 8 | -330.70 | -411.81 | 81.11 |
 | sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 1 9 | -369.70 | -462.06 | 92.36 |
-| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 1 10 | -432.00 | -562.55 | 130.55 |
-| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 2 9 | -372.20 | -452.15 | 79.95 |
-| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 2 10 | -438.00 | -553.88 | 115.88 |
-| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 3 10 | -447.70 | -537.90 | 90.20 |
-| sg13g2_dfrbpq_2 | CLK-D | hold_rising | rise_constraint | 0 6 | -387.00 | -467.06 | 80.06 |
-| sg13g2_dfrbpq_2 | CLK-D | hold_rising | rise_constraint | 0 7 | -441.00 | -546.94 | 105.94 |
-| sg13g2_dfrbpq_2 | CLK-D | hold_rising | rise_constraint | 1 7 | -438.00 | -541.83 | 103.83 |
-| sg13g2_dfrbpq_2 | CLK-D | hold_rising | rise_constraint | 2 7 | -436.00 | -536.72 | 100.72 |
-| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 0 4 | 550.30 | 517.71 | 32.59 |
-| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 0 5 | 860.50 | 800.59 | 59.91 |
-| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 1 5 | 821.50 | 781.25 | 40.25 |
-| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 3 5 | 743.00 | 709.99 | 33.01 |
-| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 4 5 | 689.30 | 658.65 | 30.65 |
-| sg13g2_dfrbpq_2 | CLK-RESET_B | removal_rising | rise_constraint | 5 5 | -607.20 | -577.07 | -30.13 |
-| sg13g2_dfrbpq_2 | CLK-RESET_B | removal_rising | rise_constraint | 6 5 | -572.00 | -541.42 | -30.58 |
-| sg13g2_dfrbpq_2 | CLK-RESET_B | removal_rising | rise_constraint | 7 5 | -544.70 | -507.67 | -37.04 |
+| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 1 10 | -432.20 | -562.55 | 130.35 |
+| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 2 9 | -371.70 | -452.15 | 80.45 |
+| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 2 10 | -437.50 | -553.88 | 116.38 |
+| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 3 10 | -447.20 | -537.90 | 90.70 |
+| sg13g2_dfrbpq_2 | CLK-D | hold_rising | rise_constraint | 0 6 | -386.50 | -467.06 | 80.56 |
+| sg13g2_dfrbpq_2 | CLK-D | hold_rising | rise_constraint | 0 7 | -440.00 | -546.94 | 106.94 |
+| sg13g2_dfrbpq_2 | CLK-D | hold_rising | rise_constraint | 1 7 | -437.70 | -541.83 | 104.13 |
+| sg13g2_dfrbpq_2 | CLK-D | hold_rising | rise_constraint | 2 7 | -435.00 | -536.72 | 101.72 |
+| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 0 4 | 550.00 | 517.71 | 32.29 |
+| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 0 5 | 860.00 | 800.59 | 59.41 |
+| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 1 5 | 820.80 | 781.25 | 39.55 |
+| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 3 5 | 742.30 | 709.99 | 32.31 |
+| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 4 5 | 688.50 | 658.65 | 29.85 |
+| sg13g2_dfrbpq_2 | CLK-RESET_B | removal_rising | rise_constraint | 6 5 | -571.20 | -541.42 | -29.78 |
+| sg13g2_dfrbpq_2 | CLK-RESET_B | removal_rising | rise_constraint | 7 5 | -544.00 | -507.67 | -36.33 |
 
 ## 4 Groups left out
 

@@ -9,11 +9,11 @@ The table below gives the figures of every arc class of the cell. Constraint cla
 
 | Class | Entries | Median error (ps) | Median absolute error (ps) | Bound (ps) |
 |---|---:|---:|---:|---:|
-| data | 314 | 7.91 | 8.87 | 40.60 |
-| async | 90 | 2.52 | 10.41 | 12.20 |
-| delay | 384 | -11.11 | 11.11 | n/a |
-| transition | 384 | -1.46 | 2.97 | n/a |
-| pulse | 40 | -431.96 | 431.96 | n/a |
+| data | 314 | 8.14 | 9.02 | 40.60 |
+| async | 90 | 2.47 | 10.31 | 12.20 |
+| delay | 384 | -11.04 | 11.04 | n/a |
+| transition | 384 | -1.67 | 3.04 | n/a |
+| pulse | 40 | -431.61 | 431.61 | n/a |
 
 ## 2 Error histograms
 
@@ -25,32 +25,32 @@ Each class is counted by its error in ps and in percent of the kit value. A bin 
         error (ps)  count
     [ -inf,   -50)      0
     [  -50,   -20)      0
-    [  -20,   -10)      5  ###
-    [  -10,    -5)     22  #############
-    [   -5,    -2)     12  #######
-    [   -2,    -1)      9  ######
-    [   -1,     0)      8  #####
-    [    0,     1)     17  ##########
-    [    1,     2)     12  #######
-    [    2,     5)     32  ###################
-    [    5,    10)     61  ###################################
-    [   10,    20)     71  ########################################
-    [   20,    50)     47  ###########################
+    [  -20,   -10)      6  ####
+    [  -10,    -5)     19  ############
+    [   -5,    -2)     13  ########
+    [   -2,    -1)      8  #####
+    [   -1,     0)     11  #######
+    [    0,     1)     12  #######
+    [    1,     2)     13  ########
+    [    2,     5)     35  #####################
+    [    5,    10)     60  ###################################
+    [   10,    20)     69  ########################################
+    [   20,    50)     50  #############################
     [   50,   inf)     18  ###########
 
          error (%)  count
     [ -inf,   -50)      3  ##
-    [  -50,   -25)      4  ###
-    [  -25,   -10)      6  ####
-    [  -10,    -5)      9  #####
-    [   -5,    -2)     13  #######
-    [   -2,     0)     21  ###########
-    [    0,     2)     35  ##################
-    [    2,     5)     47  #########################
-    [    5,    10)     60  ###############################
-    [   10,    25)     78  ########################################
+    [  -50,   -25)      4  ##
+    [  -25,   -10)      6  ###
+    [  -10,    -5)      5  ###
+    [   -5,    -2)     17  #########
+    [   -2,     0)     22  ###########
+    [    0,     2)     31  ################
+    [    2,     5)     52  ##########################
+    [    5,    10)     55  ############################
+    [   10,    25)     80  ########################################
     [   25,    50)     23  ############
-    [   50,   inf)     15  ########
+    [   50,   inf)     16  ########
 ```
 
 ### 2.2 async
@@ -58,32 +58,32 @@ Each class is counted by its error in ps and in percent of the kit value. A bin 
 ```text
         error (ps)  count
     [ -inf,   -50)      0
-    [  -50,   -20)      1  ##
-    [  -20,   -10)     17  #################################
-    [  -10,    -5)     11  #####################
-    [   -5,    -2)      5  ##########
-    [   -2,    -1)      1  ##
+    [  -50,   -20)      0
+    [  -20,   -10)     18  #################################
+    [  -10,    -5)     11  ####################
+    [   -5,    -2)      4  ########
+    [   -2,    -1)      2  ####
     [   -1,     0)      5  ##########
     [    0,     1)      2  ####
     [    1,     2)      2  ####
-    [    2,     5)     10  ####################
-    [    5,    10)      7  ##############
-    [   10,    20)     21  ########################################
-    [   20,    50)      8  ################
+    [    2,     5)     10  ###################
+    [    5,    10)      6  ###########
+    [   10,    20)     22  ########################################
+    [   20,    50)      8  ###############
     [   50,   inf)      0
 
          error (%)  count
     [ -inf,   -50)      1  ###
     [  -50,   -25)      4  ##########
-    [  -25,   -10)      4  ##########
-    [  -10,    -5)     13  ###############################
-    [   -5,    -2)      9  ######################
-    [   -2,     0)      9  ######################
-    [    0,     2)      7  #################
-    [    2,     5)     13  ###############################
-    [    5,    10)     17  ########################################
-    [   10,    25)     10  ########################
-    [   25,    50)      2  #####
+    [  -25,   -10)      6  ###############
+    [  -10,    -5)     11  ############################
+    [   -5,    -2)     10  #########################
+    [   -2,     0)      8  ####################
+    [    0,     2)      7  ##################
+    [    2,     5)     13  #################################
+    [    5,    10)     16  ########################################
+    [   10,    25)     10  #########################
+    [   25,    50)      3  ########
     [   50,   inf)      1  ###
 ```
 
@@ -92,10 +92,10 @@ Each class is counted by its error in ps and in percent of the kit value. A bin 
 ```text
         error (ps)  count
     [ -inf,   -50)      0
-    [  -50,   -20)     25  ######
-    [  -20,   -10)    195  ########################################
-    [  -10,    -5)     96  ####################
-    [   -5,    -2)     28  ######
+    [  -50,   -20)     22  #####
+    [  -20,   -10)    196  ########################################
+    [  -10,    -5)     97  ####################
+    [   -5,    -2)     29  ######
     [   -2,    -1)     10  ###
     [   -1,     0)      9  ##
     [    0,     1)      8  ##
@@ -111,9 +111,9 @@ Each class is counted by its error in ps and in percent of the kit value. A bin 
     [  -50,   -25)      0
     [  -25,   -10)      0
     [  -10,    -5)     43  ###########
-    [   -5,    -2)    156  #######################################
-    [   -2,     0)    164  ########################################
-    [    0,     2)     21  ######
+    [   -5,    -2)    152  #####################################
+    [   -2,     0)    168  ########################################
+    [    0,     2)     21  #####
     [    2,     5)      0
     [    5,    10)      0
     [   10,    25)      0
@@ -130,11 +130,11 @@ Each class is counted by its error in ps and in percent of the kit value. A bin 
     [  -20,   -10)     21  ##########
     [  -10,    -5)     73  #################################
     [   -5,    -2)     90  ########################################
-    [   -2,    -1)     48  ######################
-    [   -1,     0)     45  ####################
-    [    0,     1)     35  ################
-    [    1,     2)      8  ####
-    [    2,     5)     32  ###############
+    [   -2,    -1)     56  #########################
+    [   -1,     0)     44  ####################
+    [    0,     1)     36  ################
+    [    1,     2)      1  #
+    [    2,     5)     31  ##############
     [    5,    10)     16  ########
     [   10,    20)     16  ########
     [   20,    50)      0
@@ -144,10 +144,10 @@ Each class is counted by its error in ps and in percent of the kit value. A bin 
     [ -inf,   -50)      0
     [  -50,   -25)      0
     [  -25,   -10)      0
-    [  -10,    -5)     17  ####
-    [   -5,    -2)     64  ##############
+    [  -10,    -5)     33  #######
+    [   -5,    -2)     55  ############
     [   -2,     0)    196  ########################################
-    [    0,     2)     35  ########
+    [    0,     2)     28  ######
     [    2,     5)     18  ####
     [    5,    10)     22  #####
     [   10,    25)     17  ####
@@ -167,8 +167,8 @@ Each class is counted by its error in ps and in percent of the kit value. A bin 
     [   -2,    -1)      0
     [   -1,     0)      0
     [    0,     1)      0
-    [    1,     2)      1  ##
-    [    2,     5)      0
+    [    1,     2)      0
+    [    2,     5)      1  ##
     [    5,    10)      0
     [   10,    20)      1  ##
     [   20,    50)      0
@@ -195,64 +195,63 @@ The constraint entries below exceed the bound of their class.
 
 | Cell | Arc | Timing type | Table | Index | Own (ps) | Kit (ps) | Error (ps) |
 |---|---|---|---|---|---:|---:|---:|
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 0 5 | -205.00 | -262.28 | 57.28 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 0 6 | -258.70 | -346.39 | 87.69 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 0 5 | -205.20 | -262.28 | 57.08 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 0 6 | -259.00 | -346.39 | 87.39 |
 | sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 0 7 | -298.00 | -414.72 | 116.72 |
 | sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 1 5 | -204.00 | -255.55 | 51.55 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 1 6 | -262.20 | -341.00 | 78.80 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 1 7 | -305.00 | -410.53 | 105.53 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 2 5 | -203.00 | -248.81 | 45.81 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 2 6 | -268.20 | -335.61 | 67.41 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 2 7 | -314.50 | -406.34 | 91.84 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 3 6 | -270.00 | -315.76 | 45.76 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 3 7 | -330.00 | -390.89 | 60.89 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 4 7 | -327.50 | -375.45 | 47.95 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 0 4 | -161.00 | -204.04 | 43.04 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 0 5 | -189.50 | -242.29 | 52.79 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 0 6 | -228.20 | -297.90 | 69.70 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 0 7 | -252.50 | -339.17 | 86.67 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 1 4 | -155.50 | -199.98 | 44.48 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 1 5 | -184.70 | -238.72 | 54.02 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 1 6 | -225.50 | -295.50 | 70.00 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 1 7 | -251.20 | -338.01 | 86.81 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 2 5 | -187.00 | -235.14 | 48.14 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 2 6 | -229.70 | -293.09 | 63.39 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 2 7 | -257.00 | -336.85 | 79.85 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 3 7 | -288.70 | -332.57 | 43.87 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 1 6 | -262.50 | -341.00 | 78.50 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 1 7 | -304.70 | -410.53 | 105.83 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 2 5 | -202.70 | -248.81 | 46.11 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 2 6 | -267.70 | -335.61 | 67.91 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 2 7 | -314.20 | -406.34 | 92.14 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 3 6 | -269.70 | -315.76 | 46.06 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 3 7 | -329.70 | -390.89 | 61.19 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 4 7 | -327.00 | -375.45 | 48.45 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 0 4 | -160.70 | -204.04 | 43.34 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 0 5 | -189.00 | -242.29 | 53.29 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 0 6 | -227.70 | -297.90 | 70.20 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 0 7 | -251.50 | -339.17 | 87.67 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 1 4 | -155.20 | -199.98 | 44.78 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 1 5 | -184.50 | -238.72 | 54.22 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 1 6 | -225.20 | -295.50 | 70.30 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 1 7 | -251.00 | -338.01 | 87.01 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 2 5 | -186.20 | -235.14 | 48.94 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 2 6 | -228.70 | -293.09 | 64.39 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 2 7 | -256.00 | -336.85 | 80.85 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 3 7 | -286.70 | -332.57 | 45.87 |
 | sg13g2_dfrbp_1 | CLK-D | setup_rising | rise_constraint | 0 5 | 570.30 | 514.56 | 55.74 |
-| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 0 0 | 132.30 | 119.81 | 12.49 |
-| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 0 1 | 182.50 | 162.78 | 19.72 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 0 1 | 182.30 | 162.78 | 19.53 |
 | sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 0 2 | 227.80 | 205.74 | 22.06 |
 | sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 0 3 | 316.50 | 296.06 | 20.44 |
 | sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 0 4 | 386.30 | 359.60 | 26.70 |
-| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 0 5 | 612.30 | 565.83 | 46.47 |
-| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 1 5 | 577.50 | 550.27 | 27.23 |
-| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 2 5 | 541.30 | 521.59 | 19.71 |
-| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 3 5 | 518.00 | 492.92 | 25.08 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 0 5 | 612.00 | 565.83 | 46.17 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 1 5 | 577.30 | 550.27 | 27.03 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 2 5 | 540.80 | 521.59 | 19.21 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 3 5 | 517.50 | 492.92 | 24.58 |
 | sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 4 1 | 87.80 | 74.97 | 12.83 |
 | sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 4 2 | 129.50 | 114.33 | 15.17 |
-| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 4 4 | 270.30 | 254.78 | 15.52 |
-| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 4 5 | 477.30 | 452.26 | 25.04 |
-| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 5 1 | 67.00 | 53.82 | 13.18 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 4 4 | 270.00 | 254.78 | 15.22 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 4 5 | 477.00 | 452.26 | 24.74 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 5 1 | 67.30 | 53.82 | 13.48 |
 | sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 5 2 | 108.50 | 92.54 | 15.96 |
 | sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 5 4 | 246.30 | 230.87 | 15.43 |
-| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 5 5 | 449.50 | 426.30 | 23.20 |
-| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 6 2 | 82.50 | 70.21 | 12.29 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 5 5 | 449.30 | 426.30 | 23.00 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 6 2 | 82.80 | 70.21 | 12.59 |
 | sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 6 5 | 416.80 | 399.73 | 17.07 |
 | sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 7 2 | 62.50 | 49.28 | 13.22 |
 | sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 7 5 | 393.00 | 374.85 | 18.15 |
 | sg13g2_dfrbp_1 | CLK-RESET_B | removal_rising | rise_constraint | 0 5 | -543.00 | -528.05 | -14.95 |
 | sg13g2_dfrbp_1 | CLK-RESET_B | removal_rising | rise_constraint | 3 2 | -117.00 | -104.21 | -12.79 |
-| sg13g2_dfrbp_1 | CLK-RESET_B | removal_rising | rise_constraint | 3 5 | -446.50 | -432.19 | -14.31 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | removal_rising | rise_constraint | 3 5 | -446.00 | -432.19 | -13.81 |
 | sg13g2_dfrbp_1 | CLK-RESET_B | removal_rising | rise_constraint | 4 1 | -58.20 | -45.81 | -12.39 |
-| sg13g2_dfrbp_1 | CLK-RESET_B | removal_rising | rise_constraint | 4 2 | -99.50 | -84.43 | -15.07 |
-| sg13g2_dfrbp_1 | CLK-RESET_B | removal_rising | rise_constraint | 4 5 | -426.50 | -408.92 | -17.58 |
-| sg13g2_dfrbp_1 | CLK-RESET_B | removal_rising | rise_constraint | 5 2 | -76.50 | -62.78 | -13.72 |
-| sg13g2_dfrbp_1 | CLK-RESET_B | removal_rising | rise_constraint | 5 5 | -402.20 | -385.22 | -16.98 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | removal_rising | rise_constraint | 4 2 | -99.20 | -84.43 | -14.77 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | removal_rising | rise_constraint | 4 5 | -426.20 | -408.92 | -17.28 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | removal_rising | rise_constraint | 5 2 | -76.70 | -62.78 | -13.92 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | removal_rising | rise_constraint | 5 5 | -401.70 | -385.22 | -16.48 |
 | sg13g2_dfrbp_1 | CLK-RESET_B | removal_rising | rise_constraint | 6 1 | -17.20 | -4.01 | -13.19 |
 | sg13g2_dfrbp_1 | CLK-RESET_B | removal_rising | rise_constraint | 6 2 | -58.20 | -42.28 | -15.92 |
 | sg13g2_dfrbp_1 | CLK-RESET_B | removal_rising | rise_constraint | 6 4 | -190.50 | -177.51 | -12.99 |
-| sg13g2_dfrbp_1 | CLK-RESET_B | removal_rising | rise_constraint | 6 5 | -383.20 | -363.04 | -20.16 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | removal_rising | rise_constraint | 6 5 | -382.70 | -363.04 | -19.66 |
 
 ## 4 Groups left out
 

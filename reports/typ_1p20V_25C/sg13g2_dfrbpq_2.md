@@ -9,11 +9,11 @@ The table below gives the figures of every arc class of the cell. Constraint cla
 
 | Class | Entries | Median error (ps) | Median absolute error (ps) | Bound (ps) |
 |---|---:|---:|---:|---:|
-| data | 314 | 7.25 | 8.30 | 40.60 |
-| async | 96 | 1.67 | 10.02 | 12.20 |
-| delay | 192 | -16.57 | 16.57 | n/a |
-| transition | 192 | -2.46 | 2.46 | n/a |
-| pulse | 39 | -447.71 | 447.71 | n/a |
+| data | 314 | 7.32 | 8.46 | 40.60 |
+| async | 96 | 1.55 | 9.67 | 12.20 |
+| delay | 192 | -16.60 | 16.60 | n/a |
+| transition | 192 | -2.62 | 2.62 | n/a |
+| pulse | 39 | -447.51 | 447.51 | n/a |
 
 ## 2 Error histograms
 
@@ -25,16 +25,16 @@ Each class is counted by its error in ps and in percent of the kit value. A bin 
         error (ps)  count
     [ -inf,   -50)      0
     [  -50,   -20)      0
-    [  -20,   -10)      9  ######
-    [  -10,    -5)     19  ############
-    [   -5,    -2)     22  ##############
-    [   -2,    -1)     11  #######
-    [   -1,     0)      8  #####
-    [    0,     1)     15  ##########
-    [    1,     2)     10  #######
-    [    2,     5)     35  ######################
+    [  -20,   -10)     10  ######
+    [  -10,    -5)     17  ###########
+    [   -5,    -2)     18  ###########
+    [   -2,    -1)     14  #########
+    [   -1,     0)      9  ######
+    [    0,     1)     14  #########
+    [    1,     2)      9  ######
+    [    2,     5)     37  #######################
     [    5,    10)     62  ######################################
-    [   10,    20)     66  ########################################
+    [   10,    20)     67  ########################################
     [   20,    50)     46  ############################
     [   50,   inf)     11  #######
 
@@ -43,13 +43,13 @@ Each class is counted by its error in ps and in percent of the kit value. A bin 
     [  -50,   -25)      4  ###
     [  -25,   -10)      7  ####
     [  -10,    -5)     11  ######
-    [   -5,    -2)     21  ############
-    [   -2,     0)     23  #############
-    [    0,     2)     32  ##################
-    [    2,     5)     46  #########################
-    [    5,    10)     63  ###################################
-    [   10,    25)     74  ########################################
-    [   25,    50)     16  #########
+    [   -5,    -2)     18  ##########
+    [   -2,     0)     25  #############
+    [    0,     2)     31  ################
+    [    2,     5)     47  ########################
+    [    5,    10)     60  ###############################
+    [   10,    25)     79  ########################################
+    [   25,    50)     15  ########
     [   50,   inf)     14  ########
 ```
 
@@ -59,27 +59,27 @@ Each class is counted by its error in ps and in percent of the kit value. A bin 
         error (ps)  count
     [ -inf,   -50)      0
     [  -50,   -20)      0
-    [  -20,   -10)     19  ##################################
-    [  -10,    -5)     10  ##################
-    [   -5,    -2)      6  ###########
+    [  -20,   -10)     17  ##############################
+    [  -10,    -5)     11  ####################
+    [   -5,    -2)      7  #############
     [   -2,    -1)      2  ####
-    [   -1,     0)      4  #######
-    [    0,     1)      4  #######
+    [   -1,     0)      3  ######
+    [    0,     1)      5  #########
     [    1,     2)      5  #########
     [    2,     5)      6  ###########
-    [    5,    10)     10  ##################
+    [    5,    10)     11  ####################
     [   10,    20)     23  ########################################
-    [   20,    50)      7  #############
+    [   20,    50)      6  ###########
     [   50,   inf)      0
 
          error (%)  count
     [ -inf,   -50)      3  ########
     [  -50,   -25)      2  ######
-    [  -25,   -10)      4  ###########
-    [  -10,    -5)     12  ################################
-    [   -5,    -2)     12  ################################
-    [   -2,     0)      8  ######################
-    [    0,     2)     12  ################################
+    [  -25,   -10)      6  ################
+    [  -10,    -5)      9  ########################
+    [   -5,    -2)     13  ###################################
+    [   -2,     0)      7  ###################
+    [    0,     2)     13  ###################################
     [    2,     5)     13  ###################################
     [    5,    10)     15  ########################################
     [   10,    25)     10  ###########################
@@ -110,9 +110,9 @@ Each class is counted by its error in ps and in percent of the kit value. A bin 
     [ -inf,   -50)      0
     [  -50,   -25)      0
     [  -25,   -10)      0
-    [  -10,    -5)     76  ##################################
-    [   -5,    -2)     91  ########################################
-    [   -2,     0)     25  ###########
+    [  -10,    -5)     77  ###################################
+    [   -5,    -2)     90  ########################################
+    [   -2,     0)     25  ############
     [    0,     2)      0
     [    2,     5)      0
     [    5,    10)      0
@@ -128,10 +128,10 @@ Each class is counted by its error in ps and in percent of the kit value. A bin 
     [ -inf,   -50)      0
     [  -50,   -20)      0
     [  -20,   -10)      0
-    [  -10,    -5)     24  ###########
-    [   -5,    -2)     89  ########################################
-    [   -2,    -1)     56  ##########################
-    [   -1,     0)     23  ###########
+    [  -10,    -5)     24  ########
+    [   -5,    -2)    121  ########################################
+    [   -2,    -1)     31  ###########
+    [   -1,     0)     16  ######
     [    0,     1)      0
     [    1,     2)      0
     [    2,     5)      0
@@ -143,10 +143,10 @@ Each class is counted by its error in ps and in percent of the kit value. A bin 
          error (%)  count
     [ -inf,   -50)      0
     [  -50,   -25)      0
-    [  -25,   -10)      9  #####
-    [  -10,    -5)     48  ######################
-    [   -5,    -2)     46  #####################
-    [   -2,     0)     89  ########################################
+    [  -25,   -10)     19  ##########
+    [  -10,    -5)     46  #######################
+    [   -5,    -2)     47  ########################
+    [   -2,     0)     80  ########################################
     [    0,     2)      0
     [    2,     5)      0
     [    5,    10)      0
@@ -195,54 +195,53 @@ The constraint entries below exceed the bound of their class.
 
 | Cell | Arc | Timing type | Table | Index | Own (ps) | Kit (ps) | Error (ps) |
 |---|---|---|---|---|---:|---:|---:|
-| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 0 5 | -214.70 | -267.37 | 52.67 |
-| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 0 6 | -272.20 | -352.69 | 80.49 |
-| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 0 7 | -314.20 | -422.81 | 108.62 |
-| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 1 5 | -213.50 | -260.36 | 46.86 |
-| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 1 6 | -276.20 | -347.10 | 70.90 |
+| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 0 5 | -215.00 | -267.37 | 52.37 |
+| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 0 6 | -272.50 | -352.69 | 80.19 |
+| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 0 7 | -314.50 | -422.81 | 108.31 |
+| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 1 5 | -213.20 | -260.36 | 47.16 |
+| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 1 6 | -276.00 | -347.10 | 71.10 |
 | sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 1 7 | -321.70 | -418.41 | 96.71 |
-| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 2 5 | -211.20 | -253.35 | 42.15 |
-| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 2 6 | -281.00 | -341.50 | 60.50 |
+| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 2 5 | -211.00 | -253.35 | 42.35 |
+| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 2 6 | -280.70 | -341.50 | 60.80 |
 | sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 2 7 | -330.70 | -414.01 | 83.31 |
-| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 3 6 | -278.70 | -320.88 | 42.18 |
-| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 3 7 | -341.20 | -397.78 | 56.58 |
-| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 4 7 | -335.70 | -381.55 | 45.85 |
-| sg13g2_dfrbpq_2 | CLK-D | hold_rising | rise_constraint | 0 6 | -268.50 | -314.20 | 45.70 |
-| sg13g2_dfrbpq_2 | CLK-D | hold_rising | rise_constraint | 0 7 | -299.20 | -360.75 | 61.55 |
-| sg13g2_dfrbpq_2 | CLK-D | hold_rising | rise_constraint | 1 6 | -266.20 | -311.03 | 44.83 |
-| sg13g2_dfrbpq_2 | CLK-D | hold_rising | rise_constraint | 1 7 | -297.70 | -358.28 | 60.58 |
-| sg13g2_dfrbpq_2 | CLK-D | hold_rising | rise_constraint | 2 7 | -302.70 | -355.80 | 53.10 |
+| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 3 6 | -278.20 | -320.88 | 42.68 |
+| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 3 7 | -340.70 | -397.78 | 57.08 |
+| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 4 7 | -335.20 | -381.55 | 46.35 |
+| sg13g2_dfrbpq_2 | CLK-D | hold_rising | rise_constraint | 0 6 | -267.70 | -314.20 | 46.50 |
+| sg13g2_dfrbpq_2 | CLK-D | hold_rising | rise_constraint | 0 7 | -298.50 | -360.75 | 62.25 |
+| sg13g2_dfrbpq_2 | CLK-D | hold_rising | rise_constraint | 1 6 | -265.70 | -311.03 | 45.33 |
+| sg13g2_dfrbpq_2 | CLK-D | hold_rising | rise_constraint | 1 7 | -297.00 | -358.28 | 61.28 |
+| sg13g2_dfrbpq_2 | CLK-D | hold_rising | rise_constraint | 2 7 | -301.50 | -355.80 | 54.30 |
 | sg13g2_dfrbpq_2 | CLK-D | setup_rising | rise_constraint | 0 5 | 564.80 | 517.26 | 47.54 |
-| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 0 1 | 181.80 | 162.78 | 19.03 |
+| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 0 1 | 181.50 | 162.78 | 18.72 |
 | sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 0 2 | 227.00 | 205.74 | 21.26 |
-| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 0 3 | 314.50 | 296.06 | 18.44 |
+| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 0 3 | 314.80 | 296.06 | 18.74 |
 | sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 0 4 | 383.30 | 359.60 | 23.70 |
-| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 0 5 | 603.30 | 563.13 | 40.17 |
-| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 1 5 | 569.50 | 548.01 | 21.49 |
-| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 2 5 | 534.50 | 520.15 | 14.35 |
-| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 3 5 | 512.50 | 492.29 | 20.21 |
+| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 0 5 | 603.00 | 563.13 | 39.87 |
+| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 1 5 | 569.00 | 548.01 | 20.99 |
+| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 2 5 | 534.00 | 520.15 | 13.85 |
+| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 3 5 | 512.00 | 492.29 | 19.71 |
 | sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 4 1 | 87.30 | 73.16 | 14.14 |
-| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 4 2 | 129.30 | 113.23 | 16.07 |
-| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 4 4 | 269.50 | 255.45 | 14.05 |
-| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 4 5 | 474.80 | 452.26 | 22.54 |
+| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 4 2 | 129.00 | 113.23 | 15.77 |
+| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 4 4 | 269.30 | 255.45 | 13.85 |
+| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 4 5 | 474.30 | 452.26 | 22.04 |
 | sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 5 1 | 66.80 | 51.98 | 14.82 |
 | sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 5 2 | 108.30 | 91.43 | 16.87 |
-| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 5 4 | 246.30 | 232.47 | 13.83 |
-| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 5 5 | 449.00 | 426.30 | 22.70 |
-| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 6 2 | 82.00 | 69.62 | 12.38 |
-| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 6 5 | 418.00 | 399.73 | 18.27 |
+| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 5 4 | 246.00 | 232.47 | 13.53 |
+| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 5 5 | 448.80 | 426.30 | 22.50 |
+| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 6 2 | 82.30 | 69.62 | 12.68 |
+| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 6 5 | 417.80 | 399.73 | 18.07 |
 | sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 7 2 | 61.80 | 49.28 | 12.52 |
-| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 7 5 | 394.30 | 374.85 | 19.45 |
+| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 7 5 | 394.00 | 374.85 | 19.15 |
 | sg13g2_dfrbpq_2 | CLK-RESET_B | removal_rising | rise_constraint | 0 5 | -537.00 | -519.96 | -17.04 |
-| sg13g2_dfrbpq_2 | CLK-RESET_B | removal_rising | rise_constraint | 4 5 | -442.00 | -429.41 | -12.59 |
 | sg13g2_dfrbpq_2 | CLK-RESET_B | removal_rising | rise_constraint | 5 2 | -97.00 | -83.31 | -13.69 |
-| sg13g2_dfrbpq_2 | CLK-RESET_B | removal_rising | rise_constraint | 5 5 | -422.50 | -406.11 | -16.39 |
+| sg13g2_dfrbpq_2 | CLK-RESET_B | removal_rising | rise_constraint | 5 5 | -421.70 | -406.11 | -15.59 |
 | sg13g2_dfrbpq_2 | CLK-RESET_B | removal_rising | rise_constraint | 6 2 | -74.20 | -60.90 | -13.30 |
-| sg13g2_dfrbpq_2 | CLK-RESET_B | removal_rising | rise_constraint | 6 5 | -398.20 | -382.33 | -15.87 |
-| sg13g2_dfrbpq_2 | CLK-RESET_B | removal_rising | rise_constraint | 7 1 | -14.70 | -1.30 | -13.40 |
-| sg13g2_dfrbpq_2 | CLK-RESET_B | removal_rising | rise_constraint | 7 2 | -55.70 | -39.55 | -16.15 |
-| sg13g2_dfrbpq_2 | CLK-RESET_B | removal_rising | rise_constraint | 7 4 | -187.70 | -174.71 | -12.99 |
-| sg13g2_dfrbpq_2 | CLK-RESET_B | removal_rising | rise_constraint | 7 5 | -379.20 | -360.09 | -19.11 |
+| sg13g2_dfrbpq_2 | CLK-RESET_B | removal_rising | rise_constraint | 6 5 | -397.70 | -382.33 | -15.37 |
+| sg13g2_dfrbpq_2 | CLK-RESET_B | removal_rising | rise_constraint | 7 1 | -15.00 | -1.30 | -13.70 |
+| sg13g2_dfrbpq_2 | CLK-RESET_B | removal_rising | rise_constraint | 7 2 | -56.00 | -39.55 | -16.45 |
+| sg13g2_dfrbpq_2 | CLK-RESET_B | removal_rising | rise_constraint | 7 4 | -187.50 | -174.71 | -12.79 |
+| sg13g2_dfrbpq_2 | CLK-RESET_B | removal_rising | rise_constraint | 7 5 | -379.00 | -360.09 | -18.91 |
 
 ## 4 Groups left out
 
