@@ -874,3 +874,9 @@ The table below holds every failing case found in the plan and in the builds, wi
      - low
      - ``startup_share`` sets lone runs against batches in 4 rounds, alternating which goes first, and sums both, so that a change of load during the measure falls on both sums. The test's check that the batch costs less is unchanged.
      - ``test_search_decks.py`` start-up share agrees with the batch saving, and a start-up share of no round fails
+   * - H-12
+     - Judged less the 0.50 ps simulation error, one midpoint of the files of T10 misses: removal of sg13g2_dfrbp_1 at typ at (0.25, 0.0186) ns, -3.10 ps against 3.13 ps (run S19). Run S3 had passed it by 0.01 ps without the error.
+     - medium
+     - Not fixed yet: refinement adds the related midpoint to that table's grid, and the table is characterised and studied again. The miss stands on ``signoff/pending`` by name with its error.
+     - run S19 (``reports/typ_1p20V_25C/study_S19.md``); ``signoff/pending``
+
