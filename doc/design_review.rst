@@ -879,4 +879,8 @@ The table below holds every failing case found in the plan and in the builds, wi
      - medium
      - Not fixed yet: refinement adds the related midpoint to that table's grid, and the table is characterised and studied again. The miss stands on ``signoff/pending`` by name with its error.
      - run S19 (``reports/typ_1p20V_25C/study_S19.md``); ``signoff/pending``
-
+   * - H-13
+     - The library comment and the records held no transient settings, so a run of pulse widths or delays alone under other settings passed the digest check and wrote one file of two settings, and ``rewrite`` or a merge could not tell.
+     - medium
+     - The comment names the settings, each record holds them, one file takes the values of one set, ``characterise --pulses-only`` or ``--delays-only`` refuses a file of other settings, and the checked merge refuses a file whose settings are not the corner's. ``rewrite --settings`` names them only in a file that names none.
+     - ``test_characterise.py`` a run of one kind needs a file of this kit and settings; ``test_editor.py`` checked merge refuses a file of other transient settings; ``test_proof.py`` rewrite names the settings of a file written before the stamp

@@ -334,7 +334,7 @@ Input capacitance is the charge drawn from the pin's source over a 100 ps transi
 6 Grids and output
 ==================
 
-Constraint tables start from 5 related-pin transitions (0.0186, 0.1, 0.4, 1.2, 2.5074 ns) on ``index_1`` and 4 constrained-pin transitions (0.0186, 0.3, 1.0, 2.5074 ns) on ``index_2``, the grid of the shared template. Delay and slew tables start from 8 input transitions (0.0186 to 2.5074 ns) by 8 loads (0.001 to 0.3 pF), and pulse width tables from the same 8 transitions on their one index. The interpolation study of section 11 adds points to a table's own indices, and ``grids/CORNER.toml`` gives the grid of every table that has gained points, keyed by cell, pin, timing type and table, and for a delay or slew table by cell, output, related pin, timing type and table. At typ_1p20V_25C every constraint table of both cells is refined, to between 7 by 6 and 13 by 8 points (runs S1 and S2), and every pulse width table, to 12 transitions (CLK) and 15 or 16 (RESET_B) (runs S4 and S6). The delay and slew tables keep their 8 by 8 starting grid, since every midpoint meets the bound there (run S5). One delay simulation gives every table of its output, so an output is simulated on the union of its tables' grids and each table takes its own points. Every table carries its own indices. Constraint values are rounded up to 0.1 ps, the safe side, and the other values rounded to 0.1 ps and 0.01 fF. The library ``comment`` holds the kit digest, a hash of the whole standard-cell netlist, the ``.spiceinit``, every model file that the section loads (its includes followed, so the parameter file sg13g2_moslv_parm.lib is covered), every OSDI binary and the ngspice version line. The cache key of a run hashes the deck, the subcircuit and the same kit files.
+Constraint tables start from 5 related-pin transitions (0.0186, 0.1, 0.4, 1.2, 2.5074 ns) on ``index_1`` and 4 constrained-pin transitions (0.0186, 0.3, 1.0, 2.5074 ns) on ``index_2``, the grid of the shared template. Delay and slew tables start from 8 input transitions (0.0186 to 2.5074 ns) by 8 loads (0.001 to 0.3 pF), and pulse width tables from the same 8 transitions on their one index. The interpolation study of section 11 adds points to a table's own indices, and ``grids/CORNER.toml`` gives the grid of every table that has gained points, keyed by cell, pin, timing type and table, and for a delay or slew table by cell, output, related pin, timing type and table. At typ_1p20V_25C every constraint table of both cells is refined, to between 7 by 6 and 13 by 8 points (runs S1 and S2), and every pulse width table, to 12 transitions (CLK) and 15 or 16 (RESET_B) (runs S4 and S6). The delay and slew tables keep their 8 by 8 starting grid, since every midpoint meets the bound there (run S5). One delay simulation gives every table of its output, so an output is simulated on the union of its tables' grids and each table takes its own points. Every table carries its own indices. Constraint values are rounded up to 0.1 ps, the safe side, and the other values rounded to 0.1 ps and 0.01 fF. The library ``comment`` holds the kit digest, a hash of the whole standard-cell netlist, the ``.spiceinit``, every model file that the section loads (its includes followed, so the parameter file sg13g2_moslv_parm.lib is covered), every OSDI binary and the ngspice version line. It also names the transient settings that made the values, as largest step and ``reltol`` (``transient 20e-12/1e-5``). The checked merge refuses a file whose settings are not the corner's chosen ones, a merge of two files of different settings fails on that header line, and a run of pulse widths or delays alone refuses a file of other settings than its own. The files of both corners were written before the comment named the settings; ``lutra rewrite --settings 20e-12/1e-5`` gave them theirs, since both are whole runs under those settings (T10, T11). The cache key of a run hashes the deck, the subcircuit and the same kit files.
 
 7 Measured figures
 ==================
@@ -873,7 +873,7 @@ The operations below are library functions and ``lutra lib`` verbs.
      - one library from per-cell files whose headers are identical, refusing a cell named twice
    * - ``merge --corner CORNER``
      - ``merge_checked``
-     - ``make lib``: the files of ``lib/CORNER``, each in canonical form, holding the one cell it is named after, and matched with the kit header and the kit digest, into ``build/lib/CORNER/lutra_CORNER.lib``
+     - ``make lib``: the files of ``lib/CORNER``, each in canonical form, holding the one cell it is named after, and matched with the kit header, the kit digest and the corner's transient settings, into ``build/lib/CORNER/lutra_CORNER.lib``
    * - ``subset FILE CELL... [-o OUT]``
      - ``subset``
      - the named cells in the library's order, refusing a cell that is absent or named twice

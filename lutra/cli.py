@@ -13,7 +13,7 @@ from lutra.characterise import settings as transient
 from lutra.paths import design as path_design, run as path_run, split as setup_split
 from lutra.proof import classes, convergence, report, sidebyside, study, study_report, unseen
 from lutra.liberty import LibertyError, parser
-from lutra.liberty.merge import check_digest, merge as merge_files, merge_checked
+from lutra.liberty.merge import check_digest, merge as merge_files
 
 ROOT = base.ROOT
 
@@ -27,7 +27,8 @@ def record_from_liberty(path: Path, cell_name: str) -> dict:
     if cell is None:
         raise base.CharacterisationError(f"{path} holds no cell {cell_name}")
     known = liberty.tables.templates(library, str(path))
-    rec = {"cell": cell_name, "constraints": [], "delays": [], "pulses": [], "capacitance": {}}
+    rec = {"cell": cell_name, "constraints": [], "delays": [], "pulses": [], "capacitance": {},
+           "settings": liberty.comment_settings(library)}
     for pin in cell.groups("pin"):
         rise, fall = pin.attr("rise_capacitance"), pin.attr("fall_capacitance")
         if rise is not None and fall is not None:
@@ -67,7 +68,7 @@ def sample_record(full: dict) -> dict:
     inside a table leave the sample unchanged.
     """
     out = {"cell": full["cell"], "capacitance": full["capacitance"], "constraints": [],
-           "delays": []}
+           "delays": [], "settings": full["settings"]}
     tables = ("rise_constraint", "fall_constraint", "cell_rise", "rise_transition",
               "cell_fall", "fall_transition")
     for kind in ("constraints", "delays"):
@@ -132,6 +133,8 @@ def cmd_characterise(args):
                                                  f" {GROUP_NAMES[kind_alone]} to")
             try:
                 check_digest(target, digest)
+                # one file holds the values of one set of transient settings
+                liberty.check_settings(target, ctx.settings.text)
             except LibertyError as error:
                 raise base.CharacterisationError(str(error)) from None
     seeds = None
@@ -260,8 +263,15 @@ def _files_at(folder: str) -> str:
     return f"{folder} of commit {last}" + (", with changes not committed" if changed else "")
 
 
+def _same_settings(ctx, names):
+    """A study judges files made under the settings that its searches run with."""
+    for name in names:
+        liberty.check_settings(ROOT / "lib" / ctx.corner / f"{name}.lib", ctx.settings.text)
+
+
 def cmd_study(args):
     ctx = base.context(args.corner, Path(args.build))
+    _same_settings(ctx, args.cells)
     found = _study_tables(args.corner, args.cells, args.group, args.only)
     if args.grids:
         # search on the grids of the grid file before the files are written on them
@@ -299,6 +309,7 @@ def cmd_study(args):
 def cmd_refine(args):
     ctx = base.context(args.corner, Path(args.build))
     run = study.same_settings(study.load_run(Path(args.build), args.corner, args.run), ctx)
+    _same_settings(ctx, args.cells)
     found = study.studied(_study_tables(args.corner, args.cells,
                                         run.get("group", study.GROUPS[0]), run.get("only")), run)
     if not found:
@@ -343,8 +354,29 @@ def cmd_rewrite(args):
     files = sorted((ROOT / "lib" / args.corner).glob("*.lib"))
     if not files:
         raise base.CharacterisationError(f"no per-cell files in lib/{args.corner}")
+    given = convergence.parse_settings(args.settings).text if args.settings else None
     for path in files:
-        rec = record_from_liberty(path, path.stem)
+        library = parser.parse_file(path)
+        if given is not None:
+            try:
+                found = liberty.comment_settings(library)
+            except LibertyError:
+                found = None
+            if found is not None:
+                raise base.CharacterisationError(
+                    f"{path} names its transient settings, {found}; --settings is for a file"
+                    f" written before the settings stood in the comment")
+            # the file's own comment names no settings: the ones given stand in
+            library.set_attr("comment", liberty.tree.quote(
+                library.attr("comment").replace("; ", f"; transient {given}; ", 1)))
+            staged = path.with_suffix(".settings.lib")
+            staged.write_text(liberty.write(library))
+            try:
+                rec = record_from_liberty(staged, path.stem)
+            finally:
+                staged.unlink()
+        else:
+            rec = record_from_liberty(path, path.stem)
         output.write_liberty(args.corner, [rec], path)
         print(f"rewrote {path.relative_to(ROOT)}")
 
@@ -438,15 +470,10 @@ def cmd_lib_merge(args):
     if args.corner:
         if args.files:
             raise LibertyError("give either --corner or files to merge, not both")
-        known = corners.load()
-        if args.corner not in known:
-            raise LibertyError(f"corner {args.corner} is not in corners.toml "
-                               f"(known: {', '.join(known)})")
         files = sorted((ROOT / "lib" / args.corner).glob("*.lib"))
-        if not files:
+        if not files and args.corner in corners.load():
             raise LibertyError(f"no per-cell files in lib/{args.corner}")
-        expected = kit.kit_digest(known[args.corner].section)
-        text = merge_checked(files, liberty.kit_library(args.corner), expected)
+        text = output.corner_merge(args.corner, files)
         out = args.out or Path("build/lib") / args.corner / f"lutra_{args.corner}.lib"
         base.write_atomic(Path(out), text)
         print(f"merged {len(files)} cells into {out}")
@@ -639,6 +666,9 @@ def main(argv=None):
 
     rewritten = commands.add_parser("rewrite", help="write lib/CORNER again from its own values")
     rewritten.add_argument("--corner", default="typ_1p20V_25C")
+    rewritten.add_argument("--settings", metavar="STEP/RELTOL",
+                           help="the transient settings of files whose comment names none,"
+                                " as 20e-12/1e-5: the settings that made their values")
 
     checks = commands.add_parser("check", help="accuracy gates")
     gates = checks.add_subparsers(dest="gate", required=True)

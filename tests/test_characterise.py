@@ -13,7 +13,7 @@ import numpy as np
 import pytest
 
 from lutra import cli, corners, delays, method
-from lutra.characterise import base, grid, progress, records, schedule, settings, worker
+from lutra.characterise import base, grid, output, progress, records, schedule, settings, worker
 
 ROOT = Path(__file__).resolve().parent.parent
 ELEC = method.Electrical(vdd=1.2, temperature=25, section="mos_tt", corner="typ_1p20V_25C",
@@ -769,22 +769,41 @@ def test_a_delay_run_writes_the_file_again_with_its_tables(monkeypatch, tmp_path
     assert "with the delay and slew tables of this run" in capsys.readouterr().out
 
 
-@pytest.mark.parametrize("change", ["stale", "missing"])
-def test_a_pulse_run_needs_a_file_of_this_kit(monkeypatch, tmp_path, capsys, change):
+@pytest.mark.parametrize("change, named", [
+    ("stale", "0ld0ld0ld0ld0ld0"), ("missing", "no "),
+    ("settings", "under transient settings 20e-12/1e-4, the corner's are 20e-12/1e-5"),
+    ("unnamed", "names no transient settings")])
+@pytest.mark.parametrize("kind", ["--pulses-only", "--delays-only"])
+def test_a_run_of_one_kind_needs_a_file_of_this_kit_and_settings(monkeypatch, tmp_path, capsys,
+                                                                  change, named, kind):
     calls = fake_pool(monkeypatch)
     monkeypatch.setattr(worker, "_RUNNERS", {})
     out = tmp_path / "lib"
     (out / "typ_1p20V_25C").mkdir(parents=True)
-    if change == "stale":
-        text = (ROOT / "lib" / "typ_1p20V_25C" / f"{CELL}.lib").read_text()
-        digest = text.split("lutra kit digest ", 1)[1].split(";", 1)[0]
-        (out / "typ_1p20V_25C" / f"{CELL}.lib").write_text(
-            text.replace(f"lutra kit digest {digest}", "lutra kit digest 0ld0ld0ld0ld0ld0", 1))
-    args = ["characterise", CELL, "--pulses-only", "--jobs", "1",
+    text = (ROOT / "lib" / "typ_1p20V_25C" / f"{CELL}.lib").read_text()
+    digest = text.split("lutra kit digest ", 1)[1].split(";", 1)[0]
+    edits = {"stale": (f"lutra kit digest {digest}", "lutra kit digest 0ld0ld0ld0ld0ld0"),
+             "settings": ("; transient 20e-12/1e-5;", "; transient 20e-12/1e-4;"),
+             "unnamed": ("; transient 20e-12/1e-5;", ";")}
+    if change in edits:
+        old, new = edits[change]
+        assert old in text
+        (out / "typ_1p20V_25C" / f"{CELL}.lib").write_text(text.replace(old, new, 1))
+    args = ["characterise", CELL, kind, "--jobs", "1",
             "--build", str(tmp_path / "build"), "--out", str(out)]
     assert cli.main(args) == 2
     assert calls == []
-    assert ("0ld0ld0ld0ld0ld0" if change == "stale" else "no ") in capsys.readouterr().err
+    assert named in capsys.readouterr().err
+
+
+def test_a_file_holds_the_values_of_one_set_of_settings():
+    first = {"cell": "a", "settings": "20e-12/1e-5"}
+    assert output.records_settings([first]) == "20e-12/1e-5"
+    for records in ([first, {"cell": "b", "settings": "20e-12/1e-4"}],
+                    [{"cell": "b", "settings": "20e-12/1e-4"}, first],
+                    [first, {"cell": "b"}], [{"cell": "b"}, first], []):
+        with pytest.raises(base.CharacterisationError, match="one set of transient settings"):
+            output.records_settings(records)
 
 
 @pytest.mark.parametrize("kind", ["interpolation", "bisection"])

@@ -9,16 +9,18 @@ from pathlib import Path
 import pytest
 
 from lutra import cli, corners, kit
+from lutra.characterise import settings as transient
 from lutra.liberty import (Complex, Group, LibertyError, check_file, convert, kit_library, match_header,
                            merge, merge_checked, parse, parse_file, read_header, scale, subset,
                            write)
 from lutra.liberty.edit import TABLE_QUANTITY, scaled
-from lutra.liberty.header import comment_digest
+from lutra.liberty.header import comment_digest, comment_settings
 from lutra.liberty.tables import TABLE_KINDS, numbers, table_groups, templates
 from lutra.liberty.tree import quote
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNER = "typ_1p20V_25C"
+SETTINGS = transient.chosen(CORNER).text
 COMMITTED = sorted(path for folder in ("lib", "tests") for path in (ROOT / folder).rglob("*.lib"))
 ALL_FILES = sorted((ROOT / "lib").glob("*_*/*.lib"))
 # the files of CORNER, whose header the kit's tests below read
@@ -97,7 +99,7 @@ def test_merge_then_subset_returns_each_file(folder):
 def test_committed_files_merge_against_the_kit(corner):
     files = sorted((ROOT / "lib" / corner).glob("*.lib"))
     expected = kit.kit_digest(corners.load()[corner].section)
-    text = merge_checked(files, kit_library(corner), expected)
+    text = merge_checked(files, kit_library(corner), expected, transient.chosen(corner).text)
     assert [cell.name for cell in parse(text).groups("cell")] == [path.stem for path in files]
 
 
@@ -149,7 +151,7 @@ def test_header_that_differs_from_the_kit_is_refused(tmp_path, old, new, named):
         match_header(parse_file(path), reference, str(path))
     expected = comment_digest(parse_file(path))
     with pytest.raises(LibertyError, match=named):
-        merge_checked([CELL_FILES[0], path], reference, expected)
+        merge_checked([CELL_FILES[0], path], reference, expected, SETTINGS)
 
 
 def test_header_match_in_both_directions():
@@ -177,11 +179,50 @@ def test_checked_merge_refuses_a_foreign_digest(tmp_path):
     digest = comment_digest(parse_file(CELL_FILES[0]))
     path = _edited(CELL_FILES[0], tmp_path, f"digest {digest}", "digest 0123456789abcdef")
     with pytest.raises(LibertyError, match="0123456789abcdef"):
-        check_file(path, reference, digest)
+        check_file(path, reference, digest, SETTINGS)
     with pytest.raises(LibertyError, match="0123456789abcdef"):
-        merge_checked([path], reference, digest)
+        merge_checked([path], reference, digest, SETTINGS)
     with pytest.raises(LibertyError, match="nothing"):
-        merge_checked([], reference, digest)
+        merge_checked([], reference, digest, SETTINGS)
+
+
+@pytest.mark.parametrize("found, expected", [("20e-12/1e-4", "20e-12/1e-5"),
+                                             ("20e-12/1e-5", "20e-12/1e-4"),
+                                             ("10e-12/1e-5", "20e-12/1e-5")])
+def test_checked_merge_refuses_a_file_of_other_transient_settings(tmp_path, found, expected):
+    reference = kit_library(CORNER)
+    digest = comment_digest(parse_file(CELL_FILES[0]))
+    stamped = comment_settings(parse_file(CELL_FILES[0]))
+    path = _edited(CELL_FILES[0], tmp_path, f"transient {stamped};", f"transient {found};")
+    message = f"under transient settings {found}, the corner's are {expected}"
+    with pytest.raises(LibertyError, match=message):
+        check_file(path, reference, digest, expected)
+    with pytest.raises(LibertyError, match=message):
+        merge_checked([path], reference, digest, expected)
+
+
+def test_merge_refuses_files_of_two_transient_settings(tmp_path):
+    stamped = comment_settings(parse_file(CELL_FILES[0]))
+    other = "20e-12/1e-4" if stamped != "20e-12/1e-4" else "20e-12/1e-5"
+    path = _edited(CELL_FILES[1], tmp_path, f"transient {stamped};", f"transient {other};")
+    for files in ([CELL_FILES[0], path], [path, CELL_FILES[0]]):
+        with pytest.raises(LibertyError, match=f"header line 2: .*transient"):
+            merge(files)
+
+
+@pytest.mark.parametrize("comment, named", [
+    ("lutra kit digest {digest}; ngspice-45", "names no transient settings"),
+    ("lutra kit digest {digest}; transient 20e-12; ngspice-45", "names no transient settings"),
+    ("lutra kit digest {digest}; transient 20e-12/1e-5", "names no transient settings"),
+    ("", "no kit digest")])
+def test_a_file_that_names_no_transient_settings_is_refused(tmp_path, comment, named):
+    digest = comment_digest(parse_file(CELL_FILES[0]))
+    library = parse_file(CELL_FILES[0])
+    library.set_attr("comment", quote(comment.format(digest=digest)))
+    path = tmp_path / CELL_FILES[0].name
+    path.write_text(write(library))
+    with pytest.raises(LibertyError, match=named):
+        check_file(path, kit_library(CORNER), digest, SETTINGS)
 
 
 # ---------------------------------------------------------------------------
@@ -639,7 +680,7 @@ def test_checked_merge_refuses_a_file_that_is_not_one_named_cell(tmp_path, name,
     reference = kit_library(CORNER)
     digest = comment_digest(parse_file(CELL_FILES[0]))
     with pytest.raises(LibertyError, match=message):
-        merge_checked([path], reference, digest)
+        merge_checked([path], reference, digest, SETTINGS)
 
 
 def test_lib_errors_name_the_file_and_the_corner(tmp_path, capsys):

@@ -13,7 +13,7 @@ from lutra.liberty import (Attribute, Complex, Group, LibertyError, cell_group, 
                            check_size, check_tables, kit_header, library_text, merge, parse,
                            parse_file, stamp, subset, thresholds, write)
 from lutra.liberty.build import SIZE_LIMIT
-from lutra.liberty.header import DROPPED, DROPPED_ATTRIBUTES
+from lutra.liberty.header import DROPPED, DROPPED_ATTRIBUTES, comment_digest, comment_settings
 
 CASES = Path(__file__).parent / "cases"
 CORNER = "typ_1p20V_25C"
@@ -40,7 +40,7 @@ def record():
 @pytest.fixture(scope="module")
 def header():
     group = kit_header(CORNER, constraint_grid=CONSTRAINT_GRID, delay_grid=DELAY_GRID)
-    stamp(group, "0123456789abcdef", "ngspice-test")
+    stamp(group, "0123456789abcdef", "20e-12/1e-5", "ngspice-test")
     return group
 
 
@@ -525,7 +525,7 @@ def test_merge_and_subset_are_inverse(tmp_path, header):
 def test_merge_refuses_different_headers(tmp_path, header):
     files = _cell_files(tmp_path, header)
     other = copy.deepcopy(header)
-    stamp(other, "fedcba9876543210", "ngspice-test")
+    stamp(other, "fedcba9876543210", "20e-12/1e-5", "ngspice-test")
     files[1].write_text(library_text(CORNER, other, parse_file(files[1]).groups("cell")))
     with pytest.raises(LibertyError, match="comment"):
         merge(files)
@@ -555,3 +555,19 @@ def test_check_digest(tmp_path, header):
     path.write_text(library_text(CORNER, plain, []))
     with pytest.raises(LibertyError, match="no kit digest"):
         check_digest(path, "0123456789abcdef")
+
+
+def test_stamp_names_the_transient_settings(header):
+    assert comment_settings(header) == "20e-12/1e-5"
+    assert comment_digest(header) == "0123456789abcdef"
+    other = copy.deepcopy(header)
+    stamp(other, "0123456789abcdef", "2e-12/1e-6", "ngspice-test")
+    assert comment_settings(other) == "2e-12/1e-6"
+
+
+@pytest.mark.parametrize("settings", ["", "20e-12", "20e-12/", "/1e-5", "20e-12/1e-5; x",
+                                      "20 ps/1e-5", None])
+def test_stamp_refuses_settings_that_are_not_step_and_reltol(header, settings):
+    other = copy.deepcopy(header)
+    with pytest.raises(LibertyError, match="not STEP/RELTOL"):
+        stamp(other, "0123456789abcdef", settings, "ngspice-test")

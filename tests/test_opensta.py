@@ -11,8 +11,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lutra import corners, kit, liberty
-from lutra.liberty import merge_checked
+from lutra import kit, liberty
+from lutra.characterise import output
 
 ROOT    = Path(__file__).resolve().parent.parent
 CASES   = ROOT / "tests" / "cases"
@@ -194,9 +194,8 @@ def setup_range(path: Path, table: str, data_slew: float) -> tuple[float, float]
 # OpenSTA run
 # ---------------------------------------------------------------------------
 def merged_subset() -> str:
-    corner = corners.load()[CORNER]
     files = [ROOT / "lib" / CORNER / f"{cell}.lib" for cell in CELLS]
-    return merge_checked(files, liberty.kit_library(CORNER), kit.kit_digest(corner.section))
+    return output.corner_merge(CORNER, files)
 
 
 def run_opensta(folder: Path, name: str, lines: list[str]) -> str:

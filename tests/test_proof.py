@@ -453,6 +453,33 @@ def test_rewrite_returns_every_committed_file_unchanged(tmp_path):
         assert out.read_text() == path.read_text()
 
 
+@pytest.mark.parametrize("stamped, given, named", [
+    (False, "20e-12/1e-5", None),
+    (True, "20e-12/1e-5", "names its transient settings, 20e-12/1e-5"),
+    (True, "20e-12/1e-4", "names its transient settings, 20e-12/1e-5"),
+    (False, None, "names no transient settings"),
+    (False, "20e-12", "not STEP/RELTOL"),
+])
+def test_rewrite_names_the_settings_of_a_file_written_before_the_stamp(
+        monkeypatch, tmp_path, capsys, stamped, given, named):
+    committed = (ROOT / "lib" / CORNER / f"{CELL}.lib").read_text()
+    assert "; transient 20e-12/1e-5;" in committed
+    folder = tmp_path / "lib" / CORNER
+    folder.mkdir(parents=True)
+    text = committed if stamped else committed.replace("; transient 20e-12/1e-5;", ";", 1)
+    (folder / f"{CELL}.lib").write_text(text)
+    monkeypatch.setattr(cli, "ROOT", tmp_path)
+    args = ["rewrite", "--corner", CORNER] + (["--settings", given] if given else [])
+    if named is None:
+        assert cli.main(args) == 0
+        assert (folder / f"{CELL}.lib").read_text() == committed
+    else:
+        assert cli.main(args) == 2
+        assert named in capsys.readouterr().err
+        assert (folder / f"{CELL}.lib").read_text() == text
+    assert [path.name for path in folder.iterdir()] == [f"{CELL}.lib"]
+
+
 def test_rewrite_keeps_a_table_of_its_own_grid(tmp_path):
     path = ROOT / "lib" / CORNER / f"{CELL}.lib"
     rec = cli.record_from_liberty(path, CELL)

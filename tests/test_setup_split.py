@@ -5,9 +5,9 @@ from pathlib import Path
 
 import pytest
 
-from lutra import cells, corners, kit, liberty
-from lutra.characterise import base, schedule
-from lutra.liberty import merge_checked, parser
+from lutra import cells, kit, liberty
+from lutra.characterise import base, output, schedule
+from lutra.liberty import parser
 from lutra.paths import design, opensta, split
 from lutra.paths.design import PathError
 from lutra.paths.split import Split
@@ -306,11 +306,9 @@ def subset(tmp_path_factory):
     folder = tmp_path_factory.mktemp("split")
     with pytest.MonkeyPatch.context() as patch:
         patch.setenv("PDK", kit.KIT)
-        corner = corners.load()[CORNER]
         files = [ROOT / "lib" / CORNER / f"{cell}.lib" for cell in CELLS]
         path = folder / f"lutra_{CORNER}.lib"
-        path.write_text(merge_checked(files, liberty.kit_library(CORNER),
-                                      kit.kit_digest(corner.section)))
+        path.write_text(output.corner_merge(CORNER, files))
     return path
 
 

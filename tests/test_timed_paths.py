@@ -6,9 +6,9 @@ from pathlib import Path
 
 import pytest
 
-from lutra import corners, kit, liberty
-from lutra.characterise import base
-from lutra.liberty import merge_checked, scale
+from lutra import kit, liberty
+from lutra.characterise import base, output
+from lutra.liberty import scale
 from lutra.paths import compare, design, opensta, transistor
 from lutra.proof.lookup import interpolate
 from lutra.spice import Runner
@@ -39,11 +39,9 @@ def subset(tmp_path_factory):
     folder = tmp_path_factory.mktemp("timed")
     with pytest.MonkeyPatch.context() as patch:
         patch.setenv("PDK", kit.KIT)
-        corner = corners.load()[CORNER]
         files = [ROOT / "lib" / CORNER / f"{cell}.lib" for cell in CELLS]
         path = folder / f"lutra_{CORNER}.lib"
-        path.write_text(merge_checked(files, liberty.kit_library(CORNER),
-                                      kit.kit_digest(corner.section)))
+        path.write_text(output.corner_merge(CORNER, files))
     return path
 
 

@@ -1,5 +1,5 @@
 library (lutra_typ_1p20V_25C) {
-  comment : "lutra kit digest 3f7dddb2f26eb7ea; ngspice-45 : Circuit level simulation program";
+  comment : "lutra kit digest 3f7dddb2f26eb7ea; transient 20e-12/1e-5; ngspice-45 : Circuit level simulation program";
   delay_model : table_lookup;
   capacitive_load_unit (1, pf);
   current_unit : "1uA";

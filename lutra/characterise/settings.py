@@ -24,6 +24,11 @@ class Settings:
     def name(self) -> str:
         return f"{float(self.max_step) / 1e-12:g} ps, reltol {self.reltol}"
 
+    @property
+    def text(self) -> str:
+        """STEP/RELTOL as the Liberty comment and --settings write them, 20e-12/1e-5."""
+        return f"{self.max_step}/{self.reltol}"
+
 
 # the settings every corner was characterised with before the convergence runs
 USUAL = Settings("20e-12", "1e-4")

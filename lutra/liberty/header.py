@@ -19,7 +19,9 @@ DROPPED = {"lu_table_template", "power_lut_template", "wire_load", "wire_load_se
 # the kit library's own date and revision, and names of wire-load groups
 # that are not carried over
 DROPPED_ATTRIBUTES = {"date", "revision", "default_wire_load", "default_wire_load_selection"}
-COMMENT = "lutra kit digest {digest}; {version}"
+# the transient settings (largest step/reltol) stand in the comment, so a
+# file of other settings differs in its header and the merge refuses it
+COMMENT = "lutra kit digest {digest}; transient {settings}; {version}"
 
 TIME_UNITS        = {name: Decimal(f"1e{power}") for name, power in
                      (("fs", -15), ("ps", -12), ("ns", -9), ("us", -6), ("ms", -3), ("s", 0))}
@@ -110,8 +112,12 @@ def kit_header(corner: str, *, constraint_grid, delay_grid) -> Group:
     return library
 
 
-def stamp(header: Group, digest: str, ngspice_version: str) -> None:
-    header.set_attr("comment", quote(COMMENT.format(digest=digest, version=ngspice_version)))
+def stamp(header: Group, digest: str, settings: str, ngspice_version: str) -> None:
+    """settings: STEP/RELTOL of the transient runs that made the values, 20e-12/1e-5."""
+    if not re.fullmatch(r"[^\s;/]+/[^\s;/]+", settings or ""):
+        raise LibertyError(f"transient settings {settings!r} are not STEP/RELTOL")
+    header.set_attr("comment", quote(COMMENT.format(digest=digest, settings=settings,
+                                                    version=ngspice_version)))
 
 
 def comment_digest(library: Group) -> str:
@@ -119,6 +125,16 @@ def comment_digest(library: Group) -> str:
     match = re.match(r"lutra kit digest (\w+);", comment)
     if not match:
         raise LibertyError(f"library {library.name} carries no kit digest (comment {comment!r})")
+    return match.group(1)
+
+
+def comment_settings(library: Group) -> str:
+    """The transient settings STEP/RELTOL that the comment names."""
+    comment = library.attr("comment") or ""
+    match = re.match(r"lutra kit digest \w+; transient ([^\s;/]+/[^\s;/]+);", comment)
+    if not match:
+        raise LibertyError(f"library {library.name} names no transient settings"
+                           f" (comment {comment!r})")
     return match.group(1)
 
 

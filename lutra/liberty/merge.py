@@ -3,7 +3,7 @@
 # ---------------------------------------------------------------------------
 from pathlib import Path
 
-from .header import comment_digest, match_header
+from .header import comment_digest, comment_settings, match_header
 from .parser import parse, parse_file
 from .tree import Group, LibertyError
 from .writer import write
@@ -73,9 +73,18 @@ def check_digest(path, expected_digest: str, library: Group | None = None) -> No
                            f"the kit here gives {expected_digest}")
 
 
-def check_file(path, reference: Group, expected_digest: str) -> Group:
+def check_settings(path, expected_settings: str, library: Group | None = None) -> None:
+    """The file's values were made under the transient settings STEP/RELTOL given."""
+    found = comment_settings(library if library is not None else parse_file(path))
+    if found != expected_settings:
+        raise LibertyError(f"{path} was characterised under transient settings {found}, "
+                           f"the corner's are {expected_settings}")
+
+
+def check_file(path, reference: Group, expected_digest: str, expected_settings: str) -> Group:
     """A per-cell file in canonical form, holding the cell it is named after,
-    whose header matches reference and whose digest is the kit's."""
+    whose header matches reference, whose digest is the kit's and whose
+    transient settings are the corner's."""
     path = Path(path)
     try:
         text = path.read_text()
@@ -92,16 +101,18 @@ def check_file(path, reference: Group, expected_digest: str) -> Group:
                            f"lutra lib write")
     match_header(library, reference, str(path))
     check_digest(path, expected_digest, library)
+    check_settings(path, expected_settings, library)
     return library
 
 
-def merge_checked(paths, reference: Group, expected_digest: str) -> str:
-    """Merge per-cell files after matching each header and digest with the kit's."""
+def merge_checked(paths, reference: Group, expected_digest: str, expected_settings: str) -> str:
+    """Merge per-cell files after matching each header and digest with the kit's
+    and their transient settings with the corner's."""
     paths = [Path(path) for path in paths]
     if not paths:
         raise LibertyError("nothing to merge")
     for path in paths:
-        check_file(path, reference, expected_digest)
+        check_file(path, reference, expected_digest, expected_settings)
     text = merge(paths)
     match_header(parse(text, "<merged>"), reference, "<merged>")
     return text
