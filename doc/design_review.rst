@@ -884,3 +884,8 @@ The table below holds every failing case found in the plan and in the builds, wi
      - medium
      - The comment names the settings, each record holds them, one file takes the values of one set, ``characterise --pulses-only`` or ``--delays-only`` refuses a file of other settings, and the checked merge refuses a file whose settings are not the corner's. ``rewrite --settings`` names them only in a file that names none.
      - ``test_characterise.py`` a run of one kind needs a file of this kit and settings; ``test_editor.py`` checked merge refuses a file of other transient settings; ``test_proof.py`` rewrite names the settings of a file written before the stamp
+   * - H-14
+     - A study search ran the characterisation's whole search at each midpoint, 17.3 simulations and 20.2 CPU s a search in run S17, though only its pushout value is compared; the whole study of a corner under the simulation error cost about 690 (typ) and 870 (slow) CPU minutes before any refinement.
+     - low
+     - The study's searches stop at the pushout value, which the whole search fixes before its pass-fail bracket and checks. A midpoint whose whole search would miss a check and rerun on the fine step keeps its 20 ps value; ``--whole-search`` runs the whole search.
+     - ``test_interpolation.py`` the value alone is the whole search value for fewer simulations; ``test_search_decks.py`` the value alone is the whole search value on the deck; ``test_table_study.py`` study searches stop at the value unless the whole search is asked

@@ -1003,7 +1003,7 @@ A pulse width point has one transition, the pin's own. The gate reads the one-di
 11.2 Interpolation study and grid refinement
 --------------------------------------------
 
-The study follows the article comparing NLDM with the scalable polynomial delay model, which checks a 7 by 7 table against a 13 by 13 oversampled one. Every interval of both axes of every constraint table is halved, the last interval included (the pulse width and delay tables follow in sections 11.6 and 11.7), and every resulting point that is off the grid is searched and compared with bilinear interpolation of the written table. Points are searched once per side state and the largest is taken, as for a grid point. A miss off the grid in one axis adds that interval's midpoint to the table's own index of that axis, and a miss at a centre adds both. Points go into the table's own ``index_1`` and ``index_2``, never into the shared template, and ``grids/CORNER.toml`` records each table's grid with the study run that added each point. A point whose search fails adds nothing, since a grid point there would fail in the same way. Midpoints are rounded to 0.1 ps, the resolution of the written index. With ``--grids`` the study searches on the grids of ``grids/CORNER.toml`` before the files are written on them, each search starting from the written table interpolated there, and the run is judged once the files are written. Runs S2 and S3 ran so, beside the characterisations T4 and T5. A later run reads the points of earlier runs at the same transitions (``--reuse``) instead of bisecting them again. Runs S1 to S3 used the bisection; ``lutra study`` now runs the interpolating search unless ``--search bisection`` is given, and its report names the search.
+The study follows the article comparing NLDM with the scalable polynomial delay model, which checks a 7 by 7 table against a 13 by 13 oversampled one. Every interval of both axes of every constraint table is halved, the last interval included (the pulse width and delay tables follow in sections 11.6 and 11.7), and every resulting point that is off the grid is searched and compared with bilinear interpolation of the written table. Points are searched once per side state and the largest is taken, as for a grid point. A miss off the grid in one axis adds that interval's midpoint to the table's own index of that axis, and a miss at a centre adds both. Points go into the table's own ``index_1`` and ``index_2``, never into the shared template, and ``grids/CORNER.toml`` records each table's grid with the study run that added each point. A point whose search fails adds nothing, since a grid point there would fail in the same way. Midpoints are rounded to 0.1 ps, the resolution of the written index. With ``--grids`` the study searches on the grids of ``grids/CORNER.toml`` before the files are written on them, each search starting from the written table interpolated there, and the run is judged once the files are written. Runs S2 and S3 ran so, beside the characterisations T4 and T5. A later run reads the points of earlier runs at the same transitions (``--reuse``) instead of bisecting them again. Runs S1 to S3 used the bisection; ``lutra study`` now runs the interpolating search unless ``--search bisection`` is given, and its report names the search. From run S21 on, each interpolating search of the study stops at the pushout value (``value_only`` in the run record, and the report says so). The pass-fail bracket and the checks above and below the value decide whether a written value stands, which a midpoint is not, and the value is fixed before either runs, so the search returns the value of the whole search from the same margins. ``test_search_decks.py`` holds this on one midpoint of the typ study in ngspice: the value alone took the whole search's first 7 margins of 19, all from the cache, and returned its 85.75 ps. One difference remains: a whole search that misses a check runs again on the fine step, and a grid point takes that value, while the value alone never reruns. ``--whole-search`` runs the whole search at every midpoint.
 
 A point meets its bound less the corner's simulation error of section 4.1, and the run record holds the transient settings that its searches ran under: a run read back, reused or refined under other settings is refused. A constraint, delay or slew midpoint that reads low, the table below the direct value, by more than half its bound gains its grid point even within the bound, as a pulse width midpoint does at 2 ps (section 11.6): a lower setup, hold, recovery or removal time or a lower delay lets STA pass what fails in the cell. Every study page gives the signed error range of each table kind and counts the midpoints that read low. Runs S1 to S14 were judged before both rules, and the study of both corners under them is open (``plan:study:simulation-error`` in ``signoff/pending``). Runs S17 (typ, on the files of T10) and S18 (slow, on the files of T11) studied the D setup_rising rise_constraint tables of both cells under both rules (``reports/CORNER/study_S17.md`` and ``study_S18.md``). None of the 234 midpoints of either run lies outside its bound less the corner's simulation error. At typ 34 read low by more than half their bound, down to -13.10 ps, and at slow 26, down to -18.25 ps; the point of largest share at slow is still (2.5074, 1.7537) ns, -13.85 ps (sg13g2_dfrbp_1) and -13.75 ps (sg13g2_dfrbpq_2) against 20.24 ps. So the rule adds points to all four tables. S17 took 4059 simulations and 78.7 CPU minutes (20.2 CPU s a search) on 4 workers, and S18 4378 simulations and 76.9 CPU minutes on 5. Runs S19 (typ) and S20 (slow) studied the recovery and removal tables of both cells the same way. At typ one midpoint misses: removal of sg13g2_dfrbp_1 at (0.25, 0.0186) ns, table -65.60 ps against a direct search of -62.50 ps, -3.10 ps against 3.13 ps less 0.50 ps. Run S3 had found the same point 0.01 ps inside the bound without the simulation error, so it is the case that the error was taken off the bound for. Recovery reads from -9.85 to +3.30 ps and removal from -4.85 to +9.75 ps at typ, with 5 and 6 midpoints reading low by more than half their bound, and from -14.60 to +3.55 ps and -6.35 to +14.65 ps at slow, with 2 and 3. S19 took 140.3 CPU minutes and S20 138.8 on 3 workers each. No grid is refined from these runs yet, the D hold and setup fall tables and the pulse width and delay tables are not studied under the rules, and the missed midpoint stands on ``signoff/pending`` by name with its error.
 

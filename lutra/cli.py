@@ -277,13 +277,15 @@ def cmd_study(args):
         # search on the grids of the grid file before the files are written on them
         ahead = study.on_grids(found, grid.load_grids(args.corner))
         study.run_study(ctx, ahead, args.name, reuse=args.reuse or [], jobs=args.jobs,
-                        search_kind=args.search, only=args.only)
+                        search_kind=args.search, only=args.only,
+                        value_only=not args.whole_search)
         print(f"{args.name}: searched on the grid file's grids; judge it once the files"
               f" are written on them")
         return 0
     error_ps = transient.simulation_error(args.corner)
     run = study.run_study(ctx, found, args.name, reuse=args.reuse or [], jobs=args.jobs,
-                          search_kind=args.search, only=args.only)
+                          search_kind=args.search, only=args.only,
+                          value_only=not args.whole_search)
     rows = study.judge(found, run, ctx.time_unit / 1e-12, error_ps)
     misses = [row for row in rows if not row["meets"]]
     worst = max(rows, key=lambda row: -1 if row["error_ps"] is None
@@ -649,6 +651,10 @@ def main(argv=None):
     studied.add_argument("--only", metavar="PATTERN",
                          help="the tables whose key matches, for example"
                               " 'sg13g2_dfrbp_1/D/hold_rising/*'")
+    studied.add_argument("--whole-search", action="store_true",
+                         help="run the characterisation's whole search at every midpoint, its"
+                              " pass-fail bracket and checks included, not the pushout value"
+                              " alone")
     studied.add_argument("--group", choices=study.GROUPS, default=study.GROUPS[0],
                          help="the tables to study: constraint, pulse (min_pulse_width) or"
                               " delay (delay and slew)")

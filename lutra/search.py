@@ -28,8 +28,8 @@ class SearchError(RuntimeError):
 class Result:
     value: float              # pushout criterion, pass end of its bracket
     fail: float               # fail end of the pushout bracket
-    passfail: float           # pass-fail criterion, pass end
-    passfail_fail: float
+    passfail: float | None    # pass-fail criterion, pass end; None for the value alone
+    passfail_fail: float | None
     simulations: int
     converged: bool
     monotonic: bool
@@ -509,12 +509,20 @@ class Interpolation:
     # Whole search
     # -----------------------------------------------------------------------
     def run(self, prediction: float | None = None, reference=None,
-            gap: float | None = None, judged=()) -> Result:
+            gap: float | None = None, judged=(), value_only: bool = False) -> Result:
         """gap predicts the pushout value less the pass-fail value.
 
         judged: margins of an earlier search that missed a check. They are
         simulated too, and the checks judge them with the lattice samples.
+
+        value_only: stop at the pushout value. The pass-fail bracket and the
+        checks above and below the value, which decide whether a written
+        value stands, are not run, so the result has no pass-fail value and
+        no problems. The value is the one the whole search returns, since it
+        is fixed before either of them.
         """
+        if value_only and judged:
+            raise SearchError("a search of the value alone judges no earlier margins")
         limits = self.limits
         first = [self.margin(step) for step in self.first_steps(prediction)]
         if reference is None:
@@ -529,6 +537,10 @@ class Interpolation:
 
         self.take(first)
         fail, good, first_good = self.find_pushout()
+        if value_only:
+            return Result(value=self.margin(good), fail=self.margin(fail), passfail=None,
+                          passfail_fail=None, simulations=self.spent, converged=True,
+                          monotonic=True, runs=self.runs)
         width = limits.pushout_width
         if gap is not None:
             estimate = good - gap / width

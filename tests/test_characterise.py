@@ -1098,7 +1098,7 @@ def scripted_search(monkeypatch, outcomes):
         def __init__(self, sample, *args, **kwargs):
             self.sample, self.samples = sample, {}
 
-        def run(self, prediction=None, gap=None, judged=()):
+        def run(self, prediction=None, gap=None, judged=(), value_only=False):
             runner.judged.append(list(judged))
             self.sample([0.1e-9])
             outcome = left.pop(0)

@@ -188,6 +188,29 @@ def test_metastable_curve_with_noise(seed):
     assert result.good, result.problems
 
 
+@pytest.mark.parametrize("offset", PREDICTIONS, ids=PREDICTION_IDS)
+@pytest.mark.parametrize("make", [lambda: Metastable(30.4 * PS), lambda: Ramp("delay"),
+                                  lambda: Ramp("excursion"), lambda: Step()],
+                         ids=["metastable", "ramp_delay", "ramp_excursion", "step"])
+def test_the_value_alone_is_the_whole_search_value_for_fewer_simulations(offset, make):
+    whole_model, alone_model = make(), make()
+    criterion = getattr(whole_model, "criterion", "delay")
+    prediction = None if offset is None else whole_model.pushout_boundary() + offset
+    whole = searcher(whole_model, criterion).run(prediction)
+    alone = searcher(alone_model, criterion).run(prediction, value_only=True)
+    assert (alone.value, alone.fail) == (whole.value, whole.fail)
+    assert alone.passfail is None and alone.passfail_fail is None
+    assert alone.good and alone.problems == [] and alone.flagged == []
+    assert alone.simulations < whole.simulations
+    # the margins of the value alone are the first margins of the whole search
+    assert sum(map(len, alone_model.calls)) == alone.simulations
+
+
+def test_the_value_alone_judges_no_earlier_margins():
+    with pytest.raises(SearchError, match="judges no earlier margins"):
+        searcher(Metastable(30.4 * PS)).run(0.0, judged=[10 * PS], value_only=True)
+
+
 def test_value_does_not_depend_on_the_prediction():
     found = set()
     for offset in PREDICTIONS:

@@ -57,6 +57,24 @@ def test_interpolation_agrees_with_bisection_on_the_same_deck(ctx):
     assert round(new["passfail"] / 1e-3, 6) == round(new["passfail"] / 1e-3)
 
 
+@pytest.mark.sim
+def test_the_value_alone_is_the_whole_search_value_on_the_deck(ctx):
+    # D setup rise at (0.25, 0.0593) ns, a midpoint of the typ study, seeded at 100 ps,
+    # about 14 ps above its value: the value alone takes the whole search's first
+    # margins (7 of its 19 in the run that wrote this) and stops at the same value
+    whole = worker.run_search(ctx, setup_job("interpolation", prediction=0.1,
+                                             related=0.25, constrained=0.0593))
+    alone = worker.run_search(ctx, dict(setup_job("interpolation", prediction=0.1,
+                                                  related=0.25, constrained=0.0593),
+                                        value_only=True))
+    assert whole["good"] and alone["good"], (whole["problems"], alone["problems"])
+    assert alone["value"] == whole["value"]
+    assert alone["passfail"] is None and alone["problems"] == []
+    # the whole search's margins were simulated first, so the value alone is all hits
+    assert alone["samples"] < whole["samples"]
+    assert alone["simulations"] == 0 and alone["hits"] == alone["samples"]
+
+
 # ---------------------------------------------------------------------------
 # Batches on the flop's constraint deck
 # ---------------------------------------------------------------------------

@@ -668,3 +668,31 @@ def test_a_run_of_other_settings_is_refused(tmp_path):
             study.run_study(ctx, [table], name)
         with pytest.raises(study.StudyError, match="settings"):
             study.run_study(ctx, [table], "NEW", reuse=[name])
+
+
+@pytest.mark.parametrize("value_only, search, expected", [
+    (True, "interpolation", True), (False, "interpolation", False), (True, "bisection", False)])
+def test_study_searches_stop_at_the_value_unless_the_whole_search_is_asked(
+        monkeypatch, tmp_path, value_only, search, expected):
+    calls = fake_pool(monkeypatch)
+    ctx = base.Context(CORNER, str(tmp_path), CTX.elec, 1e-9, 1e-12, CTX.settings)
+    table = next(t for t in study.written_tables(LIB / f"{CELL}.lib", CELL, "pulse")
+                 if study.key_of(t) == PULSE_KEY)
+    run = study.run_study(ctx, [table], "VALUE", search_kind=search, value_only=value_only,
+                          jobs=2)
+    searched = [job for kind, job in calls if kind == "search"]
+    assert searched and all(job["value_only"] is expected for job in searched)
+    assert run["value_only"] is expected
+    text = study_report.report_text(run, [table], study.judge([table], run, 1e3, 0.5),
+                                    "lutra study", "lib", 0.5)
+    assert ("the pushout value alone" in text) is expected
+
+
+def test_a_value_alone_of_a_bisection_is_refused():
+    from lutra.characterise import worker
+    job = {"cell": CELL, "pin": "D", "timing_type": "setup_rising", "search": "bisection",
+           "value_only": True}
+    with pytest.raises(base.CharacterisationError, match="no value-only form"):
+        worker.run_search(CTX, job)
+    with pytest.raises(base.CharacterisationError, match="unknown search"):
+        worker.run_search(CTX, dict(job, search="nosearch"))

@@ -115,6 +115,13 @@ def fine_step(chosen) -> str:
 
 
 def run_search(ctx: Context, job: dict) -> dict:
+    kind = job.get("search", SEARCHES[0])
+    if kind not in SEARCHES:
+        raise CharacterisationError(f"unknown search {kind!r}")
+    # a study search stops at the pushout value (search.Interpolation.run)
+    value_only = job.get("value_only", False)
+    if value_only and kind != "interpolation":
+        raise CharacterisationError(f"a {kind} search has no value-only form")
     started = cpu_seconds()
     cell = _cell(job["cell"])
     steps = (_pulse_steps if job["timing_type"] == pulse.MIN_PULSE_WIDTH
@@ -132,9 +139,6 @@ def run_search(ctx: Context, job: dict) -> dict:
         return [steps.evaluate(data, chosen, elec, setting, margin)
                 for data, setting, margin in zip(found, plans, margins)]
 
-    kind = job.get("search", SEARCHES[0])
-    if kind not in SEARCHES:
-        raise CharacterisationError(f"unknown search {kind!r}")
     prediction = job.get("prediction")
     prediction = None if prediction is None else prediction * ctx.time_unit
     gap = job.get("gap")
@@ -153,7 +157,7 @@ def run_search(ctx: Context, job: dict) -> dict:
                                       steps.pushes, steps.metric, check.window(elec),
                                       steps.criterion, steps.limits, trend=steps.trend)
         finders.append(finder)
-        return finder.run(prediction, gap=gap, judged=judged)
+        return finder.run(prediction, gap=gap, judged=judged, value_only=value_only)
 
     out = dict(job)
     try:
@@ -169,7 +173,8 @@ def run_search(ctx: Context, job: dict) -> dict:
         out.update(error=f"{type(error).__name__}: {error}",
                    samples=len(finders[-1].samples) if finders else 0)
     else:
-        out.update(value=result.value / ctx.time_unit, passfail=result.passfail / ctx.time_unit,
+        out.update(value=result.value / ctx.time_unit,
+                   passfail=None if value_only else result.passfail / ctx.time_unit,
                    samples=result.simulations, good=result.good, problems=result.problems,
                    trend=result.trend)
     # ngspice transients and processes of this search; cache hits are counted apart

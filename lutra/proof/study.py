@@ -350,11 +350,14 @@ def delay_values(found: list[dict], results: list[dict]) -> dict:
 
 
 def run_study(ctx, found: list[dict], name: str, reuse: list[str] = (), jobs=None,
-              search_kind: str = worker.SEARCHES[0], only: str | None = None) -> dict:
+              search_kind: str = worker.SEARCHES[0], only: str | None = None,
+              value_only: bool = True) -> dict:
     """Run the study, or read it back when a run of that name has finished.
 
     only: the pattern that chose the tables, kept so that refine reads the
-    same ones.
+    same ones. value_only: each interpolating search stops at the pushout
+    value, which the whole search returns too; its pass-fail bracket and
+    checks decide whether a written value stands, which a midpoint is not.
     """
     path = Path(ctx.build) / STUDY / ctx.corner / f"{name}.json"
     if path.is_file():
@@ -371,9 +374,12 @@ def run_study(ctx, found: list[dict], name: str, reuse: list[str] = (), jobs=Non
             if pending else []
         search_kind = "direct simulation"
     else:
-        pending = [dict(job, search=search_kind) for job in study_jobs(found, done)]
+        value_only = value_only and search_kind == "interpolation"
+        pending = [dict(job, search=search_kind, value_only=value_only)
+                   for job in study_jobs(found, done)]
         results = schedule.run_searches(ctx, pending, jobs=jobs, label=name) if pending else []
     run = {"name": name, "corner": ctx.corner, "group": group, "search": search_kind,
+           "value_only": group != "delay" and value_only,
            "settings": settings_of(ctx),
            "only": only, "reused": list(reuse), "done": done,
            "results": results, "searches": len(results),
