@@ -877,8 +877,8 @@ The table below holds every failing case found in the plan and in the builds, wi
    * - H-12
      - Judged less the 0.50 ps simulation error, one midpoint of the files of T10 misses: removal of sg13g2_dfrbp_1 at typ at (0.25, 0.0186) ns, -3.10 ps against 3.13 ps (run S19). Run S3 had passed it by 0.01 ps without the error.
      - medium
-     - Not fixed yet: refinement adds the related midpoint to that table's grid, and the table is characterised and studied again. The miss stands on ``signoff/pending`` by name with its error.
-     - run S19 (``reports/typ_1p20V_25C/study_S19.md``); ``signoff/pending``
+     - Refinement from run S21 added 0.25 ns to that table's related axis, run T12 characterised it there, and on the files of T12 every midpoint of the table meets the bound (run S24, row H-15).
+     - runs S19, S21 and S24 (``reports/typ_1p20V_25C/study_S19.md``, ``study_S21.md``, ``study_S24.md``)
    * - H-13
      - The library comment and the records held no transient settings, so a run of pulse widths or delays alone under other settings passed the digest check and wrote one file of two settings, and ``rewrite`` or a merge could not tell.
      - medium
@@ -889,3 +889,18 @@ The table below holds every failing case found in the plan and in the builds, wi
      - low
      - The study's searches stop at the pushout value, which the whole search fixes before its pass-fail bracket and checks. A midpoint whose whole search would miss a check and rerun on the fine step keeps its 20 ps value; ``--whole-search`` runs the whole search.
      - ``test_interpolation.py`` the value alone is the whole search value for fewer simulations; ``test_search_decks.py`` the value alone is the whole search value on the deck; ``test_table_study.py`` study searches stop at the value unless the whole search is asked
+   * - H-15
+     - Judged less the 0.50 ps simulation error, 27 of the 2060 constraint midpoints of the files of T10 miss (run S21): 22 reading high by +1.52 to +2.75 ps at the 2 ps floor, and 5 low, down to -3.10 ps (the removal midpoint of H-12) and -2.00 ps (D hold fall of sg13g2_dfrbp_1 at (0.175, 0.0186) ns). 64 midpoints read low by more than half their bound, down to -13.10 ps (D setup rise), and one pulse width midpoint 2.20 ps low (run S22).
+     - medium
+     - Refinement from S21 and S22 and run T12 on the new grids; on its files every one of 3365 constraint midpoints meets the bound and none reads low by more than half of it (run S24), nor any pulse width midpoint by 2 ps (S25). H-12 is closed with it. The slow corner is not refined yet (``signoff/pending``).
+     - runs S21 to S26 and T12 (``reports/typ_1p20V_25C/study_S21.md`` to ``study_S26.md``); method datasheet, section 11.8
+   * - H-16
+     - Run S21 added 2.344 ns to the related axis of D hold fall of sg13g2_dfrbpq_2 at typ, so the unseen point at (2.3311, 2.2419) ns no longer lay in the table's last interval and the gate refused its list. Moved to (2.4113, 2.2419) ns, the point left the last interval of the constrained axis once the planted index exchange swapped the axes, and the gate stopped on its list with exit 2 before judging a value, so ``signoff`` failed the fault (run SO10, first start).
+     - medium
+     - The point moved to (2.4113, 2.4419) ns, in the last interval of both axes of the refined table, off the halving points, and in the last interval of both when the axes are exchanged, so the fault is caught on values again.
+     - runs U8 and SO10; ``signoff/unseen_points.toml``
+   * - H-17
+     - A test held that the slow grids hold every typ grid point, which stood only while typ had not been refined after it seeded slow; the points that S21 and S22 added at typ are not in the slow grids, whose own study decides them.
+     - low
+     - The test holds that the slow grids keep every typ point they were seeded with, each named there with its typ run, and still fails if one is lost. Whether slow needs the typ points of S21 and S22 is for the slow corner's own study.
+     - ``test_corner_grids.py`` slow grids hold every typ point they were seeded with

@@ -292,7 +292,7 @@ At slow the chosen settings lie 0.75 ps from the fine settings at D hold rise of
 4.2 The files on the chosen settings
 ------------------------------------
 
-The runs below characterised both corners again on the chosen settings and ran every gate of section 11 and the timed paths of section 12 on the new files. Each characterisation seeded every search from the committed file's value at its point (``--seed-committed``), and the two ran at the same time with 4 workers each on 8 cores.
+The runs below characterised both corners again on the chosen settings and ran every gate of section 11 and the timed paths of section 12 on the new files. Run T12 later characterised typ again on the grids that the study under the simulation error refined, and the gates ran again on its files (section 11.8). Each characterisation seeded every search from the committed file's value at its point (``--seed-committed``), and the two ran at the same time with 4 workers each on 8 cores.
 
 .. list-table::
    :header-rows: 1
@@ -334,7 +334,7 @@ Input capacitance is the charge drawn from the pin's source over a 100 ps transi
 6 Grids and output
 ==================
 
-Constraint tables start from 5 related-pin transitions (0.0186, 0.1, 0.4, 1.2, 2.5074 ns) on ``index_1`` and 4 constrained-pin transitions (0.0186, 0.3, 1.0, 2.5074 ns) on ``index_2``, the grid of the shared template. Delay and slew tables start from 8 input transitions (0.0186 to 2.5074 ns) by 8 loads (0.001 to 0.3 pF), and pulse width tables from the same 8 transitions on their one index. The interpolation study of section 11 adds points to a table's own indices, and ``grids/CORNER.toml`` gives the grid of every table that has gained points, keyed by cell, pin, timing type and table, and for a delay or slew table by cell, output, related pin, timing type and table. At typ_1p20V_25C every constraint table of both cells is refined, to between 7 by 6 and 13 by 8 points (runs S1 and S2), and every pulse width table, to 12 transitions (CLK) and 15 or 16 (RESET_B) (runs S4 and S6). The delay and slew tables keep their 8 by 8 starting grid, since every midpoint meets the bound there (run S5). One delay simulation gives every table of its output, so an output is simulated on the union of its tables' grids and each table takes its own points. Every table carries its own indices. Constraint values are rounded up to 0.1 ps, the safe side, and the other values rounded to 0.1 ps and 0.01 fF. The library ``comment`` holds the kit digest, a hash of the whole standard-cell netlist, the ``.spiceinit``, every model file that the section loads (its includes followed, so the parameter file sg13g2_moslv_parm.lib is covered), every OSDI binary and the ngspice version line. It also names the transient settings that made the values, as largest step and ``reltol`` (``transient 20e-12/1e-5``). The checked merge refuses a file whose settings are not the corner's chosen ones, a merge of two files of different settings fails on that header line, and a run of pulse widths or delays alone refuses a file of other settings than its own. The files of both corners were written before the comment named the settings; ``lutra rewrite --settings 20e-12/1e-5`` gave them theirs, since both are whole runs under those settings (T10, T11). The cache key of a run hashes the deck, the subcircuit and the same kit files.
+Constraint tables start from 5 related-pin transitions (0.0186, 0.1, 0.4, 1.2, 2.5074 ns) on ``index_1`` and 4 constrained-pin transitions (0.0186, 0.3, 1.0, 2.5074 ns) on ``index_2``, the grid of the shared template. Delay and slew tables start from 8 input transitions (0.0186 to 2.5074 ns) by 8 loads (0.001 to 0.3 pF), and pulse width tables from the same 8 transitions on their one index. The interpolation study of section 11 adds points to a table's own indices, and ``grids/CORNER.toml`` gives the grid of every table that has gained points, keyed by cell, pin, timing type and table, and for a delay or slew table by cell, output, related pin, timing type and table. At typ_1p20V_25C every constraint table of both cells is refined, to between 8 by 7 and 16 by 10 points (runs S1, S2 and S21), and every pulse width table, to 12 transitions (CLK) and 16 (RESET_B) (runs S4, S6 and S22). The delay and slew tables keep their 8 by 8 starting grid, since every midpoint meets the bound there (run S5). One delay simulation gives every table of its output, so an output is simulated on the union of its tables' grids and each table takes its own points. Every table carries its own indices. Constraint values are rounded up to 0.1 ps, the safe side, and the other values rounded to 0.1 ps and 0.01 fF. The library ``comment`` holds the kit digest, a hash of the whole standard-cell netlist, the ``.spiceinit``, every model file that the section loads (its includes followed, so the parameter file sg13g2_moslv_parm.lib is covered), every OSDI binary and the ngspice version line. It also names the transient settings that made the values, as largest step and ``reltol`` (``transient 20e-12/1e-5``). The checked merge refuses a file whose settings are not the corner's chosen ones, a merge of two files of different settings fails on that header line, and a run of pulse widths or delays alone refuses a file of other settings than its own. The files of both corners were written before the comment named the settings; ``lutra rewrite --settings 20e-12/1e-5`` gave them theirs, since both are whole runs under those settings (T10, T11). The cache key of a run hashes the deck, the subcircuit and the same kit files.
 
 7 Measured figures
 ==================
@@ -996,7 +996,7 @@ The gate reads the merged library of the corner and, for each point of ``signoff
 
 A point meets the gate when its error lies within its bound less the corner's simulation error of section 4.1, 0.50 ps at typ and 0.75 ps at slow, so within 1.50 ps and 1.25 ps where the 2 ps floor binds.
 
-The points lie inside the table at 0.2713 ns related and 0.6271 ns constrained transition, and in the last interval of both axes at 2.3311 ns and 2.2419 ns. Neither is a midpoint that refinement by halving can reach. The list holds D setup rise of sg13g2_dfrbp_1, D hold fall of sg13g2_dfrbpq_2, RESET_B recovery of sg13g2_dfrbpq_2 and RESET_B removal of sg13g2_dfrbp_1.
+The points lie inside the table at 0.2713 ns related and 0.6271 ns constrained transition, and in the last interval of both axes at 2.3311 ns and 2.2419 ns. Neither is a midpoint that refinement by halving can reach. At typ the point in the last interval of D hold fall of sg13g2_dfrbpq_2 lies at 2.4113 and 2.4419 ns, since run S21 added 2.344 ns to that table's related axis; there it stays in the last interval of both axes when the planted index exchange swaps them, so that the fault is judged on values (design review H-16). The list holds D setup rise of sg13g2_dfrbp_1, D hold fall of sg13g2_dfrbpq_2, RESET_B recovery of sg13g2_dfrbpq_2 and RESET_B removal of sg13g2_dfrbp_1.
 
 A pulse width point has one transition, the pin's own. The gate reads the one-dimensional table linearly, as OpenSTA does, searches the width at every side state of the pulse with the search of section 3.1, and judges the largest width against the table, since the table holds the widest. Each pulse kind of the library (a pin and level: CLK high, CLK low and RESET_B low) needs a point inside its table and one in its last interval, and each cell with a pulse width table needs a point of its own. The list holds CLK high of sg13g2_dfrbp_1 at 0.7113 ns and of sg13g2_dfrbpq_2 at 2.3311 ns, CLK low of sg13g2_dfrbpq_2 at 0.7113 ns and of sg13g2_dfrbp_1 at 2.3311 ns, and RESET_B low of sg13g2_dfrbp_1 at 0.7113 ns and of sg13g2_dfrbpq_2 at 2.3311 ns. Neither transition is a point that halving the refined grids has reached. 0.7113 ns lies 56 % of the way from 0.6 ns to 0.8 ns, near the middle of its interval, where a table that reads low between points reads lowest; a point at 0.6271 ns, 14 % of the way (run U4), would see about half of that.
 
@@ -1005,7 +1005,7 @@ A pulse width point has one transition, the pin's own. The gate reads the one-di
 
 The study follows the article comparing NLDM with the scalable polynomial delay model, which checks a 7 by 7 table against a 13 by 13 oversampled one. Every interval of both axes of every constraint table is halved, the last interval included (the pulse width and delay tables follow in sections 11.6 and 11.7), and every resulting point that is off the grid is searched and compared with bilinear interpolation of the written table. Points are searched once per side state and the largest is taken, as for a grid point. A miss off the grid in one axis adds that interval's midpoint to the table's own index of that axis, and a miss at a centre adds both. Points go into the table's own ``index_1`` and ``index_2``, never into the shared template, and ``grids/CORNER.toml`` records each table's grid with the study run that added each point. A point whose search fails adds nothing, since a grid point there would fail in the same way. Midpoints are rounded to 0.1 ps, the resolution of the written index. With ``--grids`` the study searches on the grids of ``grids/CORNER.toml`` before the files are written on them, each search starting from the written table interpolated there, and the run is judged once the files are written. Runs S2 and S3 ran so, beside the characterisations T4 and T5. A later run reads the points of earlier runs at the same transitions (``--reuse``) instead of bisecting them again. Runs S1 to S3 used the bisection; ``lutra study`` now runs the interpolating search unless ``--search bisection`` is given, and its report names the search. From run S21 on, each interpolating search of the study stops at the pushout value (``value_only`` in the run record, and the report says so). The pass-fail bracket and the checks above and below the value decide whether a written value stands, which a midpoint is not, and the value is fixed before either runs, so the search returns the value of the whole search from the same margins. ``test_search_decks.py`` holds this on one midpoint of the typ study in ngspice: the value alone took the whole search's first 7 margins of 19, all from the cache, and returned its 85.75 ps. One difference remains: a whole search that misses a check runs again on the fine step, and a grid point takes that value, while the value alone never reruns. ``--whole-search`` runs the whole search at every midpoint.
 
-A point meets its bound less the corner's simulation error of section 4.1, and the run record holds the transient settings that its searches ran under: a run read back, reused or refined under other settings is refused. A constraint, delay or slew midpoint that reads low, the table below the direct value, by more than half its bound gains its grid point even within the bound, as a pulse width midpoint does at 2 ps (section 11.6): a lower setup, hold, recovery or removal time or a lower delay lets STA pass what fails in the cell. Every study page gives the signed error range of each table kind and counts the midpoints that read low. Runs S1 to S14 were judged before both rules, and the study of both corners under them is open (``plan:study:simulation-error`` in ``signoff/pending``). Runs S17 (typ, on the files of T10) and S18 (slow, on the files of T11) studied the D setup_rising rise_constraint tables of both cells under both rules (``reports/CORNER/study_S17.md`` and ``study_S18.md``). None of the 234 midpoints of either run lies outside its bound less the corner's simulation error. At typ 34 read low by more than half their bound, down to -13.10 ps, and at slow 26, down to -18.25 ps; the point of largest share at slow is still (2.5074, 1.7537) ns, -13.85 ps (sg13g2_dfrbp_1) and -13.75 ps (sg13g2_dfrbpq_2) against 20.24 ps. So the rule adds points to all four tables. S17 took 4059 simulations and 78.7 CPU minutes (20.2 CPU s a search) on 4 workers, and S18 4378 simulations and 76.9 CPU minutes on 5. Runs S19 (typ) and S20 (slow) studied the recovery and removal tables of both cells the same way. At typ one midpoint misses: removal of sg13g2_dfrbp_1 at (0.25, 0.0186) ns, table -65.60 ps against a direct search of -62.50 ps, -3.10 ps against 3.13 ps less 0.50 ps. Run S3 had found the same point 0.01 ps inside the bound without the simulation error, so it is the case that the error was taken off the bound for. Recovery reads from -9.85 to +3.30 ps and removal from -4.85 to +9.75 ps at typ, with 5 and 6 midpoints reading low by more than half their bound, and from -14.60 to +3.55 ps and -6.35 to +14.65 ps at slow, with 2 and 3. S19 took 140.3 CPU minutes and S20 138.8 on 3 workers each. No grid is refined from these runs yet, the D hold and setup fall tables and the pulse width and delay tables are not studied under the rules, and the missed midpoint stands on ``signoff/pending`` by name with its error.
+A point meets its bound less the corner's simulation error of section 4.1, and the run record holds the transient settings that its searches ran under: a run read back, reused or refined under other settings is refused. A constraint, delay or slew midpoint that reads low, the table below the direct value, by more than half its bound gains its grid point even within the bound, as a pulse width midpoint does at 2 ps (section 11.6): a lower setup, hold, recovery or removal time or a lower delay lets STA pass what fails in the cell. Every study page gives the signed error range of each table kind and counts the midpoints that read low. Runs S1 to S14 were judged before both rules, and the study of both corners under them is open (``plan:study:simulation-error`` in ``signoff/pending``). Runs S17 (typ, on the files of T10) and S18 (slow, on the files of T11) studied the D setup_rising rise_constraint tables of both cells under both rules (``reports/CORNER/study_S17.md`` and ``study_S18.md``). None of the 234 midpoints of either run lies outside its bound less the corner's simulation error. At typ 34 read low by more than half their bound, down to -13.10 ps, and at slow 26, down to -18.25 ps; the point of largest share at slow is still (2.5074, 1.7537) ns, -13.85 ps (sg13g2_dfrbp_1) and -13.75 ps (sg13g2_dfrbpq_2) against 20.24 ps. So the rule adds points to all four tables. S17 took 4059 simulations and 78.7 CPU minutes (20.2 CPU s a search) on 4 workers, and S18 4378 simulations and 76.9 CPU minutes on 5. Runs S19 (typ) and S20 (slow) studied the recovery and removal tables of both cells the same way. At typ one midpoint misses: removal of sg13g2_dfrbp_1 at (0.25, 0.0186) ns, table -65.60 ps against a direct search of -62.50 ps, -3.10 ps against 3.13 ps less 0.50 ps. Run S3 had found the same point 0.01 ps inside the bound without the simulation error, so it is the case that the error was taken off the bound for. Recovery reads from -9.85 to +3.30 ps and removal from -4.85 to +9.75 ps at typ, with 5 and 6 midpoints reading low by more than half their bound, and from -14.60 to +3.55 ps and -6.35 to +14.65 ps at slow, with 2 and 3. S19 took 140.3 CPU minutes and S20 138.8 on 3 workers each. Runs S21 to S26 then studied every table at typ under both rules, refined the grids and studied the files of T12 on them, where every midpoint meets its bound and none reads low by more than half of it (section 11.8).
 
 Run S1 bisected the 516 off-grid points of the twelve 5 by 4 tables of run T3 (43 a table). 140 points missed the bound: 80 of 171 in the hold tables, 36 of 172 in setup, 12 of 86 in recovery and 11 of 86 in removal. The largest error is +18.8 ps (hold rise of sg13g2_dfrbp_1 at 0.25 ns and 1.7537 ns, bound 12.8 ps), and 99 of the 140 misses are positive, so the starting grid mostly overstates hold. 71 misses lie off the grid in ``index_2`` only, 35 in ``index_1`` only and 34 at centres. One search failed its checks (hold rise of sg13g2_dfrbp_1 at 0.0593 ns and 2.5074 ns, where clock-to-Q changes by 0.06 ps per ps of margin and the pushout at 0.25 ps above the value missed by 0.015 ps), and it added no point. The run took 10,912 simulations (21.1 a search), 244 CPU minutes and 37 minutes on 8 workers. The table below gives each table's result and the points that S1 added. Errors are the table minus the bisection, and the worst point is the one whose error takes the largest share of its bound.
 
@@ -1327,7 +1327,91 @@ Before refinement, every midpoint from 0.3 ns up read low, by 2.85 to 8.85 ps, a
 
 ``lutra study --group delay`` halves every interval of both axes of every delay and slew table, the last interval included, simulates each output once at each off-grid point and side state of section 5, takes the slowest delay and the largest transition over the side states as the characterisation does, and compares them with bilinear interpolation of the written table. One simulation gives every table of its output, so a point is simulated once for all of them. Load midpoints keep 0.01 fF, the resolution of the written load index.
 
-Run S5 judged the 8 by 8 tables of both cells: 18 tables, 2898 off-grid points from 1932 simulations, 46.8 CPU min and 15.8 min on 3 workers. Every point meets the bound, so no table gained a point and the files keep 64 entries a table. The point nearest its bound is the Q_N fall transition of sg13g2_dfrbp_1 at 0.3 ns and 0.003 pF, -0.87 ps against 2.08 ps. Every delay table reads lowest at the centre of 1.15 ns and 0.003 pF but one (Q_N fall of sg13g2_dfrbp_1 from CLK, at 1.15 ns and 0.0367 pF), by 3.8 to 6.8 ps; the largest is the Q_N rise of the RESET_B arc of sg13g2_dfrbp_1, -6.75 ps, within its 5 % bound. The error lies mostly along the transition axis: at 0.6 ns the Q rise of sg13g2_dfrbp_1 reads 2.9 ps low at the grid's own loads and 0.6 ps low at 0.4 ns and 0.003 pF. The delay is concave in the input transition, so a straight line between two transitions lies below it, and STA reports such a path a few ps faster than the cell. The slew tables read within -0.91 ps and +1.33 ps. In all, 526 of the 1449 delay midpoints read more than 2 ps low and none of the 1449 slew midpoints does (``reports/typ_1p20V_25C/study_S5.md``, section 4). Runs S5 and S10 judged these tables before the one-sided rule of section 11.2 applied to them; at their points STA times a setup path up to 6.75 ps (within 5 %) faster than the cells. Under that rule a delay or slew midpoint that reads low by more than half its bound gains a grid point; the study of both corners under it is open (``plan:study:simulation-error`` in ``signoff/pending``).
+Run S5 judged the 8 by 8 tables of both cells: 18 tables, 2898 off-grid points from 1932 simulations, 46.8 CPU min and 15.8 min on 3 workers. Every point meets the bound, so no table gained a point and the files keep 64 entries a table. The point nearest its bound is the Q_N fall transition of sg13g2_dfrbp_1 at 0.3 ns and 0.003 pF, -0.87 ps against 2.08 ps. Every delay table reads lowest at the centre of 1.15 ns and 0.003 pF but one (Q_N fall of sg13g2_dfrbp_1 from CLK, at 1.15 ns and 0.0367 pF), by 3.8 to 6.8 ps; the largest is the Q_N rise of the RESET_B arc of sg13g2_dfrbp_1, -6.75 ps, within its 5 % bound. The error lies mostly along the transition axis: at 0.6 ns the Q rise of sg13g2_dfrbp_1 reads 2.9 ps low at the grid's own loads and 0.6 ps low at 0.4 ns and 0.003 pF. The delay is concave in the input transition, so a straight line between two transitions lies below it, and STA reports such a path a few ps faster than the cell. The slew tables read within -0.91 ps and +1.33 ps. In all, 526 of the 1449 delay midpoints read more than 2 ps low and none of the 1449 slew midpoints does (``reports/typ_1p20V_25C/study_S5.md``, section 4). Runs S5 and S10 judged these tables before the one-sided rule of section 11.2 applied to them; at their points STA times a setup path up to 6.75 ps (within 5 %) faster than the cells. Under that rule a delay or slew midpoint that reads low by more than half its bound gains a grid point. At typ none does (run S23, section 11.8): the lowest, -6.72 ps (Q_N rise of the RESET_B arc of sg13g2_dfrbp_1 at 1.15 ns and 0.003 pF), is a quarter of its 26.39 ps bound, and the largest share, 41 %, is the Q_N fall transition from CLK at 0.3 ns and 0.003 pF, -0.84 ps against 2.07 ps.
+
+11.8 The study under the simulation error at typ
+-------------------------------------------------
+
+Runs S21 to S23 studied every table of both cells at typ on the files of T10 under both rules of section 11.2, each search stopping at the pushout value. Run T12 characterised the corner again on the grids that they refined, and runs S24 to S26 studied the files of T12, reading every midpoint that S21 to S23 had searched at the same transitions and searching the rest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Command and conditions
+     - Result
+   * - S21
+     - ``lutra study sg13g2_dfrbp_1 sg13g2_dfrbpq_2 --corner typ_1p20V_25C --name S21 --jobs 7``, every constraint table of the files of T10
+     - 2060 midpoints, 27 outside the bound less 0.50 ps (22 reading high, by +1.52 to +2.75 ps, and 5 low, by -1.60 to -3.10 ps), 64 reading low by more than half their bound; 10084 simulations (4.9 a search), 192.6 CPU min, 27.9 min wall
+   * - S22
+     - the same with ``--group pulse``
+     - 73 midpoints, none outside the bound, one reading more than 2 ps low (RESET_B low of sg13g2_dfrbpq_2 at 0.25 ns, -2.20 ps); 1513 simulations, 25.5 CPU min
+   * - S23
+     - the same with ``--group delay``
+     - 2898 midpoints from 1932 simulations, none outside the bound and none reading low by more than half its bound; 65.9 CPU min
+   * - T12
+     - ``lutra characterise sg13g2_dfrbp_1 sg13g2_dfrbpq_2 --corner typ_1p20V_25C --seed-committed --jobs 7`` on the grids refined from S21 to S23
+     - 755 and 750 searches, 14.1 and 14.3 simulations a seeded search, 1768 margins from the cache of S21 and S22, 408 CPU min, 58.7 min wall; no group left out and no search run again on the fine step. The 2045 grid points that T10 also holds are unchanged, and each of the 468 new ones equals the value that S21 or S22 searched there, rounded up to 0.1 ps
+   * - S24
+     - ``lutra study ... --name S24 --reuse S21`` on the files of T12
+     - 3365 midpoints, 1593 of them read from S21; none outside the bound less 0.50 ps and none reading low by more than half its bound; 1772 searches, 8462 simulations, 148.3 CPU min, 29.4 min wall
+   * - S25, S26
+     - the same with ``--group pulse --reuse S22`` and ``--group delay --reuse S23``
+     - pulse widths: 74 midpoints, 8 searches, none outside the bound and none more than 2 ps low; delay and slew: the 2898 midpoints of S23, whose grids did not change, none outside
+   * - U8
+     - ``lutra check unseen --corner typ_1p20V_25C`` on the merged files of T12
+     - 14 of 14 within the bound less 0.50 ps, errors from -3.05 to +3.55 ps
+   * - SO10
+     - ``signoff run signoff/lutra.toml`` on the files of T12 (typ) and T11 (slow)
+     - arcs 120 of 120 and faults 2 of 2; the planted index exchange is caught on values, with the four inside points outside the bound; kit median of constraints 6.36 % (typ) and 7.59 % (slow) against 25 %. The class gate on its reference CSV gives medians at typ of 7.99 ps (data) and 8.46 ps (async) against 40.60 and 12.20 ps, The records of T12 give the two medians of each bound's reason (section 11.3) as 21.00 and 17.60 ps (data) and 0.00 and 7.36 ps (async); the bounds stay those measured from T5. The async median of the pushout less the pass-fail value fell from 3.75 ps (T10) to 0.00 ps because the refined grids hold more removal points (123) than recovery points (119), and on removal the two criteria meet within a pass-fail step, so the median over both falls among the removal points
+   * - TP8, SP3
+     - ``lutra paths --corner typ_1p20V_25C --out reports`` and ``lutra setup-split --corner typ_1p20V_25C`` on the files of T12
+     - 26 of 26 figures within their bounds; the setup time in place at bank0/D rise splits into a table part of -0.13 ps and a waveform part of -12.90 ps (sections 12 and 12.1)
+
+S21 is the first run whose searches stop at the pushout value (section 11.2). A first start of it with the whole search was stopped after 15 minutes on 7 workers, and its simulations served the first 183 searches of S21 from the cache; its CPU time is not in the figure above.
+
+The 27 misses of S21 lie at the 2 ps floor of the bound or near it, where the bound less the simulation error is 1.50 ps. 22 read high, the safe side: at a constrained transition of 0.2296 or 0.825 ns in the D hold tables, and at 0.175 or 1.5269 ns related in the setup fall tables. The 5 that read low are the hold fall tables at 0.175 ns related, down to -2.00 ps (sg13g2_dfrbp_1 at (0.175, 0.0186) ns), and the removal midpoint that S19 had found, -3.10 ps. Of the 64 midpoints reading low by more than half their bound, 34 (setup rise) and 11 (recovery and removal) are those of S17 and S19 again, 14 lie in the setup fall tables and 5 in the hold fall tables. Refinement took the constraint tables of both cells from 814 to 1281 grid points, to between 8 by 7 and 16 by 10, and one RESET_B pulse width table of sg13g2_dfrbpq_2 from 15 to 16 transitions; the delay and slew tables keep their 8 by 8 grids.
+
+The signed error of each table kind before refinement (S21 to S23, files of T10) and after it (S24 to S26, files of T12), table minus direct value, with the count of midpoints reading low by more than half their bound (more than 2 ps for a pulse width):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kind
+     - Before: points, range (ps), low
+     - After: points, range (ps), low
+   * - D hold_rising fall_constraint
+     - 542, -2.00 to +5.92, 5
+     - 873, -1.09 to +4.52, 0
+   * - D hold_rising rise_constraint
+     - 366, -1.20 to +6.35, 0
+     - 416, -1.20 to +6.35, 0
+   * - D setup_rising fall_constraint
+     - 466, -4.94 to +3.65, 14
+     - 906, -4.84 to +1.40, 0
+   * - D setup_rising rise_constraint
+     - 234, -13.10 to +3.25, 34
+     - 566, -4.69 to +3.25, 0
+   * - RESET_B recovery_rising rise_constraint
+     - 234, -9.85 to +3.30, 5
+     - 297, -9.85 to +3.30, 0
+   * - RESET_B removal_rising rise_constraint
+     - 218, -4.85 to +9.75, 6
+     - 307, -1.95 to +9.80, 0
+   * - min_pulse_width high
+     - 22, -1.85 to +1.90, 0
+     - 22, -1.85 to +1.90, 0
+   * - min_pulse_width low
+     - 51, -2.20 to +1.80, 1
+     - 52, -1.86 to +1.80, 0
+   * - cell_rise, cell_fall
+     - 1449, -6.72 to +3.46, 0
+     - unchanged (S26)
+   * - rise_transition, fall_transition
+     - 1449, -0.90 to +1.22, 0
+     - unchanged (S26)
+
+One round of refinement brought every midpoint at typ within its bound less the simulation error, and none reads low by more than half its bound: the rule of section 11.2 holds at typ on the files of T12. The lowest reading is recovery of sg13g2_dfrbp_1 at (0.0186, 1.7537) ns, -9.85 ps against a 25.45 ps bound (39 %), unchanged by the refinement, since the rule adds no point below half the bound. The study at typ cost 192.6 + 25.5 + 65.9 CPU min before refinement and 148.3 + 0.8 after it, against 408 CPU min for T12.
 
 12 Timed paths
 ==============
@@ -1402,7 +1486,7 @@ Clock-to-output makes up most of each slack (the hold time at tap_reg is 0.0206 
 
 Each ngspice figure of the period and the hold comes from a bisection that starts from OpenSTA's figure plus and minus 25 %, simulates both ends, which must pass and fail as expected, and then halves the interval 6 times. The interval left is about 4 ps for the period and 1.3 ps for the skew. A figure outside the starting interval is more than 10 % off, so the run fails there, naming both ends. ``bin/lutra paths`` fails unless every cell of the subset launches and captures a compared register path and has a hold figure. Paths from and to the ports, and the recovery and removal checks from the reset port, are reported by OpenSTA but not compared. The latch stage and the gated clock of the plan's timed-path design come with sg13g2_dlhrq_1 and sg13g2_slgcp_1 (build order step 7), whose rows stand on the pending list.
 
-Run TP6, on the files of T10, gave the figures below for typ_1p20V_25C, from ``reports/timed_paths.typ_1p20V_25C.txt``.
+Run TP8, on the refined files of T12 (section 11.8), gave the figures below for typ_1p20V_25C, from ``reports/timed_paths.typ_1p20V_25C.txt``. Against TP6, on the files of T10, the arrivals and the hold at bank1 are unchanged, and the other figures moved by 0.5 ps or less.
 
 .. list-table::
    :header-rows: 1
@@ -1427,10 +1511,10 @@ Run TP6, on the files of T10, gave the figures below for typ_1p20V_25C, from ``r
      - 30.2
    * - smallest period
      - tap_reg/Q to bank0/D
-     - 0.4993
-     - 0.5110
+     - 0.4998
+     - 0.5115
      - -11.7
-     - 51.1
+     - 51.2
    * - hold
      - bank0/Q_N to bank1/D
      - 0.1666
@@ -1439,14 +1523,14 @@ Run TP6, on the files of T10, gave the figures below for typ_1p20V_25C, from ``r
      - 16.5
    * - hold
      - sr0_reg/Q to tap_reg/D
-     - 0.1724
-     - 0.1724
+     - 0.1723
+     - 0.1723
      - +0.0
      - 17.2
    * - setup time in place
      - bank0/D rise
-     - 0.1959
-     - 0.2089
+     - 0.1964
+     - 0.2094
      - -13.0
      - 20.9
    * - hold time in place
@@ -1457,12 +1541,12 @@ Run TP6, on the files of T10, gave the figures below for typ_1p20V_25C, from ``r
      - 5.0
    * - hold time in place
      - tap_reg/D fall
-     - -0.0206
-     - -0.0217
+     - -0.0205
+     - -0.0216
      - +1.1
      - 5.0
 
-Every arrival lies above ngspice's value, by 0.36 % on the heavily loaded net to 3.91 % on the lightly loaded ones, as the clock-to-output tables do at small loads. OpenSTA's smallest period lies 2.29 % below ngspice's. At the passing period tap_reg/Q is not delayed (run TP3), so the difference lies in the setup time, 0.2089 ns in place against 0.1959 ns from the table at a data transition of 0.215 ns. That data edge is the waveform of tap_reg/Q under 0.1 pF rather than the straight ramp of the characterisation, and its transition lies between grid points of the table; section 12.1 splits the 13 ps between the two. At one endpoint the arrival, the period and the hold slack are also worked by hand from the subset's tables (``tests/test_timed_paths.py``), and the ngspice arrival there is held within 2 % of the clock-to-output table, closer than the 10 % between its rise and fall values.
+Every arrival lies above ngspice's value, by 0.36 % on the heavily loaded net to 3.91 % on the lightly loaded ones, as the clock-to-output tables do at small loads. OpenSTA's smallest period lies 2.29 % below ngspice's. At the passing period tap_reg/Q is not delayed (run TP3), so the difference lies in the setup time, 0.2094 ns in place against 0.1964 ns from the table at a data transition of 0.215 ns. That data edge is the waveform of tap_reg/Q under 0.1 pF rather than the straight ramp of the characterisation, and its transition lies between grid points of the table; section 12.1 splits the 13 ps between the two. At one endpoint the arrival, the period and the hold slack are also worked by hand from the subset's tables (``tests/test_timed_paths.py``), and the ngspice arrival there is held within 2 % of the clock-to-output table, closer than the 10 % between its rise and fall values.
 
 Run TP7, on the files of T11, gave the figures below for slow_1p08V_125C, from ``reports/timed_paths.slow_1p08V_125C.txt``. All 26 figures lie within their bounds.
 
@@ -1523,37 +1607,45 @@ The worst figure at slow is the setup time in place at bank0/D rise, 7.50 % of n
 12.1 The setup time in place split
 ----------------------------------
 
-``bin/lutra setup-split`` splits the setup time in place at bank0/D rise, the figure of least margin at both corners, into a table part and a waveform part. It reads from OpenSTA the CLK and D transitions that the check applies, interpolates the setup table there as OpenSTA does, and searches sg13g2_dfrbp_1 alone on linear ramps of those two transitions, at its constraint load, by the search of section 4 under the corner's settings. The table part is the interpolated table less that direct value, and the waveform part is the direct value less ngspice's figure in place. The two add up to OpenSTA's figure less ngspice's within the 0.05 ps of the report's rounding, which the command checks. Runs SP1 (typ, on the timed paths of TP6) and SP2 (slow, on TP7) gave the figures below (``reports/setup_split.CORNER.txt``).
+``bin/lutra setup-split`` splits the setup time in place at bank0/D rise, the figure of least margin at both corners, into a table part and a waveform part. It reads from OpenSTA the CLK and D transitions that the check applies, interpolates the setup table there as OpenSTA does, and searches sg13g2_dfrbp_1 alone on linear ramps of those two transitions, at its constraint load, by the search of section 4 under the corner's settings. The table part is the interpolated table less that direct value, and the waveform part is the direct value less ngspice's figure in place. The two add up to OpenSTA's figure less ngspice's within the 0.05 ps of the report's rounding, which the command checks. Runs SP1 (typ, on the timed paths of TP6) and SP2 (slow, on TP7) gave the figures below, and SP3 split the typ figure again on the timed paths of TP8, on the refined files of T12 (section 11.8); ``reports/setup_split.CORNER.txt`` holds SP3 and SP2.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - typ_1p20V_25C (SP1)
+     - typ_1p20V_25C (SP1, files of T10)
+     - typ_1p20V_25C (SP3, files of T12)
      - slow_1p08V_125C (SP2)
    * - CLK and D transitions at bank0
+     - 0.0186 and 0.2152 ns
      - 0.0186 and 0.2152 ns
      - 0.0186 and 0.3321 ns
    * - setup table, interpolated as OpenSTA does
      - 0.195875 ns
+     - 0.196366 ns
      - 0.334566 ns
    * - direct search on linear ramps
+     - 0.196500 ns
      - 0.196500 ns
      - 0.335500 ns
    * - ngspice in place
      - 0.2089 ns
+     - 0.2094 ns
      - 0.3617 ns
    * - table part, table less direct
      - -0.62 ps
+     - -0.13 ps
      - -0.93 ps
    * - waveform part, direct less ngspice
      - -12.40 ps
+     - -12.90 ps
      - -26.20 ps
    * - period bisection interval of the in-place figure
      - 3.9 ps
+     - 3.9 ps
      - 6.4 ps
 
-The table part is within 1 ps at both corners: at bank0's transitions the table reads what a direct search finds, and the low readings between grid points of section 11.2 do not reach this point. Almost all of the difference is the waveform part. ngspice's in-place figure comes from a period bisection that passes at its upper end, so it may lie up to the bisection interval above the true figure, and the waveform part lies between -12.4 and -8.5 ps at typ and between -26.2 and -19.8 ps at slow. It holds what a linear ramp at the characterisation's load leaves out: the shape of tap_reg/Q as it drives 0.1 pF, the design's loads on bank0's outputs, and capture judged for every register at a clock period. How it divides among these was not measured. A D pin that a slow, heavily loaded net drives therefore needs more setup than the library gives at its transition, by about 6 % (typ) and 7.5 % (slow) of the setup time here, inside the 10 % bound of the timed paths, and the README says so in its section on OpenSTA.
+The table part is within 1 ps at both corners: at bank0's transitions the table reads what a direct search finds, and the low readings between grid points of section 11.2 do not reach this point. Almost all of the difference is the waveform part. ngspice's in-place figure comes from a period bisection that passes at its upper end, so it may lie up to the bisection interval above the true figure, and the waveform part lies between -12.9 and -9.0 ps at typ (SP3) and between -26.2 and -19.8 ps at slow. The refined grid of T12 brought the table part at typ from -0.62 to -0.13 ps; ngspice's figure moved by 0.5 ps with the start of its bisection, which follows OpenSTA's period, so the waveform part grew by as much. It holds what a linear ramp at the characterisation's load leaves out: the shape of tap_reg/Q as it drives 0.1 pF, the design's loads on bank0's outputs, and capture judged for every register at a clock period. How it divides among these was not measured. A D pin that a slow, heavily loaded net drives therefore needs more setup than the library gives at its transition, by about 6 % (typ) and 7.5 % (slow) of the setup time here, inside the 10 % bound of the timed paths, and the README says so in its section on OpenSTA.
 
 13 Slow corner
 ==============

@@ -102,13 +102,27 @@ def test_seeding_from_a_missing_or_garbled_file_fails(tmp_path, monkeypatch):
 # ---------------------------------------------------------------------------
 # Committed slow grids
 # ---------------------------------------------------------------------------
-def test_slow_grids_hold_every_typ_point():
-    """Refinement at slow only adds to the grids it started from."""
-    typ, slow = grid.load_grids(TYP), grid.load_grids(SLOW)
+def test_slow_grids_hold_every_typ_point_they_were_seeded_with():
+    """Refinement at slow only adds to the grids it started from.
+
+    The typ grids seeded the slow ones, each typ point named with its typ
+    run; points that typ's own study added later (S21 on) are typ's alone
+    until the slow study adds them.
+    """
+    typ = study.read_grid_file(grid.GRIDS / f"{TYP}.toml")
+    slow = study.read_grid_file(grid.GRIDS / f"{SLOW}.toml")
     assert set(typ) <= set(slow)
-    for key, axes in typ.items():
-        for number, axis in enumerate(axes):
-            assert set(axis) <= set(slow[key][number]), key
+    held = 0
+    for key, entry in typ.items():
+        seeded = {item["run"].rpartition(" ")[2] for item in slow[key]["added"]
+                  if item["run"].startswith(f"{TYP} ")}
+        for item in entry["added"]:
+            if item["run"] not in seeded:
+                continue
+            for axis in ("index_1", "index_2"):
+                assert set(item.get(axis) or []) <= set(slow[key].get(axis) or []), (key, item)
+                held += len(item.get(axis) or [])
+    assert held > 0
 
 
 def test_slow_grid_runs_name_typ_runs_or_own_study_reports():

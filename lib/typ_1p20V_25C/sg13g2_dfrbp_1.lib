@@ -301,36 +301,39 @@ library (lutra_typ_1p20V_25C) {
         timing_type : hold_rising;
         rise_constraint (lutra_constraint) {
           index_1 ("0.0186, 0.0593, 0.1000, 0.2500, 0.4000, 0.8000, 1.2000, 1.8537, 2.5074");
-          index_2 ("0.0186, 0.1593, 0.3000, 0.4750, 0.6500, 1.0000, 1.7537, 2.5074");
+          index_2 ("0.0186, 0.1593, 0.2296, 0.3000, 0.4750, 0.6500, 1.0000, 1.7537, 2.5074");
           values ( \
-            "-0.0400, -0.0880, -0.1167, -0.1417, -0.1607, -0.1890, -0.2277, -0.2515", \
-            "-0.0310, -0.0797, -0.1105, -0.1360, -0.1552, -0.1845, -0.2252, -0.2510", \
-            "-0.0252, -0.0750, -0.1082, -0.1360, -0.1560, -0.1862, -0.2287, -0.2560", \
-            "-0.0137, -0.0635, -0.1002, -0.1340, -0.1607, -0.2010, -0.2545, -0.2867", \
-            "-0.0047, -0.0547, -0.0922, -0.1267, -0.1547, -0.1985, -0.2632, -0.3052", \
-            "0.0140, -0.0357, -0.0737, -0.1090, -0.1375, -0.1830, -0.2542, -0.3055", \
-            "0.0290, -0.0202, -0.0587, -0.0942, -0.1227, -0.1687, -0.2412, -0.2947", \
-            "0.0493, 0.0003, -0.0385, -0.0740, -0.1027, -0.1487, -0.2222, -0.2772", \
-            "0.0660, 0.0173, -0.0215, -0.0572, -0.0860, -0.1322, -0.2062, -0.2617" \
+            "-0.0400, -0.0880, -0.1037, -0.1167, -0.1417, -0.1607, -0.1890, -0.2277, -0.2515", \
+            "-0.0310, -0.0797, -0.0970, -0.1105, -0.1360, -0.1552, -0.1845, -0.2252, -0.2510", \
+            "-0.0252, -0.0750, -0.0932, -0.1082, -0.1360, -0.1560, -0.1862, -0.2287, -0.2560", \
+            "-0.0137, -0.0635, -0.0835, -0.1002, -0.1340, -0.1607, -0.2010, -0.2545, -0.2867", \
+            "-0.0047, -0.0547, -0.0750, -0.0922, -0.1267, -0.1547, -0.1985, -0.2632, -0.3052", \
+            "0.0140, -0.0357, -0.0565, -0.0737, -0.1090, -0.1375, -0.1830, -0.2542, -0.3055", \
+            "0.0290, -0.0202, -0.0410, -0.0587, -0.0942, -0.1227, -0.1687, -0.2412, -0.2947", \
+            "0.0493, 0.0003, -0.0205, -0.0385, -0.0740, -0.1027, -0.1487, -0.2222, -0.2772", \
+            "0.0660, 0.0173, -0.0035, -0.0215, -0.0572, -0.0860, -0.1322, -0.2062, -0.2617" \
           );
         }
         fall_constraint (lutra_constraint) {
-          index_1 ("0.0186, 0.0593, 0.1000, 0.2500, 0.4000, 0.6000, 0.8000, 1.0000, 1.2000, 1.5269, 1.8537, 2.1806, 2.5074");
-          index_2 ("0.0186, 0.1593, 0.3000, 0.4750, 0.6500, 1.0000, 1.7537, 2.5074");
+          index_1 ("0.0186, 0.0593, 0.1000, 0.1750, 0.2500, 0.4000, 0.6000, 0.8000, 1.0000, 1.2000, 1.5269, 1.8537, 2.0171, 2.1806, 2.3440, 2.5074");
+          index_2 ("0.0186, 0.1593, 0.2296, 0.3000, 0.4750, 0.6500, 0.8250, 1.0000, 1.7537, 2.5074");
           values ( \
-            "-0.0192, -0.0762, -0.1145, -0.1462, -0.1697, -0.2052, -0.2590, -0.2980", \
-            "-0.0050, -0.0620, -0.1025, -0.1380, -0.1645, -0.2040, -0.2625, -0.3047", \
-            "0.0075, -0.0492, -0.0912, -0.1292, -0.1585, -0.2027, -0.2677, -0.3142", \
-            "0.0405, -0.0165, -0.0605, -0.1020, -0.1355, -0.1882, -0.2697, -0.3297", \
-            "0.0638, 0.0068, -0.0382, -0.0812, -0.1162, -0.1722, -0.2607, -0.3270", \
-            "0.0875, 0.0305, -0.0150, -0.0590, -0.0952, -0.1540, -0.2480, -0.3192", \
-            "0.1070, 0.0500, 0.0043, -0.0405, -0.0775, -0.1377, -0.2355, -0.3102", \
-            "0.1235, 0.0670, 0.0210, -0.0242, -0.0617, -0.1232, -0.2237, -0.3010", \
-            "0.1385, 0.0820, 0.0358, -0.0095, -0.0475, -0.1100, -0.2125, -0.2915", \
-            "0.1600, 0.1040, 0.0578, 0.0120, -0.0265, -0.0900, -0.1947, -0.2762", \
-            "0.1793, 0.1233, 0.0773, 0.0313, -0.0072, -0.0715, -0.1777, -0.2610", \
-            "0.1968, 0.1410, 0.0950, 0.0490, 0.0103, -0.0545, -0.1617, -0.2460", \
-            "0.2128, 0.1573, 0.1115, 0.0653, 0.0265, -0.0382, -0.1465, -0.2317" \
+            "-0.0192, -0.0762, -0.0972, -0.1145, -0.1462, -0.1697, -0.1890, -0.2052, -0.2590, -0.2980", \
+            "-0.0050, -0.0620, -0.0840, -0.1025, -0.1380, -0.1645, -0.1857, -0.2040, -0.2625, -0.3047", \
+            "0.0075, -0.0492, -0.0720, -0.0912, -0.1292, -0.1585, -0.1825, -0.2027, -0.2677, -0.3142", \
+            "0.0260, -0.0310, -0.0545, -0.0742, -0.1147, -0.1467, -0.1735, -0.1965, -0.2720, -0.3265", \
+            "0.0405, -0.0165, -0.0400, -0.0605, -0.1020, -0.1355, -0.1637, -0.1882, -0.2697, -0.3297", \
+            "0.0638, 0.0068, -0.0172, -0.0382, -0.0812, -0.1162, -0.1460, -0.1722, -0.2607, -0.3270", \
+            "0.0875, 0.0305, 0.0063, -0.0150, -0.0590, -0.0952, -0.1262, -0.1540, -0.2480, -0.3192", \
+            "0.1070, 0.0500, 0.0258, 0.0043, -0.0405, -0.0775, -0.1095, -0.1377, -0.2355, -0.3102", \
+            "0.1235, 0.0670, 0.0425, 0.0210, -0.0242, -0.0617, -0.0942, -0.1232, -0.2237, -0.3010", \
+            "0.1385, 0.0820, 0.0575, 0.0358, -0.0095, -0.0475, -0.0805, -0.1100, -0.2125, -0.2915", \
+            "0.1600, 0.1040, 0.0795, 0.0578, 0.0120, -0.0265, -0.0600, -0.0900, -0.1947, -0.2762", \
+            "0.1793, 0.1233, 0.0990, 0.0773, 0.0313, -0.0072, -0.0412, -0.0715, -0.1777, -0.2610", \
+            "0.1883, 0.1323, 0.1080, 0.0863, 0.0403, 0.0015, -0.0322, -0.0627, -0.1697, -0.2535", \
+            "0.1968, 0.1410, 0.1168, 0.0950, 0.0490, 0.0103, -0.0237, -0.0545, -0.1617, -0.2460", \
+            "0.2050, 0.1493, 0.1253, 0.1033, 0.0573, 0.0185, -0.0155, -0.0462, -0.1542, -0.2387", \
+            "0.2128, 0.1573, 0.1333, 0.1115, 0.0653, 0.0265, -0.0075, -0.0382, -0.1465, -0.2317" \
           );
         }
       }
@@ -338,33 +341,41 @@ library (lutra_typ_1p20V_25C) {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (lutra_constraint) {
-          index_1 ("0.0186, 0.1000, 0.2500, 0.4000, 0.8000, 1.2000, 1.8537, 2.5074");
-          index_2 ("0.0186, 0.1593, 0.3000, 0.6500, 1.0000, 2.5074");
+          index_1 ("0.0186, 0.1000, 0.2500, 0.3250, 0.4000, 0.8000, 1.0000, 1.2000, 1.5269, 1.8537, 2.1806, 2.5074");
+          index_2 ("0.0186, 0.1593, 0.2296, 0.3000, 0.4750, 0.6500, 1.0000, 1.7537, 2.5074");
           values ( \
-            "0.1228, 0.1765, 0.2253, 0.3153, 0.3820, 0.5703", \
-            "0.0933, 0.1470, 0.1953, 0.2833, 0.3485, 0.5320", \
-            "0.0705, 0.1233, 0.1693, 0.2525, 0.3145, 0.4905", \
-            "0.0565, 0.1085, 0.1530, 0.2330, 0.2928, 0.4638", \
-            "0.0295, 0.0805, 0.1230, 0.1985, 0.2545, 0.4163", \
-            "0.0090, 0.0598, 0.1013, 0.1743, 0.2283, 0.3843", \
-            "-0.0165, 0.0338, 0.0745, 0.1455, 0.1975, 0.3480", \
-            "-0.0360, 0.0138, 0.0540, 0.1240, 0.1750, 0.3225" \
+            "0.1228, 0.1765, 0.2015, 0.2253, 0.2745, 0.3153, 0.3820, 0.4893, 0.5703", \
+            "0.0933, 0.1470, 0.1723, 0.1953, 0.2435, 0.2833, 0.3485, 0.4530, 0.5320", \
+            "0.0705, 0.1233, 0.1473, 0.1693, 0.2148, 0.2525, 0.3145, 0.4145, 0.4905", \
+            "0.0630, 0.1153, 0.1390, 0.1605, 0.2050, 0.2420, 0.3028, 0.4013, 0.4760", \
+            "0.0565, 0.1085, 0.1318, 0.1530, 0.1968, 0.2330, 0.2928, 0.3898, 0.4638", \
+            "0.0295, 0.0805, 0.1030, 0.1230, 0.1643, 0.1985, 0.2545, 0.3460, 0.4163", \
+            "0.0188, 0.0695, 0.0918, 0.1115, 0.1520, 0.1855, 0.2405, 0.3300, 0.3990", \
+            "0.0090, 0.0598, 0.0818, 0.1013, 0.1415, 0.1743, 0.2283, 0.3165, 0.3843", \
+            "-0.0045, 0.0458, 0.0675, 0.0868, 0.1265, 0.1588, 0.2115, 0.2978, 0.3643", \
+            "-0.0165, 0.0338, 0.0555, 0.0745, 0.1138, 0.1455, 0.1975, 0.2825, 0.3480", \
+            "-0.0267, 0.0233, 0.0448, 0.0638, 0.1028, 0.1343, 0.1855, 0.2695, 0.3343", \
+            "-0.0360, 0.0138, 0.0353, 0.0540, 0.0928, 0.1240, 0.1750, 0.2583, 0.3225" \
           );
         }
         fall_constraint (lutra_constraint) {
-          index_1 ("0.0186, 0.1000, 0.2500, 0.4000, 0.6000, 0.8000, 1.2000, 1.8537, 2.1806, 2.5074");
-          index_2 ("0.0186, 0.0890, 0.1593, 0.3000, 0.4750, 0.6500, 1.0000, 1.7537, 2.5074");
+          index_1 ("0.0186, 0.1000, 0.1750, 0.2500, 0.4000, 0.6000, 0.8000, 1.2000, 1.5269, 1.8537, 2.0171, 2.1806, 2.3440, 2.5074");
+          index_2 ("0.0186, 0.0890, 0.1593, 0.3000, 0.3875, 0.4750, 0.5625, 0.6500, 0.8250, 1.0000, 1.7537, 2.5074");
           values ( \
-            "0.1203, 0.1503, 0.1798, 0.2328, 0.2875, 0.3328, 0.4073, 0.5305, 0.6285", \
-            "0.0838, 0.1138, 0.1435, 0.1970, 0.2520, 0.2973, 0.3713, 0.4928, 0.5888", \
-            "0.0410, 0.0713, 0.1010, 0.1545, 0.2100, 0.2555, 0.3298, 0.4500, 0.5435", \
-            "0.0120, 0.0420, 0.0718, 0.1250, 0.1805, 0.2265, 0.3013, 0.4223, 0.5155", \
-            "-0.0177, 0.0123, 0.0415, 0.0943, 0.1498, 0.1960, 0.2713, 0.3935, 0.4875", \
-            "-0.0420, -0.0120, 0.0170, 0.0695, 0.1248, 0.1710, 0.2465, 0.3698, 0.4648", \
-            "-0.0805, -0.0507, -0.0222, 0.0295, 0.0848, 0.1308, 0.2068, 0.3310, 0.4273", \
-            "-0.1287, -0.0992, -0.0710, -0.0197, 0.0348, 0.0805, 0.1565, 0.2818, 0.3793", \
-            "-0.1487, -0.1192, -0.0910, -0.0402, 0.0140, 0.0595, 0.1355, 0.2610, 0.3590", \
-            "-0.1667, -0.1372, -0.1095, -0.0587, -0.0047, 0.0408, 0.1165, 0.2423, 0.3405" \
+            "0.1203, 0.1503, 0.1798, 0.2328, 0.2615, 0.2875, 0.3110, 0.3328, 0.3720, 0.4073, 0.5305, 0.6285", \
+            "0.0838, 0.1138, 0.1435, 0.1970, 0.2260, 0.2520, 0.2755, 0.2973, 0.3365, 0.3713, 0.4928, 0.5888", \
+            "0.0598, 0.0898, 0.1195, 0.1733, 0.2023, 0.2285, 0.2520, 0.2738, 0.3130, 0.3478, 0.4683, 0.5625", \
+            "0.0410, 0.0713, 0.1010, 0.1545, 0.1838, 0.2100, 0.2338, 0.2555, 0.2948, 0.3298, 0.4500, 0.5435", \
+            "0.0120, 0.0420, 0.0718, 0.1250, 0.1543, 0.1805, 0.2045, 0.2265, 0.2660, 0.3013, 0.4223, 0.5155", \
+            "-0.0177, 0.0123, 0.0415, 0.0943, 0.1238, 0.1498, 0.1738, 0.1960, 0.2358, 0.2713, 0.3935, 0.4875", \
+            "-0.0420, -0.0120, 0.0170, 0.0695, 0.0988, 0.1248, 0.1488, 0.1710, 0.2110, 0.2465, 0.3698, 0.4648", \
+            "-0.0805, -0.0507, -0.0222, 0.0295, 0.0585, 0.0848, 0.1085, 0.1308, 0.1708, 0.2068, 0.3310, 0.4273", \
+            "-0.1062, -0.0767, -0.0482, 0.0033, 0.0320, 0.0580, 0.0818, 0.1038, 0.1440, 0.1800, 0.3048, 0.4018", \
+            "-0.1287, -0.0992, -0.0710, -0.0197, 0.0088, 0.0348, 0.0585, 0.0805, 0.1205, 0.1565, 0.2818, 0.3793", \
+            "-0.1390, -0.1095, -0.0812, -0.0302, -0.0017, 0.0240, 0.0478, 0.0698, 0.1098, 0.1458, 0.2713, 0.3688", \
+            "-0.1487, -0.1192, -0.0910, -0.0402, -0.0117, 0.0140, 0.0378, 0.0595, 0.0995, 0.1355, 0.2610, 0.3590", \
+            "-0.1580, -0.1285, -0.1005, -0.0497, -0.0212, 0.0043, 0.0280, 0.0500, 0.0900, 0.1258, 0.2515, 0.3495", \
+            "-0.1667, -0.1372, -0.1095, -0.0587, -0.0305, -0.0047, 0.0188, 0.0408, 0.0808, 0.1165, 0.2423, 0.3405" \
           );
         }
       }
@@ -378,17 +389,18 @@ library (lutra_typ_1p20V_25C) {
         related_pin : "CLK";
         timing_type : recovery_rising;
         rise_constraint (lutra_constraint) {
-          index_1 ("0.0186, 0.1000, 0.2500, 0.4000, 0.8000, 1.2000, 1.8537, 2.5074");
-          index_2 ("0.0186, 0.1593, 0.3000, 0.6500, 1.0000, 2.5074");
+          index_1 ("0.0186, 0.1000, 0.2500, 0.4000, 0.8000, 1.2000, 1.8537, 2.1806, 2.5074");
+          index_2 ("0.0186, 0.1593, 0.3000, 0.4750, 0.6500, 1.0000, 2.5074");
           values ( \
-            "0.1320, 0.1823, 0.2278, 0.3165, 0.3863, 0.6120", \
-            "0.1025, 0.1528, 0.1980, 0.2853, 0.3540, 0.5773", \
-            "0.0798, 0.1295, 0.1730, 0.2568, 0.3230, 0.5408", \
-            "0.0658, 0.1150, 0.1578, 0.2393, 0.3038, 0.5175", \
-            "0.0390, 0.0878, 0.1295, 0.2080, 0.2700, 0.4770", \
-            "0.0185, 0.0673, 0.1085, 0.1855, 0.2463, 0.4493", \
-            "-0.0067, 0.0415, 0.0828, 0.1585, 0.2178, 0.4168", \
-            "-0.0265, 0.0215, 0.0625, 0.1380, 0.1965, 0.3930" \
+            "0.1320, 0.1823, 0.2278, 0.2758, 0.3165, 0.3863, 0.6120", \
+            "0.1025, 0.1528, 0.1980, 0.2453, 0.2853, 0.3540, 0.5773", \
+            "0.0798, 0.1295, 0.1730, 0.2183, 0.2568, 0.3230, 0.5408", \
+            "0.0658, 0.1150, 0.1578, 0.2018, 0.2393, 0.3038, 0.5175", \
+            "0.0390, 0.0878, 0.1295, 0.1718, 0.2080, 0.2700, 0.4770", \
+            "0.0185, 0.0673, 0.1085, 0.1505, 0.1855, 0.2463, 0.4493", \
+            "-0.0067, 0.0415, 0.0828, 0.1240, 0.1585, 0.2178, 0.4168", \
+            "-0.0172, 0.0310, 0.0723, 0.1135, 0.1478, 0.2065, 0.4040", \
+            "-0.0265, 0.0215, 0.0625, 0.1038, 0.1380, 0.1965, 0.3930" \
           );
         }
       }
@@ -396,16 +408,18 @@ library (lutra_typ_1p20V_25C) {
         related_pin : "CLK";
         timing_type : removal_rising;
         rise_constraint (lutra_constraint) {
-          index_1 ("0.0186, 0.1000, 0.4000, 0.8000, 1.2000, 1.8537, 2.5074");
-          index_2 ("0.0186, 0.1593, 0.3000, 0.6500, 1.0000, 2.5074");
+          index_1 ("0.0186, 0.0593, 0.1000, 0.2500, 0.4000, 0.8000, 1.2000, 1.8537, 2.5074");
+          index_2 ("0.0186, 0.0890, 0.1593, 0.3000, 0.6500, 1.0000, 2.5074");
           values ( \
-            "-0.1030, -0.1532, -0.1975, -0.2800, -0.3435, -0.5430", \
-            "-0.0810, -0.1310, -0.1745, -0.2552, -0.3177, -0.5167", \
-            "-0.0502, -0.0992, -0.1407, -0.2177, -0.2782, -0.4745", \
-            "-0.0272, -0.0757, -0.1170, -0.1922, -0.2512, -0.4460", \
-            "-0.0097, -0.0582, -0.0992, -0.1742, -0.2325, -0.4262", \
-            "0.0125, -0.0357, -0.0767, -0.1512, -0.2090, -0.4017", \
-            "0.0308, -0.0172, -0.0582, -0.1330, -0.1905, -0.3827" \
+            "-0.1030, -0.1285, -0.1532, -0.1975, -0.2800, -0.3435, -0.5430", \
+            "-0.0892, -0.1150, -0.1395, -0.1835, -0.2655, -0.3287, -0.5282", \
+            "-0.0810, -0.1067, -0.1310, -0.1745, -0.2552, -0.3177, -0.5167", \
+            "-0.0625, -0.0877, -0.1117, -0.1540, -0.2322, -0.2935, -0.4907", \
+            "-0.0502, -0.0755, -0.0992, -0.1407, -0.2177, -0.2782, -0.4745", \
+            "-0.0272, -0.0522, -0.0757, -0.1170, -0.1922, -0.2512, -0.4460", \
+            "-0.0097, -0.0350, -0.0582, -0.0992, -0.1742, -0.2325, -0.4262", \
+            "0.0125, -0.0125, -0.0357, -0.0767, -0.1512, -0.2090, -0.4017", \
+            "0.0308, 0.0058, -0.0172, -0.0582, -0.1330, -0.1905, -0.3827" \
           );
         }
       }

@@ -13,7 +13,7 @@ make test     # unit tests, CI sample, merge, accuracy gates, signoff run, repor
 
 After set-up every verb runs as `bin/lutra VERB`, the form this page uses. The script runs the package of the clone that holds it from any folder, also through a link. The committed files that a verb writes (lib/, grids/, reports/) go into that clone. The build folder (`--build`), the inputs that `check` and `report` read by default, and every path given in an option are taken relative to the current folder, so the commands below are given from the repository root.
 
-Two corners are built, typ_1p20V_25C and slow_1p08V_125C. `make CELLS="sg13g2_dfrbp_1 sg13g2_dfrbpq_2" CORNER=slow_1p08V_125C` characterises other cells or another corner and merges that corner. Per-cell Liberty files are written to `lib/CORNER/CELL.lib` and merged into `build/lib/CORNER/lutra_CORNER.lib`. `make lib` merges every built corner and refuses a file whose header differs from the kit's header of its corner or whose kit digest differs from the kit on the machine. `.ci/run` installs the Debian packages it needs and calls `make test`.
+Two corners are built, typ_1p20V_25C and slow_1p08V_125C. `make CELLS="sg13g2_dfrbp_1 sg13g2_dfrbpq_2" CORNER=slow_1p08V_125C` characterises other cells or another corner and merges that corner. Per-cell Liberty files are written to `lib/CORNER/CELL.lib` and merged into `build/lib/CORNER/lutra_CORNER.lib`. `make lib` merges every built corner and refuses a file whose header differs from the kit's header of its corner, whose kit digest differs from the kit on the machine, or whose transient settings, named in the library `comment`, are not the corner's. `.ci/run` installs the Debian packages it needs and calls `make test`.
 
 `make rewrite` (`bin/lutra rewrite --corner CORNER`) writes each per-cell file of every built corner again from its own values. The CI sample of each built corner in `lib/sample/CORNER/` is cut from the committed file of its cell by `bin/lutra extract-sample --corner CORNER`, and `bin/lutra sample --corner CORNER` characterises it again into `build/sample/`. Every gate, report and timed-path target of the Makefile runs at each built corner.
 
@@ -52,7 +52,7 @@ Four gates judge the written library, and CI fails when one misses. None of them
 
 `make report` (`bin/lutra report`) writes `reports/CORNER/CELL.md`, the error histograms against the kit per arc class and the list of misses, from the last `signoff` run, and PNG histograms to `build/reports/`. `make test` fails when the committed pages differ from the ones it writes.
 
-The interpolation study runs outside CI. `make study STUDY=S1 CORNER=typ_1p20V_25C` searches every midpoint of every constraint table of the committed files and writes `reports/CORNER/study_S1.md`. `make study STUDY=S4 GROUP=pulse` does the same for the `min_pulse_width` tables, and `GROUP=delay` simulates every midpoint of the delay and slew tables. On `bin/lutra study`, `--only PATTERN` studies the tables whose key matches, for example `'sg13g2_dfrbp_1/D/hold_rising/*'`. A point meets the bound less the corner's simulation error. `bin/lutra refine CELL... --run S1` adds the midpoints that missed to each table's own grid in `grids/CORNER.toml`, and every midpoint that reads low: more than 2 ps below the direct width for a pulse width table, and more than half its bound below the direct value for a constraint, delay or slew table. `make characterise` then uses the grids. `bin/lutra characterise CELL... --pulses-only` or `--delays-only` writes the pulse widths, or the delay and slew tables, again on their grids and keeps every other group of the file.
+The interpolation study runs outside CI. `make study STUDY=S1 CORNER=typ_1p20V_25C` searches every midpoint of every constraint table of the committed files and writes `reports/CORNER/study_S1.md`. `make study STUDY=S4 GROUP=pulse` does the same for the `min_pulse_width` tables, and `GROUP=delay` simulates every midpoint of the delay and slew tables. On `bin/lutra study`, `--only PATTERN` studies the tables whose key matches, for example `'sg13g2_dfrbp_1/D/hold_rising/*'`. A point meets the bound less the corner's simulation error. `bin/lutra refine CELL... --run S1` adds the midpoints that missed to each table's own grid in `grids/CORNER.toml`, and every midpoint that reads low: more than 2 ps below the direct width for a pulse width table, and more than half its bound below the direct value for a constraint, delay or slew table. `make characterise` then uses the grids. `bin/lutra characterise CELL... --pulses-only` or `--delays-only` writes the pulse widths, or the delay and slew tables, again on their grids and keeps every other group of the file, and refuses a file made under other transient settings. Each study search stops at the pushout value, which the characterisation's whole search returns too; `--whole-search` runs the whole search, its pass-fail bracket and checks included.
 
 ## Liberty editor
 
@@ -117,7 +117,7 @@ The data transition at second/D differs between the orders, and each table is in
 - in either order the other library's table comes within 1 ps of the printed setup time, so that the value would not tell the libraries apart (`test_setup_times_tell_the_libraries_apart`)
 - `sta` is missing, exits with an error or runs longer than 60 s
 
-The setup check at a D pin driven by a slow, heavily loaded net reads optimistic in place. In the timed-path design bank0/D is driven by tap_reg/Q under 0.1 pF, at a transition of 0.215 ns (typ) and 0.332 ns (slow), and OpenSTA's setup time there is 13.0 ps and 27.1 ps, 6.2 % and 7.5 %, below ngspice's figure in place (runs TP6 and TP7). Less than 1 ps of that is the table: a direct search on linear ramps of the same transitions finds the table's value. The rest, 12.4 ps and 26.2 ps, less up to the period bisection interval of 3.9 ps and 6.4 ps, is the waveform: the real edge under load, the design's loads and capture at a period need more setup than the linear ramp of the library (method datasheet, section 12.1; runs SP1 and SP2). An integrator whose registers capture from such nets keeps a setup margin of that size.
+The setup check at a D pin driven by a slow, heavily loaded net reads optimistic in place. In the timed-path design bank0/D is driven by tap_reg/Q under 0.1 pF, at a transition of 0.215 ns (typ) and 0.332 ns (slow), and OpenSTA's setup time there is 13.0 ps and 27.1 ps, 6.2 % and 7.5 %, below ngspice's figure in place (runs TP8 and TP7). Less than 1 ps of that is the table: a direct search on linear ramps of the same transitions finds the table's value. The rest, 12.9 ps and 26.2 ps, less up to the period bisection interval of 3.9 ps and 6.4 ps, is the waveform: the real edge under load, the design's loads and capture at a period need more setup than the linear ramp of the library (method datasheet, section 12.1; runs SP3 and SP2). An integrator whose registers capture from such nets keeps a setup margin of that size.
 
 ## Tools
 

@@ -9,8 +9,8 @@ The table below gives the figures of every arc class of the cell. Constraint cla
 
 | Class | Entries | Median error (ps) | Median absolute error (ps) | Bound (ps) |
 |---|---:|---:|---:|---:|
-| data | 314 | 8.14 | 9.02 | 40.60 |
-| async | 90 | 2.47 | 10.31 | 12.20 |
+| data | 517 | 7.29 | 8.14 | 40.60 |
+| async | 126 | 2.89 | 8.37 | 12.20 |
 | delay | 384 | -11.04 | 11.04 | n/a |
 | transition | 384 | -1.67 | 3.04 | n/a |
 | pulse | 40 | -431.61 | 431.61 | n/a |
@@ -25,32 +25,32 @@ Each class is counted by its error in ps and in percent of the kit value. A bin 
         error (ps)  count
     [ -inf,   -50)      0
     [  -50,   -20)      0
-    [  -20,   -10)      6  ####
-    [  -10,    -5)     19  ############
-    [   -5,    -2)     13  ########
-    [   -2,    -1)      8  #####
-    [   -1,     0)     11  #######
-    [    0,     1)     12  #######
-    [    1,     2)     13  ########
-    [    2,     5)     35  #####################
-    [    5,    10)     60  ###################################
-    [   10,    20)     69  ########################################
-    [   20,    50)     50  #############################
-    [   50,   inf)     18  ###########
+    [  -20,   -10)     12  #####
+    [  -10,    -5)     34  ############
+    [   -5,    -2)     27  ##########
+    [   -2,    -1)     14  #####
+    [   -1,     0)     17  ######
+    [    0,     1)     20  ########
+    [    1,     2)     19  #######
+    [    2,     5)     61  ######################
+    [    5,    10)    114  ########################################
+    [   10,    20)    110  #######################################
+    [   20,    50)     69  #########################
+    [   50,   inf)     20  ########
 
          error (%)  count
-    [ -inf,   -50)      3  ##
-    [  -50,   -25)      4  ##
-    [  -25,   -10)      6  ###
-    [  -10,    -5)      5  ###
-    [   -5,    -2)     17  #########
-    [   -2,     0)     22  ###########
-    [    0,     2)     31  ################
-    [    2,     5)     52  ##########################
-    [    5,    10)     55  ############################
-    [   10,    25)     80  ########################################
-    [   25,    50)     23  ############
-    [   50,   inf)     16  ########
+    [ -inf,   -50)      5  ##
+    [  -50,   -25)      5  ##
+    [  -25,   -10)     10  ####
+    [  -10,    -5)     12  ####
+    [   -5,    -2)     35  ############
+    [   -2,     0)     37  #############
+    [    0,     2)     47  ################
+    [    2,     5)     82  ############################
+    [    5,    10)    106  ####################################
+    [   10,    25)    121  ########################################
+    [   25,    50)     34  ############
+    [   50,   inf)     23  ########
 ```
 
 ### 2.2 async
@@ -59,32 +59,32 @@ Each class is counted by its error in ps and in percent of the kit value. A bin 
         error (ps)  count
     [ -inf,   -50)      0
     [  -50,   -20)      0
-    [  -20,   -10)     18  #################################
-    [  -10,    -5)     11  ####################
-    [   -5,    -2)      4  ########
-    [   -2,    -1)      2  ####
-    [   -1,     0)      5  ##########
-    [    0,     1)      2  ####
-    [    1,     2)      2  ####
-    [    2,     5)     10  ###################
-    [    5,    10)      6  ###########
-    [   10,    20)     22  ########################################
-    [   20,    50)      8  ###############
+    [  -20,   -10)     18  ###########################
+    [  -10,    -5)     16  ########################
+    [   -5,    -2)      7  ###########
+    [   -2,    -1)      2  ###
+    [   -1,     0)      9  ##############
+    [    0,     1)      4  ######
+    [    1,     2)      3  #####
+    [    2,     5)     15  #######################
+    [    5,    10)     17  ##########################
+    [   10,    20)     27  ########################################
+    [   20,    50)      8  ############
     [   50,   inf)      0
 
          error (%)  count
-    [ -inf,   -50)      1  ###
-    [  -50,   -25)      4  ##########
-    [  -25,   -10)      6  ###############
-    [  -10,    -5)     11  ############################
-    [   -5,    -2)     10  #########################
-    [   -2,     0)      8  ####################
-    [    0,     2)      7  ##################
-    [    2,     5)     13  #################################
-    [    5,    10)     16  ########################################
-    [   10,    25)     10  #########################
-    [   25,    50)      3  ########
-    [   50,   inf)      1  ###
+    [ -inf,   -50)      3  #####
+    [  -50,   -25)      5  #########
+    [  -25,   -10)      7  ############
+    [  -10,    -5)     11  ###################
+    [   -5,    -2)     11  ###################
+    [   -2,     0)     15  #########################
+    [    0,     2)     12  ####################
+    [    2,     5)     21  ###################################
+    [    5,    10)     24  ########################################
+    [   10,    25)     12  ####################
+    [   25,    50)      4  #######
+    [   50,   inf)      1  ##
 ```
 
 ### 2.3 delay
@@ -195,63 +195,71 @@ The constraint entries below exceed the bound of their class.
 
 | Cell | Arc | Timing type | Table | Index | Own (ps) | Kit (ps) | Error (ps) |
 |---|---|---|---|---|---:|---:|---:|
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 0 5 | -205.20 | -262.28 | 57.08 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 0 6 | -259.00 | -346.39 | 87.39 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 0 7 | -298.00 | -414.72 | 116.72 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 1 5 | -204.00 | -255.55 | 51.55 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 1 6 | -262.50 | -341.00 | 78.50 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 1 7 | -304.70 | -410.53 | 105.83 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 2 5 | -202.70 | -248.81 | 46.11 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 2 6 | -267.70 | -335.61 | 67.91 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 2 7 | -314.20 | -406.34 | 92.14 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 3 6 | -269.70 | -315.76 | 46.06 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 3 7 | -329.70 | -390.89 | 61.19 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 4 7 | -327.00 | -375.45 | 48.45 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 0 4 | -160.70 | -204.04 | 43.34 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 0 5 | -189.00 | -242.29 | 53.29 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 0 6 | -227.70 | -297.90 | 70.20 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 0 7 | -251.50 | -339.17 | 87.67 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 1 4 | -155.20 | -199.98 | 44.78 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 1 5 | -184.50 | -238.72 | 54.22 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 1 6 | -225.20 | -295.50 | 70.30 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 1 7 | -251.00 | -338.01 | 87.01 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 2 5 | -186.20 | -235.14 | 48.94 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 2 6 | -228.70 | -293.09 | 64.39 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 2 7 | -256.00 | -336.85 | 80.85 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 3 7 | -286.70 | -332.57 | 45.87 |
-| sg13g2_dfrbp_1 | CLK-D | setup_rising | rise_constraint | 0 5 | 570.30 | 514.56 | 55.74 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 0 6 | -189.00 | -235.92 | 46.92 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 0 7 | -205.20 | -262.28 | 57.08 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 0 8 | -259.00 | -346.39 | 87.39 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 0 9 | -298.00 | -414.72 | 116.72 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 1 6 | -185.70 | -228.81 | 43.11 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 1 7 | -204.00 | -255.55 | 51.55 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 1 8 | -262.50 | -341.00 | 78.50 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 1 9 | -304.70 | -410.53 | 105.83 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 2 7 | -202.70 | -248.81 | 46.11 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 2 8 | -267.70 | -335.61 | 67.91 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 2 9 | -314.20 | -406.34 | 92.14 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 3 8 | -272.00 | -325.69 | 53.69 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 3 9 | -326.50 | -398.62 | 72.12 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 4 8 | -269.70 | -315.76 | 46.06 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 4 9 | -329.70 | -390.89 | 61.19 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 5 9 | -327.00 | -375.45 | 48.45 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 0 5 | -160.70 | -204.04 | 43.34 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 0 6 | -189.00 | -242.29 | 53.29 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 0 7 | -227.70 | -297.90 | 70.20 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 0 8 | -251.50 | -339.17 | 87.67 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 1 5 | -155.20 | -199.98 | 44.78 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 1 6 | -184.50 | -238.72 | 54.22 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 1 7 | -225.20 | -295.50 | 70.30 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 1 8 | -251.00 | -338.01 | 87.01 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 2 6 | -186.20 | -235.14 | 48.94 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 2 7 | -228.70 | -293.09 | 64.39 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 2 8 | -256.00 | -336.85 | 80.85 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 3 8 | -286.70 | -332.57 | 45.87 |
+| sg13g2_dfrbp_1 | CLK-D | setup_rising | rise_constraint | 0 7 | 489.30 | 440.27 | 49.03 |
+| sg13g2_dfrbp_1 | CLK-D | setup_rising | rise_constraint | 0 8 | 570.30 | 514.56 | 55.74 |
 | sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 0 1 | 182.30 | 162.78 | 19.53 |
 | sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 0 2 | 227.80 | 205.74 | 22.06 |
-| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 0 3 | 316.50 | 296.06 | 20.44 |
-| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 0 4 | 386.30 | 359.60 | 26.70 |
-| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 0 5 | 612.00 | 565.83 | 46.17 |
-| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 1 5 | 577.30 | 550.27 | 27.03 |
-| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 2 5 | 540.80 | 521.59 | 19.21 |
-| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 3 5 | 517.50 | 492.92 | 24.58 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 0 3 | 275.80 | 259.17 | 16.63 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 0 4 | 316.50 | 296.06 | 20.44 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 0 5 | 386.30 | 359.60 | 26.70 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 0 6 | 612.00 | 565.83 | 46.17 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 1 6 | 577.30 | 550.27 | 27.03 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 2 6 | 540.80 | 521.59 | 19.21 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 3 6 | 517.50 | 492.92 | 24.58 |
 | sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 4 1 | 87.80 | 74.97 | 12.83 |
 | sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 4 2 | 129.50 | 114.33 | 15.17 |
-| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 4 4 | 270.00 | 254.78 | 15.22 |
-| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 4 5 | 477.00 | 452.26 | 24.74 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 4 5 | 270.00 | 254.78 | 15.22 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 4 6 | 477.00 | 452.26 | 24.74 |
 | sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 5 1 | 67.30 | 53.82 | 13.48 |
 | sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 5 2 | 108.50 | 92.54 | 15.96 |
-| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 5 4 | 246.30 | 230.87 | 15.43 |
-| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 5 5 | 449.30 | 426.30 | 23.00 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 5 5 | 246.30 | 230.87 | 15.43 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 5 6 | 449.30 | 426.30 | 23.00 |
 | sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 6 2 | 82.80 | 70.21 | 12.59 |
-| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 6 5 | 416.80 | 399.73 | 17.07 |
-| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 7 2 | 62.50 | 49.28 | 13.22 |
-| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 7 5 | 393.00 | 374.85 | 18.15 |
-| sg13g2_dfrbp_1 | CLK-RESET_B | removal_rising | rise_constraint | 0 5 | -543.00 | -528.05 | -14.95 |
-| sg13g2_dfrbp_1 | CLK-RESET_B | removal_rising | rise_constraint | 3 2 | -117.00 | -104.21 | -12.79 |
-| sg13g2_dfrbp_1 | CLK-RESET_B | removal_rising | rise_constraint | 3 5 | -446.00 | -432.19 | -13.81 |
-| sg13g2_dfrbp_1 | CLK-RESET_B | removal_rising | rise_constraint | 4 1 | -58.20 | -45.81 | -12.39 |
-| sg13g2_dfrbp_1 | CLK-RESET_B | removal_rising | rise_constraint | 4 2 | -99.20 | -84.43 | -14.77 |
-| sg13g2_dfrbp_1 | CLK-RESET_B | removal_rising | rise_constraint | 4 5 | -426.20 | -408.92 | -17.28 |
-| sg13g2_dfrbp_1 | CLK-RESET_B | removal_rising | rise_constraint | 5 2 | -76.70 | -62.78 | -13.92 |
-| sg13g2_dfrbp_1 | CLK-RESET_B | removal_rising | rise_constraint | 5 5 | -401.70 | -385.22 | -16.48 |
-| sg13g2_dfrbp_1 | CLK-RESET_B | removal_rising | rise_constraint | 6 1 | -17.20 | -4.01 | -13.19 |
-| sg13g2_dfrbp_1 | CLK-RESET_B | removal_rising | rise_constraint | 6 2 | -58.20 | -42.28 | -15.92 |
-| sg13g2_dfrbp_1 | CLK-RESET_B | removal_rising | rise_constraint | 6 4 | -190.50 | -177.51 | -12.99 |
-| sg13g2_dfrbp_1 | CLK-RESET_B | removal_rising | rise_constraint | 6 5 | -382.70 | -363.04 | -19.66 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 6 6 | 416.80 | 399.73 | 17.07 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 7 2 | 72.30 | 59.74 | 12.56 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 7 6 | 404.00 | 387.28 | 16.72 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 8 2 | 62.50 | 49.28 | 13.22 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 8 6 | 393.00 | 374.85 | 18.15 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | removal_rising | rise_constraint | 0 6 | -543.00 | -528.05 | -14.95 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | removal_rising | rise_constraint | 5 3 | -117.00 | -104.21 | -12.79 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | removal_rising | rise_constraint | 5 6 | -446.00 | -432.19 | -13.81 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | removal_rising | rise_constraint | 6 2 | -58.20 | -45.81 | -12.39 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | removal_rising | rise_constraint | 6 3 | -99.20 | -84.43 | -14.77 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | removal_rising | rise_constraint | 6 6 | -426.20 | -408.92 | -17.28 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | removal_rising | rise_constraint | 7 3 | -76.70 | -62.78 | -13.92 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | removal_rising | rise_constraint | 7 6 | -401.70 | -385.22 | -16.48 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | removal_rising | rise_constraint | 8 2 | -17.20 | -4.01 | -13.19 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | removal_rising | rise_constraint | 8 3 | -58.20 | -42.28 | -15.92 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | removal_rising | rise_constraint | 8 5 | -190.50 | -177.51 | -12.99 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | removal_rising | rise_constraint | 8 6 | -382.70 | -363.04 | -19.66 |
 
 ## 4 Groups left out
 
