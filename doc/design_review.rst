@@ -904,3 +904,8 @@ The table below holds every failing case found in the plan and in the builds, wi
      - low
      - The test holds that the slow grids keep every typ point they were seeded with, each named there with its typ run, and still fails if one is lost. Whether slow needs the typ points of S21 and S22 is for the slow corner's own study.
      - ``test_corner_grids.py`` slow grids hold every typ point they were seeded with
+   * - H-18
+     - Judged less the 0.75 ps simulation error, 22 of the 2487 constraint midpoints of the files of T11 miss (run S27): 20 reading high by +1.30 to +2.05 ps in the D hold fall and setup fall tables, and 2 low, the D hold rise tables of both cells at (0.175, 0.0186) ns, -2.00 and -1.85 ps. 43 midpoints read low by more than half their bound, down to -18.25 ps (D setup rise), and one pulse width midpoint 2.11 ps low (run S28).
+     - medium
+     - Not fixed yet: the slow grids are to be refined from S27 and S28, the corner characterised on them and its files studied again, as at typ. Each of the six tables with misses stands on ``signoff/pending`` by name with its worst error, and the files stay those of T11.
+     - runs S27 to S29 (``reports/slow_1p08V_125C/study_S27.md`` to ``study_S29.md``); ``signoff/pending``

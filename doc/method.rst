@@ -1329,8 +1329,8 @@ Before refinement, every midpoint from 0.3 ns up read low, by 2.85 to 8.85 ps, a
 
 Run S5 judged the 8 by 8 tables of both cells: 18 tables, 2898 off-grid points from 1932 simulations, 46.8 CPU min and 15.8 min on 3 workers. Every point meets the bound, so no table gained a point and the files keep 64 entries a table. The point nearest its bound is the Q_N fall transition of sg13g2_dfrbp_1 at 0.3 ns and 0.003 pF, -0.87 ps against 2.08 ps. Every delay table reads lowest at the centre of 1.15 ns and 0.003 pF but one (Q_N fall of sg13g2_dfrbp_1 from CLK, at 1.15 ns and 0.0367 pF), by 3.8 to 6.8 ps; the largest is the Q_N rise of the RESET_B arc of sg13g2_dfrbp_1, -6.75 ps, within its 5 % bound. The error lies mostly along the transition axis: at 0.6 ns the Q rise of sg13g2_dfrbp_1 reads 2.9 ps low at the grid's own loads and 0.6 ps low at 0.4 ns and 0.003 pF. The delay is concave in the input transition, so a straight line between two transitions lies below it, and STA reports such a path a few ps faster than the cell. The slew tables read within -0.91 ps and +1.33 ps. In all, 526 of the 1449 delay midpoints read more than 2 ps low and none of the 1449 slew midpoints does (``reports/typ_1p20V_25C/study_S5.md``, section 4). Runs S5 and S10 judged these tables before the one-sided rule of section 11.2 applied to them; at their points STA times a setup path up to 6.75 ps (within 5 %) faster than the cells. Under that rule a delay or slew midpoint that reads low by more than half its bound gains a grid point. At typ none does (run S23, section 11.8): the lowest, -6.72 ps (Q_N rise of the RESET_B arc of sg13g2_dfrbp_1 at 1.15 ns and 0.003 pF), is a quarter of its 26.39 ps bound, and the largest share, 41 %, is the Q_N fall transition from CLK at 0.3 ns and 0.003 pF, -0.84 ps against 2.07 ps.
 
-11.8 The study under the simulation error at typ
--------------------------------------------------
+11.8 The study under the simulation error
+-----------------------------------------
 
 Runs S21 to S23 studied every table of both cells at typ on the files of T10 under both rules of section 11.2, each search stopping at the pushout value. Run T12 characterised the corner again on the grids that they refined, and runs S24 to S26 studied the files of T12, reading every midpoint that S21 to S23 had searched at the same transitions and searching the rest.
 
@@ -1412,6 +1412,58 @@ The signed error of each table kind before refinement (S21 to S23, files of T10)
      - unchanged (S26)
 
 One round of refinement brought every midpoint at typ within its bound less the simulation error, and none reads low by more than half its bound: the rule of section 11.2 holds at typ on the files of T12. The lowest reading is recovery of sg13g2_dfrbp_1 at (0.0186, 1.7537) ns, -9.85 ps against a 25.45 ps bound (39 %), unchanged by the refinement, since the rule adds no point below half the bound. The study at typ cost 192.6 + 25.5 + 65.9 CPU min before refinement and 148.3 + 0.8 after it, against 408 CPU min for T12.
+
+At slow, runs S27 (constraint), S28 (pulse width) and S29 (delay and slew) studied the files of T11 in the same way, with the 0.75 ps simulation error of the corner (``reports/slow_1p08V_125C/study_S27.md`` to ``study_S29.md``). 22 of the 2487 constraint midpoints lie outside the bound less the error: 20 read high, by +1.30 to +2.05 ps, in the D hold fall tables at a constrained transition of 0.3875 ns and in the D setup fall tables at 0.5 and 1.0 ns related, and 2 read low, the D hold rise tables of both cells at (0.175, 0.0186) ns, -2.00 ps (sg13g2_dfrbp_1) and -1.85 ps (sg13g2_dfrbpq_2). 43 constraint midpoints read low by more than half their bound, 26 of them in the setup rise tables down to -18.25 ps, as S18 found. No pulse width midpoint misses, and one reads more than 2 ps low, CLK high of sg13g2_dfrbpq_2 at 1.7518 ns, -2.11 ps. No delay or slew midpoint lies outside its bound or reads low by more than half of it (S29, 1932 simulations, 56.1 CPU min). S27 took 13064 simulations (5.3 a search) and 194.5 CPU min, and S28 1903 simulations and 26.0 CPU min, on 7 workers that shared 6 cores with a CI run for most of S27. No slow grid is refined from these runs yet; the six constraint tables with misses stand on ``signoff/pending`` by name with their errors, and their files stay those of T11.
+
+The signed error of each table kind at slow on the files of T11 (S27 to S29), table minus direct value, with the count reading low by more than half the bound (2 ps for a pulse width):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kind
+     - Points
+     - Range (ps)
+     - Low
+   * - D hold_rising fall_constraint
+     - 919
+     - -1.10 to +4.33
+     - 4
+   * - D hold_rising rise_constraint
+     - 366
+     - -4.50 to +11.28
+     - 5
+   * - D setup_rising fall_constraint
+     - 516
+     - -6.84 to +3.40
+     - 3
+   * - D setup_rising rise_constraint
+     - 234
+     - -18.25 to +3.90
+     - 26
+   * - RESET_B recovery_rising rise_constraint
+     - 234
+     - -14.60 to +3.55
+     - 2
+   * - RESET_B removal_rising rise_constraint
+     - 218
+     - -6.35 to +14.65
+     - 3
+   * - min_pulse_width high
+     - 27
+     - -2.11 to +2.65
+     - 1
+   * - min_pulse_width low
+     - 61
+     - -2.00 to +8.25
+     - 0
+   * - cell_rise, cell_fall
+     - 1449
+     - -9.23 to +4.37
+     - 0
+   * - rise_transition, fall_transition
+     - 1449
+     - -1.44 to +1.90
+     - 0
 
 12 Timed paths
 ==============
