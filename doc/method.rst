@@ -1351,7 +1351,7 @@ Runs S21 to S23 studied every table of both cells at typ on the files of T10 und
      - 2898 midpoints from 1932 simulations, none outside the bound and none reading low by more than half its bound; 65.9 CPU min
    * - T12
      - ``lutra characterise sg13g2_dfrbp_1 sg13g2_dfrbpq_2 --corner typ_1p20V_25C --seed-committed --jobs 7`` on the grids refined from S21 to S23
-     - 755 and 750 searches, 14.1 and 14.3 simulations a seeded search, 1768 margins from the cache of S21 and S22, 408 CPU min, 58.7 min wall; no group left out and no search run again on the fine step. The 2045 grid points that T10 also holds are unchanged, and each of the 468 new ones equals the value that S21 or S22 searched there, rounded up to 0.1 ps
+     - 755 and 750 searches, 14.1 and 14.3 simulations a seeded search, 1768 margins read from the cache that the study runs had filled, 408 CPU min, 58.7 min wall; no group left out and no search run again on the fine step. The 2045 grid points that T10 also holds are unchanged, and each of the 468 new ones equals the value that S21 or S22 searched there, rounded up to 0.1 ps
    * - S24
      - ``lutra study ... --name S24 --reuse S21`` on the files of T12
      - 3365 midpoints, 1593 of them read from S21; none outside the bound less 0.50 ps and none reading low by more than half its bound; 1772 searches, 8462 simulations, 148.3 CPU min, 29.4 min wall
@@ -1360,10 +1360,10 @@ Runs S21 to S23 studied every table of both cells at typ on the files of T10 und
      - pulse widths: 74 midpoints, 8 searches, none outside the bound and none more than 2 ps low; delay and slew: the 2898 midpoints of S23, whose grids did not change, none outside
    * - U8
      - ``lutra check unseen --corner typ_1p20V_25C`` on the merged files of T12
-     - 14 of 14 within the bound less 0.50 ps, errors from -3.05 to +3.55 ps
+     - 14 of 14 within the bound less 0.50 ps, errors from -3.05 to +3.55 ps; the run after the point of design review H-16 moved, with most searches read from the cache of an earlier run on the same files
    * - SO10
      - ``signoff run signoff/lutra.toml`` on the files of T12 (typ) and T11 (slow)
-     - arcs 120 of 120 and faults 2 of 2; the planted index exchange is caught on values, with the four inside points outside the bound; kit median of constraints 6.36 % (typ) and 7.59 % (slow) against 25 %. The class gate on its reference CSV gives medians at typ of 7.99 ps (data) and 8.46 ps (async) against 40.60 and 12.20 ps, The records of T12 give the two medians of each bound's reason (section 11.3) as 21.00 and 17.60 ps (data) and 0.00 and 7.36 ps (async); the bounds stay those measured from T5. The async median of the pushout less the pass-fail value fell from 3.75 ps (T10) to 0.00 ps because the refined grids hold more removal points (123) than recovery points (119), and on removal the two criteria meet within a pass-fail step, so the median over both falls among the removal points
+     - run after the CI sample of both corners, and after the point of H-16 moved, since a first run with it at (2.4113, 2.2419) ns failed the planted index exchange; arcs 120 of 120 and faults 2 of 2; the planted index exchange is caught on values, with the four inside points outside the bound; kit median of constraints 6.36 % (typ) and 7.59 % (slow) against 25 %. The class gate on its reference CSV gives medians at typ of 7.99 ps (data) and 8.46 ps (async) against 40.60 and 12.20 ps. The records of T12 give the two medians of each bound's reason (section 11.3) as 21.00 and 17.60 ps (data) and 0.00 and 7.36 ps (async); the bounds stay those measured from T5. The async median of the pushout less the pass-fail value fell from 3.75 ps (T10) to 0.00 ps because the refined grids hold more removal points (123) than recovery points (119), and on removal the two criteria meet within a pass-fail step, so the median over both falls among the removal points
    * - TP8, SP3
      - ``lutra paths --corner typ_1p20V_25C --out reports`` and ``lutra setup-split --corner typ_1p20V_25C`` on the files of T12
      - 26 of 26 figures within their bounds; the setup time in place at bank0/D rise splits into a table part of -0.13 ps and a waveform part of -12.90 ps (sections 12 and 12.1)
