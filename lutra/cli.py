@@ -21,14 +21,27 @@ ROOT = base.ROOT
 # ---------------------------------------------------------------------------
 # Liberty back to a record
 # ---------------------------------------------------------------------------
-def record_from_liberty(path: Path, cell_name: str) -> dict:
+def record_from_liberty(path: Path, cell_name: str, settings: str | None = None) -> dict:
+    """settings: STEP/RELTOL for a file written before its comment named them;
+    a file that names its own is refused them."""
     library = parser.parse_file(path)
+    if settings is None:
+        settings = liberty.comment_settings(library)
+    else:
+        try:
+            found = liberty.comment_settings(library)
+        except LibertyError:
+            found = None
+        if found is not None:
+            raise base.CharacterisationError(
+                f"{path} names its transient settings, {found}; --settings is for a file"
+                f" written before the settings stood in the comment")
     cell = library.find("cell", cell_name)
     if cell is None:
         raise base.CharacterisationError(f"{path} holds no cell {cell_name}")
     known = liberty.tables.templates(library, str(path))
     rec = {"cell": cell_name, "constraints": [], "delays": [], "pulses": [], "capacitance": {},
-           "settings": liberty.comment_settings(library)}
+           "settings": settings}
     for pin in cell.groups("pin"):
         rise, fall = pin.attr("rise_capacitance"), pin.attr("fall_capacitance")
         if rise is not None and fall is not None:
@@ -358,27 +371,7 @@ def cmd_rewrite(args):
         raise base.CharacterisationError(f"no per-cell files in lib/{args.corner}")
     given = convergence.parse_settings(args.settings).text if args.settings else None
     for path in files:
-        library = parser.parse_file(path)
-        if given is not None:
-            try:
-                found = liberty.comment_settings(library)
-            except LibertyError:
-                found = None
-            if found is not None:
-                raise base.CharacterisationError(
-                    f"{path} names its transient settings, {found}; --settings is for a file"
-                    f" written before the settings stood in the comment")
-            # the file's own comment names no settings: the ones given stand in
-            library.set_attr("comment", liberty.tree.quote(
-                library.attr("comment").replace("; ", f"; transient {given}; ", 1)))
-            staged = path.with_suffix(".settings.lib")
-            staged.write_text(liberty.write(library))
-            try:
-                rec = record_from_liberty(staged, path.stem)
-            finally:
-                staged.unlink()
-        else:
-            rec = record_from_liberty(path, path.stem)
+        rec = record_from_liberty(path, path.stem, given)
         output.write_liberty(args.corner, [rec], path)
         print(f"rewrote {path.relative_to(ROOT)}")
 

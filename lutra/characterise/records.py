@@ -193,8 +193,9 @@ def record(ctx: Context, cell_name: str, outcome: Outcome, *, delay_points=None,
         "workers": outcome.workers or workers(),
     }
     return {"cell": cell_name, "corner": ctx.corner, "kit_digest": digest,
-            "settings": ctx.settings.text, "ngspice": kit.ngspice_version(), "constraints": constraints, "pulses": pulses,
-            "delays": delay_entries, "capacitance": capacitance, "left_out": left_out,
+            "settings": ctx.settings.text, "ngspice": kit.ngspice_version(),
+            "constraints": constraints, "pulses": pulses, "delays": delay_entries,
+            "capacitance": capacitance, "left_out": left_out,
             "stats": stats}
 
 
