@@ -828,7 +828,7 @@ The table below holds every failing case found in the plan and in the builds, wi
      - Constraint tables read low between grid points, on the optimistic side, with no rule to refine them. D setup rise at slow read 13.75 ps and 13.85 ps low at (2.5074, 1.7537) ns (run S14), and one table at typ read 10.6 ps low. Only the pulse width tables had a one-sided rule.
      - high
      - A constraint, delay or slew midpoint that reads low by more than half its bound gains a grid point, as a pulse width midpoint does at 2 ps. Every study page gives the signed error range of each table kind and counts the midpoints that read low.
-     - ``test_table_study.py`` constraint or delay midpoint just past half its bound low gains a point, and signed ranges in both orders. Runs S17 and S18 found 34 (typ) and 26 (slow) of the 234 midpoints of D setup rise reading low by more than half their bound, down to -13.10 and -18.25 ps. Studying both corners again under the new judgement is open on ``signoff/pending`` (``plan:study:simulation-error``).
+     - ``test_table_study.py`` constraint or delay midpoint just past half its bound low gains a point, and signed ranges in both orders. Runs S17 and S18 found 34 (typ) and 26 (slow) of the 234 midpoints of D setup rise reading low by more than half their bound, down to -13.10 and -18.25 ps. Every table of both corners was then studied under the new judgement and refined until every midpoint meets it (runs S21 to S26 at typ, S27 to S35 at slow; rows H-15 and H-18).
    * - H-3
      - The timed paths read the library's setup time at bank0/D rise 13.0 ps (typ, TP2) and 27.1 ps (slow, TP5) below ngspice's figure in place, the optimistic side, and nothing split that difference between the table and the waveform.
      - medium
@@ -892,7 +892,7 @@ The table below holds every failing case found in the plan and in the builds, wi
    * - H-15
      - Judged less the 0.50 ps simulation error, 27 of the 2060 constraint midpoints of the files of T10 miss (run S21): 22 reading high by +1.52 to +2.75 ps at the 2 ps floor, and 5 low, down to -3.10 ps (the removal midpoint of H-12) and -2.00 ps (D hold fall of sg13g2_dfrbp_1 at (0.175, 0.0186) ns). 64 midpoints read low by more than half their bound, down to -13.10 ps (D setup rise), and one pulse width midpoint 2.20 ps low (run S22).
      - medium
-     - Refinement from S21 and S22 and run T12 on the new grids; on its files every one of 3365 constraint midpoints meets the bound and none reads low by more than half of it (run S24), nor any pulse width midpoint by 2 ps (S25). H-12 is closed with it. The slow corner is not refined yet (``signoff/pending``).
+     - Refinement from S21 and S22 and run T12 on the new grids; on its files every one of 3365 constraint midpoints meets the bound and none reads low by more than half of it (run S24), nor any pulse width midpoint by 2 ps (S25). H-12 is closed with it. The slow corner is refined in row H-18.
      - runs S21 to S26 and T12 (``reports/typ_1p20V_25C/study_S21.md`` to ``study_S26.md``); method datasheet, section 11.8
    * - H-16
      - Run S21 added 2.344 ns to the related axis of D hold fall of sg13g2_dfrbpq_2 at typ, so the unseen point at (2.3311, 2.2419) ns no longer lay in the table's last interval and the gate refused its list. Moved to (2.4113, 2.2419) ns, the point left the last interval of the constrained axis once the planted index exchange swapped the axes, and the gate stopped on its list with exit 2 before judging a value, so ``signoff`` failed the fault (run SO10, first start).
@@ -907,5 +907,10 @@ The table below holds every failing case found in the plan and in the builds, wi
    * - H-18
      - Judged less the 0.75 ps simulation error, 22 of the 2487 constraint midpoints of the files of T11 miss (run S27): 20 reading high by +1.30 to +2.05 ps in the D hold fall and setup fall tables, and 2 low, the D hold rise tables of both cells at (0.175, 0.0186) ns, -2.00 and -1.85 ps. 43 midpoints read low by more than half their bound, down to -18.25 ps (D setup rise), and one pulse width midpoint 2.11 ps low (run S28).
      - medium
-     - Not fixed yet: the slow grids are to be refined from S27 and S28, the corner characterised on them and its files studied again, as at typ. Each of the six tables with misses stands on ``signoff/pending`` by name with its worst error, and the files stay those of T11.
-     - runs S27 to S29 (``reports/slow_1p08V_125C/study_S27.md`` to ``study_S29.md``); ``signoff/pending``
+     - Refinement from S27 and S28 (965 to 1343 constraint points) and run T13 on the new grids; on its files no midpoint misses and one reads low by half its bound (run S30, row H-19), whose related transition a second refinement added. On the files of run T14 every one of 3570 constraint midpoints meets the bound less 0.75 ps and none reads low by more than half of it (run S33), nor any pulse width midpoint by 2 ps (S34); the pending rows of the six tables are gone.
+     - runs S27 to S35, T13 and T14 (``reports/slow_1p08V_125C/study_S27.md`` to ``study_S35.md``); method datasheet, section 11.8
+   * - H-19
+     - The low-reading rule compares in floating point. D hold rise of sg13g2_dfrbp_1 at slow at (0.1375, 0.0186) ns reads -35.25 ps against a direct search of -34.25 ps, exactly half of its 2.00 ps bound on the search's 0.25 ps lattice, and the difference of the two values converted from ns is -1.0000000000000009 ps, so the midpoint counted as reading low by more than half its bound (run S30).
+     - low
+     - None in the rule: a point at exactly half the bound gains a grid point, the safe side, and costs only a characterisation. The second refinement at slow added 0.1375 ns to that table's related axis, and run T14 characterised it (48 CPU min, nearly all from the cache).
+     - run S30 (``reports/slow_1p08V_125C/study_S30.md``); method datasheet, section 11.8

@@ -292,7 +292,7 @@ At slow the chosen settings lie 0.75 ps from the fine settings at D hold rise of
 4.2 The files on the chosen settings
 ------------------------------------
 
-The runs below characterised both corners again on the chosen settings and ran every gate of section 11 and the timed paths of section 12 on the new files. Run T12 later characterised typ again on the grids that the study under the simulation error refined, and the gates ran again on its files (section 11.8). Each characterisation seeded every search from the committed file's value at its point (``--seed-committed``), and the two ran at the same time with 4 workers each on 8 cores.
+The runs below characterised both corners again on the chosen settings and ran every gate of section 11 and the timed paths of section 12 on the new files. Runs T12 (typ) and T13 and T14 (slow) later characterised the corners again on the grids that the study under the simulation error refined, and the gates ran again on their files (section 11.8). Each of these characterisations seeded every search from the committed file's value at its point (``--seed-committed``); T10 and T11 ran at the same time with 4 workers each on 8 cores.
 
 .. list-table::
    :header-rows: 1
@@ -1005,7 +1005,7 @@ A pulse width point has one transition, the pin's own. The gate reads the one-di
 
 The study follows the article comparing NLDM with the scalable polynomial delay model, which checks a 7 by 7 table against a 13 by 13 oversampled one. Every interval of both axes of every constraint table is halved, the last interval included (the pulse width and delay tables follow in sections 11.6 and 11.7), and every resulting point that is off the grid is searched and compared with bilinear interpolation of the written table. Points are searched once per side state and the largest is taken, as for a grid point. A miss off the grid in one axis adds that interval's midpoint to the table's own index of that axis, and a miss at a centre adds both. Points go into the table's own ``index_1`` and ``index_2``, never into the shared template, and ``grids/CORNER.toml`` records each table's grid with the study run that added each point. A point whose search fails adds nothing, since a grid point there would fail in the same way. Midpoints are rounded to 0.1 ps, the resolution of the written index. With ``--grids`` the study searches on the grids of ``grids/CORNER.toml`` before the files are written on them, each search starting from the written table interpolated there, and the run is judged once the files are written. Runs S2 and S3 ran so, beside the characterisations T4 and T5. A later run reads the points of earlier runs at the same transitions (``--reuse``) instead of bisecting them again. Runs S1 to S3 used the bisection; ``lutra study`` now runs the interpolating search unless ``--search bisection`` is given, and its report names the search. From run S21 on, each interpolating search of the study stops at the pushout value (``value_only`` in the run record, and the report says so). The pass-fail bracket and the checks above and below the value decide whether a written value stands, which a midpoint is not, and the value is fixed before either runs, so the search returns the value of the whole search from the same margins. ``test_search_decks.py`` holds this on one midpoint of the typ study in ngspice: the value alone took the whole search's first 7 margins of 19, all from the cache, and returned its 85.75 ps. One difference remains: a whole search that misses a check runs again on the fine step, and a grid point takes that value, while the value alone never reruns. ``--whole-search`` runs the whole search at every midpoint.
 
-A point meets its bound less the corner's simulation error of section 4.1, and the run record holds the transient settings that its searches ran under: a run read back, reused or refined under other settings is refused. A constraint, delay or slew midpoint that reads low, the table below the direct value, by more than half its bound gains its grid point even within the bound, as a pulse width midpoint does at 2 ps (section 11.6): a lower setup, hold, recovery or removal time or a lower delay lets STA pass what fails in the cell. Every study page gives the signed error range of each table kind and counts the midpoints that read low. Runs S1 to S14 were judged before both rules, and the study of both corners under them is open (``plan:study:simulation-error`` in ``signoff/pending``). Runs S17 (typ, on the files of T10) and S18 (slow, on the files of T11) studied the D setup_rising rise_constraint tables of both cells under both rules (``reports/CORNER/study_S17.md`` and ``study_S18.md``). None of the 234 midpoints of either run lies outside its bound less the corner's simulation error. At typ 34 read low by more than half their bound, down to -13.10 ps, and at slow 26, down to -18.25 ps; the point of largest share at slow is still (2.5074, 1.7537) ns, -13.85 ps (sg13g2_dfrbp_1) and -13.75 ps (sg13g2_dfrbpq_2) against 20.24 ps. So the rule adds points to all four tables. S17 took 4059 simulations and 78.7 CPU minutes (20.2 CPU s a search) on 4 workers, and S18 4378 simulations and 76.9 CPU minutes on 5. Runs S19 (typ) and S20 (slow) studied the recovery and removal tables of both cells the same way. At typ one midpoint misses: removal of sg13g2_dfrbp_1 at (0.25, 0.0186) ns, table -65.60 ps against a direct search of -62.50 ps, -3.10 ps against 3.13 ps less 0.50 ps. Run S3 had found the same point 0.01 ps inside the bound without the simulation error, so it is the case that the error was taken off the bound for. Recovery reads from -9.85 to +3.30 ps and removal from -4.85 to +9.75 ps at typ, with 5 and 6 midpoints reading low by more than half their bound, and from -14.60 to +3.55 ps and -6.35 to +14.65 ps at slow, with 2 and 3. S19 took 140.3 CPU minutes and S20 138.8 on 3 workers each. Runs S21 to S26 then studied every table at typ under both rules, refined the grids and studied the files of T12 on them, where every midpoint meets its bound and none reads low by more than half of it (section 11.8).
+A point meets its bound less the corner's simulation error of section 4.1, and the run record holds the transient settings that its searches ran under: a run read back, reused or refined under other settings is refused. A constraint, delay or slew midpoint that reads low, the table below the direct value, by more than half its bound gains its grid point even within the bound, as a pulse width midpoint does at 2 ps (section 11.6): a lower setup, hold, recovery or removal time or a lower delay lets STA pass what fails in the cell. Every study page gives the signed error range of each table kind and counts the midpoints that read low. Runs S1 to S14 were judged before both rules. Runs S17 (typ, on the files of T10) and S18 (slow, on the files of T11) studied the D setup_rising rise_constraint tables of both cells under both rules (``reports/CORNER/study_S17.md`` and ``study_S18.md``). None of the 234 midpoints of either run lies outside its bound less the corner's simulation error. At typ 34 read low by more than half their bound, down to -13.10 ps, and at slow 26, down to -18.25 ps; the point of largest share at slow is still (2.5074, 1.7537) ns, -13.85 ps (sg13g2_dfrbp_1) and -13.75 ps (sg13g2_dfrbpq_2) against 20.24 ps. So the rule adds points to all four tables. S17 took 4059 simulations and 78.7 CPU minutes (20.2 CPU s a search) on 4 workers, and S18 4378 simulations and 76.9 CPU minutes on 5. Runs S19 (typ) and S20 (slow) studied the recovery and removal tables of both cells the same way. At typ one midpoint misses: removal of sg13g2_dfrbp_1 at (0.25, 0.0186) ns, table -65.60 ps against a direct search of -62.50 ps, -3.10 ps against 3.13 ps less 0.50 ps. Run S3 had found the same point 0.01 ps inside the bound without the simulation error, so it is the case that the error was taken off the bound for. Recovery reads from -9.85 to +3.30 ps and removal from -4.85 to +9.75 ps at typ, with 5 and 6 midpoints reading low by more than half their bound, and from -14.60 to +3.55 ps and -6.35 to +14.65 ps at slow, with 2 and 3. S19 took 140.3 CPU minutes and S20 138.8 on 3 workers each. Runs S21 to S26 then studied every table at typ under both rules, refined the grids and studied the files of T12 on them, where every midpoint meets its bound and none reads low by more than half of it, and runs S27 to S35 did the same at slow in two rounds of refinement, on the files of T13 and then T14 (section 11.8).
 
 Run S1 bisected the 516 off-grid points of the twelve 5 by 4 tables of run T3 (43 a table). 140 points missed the bound: 80 of 171 in the hold tables, 36 of 172 in setup, 12 of 86 in recovery and 11 of 86 in removal. The largest error is +18.8 ps (hold rise of sg13g2_dfrbp_1 at 0.25 ns and 1.7537 ns, bound 12.8 ps), and 99 of the 140 misses are positive, so the starting grid mostly overstates hold. 71 misses lie off the grid in ``index_2`` only, 35 in ``index_1`` only and 34 at centres. One search failed its checks (hold rise of sg13g2_dfrbp_1 at 0.0593 ns and 2.5074 ns, where clock-to-Q changes by 0.06 ps per ps of margin and the pushout at 0.25 ps above the value missed by 0.015 ps), and it added no point. The run took 10,912 simulations (21.1 a search), 244 CPU minutes and 37 minutes on 8 workers. The table below gives each table's result and the points that S1 added. Errors are the table minus the bisection, and the worst point is the one whose error takes the largest share of its bound.
 
@@ -1413,57 +1413,84 @@ The signed error of each table kind before refinement (S21 to S23, files of T10)
 
 One round of refinement brought every midpoint at typ within its bound less the simulation error, and none reads low by more than half its bound: the rule of section 11.2 holds at typ on the files of T12. The lowest reading is recovery of sg13g2_dfrbp_1 at (0.0186, 1.7537) ns, -9.85 ps against a 25.45 ps bound (39 %), unchanged by the refinement, since the rule adds no point below half the bound. The study at typ cost 192.6 + 25.5 + 65.9 CPU min before refinement and 148.3 + 0.8 after it, against 408 CPU min for T12.
 
-At slow, runs S27 (constraint), S28 (pulse width) and S29 (delay and slew) studied the files of T11 in the same way, with the 0.75 ps simulation error of the corner (``reports/slow_1p08V_125C/study_S27.md`` to ``study_S29.md``). 22 of the 2487 constraint midpoints lie outside the bound less the error: 20 read high, by +1.30 to +2.05 ps, in the D hold fall tables at a constrained transition of 0.3875 ns and in the D setup fall tables at 0.5 and 1.0 ns related, and 2 read low, the D hold rise tables of both cells at (0.175, 0.0186) ns, -2.00 ps (sg13g2_dfrbp_1) and -1.85 ps (sg13g2_dfrbpq_2). 43 constraint midpoints read low by more than half their bound, 26 of them in the setup rise tables down to -18.25 ps, as S18 found. No pulse width midpoint misses, and one reads more than 2 ps low, CLK high of sg13g2_dfrbpq_2 at 1.7518 ns, -2.11 ps. No delay or slew midpoint lies outside its bound or reads low by more than half of it (S29, 1932 simulations, 56.1 CPU min). S27 took 13064 simulations (5.3 a search) and 194.5 CPU min, and S28 1903 simulations and 26.0 CPU min, on 7 workers that shared 6 cores with a CI run for most of S27. No slow grid is refined from these runs yet; the six constraint tables with misses stand on ``signoff/pending`` by name with their errors, and their files stay those of T11.
+At slow, runs S27 (constraint), S28 (pulse width) and S29 (delay and slew) studied the files of T11 in the same way, with the 0.75 ps simulation error of the corner (``reports/slow_1p08V_125C/study_S27.md`` to ``study_S29.md``). 22 of the 2487 constraint midpoints lie outside the bound less the error: 20 read high, by +1.30 to +2.05 ps, in the D hold fall tables at a constrained transition of 0.3875 ns and in the D setup fall tables at 0.5 and 1.0 ns related, and 2 read low, the D hold rise tables of both cells at (0.175, 0.0186) ns, -2.00 ps (sg13g2_dfrbp_1) and -1.85 ps (sg13g2_dfrbpq_2). 43 constraint midpoints read low by more than half their bound, 26 of them in the setup rise tables down to -18.25 ps, as S18 found. No pulse width midpoint misses, and one reads more than 2 ps low, CLK high of sg13g2_dfrbpq_2 at 1.7518 ns, -2.11 ps. No delay or slew midpoint lies outside its bound or reads low by more than half of it (S29, 1932 simulations, 56.1 CPU min). S27 took 13064 simulations (5.3 a search) and 194.5 CPU min, and S28 1903 simulations and 26.0 CPU min, on 7 workers that shared 6 cores with a CI run for most of S27.
 
-The signed error of each table kind at slow on the files of T11 (S27 to S29), table minus direct value, with the count reading low by more than half the bound (2 ps for a pulse width):
+Refinement from S27 and S28 took the slow constraint grids from 965 to 1343 points and one CLK pulse width table of sg13g2_dfrbpq_2 from 14 to 15 transitions. Run T13 characterised the corner on them, and runs S30 to S32 studied its files. One constraint midpoint of T13 then read low by half its bound: D hold rise of sg13g2_dfrbp_1 at (0.1375, 0.0186) ns, table -35.25 ps against a direct search of -34.25 ps, -1.00 ps against 2.00 ps. It is exactly half on the search's 0.25 ps lattice, and the rule compares in floating point, where the difference of the two values converted from ns comes out 1e-15 ps beyond half (design review H-19). The second refinement added that related transition, 0.1375 ns, to the table, 1352 constraint points in all. Run T14 characterised the corner again and runs S33 to S35 studied its files, where every midpoint meets its bound less 0.75 ps and none reads low by more than half of it: the rule of section 11.2 holds at slow on the files of T14.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Command and conditions
+     - Result
+   * - T13
+     - ``lutra characterise sg13g2_dfrbp_1 sg13g2_dfrbpq_2 --corner slow_1p08V_125C --seed-committed --jobs 7`` on the grids refined from S27 and S28
+     - 807 and 806 searches, 16.7 and 17.3 simulations a seeded search, 1559 margins read from the cache, 460 CPU min, 66.1 min wall; no group left out and no search run again on the fine step. Every value at a grid point that T11 also holds is unchanged, and each of the 379 new points equals the value that S27 or S28 searched there, rounded up to 0.1 ps
+   * - S30
+     - ``lutra study ... --name S30 --reuse S27`` on the files of T13
+     - 3545 midpoints, 2109 of them read from S27; none outside the bound less 0.75 ps, one reading low by half its bound (above); 1436 searches, 6716 simulations, 100.7 CPU min, 16.9 min wall on 6 workers
+   * - S31, S32
+     - the same with ``--group pulse --reuse S28`` and ``--group delay --reuse S29``
+     - pulse widths: 89 midpoints, 4 searches, none outside the bound and none more than 2 ps low; delay and slew: the 2898 midpoints of S29, whose grids did not change, none outside
+   * - T14
+     - the command of T13 on the grids refined from S30
+     - 816 and 806 searches, 1.8 and 1.7 simulations a seeded search, 28324 margins read from the cache, 48.4 CPU min, 7.1 min wall; no group left out. Every value of T13 is unchanged, and each of the 9 new points equals the value that S30 searched there, rounded up to 0.1 ps
+   * - S33
+     - ``lutra study ... --name S33 --reuse S30`` on the files of T14
+     - 3570 midpoints, 1427 of them read from S30 and the rest searched again, nearly all from the cache; none outside the bound less 0.75 ps and none reading low by more than half its bound; 504 simulations, 9.8 CPU min
+   * - S34, S35
+     - the same with ``--group pulse --reuse S31`` and ``--group delay --reuse S32``
+     - the midpoints of S31 and S32, whose tables T14 left unchanged; none outside the bound and none reading low
+   * - U9
+     - ``lutra check unseen --corner slow_1p08V_125C`` on the merged files of T14
+     - 14 of 14 within the bound less 0.75 ps, errors from -2.05 to +3.15 ps; the worst by share of its bound is recovery of sg13g2_dfrbp_1 at (0.5313, 0.2287) ns, +1.39 ps against 10.00 ps. The refinement left every slow point inside the interval of its kind, so none moved
+   * - SO11
+     - ``signoff run signoff/lutra.toml`` on the files of T12 (typ) and T14 (slow), after the CI sample of both corners
+     - arcs 120 of 120 and faults 2 of 2; kit median of constraints 6.36 % (typ) and 6.53 % (slow, 7.59 % on the files of T11) against 25 %, and of delays and slews 2.32 % and 2.37 %. The class gate on its reference CSV gives medians at slow of 12.72 ps (data) and 10.16 ps (async) against 79.10 and 29.30 ps; the records of T14 give the two medians of each bound's reason as 40.50 and 38.51 ps (data) and 12.75 and 16.48 ps (async), whose sums lie within 0.1 ps below the bounds, which stay those measured from T9
+   * - TP9, SP4
+     - ``lutra paths --corner slow_1p08V_125C --out reports`` and ``lutra setup-split --corner slow_1p08V_125C`` on the files of T14
+     - 26 of 26 figures within their bounds; the setup time in place at bank0/D rise splits into a table part of -0.29 ps and a waveform part of -26.80 ps (sections 12 and 12.1)
+
+The signed error of each table kind at slow before refinement (S27 to S29, files of T11) and after it (S33 to S35, files of T14), table minus direct value, with the count of midpoints reading low by more than half their bound (more than 2 ps for a pulse width):
 
 .. list-table::
    :header-rows: 1
 
    * - Kind
-     - Points
-     - Range (ps)
-     - Low
+     - Before: points, range (ps), low
+     - After: points, range (ps), low
    * - D hold_rising fall_constraint
-     - 919
-     - -1.10 to +4.33
-     - 4
+     - 919, -1.10 to +4.33, 4
+     - 1110, -1.10 to +4.03, 0
    * - D hold_rising rise_constraint
-     - 366
-     - -4.50 to +11.28
-     - 5
+     - 366, -4.50 to +11.28, 5
+     - 516, -2.10 to +11.28, 0
    * - D setup_rising fall_constraint
-     - 516
-     - -6.84 to +3.40
-     - 3
+     - 516, -6.84 to +3.40, 3
+     - 912, -3.76 to +3.48, 0
    * - D setup_rising rise_constraint
-     - 234
-     - -18.25 to +3.90
-     - 26
+     - 234, -18.25 to +3.90, 26
+     - 498, -6.09 to +3.90, 0
    * - RESET_B recovery_rising rise_constraint
-     - 234
-     - -14.60 to +3.55
-     - 2
+     - 234, -14.60 to +3.55, 2
+     - 278, -4.99 to +3.55, 0
    * - RESET_B removal_rising rise_constraint
-     - 218
-     - -6.35 to +14.65
-     - 3
+     - 218, -6.35 to +14.65, 3
+     - 256, -2.60 to +14.65, 0
    * - min_pulse_width high
-     - 27
-     - -2.11 to +2.65
-     - 1
+     - 27, -2.11 to +2.65, 1
+     - 28, -1.85 to +2.65, 0
    * - min_pulse_width low
-     - 61
-     - -2.00 to +8.25
-     - 0
+     - 61, -2.00 to +8.25, 0
+     - 61, -2.00 to +8.25, 0
    * - cell_rise, cell_fall
-     - 1449
-     - -9.23 to +4.37
-     - 0
+     - 1449, -9.23 to +4.37, 0
+     - unchanged (S35)
    * - rise_transition, fall_transition
-     - 1449
-     - -1.44 to +1.90
-     - 0
+     - 1449, -1.44 to +1.90, 0
+     - unchanged (S35)
+
+The worst constraint midpoint at slow on the files of T14 is D hold fall of sg13g2_dfrbp_1 at (0.25, 0.2296) ns, +1.27 ps against 2.15 ps, 0.13 ps inside the bound less the error. The study at slow cost 194.5 + 26.0 + 56.1 CPU min before refinement and 100.7 + 0.5 + 9.8 after it, against 460 + 48 CPU min for T13 and T14.
 
 12 Timed paths
 ==============
@@ -1600,7 +1627,7 @@ Run TP8, on the refined files of T12 (section 11.8), gave the figures below for 
 
 Every arrival lies above ngspice's value, by 0.36 % on the heavily loaded net to 3.91 % on the lightly loaded ones, as the clock-to-output tables do at small loads. OpenSTA's smallest period lies 2.29 % below ngspice's. At the passing period tap_reg/Q is not delayed (run TP3), so the difference lies in the setup time, 0.2094 ns in place against 0.1964 ns from the table at a data transition of 0.215 ns. That data edge is the waveform of tap_reg/Q under 0.1 pF rather than the straight ramp of the characterisation, and its transition lies between grid points of the table; section 12.1 splits the 13 ps between the two. At one endpoint the arrival, the period and the hold slack are also worked by hand from the subset's tables (``tests/test_timed_paths.py``), and the ngspice arrival there is held within 2 % of the clock-to-output table, closer than the 10 % between its rise and fall values.
 
-Run TP7, on the files of T11, gave the figures below for slow_1p08V_125C, from ``reports/timed_paths.slow_1p08V_125C.txt``. All 26 figures lie within their bounds.
+Run TP9, on the refined files of T14 (section 11.8), gave the figures below for slow_1p08V_125C, from ``reports/timed_paths.slow_1p08V_125C.txt``. All 26 figures lie within their bounds. Against TP7, on the files of T11, the arrivals and the hold figures are unchanged, and the smallest period and the setup time in place at bank0/D moved by 0.6 ps in both programs, so their differences are unchanged.
 
 .. list-table::
    :header-rows: 1
@@ -1619,8 +1646,8 @@ Run TP7, on the files of T11, gave the figures below for slow_1p08V_125C, from `
      - 27.2
    * - smallest period
      - tap_reg/Q to bank0/D
-     - 0.8082
-     - 0.8335
+     - 0.8088
+     - 0.8341
      - -25.3
      - 83.4
    * - hold
@@ -1637,8 +1664,8 @@ Run TP7, on the files of T11, gave the figures below for slow_1p08V_125C, from `
      - 27.0
    * - setup time in place
      - bank0/D rise
-     - 0.3346
-     - 0.3617
+     - 0.3352
+     - 0.3623
      - -27.1
      - 36.2
    * - hold time in place
@@ -1654,12 +1681,12 @@ Run TP7, on the files of T11, gave the figures below for slow_1p08V_125C, from `
      - +1.6
      - 5.0
 
-The worst figure at slow is the setup time in place at bank0/D rise, 7.50 % of ngspice's value against the 10 % bound. The period and the setup time in place differ by about twice as many ps as at typ (-25.3 and -27.1 ps against -11.7 and -13.0 ps), which is 3.03 % and 7.50 % of ngspice's value against 2.29 % and 6.21 % (runs TP7 and TP6; 6.23 % at typ in run TP2, and the same figures at slow in run TP5).
+The worst figure at slow is the setup time in place at bank0/D rise, 7.49 % of ngspice's value against the 10 % bound (7.50 % in TP7). The period and the setup time in place differ by about twice as many ps as at typ (-25.3 and -27.1 ps against -11.7 and -13.0 ps), which is 3.03 % and 7.49 % of ngspice's value against 2.29 % and 6.20 % (runs TP9 and TP8; at typ 6.23 % in run TP2 and 6.21 % in TP6, and at slow 7.50 % in runs TP5 and TP7).
 
 12.1 The setup time in place split
 ----------------------------------
 
-``bin/lutra setup-split`` splits the setup time in place at bank0/D rise, the figure of least margin at both corners, into a table part and a waveform part. It reads from OpenSTA the CLK and D transitions that the check applies, interpolates the setup table there as OpenSTA does, and searches sg13g2_dfrbp_1 alone on linear ramps of those two transitions, at its constraint load, by the search of section 4 under the corner's settings. The table part is the interpolated table less that direct value, and the waveform part is the direct value less ngspice's figure in place. The two add up to OpenSTA's figure less ngspice's within the 0.05 ps of the report's rounding, which the command checks. Runs SP1 (typ, on the timed paths of TP6) and SP2 (slow, on TP7) gave the figures below, and SP3 split the typ figure again on the timed paths of TP8, on the refined files of T12 (section 11.8); ``reports/setup_split.CORNER.txt`` holds SP3 and SP2.
+``bin/lutra setup-split`` splits the setup time in place at bank0/D rise, the figure of least margin at both corners, into a table part and a waveform part. It reads from OpenSTA the CLK and D transitions that the check applies, interpolates the setup table there as OpenSTA does, and searches sg13g2_dfrbp_1 alone on linear ramps of those two transitions, at its constraint load, by the search of section 4 under the corner's settings. The table part is the interpolated table less that direct value, and the waveform part is the direct value less ngspice's figure in place. The two add up to OpenSTA's figure less ngspice's within the 0.05 ps of the report's rounding, which the command checks. Runs SP1 (typ, on the timed paths of TP6) and SP2 (slow, on TP7) gave the figures below, and SP3 and SP4 split the figure again on the timed paths of TP8 and TP9, on the refined files of T12 (typ) and T14 (slow) (section 11.8); ``reports/setup_split.CORNER.txt`` holds SP3 and SP4.
 
 .. list-table::
    :header-rows: 1
@@ -1667,37 +1694,45 @@ The worst figure at slow is the setup time in place at bank0/D rise, 7.50 % of n
    * - Figure
      - typ_1p20V_25C (SP1, files of T10)
      - typ_1p20V_25C (SP3, files of T12)
-     - slow_1p08V_125C (SP2)
+     - slow_1p08V_125C (SP2, files of T11)
+     - slow_1p08V_125C (SP4, files of T14)
    * - CLK and D transitions at bank0
      - 0.0186 and 0.2152 ns
      - 0.0186 and 0.2152 ns
+     - 0.0186 and 0.3321 ns
      - 0.0186 and 0.3321 ns
    * - setup table, interpolated as OpenSTA does
      - 0.195875 ns
      - 0.196366 ns
      - 0.334566 ns
+     - 0.335207 ns
    * - direct search on linear ramps
      - 0.196500 ns
      - 0.196500 ns
+     - 0.335500 ns
      - 0.335500 ns
    * - ngspice in place
      - 0.2089 ns
      - 0.2094 ns
      - 0.3617 ns
+     - 0.3623 ns
    * - table part, table less direct
      - -0.62 ps
      - -0.13 ps
      - -0.93 ps
+     - -0.29 ps
    * - waveform part, direct less ngspice
      - -12.40 ps
      - -12.90 ps
      - -26.20 ps
+     - -26.80 ps
    * - period bisection interval of the in-place figure
      - 3.9 ps
      - 3.9 ps
      - 6.4 ps
+     - 6.3 ps
 
-The table part is within 1 ps at both corners: at bank0's transitions the table reads what a direct search finds, and the low readings between grid points of section 11.2 do not reach this point. Almost all of the difference is the waveform part. ngspice's in-place figure comes from a period bisection that passes at its upper end, so it may lie up to the bisection interval above the true figure, and the waveform part lies between -12.9 and -9.0 ps at typ (SP3) and between -26.2 and -19.8 ps at slow. The refined grid of T12 brought the table part at typ from -0.62 to -0.13 ps; ngspice's figure moved by 0.5 ps with the start of its bisection, which follows OpenSTA's period, so the waveform part grew by as much. It holds what a linear ramp at the characterisation's load leaves out: the shape of tap_reg/Q as it drives 0.1 pF, the design's loads on bank0's outputs, and capture judged for every register at a clock period. How it divides among these was not measured. A D pin that a slow, heavily loaded net drives therefore needs more setup than the library gives at its transition, by about 6 % (typ) and 7.5 % (slow) of the setup time here, inside the 10 % bound of the timed paths, and the README says so in its section on OpenSTA.
+The table part is within 1 ps at both corners, before and after the refinement: at bank0's transitions the table reads what a direct search finds, and the low readings between grid points of section 11.2 do not reach this point. Almost all of the difference is the waveform part. ngspice's in-place figure comes from a period bisection that passes at its upper end, so it may lie up to the bisection interval above the true figure, and the waveform part lies between -12.9 and -9.0 ps at typ (SP3) and between -26.8 and -20.5 ps at slow (SP4). The refined grids brought the table part from -0.62 to -0.13 ps at typ (T12) and from -0.93 to -0.29 ps at slow (T14); ngspice's figure moved by 0.5 and 0.6 ps with the start of its bisection, which follows OpenSTA's period, so the waveform part grew by as much. It holds what a linear ramp at the characterisation's load leaves out: the shape of tap_reg/Q as it drives 0.1 pF, the design's loads on bank0's outputs, and capture judged for every register at a clock period. How it divides among these was not measured. A D pin that a slow, heavily loaded net drives therefore needs more setup than the library gives at its transition, by about 6 % (typ) and 7.5 % (slow) of the setup time here, inside the 10 % bound of the timed paths, and the README says so in its section on OpenSTA.
 
 13 Slow corner
 ==============
@@ -1726,12 +1761,14 @@ Each table of the slow corner started from its refined typ grid, written to ``gr
      - 136 and 132 searches, 333 CPU s, no group left out
    * - T9
      - both cells on the grids that S8 and S11 refined, the cache of the runs before
-     - 610 and 623 searches, 530 CPU s, nearly all from the cache, no group left out; the committed files
+     - 610 and 623 searches, 530 CPU s, nearly all from the cache, no group left out; the committed files until T11
+
+Run T11 characterised the corner again on the chosen transient settings (section 4.2), and runs T13 and T14 on the grids that the study under the simulation error refined (section 11.8). The committed files are those of T14.
 
 13.2 Study passes
 -----------------
 
-The study of section 11 ran at slow on every group. The passes are listed below. A pass with ``--reuse`` reads the points of the earlier runs that are still midpoints and searches only the new ones, and S11 studied the D hold tables of sg13g2_dfrbp_1 alone (``--only``), since T7 had left them out of the files that S8 judged.
+The study of section 11 ran at slow on every group. The first passes, on the files before the chosen transient settings, are listed below; runs S18, S20 and S27 to S35 studied the corner again under the simulation error (sections 11.2 and 11.8). A pass with ``--reuse`` reads the points of the earlier runs that are still midpoints and searches only the new ones, and S11 studied the D hold tables of sg13g2_dfrbp_1 alone (``--only``), since T7 had left them out of the files that S8 judged.
 
 .. list-table::
    :header-rows: 1
@@ -1811,7 +1848,7 @@ The study of section 11 ran at slow on every group. The passes are listed below.
 
 The constraint passes took 671 CPU minutes, against 1,091 for the three typ passes S1 to S3, because the slow grids started from the refined typ grids, and with the pulse and delay passes the study at slow took 808 CPU minutes. The worst constraint midpoints on the written grids are the D setup fall of sg13g2_dfrbpq_2 at (1.0, 0.1241) ns, +1.95 ps, and the D hold rise of sg13g2_dfrbp_1 at (0.175, 0.0186) ns, -1.95 ps, both against 2.0 ps. The failed search of S8 (D hold rise of sg13g2_dfrbpq_2 at (0.0389, 1.0) ns) ran before the fine-step rerun was built, and S13 searched it again and found it within the bound. The pulse midpoints read -1.96 to +8.15 ps on the written grids (S12), and the delay and slew tables keep their 8 by 8 grids: 532 of the 1449 delay midpoints read more than 2 ps low, down to -9.16 ps at the Q_N rise of the RESET_B arc of sg13g2_dfrbp_1 against a 36.9 ps bound, and the slews read within -1.39 and +1.93 ps (S10, section 11.7).
 
-The grid of every table at both corners is given below. The delay and slew tables are 8 by 8 at both corners.
+The grid of every table at both corners is given below as the committed files hold it, after the refinements of section 11.8 (the files of T12 at typ and of T14 at slow). The delay and slew tables are 8 by 8 at both corners.
 
 .. list-table::
    :header-rows: 1
@@ -1820,23 +1857,23 @@ The grid of every table at both corners is given below. The delay and slew table
      - typ_1p20V_25C
      - slow_1p08V_125C
    * - sg13g2_dfrbp_1 D setup_rising rise_constraint
-     - 8 by 6
-     - 8 by 6
+     - 12 by 9
+     - 12 by 8
    * - sg13g2_dfrbp_1 D setup_rising fall_constraint
-     - 10 by 9
-     - 11 by 9
+     - 14 by 12
+     - 13 by 13
    * - sg13g2_dfrbp_1 D hold_rising rise_constraint
-     - 9 by 8
-     - 9 by 8
+     - 9 by 9
+     - 11 by 9
    * - sg13g2_dfrbp_1 D hold_rising fall_constraint
-     - 13 by 8
-     - 15 by 11
+     - 16 by 10
+     - 17 by 12
    * - sg13g2_dfrbp_1 RESET_B recovery_rising rise_constraint
-     - 8 by 6
-     - 8 by 6
+     - 9 by 7
+     - 8 by 7
    * - sg13g2_dfrbp_1 RESET_B removal_rising rise_constraint
-     - 7 by 6
-     - 7 by 6
+     - 9 by 7
+     - 8 by 7
    * - sg13g2_dfrbp_1 CLK min_pulse_width rise_constraint (high)
      - 12
      - 15
@@ -1847,39 +1884,39 @@ The grid of every table at both corners is given below. The delay and slew table
      - 16
      - 20
    * - sg13g2_dfrbpq_2 D setup_rising rise_constraint
-     - 8 by 6
-     - 8 by 6
+     - 12 by 9
+     - 12 by 8
    * - sg13g2_dfrbpq_2 D setup_rising fall_constraint
-     - 10 by 9
-     - 11 by 9
+     - 14 by 12
+     - 13 by 13
    * - sg13g2_dfrbpq_2 D hold_rising rise_constraint
-     - 9 by 8
-     - 9 by 8
+     - 9 by 9
+     - 11 by 9
    * - sg13g2_dfrbpq_2 D hold_rising fall_constraint
-     - 13 by 8
-     - 16 by 11
+     - 15 by 11
+     - 17 by 12
    * - sg13g2_dfrbpq_2 RESET_B recovery_rising rise_constraint
-     - 8 by 6
-     - 8 by 6
+     - 8 by 7
+     - 8 by 7
    * - sg13g2_dfrbpq_2 RESET_B removal_rising rise_constraint
-     - 8 by 6
+     - 10 by 6
      - 8 by 6
    * - sg13g2_dfrbpq_2 CLK min_pulse_width rise_constraint (high)
      - 12
-     - 14
+     - 15
    * - sg13g2_dfrbpq_2 CLK min_pulse_width fall_constraint (low)
      - 12
      - 12
    * - sg13g2_dfrbpq_2 RESET_B min_pulse_width fall_constraint (low)
-     - 15
+     - 16
      - 20
 
-The per-cell files at slow are 22.6 KB (sg13g2_dfrbp_1) and 17.1 KB (sg13g2_dfrbpq_2), under the 50 KB limit.
+The per-cell files are 24.2 KB (sg13g2_dfrbp_1) and 18.4 KB (sg13g2_dfrbpq_2) at typ and 24.7 KB and 18.9 KB at slow, under the 50 KB limit; on the first slow grids (T9) they were 22.6 KB and 17.1 KB.
 
 13.3 Accuracy
 -------------
 
-The gates of section 11 and the timed paths of section 12 run at slow as at typ, each against its own ngspice runs. Run SO8, on the files of T9, gave the figures below. The unseen points are those of run U6, also on the files of T9.
+The gates of section 11 and the timed paths of section 12 run at slow as at typ, each against its own ngspice runs. Run SO8, on the files of T9, gave the figures below. The unseen points are those of run U6, also on the files of T9. The figures on the committed files, those of T14, are given by runs U9, SO11 and TP9 in section 11.8.
 
 .. list-table::
    :header-rows: 1

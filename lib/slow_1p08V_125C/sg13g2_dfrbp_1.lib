@@ -300,39 +300,43 @@ library (lutra_slow_1p08V_125C) {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (lutra_constraint) {
-          index_1 ("0.0186, 0.0593, 0.1000, 0.2500, 0.4000, 0.8000, 1.2000, 1.8537, 2.5074");
-          index_2 ("0.0186, 0.1593, 0.3000, 0.4750, 0.6500, 1.0000, 1.7537, 2.5074");
+          index_1 ("0.0186, 0.0593, 0.1000, 0.1375, 0.1750, 0.2500, 0.4000, 0.8000, 1.2000, 1.8537, 2.5074");
+          index_2 ("0.0186, 0.0890, 0.1593, 0.3000, 0.4750, 0.6500, 1.0000, 1.7537, 2.5074");
           values ( \
-            "-0.0595, -0.1122, -0.1517, -0.1885, -0.2180, -0.2632, -0.3300, -0.3747", \
-            "-0.0500, -0.1032, -0.1440, -0.1810, -0.2107, -0.2572, -0.3255, -0.3722", \
-            "-0.0405, -0.0940, -0.1367, -0.1740, -0.2040, -0.2510, -0.3207, -0.3690", \
-            "-0.0235, -0.0772, -0.1260, -0.1720, -0.2077, -0.2600, -0.3352, -0.3882", \
-            "-0.0125, -0.0665, -0.1160, -0.1647, -0.2047, -0.2680, -0.3585, -0.4167", \
-            "0.0108, -0.0430, -0.0932, -0.1440, -0.1855, -0.2537, -0.3625, -0.4422", \
-            "0.0300, -0.0237, -0.0737, -0.1252, -0.1672, -0.2365, -0.3480, -0.4320", \
-            "0.0563, 0.0030, -0.0470, -0.0990, -0.1415, -0.2110, -0.3237, -0.4100", \
-            "0.0785, 0.0253, -0.0245, -0.0767, -0.1195, -0.1890, -0.3022, -0.3890" \
+            "-0.0595, -0.0865, -0.1122, -0.1517, -0.1885, -0.2180, -0.2632, -0.3300, -0.3747", \
+            "-0.0500, -0.0770, -0.1032, -0.1440, -0.1810, -0.2107, -0.2572, -0.3255, -0.3722", \
+            "-0.0405, -0.0677, -0.0940, -0.1367, -0.1740, -0.2040, -0.2510, -0.3207, -0.3690", \
+            "-0.0342, -0.0612, -0.0880, -0.1325, -0.1710, -0.2012, -0.2487, -0.3200, -0.3692", \
+            "-0.0300, -0.0570, -0.0837, -0.1302, -0.1717, -0.2027, -0.2510, -0.3235, -0.3742", \
+            "-0.0235, -0.0505, -0.0772, -0.1260, -0.1720, -0.2077, -0.2600, -0.3352, -0.3882", \
+            "-0.0125, -0.0395, -0.0665, -0.1160, -0.1647, -0.2047, -0.2680, -0.3585, -0.4167", \
+            "0.0108, -0.0162, -0.0430, -0.0932, -0.1440, -0.1855, -0.2537, -0.3625, -0.4422", \
+            "0.0300, 0.0030, -0.0237, -0.0737, -0.1252, -0.1672, -0.2365, -0.3480, -0.4320", \
+            "0.0563, 0.0295, 0.0030, -0.0470, -0.0990, -0.1415, -0.2110, -0.3237, -0.4100", \
+            "0.0785, 0.0518, 0.0253, -0.0245, -0.0767, -0.1195, -0.1890, -0.3022, -0.3890" \
           );
         }
         fall_constraint (lutra_constraint) {
-          index_1 ("0.0186, 0.0593, 0.1000, 0.1750, 0.2500, 0.4000, 0.6000, 0.8000, 1.0000, 1.2000, 1.5269, 1.8537, 2.1806, 2.3440, 2.5074");
-          index_2 ("0.0186, 0.0890, 0.1593, 0.3000, 0.4750, 0.6500, 0.8250, 1.0000, 1.3769, 1.7537, 2.5074");
+          index_1 ("0.0186, 0.0593, 0.1000, 0.1750, 0.2500, 0.3250, 0.4000, 0.5000, 0.6000, 0.8000, 1.0000, 1.2000, 1.5269, 1.8537, 2.1806, 2.3440, 2.5074");
+          index_2 ("0.0186, 0.0890, 0.1593, 0.3000, 0.3875, 0.4750, 0.6500, 0.8250, 1.0000, 1.3769, 1.7537, 2.5074");
           values ( \
-            "-0.0265, -0.0585, -0.0895, -0.1425, -0.1900, -0.2252, -0.2535, -0.2775, -0.3200, -0.3547, -0.4102", \
-            "-0.0112, -0.0425, -0.0735, -0.1277, -0.1777, -0.2152, -0.2452, -0.2705, -0.3152, -0.3515, -0.4097", \
-            "0.0033, -0.0277, -0.0585, -0.1140, -0.1662, -0.2067, -0.2395, -0.2670, -0.3147, -0.3532, -0.4145", \
-            "0.0278, -0.0032, -0.0337, -0.0900, -0.1450, -0.1890, -0.2260, -0.2575, -0.3127, -0.3565, -0.4250", \
-            "0.0483, 0.0170, -0.0135, -0.0700, -0.1262, -0.1722, -0.2115, -0.2452, -0.3060, -0.3550, -0.4320", \
-            "0.0813, 0.0500, 0.0195, -0.0375, -0.0952, -0.1432, -0.1847, -0.2210, -0.2875, -0.3425, -0.4312", \
-            "0.1160, 0.0845, 0.0540, -0.0030, -0.0620, -0.1112, -0.1542, -0.1925, -0.2630, -0.3220, -0.4187", \
-            "0.1443, 0.1128, 0.0820, 0.0250, -0.0347, -0.0847, -0.1287, -0.1680, -0.2412, -0.3030, -0.4045", \
-            "0.1683, 0.1368, 0.1060, 0.0490, -0.0112, -0.0620, -0.1065, -0.1465, -0.2215, -0.2852, -0.3907", \
-            "0.1895, 0.1580, 0.1273, 0.0703, 0.0098, -0.0415, -0.0867, -0.1272, -0.2035, -0.2685, -0.3770", \
-            "0.2200, 0.1888, 0.1580, 0.1010, 0.0400, -0.0117, -0.0575, -0.0987, -0.1767, -0.2435, -0.3555", \
-            "0.2468, 0.2158, 0.1848, 0.1283, 0.0670, 0.0148, -0.0315, -0.0732, -0.1522, -0.2202, -0.3350", \
-            "0.2710, 0.2400, 0.2093, 0.1528, 0.0915, 0.0388, -0.0077, -0.0497, -0.1297, -0.1985, -0.3150", \
-            "0.2823, 0.2515, 0.2208, 0.1643, 0.1030, 0.0503, 0.0035, -0.0387, -0.1187, -0.1882, -0.3055", \
-            "0.2933, 0.2623, 0.2318, 0.1753, 0.1140, 0.0613, 0.0145, -0.0280, -0.1085, -0.1780, -0.2960" \
+            "-0.0265, -0.0585, -0.0895, -0.1425, -0.1682, -0.1900, -0.2252, -0.2535, -0.2775, -0.3200, -0.3547, -0.4102", \
+            "-0.0112, -0.0425, -0.0735, -0.1277, -0.1547, -0.1777, -0.2152, -0.2452, -0.2705, -0.3152, -0.3515, -0.4097", \
+            "0.0033, -0.0277, -0.0585, -0.1140, -0.1417, -0.1662, -0.2067, -0.2395, -0.2670, -0.3147, -0.3532, -0.4145", \
+            "0.0278, -0.0032, -0.0337, -0.0900, -0.1190, -0.1450, -0.1890, -0.2260, -0.2575, -0.3127, -0.3565, -0.4250", \
+            "0.0483, 0.0170, -0.0135, -0.0700, -0.0997, -0.1262, -0.1722, -0.2115, -0.2452, -0.3060, -0.3550, -0.4320", \
+            "0.0658, 0.0345, 0.0040, -0.0527, -0.0830, -0.1100, -0.1572, -0.1975, -0.2330, -0.2972, -0.3497, -0.4335", \
+            "0.0813, 0.0500, 0.0195, -0.0375, -0.0680, -0.0952, -0.1432, -0.1847, -0.2210, -0.2875, -0.3425, -0.4312", \
+            "0.0998, 0.0683, 0.0378, -0.0192, -0.0500, -0.0775, -0.1265, -0.1687, -0.2062, -0.2747, -0.3322, -0.4252", \
+            "0.1160, 0.0845, 0.0540, -0.0030, -0.0340, -0.0620, -0.1112, -0.1542, -0.1925, -0.2630, -0.3220, -0.4187", \
+            "0.1443, 0.1128, 0.0820, 0.0250, -0.0065, -0.0347, -0.0847, -0.1287, -0.1680, -0.2412, -0.3030, -0.4045", \
+            "0.1683, 0.1368, 0.1060, 0.0490, 0.0175, -0.0112, -0.0620, -0.1065, -0.1465, -0.2215, -0.2852, -0.3907", \
+            "0.1895, 0.1580, 0.1273, 0.0703, 0.0385, 0.0098, -0.0415, -0.0867, -0.1272, -0.2035, -0.2685, -0.3770", \
+            "0.2200, 0.1888, 0.1580, 0.1010, 0.0693, 0.0400, -0.0117, -0.0575, -0.0987, -0.1767, -0.2435, -0.3555", \
+            "0.2468, 0.2158, 0.1848, 0.1283, 0.0963, 0.0670, 0.0148, -0.0315, -0.0732, -0.1522, -0.2202, -0.3350", \
+            "0.2710, 0.2400, 0.2093, 0.1528, 0.1208, 0.0915, 0.0388, -0.0077, -0.0497, -0.1297, -0.1985, -0.3150", \
+            "0.2823, 0.2515, 0.2208, 0.1643, 0.1323, 0.1030, 0.0503, 0.0035, -0.0387, -0.1187, -0.1882, -0.3055", \
+            "0.2933, 0.2623, 0.2318, 0.1753, 0.1435, 0.1140, 0.0613, 0.0145, -0.0280, -0.1085, -0.1780, -0.2960" \
           );
         }
       }
@@ -340,34 +344,40 @@ library (lutra_slow_1p08V_125C) {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (lutra_constraint) {
-          index_1 ("0.0186, 0.1000, 0.2500, 0.4000, 0.8000, 1.2000, 1.8537, 2.5074");
-          index_2 ("0.0186, 0.1593, 0.3000, 0.6500, 1.0000, 2.5074");
+          index_1 ("0.0186, 0.1000, 0.2500, 0.3250, 0.4000, 0.8000, 1.0000, 1.2000, 1.5269, 1.8537, 2.1806, 2.5074");
+          index_2 ("0.0186, 0.1593, 0.3000, 0.4750, 0.6500, 1.0000, 1.7537, 2.5074");
           values ( \
-            "0.2115, 0.2673, 0.3233, 0.4463, 0.5443, 0.8358", \
-            "0.1740, 0.2298, 0.2860, 0.4090, 0.5058, 0.7940", \
-            "0.1380, 0.1940, 0.2495, 0.3683, 0.4620, 0.7418", \
-            "0.1175, 0.1728, 0.2275, 0.3430, 0.4338, 0.7060", \
-            "0.0805, 0.1353, 0.1885, 0.2985, 0.3843, 0.6423", \
-            "0.0525, 0.1070, 0.1595, 0.2668, 0.3495, 0.5983", \
-            "0.0165, 0.0708, 0.1225, 0.2270, 0.3068, 0.5458", \
-            "-0.0122, 0.0418, 0.0935, 0.1963, 0.2745, 0.5073" \
+            "0.2115, 0.2673, 0.3233, 0.3883, 0.4463, 0.5443, 0.7080, 0.8358", \
+            "0.1740, 0.2298, 0.2860, 0.3513, 0.4090, 0.5058, 0.6678, 0.7940", \
+            "0.1380, 0.1940, 0.2495, 0.3128, 0.3683, 0.4620, 0.6190, 0.7418", \
+            "0.1268, 0.1825, 0.2375, 0.3000, 0.3545, 0.4465, 0.6013, 0.7223", \
+            "0.1175, 0.1728, 0.2275, 0.2893, 0.3430, 0.4338, 0.5863, 0.7060", \
+            "0.0805, 0.1353, 0.1885, 0.2475, 0.2985, 0.3843, 0.5285, 0.6423", \
+            "0.0658, 0.1205, 0.1733, 0.2313, 0.2815, 0.3655, 0.5070, 0.6185", \
+            "0.0525, 0.1070, 0.1595, 0.2170, 0.2668, 0.3495, 0.4885, 0.5983", \
+            "0.0333, 0.0878, 0.1398, 0.1965, 0.2453, 0.3265, 0.4625, 0.5698", \
+            "0.0165, 0.0708, 0.1225, 0.1788, 0.2270, 0.3068, 0.4405, 0.5458", \
+            "0.0013, 0.0555, 0.1073, 0.1630, 0.2108, 0.2895, 0.4215, 0.5253", \
+            "-0.0122, 0.0418, 0.0935, 0.1488, 0.1963, 0.2745, 0.4048, 0.5073" \
           );
         }
         fall_constraint (lutra_constraint) {
-          index_1 ("0.0186, 0.1000, 0.2500, 0.4000, 0.6000, 0.8000, 1.2000, 1.5269, 1.8537, 2.1806, 2.5074");
-          index_2 ("0.0186, 0.0890, 0.1593, 0.3000, 0.4750, 0.6500, 1.0000, 1.7537, 2.5074");
+          index_1 ("0.0186, 0.1000, 0.2500, 0.4000, 0.5000, 0.6000, 0.8000, 1.0000, 1.2000, 1.5269, 1.8537, 2.1806, 2.5074");
+          index_2 ("0.0186, 0.0538, 0.0890, 0.1241, 0.1593, 0.2296, 0.3000, 0.4750, 0.6500, 1.0000, 1.3769, 1.7537, 2.5074");
           values ( \
-            "0.1968, 0.2283, 0.2600, 0.3218, 0.3920, 0.4550, 0.5615, 0.7398, 0.8808", \
-            "0.1578, 0.1893, 0.2210, 0.2828, 0.3533, 0.4168, 0.5230, 0.7003, 0.8398", \
-            "0.0970, 0.1285, 0.1605, 0.2230, 0.2938, 0.3578, 0.4650, 0.6418, 0.7795", \
-            "0.0545, 0.0860, 0.1183, 0.1805, 0.2513, 0.3155, 0.4230, 0.6005, 0.7383", \
-            "0.0108, 0.0423, 0.0743, 0.1363, 0.2068, 0.2710, 0.3788, 0.5575, 0.6958", \
-            "-0.0247, 0.0068, 0.0385, 0.1000, 0.1700, 0.2343, 0.3423, 0.5218, 0.6608", \
-            "-0.0817, -0.0502, -0.0187, 0.0418, 0.1113, 0.1750, 0.2830, 0.4635, 0.6040", \
-            "-0.1197, -0.0882, -0.0570, 0.0033, 0.0720, 0.1358, 0.2435, 0.4243, 0.5655", \
-            "-0.1527, -0.1215, -0.0902, -0.0302, 0.0383, 0.1015, 0.2090, 0.3900, 0.5318", \
-            "-0.1822, -0.1507, -0.1195, -0.0600, 0.0083, 0.0713, 0.1785, 0.3595, 0.5018", \
-            "-0.2087, -0.1775, -0.1462, -0.0867, -0.0187, 0.0438, 0.1508, 0.3318, 0.4743" \
+            "0.1968, 0.2123, 0.2283, 0.2440, 0.2600, 0.2913, 0.3218, 0.3920, 0.4550, 0.5615, 0.6570, 0.7398, 0.8808", \
+            "0.1578, 0.1733, 0.1893, 0.2050, 0.2210, 0.2523, 0.2828, 0.3533, 0.4168, 0.5230, 0.6180, 0.7003, 0.8398", \
+            "0.0970, 0.1128, 0.1285, 0.1445, 0.1605, 0.1923, 0.2230, 0.2938, 0.3578, 0.4650, 0.5600, 0.6418, 0.7795", \
+            "0.0545, 0.0703, 0.0860, 0.1023, 0.1183, 0.1498, 0.1805, 0.2513, 0.3155, 0.4230, 0.5185, 0.6005, 0.7383", \
+            "0.0313, 0.0470, 0.0628, 0.0788, 0.0948, 0.1265, 0.1570, 0.2278, 0.2920, 0.3995, 0.4955, 0.5778, 0.7158", \
+            "0.0108, 0.0265, 0.0423, 0.0583, 0.0743, 0.1058, 0.1363, 0.2068, 0.2710, 0.3788, 0.4750, 0.5575, 0.6958", \
+            "-0.0247, -0.0090, 0.0068, 0.0228, 0.0385, 0.0698, 0.1000, 0.1700, 0.2343, 0.3423, 0.4388, 0.5218, 0.6608", \
+            "-0.0550, -0.0392, -0.0235, -0.0077, 0.0080, 0.0390, 0.0690, 0.1388, 0.2028, 0.3108, 0.4075, 0.4908, 0.6308", \
+            "-0.0817, -0.0660, -0.0502, -0.0345, -0.0187, 0.0120, 0.0418, 0.1113, 0.1750, 0.2830, 0.3800, 0.4635, 0.6040", \
+            "-0.1197, -0.1040, -0.0882, -0.0727, -0.0570, -0.0262, 0.0033, 0.0720, 0.1358, 0.2435, 0.3405, 0.4243, 0.5655", \
+            "-0.1527, -0.1372, -0.1215, -0.1057, -0.0902, -0.0595, -0.0302, 0.0383, 0.1015, 0.2090, 0.3060, 0.3900, 0.5318", \
+            "-0.1822, -0.1665, -0.1507, -0.1352, -0.1195, -0.0890, -0.0600, 0.0083, 0.0713, 0.1785, 0.2755, 0.3595, 0.5018", \
+            "-0.2087, -0.1930, -0.1775, -0.1617, -0.1462, -0.1157, -0.0867, -0.0187, 0.0438, 0.1508, 0.2478, 0.3318, 0.4743" \
           );
         }
       }
@@ -382,16 +392,16 @@ library (lutra_slow_1p08V_125C) {
         timing_type : recovery_rising;
         rise_constraint (lutra_constraint) {
           index_1 ("0.0186, 0.1000, 0.2500, 0.4000, 0.8000, 1.2000, 1.8537, 2.5074");
-          index_2 ("0.0186, 0.1593, 0.3000, 0.6500, 1.0000, 2.5074");
+          index_2 ("0.0186, 0.1593, 0.3000, 0.6500, 1.0000, 1.7537, 2.5074");
           values ( \
-            "0.2260, 0.2820, 0.3353, 0.4550, 0.5535, 0.8698", \
-            "0.1885, 0.2445, 0.2978, 0.4175, 0.5155, 0.8300", \
-            "0.1528, 0.2088, 0.2615, 0.3783, 0.4738, 0.7818", \
-            "0.1320, 0.1878, 0.2403, 0.3545, 0.4478, 0.7498", \
-            "0.0953, 0.1508, 0.2023, 0.3133, 0.4030, 0.6940", \
-            "0.0675, 0.1228, 0.1740, 0.2835, 0.3710, 0.6558", \
-            "0.0315, 0.0865, 0.1375, 0.2458, 0.3318, 0.6095", \
-            "0.0028, 0.0578, 0.1088, 0.2163, 0.3013, 0.5745" \
+            "0.2260, 0.2820, 0.3353, 0.4550, 0.5535, 0.7260, 0.8698", \
+            "0.1885, 0.2445, 0.2978, 0.4175, 0.5155, 0.6870, 0.8300", \
+            "0.1528, 0.2088, 0.2615, 0.3783, 0.4738, 0.6415, 0.7818", \
+            "0.1320, 0.1878, 0.2403, 0.3545, 0.4478, 0.6118, 0.7498", \
+            "0.0953, 0.1508, 0.2023, 0.3133, 0.4030, 0.5608, 0.6940", \
+            "0.0675, 0.1228, 0.1740, 0.2835, 0.3710, 0.5255, 0.6558", \
+            "0.0315, 0.0865, 0.1375, 0.2458, 0.3318, 0.4823, 0.6095", \
+            "0.0028, 0.0578, 0.1088, 0.2163, 0.3013, 0.4495, 0.5745" \
           );
         }
       }
@@ -399,16 +409,17 @@ library (lutra_slow_1p08V_125C) {
         related_pin : "CLK";
         timing_type : removal_rising;
         rise_constraint (lutra_constraint) {
-          index_1 ("0.0186, 0.1000, 0.4000, 0.8000, 1.2000, 1.8537, 2.5074");
-          index_2 ("0.0186, 0.1593, 0.3000, 0.6500, 1.0000, 2.5074");
+          index_1 ("0.0186, 0.1000, 0.2500, 0.4000, 0.8000, 1.2000, 1.8537, 2.5074");
+          index_2 ("0.0186, 0.0890, 0.1593, 0.3000, 0.6500, 1.0000, 2.5074");
           values ( \
-            "-0.1747, -0.2307, -0.2840, -0.3992, -0.4905, -0.7747", \
-            "-0.1460, -0.2020, -0.2552, -0.3695, -0.4602, -0.7442", \
-            "-0.1015, -0.1570, -0.2090, -0.3190, -0.4062, -0.6830", \
-            "-0.0690, -0.1242, -0.1755, -0.2832, -0.3687, -0.6407", \
-            "-0.0452, -0.1002, -0.1512, -0.2585, -0.3427, -0.6120", \
-            "-0.0145, -0.0695, -0.1202, -0.2272, -0.3107, -0.5770", \
-            "0.0103, -0.0447, -0.0952, -0.2020, -0.2855, -0.5497" \
+            "-0.1747, -0.2035, -0.2307, -0.2840, -0.3992, -0.4905, -0.7747", \
+            "-0.1460, -0.1747, -0.2020, -0.2552, -0.3695, -0.4602, -0.7442", \
+            "-0.1190, -0.1477, -0.1750, -0.2272, -0.3387, -0.4275, -0.7072", \
+            "-0.1015, -0.1302, -0.1570, -0.2090, -0.3190, -0.4062, -0.6830", \
+            "-0.0690, -0.0977, -0.1242, -0.1755, -0.2832, -0.3687, -0.6407", \
+            "-0.0452, -0.0737, -0.1002, -0.1512, -0.2585, -0.3427, -0.6120", \
+            "-0.0145, -0.0430, -0.0695, -0.1202, -0.2272, -0.3107, -0.5770", \
+            "0.0103, -0.0182, -0.0447, -0.0952, -0.2020, -0.2855, -0.5497" \
           );
         }
       }

@@ -52,7 +52,7 @@ Four gates judge the written library, and CI fails when one misses. None of them
 
 `make report` (`bin/lutra report`) writes `reports/CORNER/CELL.md`, the error histograms against the kit per arc class and the list of misses, from the last `signoff` run, and PNG histograms to `build/reports/`. `make test` fails when the committed pages differ from the ones it writes.
 
-The interpolation study runs outside CI. `make study STUDY=S1 CORNER=typ_1p20V_25C` searches every midpoint of every constraint table of the committed files and writes `reports/CORNER/study_S1.md`. `make study STUDY=S4 GROUP=pulse` does the same for the `min_pulse_width` tables, and `GROUP=delay` simulates every midpoint of the delay and slew tables. On `bin/lutra study`, `--only PATTERN` studies the tables whose key matches, for example `'sg13g2_dfrbp_1/D/hold_rising/*'`. A point meets the bound less the corner's simulation error. `bin/lutra refine CELL... --run S1` adds the midpoints that missed to each table's own grid in `grids/CORNER.toml`, and every midpoint that reads low: more than 2 ps below the direct width for a pulse width table, and more than half its bound below the direct value for a constraint, delay or slew table. `make characterise` then uses the grids. `bin/lutra characterise CELL... --pulses-only` or `--delays-only` writes the pulse widths, or the delay and slew tables, again on their grids and keeps every other group of the file, and refuses a file made under other transient settings. Each study search stops at the pushout value, which the characterisation's whole search returns too; `--whole-search` runs the whole search, its pass-fail bracket and checks included.
+The interpolation study runs outside CI. `make study STUDY=S1 CORNER=typ_1p20V_25C` searches every midpoint of every constraint table of the committed files and writes `reports/CORNER/study_S1.md`. `make study STUDY=S4 GROUP=pulse` does the same for the `min_pulse_width` tables, and `GROUP=delay` simulates every midpoint of the delay and slew tables. On `bin/lutra study`, `--only PATTERN` studies the tables whose key matches, for example `'sg13g2_dfrbp_1/D/hold_rising/*'`. A point meets the bound less the corner's simulation error. `bin/lutra refine CELL... --run S1` adds the midpoints that missed to each table's own grid in `grids/CORNER.toml`, and every midpoint that reads low: more than 2 ps below the direct width for a pulse width table, and more than half its bound below the direct value for a constraint, delay or slew table. `make characterise` then uses the grids. On the committed files of both corners every midpoint meets its bound less the simulation error and none reads low (runs S24 to S26 at typ and S33 to S35 at slow, method datasheet, section 11.8). `bin/lutra characterise CELL... --pulses-only` or `--delays-only` writes the pulse widths, or the delay and slew tables, again on their grids and keeps every other group of the file, and refuses a file made under other transient settings. Each study search stops at the pushout value, which the characterisation's whole search returns too; `--whole-search` runs the whole search, its pass-fail bracket and checks included.
 
 ## Liberty editor
 
@@ -117,7 +117,7 @@ The data transition at second/D differs between the orders, and each table is in
 - in either order the other library's table comes within 1 ps of the printed setup time, so that the value would not tell the libraries apart (`test_setup_times_tell_the_libraries_apart`)
 - `sta` is missing, exits with an error or runs longer than 60 s
 
-The setup check at a D pin driven by a slow, heavily loaded net reads optimistic in place. In the timed-path design bank0/D is driven by tap_reg/Q under 0.1 pF, at a transition of 0.215 ns (typ) and 0.332 ns (slow), and OpenSTA's setup time there is 13.0 ps and 27.1 ps, 6.2 % and 7.5 %, below ngspice's figure in place (runs TP8 and TP7). Less than 1 ps of that is the table: a direct search on linear ramps of the same transitions finds the table's value. The rest, 12.9 ps and 26.2 ps, less up to the period bisection interval of 3.9 ps and 6.4 ps, is the waveform: the real edge under load, the design's loads and capture at a period need more setup than the linear ramp of the library (method datasheet, section 12.1; runs SP3 and SP2). An integrator whose registers capture from such nets keeps a setup margin of that size.
+The setup check at a D pin driven by a slow, heavily loaded net reads optimistic in place. In the timed-path design bank0/D is driven by tap_reg/Q under 0.1 pF, at a transition of 0.215 ns (typ) and 0.332 ns (slow), and OpenSTA's setup time there is 13.0 ps and 27.1 ps, 6.2 % and 7.5 %, below ngspice's figure in place (runs TP8 and TP9). Less than 1 ps of that is the table: a direct search on linear ramps of the same transitions finds the table's value. The rest, 12.9 ps and 26.8 ps, less up to the period bisection interval of 3.9 ps and 6.3 ps, is the waveform: the real edge under load, the design's loads and capture at a period need more setup than the linear ramp of the library (method datasheet, section 12.1; runs SP3 and SP4). An integrator whose registers capture from such nets keeps a setup margin of that size.
 
 ## Tools
 

@@ -9,8 +9,8 @@ The table below gives the figures of every arc class of the cell. Constraint cla
 
 | Class | Entries | Median error (ps) | Median absolute error (ps) | Bound (ps) |
 |---|---:|---:|---:|---:|
-| data | 384 | 6.70 | 13.36 | 79.10 |
-| async | 90 | 3.54 | 10.39 | 29.30 |
+| data | 568 | 7.83 | 12.93 | 79.10 |
+| async | 112 | 4.53 | 10.80 | 29.30 |
 | delay | 384 | -15.12 | 15.43 | n/a |
 | transition | 384 | -2.48 | 3.92 | n/a |
 | pulse | 48 | -507.93 | 507.93 | n/a |
@@ -24,33 +24,33 @@ Each class is counted by its error in ps and in percent of the kit value. A bin 
 ```text
         error (ps)  count
     [ -inf,   -50)      0
-    [  -50,   -20)     28  ###############
-    [  -20,   -10)     34  ##################
-    [  -10,    -5)     28  ###############
-    [   -5,    -2)     16  #########
-    [   -2,    -1)      7  ####
-    [   -1,     0)      9  #####
-    [    0,     1)      9  #####
-    [    1,     2)     10  ######
-    [    2,     5)     37  ###################
-    [    5,    10)     35  ##################
-    [   10,    20)     48  #########################
-    [   20,    50)     78  ########################################
-    [   50,   inf)     45  ########################
+    [  -50,   -20)     30  ##########
+    [  -20,   -10)     39  #############
+    [  -10,    -5)     37  #############
+    [   -5,    -2)     25  #########
+    [   -2,    -1)      7  ###
+    [   -1,     0)     15  #####
+    [    0,     1)     16  ######
+    [    1,     2)     11  ####
+    [    2,     5)     63  #####################
+    [    5,    10)     59  ####################
+    [   10,    20)     88  ##############################
+    [   20,    50)    121  ########################################
+    [   50,   inf)     57  ###################
 
          error (%)  count
-    [ -inf,   -50)     11  ######
-    [  -50,   -25)     13  #######
-    [  -25,   -10)     26  ##############
-    [  -10,    -5)     28  ###############
-    [   -5,    -2)     25  #############
-    [   -2,     0)     19  ##########
-    [    0,     2)     34  ##################
-    [    2,     5)     62  ################################
-    [    5,    10)     44  #######################
-    [   10,    25)     78  ########################################
-    [   25,    50)     31  ################
-    [   50,   inf)     13  #######
+    [ -inf,   -50)     11  ####
+    [  -50,   -25)     14  ######
+    [  -25,   -10)     34  #############
+    [  -10,    -5)     29  ###########
+    [   -5,    -2)     34  #############
+    [   -2,     0)     31  ############
+    [    0,     2)     50  ###################
+    [    2,     5)    105  #######################################
+    [    5,    10)     71  ##########################
+    [   10,    25)    110  ########################################
+    [   25,    50)     56  #####################
+    [   50,   inf)     23  #########
 ```
 
 ### 2.2 async
@@ -58,33 +58,33 @@ Each class is counted by its error in ps and in percent of the kit value. A bin 
 ```text
         error (ps)  count
     [ -inf,   -50)      0
-    [  -50,   -20)      6  ###############
-    [  -20,   -10)     16  ########################################
-    [  -10,    -5)      7  ##################
-    [   -5,    -2)      8  ####################
+    [  -50,   -20)      6  ############
+    [  -20,   -10)     20  ########################################
+    [  -10,    -5)      9  ##################
+    [   -5,    -2)      8  ################
     [   -2,    -1)      0
-    [   -1,     0)      2  #####
-    [    0,     1)      1  ###
-    [    1,     2)      3  ########
-    [    2,     5)      6  ###############
-    [    5,    10)     15  ######################################
-    [   10,    20)     14  ###################################
-    [   20,    50)     11  ############################
-    [   50,   inf)      1  ###
+    [   -1,     0)      3  ######
+    [    0,     1)      1  ##
+    [    1,     2)      3  ######
+    [    2,     5)      7  ##############
+    [    5,    10)     19  ######################################
+    [   10,    20)     18  ####################################
+    [   20,    50)     16  ################################
+    [   50,   inf)      2  ####
 
          error (%)  count
-    [ -inf,   -50)      3  #######
-    [  -50,   -25)      0
-    [  -25,   -10)      5  ###########
-    [  -10,    -5)     11  ########################
-    [   -5,    -2)     12  ##########################
-    [   -2,     0)      8  #################
-    [    0,     2)     10  ######################
-    [    2,     5)     19  ########################################
-    [    5,    10)     14  ##############################
-    [   10,    25)      7  ###############
+    [ -inf,   -50)      4  ######
+    [  -50,   -25)      1  ##
+    [  -25,   -10)      6  #########
+    [  -10,    -5)     12  ##################
+    [   -5,    -2)     13  ####################
+    [   -2,     0)     10  ###############
+    [    0,     2)     11  #################
+    [    2,     5)     27  ########################################
+    [    5,    10)     20  ##############################
+    [   10,    25)      7  ###########
     [   25,    50)      0
-    [   50,   inf)      1  ###
+    [   50,   inf)      1  ##
 ```
 
 ### 2.3 delay
@@ -195,38 +195,46 @@ The constraint entries below exceed the bound of their class.
 
 | Cell | Arc | Timing type | Table | Index | Own (ps) | Kit (ps) | Error (ps) |
 |---|---|---|---|---|---:|---:|---:|
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 0 8 | -320.00 | -416.93 | 96.93 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 0 9 | -354.70 | -465.66 | 110.96 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 0 10 | -410.20 | -563.13 | 152.93 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 1 8 | -315.20 | -406.39 | 91.19 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 1 9 | -351.50 | -455.74 | 104.24 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 1 10 | -409.70 | -554.45 | 144.75 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 2 8 | -314.70 | -395.86 | 81.16 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 2 9 | -353.20 | -445.82 | 92.62 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 2 10 | -414.50 | -545.76 | 131.26 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 3 10 | -425.00 | -529.76 | 104.76 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 4 10 | -432.00 | -513.76 | 81.76 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 0 5 | -263.20 | -352.93 | 89.73 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 0 6 | -330.00 | -447.64 | 117.64 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 0 7 | -374.70 | -525.35 | 150.65 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 1 5 | -257.20 | -347.13 | 89.93 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 1 6 | -325.50 | -442.63 | 117.13 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 1 7 | -372.20 | -520.88 | 148.68 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 2 5 | -251.00 | -341.32 | 90.32 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 2 6 | -320.70 | -437.62 | 116.92 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 2 7 | -369.00 | -516.41 | 147.41 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 3 6 | -335.20 | -419.13 | 83.93 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 3 7 | -388.20 | -499.94 | 111.74 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 0 9 | -320.00 | -416.93 | 96.93 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 0 10 | -354.70 | -465.66 | 110.96 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 0 11 | -410.20 | -563.13 | 152.93 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 1 9 | -315.20 | -406.39 | 91.19 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 1 10 | -351.50 | -455.74 | 104.24 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 1 11 | -409.70 | -554.45 | 144.75 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 2 9 | -314.70 | -395.86 | 81.16 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 2 10 | -353.20 | -445.82 | 92.62 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 2 11 | -414.50 | -545.76 | 131.26 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 3 11 | -425.00 | -529.76 | 104.76 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 4 11 | -432.00 | -513.76 | 81.76 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 0 6 | -263.20 | -352.93 | 89.73 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 0 7 | -330.00 | -447.64 | 117.64 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 0 8 | -374.70 | -525.35 | 150.65 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 1 6 | -257.20 | -347.13 | 89.93 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 1 7 | -325.50 | -442.63 | 117.13 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 1 8 | -372.20 | -520.88 | 148.68 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 2 6 | -251.00 | -341.32 | 90.32 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 2 7 | -320.70 | -437.62 | 116.92 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 2 8 | -369.00 | -516.41 | 147.41 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 3 6 | -248.70 | -335.97 | 87.27 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 3 7 | -320.00 | -433.00 | 113.00 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 3 8 | -369.20 | -512.29 | 143.09 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 4 6 | -251.00 | -330.62 | 79.62 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 4 7 | -323.50 | -428.38 | 104.88 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 4 8 | -374.20 | -508.17 | 133.97 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 5 7 | -335.20 | -419.13 | 83.93 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 5 8 | -388.20 | -499.94 | 111.74 |
 | sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 0 4 | 553.50 | 517.71 | 35.79 |
-| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 0 5 | 869.80 | 803.28 | 66.52 |
-| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 1 5 | 830.00 | 783.96 | 46.04 |
-| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 2 5 | 781.80 | 748.34 | 33.46 |
-| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 3 5 | 749.80 | 712.73 | 37.07 |
-| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 4 5 | 694.00 | 659.28 | 34.72 |
-| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 5 5 | 655.80 | 622.87 | 32.93 |
-| sg13g2_dfrbp_1 | CLK-RESET_B | removal_rising | rise_constraint | 4 5 | -612.00 | -580.12 | -31.88 |
-| sg13g2_dfrbp_1 | CLK-RESET_B | removal_rising | rise_constraint | 5 5 | -577.00 | -545.71 | -31.29 |
-| sg13g2_dfrbp_1 | CLK-RESET_B | removal_rising | rise_constraint | 6 5 | -549.70 | -513.57 | -36.13 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 0 5 | 726.00 | 669.39 | 56.61 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 0 6 | 869.80 | 803.28 | 66.52 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 1 5 | 687.00 | 650.95 | 36.05 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 1 6 | 830.00 | 783.96 | 46.04 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 2 6 | 781.80 | 748.34 | 33.46 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 3 6 | 749.80 | 712.73 | 37.07 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 4 6 | 694.00 | 659.28 | 34.72 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 5 6 | 655.80 | 622.87 | 32.93 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | removal_rising | rise_constraint | 5 6 | -612.00 | -580.12 | -31.88 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | removal_rising | rise_constraint | 6 6 | -577.00 | -545.71 | -31.29 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | removal_rising | rise_constraint | 7 6 | -549.70 | -513.57 | -36.13 |
 
 ## 4 Groups left out
 

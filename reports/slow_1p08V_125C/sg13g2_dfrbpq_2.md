@@ -9,11 +9,11 @@ The table below gives the figures of every arc class of the cell. Constraint cla
 
 | Class | Entries | Median error (ps) | Median absolute error (ps) | Bound (ps) |
 |---|---:|---:|---:|---:|
-| data | 395 | 3.20 | 14.15 | 79.10 |
-| async | 96 | 0.94 | 8.96 | 29.30 |
+| data | 568 | 4.29 | 12.06 | 79.10 |
+| async | 104 | 1.93 | 9.59 | 29.30 |
 | delay | 192 | -25.56 | 25.56 | n/a |
 | transition | 192 | -3.84 | 3.84 | n/a |
-| pulse | 46 | -457.53 | 457.53 | n/a |
+| pulse | 47 | -469.29 | 469.29 | n/a |
 
 ## 2 Error histograms
 
@@ -24,33 +24,33 @@ Each class is counted by its error in ps and in percent of the kit value. A bin 
 ```text
         error (ps)  count
     [ -inf,   -50)      0
-    [  -50,   -20)     41  ####################
-    [  -20,   -10)     43  #####################
-    [  -10,    -5)     33  ################
-    [   -5,    -2)     21  ###########
-    [   -2,    -1)     11  ######
-    [   -1,     0)     13  #######
-    [    0,     1)     10  #####
-    [    1,     2)     15  ########
-    [    2,     5)     22  ###########
-    [    5,    10)     28  ##############
-    [   10,    20)     47  #######################
-    [   20,    50)     83  ########################################
-    [   50,   inf)     28  ##############
+    [  -50,   -20)     44  ################
+    [  -20,   -10)     53  ###################
+    [  -10,    -5)     45  ################
+    [   -5,    -2)     29  ###########
+    [   -2,    -1)     15  ######
+    [   -1,     0)     18  #######
+    [    0,     1)     13  #####
+    [    1,     2)     25  #########
+    [    2,     5)     50  ##################
+    [    5,    10)     50  ##################
+    [   10,    20)     80  ############################
+    [   20,    50)    115  ########################################
+    [   50,   inf)     31  ###########
 
          error (%)  count
-    [ -inf,   -50)     15  ########
-    [  -50,   -25)     17  ########
-    [  -25,   -10)     37  ##################
-    [  -10,    -5)     35  #################
-    [   -5,    -2)     31  ###############
-    [   -2,     0)     27  #############
-    [    0,     2)     35  #################
-    [    2,     5)     52  #########################
-    [    5,    10)     39  ###################
-    [   10,    25)     85  ########################################
-    [   25,    50)     11  ######
-    [   50,   inf)     11  ######
+    [ -inf,   -50)     17  #######
+    [  -50,   -25)     19  #######
+    [  -25,   -10)     44  ################
+    [  -10,    -5)     42  ################
+    [   -5,    -2)     44  ################
+    [   -2,     0)     38  ##############
+    [    0,     2)     56  #####################
+    [    2,     5)    103  ######################################
+    [    5,    10)     61  #######################
+    [   10,    25)    110  ########################################
+    [   25,    50)     20  ########
+    [   50,   inf)     14  ######
 ```
 
 ### 2.2 async
@@ -68,21 +68,21 @@ Each class is counted by its error in ps and in percent of the kit value. A bin 
     [    1,     2)      4  ##########
     [    2,     5)     11  ##########################
     [    5,    10)     13  ###############################
-    [   10,    20)      8  ###################
-    [   20,    50)     10  ########################
-    [   50,   inf)      1  ###
+    [   10,    20)     10  ########################
+    [   20,    50)     15  ####################################
+    [   50,   inf)      2  #####
 
          error (%)  count
-    [ -inf,   -50)      3  ######
-    [  -50,   -25)      2  ####
-    [  -25,   -10)      3  ######
-    [  -10,    -5)     10  ##################
-    [   -5,    -2)     15  ###########################
-    [   -2,     0)     10  ##################
-    [    0,     2)     16  ############################
-    [    2,     5)     23  ########################################
-    [    5,    10)     11  ####################
-    [   10,    25)      2  ####
+    [ -inf,   -50)      3  ####
+    [  -50,   -25)      2  ###
+    [  -25,   -10)      3  ####
+    [  -10,    -5)     10  ##############
+    [   -5,    -2)     15  ####################
+    [   -2,     0)     10  ##############
+    [    0,     2)     16  ######################
+    [    2,     5)     30  ########################################
+    [    5,    10)     12  ################
+    [   10,    25)      2  ###
     [   25,    50)      0
     [   50,   inf)      1  ##
 ```
@@ -159,26 +159,26 @@ Each class is counted by its error in ps and in percent of the kit value. A bin 
 
 ```text
         error (ps)  count
-    [ -inf,   -50)     39  ########################################
-    [  -50,   -20)      3  ####
-    [  -20,   -10)      1  ##
-    [  -10,    -5)      1  ##
+    [ -inf,   -50)     40  ########################################
+    [  -50,   -20)      3  ###
+    [  -20,   -10)      1  #
+    [  -10,    -5)      1  #
     [   -5,    -2)      0
     [   -2,    -1)      0
     [   -1,     0)      0
-    [    0,     1)      1  ##
+    [    0,     1)      1  #
     [    1,     2)      0
     [    2,     5)      0
     [    5,    10)      0
     [   10,    20)      0
-    [   20,    50)      1  ##
+    [   20,    50)      1  #
     [   50,   inf)      0
 
          error (%)  count
-    [ -inf,   -50)     23  ########################################
-    [  -50,   -25)     12  #####################
-    [  -25,   -10)      6  ###########
-    [  -10,    -5)      3  ######
+    [ -inf,   -50)     24  ########################################
+    [  -50,   -25)     12  ####################
+    [  -25,   -10)      6  ##########
+    [  -10,    -5)      3  #####
     [   -5,    -2)      0
     [   -2,     0)      0
     [    0,     2)      1  ##
@@ -195,24 +195,27 @@ The constraint entries below exceed the bound of their class.
 
 | Cell | Arc | Timing type | Table | Index | Own (ps) | Kit (ps) | Error (ps) |
 |---|---|---|---|---|---:|---:|---:|
-| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 0 8 | -335.50 | -422.34 | 86.84 |
-| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 0 9 | -372.70 | -471.96 | 99.26 |
-| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 0 10 | -432.50 | -571.23 | 138.73 |
-| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 1 8 | -330.70 | -411.81 | 81.11 |
-| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 1 9 | -369.70 | -462.06 | 92.36 |
-| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 1 10 | -432.20 | -562.55 | 130.35 |
-| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 2 9 | -371.70 | -452.15 | 80.45 |
-| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 2 10 | -437.50 | -553.88 | 116.38 |
-| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 3 10 | -447.20 | -537.90 | 90.70 |
-| sg13g2_dfrbpq_2 | CLK-D | hold_rising | rise_constraint | 0 6 | -386.50 | -467.06 | 80.56 |
-| sg13g2_dfrbpq_2 | CLK-D | hold_rising | rise_constraint | 0 7 | -440.00 | -546.94 | 106.94 |
-| sg13g2_dfrbpq_2 | CLK-D | hold_rising | rise_constraint | 1 7 | -437.70 | -541.83 | 104.13 |
-| sg13g2_dfrbpq_2 | CLK-D | hold_rising | rise_constraint | 2 7 | -435.00 | -536.72 | 101.72 |
+| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 0 9 | -335.50 | -422.34 | 86.84 |
+| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 0 10 | -372.70 | -471.96 | 99.26 |
+| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 0 11 | -432.50 | -571.23 | 138.73 |
+| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 1 9 | -330.70 | -411.81 | 81.11 |
+| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 1 10 | -369.70 | -462.06 | 92.36 |
+| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 1 11 | -432.20 | -562.55 | 130.35 |
+| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 2 10 | -371.70 | -452.15 | 80.45 |
+| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 2 11 | -437.50 | -553.88 | 116.38 |
+| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 3 11 | -447.20 | -537.90 | 90.70 |
+| sg13g2_dfrbpq_2 | CLK-D | hold_rising | rise_constraint | 0 7 | -386.50 | -467.06 | 80.56 |
+| sg13g2_dfrbpq_2 | CLK-D | hold_rising | rise_constraint | 0 8 | -440.00 | -546.94 | 106.94 |
+| sg13g2_dfrbpq_2 | CLK-D | hold_rising | rise_constraint | 1 8 | -437.70 | -541.83 | 104.13 |
+| sg13g2_dfrbpq_2 | CLK-D | hold_rising | rise_constraint | 2 8 | -435.00 | -536.72 | 101.72 |
+| sg13g2_dfrbpq_2 | CLK-D | hold_rising | rise_constraint | 3 8 | -441.70 | -527.30 | 85.60 |
 | sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 0 4 | 550.00 | 517.71 | 32.29 |
-| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 0 5 | 860.00 | 800.59 | 59.41 |
-| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 1 5 | 820.80 | 781.25 | 39.55 |
-| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 3 5 | 742.30 | 709.99 | 32.31 |
-| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 4 5 | 688.50 | 658.65 | 29.85 |
+| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 0 5 | 719.50 | 668.33 | 51.17 |
+| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 0 6 | 860.00 | 800.59 | 59.41 |
+| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 1 5 | 681.00 | 649.63 | 31.37 |
+| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 1 6 | 820.80 | 781.25 | 39.55 |
+| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 3 6 | 742.30 | 709.99 | 32.31 |
+| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 4 6 | 688.50 | 658.65 | 29.85 |
 | sg13g2_dfrbpq_2 | CLK-RESET_B | removal_rising | rise_constraint | 6 5 | -571.20 | -541.42 | -29.78 |
 | sg13g2_dfrbpq_2 | CLK-RESET_B | removal_rising | rise_constraint | 7 5 | -544.00 | -507.67 | -36.33 |
 
