@@ -910,7 +910,7 @@ The table below holds every failing case found in the plan and in the builds, wi
      - Refinement from S27 and S28 (965 to 1343 constraint points) and run T13 on the new grids; on its files no midpoint misses and one reads low by half its bound (run S30, row H-19), whose related transition a second refinement added. On the files of run T14 every one of 3570 constraint midpoints meets the bound less 0.75 ps and none reads low by more than half of it (run S33), nor any pulse width midpoint by 2 ps (S34); the pending rows of the six tables are gone.
      - runs S27 to S35, T13 and T14 (``reports/slow_1p08V_125C/study_S27.md`` to ``study_S35.md``); method datasheet, section 11.8
    * - H-19
-     - The low-reading rule compares in floating point. D hold rise of sg13g2_dfrbp_1 at slow at (0.1375, 0.0186) ns reads -35.25 ps against a direct search of -34.25 ps, exactly half of its 2.00 ps bound on the search's 0.25 ps lattice, and the difference of the two values converted from ns is -1.0000000000000009 ps, so the midpoint counted as reading low by more than half its bound (run S30).
+     - The low-reading rule compares in floating point. D hold rise of sg13g2_dfrbp_1 at slow at (0.1375, 0.0186) ns reads -35.25 ps, interpolated, against a direct search of -34.25 ps, 1.00 ps low, exactly half of its 2.00 ps bound. The difference, taken in ns and converted to ps, is -1.0000000000000009 ps, so the midpoint counted as reading low by more than half its bound (run S30).
      - low
      - None in the rule: a point at exactly half the bound gains a grid point, the safe side, and costs only a characterisation. The second refinement at slow added 0.1375 ns to that table's related axis, and run T14 characterised it (48 CPU min, nearly all from the cache).
      - run S30 (``reports/slow_1p08V_125C/study_S30.md``); method datasheet, section 11.8

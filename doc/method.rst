@@ -1415,7 +1415,7 @@ One round of refinement brought every midpoint at typ within its bound less the 
 
 At slow, runs S27 (constraint), S28 (pulse width) and S29 (delay and slew) studied the files of T11 in the same way, with the 0.75 ps simulation error of the corner (``reports/slow_1p08V_125C/study_S27.md`` to ``study_S29.md``). 22 of the 2487 constraint midpoints lie outside the bound less the error: 20 read high, by +1.30 to +2.05 ps, in the D hold fall tables at a constrained transition of 0.3875 ns and in the D setup fall tables at 0.5 and 1.0 ns related, and 2 read low, the D hold rise tables of both cells at (0.175, 0.0186) ns, -2.00 ps (sg13g2_dfrbp_1) and -1.85 ps (sg13g2_dfrbpq_2). 43 constraint midpoints read low by more than half their bound, 26 of them in the setup rise tables down to -18.25 ps, as S18 found. No pulse width midpoint misses, and one reads more than 2 ps low, CLK high of sg13g2_dfrbpq_2 at 1.7518 ns, -2.11 ps. No delay or slew midpoint lies outside its bound or reads low by more than half of it (S29, 1932 simulations, 56.1 CPU min). S27 took 13064 simulations (5.3 a search) and 194.5 CPU min, and S28 1903 simulations and 26.0 CPU min, on 7 workers that shared 6 cores with a CI run for most of S27.
 
-Refinement from S27 and S28 took the slow constraint grids from 965 to 1343 points and one CLK pulse width table of sg13g2_dfrbpq_2 from 14 to 15 transitions. Run T13 characterised the corner on them, and runs S30 to S32 studied its files. One constraint midpoint of T13 then read low by half its bound: D hold rise of sg13g2_dfrbp_1 at (0.1375, 0.0186) ns, table -35.25 ps against a direct search of -34.25 ps, -1.00 ps against 2.00 ps. It is exactly half on the search's 0.25 ps lattice, and the rule compares in floating point, where the difference of the two values converted from ns comes out 1e-15 ps beyond half (design review H-19). The second refinement added that related transition, 0.1375 ns, to the table, 1352 constraint points in all. Run T14 characterised the corner again and runs S33 to S35 studied its files, where every midpoint meets its bound less 0.75 ps and none reads low by more than half of it: the rule of section 11.2 holds at slow on the files of T14.
+Refinement from S27 and S28 took the slow constraint grids from 965 to 1343 points and one CLK pulse width table of sg13g2_dfrbpq_2 from 14 to 15 transitions. Run T13 characterised the corner on them, and runs S30 to S32 studied its files. One constraint midpoint of T13 then read low by half its bound: D hold rise of sg13g2_dfrbp_1 at (0.1375, 0.0186) ns, table -35.25 ps against a direct search of -34.25 ps, -1.00 ps against 2.00 ps. That is exactly half, and the rule compares in floating point, where the difference, taken in ns and converted to ps, comes out 1e-15 ps beyond half (design review H-19). The second refinement added that related transition, 0.1375 ns, to the table, 1352 constraint points in all. Run T14 characterised the corner again and runs S33 to S35 studied its files, where every midpoint meets its bound less 0.75 ps and none reads low by more than half of it: the rule of section 11.2 holds at slow on the files of T14.
 
 .. list-table::
    :header-rows: 1
