@@ -2,7 +2,7 @@
 LUTRA design review findings
 =============================
 
-The table below holds every failing case found in the plan and in the builds, with its severity, the fix (or the reason for none) and the test or run that covers it. DR rows come from the review of the plan, R rows from the second review of the plan, B rows from the first build, and F rows from a review of the first build's changes to the plan by one reviewer who had no part in the work. L rows come from the build of the Liberty editor (build order step 2), and E rows from a review of that build by one reviewer who had no part in it, each with a failing case that was run. G rows come from the build of the accuracy gates and the grid study (build order step 3), and V rows from a review of that build by one reviewer who had no part in it, again each with a failing case that was run. M rows are mutants of seeded draws of 40 single-line mutants over ``lutra/`` that the unit tests let through, M-1 to M-9 at a review of the first build, M-10 to M-14 at a review of the landing of the Liberty editor, the accuracy gates and the first repair, M-15 to M-19 at a review of the landings of the search-cost step, the second repair and the pulse widths (seed 20261221), and M-20 to M-23 at a review of the landings of the timed paths, the third repair and the slow corner (seed 20261222). P rows are the other findings of the first of those reviews. Each M row names the test that now fails on the mutant, found by applying the mutant once to a copy of the project and running the unit tests there, or says why no output can change. S rows come from the build of the search-cost step (build order step 4), and I rows from a review of that build by one reviewer who had no part in it, each with a failing case that was run or worked through the code. C rows come from a review, by one reviewer who had no part in the work, of the split of the characterisation driver into one module for each stage and of the ``bin/lutra`` command, each with a failing case that was run. W rows come from the build of the minimum pulse widths, and X rows from a review of that build by one reviewer who had no part in it. T rows come from the build of the timed paths (build order step 5), and Y rows from a review of that build by one reviewer who had no part in it. Z rows come from the repair that put the pulse width tables under the unseen-points gate and the interpolation study, studied the delay and slew tables and added the recovery and removal second opinion, and K rows from a review of that repair by one reviewer who had no part in it. N rows come from the build of the slow corner (build order step 6), and Q rows from a review of that build by one reviewer who had no part in it. H rows come from the repair of the simulation settings, the study's judgement and the setup time in place, after a review of the landings of the timed paths, the third repair and the slow corner. A row whose part is not built yet names the build step that will cover it.
+The table below holds every failing case found in the plan and in the builds, with its severity, the fix (or the reason for none) and the test or run that covers it. DR rows come from the review of the plan, R rows from the second review of the plan, B rows from the first build, and F rows from a review of the first build's changes to the plan by one reviewer who had no part in the work. L rows come from the build of the Liberty editor (build order step 2), and E rows from a review of that build by one reviewer who had no part in it, each with a failing case that was run. G rows come from the build of the accuracy gates and the grid study (build order step 3), and V rows from a review of that build by one reviewer who had no part in it, again each with a failing case that was run. M rows are mutants of seeded draws of 40 single-line mutants over ``lutra/`` that the unit tests let through, M-1 to M-9 at a review of the first build, M-10 to M-14 at a review of the landing of the Liberty editor, the accuracy gates and the first repair, M-15 to M-19 at a review of the landings of the search-cost step, the second repair and the pulse widths (seed 20261221), M-20 to M-23 at a review of the landings of the timed paths, the third repair and the slow corner (seed 20261222), and M-24 to M-29 at a review of the accuracy repair (seed 20261223). P rows are the other findings of the first of those reviews. Each M row names the test that now fails on the mutant, found by applying the mutant once to a copy of the project and running the unit tests there, or says why no output can change. S rows come from the build of the search-cost step (build order step 4), and I rows from a review of that build by one reviewer who had no part in it, each with a failing case that was run or worked through the code. C rows come from a review, by one reviewer who had no part in the work, of the split of the characterisation driver into one module for each stage and of the ``bin/lutra`` command, each with a failing case that was run. W rows come from the build of the minimum pulse widths, and X rows from a review of that build by one reviewer who had no part in it. T rows come from the build of the timed paths (build order step 5), and Y rows from a review of that build by one reviewer who had no part in it. Z rows come from the repair that put the pulse width tables under the unseen-points gate and the interpolation study, studied the delay and slew tables and added the recovery and removal second opinion, and K rows from a review of that repair by one reviewer who had no part in it. N rows come from the build of the slow corner (build order step 6), and Q rows from a review of that build by one reviewer who had no part in it. H rows come from the repair of the simulation settings, the study's judgement and the setup time in place, after a review of the landings of the timed paths, the third repair and the slow corner. J rows come from the repair that judges every measured error over the interval or cell it stands for (the interval rule), after a review of the accuracy repair. A row whose part is not built yet names the build step that will cover it.
 
 .. list-table::
    :header-rows: 1
@@ -438,6 +438,36 @@ The table below holds every failing case found in the plan and in the builds, wi
      - low
      - A test holds that an entry read from the reference cannot be changed and hashes by value, since one entry feeds the class medians, the report pages and the measured reasons.
      - ``test_classes.py`` an entry read from the reference cannot be changed
+   * - M-24
+     - ``period_bracket[0]`` made ``period_bracket[1]`` in the period figure of ``lutra/paths/run.py``, so the failing end of the period's ngspice bracket is reported.
+     - medium
+     - A test runs the corner's path run on the committed report and netlist with fixed brackets and holds the passing end in the period row.
+     - ``test_paths.py`` period figure is the passing end of the ngspice bracket
+   * - M-25
+     - ``meets=False`` made ``meets=True`` in the row of an unseen point that was not simulated, in ``lutra/proof/unseen.py``. The miss is still counted, but the row says the point meets its bound.
+     - low
+     - A test holds the row of a point without a result as a miss that does not meet its bound.
+     - ``test_unseen_report.py`` point that was not simulated is a miss that does not meet its bound
+   * - M-26
+     - ``name.startswith("$") or entry.get("hide_name")`` made ``and`` in the net names of ``lutra/paths/design.py``, so a generated ``$`` net that is not hidden becomes a candidate name.
+     - low
+     - A test adds a generated net that is not hidden beside a public one on the same bits and holds the public name at both pins.
+     - ``test_paths.py`` generated net name gives way to the public one
+   * - M-27
+     - ``elif i > 0:`` made ``elif i > 1:`` in the prediction along the first column in ``lutra/characterise/grid.py``, so the second row gets no prediction from the first.
+     - low
+     - A test holds the second row's prediction as the first row's value.
+     - ``test_characterise.py`` second row of the first column takes the first row's value
+   * - M-28
+     - ``if marker < 0:`` made ``if marker <= 0:`` in the raw-file reader of ``lutra/rawfile.py``, so a file that begins with its ``Binary:`` line is refused with the message for a missing header.
+     - low
+     - A test cuts everything above the ``Binary:`` line and holds the message that names the first missing header field.
+     - ``test_rawfile.py`` binary line with nothing above it names the first missing field
+   * - M-29
+     - The default ``job.get("asynchronous", True)`` made ``False`` in the delay job of ``lutra/characterise/worker.py``. Every delay job that the project builds sets the key, so a run cannot change; a job without it would lose the RESET_B arcs.
+     - low
+     - A test runs a delay job without the key and holds that the plan measures the clock and RESET_B arcs.
+     - ``test_characterise.py`` a delay job without the asynchronous key measures the asynchronous arcs
    * - P-1
      - The pending list lacked parts of the specification that were not built, so an empty list would not have meant a finished library.
      - medium

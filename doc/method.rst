@@ -1005,7 +1005,7 @@ A pulse width point has one transition, the pin's own. The gate reads the one-di
 
 The study follows the article comparing NLDM with the scalable polynomial delay model, which checks a 7 by 7 table against a 13 by 13 oversampled one. Every interval of both axes of every constraint table is halved, the last interval included (the pulse width and delay tables follow in sections 11.6 and 11.7), and every resulting point that is off the grid is searched and compared with bilinear interpolation of the written table. Points are searched once per side state and the largest is taken, as for a grid point. A miss off the grid in one axis adds that interval's midpoint to the table's own index of that axis, and a miss at a centre adds both. Points go into the table's own ``index_1`` and ``index_2``, never into the shared template, and ``grids/CORNER.toml`` records each table's grid with the study run that added each point. A point whose search fails adds nothing, since a grid point there would fail in the same way. Midpoints are rounded to 0.1 ps, the resolution of the written index. With ``--grids`` the study searches on the grids of ``grids/CORNER.toml`` before the files are written on them, each search starting from the written table interpolated there, and the run is judged once the files are written. Runs S2 and S3 ran so, beside the characterisations T4 and T5. A later run reads the points of earlier runs at the same transitions (``--reuse``) instead of bisecting them again. Runs S1 to S3 used the bisection; ``lutra study`` now runs the interpolating search unless ``--search bisection`` is given, and its report names the search. From run S21 on, each interpolating search of the study stops at the pushout value (``value_only`` in the run record, and the report says so). The pass-fail bracket and the checks above and below the value decide whether a written value stands, which a midpoint is not, and the value is fixed before either runs, so the search returns the value of the whole search from the same margins. ``test_search_decks.py`` holds this on one midpoint of the typ study in ngspice: the value alone took the whole search's first 7 margins of 19, all from the cache, and returned its 85.75 ps. One difference remains: a whole search that misses a check runs again on the fine step, and a grid point takes that value, while the value alone never reruns. ``--whole-search`` runs the whole search at every midpoint.
 
-A point meets its bound less the corner's simulation error of section 4.1, and the run record holds the transient settings that its searches ran under: a run read back, reused or refined under other settings is refused. A constraint, delay or slew midpoint that reads low, the table below the direct value, by more than half its bound gains its grid point even within the bound, as a pulse width midpoint does at 2 ps (section 11.6): a lower setup, hold, recovery or removal time or a lower delay lets STA pass what fails in the cell. Every study page gives the signed error range of each table kind and counts the midpoints that read low. Runs S1 to S14 were judged before both rules. Runs S17 (typ, on the files of T10) and S18 (slow, on the files of T11) studied the D setup_rising rise_constraint tables of both cells under both rules (``reports/CORNER/study_S17.md`` and ``study_S18.md``). None of the 234 midpoints of either run lies outside its bound less the corner's simulation error. At typ 34 read low by more than half their bound, down to -13.10 ps, and at slow 26, down to -18.25 ps; the point of largest share at slow is still (2.5074, 1.7537) ns, -13.85 ps (sg13g2_dfrbp_1) and -13.75 ps (sg13g2_dfrbpq_2) against 20.24 ps. So the rule adds points to all four tables. S17 took 4059 simulations and 78.7 CPU minutes (20.2 CPU s a search) on 4 workers, and S18 4378 simulations and 76.9 CPU minutes on 5. Runs S19 (typ) and S20 (slow) studied the recovery and removal tables of both cells the same way. At typ one midpoint misses: removal of sg13g2_dfrbp_1 at (0.25, 0.0186) ns, table -65.60 ps against a direct search of -62.50 ps, -3.10 ps against 3.13 ps less 0.50 ps. Run S3 had found the same point 0.01 ps inside the bound without the simulation error, so it is the case that the error was taken off the bound for. Recovery reads from -9.85 to +3.30 ps and removal from -4.85 to +9.75 ps at typ, with 5 and 6 midpoints reading low by more than half their bound, and from -14.60 to +3.55 ps and -6.35 to +14.65 ps at slow, with 2 and 3. S19 took 140.3 CPU minutes and S20 138.8 on 3 workers each. Runs S21 to S26 then studied every table at typ under both rules, refined the grids and studied the files of T12 on them, where every midpoint meets its bound and none reads low by more than half of it, and runs S27 to S35 did the same at slow in two rounds of refinement, on the files of T13 and then T14 (section 11.8).
+A point meets its bound less the corner's simulation error of section 4.1 (from run S36 on, every interval and cell meets it along its whole length, section 11.9), and the run record holds the transient settings that its searches ran under: a run read back, reused or refined under other settings is refused. A constraint, delay or slew midpoint that reads low, the table below the direct value, by more than half its bound gains its grid point even within the bound, as a pulse width midpoint does at 2 ps (section 11.6): a lower setup, hold, recovery or removal time or a lower delay lets STA pass what fails in the cell. Every study page gives the signed error range of each table kind and counts the midpoints that read low. Runs S1 to S14 were judged before both rules. Runs S17 (typ, on the files of T10) and S18 (slow, on the files of T11) studied the D setup_rising rise_constraint tables of both cells under both rules (``reports/CORNER/study_S17.md`` and ``study_S18.md``). None of the 234 midpoints of either run lies outside its bound less the corner's simulation error. At typ 34 read low by more than half their bound, down to -13.10 ps, and at slow 26, down to -18.25 ps; the point of largest share at slow is still (2.5074, 1.7537) ns, -13.85 ps (sg13g2_dfrbp_1) and -13.75 ps (sg13g2_dfrbpq_2) against 20.24 ps. So the rule adds points to all four tables. S17 took 4059 simulations and 78.7 CPU minutes (20.2 CPU s a search) on 4 workers, and S18 4378 simulations and 76.9 CPU minutes on 5. Runs S19 (typ) and S20 (slow) studied the recovery and removal tables of both cells the same way. At typ one midpoint misses: removal of sg13g2_dfrbp_1 at (0.25, 0.0186) ns, table -65.60 ps against a direct search of -62.50 ps, -3.10 ps against 3.13 ps less 0.50 ps. Run S3 had found the same point 0.01 ps inside the bound without the simulation error, so it is the case that the error was taken off the bound for. Recovery reads from -9.85 to +3.30 ps and removal from -4.85 to +9.75 ps at typ, with 5 and 6 midpoints reading low by more than half their bound, and from -14.60 to +3.55 ps and -6.35 to +14.65 ps at slow, with 2 and 3. S19 took 140.3 CPU minutes and S20 138.8 on 3 workers each. Runs S21 to S26 then studied every table at typ under both rules, refined the grids and studied the files of T12 on them, where every midpoint meets its bound and none reads low by more than half of it, and runs S27 to S35 did the same at slow in two rounds of refinement, on the files of T13 and then T14 (section 11.8).
 
 Run S1 bisected the 516 off-grid points of the twelve 5 by 4 tables of run T3 (43 a table). 140 points missed the bound: 80 of 171 in the hold tables, 36 of 172 in setup, 12 of 86 in recovery and 11 of 86 in removal. The largest error is +18.8 ps (hold rise of sg13g2_dfrbp_1 at 0.25 ns and 1.7537 ns, bound 12.8 ps), and 99 of the 140 misses are positive, so the starting grid mostly overstates hold. 71 misses lie off the grid in ``index_2`` only, 35 in ``index_1`` only and 34 at centres. One search failed its checks (hold rise of sg13g2_dfrbp_1 at 0.0593 ns and 2.5074 ns, where clock-to-Q changes by 0.06 ps per ps of margin and the pushout at 0.25 ps above the value missed by 0.015 ps), and it added no point. The run took 10,912 simulations (21.1 a search), 244 CPU minutes and 37 minutes on 8 workers. The table below gives each table's result and the points that S1 added. Errors are the table minus the bisection, and the worst point is the one whose error takes the largest share of its bound.
 
@@ -1491,6 +1491,33 @@ The signed error of each table kind at slow before refinement (S27 to S29, files
      - unchanged (S35)
 
 The worst constraint midpoint at slow on the files of T14 is D hold fall of sg13g2_dfrbp_1 at (0.25, 0.2296) ns, +1.27 ps against 2.15 ps, 0.13 ps inside the bound less the error. The study at slow cost 194.5 + 26.0 + 56.1 CPU min before refinement and 100.7 + 0.5 + 9.8 after it, against 460 + 48 CPU min for T13 and T14.
+
+11.9 The interval rule
+----------------------
+
+From run S36 on, every error that the study measures is judged over the interval or cell that it stands for, not at its own point alone. Along an axis interval the error is zero at both grid points, where the table holds the direct value, and is modelled by the quadratic through the measured midpoint, or, where both quarter points are searched, by one quadratic on each half through the quarter point of that half. In a cell the error is zero at the four corners and is modelled by the biquadratic through the four edge midpoints and the centre. The direct value along the piece is the table's line or bilinear surface less the modelled error, and the bound is taken from it: 2 ps or 5 % of the direct value, whichever is larger, less the simulation error of the corner. It must hold at 33 places along each axis of the piece and at every measured point.
+
+The rule holds where a single midpoint does not, because the bound is not constant along an interval. D hold fall of sg13g2_dfrbpq_2 at typ runs from -41.2 ps to -149.2 ps between 1.0 and 1.7537 ns of constrained transition, so its bound falls from 7.5 ps to 2.1 ps. The interpolation error of a smooth value is largest at the midpoint and still three quarters of that a quarter of the way in, where the bound is far smaller, while the midpoint is judged against the largest bound of the half where the error is large. In a cell, a line through the centre does not run from zero to zero, since its ends are the edge midpoints, which carry the other axis's share of the error.
+
+Both quarter points of an axis interval are searched where one midpoint cannot speak for its interval. The conditions are tried in the order below, and the first that holds is the reason given in each study page.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Reason
+     - Condition on the two ends of the interval
+   * - floor
+     - either grid value is at most 40 ps in size, so its bound is the 2 ps floor
+   * - bound
+     - the larger bound exceeds the smaller by more than a quarter of it
+   * - side state
+     - the side state that gives the largest value differs, read from the characterisation record of the files studied (``lutra study`` refuses a record whose values are not the file's)
+
+The criterion that sets a value is that of the table's check (section 3), the same at every point of a table, so it cannot change along an interval. The output that decides, Q or Q_N, can, and the search does not record it, so it selects no quarter points (``plan:study:deciding-output`` in ``signoff/pending``). A kink or an S-shape between the grid points is caught by the three errors of a quartered interval. Where their second differences, scaled to an even step, take both signs, each beyond the simulation error, the interval gains its midpoint whether or not it meets the bound.
+
+Refinement follows the pieces. An interval outside the bound, reading low or bending gains its midpoint. A piece reads low where its modelled error lies below the direct value by more than the simulation error and by more than half the bound there, or by more than 2 ps for a pulse width. A cell outside the bound or reading low gains both its midpoints only where its worst place lies inside the cell, since its edges are the quadratics of its axis intervals and are judged as such. A piece whose search failed adds nothing. Refinement stops in two cases. A midpoint is never added within 1 ps of a grid point (0.1 fF on a load axis). An interval whose halving did not shrink its largest error below the error of the pieces that the halving split is not halved again. ``grids/CORNER.toml`` records that error with each added point (``error_1`` and ``error_2``). ``lutra refine`` prints each stop and exits with 1. The table is then left out of the written library and stands in ``signoff/pending`` by name with its measured error. A file of 50 KB or more still fails the writer.
+
+``lutra rule-check`` checks the rule where it searches no quarter points. It takes the 20 widest axis intervals of the constraint tables that the rule leaves without quarter points, at most 2 from a table, widest first. The choice reads the grids and the side states of the records alone, never a study's errors. Both quarter points of each are searched, and each measured error is compared with the error that the midpoint's quadratic expects there, three quarters of the midpoint's error. A place misses the rule where the measured error exceeds the expected one in size by more than the simulation error, and a miss is mended in the rule.
 
 12 Timed paths
 ==============

@@ -11,7 +11,8 @@ from lutra import arcs, corners, kit, liberty, pulse
 from lutra.characterise import base, grid, output, records, schedule, startup, worker
 from lutra.characterise import settings as transient
 from lutra.paths import design as path_design, run as path_run, split as setup_split
-from lutra.proof import classes, convergence, report, sidebyside, study, study_report, unseen
+from lutra.proof import (classes, convergence, gridfile, interval, lookup, report, rulecheck,
+                         sidebyside, study, study_report, unseen)
 from lutra.liberty import LibertyError, parser
 from lutra.liberty.merge import check_digest, merge as merge_files
 
@@ -282,12 +283,28 @@ def _same_settings(ctx, names):
         liberty.check_settings(ROOT / "lib" / ctx.corner / f"{name}.lib", ctx.settings.text)
 
 
+def _quartered(ctx, args, found):
+    """The tables with their quarter points: a run's own, or chosen from the records."""
+    done = Path(args.build) / study.STUDY / args.corner / f"{args.name}.json"
+    if done.is_file():
+        return study.with_quarters(found, study.load_run(Path(args.build), args.corner,
+                                                         args.name))
+    sides = {}
+    for name in args.cells:
+        record = study.load_record(Path(args.build), args.corner, name)
+        for table in found:
+            if table["cell"] == name:
+                sides[study.key_of(table)] = study.grid_sides(record, table)
+    return study.choose_quarters(found, sides, ctx.time_unit / 1e-12)
+
+
 def cmd_study(args):
     ctx = base.context(args.corner, Path(args.build))
     _same_settings(ctx, args.cells)
     found = _study_tables(args.corner, args.cells, args.group, args.only)
     if args.grids:
-        # search on the grids of the grid file before the files are written on them
+        # search on the grid file's grids before the files are written on
+        # them, at the midpoints alone: quarter points are chosen on values
         ahead = study.on_grids(found, grid.load_grids(args.corner))
         study.run_study(ctx, ahead, args.name, reuse=args.reuse or [], jobs=args.jobs,
                         search_kind=args.search, only=args.only,
@@ -296,18 +313,23 @@ def cmd_study(args):
               f" are written on them")
         return 0
     error_ps = transient.simulation_error(args.corner)
+    to_ps = ctx.time_unit / 1e-12
+    found = _quartered(ctx, args, found)
     run = study.run_study(ctx, found, args.name, reuse=args.reuse or [], jobs=args.jobs,
                           search_kind=args.search, only=args.only,
                           value_only=not args.whole_search)
-    rows = study.judge(found, run, ctx.time_unit / 1e-12, error_ps)
-    misses = [row for row in rows if not row["meets"]]
-    worst = max(rows, key=lambda row: -1 if row["error_ps"] is None
-                else abs(row["error_ps"]) / row["bound_ps"])
+    found = study.with_quarters(found, run)
+    rows = study.judge(found, run, to_ps, error_ps)
+    pieces = study.judge_pieces(found, run, to_ps, error_ps)
+    judged = [piece for mine in pieces.values() for piece in mine]
+    outside = [piece for piece in judged if piece["verdict"] is None or
+               not piece["verdict"].meets]
+    refined = [piece for piece in judged if piece["verdict"] is not None and
+               (piece["verdict"].low or piece["verdict"].bends)]
     print(f"{args.name}: {len(rows)} off-grid points, {run['searches']} direct runs,"
           f" {run['simulations']} simulations, {run['cpu']:.0f} s CPU, {run['wall']:.0f} s"
-          f" on {run['workers']} workers; {len(misses)} outside the bound")
-    print(f"worst: {worst['table']} at ({worst['related']}, {worst['constrained']})"
-          f" error {worst['error_ps']} ps, bound {worst['bound_ps']} ps")
+          f" on {run['workers']} workers; {len(judged)} intervals and cells, {len(outside)}"
+          f" outside the bound, {len(refined)} more reading low or bending")
     command = f"lutra study {' '.join(args.cells)} --corner {args.corner} --name {args.name}"
     if args.group != study.GROUPS[0]:
         command += f" --group {args.group}"
@@ -315,9 +337,9 @@ def cmd_study(args):
     if args.only:
         command += f" --only '{args.only}'"
     out = ROOT / "reports" / args.corner / f"study_{args.name}.md"
-    base.write_atomic(out, study_report.report_text(run, found, rows, command,
+    base.write_atomic(out, study_report.report_text(run, found, rows, pieces, command,
                                                     _files_at(f"lib/{args.corner}"),
-                                                    transient.simulation_error(args.corner)))
+                                                    error_ps))
     print(f"wrote {out.relative_to(ROOT)}")
 
 
@@ -329,17 +351,68 @@ def cmd_refine(args):
                                         run.get("group", study.GROUPS[0]), run.get("only")), run)
     if not found:
         raise study.StudyError(f"run {args.run} studied no table of {' '.join(args.cells)}")
-    rows = study.judge(found, run, ctx.time_unit / 1e-12,
-                       transient.simulation_error(args.corner))
+    found = study.with_quarters(found, run)
+    pieces = study.judge_pieces(found, run, ctx.time_unit / 1e-12,
+                                transient.simulation_error(args.corner))
     path = grid.GRIDS / f"{args.corner}.toml"
-    grids = study.refined_grids(found, rows, args.run, study.read_grid_file(path))
+    judged = [(study.key_of(table), table.get("group") == "pulse", table["index_1"],
+               table["index_2"], pieces[study.key_of(table)]) for table in found]
+    grids, stopped = gridfile.refined_grids(judged, args.run, gridfile.read_grid_file(path))
     command = f"lutra refine {' '.join(args.cells)} --corner {args.corner} --run {args.run}"
-    base.write_atomic(path, study.grid_text(args.corner, grids, command))
+    base.write_atomic(path, gridfile.grid_text(args.corner, grids, command))
     grid.load_grids(args.corner)
     for key, entry in sorted(grids.items()):
         second = "" if entry.get("index_2") is None else f" by {len(entry['index_2'])}"
         print(f"{key}: {len(entry['index_1'])}{second}")
     print(f"wrote {path.relative_to(ROOT)}")
+    for item in stopped:
+        print(f"stopped: {item['table']} index_{item['axis']} {item['point']:g},"
+              f" {item['error_ps']:.2f} ps: {item['reason']}")
+    # a table whose refinement stopped is left out of the written library
+    return 1 if stopped else 0
+
+
+def cmd_rule_check(args):
+    ctx = base.context(args.corner, Path(args.build))
+    _same_settings(ctx, args.cells)
+    to_ps = ctx.time_unit / 1e-12
+    error_ps = transient.simulation_error(args.corner)
+    found = _study_tables(args.corner, args.cells, study.GROUPS[0])
+    sides = {}
+    for name in args.cells:
+        record = study.load_record(Path(args.build), args.corner, name)
+        sides.update({study.key_of(table): study.grid_sides(record, table)
+                      for table in found if table["cell"] == name})
+    chosen = rulecheck.outside(found, sides, to_ps, study.places_2, study.key_of)
+    picked = {item["table"] for item in chosen}
+    found = [dict(table, quarters=[
+        (*interval._point(item["axis"], item["line"], along), f"quarter_{item['axis']}", "check")
+        for item in chosen if item["table"] == study.key_of(table) for along in item["quarters"]])
+        for table in found if study.key_of(table) in picked]
+    run = study.run_study(ctx, found, args.name, reuse=args.reuse, jobs=args.jobs)
+    values = dict(run.get("done", {}))
+    values.update(study.measured(run, found))
+    by_key = {study.key_of(table): table for table in found}
+
+    def error_at(key, x, y):
+        table = by_key[key]
+        direct = values.get(study.point_key(table, x, y))
+        if direct is None:
+            return None
+        return (lookup.interpolate(table["index_1"], table["index_2"], table["values"], x, y)
+                - direct) * to_ps
+
+    rows = rulecheck.compare(chosen, error_at, error_ps)
+    command = (f"lutra rule-check {' '.join(args.cells)} --corner {args.corner} --name"
+               f" {args.name}" + "".join(f" --reuse {name}" for name in args.reuse))
+    out = ROOT / "reports" / args.corner / f"rule_check_{args.name}.md"
+    base.write_atomic(out, rulecheck.report_text(args.name, args.corner, rows, command,
+                                                 _files_at(f"lib/{args.corner}"), error_ps,
+                                                 run))
+    misses = sum(row["miss"] for row in rows)
+    print(f"{args.name}: {misses} of {len(rows)} quarter points miss the rule; wrote"
+          f" {out.relative_to(ROOT)}")
+    return 1 if misses else 0
 
 
 def cmd_seed_grids(args):
@@ -357,9 +430,9 @@ def cmd_seed_grids(args):
     if not source.is_file():
         raise base.CharacterisationError(f"no grid file {source}")
     grid.load_grids(args.source, grid.GRIDS)
-    grids = study.seeded_grids(study.read_grid_file(source), args.source)
+    grids = gridfile.seeded_grids(gridfile.read_grid_file(source), args.source)
     command = f"lutra seed-grids --corner {args.corner} --from {args.source}"
-    base.write_atomic(path, study.grid_text(args.corner, grids, command))
+    base.write_atomic(path, gridfile.grid_text(args.corner, grids, command))
     grid.load_grids(args.corner, grid.GRIDS)
     print(f"wrote {path}: {len(grids)} tables from {args.source}")
 
@@ -658,6 +731,16 @@ def main(argv=None):
     refined.add_argument("--run", required=True, help="study run to judge")
     refined.add_argument("--build", default="build")
 
+    checked = commands.add_parser("rule-check", help="search quarter points of intervals that"
+                                                     " the interval rule leaves out")
+    checked.add_argument("cells", nargs="+")
+    checked.add_argument("--corner", default="typ_1p20V_25C")
+    checked.add_argument("--name", required=True, help="run name, for example S40")
+    checked.add_argument("--reuse", action="append", required=True,
+                         help="study run holding every midpoint")
+    checked.add_argument("--build", default="build")
+    checked.add_argument("--jobs", type=int)
+
     seeded = commands.add_parser("seed-grids", help="start a corner's grid file from another"
                                                     " corner's refined grids")
     seeded.add_argument("--corner", required=True)
@@ -733,15 +816,17 @@ def main(argv=None):
         handler = {"corners": cmd_corners, "characterise": cmd_characterise,
                    "sample": cmd_sample, "extract-sample": cmd_extract_sample,
                    "startup": cmd_startup, "side-by-side": cmd_side_by_side,
-                   "study": cmd_study, "refine": cmd_refine, "seed-grids": cmd_seed_grids, "rewrite": cmd_rewrite,
+                   "study": cmd_study, "refine": cmd_refine, "rule-check": cmd_rule_check,
+                   "seed-grids": cmd_seed_grids, "rewrite": cmd_rewrite,
                    "report": cmd_report, "paths": cmd_paths,
                    "converge": lambda a: convergence.command(a, ROOT),
                    "setup-split": lambda a: setup_split.command(a, ROOT)}[args.command]
     try:
         return handler(args) or 0
     except (base.CharacterisationError, kit.KitError, LibertyError, study.StudyError,
-            unseen.UnseenError, sidebyside.SideBySideError, path_design.PathError,
-            convergence.ConvergenceError, transient.SettingsError) as error:
+            gridfile.GridFileError, interval.IntervalError, unseen.UnseenError,
+            sidebyside.SideBySideError, path_design.PathError, convergence.ConvergenceError,
+            transient.SettingsError) as error:
         print(f"lutra: {error}", file=sys.stderr)
         return 2
 

@@ -236,6 +236,10 @@ def test_first_column_extrapolates_down_the_column():
     assert grid._prediction(done, 2, 0) == pytest.approx(expected)
 
 
+def test_second_row_of_the_first_column_takes_the_first_rows_value():
+    assert grid._prediction({(0, 0): 0.12}, 1, 0) == 0.12
+
+
 @pytest.mark.parametrize("point, needs", [
     ((0, 0), []), ((0, 3), [(0, 2)]), ((2, 0), [(1, 0)]), ((2, 3), [(1, 3), (2, 2)])])
 def test_points_wait_for_the_point_before_them_in_each_axis(point, needs):
@@ -363,7 +367,7 @@ def test_statistics_count_only_their_own_cell():
     assert [point["value"] for point in stats["points"]] == \
         [0.1, 0.1, 0.2, 0.1, 0.3, 0.1, 0.4, 0.1, 0.5]
     assert stats["points"][-1] == dict(pin="D", timing_type="setup_rising",
-                                       table="rise_constraint", side_index=2,
+                                       table="rise_constraint", when="", side_index=2,
                                        related_slew=grid.CONSTRAINT_GRID[0][0],
                                        constrained_slew=grid.CONSTRAINT_GRID[1][0],
                                        value=0.5, passfail=0.49, samples=30, simulations=31,
@@ -962,6 +966,29 @@ def test_simulate_needs_a_load_per_output(monkeypatch):
     with pytest.raises(KeyError):
         worker._simulate(CTX, "delay", cell, waveforms, stop, {"Q": 2e-15})
     assert runner.calls == []
+
+
+# ---------------------------------------------------------------------------
+# Delay job
+# ---------------------------------------------------------------------------
+def test_a_delay_job_without_the_asynchronous_key_measures_the_asynchronous_arcs(monkeypatch):
+    planned = []
+
+    def evaluate(data, plan, elec):
+        planned.append(plan)
+        return []
+
+    fake_runner(monkeypatch, None)
+    monkeypatch.setattr(worker, "_simulate", lambda *args, **kwargs: None)
+    monkeypatch.setattr(delays, "evaluate_delays", evaluate)
+    side = delays.delay_side_states(base._cell(CELL))[0]
+    job = dict(cell=CELL, output="Q", i=0, j=0, slew=grid.DELAY_GRID[0][0],
+               load=grid.DELAY_GRID[1][0], side=side, side_index=0)
+
+    result = worker.run_delay(CTX, job)
+    assert "error" not in result
+    [plan] = planned
+    assert {measurement.arc for measurement in plan.measurements} == {"clock", "RESET_B"}
 
 
 # ---------------------------------------------------------------------------

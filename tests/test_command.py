@@ -14,7 +14,8 @@ ROOT     = Path(__file__).resolve().parent.parent
 CORNER   = "typ_1p20V_25C"
 MARK     = "lutra imported from "
 COMMANDS = ["corners", "characterise", "sample", "extract-sample", "side-by-side", "startup",
-            "study", "refine", "seed-grids", "rewrite", "check", "report", "paths", "converge",
+            "study", "refine", "rule-check", "seed-grids", "rewrite", "check", "report", "paths",
+            "converge",
             "setup-split", "lib",
             "check unseen", "check classes",
             "lib parse", "lib write", "lib merge", "lib subset", "lib scale", "lib convert",

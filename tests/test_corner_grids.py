@@ -11,7 +11,7 @@ import pytest
 from lutra import cli
 from lutra.characterise import base, grid, settings
 from lutra.liberty import parser
-from lutra.proof import study, unseen
+from lutra.proof import gridfile, study, unseen
 
 ROOT   = Path(__file__).resolve().parent.parent
 TYP    = "typ_1p20V_25C"
@@ -49,7 +49,7 @@ def test_seeded_grids_keep_every_point_and_name_the_source_runs(tmp_path, monkey
     (tmp_path / f"{TYP}.toml").write_text(SOURCE)
     seed(tmp_path, monkeypatch)
     assert grid.load_grids(SLOW, tmp_path) == grid.load_grids(TYP, tmp_path)
-    written = study.read_grid_file(tmp_path / f"{SLOW}.toml")
+    written = gridfile.read_grid_file(tmp_path / f"{SLOW}.toml")
     assert written[KEY]["added"] == [{"run": f"{TYP} S1", "index_1": [0.25],
                                       "index_2": [0.65]}]
     assert written[PULSE]["added"] == [{"run": f"{TYP} S4", "index_1": [0.3]}]
@@ -62,7 +62,7 @@ def test_a_run_already_named_with_its_corner_keeps_its_name():
     earlier = {KEY: {"index_1": [0.0186, 2.5074], "index_2": [0.0186, 2.5074],
                      "added": [{"run": f"{TYP} S1", "index_1": [], "index_2": []},
                                {"run": "S2", "index_1": [], "index_2": []}]}}
-    seeded = study.seeded_grids(earlier, SLOW)
+    seeded = gridfile.seeded_grids(earlier, SLOW)
     assert [item["run"] for item in seeded[KEY]["added"]] == [f"{TYP} S1", f"{SLOW} S2"]
     assert earlier[KEY]["added"][1]["run"] == "S2"
 
@@ -109,8 +109,8 @@ def test_slow_grids_hold_every_typ_point_they_were_seeded_with():
     run; points that typ's own study added later (S21 on) are typ's alone
     until the slow study adds them.
     """
-    typ = study.read_grid_file(grid.GRIDS / f"{TYP}.toml")
-    slow = study.read_grid_file(grid.GRIDS / f"{SLOW}.toml")
+    typ = gridfile.read_grid_file(grid.GRIDS / f"{TYP}.toml")
+    slow = gridfile.read_grid_file(grid.GRIDS / f"{SLOW}.toml")
     assert set(typ) <= set(slow)
     held = 0
     for key, entry in typ.items():
@@ -127,7 +127,7 @@ def test_slow_grids_hold_every_typ_point_they_were_seeded_with():
 
 def test_slow_grid_runs_name_typ_runs_or_own_study_reports():
     """A typ run carries its corner; a bare name is a study run at slow."""
-    for key, entry in study.read_grid_file(grid.GRIDS / f"{SLOW}.toml").items():
+    for key, entry in gridfile.read_grid_file(grid.GRIDS / f"{SLOW}.toml").items():
         for item in entry["added"]:
             corner, _, run = item["run"].rpartition(" ")
             if corner:

@@ -4,6 +4,7 @@
 import dataclasses
 import json
 import re
+from concurrent.futures import Future
 from pathlib import Path
 
 import pytest
@@ -11,7 +12,7 @@ import pytest
 from lutra import kit, method
 from lutra.characterise import base, settings
 from lutra.method import EXCURSION, PUSHOUT
-from lutra.paths import compare, design, opensta, transistor
+from lutra.paths import compare, design, opensta, run, transistor
 from lutra.paths.compare import Figure
 from lutra.paths.design import PathError
 from lutra.paths.opensta import ReportedPath
@@ -509,6 +510,15 @@ def test_module_without_cells_or_ports_fails(tmp_path, key):
         design.read_netlist(path, opensta.TOP, SUBSET)
 
 
+def test_generated_net_name_gives_way_to_the_public_one(tmp_path):
+    def add_generated(module):
+        module["netnames"]["$q"] = {"hide_name": 0, "bits": module["netnames"]["b0_qn"]["bits"]}
+
+    netlist = design.read_netlist(edited_netlist(tmp_path, add_generated), opensta.TOP, SUBSET)
+    assert netlist.instance("bank0").pins["Q_N"] == "b0_qn"
+    assert netlist.instance("bank1").pins["D"] == "b0_qn"
+
+
 # ---------------------------------------------------------------------------
 # Logic
 # ---------------------------------------------------------------------------
@@ -841,3 +851,56 @@ def test_paths_deck_carries_the_corner_settings(netlist):
     transistor.simulate(runner, bench, 1.0 * NS)
     assert runner.fields["max_step"] == "7e-12"
     assert "reltol=3e-6" in runner.fields["options"]
+
+
+# ---------------------------------------------------------------------------
+# Corner run
+# ---------------------------------------------------------------------------
+class InlinePool:
+    def __init__(self, max_workers=None):
+        pass
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *error):
+        return False
+
+    def submit(self, function, *args):
+        done = Future()
+        done.set_result(function(*args))
+        return done
+
+
+def test_period_figure_is_the_passing_end_of_the_ngspice_bracket(monkeypatch, tmp_path,
+                                                                  netlist_json):
+    corner = CONTEXT.corner
+    subset = tmp_path / "lib" / corner / f"lutra_{corner}.lib"
+    subset.parent.mkdir(parents=True)
+    subset.write_text("")
+    brackets = {"period": (0.5109 * NS, 0.5115 * NS), "hold": (0.1653 * NS, 0.1659 * NS)}
+
+    def synthesise(library, folder):
+        folder.mkdir(parents=True, exist_ok=True)
+        return folder / "lutra_paths.v", netlist_json
+
+    def task(build, bench, kind, argument, latest):
+        return brackets.get(kind, []), 1, 0
+
+    keys = [(endpoint, edge) for endpoint in ("bank0/D", "bank1/D") for edge in ("rise", "fall")]
+    monkeypatch.setattr(base, "context", lambda corner, build: CONTEXT)
+    monkeypatch.setattr(opensta, "synthesise", synthesise)
+    monkeypatch.setattr(opensta, "timing", lambda library, verilog, folder: REPORT)
+    monkeypatch.setattr(run, "subset_cells", lambda path: SUBSET)
+    monkeypatch.setattr(compare, "coverage", lambda cells, cell_of, paths, holds: None)
+    monkeypatch.setattr(run, "ProcessPoolExecutor", InlinePool)
+    monkeypatch.setattr(run, "_task", task)
+    monkeypatch.setattr(transistor, "references", lambda found: {})
+    monkeypatch.setattr(transistor, "limits", lambda relaxed, lightly_loaded: {})
+    monkeypatch.setattr(transistor, "arrivals",
+                        lambda found, bench: {key: [0.2 * NS] for key in keys})
+
+    text, _ = run.run(corner, tmp_path, jobs=1)
+    [row] = [line for line in text.splitlines() if line.startswith("  tap_reg/Q -> bank0/D")]
+    assert row.split()[3:5] == ["0.4992", "0.5109"]
+    assert "ngspice passes at 0.5109 and fails at 0.5115" in text

@@ -88,6 +88,12 @@ def test_truncated_header(tmp_path, cut):
         read(path)
 
 
+def test_binary_line_with_nothing_above_it_names_the_first_missing_field(tmp_path):
+    path = _edited(tmp_path, lambda blob: blob[blob.index(b"Binary:\n"):])
+    with pytest.raises(RawFileError, match="edited.raw: header has no 'plotname' line"):
+        read(path)
+
+
 def test_header_without_point_count(tmp_path):
     path = _edited(tmp_path, lambda blob: blob.replace(b"No. Points: 65\n", b""))
     with pytest.raises(RawFileError, match="no. points"):

@@ -10,7 +10,7 @@ from test_characterise import CTX, fake_pool
 from lutra import cells, delays
 from lutra.characterise import base, grid, records, schedule
 from lutra.liberty import LibertyError, parser, tables
-from lutra.proof import lookup, study, study_report, unseen
+from lutra.proof import gridfile, interval, lookup, study, study_report, unseen
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNER = "typ_1p20V_25C"
@@ -201,57 +201,72 @@ PULSE = dict(group="pulse", cell=CELL, pin="CLK", timing_type="min_pulse_width",
              index_2=list(grid.PULSE_AXIS), values=[[0.2], [0.3], [0.6]])
 
 
-def pulse_row(related, error_ps, meets=True):
-    return dict(table=PULSE_KEY, kind="axis_1", related=related, constrained=0.0,
-                error_ps=error_ps, meets=meets)
+def additions(table, errors, error_ps=0.0):
+    """Points that refinement adds where the direct values lie errors (ps) below the table."""
+    done = {}
+    for x, y, _ in study.table_points(table):
+        value = lookup.interpolate(table["index_1"], table["index_2"], table["values"], x, y)
+        done[study.point_key(table, x, y)] = value - errors.get((x, y), 0.0) / 1000
+    run = {"name": "S", "done": done, "results": []}
+    pieces = study.judge_pieces([table], run, 1000, error_ps)[study.key_of(table)]
+    wanted = interval.splits(pieces)
+    return sorted(wanted[1]), sorted(wanted[2])
 
 
 def test_a_pulse_midpoint_just_past_two_ps_low_gains_a_point():
-    assert study.refinement(PULSE, [pulse_row(0.25, -2.01)]) == ([0.25], [])
-    assert study.refinement(PULSE, [pulse_row(0.25, -1.99)]) == ([], [])
+    assert additions(PULSE, {(0.25, 0.0): -2.01}) == ([0.25], [])
+    assert additions(PULSE, {(0.25, 0.0): -1.99}) == ([], [])
     # reading high within the bound is the safe side and adds nothing
-    assert study.refinement(PULSE, [pulse_row(0.25, +3.5)]) == ([], [])
-    assert study.refinement(PULSE, [pulse_row(0.25, +3.5, meets=False)]) == ([0.25], [])
+    assert additions(PULSE, {(0.25, 0.0): +3.5}) == ([], [])
+    # 13 ps high against 5 % of the direct 237 ps misses the bound
+    assert additions(PULSE, {(0.25, 0.0): +13.0}) == ([0.25], [])
 
+
+# flat at 200 ps along index_1 on its first line, so the low rule's limit is
+# least exactly at the midpoint: 5 % of 200 + x ps, halved, is x at 5.128 ps
+SETUP = dict(PULSE, group="constraint", pin="D", timing_type="setup_rising",
+             index_2=[0.1, 0.4], values=[[0.2, 0.21], [0.2, 0.22], [0.2, 0.23]])
 
 
 def test_a_constraint_or_delay_midpoint_just_past_half_its_bound_low_gains_a_point():
-    setup = dict(PULSE, group="constraint", pin="D", timing_type="setup_rising",
-                 index_2=[0.1, 0.4])
-    key = grid.table_key(CELL, "D", "setup_rising", "rise_constraint")
+    assert additions(SETUP, {(0.25, 0.1): -5.13}) == ([0.25], [])
+    assert additions(SETUP, {(0.25, 0.1): -5.12}) == ([], [])
+    assert additions(SETUP, {(0.25, 0.1): +5.13}) == ([], [])
+    # near zero the floor binds: half of 2 ps, and the centre of a cell splits both
+    small = dict(SETUP, values=[[0.02, 0.021], [0.02, 0.022], [0.02, 0.023]])
+    assert additions(small, {(0.25, 0.25): -1.01}) == ([0.25], [0.25])
+    assert additions(small, {(0.25, 0.25): -0.99}) == ([], [])
+    assert additions(small, {(0.25, 0.1): +1.9}) == ([], [])
+    delay = dict(small, group="delay", table="cell_rise", related_pin="CLK",
+                 timing_type="rising_edge", pin="Q", index_2=[0.001, 0.0117])
+    assert additions(delay, {(0.1, 0.00635): -1.01}) == ([], [0.00635])
+    assert additions(delay, {(0.1, 0.00635): -0.99}) == ([], [])
 
-    def row(error_ps, bound_ps, kind="axis_1"):
-        return dict(pulse_row(0.25, error_ps), table=key, bound_ps=bound_ps, kind=kind)
 
-    # half of a 10 ps bound is 5 ps; the pulse rule's 2 ps does not apply
-    assert study.refinement(setup, [row(-5.01, 10.0)]) == ([0.25], [])
-    assert study.refinement(setup, [row(-4.99, 10.0)]) == ([], [])
-    assert study.refinement(setup, [row(-2.5, 10.0)]) == ([], [])
-    # half of the 2 ps floor is 1 ps; reading high is the safe side
-    assert study.refinement(setup, [row(-1.01, 2.0, "centre")]) == ([0.25], [0.0])
-    assert study.refinement(setup, [row(+1.9, 2.0)]) == ([], [])
-    delay = dict(setup, group="delay", table="cell_rise", related_pin="CLK",
-                 timing_type="rising_edge", pin="Q")
-    dkey = study.key_of(delay)
-    assert study.refinement(delay, [dict(row(-1.01, 2.0, "axis_2"), table=dkey)]) == \
-        ([], [0.0])
-    assert study.refinement(delay, [dict(row(-0.99, 2.0, "axis_2"), table=dkey)]) == ([], [])
+def test_a_low_reading_needs_more_than_the_simulation_error_too():
+    # a width 2.5 ps low passes the 2 ps rule, well within its 12.6 ps bound
+    assert additions(PULSE, {(0.25, 0.0): -2.5}, error_ps=2.49) == ([0.25], [])
+    assert additions(PULSE, {(0.25, 0.0): -2.5}, error_ps=2.51) == ([], [])
 
 
 def test_a_pulse_study_refines_index_1_alone_and_the_grid_file_reads_back(tmp_path):
     slews = list(grid.DELAY_GRID[0])
     table = dict(PULSE, index_1=slews, values=[[0.1 * n] for n in range(len(slews))])
-    grids = study.refined_grids([table], [pulse_row(0.6, -2.5), pulse_row(2.0037, -1.0)],
-                                "S4", {})
+    pieces = [dict(kind="axis_1", middle=0.6, verdict=interval.Verdict(
+        True, True, False, 0.5, -2.5, 5.0, (0.5,), 2.5))]
+    judged = [(PULSE_KEY, True, table["index_1"], table["index_2"], pieces)]
+    grids, _ = gridfile.refined_grids(judged, "S4", {})
     assert grids[PULSE_KEY]["index_2"] is None
-    text = study.grid_text(CORNER, grids, "lutra refine")
+    text = gridfile.grid_text(CORNER, grids, "lutra refine")
     assert "index_2" not in text.split(PULSE_KEY)[1]
     (tmp_path / f"{CORNER}.toml").write_text(text)
     assert grid.load_grids(CORNER, tmp_path)[PULSE_KEY] == (
         slews[:5] + [0.6] + slews[5:], list(grid.PULSE_AXIS))
-    again = study.refined_grids([dict(table, index_1=slews[:5] + [0.6] + slews[5:])],
-                                [pulse_row(0.5, -2.1)], "S6",
-                                study.read_grid_file(tmp_path / f"{CORNER}.toml"))
+    pieces = [dict(kind="axis_1", middle=0.5, verdict=interval.Verdict(
+        True, True, False, 0.5, -2.1, 5.0, (0.5,), 2.1))]
+    judged = [(PULSE_KEY, True, slews[:5] + [0.6] + slews[5:], table["index_2"], pieces)]
+    again, _ = gridfile.refined_grids(judged, "S6",
+                                      gridfile.read_grid_file(tmp_path / f"{CORNER}.toml"))
     assert again[PULSE_KEY]["index_1"] == slews[:5] + [0.5, 0.6] + slews[5:]
     assert [a["run"] for a in again[PULSE_KEY]["added"]] == ["S4", "S6"]
 
@@ -280,8 +295,12 @@ def test_pulse_report_lists_every_midpoint_with_its_sign():
     rows = study.judge([table], run, 1000, 0.0)
     # 250 ps and 450 ps by hand against 253 ps and 448 ps direct
     assert [round(r["error_ps"], 6) for r in rows] == [-3.0, 2.0]
-    text = study_report.report_text(run, [table], rows, "lutra study", "lib", 0.0)
-    assert "1 of 2 midpoints read more than 2 ps low" in text
+    pieces = study.judge_pieces([table], run, 1000, 0.0)
+    text = study_report.report_text(run, [table], rows, pieces, "lutra study", "lib", 0.0)
+    assert "1 pieces within the bound gain a point" in text
+    # the worst share lies left of the midpoint, where the width and its bound are smaller
+    assert f"| {PULSE_KEY} | axis 1 at 0 | 0.1 | 0.4 | no | -2.95 | 12.34 | 0.23125 ns | low |" \
+        in text
     assert "from -3.00 ps to +2.00 ps" in text
     assert "| 0.25 | axis 1 | 250.00 | 253.00 | -3.00 |" in text
 
@@ -370,10 +389,13 @@ def test_delay_judge_and_refinement_split_the_load_axis():
     run = {"name": "S5", "group": "delay", "done": done, "results": []}
     rows = study.judge([table], run, 1000, 0.0)
     assert [(r["related"], r["constrained"]) for r in rows if not r["meets"]] == [(0.1, 0.00835)]
-    assert study.refinement(table, rows) == ([], [0.00835])
+    pieces = study.judge_pieces([table], run, 1000, 0.0)[study.key_of(table)]
+    assert interval.splits(pieces)[1] == {} and list(interval.splits(pieces)[2]) == [0.00835]
     done[miss] += 0.00002
     assert all(r["meets"] for r in study.judge([table], run, 1000, 0.0))
-    text = study.grid_text(CORNER, study.refined_grids([table], rows, "S5", {}), "lutra refine")
+    judged = [(study.key_of(table), False, table["index_1"], table["index_2"], pieces)]
+    text = gridfile.grid_text(CORNER, gridfile.refined_grids(judged, "S5", {})[0],
+                              "lutra refine")
     assert "index_2 = [0.001, 0.005, 0.00835, 0.0117]" in text
 
 
@@ -608,7 +630,7 @@ def test_an_interval_at_the_resolution_has_no_midpoint():
     assert [x for x, _, _ in study.table_points(table)] == [0.7001]
 
 
-def test_delay_report_counts_the_midpoints_that_read_low():
+def test_delay_report_gives_the_signed_errors_and_the_pieces_that_read_low():
     table = dict(group="delay", cell=CELL, pin="Q", related_pin="CLK",
                  timing_type="rising_edge", table="cell_rise", source="clock",
                  direction="rise", measure="delay", index_1=[0.1, 0.4],
@@ -625,8 +647,10 @@ def test_delay_report_counts_the_midpoints_that_read_low():
            "reused": [], "done": done, "results": [], "searches": 0, "simulations": 0,
            "cpu": 0.0, "wall": 0.0, "workers": 1}
     rows = study.judge([table], run, 1000, 0.0)
-    text = study_report.report_text(run, [table], rows, "lutra study", "lib", 0.0)
-    assert f"| {study.key_of(table)} | 1 of 5 | {-max(offsets) * 1000:+.2f} | +1.00 |" in text
+    pieces = study.judge_pieces([table], run, 1000, 0.0)
+    text = study_report.report_text(run, [table], rows, pieces, "lutra study", "lib", 0.0)
+    assert f"| {study.key_of(table)} | 5 | {-max(offsets) * 1000:+.2f} | +1.00 |" in text
+    assert "pieces within the bound gain a point" in text
 
 
 def test_signed_ranges_by_kind_take_the_lowest_and_highest_in_both_orders():
@@ -643,9 +667,8 @@ def test_signed_ranges_by_kind_take_the_lowest_and_highest_in_both_orders():
             row(width_key, -1.5)]
     for order in (rows, rows[::-1]):
         ranges = study_report.signed_ranges([setup, PULSE], order)
-        # -1.5 ps reads low against half of a 2 ps bound; a width needs 2 ps
-        assert ranges["setup_rising rise_constraint"] == (-1.5, +0.7, 2, 1)
-        assert ranges["min_pulse_width high"] == (-2.5, -1.5, 2, 1)
+        assert ranges["setup_rising rise_constraint"] == (-1.5, +0.7, 2)
+        assert ranges["min_pulse_width high"] == (-2.5, -1.5, 2)
 
 
 def test_a_run_of_other_settings_is_refused(tmp_path):
@@ -683,7 +706,7 @@ def test_study_searches_stop_at_the_value_unless_the_whole_search_is_asked(
     searched = [job for kind, job in calls if kind == "search"]
     assert searched and all(job["value_only"] is expected for job in searched)
     assert run["value_only"] is expected
-    text = study_report.report_text(run, [table], study.judge([table], run, 1e3, 0.5),
+    text = study_report.report_text(run, [table], study.judge([table], run, 1e3, 0.5), {},
                                     "lutra study", "lib", 0.5)
     assert ("the pushout value alone" in text) is expected
 

@@ -183,12 +183,17 @@ def record(ctx: Context, cell_name: str, outcome: Outcome, *, delay_points=None,
         "delay_cpu": sum(r["cpu"] for r in outcome.delays if r["cell"] == cell_name),
         "capacitance_cpu": sum(r["cpu"] for r in outcome.capacitances if r["cell"] == cell_name),
         "passfail_gap": [r["value"] - r["passfail"] for r in searches if "value" in r],
-        "points": [{k: r.get(k) for k in ("pin", "timing_type", "table", "side_index",
+        "points": [{k: r.get(k) for k in ("pin", "timing_type", "table", "when", "side_index",
                                           "related_slew", "constrained_slew", "value",
                                           "passfail", "samples", "simulations", "runs", "hits",
                                           "cpu", "prediction", "gap", "trend",
                                           "fine_step")}
                    for r in searches if "value" in r],
+        # each delay simulation's measures under its side state, so that a
+        # study can tell where the worst side state of a table changes
+        "delay_points": [dict({k: r.get(k) for k in ("output", "slew", "load", "side_index")},
+                              found=r["found"])
+                         for r in outcome.delays if r["cell"] == cell_name and "found" in r],
         "wall": outcome.wall,
         "workers": outcome.workers or workers(),
     }

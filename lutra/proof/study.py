@@ -3,30 +3,19 @@
 # ---------------------------------------------------------------------------
 import json
 import time
-import tomllib
 from pathlib import Path
 
 from lutra import arcs, cells, delays, pulse
 from lutra.characterise import base, grid, schedule, worker
+from lutra.characterise.records import ceil_resolution
 from lutra.liberty import LibertyError, parser, tables
-from lutra.proof import lookup
+from lutra.proof import interval, lookup
+from lutra.proof.interval import LOW_SHARE, PULSE_LOW_PS  # noqa: F401
 
 STUDY = "study"
 
 # table groups the study judges, each with its own direct runs
 GROUPS = ("constraint", "pulse", "delay")
-
-# a pulse width table whose midpoint reads more than this below the direct
-# width gains the midpoint, within the bound or not: the width is concave in
-# the transition, so a straight line between points reads low, on the side
-# that lets STA accept too narrow a pulse
-PULSE_LOW_PS = 2.0
-
-# a constraint or delay table whose midpoint reads lower than the direct
-# value by more than this share of the bound gains the midpoint: a lower
-# setup, hold, recovery or removal time or a lower delay lets STA pass
-# what fails in the cell
-LOW_SHARE = 0.5
 
 # axes of a delay or slew table
 DELAY_SLEW = "input_net_transition"
@@ -156,19 +145,7 @@ def _delay_tables(path, known, group, cell) -> list[dict]:
 # ---------------------------------------------------------------------------
 # Oversampled points
 # ---------------------------------------------------------------------------
-def midpoints(axis: list[float], places: int = 4) -> list[float]:
-    """Interval midpoints at the resolution of the written index.
-
-    Times have 4 places in ns (0.1 ps) and loads 5 in pF (0.01 fF). An
-    interval too narrow to hold a point of that resolution has no
-    midpoint, so refinement cannot add a point that the grid holds.
-    """
-    found = []
-    for a, b in zip(axis, axis[1:]):
-        middle = round((a + b) / 2, places)
-        if a + 0.5 * 10 ** -places < middle < b - 0.5 * 10 ** -places:
-            found.append(middle)
-    return found
+midpoints = interval.midpoints
 
 
 def key_of(table: dict) -> str:
@@ -201,10 +178,15 @@ def oversampled(index_1: list[float], index_2: list[float], places_2: int) -> li
     return points
 
 
+def places_2(table: dict) -> int:
+    """Places of the second index: loads have their own resolution."""
+    return 5 if table.get("group") == "delay" else 4
+
+
 def table_points(table: dict) -> list[tuple]:
-    """The oversampled points of one table, its loads on their own resolution."""
-    return oversampled(table["index_1"], table["index_2"],
-                       5 if table.get("group") == "delay" else 4)
+    """The oversampled points of one table, and the quarter points chosen for it."""
+    points = oversampled(table["index_1"], table["index_2"], places_2(table))
+    return points + [(x, y, kind) for x, y, kind, *_ in table.get("quarters", ())]
 
 
 def point_key(table: dict, related: float, constrained: float) -> str:
@@ -379,6 +361,8 @@ def run_study(ctx, found: list[dict], name: str, reuse: list[str] = (), jobs=Non
                    for job in study_jobs(found, done)]
         results = schedule.run_searches(ctx, pending, jobs=jobs, label=name) if pending else []
     run = {"name": name, "corner": ctx.corner, "group": group, "search": search_kind,
+           "quarters": {key_of(table): [list(point) for point in table["quarters"]]
+                        for table in found if table.get("quarters")},
            "value_only": group != "delay" and value_only,
            "settings": settings_of(ctx),
            "only": only, "reused": list(reuse), "done": done,
@@ -389,6 +373,75 @@ def run_study(ctx, found: list[dict], name: str, reuse: list[str] = (), jobs=Non
            "workers": jobs or base.workers()}
     base.write_atomic(path, json.dumps(run, indent=1))
     return run
+
+
+# ---------------------------------------------------------------------------
+# Quarter points
+# ---------------------------------------------------------------------------
+def load_record(build: Path, corner: str, cell_name: str) -> dict:
+    path = Path(build) / "results" / corner / f"{cell_name}.json"
+    try:
+        return json.loads(path.read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise StudyError(f"cannot read the characterisation record {path}: {error}") from None
+
+
+def grid_sides(record: dict, table: dict) -> dict:
+    """The side state of the largest value at each grid point of a table.
+
+    The record must be of the file studied: its largest value over side
+    states at every grid point, at the written resolution, is the table's.
+    """
+    best = {}
+    if table.get("group") == "delay":
+        for point in record["stats"].get("delay_points", []):
+            if point["output"] != table["pin"]:
+                continue
+            for item in point["found"]:
+                if item["arc"] == table["source"] and item["direction"] == table["direction"]:
+                    at = (round(point["slew"], 6), round(point["load"], 6))
+                    best.setdefault(at, []).append((item[table["measure"]], point["side_index"]))
+        written = lambda value: round(value, 4)  # noqa: E731
+    else:
+        for point in record["stats"]["points"]:
+            if (point["pin"], point["timing_type"], point["table"], point.get("when", "")) != \
+                    (table["pin"], table["timing_type"], table["table"], table.get("when", "")):
+                continue
+            second = 0.0 if table.get("group") == "pulse" else point["constrained_slew"]
+            at = (round(point["related_slew"], 6), round(second, 6))
+            best.setdefault(at, []).append((point["value"], point["side_index"]))
+        written = ceil_resolution
+    sides = {}
+    for i, x in enumerate(table["index_1"]):
+        for j, y in enumerate(table["index_2"]):
+            found = best.get((round(x, 6), round(y, 6)))
+            if not found:
+                raise StudyError(f"{key_of(table)}: the record holds no value at ({x}, {y})")
+            largest = max(value for value, _ in found)
+            if abs(written(largest) - table["values"][i][j]) > 1e-6:
+                raise StudyError(f"{key_of(table)}: the record's {written(largest)} at ({x}, {y})"
+                                 f" is not the file's {table['values'][i][j]}")
+            sides[(round(x, 6), round(y, 6))] = min(side for value, side in found
+                                                   if value == largest)
+    return sides
+
+
+def choose_quarters(found: list[dict], sides: dict, to_ps: float) -> list[dict]:
+    """The tables with the quarter points the study searches in them.
+
+    sides gives each table's grid_sides by table key; a table without one
+    is chosen on its bounds alone.
+    """
+    return [dict(table, quarters=interval.quarter_points(table, places_2(table), to_ps,
+                                                          sides.get(key_of(table))))
+            for table in found]
+
+
+def with_quarters(found: list[dict], run: dict) -> list[dict]:
+    """The tables with the quarter points that a run chose for them."""
+    chosen = run.get("quarters", {})
+    return [dict(table, quarters=[tuple(point) for point in chosen.get(key_of(table), [])])
+            for table in found]
 
 
 # ---------------------------------------------------------------------------
@@ -425,125 +478,31 @@ def judge(found: list[dict], run: dict, to_ps: float, error_ps: float) -> list[d
     return rows
 
 
-def reads_low(row: dict, width: bool) -> bool:
-    """Whether a measured midpoint reads low enough to gain a grid point."""
+def reads_low(row: dict, width: bool, error_ps: float = 0.0) -> bool:
+    """Whether one measured point reads low by the rule of the interval model."""
+    if row["error_ps"] >= -error_ps:
+        return False
     if width:
         return row["error_ps"] < -PULSE_LOW_PS
     return row["error_ps"] < -LOW_SHARE * row["bound_ps"]
 
 
-def refinement(table: dict, rows: list[dict]) -> tuple[list[float], list[float]]:
-    """Midpoints to add to index_1 and index_2 of one table.
-
-    A measured miss off the grid in one axis splits that axis's interval,
-    and one at a centre splits both. A point whose search failed adds
-    nothing, since a grid point there would fail the same way. A midpoint
-    that reads low splits its interval too: a pulse width more than
-    PULSE_LOW_PS below the direct width, any other value by more than
-    LOW_SHARE of its bound.
-    """
-    key = key_of(table)
-    width = table.get("group") == "pulse"
-    misses = [row for row in rows if row["table"] == key and row["error_ps"] is not None
-              and (not row["meets"] or reads_low(row, width))]
-    add_1, add_2 = set(), set()
-    for row in misses:
-        if row["kind"] in ("axis_1", "centre"):
-            add_1.add(row["related"])
-        if row["kind"] in ("axis_2", "centre"):
-            add_2.add(row["constrained"])
-    return sorted(add_1), sorted(add_2)
-
-
-# ---------------------------------------------------------------------------
-# Grid file
-# ---------------------------------------------------------------------------
-def _number(value: float, places: int = 4) -> str:
-    return f"{value:.{places}f}".rstrip("0").rstrip(".")
-
-
-def _numbers(values: list[float], places: int = 4) -> str:
-    return "[" + ", ".join(_number(value, places) for value in values) + "]"
-
-
-def refined_grids(found: list[dict], rows: list[dict], run_name: str,
-                  earlier: dict) -> dict:
-    """Every table's grid with the midpoints that missed, by table key.
-
-    Tables of the earlier file that this run did not judge keep their
-    entry, and each index is the union of the earlier one, the written
-    one and the new points.
-    """
-    grids = {key: {"index_1": list(entry["index_1"]),
-                   # a pulse width table has index_1 alone
-                   "index_2": None if entry.get("index_2") is None else list(entry["index_2"]),
-                   "added": [dict(item) for item in entry.get("added", [])]}
-             for key, entry in earlier.items()}
+def judge_pieces(found: list[dict], run: dict, to_ps: float, error_ps: float) -> dict:
+    """Every interval and cell of each table by its error model, by table key."""
+    values = dict(run.get("done", {}))
+    values.update(measured(run, found))
+    out = {}
     for table in found:
-        key = key_of(table)
-        add_1, add_2 = refinement(table, rows)
-        if not add_1 and not add_2 and key not in grids:
-            continue
-        width = table.get("group") == "pulse"
-        entry = grids.setdefault(key, {"index_1": [], "index_2": None if width else [],
-                                       "added": []})
-        entry["index_1"] = sorted(set(entry["index_1"]) | set(table["index_1"]) | set(add_1))
-        if not width:
-            entry["index_2"] = sorted(set(entry["index_2"]) | set(table["index_2"]) | set(add_2))
-        entry["added"] = [item for item in entry["added"] if item["run"] != run_name]
-        if add_1 or add_2:
-            entry["added"].append({"run": run_name, "index_1": add_1, "index_2": add_2})
-    return grids
-
-
-def seeded_grids(earlier: dict, source: str) -> dict:
-    """Another corner's grids as a corner's starting grids.
-
-    Each added point keeps its run, named with the corner that ran it,
-    so that the corner's own study runs stay apart from the source's.
-    """
-    grids = {}
-    for key, entry in earlier.items():
-        added = []
-        for item in entry.get("added", []):
-            run = item["run"] if " " in item["run"] else f"{source} {item['run']}"
-            added.append(dict(item, run=run))
-        grids[key] = {"index_1": list(entry["index_1"]),
-                      "index_2": None if entry.get("index_2") is None else list(entry["index_2"]),
-                      "added": added}
-    return grids
-
-
-def grid_text(corner: str, grids: dict, command: str) -> str:
-    lines = [f"# generated by {command}; do not edit",
-             f"# own table grids at {corner}, transitions in ns and loads in pF, with the study"
-             f" runs that added points", ""]
-    for key in sorted(grids):
-        entry = grids[key]
-        places = grid.places_of(key, 2)
-        lines.append(f'[table."{key}"]')
-        lines.append(f"index_1 = {_numbers(entry['index_1'])}")
-        if entry.get("index_2") is not None:
-            lines.append(f"index_2 = {_numbers(entry['index_2'], places)}")
-        lines.append("added = [")
-        for added in entry.get("added", []):
-            second = "" if entry.get("index_2") is None else \
-                f", index_2 = {_numbers(added['index_2'], places)}"
-            lines.append(f'  {{run = "{added["run"]}", index_1 = {_numbers(added["index_1"])}'
-                         f'{second}}},')
-        lines.append("]")
-        lines.append("")
-    return "\n".join(lines)
-
-
-def read_grid_file(path: Path) -> dict:
-    if not Path(path).is_file():
-        return {}
-    try:
-        with open(path, "rb") as handle:
-            return tomllib.load(handle).get("table", {})
-    except tomllib.TOMLDecodeError as error:
-        raise StudyError(f"{path}: {error}") from None
+        def at(x, y, table=table):
+            return values[point_key(table, x, y)]
+        try:
+            out[key_of(table)] = interval.judge_table(
+                table, at, places_2(table), to_ps, error_ps, table.get("group") == "pulse")
+        except KeyError as error:
+            raise StudyError(f"{error.args[0]} was not simulated in run {run['name']}") from None
+        except interval.IntervalError as error:
+            raise StudyError(f"{key_of(table)}: {error}") from None
+    return out
 
 
 def on_grids(found: list[dict], grids: dict) -> list[dict]:

@@ -17,6 +17,9 @@ OPTIONAL_KEYS = {"when"}
 # a pulse width point has one transition, its pin's own
 PULSE_KEYS = {"cell", "pin", "timing_type", "table", "transition", "where"}
 PLACES = ("inside", "last interval")
+# a quarter of the way into the cell of largest spread against its bound,
+# placed by quarter_point on the committed table
+QUARTER = "quarter"
 LEVELS = {table: level for level, table in cells.PULSE_TABLES.items()}
 
 # setup-like and hold-like checks of each class
@@ -78,8 +81,9 @@ def load_points(path: Path, corner: str) -> list[Point]:
         if not all(isinstance(entry[k], (int, float)) and not isinstance(entry[k], bool)
                    for k in numbers):
             raise UnseenError(f"{where}: {' and '.join(numbers)} must be numbers")
-        if entry["where"] not in PLACES:
-            raise UnseenError(f"{where}: where {entry['where']!r} is not one of {PLACES}")
+        if entry["where"] not in PLACES + (QUARTER,):
+            raise UnseenError(f"{where}: where {entry['where']!r} is not one of"
+                              f" {PLACES + (QUARTER,)}")
         if entry["table"] not in ("rise_constraint", "fall_constraint"):
             raise UnseenError(f"{where}: {entry['table']} is not a constraint table")
         if entry["timing_type"] not in arcs.CHECK_KIND and \
@@ -104,10 +108,38 @@ def check_off_grid(point: Point, table: tables.Table) -> None:
             raise UnseenError(f"{point.name}: {variable} {value[variable]} is not between "
                               f"two points of {axis}")
         last = axis[-2] < value[variable] < axis[-1]
-        if (point.where == "last interval") != last:
+        if point.where != QUARTER and (point.where == "last interval") != last:
             raise UnseenError(f"{point.name}: {variable} {value[variable]} is"
                               f"{'' if last else ' not'} in the last interval of {axis},"
                               f" against where = {point.where!r}")
+
+
+def quarter_point(found: list[tuple[str, tables.Table]], to_ps: float) -> tuple:
+    """(table, related, constrained) a quarter of the way into the cell of widest spread.
+
+    Over every cell of the given tables, the cell whose four values spread
+    most against the bound at its value of smallest magnitude, where the
+    interpolation error is most likely to reach the bound. The point lies
+    a quarter of the way in from that corner along both axes, at the
+    written resolution. The first cell found wins a tie.
+    """
+    best = None
+    for name, table in found:
+        index_1, index_2, values = table.axis(1), table.axis(2), table.values()
+        for i in range(len(index_1) - 1):
+            for j in range(len(index_2) - 1):
+                corners = {(a, b): values[i + a][j + b] * to_ps for a in (0, 1) for b in (0, 1)}
+                spread = max(corners.values()) - min(corners.values())
+                (a, b), small = min(corners.items(), key=lambda item: abs(item[1]))
+                share = spread / lookup.bound_ps(small)
+                if best is None or share > best[0]:
+                    x0, x1 = (index_1[i], index_1[i + 1])[::1 - 2 * a]
+                    y0, y1 = (index_2[j], index_2[j + 1])[::1 - 2 * b]
+                    best = (share, name, round(x0 + (x1 - x0) / 4, 4),
+                            round(y0 + (y1 - y0) / 4, 4))
+    if best is None:
+        raise UnseenError("no table of two points in both axes to place a quarter point in")
+    return best[1:]
 
 
 # ---------------------------------------------------------------------------
