@@ -308,7 +308,7 @@ def cmd_study(args):
         ahead = study.on_grids(found, grid.load_grids(args.corner))
         study.run_study(ctx, ahead, args.name, reuse=args.reuse or [], jobs=args.jobs,
                         search_kind=args.search, only=args.only,
-                        value_only=not args.whole_search)
+                        value_only=not args.whole_search, ahead=True)
         print(f"{args.name}: searched on the grid file's grids; judge it once the files"
               f" are written on them")
         return 0
@@ -364,12 +364,17 @@ def cmd_refine(args):
     for key, entry in sorted(grids.items()):
         second = "" if entry.get("index_2") is None else f" by {len(entry['index_2'])}"
         print(f"{key}: {len(entry['index_1'])}{second}")
-    print(f"wrote {path.relative_to(ROOT)}")
+    print(f"wrote {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}")
     for item in stopped:
         print(f"stopped: {item['table']} index_{item['axis']} {item['point']:g},"
               f" {item['error_ps']:.2f} ps: {item['reason']}")
-    # a table whose refinement stopped is left out of the written library
-    return 1 if stopped else 0
+    # a failed search leaves its pieces unjudged, which no grid point mends
+    unjudged = [(key, piece) for key, mine in pieces.items() for piece in mine
+                if piece["verdict"] is None]
+    for key, piece in unjudged:
+        print(f"unjudged: {key} {piece['kind']} from {piece['low']} to {piece['high']}:"
+              f" a direct search failed")
+    return 1 if stopped or unjudged else 0
 
 
 def cmd_rule_check(args):

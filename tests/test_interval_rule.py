@@ -52,15 +52,21 @@ def test_a_kink_and_an_s_shape_bend_and_a_smooth_interval_does_not():
     assert not interval.bends(smooth, 0.2)
     verdict = interval.judge_axis((20.0, 25.0), s_shape, 0.2)
     assert verdict.meets and verdict.bends
-    piece = dict(kind="axis_2", middle=0.7375, verdict=verdict)
+    piece = dict(kind="axis_2", line=0.1, low=0.65, high=0.825, middle=0.7375, verdict=verdict)
     assert interval.splits([piece]) == {1: {}, 2: {0.7375: pytest.approx(0.8, abs=0.05)}}
 
 
 def test_bending_just_inside_and_just_past_the_simulation_error():
-    # second differences 0.5, -1.0 and 0.5 ps
+    # moved by e each, 0, e, 0.5 - e, e, 0 is concave from e = 1/6 ps on
     inner = [(0.25, 0.0), (0.5, 0.5), (0.75, 0.0)]
-    assert not interval.bends(inner, 0.5)
-    assert interval.bends(inner, 0.49)
+    assert not interval.bends(inner, 0.1667)
+    assert interval.bends(inner, 0.1666)
+
+
+def test_errors_within_the_simulation_error_of_zero_never_bend():
+    assert not interval.bends([(0.25, 0.3), (0.5, -0.3), (0.75, 0.3)], 0.5)
+    assert interval.curvatures([(0.25, 0.3), (0.5, -0.3), (0.75, 0.3)]) == \
+        pytest.approx([-0.9, 1.2, -0.9])
 
 
 def test_a_midpoint_alone_never_bends():
@@ -88,7 +94,8 @@ def test_a_cell_whose_centre_passes_as_a_midpoint_fails_with_its_edge_errors():
     assert not cell.meets
     u, v = cell.at
     assert 0 < u < 0.25 and 0 < v < 1
-    piece = dict(kind="cell", middle=(0.25, 0.65), verdict=cell)
+    piece = dict(kind="cell", line=None, low=(0.1, 0.3), high=(0.4, 1.0), middle=(0.25, 0.65),
+                 verdict=cell)
     assert set(interval.splits([piece])[1]) == {0.25}
     assert set(interval.splits([piece])[2]) == {0.65}
 
@@ -104,12 +111,20 @@ def test_the_cell_model_passes_through_every_measured_point():
         assert model(*corner) == pytest.approx(0.0)
 
 
-def test_a_cell_failing_only_on_its_edge_leaves_the_split_to_the_edge():
-    edges = dict(EDGES, v0=1.6)
+def test_a_cell_whose_edge_gains_a_point_leaves_the_split_to_the_edge():
+    edges = dict(EDGES, v0=3.0)
     cell = interval.judge_cell(CORNERS, 0.5, 0.5, edges, 0.0, ERROR)
-    assert not cell.meets and cell.at[0] == 0.0
-    assert interval.splits([dict(kind="cell", middle=(0.25, 0.65), verdict=cell)]) == \
-        {1: {}, 2: {}}
+    assert not cell.meets
+    edge = interval.judge_axis((-30.0, -30.0), [(0.5, 3.0)], ERROR)
+    assert not edge.meets
+    pieces = [dict(kind="cell", line=None, low=(0.1, 0.3), high=(0.4, 1.0),
+                   middle=(0.25, 0.65), verdict=cell),
+              dict(kind="axis_2", line=0.1, low=0.3, high=1.0, middle=0.65, verdict=edge)]
+    for order in (pieces, pieces[::-1]):
+        assert interval.splits(order) == {1: {}, 2: {0.65: pytest.approx(3.0)}}
+    # the same edge on another line of the table does not hold the cell back
+    pieces[1] = dict(pieces[1], line=1.2)
+    assert set(interval.splits(pieces)[1]) == {0.25}
 
 
 # ---------------------------------------------------------------------------
@@ -131,7 +146,8 @@ def test_quarter_points_just_inside_and_past_each_limit():
 
 
 def test_quarter_points_lie_on_the_written_resolution_or_are_left_out():
-    assert interval.quarters(1.0, 1.7537) == (1.1884, 1.5653)
+    # the midpoints of the rounded halves, where a second halving puts its points
+    assert interval.quarters(1.0, 1.7537) == (1.1885, 1.5653)
     assert interval.quarters(0.6, 0.6003) is None
     table = dict(index_1=[0.1, 0.4, 1.2], index_2=[0.2, 1.0],
                  values=[[0.01, 0.3], [0.02, 0.31], [0.05, 0.32]])
@@ -236,12 +252,12 @@ def test_quarter_points_of_a_table_are_searched_and_judged_with_its_midpoints():
     table = dict(TABLE, quarters=[(x, y, kind) for x, y, kind, _ in
                                   interval.quarter_points(TABLE, 4, 1000)])
     keys = {(x, y) for x, y, _ in study.table_points(table)}
-    assert {(0.1, 1.1884), (0.1, 1.5653)} <= keys
-    run = run_of(table, {study.point_key(table, 0.1, 1.1884): -0.0412 - 0.108 * 0.25 - 0.0036})
+    assert {(0.1, 1.1885), (0.1, 1.5653)} <= keys
+    run = run_of(table, {study.point_key(table, 0.1, 1.1885): -0.0412 - 0.108 * 0.25 - 0.0036})
     pieces = study.judge_pieces([table], run, 1000, ERROR)[study.key_of(table)]
     piece = next(p for p in pieces if p["kind"] == "axis_2" and p["line"] == 0.1)
     assert piece["quarters"] and not piece["verdict"].meets
-    assert interval.splits(pieces)[2] == {1.3769: pytest.approx(3.6, abs=0.01)}
+    assert interval.splits(pieces)[2] == {1.3769: pytest.approx(3.6, abs=0.02)}
 
 
 def test_the_side_state_of_each_grid_point_comes_from_the_record_in_both_orders():
@@ -321,7 +337,9 @@ def test_the_expected_error_at_a_quarter_point_is_three_quarters_of_the_midpoint
 def test_a_quarter_point_just_past_the_expected_error_misses_the_rule():
     item = dict(table="t", axis=1, line=0.2, low=1.0, high=2.0, middle=1.5,
                 quarters=(1.25, 1.75))
-    for measured, miss in ((2.0, False), (2.01, True), (-2.0, False), (-2.01, True)):
+    # larger than expected, or of the other sign, by more than 0.5 ps
+    for measured, miss in ((2.0, False), (2.01, True), (0.2, False), (-0.5, False),
+                           (-0.51, True), (-2.0, True)):
         errors = {1.5: 2.0, 1.25: measured, 1.75: 1.5}
         rows = rulecheck.compare([item], lambda key, x, y: errors[x], 0.5)
         assert [row["miss"] for row in rows] == [miss, False]
@@ -386,3 +404,97 @@ def test_each_cell_at_typ_has_its_setup_and_hold_quarter_points_where_the_rule_p
                     if (point.cell, point.timing_type) == (cell, timing_type)]
             assert [(p.table, p.related, p.constrained) for p in mine] == \
                 [(name, related, constrained)], (cell, timing_type)
+
+
+# ---------------------------------------------------------------------------
+# Found by the review of the rule
+# ---------------------------------------------------------------------------
+def test_the_floor_holds_at_40_ps_through_the_unit_conversion():
+    to_ps = 1e-9 / 1e-12
+    assert to_ps != 1000
+    table = dict(index_1=[0.1, 0.4], index_2=[0.2, 1.0], values=[[0.040, 0.5], [0.045, 0.5]])
+    chosen = interval.quarter_points(table, 4, to_ps)
+    assert {reason for *_, reason in chosen if _[1] == 0.2} == {"floor"}
+
+
+def test_a_halving_seeded_from_another_corner_never_stops_the_corners_own():
+    seeded = [{"run": "typ_1p20V_25C S36", "index_1": [0.25], "error_1": [2.0]}]
+    assert interval.stop_reason([0.1, 0.25], 0.175, 16.0, seeded, 1, 0.001) is None
+    own = [{"run": "S40", "index_1": [0.25], "error_1": [2.0]}]
+    assert interval.stop_reason([0.1, 0.25], 0.175, 16.0, own, 1, 0.001) is not None
+
+
+def test_a_stop_is_written_to_the_grid_file_and_reads_back(tmp_path):
+    from lutra.proof import gridfile
+    key = grid.table_key("sg13g2_dfrbp_1", "D", "setup_rising", "rise_constraint")
+    earlier = {key: {"index_1": [0.0186, 0.1, 0.25, 0.4, 1.2, 2.5074],
+                     "index_2": list(grid.CONSTRAINT_GRID[1]),
+                     "added": [{"run": "S40", "index_1": [0.25], "index_2": [],
+                                "error_1": [3.0], "error_2": []}]}}
+    verdict = interval.Verdict(False, False, False, 1.2, 3.1, 2.0, (0.5,), 3.1)
+    pieces = [dict(kind="axis_1", line=0.3, low=0.1, high=0.25, middle=0.175, verdict=verdict)]
+    judged = [(key, False, earlier[key]["index_1"], earlier[key]["index_2"], pieces)]
+    grids, stopped = gridfile.refined_grids(judged, "S41", earlier)
+    assert [item["point"] for item in stopped] == [0.175]
+    assert 0.175 not in grids[key]["index_1"]
+    text = gridfile.grid_text("typ_1p20V_25C", grids, "lutra refine")
+    assert 'stopped = [\n  {run = "S41", axis = 1, point = 0.175, error_ps = 3.10' in text
+    (tmp_path / "typ_1p20V_25C.toml").write_text(text)
+    assert grid.load_grids("typ_1p20V_25C", tmp_path)[key][0] == earlier[key]["index_1"]
+    again = gridfile.read_grid_file(tmp_path / "typ_1p20V_25C.toml")
+    assert again[key]["stopped"][0]["reason"].startswith("the halving at 0.25 by S40")
+
+
+def test_no_committed_grid_holds_a_stop_for_a_table_still_written():
+    from pathlib import Path
+
+    from lutra.proof import gridfile
+    from lutra.proof.report import pending_rows
+    root = Path(__file__).resolve().parent.parent
+    pending = {key for key, _ in pending_rows((root / "signoff" / "pending").read_text(),
+                                              "signoff/pending")}
+    for path in sorted((root / "grids").glob("*.toml")):
+        corner = path.stem
+        for key, entry in gridfile.read_grid_file(path).items():
+            if not entry.get("stopped"):
+                continue
+            cell, pin, timing_type, name = key.split("[")[0].split("/")[-4:]
+            text = (root / "lib" / corner / f"{key.split('/')[0]}.lib").read_text()
+            assert f"arc:left-out:{key.split('/')[0]}/{corner}/{pin}/{timing_type}" in pending
+            assert timing_type not in text or name not in text
+
+
+def test_a_run_ahead_of_the_files_is_refused_when_judged():
+    run = {"name": "S9", "quarters": None, "done": {}, "results": []}
+    with pytest.raises(study.StudyError, match="ahead of the files"):
+        study.with_quarters([TABLE], run)
+    # a run from before the rule has no quarter points and is judged on its midpoints
+    assert study.with_quarters([TABLE], {"name": "S8"})[0]["quarters"] == []
+
+
+def test_refine_fails_where_a_failed_search_leaves_a_piece_unjudged(monkeypatch, capsys,
+                                                                   tmp_path):
+    from lutra import cli
+    from lutra.characterise import settings
+    chosen = settings.CHOSEN["typ_1p20V_25C"]
+    table = dict(TABLE, cell="sg13g2_dfrbpq_2")
+    run = run_of(table, {study.point_key(table, 0.25, 1.3769): None})
+    run.update(group="constraint", settings={"max_step": chosen.max_step,
+                                             "reltol": chosen.reltol})
+    monkeypatch.setattr(study, "load_run", lambda build, corner, name: run)
+    monkeypatch.setattr(cli, "_study_tables", lambda *args: [table])
+    monkeypatch.setattr(cli, "_same_settings", lambda ctx, names: None)
+    monkeypatch.setattr(grid, "GRIDS", tmp_path)
+    assert cli.main(["refine", "sg13g2_dfrbpq_2", "--run", "S9", "--build",
+                     str(tmp_path)]) == 1
+    assert "unjudged:" in capsys.readouterr().out
+
+
+def test_the_rule_check_ties_on_the_width_at_the_written_resolution():
+    # 0.8 ns wide both: 0.4 to 1.2 reads 0.7999999999999999 in floating point
+    first = dict(WIDE, index_1=[0.1, 0.4, 1.2], index_2=[0.2, 0.3],
+                 values=[[0.1, 0.1], [0.1, 0.1], [0.1, 0.1]])
+    second = dict(first, table="fall_constraint", index_1=[0.1, 1.2, 2.0])
+    for order in ([first, second], [second, first]):
+        chosen = rulecheck.outside(order, {}, 1000, study.places_2, study.key_of, count=1)
+        assert chosen[0]["table"] == study.key_of(second)

@@ -336,7 +336,9 @@ def piece(kind, middle, meets=False, low=False, largest=3.0):
     """A judged interval or cell: failed is a verdict of None."""
     verdict = None if meets is None else interval.Verdict(
         meets, low, False, 1.0, largest, 2.0, (0.5,), largest)
-    return dict(kind=kind, middle=middle, verdict=verdict)
+    ends = dict(line=None, low=(0.0, 0.0), high=(9.0, 9.0)) if kind == "cell" else \
+        dict(line=5.0, low=1.0, high=2.0)
+    return dict(kind=kind, middle=middle, verdict=verdict, **ends)
 
 
 def judged(table, pieces):

@@ -252,7 +252,7 @@ def test_a_low_reading_needs_more_than_the_simulation_error_too():
 def test_a_pulse_study_refines_index_1_alone_and_the_grid_file_reads_back(tmp_path):
     slews = list(grid.DELAY_GRID[0])
     table = dict(PULSE, index_1=slews, values=[[0.1 * n] for n in range(len(slews))])
-    pieces = [dict(kind="axis_1", middle=0.6, verdict=interval.Verdict(
+    pieces = [dict(kind="axis_1", line=0.0, low=0.4, high=0.8, middle=0.6, verdict=interval.Verdict(
         True, True, False, 0.5, -2.5, 5.0, (0.5,), 2.5))]
     judged = [(PULSE_KEY, True, table["index_1"], table["index_2"], pieces)]
     grids, _ = gridfile.refined_grids(judged, "S4", {})
@@ -262,7 +262,7 @@ def test_a_pulse_study_refines_index_1_alone_and_the_grid_file_reads_back(tmp_pa
     (tmp_path / f"{CORNER}.toml").write_text(text)
     assert grid.load_grids(CORNER, tmp_path)[PULSE_KEY] == (
         slews[:5] + [0.6] + slews[5:], list(grid.PULSE_AXIS))
-    pieces = [dict(kind="axis_1", middle=0.5, verdict=interval.Verdict(
+    pieces = [dict(kind="axis_1", line=0.0, low=0.4, high=0.6, middle=0.5, verdict=interval.Verdict(
         True, True, False, 0.5, -2.1, 5.0, (0.5,), 2.1))]
     judged = [(PULSE_KEY, True, slews[:5] + [0.6] + slews[5:], table["index_2"], pieces)]
     again, _ = gridfile.refined_grids(judged, "S6",

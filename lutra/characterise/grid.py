@@ -110,9 +110,9 @@ def load_grids(corner: str, folder: Path = GRIDS) -> dict:
     grids = {}
     for key, entry in data.get("table", {}).items():
         cell_name = key.split("/", 1)[0]
-        if not isinstance(entry, dict) or set(entry) - {"index_1", "index_2", "added"}:
-            raise CharacterisationError(f"{path}: {key} holds keys other than index_1, index_2"
-                                        f" and added")
+        if not isinstance(entry, dict) or set(entry) - {"index_1", "index_2", "added", "stopped"}:
+            raise CharacterisationError(f"{path}: {key} holds keys other than index_1, index_2,"
+                                        f" added and stopped")
         try:
             known = _table_keys(cell_name)
         except cells.CellError as error:

@@ -41,7 +41,8 @@ def refined_grids(tables: list[tuple[str, bool, list, list, list]], run_name: st
     grids = {key: {"index_1": list(entry["index_1"]),
                    # a pulse width table has index_1 alone
                    "index_2": None if entry.get("index_2") is None else list(entry["index_2"]),
-                   "added": [dict(item) for item in entry.get("added", [])]}
+                   "added": [dict(item) for item in entry.get("added", [])],
+                   "stopped": [dict(item) for item in entry.get("stopped", [])]}
              for key, entry in earlier.items()}
     stopped = []
     for key, width, index_1, index_2, pieces in tables:
@@ -49,8 +50,9 @@ def refined_grids(tables: list[tuple[str, bool, list, list, list]], run_name: st
         if not wanted[1] and not wanted[2] and key not in grids:
             continue
         entry = grids.setdefault(key, {"index_1": [], "index_2": None if width else [],
-                                       "added": []})
+                                       "added": [], "stopped": []})
         entry["added"] = [item for item in entry["added"] if item["run"] != run_name]
+        entry["stopped"] = [item for item in entry["stopped"] if item["run"] != run_name]
         axes = {1: sorted(set(entry["index_1"]) | set(index_1)),
                 2: None if width else sorted(set(entry["index_2"]) | set(index_2))}
         item = {"run": run_name}
@@ -65,6 +67,8 @@ def refined_grids(tables: list[tuple[str, bool, list, list, list]], run_name: st
                 if reason is not None:
                     stopped.append(dict(table=key, axis=number, point=point, error_ps=error,
                                         reason=reason))
+                    entry["stopped"].append(dict(run=run_name, axis=number, point=point,
+                                                 error_ps=round(error, 2), reason=reason))
                     continue
                 points.append(point)
                 errors.append(round(error, 2))
@@ -73,6 +77,9 @@ def refined_grids(tables: list[tuple[str, bool, list, list, list]], run_name: st
         entry["index_1"], entry["index_2"] = axes[1], axes[2]
         if item.get("index_1") or item.get("index_2"):
             entry["added"].append(item)
+    for entry in grids.values():
+        if not entry.get("stopped"):
+            entry.pop("stopped", None)
     return grids, stopped
 
 
@@ -118,6 +125,15 @@ def grid_text(corner: str, grids: dict, command: str) -> str:
                     text += f", error_{number} = {_errors(added[f'error_{number}'])}"
             lines.append(text + "},")
         lines.append("]")
+        if entry.get("stopped"):
+            # a table whose refinement stopped stays out of the written library
+            lines.append("stopped = [")
+            for item in entry["stopped"]:
+                places_here = places if item["axis"] == 2 else 4
+                lines.append(f'  {{run = "{item["run"]}", axis = {item["axis"]}, point ='
+                             f' {_number(item["point"], places_here)}, error_ps ='
+                             f' {item["error_ps"]:.2f}, reason = "{item["reason"]}"}},')
+            lines.append("]")
         lines.append("")
     return "\n".join(lines)
 

@@ -4,6 +4,7 @@
 from dataclasses import dataclass
 
 import numpy as np
+from scipy.optimize import linprog
 
 from lutra.proof import lookup
 
@@ -86,25 +87,51 @@ def axis_model(inner: list[tuple[float, float]]):
     return lambda t: np.where(t <= split, _quadratic(left, t), _quadratic(right, t))
 
 
+def _curvature_rows(nodes) -> list[list[float]]:
+    """Coefficients of each scaled second difference on the inner errors."""
+    rows = []
+    inner = len(nodes) - 2
+    for k in range(1, len(nodes) - 1):
+        (ta, _), (tb, _), (tc, _) = nodes[k - 1], nodes[k], nodes[k + 1]
+        scale = (tc - ta) / 2
+        row = [0.0] * inner
+        weights = ((k - 1, scale / (tb - ta)), (k, -scale / (tc - tb) - scale / (tb - ta)),
+                   (k + 1, scale / (tc - tb)))
+        for index, weight in weights:
+            if 1 <= index <= inner:
+                row[index - 1] += weight
+        rows.append(row)
+    return rows
+
+
 def curvatures(inner: list[tuple[float, float]]) -> list[float]:
     """Second differences of consecutive measured errors, as on an even step."""
     nodes = _nodes(inner)
-    found = []
-    for (ta, ea), (tb, eb), (tc, ec) in zip(nodes, nodes[1:], nodes[2:]):
-        found.append((tc - ta) / 2 * ((ec - eb) / (tc - tb) - (eb - ea) / (tb - ta)))
-    return found
+    return [sum(weight * e for weight, (_, e) in zip(row, nodes[1:-1]))
+            for row in _curvature_rows(nodes)]
 
 
 def bends(inner: list[tuple[float, float]], error_ps: float) -> bool:
     """Three errors inside one interval that fit no one sign of curvature.
 
-    A kink or an S-shape between the grid points: second differences of
-    both signs, each beyond the simulation error.
+    A kink or an S-shape between the grid points: no set of errors, each
+    within the simulation error of its measured one, has second
+    differences of one sign. The grid points themselves carry no error.
     """
     if len(inner) < 3:
         return False
-    found = curvatures(inner)
-    return max(found) > error_ps and min(found) < -error_ps
+    nodes = _nodes(inner)
+    rows = _curvature_rows(nodes)
+    limits = [(e - error_ps, e + error_ps) for _, e in nodes[1:-1]]
+    for sign in (1.0, -1.0):
+        # sign * second difference <= 0 at every inner node
+        found = linprog(np.zeros(len(limits)), A_ub=sign * np.array(rows),
+                        b_ub=np.zeros(len(rows)), bounds=limits, method="highs")
+        if found.status == 0:
+            return False
+        if found.status != 2:
+            raise IntervalError(f"curvature fit of {inner} ended with status {found.status}")
+    return True
 
 
 def cell_model(u_mid: float, v_mid: float, edges: dict, centre: float):
@@ -231,8 +258,9 @@ def quarters(a: float, b: float, places: int = 4) -> tuple[float, float] | None:
     middle = _inside(a, b, (a + b) / 2, places)
     if middle is None:
         return None
-    first = _inside(a, middle, a + (b - a) / 4, places)
-    third = _inside(middle, b, a + 3 * (b - a) / 4, places)
+    # the midpoints of the halves, where a halving of the interval puts them
+    first = _inside(a, middle, (a + middle) / 2, places)
+    third = _inside(middle, b, (middle + b) / 2, places)
     if first is None or third is None:
         return None
     return first, third
@@ -287,7 +315,7 @@ def quarter_points(table: dict, places_2: int, to_ps: float,
         if pair is None:
             continue
         ends = [_point(axis, line, end) for end in (a, b)]
-        values = tuple(_grid_value(table, *end) * to_ps for end in ends)
+        values = tuple(in_ps(_grid_value(table, *end), to_ps) for end in ends)
         sides = None if sides_at is None else tuple(sides_at.get(_rounded(end)) for end in ends)
         reason = needs_quarters(values, sides)
         if reason is None:
@@ -295,6 +323,11 @@ def quarter_points(table: dict, places_2: int, to_ps: float,
         for along in pair:
             found.append((*_point(axis, line, along), f"quarter_{axis}", reason))
     return found
+
+
+def in_ps(value: float, to_ps: float) -> float:
+    """A table value in ps, rounded so that the unit's conversion adds no digits."""
+    return round(value * to_ps, 6)
 
 
 def _rounded(point: tuple[float, float]) -> tuple[float, float]:
@@ -334,7 +367,8 @@ def judge_table(table: dict, measured, places_2: int, to_ps: float, error_ps: fl
         piece = dict(kind=f"axis_{axis}", line=line, low=a, high=b, middle=middle,
                      quarters=len(inner_points) == 3, verdict=None)
         if None not in errors:
-            ends = tuple(_grid_value(table, *_point(axis, line, end)) * to_ps for end in (a, b))
+            ends = tuple(in_ps(_grid_value(table, *_point(axis, line, end)), to_ps)
+                         for end in (a, b))
             inner = [((along - a) / (b - a), error) for along, error in zip(inner_points, errors)]
             piece["verdict"] = judge_axis(ends, inner, error_ps, width)
         pieces.append(piece)
@@ -350,7 +384,7 @@ def judge_table(table: dict, measured, places_2: int, to_ps: float, error_ps: fl
             piece = dict(kind="cell", line=None, low=(x0, y0), high=(x1, y1),
                          middle=(xm, ym), quarters=False, verdict=None)
             if None not in errors.values():
-                corners = [[table["values"][i + a][j + b] * to_ps for b in (0, 1)]
+                corners = [[in_ps(table["values"][i + a][j + b], to_ps) for b in (0, 1)]
                            for a in (0, 1)]
                 centre = errors.pop("centre")
                 piece["verdict"] = judge_cell(corners, (xm - x0) / (x1 - x0),
@@ -362,34 +396,38 @@ def judge_table(table: dict, measured, places_2: int, to_ps: float, error_ps: fl
 def splits(pieces: list[dict]) -> dict[int, dict[float, float]]:
     """Midpoints to add to each axis, with the largest error of the pieces they split.
 
-    A piece outside its bound, reading low or bending gains its midpoint,
-    and a cell both. A piece with a failed search adds nothing, since a
-    grid point there would fail in the same way.
+    An interval outside its bound, reading low or bending gains its
+    midpoint. A cell outside its bound or reading low gains both where
+    none of its four edges gains a point: a cell's edge is the quadratic
+    of its axis interval, and a failing edge spreads into the cell, whose
+    halves the next study judges again. A piece with a failed search adds
+    nothing, since a grid point there would fail in the same way.
     """
     found = {1: {}, 2: {}}
 
     def add(axis, point, error):
         found[axis][point] = max(found[axis].get(point, 0.0), error)
 
+    def gains(verdict):
+        return verdict is not None and (not verdict.meets or verdict.low or verdict.bends)
+
+    gaining = {(piece["kind"], piece["line"], piece["low"]) for piece in pieces
+               if piece["kind"] != "cell" and gains(piece["verdict"])}
     for piece in pieces:
         verdict = piece["verdict"]
-        if verdict is None or (verdict.meets and not verdict.low and not verdict.bends):
+        if not gains(verdict):
             continue
         if piece["kind"] == "cell":
-            # a cell's edge is the quadratic of its axis interval, which is
-            # judged on its own: only a place inside the cell splits both axes
-            inside = (not verdict.meets and _inside_cell(verdict.at)) or \
-                (verdict.low and _inside_cell(verdict.low_at))
-            if inside:
-                add(1, piece["middle"][0], verdict.largest_ps)
-                add(2, piece["middle"][1], verdict.largest_ps)
+            (x0, y0), (x1, y1) = piece["low"], piece["high"]
+            edges = {("axis_1", y0, x0), ("axis_1", y1, x0), ("axis_2", x0, y0),
+                     ("axis_2", x1, y0)}
+            if edges & gaining:
+                continue
+            add(1, piece["middle"][0], verdict.largest_ps)
+            add(2, piece["middle"][1], verdict.largest_ps)
         else:
             add(int(piece["kind"][-1]), piece["middle"], verdict.largest_ps)
     return found
-
-
-def _inside_cell(at: tuple) -> bool:
-    return all(0.0 < fraction < 1.0 for fraction in at)
 
 
 def stop_reason(axis: list[float], point: float, error: float, added: list[dict],
@@ -408,6 +446,9 @@ def stop_reason(axis: list[float], point: float, error: float, added: list[dict]
         return f"closer than {spacing:g} to a point of the axis"
     before = None
     for item in added:
+        # a point seeded from another corner's run carries that corner's name
+        if " " in item["run"]:
+            continue
         points = item.get(f"index_{number}") or []
         errors = item.get(f"error_{number}")
         if errors is None:

@@ -31,7 +31,8 @@ def outside(found: list[dict], sides: dict, to_ps: float, places_2, key_of,
                 tuple(own.get(interval._rounded(end)) for end in ends)
             if interval.needs_quarters(values, side_pair) is not None:
                 continue
-            candidates.append((-(high - low), key, axis, line, low, high, middle, pair))
+            width = round(high - low, 4 if axis == 1 else places)
+            candidates.append((-width, key, axis, line, low, high, middle, pair))
     candidates.sort()
     chosen, taken = [], {}
     for width, key, axis, line, low, high, middle, pair in candidates:
@@ -51,13 +52,21 @@ def expected(low: float, high: float, middle: float, error_ps: float, along: flo
     return float(model((along - low) / (high - low)))
 
 
+def misses(measured: float, guess: float, simulation_ps: float) -> bool:
+    """Larger than expected by more than the simulation error, or of the other sign beyond it."""
+    if abs(measured) > abs(guess) + simulation_ps + 1e-9:
+        return True
+    return measured * guess < 0 and abs(measured) > simulation_ps + 1e-9
+
+
 def compare(chosen: list[dict], error_at, simulation_ps: float) -> list[dict]:
     """Measured against expected error at both quarter points of each interval.
 
     error_at(key, first, second) gives the table minus the direct value
     in ps, None where the search failed. A place misses the rule where
     the measured error exceeds the expected one in size by more than the
-    simulation error; a failed search misses too.
+    simulation error, or has the other sign beyond it; a failed search
+    misses too.
     """
     rows = []
     for item in chosen:
@@ -71,8 +80,7 @@ def compare(chosen: list[dict], error_at, simulation_ps: float) -> list[dict]:
                        expected_ps=None, measured_ps=measured, miss=True)
             if middle_error is not None and measured is not None:
                 guess = expected(item["low"], item["high"], item["middle"], middle_error, along)
-                row.update(expected_ps=guess,
-                           miss=abs(measured) > abs(guess) + simulation_ps + 1e-9)
+                row.update(expected_ps=guess, miss=misses(measured, guess, simulation_ps))
             rows.append(row)
     return rows
 
@@ -88,8 +96,9 @@ def report_text(name: str, corner: str, rows: list[dict], command: str, source: 
              f" choice reads the grids and the side states of the records alone. Each measured"
              f" error, table minus direct search, is compared with the error that the"
              f" midpoint's quadratic expects there, and a place misses the rule where the"
-             f" measured error exceeds the expected one in size by more than {simulation_ps:.2f}"
-             f" ps, the simulation error of the corner's settings.", "",
+             f" measured error exceeds the expected one in size, or has the other sign, by more"
+             f" than {simulation_ps:.2f} ps, the simulation error of the corner's settings.",
+             "",
              f"The run took {cost['searches']} searches, {cost['simulations']} simulations and"
              f" {cost['cpu'] / 60:.1f} CPU minutes. {len(misses)} of {len(rows)} places miss"
              f" the rule.", "",

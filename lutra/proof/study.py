@@ -333,7 +333,7 @@ def delay_values(found: list[dict], results: list[dict]) -> dict:
 
 def run_study(ctx, found: list[dict], name: str, reuse: list[str] = (), jobs=None,
               search_kind: str = worker.SEARCHES[0], only: str | None = None,
-              value_only: bool = True) -> dict:
+              value_only: bool = True, ahead: bool = False) -> dict:
     """Run the study, or read it back when a run of that name has finished.
 
     only: the pattern that chose the tables, kept so that refine reads the
@@ -361,8 +361,10 @@ def run_study(ctx, found: list[dict], name: str, reuse: list[str] = (), jobs=Non
                    for job in study_jobs(found, done)]
         results = schedule.run_searches(ctx, pending, jobs=jobs, label=name) if pending else []
     run = {"name": name, "corner": ctx.corner, "group": group, "search": search_kind,
-           "quarters": {key_of(table): [list(point) for point in table["quarters"]]
-                        for table in found if table.get("quarters")},
+           # a run ahead of the files has no values to choose quarter points on
+           "quarters": None if ahead else {
+               key_of(table): [list(point) for point in table["quarters"]]
+               for table in found if table.get("quarters")},
            "value_only": group != "delay" and value_only,
            "settings": settings_of(ctx),
            "only": only, "reused": list(reuse), "done": done,
@@ -438,8 +440,16 @@ def choose_quarters(found: list[dict], sides: dict, to_ps: float) -> list[dict]:
 
 
 def with_quarters(found: list[dict], run: dict) -> list[dict]:
-    """The tables with the quarter points that a run chose for them."""
-    chosen = run.get("quarters", {})
+    """The tables with the quarter points that a run chose for them.
+
+    A run made before the rule chose quarter points has none. A run
+    searched ahead of the files on the grid file's grids cannot be judged
+    by the rule: a run that reuses it searches the quarter points.
+    """
+    if "quarters" in run and run["quarters"] is None:
+        raise StudyError(f"run {run.get('name')} searched ahead of the files and chose no"
+                         f" quarter points; judge the files with a run that reuses it")
+    chosen = run.get("quarters") or {}
     return [dict(table, quarters=[tuple(point) for point in chosen.get(key_of(table), [])])
             for table in found]
 

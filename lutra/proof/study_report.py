@@ -101,6 +101,9 @@ def report_text(run: dict, found: list[dict], rows: list[dict], pieces: dict, co
              f" modelled error, and every place must meet it less {error_ps:.2f} ps, the"
              f" simulation error of the corner's transient settings.", ""]
 
+    if "quarters" not in run:
+        lines += [f"Run {run['name']} was made before the interval rule chose quarter points,"
+                  f" so each interval is judged on its midpoint alone.", ""]
     lines += ["## 1 Cost", "", "The cost of the run is given below. Points measured by an"
               " earlier run at the same transitions are read from it and cost nothing here.", "",
               "| Figure | Value |", "|---|---|",
