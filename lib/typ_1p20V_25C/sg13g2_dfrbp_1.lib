@@ -239,13 +239,14 @@ library (lutra_typ_1p20V_25C) {
         timing_type : preset;
         timing_sense : negative_unate;
         cell_rise (lutra_delay) {
-          index_1 ("0.0186, 0.0500, 0.1000, 0.2000, 0.4000, 0.8000, 1.5000, 2.5074");
+          index_1 ("0.0186, 0.0500, 0.1000, 0.2000, 0.3000, 0.4000, 0.8000, 1.5000, 2.5074");
           index_2 ("0.00100, 0.00500, 0.01170, 0.02340, 0.05000, 0.10000, 0.18000, 0.30000");
           values ( \
             "0.1922, 0.2180, 0.2481, 0.2885, 0.3661, 0.5048, 0.7254, 1.0558", \
             "0.2056, 0.2312, 0.2613, 0.3017, 0.3793, 0.5180, 0.7386, 1.0690", \
             "0.2274, 0.2525, 0.2826, 0.3230, 0.4006, 0.5393, 0.7599, 1.0904", \
             "0.2704, 0.2899, 0.3180, 0.3585, 0.4360, 0.5748, 0.7954, 1.1258", \
+            "0.3096, 0.3291, 0.3535, 0.3893, 0.4642, 0.6024, 0.8228, 1.1533", \
             "0.3439, 0.3634, 0.3878, 0.4236, 0.4985, 0.6367, 0.8572, 1.1877", \
             "0.4483, 0.4681, 0.4926, 0.5284, 0.6033, 0.7415, 0.9621, 1.2927", \
             "0.5739, 0.5941, 0.6187, 0.6547, 0.7296, 0.8679, 1.0885, 1.4191", \
@@ -315,25 +316,26 @@ library (lutra_typ_1p20V_25C) {
           );
         }
         fall_constraint (lutra_constraint) {
-          index_1 ("0.0186, 0.0593, 0.1000, 0.1750, 0.2500, 0.4000, 0.6000, 0.8000, 1.0000, 1.2000, 1.5269, 1.8537, 2.0171, 2.1806, 2.3440, 2.5074");
-          index_2 ("0.0186, 0.1593, 0.2296, 0.3000, 0.4750, 0.6500, 0.8250, 1.0000, 1.7537, 2.5074");
+          index_1 ("0.0186, 0.0389, 0.0593, 0.1000, 0.1750, 0.2500, 0.4000, 0.6000, 0.8000, 1.0000, 1.2000, 1.5269, 1.8537, 2.0171, 2.1806, 2.3440, 2.5074");
+          index_2 ("0.0186, 0.0890, 0.1593, 0.2296, 0.3000, 0.4750, 0.6500, 0.8250, 1.0000, 1.3769, 1.7537, 2.5074");
           values ( \
-            "-0.0192, -0.0762, -0.0972, -0.1145, -0.1462, -0.1697, -0.1890, -0.2052, -0.2590, -0.2980", \
-            "-0.0050, -0.0620, -0.0840, -0.1025, -0.1380, -0.1645, -0.1857, -0.2040, -0.2625, -0.3047", \
-            "0.0075, -0.0492, -0.0720, -0.0912, -0.1292, -0.1585, -0.1825, -0.2027, -0.2677, -0.3142", \
-            "0.0260, -0.0310, -0.0545, -0.0742, -0.1147, -0.1467, -0.1735, -0.1965, -0.2720, -0.3265", \
-            "0.0405, -0.0165, -0.0400, -0.0605, -0.1020, -0.1355, -0.1637, -0.1882, -0.2697, -0.3297", \
-            "0.0638, 0.0068, -0.0172, -0.0382, -0.0812, -0.1162, -0.1460, -0.1722, -0.2607, -0.3270", \
-            "0.0875, 0.0305, 0.0063, -0.0150, -0.0590, -0.0952, -0.1262, -0.1540, -0.2480, -0.3192", \
-            "0.1070, 0.0500, 0.0258, 0.0043, -0.0405, -0.0775, -0.1095, -0.1377, -0.2355, -0.3102", \
-            "0.1235, 0.0670, 0.0425, 0.0210, -0.0242, -0.0617, -0.0942, -0.1232, -0.2237, -0.3010", \
-            "0.1385, 0.0820, 0.0575, 0.0358, -0.0095, -0.0475, -0.0805, -0.1100, -0.2125, -0.2915", \
-            "0.1600, 0.1040, 0.0795, 0.0578, 0.0120, -0.0265, -0.0600, -0.0900, -0.1947, -0.2762", \
-            "0.1793, 0.1233, 0.0990, 0.0773, 0.0313, -0.0072, -0.0412, -0.0715, -0.1777, -0.2610", \
-            "0.1883, 0.1323, 0.1080, 0.0863, 0.0403, 0.0015, -0.0322, -0.0627, -0.1697, -0.2535", \
-            "0.1968, 0.1410, 0.1168, 0.0950, 0.0490, 0.0103, -0.0237, -0.0545, -0.1617, -0.2460", \
-            "0.2050, 0.1493, 0.1253, 0.1033, 0.0573, 0.0185, -0.0155, -0.0462, -0.1542, -0.2387", \
-            "0.2128, 0.1573, 0.1333, 0.1115, 0.0653, 0.0265, -0.0075, -0.0382, -0.1465, -0.2317" \
+            "-0.0192, -0.0495, -0.0762, -0.0972, -0.1145, -0.1462, -0.1697, -0.1890, -0.2052, -0.2347, -0.2590, -0.2980", \
+            "-0.0120, -0.0417, -0.0690, -0.0905, -0.1082, -0.1420, -0.1667, -0.1867, -0.2040, -0.2345, -0.2597, -0.3005", \
+            "-0.0050, -0.0347, -0.0620, -0.0840, -0.1025, -0.1380, -0.1645, -0.1857, -0.2040, -0.2362, -0.2625, -0.3047", \
+            "0.0075, -0.0217, -0.0492, -0.0720, -0.0912, -0.1292, -0.1585, -0.1825, -0.2027, -0.2387, -0.2677, -0.3142", \
+            "0.0260, -0.0035, -0.0310, -0.0545, -0.0742, -0.1147, -0.1467, -0.1735, -0.1965, -0.2380, -0.2720, -0.3265", \
+            "0.0405, 0.0113, -0.0165, -0.0400, -0.0605, -0.1020, -0.1355, -0.1637, -0.1882, -0.2327, -0.2697, -0.3297", \
+            "0.0638, 0.0343, 0.0068, -0.0172, -0.0382, -0.0812, -0.1162, -0.1460, -0.1722, -0.2202, -0.2607, -0.3270", \
+            "0.0875, 0.0580, 0.0305, 0.0063, -0.0150, -0.0590, -0.0952, -0.1262, -0.1540, -0.2050, -0.2480, -0.3192", \
+            "0.1070, 0.0775, 0.0500, 0.0258, 0.0043, -0.0405, -0.0775, -0.1095, -0.1377, -0.1907, -0.2355, -0.3102", \
+            "0.1235, 0.0943, 0.0670, 0.0425, 0.0210, -0.0242, -0.0617, -0.0942, -0.1232, -0.1775, -0.2237, -0.3010", \
+            "0.1385, 0.1093, 0.0820, 0.0575, 0.0358, -0.0095, -0.0475, -0.0805, -0.1100, -0.1652, -0.2125, -0.2915", \
+            "0.1600, 0.1310, 0.1040, 0.0795, 0.0578, 0.0120, -0.0265, -0.0600, -0.0900, -0.1462, -0.1947, -0.2762", \
+            "0.1793, 0.1503, 0.1233, 0.0990, 0.0773, 0.0313, -0.0072, -0.0412, -0.0715, -0.1287, -0.1777, -0.2610", \
+            "0.1883, 0.1593, 0.1323, 0.1080, 0.0863, 0.0403, 0.0015, -0.0322, -0.0627, -0.1202, -0.1697, -0.2535", \
+            "0.1968, 0.1678, 0.1410, 0.1168, 0.0950, 0.0490, 0.0103, -0.0237, -0.0545, -0.1120, -0.1617, -0.2460", \
+            "0.2050, 0.1760, 0.1493, 0.1253, 0.1033, 0.0573, 0.0185, -0.0155, -0.0462, -0.1042, -0.1542, -0.2387", \
+            "0.2128, 0.1840, 0.1573, 0.1333, 0.1115, 0.0653, 0.0265, -0.0075, -0.0382, -0.0965, -0.1465, -0.2317" \
           );
         }
       }
@@ -360,22 +362,22 @@ library (lutra_typ_1p20V_25C) {
         }
         fall_constraint (lutra_constraint) {
           index_1 ("0.0186, 0.1000, 0.1750, 0.2500, 0.4000, 0.6000, 0.8000, 1.2000, 1.5269, 1.8537, 2.0171, 2.1806, 2.3440, 2.5074");
-          index_2 ("0.0186, 0.0890, 0.1593, 0.3000, 0.3875, 0.4750, 0.5625, 0.6500, 0.8250, 1.0000, 1.7537, 2.5074");
+          index_2 ("0.0186, 0.0890, 0.1593, 0.3000, 0.3875, 0.4750, 0.5625, 0.6500, 0.8250, 1.0000, 1.3769, 1.7537, 2.5074");
           values ( \
-            "0.1203, 0.1503, 0.1798, 0.2328, 0.2615, 0.2875, 0.3110, 0.3328, 0.3720, 0.4073, 0.5305, 0.6285", \
-            "0.0838, 0.1138, 0.1435, 0.1970, 0.2260, 0.2520, 0.2755, 0.2973, 0.3365, 0.3713, 0.4928, 0.5888", \
-            "0.0598, 0.0898, 0.1195, 0.1733, 0.2023, 0.2285, 0.2520, 0.2738, 0.3130, 0.3478, 0.4683, 0.5625", \
-            "0.0410, 0.0713, 0.1010, 0.1545, 0.1838, 0.2100, 0.2338, 0.2555, 0.2948, 0.3298, 0.4500, 0.5435", \
-            "0.0120, 0.0420, 0.0718, 0.1250, 0.1543, 0.1805, 0.2045, 0.2265, 0.2660, 0.3013, 0.4223, 0.5155", \
-            "-0.0177, 0.0123, 0.0415, 0.0943, 0.1238, 0.1498, 0.1738, 0.1960, 0.2358, 0.2713, 0.3935, 0.4875", \
-            "-0.0420, -0.0120, 0.0170, 0.0695, 0.0988, 0.1248, 0.1488, 0.1710, 0.2110, 0.2465, 0.3698, 0.4648", \
-            "-0.0805, -0.0507, -0.0222, 0.0295, 0.0585, 0.0848, 0.1085, 0.1308, 0.1708, 0.2068, 0.3310, 0.4273", \
-            "-0.1062, -0.0767, -0.0482, 0.0033, 0.0320, 0.0580, 0.0818, 0.1038, 0.1440, 0.1800, 0.3048, 0.4018", \
-            "-0.1287, -0.0992, -0.0710, -0.0197, 0.0088, 0.0348, 0.0585, 0.0805, 0.1205, 0.1565, 0.2818, 0.3793", \
-            "-0.1390, -0.1095, -0.0812, -0.0302, -0.0017, 0.0240, 0.0478, 0.0698, 0.1098, 0.1458, 0.2713, 0.3688", \
-            "-0.1487, -0.1192, -0.0910, -0.0402, -0.0117, 0.0140, 0.0378, 0.0595, 0.0995, 0.1355, 0.2610, 0.3590", \
-            "-0.1580, -0.1285, -0.1005, -0.0497, -0.0212, 0.0043, 0.0280, 0.0500, 0.0900, 0.1258, 0.2515, 0.3495", \
-            "-0.1667, -0.1372, -0.1095, -0.0587, -0.0305, -0.0047, 0.0188, 0.0408, 0.0808, 0.1165, 0.2423, 0.3405" \
+            "0.1203, 0.1503, 0.1798, 0.2328, 0.2615, 0.2875, 0.3110, 0.3328, 0.3720, 0.4073, 0.4733, 0.5305, 0.6285", \
+            "0.0838, 0.1138, 0.1435, 0.1970, 0.2260, 0.2520, 0.2755, 0.2973, 0.3365, 0.3713, 0.4365, 0.4928, 0.5888", \
+            "0.0598, 0.0898, 0.1195, 0.1733, 0.2023, 0.2285, 0.2520, 0.2738, 0.3130, 0.3478, 0.4125, 0.4683, 0.5625", \
+            "0.0410, 0.0713, 0.1010, 0.1545, 0.1838, 0.2100, 0.2338, 0.2555, 0.2948, 0.3298, 0.3948, 0.4500, 0.5435", \
+            "0.0120, 0.0420, 0.0718, 0.1250, 0.1543, 0.1805, 0.2045, 0.2265, 0.2660, 0.3013, 0.3665, 0.4223, 0.5155", \
+            "-0.0177, 0.0123, 0.0415, 0.0943, 0.1238, 0.1498, 0.1738, 0.1960, 0.2358, 0.2713, 0.3373, 0.3935, 0.4875", \
+            "-0.0420, -0.0120, 0.0170, 0.0695, 0.0988, 0.1248, 0.1488, 0.1710, 0.2110, 0.2465, 0.3130, 0.3698, 0.4648", \
+            "-0.0805, -0.0507, -0.0222, 0.0295, 0.0585, 0.0848, 0.1085, 0.1308, 0.1708, 0.2068, 0.2738, 0.3310, 0.4273", \
+            "-0.1062, -0.0767, -0.0482, 0.0033, 0.0320, 0.0580, 0.0818, 0.1038, 0.1440, 0.1800, 0.2473, 0.3048, 0.4018", \
+            "-0.1287, -0.0992, -0.0710, -0.0197, 0.0088, 0.0348, 0.0585, 0.0805, 0.1205, 0.1565, 0.2240, 0.2818, 0.3793", \
+            "-0.1390, -0.1095, -0.0812, -0.0302, -0.0017, 0.0240, 0.0478, 0.0698, 0.1098, 0.1458, 0.2133, 0.2713, 0.3688", \
+            "-0.1487, -0.1192, -0.0910, -0.0402, -0.0117, 0.0140, 0.0378, 0.0595, 0.0995, 0.1355, 0.2030, 0.2610, 0.3590", \
+            "-0.1580, -0.1285, -0.1005, -0.0497, -0.0212, 0.0043, 0.0280, 0.0500, 0.0900, 0.1258, 0.1933, 0.2515, 0.3495", \
+            "-0.1667, -0.1372, -0.1095, -0.0587, -0.0305, -0.0047, 0.0188, 0.0408, 0.0808, 0.1165, 0.1840, 0.2423, 0.3405" \
           );
         }
       }
@@ -390,17 +392,17 @@ library (lutra_typ_1p20V_25C) {
         timing_type : recovery_rising;
         rise_constraint (lutra_constraint) {
           index_1 ("0.0186, 0.1000, 0.2500, 0.4000, 0.8000, 1.2000, 1.8537, 2.1806, 2.5074");
-          index_2 ("0.0186, 0.1593, 0.3000, 0.4750, 0.6500, 1.0000, 2.5074");
+          index_2 ("0.0186, 0.1593, 0.3000, 0.4750, 0.6500, 1.0000, 1.7537, 2.5074");
           values ( \
-            "0.1320, 0.1823, 0.2278, 0.2758, 0.3165, 0.3863, 0.6120", \
-            "0.1025, 0.1528, 0.1980, 0.2453, 0.2853, 0.3540, 0.5773", \
-            "0.0798, 0.1295, 0.1730, 0.2183, 0.2568, 0.3230, 0.5408", \
-            "0.0658, 0.1150, 0.1578, 0.2018, 0.2393, 0.3038, 0.5175", \
-            "0.0390, 0.0878, 0.1295, 0.1718, 0.2080, 0.2700, 0.4770", \
-            "0.0185, 0.0673, 0.1085, 0.1505, 0.1855, 0.2463, 0.4493", \
-            "-0.0067, 0.0415, 0.0828, 0.1240, 0.1585, 0.2178, 0.4168", \
-            "-0.0172, 0.0310, 0.0723, 0.1135, 0.1478, 0.2065, 0.4040", \
-            "-0.0265, 0.0215, 0.0625, 0.1038, 0.1380, 0.1965, 0.3930" \
+            "0.1320, 0.1823, 0.2278, 0.2758, 0.3165, 0.3863, 0.5090, 0.6120", \
+            "0.1025, 0.1528, 0.1980, 0.2453, 0.2853, 0.3540, 0.4753, 0.5773", \
+            "0.0798, 0.1295, 0.1730, 0.2183, 0.2568, 0.3230, 0.4410, 0.5408", \
+            "0.0658, 0.1150, 0.1578, 0.2018, 0.2393, 0.3038, 0.4195, 0.5175", \
+            "0.0390, 0.0878, 0.1295, 0.1718, 0.2080, 0.2700, 0.3815, 0.4770", \
+            "0.0185, 0.0673, 0.1085, 0.1505, 0.1855, 0.2463, 0.3555, 0.4493", \
+            "-0.0067, 0.0415, 0.0828, 0.1240, 0.1585, 0.2178, 0.3245, 0.4168", \
+            "-0.0172, 0.0310, 0.0723, 0.1135, 0.1478, 0.2065, 0.3125, 0.4040", \
+            "-0.0265, 0.0215, 0.0625, 0.1038, 0.1380, 0.1965, 0.3020, 0.3930" \
           );
         }
       }
@@ -408,7 +410,7 @@ library (lutra_typ_1p20V_25C) {
         related_pin : "CLK";
         timing_type : removal_rising;
         rise_constraint (lutra_constraint) {
-          index_1 ("0.0186, 0.0593, 0.1000, 0.2500, 0.4000, 0.8000, 1.2000, 1.8537, 2.5074");
+          index_1 ("0.0186, 0.0593, 0.1000, 0.2500, 0.4000, 0.6000, 0.8000, 1.2000, 1.8537, 2.5074");
           index_2 ("0.0186, 0.0890, 0.1593, 0.3000, 0.6500, 1.0000, 2.5074");
           values ( \
             "-0.1030, -0.1285, -0.1532, -0.1975, -0.2800, -0.3435, -0.5430", \
@@ -416,6 +418,7 @@ library (lutra_typ_1p20V_25C) {
             "-0.0810, -0.1067, -0.1310, -0.1745, -0.2552, -0.3177, -0.5167", \
             "-0.0625, -0.0877, -0.1117, -0.1540, -0.2322, -0.2935, -0.4907", \
             "-0.0502, -0.0755, -0.0992, -0.1407, -0.2177, -0.2782, -0.4745", \
+            "-0.0377, -0.0627, -0.0862, -0.1277, -0.2035, -0.2632, -0.4585", \
             "-0.0272, -0.0522, -0.0757, -0.1170, -0.1922, -0.2512, -0.4460", \
             "-0.0097, -0.0350, -0.0582, -0.0992, -0.1742, -0.2325, -0.4262", \
             "0.0125, -0.0125, -0.0357, -0.0767, -0.1512, -0.2090, -0.4017", \

@@ -218,23 +218,23 @@ library (lutra_typ_1p20V_25C) {
         }
         fall_constraint (lutra_constraint) {
           index_1 ("0.0186, 0.0593, 0.1000, 0.1750, 0.2500, 0.4000, 0.6000, 0.8000, 1.0000, 1.2000, 1.5269, 1.8537, 2.1806, 2.3440, 2.5074");
-          index_2 ("0.0186, 0.0890, 0.1593, 0.2296, 0.3000, 0.4750, 0.6500, 0.8250, 1.0000, 1.7537, 2.5074");
+          index_2 ("0.0186, 0.0890, 0.1593, 0.2296, 0.3000, 0.4750, 0.6500, 0.8250, 1.0000, 1.3769, 1.7537, 2.5074");
           values ( \
-            "-0.0215, -0.0517, -0.0790, -0.1005, -0.1182, -0.1520, -0.1770, -0.1975, -0.2150, -0.2725, -0.3145", \
-            "-0.0072, -0.0370, -0.0647, -0.0872, -0.1062, -0.1432, -0.1710, -0.1940, -0.2132, -0.2760, -0.3217", \
-            "0.0053, -0.0242, -0.0522, -0.0752, -0.0950, -0.1340, -0.1645, -0.1895, -0.2110, -0.2807, -0.3307", \
-            "0.0233, -0.0060, -0.0337, -0.0577, -0.0780, -0.1192, -0.1520, -0.1795, -0.2035, -0.2822, -0.3400", \
-            "0.0380, 0.0088, -0.0192, -0.0432, -0.0640, -0.1062, -0.1405, -0.1692, -0.1945, -0.2782, -0.3407", \
-            "0.0615, 0.0320, 0.0043, -0.0202, -0.0412, -0.0847, -0.1202, -0.1507, -0.1772, -0.2675, -0.3352", \
-            "0.0858, 0.0563, 0.0288, 0.0043, -0.0172, -0.0615, -0.0980, -0.1295, -0.1575, -0.2525, -0.3247", \
-            "0.1058, 0.0765, 0.0490, 0.0245, 0.0030, -0.0420, -0.0792, -0.1112, -0.1400, -0.2382, -0.3135", \
-            "0.1233, 0.0938, 0.0665, 0.0420, 0.0205, -0.0247, -0.0622, -0.0950, -0.1240, -0.2247, -0.3022", \
-            "0.1388, 0.1095, 0.0823, 0.0578, 0.0363, -0.0092, -0.0470, -0.0800, -0.1095, -0.2120, -0.2912", \
-            "0.1613, 0.1323, 0.1053, 0.0808, 0.0593, 0.0138, -0.0245, -0.0577, -0.0877, -0.1922, -0.2740", \
-            "0.1813, 0.1523, 0.1255, 0.1013, 0.0798, 0.0340, -0.0042, -0.0377, -0.0680, -0.1742, -0.2577", \
-            "0.1995, 0.1705, 0.1440, 0.1198, 0.0983, 0.0528, 0.0143, -0.0195, -0.0497, -0.1572, -0.2420", \
-            "0.2080, 0.1790, 0.1525, 0.1285, 0.1070, 0.0615, 0.0230, -0.0107, -0.0412, -0.1492, -0.2345", \
-            "0.2160, 0.1873, 0.1608, 0.1370, 0.1153, 0.0698, 0.0315, -0.0025, -0.0330, -0.1415, -0.2272" \
+            "-0.0215, -0.0517, -0.0790, -0.1005, -0.1182, -0.1520, -0.1770, -0.1975, -0.2150, -0.2465, -0.2725, -0.3145", \
+            "-0.0072, -0.0370, -0.0647, -0.0872, -0.1062, -0.1432, -0.1710, -0.1940, -0.2132, -0.2477, -0.2760, -0.3217", \
+            "0.0053, -0.0242, -0.0522, -0.0752, -0.0950, -0.1340, -0.1645, -0.1895, -0.2110, -0.2495, -0.2807, -0.3307", \
+            "0.0233, -0.0060, -0.0337, -0.0577, -0.0780, -0.1192, -0.1520, -0.1795, -0.2035, -0.2465, -0.2822, -0.3400", \
+            "0.0380, 0.0088, -0.0192, -0.0432, -0.0640, -0.1062, -0.1405, -0.1692, -0.1945, -0.2402, -0.2782, -0.3407", \
+            "0.0615, 0.0320, 0.0043, -0.0202, -0.0412, -0.0847, -0.1202, -0.1507, -0.1772, -0.2262, -0.2675, -0.3352", \
+            "0.0858, 0.0563, 0.0288, 0.0043, -0.0172, -0.0615, -0.0980, -0.1295, -0.1575, -0.2090, -0.2525, -0.3247", \
+            "0.1058, 0.0765, 0.0490, 0.0245, 0.0030, -0.0420, -0.0792, -0.1112, -0.1400, -0.1930, -0.2382, -0.3135", \
+            "0.1233, 0.0938, 0.0665, 0.0420, 0.0205, -0.0247, -0.0622, -0.0950, -0.1240, -0.1785, -0.2247, -0.3022", \
+            "0.1388, 0.1095, 0.0823, 0.0578, 0.0363, -0.0092, -0.0470, -0.0800, -0.1095, -0.1647, -0.2120, -0.2912", \
+            "0.1613, 0.1323, 0.1053, 0.0808, 0.0593, 0.0138, -0.0245, -0.0577, -0.0877, -0.1440, -0.1922, -0.2740", \
+            "0.1813, 0.1523, 0.1255, 0.1013, 0.0798, 0.0340, -0.0042, -0.0377, -0.0680, -0.1250, -0.1742, -0.2577", \
+            "0.1995, 0.1705, 0.1440, 0.1198, 0.0983, 0.0528, 0.0143, -0.0195, -0.0497, -0.1075, -0.1572, -0.2420", \
+            "0.2080, 0.1790, 0.1525, 0.1285, 0.1070, 0.0615, 0.0230, -0.0107, -0.0412, -0.0990, -0.1492, -0.2345", \
+            "0.2160, 0.1873, 0.1608, 0.1370, 0.1153, 0.0698, 0.0315, -0.0025, -0.0330, -0.0910, -0.1415, -0.2272" \
           );
         }
       }
@@ -291,16 +291,16 @@ library (lutra_typ_1p20V_25C) {
         timing_type : recovery_rising;
         rise_constraint (lutra_constraint) {
           index_1 ("0.0186, 0.1000, 0.2500, 0.4000, 0.8000, 1.2000, 1.8537, 2.5074");
-          index_2 ("0.0186, 0.1593, 0.3000, 0.4750, 0.6500, 1.0000, 2.5074");
+          index_2 ("0.0186, 0.0890, 0.1593, 0.3000, 0.4750, 0.6500, 1.0000, 1.7537, 2.5074");
           values ( \
-            "0.1313, 0.1815, 0.2270, 0.2745, 0.3148, 0.3833, 0.6030", \
-            "0.1018, 0.1518, 0.1970, 0.2438, 0.2833, 0.3510, 0.5690", \
-            "0.0788, 0.1285, 0.1720, 0.2170, 0.2550, 0.3205, 0.5340", \
-            "0.0650, 0.1143, 0.1570, 0.2008, 0.2380, 0.3018, 0.5120", \
-            "0.0385, 0.0873, 0.1290, 0.1715, 0.2073, 0.2693, 0.4743", \
-            "0.0180, 0.0668, 0.1083, 0.1500, 0.1855, 0.2460, 0.4488", \
-            "-0.0075, 0.0408, 0.0823, 0.1235, 0.1583, 0.2178, 0.4178", \
-            "-0.0275, 0.0208, 0.0618, 0.1030, 0.1375, 0.1960, 0.3940" \
+            "0.1313, 0.1570, 0.1815, 0.2270, 0.2745, 0.3148, 0.3833, 0.5030, 0.6030", \
+            "0.1018, 0.1273, 0.1518, 0.1970, 0.2438, 0.2833, 0.3510, 0.4698, 0.5690", \
+            "0.0788, 0.1043, 0.1285, 0.1720, 0.2170, 0.2550, 0.3205, 0.4365, 0.5340", \
+            "0.0650, 0.0903, 0.1143, 0.1570, 0.2008, 0.2380, 0.3018, 0.4158, 0.5120", \
+            "0.0385, 0.0638, 0.0873, 0.1290, 0.1715, 0.2073, 0.2693, 0.3798, 0.4743", \
+            "0.0180, 0.0433, 0.0668, 0.1083, 0.1500, 0.1855, 0.2460, 0.3553, 0.4488", \
+            "-0.0075, 0.0175, 0.0408, 0.0823, 0.1235, 0.1583, 0.2178, 0.3250, 0.4178", \
+            "-0.0275, -0.0025, 0.0208, 0.0618, 0.1030, 0.1375, 0.1960, 0.3020, 0.3940" \
           );
         }
       }
