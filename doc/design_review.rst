@@ -2,7 +2,7 @@
 LUTRA design review findings
 =============================
 
-The table below holds every failing case found in the plan and in the builds, with its severity, the fix (or the reason for none) and the test or run that covers it. DR rows come from the review of the plan, R rows from the second review of the plan, B rows from the first build, and F rows from a review of the first build's changes to the plan by one reviewer who had no part in the work. L rows come from the build of the Liberty editor (build order step 2), and E rows from a review of that build by one reviewer who had no part in it, each with a failing case that was run. G rows come from the build of the accuracy gates and the grid study (build order step 3), and V rows from a review of that build by one reviewer who had no part in it, again each with a failing case that was run. M rows are mutants of seeded draws of 40 single-line mutants over ``lutra/`` that the unit tests let through, M-1 to M-9 at a review of the first build, M-10 to M-14 at a review of the landing of the Liberty editor, the accuracy gates and the first repair, M-15 to M-19 at a review of the landings of the search-cost step, the second repair and the pulse widths (seed 20261221), M-20 to M-23 at a review of the landings of the timed paths, the third repair and the slow corner (seed 20261222), and M-24 to M-29 at a review of the accuracy repair (seed 20261223). P rows are the other findings of the first of those reviews. Each M row names the test that now fails on the mutant, found by applying the mutant once to a copy of the project and running the unit tests there, or says why no output can change. S rows come from the build of the search-cost step (build order step 4), and I rows from a review of that build by one reviewer who had no part in it, each with a failing case that was run or worked through the code. C rows come from a review, by one reviewer who had no part in the work, of the split of the characterisation driver into one module for each stage and of the ``bin/lutra`` command, each with a failing case that was run. W rows come from the build of the minimum pulse widths, and X rows from a review of that build by one reviewer who had no part in it. T rows come from the build of the timed paths (build order step 5), and Y rows from a review of that build by one reviewer who had no part in it. Z rows come from the repair that put the pulse width tables under the unseen-points gate and the interpolation study, studied the delay and slew tables and added the recovery and removal second opinion, and K rows from a review of that repair by one reviewer who had no part in it. N rows come from the build of the slow corner (build order step 6), and Q rows from a review of that build by one reviewer who had no part in it. H rows come from the repair of the simulation settings, the study's judgement and the setup time in place, after a review of the landings of the timed paths, the third repair and the slow corner. J rows come from the repair that judges every measured error over the interval or cell it stands for (the interval rule), after a review of the accuracy repair. A row whose part is not built yet names the build step that will cover it.
+The table below holds every failing case found in the plan and in the builds, with its severity, the fix (or the reason for none) and the test or run that covers it. DR rows come from the review of the plan, R rows from the second review of the plan, B rows from the first build, and F rows from a review of the first build's changes to the plan by one reviewer who had no part in the work. L rows come from the build of the Liberty editor (build order step 2), and E rows from a review of that build by one reviewer who had no part in it, each with a failing case that was run. G rows come from the build of the accuracy gates and the grid study (build order step 3), and V rows from a review of that build by one reviewer who had no part in it, again each with a failing case that was run. M rows are mutants of seeded draws of 40 single-line mutants over ``lutra/`` that the unit tests let through, M-1 to M-9 at a review of the first build, M-10 to M-14 at a review of the landing of the Liberty editor, the accuracy gates and the first repair, M-15 to M-19 at a review of the landings of the search-cost step, the second repair and the pulse widths (seed 20261221), M-20 to M-23 at a review of the landings of the timed paths, the third repair and the slow corner (seed 20261222), and M-24 to M-29 at a review of the accuracy repair (seed 20261223). P rows are the other findings of the first of those reviews. Each M row names the test that now fails on the mutant, found by applying the mutant once to a copy of the project and running the unit tests there, or says why no output can change. S rows come from the build of the search-cost step (build order step 4), and I rows from a review of that build by one reviewer who had no part in it, each with a failing case that was run or worked through the code. C rows come from a review, by one reviewer who had no part in the work, of the split of the characterisation driver into one module for each stage and of the ``bin/lutra`` command, each with a failing case that was run. W rows come from the build of the minimum pulse widths, and X rows from a review of that build by one reviewer who had no part in it. T rows come from the build of the timed paths (build order step 5), and Y rows from a review of that build by one reviewer who had no part in it. Z rows come from the repair that put the pulse width tables under the unseen-points gate and the interpolation study, studied the delay and slew tables and added the recovery and removal second opinion, and K rows from a review of that repair by one reviewer who had no part in it. N rows come from the build of the slow corner (build order step 6), and Q rows from a review of that build by one reviewer who had no part in it. H rows come from the repair of the simulation settings, the study's judgement and the setup time in place, after a review of the landings of the timed paths, the third repair and the slow corner. J rows come from the repair that judges every measured error over the interval or cell it stands for (the interval rule), after a review of the accuracy repair, and O rows from a review of that rule's code by one reviewer who had no part in it, each with a failing case that was run or worked through the code. A row whose part is not built yet names the build step that will cover it.
 
 .. list-table::
    :header-rows: 1
@@ -944,3 +944,88 @@ The table below holds every failing case found in the plan and in the builds, wi
      - low
      - None in the rule: a point at exactly half the bound gains a grid point, the safe side, and costs only a characterisation. The second refinement at slow added 0.1375 ns to that table's related axis, and run T14 characterised it (48 CPU min, nearly all from the cache).
      - run S30 (``reports/slow_1p08V_125C/study_S30.md``); method datasheet, section 11.8
+   * - J-1
+     - A midpoint within its own bound does not hold its interval. D hold fall of sg13g2_dfrbpq_2 at typ at (2.3, 1.2) ns: a direct search of -76.02 ps against the table's -72.11 ps, +3.91 ps against a bound of 3.80 ps, while every midpoint of the files of T12 met its own bound (run S24). The constrained interval from 1.0 to 1.7537 ns runs from -41.2 to -149.2 ps, so the bound falls from 7.5 to 2.1 ps along it. On the same files the rule's quarter points put 7 pieces outside the bound in the D hold fall tables (run S37), and the gate's new quarter points at (2.4665, 1.1884) ns miss by +3.24 ps against 3.53 ps and +3.11 ps against 3.26 ps (run U10).
+     - medium
+     - The interval rule (method datasheet, section 11.9): each error judged along its interval or cell against the bound taken from the direct values, quarter points where the bound differs by more than a quarter, is at its floor or the side state changes, and refinement from S37 to S39 (105 constraint and 8 delay points). On the refined files no piece misses or reads low (runs S41 to S43) and all 18 unseen points meet the bound (run U11).
+     - ``test_interval_rule.py`` a midpoint within its bound speaks for its interval until a quarter point misses, the smaller bound at either end gives the same verdict mirrored; runs S36 to S43, U10 and U11
+   * - J-2
+     - One midpoint cannot show a kink or an S-shape. Worked by hand on the committed end values of D hold fall of sg13g2_dfrbpq_2 at typ, related 2.344 ns, constrained 0.65 to 0.825 ns (+23.0 and -10.7 ps), with shapes assumed between them: a kink with the midpoint 1.4 ps high gives 2.38 ps at the kink, and an S-shape no error at the midpoint and -2.17 ps at 0.687 ns. A model fitted to the midpoint passes both.
+     - medium
+     - Both ends of that interval lie at the 2 ps floor, so the rule searches its quarter points, and the quadratic on each half through them finds the kink. Three errors that no set within the simulation error of them fits with one sign of curvature gain the midpoint. At typ no interval bends (runs S37 to S39).
+     - ``test_interval_rule.py`` a kink and an S-shape bend and a smooth interval does not, bending just inside and just past the simulation error
+   * - J-3
+     - A cell's centre is not a one-dimensional midpoint: its line runs between the edge midpoints, not between zeros. Worked by hand on an assumed curvature, with edge errors of +1.45 and +1.1 ps and +2.55 ps at the centre, a midpoint model expects 1.07 ps where the value falls to -40 ps, while the error there is 1.91 ps against 1.5 ps.
+     - medium
+     - A cell is judged by the biquadratic through its four edge midpoints and its centre, zero at its corners, and gains both midpoints where it misses and none of its edges gains a point.
+     - ``test_interval_rule.py`` a cell whose centre passes as a midpoint fails with its edge errors, the cell model passes through every measured point
+   * - J-4
+     - Refinement had no stop: where the grid value and the study's value differ by a fixed offset, every new midpoint reads low by it and halving never ends, and eight halvings of one interval of a 17-row table take its file past 50 KB.
+     - medium
+     - A midpoint is never added within 1 ps of a grid point (0.1 fF on a load axis); an interval whose own halving did not shrink its largest error is not halved again, the stop is recorded in the grid file, ``lutra refine`` exits 1, and the table is left out and stands on the pending list. A low reading must exceed the simulation error as well as half its bound; the 50 KB limit of the writer stays. No stop occurred at typ.
+     - ``test_interval_rule.py`` an interval whose error did not shrink stops from either end, no point is added within one ps of another, a low reading needs more than the simulation error too (``test_table_study.py``)
+   * - J-5
+     - The unseen-points gate held 14 points a corner, none where the bound is least against the error, so it passed the files of T12 that the rule fails.
+     - medium
+     - Each cell gains at typ a D setup and a D hold point a quarter of the way into the cell of largest spread against its bound, from its corner of smallest magnitude, placed by ``unseen.quarter_point`` on the committed tables. On the files of T12 both hold points miss (run U10); on the refined files all 18 points meet the bound (run U11). The slow corner's points follow with the rule at slow.
+     - ``test_interval_rule.py`` each cell at typ has its setup and hold quarter points where the rule puts them; runs U10 and U11
+   * - J-6
+     - The search does not record which output, Q or Q_N, decides the pushout, so a change of the deciding output along an interval selects no quarter points.
+     - low
+     - None yet: ``plan:study:deciding-output`` in ``signoff/pending``. The criterion itself is that of the table's check, the same at every point.
+     - method datasheet, section 11.9
+   * - O-1
+     - A study run searched with ``--grids``, ahead of the files, stored no quarter points, and judging it later read it back and judged every interval on its midpoint alone, without a word on the page.
+     - high
+     - Such a run records that it chose no quarter points, and judging it is refused with the advice to judge the files with a run that reuses it, which searches the quarter points. A run from before the rule is judged on its midpoints, and its page says so.
+     - ``test_interval_rule.py`` a run ahead of the files is refused when judged
+   * - O-2
+     - A table whose refinement stopped was only printed by ``lutra refine``; the next characterisation wrote it as before.
+     - high
+     - ``lutra refine`` exits with 1 on a stop and records it in the table's entry of ``grids/CORNER.toml`` (``stopped``), and a test holds that a table with a recorded stop is absent from the committed file and named by an ``arc:left-out`` row in ``signoff/pending``.
+     - ``test_interval_rule.py`` a stop is written to the grid file and reads back; no committed grid holds a stop for a table still written
+   * - O-3
+     - Seeded grids keep the source corner's errors, so the first own halving at slow next to a typ point, 16.0 ps against typ's 2.0 ps, stopped.
+     - medium
+     - Only the corner's own halvings stop an interval. A seeded point carries its corner's name in its run and is skipped.
+     - ``test_interval_rule.py`` a halving seeded from another corner never stops the corner's own
+   * - O-4
+     - The stop compares the largest error over every line and cell that a point split with the largest error of its child intervals over every line, which can include a line added later, so a line that shrank can still stop.
+     - low
+     - None. Both figures are the largest over the same kind of set, and a false stop is never silent: ``lutra refine`` exits 1, the table is left out and stands on the pending list by name with its error, where it is looked at.
+     - ``test_interval_rule.py`` an interval whose error did not shrink stops from either end
+   * - O-5
+     - The rule check missed a change of sign: a midpoint of +2.0 ps, an expected +1.5 ps and a measured -2.0 ps did not miss.
+     - medium
+     - A place misses where the measured error exceeds the expected one in size by more than the simulation error, or has the other sign beyond it.
+     - ``test_interval_rule.py`` a quarter point just past the expected error misses the rule
+   * - O-6
+     - ``ctx.time_unit / 1e-12`` is 1000.0000000000001, so 40 ps in ns came out 40.00000000000001 ps and lost the 2 ps floor as a reason for quarter points.
+     - medium
+     - Grid values are taken in ps at 6 places before the bound is read.
+     - ``test_interval_rule.py`` the floor holds at 40 ps through the unit conversion
+   * - O-7
+     - A cell gained both midpoints only where its single worst place lay inside it: with an edge midpoint at +3.0 ps and 68 inner places past the bound, it gained none.
+     - medium
+     - A cell outside its bound or reading low gains both midpoints unless one of its four edges gains a point, whose halving splits the cell, and the next study judges the halves.
+     - ``test_interval_rule.py`` a cell whose edge gains a point leaves the split to the edge, a cell whose centre passes as a midpoint fails with its edge errors
+   * - O-8
+     - Errors of +0.3, -0.3 and +0.3 ps, each within a 0.5 ps simulation error, have second differences of both signs beyond it, so noise made an interval bend.
+     - medium
+     - An interval bends only where no set of errors, each within the simulation error of its measured one, has second differences of one sign, found by a linear program.
+     - ``test_interval_rule.py`` errors within the simulation error of zero never bend, bending just inside and just past the simulation error
+   * - O-9
+     - A piece left unjudged by a failed search added nothing, and ``lutra refine`` still exited 0.
+     - low
+     - ``lutra refine`` lists each unjudged piece and exits 1.
+     - ``test_interval_rule.py`` refine fails where a failed search leaves a piece unjudged
+   * - O-10
+     - The rule check sorted on the width in floating point, so 0.4 to 1.2 ns (0.7999999999999999) came after 1.2 to 2.0 ns, against the written tie-break by table key.
+     - low
+     - Widths are compared at the written resolution.
+     - ``test_interval_rule.py`` the rule check ties on the width at the written resolution
+   * - O-11
+     - A quarter point taken a quarter of the way along the interval, 1.1884 ns in 1.0 to 1.7537 ns, lies 0.1 ps from 1.1885 ns, where a second halving puts a grid point.
+     - low
+     - The study's quarter points are the midpoints of the rounded halves, so a later halving reuses them as midpoints. The unseen points stay where they are, off the halving points, as the point list says.
+     - ``test_interval_rule.py`` quarter points lie on the written resolution or are left out

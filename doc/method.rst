@@ -1513,11 +1513,138 @@ Both quarter points of an axis interval are searched where one midpoint cannot s
    * - side state
      - the side state that gives the largest value differs, read from the characterisation record of the files studied (``lutra study`` refuses a record whose values are not the file's)
 
-The criterion that sets a value is that of the table's check (section 3), the same at every point of a table, so it cannot change along an interval. The output that decides, Q or Q_N, can, and the search does not record it, so it selects no quarter points (``plan:study:deciding-output`` in ``signoff/pending``). A kink or an S-shape between the grid points is caught by the three errors of a quartered interval. Where their second differences, scaled to an even step, take both signs, each beyond the simulation error, the interval gains its midpoint whether or not it meets the bound.
+The criterion that sets a value is that of the table's check (section 3), the same at every point of a table, so it cannot change along an interval. The output that decides, Q or Q_N, can, and the search does not record it, so it selects no quarter points (``plan:study:deciding-output`` in ``signoff/pending``). The quarter points are the midpoints of the two halves, rounded to 0.1 ps, where a halving of the interval would put its midpoints, so a later study reads them as such. A kink or an S-shape between the grid points is caught by the three errors of a quartered interval. Where no set of errors, each within the simulation error of its measured one, has second differences of one sign (a small linear program decides), the interval bends and gains its midpoint whether or not it meets the bound.
 
-Refinement follows the pieces. An interval outside the bound, reading low or bending gains its midpoint. A piece reads low where its modelled error lies below the direct value by more than the simulation error and by more than half the bound there, or by more than 2 ps for a pulse width. A cell outside the bound or reading low gains both its midpoints only where its worst place lies inside the cell, since its edges are the quadratics of its axis intervals and are judged as such. A piece whose search failed adds nothing. Refinement stops in two cases. A midpoint is never added within 1 ps of a grid point (0.1 fF on a load axis). An interval whose halving did not shrink its largest error below the error of the pieces that the halving split is not halved again. ``grids/CORNER.toml`` records that error with each added point (``error_1`` and ``error_2``). ``lutra refine`` prints each stop and exits with 1. The table is then left out of the written library and stands in ``signoff/pending`` by name with its measured error. A file of 50 KB or more still fails the writer.
+Refinement follows the pieces. An interval outside the bound, reading low or bending gains its midpoint. A piece reads low where its modelled error lies below the direct value by more than the simulation error and by more than half the bound there, or by more than 2 ps for a pulse width. A cell outside the bound or reading low gains both its midpoints unless one of its four edges gains a point. A cell's edges are the quadratics of its axis intervals, and an edge that fails spreads into the cell, whose halves the next study judges again. A piece whose search failed is not judged and adds nothing, and ``lutra refine`` lists it and exits with 1. Refinement stops in two cases. A midpoint is never added within 1 ps of a grid point (0.1 fF on a load axis). An interval whose halving by the corner's own study did not shrink its largest error below the error of the pieces that the halving split is not halved again. ``grids/CORNER.toml`` records that error with each added point (``error_1`` and ``error_2``) and each stop under the table (``stopped``). ``lutra refine`` prints each stop and exits with 1. The table is then left out of the written library and stands in ``signoff/pending`` by name with its measured error, which a unit test holds for every recorded stop. A file of 50 KB or more still fails the writer.
 
-``lutra rule-check`` checks the rule where it searches no quarter points. It takes the 20 widest axis intervals of the constraint tables that the rule leaves without quarter points, at most 2 from a table, widest first. The choice reads the grids and the side states of the records alone, never a study's errors. Both quarter points of each are searched, and each measured error is compared with the error that the midpoint's quadratic expects there, three quarters of the midpoint's error. A place misses the rule where the measured error exceeds the expected one in size by more than the simulation error, and a miss is mended in the rule.
+``lutra rule-check`` checks the rule where it searches no quarter points. It takes the 20 widest axis intervals of the constraint tables that the rule leaves without quarter points, at most 2 from a table, widest first. The choice reads the grids and the side states of the records alone, never a study's errors. Both quarter points of each are searched, and each measured error is compared with the error that the midpoint's quadratic expects there, three quarters of the midpoint's error. A place misses the rule where the measured error exceeds the expected one in size, or has the other sign, by more than the simulation error, and a miss is mended in the rule.
+
+The rule was first applied at typ_1p20V_25C, on the files of T12. Run T15 characterised the corner again with an empty cache, to leave the records that give the side state of each grid point, and reproduced both files byte for byte. The runs are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Command and conditions
+     - Result
+   * - T15
+     - ``lutra characterise sg13g2_dfrbp_1 sg13g2_dfrbpq_2 --corner typ_1p20V_25C --seed-committed --jobs 4 --out build/T15``, empty cache
+     - 755 and 750 searches, 16.0 and 16.1 simulations a seeded search, 274.5 CPU min, 69.8 min wall; no group left out; both files equal those of T12
+   * - S36
+     - ``lutra study ... --name S36 --jobs 3`` on the files of T12, before the rule chose quarter points
+     - 3365 midpoints, 17142 simulations, 187.4 CPU min, 63.3 min wall. Judged by the rule on the midpoints alone: 6 pieces outside the bound, all in D hold fall, 4 of sg13g2_dfrbp_1 and 2 of sg13g2_dfrbpq_2, and 2 reading low, in D setup fall of sg13g2_dfrbp_1
+   * - U10
+     - ``lutra check unseen --corner typ_1p20V_25C`` on the merged files of T12, with the four quarter points placed on them
+     - 16 of 18 within the bound less 0.50 ps. The two hold quarter points, D hold fall at (2.4665, 1.1884) ns, miss: +3.24 ps against 3.53 ps (sg13g2_dfrbp_1) and +3.11 ps against 3.26 ps (sg13g2_dfrbpq_2)
+   * - S40
+     - ``lutra rule-check ... --name S40 --reuse S36`` on the files of T12
+     - 40 quarter points of 20 intervals, 2.6 CPU min; none misses the rule. The largest measured error beyond the expected one is +0.26 ps (D hold rise of sg13g2_dfrbpq_2 at 0.0186 ns related, 1.1885 ns constrained: +2.55 ps against +2.29 ps)
+   * - S37
+     - ``lutra study ... --name S37 --reuse S36 --jobs 4`` on the files of T12
+     - quarter points in 1150 of 2317 constraint intervals (49.6 %; floor 448, bound 702, side state none), 2300 searches, 11797 simulations, 144.0 CPU min, 36.1 min wall; 7 pieces outside the bound, all in the D hold fall tables, and 9 reading low, in D setup fall of sg13g2_dfrbp_1 and the recovery and removal tables
+   * - S38
+     - the same with ``--group pulse --name S38 --jobs 1``
+     - 74 midpoints and quarter points in 15 of 74 intervals (bound 6, side state 9), 308 searches, 2230 simulations, 23.8 CPU min; none outside the bound and none reading low
+   * - S39
+     - the same with ``--group delay --name S39 --jobs 2``
+     - 2898 midpoints and quarter points in 909 of 2016 intervals (45.1 %; bound 549, floor 270, side state 90), 4148 simulations, 94.0 CPU min, 47.2 min wall; none outside the bound, one reading low (cell_rise of the RESET_B preset arc of sg13g2_dfrbp_1 Q_N)
+   * - T16, T17
+     - ``lutra characterise ... --seed-committed --jobs 5`` on the grids refined from S37, S38 and S39, after a run of the constraints alone; then ``--delays-only``
+     - nearly every search and simulation read from the cache that the study runs filled (the constraints-only run took 15 CPU min); no group left out. Every value at a point that T12 holds is unchanged, each of the 105 new constraint points equals the value that S36 or S37 searched there, rounded up to 0.1 ps, and each of the 8 new delay points the value that S39 simulated
+   * - T18
+     - ``lutra characterise ... --seed-committed --jobs 2 --out build/T18`` on the files of T16 and T17
+     - both files reproduced byte for byte; its records serve the next study
+   * - S41
+     - ``lutra study ... --name S41 --reuse S36 --reuse S37 --jobs 5`` on the files of T16 and T17
+     - 6046 points of 3662 intervals and cells, 486 searches, 2407 simulations, 35.1 CPU min, 7.1 min wall; no piece outside the bound and none reading low or bending
+   * - S42, S43
+     - the same with ``--group pulse --reuse S38`` and ``--group delay --reuse S39``
+     - pulse widths: every point read from S38, none outside the bound and none reading low; delay and slew: 4750 points, 168 simulations, 4.6 CPU min, none outside the bound and none reading low
+   * - U11
+     - ``lutra check unseen --corner typ_1p20V_25C`` on the merged files of T16 and T17, with the hold quarter points placed again on the refined tables
+     - 18 of 18 within the bound less 0.50 ps; the worst by share is D setup fall of sg13g2_dfrbp_1 at the quarter point (0.9, 0.1945) ns, +0.53 ps against 2.00 ps
+   * - SO12
+     - ``signoff run signoff/lutra.toml`` on the files of T16 and T17 (typ) and T14 (slow), after the CI sample of both corners
+     - arcs 120 of 120 and faults 2 of 2; kit median of constraints 6.42 % (typ) and 6.53 % (slow) against 25 %, and of delays and slews 2.33 % and 2.37 %. The class gate at typ on its reference CSV gives medians of 8.14 ps (data) and 9.24 ps (async) against 40.60 and 12.20 ps; the records of T18 give the two medians of each bound's reason as 22.03 and 18.55 ps (data) and 3.95 and 8.21 ps (async), whose sums lie within the bounds, which stay those measured from T5
+   * - TP10, SP5
+     - ``lutra paths --corner typ_1p20V_25C --out reports`` and ``lutra setup-split --corner typ_1p20V_25C`` on the files of T16 and T17
+     - 26 of 26 figures within their bounds; the hold figure at bank0/Q_N to bank1/D moved from +1.3 ps (TP8) to +2.6 ps against 16.4 ps: OpenSTA's hold slack went from 0.1666 to 0.1670 ns on the refined tables, and ngspice's bracket from 0.1653 to 0.1666 ns to 0.1644 to 0.1657 ns. The setup time in place at bank0/D rise, whose table did not change, still splits into a table part of -0.13 ps and a waveform part of -12.90 ps
+
+Refinement added 105 constraint points and 8 delay points, as below. The refined per-cell files are 24,941 bytes (sg13g2_dfrbp_1) and 18,727 bytes (sg13g2_dfrbpq_2).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table
+     - Grid before
+     - Grid after
+     - Added by
+   * - sg13g2_dfrbp_1 D hold_rising fall_constraint
+     - 16 by 10
+     - 17 by 12
+     - S37: 0.0389 ns related, 0.089 and 1.3769 ns constrained
+   * - sg13g2_dfrbpq_2 D hold_rising fall_constraint
+     - 15 by 11
+     - 15 by 12
+     - S37: 1.3769 ns constrained
+   * - sg13g2_dfrbp_1 D setup_rising fall_constraint
+     - 14 by 12
+     - 14 by 13
+     - S37: 1.3769 ns constrained
+   * - sg13g2_dfrbp_1 RESET_B recovery_rising rise_constraint
+     - 9 by 7
+     - 9 by 8
+     - S37: 1.7537 ns constrained
+   * - sg13g2_dfrbpq_2 RESET_B recovery_rising rise_constraint
+     - 8 by 7
+     - 8 by 9
+     - S37: 0.089 and 1.7537 ns constrained
+   * - sg13g2_dfrbp_1 RESET_B removal_rising rise_constraint
+     - 9 by 7
+     - 10 by 7
+     - S37: 0.6 ns related
+   * - sg13g2_dfrbp_1 Q_N preset cell_rise
+     - 8 by 8
+     - 9 by 8
+     - S39: 0.3 ns transition
+
+The signed error of each table kind at every measured point before refinement (S37 to S39, files of T12) and after it (S41 to S43), table minus direct value, is given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kind
+     - Before: points, range (ps)
+     - After: points, range (ps)
+   * - D hold_rising fall_constraint
+     - 1549, -1.09 to +4.52
+     - 1762, -1.09 to +2.90
+   * - D hold_rising rise_constraint
+     - 676, -1.20 to +6.35
+     - 676, -1.20 to +6.35
+   * - D setup_rising fall_constraint
+     - 1518, -4.84 to +1.40
+     - 1556, -2.51 to +1.40
+   * - D setup_rising rise_constraint
+     - 864, -4.69 to +3.25
+     - 864, -4.69 to +3.25
+   * - RESET_B recovery_rising rise_constraint
+     - 509, -9.85 to +3.30
+     - 610, -3.34 to +3.30
+   * - RESET_B removal_rising rise_constraint
+     - 549, -1.95 to +9.80
+     - 578, -1.95 to +9.80
+   * - min_pulse_width high, low
+     - 28 and 76, -1.86 to +2.85
+     - unchanged
+   * - cell_rise, cell_fall
+     - 1915, -6.72 to +3.46
+     - 1949, -6.72 to +1.61
+   * - rise_transition, fall_transition
+     - 2801, -0.90 to +1.22
+     - unchanged
+
+The rule holds at typ on the files of T16 and T17. The study under it cost 187.4 + 144.0 + 23.8 + 94.0 CPU min before refinement and 35.1 + 4.6 after it, against 274.5 CPU min for T15, which only the empty cache made necessary. slow_1p08V_125C is still refined under the midpoint judgement of section 11.8 (``plan:study:slow-interval-rule`` in ``signoff/pending``).
 
 12 Timed paths
 ==============

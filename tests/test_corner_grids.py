@@ -111,9 +111,14 @@ def test_slow_grids_hold_every_typ_point_they_were_seeded_with():
     """
     typ = gridfile.read_grid_file(grid.GRIDS / f"{TYP}.toml")
     slow = gridfile.read_grid_file(grid.GRIDS / f"{SLOW}.toml")
-    assert set(typ) <= set(slow)
+    everywhere = {item["run"].rpartition(" ")[2] for entry in slow.values()
+                  for item in entry["added"] if item["run"].startswith(f"{TYP} ")}
     held = 0
     for key, entry in typ.items():
+        if key not in slow:
+            # a table that typ's own later study refined first
+            assert not {item["run"] for item in entry["added"]} & everywhere, key
+            continue
         seeded = {item["run"].rpartition(" ")[2] for item in slow[key]["added"]
                   if item["run"].startswith(f"{TYP} ")}
         for item in entry["added"]:

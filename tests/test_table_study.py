@@ -299,7 +299,7 @@ def test_pulse_report_lists_every_midpoint_with_its_sign():
     text = study_report.report_text(run, [table], rows, pieces, "lutra study", "lib", 0.0)
     assert "1 pieces within the bound gain a point" in text
     # the worst share lies left of the midpoint, where the width and its bound are smaller
-    assert f"| {PULSE_KEY} | axis 1 at 0 | 0.1 | 0.4 | no | -2.95 | 12.34 | 0.23125 ns | low |" \
+    assert f"| {PULSE_KEY} | axis 1 at 0 | 0.1 | 0.4 | no | -2.95 | 12.34 | 0.2313 ns | low |" \
         in text
     assert "from -3.00 ps to +2.00 ps" in text
     assert "| 0.25 | axis 1 | 250.00 | 253.00 | -3.00 |" in text

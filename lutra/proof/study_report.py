@@ -161,8 +161,8 @@ def report_text(run: dict, found: list[dict], rows: list[dict], pieces: dict, co
                      f" below the direct value by more than the simulation error and more than"
                      f" {PULSE_LOW_PS:g} ps for a pulse width or {LOW_SHARE:.0%} of the bound"
                      f" for any other table (low), or three measured errors of one interval"
-                     f" with second differences of both signs beyond the simulation error"
-                     f" (bends).")
+                     f" that no set of errors within the simulation error of them fits with"
+                     f" one sign of curvature (bends).")
 
     lines += ["## 5 Signed errors by table kind", "",
               f"Errors at the measured points are table minus {noun}; a negative error lets STA"
@@ -236,9 +236,9 @@ def _point_text(end, group: str) -> str:
 
 def _at(point, group: str) -> str:
     if group == "pulse":
-        return f"{point[0]:g} ns"
-    unit = "pF" if group == "delay" else "ns"
-    return f"{point[0]:g} ns, {point[1]:g} {unit}"
+        return f"{round(point[0], 4):g} ns"
+    unit, places = ("pF", 5) if group == "delay" else ("ns", 4)
+    return f"{round(point[0], 4):g} ns, {round(point[1], places):g} {unit}"
 
 
 def _row_text(row: dict, group: str) -> str:

@@ -52,7 +52,7 @@ Four gates judge the written library, and CI fails when one misses. None of them
 
 `make report` (`bin/lutra report`) writes `reports/CORNER/CELL.md`, the error histograms against the kit per arc class and the list of misses, from the last `signoff` run, and PNG histograms to `build/reports/`. `make test` fails when the committed pages differ from the ones it writes.
 
-The interpolation study runs outside CI. `make study STUDY=S1 CORNER=typ_1p20V_25C` searches every midpoint of every constraint table of the committed files, and both quarter points of every interval that the interval rule selects, and writes `reports/CORNER/study_S1.md`. `make study STUDY=S4 GROUP=pulse` does the same for the `min_pulse_width` tables, and `GROUP=delay` simulates the points of the delay and slew tables. On `bin/lutra study`, `--only PATTERN` studies the tables whose key matches, for example `'sg13g2_dfrbp_1/D/hold_rising/*'`. The quarter points are chosen from the characterisation record of the files studied, which `bin/lutra characterise` leaves in `build/results/`. Each measured error is judged over the interval or cell that it stands for (method datasheet, section 11.9): the bound less the corner's simulation error must hold along the whole piece. `bin/lutra refine CELL... --run S1` adds to each table's own grid in `grids/CORNER.toml` the midpoint of every interval or cell that misses, reads low or bends, and stops, with exit 1, where a point would come within 1 ps of another or a halving did not shrink its interval's error. `bin/lutra rule-check CELL... --name S2 --reuse S1` searches the quarter points of the 20 widest intervals that the rule leaves out and compares each with the error that the rule expects there. `make characterise` then uses the grids. On the committed files of both corners every midpoint meets its bound less the simulation error and none reads low (runs S24 to S26 at typ and S33 to S35 at slow, method datasheet, section 11.8). `bin/lutra characterise CELL... --pulses-only` or `--delays-only` writes the pulse widths, or the delay and slew tables, again on their grids and keeps every other group of the file, and refuses a file made under other transient settings. Each study search stops at the pushout value, which the characterisation's whole search returns too; `--whole-search` runs the whole search, its pass-fail bracket and checks included.
+The interpolation study runs outside CI. `make study STUDY=S1 CORNER=typ_1p20V_25C` searches every midpoint of every constraint table of the committed files, and both quarter points of every interval that the interval rule selects, and writes `reports/CORNER/study_S1.md`. `make study STUDY=S4 GROUP=pulse` does the same for the `min_pulse_width` tables, and `GROUP=delay` simulates the points of the delay and slew tables. On `bin/lutra study`, `--only PATTERN` studies the tables whose key matches, for example `'sg13g2_dfrbp_1/D/hold_rising/*'`. The quarter points are chosen from the characterisation record of the files studied, which `bin/lutra characterise` leaves in `build/results/`. Each measured error is judged over the interval or cell that it stands for (method datasheet, section 11.9): the bound less the corner's simulation error must hold along the whole piece. `bin/lutra refine CELL... --run S1` adds to each table's own grid in `grids/CORNER.toml` the midpoint of every interval or cell that misses, reads low or bends, and stops, with exit 1, where a point would come within 1 ps of another or a halving did not shrink its interval's error. `bin/lutra rule-check CELL... --name S2 --reuse S1` searches the quarter points of the 20 widest intervals that the rule leaves out and compares each with the error that the rule expects there. `make characterise` then uses the grids. At typ every interval and cell of the committed files meets the rule, and none reads low or bends (runs S41 to S43, method datasheet, section 11.9). At slow every midpoint meets its bound and none reads low (runs S33 to S35, section 11.8), and the interval rule is not yet applied there (`plan:study:slow-interval-rule` in `signoff/pending`). `bin/lutra characterise CELL... --pulses-only` or `--delays-only` writes the pulse widths, or the delay and slew tables, again on their grids and keeps every other group of the file, and refuses a file made under other transient settings. Each study search stops at the pushout value, which the characterisation's whole search returns too; `--whole-search` runs the whole search, its pass-fail bracket and checks included.
 
 ## Liberty editor
 

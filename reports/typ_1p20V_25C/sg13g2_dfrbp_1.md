@@ -9,9 +9,9 @@ The table below gives the figures of every arc class of the cell. Constraint cla
 
 | Class | Entries | Median error (ps) | Median absolute error (ps) | Bound (ps) |
 |---|---:|---:|---:|---:|
-| data | 517 | 7.29 | 8.14 | 40.60 |
-| async | 126 | 2.89 | 8.37 | 12.20 |
-| delay | 384 | -11.04 | 11.04 | n/a |
+| data | 575 | 7.33 | 8.26 | 40.60 |
+| async | 142 | 3.06 | 9.18 | 12.20 |
+| delay | 392 | -11.16 | 11.16 | n/a |
 | transition | 384 | -1.67 | 3.04 | n/a |
 | pulse | 40 | -431.61 | 431.61 | n/a |
 
@@ -25,32 +25,32 @@ Each class is counted by its error in ps and in percent of the kit value. A bin 
         error (ps)  count
     [ -inf,   -50)      0
     [  -50,   -20)      0
-    [  -20,   -10)     12  #####
-    [  -10,    -5)     34  ############
-    [   -5,    -2)     27  ##########
-    [   -2,    -1)     14  #####
+    [  -20,   -10)     12  ####
+    [  -10,    -5)     36  ############
+    [   -5,    -2)     30  ##########
+    [   -2,    -1)     15  #####
     [   -1,     0)     17  ######
-    [    0,     1)     20  ########
-    [    1,     2)     19  #######
-    [    2,     5)     61  ######################
-    [    5,    10)    114  ########################################
-    [   10,    20)    110  #######################################
-    [   20,    50)     69  #########################
-    [   50,   inf)     20  ########
+    [    0,     1)     21  #######
+    [    1,     2)     20  #######
+    [    2,     5)     74  #########################
+    [    5,    10)    123  ########################################
+    [   10,    20)    122  ########################################
+    [   20,    50)     77  ##########################
+    [   50,   inf)     28  ##########
 
          error (%)  count
     [ -inf,   -50)      5  ##
     [  -50,   -25)      5  ##
-    [  -25,   -10)     10  ####
+    [  -25,   -10)     10  ###
     [  -10,    -5)     12  ####
-    [   -5,    -2)     35  ############
-    [   -2,     0)     37  #############
-    [    0,     2)     47  ################
-    [    2,     5)     82  ############################
-    [    5,    10)    106  ####################################
-    [   10,    25)    121  ########################################
-    [   25,    50)     34  ############
-    [   50,   inf)     23  ########
+    [   -5,    -2)     37  ###########
+    [   -2,     0)     41  ############
+    [    0,     2)     56  #################
+    [    2,     5)     90  ###########################
+    [    5,    10)    118  ###################################
+    [   10,    25)    138  ########################################
+    [   25,    50)     37  ###########
+    [   50,   inf)     26  ########
 ```
 
 ### 2.2 async
@@ -59,31 +59,31 @@ Each class is counted by its error in ps and in percent of the kit value. A bin 
         error (ps)  count
     [ -inf,   -50)      0
     [  -50,   -20)      0
-    [  -20,   -10)     18  ###########################
-    [  -10,    -5)     16  ########################
-    [   -5,    -2)      7  ###########
-    [   -2,    -1)      2  ###
-    [   -1,     0)      9  ##############
+    [  -20,   -10)     22  #############################
+    [  -10,    -5)     18  ########################
+    [   -5,    -2)      7  ##########
+    [   -2,    -1)      3  ####
+    [   -1,     0)      9  ############
     [    0,     1)      4  ######
-    [    1,     2)      3  #####
-    [    2,     5)     15  #######################
-    [    5,    10)     17  ##########################
-    [   10,    20)     27  ########################################
-    [   20,    50)      8  ############
+    [    1,     2)      3  ####
+    [    2,     5)     15  ####################
+    [    5,    10)     17  ######################
+    [   10,    20)     31  ########################################
+    [   20,    50)     13  #################
     [   50,   inf)      0
 
          error (%)  count
-    [ -inf,   -50)      3  #####
-    [  -50,   -25)      5  #########
-    [  -25,   -10)      7  ############
-    [  -10,    -5)     11  ###################
-    [   -5,    -2)     11  ###################
-    [   -2,     0)     15  #########################
-    [    0,     2)     12  ####################
-    [    2,     5)     21  ###################################
-    [    5,    10)     24  ########################################
-    [   10,    25)     12  ####################
-    [   25,    50)      4  #######
+    [ -inf,   -50)      3  ####
+    [  -50,   -25)      5  #######
+    [  -25,   -10)     10  #############
+    [  -10,    -5)     11  ###############
+    [   -5,    -2)     15  ####################
+    [   -2,     0)     15  ####################
+    [    0,     2)     12  ################
+    [    2,     5)     23  ##############################
+    [    5,    10)     31  ########################################
+    [   10,    25)     12  ################
+    [   25,    50)      4  ######
     [   50,   inf)      1  ##
 ```
 
@@ -92,8 +92,8 @@ Each class is counted by its error in ps and in percent of the kit value. A bin 
 ```text
         error (ps)  count
     [ -inf,   -50)      0
-    [  -50,   -20)     22  #####
-    [  -20,   -10)    196  ########################################
+    [  -50,   -20)     28  ######
+    [  -20,   -10)    198  ########################################
     [  -10,    -5)     97  ####################
     [   -5,    -2)     29  ######
     [   -2,    -1)     10  ###
@@ -110,8 +110,8 @@ Each class is counted by its error in ps and in percent of the kit value. A bin 
     [ -inf,   -50)      0
     [  -50,   -25)      0
     [  -25,   -10)      0
-    [  -10,    -5)     43  ###########
-    [   -5,    -2)    152  #####################################
+    [  -10,    -5)     45  ###########
+    [   -5,    -2)    158  ######################################
     [   -2,     0)    168  ########################################
     [    0,     2)     21  #####
     [    2,     5)      0
@@ -195,22 +195,32 @@ The constraint entries below exceed the bound of their class.
 
 | Cell | Arc | Timing type | Table | Index | Own (ps) | Kit (ps) | Error (ps) |
 |---|---|---|---|---|---:|---:|---:|
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 0 6 | -189.00 | -235.92 | 46.92 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 0 7 | -205.20 | -262.28 | 57.08 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 0 8 | -259.00 | -346.39 | 87.39 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 0 9 | -298.00 | -414.72 | 116.72 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 1 6 | -185.70 | -228.81 | 43.11 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 1 7 | -204.00 | -255.55 | 51.55 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 1 8 | -262.50 | -341.00 | 78.50 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 1 9 | -304.70 | -410.53 | 105.83 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 2 7 | -202.70 | -248.81 | 46.11 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 2 8 | -267.70 | -335.61 | 67.91 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 2 9 | -314.20 | -406.34 | 92.14 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 3 8 | -272.00 | -325.69 | 53.69 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 3 9 | -326.50 | -398.62 | 72.12 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 4 8 | -269.70 | -315.76 | 46.06 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 4 9 | -329.70 | -390.89 | 61.19 |
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 5 9 | -327.00 | -375.45 | 48.45 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 0 7 | -189.00 | -235.92 | 46.92 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 0 8 | -205.20 | -262.28 | 57.08 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 0 9 | -234.70 | -312.22 | 77.52 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 0 10 | -259.00 | -346.39 | 87.39 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 0 11 | -298.00 | -414.72 | 116.72 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 1 7 | -186.70 | -232.38 | 45.68 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 1 8 | -204.00 | -258.92 | 54.92 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 1 9 | -234.50 | -309.24 | 74.74 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 1 10 | -259.70 | -343.70 | 84.00 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 1 11 | -300.50 | -412.63 | 112.13 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 2 7 | -185.70 | -228.81 | 43.11 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 2 8 | -204.00 | -255.55 | 51.55 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 2 9 | -236.20 | -306.24 | 70.04 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 2 10 | -262.50 | -341.00 | 78.50 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 2 11 | -304.70 | -410.53 | 105.83 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 3 8 | -202.70 | -248.81 | 46.11 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 3 9 | -238.70 | -300.25 | 61.55 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 3 10 | -267.70 | -335.61 | 67.91 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 3 11 | -314.20 | -406.34 | 92.14 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 4 9 | -238.00 | -289.23 | 51.23 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 4 10 | -272.00 | -325.69 | 53.69 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 4 11 | -326.50 | -398.62 | 72.12 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 5 9 | -232.70 | -278.20 | 45.50 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 5 10 | -269.70 | -315.76 | 46.06 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 5 11 | -329.70 | -390.89 | 61.19 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 6 11 | -327.00 | -375.45 | 48.45 |
 | sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 0 5 | -160.70 | -204.04 | 43.34 |
 | sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 0 6 | -189.00 | -242.29 | 53.29 |
 | sg13g2_dfrbp_1 | CLK-D | hold_rising | rise_constraint | 0 7 | -227.70 | -297.90 | 70.20 |
@@ -230,36 +240,47 @@ The constraint entries below exceed the bound of their class.
 | sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 0 3 | 275.80 | 259.17 | 16.63 |
 | sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 0 4 | 316.50 | 296.06 | 20.44 |
 | sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 0 5 | 386.30 | 359.60 | 26.70 |
-| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 0 6 | 612.00 | 565.83 | 46.17 |
-| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 1 6 | 577.30 | 550.27 | 27.03 |
-| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 2 6 | 540.80 | 521.59 | 19.21 |
-| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 3 6 | 517.50 | 492.92 | 24.58 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 0 6 | 509.00 | 469.84 | 39.16 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 0 7 | 612.00 | 565.83 | 46.17 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 1 6 | 475.30 | 454.62 | 20.68 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 1 7 | 577.30 | 550.27 | 27.03 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 2 6 | 441.00 | 426.58 | 14.42 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 2 7 | 540.80 | 521.59 | 19.21 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 3 6 | 419.50 | 398.54 | 20.96 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 3 7 | 517.50 | 492.92 | 24.58 |
 | sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 4 1 | 87.80 | 74.97 | 12.83 |
 | sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 4 2 | 129.50 | 114.33 | 15.17 |
 | sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 4 5 | 270.00 | 254.78 | 15.22 |
-| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 4 6 | 477.00 | 452.26 | 24.74 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 4 6 | 381.50 | 358.98 | 22.52 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 4 7 | 477.00 | 452.26 | 24.74 |
 | sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 5 1 | 67.30 | 53.82 | 13.48 |
 | sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 5 2 | 108.50 | 92.54 | 15.96 |
 | sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 5 5 | 246.30 | 230.87 | 15.43 |
-| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 5 6 | 449.30 | 426.30 | 23.00 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 5 6 | 355.50 | 333.88 | 21.62 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 5 7 | 449.30 | 426.30 | 23.00 |
 | sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 6 2 | 82.80 | 70.21 | 12.59 |
-| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 6 6 | 416.80 | 399.73 | 17.07 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 6 6 | 324.50 | 308.89 | 15.61 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 6 7 | 416.80 | 399.73 | 17.07 |
 | sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 7 2 | 72.30 | 59.74 | 12.56 |
-| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 7 6 | 404.00 | 387.28 | 16.72 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 7 6 | 312.50 | 297.25 | 15.25 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 7 7 | 404.00 | 387.28 | 16.72 |
 | sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 8 2 | 62.50 | 49.28 | 13.22 |
-| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 8 6 | 393.00 | 374.85 | 18.15 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 8 6 | 302.00 | 285.62 | 16.38 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | recovery_rising | rise_constraint | 8 7 | 393.00 | 374.85 | 18.15 |
 | sg13g2_dfrbp_1 | CLK-RESET_B | removal_rising | rise_constraint | 0 6 | -543.00 | -528.05 | -14.95 |
-| sg13g2_dfrbp_1 | CLK-RESET_B | removal_rising | rise_constraint | 5 3 | -117.00 | -104.21 | -12.79 |
-| sg13g2_dfrbp_1 | CLK-RESET_B | removal_rising | rise_constraint | 5 6 | -446.00 | -432.19 | -13.81 |
-| sg13g2_dfrbp_1 | CLK-RESET_B | removal_rising | rise_constraint | 6 2 | -58.20 | -45.81 | -12.39 |
-| sg13g2_dfrbp_1 | CLK-RESET_B | removal_rising | rise_constraint | 6 3 | -99.20 | -84.43 | -14.77 |
-| sg13g2_dfrbp_1 | CLK-RESET_B | removal_rising | rise_constraint | 6 6 | -426.20 | -408.92 | -17.28 |
-| sg13g2_dfrbp_1 | CLK-RESET_B | removal_rising | rise_constraint | 7 3 | -76.70 | -62.78 | -13.92 |
-| sg13g2_dfrbp_1 | CLK-RESET_B | removal_rising | rise_constraint | 7 6 | -401.70 | -385.22 | -16.48 |
-| sg13g2_dfrbp_1 | CLK-RESET_B | removal_rising | rise_constraint | 8 2 | -17.20 | -4.01 | -13.19 |
-| sg13g2_dfrbp_1 | CLK-RESET_B | removal_rising | rise_constraint | 8 3 | -58.20 | -42.28 | -15.92 |
-| sg13g2_dfrbp_1 | CLK-RESET_B | removal_rising | rise_constraint | 8 5 | -190.50 | -177.51 | -12.99 |
-| sg13g2_dfrbp_1 | CLK-RESET_B | removal_rising | rise_constraint | 8 6 | -382.70 | -363.04 | -19.66 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | removal_rising | rise_constraint | 5 3 | -127.70 | -114.10 | -13.60 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | removal_rising | rise_constraint | 5 6 | -458.50 | -443.82 | -14.68 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | removal_rising | rise_constraint | 6 3 | -117.00 | -104.21 | -12.79 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | removal_rising | rise_constraint | 6 6 | -446.00 | -432.19 | -13.81 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | removal_rising | rise_constraint | 7 2 | -58.20 | -45.81 | -12.39 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | removal_rising | rise_constraint | 7 3 | -99.20 | -84.43 | -14.77 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | removal_rising | rise_constraint | 7 6 | -426.20 | -408.92 | -17.28 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | removal_rising | rise_constraint | 8 3 | -76.70 | -62.78 | -13.92 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | removal_rising | rise_constraint | 8 6 | -401.70 | -385.22 | -16.48 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | removal_rising | rise_constraint | 9 2 | -17.20 | -4.01 | -13.19 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | removal_rising | rise_constraint | 9 3 | -58.20 | -42.28 | -15.92 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | removal_rising | rise_constraint | 9 5 | -190.50 | -177.51 | -12.99 |
+| sg13g2_dfrbp_1 | CLK-RESET_B | removal_rising | rise_constraint | 9 6 | -382.70 | -363.04 | -19.66 |
 
 ## 4 Groups left out
 

@@ -9,8 +9,8 @@ The table below gives the figures of every arc class of the cell. Constraint cla
 
 | Class | Entries | Median error (ps) | Median absolute error (ps) | Bound (ps) |
 |---|---:|---:|---:|---:|
-| data | 522 | 6.43 | 7.54 | 40.60 |
-| async | 116 | 1.27 | 8.64 | 12.20 |
+| data | 537 | 6.61 | 8.11 | 40.60 |
+| async | 132 | 2.13 | 9.31 | 12.20 |
 | delay | 192 | -16.60 | 16.60 | n/a |
 | transition | 192 | -2.62 | 2.62 | n/a |
 | pulse | 40 | -433.89 | 433.89 | n/a |
@@ -26,31 +26,31 @@ Each class is counted by its error in ps and in percent of the kit value. A bin 
     [ -inf,   -50)      0
     [  -50,   -20)      0
     [  -20,   -10)     18  #######
-    [  -10,    -5)     34  #############
-    [   -5,    -2)     31  ############
+    [  -10,    -5)     34  ############
+    [   -5,    -2)     31  ###########
     [   -2,    -1)     19  #######
-    [   -1,     0)     14  ######
-    [    0,     1)     17  #######
+    [   -1,     0)     14  #####
+    [    0,     1)     17  ######
     [    1,     2)     22  ########
-    [    2,     5)     71  ##########################
-    [    5,    10)    109  ########################################
-    [   10,    20)    111  ########################################
-    [   20,    50)     64  ########################
-    [   50,   inf)     12  #####
+    [    2,     5)     71  #########################
+    [    5,    10)    111  #######################################
+    [   10,    20)    115  ########################################
+    [   20,    50)     70  #########################
+    [   50,   inf)     15  ######
 
          error (%)  count
     [ -inf,   -50)      5  ##
     [  -50,   -25)      7  ###
     [  -25,   -10)     10  ####
-    [  -10,    -5)     18  #######
-    [   -5,    -2)     34  ############
-    [   -2,     0)     42  ###############
-    [    0,     2)     49  #################
-    [    2,     5)     88  ###############################
-    [    5,    10)    102  ###################################
-    [   10,    25)    117  ########################################
+    [  -10,    -5)     18  ######
+    [   -5,    -2)     34  ###########
+    [   -2,     0)     42  ##############
+    [    0,     2)     49  ################
+    [    2,     5)     88  ############################
+    [    5,    10)    108  ###################################
+    [   10,    25)    126  ########################################
     [   25,    50)     29  ##########
-    [   50,   inf)     21  ########
+    [   50,   inf)     21  #######
 ```
 
 ### 2.2 async
@@ -59,32 +59,32 @@ Each class is counted by its error in ps and in percent of the kit value. A bin 
         error (ps)  count
     [ -inf,   -50)      0
     [  -50,   -20)      0
-    [  -20,   -10)     20  ##################################
-    [  -10,    -5)     14  ########################
-    [   -5,    -2)     11  ###################
-    [   -2,    -1)      4  #######
-    [   -1,     0)      3  #####
-    [    0,     1)      5  #########
-    [    1,     2)      6  ##########
-    [    2,     5)      7  ############
-    [    5,    10)     16  ###########################
-    [   10,    20)     24  ########################################
-    [   20,    50)      6  ##########
+    [  -20,   -10)     20  #########################
+    [  -10,    -5)     14  #################
+    [   -5,    -2)     13  ################
+    [   -2,    -1)      4  #####
+    [   -1,     0)      3  ####
+    [    0,     1)      5  #######
+    [    1,     2)      6  ########
+    [    2,     5)      7  #########
+    [    5,    10)     19  ########################
+    [   10,    20)     33  ########################################
+    [   20,    50)      8  ##########
     [   50,   inf)      0
 
          error (%)  count
-    [ -inf,   -50)      3  ######
+    [ -inf,   -50)      3  #####
     [  -50,   -25)      2  ####
-    [  -25,   -10)      8  ################
-    [  -10,    -5)     10  ####################
-    [   -5,    -2)     17  ##################################
-    [   -2,     0)     12  ########################
-    [    0,     2)     15  ##############################
-    [    2,     5)     14  ############################
-    [    5,    10)     20  ########################################
-    [   10,    25)     10  ####################
-    [   25,    50)      4  ########
-    [   50,   inf)      1  ##
+    [  -25,   -10)      8  #############
+    [  -10,    -5)     10  ################
+    [   -5,    -2)     18  #############################
+    [   -2,     0)     13  #####################
+    [    0,     2)     15  ########################
+    [    2,     5)     18  #############################
+    [    5,    10)     25  ########################################
+    [   10,    25)     12  ####################
+    [   25,    50)      5  ########
+    [   50,   inf)      3  #####
 ```
 
 ### 2.3 delay
@@ -197,19 +197,24 @@ The constraint entries below exceed the bound of their class.
 |---|---|---|---|---|---:|---:|---:|
 | sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 0 7 | -197.50 | -240.98 | 43.48 |
 | sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 0 8 | -215.00 | -267.37 | 52.37 |
-| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 0 9 | -272.50 | -352.69 | 80.19 |
-| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 0 10 | -314.50 | -422.81 | 108.31 |
+| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 0 9 | -246.50 | -317.64 | 71.14 |
+| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 0 10 | -272.50 | -352.69 | 80.19 |
+| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 0 11 | -314.50 | -422.81 | 108.31 |
 | sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 1 8 | -213.20 | -260.36 | 47.16 |
-| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 1 9 | -276.00 | -347.10 | 71.10 |
-| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 1 10 | -321.70 | -418.41 | 96.71 |
+| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 1 9 | -247.70 | -311.45 | 63.75 |
+| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 1 10 | -276.00 | -347.10 | 71.10 |
+| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 1 11 | -321.70 | -418.41 | 96.71 |
 | sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 2 8 | -211.00 | -253.35 | 42.35 |
-| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 2 9 | -280.70 | -341.50 | 60.80 |
-| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 2 10 | -330.70 | -414.01 | 83.31 |
-| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 3 9 | -282.20 | -331.19 | 48.99 |
-| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 3 10 | -340.00 | -405.89 | 65.89 |
-| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 4 9 | -278.20 | -320.88 | 42.68 |
-| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 4 10 | -340.70 | -397.78 | 57.08 |
-| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 5 10 | -335.20 | -381.55 | 46.35 |
+| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 2 9 | -249.50 | -305.25 | 55.75 |
+| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 2 10 | -280.70 | -341.50 | 60.80 |
+| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 2 11 | -330.70 | -414.01 | 83.31 |
+| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 3 9 | -246.50 | -293.85 | 47.35 |
+| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 3 10 | -282.20 | -331.19 | 48.99 |
+| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 3 11 | -340.00 | -405.89 | 65.89 |
+| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 4 9 | -240.20 | -282.44 | 42.24 |
+| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 4 10 | -278.20 | -320.88 | 42.68 |
+| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 4 11 | -340.70 | -397.78 | 57.08 |
+| sg13g2_dfrbpq_2 | CLK-D | hold_rising | fall_constraint | 5 11 | -335.20 | -381.55 | 46.35 |
 | sg13g2_dfrbpq_2 | CLK-D | hold_rising | rise_constraint | 0 7 | -267.70 | -314.20 | 46.50 |
 | sg13g2_dfrbpq_2 | CLK-D | hold_rising | rise_constraint | 0 8 | -298.50 | -360.75 | 62.25 |
 | sg13g2_dfrbpq_2 | CLK-D | hold_rising | rise_constraint | 1 7 | -265.70 | -311.03 | 45.33 |
@@ -217,27 +222,35 @@ The constraint entries below exceed the bound of their class.
 | sg13g2_dfrbpq_2 | CLK-D | hold_rising | rise_constraint | 2 8 | -301.50 | -355.80 | 54.30 |
 | sg13g2_dfrbpq_2 | CLK-D | setup_rising | rise_constraint | 0 7 | 485.30 | 441.34 | 43.96 |
 | sg13g2_dfrbpq_2 | CLK-D | setup_rising | rise_constraint | 0 8 | 564.80 | 517.26 | 47.54 |
-| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 0 1 | 181.50 | 162.78 | 18.72 |
-| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 0 2 | 227.00 | 205.74 | 21.26 |
-| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 0 3 | 274.50 | 259.17 | 15.33 |
-| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 0 4 | 314.80 | 296.06 | 18.74 |
-| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 0 5 | 383.30 | 359.60 | 23.70 |
-| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 0 6 | 603.00 | 563.13 | 39.87 |
-| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 1 6 | 569.00 | 548.01 | 20.99 |
-| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 2 6 | 534.00 | 520.15 | 13.85 |
-| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 3 6 | 512.00 | 492.29 | 19.71 |
-| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 4 1 | 87.30 | 73.16 | 14.14 |
-| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 4 2 | 129.00 | 113.23 | 15.77 |
-| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 4 5 | 269.30 | 255.45 | 13.85 |
-| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 4 6 | 474.30 | 452.26 | 22.04 |
-| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 5 1 | 66.80 | 51.98 | 14.82 |
-| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 5 2 | 108.30 | 91.43 | 16.87 |
-| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 5 5 | 246.00 | 232.47 | 13.53 |
-| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 5 6 | 448.80 | 426.30 | 22.50 |
-| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 6 2 | 82.30 | 69.62 | 12.68 |
-| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 6 6 | 417.80 | 399.73 | 18.07 |
-| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 7 2 | 61.80 | 49.28 | 12.52 |
-| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 7 6 | 394.00 | 374.85 | 19.15 |
+| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 0 1 | 157.00 | 141.31 | 15.69 |
+| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 0 2 | 181.50 | 162.78 | 18.72 |
+| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 0 3 | 227.00 | 205.74 | 21.26 |
+| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 0 4 | 274.50 | 259.17 | 15.33 |
+| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 0 5 | 314.80 | 296.06 | 18.74 |
+| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 0 6 | 383.30 | 359.60 | 23.70 |
+| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 0 7 | 503.00 | 468.77 | 34.23 |
+| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 0 8 | 603.00 | 563.13 | 39.87 |
+| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 1 7 | 469.80 | 453.73 | 16.07 |
+| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 1 8 | 569.00 | 548.01 | 20.99 |
+| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 2 8 | 534.00 | 520.15 | 13.85 |
+| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 3 7 | 415.80 | 398.29 | 17.51 |
+| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 3 8 | 512.00 | 492.29 | 19.71 |
+| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 4 2 | 87.30 | 73.16 | 14.14 |
+| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 4 3 | 129.00 | 113.23 | 15.77 |
+| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 4 6 | 269.30 | 255.45 | 13.85 |
+| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 4 7 | 379.80 | 359.60 | 20.20 |
+| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 4 8 | 474.30 | 452.26 | 22.04 |
+| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 5 2 | 66.80 | 51.98 | 14.82 |
+| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 5 3 | 108.30 | 91.43 | 16.87 |
+| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 5 6 | 246.00 | 232.47 | 13.53 |
+| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 5 7 | 355.30 | 335.37 | 19.93 |
+| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 5 8 | 448.80 | 426.30 | 22.50 |
+| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 6 3 | 82.30 | 69.62 | 12.68 |
+| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 6 7 | 325.00 | 309.75 | 15.25 |
+| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 6 8 | 417.80 | 399.73 | 18.07 |
+| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 7 3 | 61.80 | 49.28 | 12.52 |
+| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 7 7 | 302.00 | 285.62 | 16.38 |
+| sg13g2_dfrbpq_2 | CLK-RESET_B | recovery_rising | rise_constraint | 7 8 | 394.00 | 374.85 | 19.15 |
 | sg13g2_dfrbpq_2 | CLK-RESET_B | removal_rising | rise_constraint | 0 5 | -537.00 | -519.96 | -17.04 |
 | sg13g2_dfrbpq_2 | CLK-RESET_B | removal_rising | rise_constraint | 5 2 | -125.50 | -113.01 | -12.49 |
 | sg13g2_dfrbpq_2 | CLK-RESET_B | removal_rising | rise_constraint | 5 5 | -454.00 | -441.06 | -12.94 |
