@@ -38,13 +38,12 @@ class IntervalError(RuntimeError):
 class Verdict:
     meets: bool              # within the bound less the simulation error everywhere
     low: bool                # reads low enough somewhere to gain a point
-    bends: bool              # measured errors of both signs of curvature
+    bends: bool              # measured errors that no one sign of curvature fits
     share: float             # largest |error| over (bound - simulation error)
     error_ps: float          # signed error where the share is largest
     bound_ps: float          # bound there
     at: tuple                # where, as fractions of the piece
     largest_ps: float        # largest |error| over the piece
-    low_at: tuple = ()       # where it reads lowest against the low rule
 
 
 # ---------------------------------------------------------------------------
@@ -172,13 +171,11 @@ def _verdict(errors, directs, places, error_ps: float, width: bool, bent=False) 
     # how far each place reads below the low rule's limit
     limit = np.full_like(bounds, PULSE_LOW_PS) if width else LOW_SHARE * bounds
     below = np.maximum(errors + limit, errors + error_ps)
-    lowest = int(np.argmin(below))
     return Verdict(meets=bool(np.all(np.abs(errors) <= room + 1e-9)),
-                   low=bool(below[lowest] < 0), bends=bent, share=float(shares[worst]),
+                   low=bool(np.min(below) < 0), bends=bent, share=float(shares[worst]),
                    error_ps=float(errors[worst]), bound_ps=float(bounds[worst]),
                    at=tuple(float(p[worst]) for p in places),
-                   largest_ps=float(np.max(np.abs(errors))),
-                   low_at=tuple(float(p[lowest]) for p in places))
+                   largest_ps=float(np.max(np.abs(errors))))
 
 
 def judge_axis(ends_ps: tuple[float, float], inner: list[tuple[float, float]],
