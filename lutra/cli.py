@@ -289,12 +289,7 @@ def _quartered(ctx, args, found):
     if done.is_file():
         return study.with_quarters(found, study.load_run(Path(args.build), args.corner,
                                                          args.name))
-    sides = {}
-    for name in args.cells:
-        record = study.load_record(Path(args.build), args.corner, name)
-        for table in found:
-            if table["cell"] == name:
-                sides[study.key_of(table)] = study.grid_sides(record, table)
+    sides = study.sides_of(Path(args.build), args.corner, found)
     return study.choose_quarters(found, sides, ctx.time_unit / 1e-12)
 
 
@@ -383,11 +378,7 @@ def cmd_rule_check(args):
     to_ps = ctx.time_unit / 1e-12
     error_ps = transient.simulation_error(args.corner)
     found = _study_tables(args.corner, args.cells, study.GROUPS[0])
-    sides = {}
-    for name in args.cells:
-        record = study.load_record(Path(args.build), args.corner, name)
-        sides.update({study.key_of(table): study.grid_sides(record, table)
-                      for table in found if table["cell"] == name})
+    sides = study.sides_of(Path(args.build), args.corner, found)
     chosen = rulecheck.outside(found, sides, to_ps, study.places_2, study.key_of)
     picked = {item["table"] for item in chosen}
     found = [dict(table, quarters=[

@@ -498,3 +498,8 @@ def test_the_rule_check_ties_on_the_width_at_the_written_resolution():
     for order in ([first, second], [second, first]):
         chosen = rulecheck.outside(order, {}, 1000, study.places_2, study.key_of, count=1)
         assert chosen[0]["table"] == study.key_of(second)
+
+
+def test_side_states_without_a_record_of_the_cell_fail(tmp_path):
+    with pytest.raises(study.StudyError, match="cannot read the characterisation record"):
+        study.sides_of(tmp_path, "typ_1p20V_25C", [TABLE])

@@ -10,7 +10,6 @@ from lutra.characterise import base, grid, schedule, worker
 from lutra.characterise.records import ceil_resolution
 from lutra.liberty import LibertyError, parser, tables
 from lutra.proof import interval, lookup
-from lutra.proof.interval import LOW_SHARE, PULSE_LOW_PS  # noqa: F401
 
 STUDY = "study"
 
@@ -428,6 +427,16 @@ def grid_sides(record: dict, table: dict) -> dict:
     return sides
 
 
+def sides_of(build: Path, corner: str, found: list[dict]) -> dict:
+    """Each table's grid_sides from its cell's characterisation record, by table key."""
+    sides = {}
+    for cell_name in sorted({table["cell"] for table in found}):
+        record = load_record(build, corner, cell_name)
+        sides.update({key_of(table): grid_sides(record, table)
+                      for table in found if table["cell"] == cell_name})
+    return sides
+
+
 def choose_quarters(found: list[dict], sides: dict, to_ps: float) -> list[dict]:
     """The tables with the quarter points the study searches in them.
 
@@ -486,15 +495,6 @@ def judge(found: list[dict], run: dict, to_ps: float, error_ps: float) -> list[d
                                                error_ps))
             rows.append(row)
     return rows
-
-
-def reads_low(row: dict, width: bool, error_ps: float = 0.0) -> bool:
-    """Whether one measured point reads low by the rule of the interval model."""
-    if row["error_ps"] >= -error_ps:
-        return False
-    if width:
-        return row["error_ps"] < -PULSE_LOW_PS
-    return row["error_ps"] < -LOW_SHARE * row["bound_ps"]
 
 
 def judge_pieces(found: list[dict], run: dict, to_ps: float, error_ps: float) -> dict:
